@@ -1,0 +1,138 @@
+"""Corner headers, cell netlists and ngspice runs for the project's command benches.
+
+Under `signoff run` the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+By hand, the same text is made from signoff/rx.limits.toml and build/xschem, so a bench
+gives the same deck either way.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+KIT_CELL = re.compile(r"\w+_ASAP7_75t_R", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {one["name"]: one for one in tomllib.load(handle)["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner(name=None):
+    name = name or corner_name()
+    found = corners()
+    if name not in found:
+        raise SimulationError(f"no corner {name!r} in {LIMITS.name}; known: {', '.join(found)}")
+    return found[name]
+
+
+def header(name=None):
+    """The models, temperature and corner parameters, as signoff gives them."""
+    name = name or corner_name()
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER") == name:
+        return Path(given).read_text()
+    one = corner(name)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{one['process'].upper()}.pm", ".option seed=1",
+             f".temp {one['temp']}", f".param vdd={one['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in one.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def _kit_subcircuits(names):
+    text = KIT_NETLIST.read_text(errors="replace")
+    found = {}
+    for part in re.split(r"(?i)\n\.subckt\s", "\n" + text)[1:]:
+        key = part.split(None, 1)[0]
+        if key.lower() in names:
+            found[key.lower()] = ".subckt " + part.split("\n.ends", 1)[0].split("\n.ENDS", 1)[0] + "\n.ends\n"
+    return found
+
+
+def cells(names=None):
+    """The cells' subcircuits: signoff's file when signoff runs the bench, else build/xschem and the kit."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    folder = ROOT / "build" / "xschem"
+    files = sorted(folder.glob("*.spice")) if names is None else [folder / f"{name}.spice" for name in names]
+    missing = [str(f) for f in files if not f.exists()]
+    if missing or not files:
+        raise SimulationError(f"netlists missing, run make netlists: {', '.join(missing) or folder}")
+    text = "\n".join(f.read_text() for f in files)
+    wanted = {word.lower() for word in re.findall(r"(?im)^x\S*\s.*?(\S+)\s*$", text) if KIT_CELL.fullmatch(word)}
+    kit = _kit_subcircuits(wanted)
+    if wanted - set(kit):
+        raise SimulationError(f"kit cells not found: {', '.join(sorted(wanted - set(kit)))}")
+    return text + "\n" + "\n".join(kit.values())
+
+
+def spiceinit(folder):
+    """ngspice's start-up file: signoff's where it is set, else our own with the kit's OSDI model."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    init = Path(folder) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(init)
+
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Undefined parameter|Unable to open|Too (few|many) parameters", re.M)
+
+
+def run(deck, folder, name="run", limit_lines=None):
+    """Run one ngspice deck in batch mode in folder. Returns the log; raises on any error or an unfinished run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    if bad:
+        raise SimulationError(f"{path}: {bad[0].strip()}")
+    if done.returncode:
+        raise SimulationError(f"{path}: ngspice exit {done.returncode}")
+    if "ngspice_done" not in log:
+        raise SimulationError(f"{path}: the run did not reach its end marker (echo ngspice_done)")
+    return log
+
+
+def measures(log):
+    """name = value lines that ngspice's meas and print wrote, failed ones left out."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b", log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def read_wrdata(path, columns):
+    """Read ngspice wrdata output (time value pairs for each vector) into {name: (t, v)}."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no waveform file")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    return {name: (data[:, 2 * k], data[:, 2 * k + 1]) for k, name in enumerate(columns)}
