@@ -53,14 +53,38 @@ def header(name=None):
     return "\n".join(lines) + "\n"
 
 
+_KIT = {}
+
+
+def _kit_parts():
+    if not _KIT:
+        text = KIT_NETLIST.read_text(errors="replace")
+        for part in re.split(r"(?i)\n\.subckt\s", "\n" + text)[1:]:
+            body = re.split(r"(?im)^\.ends\b.*$", part, maxsplit=1)[0]
+            _KIT[part.split(None, 1)[0].lower()] = ".subckt " + _for_osdi(body.rstrip()) + "\n.ends\n"
+    return _KIT
+
+
+def _for_osdi(text):
+    """Kit devices as the OSDI models take them: named N..., with nfin and no width."""
+    device = re.compile(r"(?im)^(m\S*)(\s+(?:\S+\s+){4}[np]mos_\w+)(.*)$")
+
+    def rewrite(match):
+        return "N" + match[1] + match[2] + re.sub(r"(?i)\s+w\s*=\s*\S+", "", match[3])
+    return device.sub(rewrite, text)
+
+
 def _kit_subcircuits(names):
-    text = KIT_NETLIST.read_text(errors="replace")
-    found = {}
-    for part in re.split(r"(?i)\n\.subckt\s", "\n" + text)[1:]:
-        key = part.split(None, 1)[0]
-        if key.lower() in names:
-            found[key.lower()] = ".subckt " + part.split("\n.ends", 1)[0].split("\n.ENDS", 1)[0] + "\n.ends\n"
-    return found
+    """The kit cells named, with the parasitic subcircuits that each one calls, callees first."""
+    parts, found, todo = _kit_parts(), {}, list(names)
+    while todo:
+        name = todo.pop()
+        if name in found or name not in parts:
+            continue
+        found[name] = parts[name]
+        joined = re.sub(r"\n\+", " ", parts[name])
+        todo += [word.lower() for word in re.findall(r"(?im)^x\S*\s.*?(\S+)\s*$", joined)]
+    return dict(reversed(list(found.items())))
 
 
 def cells(names=None):
@@ -74,7 +98,8 @@ def cells(names=None):
     if missing or not files:
         raise SimulationError(f"netlists missing, run make netlists: {', '.join(missing) or folder}")
     text = "\n".join(f.read_text() for f in files)
-    wanted = {word.lower() for word in re.findall(r"(?im)^x\S*\s.*?(\S+)\s*$", text) if KIT_CELL.fullmatch(word)}
+    joined = re.sub(r"\n\+", " ", text)
+    wanted = {word.lower() for word in re.findall(r"(?im)^x\S*\s.*?(\S+)\s*$", joined) if KIT_CELL.fullmatch(word)}
     kit = _kit_subcircuits(wanted)
     if wanted - set(kit):
         raise SimulationError(f"kit cells not found: {', '.join(sorted(wanted - set(kit)))}")
@@ -86,7 +111,7 @@ def spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return os.environ["SPICE_USERINIT_DIR"]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    init = Path(folder) / "spiceinit"
+    init = Path(folder).resolve() / "spiceinit"
     init.mkdir(parents=True, exist_ok=True)
     (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     return str(init)
@@ -98,7 +123,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
 
 def run(deck, folder, name="run", limit_lines=None):
     """Run one ngspice deck in batch mode in folder. Returns the log; raises on any error or an unfinished run."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -16,7 +16,7 @@ LOCAL_WIRE = "0.15f"
 
 
 def add_wire_load(text, cell):
-    lines = text.splitlines()
+    lines = re.sub(r"\n\+", " ", text).splitlines()
     out, ports, nets, inside = [], [], [], False
     for line in lines:
         words = line.split()

@@ -1,0 +1,270 @@
+"""rx_ctle testbench: termination, CTLE and bias behind the channel, loaded by the slicer row."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lane import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "spice" / "channel.sp"
+SLICER = ROOT / "build" / "xschem" / "rx_slicer.spice"
+RUNS = ROOT / "build" / "run" / "ctle"
+
+UI = 62.5e-12
+EDGE = 15e-12
+TX_STEP = 0.4
+TX_CM = 0.35
+TX_OHM = 50
+PULSE_AT = 100e-12
+PULSE_STOP = 1.9e-9
+STEP = 0.5e-12
+CODES = range(8)
+MIDDLE_CODE = 4
+PEAK_HZ = 8e9
+BAND_HZ = (1e6, 1e11)
+IREF = 20e-6
+SLICERS = 12
+DAC_LINES = 12
+
+# Each slicer input is a gate whose channel is formed (d and s at vss), which errs on the heavy side.
+# The gates are copied from the slicer netlist where it exists, so the row follows its sizing.
+DEFAULT_GATE = ("nmos_lvt", "4", "1")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def code_bits(code):
+    if not 0 <= code <= 7 or int(code) != code:
+        raise BenchError(f"CTLE code {code} is not in 0 to 7")
+    return [(code >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def pulse_pwl(level, start=PULSE_AT, width=UI, edge=EDGE):
+    """One UI pulse on a side, level at the top, 50 % points width apart."""
+    points = [(0, 0), (start, 0), (start + edge, level), (start + width, level), (start + width + edge, 0)]
+    return " ".join(f"{t * 1e12:.3f}p {TX_CM + v:.4f}" for t, v in points)
+
+
+def slicer_gates(netlist):
+    """(model, nfin, nf) of every device in the slicer netlist whose gate is inp, and of those on inn."""
+    found = {"inp": [], "inn": []}
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "Nn" or words[2].lower() not in found:
+            continue
+        params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "nfin" not in params:
+            raise BenchError(f"slicer input device {words[0]} has no nfin")
+        found[words[2].lower()].append((words[5], params["nfin"], params.get("nf", "1")))
+    if not found["inp"] or len(found["inp"]) != len(found["inn"]):
+        raise BenchError(f"slicer netlist has {len(found['inp'])} gates on inp and {len(found['inn'])} on inn")
+    return found
+
+
+def slicer_load():
+    """Twelve slicer input gates on each output, plus 48 um of wire."""
+    gates = slicer_gates(SLICER.read_text()) if SLICER.exists() else {"inp": [DEFAULT_GATE], "inn": [DEFAULT_GATE]}
+    lines = []
+    for side, net in (("inp", "outp"), ("inn", "outn")):
+        for k, (model, nfin, nf) in enumerate(gates[side]):
+            lines.append(f"Ng{side}{k} 0 {net} 0 0 {model} l=20n nfin={nfin} nf={int(nf) * SLICERS}")
+    lines += ["Cwp outp 0 {9.6f*wire_scale}", "Cwn outn 0 {9.6f*wire_scale}"]
+    return "\n".join(lines)
+
+
+def deck(corner, code, control, pulse=False, ac=False):
+    vdd = spice.corner(corner)["vdd"]
+    cells = spice.cells(["rx_term", "rx_ctle", "rx_bias"])
+    if not CHANNEL.exists():
+        raise BenchError(f"no channel model at {CHANNEL}")
+    if pulse:
+        sources = [f"Vtxp srcp 0 pwl({pulse_pwl(TX_STEP)})", f"Vtxn srcn 0 pwl({pulse_pwl(-TX_STEP)})"]
+    elif ac:
+        sources = [f"Vtxp srcp 0 dc {TX_CM} ac 1", f"Vtxn srcn 0 dc {TX_CM} ac 1 180"]
+    else:
+        sources = [f"Vtxp srcp 0 dc {TX_CM}", f"Vtxn srcn 0 dc {TX_CM}"]
+    lines = ["* rx_ctle bench", spice.header(corner), ".param wire_scale=1", cells, f".include {CHANNEL}"]
+    lines += ["", "* transmitter and channel", *sources,
+              f"Rtxp srcp txp {TX_OHM}", f"Rtxn srcn txn {TX_OHM}",
+              "Xch txp txn padp padn channel"]
+    lines += ["", "* supplies, the ctle and tap on their own source for the power figure",
+              f"Vsup vdd 0 {vdd}", f"Vctle vddc 0 {vdd}", f"Ven en 0 {vdd}"]
+    lines += [f"Vc{bit} c{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), code_bits(code))]
+    lines += ["", "* bias, with its other outputs ended in diodes as the blocks end them",
+              f"Iref 0 iref {IREF}", "Rref 0 iref 1meg",
+              "Xbias iref ctle_ib pi1 pi0 " + " ".join(f"dac{k}" for k in range(DAC_LINES - 1, -1, -1)) + " vdd 0 rx_bias",
+              "Vib ctle_ib ibias 0"]
+    for k in range(2):
+        lines += [f"Vpi{k} pi{k} pid{k} 0", f"Npi{k} pid{k} pid{k} 0 0 nmos_lvt l=20n nfin=8 nf=1"]
+    for k in range(DAC_LINES):
+        lines += [f"Vdac{k} dac{k} dacd{k} 0", f"Ndac{k} dacd{k} dacd{k} 0 0 nmos_lvt l=20n nfin=2 nf=1"]
+    lines += ["", "* receiver", "Xterm padp padn vcm vddc 0 rx_term",
+              "Vsensep padp inp 0", "Vsensen padn inn 0",
+              "Xctle inp inn outp outn c2 c1 c0 ibias en vddc 0 rx_ctle"]
+    lines += ["", "* slicer row", slicer_load()]
+    lines += ["", ".control", *control, "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def folder_for(corner, folder=None):
+    """The run folder, made absolute because ngspice starts inside it and reads its start-up file by path."""
+    if folder:
+        return Path(folder).resolve()
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return RUNS / corner
+
+
+def current_range(values, name):
+    """Smallest and largest of a set of bias currents."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError(f"{name}: no currents to judge")
+    if np.any(values <= 0):
+        raise BenchError(f"{name}: a current is not positive, so a mirror is off or reversed")
+    return float(values.min()), float(values.max())
+
+
+def operating_point(corner, code=MIDDLE_CODE, folder=None):
+    vdd = spice.corner(corner)["vdd"]
+    control = ["op",
+               "let out_cm = (v(outp) + v(outn)) / 2", "let out_diff = v(outp) - v(outn)",
+               "let in_cm = v(padp)", "let ctle_ma = -i(Vctle) * 1000", "let ib_ua = i(Vib) * 1e6",
+               "let pi0_ua = i(Vpi0) * 1e6", "let pi1_ua = i(Vpi1) * 1e6",
+               "print out_cm out_diff in_cm ctle_ma ib_ua pi0_ua pi1_ua"]
+    control += [f"let dac{k}_ua = i(Vdac{k}) * 1e6" for k in range(DAC_LINES)]
+    control += ["print " + " ".join(f"dac{k}_ua" for k in range(DAC_LINES))]
+    log = spice.run(deck(corner, code, control), folder_for(corner, folder), f"op_c{code}")
+    found = spice.measures(log)
+    needed = ["out_cm", "out_diff", "in_cm", "ctle_ma", "ib_ua", "pi0_ua", "pi1_ua"] + [f"dac{k}_ua" for k in range(DAC_LINES)]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise BenchError(f"operating point lacks {', '.join(missing)}")
+    dac = [found[f"dac{k}_ua"] for k in range(DAC_LINES)]
+    return {"out_cm_v": found["out_cm"], "out_offset_mv": found["out_diff"] * 1e3, "in_cm_v": found["in_cm"],
+            "supply_mw": supply_mw(found["ctle_ma"], found["ib_ua"], vdd),
+            "ctle_ib_ua": found["ib_ua"], "pi_ib_ua": [found["pi0_ua"], found["pi1_ua"]], "dac_ib_ua": dac}
+
+
+def supply_mw(ctle_ma, ibias_ua, vdd):
+    """CTLE and tap current from vdd plus the tail reference that rx_bias sources for it."""
+    if ctle_ma <= 0 or ibias_ua <= 0:
+        raise BenchError(f"supply {ctle_ma} mA or ibias {ibias_ua} uA is not positive, so a sign is reversed")
+    return (ctle_ma + ibias_ua * 1e-3) * vdd
+
+
+def ac_response(corner, code, folder=None):
+    """CTLE gain from the pads to the slicer inputs, and the input capacitance a side."""
+    name = f"ac_c{code}"
+    control = ["ac dec 40 1e7 4e10",
+               "let gain = mag((v(outp) - v(outn)) / (v(padp) - v(padn)))",
+               "let cin = imag(i(Vsensep) / v(padp)) / (2 * pi * real(frequency))",
+               f"wrdata {name}.txt gain cin"]
+    work = folder_for(corner, folder)
+    spice.run(deck(corner, code, control, ac=True), work, name)
+    waves = spice.read_wrdata(work / f"{name}.txt", ["gain", "cin"])
+    frequency, gain = waves["gain"]
+    return frequency, gain, waves["cin"][1]
+
+
+def peaking(frequency, gain, at_hz=PEAK_HZ):
+    """dc gain in dB and gain at at_hz over dc gain in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
+        raise BenchError("gain and frequency do not match")
+    if np.any(np.diff(frequency) <= 0) or not (frequency[0] <= at_hz <= frequency[-1]):
+        raise BenchError(f"sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not cover {at_hz:.3g} Hz")
+    if np.any(gain <= 0) or not np.all(np.isfinite(gain)):
+        raise BenchError("gain must be positive and finite")
+    dc = 20 * np.log10(gain[0])
+    at = 20 * np.log10(np.interp(np.log(at_hz), np.log(frequency), gain))
+    return float(dc), float(at - dc)
+
+
+def pulse_response(corner, code, folder=None):
+    """Times and differential slicer input for a one-UI pulse of 0.8 V open circuit, baseline removed."""
+    name = f"pulse_c{code}"
+    control = [f"tran {STEP * 1e12:.2f}p {PULSE_STOP * 1e12:.0f}p 0 {STEP * 1e12:.2f}p",
+               f"wrdata {name}.txt v(outp) v(outn)"]
+    work = folder_for(corner, folder)
+    spice.run(deck(corner, code, control, pulse=True), work, name)
+    waves = spice.read_wrdata(work / f"{name}.txt", ["outp", "outn"])
+    t, outp = waves["outp"]
+    return t, baseline_removed(t, outp - waves["outn"][1])
+
+
+def baseline_removed(t, v, before=PULSE_AT):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    quiet = t < before
+    if t.shape != v.shape or np.count_nonzero(quiet) < 2:
+        raise BenchError("no samples before the pulse to set the baseline")
+    return v - np.mean(v[quiet])
+
+
+def output_noise(corner, code, folder=None):
+    """Output noise at the slicer inputs, integrated over BAND_HZ, in mV rms."""
+    name = f"noise_c{code}"
+    control = [f"noise v(outp,outn) Vtxp dec 20 {BAND_HZ[0]:.0e} {BAND_HZ[1]:.0e}",
+               "setplot noise2", "let noise_total = onoise_total", "print noise_total"]
+    log = spice.run(deck(corner, code, control, ac=True), folder_for(corner, folder), name)
+    found = spice.measures(log)
+    if "noise_total" not in found:
+        raise BenchError("noise run printed no total")
+    return found["noise_total"] * 1e3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--code", type=int, default=MIDDLE_CODE)
+    parser.add_argument("--skip-pulse", action="store_true")
+    args = parser.parse_args(argv)
+    corner, folder = args.corner, args.folder
+    figures = {}
+
+    point = operating_point(corner, args.code, folder)
+    figures["out_cm_v"] = point["out_cm_v"]
+    figures["in_cm_v"] = point["in_cm_v"]
+    figures["supply_mw"] = point["supply_mw"]
+    figures["ctle_ib_ua"] = point["ctle_ib_ua"]
+    figures["pi_ib_min_ua"], figures["pi_ib_max_ua"] = current_range(point["pi_ib_ua"], "pi_ib")
+    figures["dac_ib_min_ua"], figures["dac_ib_max_ua"] = current_range(point["dac_ib_ua"], "dac_ib")
+
+    for code in CODES:
+        frequency, gain, cin = ac_response(corner, code, folder)
+        figures[f"dc_gain_db_c{code}"], figures[f"peaking_db_c{code}"] = peaking(frequency, gain)
+        if code == args.code:
+            figures["input_cap_ff"] = float(np.interp(np.log(4e9), np.log(frequency), cin)) * 1e15
+
+    if not args.skip_pulse:
+        for code in CODES:
+            t, v = pulse_response(corner, code, folder)
+            try:
+                found = measure.code_figures(t, v, UI)
+            except measure.MeasurementError as error:
+                # a code far from the channel may have no instant with h1 = h0, and is left out
+                if code == args.code:
+                    raise
+                print(f"code {code}: {error}", file=sys.stderr)
+                continue
+            for k, tap in zip(measure.CURSORS, found.cursors):
+                label = f"hm{-k}" if k < 0 else f"h{k}"
+                figures[f"{label}_mv_c{code}"] = tap * 1e3
+            figures[f"d_mv_c{code}"] = found.level * 1e3
+
+    figures["noise_mv_rms"] = output_noise(corner, args.code, folder)
+    for key, value in figures.items():
+        print(f"ctle.{key} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

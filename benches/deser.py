@@ -1,0 +1,501 @@
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lane import spice
+from lane.words import words_to_stream
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 250e-12
+UI = PERIOD / 4
+EDGE = 15e-12
+FIRST_EDGE = 1e-9
+STOP = 8.5e-9
+SETTLE = 3e-9
+DATA_DELAY = 45e-12
+CLOCK_OHM = 50
+DATA_OHM = 500
+WORD_LOAD = "1f"
+CLK_1G_LOAD = "10f"
+KINDS = ("hi", "lo", "err")
+SEEDS = {"hi": 0x5A, "lo": 0x33, "err": 0x0F}
+RISING_CELL = "rx_deser_dff"
+FALLING_CELL = "rx_deser_dffn"
+CLOCK_WIRE = 8e-15
+SETUP_OFFSETS = np.arange(40, -47.5, -5) * 1e-12
+STEP = "1p"
+SLICER_STOP = 3.5e-9
+SLICER_SETTLE = 2e-9
+SLICER_COMMON_MODE = {"tt": 0.45, "ss": 0.40, "ff": 0.50}
+INPUT_OHM = 500
+OVERDRIVES = (0.022, 0.001)
+
+
+def flop_count(netlist):
+    """Flip-flops placed in the deserialiser's subcircuit."""
+    body = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", netlist)
+    if not body:
+        raise ValueError("no rx_deser subcircuit")
+    return len(re.findall(r"(?im)^x\S*\s.*\srx_deser_dffn?\s*$", body.group(0)))
+
+
+def transistor_count(netlist, cell="rx_deser"):
+    """Transistors in a cell, its subcircuits expanded."""
+    joined = re.sub(r"\n\+", " ", netlist)
+    bodies = {found[1].lower(): found[2] for found in
+              re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", joined)}
+    if cell.lower() not in bodies:
+        raise ValueError(f"no {cell} subcircuit")
+
+    def count(name, depth=0):
+        if depth > 10 or name not in bodies:
+            raise ValueError(f"subcircuit {name} missing or nested too deep")
+        total = 0
+        for line in bodies[name].splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0][0] in "Nn":
+                total += 1
+            elif words[0][0] in "Xx":
+                total += count(words[-1].lower(), depth + 1)
+        return total
+    return count(cell.lower())
+
+
+def prbs7(seed, count):
+    state, bits = seed & 0x7F or 1, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits, dtype=np.uint8)
+
+
+def patterns(cycles):
+    return {kind: prbs7(SEEDS[kind], 4 * cycles) for kind in KINDS}
+
+
+def data_pwl(bits, phase, vdd):
+    """Phase p's decisions, each changing DATA_DELAY after its sampling instant."""
+    points = [(0.0, vdd * bits[phase])]
+    level = bits[phase]
+    for cycle in range(1, len(bits) // 4):
+        bit = bits[4 * cycle + phase]
+        if bit != level:
+            middle = FIRST_EDGE + cycle * PERIOD + phase * UI + DATA_DELAY
+            points += [(middle - EDGE / 2, vdd * level), (middle + EDGE / 2, vdd * bit)]
+            level = bit
+    return " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
+
+
+def clock_source(vdd, name="ck_src", delay=0.0):
+    return (f"Vck {name} 0 pulse(0 {vdd} {(FIRST_EDGE + delay - EDGE / 2) * 1e12:.2f}p {EDGE * 1e12:.0f}p "
+            f"{EDGE * 1e12:.0f}p {(PERIOD / 2 - EDGE) * 1e12:.2f}p {PERIOD * 1e12:.0f}p)")
+
+
+def port_nets():
+    inputs = [f"d_{kind}{phase}" for kind in KINDS for phase in (3, 2, 1, 0)]
+    words = [f"w_{kind}{bit}" for kind in KINDS for bit in range(15, -1, -1)]
+    return inputs, words
+
+
+def deck(corner, cycles):
+    vdd = spice.corner(corner)["vdd"]
+    inputs, words = port_nets()
+    sent = patterns(cycles)
+    lines = ["* rx_deser bench", spice.header(corner), ".param wire_scale=1", ".option klu",
+             spice.cells(["rx_deser"]), f"Vsup vdd 0 {vdd}",
+             clock_source(vdd), f"Rck ck_src ck_aon {CLOCK_OHM}", "* 40 um of ck_aon",
+             "Cwck ck_aon 0 {8f*wire_scale}"]
+    for kind in KINDS:
+        for phase in range(4):
+            lines += [f"Vd_{kind}{phase} s_{kind}{phase} 0 pwl({data_pwl(sent[kind], phase, vdd)})",
+                      f"Rd_{kind}{phase} s_{kind}{phase} d_{kind}{phase} {DATA_OHM}"]
+    lines.append(f"Xdut {' '.join(inputs)} ck_aon vdd {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
+    lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
+    columns = ["ck_src", "ck_aon", "clk_1g"] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs + words
+    vectors = " ".join(f"v({name})" for name in columns) + " i(Vsup) v(vdd)"
+    lines += [".control", f"save {vectors}", f"tran 1p {STOP * 1e12:.0f}p 0 {STEP}", "linearize",
+              f"wrdata deser.txt {vectors}",
+              "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", columns + ["isup", "vdd"], sent
+
+
+def op_deck(corner):
+    """The block's operating point alone, with ck_aon low and every input low, on the default solver."""
+    vdd = spice.corner(corner)["vdd"]
+    inputs, words = port_nets()
+    lines = ["* rx_deser operating point", spice.header(corner), ".param wire_scale=1", spice.cells(["rx_deser"]),
+             f"Vsup vdd 0 {vdd}", f"Rck 0 ck_aon {CLOCK_OHM}"]
+    lines += [f"Rd_{net} {net} 0 {DATA_OHM}" for net in inputs]
+    lines.append(f"Xdut {' '.join(inputs)} ck_aon vdd {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines += [".control", "op", "print i(Vsup) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def setup_deck(corner):
+    """Flip-flops of both kinds on one clock net, D moving at a sweep of offsets."""
+    vdd = spice.corner(corner)["vdd"]
+    lines = ["* rx_deser flip-flop setup", spice.header(corner), ".param wire_scale=1", ".option klu",
+             spice.cells(["rx_deser"]), f"Vsup vdd 0 {vdd}", clock_source(vdd),
+             f"Rck ck_src ck {CLOCK_OHM}", f"Cwck ck 0 {{{CLOCK_WIRE * 1e15:g}f*wire_scale}}"]
+    for kind, cell in (("r", RISING_CELL), ("f", FALLING_CELL)):
+        for index, offset in enumerate(SETUP_OFFSETS):
+            rise = data_time(4, kind, offset)
+            fall = rise + 4 * PERIOD
+            lines += [f"Vd{kind}{index} s{kind}{index} 0 pwl(0 0 {(rise - EDGE / 2) * 1e12:.2f}p 0 "
+                      f"{(rise + EDGE / 2) * 1e12:.2f}p {vdd} {(fall - EDGE / 2) * 1e12:.2f}p {vdd} "
+                      f"{(fall + EDGE / 2) * 1e12:.2f}p 0)",
+                      f"Rd{kind}{index} s{kind}{index} d{kind}{index} {DATA_OHM}",
+                      f"X{kind}{index} d{kind}{index} ck q{kind}{index} vdd 0 {cell}",
+                      f"Xn{kind}{index} q{kind}{index} ck qn{kind}{index} vdd 0 {RISING_CELL}"]
+    columns = ["ck"] + [f"q{kind}{index}" for kind in "rf" for index in range(len(SETUP_OFFSETS))]
+    stop = FIRST_EDGE + 10 * PERIOD
+    vectors = " ".join(f"v({name})" for name in columns)
+    lines += [".control", f"save {vectors}", f"tran 0.5p {stop * 1e12:.0f}p 0 {STEP}",
+              "linearize", f"wrdata setup.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", columns
+
+
+def data_time(step, kind, offset):
+    return FIRST_EDGE + step * PERIOD + (PERIOD / 2 if kind == "f" else 0.0) - offset
+
+
+def crossings(time, value, level, rising=True):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise ValueError("waveform is empty, ragged or not finite")
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def setup_time(offsets, delays):
+    """Smallest D-to-clock offset whose clock-to-output delay is within 10 % of the settled one.
+
+    offsets run from the largest down; a delay of None or nan is a missed capture.
+    """
+    offsets = np.asarray(offsets, float)
+    delays = np.array([np.nan if one is None else one for one in delays], float)
+    if offsets.size < 3 or offsets.shape != delays.shape or np.any(np.diff(offsets) >= 0):
+        raise ValueError("offsets must fall and match the delays")
+    if not np.isfinite(delays[0]):
+        raise ValueError("the flip-flop misses even the earliest data")
+    limit = 1.1 * delays[0]
+    good = np.isfinite(delays) & (delays <= limit)
+    last = int(np.argmin(good)) - 1 if not good.all() else len(offsets) - 1
+    return float(offsets[last])
+
+
+def capture_delays(clock_edges, outputs, edge_times):
+    """Delay from each capture edge to the output's next crossing, None where it comes a period late."""
+    delays = []
+    for time, value, edge in zip(*outputs, edge_times):
+        after = [one for one in crossings(time, value, value.max() / 2, None) if one > edge]
+        later = clock_edges[clock_edges > edge]
+        bound = later[0] if later.size else np.inf
+        delays.append(after[0] - edge if after and after[0] < bound else None)
+    return delays
+
+
+def setup_times(waves, vdd):
+    time, clock = waves["ck"]
+    rises, falls = crossings(time, clock, vdd / 2), crossings(time, clock, vdd / 2, False)
+    found = {}
+    for kind, edges in (("r", rises), ("f", falls)):
+        worst = 0.0
+        for step in (4, 8):
+            target = data_time(step, kind, 0.0)
+            edge = edges[np.argmin(abs(edges - target))]
+            outputs = ([], [])
+            for index in range(len(SETUP_OFFSETS)):
+                outputs[0].append(waves[f"q{kind}{index}"][0])
+                outputs[1].append(waves[f"q{kind}{index}"][1])
+            delays = capture_delays(edges, outputs, [edge] * len(SETUP_OFFSETS))
+            offsets = edge - np.array([data_time(step, kind, offset) for offset in SETUP_OFFSETS])
+            worst = max(worst, setup_time(offsets, delays))
+        found[kind] = worst
+    return found
+
+
+def retiming_slack(data_edges, capture_edges, setup):
+    """Worst time left after setup from each data change to the edge that captures it."""
+    capture_edges = np.sort(np.asarray(capture_edges, float))
+    slacks = []
+    for edge in np.asarray(data_edges, float):
+        later = capture_edges[capture_edges > edge]
+        if later.size:
+            slacks.append(later[0] - edge - setup)
+    if not slacks:
+        raise ValueError("no data change is followed by a capture edge")
+    return float(min(slacks))
+
+
+def hold_margin(data_edges, capture_edges):
+    """Worst time from a capture edge to the next data change."""
+    capture_edges = np.sort(np.asarray(capture_edges, float))
+    margins = []
+    for edge in np.asarray(data_edges, float):
+        earlier = capture_edges[capture_edges < edge]
+        if earlier.size:
+            margins.append(edge - earlier[-1])
+    if not margins:
+        raise ValueError("no data change follows a capture edge")
+    return float(min(margins))
+
+
+def read_words(time, bits, sample_times, vdd):
+    """Words sampled at the given instants, bit 0 first in bits; a level between 30 % and 70 % reads as -1."""
+    if len(bits) == 0:
+        raise ValueError("no word bits")
+    words = []
+    for instant in sample_times:
+        word = 0
+        for index, value in enumerate(bits):
+            level = float(np.interp(instant, time, value))
+            if 0.3 * vdd < level < 0.7 * vdd:
+                word = -1
+                break
+            word |= int(level > vdd / 2) << index
+        words.append(word)
+    return words
+
+
+def word_delays(clock_falls, bit_edges):
+    """Signed delay from the nearest clk_1g falling edge to each word-bit change, as (min, max)."""
+    clock_falls = np.asarray(clock_falls, float)
+    edges = np.asarray(bit_edges, float)
+    if clock_falls.size == 0 or edges.size == 0:
+        raise ValueError("no clk_1g edges or no word changes")
+    delays = [edge - clock_falls[np.argmin(abs(clock_falls - edge))] for edge in edges]
+    return float(min(delays)), float(max(delays))
+
+
+def compare(words, sent):
+    """Errors of the best word-aligned placement of the received streams in the sent ones.
+
+    Returns (errors, words_checked, first UI of the first word).
+    """
+    good = [index for index, one in enumerate(words["hi"]) if one >= 0 and words["lo"][index] >= 0
+            and words["err"][index] >= 0]
+    if not good:
+        raise ValueError("no readable words")
+    clean = {kind: [max(one, 0) for one in words[kind]] for kind in KINDS}
+    streams = dict(zip(KINDS, words_to_stream(clean["hi"], clean["lo"], clean["err"])))
+    count = len(words["hi"])
+    best = None
+    for start in range(0, len(sent["hi"]) - 16 * count + 1, 4):
+        errors = 0
+        for kind in KINDS:
+            expected = sent[kind][start:start + 16 * count].reshape(count, 16)
+            received = streams[kind].reshape(count, 16)
+            wrong = np.any(expected != received, axis=1)
+            wrong |= np.array([one < 0 for one in words[kind]])
+            errors += int(wrong.sum())
+        if best is None or errors < best[0]:
+            best = (errors, start)
+    if best is None:
+        raise ValueError("more words than the sent pattern holds")
+    return best[0], 3 * count, best[1]
+
+
+def average_power(time, voltage, current, start, stop):
+    time, voltage, current = (np.asarray(one, float) for one in (time, voltage, current))
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 3:
+        raise ValueError("too few samples in the power window")
+    power = -voltage[keep] * current[keep]
+    return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def pin_capacitance(time, source, pin, ohm, vdd, start, stop):
+    """Charge drawn through the source resistor on each rising half period, per volt, averaged over whole periods."""
+    time, source, pin = (np.asarray(one, float) for one in (time, source, pin))
+    current = (source - pin) / ohm
+    rises = crossings(time, source, vdd / 2)
+    rises = rises[(rises > start) & (rises + PERIOD / 2 < stop)]
+    if rises.size < 2 or vdd <= 0:
+        raise ValueError("too few clock periods for the pin capacitance")
+    charges = []
+    for edge in rises:
+        keep = (time >= edge - PERIOD / 4) & (time <= edge + PERIOD / 4)
+        charges.append(np.trapezoid(current[keep], time[keep]))
+    return float(np.mean(charges) / vdd)
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+
+
+def figures(waves, sent, vdd, setup, flops):
+    time = waves["clk_1g"][0]
+    clk_rises = crossings(time, waves["clk_1g"][1], vdd / 2)
+    clk_falls = crossings(time, waves["clk_1g"][1], vdd / 2, False)
+    samples = clk_rises[(clk_rises > SETTLE) & (clk_rises < STOP - PERIOD)]
+    if samples.size < 4:
+        raise ValueError("clk_1g has too few rising edges; the divider does not run")
+    period = float(np.median(np.diff(clk_rises[clk_rises > SETTLE])))
+    if abs(period - 4 * PERIOD) > 5e-12:
+        raise ValueError(f"clk_1g period {period * 1e12:.1f} ps, not four ck_aon periods")
+
+    words = {kind: read_words(time, [waves[f"w_{kind}{bit}"][1] for bit in range(16)], samples, vdd)
+             for kind in KINDS}
+    errors, checked, first_ui = compare(words, sent)
+
+    edges = []
+    for kind in KINDS:
+        for bit in range(16):
+            found = crossings(time, waves[f"w_{kind}{bit}"][1], vdd / 2, None)
+            edges += list(found[found > SETTLE])
+    delay_min, delay_max = word_delays(clk_falls[clk_falls > SETTLE - PERIOD], edges)
+
+    slack, hold = [np.inf] * 4, np.inf
+    for kind in KINDS:
+        clock = waves[f"xdut.ck_{kind}"][1]
+        rises, falls = crossings(time, clock, vdd / 2), crossings(time, clock, vdd / 2, False)
+        for phase in range(4):
+            data = crossings(time, waves[f"d_{kind}{phase}"][1], vdd / 2, None)
+            data = data[data > SETTLE]
+            capture, margin_setup = (falls, setup["f"]) if phase == 3 else (rises, setup["r"])
+            slack[phase] = min(slack[phase], retiming_slack(data, capture, margin_setup))
+            if phase == 0:
+                hold = min(hold, hold_margin(data, rises))
+    # the history moves on the rising edge, so the word register wants clk_1g to fall near the middle
+    history = crossings(time, waves["xdut.ck_hi"][1], vdd / 2)
+    sampling = clk_falls[clk_falls > SETTLE]
+    window_after = hold_margin(sampling, history)
+    window_before = retiming_slack(sampling, history, 0.0)
+    power = average_power(time, waves["vdd"][1], waves["isup"][1], SETTLE, STOP - PERIOD)
+    result = {"word_errors": errors, "words_checked": checked, "word_delay_min_ps": delay_min * 1e12,
+              "word_delay_max_ps": delay_max * 1e12, "flops": flops, "supply_mw": power * 1e3}
+    result.update({f"slack_p{phase}_ps": slack[phase] * 1e12 for phase in range(4)})
+    result.update({"clk_1g_after_rise_ps": window_after * 1e12, "clk_1g_before_rise_ps": window_before * 1e12})
+    pin = pin_capacitance(time, waves["ck_src"][1], waves["ck_aon"][1], CLOCK_OHM, vdd, SETTLE, STOP)
+    result["ck_aon_pin_ff"] = (pin - CLOCK_WIRE) * 1e15
+    result.update({"hold_p0_ps": hold * 1e12, "setup_rise_ps": setup["r"] * 1e12, "setup_fall_ps": setup["f"] * 1e12,
+                   "first_ui": first_ui, "first_word_ns": samples[0] * 1e9})
+    return result
+
+
+def slicer_deck(corner, overdrive):
+    """Twelve slicers on four phase clocks into the deserialiser, the input flipping sign every cycle."""
+    one = spice.corner(corner)
+    vdd, common = one["vdd"], SLICER_COMMON_MODE[corner]
+    inputs, words = port_nets()
+    lines = [f"* rx_slicer and rx_deser retiming at {overdrive * 1e3:g} mV", spice.header(corner), ".param wire_scale=1",
+             ".option klu", spice.cells(["rx_slicer", "rx_deser"]),
+             f"Vsup vdd 0 {vdd}", f"Ven en_src 0 {vdd}", "Ren en_src en 1k"]
+    for phase in range(4):
+        lines += [clock_source(vdd, f"ck{phase}_src", phase * UI).replace("Vck ", f"Vck{phase} "),
+                  f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_OHM}", "* three slicers and 30 um",
+                  f"Cwck{phase} ck{phase} 0 {{6f*wire_scale}}"]
+    lines += [clock_source(vdd), f"Rck ck_src ck_aon {CLOCK_OHM}", "Cwck ck_aon 0 {8f*wire_scale}"]
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, overdrive)]
+        for cycle in range(1, int(SLICER_STOP / PERIOD) + 1):
+            middle = FIRST_EDGE + cycle * PERIOD - UI / 2
+            level = overdrive if cycle % 2 == 0 else -overdrive
+            points += [(middle - EDGE / 2, -level), (middle + EDGE / 2, level)]
+        text = " ".join(f"{t * 1e12:.2f}p {common + sign * v / 2:.6f}" for t, v in points)
+        lines += [f"Vin{side} in{side}_src 0 pwl({text})", f"Rin{side} in{side}_src in{side} {INPUT_OHM}",
+                  "* 48 um from the CTLE", f"Cwin{side} in{side} 0 {{9.6f*wire_scale}}"]
+    for kind in KINDS:
+        for phase in range(4):
+            name = f"{kind}{phase}"
+            lines += [f"Ib_{name} vdd ib_{name} 10u", f"Rib_{name} vdd ib_{name} 1meg",
+                      f"Xs_{name} inp inn ck{phase} 0 0 0 0 0 0 0 0 ib_{name} en d_{name} qb_{name} vdd 0 rx_slicer"]
+    lines.append(f"Xdut {' '.join(inputs)} ck_aon en {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
+    lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
+    columns = [f"ck{phase}" for phase in range(4)] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs
+    vectors = " ".join(f"v({name})" for name in columns)
+    lines += [".control", f"save {vectors}", f"tran 1p {SLICER_STOP * 1e12:.0f}p 0 {STEP}", "linearize",
+              f"wrdata slicers.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", columns
+
+
+def slicer_figures(waves, vdd, setup):
+    """Retiming slack and clock to q for each phase, and decisions that reach the flip-flop wrong."""
+    time = waves["ck0"][0]
+    slack, clock_to_q, wrong = [np.inf] * 4, [0.0] * 4, 0
+    for kind in KINDS:
+        clock = waves[f"xdut.ck_{kind}"][1]
+        rises, falls = crossings(time, clock, vdd / 2), crossings(time, clock, vdd / 2, False)
+        for phase in range(4):
+            data = crossings(time, waves[f"d_{kind}{phase}"][1], vdd / 2, None)
+            data = data[data > SLICER_SETTLE]
+            capture, margin = (falls, setup["f"]) if phase == 3 else (rises, setup["r"])
+            slack[phase] = min(slack[phase], retiming_slack(data, capture, margin))
+            own = crossings(time, waves[f"ck{phase}"][1], vdd / 2)
+            own = own[own > SLICER_SETTLE - PERIOD]
+            for edge in data:
+                clock_to_q[phase] = max(clock_to_q[phase], edge - own[own < edge][-1])
+            for edge in capture[(capture > SLICER_SETTLE) & (capture < time[-1] - UI)]:
+                cycle = int(np.floor((edge - FIRST_EDGE - phase * UI - 100e-12) / PERIOD))
+                level = np.interp(edge - margin, time, waves[f"d_{kind}{phase}"][1])
+                wrong += int((level > vdd / 2) != (cycle % 2 == 0))
+    result = {f"slack_p{phase}_ps": slack[phase] * 1e12 for phase in range(4)}
+    result.update({f"clk_to_q_p{phase}_ps": clock_to_q[phase] * 1e12 for phase in range(4)})
+    result["decision_errors"] = wrong
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--slicers", action="store_true", help="retiming behind real slicers at 22 and 1 mV")
+    args = parser.parse_args(argv)
+    folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "deser" / args.corner)).resolve()
+    vdd = spice.corner(args.corner)["vdd"]
+
+    text, columns = setup_deck(args.corner)
+    spice.run(text, folder, "setup")
+    setup = setup_times(spice.read_wrdata(folder / "setup.txt", columns), vdd)
+
+    if args.slicers:
+        print(f"deser.setup_rise_ps = {setup['r'] * 1e12:.3f}")
+        print(f"deser.setup_fall_ps = {setup['f'] * 1e12:.3f}")
+        for overdrive in OVERDRIVES:
+            name = f"slicers_{overdrive * 1e3:g}mv"
+            text, columns = slicer_deck(args.corner, overdrive)
+            spice.run(text, folder / name, "slicers")
+            result = slicer_figures(spice.read_wrdata(folder / name / "slicers.txt", columns), vdd, setup)
+            for key, value in result.items():
+                print(f"deser.{name}_{key} = {value:.3f}" if isinstance(value, float) else f"deser.{name}_{key} = {value}")
+        return 0
+
+    start = cpu_seconds()
+    spice.run(op_deck(args.corner), folder / "op", "op")
+    op_cpu = cpu_seconds() - start
+
+    cycles = int(STOP / PERIOD) + 2
+    text, columns, sent = deck(args.corner, cycles)
+    start = cpu_seconds()
+    spice.run(text, folder, "deser")
+    run_cpu = cpu_seconds() - start
+    waves = spice.read_wrdata(folder / "deser.txt", columns)
+    netlist = spice.cells(["rx_deser"])
+    result = figures(waves, sent, vdd, setup, flop_count(netlist))
+    result["transistors"] = transistor_count(netlist)
+    result["op_cpu_s"] = op_cpu
+    result["cpu_s_per_ns"] = (run_cpu - op_cpu) / (STOP * 1e9)
+    for key in ("word_errors", "words_checked", "flops", "transistors"):
+        print(f"deser.{key} = {result.pop(key)}")
+    for key, value in result.items():
+        print(f"deser.{key} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,364 @@
+"""rx_pi testbench: phase against code over the 64 codes, with the lane's clocks and loads."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lane import spice
+from lane.picode import CODES, code_to_controls
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 250e-12
+QUARTER = PERIOD / 4
+EDGE = 20e-12
+HIGH, LOW = 0.70, 0.40
+SOURCE_OHM = 100
+FIRST_EDGE = 50e-12
+HOLD = 2 * PERIOD
+LEAD = 2 * PERIOD + 30e-12
+# 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, in a third of the time
+MAX_STEP = 2e-12
+IREF = 20e-6
+COLUMNS = ["out", "ref", "isup", "ibias", "cm"]
+INPUTS = ["ckip", "ckin", "ckqp", "ckqn"]
+LINES = ["quad1", "quad0"] + [f"therm{k}" for k in range(16)]
+SETTLED_PS = 0.5
+SKEW = 20e-12
+BOUNDARY_STEPS = 4
+BOUNDARY_LEAD = 3e-9
+BOUNDARY_HOLD = 1e-9
+BOUNDARY_CHECK = 1.5e-9
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def clock_source(name, node, delay, stop, invert=False):
+    """CML clock behind its line resistance, from the common mode, rising (falling) 50 % at delay.
+
+    Both lines start at the common mode so that the operating point is balanced, which keeps the
+    buffer's AC-coupled inputs at their own bias and the two output edges alike from the first period.
+    """
+    middle = (HIGH + LOW) / 2
+    level = LOW if invert else HIGH
+    points = [(0.0, middle), (delay, middle), (delay + EDGE / 2, level)]
+    time = delay + EDGE / 2
+    while time < stop:
+        time += PERIOD / 2 - EDGE
+        points.append((time, level))
+        level = HIGH + LOW - level
+        time += EDGE
+        points.append((time, level))
+    pwl = " ".join(f"{t * 1e12:.2f}p {v:.3f}" for t, v in points)
+    return [f"V{name} {node}_src 0 pwl({pwl})", f"R{name} {node}_src {node} {SOURCE_OHM}"]
+
+
+def schedule(codes):
+    """Start of each code's hold; the first hold is longer by LEAD for start-up."""
+    return [0.0] + [LEAD + HOLD * index for index in range(1, len(codes))]
+
+
+def code_sources(codes, vdd, starts=None, skew=0.0):
+    """One PWL source for each control line, stepping through codes with EDGE transitions.
+
+    With skew, the quadrant lines move that much after the thermometer line on a step up
+    and that much before it on a step down, so both orders are seen.
+    """
+    starts = schedule(codes) if starts is None else starts
+    levels = [code_to_controls(code) for code in codes]
+    values = [[quad1, quad0, *therm] for quad1, quad0, therm in levels]
+    lines = []
+    for line, name in enumerate(LINES):
+        points = [(0.0, values[0][line] * vdd)]
+        for index in range(1, len(codes)):
+            if values[index][line] != values[index - 1][line]:
+                up = (codes[index] - codes[index - 1]) % CODES == 1
+                late = skew if (line < 2) == up else 0.0
+                at = starts[index] + late
+                points += [(at, values[index - 1][line] * vdd), (at + EDGE, values[index][line] * vdd)]
+        pwl = " ".join(f"{t * 1e12:.1f}p {v:.4f}" for t, v in points)
+        lines.append(f"V{name} {name} 0 pwl({pwl})")
+    return lines
+
+
+def fixture(corner, deser=False):
+    """Sources, bias, the PI under test and its load, shared by the benches here."""
+    vdd = spice.corner(corner)["vdd"]
+    therm = " ".join(f"therm{k}" for k in range(15, -1, -1))
+    names = ["rx_pi", "rx_bias", "rx_clkbuf"] + (["rx_deser"] if deser else [])
+    if deser:
+        words = " ".join(f"{kind}_w{k}" for kind in ("hi", "lo", "err") for k in range(15, -1, -1))
+        aon = ["* deserialiser on ck_aon with 40 um of wire, data held low",
+               "Cwaon ck_aon 0 {8f*wire_scale}",
+               f"Xdeser {' '.join(['0'] * 12)} ck_aon en {words} clk_1g vdd 0 rx_deser",
+               "Cdiv clk_1g 0 2f"]
+    else:
+        aon = ["Caon ck_aon 0 12f"]
+    return [spice.header(corner), ".param wire_scale=1", spice.cells(names),
+            f"Vsup vdd 0 {vdd}", f"Vpi vdd_pi 0 {vdd}", f"Ven en 0 {vdd}",
+            "* bench reference into rx_bias, which feeds the PI as in the slice",
+            f"Iref vdd iref {IREF}", "Rref vdd iref 1meg",
+            "Xbias iref ctle_ib pi_ib1 pi_ib0 " + " ".join(f"dac{k}" for k in range(11, -1, -1)) + " vdd 0 rx_bias",
+            "* the other bias outputs into resistors near their working voltage",
+            "Rctle ctle_ib 0 10k",
+            *[f"Rdac{k} dac{k} 0 10k" for k in range(12)],
+            "Rpi1 pi_ib1 0 10k",
+            "Vib pi_ib0 ibias 0",
+            f"Xpi ckip ckin ckqp ckqn quad1 quad0 {therm} outp outn ibias en vdd_pi 0 rx_pi",
+            "* 20 um to the buffer",
+            "Cwp outp 0 {4f*wire_scale}", "Cwn outn 0 {4f*wire_scale}",
+            "Xbuf outp outn ck ckb ck_aon en vdd 0 rx_clkbuf",
+            "* lumped slicer clock loads",
+            "Cck ck 0 12f", "Cckb ckb 0 12f", *aon]
+
+
+def sweep_deck(corner, codes):
+    vdd = spice.corner(corner)["vdd"]
+    stop = schedule(codes)[-1] + HOLD
+    lines = ["* rx_pi code sweep", *fixture(corner), *code_sources(codes, vdd)]
+    lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
+    lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
+    lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
+    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
+              "wrdata sweep.txt v(outp)-v(outn) v(ckip)-v(ckin) i(Vpi) i(Vib) (v(outp)+v(outn))/2",
+              "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def boundary_codes(boundary, steps=BOUNDARY_STEPS):
+    """The codes below and at a boundary, alternating, starting below."""
+    below, at = (boundary - 1) % CODES, boundary % CODES
+    return [below if index % 2 == 0 else at for index in range(steps + 1)]
+
+
+def boundary_deck(corner, boundary):
+    vdd = spice.corner(corner)["vdd"]
+    codes = boundary_codes(boundary)
+    starts = [0.0] + [BOUNDARY_LEAD + BOUNDARY_HOLD * (index - 1) for index in range(1, len(codes))]
+    stop = starts[-1] + BOUNDARY_HOLD
+    lines = [f"* rx_pi quadrant boundary {boundary} with skewed control lines", *fixture(corner, deser=True),
+             *code_sources(codes, vdd, starts, SKEW)]
+    lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
+    lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
+    lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
+    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
+              "wrdata boundary.txt v(ck_aon) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_faults(time, wave, level, period, start, tolerance):
+    """Extra and missing rising edges of a clock after start, from its edge spacing.
+
+    A spacing shorter than period - tolerance counts as an extra edge, and each whole period
+    beyond period + tolerance counts as a missing one.
+    """
+    edges = crossings(time, np.asarray(wave, float) - level)
+    edges = edges[edges >= start]
+    if len(edges) < 2:
+        raise MeasurementError(f"{len(edges)} rising edges after {start * 1e12:.0f} ps, at least two needed")
+    spacing = np.diff(edges)
+    extra = int(np.sum(spacing < period - tolerance))
+    missing = int(np.sum(np.where(spacing > period + tolerance, np.round(spacing / period) - 1, 0)))
+    return extra, missing, float(np.min(spacing)), float(np.max(spacing))
+
+
+def boundaries(corner, folder=None):
+    """Extra and missing edges of ck_aon and clk_1g over every quadrant boundary and the wrap."""
+    folder = folder_for(corner, folder)
+    vdd = spice.corner(corner)["vdd"]
+    found = {}
+    for boundary in (16, 32, 48, 0):
+        spice.run(boundary_deck(corner, boundary), folder, f"boundary{boundary}")
+        waves = spice.read_wrdata(folder / "boundary.txt", ["aon", "div"])
+        time = waves["aon"][0]
+        found[boundary] = {"aon": edge_faults(time, waves["aon"][1], vdd / 2, PERIOD, BOUNDARY_CHECK, 0.2 * PERIOD),
+                           "div": edge_faults(time, waves["div"][1], vdd / 2, 4 * PERIOD, BOUNDARY_CHECK, 0.2 * PERIOD)}
+    return found
+
+
+def input_deck(corner, code=0, frequency=4e9):
+    """Input capacitance of each clock pin at its common mode, from the admittance at 4 GHz."""
+    vdd = spice.corner(corner)["vdd"]
+    middle = (HIGH + LOW) / 2
+    lines = ["* rx_pi clock input capacitance", *fixture(corner), *code_sources([code], vdd)]
+    lines += [f"V{name} {name} 0 dc {middle} ac 0" for name in INPUTS]
+    lines += [".control"]
+    for name in INPUTS:
+        lines += [f"alter V{name} ac = 1", f"ac lin 1 {frequency:.4g} {frequency:.4g}",
+                  f"let cin_{name} = -imag(i(V{name})) / (2 * pi * {frequency:.4g})",
+                  f"print cin_{name}", f"alter V{name} ac = 0"]
+    lines += ["echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(time, value, rising=True):
+    """Zero crossings of value in one direction, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.size < 2 or time.shape != value.shape:
+        raise MeasurementError("waveform is empty or ragged")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    above = value >= 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = -value[index] / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def delay(time, out, ref, window, period=PERIOD):
+    """Rising output crossing after the rising reference crossing, in [0, period)."""
+    start, stop = window
+    found = []
+    for name, wave in (("output", out), ("reference", ref)):
+        edges = crossings(time, wave)
+        edges = edges[(edges >= start) & (edges < stop)]
+        if len(edges) != 1:
+            raise MeasurementError(f"{name}: {len(edges)} rising crossings in the window, one expected")
+        found.append(edges[0])
+    return (found[0] - found[1]) % period
+
+
+def unwrap(delays, period):
+    """Delays over the codes made continuous, each step taken in (-period/2, period/2]."""
+    delays = np.asarray(delays, float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("need at least two finite delays")
+    steps = np.diff(delays)
+    steps = steps - period * np.round(steps / period)
+    return np.concatenate([[delays[0]], delays[0] + np.cumsum(steps)])
+
+
+def linearity(delays, period):
+    """Monotonic flag, largest step and best-fit INL of a full-circle sweep, in the unit of delays.
+
+    The step from the last code back to the first (the wrap) counts as a step, and the
+    sweep must close on exactly one period. INL is taken against the least-squares line.
+    """
+    delays = np.asarray(delays, float)
+    phase = unwrap(delays, period)
+    closing = phase[0] + period - phase[-1]
+    closing -= period * np.round((closing - period / len(delays)) / period)
+    steps = np.append(np.diff(phase), closing)
+    if abs(np.sum(steps) - period) > 1e-9 * period:
+        raise MeasurementError("the sweep does not close on one period")
+    codes = np.arange(len(phase))
+    slope, offset = np.polyfit(codes, phase, 1)
+    inl = phase - (slope * codes + offset)
+    return {"monotonic": int(np.all(steps > 0)), "max_step": float(np.max(steps)),
+            "min_step": float(np.min(steps)), "inl": float(np.max(np.abs(inl))), "phase": phase, "steps": steps}
+
+
+def settled(first, last, period=PERIOD):
+    """The same code measured at the start and the end of a sweep must agree within SETTLED_PS."""
+    drift = abs(first - last) % period
+    drift = min(drift, period - drift)
+    if not drift <= SETTLED_PS * 1e-12:
+        raise MeasurementError(f"one code measured {drift * 1e12:.2f} ps apart at the start and the end")
+
+
+def swing(out):
+    """Peak-to-peak differential swing over the record."""
+    out = np.asarray(out, float)
+    if out.size < 2:
+        raise MeasurementError("waveform is empty")
+    return float(np.max(out) - np.min(out))
+
+
+def folder_for(corner, folder=None):
+    if folder:
+        return Path(folder).resolve()
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return ROOT / "build" / "run" / "pi" / corner
+
+
+def sweep(corner, folder=None, codes=None):
+    """Per code: delay (s), differential swing (V), supply current with bias (A) and output common mode (V).
+
+    The codes are stepped in one transient, each held for two periods and measured in the second.
+    The sweep ends on its first code again, and the two delays of that code must agree.
+    """
+    codes = list(range(CODES)) if codes is None else list(codes)
+    sequence = codes + [codes[0]]
+    folder = folder_for(corner, folder)
+    spice.run(sweep_deck(corner, sequence), folder, "sweep")
+    waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
+    time, out = waves["out"]
+    ref = waves["ref"][1]
+    supply = -(waves["isup"][1] - waves["ibias"][1])
+    starts = schedule(sequence)
+    ends = starts[1:] + [starts[-1] + HOLD]
+    found = []
+    for index in range(len(sequence)):
+        window = (ends[index] - PERIOD, ends[index])
+        keep = (time >= window[0]) & (time < window[1])
+        found.append((delay(time, out, ref, window), swing(out[keep]), float(np.mean(supply[keep])),
+                      float(np.mean(waves["cm"][1][keep]))))
+    settled(found[0][0], found[-1][0])
+    return {code: found[index] for index, code in enumerate(codes)}
+
+
+def code_delays(corner, folder=None):
+    """Output delay after the I input crossing at each of the 64 codes in ps, unwrapped from code 0."""
+    found = sweep(corner, folder)
+    return list(unwrap([found[code][0] * 1e12 for code in range(CODES)], PERIOD * 1e12))
+
+
+def input_capacitance(corner, folder=None):
+    folder = folder_for(corner, folder)
+    values = spice.measures(spice.run(input_deck(corner), folder, "input"))
+    missing = [name for name in INPUTS if f"cin_{name}" not in values]
+    if missing:
+        raise MeasurementError(f"no input capacitance for {', '.join(missing)}")
+    return {name: values[f"cin_{name}"] for name in INPUTS}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--folder")
+    parser.add_argument("--inputs", action="store_true", help="also print the clock input capacitance")
+    parser.add_argument("--boundaries", action="store_true",
+                        help="step across the quadrant boundaries and the wrap and check ck_aon and clk_1g")
+    args = parser.parse_args()
+
+    if args.boundaries:
+        found = boundaries(args.corner, args.folder)
+        for clock in ("aon", "div"):
+            print(f"pi.{clock}_extra_edges = {sum(one[clock][0] for one in found.values())}")
+            print(f"pi.{clock}_missing_edges = {sum(one[clock][1] for one in found.values())}")
+            print(f"pi.{clock}_spacing_min_ps = {min(one[clock][2] for one in found.values()) * 1e12:.2f}")
+            print(f"pi.{clock}_spacing_max_ps = {max(one[clock][3] for one in found.values()) * 1e12:.2f}")
+        return 0
+
+    by_code = sweep(args.corner, args.folder)
+    found = [by_code[code] for code in range(CODES)]
+    delays = np.array([one[0] for one in found]) * 1e12
+    figures = linearity(delays, PERIOD * 1e12)
+    vdd = spice.corner(args.corner)["vdd"]
+    swings = [one[1] / 2 for one in found]
+    levels = [one[3] for one in found]
+
+    print(f"pi.monotonic = {figures['monotonic']}")
+    print(f"pi.max_step_ps = {figures['max_step']:.3f}")
+    print(f"pi.min_step_ps = {figures['min_step']:.3f}")
+    print(f"pi.inl_ps = {figures['inl']:.3f}")
+    print(f"pi.delay_ps = {delays[0]:.3f}")
+    print(f"pi.supply_mw = {max(one[2] for one in found) * vdd * 1e3:.4f}")
+    print(f"pi.swing_se_min_mv = {min(swings) * 1e3:.1f}")
+    print(f"pi.swing_se_max_mv = {max(swings) * 1e3:.1f}")
+    print(f"pi.common_mode_min_v = {min(levels):.4f}")
+    print(f"pi.common_mode_max_v = {max(levels):.4f}")
+    if args.inputs:
+        for name, value in input_capacitance(args.corner, args.folder).items():
+            print(f"pi.cin_{name}_ff = {value * 1e15:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,306 @@
+"""rx_slicer testbench: threshold DAC, offset, clock to q, power and input capacitance."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lane import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "run" / "slicer"
+KIT_CDL = spice.KIT_NETLIST.with_suffix(".cdl")
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+
+PERIOD = 250e-12
+EDGE = 15e-12
+CLOCK_AT = 100e-12
+CLOCK_OHM = 100
+# a third of the 30 um slicer clock wire
+CLOCK_WIRE = 2e-15
+SOURCE_OHM = 50
+CODE_OHM = 1e3
+IBIAS = 10e-6
+IBIAS_SHUNT = 1e6
+STEP = 1e-12
+COMMON_MODE = {"tt": 0.45, "ss": 0.40, "ff": 0.50}
+MAGNITUDE_MAX = 127
+
+CODES = (0, 32, 64, 96, MAGNITUDE_MAX, -64, -MAGNITUDE_MAX)
+SEARCH_SPAN = (-0.6, 0.6)
+SEARCH_LEVELS = 10
+SEARCH_STAGES = 4
+# The DAC branches of the unused sign settle over the first cycles after the operating point,
+# so the first decisions of each run are dropped.
+SETTLE_CYCLES = 3
+
+OVERDRIVES = (0.022, 0.001)
+TOGGLE_CYCLES = 8
+# a data slicer near D/2
+POWER_CODE = 37
+CAP_HZ = 1e9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def code_bits(code):
+    """thr[7] .. thr[0] for a signed code: sign first, then the magnitude."""
+    if int(code) != code or abs(code) > MAGNITUDE_MAX:
+        raise BenchError(f"threshold code {code} is outside -{MAGNITUDE_MAX} to {MAGNITUDE_MAX}")
+    magnitude = abs(int(code))
+    return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def flop_subcircuit():
+    """The kit flip-flop from the PDK's CDL, with BSIM-CMG instances in place of its M devices."""
+    if not KIT_CDL.exists():
+        raise BenchError(f"kit netlist {KIT_CDL} is missing")
+    found = re.search(rf"(?ims)^\.subckt\s+{FLOP}\s.*?^\.ends", KIT_CDL.read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{FLOP} is not in {KIT_CDL}")
+    device = re.compile(r"(?im)^M(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(\S+)\s+w=\S+\s+l=(\S+)\s+nfin=(\d+)\s*$")
+    text, count = device.subn(r"N\1 \2 \3 l=\4 nfin=\5 nf=1", found.group(0))
+    if count == 0 or re.search(r"(?im)^M", text):
+        raise BenchError(f"{FLOP}: devices not converted")
+    return text + "\n"
+
+
+def staircase(levels, common_mode, side):
+    """PWL text for one input: level k is held around the k-th rising clock edge."""
+    points = [(0.0, levels[0])]
+    for k, level in enumerate(levels):
+        change = CLOCK_AT + EDGE / 2 + (k - 0.5) * PERIOD
+        if k:
+            points += [(change, levels[k - 1]), (change + EDGE, level)]
+    points.append((CLOCK_AT + len(levels) * PERIOD, levels[-1]))
+    return " ".join(f"{t * 1e12:.2f}p {common_mode + side * v / 2:.6f}" for t, v in points)
+
+
+def edges(count):
+    """Times of the clock source's rising 50 % points."""
+    return CLOCK_AT + EDGE / 2 + PERIOD * np.arange(count)
+
+
+def deck(corner, slicers, cycles, probes=(), extra=""):
+    """One transient with a slicer instance for each (code, differential levels) pair."""
+    common_mode = COMMON_MODE[corner]
+    lines = [f"* rx_slicer bench, {corner}", spice.header(corner), ".param wire_scale=1",
+             spice.cells(["rx_slicer"]), flop_subcircuit(),
+             "Vbench bench 0 {vdd}",
+             f"Vck ck0 0 PULSE(0 {{vdd}} {CLOCK_AT * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
+             f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
+             f"Vckb ckb0 0 PULSE(0 {{vdd}} {(CLOCK_AT + PERIOD / 2) * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
+             f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
+             f"Ren bench en {CODE_OHM}"]
+    for k, (code, levels) in enumerate(slicers):
+        if len(levels) > cycles:
+            raise BenchError(f"slicer {k}: {len(levels)} levels for {cycles} cycles")
+        bits = code_bits(code)
+        thr = " ".join(f"t{k}_{7 - j}" for j in range(8))
+        lines += [f"Vdd{k} vdd{k} 0 {{vdd}}",
+                  f"Vp{k} sp{k} 0 PWL({staircase(levels, common_mode, 1)})",
+                  f"Vn{k} sn{k} 0 PWL({staircase(levels, common_mode, -1)})",
+                  f"Rp{k} sp{k} inp{k} {SOURCE_OHM}", f"Rn{k} sn{k} inn{k} {SOURCE_OHM}",
+                  f"Rck{k} ck0 clk{k} {CLOCK_OHM}", f"Cck{k} clk{k} 0 {CLOCK_WIRE}",
+                  f"Rckb{k} ckb0 ckb{k} {CLOCK_OHM}",
+                  f"Ib{k} vdd{k} ibias{k} {IBIAS}", f"Rib{k} vdd{k} ibias{k} {IBIAS_SHUNT}"]
+        lines += [f"Rt{k}_{7 - j} {'bench' if bit else '0'} t{k}_{7 - j} {CODE_OHM}" for j, bit in enumerate(bits)]
+        lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 rx_slicer",
+                  f"Xff{k} ckb{k} q{k} qn{k} bench 0 {FLOP}"]
+    stop = CLOCK_AT + cycles * PERIOD
+    vectors = " ".join(f"v(q{k})" for k in range(len(slicers))) + " " + " ".join(probes)
+    lines += [extra, ".control", f"tran {STEP * 1e12}p {stop * 1e12:.1f}p",
+              f"wrdata waves.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decisions(t, q, instants, vdd, delay=0.8 * PERIOD):
+    """The slicer's decision after each clock edge, read from q just before the next one."""
+    t = np.asarray(t, dtype=float)
+    q = np.asarray(q, dtype=float)
+    if t.ndim != 1 or t.shape != q.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise BenchError("q: malformed waveform")
+    when = np.asarray(instants, dtype=float) + delay
+    if when.size == 0 or when[-1] > t[-1] or when[0] < t[0]:
+        raise BenchError("q: the record does not cover every decision")
+    level = np.interp(when, t, q)
+    if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+        raise BenchError("q: a decision is not at a logic level")
+    return (level > vdd / 2).astype(int)
+
+
+def bracket(levels, bits):
+    """The two neighbouring levels between which the decision turns from 0 to 1."""
+    levels = np.asarray(levels, dtype=float)
+    bits = np.asarray(bits)
+    if levels.shape != bits.shape or levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise BenchError("levels must rise, one decision each")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise BenchError("decisions other than 0 and 1")
+    if bits[0] != 0 or bits[-1] != 1:
+        raise BenchError(f"threshold outside {levels[0] * 1e3:.2f} to {levels[-1] * 1e3:.2f} mV")
+    if np.any(np.diff(bits) < 0):
+        raise BenchError("decisions do not rise monotonically with the input")
+    first = int(np.argmax(bits))
+    return levels[first - 1], levels[first]
+
+
+def dac_figures(thresholds):
+    """Offset, worst step and smaller full-scale reach from thresholds in volts keyed by code."""
+    needed = {0, MAGNITUDE_MAX, -MAGNITUDE_MAX}
+    if not needed <= set(thresholds):
+        raise BenchError(f"thresholds missing at codes {sorted(needed - set(thresholds))}")
+    codes = sorted(thresholds)
+    values = np.array([thresholds[c] for c in codes])
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a threshold is not finite")
+    slopes = np.diff(values) / np.diff(codes)
+    if np.any(slopes <= 0):
+        raise BenchError("threshold does not rise with the code")
+    return {"offset_mv": 1e3 * thresholds[0], "dac_step_mv": 1e3 * slopes.max(),
+            "dac_range_mv": 1e3 * min(thresholds[MAGNITUDE_MAX], -thresholds[-MAGNITUDE_MAX])}
+
+
+def crossings(t, v, level, rising):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) if rising else (v[:-1] >= 0) & (v[1:] < 0))[0]
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def clock_to_q(t, clock, q, vdd, skip=2):
+    """Worst delay from a rising clock to the q transition that follows, both q edges counted."""
+    starts = crossings(t, clock, vdd / 2, True)[skip:]
+    ends = np.sort(np.concatenate([crossings(t, q, vdd / 2, True), crossings(t, q, vdd / 2, False)]))
+    if starts.size < 2:
+        raise BenchError("fewer than two clock edges")
+    delays = []
+    for start in starts[:-1]:
+        after = ends[ends > start]
+        if after.size == 0 or after[0] > start + PERIOD:
+            raise BenchError(f"q did not change within a period of the edge at {start * 1e12:.1f} ps")
+        delays.append(after[0] - start)
+    return max(delays)
+
+
+def mean_power(t, current, vdd, start, periods):
+    """Supply power averaged over whole clock periods from start."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    stop = start + periods * PERIOD
+    if periods < 1 or t[0] > start or t[-1] < stop:
+        raise BenchError("the record does not cover the averaging window")
+    grid = np.linspace(start, stop, 200 * periods + 1)
+    return -vdd * np.trapezoid(np.interp(grid, t, current), grid) / (stop - start)
+
+
+def search(corner, codes, folder):
+    """Input-referred thresholds in volts by a staircase narrowed over a few runs, all codes at once."""
+    folder = Path(folder).resolve()
+    windows = {code: SEARCH_SPAN for code in codes}
+    vdd = spice.corner(corner)["vdd"]
+    for stage in range(SEARCH_STAGES):
+        slicers = []
+        for code in codes:
+            low, high = windows[code]
+            levels = np.linspace(low, high, SEARCH_LEVELS)
+            slicers.append((code, np.concatenate([[levels[0]] * SETTLE_CYCLES, levels])))
+        cycles = SETTLE_CYCLES + SEARCH_LEVELS + 1
+        spice.run(deck(corner, slicers, cycles), folder, f"search{stage}")
+        waves = spice.read_wrdata(folder / "waves.txt", [f"q{k}" for k in range(len(codes))])
+        for k, (code, levels) in enumerate(slicers):
+            t, q = waves[f"q{k}"]
+            bits = decisions(t, q, edges(len(levels)), vdd)[SETTLE_CYCLES:]
+            low, high = bracket(levels[SETTLE_CYCLES:], bits)
+            margin = 0.2 * (high - low)
+            windows[code] = (low - margin, high + margin)
+    return {code: sum(windows[code]) / 2 for code in codes}
+
+
+def dac_step(corner, folder):
+    """Worst input-referred DAC step in mV per code."""
+    return dac_figures(search(corner, CODES, folder))["dac_step_mv"]
+
+
+def toggling(threshold, overdrive):
+    return [threshold + (overdrive if k % 2 == 0 else -overdrive) for k in range(TOGGLE_CYCLES)]
+
+
+def timing_and_power(corner, thresholds, folder):
+    """Clock to q at each overdrive about the code-0 threshold, and power at a data slicer's code."""
+    vdd = spice.corner(corner)["vdd"]
+    codes = sorted(thresholds)
+    power_threshold = float(np.interp(POWER_CODE, codes, [thresholds[c] for c in codes]))
+    slicers = [(0, toggling(thresholds[0], overdrive)) for overdrive in OVERDRIVES]
+    slicers.append((POWER_CODE, toggling(power_threshold, OVERDRIVES[0])))
+    probes = ["v(clk0)", "v(clk1)"] + [f"i(vdd{k})" for k in range(len(slicers))]
+    spice.run(deck(corner, slicers, TOGGLE_CYCLES, probes), folder, "toggle")
+    names = [f"q{k}" for k in range(len(slicers))] + ["clk0", "clk1"] + [f"idd{k}" for k in range(len(slicers))]
+    waves = spice.read_wrdata(Path(folder) / "waves.txt", names)
+    for k, (_, levels) in enumerate(slicers):
+        t, q = waves[f"q{k}"]
+        expected = (np.array(levels) > thresholds[0] if k < 2 else np.array(levels) > power_threshold).astype(int)
+        if not np.array_equal(decisions(t, q, edges(TOGGLE_CYCLES - 1), vdd), expected[:-1]):
+            raise BenchError(f"slicer {k} decided wrongly while toggling")
+    figures = {}
+    for k, overdrive in enumerate(OVERDRIVES):
+        t, clock = waves[f"clk{k}"]
+        name = "clk_to_q_ps" if k == 0 else f"clk_to_q_{overdrive * 1e3:.0f}mv_ps"
+        figures[name] = 1e12 * clock_to_q(t, clock, waves[f"q{k}"][1], vdd)
+    t, current = waves[f"idd{len(OVERDRIVES)}"]
+    figures["power_uw"] = 1e6 * mean_power(t, current, vdd, CLOCK_AT + 2 * PERIOD, TOGGLE_CYCLES - 3)
+    return figures
+
+
+def input_cap(corner, folder):
+    """Largest input capacitance of one side, precharging and evaluating, from the ac current at 1 GHz."""
+    common_mode = COMMON_MODE[corner]
+    found = []
+    for name, clock in (("precharge", 0), ("evaluate", 1)):
+        text = "\n".join([
+            f"* rx_slicer input capacitance, {corner}", spice.header(corner), ".param wire_scale=1",
+            spice.cells(["rx_slicer"]), flop_subcircuit(),
+            "Vdd vdd 0 {vdd}", f"Vck clk 0 {{{clock}*vdd}}", "Ven en 0 {vdd}",
+            f"Vp inp 0 dc {common_mode + 0.025} ac 1", f"Vn inn 0 dc {common_mode - 0.025}",
+            f"Ib vdd ibias {IBIAS}", "Vckb ckb 0 0",
+            " ".join(["X1 inp inn clk"] + ["0"] * 8 + ["ibias en q qb vdd 0 rx_slicer"]),
+            f"Xff ckb q qn vdd 0 {FLOP}",
+            ".control", f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+            f"let cin = abs(imag(i(vp))) / (2 * pi * {CAP_HZ:g})", "print cin",
+            "echo ngspice_done", ".endc", ".end"])
+        log = spice.run(text + "\n", folder, f"cap_{name}")
+        value = spice.measures(log).get("cin")
+        if value is None or not value > 0:
+            raise BenchError(f"{name}: no input capacitance printed")
+        found.append(value)
+    return 1e15 * max(found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--folder", type=Path)
+    args = parser.parse_args(argv)
+    if args.corner not in COMMON_MODE:
+        raise SystemExit(f"no common mode for corner {args.corner}")
+    folder = (args.folder or RUNS / args.corner).resolve()
+    try:
+        thresholds = search(args.corner, CODES, folder / "search")
+        for code in sorted(thresholds):
+            print(f"threshold at code {code:+d}: {thresholds[code] * 1e3:.2f} mV")
+        figures = dac_figures(thresholds)
+        figures.update(timing_and_power(args.corner, thresholds, folder / "toggle"))
+        figures["input_cap_ff"] = input_cap(args.corner, folder / "cap")
+    except (BenchError, spice.SimulationError) as error:
+        print(f"slicer bench failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"slicer.{key} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each entry is a design that did not work on the way, with its cause and the fix.
+
+Channel ladder impedance
+------------------------
+
+The whole 16 dB was first put into a short ladder (24 cells of 3 ps). The skin-effect cells added
+inductance and the dielectric branches added capacitance that were large against the cell's own,
+so the ladder sat at 36 to 40 ohm from 1 to 32 GHz and S21 rippled. Each cell's own L and C are now
+trimmed so that the cell is 50 ohm at 8 GHz with its loss branches in place, which needs about
+160 ps of delay in the ladder (32 cells of 5 ps). The ladder is now 49.7 to 52 ohm from 1 to 32 GHz.
+The first trim subtracted the cell's own L and C together with the branches and left both
+negative; the trim is now computed from the loss branches alone.
+
+Coupling capacitor charged to the first bit
+-------------------------------------------
+
+A PWL source that started at the level of its first bit charged the 100 nF board coupling
+capacitors to that level. With a 10 us time constant this left half the differential swing as an
+offset on the received data for the whole run. Data sources now start at the midpoint, and the
+pulse source starts at its settled low level.
+
+Clock buffer operating point
+----------------------------
+
+Every stage of ``rx_clkbuf`` rests at its trip point, so ngspice needs gmin stepping to find the
+operating point. Gmin stepping then failed on load stand-ins whose drain, source and bulk were
+tied together, and on a gate-only dummy inside the block. Every stand-in and dummy is now a
+working circuit, and the block bench starts from a 200 ps supply ramp.
+
+Clock buffer duty settling
+--------------------------
+
+The first self-bias of 100 kohm with 50 fF had a 5 ns time constant, and the duty cycle was
+still 52 % after 4 ns. 50 kohm with 20 fF settles in about 2 ns and keeps the input near 3 fF.
+
+Relative run folder
+-------------------
+
+A relative run folder gave ngspice a relative start-up folder, but ngspice runs inside the run
+folder, so the device model never loaded ("Unknown model type bsimcmg_va"). Run folders are now
+made absolute before ngspice starts.
+
+CTLE peaking capped by its code switches
+----------------------------------------
+
+The first cut's 16-fin capacitor switches had about 330 ohm on (an lvt fin is about 5.3 kohm at
+0.7 V of gate drive), which capped the peaking at 3.7 dB. The switches were resized to about
+100 ohm for each unit capacitor, so Ron C is near 8 ps.
+
+CTLE tails shunting the degeneration
+------------------------------------
+
+The tails ran at 0.12 V drain-source, where their output resistance shunted the degeneration and
+gave -3.9 dB of DC gain instead of about -7 dB. The termination tap was raised to 0.6 V and the
+tails run at lower current density.
+
+Coupling capacitors twice in the CTLE testbench
+-----------------------------------------------
+
+The CTLE testbench first added its own 10 nF coupling capacitors in series with the channel
+model's 100 nF, which left a floating node and a NaN operating point. The channel model holds the
+coupling and pin capacitors, so testbenches add none.
+
+Noise analysis input
+--------------------
+
+``.noise`` aborts unless its input source has an AC value, and dividing by ``frequency`` in an AC
+analysis makes a complex vector that breaks ``wrdata`` columns, so ``real(frequency)`` is used.
+
+Long port lists lost by the netlister
+-------------------------------------
+
+xschem wraps a long ``.subckt`` line onto ``+`` continuation lines, and the netlister read ports
+from the first line only, so it failed on ``rx_bias`` with "a leaf needs a vss port". The
+netlister now joins continuation lines before it reads the ports.
+
+Interpolator clock inputs off bias at start
+-------------------------------------------
+
+Bench clocks that started at static levels left the AC-coupled inputs of ``rx_clkbuf`` off bias,
+which gave a 3.8 ps difference between codes 0 and 32 that lasted nanoseconds. Every clock line
+now starts at its common mode and begins toggling after the operating point.
+
+Interpolator phase curve with one pole
+--------------------------------------
+
+A single RC pole at the mixing node gave a strongly S-shaped phase curve, with 14 ps steps and
+10 ps of INL. Unit weights can't correct it at mid-quadrant, because codes 8 and 24 share a
+thermometer state. Two poles, near 70 ps and 25 ps, fixed it.
+
+Interpolator unit gate drive
+----------------------------
+
+A 1-fin lvt PMOS passing the 0.36 V mirror voltage to the unit gates settled too slowly, and a
+code still drifted by 0.4 ps after two periods. A 2-fin slvt PMOS fixed it.
+
+Interpolator weights fitted at one corner
+-----------------------------------------
+
+Unit weights fitted at the typical corner alone gave a 7.6 ps largest step at the fast corner,
+where the passive spread shortens the poles by 28 %. Fitting the weights on all three corners
+together brought it to 5.55 ps.
+
+Deserialiser on the kit's flip-flops
+------------------------------------
+
+The first ``rx_deser`` used 98 of the kit's flip-flops. The kit's cell netlists are extracted
+layouts, about 48,000 nodes for the block, and their operating point failed with ngspice's default
+solver. Even with the kit's unextracted cells the block took 2.2 CPU minutes for each simulated
+nanosecond, far beyond what a 22 ns lane can afford, and a 5 ps or 2 ps largest time step stopped
+with "timestep too small". The block now uses its own flip-flops, and the word register is clocked
+by ``clk_1g`` itself instead of through load-enable multiplexers.
+
+Waveform memory
+---------------
+
+Without ``save``, ngspice kept every node of the deserialiser testbench and grew to 2.9 GB.
+Testbenches save only the vectors they write out.

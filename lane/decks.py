@@ -1,0 +1,213 @@
+"""ngspice decks around rx_slice: the bench transmitter, channel, clocks and reference."""
+import re
+from pathlib import Path
+
+from lane import picode, prbs, spice
+
+UI = prbs.UI
+PERIOD = 4 * UI
+CLOCK_HIGH = 0.7
+CLOCK_LOW = 0.4
+CLOCK_EDGE = 20e-12
+CLOCK_SOURCE_OHMS = 100
+CLOCK_START = 50e-12
+TX_OHMS = 50
+IREF = 20e-6
+IREF_SHUNT = 1e6
+SLICE = spice.ROOT / "spice" / "rx_slice.sp"
+CHANNEL = spice.ROOT / "spice" / "channel.sp"
+TYPES = ("hi", "lo", "err")
+DATA_COMMON = 0.45
+CTLE_OUTPUT_OHMS = 180
+
+
+def slice_ports():
+    text = re.sub(r"\n\+", " ", SLICE.read_text())
+    found = re.search(r"(?im)^\.subckt\s+rx_slice\s+(.*)$", text)
+    if not found:
+        raise spice.SimulationError(f"{SLICE}: no .subckt rx_slice")
+    return found[1].split()
+
+
+def flat(node):
+    """A node name that ngspice's vector expressions accept: err[0] becomes err_0."""
+    return re.sub(r"\[(\d+)\]", r"_\1", node)
+
+
+def bus_levels(name, value, width):
+    return {f"{name}[{bit}]": (value >> bit) & 1 for bit in range(width)}
+
+
+class Codes:
+    """Static control codes of one lane run: CTLE code, I interpolator code and slicer thresholds."""
+
+    def __init__(self, ctle, pi, thresholds, q_offset=16):
+        self.ctle, self.pi, self.thresholds, self.q_offset = ctle, pi, thresholds, q_offset
+
+    def levels(self):
+        levels = bus_levels("ctle_code", self.ctle, 3)
+        for suffix, code in (("i", self.pi), ("q", (self.pi + self.q_offset) % 64)):
+            quad1, quad0, therm = picode.code_to_controls(code)
+            levels[f"quad_{suffix}[1]"], levels[f"quad_{suffix}[0]"] = quad1, quad0
+            levels.update({f"therm_{suffix}[{line}]": bit for line, bit in enumerate(therm)})
+        for kind in TYPES:
+            for phase, code in enumerate(self.thresholds[kind]):
+                levels.update(bus_levels(f"thr_{kind}{phase}", code, 8))
+        return levels
+
+    def describe(self):
+        return {"ctle_code": self.ctle, "pi_code": self.pi,
+                **{f"thr_{kind}": list(self.thresholds[kind]) for kind in TYPES}}
+
+
+def instance(codes, enabled=True, awake=True):
+    """The rx_slice instance with code inputs tied to vdd or ground and every other port on its own net."""
+    levels = codes.levels()
+    levels.update({"en": int(enabled), "awake": int(awake)})
+    nodes = []
+    for port in slice_ports():
+        if port in levels:
+            nodes.append("vdd" if levels[port] else "0")
+        elif port == "vss":
+            nodes.append("0")
+        else:
+            nodes.append(flat(port))
+    missing = set(levels) - set(slice_ports())
+    if missing:
+        raise spice.SimulationError(f"rx_slice has no port {sorted(missing)[0]}")
+    return "xslice " + " ".join(nodes) + " rx_slice"
+
+
+def clock_sources(stop, running=True):
+    """Quadrature CML clocks from the bench, 100 ohm a line. Q lags I by one UI.
+
+    Every line starts at the common mode and the first edge comes at CLOCK_START, so the
+    operating point leaves the clock buffers' coupled inputs at their own bias.
+    """
+    middle = (CLOCK_HIGH + CLOCK_LOW) / 2
+    lines = []
+    for name, delay, invert in (("ckip", 0, False), ("ckin", 0, True), ("ckqp", UI, False), ("ckqn", UI, True)):
+        if running:
+            level = CLOCK_LOW if invert else CLOCK_HIGH
+            first = CLOCK_START + delay + CLOCK_EDGE / 2
+            points = [(0.0, middle), (CLOCK_START + delay, middle), (first, level)]
+            time = first
+            while time < stop:
+                time += PERIOD / 2 - CLOCK_EDGE
+                points.append((time, level))
+                level = CLOCK_HIGH + CLOCK_LOW - level
+                time += CLOCK_EDGE
+                points.append((time, level))
+            wave = "pwl(" + " ".join(f"{t:.5e} {v:.3f}" for t, v in points) + ")"
+        else:
+            wave = f"dc {middle}"
+        lines.append(f"v{name} {name}_src 0 {wave}")
+        lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHMS}")
+    return lines
+
+
+def clock_rise(k=0):
+    """The bench's ckip crossing of its mid level in cycle k."""
+    return CLOCK_START + k * PERIOD
+
+
+def transmitter(source_text, channel=True):
+    lines = [source_text.rstrip(), f"rtxp txp_src txp {TX_OHMS}", f"rtxn txn_src txn {TX_OHMS}"]
+    if channel:
+        lines.append("xchannel txp txn padp padn channel")
+    else:
+        lines += ["cpadp txp padp 100n", "cpadn txn padn 100n"]
+    return lines
+
+
+def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, awake=True, step=2.5e-12, title="lane"):
+    includes = [f".include {SLICE}"] + ([f".include {CHANNEL}"] if channel else [])
+    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", spice.cells().rstrip(), *includes,
+            "vsupply vdd 0 {vdd}",
+            f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
+            *clock_sources(stop, clocks), *transmitter(source_text, channel), instance(codes, awake=awake),
+            f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def read_waves(folder, count):
+    """The columns that wrdata wrote with a single time scale: time first, then one per vector."""
+    import numpy as np
+    path = Path(folder) / "waves.dat"
+    if not path.exists():
+        raise spice.SimulationError(f"{path}: no waveform file")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != count + 1 or len(names) != count + 1:
+        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {count + 1}")
+    return data
+
+
+def front_deck(corner, ctle_code, source_text, stop, saves, step=2.5e-12, title="channel and ctle pulse"):
+    """Channel, termination, CTLE and bias with the idle slicer row as the CTLE's load.
+
+    The clock path and deserialiser are left out because they hold still while the slicers are
+    idle and would only slow the run. The wiring and wire loads are those of rx_slice.
+    """
+    code = bus_levels("code", ctle_code, 3)
+    code_nodes = " ".join("vdd" if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
+    dac = " ".join(f"dac_ib[{k}]" for k in range(11, -1, -1))
+    slicers = [f"xslicer{k} outp outn 0 0 0 0 0 0 0 0 0 dac_ib[{k}] 0 q{k} qb{k} vdd 0 rx_slicer" for k in range(12)]
+    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
+            spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"]).rstrip(), f".include {CHANNEL}",
+            "vsupply vdd 0 {vdd}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
+            *transmitter(source_text, True),
+            "xterm padp padn vcm vdd 0 rx_term",
+            f"xctle padp padn outp outn {code_nodes} ctle_ib vdd vdd 0 rx_ctle",
+            f"xbias iref ctle_ib pi_ib[1] pi_ib[0] {dac} vdd 0 rx_bias",
+            "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
+            *slicers,
+            "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
+            f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def chain_deck(corner, codes, data_points, stop, saves, step=2.5e-12, title="clock chain aperture"):
+    """Bench clocks through both interpolators, both clock buffers and the twelve slicers.
+
+    The slicer row is driven from a bench source behind the CTLE's output resistance, so the
+    aperture is timed against the crossing at the slicer input. ck_aon drives the same dummy as
+    the Q buffer's, because the deserialiser only loads that separate driver.
+    """
+    levels = codes.levels()
+    levels.update({"en": 1, "awake": 1})
+
+    def node(port):
+        return ("vdd" if levels[port] else "0") if port in levels else port
+
+    ports = slice_ports()
+    text = re.sub(r"\n\+", " ", SLICE.read_text())
+    body_lines = []
+    for line in text.split(".subckt rx_slice", 1)[1].split("\n")[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() == ".ends":
+            continue
+        if words[0] in ("xterm", "xctle", "xdeser", "cw_outp", "cw_outn") or words[0].startswith("cl_vcm"):
+            continue
+        body_lines.append(" ".join(flat(node(word)) if word in ports else flat(word) for word in words[:-1]) + " " + words[-1])
+    sources = []
+    for name, node_name, flip in (("vdatap", "outp", False), ("vdatan", "outn", True)):
+        points = [(t, (2 * DATA_COMMON - v) if flip else v) for t, v in data_points]
+        sources.append(f"{name} {node_name}_src 0 pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")")
+        sources.append(f"r{name} {node_name}_src {node_name} {CTLE_OUTPUT_OHMS}")
+    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
+            spice.cells(["rx_pi", "rx_clkbuf", "rx_slicer", "rx_bias"]).rstrip(),
+            "vsupply vdd 0 {vdd}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
+            "rctle_ib ctle_ib 0 1k", *clock_sources(stop), *sources,
+            "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
+            "cdeser_aon ck_aon 0 {3f*cscale}",
+            *[line.replace(" vss ", " 0 ").replace(" vss", " 0") for line in body_lines],
+            f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(body) + "\n"

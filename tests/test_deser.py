@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from benches import deser
+from lane import spice
+from lane.words import words_to_stream
+
+PS = 1e-12
+
+
+def test_words_unpack_oldest_bit_first():
+    hi, lo, err = words_to_stream([0x0001, 0x8000], [0x0010, 0x0000], [0x0000, 0x0002])
+    assert np.flatnonzero(hi).tolist() == [0, 31]
+    assert np.flatnonzero(lo).tolist() == [4]
+    assert np.flatnonzero(err).tolist() == [17]
+    assert len(hi) == len(lo) == len(err) == 32
+
+
+@pytest.mark.parametrize("hi, lo, err", [([1, 2], [1], [1, 2]), ([0x10000], [0], [0]), ([-1], [0], [0]),
+                                         ([1.5], [0], [0]), ([True], [0], [0])])
+def test_words_reject_bad_input(hi, lo, err):
+    with pytest.raises(ValueError):
+        words_to_stream(hi, lo, err)
+
+
+def test_prbs7_period_and_balance():
+    bits = deser.prbs7(1, 254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert int(bits[:127].sum()) == 64
+
+
+def test_crossings_find_rising_and_falling():
+    time = np.arange(0, 1001) * PS
+    value = np.where((time > 200 * PS) & (time < 600 * PS), 1.0, 0.0)
+    assert deser.crossings(time, value, 0.5)[0] == pytest.approx(200.5 * PS)
+    assert deser.crossings(time, value, 0.5, False)[0] == pytest.approx(599.5 * PS)
+    with pytest.raises(ValueError):
+        deser.crossings(time, value[:-1], 0.5)
+
+
+def test_setup_time_is_the_last_offset_within_ten_percent():
+    offsets = np.array([50, 40, 30, 20, 10, 0]) * PS
+    delays = [60 * PS, 60 * PS, 62 * PS, 65 * PS, 80 * PS, None]
+    assert deser.setup_time(offsets, delays) == pytest.approx(20 * PS)
+    assert deser.setup_time(offsets, [60 * PS] * 4 + [None, None]) == pytest.approx(20 * PS)
+
+
+@pytest.mark.parametrize("offsets, delays", [([0, 10, 20], [1, 1, 1]), ([20, 10, 0], [None, 1, 1]),
+                                             ([20, 10], [1, 1])])
+def test_setup_time_rejects_bad_sweeps(offsets, delays):
+    with pytest.raises(ValueError):
+        deser.setup_time(np.array(offsets) * PS, delays)
+
+
+def test_capture_delays_mark_a_late_output():
+    time = np.arange(0, 1001) * PS
+    edges = np.array([100, 350, 600]) * PS
+    prompt = np.where(time > 160 * PS, 0.7, 0.0)
+    late = np.where(time > 400 * PS, 0.7, 0.0)
+    delays = deser.capture_delays(edges, ([time, time], [prompt, late]), [edges[0], edges[0]])
+    assert delays[0] == pytest.approx(60.5 * PS)
+    assert delays[1] is None
+
+
+def test_retiming_slack_takes_the_worst_in_either_order():
+    capture = np.array([0, 250, 500, 750]) * PS
+    data = np.array([45, 320]) * PS
+    assert deser.retiming_slack(data, capture, 10 * PS) == pytest.approx(170 * PS)
+    assert deser.retiming_slack(data[::-1], capture, 10 * PS) == pytest.approx(170 * PS)
+    with pytest.raises(ValueError):
+        deser.retiming_slack([800 * PS], capture, 10 * PS)
+
+
+def test_hold_margin_takes_the_worst_in_either_order():
+    capture = np.array([0, 250, 500]) * PS
+    data = np.array([45, 280]) * PS
+    assert deser.hold_margin(data, capture) == pytest.approx(30 * PS)
+    assert deser.hold_margin(data[::-1], capture) == pytest.approx(30 * PS)
+    with pytest.raises(ValueError):
+        deser.hold_margin([-5 * PS], capture)
+
+
+def test_read_words_bit_zero_first_and_mid_level_is_unreadable():
+    time = np.array([0.0, 1e-9])
+    bits = [np.full(2, 0.7), np.zeros(2), np.full(2, 0.7)]
+    assert deser.read_words(time, bits, [0.5e-9], 0.7) == [0b101]
+    bits[1] = np.full(2, 0.35)
+    assert deser.read_words(time, bits, [0.5e-9], 0.7) == [-1]
+    with pytest.raises(ValueError):
+        deser.read_words(time, [], [0.5e-9], 0.7)
+
+
+def test_word_delay_is_signed_from_the_nearest_falling_edge():
+    falls = np.array([0, 1000]) * PS
+    assert deser.word_delays(falls, np.array([30, 990]) * PS) == pytest.approx((-10 * PS, 30 * PS))
+    assert deser.word_delays(falls, np.array([990, 30]) * PS) == pytest.approx((-10 * PS, 30 * PS))
+    with pytest.raises(ValueError):
+        deser.word_delays(falls, [])
+
+
+def pack(bits):
+    return [int(sum(int(bit) << index for index, bit in enumerate(bits[16 * k:16 * k + 16])))
+            for k in range(len(bits) // 16)]
+
+
+def test_compare_finds_the_word_alignment_and_counts_errors():
+    sent = deser.patterns(40)
+    words = {kind: pack(sent[kind][8:8 + 16 * 5]) for kind in deser.KINDS}
+    assert deser.compare(words, sent) == (0, 15, 8)
+    words["lo"][2] ^= 1 << 7
+    words["err"][3] = -1
+    assert deser.compare(words, sent) == (2, 15, 8)
+    with pytest.raises(ValueError):
+        deser.compare({kind: [-1] * 5 for kind in deser.KINDS}, sent)
+
+
+NETLIST = """.subckt rx_deser a b ck q vdd vss
+Xa a ck q1 vdd vss rx_deser_dff
+Xb q1 ck q vdd vss rx_deser_dffn
+Xc q1 ck q2 vdd vss rx_deser_dffn
+NP1 b a vdd vdd pmos_lvt l=20n nfin=2 nf=1
+.ends
+.subckt rx_deser_dff d clk q vdd vss
+NP1 q d vdd vdd pmos_lvt l=20n nfin=2 nf=1
+NN1 q d vss vss nmos_lvt l=20n nfin=2 nf=1
+Cwire_x x vss 0.15f
+.ends
+.subckt rx_deser_dffn d clk q vdd vss
+NP1 q d vdd vdd pmos_lvt l=20n nfin=2 nf=1
+NN1 q d x vss nmos_lvt l=20n nfin=2 nf=1
+NN2 x clk vss vss nmos_lvt l=20n nfin=2 nf=1
+.ends
+.subckt other d q vss
+Xd d ck q vdd vss rx_deser_dff
+.ends
+"""
+
+
+def test_flop_count_reads_only_the_deserialiser():
+    assert deser.flop_count(NETLIST) == 3
+    with pytest.raises(ValueError):
+        deser.flop_count(NETLIST.replace(".subckt rx_deser a", ".subckt rx_other a"))
+
+
+def test_transistor_count_expands_subcircuits():
+    assert deser.transistor_count(NETLIST) == 1 + 2 + 3 + 3
+    assert deser.transistor_count(NETLIST, "other") == 2
+    with pytest.raises(ValueError):
+        deser.transistor_count(NETLIST.replace("rx_deser_dffn d", "rx_deser_gone d"))
+
+
+def test_pin_capacitance_of_a_known_rc():
+    step = 0.1 * PS
+    time = np.arange(0, 2000 * PS, step)
+    source = np.where((time % deser.PERIOD) < deser.PERIOD / 2, 0.7, 0.0)
+    ohm, cap = 50.0, 10e-15
+    pin = np.zeros_like(time)
+    for k in range(1, time.size):
+        pin[k] = pin[k - 1] + step * (source[k - 1] - pin[k - 1]) / (ohm * cap)
+    found = deser.pin_capacitance(time, source, pin, ohm, 0.7, 300 * PS, 2000 * PS)
+    assert found == pytest.approx(cap, rel=0.03)
+    assert deser.pin_capacitance(time, source, pin, 2 * ohm, 0.7, 300 * PS, 2000 * PS) == pytest.approx(cap / 2, rel=0.03)
+    with pytest.raises(ValueError):
+        deser.pin_capacitance(time, source, pin, ohm, 0.7, 1900 * PS, 2000 * PS)

@@ -1,0 +1,269 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import pi
+from lane.picode import CODES, code_to_controls
+
+PERIOD_PS = 250.0
+
+
+# code map
+
+def test_code_zero_is_plain_i():
+    assert code_to_controls(0) == (0, 0, [0] * 16)
+
+
+@pytest.mark.parametrize("code, quad1, quad0, on_q", [
+    (15, 0, 0, 15), (16, 0, 1, 16), (17, 0, 1, 15),
+    (31, 0, 1, 1), (32, 1, 1, 0), (33, 1, 1, 1),
+    (47, 1, 1, 15), (48, 1, 0, 16), (49, 1, 0, 15),
+    (63, 1, 0, 1),
+])
+def test_quadrant_boundaries(code, quad1, quad0, on_q):
+    got1, got0, therm = code_to_controls(code)
+    assert (got1, got0) == (quad1, quad0)
+    assert therm == [1] * on_q + [0] * (16 - on_q)
+
+
+@pytest.mark.parametrize("code", range(CODES))
+def test_one_line_per_step_including_wrap(code):
+    before = code_to_controls(code)
+    after = code_to_controls((code + 1) % CODES)
+    lines = sum(a != b for a, b in zip(before[2], after[2]))
+    quads = (before[0] != after[0]) + (before[1] != after[1])
+    assert lines == 1
+    assert quads == (1 if (code + 1) % 16 == 0 else 0)
+
+
+def test_boundary_moves_an_axis_with_at_most_one_unit():
+    for code in (15, 31, 47, 63):
+        quad1, quad0, therm = code_to_controls(code)
+        nxt1, nxt0, _ = code_to_controls((code + 1) % CODES)
+        units_q = sum(therm)
+        if quad0 != nxt0:
+            assert 16 - units_q <= 1
+        if quad1 != nxt1:
+            assert units_q <= 1
+
+
+@pytest.mark.parametrize("bad", [-1, 64, 1.0, True, None, "3"])
+def test_code_out_of_range_raises(bad):
+    with pytest.raises(ValueError):
+        code_to_controls(bad)
+
+
+# waveform measurements
+
+def sine(time, delay_ps, amplitude=0.3):
+    return amplitude * np.sin(2 * math.pi * (time - delay_ps * 1e-12) / pi.PERIOD)
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 1e-9, 4001)
+    rising = pi.crossings(time, sine(time, 10))
+    falling = pi.crossings(time, sine(time, 10), rising=False)
+    assert rising == pytest.approx([10e-12, 260e-12, 510e-12, 760e-12], abs=0.05e-12)
+    assert falling == pytest.approx([135e-12, 385e-12, 635e-12, 885e-12], abs=0.05e-12)
+
+
+def test_crossings_reject_garbled_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(pi.MeasurementError):
+        pi.crossings(time, np.ones(10))
+    with pytest.raises(pi.MeasurementError):
+        pi.crossings(time, np.full(11, np.nan))
+    with pytest.raises(pi.MeasurementError):
+        pi.crossings(time[::-1], np.zeros(11))
+
+
+@pytest.mark.parametrize("lag_ps", [40.0, 187.5])
+def test_delay_known_lag(lag_ps):
+    time = np.linspace(0, 1e-9, 8001)
+    ref = sine(time, 60)
+    out = sine(time, 60 + lag_ps)
+    got = pi.delay(time, out, ref, (500e-12, 750e-12))
+    assert got * 1e12 == pytest.approx(lag_ps, abs=0.05)
+
+
+def test_delay_of_inverted_output_is_half_a_period_later():
+    time = np.linspace(0, 1e-9, 8001)
+    ref = sine(time, 60)
+    got = pi.delay(time, -sine(time, 100), ref, (500e-12, 750e-12))
+    assert got * 1e12 == pytest.approx(165.0, abs=0.05)
+
+
+def test_delay_without_an_output_edge_raises():
+    time = np.linspace(0, 1e-9, 8001)
+    with pytest.raises(pi.MeasurementError):
+        pi.delay(time, np.full_like(time, 0.1), sine(time, 60), (500e-12, 750e-12))
+
+
+def test_delay_with_two_output_edges_raises():
+    time = np.linspace(0, 1e-9, 8001)
+    fast = 0.3 * np.sin(4 * math.pi * time / pi.PERIOD)
+    with pytest.raises(pi.MeasurementError):
+        pi.delay(time, fast, sine(time, 60), (500e-12, 750e-12))
+
+
+# linearity figures
+
+def ideal(offset=30.0):
+    return offset + np.arange(CODES) * PERIOD_PS / CODES
+
+
+def wrapped(delays):
+    return np.mod(delays, PERIOD_PS)
+
+
+def test_ideal_sweep():
+    figures = pi.linearity(wrapped(ideal()), PERIOD_PS)
+    assert figures["monotonic"] == 1
+    assert figures["max_step"] == pytest.approx(PERIOD_PS / CODES, abs=1e-9)
+    assert figures["inl"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [3, 60])
+def test_largest_step_wherever_it_is(where):
+    delays = ideal()
+    delays[where:] += 3.0
+    delays[where + 1:] -= 3.0
+    figures = pi.linearity(wrapped(delays), PERIOD_PS)
+    assert figures["max_step"] == pytest.approx(PERIOD_PS / CODES + 3.0, abs=1e-9)
+    assert figures["min_step"] == pytest.approx(PERIOD_PS / CODES - 3.0, abs=1e-9)
+    assert figures["monotonic"] == 1
+
+
+def test_step_back_is_not_monotonic():
+    delays = ideal()
+    delays[20] += 5.0
+    figures = pi.linearity(wrapped(delays), PERIOD_PS)
+    assert figures["monotonic"] == 0
+
+
+def test_wrap_step_counts():
+    delays = ideal()
+    delays[-1] -= 3.0
+    figures = pi.linearity(wrapped(delays), PERIOD_PS)
+    assert figures["max_step"] == pytest.approx(PERIOD_PS / CODES + 3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_inl_of_a_single_bump_either_sign(sign):
+    delays = ideal()
+    delays[32] += sign * 4.0
+    figures = pi.linearity(wrapped(delays), PERIOD_PS)
+    assert 3.8 < figures["inl"] < 4.0
+
+
+def test_inl_takes_the_larger_of_two_bumps_in_either_order():
+    for first, second in ((2.0, 6.0), (6.0, 2.0)):
+        delays = ideal()
+        delays[16] += first
+        delays[48] -= second
+        assert 5.7 < pi.linearity(wrapped(delays), PERIOD_PS)["inl"] < 6.1
+
+
+def test_backwards_sweep_raises():
+    with pytest.raises(pi.MeasurementError):
+        pi.linearity(wrapped(ideal()[::-1]), PERIOD_PS)
+
+
+def test_sweep_that_turns_twice_raises():
+    with pytest.raises(pi.MeasurementError):
+        pi.linearity(wrapped(30.0 + np.arange(CODES) * 2 * PERIOD_PS / CODES), PERIOD_PS)
+
+
+def test_non_finite_delay_raises():
+    delays = wrapped(ideal())
+    delays[5] = np.nan
+    with pytest.raises(pi.MeasurementError):
+        pi.linearity(delays, PERIOD_PS)
+
+
+def test_unwrap_across_the_period():
+    got = pi.unwrap([240.0, 245.0, 2.0, 6.0], PERIOD_PS)
+    assert list(got) == pytest.approx([240.0, 245.0, 252.0, 256.0])
+
+
+# settling and deck
+
+@pytest.mark.parametrize("first, last", [(100e-12, 100.2e-12), (249.9e-12, 0.1e-12)])
+def test_settled_accepts_a_close_pair(first, last):
+    pi.settled(first, last)
+
+
+@pytest.mark.parametrize("first, last", [(100e-12, 101e-12), (101e-12, 100e-12)])
+def test_settled_rejects_a_drift(first, last):
+    with pytest.raises(pi.MeasurementError):
+        pi.settled(first, last)
+
+
+def test_code_sources_step_only_the_changed_lines():
+    lines = pi.code_sources([15, 16], 0.7)
+    moving = [line.split()[0] for line in lines if line.count("p ") > 1]
+    assert moving == ["Vquad0", "Vtherm15"]
+    quad0 = next(line for line in lines if line.startswith("Vquad0"))
+    assert quad0.rstrip(")").endswith("0.7000")
+
+
+def test_swing_of_a_sine():
+    time = np.linspace(0, 1e-9, 4001)
+    assert pi.swing(sine(time, 0, 0.25)) == pytest.approx(0.5, rel=1e-3)
+
+
+# boundary bench
+
+def test_boundary_codes_alternate_across_the_wrap():
+    assert pi.boundary_codes(0) == [63, 0, 63, 0, 63]
+    assert pi.boundary_codes(32) == [31, 32, 31, 32, 31]
+
+
+def test_skew_delays_the_quadrant_line_up_and_the_thermometer_line_down():
+    lines = pi.code_sources([63, 0, 63], 0.7, [0.0, 1e-9, 2e-9], 20e-12)
+    quad1 = next(line for line in lines if line.startswith("Vquad1"))
+    therm0 = next(line for line in lines if line.startswith("Vtherm0"))
+    assert "1020.0p 0.7000 1040.0p 0.0000" in quad1
+    assert "1000.0p 0.7000 1020.0p 0.0000" in therm0
+    assert "2000.0p 0.0000 2020.0p 0.7000" in quad1
+    assert "2020.0p 0.0000 2040.0p 0.7000" in therm0
+
+
+def square(time, period, high=0.7, duty=0.5, skip=(), extra=()):
+    phase = np.mod(time, period) / period
+    wave = np.where(phase < duty, high, 0.0)
+    for index in skip:
+        wave[(time >= index * period) & (time < (index + 1) * period)] = 0.0
+    for at in extra:
+        wave[(time >= at) & (time < at + 20e-12)] = high
+    return wave
+
+
+def test_clean_clock_has_no_faults():
+    time = np.arange(0, 10e-9, 1e-12)
+    extra, missing, shortest, longest = pi.edge_faults(time, square(time, 1e-9), 0.35, 1e-9, 0.5e-9, 0.2e-9)
+    assert (extra, missing) == (0, 0)
+    assert shortest == pytest.approx(1e-9, abs=2e-12)
+    assert longest == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_missing_edge_is_counted():
+    time = np.arange(0, 10e-9, 1e-12)
+    extra, missing, _, longest = pi.edge_faults(time, square(time, 1e-9, skip=[4]), 0.35, 1e-9, 0.5e-9, 0.2e-9)
+    assert (extra, missing) == (0, 1)
+    assert longest == pytest.approx(2e-9, abs=2e-12)
+
+
+def test_runt_counts_as_extra_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    extra, missing, shortest, _ = pi.edge_faults(time, square(time, 1e-9, extra=[4.7e-9]), 0.35, 1e-9, 0.5e-9, 0.2e-9)
+    assert extra == 2
+    assert missing == 0
+    assert shortest < 0.5e-9
+
+
+def test_dead_clock_raises():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(pi.MeasurementError):
+        pi.edge_faults(time, np.zeros_like(time), 0.35, 1e-9, 0.5e-9, 0.2e-9)

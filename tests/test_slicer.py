@@ -1,0 +1,144 @@
+import numpy as np
+import pytest
+
+from benches import slicer
+from benches.slicer import BenchError
+
+VDD = 0.7
+PERIOD = slicer.PERIOD
+
+
+def test_code_bits_sign_then_magnitude():
+    assert slicer.code_bits(5) == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert slicer.code_bits(-5) == [1, 0, 0, 0, 0, 1, 0, 1]
+    assert slicer.code_bits(-127) == [1] * 8
+    assert slicer.code_bits(64) == [0, 1, 0, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [128, -128, 2.5])
+def test_code_bits_rejects_out_of_range(code):
+    with pytest.raises(BenchError):
+        slicer.code_bits(code)
+
+
+def square(levels, delay=40e-12):
+    """q following a decision list, changing delay after each clock edge."""
+    t = np.arange(0, slicer.CLOCK_AT + (len(levels) + 1) * PERIOD, 1e-12)
+    q = np.zeros_like(t)
+    for k, bit in enumerate(levels):
+        q[t >= slicer.edges(len(levels))[k] + delay] = VDD * bit
+    return t, q
+
+
+def test_decisions_read_each_cycle():
+    t, q = square([0, 1, 1, 0, 1])
+    assert list(slicer.decisions(t, q, slicer.edges(5), VDD)) == [0, 1, 1, 0, 1]
+
+
+def test_decisions_reject_mid_level_and_short_record():
+    t, q = square([0, 1, 0])
+    with pytest.raises(BenchError):
+        slicer.decisions(t, q * 0 + VDD / 2, slicer.edges(3), VDD)
+    with pytest.raises(BenchError):
+        slicer.decisions(t[: len(t) // 2], q[: len(t) // 2], slicer.edges(3), VDD)
+
+
+def test_bracket_finds_the_turn():
+    levels = np.linspace(-0.01, 0.02, 7)
+    low, high = slicer.bracket(levels, [0, 0, 0, 1, 1, 1, 1])
+    assert (low, high) == pytest.approx((0.0, 0.005))
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [1, 1, 0, 0], [0, 2, 1, 1]])
+def test_bracket_rejects_missed_or_garbled(bits):
+    with pytest.raises(BenchError):
+        slicer.bracket([0.0, 0.001, 0.002, 0.003], bits)
+
+
+def test_bracket_rejects_falling_levels():
+    with pytest.raises(BenchError):
+        slicer.bracket([0.003, 0.002, 0.001, 0.0], [0, 0, 1, 1])
+
+
+def thresholds(step, offset=0.0):
+    return {code: offset + step * code for code in slicer.CODES}
+
+
+def test_dac_figures_known_answer():
+    found = slicer.dac_figures(thresholds(0.002, offset=0.001))
+    assert found["offset_mv"] == pytest.approx(1.0)
+    assert found["dac_step_mv"] == pytest.approx(2.0)
+    assert found["dac_range_mv"] == pytest.approx(253.0)
+
+
+def test_dac_figures_worst_step_and_smaller_reach_either_side():
+    upper = thresholds(0.002)
+    upper[127] = 0.3
+    lower = thresholds(0.002)
+    lower[-127] = -0.3
+    assert slicer.dac_figures(upper)["dac_step_mv"] == pytest.approx((300 - 192) / 31)
+    assert slicer.dac_figures(lower)["dac_step_mv"] == pytest.approx((300 - 128) / 63)
+    assert slicer.dac_figures(upper)["dac_range_mv"] == pytest.approx(254)
+    assert slicer.dac_figures(lower)["dac_range_mv"] == pytest.approx(254)
+
+
+def test_dac_figures_reject_missing_or_reversed():
+    partial = thresholds(0.002)
+    del partial[-127]
+    with pytest.raises(BenchError):
+        slicer.dac_figures(partial)
+    with pytest.raises(BenchError):
+        slicer.dac_figures(thresholds(-0.002))
+
+
+def clock_wave(t):
+    first = slicer.edges(1)[0]
+    return np.where((t >= first) & (((t - first) % PERIOD) < PERIOD / 2), VDD, 0.0)
+
+
+def test_clock_to_q_worst_of_both_edges():
+    t = np.arange(0, 10 * PERIOD, 0.5e-12)
+    edges = slicer.edges(9)
+    clock = clock_wave(t)
+    q = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        q[t >= edge + (30e-12 if k % 2 == 0 else 45e-12)] = VDD * (k % 2 == 0)
+    assert slicer.clock_to_q(t, clock, q, VDD) * 1e12 == pytest.approx(45, abs=1)
+    swapped = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        swapped[t >= edge + (45e-12 if k % 2 == 0 else 30e-12)] = VDD * (k % 2 == 0)
+    assert slicer.clock_to_q(t, clock, swapped, VDD) * 1e12 == pytest.approx(45, abs=1)
+
+
+def test_clock_to_q_rejects_a_stuck_output():
+    t = np.arange(0, 10 * PERIOD, 0.5e-12)
+    clock = clock_wave(t)
+    with pytest.raises(BenchError):
+        slicer.clock_to_q(t, clock, np.zeros_like(t), VDD)
+
+
+def test_mean_power_of_a_pulse_train():
+    t = np.arange(0, 6 * PERIOD, 0.1e-12)
+    current = np.where((t % PERIOD) < PERIOD / 4, -40e-6, 0.0)
+    assert slicer.mean_power(t, current, VDD, 0.0, 4) == pytest.approx(VDD * 10e-6, rel=0.01)
+    with pytest.raises(BenchError):
+        slicer.mean_power(t, current, VDD, 0.0, 8)
+
+
+def test_flop_devices_become_bsimcmg_instances():
+    text = slicer.flop_subcircuit()
+    lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert len(lines) == 24
+    assert all("nfin=" in line and "w=" not in line for line in lines)
+    assert "pd1 D VSS VSS nmos_rvt" in text
+
+
+def test_staircase_holds_each_level_at_its_edge():
+    text = slicer.staircase([0.0, 0.02, 0.04], 0.45, 1)
+    values = [float(word) for word in text.split()[1::2]]
+    times = [float(word.rstrip("p")) * 1e-12 for word in text.split()[::2]]
+    at_edges = np.interp(slicer.edges(3), times, values)
+    assert at_edges == pytest.approx([0.45, 0.46, 0.47])
+    negative = slicer.staircase([0.0, 0.02, 0.04], 0.45, -1)
+    values = [float(word) for word in negative.split()[1::2]]
+    assert np.interp(slicer.edges(3), times, values) == pytest.approx([0.45, 0.44, 0.43])
