@@ -330,10 +330,10 @@ def main():
     if args.boundaries:
         found = boundaries(args.corner, args.folder)
         for clock in ("aon", "div"):
-            print(f"pi.{clock}_extra_edges = {sum(one[clock][0] for one in found.values())}")
-            print(f"pi.{clock}_missing_edges = {sum(one[clock][1] for one in found.values())}")
-            print(f"pi.{clock}_spacing_min_ps = {min(one[clock][2] for one in found.values()) * 1e12:.2f}")
-            print(f"pi.{clock}_spacing_max_ps = {max(one[clock][3] for one in found.values()) * 1e12:.2f}")
+            print(f"{clock}_extra_edges = {sum(one[clock][0] for one in found.values())}")
+            print(f"{clock}_missing_edges = {sum(one[clock][1] for one in found.values())}")
+            print(f"{clock}_spacing_min_ps = {min(one[clock][2] for one in found.values()) * 1e12:.2f}")
+            print(f"{clock}_spacing_max_ps = {max(one[clock][3] for one in found.values()) * 1e12:.2f}")
         return 0
 
     by_code = sweep(args.corner, args.folder)
@@ -344,19 +344,19 @@ def main():
     swings = [one[1] / 2 for one in found]
     levels = [one[3] for one in found]
 
-    print(f"pi.monotonic = {figures['monotonic']}")
-    print(f"pi.max_step_ps = {figures['max_step']:.3f}")
-    print(f"pi.min_step_ps = {figures['min_step']:.3f}")
-    print(f"pi.inl_ps = {figures['inl']:.3f}")
-    print(f"pi.delay_ps = {delays[0]:.3f}")
-    print(f"pi.supply_mw = {max(one[2] for one in found) * vdd * 1e3:.4f}")
-    print(f"pi.swing_se_min_mv = {min(swings) * 1e3:.1f}")
-    print(f"pi.swing_se_max_mv = {max(swings) * 1e3:.1f}")
-    print(f"pi.common_mode_min_v = {min(levels):.4f}")
-    print(f"pi.common_mode_max_v = {max(levels):.4f}")
+    print(f"monotonic = {figures['monotonic']}")
+    print(f"max_step_ps = {figures['max_step']:.3f}")
+    print(f"min_step_ps = {figures['min_step']:.3f}")
+    print(f"inl_ps = {figures['inl']:.3f}")
+    print(f"delay_ps = {delays[0]:.3f}")
+    print(f"supply_mw = {max(one[2] for one in found) * vdd * 1e3:.4f}")
+    print(f"swing_se_min_mv = {min(swings) * 1e3:.1f}")
+    print(f"swing_se_max_mv = {max(swings) * 1e3:.1f}")
+    print(f"common_mode_min_v = {min(levels):.4f}")
+    print(f"common_mode_max_v = {max(levels):.4f}")
     if args.inputs:
         for name, value in input_capacitance(args.corner, args.folder).items():
-            print(f"pi.cin_{name}_ff = {value * 1e15:.2f}")
+            print(f"cin_{name}_ff = {value * 1e15:.2f}")
     return 0
 
 

@@ -9,12 +9,12 @@ part that is not built yet and stands in ``signoff/pending`` under the fault's k
 ===  ===========================================  ========  ==================================  ===========================================  ======
 key  failing case                                 severity  fix                                 test or run                                  status
 ===  ===========================================  ========  ==================================  ===========================================  ======
-R1   Model samples at the interpolator delay      serious   Time each phase from the bench      The lane's code choice times each phase      RUN_R1
+R1   Model samples at the interpolator delay      serious   Time each phase from the bench      The lane's code choice times each phase      done
      alone, so codes land half a UI late                    clock through rx_pi, the loaded     through rx_pi, rx_clkbuf, wire and slicer
                                                             buffer, wire and slicer aperture    aperture (data step swept past a slicer)
-R2   Phase 270 retimed onto phase 0 within one    serious   Retime every phase two UI or more   rx_slicer plus rx_deser bench at the slow    RUN_R2
+R2   Phase 270 retimed onto phase 0 within one    serious   Retime every phase two UI or more   rx_slicer plus rx_deser bench at the slow    done
      UI leaves too little time at 0.665 V                   after its sampling edge             corner, 22 mV and 1 mV overdrive
-R3   Sign plus 6-bit DAC cannot reach the outer   serious   Sign plus 7 bits, tail-replica      Slicer bench reports step and range          RUN_R3
+R3   Sign plus 6-bit DAC cannot reach the outer   serious   Sign plus 7 bits, tail-replica      Slicer bench reports step and range          open
      level plus offset                                      unit current, range +-260 mV
 R4   One time-out in the CTLE sweep ends          serious   A time-out scores the code as       Logic bench cases (closed codes 0 and 7;     owed
      training                                               closed and the sweep goes on        every code closed)
@@ -25,8 +25,55 @@ R6   Error slicer moved to measure the eye        serious   Two phases measure w
 R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  owed
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           owed
-R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     RUN_R9
+R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
      the slow corner                                        CTLE tail
-R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             RUN_R10
+R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             done0
                                                             slicer clock loads                  deserialiser at the slow and fast corners
 ===  ===========================================  ========  ==================================  ===========================================  ======
+
+A second reading of the plan found two more cases, and building the lane found two faults in
+the plan itself.
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+C1   Words and clk_1g both leave ck_aon, so a     serious   Words change on clk_1g's falling    Deserialiser testbench reports the word      done
+     word changing on clk_1g's rising edge races            edge and the logic captures on its  delay from clk_1g's falling edge; the
+     the logic's delayed clock (hold)                       rising edge                         flow's input delays are owed with the flow
+C2   Thresholds centred during training read      serious   A free-running PRBS and precoder    Logic bench case at 200 ppm with centring    owed
+     middle symbols as +D, so w[n] is wrong and             replica, polarity from the outer
+     the CDR's mean vote goes to zero                       levels, gives symbol class and w[n]
+P1   The plan's rx_slicer port list has no DAC    moderate  rx_slicer takes ibias from          rx_slice netlist; slicer testbench           done
+     reference, though rx_bias makes dac_ib                 dac_ib[k]
+P2   Kit flip-flops in rx_deser (extracted        serious   Own flip-flops in rx_deser, word    Deserialiser testbench; the lane at every    done
+     cells) make the lane take hours in ngspice             register clocked by clk_1g          corner
+===  ===========================================  ========  ==================================  ===========================================  ======
+
+Runs behind the table, all on the schematic:
+
+=====  ==================================================================================================
+key    result
+=====  ==================================================================================================
+R1     The lane times each phase from the bench clock through rx_pi, the loaded rx_clkbuf, 30 um of wire
+       and the slicer by a data step swept past each error slicer (bisection to 1 ps). At the typical
+       corner the aperture lies 16.8 to 18.6 ps after the slicer clock's mid-rail crossing
+       (``make lane CORNER=tt``, file lane.json).
+R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
+       overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
+       phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
+R3     Slicer testbench at the typical corner: largest step 2.49 mV, range -267.7 to +272.6 mV
+       (``python3 -m benches.slicer --corner tt``). At the slow corner the DAC does not track the input
+       pair and misses both, so the finding stays open.
+R9     CTLE operating point at code 4: output common mode 0.447 V (tt), 0.429 V (ss), 0.465 V (ff)
+       (``python3 -m benches.ctle --corner X``).
+R10    Clock buffer testbench with both buffers and gate stand-ins for three slicers on each phase and
+       60 flip-flop clock pins on ck_aon: four-phase spacing error 0.05 ps (ss) and 0.001 ps (ff),
+       ck_aon 1.37 ps (ss) and 1.02 ps (ff) behind ck (``python3 -m benches.clkbuf --corner X``). The
+       interpolators' own spacing error is not in this run. In the lane's chain runs the four phases
+       sit 60.1, 61.5, 62.5 and 65.8 ps apart at the typical corner, which is 3.3 ps of spacing error
+       from the interpolators' INL at codes 0 and 16.
+C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's
+       falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the
+       logic's rising edge comes 475 ps after the words settle (``python3 -m benches.deser --corner tt``).
+       The slow and fast corners and the flow's input delays are owed.
+=====  ==================================================================================================

@@ -119,3 +119,59 @@ Waveform memory
 
 Without ``save``, ngspice kept every node of the deserialiser testbench and grew to 2.9 GB.
 Testbenches save only the vectors they write out.
+
+Threshold DAC switched during evaluation
+----------------------------------------
+
+A DAC current switched on only while the slicer evaluates failed two ways. Currents of 0.25 to
+0.8 uA could not pull their internal nodes down within the roughly 10 ps of integration, and the
+steering gates that replaced them coupled about 9 mV onto one integration node, which dummies did
+not cancel. The DAC now runs a continuous current with static steering.
+
+Slicer offset and hysteresis at code 0
+--------------------------------------
+
+A sign bus shared between the two integration nodes loaded the selected node even at code 0 and
+gave more than 22 mV of offset. Magnitude switches on both nodes, ahead of the sign switches,
+fixed it. A NAND SR latch straight on the StrongARM outputs gave 28 mV of hysteresis. Inverters in
+front of a NOR latch brought it to about 1 mV. A shared tail with lvt cross-coupled NMOS compressed
+the top codes to 3.6 mV a code against 1.9 mV at the bottom. Split tails and rvt cross-coupled NMOS
+made the curve more even.
+
+Threshold DAC at the slow corner
+--------------------------------
+
+The DAC unit current is a plain mirror of the 10 uA reference, not a replica of the slicer tail,
+so it does not follow the input pair's gm. At the slow corner's 0.40 V common mode and 125 C the
+thresholds at code 64 lie between 67 and 200 mV and beyond 600 mV at full scale, far from the
+2.5 mV step. This is still open: the reference must be taken from a device that copies the input
+pair at the input common mode.
+
+Slicer settling after the operating point
+-----------------------------------------
+
+After the operating point, the DAC branches of the unused sign take a few cycles to settle, and
+the first decisions moved by several millivolts. Slicer testbenches drop the first three cycles.
+
+Vector lists in wrdata
+----------------------
+
+``wrdata out.txt -i(a) -i(b)`` is read as one arithmetic expression and writes a single column,
+and a vector name with brackets, such as ``v(err[0])``, is refused as bad syntax. Testbenches
+write plain vectors on nets without brackets.
+
+Deserialiser flip-flops without keepers
+---------------------------------------
+
+The first own flip-flop was a plain true single-phase-clock core, whose output floats while it
+holds. The operating point of the whole block failed after 7.5 CPU minutes ("Transient op failed,
+timestep too small"); a chain of 5 flip-flops converged and a chain of 20 did not. A weak keeper and
+a static output inverter on every flip-flop fixed it, at four transistors a flip-flop.
+
+clk_1g too close to the history's next edge
+-------------------------------------------
+
+With the divider on the buffered falling ck_aon edge and a two-stage buffer, clk_1g fell 105 ps
+after ck_aon's fall and only 48 ps before the next rising edge, when the history changes. The
+divider is now clocked one inverter earlier and clk_1g has a four-stage tapered buffer, so it falls
+157 ps after one rising edge and 91 ps before the next.

@@ -17,7 +17,7 @@ def main(argv=None):
 
     try:
         results, log = run.run(corner)
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as error:
         print(f"lane failed at corner {corner}: {error}", file=sys.stderr)
         return 1
 

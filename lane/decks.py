@@ -18,6 +18,8 @@ SLICE = spice.ROOT / "spice" / "rx_slice.sp"
 CHANNEL = spice.ROOT / "spice" / "channel.sp"
 TYPES = ("hi", "lo", "err")
 DATA_COMMON = 0.45
+# KLU runs these decks about a quarter faster than the default solver
+SOLVER = [".option klu"]
 CTLE_OUTPUT_OHMS = 180
 
 
@@ -126,7 +128,7 @@ def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, 
             "vsupply vdd 0 {vdd}",
             f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *clock_sources(stop, clocks), *transmitter(source_text, channel), instance(codes, awake=awake),
-            f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -166,7 +168,7 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=2.5e-12, title=
             "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
             *slicers,
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -207,7 +209,7 @@ def chain_deck(corner, codes, data_points, stop, saves, step=2.5e-12, title="clo
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
             "cdeser_aon ck_aon 0 {3f*cscale}",
             *[line.replace(" vss ", " 0 ").replace(" vss", " 0") for line in body_lines],
-            f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"

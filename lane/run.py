@@ -16,6 +16,7 @@ from lane import decks, measure, prbs, spice
 UI = decks.UI
 PERIOD = decks.PERIOD
 CTLE_CODES = range(8)
+THRESHOLD_CODES = (-96, -64, -32, 0, 32, 64, 96)
 PULSE_AT = 0.3e-9
 PULSE_STOP = 3.6e-9
 PREAMBLE = 48
@@ -44,6 +45,16 @@ def jobs():
     return max(1, int(os.environ.get("LANE_JOBS", "2")))
 
 
+def simulate(deck, folder):
+    """Run a deck with KLU, and once more with the default solver where KLU finds no operating point."""
+    try:
+        return spice.run(deck, folder)
+    except spice.SimulationError as error:
+        if ".option klu" not in deck or "op failed" not in str(error).lower():
+            raise
+        return spice.run(deck.replace(".option klu\n", ""), folder)
+
+
 # ctle code
 
 def ctle_pulse(corner, code, folder):
@@ -51,7 +62,7 @@ def ctle_pulse(corner, code, folder):
     deck = decks.front_deck(corner, code, source, PULSE_STOP, ["v(outp)", "v(outn)"],
                             title=f"channel and ctle pulse, code {code}")
     run_folder = Path(folder) / f"pulse{code}"
-    spice.run(deck, run_folder)
+    simulate(deck, run_folder)
     data = decks.read_waves(run_folder, 2)
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
 
@@ -87,7 +98,7 @@ def chain_run(corner, toggles, folder, name, cycles):
     stop = decks.clock_rise(cycles)
     deck = decks.chain_deck(corner, codes, chain_points(toggles), stop, CHAIN_SAVES)
     run_folder = Path(folder) / name
-    spice.run(deck, run_folder)
+    simulate(deck, run_folder)
     data = decks.read_waves(run_folder, len(CHAIN_SAVES))
     t = data[:, 0]
     return t, (data[:, 1] - data[:, 2]), data[:, 3:7], data[:, 7:11]
@@ -197,7 +208,7 @@ def lane_run(corner, codes, folder, channel_delay):
     stop = TX_START + (len(w) + 24) * UI + channel_delay
     deck = decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), title="lane, precoded prbs7")
     run_folder = Path(folder) / "lane"
-    spice.run(deck, run_folder)
+    simulate(deck, run_folder)
     return x, w, decks.read_waves(run_folder, len(lane_saves())), stop
 
 
@@ -229,7 +240,7 @@ def run(corner):
     from benches import pi, slicer
     with ThreadPoolExecutor(4) as pool:
         ctle_job = pool.submit(choose_ctle, corner, folder)
-        table_job = pool.submit(slicer.search, corner, slicer.CODES, folder / "dac")
+        table_job = pool.submit(slicer.search, corner, THRESHOLD_CODES, folder / "dac")
         delays_job = pool.submit(pi.code_delays, corner, folder / "pi")
         aperture_job = pool.submit(aperture, corner, folder)
         ctle_code, figures, _ = ctle_job.result()
