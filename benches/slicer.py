@@ -112,7 +112,8 @@ def deck(corner, slicers, cycles, probes=(), extra=""):
                   f"Xff{k} ckb{k} q{k} qn{k} bench 0 {FLOP}"]
     stop = CLOCK_AT + cycles * PERIOD
     vectors = " ".join(f"v(q{k})" for k in range(len(slicers))) + " " + " ".join(probes)
-    lines += [extra, ".control", f"tran {STEP * 1e12}p {stop * 1e12:.1f}p",
+    # at the fast corner the slicers find no operating point unless every node has 10 Gohm to ground
+    lines += [extra, ".option rshunt=1e10", ".control", f"tran {STEP * 1e12}p {stop * 1e12:.1f}p",
               f"wrdata waves.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

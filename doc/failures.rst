@@ -175,3 +175,28 @@ With the divider on the buffered falling ck_aon edge and a two-stage buffer, clk
 after ck_aon's fall and only 48 ps before the next rising edge, when the history changes. The
 divider is now clocked one inverter earlier and clk_1g has a four-stage tapered buffer, so it falls
 157 ps after one rising edge and 91 ps before the next.
+
+Supply node named like the parameter vdd
+----------------------------------------
+
+The first lane deck fed rx_slice from a node named ``vdd``, the same name as the corner's supply
+parameter. On the long rx_slice instance line ngspice's parameter pass rewrote the later ``vdd``
+nodes as ``{vdd}``, so the slice inside was left unpowered and every internal node sat at 0 V,
+with the simulation running on. The bench supply node is now ``supply``, and rx_slice's own supply
+net is ``vdd_slice``. A run that reads no clock edge on clk_1g fails, so such a deck can't pass.
+
+Whole-deck operating point
+--------------------------
+
+With the supply fixed, the operating point of the whole lane deck fails at the typical corner with
+both of ngspice's solvers ("Transient op failed, timestep too small"), after gmin stepping and source
+stepping, although the front end (channel, termination, CTLE, bias and slicer row), the clock chain
+(interpolators, buffers and slicers) and the deserialiser alone each converge. This is still open,
+so the lane bench stays out of the sign-off configuration and its rows are listed as pending.
+
+Fast-corner slicer row
+----------------------
+
+At the fast corner (-40 C) the twelve idle slicers on the CTLE output found no operating point
+(NaN on every node). A 10 Gohm path from every node to ground (``.option rshunt=1e10``, 70 pA at
+the supply) lets the operating point converge, and the decks that hold the slicer row carry it.

@@ -17,9 +17,12 @@ IREF_SHUNT = 1e6
 SLICE = spice.ROOT / "spice" / "rx_slice.sp"
 CHANNEL = spice.ROOT / "spice" / "channel.sp"
 TYPES = ("hi", "lo", "err")
+# ngspice's parameter pass rewrites a node named like the parameter vdd on long instance lines
+SUPPLY = "supply"
 DATA_COMMON = 0.45
-# KLU runs these decks about a quarter faster than the default solver
-SOLVER = [".option klu"]
+# at the fast corner the slicer row finds no operating point unless every node has a 10 Gohm path
+# to ground (70 pA). KLU is faster but settles on a false operating point once the deserialiser is in.
+SOLVER = [".option klu", ".option rshunt=1e10"]
 CTLE_OUTPUT_OHMS = 180
 
 
@@ -69,9 +72,11 @@ def instance(codes, enabled=True, awake=True):
     nodes = []
     for port in slice_ports():
         if port in levels:
-            nodes.append("vdd" if levels[port] else "0")
+            nodes.append(SUPPLY if levels[port] else "0")
         elif port == "vss":
             nodes.append("0")
+        elif port == "vdd_slice":
+            nodes.append(SUPPLY)
         else:
             nodes.append(flat(port))
     missing = set(levels) - set(slice_ports())
@@ -125,7 +130,7 @@ def transmitter(source_text, channel=True):
 def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, awake=True, step=2.5e-12, title="lane"):
     includes = [f".include {SLICE}"] + ([f".include {CHANNEL}"] if channel else [])
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", spice.cells().rstrip(), *includes,
-            "vsupply vdd 0 {vdd}",
+            f"vsupply {SUPPLY} 0 {{vdd}}",
             f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *clock_sources(stop, clocks), *transmitter(source_text, channel), instance(codes, awake=awake),
             *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
@@ -155,16 +160,16 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=2.5e-12, title=
     idle and would only slow the run. The wiring and wire loads are those of rx_slice.
     """
     code = bus_levels("code", ctle_code, 3)
-    code_nodes = " ".join("vdd" if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
+    code_nodes = " ".join(SUPPLY if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
     dac = " ".join(f"dac_ib[{k}]" for k in range(11, -1, -1))
-    slicers = [f"xslicer{k} outp outn 0 0 0 0 0 0 0 0 0 dac_ib[{k}] 0 q{k} qb{k} vdd 0 rx_slicer" for k in range(12)]
+    slicers = [f"xslicer{k} outp outn 0 0 0 0 0 0 0 0 0 dac_ib[{k}] 0 q{k} qb{k} {SUPPLY} 0 rx_slicer" for k in range(12)]
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
             spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"]).rstrip(), f".include {CHANNEL}",
-            "vsupply vdd 0 {vdd}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
+            f"vsupply {SUPPLY} 0 {{vdd}}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *transmitter(source_text, True),
-            "xterm padp padn vcm vdd 0 rx_term",
-            f"xctle padp padn outp outn {code_nodes} ctle_ib vdd vdd 0 rx_ctle",
-            f"xbias iref ctle_ib pi_ib[1] pi_ib[0] {dac} vdd 0 rx_bias",
+            f"xterm padp padn vcm {SUPPLY} 0 rx_term",
+            f"xctle padp padn outp outn {code_nodes} ctle_ib {SUPPLY} {SUPPLY} 0 rx_ctle",
+            f"xbias iref ctle_ib pi_ib[1] pi_ib[0] {dac} {SUPPLY} 0 rx_bias",
             "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
             *slicers,
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
@@ -185,7 +190,9 @@ def chain_deck(corner, codes, data_points, stop, saves, step=2.5e-12, title="clo
     levels.update({"en": 1, "awake": 1})
 
     def node(port):
-        return ("vdd" if levels[port] else "0") if port in levels else port
+        if port in ("vdd", "vdd_slice"):
+            return SUPPLY
+        return (SUPPLY if levels[port] else "0") if port in levels else port
 
     ports = slice_ports()
     text = re.sub(r"\n\+", " ", SLICE.read_text())
@@ -204,7 +211,7 @@ def chain_deck(corner, codes, data_points, stop, saves, step=2.5e-12, title="clo
         sources.append(f"r{name} {node_name}_src {node_name} {CTLE_OUTPUT_OHMS}")
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
             spice.cells(["rx_pi", "rx_clkbuf", "rx_slicer", "rx_bias"]).rstrip(),
-            "vsupply vdd 0 {vdd}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
+            f"vsupply {SUPPLY} 0 {{vdd}}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             "rctle_ib ctle_ib 0 1k", *clock_sources(stop), *sources,
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
             "cdeser_aon ck_aon 0 {3f*cscale}",
