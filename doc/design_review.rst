@@ -18,7 +18,7 @@ R3   Sign plus 6-bit DAC cannot reach the outer   serious   Sign plus 7 bits, ta
      level plus offset                                      unit current, range +-260 mV
 R4   One time-out in the CTLE sweep ends          serious   A time-out scores the code as       Logic bench cases (closed codes 0 and 7;     owed
      training                                               closed and the sweep goes on        every code closed)
-R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     RUN_R5
+R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     open  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
 R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            owed
      opens the CDR loop                                     keep voting
@@ -42,11 +42,11 @@ C1   Words and clk_1g both leave ck_aon, so a     serious   Words change on clk_
      the logic's delayed clock (hold)                       rising edge                         flow's input delays are owed with the flow
 C2   Thresholds centred during training read      serious   A free-running PRBS and precoder    Logic bench case at 200 ppm with centring    owed
      middle symbols as +D, so w[n] is wrong and             replica, polarity from the outer
-     the CDR's mean vote goes to zero                       levels, gives symbol class and w[n]
+     the CDR's mean vote goes to zero                       levels, gives class and w[n]       
 P1   The plan's rx_slicer port list has no DAC    moderate  rx_slicer takes ibias from          rx_slice netlist; slicer testbench           done
      reference, though rx_bias makes dac_ib                 dac_ib[k]
-P2   Kit flip-flops in rx_deser (extracted        serious   Own flip-flops in rx_deser, word    Deserialiser testbench; the lane at every    done
-     cells) make the lane take hours in ngspice             register clocked by clk_1g          corner
+P2   Kit flip-flops in rx_deser (extracted        serious   Own flip-flops in rx_deser, word    Deserialiser testbench, CPU time for each    done
+     cells) make the lane take hours in ngspice             register clocked by clk_1g          simulated nanosecond
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
 Runs behind the table, all on the schematic:
@@ -57,7 +57,7 @@ key    result
 R1     The lane times each phase from the bench clock through rx_pi, the loaded rx_clkbuf, 30 um of wire
        and the slicer by a data step swept past each error slicer (bisection to 1 ps). At the typical
        corner the aperture lies 16.8 to 18.6 ps after the slicer clock's mid-rail crossing
-       (``make lane CORNER=tt``, file lane.json).
+       (the chain runs of ``python3 -m lane run --corner tt``).
 R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
        overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
@@ -69,8 +69,9 @@ R9     CTLE operating point at code 4: output common mode 0.447 V (tt), 0.429 V 
 R10    Clock buffer testbench with both buffers and gate stand-ins for three slicers on each phase and
        60 flip-flop clock pins on ck_aon: four-phase spacing error 0.05 ps (ss) and 0.001 ps (ff),
        ck_aon 1.37 ps (ss) and 1.02 ps (ff) behind ck (``python3 -m benches.clkbuf --corner X``). The
-       interpolators' own spacing error is not in this run. In the lane's chain runs the four phases
-       sit 60.1, 61.5, 62.5 and 65.8 ps apart at the typical corner, which is 3.3 ps of spacing error
+       interpolators' own spacing error is not in this run, nor are the real slicers and deserialiser
+       as loads. In the lane's chain runs, which have the real slicers, the four sampling instants
+       sit 62.5, 62.3, 60.7 and 64.4 ps apart at the typical corner, which is 1.9 ps of spacing error
        from the interpolators' INL at codes 0 and 16.
 C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's
        falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the

@@ -19,7 +19,38 @@ wire loads between them. Block ports, levels and code maps are in `doc/interface
 
 ## Results
 
-RESULTS_TABLE
+No lane figure is signed yet. The whole transistor deck finds no operating point in ngspice
+once the deserialiser is in, so the lane stops after its block runs and every lane row stands in
+`signoff/pending`. The figures below come from the block testbenches, all on the schematic with
+the 0.15 fF local wire loads, and name the command that made them.
+
+| figure | tt | ss | ff | source and run |
+|---|---|---|---|---|
+| channel insertion loss at 8 GHz, without and with pin capacitance | 16.00 / 16.68 dB | | | channel model, `python3 -m lane.channel` |
+| channel pulse against the FFT of S21, largest difference | 0.77 % of peak | | | channel model, `python3 -m lane.channel` |
+| CTLE code chosen by the lane, outer level D | 5, 157.8 mV | 7, 198.2 mV | | schematic, `python3 -m lane run --corner X` (block runs) |
+| CTLE output common mode at code 4 | 0.447 V | 0.429 V | 0.465 V | schematic, `python3 -m benches.ctle --corner X` |
+| CTLE and termination tap power | 2.06 mW | 1.52 mW | 2.88 mW | schematic, `python3 -m benches.ctle --corner X` |
+| CTLE integrated output noise, code 4 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt` |
+| interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
+| interpolator largest step | 5.94 ps | 5.55 ps | 5.55 ps | schematic, bench `pi` |
+| interpolator INL, best-fit line | 3.60 ps | 3.14 ps | 5.39 ps | schematic, bench `pi` |
+| interpolator power, one instance with bias | 0.50 mW | 0.45 mW | 0.55 mW | schematic, bench `pi` |
+| clock buffer four-phase spacing error (buffers only) | 0.02 ps | 0.05 ps | 0.001 ps | schematic, `python3 -m benches.clkbuf --corner X` |
+| ck_aon behind ck | 1.17 ps | 1.37 ps | 1.02 ps | schematic, `python3 -m benches.clkbuf --corner X` |
+| both clock buffers, power | 0.31 mW | 0.27 mW | 0.37 mW | schematic, `python3 -m benches.clkbuf --corner X` |
+| aperture after the slicer clock edge, four phases | 16.8 to 18.6 ps | 22.4 to 24.2 ps | | schematic, `python3 -m lane run --corner X` (chain runs) |
+| slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | | schematic, `python3 -m benches.slicer --corner X` |
+| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | | | schematic, `python3 -m benches.slicer --corner tt` |
+| slicer power at 4 GHz with its DAC | 27.9 uW | | | schematic, `python3 -m benches.slicer --corner tt` |
+| deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
+| word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
+| retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
+| deserialiser power | 0.26 mW | | | schematic, `python3 -m benches.deser --corner tt` |
+
+The block powers at the typical corner add up to 3.96 mW, or 0.25 pJ/bit at 16 Gb/s. That sum is
+an estimate from separate testbenches and stands in for no row: the energy row is measured on the
+whole lane.
 
 ## Use
 
