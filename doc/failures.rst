@@ -188,11 +188,21 @@ net is ``vdd_slice``. A run that reads no clock edge on clk_1g fails, so such a 
 Whole-deck operating point
 --------------------------
 
-With the supply fixed, the operating point of the whole lane deck fails at the typical corner with
-both of ngspice's solvers ("Transient op failed, timestep too small"), after gmin stepping and source
-stepping, although the front end (channel, termination, CTLE, bias and slicer row), the clock chain
-(interpolators, buffers and slicers) and the deserialiser alone each converge. This is still open,
-so the lane bench stays out of the sign-off configuration and its rows are listed as pending.
+With the supply fixed, the whole lane deck still found no operating point at the typical corner
+with either solver ("Transient op failed, timestep too small"), although the front end, the clock
+chain and the deserialiser each converged alone. Without the deserialiser, or with its clock pin
+held low, the deck converged. ``rx_clkbuf`` is AC coupled and self-biased, so at DC ``ck_aon``
+rests at the buffer's trip point, 0.31 V, 40 mV below the deserialiser's clock threshold, and
+there the deserialiser alone fails in the same way. With its clock at 0 V it converges in 11 s.
+The lane deck now holds ``ck_aon`` at 0 V for the operating point only (``.ic`` without ``uic``),
+and ngspice releases it at t = 0, 50 ps before the first clock edge. The operating point then
+converges by gmin stepping in 31 to 45 s with KLU, at 6.4 mA, with ``vcm`` at 0.600 V and the CTLE
+output at 0.447 V, and ``clk_1g`` toggles from 0.55 ns with a 1.00 ns period.
+
+This is still open at the other corners. At the slow corner the rest of the lane converges only by
+gmin stepping and the deserialiser only by source stepping, so the whole deck fails. At the fast
+corner the transient stops at 86 ps ("timestep too small", node iref) unless the largest time step
+is 1 ps.
 
 Fast-corner slicer row
 ----------------------

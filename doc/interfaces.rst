@@ -4,7 +4,9 @@ Block interfaces
 The slice runs from one supply, vdd, at 0.7 V nominal (0.665 V and 0.735 V at the slow and fast
 corners). Every leaf is an xschem schematic in ``xschem/`` and is netlisted by
 ``tools/netlist.py``, which also puts 0.15 fF times ``wire_scale`` on every net inside the leaf.
-``rx_slice`` (``spice/rx_slice.sp``) places the leaves and the wires between them.
+``rx_slice`` (``spice/rx_slice.sp``) places the leaves and the wires between them. Its supply net
+is ``vdd_slice``, because ngspice's parameter pass rewrites a node named ``vdd`` on long instance
+lines.
 
 Conventions
 -----------
@@ -16,7 +18,8 @@ Conventions
   ``{value * cscale}``. The corner sets ``rscale`` and ``cscale``; every deck sets
   ``.param wire_scale=1`` (2 in the wire-load study).
 * Each device has a short text beside it that gives the reason for its size.
-* Kit cells (``*_ASAP7_75t_R``) are placed through symbols in ``xschem/sym`` of type primitive.
+* A leaf may hold sub-schematics of its own (``rx_deser_dff`` and ``rx_deser_dffn`` in ``rx_deser``).
+  Each needs a vss port for its wire load.
 * Bias currents flow from ``rx_bias`` (PMOS mirrors from vdd) into each block's ``ibias`` pin, which
   ends in a diode-connected NMOS inside the block.
 

@@ -20,9 +20,13 @@ TYPES = ("hi", "lo", "err")
 # ngspice's parameter pass rewrites a node named like the parameter vdd on long instance lines
 SUPPLY = "supply"
 DATA_COMMON = 0.45
-# at the fast corner the slicer row finds no operating point unless every node has a 10 Gohm path
-# to ground (70 pA). KLU is faster but settles on a false operating point once the deserialiser is in.
+# KLU runs these decks about a quarter faster than the default solver. At the fast corner the slicer
+# row finds no operating point unless every node has a 10 Gohm path to ground (70 pA).
 SOLVER = [".option klu", ".option rshunt=1e10"]
+# ck_aon rests at the clock buffer's trip point (0.31 V typical), 40 mV under the deserialiser's
+# clock threshold, where the deserialiser finds no operating point even alone. The operating point
+# holds ck_aon low (.ic without uic); the hold ends at t = 0, before the first clock edge.
+CLOCK_REST = ".ic v(xslice.ck_aon)=0"
 CTLE_OUTPUT_OHMS = 180
 
 
@@ -133,7 +137,7 @@ def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, 
             f"vsupply {SUPPLY} 0 {{vdd}}",
             f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *clock_sources(stop, clocks), *transmitter(source_text, channel), instance(codes, awake=awake),
-            *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, CLOCK_REST, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"
