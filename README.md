@@ -15,14 +15,32 @@ for each phase.
 ```
 
 The leaf blocks are xschem schematics in `xschem/`, and `spice/rx_slice.sp` places them with the
-wire loads between them. Block ports, levels and code maps are in `doc/interfaces.rst`.
+wire loads between them. Block ports, levels and code maps are in Block interfaces, and what failed on the way is in
+Design failures (both under `doc/`).
 
 ## Results
 
-No lane figure is signed yet. The whole transistor deck finds no operating point in ngspice
-once the deserialiser is in, so the lane stops after its block runs and every lane row stands in
-`signoff/pending`. The figures below come from the block testbenches, all on the schematic with
-the 0.15 fF local wire loads, and name the command that made them.
+No lane figure is signed yet, because the lane bench is not yet in the sign-off configuration and
+every lane row stands in `signoff/pending`. At the typical corner the whole transistor lane has run
+once by hand (`python3 -m lane run --corner tt`, the same command as `make lane CORNER=tt`), with the
+codes that its block runs chose (CTLE code 5, interpolator code 0, thresholds 42 and 170 with the
+error slicers at 0). It simulated 342 precoded PRBS7 symbols through the channel and pads, and the
+figures below are from that run, on the schematic. 288 bits are too few to say anything of a low
+error rate, and ngspice's devices add no noise in a transient. At the slow corner the whole deck
+finds no operating point yet, and at the fast corner its transient needs 1 ps time steps
+(Design failures, section Whole-deck operating point).
+
+| lane figure, schematic, corner tt | value |
+|---|---|
+| bit errors | 0 |
+| bits compared after a 48-bit preamble | 288 |
+| smaller sub-eye height at the slicer input, locked phase | 114.5 mV |
+| sub-eye width | 0.733 UI |
+| receiver supply energy, clock buffers included | 0.235 pJ/bit |
+
+![Slicer input eye, schematic lane at the typical corner](doc/lane_eye_tt.png)
+
+The block testbenches give these figures, all on the schematic with the 0.15 fF local wire loads.
 
 | figure | tt | ss | ff | source and run |
 |---|---|---|---|---|
@@ -48,9 +66,8 @@ the 0.15 fF local wire loads, and name the command that made them.
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
 | deserialiser power | 0.26 mW | | | schematic, `python3 -m benches.deser --corner tt` |
 
-The block powers at the typical corner add up to 3.96 mW, or 0.25 pJ/bit at 16 Gb/s. That sum is
-an estimate from separate testbenches and stands in for no row: the energy row is measured on the
-whole lane.
+The block powers at the typical corner add up to 3.96 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
+lane's own 0.235 pJ/bit. That sum comes from separate testbenches and stands in for no row.
 
 ## Use
 
