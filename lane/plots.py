@@ -21,8 +21,8 @@ def eye(corner, out):
     start = run.TX_START + log["lock_rel_ps"] * 1e-12 + 8 * run.UI
     stop = t[-1] - 2 * run.UI
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    grid = np.linspace(-1, 1, 161)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    grid = np.linspace(-1, 1, 81)
     symbols = 0
     for centre in first + run.UI * np.arange(0, int((stop - first) / run.UI)):
         if centre - run.UI < start:
