@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import spice
-from lane.words import words_to_stream
+from lane import measure, prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12
@@ -68,17 +67,8 @@ def transistor_count(netlist, cell="rx_deser"):
     return count(cell.lower())
 
 
-def prbs7(seed, count):
-    state, bits = seed & 0x7F or 1, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits, dtype=np.uint8)
-
-
 def patterns(cycles):
-    return {kind: prbs7(SEEDS[kind], 4 * cycles) for kind in KINDS}
+    return {kind: np.array(prbs.prbs7(4 * cycles, SEEDS[kind]), dtype=np.uint8) for kind in KINDS}
 
 
 def data_pwl(bits, phase, vdd):
@@ -286,12 +276,14 @@ def compare(words, sent):
 
     Returns (errors, words_checked, first UI of the first word).
     """
+    if len({len(words[kind]) for kind in KINDS}) != 1:
+        raise ValueError("hi, lo and err carry different numbers of words")
     good = [index for index, one in enumerate(words["hi"]) if one >= 0 and words["lo"][index] >= 0
             and words["err"][index] >= 0]
     if not good:
         raise ValueError("no readable words")
     clean = {kind: [max(one, 0) for one in words[kind]] for kind in KINDS}
-    streams = dict(zip(KINDS, words_to_stream(clean["hi"], clean["lo"], clean["err"])))
+    streams = {kind: measure.words_to_stream(np.array(clean[kind], dtype=np.int64)) for kind in KINDS}
     count = len(words["hi"])
     best = None
     for start in range(0, len(sent["hi"]) - 16 * count + 1, 4):

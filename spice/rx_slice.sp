@@ -1,4 +1,3 @@
-* rx_slice: the receiver slice above its leaf blocks
 * reads the global parameters rscale, cscale (corner) and wire_scale (deck). The supply net is
 * vdd_slice because ngspice's parameter pass rewrites a node named vdd on long instance lines
 
@@ -59,7 +58,8 @@ cw_ckb_q ckb_q vss {6f*wire_scale}
 cw_ck_aon ck_aon vss {8f*wire_scale}
 cw_aon_dummy aon_dummy vss {8f*wire_scale}
 
-* the Q buffer's ck_aon driver sees the deserialiser's clock pins as a dummy, so I and Q load alike
+* the Q buffer's ck_aon driver gets a dummy like the I buffer's load. 3 fF is above the 0.29 fF measured at
+* the deserialiser's ck_aon pin, so Q's driver is loaded slightly more than I's
 cdummy_aon aon_dummy vss {3f*cscale}
 
 * slicer input row, 48 um a side at 0.2 fF/um

@@ -3,28 +3,29 @@ import pytest
 
 from benches import deser
 from lane import spice
-from lane.words import words_to_stream
 
 PS = 1e-12
 
 
-def test_words_unpack_oldest_bit_first():
-    hi, lo, err = words_to_stream([0x0001, 0x8000], [0x0010, 0x0000], [0x0000, 0x0002])
-    assert np.flatnonzero(hi).tolist() == [0, 31]
-    assert np.flatnonzero(lo).tolist() == [4]
-    assert np.flatnonzero(err).tolist() == [17]
-    assert len(hi) == len(lo) == len(err) == 32
+def test_compare_finds_a_clean_placement_and_counts_a_flipped_bit():
+    sent = deser.patterns(12)
+    words = {kind: [int(sum(int(bit) << k for k, bit in enumerate(sent[kind][16 * n + 16:16 * n + 32])))
+                    for n in range(2)] for kind in deser.KINDS}
+    assert deser.compare(words, sent) == (0, 6, 16)
+    words["lo"][1] ^= 1 << 5
+    assert deser.compare(words, sent) == (1, 6, 16)
 
 
-@pytest.mark.parametrize("hi, lo, err", [([1, 2], [1], [1, 2]), ([0x10000], [0], [0]), ([-1], [0], [0]),
-                                         ([1.5], [0], [0]), ([True], [0], [0])])
-def test_words_reject_bad_input(hi, lo, err):
+def test_compare_rejects_ragged_or_unreadable_words():
+    sent = deser.patterns(12)
     with pytest.raises(ValueError):
-        words_to_stream(hi, lo, err)
+        deser.compare({"hi": [1, 2], "lo": [1], "err": [1, 2]}, sent)
+    with pytest.raises(ValueError):
+        deser.compare({"hi": [-1], "lo": [-1], "err": [-1]}, sent)
 
 
 def test_prbs7_period_and_balance():
-    bits = deser.prbs7(1, 254)
+    bits = deser.patterns(64)["hi"][:254]
     assert np.array_equal(bits[:127], bits[127:])
     assert int(bits[:127].sum()) == 64
 

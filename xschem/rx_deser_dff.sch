@@ -16,11 +16,13 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {input stage, transparent while clk is low} 40 40 0 0 0.15 0.15 {}
 C {pfet.sym} 0 100 0 0 {name=NP2 model=pmos_lvt l=20n nfin=2 nf=1}
+T {clock gate of the input stage, matches NP1} 40 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=x1}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vdd}
 C {nfet.sym} 0 200 0 0 {name=NN1 model=nmos_lvt l=20n nfin=2 nf=1}
+T {input pull-down, 2 fins like the pull-up path} 40 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=vss}
@@ -38,6 +40,7 @@ C {lab_pin.sym} 320 130 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 320 100 0 0 {name=l20 lab=vss}
 T {evaluates on the rising edge, wide to shorten the output glitch} 340 140 0 0 0.15 0.15 {}
 C {nfet.sym} 300 200 0 0 {name=NN3 model=nmos_lvt l=20n nfin=3 nf=1}
+T {clocked foot, 3 fins like NN2} 340 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 170 0 0 {name=l21 lab=y}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=vss}
@@ -55,6 +58,7 @@ C {lab_pin.sym} 620 130 0 0 {name=l31 lab=z}
 C {lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
 T {stack sized to overcome the keeper} 640 140 0 0 0.15 0.15 {}
 C {nfet.sym} 600 200 0 0 {name=NN5 model=nmos_lvt l=20n nfin=3 nf=1}
+T {foot of the output stack, 3 fins like NN4} 640 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 170 0 0 {name=l33 lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 620 230 0 0 {name=l35 lab=vss}
@@ -66,6 +70,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vdd}
 T {static output, the inner node is dynamic} 940 40 0 0 0.15 0.15 {}
 C {nfet.sym} 900 200 0 0 {name=NN6 model=nmos_lvt l=20n nfin=1 nf=1}
+T {output inverter pull-down, 1 fin for the one load} 940 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 170 0 0 {name=l41 lab=q}
 C {lab_pin.sym} 880 200 0 0 {name=l42 lab=qn}
 C {lab_pin.sym} 920 230 0 0 {name=l43 lab=vss}
@@ -77,6 +82,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=vdd}
 T {weak keeper, gives qn a defined level while the output stage holds and at the operating point} 1240 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 200 0 0 {name=NN7 model=nmos_rvt l=20n nfin=1 nf=1}
+T {weak rvt keeper pull-down, 1 fin so the stack wins} 1240 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 170 0 0 {name=l49 lab=qn}
 C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=q}
 C {lab_pin.sym} 1220 230 0 0 {name=l51 lab=vss}
