@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import spice
+from lane import decks, spice
 from lane.picode import CODES, code_to_controls
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,7 +140,8 @@ def boundary_deck(corner, boundary):
     starts = [0.0] + [BOUNDARY_LEAD + BOUNDARY_HOLD * (index - 1) for index in range(1, len(codes))]
     stop = starts[-1] + BOUNDARY_HOLD
     lines = [f"* rx_pi quadrant boundary {boundary} with skewed control lines", *fixture(corner, deser=True),
-             *code_sources(codes, vdd, starts, SKEW)]
+             *code_sources(codes, vdd, starts, SKEW),
+             *decks.power_up(spice.cells(["rx_deser"]), vdd, top="", latches=False)]
     lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
     lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
     lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)

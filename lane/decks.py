@@ -23,10 +23,11 @@ DATA_COMMON = 0.45
 # KLU runs these decks about a quarter faster than the default solver. At the fast corner the slicer
 # row finds no operating point unless every node has a 10 Gohm path to ground (70 pA).
 SOLVER = [".option klu", ".option rshunt=1e10"]
-# ck_aon rests at the clock buffer's trip point (0.31 V typical), 40 mV under the deserialiser's
-# clock threshold, where the deserialiser finds no operating point even alone. The operating point
-# holds ck_aon low (.ic without uic); the hold ends at t = 0, before the first clock edge.
-CLOCK_REST = ".ic v(xslice.ck_aon)=0"
+FLOP_CELLS = ("rx_deser_dff", "rx_deser_dffn")
+# at the fast process a 2.5 ps step lets one Newton try throw the slicer tails past the rails until
+# the device model returns NaN, and every retry then fails (Design failures, Fast-corner time step)
+LARGEST_STEP = {"ff": 2.0e-12}
+DEFAULT_STEP = 2.5e-12
 CTLE_OUTPUT_OHMS = 180
 
 
@@ -89,6 +90,35 @@ def instance(codes, enabled=True, awake=True):
     return "xslice " + " ".join(nodes) + " rx_slice"
 
 
+def largest_step(corner):
+    return LARGEST_STEP.get(spice.corner(corner)["process"], DEFAULT_STEP)
+
+
+def power_up(cells_text, vdd, top="xslice.", latches=True):
+    """A defined power-up state for the operating point: .ic lines, without uic.
+
+    Every flip-flop's keeper node and every slicer's SR latch is bistable at DC, and ck_aon rests
+    at the clock buffer's trip point, near the deserialiser's clock threshold. Without a state the
+    whole deck found no operating point at the slow corner. The operating point holds ck_aon low,
+    each flip-flop with q low and each latch with q low; ngspice releases them at t = 0, before
+    the first clock edge, and the first words are dropped.
+    """
+    text = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", text)
+    if not found:
+        raise spice.SimulationError("no rx_deser subcircuit among the cells")
+    flops = [words[0].lower() for words in (line.split() for line in found[0].splitlines())
+             if words and words[0][0] in "xX" and words[-1].lower() in FLOP_CELLS]
+    if not flops:
+        raise spice.SimulationError("rx_deser holds no flip-flop of its own")
+    lines = [f".ic v({top}ck_aon)=0"]
+    lines += [f".ic v({top}xdeser.{flop}.qn)={vdd}" for flop in flops]
+    if latches:
+        for kind in TYPES:
+            lines += [f".ic v({top}{kind}[{phase}])=0 v({top}{kind}b[{phase}])={vdd}" for phase in range(4)]
+    return lines
+
+
 def clock_sources(stop, running=True):
     """Quadrature CML clocks from the bench, 100 ohm a line. Q lags I by one UI.
 
@@ -131,13 +161,14 @@ def transmitter(source_text, channel=True):
     return lines
 
 
-def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, awake=True, step=2.5e-12, title="lane"):
+def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, awake=True, step=None, title="lane"):
     includes = [f".include {SLICE}"] + ([f".include {CHANNEL}"] if channel else [])
-    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", spice.cells().rstrip(), *includes,
+    cells = spice.cells()
+    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(), *includes,
             f"vsupply {SUPPLY} 0 {{vdd}}",
             f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *clock_sources(stop, clocks), *transmitter(source_text, channel), instance(codes, awake=awake),
-            *SOLVER, CLOCK_REST, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, *power_up(cells, spice.corner(corner)["vdd"]), f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -157,7 +188,7 @@ def read_waves(folder, count):
     return data
 
 
-def front_deck(corner, ctle_code, source_text, stop, saves, step=2.5e-12, title="channel and ctle pulse"):
+def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse"):
     """Channel, termination, CTLE and bias with the idle slicer row as the CTLE's load.
 
     The clock path and deserialiser are left out because they hold still while the slicers are
@@ -177,13 +208,13 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=2.5e-12, title=
             "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
             *slicers,
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
-def chain_deck(corner, codes, data_points, stop, saves, step=2.5e-12, title="clock chain aperture"):
+def chain_deck(corner, codes, data_points, stop, saves, step=None, title="clock chain aperture"):
     """Bench clocks through both interpolators, both clock buffers and the twelve slicers.
 
     The slicer row is driven from a bench source behind the CTLE's output resistance, so the
@@ -220,7 +251,7 @@ def chain_deck(corner, codes, data_points, stop, saves, step=2.5e-12, title="clo
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
             "cdeser_aon ck_aon 0 {3f*cscale}",
             *[line.replace(" vss ", " 0 ").replace(" vss", " 0") for line in body_lines],
-            *SOLVER, f".save {' '.join(saves)}", f".tran {step:.3e} {stop:.4e}",
+            *SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"

@@ -80,3 +80,42 @@ def test_count_errors_counts_hi_above_lo_even_where_the_xor_is_right():
 def test_count_errors_fails_on_empty_streams():
     with pytest.raises(measure.MeasurementError):
         run.count_errors(prbs.prbs7(300), {"hi": np.array([], dtype=np.int8), "lo": np.array([], dtype=np.int8)})
+
+
+DESER_TEXT = """.subckt rx_deser d0 ck_aon w0 clk_1g vdd vss
+Xdiv_a div_bt ckn div_a vdd vss rx_deser_dff
+Xhi_rt[2] d0 ck_hi hi_r[2] vdd vss rx_deser_dff
+Xhi_w3[3] hi_h1[3]
++ clk_1g w0 vdd vss rx_deser_dffn
+NPc1 c1 div_bt vdd vdd pmos_lvt l=20n nfin=4 nf=1
+.ends
+.subckt rx_deser_dff d clk q vdd vss
+Xinner d clk q vdd vss rx_deser_dffn
+.ends
+"""
+
+
+def test_power_up_holds_every_deserialiser_flop_and_slicer_latch():
+    lines = decks.power_up(DESER_TEXT, 0.665)
+    assert lines[0] == ".ic v(xslice.ck_aon)=0"
+    flops = [line for line in lines if ".xdeser." in line]
+    assert flops == [".ic v(xslice.xdeser.xdiv_a.qn)=0.665", ".ic v(xslice.xdeser.xhi_rt[2].qn)=0.665",
+                     ".ic v(xslice.xdeser.xhi_w3[3].qn)=0.665"]
+    latches = [line for line in lines if "xdeser" not in line and "ck_aon" not in line]
+    assert len(latches) == 12
+    assert ".ic v(xslice.err[3])=0 v(xslice.errb[3])=0.665" in latches
+
+
+def test_power_up_fails_without_the_deserialiser_or_its_flops():
+    with pytest.raises(Exception, match="no rx_deser"):
+        decks.power_up(".subckt rx_slicer a b\n.ends\n", 0.7)
+    with pytest.raises(Exception, match="no flip-flop"):
+        decks.power_up(".subckt rx_deser a b\nNP1 a b vdd vdd pmos_lvt l=20n nfin=1\n.ends\n", 0.7)
+
+
+def test_largest_step_is_finer_at_the_fast_process_only():
+    assert decks.largest_step("ff") == pytest.approx(2.0 * PS)
+    assert decks.largest_step("tt") == pytest.approx(2.5 * PS)
+    assert decks.largest_step("ss") == pytest.approx(2.5 * PS)
+    with pytest.raises(Exception, match="nokit|no corner"):
+        decks.largest_step("nokit")

@@ -189,10 +189,14 @@ C {lab_pin.sym} 1820 1170 0 0 {name=l113 lab=x4n}
 C {lab_pin.sym} 1780 1200 0 0 {name=l114 lab=x3n}
 C {lab_pin.sym} 1820 1230 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1820 1200 0 0 {name=l116 lab=vdd}
-T {dummy of the ck_aon driver, unloaded} 1840 1240 0 0 0.15 0.15 {}
+T {dummy of the ck_aon driver, loaded by C2 like ck_aon} 1840 1240 0 0 0.15 0.15 {}
 C {nfet.sym} 1800 1400 0 0 {name=NN7b model=nmos_lvt l=20n nfin=40 nf=1}
 C {lab_pin.sym} 1820 1370 0 0 {name=l117 lab=x4n}
 C {lab_pin.sym} 1780 1400 0 0 {name=l118 lab=x3n}
 C {lab_pin.sym} 1820 1430 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1820 1400 0 0 {name=l120 lab=vss}
-T {dummy of the ck_aon driver, unloaded} 1840 1440 0 0 0.15 0.15 {}
+T {dummy of the ck_aon driver, loaded by C2 like ck_aon} 1840 1440 0 0 0.15 0.15 {}
+C {cap.sym} 2200 1300 0 0 {name=C2 value=8f}
+C {lab_pin.sym} 2200 1270 0 0 {name=l121 lab=x4n}
+C {lab_pin.sym} 2200 1330 0 0 {name=l122 lab=vss}
+T {the 40 um ck_aon wire, so the dummy sees the real load; unloaded, the fast corner's newton diverged on x4n} 2180 1360 0 0 0.15 0.15 {}
