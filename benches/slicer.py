@@ -198,12 +198,12 @@ def mean_power(t, current, vdd, start, periods):
     return -vdd * np.trapezoid(np.interp(grid, t, current), grid) / (stop - start)
 
 
-def search(corner, codes, folder):
+def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES):
     """Input-referred thresholds in volts by a staircase narrowed over a few runs, all codes at once."""
     folder = Path(folder).resolve()
-    windows = {code: SEARCH_SPAN for code in codes}
+    windows = {code: span for code in codes}
     vdd = spice.corner(corner)["vdd"]
-    for stage in range(SEARCH_STAGES):
+    for stage in range(stages):
         slicers = []
         for code in codes:
             low, high = windows[code]

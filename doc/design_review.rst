@@ -18,7 +18,7 @@ R3   Sign plus 6-bit DAC cannot reach the outer   serious   Sign plus 7 bits, ta
      level plus offset                                      unit current, range +-260 mV
 R4   One time-out in the CTLE sweep ends          serious   A time-out scores the code as       Logic bench cases (closed codes 0 and 7;     owed
      training                                               closed and the sweep goes on        every code closed)
-R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     open  
+R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     done  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
 R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            owed
      opens the CDR loop                                     keep voting
@@ -27,7 +27,7 @@ R7   Loop slew counted twice the votes            serious   Normalise the vote s
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           owed
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
      the slow corner                                        CTLE tail
-R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             done0
+R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             open  
                                                             slicer clock loads                  deserialiser at the slow and fast corners
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
@@ -55,22 +55,29 @@ Runs behind the table, all on the schematic:
 key    result
 =====  ==================================================================================================
 R1     The lane times each phase from the bench clock through rx_pi, the loaded rx_clkbuf, 30 um of wire
-       and the slicer by a data step swept past each error slicer (bisection to 1 ps). At the typical
-       corner the aperture lies 16.8 to 18.6 ps after the slicer clock's mid-rail crossing
-       (the chain runs of ``python3 -m lane run --corner tt``).
+       and the slicer by a data step swept past each error slicer (bisection to 1.5 ps). The aperture
+       lies 17.4 to 18.8 ps (tt), 23.2 ps (ss) and 12.9 to 14.3 ps (ff) after the slicer clock's
+       mid-rail crossing (the chain runs of ``python3 -m lane run --corner X``), and the lane then
+       decodes with no bit error at each corner.
 R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
        overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
 R3     Slicer testbench at the typical corner: largest step 2.49 mV, range -267.7 to +272.6 mV
        (``python3 -m benches.slicer --corner tt``). At the slow corner the DAC does not track the input
-       pair and misses both, so the finding stays open.
+       pair and misses both, and at the fast corner its range falls short, so the finding stays open.
+R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
+       stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
+       quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge
+       on ck_aon or clk_1g, spacing 246.1 to 253.6 ps on ck_aon and 995.9 to 1004.0 ps on clk_1g
+       (``python3 -m benches.pi --boundaries --corner tt``, 22 CPU minutes). The run needed the same
+       power-up state as the lane.
 R9     CTLE operating point at code 4: output common mode 0.447 V (tt), 0.429 V (ss), 0.465 V (ff)
        (``python3 -m benches.ctle --corner X``).
 R10    Clock buffer testbench with both buffers and gate stand-ins for three slicers on each phase and
-       60 flip-flop clock pins on ck_aon: four-phase spacing error 0.05 ps (ss) and 0.001 ps (ff),
+       60 flip-flop clock pins on ck_aon: four-phase spacing error 0.012 ps (ss) and 0.007 ps (ff),
        ck_aon 1.37 ps (ss) and 1.02 ps (ff) behind ck (``python3 -m benches.clkbuf --corner X``). The
        interpolators' own spacing error is not in this run, nor are the real slicers and deserialiser
-       as loads. In the lane's chain runs, which have the real slicers, the four sampling instants
+       as loads, so the finding stays open until the run with the real loads. In the lane's chain runs, which have the real slicers, the four sampling instants
        sit 62.5, 62.3, 60.7 and 64.4 ps apart at the typical corner, which is 1.9 ps of spacing error
        from the interpolators' INL at codes 0 and 16.
 C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's

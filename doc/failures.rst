@@ -199,10 +199,13 @@ and ngspice releases it at t = 0, 50 ps before the first clock edge. The operati
 converges by gmin stepping in 31 to 45 s with KLU, at 6.4 mA, with ``vcm`` at 0.600 V and the CTLE
 output at 0.447 V, and ``clk_1g`` toggles from 0.55 ns with a 1.00 ns period.
 
-This is still open at the other corners. At the slow corner the rest of the lane converges only by
-gmin stepping and the deserialiser only by source stepping, so the whole deck fails. At the fast
-corner the transient stops at 86 ps ("timestep too small", node iref) unless the largest time step
-is 1 ps.
+At the slow corner this was not enough. The rest of the lane converged only by gmin stepping and
+the deserialiser only by source stepping, so the whole deck failed, with singular-matrix warnings
+on the flip-flops' internal nodes. Every flip-flop's keeper node and every slicer's SR latch is
+bistable at DC, so the lane deck now gives the whole slice a power-up state: ``.ic`` (without
+``uic``) on each flip-flop's keeper node, on each slicer latch and on ``ck_aon``, released at
+t = 0, with the first words dropped. The slow corner's operating point then converges by dynamic
+gmin stepping in about 13 s, and the typical corner's figures did not move.
 
 Fast-corner slicer row
 ----------------------
@@ -210,3 +213,19 @@ Fast-corner slicer row
 At the fast corner (-40 C) the twelve idle slicers on the CTLE output found no operating point
 (NaN on every node). A 10 Gohm path from every node to ground (``.option rshunt=1e10``, 70 pA at
 the supply) lets the operating point converge, and the decks that hold the slicer row carry it.
+
+Fast-corner time step
+---------------------
+
+At the fast corner the lane's transient stopped at 86 ps with "timestep too small", naming iref,
+which is only the first free node in ngspice's numbering. Halving the deck put the fault in the
+slicers behind the clock path: one slicer behind the I interpolator and buffer stopped at the same
+instant. There the first Newton try past a slicer clock edge sent the split tails from 0.32 V to
+-0.7 V and then +3 V as the tail devices turned on, until BSIM-CMG returned NaN, and ngspice
+restarted those devices from the NaN at every smaller step. The tails have only their 0.15 fF of
+wire to ground, because the fin devices carry no junction area. Solver options (rshunt, gmin,
+tolerances, iteration limits, KLU or not) changed nothing, and gear only moved the stop. Tail
+capacitors of 0.5 fF cured it but raised the typical DAC step from 2.49 to 2.92 mV, so they were
+not kept, and the lane decks run the fast process with a 2.0 ps largest step instead of 2.5 ps.
+With a 2.4 ps step the unloaded dummy of the ck_aon driver in ``rx_clkbuf`` stopped the run the
+same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.

@@ -25,6 +25,9 @@ def main(argv=None):
         print(f"{name} = {form.format(results[name])}")
     print(f"note: schematic lane at corner {corner}, {log['symbols_simulated']} symbols simulated, "
           f"codes {log['codes']['ctle_code']} (ctle) and {log['codes']['pi_code']} (pi) chosen by block runs")
+    cpu = log["cpu_s"]
+    print(f"note: ngspice CPU time {cpu['block_runs'] / 60:.1f} min in block runs and "
+          f"{cpu['whole_deck'] / 60:.1f} min in the whole deck")
     if args.table:
         print(f"\n| figure (schematic, corner {corner}) | value | unit |\n|---|---|---|")
         for name, unit, form in FIGURES:

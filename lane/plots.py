@@ -19,7 +19,7 @@ def eye(corner, out):
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
     first = run.TX_START + log["lock_rel_ps"] * 1e-12 + log["pi_error_ps"] * 1e-12
     start = run.TX_START + log["lock_rel_ps"] * 1e-12 + 8 * run.UI
-    stop = t[-1] - 2 * run.UI
+    stop = min(t[-1] - 2 * run.UI, first + (log["symbols_simulated"] - 1) * run.UI)
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     grid = np.linspace(-1, 1, 81)

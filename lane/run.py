@@ -6,6 +6,7 @@ phase 0 where h(1) = h(0), and thresholds at +D/2, -D/2 and the middle level.
 """
 import json
 import os
+import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,17 +17,21 @@ from lane import decks, measure, prbs, spice
 UI = decks.UI
 PERIOD = decks.PERIOD
 CTLE_CODES = range(8)
-THRESHOLD_CODES = (-96, -64, -32, 0, 32, 64, 96)
+# the data thresholds sit near +-D/2, well inside codes +-64, and a 0.3 V span in three
+# stages brackets each threshold within about 1 mV
+THRESHOLD_CODES = (-64, -32, 0, 32, 64)
+THRESHOLD_SPAN = (-0.3, 0.3)
+THRESHOLD_STAGES = 3
 PULSE_AT = 0.3e-9
-PULSE_STOP = 3.6e-9
+PULSE_STOP = 2.4e-9
 PREAMBLE = 48
-PRBS_BITS = 2 * 127 + 48 + 40
+PRBS_BITS = 2 * 127 + 48 + 16
 TX_START = 0.3e-9
 CHAIN_CODE = 0
 CHAIN_SETTLED = 8
 CHAIN_CYCLES = (2, 3, 4, 5)
-CHAIN_BRACKET = (-10e-12, 50e-12)
-CHAIN_STEPS = 6
+CHAIN_BRACKET = (0.0, 48e-12)
+CHAIN_STEPS = 5
 CHAIN_SWING = 0.3
 CHAIN_EDGE = 25e-12
 SETTLE_WORDS = 2
@@ -39,6 +44,12 @@ def folder_for(corner):
 
 def vdd_of(corner):
     return float(spice.corner(corner)["vdd"])
+
+
+def cpu_seconds():
+    """CPU time of every finished ngspice run of this process so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def jobs():
@@ -240,7 +251,7 @@ def run(corner):
     from benches import pi, slicer
     with ThreadPoolExecutor(4) as pool:
         ctle_job = pool.submit(choose_ctle, corner, folder)
-        table_job = pool.submit(slicer.search, corner, THRESHOLD_CODES, folder / "dac")
+        table_job = pool.submit(slicer.search, corner, THRESHOLD_CODES, folder / "dac", THRESHOLD_SPAN, THRESHOLD_STAGES)
         delays_job = pool.submit(pi.code_delays, corner, folder / "pi")
         aperture_job = pool.submit(aperture, corner, folder)
         ctle_code, figures, _ = ctle_job.result()
@@ -263,8 +274,10 @@ def run(corner):
     (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
 
     # whole lane
+    blocks_cpu = cpu_seconds()
     channel_delay = lock_rel
     sent_x, sent_w, data, stop = lane_run(corner, codes, folder, channel_delay)
+    log["cpu_s"] = {"block_runs": blocks_cpu, "whole_deck": cpu_seconds() - blocks_cpu}
     t = data[:, 0]
     t_from = TX_START + channel_delay + SETTLE_WORDS * 4 * PERIOD
     streams = received_bits(data, vdd, t_from)

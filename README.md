@@ -20,23 +20,27 @@ Design failures (both under `doc/`).
 
 ## Results
 
-No lane figure is signed yet, because the lane bench is not yet in the sign-off configuration and
-every lane row stands in `signoff/pending`. At the typical corner the whole transistor lane has run
-once by hand (`python3 -m lane run --corner tt`, the same command as `make lane CORNER=tt`), with the
-codes that its block runs chose (CTLE code 5, interpolator code 0, thresholds 42 and 170 with the
-error slicers at 0). It simulated 342 precoded PRBS7 symbols through the channel and pads, and the
-figures below are from that run, on the schematic. 288 bits are too few to say anything of a low
-error rate, and ngspice's devices add no noise in a transient. At the slow corner the whole deck
-finds no operating point yet, and at the fast corner its transient needs 1 ps time steps
-(Design failures, section Whole-deck operating point).
+The lane bench of `signoff/rx.toml` runs the whole transistor lane at the three corners. At each
+corner its block runs choose the codes, and then 318 precoded PRBS7 symbols go from the bench
+transmitter through the channel and pads into the whole deck, and the decoded bits are compared
+with those sent. The figures below are from `python3 -m lane run --corner X` (the same command as
+`make lane CORNER=X` and as the sign-off bench), on the schematic. About 270 bits are too few to
+say anything of a low error rate, and ngspice's devices add no noise in a transient.
 
-| lane figure, schematic, corner tt | value |
-|---|---|
-| bit errors | 0 |
-| bits compared after a 48-bit preamble | 288 |
-| smaller sub-eye height at the slicer input, locked phase | 114.5 mV |
-| sub-eye width | 0.733 UI |
-| receiver supply energy, clock buffers included | 0.235 pJ/bit |
+| lane figure, schematic | tt | ss | ff |
+|---|---|---|---|
+| bit errors | 0 | 0 | 0 |
+| bits compared after a 48-bit preamble | 270 | 268 | 270 |
+| smaller sub-eye height at the slicer input, locked phase | 116.1 mV | 119.1 mV | 98.4 mV |
+| sub-eye width | 0.733 UI | 0.640 UI | 0.721 UI |
+| receiver supply energy, clock buffers included | 0.236 pJ/bit | 0.193 pJ/bit | 0.310 pJ/bit |
+| codes: CTLE, interpolator, hi and lo thresholds | 5, 0, 42, 170 | 7, 57, 33, 161 | 6, 53, 55, 184 |
+| ngspice CPU time: block runs, whole deck | 13.5, 23.8 min | 14.0, 22.5 min | 16.0, 27.1 min |
+
+The codes come from block runs, which stand in for training until the logic and the model exist.
+The error slicers sit at code 0. The fast corner's decks run with a 2.0 ps largest time step and
+the others with 2.5 ps (Design failures, section Fast-corner time step). At the slow corner the
+best CTLE code is 7, the end of the range, which is still open.
 
 ![Slicer input eye, schematic lane at the typical corner](doc/lane_eye_tt.png)
 
@@ -46,7 +50,7 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 |---|---|---|---|---|
 | channel insertion loss at 8 GHz, without and with pin capacitance | 16.00 / 16.68 dB | | | channel model, `python3 -m lane.channel` |
 | channel pulse against the FFT of S21, largest difference | 0.77 % of peak | | | channel model, `python3 -m lane.channel` |
-| CTLE code chosen by the lane, outer level D | 5, 157.8 mV | 7, 198.2 mV | | schematic, `python3 -m lane run --corner X` (block runs) |
+| CTLE code chosen by the lane, outer level D | 5, 157.8 mV | 7, 191.8 mV | 6, 138.4 mV | schematic, `python3 -m lane run --corner X` (block runs) |
 | CTLE output common mode at code 4 | 0.447 V | 0.429 V | 0.465 V | schematic, `python3 -m benches.ctle --corner X` |
 | CTLE and termination tap power | 2.06 mW | 1.52 mW | 2.88 mW | schematic, `python3 -m benches.ctle --corner X` |
 | CTLE integrated output noise, code 4 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt` |
@@ -54,11 +58,11 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | interpolator largest step | 5.94 ps | 5.55 ps | 5.55 ps | schematic, bench `pi` |
 | interpolator INL, best-fit line | 3.60 ps | 3.14 ps | 5.39 ps | schematic, bench `pi` |
 | interpolator power, one instance with bias | 0.50 mW | 0.45 mW | 0.55 mW | schematic, bench `pi` |
-| clock buffer four-phase spacing error (buffers only) | 0.02 ps | 0.05 ps | 0.001 ps | schematic, `python3 -m benches.clkbuf --corner X` |
+| clock buffer four-phase spacing error (buffers only) | 0.003 ps | 0.012 ps | 0.007 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck | 1.17 ps | 1.37 ps | 1.02 ps | schematic, `python3 -m benches.clkbuf --corner X` |
-| both clock buffers, power | 0.31 mW | 0.27 mW | 0.37 mW | schematic, `python3 -m benches.clkbuf --corner X` |
-| aperture after the slicer clock edge, four phases | 16.8 to 18.6 ps | 22.4 to 24.2 ps | | schematic, `python3 -m lane run --corner X` (chain runs) |
-| slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | | schematic, `python3 -m benches.slicer --corner X` |
+| both clock buffers, power | 0.34 mW | 0.30 mW | 0.40 mW | schematic, `python3 -m benches.clkbuf --corner X` |
+| aperture after the slicer clock edge, four phases | 17.4 to 18.8 ps | 23.2 ps | 12.9 to 14.3 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
+| slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | misses | schematic, `python3 -m benches.slicer --corner X` |
 | slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | | | schematic, `python3 -m benches.slicer --corner tt` |
 | slicer power at 4 GHz with its DAC | 27.9 uW | | | schematic, `python3 -m benches.slicer --corner tt` |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
@@ -66,8 +70,12 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
 | deserialiser power | 0.26 mW | | | schematic, `python3 -m benches.deser --corner tt` |
 
-The block powers at the typical corner add up to 3.96 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
-lane's own 0.235 pJ/bit. That sum comes from separate testbenches and stands in for no row.
+The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
+lane's own 0.236 pJ/bit. That sum comes from separate testbenches and stands in for no row.
+
+The threshold DAC does not yet track the input pair's gm. In the lane's own DAC runs codes 32 and
+64 give 92.2 and 194.5 mV at the slow corner, about 3 mV a code, and 42.7 and 80.3 mV at the fast
+corner, about 1.25 mV a code, which would reach only about 160 mV at full scale.
 
 ## Use
 
@@ -84,4 +92,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 Until the logic and its model exist, the lane chooses its codes from block simulations in place of
 training: the CTLE code with the widest worst-case sub-eye on the pulse response, the interpolator
 code that puts phase 0 where h(1) = h(0), and slicer thresholds at +D/2, -D/2 and the middle level
-from the measured DAC step.
+from the measured DAC table.
+
+Sign-off runs the corners side by side. The lane bench takes 37 to 43 CPU minutes a corner (table
+above), about 30 minutes of wall time on 8 cores, and the interpolator bench 8 CPU minutes for the
+three corners together. The unit tests take seconds. Runs outside CI: the interpolator boundary run
+(`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, and the clock buffer bench
+(`python3 -m benches.clkbuf --corner X`) under one.
