@@ -96,6 +96,7 @@ from the measured DAC table.
 
 Sign-off runs the corners side by side. The lane bench takes 37 to 43 CPU minutes a corner (table
 above), about 30 minutes of wall time on 8 cores, and the interpolator bench 8 CPU minutes for the
-three corners together. The unit tests take seconds. Runs outside CI: the interpolator boundary run
+three corners together. The unit tests take seconds. The whole of `.ci/run` took 124 CPU minutes
+and 38 minutes of wall time on a clean clone with 8 cores, measured with `/usr/bin/time`. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, and the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) under one.
