@@ -64,7 +64,8 @@ R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
 R3     Slicer testbench at the typical corner: largest step 2.49 mV, range -267.7 to +272.6 mV
        (``python3 -m benches.slicer --corner tt``). At the slow corner the DAC does not track the input
-       pair and misses both, and at the fast corner its range falls short, so the finding stays open.
+       pair and misses both. At the fast corner full scale gives -179.0 and +185.4 mV, short of
+       +-260 mV (``python3 -m benches.slicer --corner ff``), so the finding stays open.
 R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
        stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
        quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge
@@ -77,9 +78,10 @@ R10    Clock buffer testbench with both buffers and gate stand-ins for three sli
        60 flip-flop clock pins on ck_aon: four-phase spacing error 0.012 ps (ss) and 0.007 ps (ff),
        ck_aon 1.37 ps (ss) and 1.02 ps (ff) behind ck (``python3 -m benches.clkbuf --corner X``). The
        interpolators' own spacing error is not in this run, nor are the real slicers and deserialiser
-       as loads, so the finding stays open until the run with the real loads. In the lane's chain runs, which have the real slicers, the four sampling instants
-       sit 62.5, 62.3, 60.7 and 64.4 ps apart at the typical corner, which is 1.9 ps of spacing error
-       from the interpolators' INL at codes 0 and 16.
+       as loads, so the finding stays open until the run with the real loads. In the lane's chain
+       runs, which have the real slicers, the four sampling instants sit 62.5, 62.4, 61.0 and 64.1 ps
+       apart at the typical corner, which is 1.6 ps of spacing error from the interpolators' INL at
+       codes 0 and 16 (``python3 -m lane run --corner tt``).
 C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's
        falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the
        logic's rising edge comes 475 ps after the words settle (``python3 -m benches.deser --corner tt``).

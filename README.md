@@ -62,7 +62,7 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | ck_aon behind ck | 1.17 ps | 1.37 ps | 1.02 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power | 0.34 mW | 0.30 mW | 0.40 mW | schematic, `python3 -m benches.clkbuf --corner X` |
 | aperture after the slicer clock edge, four phases | 17.4 to 18.8 ps | 23.2 ps | 12.9 to 14.3 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
-| slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | misses | schematic, `python3 -m benches.slicer --corner X` |
+| slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | range -179.0 to +185.4 mV, misses | schematic, `python3 -m benches.slicer --corner X` |
 | slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | | | schematic, `python3 -m benches.slicer --corner tt` |
 | slicer power at 4 GHz with its DAC | 27.9 uW | | | schematic, `python3 -m benches.slicer --corner tt` |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
@@ -74,8 +74,9 @@ The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 G
 lane's own 0.236 pJ/bit. That sum comes from separate testbenches and stands in for no row.
 
 The threshold DAC does not yet track the input pair's gm. In the lane's own DAC runs codes 32 and
-64 give 92.2 and 194.5 mV at the slow corner, about 3 mV a code, and 42.7 and 80.3 mV at the fast
-corner, about 1.25 mV a code, which would reach only about 160 mV at full scale.
+64 give 92.2 and 194.5 mV at the slow corner, about 3 mV a code. At the fast corner the slicer bench
+measures -179.0 and +185.4 mV at full scale, short of +-260 mV, and then stops, because its
+capacitance run finds no operating point there.
 
 ## Use
 
@@ -97,6 +98,6 @@ from the measured DAC table.
 Sign-off runs the corners side by side. The lane bench takes 37 to 43 CPU minutes a corner (table
 above), about 30 minutes of wall time on 8 cores, and the interpolator bench 8 CPU minutes for the
 three corners together. The unit tests take seconds. The whole of `.ci/run` took 124 CPU minutes
-and 38 minutes of wall time on a clean clone with 8 cores, measured with `/usr/bin/time`. Runs outside CI: the interpolator boundary run
-(`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, and the clock buffer bench
-(`python3 -m benches.clkbuf --corner X`) under one.
+and 38 minutes of wall time on a clean clone with 8 cores, measured with `/usr/bin/time`. Runs
+outside CI: the interpolator boundary run (`python3 -m benches.pi --boundaries --corner tt`) takes
+22 CPU minutes, and the clock buffer bench (`python3 -m benches.clkbuf --corner X`) under one.
