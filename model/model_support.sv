@@ -1,0 +1,72 @@
+package model_support;
+
+  typedef real values_t[$];
+
+  // parameter file: a key, a count, then that many numbers on each line; '#' starts a comment line
+  function automatic values_t load(string path, string key);
+    values_t values;
+    int fd, count;
+    string word;
+    real value;
+    logic found;
+    found = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
+    while (!found && $fscanf(fd, "%s", word) == 1) begin
+      if (word.substr(0, 0) == "#") begin
+        void'($fgets(word, fd));
+        continue;
+      end
+      if ($fscanf(fd, "%d", count) != 1) $fatal(1, "model: %s: no count after %s", path, word);
+      for (int i = 0; i < count; i++) begin
+        if ($fscanf(fd, "%f", value) != 1) $fatal(1, "model: %s: %s holds fewer than %0d values", path, word, count);
+        if (word == key) values.push_back(value);
+      end
+      found = (word == key);
+    end
+    $fclose(fd);
+    if (!found) $fatal(1, "model: %s has no %s", path, key);
+    return values;
+  endfunction
+
+  function automatic string parameter_path();
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
+    return path;
+  endfunction
+
+  // xorshift64*, then Box-Muller; one normal value per call
+  function automatic real uniform(inout longint unsigned state);
+    longint unsigned x;
+    x = state;
+    x ^= x >> 12;
+    x ^= x << 25;
+    x ^= x >> 27;
+    state = x;
+    x = x * 64'h2545F4914F6CDD1D;
+    return (real'(x >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss(inout longint unsigned state);
+    real u1, u2;
+    u1 = uniform(state);
+    u2 = uniform(state);
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // erfc with under 1.2e-7 relative error (Numerical Recipes, erfcc)
+  function automatic real erfc(real x);
+    real z, t, r;
+    z = (x < 0) ? -x : x;
+    t = 1.0 / (1.0 + 0.5 * z);
+    r = t * $exp(-z * z - 1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 +
+        t * (-0.18628806 + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 +
+        t * (-0.82215223 + t * 0.17087277)))))))));
+    return (x >= 0) ? r : 2.0 - r;
+  endfunction
+
+  function automatic real q_function(real x);
+    return 0.5 * erfc(x / 1.4142135623730951);
+  endfunction
+
+endpackage
