@@ -2,8 +2,9 @@ LEAVES := rx_term rx_ctle rx_pi rx_clkbuf rx_slicer rx_deser rx_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 CORNER ?= tt
+LOGIC := $(addprefix logic/,rx_pkg.sv rx_gearbox.sv rx_cdr.sv rx_adapt.sv rx_prbs.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all netlists test lane signoff clean
+.PHONY: all netlists test lane signoff clean lint logic-reset
 
 all: netlists
 
@@ -20,6 +21,12 @@ lane: netlists
 
 signoff: netlists
 	signoff run signoff/rx.toml
+
+lint:
+	TMPDIR=/tmp verilator --lint-only -Wall --top-module rx_logic $(LOGIC)
+
+logic-reset:
+	TMPDIR=/tmp $(PYTHON) logic/reset_test.py
 
 clean:
 	rm -rf build
