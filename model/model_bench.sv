@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ps / 1ps
 
 module model_bench;
   import model_support::*;
@@ -13,7 +13,7 @@ module model_bench;
   // clocks and logic
   logic clk_1g = 0;
   logic rst_n = 0;
-  always #0.5 clk_1g = ~clk_1g;
+  always #500 clk_1g = ~clk_1g;
 
   logic [15:0] hi_w, lo_w, err_w;
   logic [5:0]  reg_addr = 6'(STATUS);
@@ -55,14 +55,14 @@ module model_bench;
 
   real y_mv [16], clean_mv [16], slope_mv_ps [16], phase_error_ps [16];
   int level [16];
-  logic [15:0] expected;
+  logic [15:0] expected, rising;
   longint symbol [16];
   logic valid;
 
   model_channel channel (
       .clk(clk_1g), .sampled, .instant_ps, .nominal_ps, .ctle_code, .ppm, .sj_uipp, .sj_hz, .phase_ps,
       .noise_mv, .closed_noise_mv, .scale, .closed, .tx_on, .prbs31, .estimate, .seed(seed * 7 + 5), .y_mv,
-      .clean_mv, .slope_mv_ps, .level, .expected, .symbol, .phase_error_ps, .valid);
+      .clean_mv, .slope_mv_ps, .level, .expected, .rising, .symbol, .phase_error_ps, .valid);
 
   logic [3:0] decision [12];
   real threshold_mv [12];
@@ -92,7 +92,7 @@ module model_bench;
   model_deser deser (.clk(clk_1g), .hi(hi_d), .lo(lo_d), .err(err_d), .hi_w, .lo_w, .err_w);
 
   // channel outputs delayed to line up with the slicer decisions
-  logic [15:0] expected_q;
+  logic [15:0] expected_q, rising_q;
   int level_q [16];
   real clean_q [16], slope_q [16], phase_error_q [16];
   longint symbol_q [16];
@@ -101,6 +101,7 @@ module model_bench;
 
   always @(posedge clk_1g) begin
     expected_q <= expected;
+    rising_q <= rising;
     level_q <= level;
     clean_q <= clean_mv;
     slope_q <= slope_mv_ps;
@@ -114,6 +115,10 @@ module model_bench;
   // statistics
   logic counting = 0, wake_mode = 0, locked_only = 0;
   longint bits, errors, impossible, slips, cycles, inside_code, skipped;
+  longint state_cycles [16], state_inside [16];
+  real state_worst [16];
+  longint travel_start, votes;
+  real vote_sum, vote_zero;
   real worst_error, sum_error, probability, last_error_ps, start_ps;
   longint probability_count;
   longint last_symbol;
@@ -125,6 +130,11 @@ module model_bench;
     bits = 0; errors = 0; impossible = 0; slips = 0; cycles = 0; inside_code = 0; skipped = 0;
     worst_error = 0.0; sum_error = 0.0; probability = 0.0; probability_count = 0;
     last_error_ps = -1.0; have_symbol = 0;
+    foreach (state_cycles[i]) begin
+      state_cycles[i] = 0; state_inside[i] = 0; state_worst[i] = 0.0;
+    end
+    travel_start = unwrapped_i;
+    votes = 0; vote_sum = 0.0; vote_zero = 0.0;
     clear_words();
   endtask
 
@@ -148,12 +158,23 @@ module model_bench;
         last_symbol = symbol_q[s];
         have_symbol = 1;
       end
+      // phase detector seen by the model: late agrees with w[n] on middle symbols
+      for (int s = 0; s < 16; s++)
+        if (level_q[s] == 0) begin
+          votes++;
+          vote_sum += (decision_word(2)[s] == rising_q[s]) ? 1.0 : -1.0;
+          if (estimate) vote_zero += ((clean_q[s] > 0.0) == rising_q[s]) ? 1.0 : -1.0;
+        end
       mean_error = 0.0;
       for (int s = 0; s < 16; s++) mean_error += phase_error_q[s] / 16.0;
       cycles++;
       sum_error += mean_error / CODE_PS;
       if (magnitude(mean_error) < CODE_PS) inside_code++;
       if (magnitude(mean_error) / CODE_PS > worst_error) worst_error = magnitude(mean_error) / CODE_PS;
+
+      state_cycles[status_q[3:0]]++;
+      if (magnitude(mean_error) < CODE_PS) state_inside[status_q[3:0]]++;
+      if (magnitude(mean_error) / CODE_PS > state_worst[status_q[3:0]]) state_worst[status_q[3:0]] = magnitude(mean_error) / CODE_PS;
 
       if (estimate) begin
         for (int s = 0; s < 16; s++) begin
@@ -190,9 +211,9 @@ module model_bench;
     clk_en_q <= clk_en;
     slicer_en_q <= slicer_en;
     last_code <= code_i;
-    if (!clk_en) idle_seen <= 1;
+    if (rst_n && clk_en_q && !clk_en) idle_seen <= 1;
     since_slicers <= (slicer_en && clk_en) ? since_slicers + 1 : 0;
-    if (rst_n && slicer_en && !slicer_en_q && !clk_en_q) begin
+    if (rst_n && idle_seen && slicer_en && !slicer_en_q && !clk_en_q) begin
       wake_violations++;
       $display("assertion: slicer_en rose before clk_en at %0t", $time);
     end
@@ -274,10 +295,13 @@ module model_bench;
   end
 
   function automatic int rounded_mean(longint end_cycle);
-    longint sum;
+    longint sum, reference, mean;
     sum = 0;
-    for (longint c = end_cycle - 1000; c < end_cycle; c++) sum += code_history[int'(12'(c))];
-    return int'(((sum + 500) / 1000 % 64 + 64) % 64);
+    reference = code_history[int'(12'(end_cycle - 1000))];
+    for (longint c = end_cycle - 1000; c < end_cycle; c++) sum += code_history[int'(12'(c))] - reference;
+    mean = sum + 500;
+    mean = (mean >= 0) ? mean / 1000 : -((-mean + 999) / 1000);
+    return int'(((reference + mean) % 64 + 64) % 64);
   endfunction
 
   // centre of each data slicer from the clean sampled levels
@@ -340,12 +364,21 @@ module model_bench;
   endtask
 
   task automatic print_statistics(string name);
-    $display("%s bits=%0d errors=%0d impossible=%0d slips=%0d cycles=%0d within_pct=%.4f worst_codes=%.3f mean_codes=%.3f prob=%.4e words=%0d word_errors=%0d word_syncs=%0d last_error_ns=%.1f skipped=%0d lock_violations=%0d range_violations=%0d wake_violations=%0d step_violations=%0d therm_violations=%0d trained=%0d failed=%0d status=%0d",
+    $display("%s bits=%0d errors=%0d impossible=%0d slips=%0d cycles=%0d within_pct=%.4f worst_codes=%.3f mean_codes=%.3f prob=%.4e words=%0d word_errors=%0d word_syncs=%0d last_error_ns=%.1f skipped=%0d travel=%0d vote=%.4f vote_zero=%.4f lock_violations=%0d range_violations=%0d wake_violations=%0d step_violations=%0d therm_violations=%0d trained=%0d failed=%0d status=%0d",
              name, bits, errors, impossible, slips, cycles, cycles > 0 ? 100.0 * real'(inside_code) / real'(cycles) : 0.0,
              worst_error, cycles > 0 ? sum_error / real'(cycles) : 0.0,
              probability_count > 0 ? probability / real'(probability_count) : 0.0, words_checked, word_errors, word_syncs,
-             last_error_ps < 0 ? -1.0 : (last_error_ps - start_ps) / 1000.0, skipped, lock_violations, range_violations,
+             last_error_ps < 0 ? -1.0 : (last_error_ps - start_ps) / 1000.0, skipped, unwrapped_i - travel_start,
+             votes > 0 ? vote_sum / real'(votes) : 0.0, votes > 0 ? vote_zero / real'(votes) : 0.0, lock_violations, range_violations,
              wake_violations, step_violations, therm_violations, trained, failed, status_q);
+  endtask
+
+  // phase error by sequencer state, from the polled status register
+  task automatic print_states(string name);
+    for (int i = 0; i < 16; i++)
+      if (state_cycles[i] > 0)
+        $display("%s state=%0d cycles=%0d within_pct=%.4f worst_codes=%.3f", name, i, state_cycles[i],
+                 100.0 * real'(state_inside[i]) / real'(state_cycles[i]), state_worst[i]);
   endtask
 
   task automatic print_codes();
@@ -375,6 +408,7 @@ module model_bench;
     locked_only = 0;
     repeat (4) @(posedge clk_500);
     print_statistics($sformatf("train spent=%0d cause=%0d", spent, (int'(status_q) >> 8) & 15));
+    print_states("phase");
   endtask
 
   task automatic measured_run(string name, int count);

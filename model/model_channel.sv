@@ -1,3 +1,4 @@
+`timescale 1ps / 1ps
 module model_channel (
     input  logic        clk,
     input  logic        sampled,
@@ -21,6 +22,7 @@ module model_channel (
     output real         slope_mv_ps [16],
     output int          level [16],
     output logic [15:0] expected,
+    output logic [15:0] rising,
     output longint      symbol [16],
     output real         phase_error_ps [16],
     output logic        valid
@@ -42,6 +44,13 @@ module model_channel (
   real nominal_next;
   int last_w;
   longint unsigned pattern, state;
+
+  function automatic real gauss();
+    longint unsigned first;
+    first = next_state(state);
+    state = next_state(first);
+    return normal_of(first, state);
+  endfunction
 
   initial begin
     string path;
@@ -126,6 +135,10 @@ module model_channel (
   always @(posedge clk) begin
     int code, slot, best;
     real latest, error, best_error, t;
+    real y [16], clean [16], slope [16], offset [16];
+    int levels [16];
+    logic [15:0] wanted, rise;
+    longint symbols [16];
     valid <= sampled;
     if (sampled) begin
       code = int'(ctle_code);
@@ -140,8 +153,9 @@ module model_channel (
         t = nominal_ps[s];
 
         // the symbol decided here is the one whose lock instant lies nearest
-        best = -1;
+        best = slot_of(newest);
         best_error = 1.0e18;
+        symbols[s] = newest - RING;
         for (longint k = newest; k > newest - RING + 2; k--) begin
           slot = slot_of(k);
           error = t - launch[slot] - lock[code];
@@ -149,22 +163,32 @@ module model_channel (
           if ((error < 0 ? -error : error) < (best_error < 0 ? -best_error : best_error)) begin
             best_error = error;
             best = slot;
-            symbol[s] <= k - RING;
+            symbols[s] = k - RING;
           end
         end
-        if (best >= 0) begin
-          level[s] <= w[best] + w[(best + RING - 1) % RING];
-          expected[s] <= (w[best] + w[(best + RING - 1) % RING] == 0);
-          phase_error_ps[s] <= best_error;
-        end
+        levels[s] = w[best] + w[(best + RING - 1) % RING];
+        wanted[s] = (levels[s] == 0);
+        rise[s] = (w[best] > 0);
+        offset[s] = best_error;
 
-        y_mv[s] <= response(instant_ps[s], code) + noise_mv * gauss(state) +
-                   (closed[code] ? closed_noise_mv * gauss(state) : 0.0);
+        y[s] = response(instant_ps[s], code) + noise_mv * gauss();
+        if (closed[code]) y[s] += closed_noise_mv * gauss();
         if (estimate) begin
-          clean_mv[s] <= response(t, code);
-          slope_mv_ps[s] <= (response(t + 0.5, code) - response(t - 0.5, code));
+          clean[s] = response(t, code);
+          slope[s] = response(t + 0.5, code) - response(t - 0.5, code);
+        end else begin
+          clean[s] = 0.0;
+          slope[s] = 0.0;
         end
       end
+      y_mv <= y;
+      clean_mv <= clean;
+      slope_mv_ps <= slope;
+      level <= levels;
+      expected <= wanted;
+      rising <= rise;
+      symbol <= symbols;
+      phase_error_ps <= offset;
     end
   end
 

@@ -1,3 +1,4 @@
+`timescale 1ps / 1ps
 module model_clock (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,6 +30,13 @@ module model_clock (
   int last_i;
   logic started;
   longint unsigned state;
+
+  function automatic real gauss();
+    longint unsigned first;
+    first = next_state(state);
+    state = next_state(first);
+    return normal_of(first, state);
+  endfunction
 
   initial begin
     string path;
@@ -75,6 +83,7 @@ module model_clock (
     int ci, cq, step;
     logic bad_i, bad_q;
     real shift_i, shift_q, base;
+    real nominal [16], jittered [16];
     ci = decoded(quad_i, therm_i, bad_i);
     cq = decoded(quad_q, therm_q, bad_q);
     if (rst_n && (bad_i || bad_q)) therm_violations <= therm_violations + 1;
@@ -97,10 +106,12 @@ module model_clock (
     for (int j = 0; j < 4; j++) begin
       for (int p = 0; p < 4; p++) begin
         base = clock_start + real'(cycle + j) * period + instants[p] + shift_i + ((p % 2 == 1) ? shift_q : 0.0);
-        nominal_ps[4 * j + p] <= base;
-        instant_ps[4 * j + p] <= base + rj_ps * gauss(state);
+        nominal[4 * j + p] = base;
+        jittered[4 * j + p] = base + rj_ps * gauss();
       end
     end
+    nominal_ps <= nominal;
+    instant_ps <= jittered;
     now_ps <= clock_start + real'(cycle) * period;
     cycle <= cycle + 4;
     sampled <= clk_en;

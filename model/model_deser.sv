@@ -1,5 +1,6 @@
+`timescale 1ps / 1ps
 module model_deser #(
-    parameter int LATENCY = 1
+    parameter int LATENCY = 0
 ) (
     input  logic        clk,
     input  logic [3:0]  hi [4],

@@ -1,3 +1,4 @@
+`timescale 1ps / 1ps
 module model_slicer #(
     parameter int INDEX = 0
 ) (

@@ -1,3 +1,4 @@
+`timescale 1ps / 1ps
 package model_support;
 
   typedef real values_t[$];
@@ -35,23 +36,23 @@ package model_support;
     return path;
   endfunction
 
-  // xorshift64*, then Box-Muller; one normal value per call
-  function automatic real uniform(inout longint unsigned state);
-    longint unsigned x;
-    x = state;
+  // xorshift64* with Box-Muller. The state is passed by value and returned, because Verilator
+  // dropped the write-back of an inout argument that names a module variable.
+  function automatic longint unsigned next_state(longint unsigned x);
     x ^= x >> 12;
     x ^= x << 25;
     x ^= x >> 27;
-    state = x;
-    x = x * 64'h2545F4914F6CDD1D;
-    return (real'(x >> 11) + 0.5) / 9007199254740992.0;
+    return x;
   endfunction
 
-  function automatic real gauss(inout longint unsigned state);
-    real u1, u2;
-    u1 = uniform(state);
-    u2 = uniform(state);
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  function automatic real uniform_of(longint unsigned x);
+    longint unsigned scrambled;
+    scrambled = x * 64'h2545F4914F6CDD1D;
+    return (real'(scrambled >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal_of(longint unsigned first, longint unsigned second);
+    return $sqrt(-2.0 * $ln(uniform_of(first))) * $cos(6.283185307179586 * uniform_of(second));
   endfunction
 
   // erfc with under 1.2e-7 relative error (Numerical Recipes, erfcc)

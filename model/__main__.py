@@ -1,0 +1,54 @@
+import argparse
+import sys
+
+from model import bench
+
+
+def logic(args):
+    from model import logic_bench
+    start = bench.cpu_seconds()
+    try:
+        results = logic_bench.run_all(jobs=args.jobs)
+    except bench.BenchError as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 1
+    failures = [(name, problems) for name, problems in results if problems]
+    print(f"failures = {len(failures)}")
+    print(f"cases = {len(results)}")
+    for name, problems in failures:
+        print(logic_bench.summary_line(name, problems))
+    passed = ", ".join(name for name, problems in results if not problems)
+    print(f"note: model with the real rx_logic, cases passed: {passed or 'none'}")
+    print(f"note: CPU time of the build and runs {bench.cpu_seconds() - start:.0f} s")
+    return 0
+
+
+def run(args):
+    from model import model_bench
+    corner = args.corner or bench.corner_name()
+    try:
+        figures, notes = model_bench.run(corner, jobs=args.jobs)
+    except bench.BenchError as error:
+        print(f"model bench could not run at corner {corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    for note in notes:
+        print(f"note: {note}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("logic", help="the logic bench: every case on the model with the real logic").set_defaults(action=logic)
+    runner = commands.add_parser("run", help="the model bench at one corner")
+    runner.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
+    runner.set_defaults(action=run)
+    parser.add_argument("--jobs", type=int, default=2, help="compile jobs for the Verilator build")
+    args = parser.parse_args(argv)
+    return args.action(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
