@@ -38,7 +38,6 @@ module model_bench;
   real extra_offset [12] = '{default: 0.0};
   logic [7:0] closed = 0;
   logic tx_on = 1, prbs31 = 0, estimate = 0;
-  longint unsigned seed = 1;
   real rj_ps;
   assign rj_ps = rj_ui * UI_PS;
 
@@ -49,7 +48,7 @@ module model_bench;
   longint unwrapped_i;
 
   model_clock clock (
-      .clk(clk_1g), .rst_n, .clk_en, .quad_i, .therm_i, .quad_q, .therm_q, .rj_ps, .seed(seed * 3 + 1),
+      .clk(clk_1g), .rst_n, .clk_en, .quad_i, .therm_i, .quad_q, .therm_q, .rj_ps,
       .instant_ps, .nominal_ps, .sampled, .now_ps, .code_i, .code_q, .unwrapped_i, .step_violations,
       .therm_violations);
 
@@ -61,7 +60,7 @@ module model_bench;
 
   model_channel channel (
       .clk(clk_1g), .sampled, .instant_ps, .nominal_ps, .ctle_code, .ppm, .sj_uipp, .sj_hz, .phase_ps,
-      .noise_mv, .closed_noise_mv, .scale, .closed, .tx_on, .prbs31, .estimate, .seed(seed * 7 + 5), .y_mv,
+      .noise_mv, .closed_noise_mv, .scale, .closed, .tx_on, .prbs31, .estimate, .y_mv,
       .clean_mv, .slope_mv_ps, .level, .expected, .rising, .symbol, .phase_error_ps, .valid);
 
   logic [3:0] decision [12];
@@ -491,7 +490,6 @@ module model_bench;
     real value, target;
 
     if (!$value$plusargs("script=%s", path)) $fatal(1, "model_bench: no +script=FILE");
-    if ($value$plusargs("seed=%d", seed)) ;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model_bench: cannot open %s", path);
     clear_statistics();
@@ -553,12 +551,22 @@ module model_bench;
           phase_ps = value + target * real'(c) / real'(count);
         end
       end else if (command == "mean") begin
+        int blocks, fresh;
         longint at;
+        string models;
+
+        // the register holds the mean of the last whole block, so the check waits for a new one
         reg_read(9, data);
-        at = cycle_500 - 2;
-        $display("mean register=%0d model=%0d,%0d,%0d,%0d,%0d,%0d,%0d", data & 63, rounded_mean(at - 3),
-                 rounded_mean(at - 2), rounded_mean(at - 1), rounded_mean(at), rounded_mean(at + 1),
-                 rounded_mean(at + 2), rounded_mean(at + 3));
+        blocks = data >> 8;
+        fresh = blocks;
+        while (fresh == blocks) begin
+          reg_read(9, data);
+          fresh = data >> 8;
+        end
+        at = cycle_500;
+        models = "";
+        for (longint d = -10; d <= 0; d++) models = {models, $sformatf("%s%0d", d == -10 ? "" : ",", rounded_mean(at + d))};
+        $display("mean register=%0d model=%s", data & 63, models);
       end else if (command == "codes") print_codes();
       else if (command == "centres") begin
         void'($fscanf(fd, "%d", count));

@@ -16,7 +16,6 @@ module model_channel (
     input  logic        tx_on,
     input  logic        prbs31,
     input  logic        estimate,
-    input  longint unsigned seed,
     output real         y_mv [16],
     output real         clean_mv [16],
     output real         slope_mv_ps [16],
@@ -43,7 +42,7 @@ module model_channel (
   longint newest;
   real nominal_next;
   int last_w;
-  longint unsigned pattern, state;
+  longint unsigned pattern, state, seed;
 
   function automatic real gauss();
     longint unsigned first;
@@ -79,7 +78,8 @@ module model_channel (
     nominal_next = tx_start;
     last_w = 0;
     pattern = 64'h7FFF_FFFF;
-    state = seed | 64'h1;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    state = (seed * 64'hD1B5_4A32_D192_ED03) | 64'h1;
     valid = 0;
   end
 

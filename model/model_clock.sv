@@ -8,7 +8,6 @@ module model_clock (
     input  logic [1:0]  quad_q,
     input  logic [15:0] therm_q,
     input  real         rj_ps,
-    input  longint unsigned seed,
     output real         instant_ps [16],
     output real         nominal_ps [16],
     output logic        sampled,
@@ -29,7 +28,7 @@ module model_clock (
   longint turns;
   int last_i;
   logic started;
-  longint unsigned state;
+  longint unsigned state, seed;
 
   function automatic real gauss();
     longint unsigned first;
@@ -56,7 +55,8 @@ module model_clock (
     started = 0;
     step_violations = 0;
     therm_violations = 0;
-    state = seed | 64'h1;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    state = (seed * 64'h9E37_79B9_7F4A_7C15) | 64'h1;
   end
 
   function automatic int decoded(logic [1:0] quad, logic [15:0] therm, output logic bad);
