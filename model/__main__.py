@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from model import bench
+from model import bench, params
 
 
 def logic(args):
@@ -24,11 +24,12 @@ def logic(args):
 
 
 def run(args):
-    from model import model_bench
-    corner = args.corner or bench.corner_name()
+    from lane import spice
+    from model import corner_bench
+    corner = args.corner or spice.corner_name()
     try:
-        figures, notes = model_bench.run(corner, jobs=args.jobs)
-    except bench.BenchError as error:
+        figures, notes = corner_bench.run(corner, jobs=args.jobs)
+    except (bench.BenchError, params.ParameterError) as error:
         print(f"model bench could not run at corner {corner}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
@@ -41,11 +42,13 @@ def run(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("logic", help="the logic bench: every case on the model with the real logic").set_defaults(action=logic)
+    logic_parser = commands.add_parser("logic", help="the logic bench: every case on the model with the real logic")
+    logic_parser.set_defaults(action=logic)
     runner = commands.add_parser("run", help="the model bench at one corner")
     runner.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
     runner.set_defaults(action=run)
-    parser.add_argument("--jobs", type=int, default=2, help="compile jobs for the Verilator build")
+    for one in (logic_parser, runner):
+        one.add_argument("--jobs", type=int, default=2, help="parallel compile jobs and model runs")
     args = parser.parse_args(argv)
     return args.action(args)
 

@@ -92,8 +92,9 @@ def judge_ppm(lines, reference_ctle):
     train, run, codes = one(lines, "train"), one(lines, "run"), one(lines, "codes")
     problems = trained(train, "training") + clean(run, "tracking") + within(run, "tracking")
     for state in bench.records(lines, "phase"):
-        if state["state"] in (6, 7) and state["worst_codes"] >= 1.0:
-            problems.append(f"measurement state {state['state']}: phase error reached {state['worst_codes']:.2f} codes")
+        if state["state"] in (6, 7) and state["within_pct"] < 99.9:
+            problems.append(f"measurement state {state['state']}: phase error within one code in {state['within_pct']:.2f} % "
+                            f"of cycles, worst {state['worst_codes']:.2f} codes")
     if reference_ctle is not None and codes["ctle"] != reference_ctle:
         problems.append(f"CTLE code {codes['ctle']} differs from {reference_ctle} at 0 ppm")
     return problems

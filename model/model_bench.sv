@@ -564,8 +564,8 @@ module model_bench;
           fresh = data >> 8;
         end
         at = cycle_500;
-        models = "";
-        for (longint d = -10; d <= 0; d++) models = {models, $sformatf("%s%0d", d == -10 ? "" : ",", rounded_mean(at + d))};
+        models = $sformatf("%0d", rounded_mean(at - 10));
+        for (longint d = -9; d <= 0; d++) models = {models, ",", $sformatf("%0d", rounded_mean(at + d))};
         $display("mean register=%0d model=%s", data & 63, models);
       end else if (command == "codes") print_codes();
       else if (command == "centres") begin

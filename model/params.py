@@ -182,6 +182,27 @@ def from_lane_folder(folder):
                 pi_delays_ps=list(delays), instants_ps=instants, chain_code=chain, tx_start_s=lane_run.TX_START)
 
 
+def read(path):
+    """A parameter file as a dict of float arrays by key."""
+    path = Path(path)
+    if not path.exists():
+        raise ParameterError(f"{path}: no parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            count = int(words[1])
+            numbers = np.array([float(word) for word in words[2:]])
+        except (IndexError, ValueError):
+            raise ParameterError(f"{path}:{number}: not a key, a count and numbers") from None
+        if numbers.size != count:
+            raise ParameterError(f"{path}:{number}: {words[0]} gives {numbers.size} values, not {count}")
+        values[words[0]] = numbers
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.params")
     parser.add_argument("--lane", required=True, help="a lane run folder (lane.json, pulse0 to pulse7)")

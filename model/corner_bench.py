@@ -1,0 +1,158 @@
+"""The model bench at one corner: parameters from block figures, training with the real logic, model figures."""
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from lane import measure, prbs
+from model import bench, margins, params
+
+TRAIN = "train 400000\ncodes\n"
+TRACK_CYCLES = 20000
+OFFSETS_PPM = (200, 300, 500, 1000, 2000)
+OFFSET_CYCLES = 10000
+SETTLE_CYCLES = 3000
+IDLE_CYCLES = 500000
+DRIFT_PS = 0.1 * params.UI_PS
+WAKE_CYCLES = 2000
+# frequency, lowest and highest amplitude, bisection steps, then settle, measure and recover in cycles
+JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 1000), "50mhz": (50e6, 0.01, 1.0, 9, 500, 500, 500)}
+
+
+def figures_for(corner, folder):
+    """The corner's block figures: from the lane's block runs where it offers them, else from its saved runs."""
+    from lane import run as lane_run
+    if hasattr(lane_run, "block_runs"):
+        return lane_run.block_runs(corner, folder), "block runs of this bench"
+    saved = lane_run.folder_for(corner)
+    return params.from_lane_folder(saved), f"saved lane runs in {saved}"
+
+
+def scripts():
+    named = {"train": TRAIN + f"run {TRACK_CYCLES}\n"}
+    for ppm in (200, -200):
+        named[f"ppm{ppm:+d}"] = f"knob ppm {ppm}\n" + TRAIN + f"run {TRACK_CYCLES}\n"
+    steps = [TRAIN]
+    for ppm in OFFSETS_PPM:
+        for sign in (1, -1):
+            steps.append(f"knob ppm {sign * ppm}\nrun {OFFSET_CYCLES}\nknob ppm 0\nwait {SETTLE_CYCLES}\n")
+    named["offsets"] = "".join(steps)
+    named["wake"] = TRAIN + f"run 2000\nidle\ndrift {DRIFT_PS} {IDLE_CYCLES}\nwake {WAKE_CYCLES}\n"
+    for name, values in JITTER.items():
+        line = "jtol " + " ".join(str(v) for v in values) + "\n"
+        named[f"jtol_{name}"] = TRAIN + "run 2000\n" + line
+    named["jtol_2mhz_prbs31"] = "knob prbs31 1\n" + named["jtol_2mhz"]
+    return named
+
+
+def lock_offset(lines):
+    """The largest offset held with no bit error or slip at both signs, with every smaller one held too."""
+    runs = bench.records(lines, "run")
+    if len(runs) != 2 * len(OFFSETS_PPM):
+        raise bench.BenchError(f"{len(runs)} offset runs, expected {2 * len(OFFSETS_PPM)}")
+    held = 0
+    for k, ppm in enumerate(OFFSETS_PPM):
+        if any(run["errors"] or run["slips"] or run["bits"] == 0 for run in runs[2 * k:2 * k + 2]):
+            break
+        held = ppm
+    return held
+
+
+def parse_list(value):
+    return [int(part) for part in str(value).split(",")]
+
+
+def threshold_mv(code, table):
+    codes = np.array(sorted(table), dtype=float)
+    values = np.array([table[int(c)] for c in codes])
+    signed = -(code & 0x7F) if code & 0x80 else code & 0x7F
+    index = int(np.clip(np.searchsorted(codes, signed) - 1, 0, len(codes) - 2))
+    return values[index] + (signed - codes[index]) * (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+
+
+def model_eye(parameters, codes, symbols=4 * 254 + 64):
+    """Smaller sub-eye height at phase 0's instant and the sampling margin at the trained codes, noiseless."""
+    ctle, code_i = int(codes["ctle"]), int(codes["mean"])
+    code_q = (code_i + 16) % params.PI_CODES
+    delays, instants = parameters["pi_delays_ps"], parameters["instants_ps"]
+    chain = int(parameters["chain_code"][0])
+    shift_i = delays[code_i] - delays[chain]
+    shift_q = measure.wrapped(delays[code_q] - delays[(chain + 16) % 64] - shift_i, params.PERIOD_PS)
+    start, step, count = parameters["pulse_grid_ps"]
+    grid = start + step * np.arange(int(count))
+    pulse = parameters[f"pulse_{ctle}"]
+    lock = parameters["lock_ps"][ctle]
+    origin = parameters["clock_start_ps"][0] - parameters["tx_start_ps"][0]
+
+    w = 2 * np.array(prbs.precode(prbs.prbs7(symbols))) - 1
+    levels = w[16:] + w[15:-1]
+    taps = np.arange(-4, 16)
+    phases = []
+    for p in range(4):
+        instant = instants[p] + shift_i + (shift_q if p % 2 else 0.0)
+        offset = float(measure.wrapped(origin + instant - lock, params.UI_PS))
+        cursors = np.interp(lock + offset + taps * params.UI_PS, grid, pulse, left=0.0, right=0.0)
+        samples = np.array([np.dot(cursors, w[n - taps]) for n in range(16, symbols - 4)])
+        phases.append({"samples_mv": samples, "levels": levels[:samples.size], "offset_ps": offset})
+    return phases
+
+
+def run(corner, jobs=2):
+    folder = bench.BUILD / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, source = figures_for(corner, folder)
+    path = folder / "model.par"
+    params.write(figures, path, f"python3 -m model run --corner {corner}")
+    parameters = params.read(path)
+    executable = bench.build(jobs=jobs)
+
+    named = scripts()
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        outputs = dict(zip(named, pool.map(lambda item: bench.run(executable, path, item[1], folder, item[0]),
+                                           named.items())))
+
+    train = outputs["train"]
+    codes = bench.records(train, "codes")
+    if not codes or bench.records(train, "train")[0]["trained"] != 1:
+        raise bench.BenchError(f"the logic did not train on the model at corner {corner}")
+    codes = codes[0]
+    tracking = {"0": bench.records(train, "run")[0]}
+    for ppm in (200, -200):
+        tracking[f"{ppm:+d}"] = bench.records(outputs[f"ppm{ppm:+d}"], "run")[0]
+
+    jitter = {}
+    for name in JITTER:
+        found = bench.records(outputs[f"jtol_{name}"], "jtol")
+        if not found:
+            raise bench.BenchError(f"no jitter tolerance at {name}")
+        jitter[name] = found[0]["uipp"]
+    prbs31 = bench.records(outputs["jtol_2mhz_prbs31"], "jtol")
+    if not prbs31:
+        raise bench.BenchError("no jitter tolerance at 2 MHz with PRBS31")
+    jitter_2mhz = min(jitter["2mhz"], prbs31[0]["uipp"])
+    wake = bench.records(outputs["wake"], "wake")[0]
+
+    table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
+    offsets = parameters["offsets_mv"]
+    phases = model_eye(parameters, codes)
+    hi, lo = parse_list(codes["hi"]), parse_list(codes["lo"])
+    for p, phase in enumerate(phases):
+        phase["hi_mv"] = threshold_mv(hi[p], table) + offsets[p]
+        phase["lo_mv"] = threshold_mv(lo[p], table) + offsets[4 + p]
+    height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
+    margin, margin_phase, margin_kind = margins.sampling_margin(phases)
+
+    results = [("jtol_2mhz_uipp", f"{jitter_2mhz:.3f}"), ("jtol_50mhz_uipp", f"{jitter['50mhz']:.3f}"),
+               ("lock_offset_ppm", f"{lock_offset(outputs['offsets']):.0f}"),
+               ("wake_settle_ns", f"{max(wake['last_error_ns'], 0.0):.0f}"),
+               ("phase_within_code_pct", f"{min(r['within_pct'] for r in tracking.values()):.2f}"),
+               ("subeye_height_mv", f"{height:.1f}"), ("sampling_margin_mv", f"{margin:.1f}")]
+    notes = [f"model at corner {corner}, parameters from {source}, trained by the real rx_logic",
+             f"trained codes: ctle {codes['ctle']}, mean interpolator code {codes['mean']}, "
+             f"thr_hi {codes['hi']}, thr_lo {codes['lo']}, thr_err {codes['err']} (p0 to p3, sign-magnitude)",
+             "phase error within one code: " + ", ".join(f"{ppm} ppm {r['within_pct']:.2f} % (mean {r['mean_codes']:+.2f} codes)"
+                                                      for ppm, r in tracking.items()),
+             f"jitter tolerance at 2 MHz: PRBS7 {jitter['2mhz']:.3f} UIpp, PRBS31 {prbs31[0]['uipp']:.3f} UIpp, "
+             f"estimated at 1e-12 with 0.01 UI rms random jitter and 1.5 mV rms noise",
+             f"sampling margin {margin:.1f} mV at phase {margin_phase} ({margin_kind} slicer), noiseless model at the mean code",
+             f"wake: {wake['skipped']} cycles of clk_1g without slicer decisions, last error {wake['last_error_ns']:.0f} ns after the wake write"]
+    return results, notes

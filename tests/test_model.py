@@ -1,0 +1,56 @@
+import pytest
+
+from model import bench, corner_bench, logic_bench
+
+TYPICAL = logic_bench.TYPICAL
+
+
+def test_build_fails_without_verilator(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.build(tmp_path / "build")
+
+
+@pytest.fixture(scope="module")
+def executable():
+    return bench.build()
+
+
+def test_fixed_codes_sample_where_the_lane_predicts(executable, tmp_path):
+    # ctle 5 and interpolator code 0 are the lane's own block-run choice at tt, 0.5 ps late on phase 0;
+    # the four phases' spacing error takes about 0.4 ps off the mean
+    script = "write 6 32773\nwrite 33 32768\ntrain 400000\ncodes\nrun 4000\n"
+    lines = bench.run(executable, TYPICAL, script, tmp_path, "fixed")
+    codes, run = bench.records(lines, "codes")[0], bench.records(lines, "run")[0]
+    assert codes["ctle"] == 5 and codes["code_i"] == 0
+    assert run["mean_codes"] == pytest.approx(0.03, abs=0.05)
+    assert run["errors"] == 0 and run["bits"] > 100000
+
+
+def test_training_tracks_without_errors(executable, tmp_path):
+    lines = bench.run(executable, TYPICAL, "train 400000\ncodes\nrun 5000\n", tmp_path, "train")
+    train, run = bench.records(lines, "train")[0], bench.records(lines, "run")[0]
+    assert train["trained"] == 1 and train["failed"] == 0
+    assert run["errors"] == 0 and run["slips"] == 0 and run["word_errors"] == 0
+    assert abs(run["mean_codes"]) < 0.5
+
+
+def test_unknown_command_stops_the_run(executable, tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run(executable, TYPICAL, "bogus 1\n", tmp_path, "bogus")
+
+
+def test_records_parse_numbers_and_lists():
+    found = bench.records(["run bits=10 errors=0 within_pct=99.5 hi=1,2,3,4", "other x=1"], "run")
+    assert found == [{"bits": 10, "errors": 0, "within_pct": 99.5, "hi": "1,2,3,4"}]
+
+
+def test_lock_offset_needs_both_signs_and_every_smaller_offset():
+    good = "run bits=100 errors=0 slips=0"
+    bad = "run bits=100 errors=3 slips=0"
+    steps = len(corner_bench.OFFSETS_PPM)
+    assert corner_bench.lock_offset([good] * (2 * steps)) == corner_bench.OFFSETS_PPM[-1]
+    assert corner_bench.lock_offset([good, good, good, bad] + [good] * (2 * steps - 4)) == corner_bench.OFFSETS_PPM[0]
+    assert corner_bench.lock_offset([bad] + [good] * (2 * steps - 1)) == 0
+    with pytest.raises(bench.BenchError):
+        corner_bench.lock_offset([good])
