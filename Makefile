@@ -26,7 +26,7 @@ lint:
 	TMPDIR=/tmp verilator --lint-only -Wall --top-module rx_logic $(LOGIC)
 
 logic-reset:
-	TMPDIR=/tmp $(PYTHON) logic/reset_test.py
+	@TMPDIR=/tmp $(PYTHON) logic/reset_test.py
 
 clean:
 	rm -rf build
