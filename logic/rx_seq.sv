@@ -129,7 +129,7 @@ module rx_seq (
   logic [7:0]  best_opening;
   logic        start_pending, pinned_now;
 
-  // the clear of a new state reaches the adaptation a cycle late
+  // a new state's clear reaches the loops a cycle late, so their flags are ignored until then
   assign pinned_now = pinned && timer >= 16'd2;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -197,14 +197,14 @@ module rx_seq (
                 enter(S_LOCK);
 
             S_LOCK:
-              if (locked) begin
+              if (locked && timer >= 16'd2) begin
                 enter(S_SYNC);
                 replica_start <= 1'b1;
               end else if (timer >= lock_timeout)
                 close_code(CAUSE_LOCK);
 
             S_SYNC:
-              if (replica_synced)
+              if (replica_synced && timer >= 16'd2)
                 enter(S_CENTRE_OUTER);
               else if (timer >= sync_timeout)
                 close_code(CAUSE_SYNC);
