@@ -93,6 +93,7 @@ module rx_logic (
   logic [2:0]  seq_ctle_code, best_code;
   logic        final_retrain, best_valid;
   logic [7:0]  closed_codes;
+  logic [15:0] close_reasons;
   logic [63:0] openings;
 
   // loops and checker
@@ -158,6 +159,7 @@ module rx_logic (
     .best_code(best_code),
     .best_valid(best_valid),
     .closed_codes(closed_codes),
+    .close_reasons(close_reasons),
     .openings(openings)
   );
 
@@ -206,6 +208,7 @@ module rx_logic (
     .best_code(best_code),
     .best_valid(best_valid),
     .closed_codes(closed_codes),
+    .close_reasons(close_reasons),
     .openings(openings)
   );
 

@@ -52,6 +52,7 @@ module rx_regs (
     input  logic [2:0]  best_code,
     input  logic        best_valid,
     input  logic [7:0]  closed_codes,
+    input  logic [15:0] close_reasons,
     input  logic [63:0] openings
 );
 
@@ -174,6 +175,7 @@ module rx_regs (
       6'h26: read_value = {8'd0, wake_clock_cycles};
       6'h27: read_value = invalid_count;
       6'h28: read_value = {10'd0, code_q};
+      6'h29: read_value = close_reasons;
       default: read_value = 16'd0;
     endcase
 

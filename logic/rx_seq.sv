@@ -44,6 +44,7 @@ module rx_seq (
     output logic [2:0]  best_code,
     output logic        best_valid,
     output logic [7:0]  closed_codes,
+    output logic [15:0] close_reasons,
     output logic [63:0] openings
 );
 
@@ -69,6 +70,11 @@ module rx_seq (
   localparam logic [3:0] CAUSE_CENTRE = 4'd4;
   localparam logic [3:0] CAUSE_FULL_SCALE = 4'd5;
   localparam logic [3:0] CAUSE_RETRAIN = 4'd6;
+  localparam logic [3:0] CAUSE_RANGE = 4'd7;
+
+  localparam logic [1:0] CLOSED_TIMEOUT = 2'd1;
+  localparam logic [1:0] CLOSED_CENTRE = 2'd2;
+  localparam logic [1:0] CLOSED_FULL_SCALE = 2'd3;
 
   localparam logic [3:0] MEASURING = 4'b0101;
 
@@ -127,10 +133,16 @@ module rx_seq (
   logic [15:0] timer, retrain_timer;
   logic [2:0]  sweep_code;
   logic [7:0]  best_opening;
-  logic        start_pending, pinned_now;
+  logic        start_pending, pinned_now, full_scale_seen;
 
   // a new state's clear reaches the loops a cycle late, so their flags are ignored until then
   assign pinned_now = pinned && timer >= 16'd2;
+
+  always_comb begin
+    full_scale_seen = 1'b0;
+    for (int c = 0; c < 8; c++)
+      full_scale_seen = full_scale_seen | (close_reasons[2*c +: 2] == CLOSED_FULL_SCALE);
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -147,6 +159,7 @@ module rx_seq (
       best_valid <= 1'b0;
       best_opening <= '0;
       closed_codes <= '0;
+      close_reasons <= '0;
       openings <= '0;
       start_pending <= 1'b0;
       command <= CMD_NONE;
@@ -174,6 +187,7 @@ module rx_seq (
           best_opening <= '0;
           best_code <= '0;
           closed_codes <= '0;
+          close_reasons <= '0;
           openings <= '0;
           sweep_code <= '0;
           ctle_code <= ctle_override_enable ? ctle_override_code : 3'd0;
@@ -265,7 +279,7 @@ module rx_seq (
               if (!best_valid) begin
                 state <= S_FAILED;
                 failed <= 1'b1;
-                cause <= CAUSE_NO_CODE;
+                cause <= full_scale_seen ? CAUSE_RANGE : CAUSE_NO_CODE;
               end else begin
                 ctle_code <= best_code;
                 final_retrain <= 1'b1;
@@ -296,6 +310,8 @@ module rx_seq (
       cause <= reason;
     end else begin
       closed_codes[sweep_code] <= 1'b1;
+      close_reasons[2*sweep_code +: 2] <= reason == CAUSE_FULL_SCALE ? CLOSED_FULL_SCALE :
+                                          reason == CAUSE_CENTRE ? CLOSED_CENTRE : CLOSED_TIMEOUT;
       openings[8*sweep_code +: 8] <= 8'd0;
       next_code();
     end
