@@ -229,3 +229,13 @@ capacitors of 0.5 fF cured it but raised the typical DAC step from 2.49 to 2.92 
 not kept, and the lane decks run the fast process with a 2.0 ps largest step instead of 2.5 ps.
 With a 2.4 ps step the unloaded dummy of the ck_aon driver in ``rx_clkbuf`` stopped the run the
 same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
+
+Stale flags at a sequencer state change
+---------------------------------------
+
+The sequencer read the lock flag and the replica's synchronised flag in the first cycle of a new
+state, before that state's clear pulse had reached the lock detector and the replica. From the
+second CTLE code on, training therefore left the lock state and the synchronisation state at once
+on the flags of the previous code. The sequencer now ignores these flags, and the full-scale flag
+of the thresholds, for the first two cycles of a state. It was found in a Verilator run of the
+logic against a throw-away behavioural three-level channel, which is not part of the project.

@@ -1,0 +1,165 @@
+Receiver logic
+==============
+
+``rx_logic`` runs in the recovered clock domain. ``clk_1g`` comes from the deserialiser, and
+``clk_500`` is made from it by one flip-flop, so all logic keeps running in idle. The 16-bit words
+``hi_w``, ``lo_w`` and ``err_w`` are captured on the rising edge of ``clk_1g``. ``rx_gearbox``
+pairs two captured words on the ``clk_1g`` edge where ``clk_500`` falls and hands the 32-bit words
+to the ``clk_500`` domain at its next rising edge, which leaves half a ``clk_500`` cycle of setup
+and of hold on that transfer. Bits 0 to 15 of a 32-bit word are the earlier 1 GHz word, and bit n is
+phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data`` with ``rx_valid``.
+Register and port details are in Registers.
+
+=========  ===============================================================================
+module     contents
+=========  ===============================================================================
+rx_gearbox 1 GHz capture and pairing into 32-bit words at 500 MHz
+rx_cdr     phase detector, loop filter, phase accumulator, interpolator codes, lock detector, mean code
+rx_adapt   the 12 threshold trackers, stored medians and quantiles, the sub-eye opening
+rx_prbs    training replica (generator and precoder), self-synchronising checker, error counters
+rx_seq     training sequencer, time-outs, idle and wake
+rx_regs    register port
+rx_pkg     shared constants and functions (code decode, PRBS step, reciprocal table)
+=========  ===============================================================================
+
+Reset
+-----
+
+``rst_n`` is asserted asynchronously and must be held for at least 16 cycles of ``clk_500`` (32 of
+``clk_1g``). It clears a two-stage release chain on ``clk_1g``, which holds ``clk_500`` low, and a
+second chain on ``clk_500``, which resets every other flip-flop. Both interpolator codes are loaded
+with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
+logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
+most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
+with ``clk_1g``. In an event simulator ``rst_n`` must fall after time 0, since a reset that starts
+low at time 0 gives no edge to the asynchronous reset.
+
+Clock and data recovery
+-----------------------
+
+The loop is baud-rate Mueller-Muller for h(1) = h(0). A middle-level sample is (h0 - h1) w[n], so
+each middle-level symbol n of a voting phase votes sign(err[n]) w[n], and a positive vote means the
+sample is late. w[n] is the sign of the last outer level, flipped at every middle level since. The
+symbol class and w[n] come from the data slicers, or from the training replica while thresholds
+move. The vote sum is divided by the vote count through a reciprocal table (round(1024/n)), which
+gives a normalised vote v between -1 and 1 in steps of 1/1024. A cycle without votes gives v = 0.
+
+Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
+code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
+I - KP v / 1024 in 1/1024 code. A positive vote therefore lowers the code, which samples earlier. The
+I code steps by at most one code a cycle the short way towards the accumulator or, with PHASE_OVR
+enabled, towards the override code. The Q code steps towards the I code plus 16 plus SKEW. Both are
+decoded to a Gray quadrant and a thermometer that counts up in even quadrants and down in odd ones
+(Block interfaces, section Interpolator code) and registered with the code. A word in the
+``clk_500`` domain sets the votes one cycle later, the accumulator two cycles later and the
+interpolator controls three cycles later, four cycles from the earlier 1 GHz capture.
+
+The default KP of 256 is a quarter code for a full vote. The default KI of 1024 raises the
+integral word by 2^-10 code a cycle per cycle at a full vote, so 200 ppm (0.1024 code a cycle) is
+reached after about 100 cycles of full votes, and the loop is overdamped at the plan's loop gain.
+
+The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
+magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good
+windows in a row set ``locked``, and a bad window clears it.
+
+MEAN holds the rounded mean of the I code over blocks of 1000 cycles. Each block unwraps the code
+from its first value, which is exact because the code moves one step a cycle at most, divides the
+sum by 1000 with a running quotient and remainder, and adds the result to the first code modulo
+64. Half a code rounds up. This is the code handed to the transistor lane.
+
+Thresholds
+----------
+
+Each of the 12 thresholds is a signed value with 6 fraction bits below the DAC step, limited to
++-127 steps and sent as a rounded sign-magnitude code. Every threshold is moved by its own
+slicer's decisions, so it settles in that slicer's frame and its offset is trimmed with it. A
+tracker takes the symbols of one class at its phase, counts those above and below the threshold,
+and steps up by a weight times the count above and down by another weight times the count below.
+It settles where the fraction above equals the down weight over the sum of the weights.
+
+=================  ===========================  =========  ========================
+mode               symbols                      weights    settles at
+=================  ===========================  =========  ========================
+coarse             all                          3 : 1      upper data, 1/4 above
+coarse             all                          1 : 3      lower data, 3/4 above
+coarse             all                          1 : 1      error, median of all
+outer              +D (upper), -D (lower)       1 : 1      median of the outer level
+middle             middle                       1 : 1      median of the middle level
+outer low          +D                           1 : 15     1/16 quantile of +D
+middle high        middle                       15 : 1     15/16 quantile of the middle level
+track              middle                       1 : 1      median of the middle level
+=================  ===========================  =========  ========================
+
+The coarse and quantile modes step by a quarter of STEP, the medians by STEP, and tracking by the
+tracking step. The coarse step needs no symbol class and no lock, because a quarter of all
+duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
+reversals of its step direction. Each data threshold finds the median of its outer level, then the
+median of the middle level, and is set halfway between the two in code.
+
+Training
+--------
+
+Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets the code, runs the
+coarse step, waits for lock, synchronises the replica, centres the thresholds and measures the
+opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
+after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the
+upper data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a
+threshold at full scale, scores the code as closed and the sweep moves on. The best code is the
+one with the largest opening that reaches OPEN_MIN, the lower code on a tie. The sequencer then
+sets it, repeats the steps up to the centring, and tracks. In the final retrain any time-out or
+full-scale threshold fails training with its own cause, as does a retrain longer than RETRAIN_TO.
+With the CTLE override enabled, training skips the sweep and retrains at the override code.
+
+While the thresholds centre and during the measurement, the class and w[n] of every symbol come
+from the replica, and the CDR keeps running. The measurement moves only the error thresholds of
+phases 0 and 2, and the error slicers of phases 1 and 3 keep voting and tracking the middle level,
+so the loop stays closed and keeps tracking frequency.
+
+The opening is measured by quantile tracking on the error slicer. Each measuring error threshold
+first starts at its own middle median plus the outer-to-middle spacing that its phase's upper data
+slicer found, and tracks the 1/16 quantile of the +D symbols for MEASURE cycles. It then restarts
+from its middle median and tracks the 15/16 quantile of the middle symbols for MEASURE cycles. The
+opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
+so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative.
+
+In tracking the CDR votes on all four phases with classes from the data slicers, the error
+thresholds track the middle level with the tracking step, and the data thresholds hold.
+
+Idle and wake
+-------------
+
+CTRL.idle = 1 drops ``slicer_en`` and ``clk_en`` on the next cycle and freezes the accumulator, the
+integral word, every code, every threshold and the sequencer. The replica and the checker keep
+stepping, so they stay aligned. On wake ``clk_en`` rises first, ``slicer_en`` rises WAKE_CLK + 1
+cycles later, and the loops, the sequencer and ``rx_valid`` resume WAKE + 1 cycles after that. The
+checker counts only while ``rx_valid`` is high.
+
+PRBS checker
+------------
+
+The checker predicts each word from the previous one while it hunts, and locks after 4 matching
+non-zero words. It then runs free and counts every bit that differs, so a single wrong bit counts
+once. Four words in a row with 8 or more wrong bits, or a change of CTRL.prbs31, send it back to
+hunting. PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1, with x[n] = x[n-7] XOR x[n-6] and
+x[n] = x[n-31] XOR x[n-28].
+
+Verification
+------------
+
+=========================  ================================================================  ===================
+check                      command                                                           result
+=========================  ================================================================  ===================
+lint                       ``make lint`` (``verilator --lint-only -Wall``, no waivers)      clean
+reset in Icarus            ``make logic-reset``                                              logic.unknown_outputs = 0
+unit testbenches           ``python3 -m pytest tests/test_logic.py``                         13 passed
+=========================  ================================================================  ===================
+
+The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
+``rst_n`` low for 20 cycles of ``clk_500``, releases it and then samples every output on every
+cycle while it reads all 64 addresses, trains for 800 cycles on random words and passes through
+idle and wake. The unit testbenches in ``logic/tb/`` compare the PRBS generator with the lane's
+PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in the checker, compare
+the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
+``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
+on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
+across the wrap.
