@@ -10,17 +10,17 @@ and of hold on that transfer. Bits 0 to 15 of a 32-bit word are the earlier 1 GH
 phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data`` with ``rx_valid``.
 Register and port details are in Registers.
 
-=========  ===============================================================================
-module     contents
-=========  ===============================================================================
-rx_gearbox 1 GHz capture and pairing into 32-bit words at 500 MHz
-rx_cdr     phase detector, loop filter, phase accumulator, interpolator codes, lock detector, mean code
-rx_adapt   the 12 threshold trackers, stored medians and quantiles, the sub-eye opening
-rx_prbs    training replica (generator and precoder), self-synchronising checker, error counters
-rx_seq     training sequencer, time-outs, idle and wake
-rx_regs    register port
-rx_pkg     shared constants and functions (code decode, PRBS step, reciprocal table)
-=========  ===============================================================================
+==========  ==============================================================================
+module      contents
+==========  ==============================================================================
+rx_gearbox  1 GHz capture and pairing into 32-bit words at 500 MHz
+rx_cdr      phase detector, loop filter, phase accumulator, interpolator codes, lock detector, mean code
+rx_adapt    the 12 threshold trackers, stored medians and quantiles, the sub-eye opening
+rx_prbs     training replica (generator and precoder), self-synchronising checker, error counters
+rx_seq      training sequencer, time-outs, idle and wake
+rx_regs     register port
+rx_pkg      shared constants and functions (code decode, PRBS step, reciprocal table)
+==========  ==============================================================================
 
 Reset
 -----
@@ -146,13 +146,13 @@ x[n] = x[n-31] XOR x[n-28].
 Verification
 ------------
 
-=========================  ================================================================  ===================
-check                      command                                                           result
-=========================  ================================================================  ===================
-lint                       ``make lint`` (``verilator --lint-only -Wall``, no waivers)      clean
-reset in Icarus            ``make logic-reset``                                              logic.unknown_outputs = 0
-unit testbenches           ``python3 -m pytest tests/test_logic.py``                         13 passed
-=========================  ================================================================  ===================
+===================  ==================================================  =========================
+check                command                                             result
+===================  ==================================================  =========================
+lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
+reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           15 passed
+===================  ==================================================  =========================
 
 The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
 ``rst_n`` low for 20 cycles of ``clk_500``, releases it and then samples every output on every
@@ -162,4 +162,5 @@ PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in th
 the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
 ``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
 on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
-across the wrap.
+across the wrap. ``tb_regs`` reads every address after reset and after writing ones, and the test
+compares each field with the table in Registers.

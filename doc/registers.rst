@@ -32,7 +32,8 @@ address  name        bits   reset  meaning
 0x06     CTLE        15     0      override enable
 0x07     PHASE       15:10  0      read: I interpolator code
 0x07     PHASE       9:0    0      read: accumulator fraction in 1/1024 code
-0x08     SKEW        5:0    0      signed trim of the Q code (-32 to 31), read sign-extended to 16 bits
+0x08     SKEW        5:0    0      signed trim of the Q code, -32 to 31
+0x08     SKEW        15:6   0      read: copies of bit 5
 0x09     MEAN        5:0    0      read: rounded mean I code of the last completed block of 1000 cycles
 0x09     MEAN        15:8   0      read: number of completed blocks, modulo 256
 0x0A     LOCK_TO     15:0   4096   lock time-out in cycles
@@ -41,9 +42,18 @@ address  name        bits   reset  meaning
 0x0D     MEASURE     15:0   256    length of each of the two measuring steps in cycles
 0x0E     RETRAIN_TO  15:0   16384  time-out of the whole final retrain in cycles
 0x0F     WAKE        15:0   8      cycles from slicer enable to CDR and adaptation after wake
-0x10     THR_HI0     7:0    0x24   read: upper data threshold code of phase 0 (0x11 to 0x13 phases 1 to 3)
-0x14     THR_LO0     7:0    0xA4   read: lower data threshold code of phase 0 (0x15 to 0x17 phases 1 to 3)
-0x18     THR_ERR0    7:0    0      read: error threshold code of phase 0 (0x19 to 0x1B phases 1 to 3)
+0x10     THR_HI0     7:0    0x24   read: upper data threshold code of phase 0
+0x11     THR_HI1     7:0    0x24   read: upper data threshold code of phase 1
+0x12     THR_HI2     7:0    0x24   read: upper data threshold code of phase 2
+0x13     THR_HI3     7:0    0x24   read: upper data threshold code of phase 3
+0x14     THR_LO0     7:0    0xA4   read: lower data threshold code of phase 0
+0x15     THR_LO1     7:0    0xA4   read: lower data threshold code of phase 1
+0x16     THR_LO2     7:0    0xA4   read: lower data threshold code of phase 2
+0x17     THR_LO3     7:0    0xA4   read: lower data threshold code of phase 3
+0x18     THR_ERR0    7:0    0      read: error threshold code of phase 0
+0x19     THR_ERR1    7:0    0      read: error threshold code of phase 1
+0x1A     THR_ERR2    7:0    0      read: error threshold code of phase 2
+0x1B     THR_ERR3    7:0    0      read: error threshold code of phase 3
 0x1C     RESULT      2:0    0      read: best CTLE code of the sweep
 0x1C     RESULT      7      0      read: the sweep found an open code
 0x1C     RESULT      15:8   0      read: codes closed by a time-out or a full-scale threshold, bit c for code c

@@ -16,7 +16,9 @@ BENCHES = {
     "tb_prbs": ["rx_pkg", "rx_prbs"],
     "tb_picode": ["rx_pkg", "rx_cdr"],
     "tb_mean": ["rx_pkg", "rx_cdr"],
+    "tb_regs": ["rx_pkg", "rx_gearbox", "rx_cdr", "rx_adapt", "rx_prbs", "rx_seq", "rx_regs", "rx_logic"],
 }
+REGISTERS = ROOT / "doc" / "registers.rst"
 TABLES = ("logic_picode.mem", "logic_prbs7.mem", "logic_prbs31.mem")
 
 
@@ -46,7 +48,7 @@ def simulate(bench, folder, cases=CASES):
     return run.stdout
 
 
-@pytest.mark.parametrize("bench", sorted(BENCHES))
+@pytest.mark.parametrize("bench", sorted(set(BENCHES) - {"tb_regs"}))
 def test_unit_bench(bench, tmp_path):
     out = simulate(bench, tmp_path)
     assert "FAIL" not in out, out
@@ -98,3 +100,52 @@ def test_reset_fails_without_a_design():
     assert run.returncode != 0
     assert "logic.unknown_outputs" not in run.stdout
     assert all(line.startswith("note:") for line in run.stdout.splitlines())
+
+
+def documented_fields():
+    """(address, name, high bit, low bit, reset, read only) for each row of the register table."""
+    fields = []
+    for line in REGISTERS.read_text().splitlines():
+        parts = line.split(None, 4)
+        if len(parts) < 5 or not parts[0].startswith("0x"):
+            continue
+        address, name, bits, reset, meaning = parts
+        high, _, low = bits.partition(":")
+        fields.append((int(address, 16), name, int(high), int(low or high), int(reset, 0),
+                       meaning.startswith("read:")))
+    return fields
+
+
+def register_dump(text, label):
+    values = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == label:
+            values[int(parts[1], 16)] = int(parts[2], 16)
+    assert sorted(values) == list(range(64)), f"incomplete {label} dump"
+    return values
+
+
+def test_register_table_parses():
+    fields = documented_fields()
+    assert len(fields) > 40
+    assert (0x02, "KP", 15, 0, 256, False) in fields
+    assert (0x01, "STATUS", 11, 8, 0, True) in fields
+
+
+def test_registers_match_their_table(tmp_path):
+    out = simulate("tb_regs", tmp_path)
+    reset, ones = register_dump(out, "reset"), register_dump(out, "ones")
+    masks = {}
+    for address, name, high, low, value, read_only in documented_fields():
+        mask = (1 << (high - low + 1)) - 1
+        masks[address] = masks.get(address, 0) | mask << low
+        # the Q code walks from 0 to 16 in the cycles after reset
+        if name != "QCODE":
+            assert (reset[address] >> low) & mask == value, f"{name} bits {high}:{low} after reset"
+        if not read_only and address != 0x00:
+            assert (ones[address] >> low) & mask == mask, f"{name} bits {high}:{low} after writing ones"
+    for address in range(64):
+        undocumented = ~masks.get(address, 0) & 0xFFFF
+        assert reset[address] & undocumented == 0, f"address {address:#04x} sets undocumented bits"
+        assert ones[address] & undocumented == 0, f"address {address:#04x} sets undocumented bits"
