@@ -110,6 +110,11 @@ sets it, repeats the steps up to the centring, and tracks. In the final retrain 
 full-scale threshold fails training with its own cause, as does a retrain longer than RETRAIN_TO.
 With the CTLE override enabled, training skips the sweep and retrains at the override code.
 
+The default registers bound a training at about 90,000 cycles (180 us). A sweep code takes at most
+COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 2 MEASURE cycles (9,216), and the final retrain at most
+RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
+cycles.
+
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
 from the replica, and the CDR keeps running. The measurement moves only the error thresholds of
 phases 0 and 2, and the error slicers of phases 1 and 3 keep voting and tracking the middle level,
