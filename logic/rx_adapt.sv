@@ -31,7 +31,7 @@ module rx_adapt (
 
   localparam int SLICERS = 12;
 
-  // slicer s: hi for s = 0..3, lo for 4..7, err for 8..11, phase s % 4
+  // hi 0..3, lo 4..7, err 8..11
   logic [14*4-1:0]       value_err, middle_hi, outer_hi, outer_low_all, middle_high_all;
   logic [SLICERS-1:0]    settled_each, pinned_each;
   logic [8*SLICERS-1:0]  code_all;
@@ -64,7 +64,7 @@ module rx_adapt (
       assign mode = measure_phases[PHASE] ? mode_measure : mode_err;
     end
 
-    // symbols that move this slicer, and the weights that set the quantile it settles at
+    // class and quantile weights
     always_comb begin
       select = '0;
       up = 4'd1;
@@ -145,7 +145,7 @@ module rx_adapt (
         endcase
       end
 
-    // settling: reversals of the step direction while searching a median
+    // settling and full scale
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
         reversals <= '0;
@@ -187,7 +187,7 @@ module rx_adapt (
   assign settled = &settled_each;
   assign pinned = |pinned_each;
 
-  // error slicer quantiles of the measuring phases
+  // measured quantiles
   for (genvar p = 0; p < 4; p++) begin : measure
     logic signed [13:0] outer_low, middle_high;
 
@@ -206,7 +206,7 @@ module rx_adapt (
     assign middle_high_all[14*p +: 14] = middle_high;
   end
 
-  // opening of the upper sub-eye in DAC steps, the smaller of the measuring phases
+  // upper sub-eye opening
   logic signed [14:0] gap;
   logic [7:0] steps;
 

@@ -36,7 +36,7 @@ module rx_cdr (
 
   localparam logic signed [21:0] INTEGRAL_LIMIT = 22'sd524288;
 
-  // symbol class and w[n] from the slicers
+  // class and w[n]
   logic        w_last;
   logic [31:0] w_slicer, w_symbol;
 
@@ -82,7 +82,7 @@ module rx_cdr (
       vote_sum <= 7'($signed({1'b0, count_ones(agreeing), 1'b0}) - $signed({2'b0, count_ones(voting)}));
     end
 
-  // normalised vote in 1/1024
+  // normalised vote
   logic signed [18:0] norm_product;
   logic signed [11:0] norm;
 
@@ -96,7 +96,7 @@ module rx_cdr (
       norm = 12'(norm_product);
   end
 
-  // loop filter: proportional in 1/1024 code, integral in 2^-20 code a cycle
+  // loop filter and accumulator
   logic [15:0] acc;
   logic signed [21:0] integral, integral_next;
   logic signed [29:0] proportional_product, integral_product;
@@ -140,7 +140,7 @@ module rx_cdr (
 
   assign phase_fraction = acc[9:0];
 
-  // interpolator codes and controls, one step a cycle
+  // interpolator codes
   logic [5:0] code_i_next, code_q_next;
 
   assign code_i_next = picode_step(code_i, override_enable ? override_code : acc[15:10]);
@@ -163,7 +163,7 @@ module rx_cdr (
       therm_q <= picode_therm(code_q_next[4:0]);
     end
 
-  // lock detector: mean vote within 1/8 over two windows of 256 cycles
+  // lock detector
   logic [7:0]  window_count;
   logic signed [15:0] window_sum, window_sum_next;
   logic [14:0] window_votes, window_votes_next;
@@ -201,7 +201,7 @@ module rx_cdr (
       end
     end
 
-  // rounded mean of the I code over blocks of 1000 cycles, unwrapped from the block's first code
+  // mean code of 1000 cycles
   logic [9:0]  block_count;
   logic [5:0]  block_reference, code_last;
   logic signed [10:0] unwrapped, unwrapped_next;

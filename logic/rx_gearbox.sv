@@ -16,7 +16,7 @@ module rx_gearbox (
   logic [15:0] hi_first, lo_first, err_first;
   logic [31:0] hi_pair, lo_pair, err_pair;
 
-  // capture every 1 GHz word, pair on the edge where clk_500 falls
+  // capture and pairing
   always_ff @(posedge clk_1g or negedge rst_1g_n)
     if (!rst_1g_n) begin
       hi_first <= '0;

@@ -26,7 +26,7 @@ module rx_logic (
     output logic        failed
 );
 
-  // reset: asserted at once, released on clk_1g and then on clk_500
+  // reset release
   logic [1:0] release_1g, release_500;
   logic       rst_1g_n, rst_500_n;
 

@@ -24,7 +24,7 @@ package rx_pkg;
   localparam logic [2:0] CMD_STORE_OUTER_LOW = 3'd5;
   localparam logic [2:0] CMD_STORE_MIDDLE_HIGH = 3'd6;
 
-  // threshold values carry 6 fraction bits below the DAC code
+  // threshold format
   localparam int THR_FRACTION = 6;
   localparam logic signed [13:0] THR_FULL = 14'sd8128;
   localparam logic [6:0] THR_INIT_DEFAULT = 7'd36;
@@ -33,7 +33,7 @@ package rx_pkg;
     picode_quad = {quadrant[1], quadrant[1] ^ quadrant[0]};
   endfunction
 
-  // lines counts up in even quadrants and down in odd ones
+  // thermometer of a code
   function automatic logic [15:0] picode_therm(input logic [4:0] code);
     logic [4:0] lines;
     lines = code[4] ? 5'd16 - {1'b0, code[3:0]} : {1'b0, code[3:0]};
@@ -41,7 +41,7 @@ package rx_pkg;
       picode_therm[k] = 5'(k) < lines;
   endfunction
 
-  // one step a cycle, the short way round the circle
+  // one step towards a target
   function automatic logic [5:0] picode_step(input logic [5:0] code, input logic [5:0] target);
     logic [5:0] distance;
     distance = target - code;
@@ -53,7 +53,7 @@ package rx_pkg;
       picode_step = code + 6'd1;
   endfunction
 
-  // the 32 bits that follow a word, bit 0 oldest
+  // next 32 PRBS bits
   function automatic logic [31:0] prbs_next(input logic [31:0] word, input logic long_poly);
     logic [63:0] bits;
     bits = {32'd0, word};
@@ -68,7 +68,7 @@ package rx_pkg;
       count_ones = count_ones + {5'd0, word[n]};
   endfunction
 
-  // round(1024 / count), with 0 for no votes
+  // vote reciprocal
   function automatic logic [10:0] vote_reciprocal(input logic [5:0] count);
     case (count)
       6'd1: vote_reciprocal = 11'd1024;
@@ -116,7 +116,7 @@ package rx_pkg;
       thr_clamp = 14'(value);
   endfunction
 
-  // sign-magnitude DAC code, rounded to the nearest step
+  // sign-magnitude DAC code
   function automatic logic [7:0] thr_code(input logic signed [13:0] value);
     logic signed [13:0] steps;
     steps = (value + 14'sd32) >>> THR_FRACTION;

@@ -24,7 +24,7 @@ module rx_prbs (
   localparam logic [2:0] CHECKER_BAD_WORDS = 3'd4;
   localparam logic [5:0] BAD_WORD_ERRORS = 6'd8;
 
-  // replica: free-running generator and precoder, loaded from the received word
+  // training replica
   logic        replica_hunting, w_last;
   logic [2:0]  replica_good;
   logic signed [11:0] polarity, polarity_next;
@@ -71,14 +71,14 @@ module rx_prbs (
         if (replica_good == REPLICA_GOOD_WORDS - 3'd1) begin
           replica_hunting <= 1'b0;
           replica_synced <= 1'b1;
-          // the precoder's polarity is set by the outer levels seen so far
+          // polarity from the outer levels
           w_last <= w_pred[31] ^ polarity_next[11];
         end
         replica_good <= replica_good + 3'd1;
       end
     end
 
-  // checker: hunts on the received bits, then runs free and counts each wrong bit once
+  // self-synchronising checker
   logic [31:0] check_pred, check_errors;
   logic [2:0]  check_good, check_bad;
   logic [5:0]  word_errors;

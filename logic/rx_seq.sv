@@ -78,7 +78,7 @@ module rx_seq (
 
   localparam logic [3:0] MEASURING = 4'b0101;
 
-  // idle and wake: clocks first, then slicers, then the loops once the pipeline has refilled
+  // idle and wake
   localparam logic [1:0] P_ON = 2'd0;
   localparam logic [1:0] P_IDLE = 2'd1;
   localparam logic [1:0] P_CLOCKS = 2'd2;
@@ -302,7 +302,7 @@ module rx_seq (
       lock_clear <= 1'b1;
   endtask
 
-  // a time-out or a full-scale threshold closes a sweep code, and fails the final retrain
+  // closing a code
   task automatic close_code(input logic [3:0] reason);
     if (final_retrain) begin
       state <= S_FAILED;
@@ -328,7 +328,7 @@ module rx_seq (
     end
   endtask
 
-  // loop and adaptation settings of each state
+  // state settings
   always_comb begin
     loop_mode = LOOP_RUN;
     use_replica = 1'b0;

@@ -82,7 +82,7 @@ module tb_mean;
     @(negedge clk) rst_n = 1'b1;
     override_enable = 1'b1;
 
-    // 0 then 63 for half a block each, then a ramp across the wrap, then noise-like dither
+    // exact half, ramp, dither
     wait (mean_blocks == 8'd1);
     hold(6'd63, 499);
     hold(6'd0, 499);
