@@ -239,3 +239,12 @@ second CTLE code on, training therefore left the lock state and the synchronisat
 on the flags of the previous code. The sequencer now ignores these flags, and the full-scale flag
 of the thresholds, for the first two cycles of a state. It was found in a Verilator run of the
 logic against a throw-away behavioural three-level channel, which is not part of the project.
+
+Model noise generator held still
+--------------------------------
+
+The model's Gaussian generator took its state as an ``inout`` argument naming a module variable,
+and Verilator did not write the state back. Every call returned the same value, so the noise
+became a 13 mV offset and the random jitter a 5.4 ps shift, and the logic's thresholds and lock
+point followed them. The generator now passes the state by value and returns it. The fault showed
+as every trained threshold 12 to 13 mV high (``python3 -m model logic``).

@@ -1,0 +1,120 @@
+Real-number model
+=================
+
+The model is real-number SystemVerilog around the real ``rx_logic``, built with Verilator
+(``--binary --timing``). It runs cycle by cycle on ``clk_1g`` and computes the sixteen decisions of
+each cycle from the block figures of one corner, so a whole training takes about a second.
+
+Blocks
+------
+
+==================  =================================================================================
+module              function
+==================  =================================================================================
+``model_clock``     decodes the Gray quadrant and thermometer of both interpolators, places each phase
+                    at its measured instant for the code (instant at the chain code plus the
+                    interpolator delay difference, Q phases at the Q code), adds random jitter, and
+                    counts one-step and thermometer violations
+``model_channel``   precoded PRBS7 or PRBS31 transmitter with frequency offset, sinusoidal jitter and
+                    phase drift; slicer input y(t) = sum of w[k] p_c(t - t_k) with linear interpolation
+                    of the CTLE code's pulse on a 1 ps grid, plus Gaussian noise
+``model_slicer``    one slicer: threshold from the measured DAC table (linear between measured codes
+                    and along the end segments beyond them) plus its offset
+``model_deser``     words of 16 decisions, bit 4j + p from phase p in the j-th clock cycle, changing
+                    on the falling edge of ``clk_1g``
+``model_bench``     the top: reset, register master, script commands, statistics and assertions
+``model_support``   parameter file reader, Gaussian generator and the Q function
+==================  =================================================================================
+
+Samples of one ``clk_1g`` cycle are taken at the codes of that cycle, and their word reaches the
+logic on the third rising edge after it. Every sample is matched to the symbol whose lock instant
+(h(1) = h(0) on the pulse) lies nearest, which gives the expected bit, the level and the phase
+error. The phase error of a cycle is the mean over its sixteen samples, in codes of 3.906 ps.
+
+The assertions count and print a lost lock (phase error over eight codes while trained), a trained
+threshold at full scale, a code step of more than one outside reset, a broken thermometer, and a
+wake out of order (``slicer_en`` before ``clk_en``, or an interpolator step within six cycles of the
+slicers waking).
+
+Parameter file
+--------------
+
+``python3 -m model.params --lane FOLDER -o FILE`` writes the file from a lane run folder, and
+``model.params.write`` from a dict of block figures (corner, pulses, pulse_at_s, dac_table_mv,
+pi_delays_ps, instants_ps, chain_code, tx_start_s). Each line after the first holds a key, a count
+and the values. The pulses are stored from launch, the instants are unwrapped so that phase 3
+samples the UI after phase 2, and the lock instant of each code is computed once here.
+``tests/cases/model_tt.par`` is the typical corner's file, which the logic bench uses.
+
+Estimates
+---------
+
+Jitter tolerance is estimated, not counted. For every data sample the noiseless level and the
+local slope give the error probability Q(margin / sigma) with sigma the noise (1.5 mV rms) and the
+random jitter (0.01 UI rms) through the slope, added in power. The bench bisects the sinusoidal
+amplitude, settling for two periods at 2 MHz and then averaging over two periods, and keeps the
+largest amplitude whose mean probability stays under 1e-12 with no bit error or slip.
+``model/budget.py`` holds the plan's arithmetic on the eye contour, and ``model/margins.py`` the
+sub-eye height and the sampling margin (the smallest distance from a data threshold to the nearer
+edge of its sub-eye at the sampling instant, worst over phases), which the lane can use as well.
+
+Benches
+-------
+
+``python3 -m model logic`` runs the cases below on the typical parameter file and prints
+``failures`` and ``cases``. Cases marked wide use the first cut's full-range DAC table at the
+typical corner (61.2, 120.6, 200.2 and 272.6 mV at codes 32, 64, 96 and 127, mirrored below zero).
+
+=========================  ===========================================================================
+case                       passes when
+=========================  ===========================================================================
+nominal                    training ends trained and tracking has no bit error, slip, word error or
+                           assertion, with the phase error within one code in 99.9 % of cycles
+ppm_plus_200, minus_200    as nominal at +-200 ppm, the same CTLE code as nominal, and within one code
+                           in 99.9 % of the cycles of both measuring states
+idle_1ms_wake              last bit error within 1 us of wake after 1 ms of idle with 0.1 UI of drift
+no_signal_fails            with the transmitter off, training fails with cause 1 (no code opens)
+codes_0_7_closed           with 80 mV rms noise on codes 0 and 7, training picks another code
+every_code_closed          with every code closed, training fails with cause 1
+phase_ramp_6m3             a 6.3e6 UI/s ramp (393.75 ppm) after training, with no bit error
+offset_40mv_d_1p2 (wide)   D at 1.2 times and 40 mV slicer offsets train and track
+d_beyond_dac_fails (wide)  D at 3 times fails with cause 1 or 5
+wraps_plus_200             more than ten wraps at +200 ppm with words aligned and no error
+centring_off_centre        +200 ppm with data thresholds starting at 8 codes, trained and tracking
+mean_code                  MEAN equals the rounded mean of the last 1000 cycles at 0 and 10 ppm
+dac_table_offsets_45mv     each data threshold within one DAC step of its sub-eye centre in mV
+(wide)
+top_code_beyond_dac        code 7's outer level beyond the DAC range, training picks another code
+(wide)
+=========================  ===========================================================================
+
+``python3 -m model run --corner X`` writes the corner's parameter file from its block figures,
+trains, and prints ``jtol_2mhz_uipp`` (worse of PRBS7 and PRBS31), ``jtol_50mhz_uipp``,
+``lock_offset_ppm`` (largest of 200, 300, 500, 1000 and 2000 ppm held at both signs with no bit
+error or slip after a step from 0 ppm), ``wake_settle_ns``, ``phase_within_code_pct`` (worst of 0
+and +-200 ppm), and the noiseless ``subeye_height_mv`` at phase 0's instant and
+``sampling_margin_mv`` at the trained codes.
+
+Results
+-------
+
+All figures are from the model with the real logic at its reset defaults (Kp 256, Ki 1024). The
+corners' block figures come from the saved lane runs.
+
+==========================  ========  ========  ========
+figure, model               tt        ss        ff
+==========================  ========  ========  ========
+jtol_2mhz_uipp              0.698     0.680     0.000
+jtol_50mhz_uipp             0.198     0.104     0.032
+lock_offset_ppm             300       300       0
+wake_settle_ns              12        25        12
+phase_within_code_pct       97.13     97.49     41.21
+subeye_height_mv            123.5     103.5     111.2
+sampling_margin_mv          53.5      37.7      50.3
+==========================  ========  ========  ========
+
+The logic bench gives 3 failures in 15 cases: both +-200 ppm cases (phase error within one code in
+97.1 and 97.6 % of tracking cycles and 86 % of measuring cycles) and the DAC table case, whose
+data thresholds at -45 and +45 mV offsets land 11 to 15 mV from the centre because the first cut's
+table bends (about 1.9 mV a code below code 64 and 2.5 mV above it), so halfway in code is not
+halfway in millivolts.
