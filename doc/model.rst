@@ -78,7 +78,7 @@ codes_0_7_closed           with 80 mV rms noise on codes 0 and 7, training picks
 every_code_closed          with every code closed, training fails with cause 1
 phase_ramp_6m3             a 6.3e6 UI/s ramp (393.75 ppm) after training, with no bit error
 offset_40mv_d_1p2 (wide)   D at 1.2 times and 40 mV slicer offsets train and track
-d_beyond_dac_fails (wide)  D at 3 times fails with cause 1 or 5
+d_beyond_dac_fails (wide)  D at 3 times fails with cause 7 (or 5 in the final retrain)
 wraps_plus_200             more than ten wraps at +200 ppm with words aligned and no error
 centring_off_centre        +200 ppm with data thresholds starting at 8 codes, trained and tracking
 mean_code                  MEAN equals the rounded mean of the last 1000 cycles at 0 and 10 ppm
@@ -113,8 +113,12 @@ subeye_height_mv            123.5     103.5     111.2
 sampling_margin_mv          53.5      37.7      50.3
 ==========================  ========  ========  ========
 
-The logic bench gives 3 failures in 15 cases: both +-200 ppm cases (phase error within one code in
-97.1 and 97.6 % of tracking cycles and 86 % of measuring cycles) and the DAC table case, whose
-data thresholds at -45 and +45 mV offsets land 11 to 15 mV from the centre because the first cut's
-table bends (about 1.9 mV a code below code 64 and 2.5 mV above it), so halfway in code is not
-halfway in millivolts.
+The logic bench gives 5 failures in 15 cases. Both +-200 ppm cases keep the phase error within one
+code in 90.7 and 97.4 % of tracking cycles and about 85 % of measuring cycles, and at +200 ppm the
+sweep chose CTLE code 6 against 7 at 0 ppm. The nominal case reaches 99.87 %, short of 99.9 %.
+The off-centre centring case at +200 ppm trains and tracks without error, but the phase error
+reached 7.8 codes in the outer centring state. The DAC table case leaves data thresholds 12 to 15
+mV from the centre at -45 and +45 mV offsets because the first cut's table bends (about 1.9 mV a
+code below code 64 and 2.5 mV above it), so halfway in code is not halfway in millivolts. These
+outcomes move from run to run by a few tenths of a percent, because the training path changes
+with the seed.

@@ -193,7 +193,7 @@ def cases(reference_ctle=None):
         ("phase_ramp_6m3", None, TRAIN + "run 2000\nknob ppm 393.75\nrun 20000\n", judge_ramp),
         ("offset_40mv_d_1p2", wide, "".join(f"scale {c} 1.2\n" for c in range(8)) + offsets(OFFSETS_40) + TRAIN + "run 20000\n",
          lambda l: judge_open_code(l, set())),
-        ("d_beyond_dac_fails", wide, "".join(f"scale {c} 3.0\n" for c in range(8)) + TRAIN, lambda l: judge_failed(l, {1, 5})),
+        ("d_beyond_dac_fails", wide, "".join(f"scale {c} 3.0\n" for c in range(8)) + TRAIN, lambda l: judge_failed(l, {5, 7})),
         ("wraps_plus_200", None, "knob ppm 200\n" + TRAIN + "run 15000\n", judge_wraps),
         ("centring_off_centre", None, "knob ppm 200\nwrite 34 8\n" + TRAIN + "run 20000\n", judge_centring),
         ("mean_code", None, TRAIN + "run 3000\nmean\nknob ppm 10\nrun 3000\nmean\nmean\n", judge_mean),
