@@ -104,14 +104,19 @@ corners' block figures come from the saved lane runs.
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              0.698     0.680     0.000
-jtol_50mhz_uipp             0.198     0.104     0.032
+jtol_2mhz_uipp              0.652     0.588     0.000
+jtol_50mhz_uipp             0.202     0.112     0.032
 lock_offset_ppm             300       300       0
-wake_settle_ns              12        25        12
-phase_within_code_pct       97.13     97.49     41.21
-subeye_height_mv            123.5     103.5     111.2
-sampling_margin_mv          53.5      37.7      50.3
+wake_settle_ns              12        12        12
+phase_within_code_pct       90.72     92.59     41.21
+subeye_height_mv            122.9     119.0     111.2
+sampling_margin_mv          54.8      49.8      50.3
 ==========================  ========  ========  ========
+
+At the fast corner the loop dithers over about two codes at 0 ppm with Kp 256, which costs the
+jitter tolerance and the lock at 200 ppm. Kp 128 with Ki 256 keeps the phase error within one code
+in 99.5 to 100 % of cycles at 0 ppm at all three corners in single runs, at a lower jitter
+tolerance at 2 MHz (0.45 to 0.81 UIpp).
 
 The logic bench gives 5 failures in 15 cases. Both +-200 ppm cases keep the phase error within one
 code in 90.7 and 97.4 % of tracking cycles and about 85 % of measuring cycles, and at +200 ppm the
