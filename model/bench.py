@@ -59,7 +59,9 @@ def run(executable, params, script_text, folder, name, seed=1):
     script = folder / f"{name}.script"
     script.write_text(script_text)
     log = folder / f"{name}.log"
-    command = [str(executable), f"+params={params}", f"+script={script}", f"+seed={seed}"]
+    # power-up values are pinned to zero so that no state starts from Verilator's own seed
+    command = [str(executable), f"+params={params}", f"+script={script}", f"+seed={seed}", "+verilator+rand+reset+0",
+               "+verilator+seed+1"]
 
     def limit():
         resource.setrlimit(resource.RLIMIT_CPU, (RUN_LIMIT_S, RUN_LIMIT_S + 5))

@@ -12,7 +12,7 @@ module model_bench;
 
   // clocks and logic
   logic clk_1g = 0;
-  logic rst_n = 0;
+  logic rst_n = 1;
   always #500 clk_1g = ~clk_1g;
 
   logic [15:0] hi_w, lo_w, err_w;
@@ -494,7 +494,9 @@ module model_bench;
     if (fd == 0) $fatal(1, "model_bench: cannot open %s", path);
     clear_statistics();
 
-    // reset held for 64 cycles of clk_1g, released between its edges
+    // reset falls after time 0, since a level held from time 0 gives the asynchronous resets no
+    // edge and leaves the clk_500 flip-flops at their power-up values; held for 64 cycles of clk_1g
+    #100 rst_n = 0;
     repeat (64) @(posedge clk_1g);
     @(negedge clk_1g);
     rst_n = 1;

@@ -42,14 +42,8 @@ module model_channel (
   longint newest;
   real nominal_next;
   int last_w;
-  longint unsigned pattern, state, seed;
-
-  function automatic real gauss();
-    longint unsigned first;
-    first = next_state(state);
-    state = next_state(first);
-    return normal_of(first, state);
-  endfunction
+  longint unsigned pattern, seed;
+  longint unsigned tick;
 
   initial begin
     string path;
@@ -79,7 +73,8 @@ module model_channel (
     last_w = 0;
     pattern = 64'h7FFF_FFFF;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    state = (seed * 64'hD1B5_4A32_D192_ED03) | 64'h1;
+    seed = mix(seed ^ 64'hD1B5_4A32_D192_ED03);
+    tick = 0;
     valid = 0;
   end
 
@@ -140,6 +135,7 @@ module model_channel (
     logic [15:0] wanted, rise;
     longint symbols [16];
     valid <= sampled;
+    tick <= tick + 1;
     if (sampled) begin
       code = int'(ctle_code);
       latest = 0.0;
@@ -171,8 +167,8 @@ module model_channel (
         rise[s] = (w[best] > 0);
         offset[s] = best_error;
 
-        y[s] = response(instant_ps[s], code) + noise_mv * gauss();
-        if (closed[code]) y[s] += closed_noise_mv * gauss();
+        y[s] = response(instant_ps[s], code) + noise_mv * normal_at(seed, 32 * tick + 2 * s);
+        if (closed[code]) y[s] += closed_noise_mv * normal_at(seed, 32 * tick + 2 * s + 1);
         if (estimate) begin
           clean[s] = response(t, code);
           slope[s] = response(t + 0.5, code) - response(t - 0.5, code);

@@ -28,14 +28,7 @@ module model_clock (
   longint turns;
   int last_i;
   logic started;
-  longint unsigned state, seed;
-
-  function automatic real gauss();
-    longint unsigned first;
-    first = next_state(state);
-    state = next_state(first);
-    return normal_of(first, state);
-  endfunction
+  longint unsigned seed;
 
   initial begin
     string path;
@@ -56,7 +49,7 @@ module model_clock (
     step_violations = 0;
     therm_violations = 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    state = (seed * 64'h9E37_79B9_7F4A_7C15) | 64'h1;
+    seed = mix(seed ^ 64'h9E37_79B9_7F4A_7C15);
   end
 
   function automatic int decoded(logic [1:0] quad, logic [15:0] therm, output logic bad);
@@ -107,7 +100,7 @@ module model_clock (
       for (int p = 0; p < 4; p++) begin
         base = clock_start + real'(cycle + j) * period + instants[p] + shift_i + ((p % 2 == 1) ? shift_q : 0.0);
         nominal[4 * j + p] = base;
-        jittered[4 * j + p] = base + rj_ps * gauss();
+        jittered[4 * j + p] = base + rj_ps * normal_at(seed, longint'(4 * (cycle + j) + p));
       end
     end
     nominal_ps <= nominal;

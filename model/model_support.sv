@@ -36,13 +36,12 @@ package model_support;
     return path;
   endfunction
 
-  // xorshift64* with Box-Muller. The state is passed by value and returned, because Verilator
-  // dropped the write-back of an inout argument that names a module variable.
-  function automatic longint unsigned next_state(longint unsigned x);
-    x ^= x >> 12;
-    x ^= x << 25;
-    x ^= x >> 27;
-    return x;
+  // counter-based Gaussian draws: each draw is a hash of the seed and its own index, so a draw does not
+  // depend on how many came before it, on reset timing or on power-up values
+  function automatic longint unsigned mix(longint unsigned x);
+    x = (x ^ (x >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+    x = (x ^ (x >> 27)) * 64'h94D0_49BB_1331_11EB;
+    return x ^ (x >> 31);
   endfunction
 
   function automatic real uniform_of(longint unsigned x);
@@ -53,6 +52,12 @@ package model_support;
 
   function automatic real normal_of(longint unsigned first, longint unsigned second);
     return $sqrt(-2.0 * $ln(uniform_of(first))) * $cos(6.283185307179586 * uniform_of(second));
+  endfunction
+
+  function automatic real normal_at(longint unsigned seed, longint unsigned index);
+    longint unsigned base;
+    base = mix(seed + 64'h9E37_79B9_7F4A_7C15 * index);
+    return normal_of(mix(base ^ 64'h1), mix(base ^ 64'h2));
   endfunction
 
   // erfc with under 1.2e-7 relative error (Numerical Recipes, erfcc)
