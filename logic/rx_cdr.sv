@@ -70,17 +70,14 @@ module rx_cdr (
 
   assign voting = class_mid & {8{vote_phases}};
   assign agreeing = voting & ~(err ^ w_symbol);
+  assign vote_count = count_ones(voting);
+  assign vote_sum = 7'($signed({1'b0, count_ones(agreeing), 1'b0}) - $signed({2'b0, vote_count}));
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n)
       w_last <= 1'b0;
-      vote_count <= '0;
-      vote_sum <= '0;
-    end else begin
+    else
       w_last <= w_slicer[31];
-      vote_count <= count_ones(voting);
-      vote_sum <= 7'($signed({1'b0, count_ones(agreeing), 1'b0}) - $signed({2'b0, count_ones(voting)}));
-    end
 
   // normalised vote
   logic signed [18:0] norm_product;
@@ -97,12 +94,15 @@ module rx_cdr (
   end
 
   // loop filter and accumulator
-  logic [15:0] acc;
+  localparam logic signed [21:0] STEP_LIMIT = 22'sd1023;
+
+  logic [15:0] acc, acc_next;
   logic signed [21:0] integral, integral_next;
   logic signed [29:0] proportional_product, integral_product;
   logic signed [19:0] proportional_step, integral_step;
-  logic signed [21:0] integral_sum;
-  logic [15:0] acc_step;
+  logic signed [21:0] integral_sum, step_sum;
+  logic signed [10:0] step_limited;
+  logic [5:0]  target;
 
   always_comb begin
     proportional_product = 30'($signed({1'b0, kp})) * 30'(norm);
@@ -119,46 +119,57 @@ module rx_cdr (
       integral_next = integral_sum;
 
     if (loop_mode == LOOP_RUN)
-      acc_step = 16'(20'((integral_next + 22'sd512) >>> 10) - proportional_step);
+      step_sum = ((integral_next + 22'sd512) >>> 10) - 22'(proportional_step);
     else
-      acc_step = 16'((integral + 22'sd512) >>> 10);
+      step_sum = (integral + 22'sd512) >>> 10;
+    if (step_sum > STEP_LIMIT)
+      step_limited = 11'sd1023;
+    else if (step_sum < -STEP_LIMIT)
+      step_limited = -11'sd1023;
+    else
+      step_limited = 11'(step_sum);
+
+    // the I code is the accumulator's integer part, so a step under one code keeps the one-step rule
+    target = picode_step(acc[15:10], override_code);
+    if (freeze)
+      acc_next = acc;
+    else if (override_enable)
+      acc_next = {target, target == acc[15:10] ? acc[9:0] : 10'd0};
+    else if (loop_mode == LOOP_HOLD)
+      acc_next = acc;
+    else
+      acc_next = acc + 16'(step_limited);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       acc <= '0;
       integral <= '0;
-    end else if (!freeze) begin
-      if (override_enable)
-        acc <= {override_code, 10'd0};
-      else if (loop_mode == LOOP_RUN) begin
-        acc <= acc + acc_step;
+    end else begin
+      acc <= acc_next;
+      if (!freeze && !override_enable && loop_mode == LOOP_RUN)
         integral <= integral_next;
-      end else if (loop_mode == LOOP_COAST)
-        acc <= acc + acc_step;
     end
 
   assign phase_fraction = acc[9:0];
+  assign code_i = acc[15:10];
 
-  // interpolator codes
-  logic [5:0] code_i_next, code_q_next;
+  // interpolator controls, registered with the accumulator
+  logic [5:0] code_q_next;
 
-  assign code_i_next = picode_step(code_i, override_enable ? override_code : acc[15:10]);
-  assign code_q_next = picode_step(code_q, code_i + 6'd16 + skew);
+  assign code_q_next = picode_step(code_q, acc_next[15:10] + 6'd16 + skew);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code_i <= '0;
       code_q <= '0;
       quad_i <= 2'b00;
       therm_i <= '0;
       quad_q <= 2'b00;
       therm_q <= '0;
     end else if (!freeze) begin
-      code_i <= code_i_next;
       code_q <= code_q_next;
-      quad_i <= picode_quad(code_i_next[5:4]);
-      therm_i <= picode_therm(code_i_next[4:0]);
+      quad_i <= picode_quad(acc_next[15:14]);
+      therm_i <= picode_therm(acc_next[14:10]);
       quad_q <= picode_quad(code_q_next[5:4]);
       therm_q <= picode_therm(code_q_next[4:0]);
     end
