@@ -72,6 +72,8 @@ address  name        bits   reset  meaning
 0x27     INVALID     15:0   0      read: count of symbols with hi = 1 and lo = 0, saturating
 0x28     QCODE       5:0    0      read: Q interpolator code
 0x29     CLOSE_WHY   15:0   0      read: why code c closed, bits 2c+1:2c (table below)
+0x2A     KP_ACQUIRE  15:0   256    proportional gain in place of KP while the sequencer is in coarse or lock
+0x2B     KI_ACQUIRE  15:0   1024   integral gain in place of KI while the sequencer is in coarse or lock
 =======  ==========  =====  =====  =====================================================================
 
 The error count saturates at 2^32 - 1. The KP range that keeps the loop within one code a cycle is

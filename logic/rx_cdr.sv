@@ -14,6 +14,9 @@ module rx_cdr (
     input  logic        lock_clear,
     input  logic [15:0] kp,
     input  logic [15:0] ki,
+    input  logic [15:0] kp_acquire,
+    input  logic [15:0] ki_acquire,
+    input  logic        acquire,
     input  logic        override_enable,
     input  logic [5:0]  override_code,
     input  logic [5:0]  skew,
@@ -105,8 +108,8 @@ module rx_cdr (
   logic [5:0]  target;
 
   always_comb begin
-    proportional_product = 30'($signed({1'b0, kp})) * 30'(norm);
-    integral_product = 30'($signed({1'b0, ki})) * 30'(norm);
+    proportional_product = 30'($signed({1'b0, acquire ? kp_acquire : kp})) * 30'(norm);
+    integral_product = 30'($signed({1'b0, acquire ? ki_acquire : ki})) * 30'(norm);
     proportional_step = 20'((proportional_product + 30'sd512) >>> 10);
     integral_step = 20'((integral_product + 30'sd512) >>> 10);
 

@@ -72,7 +72,8 @@ module rx_logic (
 
   // registers
   logic        train, idle_request, long_poly, error_clear;
-  logic [15:0] kp, ki;
+  logic [15:0] kp, ki, kp_acquire, ki_acquire;
+  logic        acquire;
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;
   logic [5:0]  skew;
@@ -160,7 +161,9 @@ module rx_logic (
     .best_valid(best_valid),
     .closed_codes(closed_codes),
     .close_reasons(close_reasons),
-    .openings(openings)
+    .openings(openings),
+    .kp_acquire(kp_acquire),
+    .ki_acquire(ki_acquire)
   );
 
   rx_seq u_seq (
@@ -209,7 +212,8 @@ module rx_logic (
     .best_valid(best_valid),
     .closed_codes(closed_codes),
     .close_reasons(close_reasons),
-    .openings(openings)
+    .openings(openings),
+    .acquire(acquire)
   );
 
   rx_cdr u_cdr (
@@ -227,6 +231,9 @@ module rx_logic (
     .lock_clear(lock_clear),
     .kp(kp),
     .ki(ki),
+    .kp_acquire(kp_acquire),
+    .ki_acquire(ki_acquire),
+    .acquire(acquire),
     .override_enable(phase_override_enable),
     .override_code(phase_override_code),
     .skew(skew),

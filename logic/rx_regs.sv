@@ -53,7 +53,9 @@ module rx_regs (
     input  logic        best_valid,
     input  logic [7:0]  closed_codes,
     input  logic [15:0] close_reasons,
-    input  logic [63:0] openings
+    input  logic [63:0] openings,
+    output logic [15:0] kp_acquire,
+    output logic [15:0] ki_acquire
 );
 
   import rx_pkg::*;
@@ -67,6 +69,8 @@ module rx_regs (
       error_clear <= 1'b0;
       kp <= 16'd256;
       ki <= 16'd1024;
+      kp_acquire <= 16'd256;
+      ki_acquire <= 16'd1024;
       ctle_override_enable <= 1'b0;
       ctle_override_code <= '0;
       skew <= '0;
@@ -120,6 +124,8 @@ module rx_regs (
           6'h24: open_minimum <= reg_wdata[7:0];
           6'h25: coarse_cycles <= reg_wdata;
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
+          6'h2A: kp_acquire <= reg_wdata;
+          6'h2B: ki_acquire <= reg_wdata;
           default: ;
         endcase
     end
@@ -176,6 +182,8 @@ module rx_regs (
       6'h27: read_value = invalid_count;
       6'h28: read_value = {10'd0, code_q};
       6'h29: read_value = close_reasons;
+      6'h2A: read_value = kp_acquire;
+      6'h2B: read_value = ki_acquire;
       default: read_value = 16'd0;
     endcase
 

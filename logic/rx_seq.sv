@@ -45,7 +45,8 @@ module rx_seq (
     output logic        best_valid,
     output logic [7:0]  closed_codes,
     output logic [15:0] close_reasons,
-    output logic [63:0] openings
+    output logic [63:0] openings,
+    output logic        acquire
 );
 
   import rx_pkg::*;
@@ -329,6 +330,8 @@ module rx_seq (
   endtask
 
   // state settings
+  assign acquire = state == S_COARSE || state == S_LOCK;
+
   always_comb begin
     loop_mode = LOOP_RUN;
     use_replica = 1'b0;

@@ -15,6 +15,9 @@ IDLE_CYCLES = 500000
 DRIFT_PS = 0.1 * params.UI_PS
 WAKE_CYCLES = 2000
 # frequency, lowest and highest amplitude, bisection steps, then settle, measure and recover in cycles
+# phase detector sweep at the held mean code: transmitter shifts in ps, settle and measure in cycles
+DETECTOR_SHIFTS_PS = [0.5 * k for k in range(-12, 13)]
+DETECTOR_CYCLES = (100, 2000)
 JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 1000), "50mhz": (50e6, 0.01, 1.0, 9, 500, 500, 500)}
 
 
@@ -41,7 +44,28 @@ def scripts():
         line = "jtol " + " ".join(str(v) for v in values) + "\n"
         named[f"jtol_{name}"] = TRAIN + "run 2000\n" + line
     named["jtol_2mhz_prbs31"] = "knob prbs31 1\n" + named["jtol_2mhz"]
+    settle, measure_cycles = DETECTOR_CYCLES
+    named["detector"] = TRAIN + "run 2000\nhold\nwait 200\n" + "".join(
+        f"knob phase_ps {shift}\nwait {settle}\nrun {measure_cycles}\n" for shift in DETECTOR_SHIFTS_PS)
     return named
+
+
+def detector_slope(errors, votes, span=0.5):
+    """Zero crossing of the mean vote in codes, and its slope in normalised vote per code within span of it."""
+    errors, votes = np.asarray(errors, dtype=float), np.asarray(votes, dtype=float)
+    if errors.size < 3 or errors.shape != votes.shape or not np.all(np.isfinite(errors + votes)):
+        raise bench.BenchError("the detector sweep needs three points or more, each with a vote")
+    order = np.argsort(errors)
+    errors, votes = errors[order], votes[order]
+    crossings = np.nonzero((votes[:-1] < 0) & (votes[1:] >= 0))[0]
+    if crossings.size != 1:
+        raise bench.BenchError(f"the mean vote rises through zero {crossings.size} times, not once")
+    k = crossings[0]
+    zero = errors[k] - votes[k] * (errors[k + 1] - errors[k]) / (votes[k + 1] - votes[k])
+    near = np.abs(errors - zero) <= span
+    if np.count_nonzero(near) < 2:
+        raise bench.BenchError("fewer than two sweep points lie near the zero crossing")
+    return float(zero), float(np.polyfit(errors[near], votes[near], 1)[0])
 
 
 def lock_offset(lines):
@@ -130,6 +154,10 @@ def run(corner, jobs=2):
         raise bench.BenchError("no jitter tolerance at 2 MHz with PRBS31")
     jitter_2mhz = min(jitter["2mhz"], prbs31[0]["uipp"])
     wake = bench.records(outputs["wake"], "wake")[0]
+    sweep = bench.records(outputs["detector"], "run")[1:]
+    if len(sweep) != len(DETECTOR_SHIFTS_PS):
+        raise bench.BenchError(f"{len(sweep)} detector sweep points, expected {len(DETECTOR_SHIFTS_PS)}")
+    bias, slope = detector_slope([r["mean_codes"] for r in sweep], [r["vote"] for r in sweep])
 
     table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
     offsets = parameters["offsets_mv"]
@@ -154,5 +182,7 @@ def run(corner, jobs=2):
              f"jitter tolerance at 2 MHz: PRBS7 {jitter['2mhz']:.3f} UIpp, PRBS31 {prbs31[0]['uipp']:.3f} UIpp, "
              f"estimated at 1e-12 with 0.01 UI rms random jitter and 1.5 mV rms noise",
              f"sampling margin {margin:.1f} mV at phase {margin_phase} ({margin_kind} slicer), noiseless model at the mean code",
+             f"phase detector at the held mean code: zero crossing {bias:+.3f} codes from the pulse's h(1) = h(0) "
+             f"instant, slope {slope:.2f} normalised vote per code within half a code of it",
              f"wake: {wake['skipped']} cycles of clk_1g without slicer decisions, last error {wake['last_error_ns']:.0f} ns after the wake write"]
     return results, notes

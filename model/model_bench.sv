@@ -9,6 +9,7 @@ module model_bench;
   localparam int HISTORY = 8192;
   localparam int CODE_HISTORY = 4096;
   localparam int STATUS = 1;
+  localparam int TRAIN_LIMIT = 400000;
 
   // clocks and logic
   logic clk_1g = 0;
@@ -433,6 +434,15 @@ module model_bench;
       pass = mean < 1.0e-12 && slips == 0 && errors == 0;
       sj_uipp = 0.0;
       run_cycles(recover);
+
+      // a failed trial can leave the integral word beyond the pull-in range, so the next trial
+      // starts from a fresh training
+      if (!pass) begin
+        estimate = 0;
+        train(TRAIN_LIMIT);
+        run_cycles(recover);
+        estimate = 1;
+      end
       if (step < 0 && !pass) begin
         high = low;
         low = 0.0;
@@ -569,6 +579,9 @@ module model_bench;
         models = $sformatf("%0d", rounded_mean(at - 10));
         for (longint d = -9; d <= 0; d++) models = {models, ",", $sformatf("%0d", rounded_mean(at + d))};
         $display("mean register=%0d model=%s", data & 63, models);
+      end else if (command == "hold") begin
+        reg_read(9, data);
+        reg_write(33, 32768 | (data & 63));
       end else if (command == "codes") print_codes();
       else if (command == "centres") begin
         void'($fscanf(fd, "%d", count));

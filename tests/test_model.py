@@ -54,3 +54,24 @@ def test_lock_offset_needs_both_signs_and_every_smaller_offset():
     assert corner_bench.lock_offset([bad] + [good] * (2 * steps - 1)) == 0
     with pytest.raises(bench.BenchError):
         corner_bench.lock_offset([good])
+
+
+def test_detector_slope_finds_a_known_line():
+    # vote = 0.8 (e - 0.2), clipped at full agreement, points listed from late to early
+    errors = [1.5 - 0.25 * k for k in range(13)]
+    votes = [max(-1.0, min(1.0, 0.8 * (e - 0.2))) for e in errors]
+    zero, slope = corner_bench.detector_slope(errors, votes)
+    assert zero == pytest.approx(0.2, abs=1e-9)
+    assert slope == pytest.approx(0.8, abs=1e-9)
+
+
+def test_detector_slope_sees_a_steeper_detector():
+    errors = [-1.0 + 0.25 * k for k in range(9)]
+    zero, slope = corner_bench.detector_slope(errors, [1.6 * e for e in errors])
+    assert zero == pytest.approx(0.0, abs=1e-9) and slope == pytest.approx(1.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("votes", [[0.5, 0.2, -0.1, -0.4, -0.7], [-0.5, 0.3, -0.2, 0.4, 0.6], [0.1, 0.2]])
+def test_detector_slope_rejects_a_falling_or_broken_sweep(votes):
+    with pytest.raises(bench.BenchError):
+        corner_bench.detector_slope([-1.0, -0.5, 0.0, 0.5, 1.0][:len(votes)], votes)
