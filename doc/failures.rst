@@ -248,3 +248,57 @@ and Verilator did not write the state back. Every call returned the same value, 
 became a 13 mV offset and the random jitter a 5.4 ps shift, and the logic's thresholds and lock
 point followed them. The generator now passes the state by value and returns it. The fault showed
 as every trained threshold 12 to 13 mV high (``python3 -m model logic``).
+
+Model figures moved with power-up values
+----------------------------------------
+
+The model bench held ``rst_n`` low from time 0, so the asynchronous resets of the ``clk_500``
+flip-flops saw no edge and kept Verilator's power-up values until ``clk_500`` ran, and the noise and
+jitter generators advanced once per draw, so samples taken during reset shifted every later draw.
+With random power-up values two Verilator seeds gave different trainings and one counted a code
+step of 22 at reset release. The bench now lowers ``rst_n`` after time 0, each draw is a hash of the
+seed and its own index, and the power-up values are pinned to zero. Runs of ``model_bench`` with
+``+verilator+rand+reset+2`` under seeds 1 and 3 now match the pinned run line for line, and two runs
+of ``python3 -m model logic`` give identical logs.
+
+Loop dithered over two codes at the fast corner
+-----------------------------------------------
+
+With Kp 256 the fast corner kept the phase error within one code in 41.7 % of cycles at 0 ppm. The
+detector's slope there is 1.27 normalised vote per code and the lock code's steps are 5.5 ps (1.4
+codes), so the loop gain was about 0.45 a cycle, against 0.285 for an accumulator behind the loop's
+five cycles of delay, and the loop ran in a limit cycle. The vote register was removed and the I code
+became the accumulator's integer part, which leaves three cycles of delay (limit 0.445). The same
+gains then gave 98.0 % at 0 ppm (``python3 -m model run --corner ff``, model).
+
+Loop figures against their rows
+-------------------------------
+
+Three rows stay open on the model: the phase error within one code in 99.9 % of cycles at 0 and
++-200 ppm at every corner, model.jtol_2mhz_uipp of 1 at every corner, and model.lock_offset_ppm
+above 300 ppm. Each attempt below is ``python3 -m model run --corner X`` at tt, ss and ff, after the
+loop delay was cut to three cycles.
+
+=====================================  ===================  ===================  ==================
+attempt                                within one code, %   jtol 2 MHz, UIpp     jtol 50 MHz, UIpp
+=====================================  ===================  ===================  ==================
+Kp 256, Ki 1024                        98.29, 99.35, 95.12  0.958, 0.828, 0.894  0.169, 0.151, 0.123
+Kp 192, Ki 8192                        97.45, 99.36, 94.54  1.292, 1.469, 1.156  0.150, 0.219, 0.141
+Kp 160, Ki 8192, acquisition 256/1024  96.59, 97.97, 94.45  0.773, 0.828, 0.894  0.207, 0.223, 0.132
+=====================================  ===================  ===================  ==================
+
+The second attempt failed training at -200 ppm at ff for some neighbouring gains (Kp 192 with Ki
+4096, Kp 224 and 256 with Ki 4096 or 8192), where the integral word ran to a frequency that the
+proportional path could not slew back, so the third added acquisition gains. Lower Kp (96 to 160)
+with Ki 2048 to 8192 and no acquisition gains failed training at -200 ppm at two corners or more.
+
+The phase error row is limited by the interpolator. Its steps span 1.8 to 5.9 ps against the
+3.906 ps window, and the detector settles within 0.02 code of the h(1) = h(0) instant, so the
+figure measures wander, not bias. Where the lock point lies on a code whose neighbours are 5.5 ps
+away (ff), any step off it leaves the window. Within the lock code's step the vote has no restoring
+force, so the accumulator's fraction wanders to an edge and each excursion lasts the loop's four
+cycles. Holding excursions under one in 4000 cycles needs a proportional step near 1/32 code with no
+integral noise, which neither pulls in 200 ppm nor follows 2 MHz. The 2 MHz row is limited by PRBS31
+at tt and ss (PRBS7 gives 1.30 and 1.34 UIpp with the third attempt), and at ff it stayed at 0.894
+UIpp for every gain tried, which points to the fast corner's eye rather than the loop. This was
+not analysed further.

@@ -46,17 +46,26 @@ gives a normalised vote v between -1 and 1 in steps of 1/1024. A cycle without v
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code. A positive vote therefore lowers the code, which samples earlier. The
-I code steps by at most one code a cycle the short way towards the accumulator or, with PHASE_OVR
-enabled, towards the override code. The Q code steps towards the I code plus 16 plus SKEW. Both are
-decoded to a Gray quadrant and a thermometer that counts up in even quadrants and down in odd ones
-(Block interfaces, section Interpolator code) and registered with the code. A word in the
-``clk_500`` domain sets the votes one cycle later, the accumulator two cycles later and the
-interpolator controls three cycles later, four cycles from the earlier 1 GHz capture.
+I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. A positive vote therefore lowers the
+code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
+one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
+the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
+Both are decoded to a Gray quadrant and a thermometer that counts up in even quadrants and down in
+odd ones (Block interfaces, section Interpolator code) and registered with the accumulator.
 
-The default KP of 256 is a quarter code for a full vote. The default KI of 1024 raises the
-integral word by 2^-10 code a cycle per cycle at a full vote, so 200 ppm (0.1024 code a cycle) is
-reached after about 100 cycles of full votes, and the loop is overdamped at the plan's loop gain.
+The votes, their normalisation and the accumulator update take one cycle, so a word in the
+``clk_500`` domain sets the interpolator controls at the next rising edge, two cycles from the
+earlier 1 GHz capture. With the deserialiser's word and the model's sampling the loop then has
+three cycles of delay ahead of the accumulator, which is stable below a loop gain of 0.445 a cycle.
+
+The phase detector's slope near lock is 0.6 to 1.3 normalised vote per code (3.906 ps) over the
+corners, and one interpolator step spans 1.8 to 5.9 ps, so the loop gain of KP is up to about
+1.8 KP / 1024 per step. While the sequencer is in coarse or lock the loop runs on KP_ACQUIRE and
+KI_ACQUIRE (256 and 1024), which pull in 200 ppm on the proportional path before the integral word
+moves far. A larger integral gain during acquisition can carry the integral word further from the
+true frequency than the proportional path can slew, and the loop then slips without end. From
+synchronisation on it runs on KP and KI (160 and 8192). KI of 8192 follows 393 ppm of instantaneous
+frequency at 2 MHz with the vote saturated.
 
 The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good

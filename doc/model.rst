@@ -31,6 +31,13 @@ logic on the third rising edge after it. Every sample is matched to the symbol w
 (h(1) = h(0) on the pulse) lies nearest, which gives the expected bit, the level and the phase
 error. The phase error of a cycle is the mean over its sixteen samples, in codes of 3.906 ps.
 
+Runs are deterministic. Every Gaussian draw (noise and random jitter) is a hash of the seed and the
+draw's own index, so it does not depend on how many draws came before. The bench lowers ``rst_n``
+after time 0, because a reset held from time 0 gives the asynchronous resets no edge and leaves the
+``clk_500`` flip-flops at their power-up values, and Verilator's power-up values are pinned to zero
+(``+verilator+rand+reset+0``). Runs with random power-up values under two Verilator seeds give the
+same figures as the pinned run.
+
 The assertions count and print a lost lock (phase error over eight codes while trained), a trained
 threshold at full scale, a code step of more than one outside reset, a broken thermometer, and a
 wake out of order (``slicer_en`` before ``clk_en``, or an interpolator step within six cycles of the
@@ -53,7 +60,9 @@ Jitter tolerance is estimated, not counted. For every data sample the noiseless 
 local slope give the error probability Q(margin / sigma) with sigma the noise (1.5 mV rms) and the
 random jitter (0.01 UI rms) through the slope, added in power. The bench bisects the sinusoidal
 amplitude, settling for two periods at 2 MHz and then averaging over two periods, and keeps the
-largest amplitude whose mean probability stays under 1e-12 with no bit error or slip.
+largest amplitude whose mean probability stays under 1e-12 with no bit error or slip. A failed trial
+can leave the integral word outside the loop's pull-in range, so the bench trains afresh before the
+next trial.
 ``model/budget.py`` holds the plan's arithmetic on the eye contour, and ``model/margins.py`` the
 sub-eye height and the sampling margin (the smallest distance from a data threshold to the nearer
 edge of its sub-eye at the sampling instant, worst over phases), which the lane can use as well.
@@ -92,38 +101,46 @@ top_code_beyond_dac        code 7's outer level beyond the DAC range, training p
 trains, and prints ``jtol_2mhz_uipp`` (worse of PRBS7 and PRBS31), ``jtol_50mhz_uipp``,
 ``lock_offset_ppm`` (largest of 200, 300, 500, 1000 and 2000 ppm held at both signs with no bit
 error or slip after a step from 0 ppm), ``wake_settle_ns``, ``phase_within_code_pct`` (worst of 0
-and +-200 ppm), and the noiseless ``subeye_height_mv`` at phase 0's instant and
-``sampling_margin_mv`` at the trained codes.
+and +-200 ppm), the phase detector's zero crossing and slope, and the noiseless ``subeye_height_mv`` at phase 0's instant and
+``sampling_margin_mv`` at the trained codes. For the detector the I code is held at the mean code
+and the transmitter is shifted from -6 to +6 ps in 0.5 ps steps. The zero crossing of the mean vote
+is the loop's own lock point, given in codes from the pulse's h(1) = h(0) instant, and the slope is
+fitted within half a code of it.
 
 Results
 -------
 
-All figures are from the model with the real logic at its reset defaults (Kp 256, Ki 1024). The
-corners' block figures come from the saved lane runs.
+All figures are from the model with the real logic at its reset defaults (KP 160, KI 8192,
+KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X``. The corners' block
+figures come from the saved lane runs.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              0.652     0.588     0.000
-jtol_50mhz_uipp             0.202     0.112     0.032
-lock_offset_ppm             300       300       0
+jtol_2mhz_uipp              0.773     0.828     0.894
+jtol_50mhz_uipp             0.207     0.223     0.132
+lock_offset_ppm             300       300       300
 wake_settle_ns              12        12        12
-phase_within_code_pct       90.72     92.59     41.21
-subeye_height_mv            122.9     119.0     111.2
-sampling_margin_mv          54.8      49.8      50.3
+phase_within_code_pct       96.59     97.97     94.45
+detector zero, codes        -0.013    +0.018    -0.004
+detector slope, per code    0.59      0.90      1.28
+subeye_height_mv            122.9     120.7     108.3
+sampling_margin_mv          54.8      49.5      50.6
 ==========================  ========  ========  ========
 
-At the fast corner the loop dithers over about two codes at 0 ppm with Kp 256, which costs the
-jitter tolerance and the lock at 200 ppm. Kp 128 with Ki 256 keeps the phase error within one code
-in 99.5 to 100 % of cycles at 0 ppm at all three corners in single runs, at a lower jitter
-tolerance at 2 MHz (0.45 to 0.81 UIpp).
+The detector settles within 0.02 code of the h(1) = h(0) instant at every corner, so the phase
+error is the loop's wander around its own lock point, not a bias. The wander is set by the
+interpolator's steps, which span 1.8 to 5.9 ps against the 3.906 ps window. At the fast corner's
+lock code both neighbours lie 5.3 to 5.5 ps away, so every step off the lock code leaves the
+window. Inside the lock code's step the mean vote carries no restoring force, the accumulator's
+fraction wanders to an edge, and each excursion lasts at least the loop's four cycles. 2 MHz
+tolerance with PRBS7 is 1.30 and 1.34 UIpp at tt and ss, and PRBS31 sets the figure. The phase
+error figures and the 2 MHz and lock-offset figures move by some tenths of a percent and some
+tenths of a UI with the training path, which changes with every default. Failures, section Loop
+figures against their rows, holds the attempts.
 
-The logic bench gives 5 failures in 15 cases. Both +-200 ppm cases keep the phase error within one
-code in 90.7 and 97.4 % of tracking cycles and about 85 % of measuring cycles, and at +200 ppm the
-sweep chose CTLE code 6 against 7 at 0 ppm. The nominal case reaches 99.87 %, short of 99.9 %.
-The off-centre centring case at +200 ppm trains and tracks without error, but the phase error
-reached 7.8 codes in the outer centring state. The DAC table case leaves data thresholds 12 to 15
-mV from the centre at -45 and +45 mV offsets because the first cut's table bends (about 1.9 mV a
-code below code 64 and 2.5 mV above it), so halfway in code is not halfway in millivolts. These
-outcomes move from run to run by a few tenths of a percent, because the training path changes
-with the seed.
+The logic bench gives 3 failures in 15 cases. At +200 and -200 ppm the phase error stays within one
+code in 96.6 and 98.8 % of tracking cycles and 95.7 to 97.6 % of measuring cycles, worst 1.8
+codes, and both choose the same CTLE code as at 0 ppm. The DAC table case leaves data thresholds 8
+to 10 mV from the centre at +-45 mV offsets because the first cut's table bends (about 1.9 mV a
+code below code 64 and 2.5 mV above it), so halfway in code is not halfway in millivolts.

@@ -67,8 +67,8 @@ module rx_regs (
       idle_request <= 1'b0;
       long_poly <= 1'b0;
       error_clear <= 1'b0;
-      kp <= 16'd256;
-      ki <= 16'd1024;
+      kp <= 16'd160;
+      ki <= 16'd8192;
       kp_acquire <= 16'd256;
       ki_acquire <= 16'd1024;
       ctle_override_enable <= 1'b0;
