@@ -274,9 +274,8 @@ gains then gave 98.0 % at 0 ppm (``python3 -m model run --corner ff``, model).
 Loop figures against their rows
 -------------------------------
 
-Three rows stay open on the model: the phase error within one code in 99.9 % of cycles at 0 and
-+-200 ppm at every corner, model.jtol_2mhz_uipp of 1 at every corner, and model.lock_offset_ppm
-above 300 ppm. Each attempt below is ``python3 -m model run --corner X`` at tt, ss and ff, after the
+Two rows stay open on the model: the phase error within one code in 99.9 % of cycles at 0 and
++-200 ppm at every corner, and model.jtol_2mhz_uipp of 1 at every corner. Each attempt below is ``python3 -m model run --corner X`` at tt, ss and ff, after the
 loop delay was cut to three cycles.
 
 =====================================  ===================  ===================  ==================

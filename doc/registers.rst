@@ -76,8 +76,9 @@ address  name        bits   reset  meaning
 0x2B     KI_ACQUIRE  15:0   1024   integral gain in place of KI while the sequencer is in coarse or lock
 =======  ==========  =====  =====  =====================================================================
 
-The error count saturates at 2^32 - 1. The KP range that keeps the loop within one code a cycle is
-0 to 1024. The integral word is limited to half a code a cycle (about 1000 ppm). A threshold code
+The error count saturates at 2^32 - 1. The accumulator moves by at most 1023/1024 code a cycle
+whatever KP, and the integral word is limited to half a code a cycle (about 1000 ppm). The loop is
+stable for KP up to about 250 at the fast corner. A threshold code
 is sign and magnitude, bit 7 set for negative.
 
 Sequencer states
