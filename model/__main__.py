@@ -1,7 +1,18 @@
 import argparse
+import importlib.util
 import sys
+from pathlib import Path
 
 from model import bench, params
+
+RESET_TEST = Path(__file__).resolve().parent.parent / "logic" / "reset_test.py"
+
+
+def reset_test():
+    spec = importlib.util.spec_from_file_location("reset_test", RESET_TEST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.run(module.SOURCES)
 
 
 def logic(args):
@@ -12,6 +23,11 @@ def logic(args):
     except bench.BenchError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
+    try:
+        unknown, reset_notes = reset_test()
+    except RuntimeError as error:
+        print(f"logic reset test could not run: {error}", file=sys.stderr)
+        return 1
     failures = [(name, problems) for name, problems in results if problems]
     print(f"failures = {len(failures)}")
     print(f"cases = {len(results)}")
@@ -19,6 +35,9 @@ def logic(args):
         print(logic_bench.summary_line(name, problems))
     passed = ", ".join(name for name, problems in results if not problems)
     print(f"note: model with the real rx_logic, cases passed: {passed or 'none'}")
+    print(f"unknown_outputs = {unknown}")
+    for text in reset_notes:
+        print(f"note: reset test: {text}")
     print(f"note: CPU time of the build and runs {bench.cpu_seconds() - start:.0f} s")
     return 0
 
