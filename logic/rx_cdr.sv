@@ -17,6 +17,7 @@ module rx_cdr (
     input  logic [15:0] kp_acquire,
     input  logic [15:0] ki_acquire,
     input  logic        acquire,
+    input  logic        integral_clear,
     input  logic        override_enable,
     input  logic [5:0]  override_code,
     input  logic [5:0]  skew,
@@ -150,7 +151,9 @@ module rx_cdr (
       integral <= '0;
     end else begin
       acc <= acc_next;
-      if (!freeze && !override_enable && loop_mode == LOOP_RUN)
+      if (integral_clear)
+        integral <= '0;
+      else if (!freeze && !override_enable && loop_mode == LOOP_RUN)
         integral <= integral_next;
     end
 

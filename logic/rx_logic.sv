@@ -73,7 +73,7 @@ module rx_logic (
   // registers
   logic        train, idle_request, long_poly, error_clear;
   logic [15:0] kp, ki, kp_acquire, ki_acquire;
-  logic        acquire;
+  logic        acquire, integral_clear;
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;
   logic [5:0]  skew;
@@ -213,7 +213,8 @@ module rx_logic (
     .closed_codes(closed_codes),
     .close_reasons(close_reasons),
     .openings(openings),
-    .acquire(acquire)
+    .acquire(acquire),
+    .integral_clear(integral_clear)
   );
 
   rx_cdr u_cdr (
@@ -234,6 +235,7 @@ module rx_logic (
     .kp_acquire(kp_acquire),
     .ki_acquire(ki_acquire),
     .acquire(acquire),
+    .integral_clear(integral_clear),
     .override_enable(phase_override_enable),
     .override_code(phase_override_code),
     .skew(skew),

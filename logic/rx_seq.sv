@@ -46,7 +46,8 @@ module rx_seq (
     output logic [7:0]  closed_codes,
     output logic [15:0] close_reasons,
     output logic [63:0] openings,
-    output logic        acquire
+    output logic        acquire,
+    output logic        integral_clear
 );
 
   import rx_pkg::*;
@@ -167,11 +168,13 @@ module rx_seq (
       clear <= 1'b0;
       lock_clear <= 1'b0;
       replica_start <= 1'b0;
+      integral_clear <= 1'b0;
     end else begin
       command <= CMD_NONE;
       clear <= 1'b0;
       lock_clear <= 1'b0;
       replica_start <= 1'b0;
+      integral_clear <= 1'b0;
       if (train)
         start_pending <= 1'b1;
 
@@ -198,6 +201,9 @@ module rx_seq (
           timer <= '0;
           command <= CMD_INIT;
           clear <= 1'b1;
+          // a training starts from zero frequency, since an integral word left far off by a slip is
+          // beyond what the acquisition gains pull in and closes every code
+          integral_clear <= 1'b1;
         end else if (final_retrain && state != S_TRACK && state != S_FAILED && state != S_OFF &&
                      retrain_timer >= retrain_timeout) begin
           state <= S_FAILED;

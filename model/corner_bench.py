@@ -14,11 +14,12 @@ SETTLE_CYCLES = 3000
 IDLE_CYCLES = 500000
 DRIFT_PS = 0.1 * params.UI_PS
 WAKE_CYCLES = 2000
-# frequency, lowest and highest amplitude, bisection steps, then settle, measure and recover in cycles
 # phase detector sweep at the held mean code: transmitter shifts in ps, settle and measure in cycles
 DETECTOR_SHIFTS_PS = [0.5 * k for k in range(-12, 13)]
 DETECTOR_CYCLES = (100, 2000)
-JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 1000), "50mhz": (50e6, 0.01, 1.0, 9, 500, 500, 500)}
+# frequency, lowest and highest amplitude, bisection steps, then ramp, settle and measure in cycles; every
+# trial starts from a fresh training
+JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 16000), "50mhz": (50e6, 0.01, 1.0, 9, 100, 100, 2000)}
 
 
 def figures_for(corner, folder):
@@ -42,7 +43,7 @@ def scripts():
     named["wake"] = TRAIN + f"run 2000\nidle\ndrift {DRIFT_PS} {IDLE_CYCLES}\nwake {WAKE_CYCLES}\n"
     for name, values in JITTER.items():
         line = "jtol " + " ".join(str(v) for v in values) + "\n"
-        named[f"jtol_{name}"] = TRAIN + "run 2000\n" + line
+        named[f"jtol_{name}"] = line
     named["jtol_2mhz_prbs31"] = "knob prbs31 1\n" + named["jtol_2mhz"]
     settle, measure_cycles = DETECTOR_CYCLES
     named["detector"] = TRAIN + "run 2000\nhold\nwait 200\n" + "".join(

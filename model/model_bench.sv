@@ -10,6 +10,7 @@ module model_bench;
   localparam int CODE_HISTORY = 4096;
   localparam int STATUS = 1;
   localparam int TRAIN_LIMIT = 400000;
+  localparam int AFTER_TRAINING = 2000;
 
   // clocks and logic
   logic clk_1g = 0;
@@ -38,7 +39,7 @@ module model_bench;
   real scale [8] = '{default: 1.0};
   real extra_offset [12] = '{default: 0.0};
   logic [7:0] closed = 0;
-  logic tx_on = 1, prbs31 = 0, estimate = 0;
+  logic tx_on = 1, prbs31 = 0, estimate = 0, trace = 0;
   real rj_ps;
   assign rj_ps = rj_ui * UI_PS;
 
@@ -176,6 +177,26 @@ module model_bench;
       if (magnitude(mean_error) < CODE_PS) state_inside[status_q[3:0]]++;
       if (magnitude(mean_error) / CODE_PS > state_worst[status_q[3:0]]) state_worst[status_q[3:0]] = magnitude(mean_error) / CODE_PS;
 
+      if (trace) begin
+        real worst_p, cycle_p;
+        worst_p = 0.0;
+        cycle_p = 0.0;
+        for (int s = 0; s < 16; s++) begin
+          t_hi = threshold_mv[s % 4];
+          t_lo = threshold_mv[4 + s % 4];
+          sigma = $sqrt(noise_mv * noise_mv + slope_q[s] * slope_q[s] * rj_ps * rj_ps);
+          if (level_q[s] > 0) p_error = q_function((clean_q[s] - t_hi) / sigma);
+          else if (level_q[s] < 0) p_error = q_function((t_lo - clean_q[s]) / sigma);
+          else p_error = q_function((t_hi - clean_q[s]) / sigma) + q_function((clean_q[s] - t_lo) / sigma);
+          cycle_p += p_error;
+          if (p_error > worst_p) worst_p = p_error;
+        end
+        $display("trace t_ns=%.1f sj_ui=%.4f error_codes=%.3f code=%0d acc=%0d integral=%0d count=%0d sum=%0d norm=%0d p=%.3e worst_p=%.3e",
+                 now_qq / 1000.0,
+                 sj_uipp / 2.0 * $sin(6.283185307179586 * sj_hz * now_qq * 1.0e-12), mean_error / CODE_PS,
+                 unwrapped_i, dut.u_cdr.acc, dut.u_cdr.integral, dut.u_cdr.vote_count, dut.u_cdr.vote_sum,
+                 dut.u_cdr.norm, cycle_p / 16.0, worst_p);
+      end
       if (estimate) begin
         for (int s = 0; s < 16; s++) begin
           t_hi = threshold_mv[s % 4];
@@ -420,41 +441,52 @@ module model_bench;
     print_statistics(name);
   endtask
 
-  task automatic jitter_tolerance(real frequency, real low, real high, int steps, int settle, int measure, int recover);
-    real amplitude, mean;
-    logic pass;
-    for (int step = -1; step < steps; step++) begin
-      amplitude = (step < 0) ? low : $sqrt(low * high);
-      sj_hz = frequency;
-      sj_uipp = amplitude;
-      estimate = 1;
-      run_cycles(settle);
-      measured_run($sformatf("trial frequency=%.4g amplitude=%.4f", frequency, amplitude), measure);
-      mean = probability_count > 0 ? probability / real'(probability_count) : 1.0;
-      pass = mean < 1.0e-12 && slips == 0 && errors == 0;
-      sj_uipp = 0.0;
-      run_cycles(recover);
+  // one trial from a fresh training, so that no trial inherits the state a previous one left; the
+  // amplitude ramps up over whole cycles because a sinusoid switched on at full amplitude steps the
+  // phase by up to half its peak-to-peak and slips a loop that would track it in steady state
+  task automatic jitter_trial(real frequency, real amplitude, int ramp, int settle, int measure, output logic pass);
+    longint ramp_errors, ramp_slips;
+    real mean;
+    sj_uipp = 0.0;
+    estimate = 0;
+    train(TRAIN_LIMIT);
+    run_cycles(AFTER_TRAINING);
+    sj_hz = frequency;
+    clear_statistics();
+    counting = 1;
+    for (int c = 1; c <= ramp; c++) begin
+      @(posedge clk_500);
+      sj_uipp = amplitude * real'(c) / real'(ramp);
+    end
+    // the estimate takes the clean level a cycle late, so it is switched on while settling
+    estimate = 1;
+    run_cycles(settle);
+    counting = 0;
+    ramp_errors = errors;
+    ramp_slips = slips;
+    measured_run($sformatf("trial frequency=%.4g amplitude=%.4f ramp_errors=%0d ramp_slips=%0d", frequency, amplitude,
+                           ramp_errors, ramp_slips), measure);
+    estimate = 0;
+    mean = probability_count > 0 ? probability / real'(probability_count) : 1.0;
+    pass = mean < 1.0e-12 && errors == 0 && slips == 0 && ramp_errors == 0 && ramp_slips == 0 && trained && !failed;
+    sj_uipp = 0.0;
+  endtask
 
-      // a failed trial can leave the integral word beyond the pull-in range, so the next trial
-      // starts from a fresh training
-      if (!pass) begin
-        estimate = 0;
-        train(TRAIN_LIMIT);
-        run_cycles(recover);
-        estimate = 1;
-      end
-      if (step < 0 && !pass) begin
-        high = low;
-        low = 0.0;
-        break;
-      end
-      if (step >= 0) begin
+  task automatic jitter_tolerance(real frequency, real low, real high, int steps, int ramp, int settle, int measure);
+    real amplitude;
+    logic pass;
+    jitter_trial(frequency, low, ramp, settle, measure, pass);
+    if (!pass) begin
+      high = low;
+      low = 0.0;
+    end else
+      for (int step = 0; step < steps; step++) begin
+        amplitude = $sqrt(low * high);
+        jitter_trial(frequency, amplitude, ramp, settle, measure, pass);
         if (pass) low = amplitude;
         else high = amplitude;
       end
-    end
-    estimate = 0;
-    $display("jtol frequency=%.4g uipp=%.4f", frequency, low);
+    $display("jtol frequency=%.4g uipp=%.4f failed_at=%.4f", frequency, low, high);
   endtask
 
   task automatic print_centres(int count);
@@ -491,6 +523,7 @@ module model_bench;
     else if (name == "tx_on") tx_on = (value != 0.0);
     else if (name == "prbs31") prbs31 = (value != 0.0);
     else if (name == "estimate") estimate = (value != 0.0);
+    else if (name == "trace") trace = (value != 0.0);
     else $fatal(1, "model_bench: unknown knob %s", name);
   endtask
 
@@ -588,9 +621,9 @@ module model_bench;
         print_centres(count);
       end else if (command == "jtol") begin
         real frequency, low, high;
-        int steps, settle, measure, recover;
-        void'($fscanf(fd, "%f %f %f %d %d %d %d", frequency, low, high, steps, settle, measure, recover));
-        jitter_tolerance(frequency, low, high, steps, settle, measure, recover);
+        int steps, ramp, settle, measure;
+        void'($fscanf(fd, "%f %f %f %d %d %d %d", frequency, low, high, steps, ramp, settle, measure));
+        jitter_tolerance(frequency, low, high, steps, ramp, settle, measure);
       end else $fatal(1, "model_bench: unknown command %s", command);
     end
     $display("done cycles=%0d", cycle_500);
