@@ -301,3 +301,36 @@ integral noise, which neither pulls in 200 ppm nor follows 2 MHz. The 2 MHz row 
 at tt and ss (PRBS7 gives 1.30 and 1.34 UIpp with the third attempt), and at ff it stayed at 0.894
 UIpp for every gain tried, which points to the fast corner's eye rather than the loop. This was
 not analysed further.
+
+Jitter tolerance at 2 MHz moved with the bench's path
+-----------------------------------------------------
+
+The 2 MHz figure changed by up to half a UI with the training path, and a per-cycle trace of the
+model (phase error, vote count, integral word and error probability) showed three causes in the
+bench, not in the loop. Each trial switched the sinusoid on at full amplitude, which steps the phase
+by up to half the peak-to-peak amplitude. At 0.78 UIpp at tt with PRBS31 that step was 0.26 UI, the
+data slicers then misclassified the middle level, the votes took the wrong sign and the loop slipped,
+although the same amplitude ramped in runs with no slip. A failed trial left the integral word near
+600 ppm, and the training that followed coasted on it and closed every code (cause 1 at ff), so every
+later trial failed. And two periods of measurement held one or two events that carried the whole
+mean: at 1.0 UIpp at tt one cycle with the phase error 1.8 codes behind the sinusoid's peak gave 99 %
+of it, and windows of 16 periods differ by 40 times with PRBS7 and by 10^5 with PRBS31.
+
+Each trial now starts from a fresh training, ramps the amplitude in over two periods, settles for two
+more with slips and bit errors counted, and averages the probability over 64 periods at 2 MHz (200 at
+50 MHz). A training clears the integral word. In steady state the probability concentrates at the
+sinusoid's peaks, where the phase error reaches 2 to 2.3 codes with 9 to 20 votes a cycle, so PRBS31's
+runs without votes are not the limit. The figure still moves by about 0.2 UIpp with where rare
+PRBS31 patterns meet those peaks. Attempt 4 is this bench with the loop unchanged, and attempt 5 only
+raised KI, which lowered the phase error row at ff to 87.1 % and was not kept.
+
+====================================  ===================  ===================  ==================
+attempt (model)                       within one code, %   jtol 2 MHz, UIpp     jtol 50 MHz, UIpp
+====================================  ===================  ===================  ==================
+4: fresh training, ramp, 64 periods   96.59, 97.97, 94.45  1.034, 0.864, 1.071  0.186, 0.193, 0.118
+5: as 4 with KI 16384                 96.45, 95.31, 87.08  0.674, 1.547, 0.887  0.178, 0.181, 0.105
+====================================  ===================  ===================  ==================
+
+Figures are ``python3 -m model run --corner X`` at tt, ss and ff. The 50 MHz figures fell from 0.207,
+0.223 and 0.132 because the measurement is four times longer, and they stay above the row. The
+2 MHz row stays open at ss.

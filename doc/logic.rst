@@ -65,7 +65,8 @@ KI_ACQUIRE (256 and 1024), which pull in 200 ppm on the proportional path before
 moves far. A larger integral gain during acquisition can carry the integral word further from the
 true frequency than the proportional path can slew, and the loop then slips without end. From
 synchronisation on it runs on KP and KI (160 and 8192). KI of 8192 follows 393 ppm of instantaneous
-frequency at 2 MHz with the vote saturated.
+frequency at 2 MHz with the vote saturated. Each training starts with the integral word cleared, because a word left
+near the clamp by a slip lets the coarse step coast away and closes every code.
 
 The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good

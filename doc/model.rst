@@ -59,10 +59,14 @@ Estimates
 Jitter tolerance is estimated, not counted. For every data sample the noiseless level and the
 local slope give the error probability Q(margin / sigma) with sigma the noise (1.5 mV rms) and the
 random jitter (0.01 UI rms) through the slope, added in power. The bench bisects the sinusoidal
-amplitude, settling for two periods at 2 MHz and then averaging over two periods, and keeps the
-largest amplitude whose mean probability stays under 1e-12 with no bit error or slip. A failed trial
-can leave the integral word outside the loop's pull-in range, so the bench trains afresh before the
-next trial.
+amplitude and keeps the largest amplitude whose mean probability stays under 1e-12 with no bit error
+or slip. Each trial starts from a fresh training and 2000 cycles of tracking, so no trial inherits the
+state of the one before. The amplitude then ramps in over two periods, because a sinusoid switched on
+at full amplitude steps the phase by up to half its peak-to-peak value and can slip a loop that tracks
+it in steady state. After two more periods the probability is averaged over 64 periods at 2 MHz and
+200 at 50 MHz. Slips and bit errors count from the start of the ramp.
+The knob ``trace`` prints one line per ``clk_1g`` cycle with the sinusoid, the phase error, the
+code, the integral word, the vote count and sum, and the cycle's error probability.
 ``model/budget.py`` holds the plan's arithmetic on the eye contour, and ``model/margins.py`` the
 sub-eye height and the sampling margin (the smallest distance from a data threshold to the nearer
 edge of its sub-eye at the sampling instant, worst over phases), which the lane can use as well.
@@ -117,8 +121,8 @@ figures come from the saved lane runs.
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              0.773     0.828     0.894
-jtol_50mhz_uipp             0.207     0.223     0.132
+jtol_2mhz_uipp              1.034     0.864     1.071
+jtol_50mhz_uipp             0.186     0.193     0.118
 lock_offset_ppm             300       300       300
 wake_settle_ns              12        12        12
 phase_within_code_pct       96.59     97.97     94.45
@@ -133,11 +137,13 @@ error is the loop's wander around its own lock point, not a bias. The wander is 
 interpolator's steps, which span 1.8 to 5.9 ps against the 3.906 ps window. At the fast corner's
 lock code both neighbours lie 5.3 to 5.5 ps away, so every step off the lock code leaves the
 window. Inside the lock code's step the mean vote carries no restoring force, the accumulator's
-fraction wanders to an edge, and each excursion lasts at least the loop's four cycles. 2 MHz
-tolerance with PRBS7 is 1.30 and 1.34 UIpp at tt and ss, and PRBS31 sets the figure. The phase
-error figures and the 2 MHz and lock-offset figures move by some tenths of a percent and some
-tenths of a UI with the training path, which changes with every default. Failures, section Loop
-figures against their rows, holds the attempts.
+fraction wanders to an edge, and each excursion lasts at least the loop's four cycles. At 2 MHz
+PRBS7 gives 1.303, 1.384 and 1.089 UIpp and PRBS31 1.034, 0.864 and 1.071 UIpp. The error probability
+concentrates at the sinusoid's peaks, where the phase error reaches 2 to 2.3 codes, and a single
+rare pattern there can carry the whole mean, so the figure moves by about 0.2 UIpp with the
+alignment of the pattern and the sinusoid. Failures, sections Loop
+figures against their rows and Jitter tolerance at 2 MHz moved with the bench's path, hold the
+attempts.
 
 The logic bench gives 3 failures in 15 cases. At +200 and -200 ppm the phase error stays within one
 code in 96.6 and 98.8 % of tracking cycles and 95.7 to 97.6 % of measuring cycles, worst 1.8

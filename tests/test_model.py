@@ -35,6 +35,30 @@ def test_training_tracks_without_errors(executable, tmp_path):
     assert abs(run["mean_codes"]) < 0.5
 
 
+def test_jitter_trials_pass_small_and_fail_large_amplitudes(executable, tmp_path):
+    lines = bench.run(executable, TYPICAL, "jtol 2e6 0.1 3.0 1 250 250 1000\n", tmp_path, "jtol")
+    trains, trials = bench.records(lines, "train"), bench.records(lines, "trial")
+    assert len(trains) == 2 and all(t["trained"] == 1 for t in trains)
+    assert [t["amplitude"] for t in trials] == pytest.approx([0.1, 0.5477], abs=1e-3)
+    assert all(t["prob"] < 1e-12 and t["errors"] == 0 and t["slips"] == 0 for t in trials)
+    assert bench.records(lines, "jtol")[0]["uipp"] == pytest.approx(0.5477, abs=1e-3)
+
+
+def test_training_after_a_slipping_trial(executable, tmp_path):
+    # 3 UIpp slips and leaves the integral word far off, which a new training must clear
+    lines = bench.run(executable, TYPICAL, "jtol 2e6 3.0 8.0 0 250 250 1000\ntrain 400000\nrun 2000\n", tmp_path, "slip")
+    trial = bench.records(lines, "trial")[0]
+    assert trial["slips"] + trial["ramp_slips"] > 0 and bench.records(lines, "jtol")[0]["uipp"] == 0.0
+    assert bench.records(lines, "train")[-1]["trained"] == 1
+    assert bench.records(lines, "run")[-1]["errors"] == 0
+
+
+def test_jitter_tolerance_is_zero_without_a_signal(executable, tmp_path):
+    lines = bench.run(executable, TYPICAL, "knob tx_on 0\njtol 2e6 0.1 3.0 2 250 250 1000\n", tmp_path, "off")
+    assert bench.records(lines, "jtol")[0]["uipp"] == 0.0
+    assert len(bench.records(lines, "trial")) == 1
+
+
 def test_unknown_command_stops_the_run(executable, tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run(executable, TYPICAL, "bogus 1\n", tmp_path, "bogus")
