@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ["rx_pkg.sv", "rx_gearbox.sv", "rx_cdr.sv", "rx_adapt.sv", "rx_prbs.sv", "rx_seq.sv", "rx_regs.sv", "rx_logic.sv"]
 MODEL = ["model_support.sv", "model_clock.sv", "model_channel.sv", "model_slicer.sv", "model_deser.sv", "model_bench.sv"]
-BUILD = ROOT / "build" / "model"
+# under sign-off every bench run builds in its own folder, since corners run side by side
+BUILD = Path(os.environ["SIGNOFF_DIR"]) / "model" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "model"
 BINARY = "model_bench"
 # a script that has not finished in this many CPU seconds is stopped and fails
 RUN_LIMIT_S = 600

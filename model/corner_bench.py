@@ -1,5 +1,6 @@
 """The model bench at one corner: parameters from block figures, training with the real logic, model figures."""
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -23,12 +24,41 @@ JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 16000), "50mhz": (50e6, 0.01, 1.0
 
 
 def figures_for(corner, folder):
-    """The corner's block figures: from the lane's block runs where it offers them, else from its saved runs."""
+    """The corner's block figures, from block runs of this bench at the corner."""
     from lane import run as lane_run
-    if hasattr(lane_run, "block_runs"):
-        return lane_run.block_runs(corner, folder), "block runs of this bench"
-    saved = lane_run.folder_for(corner)
-    return params.from_lane_folder(saved), f"saved lane runs in {saved}"
+    return lane_run.block_runs(corner, folder / "blocks"), "block runs of this bench"
+
+
+def train(figures, folder, jobs=2):
+    """Training by the real logic on the model of one corner's block figures.
+
+    Returns the trained codes (ctle, mean interpolator code, and hi, lo and err as lists of four
+    sign-magnitude codes), the parameters and the noiseless model eye at those codes: sub-eye
+    height at phase 0 and the sampling margin.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "model.par"
+    params.write(figures, path, f"python3 -m model run --corner {figures['corner']}")
+    parameters = params.read(path)
+    executable = bench.build(folder, jobs=jobs)
+    lines = bench.run(executable, path, TRAIN, folder, "train")
+    found = bench.records(lines, "codes")
+    trained = bench.records(lines, "train")
+    if not found or not trained or trained[0]["trained"] != 1:
+        raise bench.BenchError(f"the logic did not train on the model at corner {figures['corner']}")
+    codes = found[0]
+    phases = model_eye(parameters, codes)
+    table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
+    offsets = parameters["offsets_mv"]
+    hi, lo, err = parse_list(codes["hi"]), parse_list(codes["lo"]), parse_list(codes["err"])
+    for p, phase in enumerate(phases):
+        phase["hi_mv"] = threshold_mv(hi[p], table) + offsets[p]
+        phase["lo_mv"] = threshold_mv(lo[p], table) + offsets[4 + p]
+    height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
+    margin = margins.sampling_margin(phases)[0]
+    handed = {"ctle": int(codes["ctle"]), "pi": int(codes["mean"]), "hi": hi, "lo": lo, "err": err}
+    return handed, parameters, {"height_mv": height, "margin_mv": margin, "phases": phases}
 
 
 def scripts():

@@ -1,0 +1,82 @@
+"""Model against transistors: slicer-input samples of the lane at the model's sampling instants."""
+import numpy as np
+
+from lane import measure
+from model import margins
+
+UI = 62.5e-12
+
+
+def phase_samples(t, v_mv, w, lock_s, offsets_s, skip, ui=UI):
+    """Each phase's samples of the lane's slicer input, one a symbol, at that phase's offset from the lock instant.
+
+    w holds the precoded symbols as 0 and 1, lock_s the instant at which symbol 0's lock point
+    (h(1) = h(0)) reaches the slicers, and offsets_s each phase's sampling instant from a
+    symbol's lock point. Symbols before skip, and those whose instant lies past the record, are
+    left out. Returns a list of dicts with samples_mv and levels (w[n] + w[n-1] as 2, 0 or -2).
+    """
+    t = np.asarray(t, dtype=float)
+    v_mv = np.asarray(v_mv, dtype=float)
+    symbols = 2 * np.asarray(w, dtype=int) - 1
+    if t.ndim != 1 or t.shape != v_mv.shape or t.size < 2:
+        raise measure.MeasurementError(f"{t.shape} times against {v_mv.shape} values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v_mv))) or np.any(np.diff(t) <= 0):
+        raise measure.MeasurementError("the slicer input record is not finite or not increasing in time")
+    if not np.all(np.isin(w, (0, 1))):
+        raise measure.MeasurementError("symbols other than 0 and 1")
+    if skip < 1 or skip >= symbols.size:
+        raise measure.MeasurementError(f"skip {skip} leaves no symbols of {symbols.size}")
+
+    phases = []
+    for offset in offsets_s:
+        index = np.arange(skip, symbols.size)
+        times = lock_s + index * ui + offset
+        inside = (times >= t[0]) & (times <= t[-1])
+        if np.count_nonzero(inside) < 16:
+            raise measure.MeasurementError(f"fewer than 16 symbols reach the slicers at offset {offset:.4g} s")
+        index, times = index[inside], times[inside]
+        phases.append({"samples_mv": np.interp(times, t, v_mv), "levels": symbols[index] + symbols[index - 1]})
+    return phases
+
+
+def with_thresholds(phases, hi_mv, lo_mv):
+    """The phases with their data slicers' thresholds in mV, as margins.sampling_margin takes them."""
+    if len(hi_mv) != len(phases) or len(lo_mv) != len(phases):
+        raise measure.MeasurementError(f"{len(hi_mv)} and {len(lo_mv)} thresholds for {len(phases)} phases")
+    return [dict(phase, hi_mv=hi, lo_mv=lo) for phase, hi, lo in zip(phases, hi_mv, lo_mv)]
+
+
+def agreement_pct(model, transistors):
+    """How far the model's figure lies from the transistors', in percent of the transistors'."""
+    model, transistors = float(model), float(transistors)
+    if not (np.isfinite(model) and np.isfinite(transistors)):
+        raise measure.MeasurementError("a figure to compare is not finite")
+    if transistors <= 0:
+        raise measure.MeasurementError(f"the transistors' figure is {transistors:.4g}, so the eye is closed")
+    return abs(model - transistors) / transistors * 100
+
+
+def threshold_mv(code, table_mv):
+    """A sign-magnitude threshold code through the measured DAC table, linear between its codes."""
+    if not 0 <= int(code) <= 255:
+        raise measure.MeasurementError(f"threshold code {code} is not 8 bits")
+    signed = -(code & 0x7F) if code & 0x80 else code & 0x7F
+    codes = np.array(sorted(table_mv), dtype=float)
+    if codes.size < 2:
+        raise measure.MeasurementError("the DAC table has fewer than two codes")
+    values = np.array([table_mv[int(c)] for c in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("the DAC table is not finite")
+    index = int(np.clip(np.searchsorted(codes, signed) - 1, 0, codes.size - 2))
+    slope = (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+    return float(values[index] + (signed - codes[index]) * slope)
+
+
+def compare(model_height, model_margin, phases, hi_mv, lo_mv):
+    """Lane height at phase 0 and sampling margin, and both agreements with the model."""
+    height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
+    margin, phase, kind = margins.sampling_margin(with_thresholds(phases, hi_mv, lo_mv))
+    return {"lane_height_mv": height, "lane_margin_mv": margin, "margin_phase": phase, "margin_slicer": kind,
+            "model_height_mv": float(model_height), "model_margin_mv": float(model_margin),
+            "height_agreement_pct": agreement_pct(model_height, height),
+            "margin_agreement_pct": agreement_pct(model_margin, margin)}
