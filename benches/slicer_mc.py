@@ -117,10 +117,10 @@ def seeded_cells(text, seed, cell=CELL):
                 shifts[device] = vth_sigma(line) * draw(seed, device)
                 line = f"{line} delvtrand={shifts[device]:.6e}"
             elif first[:1] == "x":
-                called = [w for w in words[1:] if "=" not in w]
-                if called and called[-1].lower() in known:
-                    inner = copy(called[-1].lower(), f"{path}.{words[0]}")
-                    line = re.sub(rf"(?i)(\s){re.escape(called[-1])}(?=\s|$)", lambda m: m[1] + inner, line, count=1)
+                named = [k for k, w in enumerate(words) if k and "=" not in w]
+                if named and words[named[-1]].lower() in known:
+                    words[named[-1]] = copy(words[named[-1]].lower(), f"{path}.{words[0]}")
+                    line = " ".join(words)
             lines.append(line)
         copies.append("\n".join(lines))
         return new

@@ -14,7 +14,7 @@ Nu a b vss vss nmos_lvt l=20n nfin=2 nf=1
 N1 x1 inp t vss nmos_slvt l=20n nfin=4 nf=1
 N2 x2 inn t vss nmos_slvt l=20n nfin=4 nf=2
 + 
-Xa x1 x2 vss unit
+Xa x1 unit vss unit
 Xb x2 x1 vss unit
 C1 x1 vss 1f
 .ends
