@@ -48,6 +48,10 @@ LOOP_CYCLES_MAX = 64
 CYCLES_MAX = 200
 # decisions dropped after the operating point of each deck after the first
 SETTLE_CYCLES = 1
+# Breakpoints this far apart over the first clock edge hold the time step short there. Without
+# them one fast-corner seed's tails left the rails on the first Newton try past that edge.
+PACE = 1.5e-12
+PACE_SPAN = (8e-12, 32e-12)
 # a deck stops once this share of its seeds is done, and the rest go on in a smaller one
 SPLIT_DONE = 0.4
 
@@ -444,6 +448,9 @@ def deck(corner, cells, netlist, stop):
         lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 {name}",
                   f"Cq{k} q{k} 0 {{0.15f*wire_scale}}", f"Cqb{k} qb{k} 0 {{0.15f*wire_scale}}",
                   f"Xff{k} q{k} ckb{k} r{k} vdd{k} 0 {LOAD}"]
+    marks = CLOCK_AT + np.arange(*PACE_SPAN, PACE)
+    lines += [f"Vpace pace 0 PWL(0 0 {' '.join(f'{t * 1e12:.2f}p {k % 2}' for k, t in enumerate(marks))})",
+              f"Rpace pace 0 {SPARE_OHM:g}"]
     # the bench raises halt when it stops driving, and ngspice stops on it
     lines += ["Vhalt halt 0 dc 0 external", f"Rhalt halt 0 {SPARE_OHM:g}",
               ".save v(halt) " + " ".join(f"v(q{k})" for k in range(len(cells))),
@@ -659,14 +666,21 @@ def run(corner, seeds, folder):
     pending, decks = trims, []
     while pending:
         number = len(decks) + 1
-        bench = Bench(corner, pending, reference, settle=0 if number == 1 else SETTLE_CYCLES)
         names = [copies[trim.seed][1] for trim in pending] + ([] if reference.done else [CELL])
-        text = netlist + "\n" + "".join(copies[trim.seed][0] for trim in pending)
+        text = deck(corner, names, netlist + "\n" + "".join(copies[trim.seed][0] for trim in pending), edge_time(CYCLES_MAX))
         path = folder / f"slicer_mc_{number}.sp"
-        path.write_text(deck(corner, names, text, edge_time(CYCLES_MAX)))
         start = time.process_time()
-        simulator.run(path, bench)
-        decks.append(f"deck {number}: {len(bench.units)} slicers, {bench.cycle} cycles, "
+        # KLU can miss an operating point that the default solver finds, so such a deck runs again without it
+        for solver in ("klu", "sparse"):
+            path.write_text(text if solver == "klu" else text.replace(" klu\n", "\n"))
+            bench = Bench(corner, pending, reference, settle=0 if number == 1 else SETTLE_CYCLES)
+            try:
+                simulator.run(path, bench)
+                break
+            except BenchError as error:
+                if solver != "klu" or bench.cycle or "op failed" not in str(error).lower():
+                    raise
+        decks.append(f"deck {number}: {len(bench.units)} slicers, {bench.cycle} cycles, {solver}, "
                      f"{time.process_time() - start:.0f} s, {bench.late} late decisions")
         pending = [trim for trim in pending if not trim.done]
     results = [trim.result() for trim in trims]
