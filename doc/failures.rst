@@ -334,3 +334,46 @@ attempt (model)                       within one code, %   jtol 2 MHz, UIpp     
 Figures are ``python3 -m model run --corner X`` at tt, ss and ff. The 50 MHz figures fell from 0.207,
 0.223 and 0.132 because the measurement is four times longer, and they stay above the row. The
 2 MHz row stays open at ss.
+
+Jitter tolerance at 2 MHz, loop attempts 6 to 8
+-----------------------------------------------
+
+A per-cycle trace of the slow corner with PRBS31 at 0.9 and 1.2 UIpp shows where the probability
+comes from. At a peak of the sinusoid the integral word has to reverse at the sinusoid's
+acceleration, so the mean normalised vote there is the acceleration divided by KI at full vote.
+Near the peak codes the slow corner has about 19 codes a UI, which gives a mean vote of 0.69 at
+0.9 UIpp and a phase error of about 0.8 code. The codes there are 5.0 to 5.3 ps apart, so the loop
+dithers between a code 0.5 code off and one 1.85 codes off, and the probability of a cycle rises
+from 1e-45 at 1.85 codes to 1e-13 at 2.05 codes and 4e-5 at 2.2. One excursion past about 2 codes
+in 64 periods therefore fails a trial, at 0.9 UIpp as well as at 1.2, and the bisection's result
+depends on whether its few trials meet one.
+
+Attempts 6 and 7 were measured with ``python3 -m model run --corner X`` (model). Before them,
+candidates were compared on model_bench scripts of 12 PRBS31 trials at 0.9 to 1.2 UIpp per corner,
+each from a fresh training (the same ``jtol`` trial with a fixed amplitude), and the phase error
+within one code at 0 and +-200 ppm. The reset defaults failed 4, 6 and 5 of the 12 trials at tt,
+ss and ff. The gear was a new register with a run length, a threshold on the normalised vote and
+shifts of the proportional and integral steps, applied after that many cycles of saturated votes of
+one sign outside acquisition.
+
+=========================================  ===================  ===================  ==================
+attempt (model)                            within one code, %   jtol 2 MHz, UIpp     jtol 50 MHz, UIpp
+=========================================  ===================  ===================  ==================
+reset defaults (attempt 4)                 96.59, 97.97, 94.45  1.034, 0.864, 1.071  0.186, 0.193, 0.118
+6: integral step doubled after 3 cycles    96.63, 97.97, 93.98  0.828, 0.669, 1.270  0.195, 0.196, 0.105
+at a vote of 3/4 or more
+7: integral fed by the vote sum (64 a      98.00, 99.02, 90.19  1.071, 0.630, 1.080  0.183, 0.198, 0.099
+vote) in tracking
+=========================================  ===================  ===================  ==================
+
+Attempt 6 had failed 4, 4 and 1 of the 12 screening trials, and attempt 7 4, 5 and 6, but neither
+held the slow corner's figure in the bench's own bisection, and attempt 7 put the fast corner's
+50 MHz figure under its row. Attempt 8 was the screen alone. KP 192 with KI 12288 failed 9, 1 and
+0 trials but failed training at -200 ppm at ff. KP 256 alone, and KP 256 with KI 16384, moved the
+worst phase error no lower (2.2 to 2.6 codes). A doubled proportional step after 3 saturated cycles
+raised the worst phase error to 2.4 to 3.0 codes, because the extra step is still applied for the
+loop's three cycles of delay after the error has turned. Doubling the integral step at a vote of
+1/2 failed 8, 3 and 1 trials, and a fourfold integral step at 3/4 slipped at tt and ff. None was
+kept, and the logic is unchanged. The 2 MHz row stays open at the slow corner after these attempts,
+since what limits it is the step size of the interpolator near the peak codes against a phase error
+of about 0.8 code, not the loop's slew.
