@@ -342,7 +342,7 @@ A per-cycle trace of the slow corner with PRBS31 at 0.9 and 1.2 UIpp shows where
 comes from. At a peak of the sinusoid the integral word has to reverse at the sinusoid's
 acceleration, so the mean normalised vote there is the acceleration divided by KI at full vote.
 Near the peak codes the slow corner has about 19 codes a UI, which gives a mean vote of 0.69 at
-0.9 UIpp and a phase error of about 0.8 code. The codes there are 5.0 to 5.3 ps apart, so the loop
+0.9 UIpp and a phase error of about 0.8 code. The codes there are 4.9 to 5.9 ps apart, so the loop
 dithers between a code 0.5 code off and one 1.85 codes off, and the probability of a cycle rises
 from 1e-45 at 1.85 codes to 1e-13 at 2.05 codes and 4e-5 at 2.2. One excursion past about 2 codes
 in 64 periods therefore fails a trial, at 0.9 UIpp as well as at 1.2, and the bisection's result
@@ -369,11 +369,11 @@ vote) in tracking
 Attempt 6 had failed 4, 4 and 1 of the 12 screening trials, and attempt 7 4, 5 and 6, but neither
 held the slow corner's figure in the bench's own bisection, and attempt 7 put the fast corner's
 50 MHz figure under its row. Attempt 8 was the screen alone. KP 192 with KI 12288 failed 9, 1 and
-0 trials but failed training at -200 ppm at ff. KP 256 alone, and KP 256 with KI 16384, moved the
-worst phase error no lower (2.2 to 2.6 codes). A doubled proportional step after 3 saturated cycles
-raised the worst phase error to 2.4 to 3.0 codes, because the extra step is still applied for the
+0 trials but failed training at -200 ppm at ff. KP 256 alone, and KP 256 with KI 16384, left the
+worst phase error of a trial at 2.0 to 2.7 codes. A doubled proportional step after 3 saturated
+cycles raised it to 2.2 to 3.0 codes, against 1.6 to 2.5 at the defaults, because the extra step is still applied for the
 loop's three cycles of delay after the error has turned. Doubling the integral step at a vote of
-1/2 failed 8, 3 and 1 trials, and a fourfold integral step at 3/4 slipped at tt and ff. None was
+1/2 failed 8, 3 and 1 trials, and a fourfold integral step at 3/4 slipped at every corner. None was
 kept, and the logic is unchanged. The 2 MHz row stays open at the slow corner after these attempts,
 since what limits it is the step size of the interpolator near the peak codes against a phase error
 of about 0.8 code, not the loop's slew.

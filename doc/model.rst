@@ -142,8 +142,8 @@ PRBS7 gives 1.303, 1.384 and 1.089 UIpp and PRBS31 1.034, 0.864 and 1.071 UIpp. 
 concentrates at the sinusoid's peaks, where the phase error reaches 2 to 2.3 codes, and a single
 rare pattern there can carry the whole mean, so the figure moves by about 0.2 UIpp with the
 alignment of the pattern and the sinusoid. Failures, sections Loop
-figures against their rows and Jitter tolerance at 2 MHz moved with the bench's path, hold the
-attempts.
+figures against their rows, Jitter tolerance at 2 MHz moved with the bench's path and Jitter
+tolerance at 2 MHz, loop attempts 6 to 8, hold the attempts.
 
 The logic bench gives 3 failures in 15 cases. At +200 and -200 ppm the phase error stays within one
 code in 96.6 and 98.8 % of tracking cycles and 95.7 to 97.6 % of measuring cycles, worst 1.8
