@@ -1,6 +1,7 @@
 """rx_slicer testbench: threshold DAC, offset, clock to q, power and input capacitance."""
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -21,19 +22,27 @@ CLOCK_OHM = 100
 CLOCK_WIRE = 2e-15
 SOURCE_OHM = 50
 CODE_OHM = 1e3
-IBIAS = 10e-6
-IBIAS_SHUNT = 1e6
+IREF = 20e-6
+IREF_SHUNT = 1e6
+BIAS_LINES = 12
 STEP = 1e-12
-COMMON_MODE = {"tt": 0.45, "ss": 0.40, "ff": 0.50}
+# the CTLE output common mode at each corner, which rx_bias's replica assumes
+COMMON_MODE = {"tt": 0.447, "ss": 0.429, "ff": 0.465}
 MAGNITUDE_MAX = 127
 
-CODES = (0, 32, 64, 96, MAGNITUDE_MAX, -64, -MAGNITUDE_MAX)
-SEARCH_SPAN = (-0.6, 0.6)
-SEARCH_LEVELS = 10
-SEARCH_STAGES = 4
+CODES = tuple(sorted({*range(-120, 121, 8), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
+SEARCH_SPAN = (-0.4, 0.4)
+SEARCH_STAGES = 2
+# The search step shrinks by SHRINK a cycle, seven cycles a stage. The steps left always add
+# up to more than the current one, so a wrong early decision is made good.
+STAGE_CYCLES = 7
+SHRINK = 0.6
 # The DAC branches of the unused sign settle over the first cycles after the operating point,
 # so the first decisions of each run are dropped.
 SETTLE_CYCLES = 3
+# a threshold that depends on the last decision by more than this fails the search
+HYSTERESIS_MAX = 0.5e-3
+LINEAR_SPAN = 0.26
 
 OVERDRIVES = (0.022, 0.001)
 TOGGLE_CYCLES = 8
@@ -84,29 +93,83 @@ def edges(count):
     return CLOCK_AT + EDGE / 2 + PERIOD * np.arange(count)
 
 
-def deck(corner, slicers, cycles, probes=(), extra=""):
-    """One transient with a slicer instance for each (code, differential levels) pair."""
+def bias_lines(count):
+    """rx_bias instances that feed count slicers, one dac_ib line each, from the 20 uA bench reference.
+
+    Lines left over end in a diode-connected device like the slicer's own reference, and
+    the CTLE and interpolator outputs in 1 kohm, so every mirror runs as it does in the slice.
+    """
+    lines = []
+    for b in range((count + BIAS_LINES - 1) // BIAS_LINES):
+        outputs = []
+        for line in range(BIAS_LINES - 1, -1, -1):
+            k = b * BIAS_LINES + line
+            outputs.append(f"ib{k}" if k < count else f"spare{b}_{line}")
+            if k >= count:
+                lines.append(f"Nspare{b}_{line} spare{b}_{line} spare{b}_{line} 0 0 nmos_slvt l=20n nfin=32 nf=1")
+        lines += [f"Iref{b} 0 iref{b} {IREF}", f"Rref{b} iref{b} 0 {IREF_SHUNT}",
+                  f"Xbias{b} iref{b} ctle{b} pi{b}_1 pi{b}_0 {' '.join(outputs)} bench 0 rx_bias",
+                  f"Rctle{b} ctle{b} 0 1k", f"Rpi{b}_1 pi{b}_1 0 1k", f"Rpi{b}_0 pi{b}_0 0 1k"]
+    return lines
+
+
+def tracking_source(k, start, common_mode, vdd):
+    """Bench inputs of slicer k that move its differential level towards the threshold.
+
+    While the clock is low, acc{k} moves by the schedule's step (node step, volts) down after a
+    one and up after a zero, so each level is still when the slicer samples it.
+    """
+    gain = 1e-12 / (PERIOD / 2)
+    return [f"Cacc{k} acc{k} 0 1p",
+            f"Bacc{k} 0 acc{k} I={gain:.6e} * v(step) * (1 - 2 * min(max(v(q{k}) / {vdd}, 0), 1))"
+            f" * min(max(1 - v(ck0) / {vdd}, 0), 1)",
+            f".ic v(acc{k})={start:.6f}",
+            f"Bp{k} sp{k} 0 V={common_mode} + v(acc{k}) / 2",
+            f"Bn{k} sn{k} 0 V={common_mode} - v(acc{k}) / 2"]
+
+
+def step_schedule(steps):
+    """PWL text for the step node: steps[n] applies after decision n, and changes while the clock is high."""
+    points = [(0.0, 0.0)]
+    for n, step in enumerate(steps):
+        change = edges(n + 1)[-1] + 0.25 * PERIOD
+        points += [(change, points[-1][1]), (change + EDGE, step)]
+    return " ".join(f"{t * 1e12:.2f}p {v:.6e}" for t, v in points)
+
+
+def deck(corner, slicers, cycles, probes=(), extra="", steps=None):
+    """One transient with a slicer instance for each (code, input) pair, all biased through rx_bias.
+
+    The input is a list of differential levels, one for each cycle, or with steps given, the
+    starting level of a search whose step after each decision is steps[n].
+    """
     common_mode = COMMON_MODE[corner]
+    vdd = spice.corner(corner)["vdd"]
     lines = [f"* rx_slicer bench, {corner}", spice.header(corner), ".param wire_scale=1",
-             spice.cells(["rx_slicer"]), flop_subcircuit(),
+             spice.cells(["rx_slicer", "rx_bias"]), flop_subcircuit(),
              "Vbench bench 0 {vdd}",
              f"Vck ck0 0 PULSE(0 {{vdd}} {CLOCK_AT * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
              f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
              f"Vckb ckb0 0 PULSE(0 {{vdd}} {(CLOCK_AT + PERIOD / 2) * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
              f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
-             f"Ren bench en {CODE_OHM}"]
+             f"Ren bench en {CODE_OHM}", *bias_lines(len(slicers))]
+    if steps is not None:
+        if len(steps) + 1 > cycles:
+            raise BenchError(f"{len(steps)} search steps for {cycles} cycles")
+        lines.append(f"Vstep step 0 PWL({step_schedule(steps)})")
     for k, (code, levels) in enumerate(slicers):
-        if len(levels) > cycles:
-            raise BenchError(f"slicer {k}: {len(levels)} levels for {cycles} cycles")
         bits = code_bits(code)
         thr = " ".join(f"t{k}_{7 - j}" for j in range(8))
-        lines += [f"Vdd{k} vdd{k} 0 {{vdd}}",
-                  f"Vp{k} sp{k} 0 PWL({staircase(levels, common_mode, 1)})",
-                  f"Vn{k} sn{k} 0 PWL({staircase(levels, common_mode, -1)})",
-                  f"Rp{k} sp{k} inp{k} {SOURCE_OHM}", f"Rn{k} sn{k} inn{k} {SOURCE_OHM}",
+        if steps is not None:
+            lines += tracking_source(k, levels, common_mode, vdd)
+        elif len(levels) > cycles:
+            raise BenchError(f"slicer {k}: {len(levels)} levels for {cycles} cycles")
+        else:
+            lines += [f"Vp{k} sp{k} 0 PWL({staircase(levels, common_mode, 1)})",
+                      f"Vn{k} sn{k} 0 PWL({staircase(levels, common_mode, -1)})"]
+        lines += [f"Vdd{k} vdd{k} 0 {{vdd}}", f"Rp{k} sp{k} inp{k} {SOURCE_OHM}", f"Rn{k} sn{k} inn{k} {SOURCE_OHM}",
                   f"Rck{k} ck0 clk{k} {CLOCK_OHM}", f"Cck{k} clk{k} 0 {CLOCK_WIRE}",
-                  f"Rckb{k} ckb0 ckb{k} {CLOCK_OHM}",
-                  f"Ib{k} vdd{k} ibias{k} {IBIAS}", f"Rib{k} vdd{k} ibias{k} {IBIAS_SHUNT}"]
+                  f"Rckb{k} ckb0 ckb{k} {CLOCK_OHM}", f"Vib{k} ib{k} ibias{k} 0"]
         lines += [f"Rt{k}_{7 - j} {'bench' if bit else '0'} t{k}_{7 - j} {CODE_OHM}" for j, bit in enumerate(bits)]
         lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 rx_slicer",
                   f"Xff{k} ckb{k} q{k} qn{k} bench 0 {FLOP}"]
@@ -150,19 +213,27 @@ def bracket(levels, bits):
 
 
 def dac_figures(thresholds):
-    """Offset, worst step and smaller full-scale reach from thresholds in volts keyed by code."""
+    """Offset, worst step, smaller full-scale reach and integral nonlinearity from thresholds in
+    volts keyed by code.
+
+    The step is the largest slope between neighbouring codes of the table. The nonlinearity is the
+    largest distance from the least-squares line through every code, in steps of that line.
+    """
     needed = {0, MAGNITUDE_MAX, -MAGNITUDE_MAX}
     if not needed <= set(thresholds):
         raise BenchError(f"thresholds missing at codes {sorted(needed - set(thresholds))}")
-    codes = sorted(thresholds)
-    values = np.array([thresholds[c] for c in codes])
+    codes = np.array(sorted(thresholds), dtype=float)
+    values = np.array([thresholds[c] for c in sorted(thresholds)], dtype=float)
     if not np.all(np.isfinite(values)):
         raise BenchError("a threshold is not finite")
     slopes = np.diff(values) / np.diff(codes)
     if np.any(slopes <= 0):
         raise BenchError("threshold does not rise with the code")
+    slope, intercept = np.polyfit(codes, values, 1)
+    inl = np.max(np.abs(values - (slope * codes + intercept))) / slope
     return {"offset_mv": 1e3 * thresholds[0], "dac_step_mv": 1e3 * slopes.max(),
-            "dac_range_mv": 1e3 * min(thresholds[MAGNITUDE_MAX], -thresholds[-MAGNITUDE_MAX])}
+            "dac_range_mv": 1e3 * min(thresholds[MAGNITUDE_MAX], -thresholds[-MAGNITUDE_MAX]),
+            "dac_mean_step_mv": 1e3 * slope, "dac_inl_steps": inl}
 
 
 def crossings(t, v, level, rising):
@@ -198,27 +269,59 @@ def mean_power(t, current, vdd, start, periods):
     return -vdd * np.trapezoid(np.interp(grid, t, current), grid) / (stop - start)
 
 
+def search_steps(span, stages):
+    """Step after each decision: none while the DAC settles, then shrinking from a first step that
+    reaches a little beyond either end of the span."""
+    low, high = span
+    if not high > low or stages < 1:
+        raise BenchError(f"bad search span {span} or stage count {stages}")
+    first = 1.1 * (high - low) / 2 * (1 - SHRINK)
+    return [0.0] * SETTLE_CYCLES + [first * SHRINK ** n for n in range(stages * STAGE_CYCLES)]
+
+
+def track_threshold(levels, bits, last_step):
+    """Threshold from the levels a search tried and the decisions at each, as the middle of the
+    narrowest bracket: the highest level decided 0 and the lowest decided 1."""
+    levels = np.asarray(levels, dtype=float)
+    bits = np.asarray(bits)
+    if levels.shape != bits.shape or levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise BenchError("search: one decision for each level is needed")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise BenchError("search: decisions other than 0 and 1")
+    if np.all(bits == bits[0]):
+        raise BenchError(f"search: every decision was {bits[0]}, the threshold lies outside the span")
+    below = levels[bits == 0].max()
+    above = levels[bits == 1].min()
+    if below - above > HYSTERESIS_MAX:
+        raise BenchError(f"search: decided 1 at {above * 1e3:.2f} mV and 0 at {below * 1e3:.2f} mV")
+    if above - below > 4 * last_step:
+        raise BenchError(f"search: did not close in, bracket {below * 1e3:.2f} to {above * 1e3:.2f} mV")
+    return (below + above) / 2
+
+
 def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES):
-    """Input-referred thresholds in volts by a staircase narrowed over a few runs, all codes at once."""
+    """Input-referred thresholds in volts of every code at once, from one transient.
+
+    Each slicer starts at the middle of span and a bench loop moves its input towards the
+    threshold after every decision, by a step that shrinks by SHRINK a cycle for STAGE_CYCLES
+    cycles a stage.
+    """
     folder = Path(folder).resolve()
-    windows = {code: span for code in codes}
     vdd = spice.corner(corner)["vdd"]
-    for stage in range(stages):
-        slicers = []
-        for code in codes:
-            low, high = windows[code]
-            levels = np.linspace(low, high, SEARCH_LEVELS)
-            slicers.append((code, np.concatenate([[levels[0]] * SETTLE_CYCLES, levels])))
-        cycles = SETTLE_CYCLES + SEARCH_LEVELS + 1
-        spice.run(deck(corner, slicers, cycles), folder, f"search{stage}")
-        waves = spice.read_wrdata(folder / "waves.txt", [f"q{k}" for k in range(len(codes))])
-        for k, (code, levels) in enumerate(slicers):
-            t, q = waves[f"q{k}"]
-            bits = decisions(t, q, edges(len(levels)), vdd)[SETTLE_CYCLES:]
-            low, high = bracket(levels[SETTLE_CYCLES:], bits)
-            margin = 0.2 * (high - low)
-            windows[code] = (low - margin, high + margin)
-    return {code: sum(windows[code]) / 2 for code in codes}
+    steps = search_steps(span, stages)
+    cycles = len(steps) + 1
+    slicers = [(code, sum(span) / 2) for code in codes]
+    probes = [f"v(acc{k})" for k in range(len(codes))]
+    spice.run(deck(corner, slicers, cycles, probes, steps=steps), folder, "search")
+    names = [f"q{k}" for k in range(len(codes))] + [f"acc{k}" for k in range(len(codes))]
+    waves = spice.read_wrdata(folder / "waves.txt", names)
+    found = {}
+    for k, code in enumerate(codes):
+        t, q = waves[f"q{k}"]
+        bits = decisions(t, q, edges(cycles), vdd)[SETTLE_CYCLES:]
+        levels = np.interp(edges(cycles) + 0.2 * PERIOD, *waves[f"acc{k}"])[SETTLE_CYCLES:]
+        found[code] = track_threshold(levels, bits, steps[-1])
+    return found
 
 
 def dac_step(corner, folder):
@@ -237,9 +340,10 @@ def timing_and_power(corner, thresholds, folder):
     power_threshold = float(np.interp(POWER_CODE, codes, [thresholds[c] for c in codes]))
     slicers = [(0, toggling(thresholds[0], overdrive)) for overdrive in OVERDRIVES]
     slicers.append((POWER_CODE, toggling(power_threshold, OVERDRIVES[0])))
-    probes = ["v(clk0)", "v(clk1)"] + [f"i(vdd{k})" for k in range(len(slicers))]
+    power = len(slicers) - 1
+    probes = ["v(clk0)", "v(clk1)", f"i(vdd{power})", f"i(vib{power})"]
     spice.run(deck(corner, slicers, TOGGLE_CYCLES, probes), folder, "toggle")
-    names = [f"q{k}" for k in range(len(slicers))] + ["clk0", "clk1"] + [f"idd{k}" for k in range(len(slicers))]
+    names = [f"q{k}" for k in range(len(slicers))] + ["clk0", "clk1", "supply", "line"]
     waves = spice.read_wrdata(Path(folder) / "waves.txt", names)
     for k, (_, levels) in enumerate(slicers):
         t, q = waves[f"q{k}"]
@@ -251,7 +355,9 @@ def timing_and_power(corner, thresholds, folder):
         t, clock = waves[f"clk{k}"]
         name = "clk_to_q_ps" if k == 0 else f"clk_to_q_{overdrive * 1e3:.0f}mv_ps"
         figures[name] = 1e12 * clock_to_q(t, clock, waves[f"q{k}"][1], vdd)
-    t, current = waves[f"idd{len(OVERDRIVES)}"]
+    # the slicer's own supply and the dac_ib line that rx_bias sources for it
+    t, current = waves["supply"]
+    current = current - waves["line"][1]
     figures["power_uw"] = 1e6 * mean_power(t, current, vdd, CLOCK_AT + 2 * PERIOD, TOGGLE_CYCLES - 3)
     return figures
 
@@ -263,13 +369,14 @@ def input_cap(corner, folder):
     for name, clock in (("precharge", 0), ("evaluate", 1)):
         text = "\n".join([
             f"* rx_slicer input capacitance, {corner}", spice.header(corner), ".param wire_scale=1",
-            spice.cells(["rx_slicer"]), flop_subcircuit(),
+            spice.cells(["rx_slicer", "rx_bias"]), flop_subcircuit(),
             "Vdd vdd 0 {vdd}", f"Vck clk 0 {{{clock}*vdd}}", "Ven en 0 {vdd}",
             f"Vp inp 0 dc {common_mode + 0.025} ac 1", f"Vn inn 0 dc {common_mode - 0.025}",
-            f"Ib vdd ibias {IBIAS}", "Vckb ckb 0 0",
-            " ".join(["X1 inp inn clk"] + ["0"] * 8 + ["ibias en q qb vdd 0 rx_slicer"]),
+            "Vbench bench 0 {vdd}", *bias_lines(1), "Vckb ckb 0 0",
+            " ".join(["X1 inp inn clk"] + ["0"] * 8 + ["ib0 en q qb vdd 0 rx_slicer"]),
             f"Xff ckb q qn vdd 0 {FLOP}",
-            ".control", f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+            # without a path to ground at every node the operating point fails at the fast corner
+            ".option rshunt=1e10", ".control", f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
             f"let cin = abs(imag(i(vp))) / (2 * pi * {CAP_HZ:g})", "print cin",
             "echo ngspice_done", ".endc", ".end"])
         log = spice.run(text + "\n", folder, f"cap_{name}")
@@ -280,6 +387,11 @@ def input_cap(corner, folder):
     return 1e15 * max(found)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
@@ -288,18 +400,23 @@ def main(argv=None):
     if args.corner not in COMMON_MODE:
         raise SystemExit(f"no common mode for corner {args.corner}")
     folder = (args.folder or RUNS / args.corner).resolve()
+    cpu = {}
     try:
         thresholds = search(args.corner, CODES, folder / "search")
+        cpu["search"] = cpu_seconds()
         for code in sorted(thresholds):
             print(f"threshold at code {code:+d}: {thresholds[code] * 1e3:.2f} mV")
         figures = dac_figures(thresholds)
         figures.update(timing_and_power(args.corner, thresholds, folder / "toggle"))
+        cpu["toggle"] = cpu_seconds() - sum(cpu.values())
         figures["input_cap_ff"] = input_cap(args.corner, folder / "cap")
+        cpu["cap"] = cpu_seconds() - sum(cpu.values())
     except (BenchError, spice.SimulationError) as error:
         print(f"slicer bench failed: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         print(f"slicer.{key} = {value:.4g}")
+    print("ngspice cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()))
     return 0
 
 

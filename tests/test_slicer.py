@@ -60,8 +60,11 @@ def test_bracket_rejects_falling_levels():
         slicer.bracket([0.003, 0.002, 0.001, 0.0], [0, 0, 1, 1])
 
 
-def thresholds(step, offset=0.0):
-    return {code: offset + step * code for code in slicer.CODES}
+FEW_CODES = (0, 32, 64, 96, 127, -64, -127)
+
+
+def thresholds(step, offset=0.0, codes=FEW_CODES):
+    return {code: offset + step * code for code in codes}
 
 
 def test_dac_figures_known_answer():
@@ -69,6 +72,34 @@ def test_dac_figures_known_answer():
     assert found["offset_mv"] == pytest.approx(1.0)
     assert found["dac_step_mv"] == pytest.approx(2.0)
     assert found["dac_range_mv"] == pytest.approx(253.0)
+    assert found["dac_mean_step_mv"] == pytest.approx(2.0)
+    assert found["dac_inl_steps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dac_figures_inl_of_one_displaced_code():
+    # on a table symmetric about code 0 a displaced code 0 leaves the slope alone and moves the
+    # line up by d / N, so code 0 lies d (1 - 1 / N) off it
+    table = thresholds(0.002, codes=slicer.CODES)
+    table[0] += 0.003
+    found = slicer.dac_figures(table)
+    count = len(slicer.CODES)
+    assert count == 33
+    assert found["dac_mean_step_mv"] == pytest.approx(2.0)
+    assert found["dac_inl_steps"] == pytest.approx(1.5 * (1 - 1 / count))
+    table = thresholds(0.002, codes=slicer.CODES)
+    table[0] -= 0.003
+    assert slicer.dac_figures(table)["dac_inl_steps"] == pytest.approx(1.5 * (1 - 1 / count))
+
+
+def test_dac_figures_inl_of_a_bowed_table():
+    codes = np.array(slicer.CODES, dtype=float)
+    bowed = {int(c): 0.002 * c + 0.02 * (c / 127) ** 3 for c in codes}
+    found = slicer.dac_figures(bowed)
+    slope, intercept = np.polyfit(codes, [bowed[int(c)] for c in codes], 1)
+    assert slope > 0.002
+    worst = max(abs(bowed[int(c)] - slope * c - intercept) for c in codes)
+    assert found["dac_inl_steps"] == pytest.approx(worst / slope)
+    assert found["dac_inl_steps"] > 1
 
 
 def test_dac_figures_worst_step_and_smaller_reach_either_side():
@@ -142,3 +173,81 @@ def test_staircase_holds_each_level_at_its_edge():
     negative = slicer.staircase([0.0, 0.02, 0.04], 0.45, -1)
     values = [float(word) for word in negative.split()[1::2]]
     assert np.interp(slicer.edges(3), times, values) == pytest.approx([0.45, 0.44, 0.43])
+
+
+def run_search(threshold, span=(-0.3, 0.3), stages=3, hysteresis=0.0):
+    """A bench search loop on an ideal comparator whose threshold moves by hysteresis with its last decision."""
+    steps = slicer.search_steps(span, stages)
+    level, last, levels, bits = sum(span) / 2, 0, [], []
+    for step in steps + [0.0]:
+        bit = int(level > threshold + (hysteresis / 2 if last == 0 else -hysteresis / 2))
+        levels.append(level)
+        bits.append(bit)
+        level += -step if bit else step
+        last = bit
+    skip = slicer.SETTLE_CYCLES
+    return np.array(levels[skip:]), np.array(bits[skip:]), steps[-1]
+
+
+@pytest.mark.parametrize("threshold", [-0.2713, -0.0421, 0.0, 0.0017, 0.1234, 0.2891])
+def test_track_threshold_finds_a_known_threshold(threshold):
+    levels, bits, last = run_search(threshold)
+    assert last < 1e-4
+    assert slicer.track_threshold(levels, bits, last) == pytest.approx(threshold, abs=last)
+
+
+def test_search_steps_reach_past_the_span_and_shrink():
+    steps = slicer.search_steps((-0.3, 0.3), 3)
+    assert steps[:slicer.SETTLE_CYCLES] == [0.0] * slicer.SETTLE_CYCLES
+    moving = np.array(steps[slicer.SETTLE_CYCLES:])
+    assert len(moving) == 3 * slicer.STAGE_CYCLES
+    assert moving.sum() > 0.3
+    assert np.all(moving[1:] < moving[:-1])
+    with pytest.raises(BenchError):
+        slicer.search_steps((0.3, -0.3), 3)
+
+
+def test_track_threshold_with_a_little_hysteresis():
+    levels, bits, last = run_search(0.05, hysteresis=0.2e-3)
+    assert slicer.track_threshold(levels, bits, last) == pytest.approx(0.05, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("threshold", [0.5, -0.5])
+def test_track_threshold_outside_the_span_fails(threshold):
+    levels, bits, last = run_search(threshold)
+    with pytest.raises(BenchError):
+        slicer.track_threshold(levels, bits, last)
+
+
+def test_track_threshold_rejects_garbled_or_contradicting_decisions():
+    levels, bits, last = run_search(0.05)
+    with pytest.raises(BenchError):
+        slicer.track_threshold(levels, np.where(bits == 1, 2, 0), last)
+    with pytest.raises(BenchError):
+        slicer.track_threshold(levels[:-1], bits, last)
+    flipped = bits.copy()
+    flipped[np.argmax(levels)] = 0
+    with pytest.raises(BenchError):
+        slicer.track_threshold(levels, flipped, last)
+    with pytest.raises(BenchError):
+        slicer.track_threshold(levels, bits[::-1], last)
+
+
+def test_step_schedule_changes_while_the_clock_is_high():
+    steps = [0.0, 0.0, 0.01, 0.005]
+    text = slicer.step_schedule(steps)
+    times = [float(word.rstrip("p")) * 1e-12 for word in text.split()[::2]]
+    values = [float(word) for word in text.split()[1::2]]
+    edges = slicer.edges(len(steps))
+    # the step after decision n is in place while the clock is low in cycle n
+    assert np.interp(edges + 0.6 * PERIOD, times, values) == pytest.approx(steps)
+    assert np.interp(edges[1:] + 0.1 * PERIOD, times, values) == pytest.approx(steps[:-1])
+
+
+def test_bias_lines_one_bias_block_for_twelve_slicers():
+    lines = slicer.bias_lines(13)
+    blocks = [line for line in lines if line.startswith("Xbias")]
+    assert len(blocks) == 2
+    assert blocks[0].split()[5:17] == [f"ib{k}" for k in range(11, -1, -1)]
+    assert blocks[1].split()[-4] == "ib12"
+    assert sum(line.startswith("Nspare") for line in lines) == 11

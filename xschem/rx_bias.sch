@@ -52,78 +52,6 @@ C {lab_pin.sym} 880 -200 0 0 {name=l18 lab=pd}
 C {lab_pin.sym} 920 -170 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 920 -200 0 1 {name=l20 lab=vdd}
 T {40 uA, twice the diode} 970 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 -200 0 0 {name=N6 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 1220 -230 0 1 {name=l21 lab=dac_ib[0]}
-C {lab_pin.sym} 1180 -200 0 0 {name=l22 lab=pd}
-C {lab_pin.sym} 1220 -170 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 1220 -200 0 1 {name=l24 lab=vdd}
-T {10 uA, half the diode} 1270 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 -200 0 0 {name=N7 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 1520 -230 0 1 {name=l25 lab=dac_ib[1]}
-C {lab_pin.sym} 1480 -200 0 0 {name=l26 lab=pd}
-C {lab_pin.sym} 1520 -170 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1520 -200 0 1 {name=l28 lab=vdd}
-T {10 uA, half the diode} 1570 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 -200 0 0 {name=N8 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 1820 -230 0 1 {name=l29 lab=dac_ib[2]}
-C {lab_pin.sym} 1780 -200 0 0 {name=l30 lab=pd}
-C {lab_pin.sym} 1820 -170 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1820 -200 0 1 {name=l32 lab=vdd}
-T {10 uA, half the diode} 1870 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 -200 0 0 {name=N9 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 2120 -230 0 1 {name=l33 lab=dac_ib[3]}
-C {lab_pin.sym} 2080 -200 0 0 {name=l34 lab=pd}
-C {lab_pin.sym} 2120 -170 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 2120 -200 0 1 {name=l36 lab=vdd}
-T {10 uA, half the diode} 2170 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 -200 0 0 {name=N10 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 2420 -230 0 1 {name=l37 lab=dac_ib[4]}
-C {lab_pin.sym} 2380 -200 0 0 {name=l38 lab=pd}
-C {lab_pin.sym} 2420 -170 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 2420 -200 0 1 {name=l40 lab=vdd}
-T {10 uA, half the diode} 2470 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 2700 -200 0 0 {name=N11 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 2720 -230 0 1 {name=l41 lab=dac_ib[5]}
-C {lab_pin.sym} 2680 -200 0 0 {name=l42 lab=pd}
-C {lab_pin.sym} 2720 -170 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 2720 -200 0 1 {name=l44 lab=vdd}
-T {10 uA, half the diode} 2770 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 3000 -200 0 0 {name=N12 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 3020 -230 0 1 {name=l45 lab=dac_ib[6]}
-C {lab_pin.sym} 2980 -200 0 0 {name=l46 lab=pd}
-C {lab_pin.sym} 3020 -170 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 3020 -200 0 1 {name=l48 lab=vdd}
-T {10 uA, half the diode} 3070 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 3300 -200 0 0 {name=N13 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 3320 -230 0 1 {name=l49 lab=dac_ib[7]}
-C {lab_pin.sym} 3280 -200 0 0 {name=l50 lab=pd}
-C {lab_pin.sym} 3320 -170 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 3320 -200 0 1 {name=l52 lab=vdd}
-T {10 uA, half the diode} 3370 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 3600 -200 0 0 {name=N14 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 3620 -230 0 1 {name=l53 lab=dac_ib[8]}
-C {lab_pin.sym} 3580 -200 0 0 {name=l54 lab=pd}
-C {lab_pin.sym} 3620 -170 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 3620 -200 0 1 {name=l56 lab=vdd}
-T {10 uA, half the diode} 3670 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 3900 -200 0 0 {name=N15 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 3920 -230 0 1 {name=l57 lab=dac_ib[9]}
-C {lab_pin.sym} 3880 -200 0 0 {name=l58 lab=pd}
-C {lab_pin.sym} 3920 -170 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 3920 -200 0 1 {name=l60 lab=vdd}
-T {10 uA, half the diode} 3970 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 4200 -200 0 0 {name=N16 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 4220 -230 0 1 {name=l61 lab=dac_ib[10]}
-C {lab_pin.sym} 4180 -200 0 0 {name=l62 lab=pd}
-C {lab_pin.sym} 4220 -170 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 4220 -200 0 1 {name=l64 lab=vdd}
-T {10 uA, half the diode} 4270 -210 0 0 0.15 0.15 {}
-C {pfet.sym} 4500 -200 0 0 {name=N17 model=pmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 4520 -230 0 1 {name=l65 lab=dac_ib[11]}
-C {lab_pin.sym} 4480 -200 0 0 {name=l66 lab=pd}
-C {lab_pin.sym} 4520 -170 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 4520 -200 0 1 {name=l68 lab=vdd}
-T {10 uA, half the diode} 4570 -210 0 0 0.15 0.15 {}
 C {nfet.sym} 300 700 0 0 {name=N18 model=nmos_lvt l=20n nfin=2 nf=1}
 C {lab_pin.sym} 320 670 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} 280 700 0 0 {name=l70 lab=iref}
@@ -182,3 +110,137 @@ C {res.sym} 1500 500 0 0 {name=R3 value=40k}
 C {lab_pin.sym} 1500 470 0 0 {name=l103 lab=ref}
 C {lab_pin.sym} 1500 530 0 0 {name=l104 lab=vss}
 T {reference, 4/7 of vdd} 1570 490 0 0 0.15 0.15 {}
+C {res.sym} 0 1100 0 0 {name=R4 value=142k}
+C {lab_pin.sym} 0 1070 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 0 1130 0 0 {name=l202 lab=gp}
+T {top of the replica divider, gp at 0.797 vdd, 110 mV above the slicer common mode} 70 1090 0 0 0.15 0.15 {}
+C {res.sym} 300 1100 0 0 {name=R5 value=220k}
+C {lab_pin.sym} 300 1070 0 0 {name=l203 lab=gp}
+C {lab_pin.sym} 300 1130 0 0 {name=l204 lab=gn}
+T {0.314 vdd between the replica gates, 220 mV at tt} 370 1090 0 0 0.15 0.15 {}
+C {res.sym} 600 1100 0 0 {name=R6 value=338k}
+C {lab_pin.sym} 600 1070 0 0 {name=l205 lab=gn}
+C {lab_pin.sym} 600 1130 0 0 {name=l206 lab=vss}
+T {gn at 0.483 vdd; the string centres on 0.64 vdd, the CTLE output common mode, 1 uA in all} 670 1090 0 0 0.15 0.15 {}
+C {cap.sym} 900 1100 0 0 {name=C2 value=100f}
+C {lab_pin.sym} 900 1070 0 0 {name=l207 lab=gp}
+C {lab_pin.sym} 900 1130 0 0 {name=l208 lab=vss}
+T {filters data and supply ripple off the replica gate} 970 1090 0 0 0.15 0.15 {}
+C {cap.sym} 1200 1100 0 0 {name=C3 value=100f}
+C {lab_pin.sym} 1200 1070 0 0 {name=l209 lab=gn}
+C {lab_pin.sym} 1200 1130 0 0 {name=l210 lab=vss}
+T {matches C2} 1270 1090 0 0 0.15 0.15 {}
+C {nfet.sym} 1500 1100 0 0 {name=N25 model=nmos_slvt l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1520 1070 0 1 {name=l211 lab=ra}
+C {lab_pin.sym} 1480 1100 0 0 {name=l212 lab=gn}
+C {lab_pin.sym} 1520 1130 0 1 {name=l213 lab=ta}
+C {lab_pin.sym} 1520 1100 0 1 {name=l214 lab=vss}
+T {replica of one slicer input device, a quarter of it, at the common mode less 110 mV} 1570 1090 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 1100 0 0 {name=N26 model=nmos_lvt l=20n nfin=2 nf=1}
+C {lab_pin.sym} 1820 1070 0 1 {name=l215 lab=ta}
+C {lab_pin.sym} 1780 1100 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 1820 1130 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 1820 1100 0 1 {name=l218 lab=vss}
+T {replica of the slicer tail switch while it conducts, a quarter of it} 1870 1090 0 0 0.15 0.15 {}
+C {nfet.sym} 2100 1100 0 0 {name=N27 model=nmos_slvt l=20n nfin=1 nf=1}
+C {lab_pin.sym} 2120 1070 0 1 {name=l219 lab=rb}
+C {lab_pin.sym} 2080 1100 0 0 {name=l220 lab=gp}
+C {lab_pin.sym} 2120 1130 0 1 {name=l221 lab=tb}
+C {lab_pin.sym} 2120 1100 0 1 {name=l222 lab=vss}
+T {replica input device at the common mode plus 110 mV} 2170 1090 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1400 0 0 {name=N28 model=nmos_lvt l=20n nfin=2 nf=1}
+C {lab_pin.sym} 20 1370 0 1 {name=l223 lab=tb}
+C {lab_pin.sym} -20 1400 0 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 20 1430 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l226 lab=vss}
+T {replica tail switch, matches N26} 70 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1400 0 0 {name=N29 model=pmos_lvt l=20n nfin=3 nf=1}
+C {lab_pin.sym} 320 1370 0 1 {name=l227 lab=ra}
+C {lab_pin.sym} 280 1400 0 0 {name=l228 lab=ra}
+C {lab_pin.sym} 320 1430 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 320 1400 0 1 {name=l230 lab=vdd}
+T {diode for the low replica, about 3 uA a fin} 370 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 600 1400 0 0 {name=N30 model=pmos_lvt l=20n nfin=3 nf=1}
+C {lab_pin.sym} 620 1370 0 1 {name=l231 lab=rb}
+C {lab_pin.sym} 580 1400 0 0 {name=l232 lab=ra}
+C {lab_pin.sym} 620 1430 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 620 1400 0 1 {name=l234 lab=vdd}
+T {copies the low replica current into rb} 670 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 900 1400 0 0 {name=N31 model=pmos_lvt l=20n nfin=7 nf=1}
+C {lab_pin.sym} 920 1370 0 1 {name=l235 lab=rb}
+C {lab_pin.sym} 880 1400 0 0 {name=l236 lab=rb}
+C {lab_pin.sym} 920 1430 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 920 1400 0 1 {name=l238 lab=vdd}
+T {takes the difference of the replicas, gm times 220 mV, near N29's current density} 970 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1400 0 0 {name=N6 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 1220 1370 0 1 {name=l239 lab=dac_ib[0]}
+C {lab_pin.sym} 1180 1400 0 0 {name=l240 lab=rb}
+C {lab_pin.sym} 1220 1430 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1220 1400 0 1 {name=l242 lab=vdd}
+T {dac_ib, 4/7 of the replica difference, a 2.1 mV step at tt} 1270 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 1400 0 0 {name=N7 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 1520 1370 0 1 {name=l243 lab=dac_ib[1]}
+C {lab_pin.sym} 1480 1400 0 0 {name=l244 lab=rb}
+C {lab_pin.sym} 1520 1430 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 1520 1400 0 1 {name=l246 lab=vdd}
+T {matches N6} 1570 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 1400 0 0 {name=N8 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 1820 1370 0 1 {name=l247 lab=dac_ib[2]}
+C {lab_pin.sym} 1780 1400 0 0 {name=l248 lab=rb}
+C {lab_pin.sym} 1820 1430 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1820 1400 0 1 {name=l250 lab=vdd}
+T {matches N6} 1870 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 1400 0 0 {name=N9 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 2120 1370 0 1 {name=l251 lab=dac_ib[3]}
+C {lab_pin.sym} 2080 1400 0 0 {name=l252 lab=rb}
+C {lab_pin.sym} 2120 1430 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 2120 1400 0 1 {name=l254 lab=vdd}
+T {matches N6} 2170 1390 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1700 0 0 {name=N10 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 20 1670 0 1 {name=l255 lab=dac_ib[4]}
+C {lab_pin.sym} -20 1700 0 0 {name=l256 lab=rb}
+C {lab_pin.sym} 20 1730 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 20 1700 0 1 {name=l258 lab=vdd}
+T {matches N6} 70 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1700 0 0 {name=N11 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 320 1670 0 1 {name=l259 lab=dac_ib[5]}
+C {lab_pin.sym} 280 1700 0 0 {name=l260 lab=rb}
+C {lab_pin.sym} 320 1730 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 320 1700 0 1 {name=l262 lab=vdd}
+T {matches N6} 370 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 600 1700 0 0 {name=N12 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 620 1670 0 1 {name=l263 lab=dac_ib[6]}
+C {lab_pin.sym} 580 1700 0 0 {name=l264 lab=rb}
+C {lab_pin.sym} 620 1730 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 620 1700 0 1 {name=l266 lab=vdd}
+T {matches N6} 670 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 900 1700 0 0 {name=N13 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 920 1670 0 1 {name=l267 lab=dac_ib[7]}
+C {lab_pin.sym} 880 1700 0 0 {name=l268 lab=rb}
+C {lab_pin.sym} 920 1730 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 920 1700 0 1 {name=l270 lab=vdd}
+T {matches N6} 970 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1700 0 0 {name=N14 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 1220 1670 0 1 {name=l271 lab=dac_ib[8]}
+C {lab_pin.sym} 1180 1700 0 0 {name=l272 lab=rb}
+C {lab_pin.sym} 1220 1730 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 1220 1700 0 1 {name=l274 lab=vdd}
+T {matches N6} 1270 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 1700 0 0 {name=N15 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 1520 1670 0 1 {name=l275 lab=dac_ib[9]}
+C {lab_pin.sym} 1480 1700 0 0 {name=l276 lab=rb}
+C {lab_pin.sym} 1520 1730 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 1520 1700 0 1 {name=l278 lab=vdd}
+T {matches N6} 1570 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 1700 0 0 {name=N16 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 1820 1670 0 1 {name=l279 lab=dac_ib[10]}
+C {lab_pin.sym} 1780 1700 0 0 {name=l280 lab=rb}
+C {lab_pin.sym} 1820 1730 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 1820 1700 0 1 {name=l282 lab=vdd}
+T {matches N6} 1870 1690 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 1700 0 0 {name=N17 model=pmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 2120 1670 0 1 {name=l283 lab=dac_ib[11]}
+C {lab_pin.sym} 2080 1700 0 0 {name=l284 lab=rb}
+C {lab_pin.sym} 2120 1730 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 2120 1700 0 1 {name=l286 lab=vdd}
+T {matches N6} 2170 1690 0 0 0.15 0.15 {}

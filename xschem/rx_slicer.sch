@@ -218,7 +218,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l129 lab=ibias}
 C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=ibias}
 C {lab_pin.sym} 20 1230 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l132 lab=vss}
-T {DAC reference diode, 10 uA over 32 fins gives a 0.31 uA unit, 1.9 to 2.5 mV at the input} -20 1260 0 0 0.15 0.15 {}
+T {DAC reference diode, dac_ib over 32 fins is the unit, about 0.34 uA at tt} -20 1260 0 0 0.15 0.15 {}
 C {nfet.sym} 400 1200 0 0 {name=N29 model=nmos_lvt l=20n nfin=1 nf=1}
 C {lab_pin.sym} 420 1170 0 0 {name=l133 lab=ibias}
 C {lab_pin.sym} 380 1200 0 0 {name=l134 lab=enb}
