@@ -281,7 +281,12 @@ def search_steps(span, stages):
 
 def track_threshold(levels, bits, last_step):
     """Threshold from the levels a search tried and the decisions at each, as the middle of the
-    narrowest bracket: the highest level decided 0 and the lowest decided 1."""
+    narrowest bracket in its last stage: the highest level decided 0 and the lowest decided 1.
+
+    Earlier decisions are left out, back to the latest one of the other kind where the last stage
+    holds one kind only, because the first decision after a large move of the input can be off by
+    a few millivolts (2.4 mV after 176 mV at the typical corner).
+    """
     levels = np.asarray(levels, dtype=float)
     bits = np.asarray(bits)
     if levels.shape != bits.shape or levels.size < 2 or not np.all(np.isfinite(levels)):
@@ -290,6 +295,10 @@ def track_threshold(levels, bits, last_step):
         raise BenchError("search: decisions other than 0 and 1")
     if np.all(bits == bits[0]):
         raise BenchError(f"search: every decision was {bits[0]}, the threshold lies outside the span")
+    first = max(0, bits.size - STAGE_CYCLES - 1)
+    while np.all(bits[first:] == bits[-1]):
+        first -= 1
+    levels, bits = levels[first:], bits[first:]
     below = levels[bits == 0].max()
     above = levels[bits == 1].min()
     if below - above > HYSTERESIS_MAX:

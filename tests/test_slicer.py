@@ -219,18 +219,23 @@ def test_track_threshold_outside_the_span_fails(threshold):
         slicer.track_threshold(levels, bits, last)
 
 
+def test_track_threshold_ignores_an_early_wrong_decision():
+    levels, bits, last = run_search(-0.178)
+    early = bits.copy()
+    early[1] = 1 - early[1]
+    assert slicer.track_threshold(levels, early, last) == pytest.approx(-0.178, abs=last)
+
+
 def test_track_threshold_rejects_garbled_or_contradicting_decisions():
     levels, bits, last = run_search(0.05)
     with pytest.raises(BenchError):
         slicer.track_threshold(levels, np.where(bits == 1, 2, 0), last)
     with pytest.raises(BenchError):
         slicer.track_threshold(levels[:-1], bits, last)
-    flipped = bits.copy()
-    flipped[np.argmax(levels)] = 0
     with pytest.raises(BenchError):
-        slicer.track_threshold(levels, flipped, last)
+        slicer.track_threshold([0.0, 0.010, 0.004, 0.002], [1, 0, 1, 1], 1e-3)
     with pytest.raises(BenchError):
-        slicer.track_threshold(levels, bits[::-1], last)
+        slicer.track_threshold(levels, np.ones_like(bits), last)
 
 
 def test_step_schedule_changes_while_the_clock_is_high():
