@@ -62,10 +62,12 @@ R1     The lane times each phase from the bench clock through rx_pi, the loaded 
 R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
        overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
-R3     Slicer testbench at the typical corner: largest step 2.49 mV, range -267.7 to +272.6 mV
-       (``python3 -m benches.slicer --corner tt``). At the slow corner the DAC does not track the input
-       pair and misses both. At the fast corner full scale gives -179.0 and +185.4 mV, short of
-       +-260 mV (``python3 -m benches.slicer --corner ff``), so the finding stays open.
+R3     The DAC unit current comes from a replica of the slicer input pair in rx_bias, 220 mV across
+       its gates about the CTLE output common mode. Slicer testbench, every eighth code: at the
+       typical corner -269.8 to +274.7 mV, largest step 3.45 mV, nonlinearity 8.8 steps; at the
+       slow corner -295.6 to +300.3 mV, largest step 3.8 mV, not monotonic at codes -120 and -127
+       (``python3 -m benches.slicer --corner X``). Range now holds, but step and nonlinearity miss,
+       so the finding stays open.
 R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
        stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
        quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge

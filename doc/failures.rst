@@ -229,3 +229,38 @@ capacitors of 0.5 fF cured it but raised the typical DAC step from 2.49 to 2.92 
 not kept, and the lane decks run the fast process with a 2.0 ps largest step instead of 2.5 ps.
 With a 2.4 ps step the unloaded dummy of the ck_aon driver in ``rx_clkbuf`` stopped the run the
 same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
+
+Threshold DAC unit current from a replica
+-----------------------------------------
+
+The DAC unit current now comes from a replica in ``rx_bias``: one input device and one tail
+switch, each a quarter of the slicer's, with their gates 110 mV above and below the slicer input
+common mode. Their current difference, the pair's gm times 220 mV, is mirrored into every
+``dac_ib`` line. ``rx_bias`` has no port on the slicer input, so a resistor string sets the gates
+at 0.797 and 0.483 of vdd, centred on 0.64 vdd, where the CTLE's constant-IR bias holds its output
+common mode (0.447, 0.429 and 0.465 V). The step now tracks the corner within about 11 % instead of
+45 %. At the typical corner the table reaches -269.8 and +274.7 mV, and at the slow corner -295.6
+and +300.3 mV (schematic, ``python3 -m benches.slicer --corner X``, thresholds of every eighth
+code).
+
+Threshold DAC table bends
+-------------------------
+
+The replica does not straighten the table. At the typical corner the steps of eight codes run from
+1.0 to 3.4 mV a code, the integral nonlinearity is 8.8 steps, and codes 120 and 127 lie only 3.1 mV
+apart. At the slow corner the table is flat from code 120 to 127 and not monotonic on the negative
+side. Doubling the integration-node precharge devices (6 to 12 fins), so that the DAC current drops
+less across them, lowered every threshold by 15 % and left the bend in place, so it was not kept.
+The first decision after a 176 mV move of the input is also off by 2.4 mV, so the threshold search
+reads only its last stage. This is still open (first attempt).
+
+Slicer capacitance run at the fast corner
+-----------------------------------------
+
+The capacitance run at the fast corner stopped with "Transient op failed, timestep too small",
+naming ``ibias``. The deck had no ``rshunt``, unlike the transient decks. At -40 C, nodes between
+two transistors that are both off, in the flip-flop load and in the DAC branches at code 0, carry
+only leakage, so the operating point is nearly singular. Shunting the tails alone, the DAC nodes
+alone or every slicer node did not help. The 10 Gohm path on every node (``.option rshunt=1e10``)
+converged by dynamic gmin stepping, with 0.088 fF during precharge. The split tails' time-step
+trouble in the lane decks is a separate, transient effect.

@@ -62,9 +62,10 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | ck_aon behind ck | 1.17 ps | 1.37 ps | 1.02 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power | 0.34 mW | 0.30 mW | 0.40 mW | schematic, `python3 -m benches.clkbuf --corner X` |
 | aperture after the slicer clock edge, four phases | 17.4 to 18.8 ps | 23.2 ps | 12.9 to 14.3 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
-| slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | range -179.0 to +185.4 mV, misses | schematic, `python3 -m benches.slicer --corner X` |
-| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | | | schematic, `python3 -m benches.slicer --corner tt` |
-| slicer power at 4 GHz with its DAC | 27.9 uW | | | schematic, `python3 -m benches.slicer --corner tt` |
+| slicer DAC largest step over eight codes, reach | 3.45 mV, -269.8 to +274.7 mV, misses the step | 3.8 mV, -295.6 to +300.3 mV, misses the step | not run to the end |
+| slicer DAC integral nonlinearity, every eighth code | 8.8 steps, misses | not monotonic at codes -120 and -127, misses | |
+| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.3 ps | | |
+| slicer power at 4 GHz with its DAC and dac_ib line | 28.0 uW | | |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
@@ -73,10 +74,13 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
 lane's own 0.236 pJ/bit. That sum comes from separate testbenches and stands in for no row.
 
-The threshold DAC does not yet track the input pair's gm. In the lane's own DAC runs codes 32 and
-64 give 92.2 and 194.5 mV at the slow corner, about 3 mV a code. At the fast corner the slicer bench
-measures -179.0 and +185.4 mV at full scale, short of +-260 mV, and then stops, because its
-capacitance run finds no operating point there.
+The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so
+its step now follows the corner within about 11 % (first cut 45 %), but its table bends. The slicer
+figures are from `python3 -m benches.slicer --corner X` at the CTLE output common mode of each
+corner, with the thresholds of every eighth code (33 codes) from one transient. That run took
+14 ngspice CPU minutes for the table and 30 s for timing, power and input capacitance at the
+typical corner. The table misses the 2.5 mV step and the one-step nonlinearity at both corners
+run (Design failures, section Threshold DAC table bends).
 
 ## Use
 
