@@ -64,8 +64,8 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | aperture after the slicer clock edge, four phases | 17.4 to 18.8 ps | 23.2 ps | 12.9 to 14.3 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
 | slicer DAC largest step over eight codes, reach | 3.45 mV, -269.8 to +274.7 mV, misses the step | 3.8 mV, -295.6 to +300.3 mV, misses the step | not run to the end |
 | slicer DAC integral nonlinearity, every eighth code | 8.8 steps, misses | not monotonic at codes -120 and -127, misses | |
-| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.3 ps | | |
-| slicer power at 4 GHz with its DAC and dac_ib line | 28.0 uW | | |
+| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.3 ps | 60.9 ps, 74.1 ps | |
+| slicer power at 4 GHz with its DAC and dac_ib line | 28.0 uW | 21.8 uW | |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
