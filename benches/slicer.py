@@ -3,6 +3,7 @@ import argparse
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,20 +27,27 @@ IREF = 20e-6
 IREF_SHUNT = 1e6
 BIAS_LINES = 12
 STEP = 1e-12
+# The search's time step. A 2 ps step moved thresholds by up to 4.7 mV against 1 ps, because
+# ngspice's step control does not see the devices' fast evaluation.
+SEARCH_STEP = 1.25e-12
 # the CTLE output common mode at each corner, which rx_bias's replica assumes
 COMMON_MODE = {"tt": 0.447, "ss": 0.429, "ff": 0.465}
 MAGNITUDE_MAX = 127
 
+# every eighth code for the full table, every 32nd for the lane and the model
 CODES = tuple(sorted({*range(-120, 121, 8), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
+LANE_CODES = tuple(sorted({*range(-96, 97, 32), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
 SEARCH_SPAN = (-0.4, 0.4)
-SEARCH_STAGES = 2
-# The search step shrinks by SHRINK a cycle, seven cycles a stage. The steps left always add
+SEARCH_STAGES = 1
+# The search step shrinks by SHRINK a cycle, ten cycles a stage. The steps left always add
 # up to more than the current one, so a wrong early decision is made good.
-STAGE_CYCLES = 7
-SHRINK = 0.6
-# The DAC branches of the unused sign settle over the first cycles after the operating point,
-# so the first decisions of each run are dropped.
-SETTLE_CYCLES = 3
+STAGE_CYCLES = 10
+SHRINK = 0.55
+# The DAC branches of the unused sign settle over the first cycles after the operating point.
+# The search moves from the first decision all the same, because its first steps are far larger
+# than that error and only its last TRACKED decisions are read.
+SETTLE_CYCLES = 0
+TRACKED = 8
 # a threshold that depends on the last decision by more than this fails the search
 HYSTERESIS_MAX = 0.5e-3
 LINEAR_SPAN = 0.26
@@ -137,7 +145,7 @@ def step_schedule(steps):
     return " ".join(f"{t * 1e12:.2f}p {v:.6e}" for t, v in points)
 
 
-def deck(corner, slicers, cycles, probes=(), extra="", steps=None):
+def deck(corner, slicers, cycles, probes=(), extra="", steps=None, step=STEP):
     """One transient with a slicer instance for each (code, input) pair, all biased through rx_bias.
 
     The input is a list of differential levels, one for each cycle, or with steps given, the
@@ -176,7 +184,7 @@ def deck(corner, slicers, cycles, probes=(), extra="", steps=None):
     stop = CLOCK_AT + cycles * PERIOD
     vectors = " ".join(f"v(q{k})" for k in range(len(slicers))) + " " + " ".join(probes)
     # at the fast corner the slicers find no operating point unless every node has 10 Gohm to ground
-    lines += [extra, ".option rshunt=1e10", ".control", f"tran {STEP * 1e12}p {stop * 1e12:.1f}p",
+    lines += [extra, ".option rshunt=1e10", ".control", f"tran {step * 1e12:g}p {stop * 1e12:.1f}p",
               f"wrdata waves.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -281,10 +289,11 @@ def search_steps(span, stages):
 
 def track_threshold(levels, bits, last_step):
     """Threshold from the levels a search tried and the decisions at each, as the middle of the
-    narrowest bracket in its last stage: the highest level decided 0 and the lowest decided 1.
+    narrowest bracket in its last TRACKED decisions: the highest level decided 0 and the lowest
+    decided 1.
 
-    Earlier decisions are left out, back to the latest one of the other kind where the last stage
-    holds one kind only, because the first decision after a large move of the input can be off by
+    Earlier decisions are left out, back to the latest one of the other kind where the last ones
+    are all of one kind, because the first decision after a large move of the input can be off by
     a few millivolts (2.4 mV after 176 mV at the typical corner).
     """
     levels = np.asarray(levels, dtype=float)
@@ -295,7 +304,7 @@ def track_threshold(levels, bits, last_step):
         raise BenchError("search: decisions other than 0 and 1")
     if np.all(bits == bits[0]):
         raise BenchError(f"search: every decision was {bits[0]}, the threshold lies outside the span")
-    first = max(0, bits.size - STAGE_CYCLES - 1)
+    first = max(0, bits.size - TRACKED)
     while np.all(bits[first:] == bits[-1]):
         first -= 1
     levels, bits = levels[first:], bits[first:]
@@ -308,12 +317,12 @@ def track_threshold(levels, bits, last_step):
     return (below + above) / 2
 
 
-def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES):
+def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES, step=SEARCH_STEP):
     """Input-referred thresholds in volts of every code at once, from one transient.
 
     Each slicer starts at the middle of span and a bench loop moves its input towards the
     threshold after every decision, by a step that shrinks by SHRINK a cycle for STAGE_CYCLES
-    cycles a stage.
+    cycles a stage. step is the simulator's time step.
     """
     folder = Path(folder).resolve()
     vdd = spice.corner(corner)["vdd"]
@@ -321,7 +330,7 @@ def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES):
     cycles = len(steps) + 1
     slicers = [(code, sum(span) / 2) for code in codes]
     probes = [f"v(acc{k})" for k in range(len(codes))]
-    spice.run(deck(corner, slicers, cycles, probes, steps=steps), folder, "search")
+    spice.run(deck(corner, slicers, cycles, probes, steps=steps, step=step), folder, "search")
     names = [f"q{k}" for k in range(len(codes))] + [f"acc{k}" for k in range(len(codes))]
     waves = spice.read_wrdata(folder / "waves.txt", names)
     found = {}
@@ -333,9 +342,17 @@ def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES):
     return found
 
 
-def dac_step(corner, folder):
-    """Worst input-referred DAC step in mV per code."""
-    return dac_figures(search(corner, CODES, folder))["dac_step_mv"]
+def table(corner, folder):
+    """Thresholds of every eighth code at the 1 ps time step, the codes split over two transients
+    that run side by side."""
+    halves = (CODES[0::2], CODES[1::2])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(search, corner, codes, Path(folder) / f"part{k}", SEARCH_SPAN, SEARCH_STAGES, STEP)
+                for k, codes in enumerate(halves)]
+        found = {}
+        for job in jobs:
+            found.update(job.result())
+    return found
 
 
 def toggling(threshold, overdrive):
@@ -405,13 +422,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--table", action="store_true", help="every eighth code at a 1 ps step, about 8 CPU minutes")
     args = parser.parse_args(argv)
     if args.corner not in COMMON_MODE:
         raise SystemExit(f"no common mode for corner {args.corner}")
     folder = (args.folder or RUNS / args.corner).resolve()
     cpu = {}
     try:
-        thresholds = search(args.corner, CODES, folder / "search")
+        if args.table:
+            thresholds = table(args.corner, folder / "table")
+        else:
+            thresholds = search(args.corner, LANE_CODES, folder / "search")
         cpu["search"] = cpu_seconds()
         for code in sorted(thresholds):
             print(f"threshold at code {code:+d}: {thresholds[code] * 1e3:.2f} mV")

@@ -256,3 +256,21 @@ def test_bias_lines_one_bias_block_for_twelve_slicers():
     assert blocks[0].split()[5:17] == [f"ib{k}" for k in range(11, -1, -1)]
     assert blocks[1].split()[-4] == "ib12"
     assert sum(line.startswith("Nspare") for line in lines) == 11
+
+
+def test_lane_codes_every_32nd_and_both_ends():
+    assert slicer.LANE_CODES == (-127, -96, -64, -32, 0, 32, 64, 96, 127)
+    assert set(slicer.LANE_CODES) <= set(slicer.CODES)
+
+
+def test_search_schedule_closes_below_a_millivolt_in_one_stage():
+    steps = slicer.search_steps(slicer.SEARCH_SPAN, slicer.SEARCH_STAGES)
+    assert len(steps) + 1 <= 12
+    assert steps[-1] < 1e-3
+    assert sum(steps) > (slicer.SEARCH_SPAN[1] - slicer.SEARCH_SPAN[0]) / 2
+
+
+def test_deck_writes_the_time_step_asked_for():
+    fine = slicer.deck("tt", [(0, [0.0, 0.0])], 2)
+    coarse = slicer.deck("tt", [(0, [0.0, 0.0])], 2, step=2e-12)
+    assert "tran 1p " in fine and "tran 2p " in coarse
