@@ -264,3 +264,57 @@ only leakage, so the operating point is nearly singular. Shunting the tails alon
 alone or every slicer node did not help. The 10 Gohm path on every node (``.option rshunt=1e10``)
 converged by dynamic gmin stepping, with 0.088 fF during precharge. The split tails' time-step
 trouble in the lane decks is a separate, transient effect.
+
+Cause of the DAC table bend
+---------------------------
+
+Two effects bend the table, and neither lies in the precharge devices. The first is the StrongARM
+itself. With the DAC at code 0 and an ideal current sink from x2 to ground in its place (a
+diagnostic deck, not kept), 3, 6, 12, 24 and 36 uA gave thresholds of 18.0, 36.7, 76.8, 170.5 and
+291.9 mV at the typical corner, 6.0 rising to 8.1 mV a microampere, and 48 uA lay beyond 400 mV. A
+fixed current on one integration node moves the threshold further the larger the threshold already
+is. The second is the DAC cells. Probed at codes 8, 64, 120 and 127 with the input held at each
+threshold, the static DAC current of 3.0 to 50.5 uA falls as x2 drops in evaluation, and once x2
+falls below a cell's internal nodes they discharge into it. The cells of bits 0 to 2, each below
+2 uA through 1-fin switches, reverse within 14 ps of the clock edge. Bits 0 to 3 also carry 4 to
+20 % more static current a unit than bits 4 to 6, because their switches run at lower current
+density and leave their mirrors at a higher drain voltage.
+
+A least-squares fit of the typical table to seven bit weights and a cubic term leaves at most
+1.7 mV. Bits 3 to 6 act as 1.76, 2.04, 1.89 and 1.77 mV a unit, bits 0 to 2 together as -7.6 mV at
+code 127, and the cubic term adds 59 mV at full scale. The cubic term alone would give about 11
+steps of nonlinearity, which the weak top bits partly offset, and the bit weights give the dips at
+codes 64 and 120 to 127.
+
+Threshold DAC attempts 2 and 3
+------------------------------
+
+Attempt 2 compressed the DAC against the StrongARM's expansion. The sources of the seven bit mirrors
+went to a common node with 133 ohm to vss, which takes about a fifth off the full-scale current,
+and the reference diode went from 32 to 26 fins to keep the range. On the nine lane codes
+(schematic, threshold search at a 1 ps step) the nonlinearity fell from 6.5 to 2.8 steps at the
+typical corner and from 6.0 to 2.3 steps at the slow corner. The range at the fast corner fell to
+238 mV, however, and the slow corner's largest step rose from 2.75 to 2.87 mV. The compression
+works through the subthreshold mirrors' kT/q, so it is strongest at -40 C and weakest at 125 C,
+and full scale spread 32 % between the fast and slow corners against 10 % before. A 23-fin diode
+brought the fast corner back to 276 mV and gave 3.44 mV steps and 376 mV at the slow corner.
+
+Attempt 3 built bits 5 and 6 of attempt 2 from two and four copies of the 16-unit bit 4 cell, so
+that the top bits share its weight. At the typical corner the nonlinearity rose to 3.8 steps, and
+attempt 2's spread over the corners remained.
+
+Neither attempt was kept, and the slicer stays at the replica DAC of the first attempt, which holds
+the range at every corner. Step and nonlinearity remain open after three attempts. Any DAC that
+draws current from the integration nodes inherits the StrongARM's expansion. A second input pair on
+the integration nodes, its gates driven by a resistor DAC about the input common mode, would cancel
+it, because the slicer then balances where the input equals the reference voltage.
+
+Threshold search time step
+--------------------------
+
+With nine codes in one transient, a 2 ps largest time step moved thresholds by up to 4.7 mV
+against 1 ps at the typical corner. ngspice's own step control did not tighten during evaluation
+(``.option trtol=1`` changed no threshold). A 4 ps step with time points forced every 1 ps through
+each evaluation stopped with "timestep too small", and with a 2 ps step the forced points cost more
+CPU time than a plain 1 ps step. The search runs at 1.25 ps, which stays within 0.8 mV of the 1 ps
+table.
