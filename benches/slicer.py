@@ -39,15 +39,15 @@ CODES = tuple(sorted({*range(-120, 121, 8), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
 LANE_CODES = tuple(sorted({*range(-96, 97, 32), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
 SEARCH_SPAN = (-0.4, 0.4)
 SEARCH_STAGES = 1
-# The search step shrinks by SHRINK a cycle, ten cycles a stage. The steps left always add
+# The search step shrinks by SHRINK a cycle, nine cycles a stage. The steps left always add
 # up to more than the current one, so a wrong early decision is made good.
-STAGE_CYCLES = 10
-SHRINK = 0.55
+STAGE_CYCLES = 9
+SHRINK = 0.52
 # The DAC branches of the unused sign settle over the first cycles after the operating point.
 # The search moves from the first decision all the same, because its first steps are far larger
 # than that error and only its last TRACKED decisions are read.
 SETTLE_CYCLES = 0
-TRACKED = 8
+TRACKED = 7
 # a threshold that depends on the last decision by more than this fails the search
 HYSTERESIS_MAX = 0.5e-3
 LINEAR_SPAN = 0.26
@@ -56,6 +56,9 @@ OVERDRIVES = (0.022, 0.001)
 TOGGLE_CYCLES = 8
 # a data slicer near D/2
 POWER_CODE = 37
+# The 1 mV overdrive needs code 0's threshold to a small fraction of a millivolt, finer than the
+# table's search closes, so code 0 is searched again within this much of its first value.
+ZERO_SPAN = 3e-3
 CAP_HZ = 1e9
 
 
@@ -434,9 +437,15 @@ def main(argv=None):
         else:
             thresholds = search(args.corner, LANE_CODES, folder / "search")
         cpu["search"] = cpu_seconds()
+        first = thresholds[0]
+        thresholds[0] = search(args.corner, (0,), folder / "zero", (first - ZERO_SPAN, first + ZERO_SPAN))[0]
+        cpu["zero"] = cpu_seconds() - cpu["search"]
         for code in sorted(thresholds):
             print(f"threshold at code {code:+d}: {thresholds[code] * 1e3:.2f} mV")
         figures = dac_figures(thresholds)
+        if not args.table:
+            # step and nonlinearity are judged on every eighth code
+            del figures["dac_step_mv"], figures["dac_inl_steps"]
         figures.update(timing_and_power(args.corner, thresholds, folder / "toggle"))
         cpu["toggle"] = cpu_seconds() - sum(cpu.values())
         figures["input_cap_ff"] = input_cap(args.corner, folder / "cap")

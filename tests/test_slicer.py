@@ -263,10 +263,10 @@ def test_lane_codes_every_32nd_and_both_ends():
     assert set(slicer.LANE_CODES) <= set(slicer.CODES)
 
 
-def test_search_schedule_closes_below_a_millivolt_in_one_stage():
+def test_search_schedule_closes_within_half_a_step_in_ten_cycles():
     steps = slicer.search_steps(slicer.SEARCH_SPAN, slicer.SEARCH_STAGES)
-    assert len(steps) + 1 <= 12
-    assert steps[-1] < 1e-3
+    assert len(steps) + 1 <= 10
+    assert steps[-1] < 1.25e-3
     assert sum(steps) > (slicer.SEARCH_SPAN[1] - slicer.SEARCH_SPAN[0]) / 2
 
 
