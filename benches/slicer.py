@@ -39,15 +39,16 @@ CODES = tuple(sorted({*range(-120, 121, 8), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
 LANE_CODES = tuple(sorted({*range(-96, 97, 32), -MAGNITUDE_MAX, MAGNITUDE_MAX}))
 SEARCH_SPAN = (-0.4, 0.4)
 SEARCH_STAGES = 1
-# The search step shrinks by SHRINK a cycle, nine cycles a stage. The steps left always add
-# up to more than the current one, so a wrong early decision is made good.
-STAGE_CYCLES = 9
-SHRINK = 0.52
+# The search step shrinks by SHRINK a cycle, ten cycles a stage. The steps left add up to 1.22
+# times the current one, so a wrong early decision is made good. At 0.52 the slow corner's
+# second decision, off by 8 mV after the operating point and a 211 mV move, was not.
+STAGE_CYCLES = 10
+SHRINK = 0.55
 # The DAC branches of the unused sign settle over the first cycles after the operating point.
 # The search moves from the first decision all the same, because its first steps are far larger
 # than that error and only its last TRACKED decisions are read.
 SETTLE_CYCLES = 0
-TRACKED = 7
+TRACKED = 8
 # a threshold that depends on the last decision by more than this fails the search
 HYSTERESIS_MAX = 0.5e-3
 LINEAR_SPAN = 0.26

@@ -263,10 +263,10 @@ def test_lane_codes_every_32nd_and_both_ends():
     assert set(slicer.LANE_CODES) <= set(slicer.CODES)
 
 
-def test_search_schedule_closes_within_half_a_step_in_ten_cycles():
+def test_search_schedule_closes_below_a_millivolt_in_eleven_cycles():
     steps = slicer.search_steps(slicer.SEARCH_SPAN, slicer.SEARCH_STAGES)
-    assert len(steps) + 1 <= 10
-    assert steps[-1] < 1.25e-3
+    assert len(steps) + 1 <= 11
+    assert steps[-1] < 1e-3
     assert sum(steps) > (slicer.SEARCH_SPAN[1] - slicer.SEARCH_SPAN[0]) / 2
 
 
@@ -274,3 +274,20 @@ def test_deck_writes_the_time_step_asked_for():
     fine = slicer.deck("tt", [(0, [0.0, 0.0])], 2)
     coarse = slicer.deck("tt", [(0, [0.0, 0.0])], 2, step=2e-12)
     assert "tran 1p " in fine and "tran 2p " in coarse
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_search_recovers_from_a_wrong_second_decision(side):
+    # the slow corner's second decision came out wrong 8 mV from the threshold after the first move
+    steps = slicer.search_steps(slicer.SEARCH_SPAN, slicer.SEARCH_STAGES)
+    threshold = side * (steps[slicer.SETTLE_CYCLES] + 0.008)
+    level, levels, bits = 0.0, [], []
+    for n, step in enumerate(steps + [0.0]):
+        bit = int(level > threshold)
+        if n == slicer.SETTLE_CYCLES + 1:
+            bit = 1 - bit
+        levels.append(level)
+        bits.append(bit)
+        level += -step if bit else step
+    found = slicer.track_threshold(np.array(levels), np.array(bits), steps[-1])
+    assert found == pytest.approx(threshold, abs=2 * steps[-1])
