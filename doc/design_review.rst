@@ -63,11 +63,18 @@ R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV
        overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
 R3     The DAC unit current comes from a replica of the slicer input pair in rx_bias, 220 mV across
-       its gates about the CTLE output common mode. Slicer testbench, every eighth code: at the
-       typical corner -269.8 to +274.7 mV, largest step 3.45 mV, nonlinearity 8.8 steps; at the
-       slow corner -295.6 to +300.3 mV, largest step 3.8 mV, not monotonic at codes -120 and -127
-       (``python3 -m benches.slicer --corner X``). Range now holds, but step and nonlinearity miss,
-       so the finding stays open.
+       its gates about the CTLE output common mode. Slicer testbench, every eighth code at a 1 ps
+       step: the table reaches -269.5 to +274.6 mV (tt), -296.0 to +300.7 mV (ss) and -266.4 to
+       +272.2 mV (ff), but its largest step is 3.55, 3.80 and 3.32 mV and its nonlinearity 8.7, 8.8
+       and 8.4 steps (``python3 -m benches.slicer --table --corner X``). A common source resistor on
+       the DAC mirrors cut the nonlinearity to 2.3 to 4.5 steps on the nine lane codes but spread
+       full scale by 32 to 38 % over the corners, which lost the range at the fast corner or the step at
+       the slow one, and unary top bits on top of it did not help, so neither was kept (Design
+       failures, sections Cause of the DAC table bend and Threshold DAC attempts 2 and 3). The range
+       holds at every corner, but step and nonlinearity miss after three attempts, so the finding
+       stays open. The lane and the model take the nine codes -127, -96 and so on by 32 to 127 from
+       one transient in 98 to 111 CPU seconds a corner, within 1.6 mV of the full table
+       (``python3 -m benches.slicer --corner X``).
 R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
        stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
        quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge

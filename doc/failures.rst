@@ -316,5 +316,7 @@ With nine codes in one transient, a 2 ps largest time step moved thresholds by u
 against 1 ps at the typical corner. ngspice's own step control did not tighten during evaluation
 (``.option trtol=1`` changed no threshold). A 4 ps step with time points forced every 1 ps through
 each evaluation stopped with "timestep too small", and with a 2 ps step the forced points cost more
-CPU time than a plain 1 ps step. The search runs at 1.25 ps, which stays within 0.8 mV of the 1 ps
-table.
+CPU time than a plain 1 ps step. The search runs at 1.25 ps, which stays within 0.94 mV of the 1 ps
+table. One cycle fewer, with the search step shrinking by 0.52 instead of 0.55 a cycle, failed at
+the slow corner: the second decision after the operating point came out wrong 8 mV from the
+threshold, and the steps left were too short to make it good. The search keeps eleven cycles.

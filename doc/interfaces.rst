@@ -41,6 +41,13 @@ rx_bias       1      iref ctle_ib pi_ib[1:0] dac_ib[11:0] vdd vss
 Buses are written most significant bit first. ``rx_slicer`` has an ``ibias`` pin for its
 threshold DAC reference, which ``rx_bias`` feeds from ``dac_ib``.
 
+The ``dac_ib`` lines are not copies of the bench reference. ``rx_bias`` holds a quarter-size replica
+of one slicer input device and its tail switch, twice, with the gates 110 mV above and below
+0.64 vdd, where the CTLE holds its output common mode. It mirrors 4/7 of the difference of the two
+currents, the input pair's gm times 220 mV, into every ``dac_ib`` line. Each slicer divides its
+line over the 32 fins of its reference diode, one fin a DAC unit, so the threshold step follows the
+input pair's gm over the corners.
+
 Signals between blocks
 ----------------------
 

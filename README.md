@@ -62,10 +62,11 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | ck_aon behind ck | 1.17 ps | 1.37 ps | 1.02 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power | 0.34 mW | 0.30 mW | 0.40 mW | schematic, `python3 -m benches.clkbuf --corner X` |
 | aperture after the slicer clock edge, four phases | 17.4 to 18.8 ps | 23.2 ps | 12.9 to 14.3 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
-| slicer DAC largest step over eight codes, reach | 3.45 mV, -269.8 to +274.7 mV, misses the step | 3.8 mV, -295.6 to +300.3 mV, misses the step | not run to the end |
-| slicer DAC integral nonlinearity, every eighth code | 8.8 steps, misses | not monotonic at codes -120 and -127, misses | |
-| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.3 ps | 60.9 ps, 74.1 ps | |
-| slicer power at 4 GHz with its DAC and dac_ib line | 28.0 uW | 21.8 uW | |
+| slicer DAC largest step over eight codes, reach | 3.55 mV, -269.5 to +274.6 mV, misses the step | 3.80 mV, -296.0 to +300.7 mV, misses the step | 3.32 mV, -266.4 to +272.2 mV, misses the step | schematic, `python3 -m benches.slicer --table --corner X` |
+| slicer DAC integral nonlinearity, every eighth code | 8.7 steps, misses | 8.8 steps, flat from code -120 to -127, misses | 8.4 steps, misses | schematic, `python3 -m benches.slicer --table --corner X` |
+| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | 60.9 ps, 74.0 ps | 36.9 ps, 43.7 ps | schematic, `python3 -m benches.slicer --corner X` |
+| slicer power at 4 GHz with its DAC and dac_ib line | 28.1 uW | 21.8 uW | 38.1 uW | schematic, `python3 -m benches.slicer --corner X` |
+| slicer thresholds of nine codes for the lane and the model, ngspice CPU time | 98 s | 111 s | 103 s | schematic, `python3 -m benches.slicer --corner X` |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
@@ -74,13 +75,21 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
 lane's own 0.236 pJ/bit. That sum comes from separate testbenches and stands in for no row.
 
-The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so
-its step now follows the corner within about 11 % (first cut 45 %), but its table bends. The slicer
-figures are from `python3 -m benches.slicer --corner X` at the CTLE output common mode of each
-corner, with the thresholds of every eighth code (33 codes) from one transient. That run took
-14 ngspice CPU minutes for the table and 30 s for timing, power and input capacitance at the
-typical corner. The table misses the 2.5 mV step and the one-step nonlinearity at both corners
-run (Design failures, section Threshold DAC table bends).
+The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
+step follows the corner within about 11 % (first cut 45 %), but its table bends at every corner and
+misses the 2.5 mV step and the one-step nonlinearity. A current drawn from a StrongARM integration
+node moves the threshold further the larger the threshold already is, and the small DAC cells
+discharge into that node during evaluation (Design failures, sections Cause of the DAC table bend
+and Threshold DAC attempts 2 and 3). The slicer rows are at the CTLE output common mode of each
+corner. With `--table` the bench finds every eighth code (33 codes) at a 1 ps time step in two
+transients side by side, about 8 ngspice CPU minutes, and then takes 30 s for timing, power and
+input capacitance. Without it, the bench finds the nine codes that the lane and the model use
+(-127, -96, -64, -32, 0, 32, 64, 96 and 127) in one transient at a 1.25 ps step, within 0.94 mV of
+the full table at the typical corner, 1.59 mV at the fast corner and equal at the slow one. That
+search takes 98 to 111 CPU seconds, and code 0 is then searched again more finely in 11 to 13 s,
+because the 1 mV overdrive needs its threshold to a small fraction of a millivolt. At the fast
+corner codes 40 and 48 give 74.8 to 95.3 mV either side of zero, which covers the data slicers'
++-D/2, and code 0 lies within 0.1 mV of zero.
 
 ## Use
 
@@ -104,4 +113,5 @@ above), about 30 minutes of wall time on 8 cores, and the interpolator bench 8 C
 three corners together. The unit tests take seconds. The whole of `.ci/run` took 124 CPU minutes
 and 38 minutes of wall time on a clean clone with 8 cores, measured with `/usr/bin/time`. Runs
 outside CI: the interpolator boundary run (`python3 -m benches.pi --boundaries --corner tt`) takes
-22 CPU minutes, and the clock buffer bench (`python3 -m benches.clkbuf --corner X`) under one.
+22 CPU minutes, the clock buffer bench (`python3 -m benches.clkbuf --corner X`) under one, and the
+slicer's full DAC table (`python3 -m benches.slicer --table --corner X`) about 8 CPU minutes a corner.
