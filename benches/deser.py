@@ -107,7 +107,7 @@ def deck(corner, cycles):
         for phase in range(4):
             lines += [f"Vd_{kind}{phase} s_{kind}{phase} 0 pwl({data_pwl(sent[kind], phase, vdd)})",
                       f"Rd_{kind}{phase} s_{kind}{phase} d_{kind}{phase} {DATA_OHM}"]
-    lines.append(f"Xdut {' '.join(inputs)} ck_aon vdd {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
     lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
     lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
     columns = ["ck_src", "ck_aon", "clk_1g"] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs + words
@@ -125,7 +125,7 @@ def op_deck(corner):
     lines = ["* rx_deser operating point", spice.header(corner), ".param wire_scale=1", spice.cells(["rx_deser"]),
              f"Vsup vdd 0 {vdd}", f"Rck 0 ck_aon {CLOCK_OHM}"]
     lines += [f"Rd_{net} {net} 0 {DATA_OHM}" for net in inputs]
-    lines.append(f"Xdut {' '.join(inputs)} ck_aon vdd {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
     lines += [".control", "op", "print i(Vsup) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -406,7 +406,7 @@ def slicer_deck(corner, overdrive):
             name = f"{kind}{phase}"
             lines += [f"Ib_{name} vdd ib_{name} 10u", f"Rib_{name} vdd ib_{name} 1meg",
                       f"Xs_{name} inp inn ck{phase} 0 0 0 0 0 0 0 0 ib_{name} en d_{name} qb_{name} vdd 0 rx_slicer"]
-    lines.append(f"Xdut {' '.join(inputs)} ck_aon en {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
     lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
     lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
     columns = [f"ck{phase}" for phase in range(4)] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs

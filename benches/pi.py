@@ -93,7 +93,7 @@ def fixture(corner, deser=False):
         words = " ".join(f"{kind}_w{k}" for kind in ("hi", "lo", "err") for k in range(15, -1, -1))
         aon = ["* deserialiser on ck_aon with 40 um of wire, data held low",
                "Cwaon ck_aon 0 {8f*wire_scale}",
-               f"Xdeser {' '.join(['0'] * 12)} ck_aon en {words} clk_1g vdd 0 rx_deser",
+               f"Xdeser {' '.join(['0'] * 12)} ck_aon {words} clk_1g vdd 0 rx_deser",
                "Cdiv clk_1g 0 2f"]
     else:
         aon = ["Caon ck_aon 0 12f"]

@@ -34,12 +34,13 @@ rx_ctle       1      inp inn outp outn code[2] code[1] code[0] ibias en vdd vss
 rx_pi         2      ckip ckin ckqp ckqn quad[1] quad[0] therm[15] .. therm[0] outp outn ibias en vdd vss
 rx_clkbuf     2      inp inn ck ckb ck_aon en vdd vss
 rx_slicer     12     inp inn clk thr[7] .. thr[0] ibias en q qb vdd vss
-rx_deser      1      hi[3:0] lo[3:0] err[3:0] ck_aon en hi_w[15:0] lo_w[15:0] err_w[15:0] clk_1g vdd vss
+rx_deser      1      hi[3:0] lo[3:0] err[3:0] ck_aon hi_w[15:0] lo_w[15:0] err_w[15:0] clk_1g vdd vss
 rx_bias       1      iref ctle_ib pi_ib[1:0] dac_ib[11:0] vdd vss
 ============  =====  ==============================================================================
 
 Buses are written most significant bit first. ``rx_slicer`` has an ``ibias`` pin for its
-threshold DAC reference, which ``rx_bias`` feeds from ``dac_ib``.
+threshold DAC reference, which ``rx_bias`` feeds from ``dac_ib``. ``rx_deser`` has no enable and
+runs whenever ``ck_aon`` runs.
 
 Signals between blocks
 ----------------------

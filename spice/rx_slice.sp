@@ -41,7 +41,7 @@ xlo3 outp outn ckb_q thr_lo3[7] thr_lo3[6] thr_lo3[5] thr_lo3[4] thr_lo3[3] thr_
 xerr3 outp outn ckb_q thr_err3[7] thr_err3[6] thr_err3[5] thr_err3[4] thr_err3[3] thr_err3[2] thr_err3[1] thr_err3[0] dac_ib[11] awake err[3] errb[3] vdd_slice vss rx_slicer
 
 * deserialiser
-xdeser hi[3] hi[2] hi[1] hi[0] lo[3] lo[2] lo[1] lo[0] err[3] err[2] err[1] err[0] ck_aon en
+xdeser hi[3] hi[2] hi[1] hi[0] lo[3] lo[2] lo[1] lo[0] err[3] err[2] err[1] err[0] ck_aon
 + hi_w[15] hi_w[14] hi_w[13] hi_w[12] hi_w[11] hi_w[10] hi_w[9] hi_w[8] hi_w[7] hi_w[6] hi_w[5] hi_w[4] hi_w[3] hi_w[2] hi_w[1] hi_w[0]
 + lo_w[15] lo_w[14] lo_w[13] lo_w[12] lo_w[11] lo_w[10] lo_w[9] lo_w[8] lo_w[7] lo_w[6] lo_w[5] lo_w[4] lo_w[3] lo_w[2] lo_w[1] lo_w[0]
 + err_w[15] err_w[14] err_w[13] err_w[12] err_w[11] err_w[10] err_w[9] err_w[8] err_w[7] err_w[6] err_w[5] err_w[4] err_w[3] err_w[2] err_w[1] err_w[0] clk_1g vdd_slice vss rx_deser

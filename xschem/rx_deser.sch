@@ -8,14 +8,12 @@ C {ipin.sym} -600 -400 0 0 {name=p1 lab=hi[3:0]}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=lo[3:0]}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=err[3:0]}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=ck_aon}
-C {ipin.sym} -600 -240 0 0 {name=p5 lab=en}
 C {opin.sym} -600 -200 0 0 {name=p6 lab=hi_w[15:0]}
 C {opin.sym} -600 -160 0 0 {name=p7 lab=lo_w[15:0]}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=err_w[15:0]}
 C {opin.sym} -600 -80 0 0 {name=p9 lab=clk_1g}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p11 lab=vss}
-T {en is not used, the retiming, history and divider always run} -560 -210 0 0 0.15 0.15 {}
 C {pfet.sym} 0 -600 0 0 {name=NPck model=pmos_lvt l=20n nfin=3 nf=1}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=ckn}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=ck_aon}
