@@ -22,9 +22,31 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corners():
+# crossed corners for the block benches, outside the locked corners: each takes a locked corner
+# and moves its temperature, supply or passive spread
+CROSSED = {
+    "ss_cold": ("ss", {"temp": -40}),
+    "ff_hot_low": ("ff", {"temp": 125, "vdd": 0.665}),
+    "ss_rc_low": ("ss", {"params": {"rscale": 0.8, "cscale": 0.9}}),
+    "ff_rc_high": ("ff", {"params": {"rscale": 1.2, "cscale": 1.1}}),
+}
+
+
+def locked_corners():
     with open(LIMITS, "rb") as handle:
         return {one["name"]: one for one in tomllib.load(handle)["corner"]}
+
+
+def corners():
+    """The locked corners, then the crossed ones built from them."""
+    found = locked_corners()
+    for name, (base, changes) in CROSSED.items():
+        if base not in found:
+            raise SimulationError(f"crossed corner {name} needs the locked corner {base}")
+        one = dict(found[base], **changes, name=name)
+        one["params"] = dict(found[base].get("params", {}), **changes.get("params", {}))
+        found[name] = one
+    return found
 
 
 def corner_name():
