@@ -1,13 +1,16 @@
 import argparse
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lane import spice
+from lane import prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+SLICE = ROOT / "spice" / "rx_slice.sp"
 PERIOD = 250e-12
 QUARTER = PERIOD / 4
 EDGE = 25e-12
@@ -20,31 +23,82 @@ WINDOW = 12 * PERIOD
 GATE_AT = 7.25e-9
 STOP = 8.5e-9
 PHASES = ["ck_i", "ck_q", "ckb_i", "ckb_q"]
-COLUMNS = ["srcp_i", "inp_i", "inn_i", "ck_i", "ckb_i", "aon_i", "inp_q", "inn_q", "ck_q", "ckb_q", "aon_q", "vdd", "isup"]
+IREF = 20e-6
+DATA_OHM = 180
+DATA_COMMON = 0.45
+DATA_SWING = 0.08
+WORD_LOAD = "1f"
+CLK_1G_LOAD = "10f"
 
-# three StrongARM clock inputs, and 60 kit flip-flop clock pins; DFFHQNx1 and DFFLQNx1 both
-# enter through a 2-fin rvt inverter, and their extracted pin and inner clock wiring adds about
-# 0.17 fF and 0.5 fF per flip-flop
-LOADS = """
-.subckt slicer_clk_load clk cm vdd vss
-Ntail tail clk vss vss nmos_lvt l=20n nfin=8 nf=3
-Ninp outn cm tail vss nmos_lvt l=20n nfin=4 nf=3
-Ninn outp cm tail vss nmos_lvt l=20n nfin=4 nf=3
-Nprep outp clk vdd vdd pmos_lvt l=20n nfin=2 nf=3
-Npren outn clk vdd vdd pmos_lvt l=20n nfin=2 nf=3
-Cout outp vss 3f
-Cout2 outn vss 3f
-.ends
+# bench waveforms and the rx_slice nets they are read from
+NETS = {"srcp_i": "srcp_i", "inp_i": "pi_ip", "inn_i": "pi_in", "ck_i": "ck_i", "ckb_i": "ckb_i", "aon_i": "ck_aon",
+        "inp_q": "pi_qp", "inn_q": "pi_qn", "ck_q": "ck_q", "ckb_q": "ckb_q", "aon_q": "aon_dummy", "vdd": "vdd"}
+COLUMNS = list(NETS) + ["isup"]
 
-.subckt flop_clk_load clk vdd vss
-Nn1 clkn clk vss vss nmos_rvt l=20n nfin=2 nf=60
-Np1 clkn clk vdd vdd pmos_rvt l=20n nfin=2 nf=60
-Nn2 clkp clkn vss vss nmos_rvt l=20n nfin=2 nf=60
-Np2 clkp clkn vdd vdd pmos_rvt l=20n nfin=2 nf=60
-Cpin clk vss 10f
-Cinner clkn vss 30f
-.ends
-"""
+# rx_slice's line end and interpolators are left out, and the bench drives the buffer inputs
+LEFT_OUT = ("xterm", "xctle", "xpi_i", "xpi_q", "cl_vcm")
+BUFFERS = ("xbuf_i", "xbuf_q")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def flat(node):
+    return re.sub(r"\[(\d+)\]", r"_\1", node)
+
+
+def slice_loads(text):
+    """rx_slice without its line end and interpolators, as bench lines.
+
+    The clock buffers run from vdd, and the slicers, deserialiser and bias from vload, so the
+    supply current is the buffers' own. awake is the bench's en, the thresholds are code 0 and
+    every other port keeps its name.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"(?ims)^\.subckt\s+rx_slice\s+([^\n]*)\n(.*?)^\.ends", joined)
+    if not found:
+        raise BenchError("no rx_slice subcircuit")
+    ports = found[1].split()
+    lines, names = [], set()
+    for line in found[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in LEFT_OUT:
+            continue
+        name = words[0].lower()
+        names.add(name)
+        supply = "vdd" if name in BUFFERS else "vload"
+
+        def node(word):
+            if word not in ports:
+                return flat(word)
+            if word == "vdd_slice":
+                return supply
+            if word == "vss":
+                return "0"
+            if word == "awake":
+                return "en"
+            if word.startswith("thr_"):
+                return "0"
+            return flat(word)
+        lines.append(" ".join([words[0]] + [node(word) for word in words[1:-1]] + [words[-1]]))
+    slicers = sorted(name for name in names if re.fullmatch(r"x(hi|lo|err)[0-3]", name))
+    missing = [name for name in ("xbias", "xdeser", *BUFFERS) if name not in names]
+    if len(slicers) != 12 or missing:
+        raise BenchError(f"rx_slice holds {len(slicers)} slicers and lacks {', '.join(missing) or 'nothing'}")
+    return lines
+
+
+def data_source():
+    """Random data at the slicer inputs behind the CTLE's output resistance, so every slicer decides both ways."""
+    bits = prbs.prbs7(int(STOP / prbs.UI) + 2)
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = prbs.pwl_points(bits, high=DATA_COMMON + sign * DATA_SWING / 2, low=DATA_COMMON - sign * DATA_SWING / 2,
+                                 t0=prbs.UI)
+        text = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
+        lines += [f"Vdata{side} out{side}_src 0 pwl({text})", f"Rdata{side} out{side}_src out{side} {DATA_OHM}"]
+    return lines
 
 
 def clock_pwl(delay, invert=False, stop=STOP):
@@ -64,32 +118,29 @@ def clock_pwl(delay, invert=False, stop=STOP):
 
 def deck(corner):
     vdd = spice.corner(corner)["vdd"]
-    lines = ["* rx_clkbuf quadrature bench", spice.header(corner), ".param wire_scale=1",
-             spice.cells(["rx_clkbuf"]), LOADS]
+    words = [f"{kind}_w_{bit}" for kind in ("hi", "lo", "err") for bit in range(16)]
+    lines = ["* rx_clkbuf quadrature bench, loaded by the slicer row and the deserialiser", spice.header(corner),
+             ".param wire_scale=1", spice.cells(["rx_clkbuf", "rx_slicer", "rx_deser", "rx_bias"])]
     ramp = f"pwl(0 0 {RAMP * 1e12:.0f}p {vdd})"
-    lines += [f"Vsup vdd 0 {ramp}", f"Vload vload 0 {ramp}", f"Vcm cm 0 pwl(0 0 {RAMP * 1e12:.0f}p 0.45)",
-              f"Ven en 0 pwl(0 0 {RAMP * 1e12:.0f}p {vdd} {GATE_AT * 1e12:.1f}p {vdd} {GATE_AT * 1e12 + 20:.1f}p 0)"]
+    lines += [f"Vsup vdd 0 {ramp}", f"Vload vload 0 {ramp}",
+              f"Ven en 0 pwl(0 0 {RAMP * 1e12:.0f}p {vdd} {GATE_AT * 1e12:.1f}p {vdd} {GATE_AT * 1e12 + 20:.1f}p 0)",
+              f"Iref 0 iref {IREF}", "Rref iref 0 1meg",
+              "* the bias outputs of the left-out blocks", "Rctle_ib ctle_ib 0 1k", "Rpi_ib0 pi_ib_0 0 1k",
+              "Rpi_ib1 pi_ib_1 0 1k"]
     for name, delay in (("i", 2 * RAMP), ("q", 2 * RAMP + QUARTER)):
         lines += [f"Vp_{name} srcp_{name} 0 pwl({clock_pwl(delay)})",
                   f"Vn_{name} srcn_{name} 0 pwl({clock_pwl(delay, invert=True)})",
-                  f"Rp_{name} srcp_{name} inp_{name} {SOURCE_OHM}",
-                  f"Rn_{name} srcn_{name} inn_{name} {SOURCE_OHM}",
-                  "* 20 um from the interpolator",
-                  f"Cwp_{name} inp_{name} 0 {{{INPUT_WIRE * 1e15:g}f*wire_scale}}",
-                  f"Cwn_{name} inn_{name} 0 {{{INPUT_WIRE * 1e15:g}f*wire_scale}}",
-                  f"X{name} inp_{name} inn_{name} ck_{name} ckb_{name} aon_{name} en vdd 0 rx_clkbuf",
-                  "* three slicers and 30 um on each phase",
-                  f"Cwck_{name} ck_{name} 0 {{6f*wire_scale}}",
-                  f"Cwckb_{name} ckb_{name} 0 {{6f*wire_scale}}",
-                  f"Xsl_{name} ck_{name} cm vload 0 slicer_clk_load",
-                  f"Xslb_{name} ckb_{name} cm vload 0 slicer_clk_load",
-                  "* deserialiser flip-flops and 40 um, a dummy on the Q buffer",
-                  f"Cwaon_{name} aon_{name} 0 {{8f*wire_scale}}",
-                  f"Xff_{name} aon_{name} vload 0 flop_clk_load"]
-    # every stage rests at its trip point, so the operating point needs gmin stepping, which
-    # fails with the load stand-ins; the run starts from a supply ramp instead
-    vectors = " ".join(f"v({name})" for name in COLUMNS[:-1]) + " i(Vsup)"
-    lines += [".control", f"tran 1p {STOP * 1e12:.0f}p 0 1p uic", f"wrdata clkbuf.txt {vectors}",
+                  f"Rp_{name} srcp_{name} pi_{name}p {SOURCE_OHM}",
+                  f"Rn_{name} srcn_{name} pi_{name}n {SOURCE_OHM}"]
+    lines += data_source()
+    lines += ["* rx_slice from the buffer inputs on"] + slice_loads(SLICE.read_text())
+    lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
+    lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
+
+    # every stage rests at its trip point and each flip-flop and latch is bistable, so the run
+    # starts from a supply ramp instead of an operating point
+    vectors = " ".join(f"v({NETS[name]})" for name in COLUMNS[:-1]) + " i(Vsup)"
+    lines += [".control", f"save {vectors}", f"tran 1p {STOP * 1e12:.0f}p 0 1p uic", f"wrdata clkbuf.txt {vectors}",
               "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -231,6 +282,8 @@ def main(argv=None):
     result = figures(waves, spice.corner(args.corner)["vdd"])
     for key, value in result.items():
         print(f"clkbuf.{key} = {value:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: schematic, corner {args.corner}, ngspice CPU time {(used.ru_utime + used.ru_stime) / 60:.1f} min")
     return 0
 
 

@@ -1,6 +1,8 @@
 """rx_ctle testbench: termination, CTLE and bias behind the channel, loaded by the slicer row."""
 import argparse
+import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "channel.sp"
 SLICER = ROOT / "build" / "xschem" / "rx_slicer.spice"
 RUNS = ROOT / "build" / "run" / "ctle"
+PLOT = ROOT / "doc" / "ctle_codes.png"
+PLOT_CORNERS = ("tt", "ss", "ff")
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -220,15 +224,92 @@ def output_noise(corner, code, folder=None):
     return found["noise_total"] * 1e3
 
 
+def code_sweep(corner, folder=None):
+    """The lane's own CTLE choice: every code's pulse through the channel into the slicer row."""
+    from lane import run
+    work = folder_for(corner, folder) / "codes"
+    best, found, _ = run.choose_ctle(corner, work)
+    table = {"corner": corner, "best": int(best),
+             "opening_mv": {int(code): float(one.opening) for code, one in found.items()},
+             "level_mv": {int(code): float(one.level) for code, one in found.items()}}
+    (work / "codes.json").write_text(json.dumps(table, indent=1))
+    return table
+
+
+def read_sweep(path):
+    """A code sweep written by code_sweep, checked for all eight codes and a best code among them."""
+    try:
+        table = json.loads(Path(path).read_text())
+        openings = {int(code): float(value) for code, value in table["opening_mv"].items()}
+        levels = {int(code): float(value) for code, value in table["level_mv"].items()}
+        best = int(table["best"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no readable code sweep ({error})") from None
+    if sorted(openings) != list(CODES) or sorted(levels) != list(CODES):
+        raise BenchError(f"{path}: the sweep does not hold codes 0 to 7")
+    if best != max(CODES, key=lambda code: (openings[code], -code)):
+        raise BenchError(f"{path}: best code {best} is not the widest opening")
+    return best, openings, levels
+
+
+def spare_codes(best):
+    """Codes left below and above the best one."""
+    if best not in CODES:
+        raise BenchError(f"best code {best} is not in 0 to 7")
+    return best - CODES[0], CODES[-1] - best
+
+
+def plot_sweeps(corners=PLOT_CORNERS, out=PLOT):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for corner in corners:
+        best, openings, _ = read_sweep(RUNS / corner / "codes" / "codes.json")
+        line, = axes.plot(list(CODES), [openings[code] for code in CODES], marker="o", label=f"{corner}, best {best}")
+        axes.plot([best], [openings[best]], marker="o", markersize=11, fillstyle="none", color=line.get_color())
+    axes.set_xlabel("CTLE code")
+    axes.set_ylabel("worst-case sub-eye opening (mV)")
+    axes.set_title("Sub-eye opening on the pulse response against CTLE code, schematic\n"
+                   "(python3 -m benches.ctle --codes --corner X, then --plot)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--code", type=int, default=MIDDLE_CODE)
     parser.add_argument("--skip-pulse", action="store_true")
+    parser.add_argument("--codes", action="store_true", help="the lane's code choice on the pulse response, with the operating point")
+    parser.add_argument("--plot", action="store_true", help="draw the code sweeps of tt, ss and ff into doc/ctle_codes.png")
     args = parser.parse_args(argv)
     corner, folder = args.corner, args.folder
     figures = {}
+
+    if args.plot:
+        print(plot_sweeps())
+        return 0
+
+    if args.codes:
+        point = operating_point(corner, args.code, folder)
+        table = code_sweep(corner, folder)
+        below, above = spare_codes(table["best"])
+        print(f"ctle.out_cm_v = {point['out_cm_v']:.4g}")
+        print(f"ctle.best_code = {table['best']}")
+        print(f"ctle.spare_codes = {min(below, above)}")
+        for code in CODES:
+            print(f"ctle.opening_mv_c{code} = {table['opening_mv'][code]:.4g}")
+        for code in CODES:
+            print(f"ctle.d_mv_c{code} = {table['level_mv'][code]:.4g}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"note: schematic, corner {corner}, ngspice CPU time {(used.ru_utime + used.ru_stime) / 60:.1f} min")
+        return 0
 
     point = operating_point(corner, args.code, folder)
     figures["out_cm_v"] = point["out_cm_v"]

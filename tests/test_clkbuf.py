@@ -190,3 +190,35 @@ def test_clock_pwl_period_and_quadrature():
     assert np.diff(in_phase[:4]) == pytest.approx([PERIOD] * 3)
     assert lagging[0] - in_phase[0] == pytest.approx(PERIOD / 4)
     assert inverted[0] - in_phase[0] == pytest.approx(PERIOD / 2)
+
+
+# loads taken from rx_slice
+
+def test_slice_loads_keep_the_slicer_row_and_deserialiser():
+    lines = clkbuf.slice_loads(clkbuf.SLICE.read_text())
+    names = [line.split()[0] for line in lines]
+    slicers = [line for line in lines if line.split()[-1] == "rx_slicer"]
+    assert len(slicers) == 12
+    assert "xdeser" in names and "xbias" in names
+    for left_out in ("xterm", "xctle", "xpi_i", "xpi_q"):
+        assert left_out not in names
+    buffer_i = next(line.split() for line in lines if line.startswith("xbuf_i "))
+    assert buffer_i[1:8] == ["pi_ip", "pi_in", "ck_i", "ckb_i", "ck_aon", "en", "vdd"]
+    first = slicers[0].split()
+    assert first[3] == "ck_i" and first[4:12] == ["0"] * 8 and first[13] == "en" and first[-3] == "vload"
+    clocks = [line.split()[3] for line in slicers]
+    assert sorted(clocks) == sorted(["ck_i", "ck_q", "ckb_i", "ckb_q"] * 3)
+    deser = next(line.split() for line in lines if line.startswith("xdeser "))
+    assert deser[13] == "ck_aon" and deser[-3:] == ["vload", "0", "rx_deser"]
+
+
+def test_slice_loads_fail_without_a_slice_or_a_load():
+    text = clkbuf.SLICE.read_text()
+    with pytest.raises(clkbuf.BenchError):
+        clkbuf.slice_loads(text.replace(".subckt rx_slice", ".subckt rx_other"))
+    joined = text.replace("\n+", " ")
+    without_deser = "\n".join(line for line in joined.splitlines() if not line.startswith("xdeser"))
+    with pytest.raises(clkbuf.BenchError):
+        clkbuf.slice_loads(without_deser)
+    with pytest.raises(clkbuf.BenchError):
+        clkbuf.slice_loads(text.replace("xerr3 ", "* xerr3 "))

@@ -104,3 +104,55 @@ def test_slicer_gates_fail_on_a_missing_input_or_size():
         ctle.slicer_gates(SLICER.replace("nfin=4 nf=1\nN2", "nf=1\nN2"))
     with pytest.raises(ctle.BenchError):
         ctle.slicer_gates("")
+
+
+# code sweep
+
+def sweep_table(openings, best=None):
+    levels = {code: 100.0 + 10 * code for code in ctle.CODES}
+    if best is None:
+        best = max(ctle.CODES, key=lambda code: (openings[code], -code))
+    return {"corner": "tt", "best": best, "opening_mv": {str(k): v for k, v in openings.items()},
+            "level_mv": {str(k): v for k, v in levels.items()}}
+
+
+def write(tmp_path, table):
+    path = tmp_path / "codes.json"
+    path.write_text(ctle.json.dumps(table))
+    return path
+
+
+def test_read_sweep_known_peak(tmp_path):
+    openings = {code: 150 - 4 * (code - 3) ** 2 for code in ctle.CODES}
+    best, found, levels = ctle.read_sweep(write(tmp_path, sweep_table(openings)))
+    assert best == 3 and found[3] == 150 and levels[7] == 170
+
+
+def test_read_sweep_rejects_a_best_that_is_not_the_widest(tmp_path):
+    openings = {code: 100.0 + code for code in ctle.CODES}
+    with pytest.raises(ctle.BenchError):
+        ctle.read_sweep(write(tmp_path, sweep_table(openings, best=0)))
+    reversed_openings = {code: 107.0 - code for code in ctle.CODES}
+    with pytest.raises(ctle.BenchError):
+        ctle.read_sweep(write(tmp_path, sweep_table(reversed_openings, best=7)))
+
+
+def test_read_sweep_rejects_missing_codes_and_garbage(tmp_path):
+    table = sweep_table({code: 100.0 for code in ctle.CODES})
+    del table["opening_mv"]["5"]
+    with pytest.raises(ctle.BenchError):
+        ctle.read_sweep(write(tmp_path, table))
+    path = tmp_path / "codes.json"
+    path.write_text("{not json")
+    with pytest.raises(ctle.BenchError):
+        ctle.read_sweep(path)
+    with pytest.raises(ctle.BenchError):
+        ctle.read_sweep(tmp_path / "absent.json")
+
+
+def test_spare_codes_at_the_middle_and_the_ends():
+    assert ctle.spare_codes(3) == (3, 4)
+    assert ctle.spare_codes(0) == (0, 7)
+    assert ctle.spare_codes(7) == (7, 0)
+    with pytest.raises(ctle.BenchError):
+        ctle.spare_codes(8)
