@@ -301,6 +301,7 @@ def main(argv=None):
         table = code_sweep(corner, folder)
         below, above = spare_codes(table["best"])
         print(f"ctle.out_cm_v = {point['out_cm_v']:.4g}")
+        print(f"ctle.supply_mw = {point['supply_mw']:.4g}")
         print(f"ctle.best_code = {table['best']}")
         print(f"ctle.spare_codes = {min(below, above)}")
         for code in CODES:
