@@ -35,7 +35,7 @@ C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -120 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 420 -150 0 1 {name=l12 lab=vss}
 T {1.4 mA at 7 uA a fin, gm near 12 mS} 470 -160 0 0 0.15 0.15 {}
-C {res.sym} 200 -50 0 0 {name=R3 value=1100}
+C {res.sym} 200 -50 0 0 {name=R3 value=4184}
 C {lab_pin.sym} 200 -80 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 -20 0 0 {name=l14 lab=sn}
 T {degeneration at code 7, the most peaking} 270 -60 0 0 0.15 0.15 {}
@@ -89,48 +89,48 @@ C {cap.sym} 1000 -200 0 0 {name=C11 value=400f}
 C {lab_pin.sym} 1000 -230 0 0 {name=l103 lab=sn}
 C {lab_pin.sym} 1000 -170 0 0 {name=l104 lab=vss}
 T {peaking, sets the zero with the degeneration} 1070 -210 0 0 0.15 0.15 {}
-C {res.sym} 800 200 0 0 {name=R4 value=1650}
+C {res.sym} 800 200 0 0 {name=R4 value=1295}
 C {lab_pin.sym} 800 170 0 0 {name=l105 lab=sp}
 C {lab_pin.sym} 800 230 0 0 {name=l106 lab=la0}
 T {half of leg 0, 1 unit conductances} 870 190 0 0 0.15 0.15 {}
-C {res.sym} 1300 200 0 0 {name=R5 value=1650}
+C {res.sym} 1300 200 0 0 {name=R5 value=1295}
 C {lab_pin.sym} 1300 170 0 0 {name=l107 lab=lb0}
 C {lab_pin.sym} 1300 230 0 0 {name=l108 lab=sn}
 T {half of leg 0, 1 unit conductances} 1370 190 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 300 0 0 {name=N10 model=nmos_lvt l=20n nfin=4 nf=8}
+C {nfet.sym} 1080 300 0 0 {name=N10 model=nmos_lvt l=20n nfin=4 nf=10}
 C {lab_pin.sym} 1100 270 0 1 {name=l109 lab=la0}
 C {lab_pin.sym} 1060 300 0 0 {name=l110 lab=codeb0}
 C {lab_pin.sym} 1100 330 0 1 {name=l111 lab=lb0}
 C {lab_pin.sym} 1100 300 0 1 {name=l112 lab=vss}
-T {leg switch, ron under a tenth of the leg} 1150 290 0 0 0.15 0.15 {}
-C {res.sym} 800 500 0 0 {name=R6 value=825}
+T {leg switch, ron near 5 % of the leg} 1150 290 0 0 0.15 0.15 {}
+C {res.sym} 800 500 0 0 {name=R6 value=648}
 C {lab_pin.sym} 800 470 0 0 {name=l113 lab=sp}
 C {lab_pin.sym} 800 530 0 0 {name=l114 lab=la1}
 T {half of leg 1, 2 unit conductances} 870 490 0 0 0.15 0.15 {}
-C {res.sym} 1300 500 0 0 {name=R7 value=825}
+C {res.sym} 1300 500 0 0 {name=R7 value=648}
 C {lab_pin.sym} 1300 470 0 0 {name=l115 lab=lb1}
 C {lab_pin.sym} 1300 530 0 0 {name=l116 lab=sn}
 T {half of leg 1, 2 unit conductances} 1370 490 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 600 0 0 {name=N11 model=nmos_lvt l=20n nfin=4 nf=16}
+C {nfet.sym} 1080 600 0 0 {name=N11 model=nmos_lvt l=20n nfin=4 nf=20}
 C {lab_pin.sym} 1100 570 0 1 {name=l117 lab=la1}
 C {lab_pin.sym} 1060 600 0 0 {name=l118 lab=codeb1}
 C {lab_pin.sym} 1100 630 0 1 {name=l119 lab=lb1}
 C {lab_pin.sym} 1100 600 0 1 {name=l120 lab=vss}
-T {leg switch, ron under a tenth of the leg} 1150 590 0 0 0.15 0.15 {}
-C {res.sym} 800 800 0 0 {name=R8 value=413}
+T {leg switch, ron near 5 % of the leg} 1150 590 0 0 0.15 0.15 {}
+C {res.sym} 800 800 0 0 {name=R8 value=324}
 C {lab_pin.sym} 800 770 0 0 {name=l121 lab=sp}
 C {lab_pin.sym} 800 830 0 0 {name=l122 lab=la2}
 T {half of leg 2, 4 unit conductances} 870 790 0 0 0.15 0.15 {}
-C {res.sym} 1300 800 0 0 {name=R9 value=413}
+C {res.sym} 1300 800 0 0 {name=R9 value=324}
 C {lab_pin.sym} 1300 770 0 0 {name=l123 lab=lb2}
 C {lab_pin.sym} 1300 830 0 0 {name=l124 lab=sn}
 T {half of leg 2, 4 unit conductances} 1370 790 0 0 0.15 0.15 {}
-C {nfet.sym} 1080 900 0 0 {name=N12 model=nmos_lvt l=20n nfin=4 nf=32}
+C {nfet.sym} 1080 900 0 0 {name=N12 model=nmos_lvt l=20n nfin=4 nf=40}
 C {lab_pin.sym} 1100 870 0 1 {name=l125 lab=la2}
 C {lab_pin.sym} 1060 900 0 0 {name=l126 lab=codeb2}
 C {lab_pin.sym} 1100 930 0 1 {name=l127 lab=lb2}
 C {lab_pin.sym} 1100 900 0 1 {name=l128 lab=vss}
-T {leg switch, ron under a tenth of the leg} 1150 890 0 0 0.15 0.15 {}
+T {leg switch, ron near 5 % of the leg} 1150 890 0 0 0.15 0.15 {}
 C {pfet.sym} -700 1200 0 0 {name=N13 model=pmos_lvt l=20n nfin=2 nf=1}
 C {lab_pin.sym} -680 1170 0 1 {name=l129 lab=codeb0}
 C {lab_pin.sym} -720 1200 0 0 {name=l130 lab=code[0]}
