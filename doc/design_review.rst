@@ -27,7 +27,7 @@ R7   Loop slew counted twice the votes            serious   Normalise the vote s
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           owed
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
      the slow corner                                        CTLE tail
-R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             open  
+R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             done  
                                                             slicer clock loads                  deserialiser at the slow and fast corners
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
@@ -72,16 +72,20 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.1 to 253.6 ps on ck_aon and 995.9 to 1004.0 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 22 CPU minutes). The run needed the same
        power-up state as the lane.
-R9     CTLE operating point at code 4: output common mode 0.447 V (tt), 0.429 V (ss), 0.465 V (ff)
-       (``python3 -m benches.ctle --corner X``).
-R10    Clock buffer testbench with both buffers and gate stand-ins for three slicers on each phase and
-       60 flip-flop clock pins on ck_aon: four-phase spacing error 0.012 ps (ss) and 0.007 ps (ff),
-       ck_aon 1.37 ps (ss) and 1.02 ps (ff) behind ck (``python3 -m benches.clkbuf --corner X``). The
-       interpolators' own spacing error is not in this run, nor are the real slicers and deserialiser
-       as loads, so the finding stays open until the run with the real loads. In the lane's chain
-       runs, which have the real slicers, the four sampling instants sit 62.5, 62.4, 61.0 and 64.1 ps
-       apart at the typical corner, which is 1.6 ps of spacing error from the interpolators' INL at
-       codes 0 and 16 (``python3 -m lane run --corner tt``).
+R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
+       0.425 to 0.454 V at the four crossed corners, the same at every code because no DC current
+       flows in the degeneration (``python3 -m benches.ctle --codes --corner X``).
+R10    Clock buffer testbench with both buffers driving the loads of ``rx_slice`` itself: the twelve
+       slicers on the four phase nets and the deserialiser on ``ck_aon``, with the slice's wire
+       capacitors, the Q buffer's ``ck_aon`` dummy and bench clocks in place of the interpolators.
+       Four-phase spacing error 0.003 ps (tt), 0.011 ps (ss) and 0.002 ps (ff), and ``ck_aon``
+       3.31 ps (tt), 4.88 ps (ss) and 2.34 ps (ff) behind ck (``python3 -m benches.clkbuf --corner
+       X``, 17.4 to 18.3 CPU minutes a corner). The slicers are the current schematic, before the
+       change of their DAC bias. The interpolators' own spacing error is not in this run. In the
+       lane's chain runs, which have the interpolators and the real slicers, the four sampling
+       instants sit 62.5, 62.4, 61.0 and 64.1 ps apart at the typical corner, which is 1.6 ps of
+       spacing error from the interpolators' INL at codes 0 and 16 (``python3 -m lane run --corner
+       tt``).
 C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's
        falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the
        logic's rising edge comes 475 ps after the words settle (``python3 -m benches.deser --corner tt``).

@@ -229,3 +229,25 @@ capacitors of 0.5 fF cured it but raised the typical DAC step from 2.49 to 2.92 
 not kept, and the lane decks run the fast process with a 2.0 ps largest step instead of 2.5 ps.
 With a 2.4 ps step the unloaded dummy of the ck_aon driver in ``rx_clkbuf`` stopped the run the
 same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
+
+CTLE code at the end of its range
+---------------------------------
+
+The first cut switched binary-weighted capacitors of 80 to 560 fF a side onto a fixed 720 ohm
+degeneration, and the lane's code choice took code 7, the end of the range, at the slow corner.
+Widening the capacitor range did not help. Exploratory pulse runs of the lane's front deck, with
+one capacitor of 240 fF to 3 pF a side in place of the code, showed the worst-case opening still
+growing at 880 fF at every corner but the fast one, and at the typical corner up to 1.6 pF, with
+D at 250 mV. A larger capacitor raises the mid-band gain, and with it D, faster than the residual
+ISI grows, so the opening has no peak in any sensible capacitor range. A resistor of 50 or 100 ohm
+in series with the capacitor bounded the gain and gave a peak, but at 124 mV against 146 mV at the
+typical corner, so it was not kept.
+
+The code now sets the degeneration resistance beside fixed 400 fF capacitors. A higher code
+lowers the DC gain and D while the capacitors hold the gain at high frequency, so ISI falls as D
+falls and the opening peaks inside the range. A first table of 330 to 1100 ohm put the best codes
+of the three locked corners at 4, 3 and 5, but the slow devices with low passives (rscale 0.8,
+cscale 0.9) still chose code 7, with the opening rising at 1100 ohm, and the fast devices hot at
+low supply chose code 6. The crossed corners move the zero by the whole spread of R times C, so
+the table now runs from 340 to 4184 ohm, with binary-weighted leg conductances that give finer
+steps at the low end. The runs are ``python3 -m benches.ctle --codes --corner X``.

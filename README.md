@@ -39,8 +39,10 @@ say anything of a low error rate, and ngspice's devices add no noise in a transi
 
 The codes come from block runs, which stand in for training until the logic and the model exist.
 The error slicers sit at code 0. The fast corner's decks run with a 2.0 ps largest time step and
-the others with 2.5 ps (Design failures, section Fast-corner time step). At the slow corner the
-best CTLE code is 7, the end of the range, which is still open.
+the others with 2.5 ps (Design failures, section Fast-corner time step). These lane runs used the
+first cut's CTLE, whose code switched degeneration capacitors and reached code 7, the end of its
+range, at the slow corner. The CTLE code now sets the degeneration resistance (below), and the
+lane has not been rerun since.
 
 ![Slicer input eye, schematic lane at the typical corner](doc/lane_eye_tt.png)
 
@@ -50,17 +52,19 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 |---|---|---|---|---|
 | channel insertion loss at 8 GHz, without and with pin capacitance | 16.00 / 16.68 dB | | | channel model, `python3 -m lane.channel` |
 | channel pulse against the FFT of S21, largest difference | 0.77 % of peak | | | channel model, `python3 -m lane.channel` |
-| CTLE code chosen by the lane, outer level D | 5, 157.8 mV | 7, 191.8 mV | 6, 138.4 mV | schematic, `python3 -m lane run --corner X` (block runs) |
-| CTLE output common mode at code 4 | 0.447 V | 0.429 V | 0.465 V | schematic, `python3 -m benches.ctle --corner X` |
-| CTLE and termination tap power | 2.06 mW | 1.52 mW | 2.88 mW | schematic, `python3 -m benches.ctle --corner X` |
-| CTLE integrated output noise, code 4 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt` |
+| CTLE best code on the pulse response, outer level D at it | 3, 163.7 mV | 2, 183.6 mV | 4, 127.2 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
+| CTLE worst-case sub-eye opening at the best code | 155.1 mV | 161.3 mV | 125.3 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
+| CTLE output common mode, any code | 0.447 V | 0.429 V | 0.465 V | schematic, `python3 -m benches.ctle --codes --corner X` |
+| CTLE and termination tap power | 2.06 mW | 1.52 mW | 2.88 mW | schematic, `python3 -m benches.ctle --codes --corner X` |
+| CTLE DC gain and peaking at 8 GHz, codes 0 to 7 | -2.7 to -13.9 dB, 7.2 to 19.0 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 3 --skip-pulse` |
+| CTLE integrated output noise at the best code, 3 | 1.04 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 3 --skip-pulse` |
 | interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
 | interpolator largest step | 5.94 ps | 5.55 ps | 5.55 ps | schematic, bench `pi` |
 | interpolator INL, best-fit line | 3.60 ps | 3.14 ps | 5.39 ps | schematic, bench `pi` |
 | interpolator power, one instance with bias | 0.50 mW | 0.45 mW | 0.55 mW | schematic, bench `pi` |
-| clock buffer four-phase spacing error (buffers only) | 0.003 ps | 0.012 ps | 0.007 ps | schematic, `python3 -m benches.clkbuf --corner X` |
-| ck_aon behind ck | 1.17 ps | 1.37 ps | 1.02 ps | schematic, `python3 -m benches.clkbuf --corner X` |
-| both clock buffers, power | 0.34 mW | 0.30 mW | 0.40 mW | schematic, `python3 -m benches.clkbuf --corner X` |
+| clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
+| ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
+| both clock buffers, power, same run | 0.24 mW | 0.22 mW | 0.29 mW | schematic, `python3 -m benches.clkbuf --corner X` |
 | aperture after the slicer clock edge, four phases | 17.4 to 18.8 ps | 23.2 ps | 12.9 to 14.3 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
 | slicer DAC largest step, range | 2.49 mV, +-267.7 mV | misses | range -179.0 to +185.4 mV, misses | schematic, `python3 -m benches.slicer --corner X` |
 | slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | | | schematic, `python3 -m benches.slicer --corner tt` |
@@ -69,6 +73,31 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
 | deserialiser power | 0.26 mW | | | schematic, `python3 -m benches.deser --corner tt` |
+
+The CTLE code sets the degeneration resistance from 340 ohm (code 0) to 4184 ohm (code 7) beside
+fixed 400 fF capacitors, so a higher code lowers the DC gain and D and gives more peaking. The code
+sweep runs the lane's own choice, the widest worst-case sub-eye on the pulse response through the
+channel into the slicer row, over all eight codes. Every corner's best code, at the locked corners
+and at four crossed ones, leaves at least one code on each side, so the training sweep finds a
+peak. The crossed corners take the locked slow and fast devices with the other passive spread, or
+with the other temperature (and 0.665 V for the hot fast devices).
+
+| corner | devices, vdd, temperature, rscale, cscale | best code | opening | D | output common mode | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | tt, 0.7 V, 25 C, 1.0, 1.0 | 3 | 155.1 mV | 163.7 mV | 0.447 V | 4.2 min |
+| ss | ss, 0.665 V, 125 C, 1.2, 1.1 | 2 | 161.3 mV | 183.6 mV | 0.429 V | 5.1 min |
+| ff | ff, 0.735 V, -40 C, 0.8, 0.9 | 4 | 125.3 mV | 127.2 mV | 0.465 V | 4.4 min |
+| ss_cold | ss, 0.665 V, -40 C, 1.2, 1.1 | 2 | 209.4 mV | 223.9 mV | 0.435 V | 5.0 min |
+| ff_hot_low | ff, 0.665 V, 125 C, 0.8, 0.9 | 5 | 100.7 mV | 106.0 mV | 0.425 V | 5.0 min |
+| ss_rc_low | ss, 0.665 V, 125 C, 0.8, 0.9 | 6 | 103.1 mV | 108.1 mV | 0.450 V | 4.6 min |
+| ff_rc_high | ff, 0.735 V, -40 C, 1.2, 1.1 | 1 | 198.4 mV | 218.0 mV | 0.454 V | 5.9 min |
+
+All figures are on the schematic, from `python3 -m benches.ctle --codes --corner X`. At ss_rc_low
+and ff_rc_high the next code is within 1 mV of the best one. D at the typical corner is 164 mV,
+above the planned 150 mV, and at the two cold corners with high passives it reaches 218 to 224 mV,
+which the threshold DAC's range must cover.
+
+![Sub-eye opening against CTLE code, schematic, tt, ss and ff](doc/ctle_codes.png)
 
 The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
 lane's own 0.236 pJ/bit. That sum comes from separate testbenches and stands in for no row.
@@ -100,4 +129,5 @@ above), about 30 minutes of wall time on 8 cores, and the interpolator bench 8 C
 three corners together. The unit tests take seconds. The whole of `.ci/run` took 124 CPU minutes
 and 38 minutes of wall time on a clean clone with 8 cores, measured with `/usr/bin/time`. Runs
 outside CI: the interpolator boundary run (`python3 -m benches.pi --boundaries --corner tt`) takes
-22 CPU minutes, and the clock buffer bench (`python3 -m benches.clkbuf --corner X`) under one.
+22 CPU minutes, the clock buffer bench (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU
+minutes a corner, and the CTLE code sweep (`python3 -m benches.ctle --codes --corner X`) about 5.
