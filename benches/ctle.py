@@ -269,7 +269,7 @@ def plot_sweeps(corners=PLOT_CORNERS, out=PLOT):
         best, openings, _ = read_sweep(RUNS / corner / "codes" / "codes.json")
         line, = axes.plot(list(CODES), [openings[code] for code in CODES], marker="o", label=f"{corner}, best {best}")
         axes.plot([best], [openings[best]], marker="o", markersize=11, fillstyle="none", color=line.get_color())
-    axes.set_xlabel("CTLE code")
+    axes.set_xlabel("CTLE code (80 fF a side a step)")
     axes.set_ylabel("worst-case sub-eye opening (mV)")
     axes.set_title("Sub-eye opening on the pulse response against CTLE code, schematic\n"
                    "(python3 -m benches.ctle --codes --corner X, then --plot)", fontsize=9)
