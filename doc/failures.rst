@@ -233,21 +233,73 @@ same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
 CTLE code at the end of its range
 ---------------------------------
 
-The first cut switched binary-weighted capacitors of 80 to 560 fF a side onto a fixed 720 ohm
-degeneration, and the lane's code choice took code 7, the end of the range, at the slow corner.
-Widening the capacitor range did not help. Exploratory pulse runs of the lane's front deck, with
-one capacitor of 240 fF to 3 pF a side in place of the code, showed the worst-case opening still
-growing at 880 fF at every corner but the fast one, and at the typical corner up to 1.6 pF, with
-D at 250 mV. A larger capacitor raises the mid-band gain, and with it D, faster than the residual
-ISI grows, so the opening has no peak in any sensible capacitor range. A resistor of 50 or 100 ohm
-in series with the capacitor bounded the gain and gave a peak, but at 124 mV against 146 mV at the
-typical corner, so it was not kept.
+The CTLE code switches binary-weighted capacitors of 80 to 560 fF a side from the sources to
+ground, beside a fixed 720 ohm degeneration, and the lane's code choice takes code 7, the end of
+the range, at the slow corner. The item is open after three attempts. Each attempt replaced the
+code by one switched capacitor a side and judged it by the lane's own measure, the worst-case
+sub-eye on the pulse response through the channel into the slicer row.
 
-The code now sets the degeneration resistance beside fixed 400 fF capacitors. A higher code
-lowers the DC gain and D while the capacitors hold the gain at high frequency, so ISI falls as D
-falls and the opening peaks inside the range. A first table of 330 to 1100 ohm put the best codes
-of the three locked corners at 4, 3 and 5, but the slow devices with low passives (rscale 0.8,
-cscale 0.9) still chose code 7, with the opening rising at 1100 ohm, and the fast devices hot at
-low supply chose code 6. The crossed corners move the zero by the whole spread of R times C, so
-the table now runs from 340 to 4184 ohm, with binary-weighted leg conductances that give finer
-steps at the low end. The runs are ``python3 -m benches.ctle --codes --corner X``.
+Wider capacitor range. Transient pulse runs with 240 fF to 3 pF a side on the fixed 720 ohm showed
+the opening still growing at 880 fF at every corner but the fast one, and at the typical corner up
+to 1.6 pF, with D at 250 mV. A larger capacitor raises the mid-band gain, and with it D, faster
+than the residual ISI grows.
+
+Series resistor. 50 or 100 ohm in series with each capacitor bounded the gain and gave a peak at
+the typical corner, but at 124 mV against 146 mV without it (transient pulse runs).
+
+Larger fixed resistor. With a degeneration R well above 2/gm, the DC gain falls to about 2 RL / R,
+and the stage lifts the band between the zero, 1/(pi R C), and the pole, near gm/(2 pi C). The
+resistor-code runs of the previous revision put the best zero at 0.7 to 1.5 GHz over the seven
+corners. With R = 1500 ohm a zero at 1.2 GHz needs 177 fF, and the pole then sits near 11 GHz, so
+the stage lifts 8 GHz by almost gm R / 2, about 19 dB against the channel's 16.7 dB, and
+over-equalises as the capacitor grows. Small-signal pulse responses of the stage (AC analysis of
+the same deck and an FFT) show the peak, but too low and not at every corner:
+
+=========  ============================================================================================
+R          result
+=========  ============================================================================================
+900 ohm    tt peaks at 250 fF with 129 mV. ss stays at 139 to 141 mV from 250 to 400 fF and then rises
+           again to 179 mV at 800 fF, and ss_rc_low still rises at 800 fF
+1200 ohm   tt peaks at 200 fF with 109 mV and D 114 mV
+1500 ohm   tt peaks at 150 to 200 fF with 92 mV and D 95 to 108 mV. ff_rc_high peaks at 150 fF, ff
+           at 200 to 300 fF and ss_rc_low at 400 to 600 fF, while ss peaks at 150 fF (109 mV) and
+           rises again to 122 mV at 600 fF
+3000 ohm   with 360 ohm loads at half the tail current, tt peaks at 75 fF with 92 mV, and ss rises
+           from 77 mV at 200 fF to 187 mV at 600 fF
+=========  ============================================================================================
+
+The small-signal responses lie within 3 mV of the transient at 720 ohm and 400 fF but overstate D
+at large capacitors. Transient pulse runs at 1500 ohm make the case stronger: ss gives 103.9 mV at
+150 fF and 134.0 mV at 600 fF, and tt 86.5 mV at 150 fF and 90.8 mV at 600 fF, so the opening
+rises again at the large capacitors there as well.
+
+Two things defeat a fixed resistor. The best capacitance spreads by three to four times over the
+seven corners, because the zero follows R times C (a spread of 1.83 between the two crossed passive
+corners) and the slow devices with low passives need the most lift. And from about twice
+its best capacitance the slow corner's opening rises again, because the pole falls below
+Nyquist, the stage then gives its full gm RL over the band, and the slow tail of the low zero lies
+beyond h(3), which the measure does not count. The slow corner with low passives needs its best
+capacitance where the slow corner is already rising again, so no range holds both with a code to
+spare. A resistor large enough to over-equalise also leaves a peak opening of 90 to 110 mV at the
+typical corner, against 146 mV with 720 ohm.
+
+The previous revision's code set the degeneration resistance (340 to 4184 ohm beside fixed
+400 fF), which bracketed all seven corners with a code to spare, at best openings of 155.1, 161.3
+and 125.3 mV at tt, ss and ff. It is not kept, because the specification makes the code a
+capacitor code, and the first cut stands again. Its code sweep (``python3 -m benches.ctle --codes
+--corner X``) gives:
+
+========== ========= ================================== =========== ============
+corner     best code openings, codes 0 to 7 (mV)         D at best   spare codes
+========== ========= ================================== =========== ============
+tt         5         32 49 79 112 136 146 144 145       157.8 mV    2
+ss         7         36 62 97 130 139 145 149 152       191.8 mV    0
+ff         6         28 36 54 77 101 124 130 127        138.4 mV    1
+ss_cold    7         43 77 126 165 172 170 172 176      236.1 mV    0
+ff_hot_low 7         27 34 48 64 82 98 109 114          126.4 mV    0
+ss_rc_low  7         32 39 51 64 78 92 104 113          130.7 mV    0
+ff_rc_high 4         30 58 109 152 155 152 152 154      181.0 mV    3
+========== ========= ================================== =========== ============
+
+Four of the seven corners take code 7, and at tt and ff_rc_high the openings above the best code
+stay within 3 mV of it, so the sweep finds no clear peak there either.
