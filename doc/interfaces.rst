@@ -54,8 +54,8 @@ termination tap ``vcm``     set by a decoupled divider in ``rx_term``, chosen fo
 CTLE output                 common mode 0.45 V typical, 0.40 to 0.50 V at the corners; outer level D
                             150 mV typical; loads are 12 slicer inputs and 48 um of wire
                             (0.2 fF/um times ``wire_scale``) on each side
-CTLE code                   ``code[2:0]`` binary. A higher code raises the degeneration resistance,
-                            which lowers the DC gain and so gives more peaking
+CTLE code                   ``code[2:0]`` binary. Each bit switches 80, 160 or 320 fF a side from the
+                            sources to ground, so a higher code lowers the zero and gives more peaking
 bench clocks                4 GHz CML, 0.7 V high and 0.4 V low, 20 ps edges, 100 ohm per line;
                             Q lags I by 62.5 ps
 interpolator output         CML, 0.25 to 0.35 V single-ended swing, common mode 0.50 to 0.60 V, into one

@@ -39,10 +39,9 @@ say anything of a low error rate, and ngspice's devices add no noise in a transi
 
 The codes come from block runs, which stand in for training until the logic and the model exist.
 The error slicers sit at code 0. The fast corner's decks run with a 2.0 ps largest time step and
-the others with 2.5 ps (Design failures, section Fast-corner time step). These lane runs used the
-first cut's CTLE, whose code switched degeneration capacitors and reached code 7, the end of its
-range, at the slow corner. The CTLE code now sets the degeneration resistance (below), and the
-lane has not been rerun since.
+the others with 2.5 ps (Design failures, section Fast-corner time step). The CTLE in these runs is
+the present one, whose code switches degeneration capacitors. Its best code at the slow corner is
+7, the end of the range, which is still open (below).
 
 ![Slicer input eye, schematic lane at the typical corner](doc/lane_eye_tt.png)
 
@@ -52,12 +51,12 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 |---|---|---|---|---|
 | channel insertion loss at 8 GHz, without and with pin capacitance | 16.00 / 16.68 dB | | | channel model, `python3 -m lane.channel` |
 | channel pulse against the FFT of S21, largest difference | 0.77 % of peak | | | channel model, `python3 -m lane.channel` |
-| CTLE best code on the pulse response, outer level D at it | 3, 163.7 mV | 2, 183.6 mV | 4, 127.2 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
-| CTLE worst-case sub-eye opening at the best code | 155.1 mV | 161.3 mV | 125.3 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
+| CTLE best code on the pulse response, outer level D at it | 5, 157.8 mV | 7, 191.8 mV | 6, 138.4 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
+| CTLE worst-case sub-eye opening at the best code | 145.6 mV | 152.3 mV | 129.9 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
 | CTLE output common mode, any code | 0.447 V | 0.429 V | 0.465 V | schematic, `python3 -m benches.ctle --codes --corner X` |
 | CTLE and termination tap power | 2.06 mW | 1.52 mW | 2.88 mW | schematic, `python3 -m benches.ctle --codes --corner X` |
-| CTLE DC gain and peaking at 8 GHz, codes 0 to 7 | -2.7 to -13.9 dB, 7.2 to 19.0 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 3 --skip-pulse` |
-| CTLE integrated output noise at the best code, 3 | 1.04 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 3 --skip-pulse` |
+| CTLE DC gain, and peaking at 8 GHz for codes 0 to 7 | -6.3 dB, 0 to 11.1 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
+| CTLE integrated output noise at the best code, 5 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
 | interpolator largest step | 5.94 ps | 5.55 ps | 5.55 ps | schematic, bench `pi` |
 | interpolator INL, best-fit line | 3.60 ps | 3.14 ps | 5.39 ps | schematic, bench `pi` |
@@ -74,28 +73,30 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
 | deserialiser power | 0.26 mW | | | schematic, `python3 -m benches.deser --corner tt` |
 
-The CTLE code sets the degeneration resistance from 340 ohm (code 0) to 4184 ohm (code 7) beside
-fixed 400 fF capacitors, so a higher code lowers the DC gain and D and gives more peaking. The code
-sweep runs the lane's own choice, the widest worst-case sub-eye on the pulse response through the
-channel into the slicer row, over all eight codes. Every corner's best code, at the locked corners
-and at four crossed ones, leaves at least one code on each side, so the training sweep finds a
-peak. The crossed corners take the locked slow and fast devices with the other passive spread, or
-with the other temperature (and 0.665 V for the hot fast devices).
+The CTLE code switches binary-weighted capacitors of 80 fF a step (0 to 560 fF a side) from the
+sources to ground, beside a fixed 720 ohm degeneration, so a higher code lowers the zero and gives
+more peaking and more mid-band gain. The code sweep runs the lane's own choice, the widest
+worst-case sub-eye on the pulse response through the channel into the slicer row, over all eight
+codes, at the locked corners and at four crossed ones. The crossed corners take the locked slow and
+fast devices with the other passive spread, or with the other temperature (and 0.665 V for the hot
+fast devices).
 
 | corner | devices, vdd, temperature, rscale, cscale | best code | opening | D | output common mode | ngspice CPU |
 |---|---|---|---|---|---|---|
-| tt | tt, 0.7 V, 25 C, 1.0, 1.0 | 3 | 155.1 mV | 163.7 mV | 0.447 V | 4.2 min |
-| ss | ss, 0.665 V, 125 C, 1.2, 1.1 | 2 | 161.3 mV | 183.6 mV | 0.429 V | 5.1 min |
-| ff | ff, 0.735 V, -40 C, 0.8, 0.9 | 4 | 125.3 mV | 127.2 mV | 0.465 V | 4.4 min |
-| ss_cold | ss, 0.665 V, -40 C, 1.2, 1.1 | 2 | 209.4 mV | 223.9 mV | 0.435 V | 5.0 min |
-| ff_hot_low | ff, 0.665 V, 125 C, 0.8, 0.9 | 5 | 100.7 mV | 106.0 mV | 0.425 V | 5.0 min |
-| ss_rc_low | ss, 0.665 V, 125 C, 0.8, 0.9 | 6 | 103.1 mV | 108.1 mV | 0.450 V | 4.6 min |
-| ff_rc_high | ff, 0.735 V, -40 C, 1.2, 1.1 | 1 | 198.4 mV | 218.0 mV | 0.454 V | 5.9 min |
+| tt | tt, 0.7 V, 25 C, 1.0, 1.0 | 5 | 145.6 mV | 157.8 mV | 0.447 V | 4.0 min |
+| ss | ss, 0.665 V, 125 C, 1.2, 1.1 | 7 | 152.3 mV | 191.8 mV | 0.429 V | 4.2 min |
+| ff | ff, 0.735 V, -40 C, 0.8, 0.9 | 6 | 129.9 mV | 138.4 mV | 0.465 V | 4.7 min |
+| ss_cold | ss, 0.665 V, -40 C, 1.2, 1.1 | 7 | 175.5 mV | 236.1 mV | 0.435 V | 3.8 min |
+| ff_hot_low | ff, 0.665 V, 125 C, 0.8, 0.9 | 7 | 113.8 mV | 126.4 mV | 0.425 V | 5.0 min |
+| ss_rc_low | ss, 0.665 V, 125 C, 0.8, 0.9 | 7 | 113.1 mV | 130.7 mV | 0.450 V | 3.5 min |
+| ff_rc_high | ff, 0.735 V, -40 C, 1.2, 1.1 | 4 | 155.3 mV | 181.0 mV | 0.454 V | 4.4 min |
 
-All figures are on the schematic, from `python3 -m benches.ctle --codes --corner X`. At ss_rc_low
-and ff_rc_high the next code is within 1 mV of the best one. D at the typical corner is 164 mV,
-above the planned 150 mV, and at the two cold corners with high passives it reaches 218 to 224 mV,
-which the threshold DAC's range must cover.
+All figures are on the schematic, from `python3 -m benches.ctle --codes --corner X`. Four corners
+take code 7, the end of the range, so the code does not yet bracket every corner with a code to
+spare. A wider capacitor range, a resistor in series with the capacitors and a larger fixed
+degeneration were tried, and none gave a capacitor code that does (Design failures, section CTLE
+code at the end of its range). D reaches 236 mV at ss_cold, which the threshold DAC's range must
+cover.
 
 ![Sub-eye opening against CTLE code, schematic, tt, ss and ff](doc/ctle_codes.png)
 
