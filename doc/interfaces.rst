@@ -34,12 +34,13 @@ rx_ctle       1      inp inn outp outn code[2] code[1] code[0] ibias en vdd vss
 rx_pi         2      ckip ckin ckqp ckqn quad[1] quad[0] therm[15] .. therm[0] outp outn ibias en vdd vss
 rx_clkbuf     2      inp inn ck ckb ck_aon en vdd vss
 rx_slicer     12     inp inn clk thr[7] .. thr[0] ibias en q qb vdd vss
-rx_deser      1      hi[3:0] lo[3:0] err[3:0] ck_aon en hi_w[15:0] lo_w[15:0] err_w[15:0] clk_1g vdd vss
+rx_deser      1      hi[3:0] lo[3:0] err[3:0] ck_aon hi_w[15:0] lo_w[15:0] err_w[15:0] clk_1g vdd vss
 rx_bias       1      iref ctle_ib pi_ib[1:0] dac_ib[11:0] vdd vss
 ============  =====  ==============================================================================
 
 Buses are written most significant bit first. ``rx_slicer`` has an ``ibias`` pin for its
-threshold DAC reference, which ``rx_bias`` feeds from ``dac_ib``.
+threshold DAC reference, which ``rx_bias`` feeds from ``dac_ib``. ``rx_deser`` has no enable and
+runs whenever ``ck_aon`` runs.
 
 The ``dac_ib`` lines are not copies of the bench reference. ``rx_bias`` holds a quarter-size replica
 of one slicer input device and its tail switch, twice, with the gates 110 mV above and below
@@ -60,7 +61,8 @@ termination tap ``vcm``     set by a decoupled divider in ``rx_term``, chosen fo
 CTLE output                 common mode 0.45 V typical, 0.40 to 0.50 V at the corners; outer level D
                             150 mV typical; loads are 12 slicer inputs and 48 um of wire
                             (0.2 fF/um times ``wire_scale``) on each side
-CTLE code                   ``code[2:0]`` binary, a higher code gives more peaking
+CTLE code                   ``code[2:0]`` binary. Each bit switches 80, 160 or 320 fF a side from the
+                            sources to ground, so a higher code lowers the zero and gives more peaking
 bench clocks                4 GHz CML, 0.7 V high and 0.4 V low, 20 ps edges, 100 ohm per line;
                             Q lags I by 62.5 ps
 interpolator output         CML, 0.25 to 0.35 V single-ended swing, common mode 0.50 to 0.60 V, into one

@@ -84,7 +84,7 @@ T {minimum inverter} -630 390 0 0 0.15 0.15 {}
 C {cap.sym} 800 -200 0 0 {name=C10 value=80f}
 C {lab_pin.sym} 800 -230 0 0 {name=l43 lab=sp}
 C {lab_pin.sym} 800 -170 0 0 {name=l44 lab=cp0}
-T {peaking, 1 units of 80 fF} 870 -210 0 0 0.15 0.15 {}
+T {peaking, one unit of 80 fF} 870 -210 0 0 0.15 0.15 {}
 C {nfet.sym} 780 -110 0 0 {name=N10 model=nmos_lvt l=20n nfin=9 nf=6}
 C {lab_pin.sym} 800 -140 0 1 {name=l45 lab=cp0}
 C {lab_pin.sym} 760 -110 0 0 {name=l46 lab=code[0]}
@@ -94,7 +94,7 @@ T {switch, ron near 100 ohm a unit, 8 ps with c} 850 -120 0 0 0.15 0.15 {}
 C {cap.sym} 800 200 0 0 {name=C11 value=80f}
 C {lab_pin.sym} 800 170 0 0 {name=l49 lab=sn}
 C {lab_pin.sym} 800 230 0 0 {name=l50 lab=cn0}
-T {peaking, 1 units of 80 fF} 870 190 0 0 0.15 0.15 {}
+T {peaking, one unit of 80 fF} 870 190 0 0 0.15 0.15 {}
 C {nfet.sym} 780 290 0 0 {name=N11 model=nmos_lvt l=20n nfin=9 nf=6}
 C {lab_pin.sym} 800 260 0 1 {name=l51 lab=cn0}
 C {lab_pin.sym} 760 290 0 0 {name=l52 lab=code[0]}
