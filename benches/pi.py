@@ -30,6 +30,13 @@ BOUNDARY_STEPS = 4
 BOUNDARY_LEAD = 3e-9
 BOUNDARY_HOLD = 1e-9
 BOUNDARY_CHECK = 1.5e-9
+RESET_FROM = 32
+RESET_LEAD = 3e-9
+RESET_AFTER = 6e-9
+RESET_CONFIRM = 3
+TABLE_CODES = 17
+# 0.5 ps of the 250 ps period
+SYMMETRY = 0.002
 
 
 class MeasurementError(ValueError):
@@ -164,6 +171,53 @@ def edge_faults(time, wave, level, period, start, tolerance):
     extra = int(np.sum(spacing < period - tolerance))
     missing = int(np.sum(np.where(spacing > period + tolerance, np.round(spacing / period) - 1, 0)))
     return extra, missing, float(np.min(spacing)), float(np.max(spacing))
+
+
+def reset_deck(corner):
+    """Code RESET_FROM, then code 0 on every control line at once, as reset loads it, with the deserialiser on ck_aon."""
+    vdd = spice.corner(corner)["vdd"]
+    stop = RESET_LEAD + RESET_AFTER
+    lines = [f"* rx_pi jump from code {RESET_FROM} to 0", *fixture(corner, deser=True),
+             *code_sources([RESET_FROM, 0], vdd, [0.0, RESET_LEAD]),
+             *decks.power_up(spice.cells(["rx_deser"]), vdd, top="", latches=False)]
+    lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
+    lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
+    lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
+    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
+              "wrdata reset.txt v(ck_aon) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edges_until_regular(time, wave, level, period, jump, tolerance, confirm=RESET_CONFIRM):
+    """Rising edges after a jump up to the last one whose spacing from the edge before is irregular.
+
+    A spacing is regular within tolerance of period. Returns that count, 0 where every spacing
+    after the jump is regular, and the time from the jump to the last irregular edge. At least
+    confirm regular spacings must follow, or the record is too short to tell and this fails.
+    """
+    edges = crossings(time, np.asarray(wave, float) - level)
+    before = edges[edges < jump]
+    after = edges[edges >= jump]
+    if before.size < 2:
+        raise MeasurementError("fewer than two rising edges before the jump")
+    spacing = np.diff(np.concatenate([before[-1:], after]))
+    if np.any(np.abs(np.diff(before[-3:]) - period) > tolerance):
+        raise MeasurementError("the clock is not regular before the jump")
+    irregular = np.flatnonzero(np.abs(spacing - period) > tolerance)
+    count = int(irregular[-1]) + 1 if irregular.size else 0
+    if spacing.size - count < confirm:
+        raise MeasurementError(f"only {spacing.size - count} regular spacings follow the last irregular edge, {confirm} needed")
+    return count, float(after[count - 1] - jump) if count else 0.0
+
+
+def reset_jump(corner, folder=None):
+    """clk_1g edges after a jump from code RESET_FROM to 0 until they are regular, and the time that takes."""
+    folder = folder_for(corner, folder)
+    vdd = spice.corner(corner)["vdd"]
+    spice.run(reset_deck(corner), folder, "reset")
+    waves = spice.read_wrdata(folder / "reset.txt", ["aon", "div"])
+    time = waves["div"][0]
+    return edges_until_regular(time, waves["div"][1], vdd / 2, 4 * PERIOD, RESET_LEAD, 0.2 * PERIOD)
 
 
 def boundaries(corner, folder=None):
@@ -304,10 +358,50 @@ def sweep(corner, folder=None, codes=None):
     return {code: found[index] for index, code in enumerate(codes)}
 
 
+def edge_delays(time, out, ref, window, period=PERIOD):
+    """Rising and falling output crossings after the rising reference crossing, each in [0, period)."""
+    return delay(time, out, ref, window, period), delay(time, -np.asarray(out, float), ref, window, period)
+
+
+def full_table(rising, falling, period):
+    """The delays of all 64 codes from the rising and falling delays of codes 0 to 16.
+
+    With both inputs inverted the interpolator's output inverts, so code c + 32 rises where code c
+    falls. With I and Q swapped, and Q a quarter period behind I, code c + 16 comes a quarter period
+    after code c. Code 16 is measured as well and must sit a quarter period after code 0 on both
+    edges within SYMMETRY of a period. Returns the delays unwrapped from code 0, in the unit of the inputs.
+    """
+    rising, falling = np.asarray(rising, float), np.asarray(falling, float)
+    if rising.shape != (TABLE_CODES,) or falling.shape != (TABLE_CODES,):
+        raise MeasurementError(f"expected {TABLE_CODES} rising and falling delays, got {rising.size} and {falling.size}")
+    if not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+        raise MeasurementError("a delay is not finite")
+    quarter = period / 4
+    for name, found in (("rising", rising), ("falling", falling)):
+        error = (found[16] - found[0] - quarter + period / 2) % period - period / 2
+        if abs(error) > SYMMETRY * period:
+            raise MeasurementError(f"code 16 {name} edge lies {error:.3g} off a quarter period after code 0")
+    table = np.concatenate([rising[:16], rising[:16] + quarter, falling[:16], falling[:16] + quarter])
+    return unwrap(table % period, period)
+
+
 def code_delays(corner, folder=None):
-    """Output delay after the I input crossing at each of the 64 codes in ps, unwrapped from code 0."""
-    found = sweep(corner, folder)
-    return list(unwrap([found[code][0] * 1e12 for code in range(CODES)], PERIOD * 1e12))
+    """Output delay after the I input crossing at each of the 64 codes in ps, unwrapped from code 0.
+
+    One transient steps through codes 0 to 16 and times both output edges of each, and the other
+    codes follow from the interpolator's symmetry (full_table). At the typical corner the table
+    lies within 0.31 ps of the full sweep's, in a fifth of the time.
+    """
+    codes = list(range(TABLE_CODES))
+    folder = folder_for(corner, folder)
+    spice.run(sweep_deck(corner, codes), folder, "table")
+    waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
+    time, out = waves["out"]
+    ref = waves["ref"][1]
+    starts = schedule(codes)
+    ends = starts[1:] + [starts[-1] + HOLD]
+    edges = [edge_delays(time, out, ref, (end - PERIOD, end)) for end in ends]
+    return list(full_table([one[0] * 1e12 for one in edges], [one[1] * 1e12 for one in edges], PERIOD * 1e12))
 
 
 def input_capacitance(corner, folder=None):
@@ -326,7 +420,15 @@ def main():
     parser.add_argument("--inputs", action="store_true", help="also print the clock input capacitance")
     parser.add_argument("--boundaries", action="store_true",
                         help="step across the quadrant boundaries and the wrap and check ck_aon and clk_1g")
+    parser.add_argument("--reset-jump", action="store_true",
+                        help=f"jump from code {RESET_FROM} to 0 at once, as reset does, and count clk_1g edges until they are regular")
     args = parser.parse_args()
+
+    if args.reset_jump:
+        count, settle = reset_jump(args.corner, args.folder)
+        print(f"reset_irregular_edges = {count}")
+        print(f"reset_regular_after_ns = {settle * 1e9:.3f}")
+        return 0
 
     if args.boundaries:
         found = boundaries(args.corner, args.folder)

@@ -1,33 +1,91 @@
 import argparse
+import json
 import sys
+from pathlib import Path
 
-from lane import measure, run, spice
+from lane import decks, measure, run, spice
 
 FIGURES = (("bit_errors", "bits", "{:.0f}"), ("bits_compared", "bits", "{:.0f}"), ("subeye_height_mv", "mV", "{:.1f}"),
            ("subeye_width_ui", "UI", "{:.3f}"), ("energy_pj_per_bit", "pJ/bit", "{:.3f}"))
 
 
+def phase_codes(values, name):
+    """One threshold code for every phase, or four, as 8-bit sign-magnitude values."""
+    if len(values) not in (1, 4):
+        raise ValueError(f"--{name} takes one code or four, got {len(values)}")
+    if any(not 0 <= value <= 0xFF for value in values):
+        raise ValueError(f"--{name} codes are 8-bit sign-magnitude values, 0 to 255")
+    return list(values) * (4 // len(values))
+
+
+def given_codes(args):
+    """The codes of the deck action, from the command line or a codes file."""
+    if args.codes:
+        record = json.loads(Path(args.codes).read_text())
+        record = record.get("codes", record)
+        try:
+            ctle, pi = record["ctle_code"], record["pi_code"]
+            thresholds = {kind: record[f"thr_{kind}"] for kind in decks.TYPES}
+        except KeyError as missing:
+            raise ValueError(f"{args.codes}: no {missing.args[0]}") from None
+    else:
+        if None in (args.ctle, args.pi, args.hi, args.lo, args.err):
+            raise ValueError("the deck action needs --ctle, --pi, --hi, --lo and --err, or --codes")
+        ctle, pi = args.ctle, args.pi
+        thresholds = {"hi": args.hi, "lo": args.lo, "err": args.err}
+    if not (isinstance(ctle, int) and 0 <= ctle < 8 and isinstance(pi, int) and 0 <= pi < 64):
+        raise ValueError(f"CTLE code {ctle!r} must be 0 to 7 and interpolator code {pi!r} 0 to 63")
+    return decks.Codes(ctle, pi, {kind: phase_codes(values if isinstance(values, list) else [values], kind)
+                                  for kind, values in thresholds.items()})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lane")
-    parser.add_argument("action", choices=["run"])
+    parser.add_argument("action", choices=["run", "blocks", "deck"],
+                        help="run: block runs, then the whole deck on the codes they choose; blocks: the block runs "
+                             "alone; deck: the whole deck on given codes, timed by the corner's last block runs")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--table", action="store_true", help="also print a table of the figures")
+    parser.add_argument("--ctle", type=int, help="deck: CTLE code")
+    parser.add_argument("--pi", type=int, help="deck: I interpolator code (Q runs 16 codes on)")
+    for kind in decks.TYPES:
+        parser.add_argument(f"--{kind}", type=int, nargs="+", help=f"deck: {kind} threshold code, one for all phases or four")
+    parser.add_argument("--codes", help="deck: a JSON file with ctle_code, pi_code, thr_hi, thr_lo and thr_err, "
+                                        "such as the lane.json of a run")
     args = parser.parse_args(argv)
     corner = args.corner or spice.corner_name()
+    folder = run.folder_for(corner)
 
     try:
-        results, log = run.run(corner)
-    except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as error:
+        if args.action == "blocks":
+            blocks = run.block_runs(corner, folder)
+            codes, _ = run.choose_codes(blocks)
+            print(f"note: block runs at corner {corner} in {folder / 'blocks.json'}, "
+                  f"ngspice CPU time {blocks['cpu_s'] / 60:.1f} min")
+            print(f"note: codes they choose: {json.dumps(codes.describe())}")
+            return 0
+        if args.action == "deck":
+            codes = given_codes(args)
+            if not (folder / "blocks.json").exists():
+                print(f"note: no block runs in {folder} yet, running them first")
+                run.block_runs(corner, folder)
+            results, log = run.lane_deck(corner, codes, folder)
+            cpu_note = f"{log['cpu_s'] / 60:.1f} min in the whole deck"
+            chosen = "given"
+        else:
+            results, log = run.run(corner)
+            cpu = log["cpu_s"]
+            cpu_note = f"{cpu['block_runs'] / 60:.1f} min in block runs and {cpu['whole_deck'] / 60:.1f} min in the whole deck"
+            chosen = "chosen by block runs"
+    except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError, OSError) as error:
         print(f"lane failed at corner {corner}: {error}", file=sys.stderr)
         return 1
 
     for name, _, form in FIGURES:
         print(f"{name} = {form.format(results[name])}")
     print(f"note: schematic lane at corner {corner}, {log['symbols_simulated']} symbols simulated, "
-          f"codes {log['codes']['ctle_code']} (ctle) and {log['codes']['pi_code']} (pi) chosen by block runs")
-    cpu = log["cpu_s"]
-    print(f"note: ngspice CPU time {cpu['block_runs'] / 60:.1f} min in block runs and "
-          f"{cpu['whole_deck'] / 60:.1f} min in the whole deck")
+          f"codes {log['codes']['ctle_code']} (ctle) and {log['codes']['pi_code']} (pi) {chosen}")
+    print(f"note: ngspice CPU time {cpu_note}")
     if args.table:
         print(f"\n| figure (schematic, corner {corner}) | value | unit |\n|---|---|---|")
         for name, unit, form in FIGURES:

@@ -188,18 +188,38 @@ def read_waves(folder, count):
     return data
 
 
-def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse"):
+def line_delay(text=None):
+    """The bulk delay of the channel's ideal line, in seconds."""
+    text = CHANNEL.read_text() if text is None else text
+    found = re.findall(r"(?im)^t\S*\s.*\btd\s*=\s*([0-9.eE+-]+)", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{CHANNEL.name}: {len(found)} ideal delay lines, expected one")
+    return float(found[0])
+
+
+def channel_text(delay=None):
+    """The channel's subcircuits, with the ideal line's delay set to delay where given."""
+    text = CHANNEL.read_text()
+    if delay is None:
+        return text
+    line_delay(text)
+    return re.sub(r"(?im)^(t\S*\s.*\btd\s*=\s*)[0-9.eE+-]+", lambda match: f"{match[1]}{delay:.6e}", text)
+
+
+def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse", delay=None):
     """Channel, termination, CTLE and bias with the idle slicer row as the CTLE's load.
 
     The clock path and deserialiser are left out because they hold still while the slicers are
-    idle and would only slow the run. The wiring and wire loads are those of rx_slice.
+    idle and would only slow the run. The wiring and wire loads are those of rx_slice. With
+    delay, the channel's ideal line is that long instead of its own length.
     """
     code = bus_levels("code", ctle_code, 3)
     code_nodes = " ".join(SUPPLY if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
     dac = " ".join(f"dac_ib[{k}]" for k in range(11, -1, -1))
     slicers = [f"xslicer{k} outp outn 0 0 0 0 0 0 0 0 0 dac_ib[{k}] 0 q{k} qb{k} {SUPPLY} 0 rx_slicer" for k in range(12)]
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
-            spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"]).rstrip(), f".include {CHANNEL}",
+            spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"]).rstrip(),
+            f".include {CHANNEL}" if delay is None else channel_text(delay).rstrip(),
             f"vsupply {SUPPLY} 0 {{vdd}}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *transmitter(source_text, True),
             f"xterm padp padn vcm {SUPPLY} 0 rx_term",

@@ -6,6 +6,7 @@ phase 0 where h(1) = h(0), and thresholds at +D/2, -D/2 and the middle level.
 """
 import json
 import os
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,26 +18,40 @@ from lane import decks, measure, prbs, spice
 UI = decks.UI
 PERIOD = decks.PERIOD
 CTLE_CODES = range(8)
-# the data thresholds sit near +-D/2, well inside codes +-64, and a 0.3 V span in three
-# stages brackets each threshold within about 1 mV
+# The data thresholds sit near +-D/2, well inside codes +-64. The first cut's DAC steps run from
+# 1.4 mV a code (fast corner) to 3.0 mV (slow), so a first stage between 1.2 and 3.8 mV a code,
+# 30 mV either side, and a second stage bracket each threshold within about 2 mV.
 THRESHOLD_CODES = (-64, -32, 0, 32, 64)
+THRESHOLD_PRIOR = (1.2e-3, 3.8e-3)
+THRESHOLD_OFFSET = 0.03
 THRESHOLD_SPAN = (-0.3, 0.3)
-THRESHOLD_STAGES = 3
-PULSE_AT = 0.3e-9
-PULSE_STOP = 2.4e-9
-PREAMBLE = 48
-PRBS_BITS = 2 * 127 + 48 + 16
+THRESHOLD_STAGES = 2
+PULSE_AT = 0.05e-9
+# The pulse runs shorten the channel's ideal line to PULSE_LINE and add the cut back to their time
+# base. Reflections that cross the line twice come 2 x PULSE_LINE later than in the whole channel,
+# after the record ends, so the record is the whole channel's shifted in time.
+PULSE_LINE = 0.2e-9
+PULSE_SPAN = 0.45e-9
 TX_START = 0.3e-9
 CHAIN_CODE = 0
-CHAIN_SETTLED = 8
-CHAIN_CYCLES = (2, 3, 4, 5)
-CHAIN_BRACKET = (0.0, 48e-12)
-CHAIN_STEPS = 5
+CHAIN_FIRST = 1
+# phase 0 caught the zero crossing 103 ps after the bench clock edge at the typical corner
+CHAIN_GUESS = 103e-12
+APERTURE_GUESS = 18e-12
+COARSE_SPAN = 48e-12
+COARSE_TRIALS = 5
+COARSE_RETRIES = 2
+FINE_TRIALS = 7
 CHAIN_SWING = 0.3
 CHAIN_EDGE = 25e-12
-SETTLE_WORDS = 2
-
-
+CHAIN_READ = PERIOD / 2
+CHAIN_TAIL = PERIOD / 2 + 50e-12
+PREAMBLE = 16
+COMPARED_BITS = 2 * 127
+LANE_TAIL = 40
+SETTLE_WORDS = 1
+EYE_SKIP = 8
+ENERGY_SKIP = 32
 def folder_for(corner):
     given = os.environ.get("SIGNOFF_DIR")
     return Path(given) if given else spice.ROOT / "build" / "run" / "lane" / corner
@@ -53,6 +68,7 @@ def cpu_seconds():
 
 
 def jobs():
+    """ngspice runs at once, from LANE_JOBS."""
     return max(1, int(os.environ.get("LANE_JOBS", "2")))
 
 
@@ -66,26 +82,74 @@ def simulate(deck, folder):
         return spice.run(deck.replace(".option klu\n", ""), folder)
 
 
-# ctle code
+# ctle pulses
 
 def ctle_pulse(corner, code, folder):
+    """The response to one +1 symbol about zero at the slicer input in mV, on the whole channel's time base."""
+    line = min(PULSE_LINE, decks.line_delay())
+    cut = decks.line_delay() - line
     source = prbs.pulse_text(t0=PULSE_AT)
-    deck = decks.front_deck(corner, code, source, PULSE_STOP, ["v(outp)", "v(outn)"],
-                            title=f"channel and ctle pulse, code {code}")
+    deck = decks.front_deck(corner, code, source, PULSE_AT + line + PULSE_SPAN, ["v(outp)", "v(outn)"],
+                            title=f"channel and ctle pulse, code {code}", delay=line)
     run_folder = Path(folder) / f"pulse{code}"
     simulate(deck, run_folder)
     data = decks.read_waves(run_folder, 2)
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
 
-    # the bench pulse swings from -A to +A, twice the response to one +1 symbol about zero
-    return t, (v - np.interp(PULSE_AT, t, v)) / 2
+    # the record starts at the operating point, and the bench pulse swings from -A to +A, twice
+    # the response to one +1 symbol about zero
+    return t + cut, (v - v[0]) / 2
 
 
-def choose_ctle(corner, folder):
-    with ThreadPoolExecutor(jobs()) as pool:
-        pulses = dict(zip(CTLE_CODES, pool.map(lambda code: ctle_pulse(corner, code, folder), CTLE_CODES)))
-    code, figures = measure.choose_ctle_code(pulses, UI)
-    return code, figures, pulses
+# threshold dac
+
+def dac_window(code):
+    """The span in volts in which the threshold of a code is first looked for."""
+    low, high = THRESHOLD_PRIOR
+    ends = sorted((code * low, code * high))
+    return ends[0] - THRESHOLD_OFFSET, ends[1] + THRESHOLD_OFFSET
+
+
+def dac_table(corner, folder):
+    """Input-referred thresholds in mV at THRESHOLD_CODES, by a staircase search narrowed over a few runs.
+
+    The stages are those of benches.slicer.search on its deck, but each stage runs at the lane's
+    largest step instead of 1 ps, and the first looks only where THRESHOLD_PRIOR puts each
+    threshold. Where one lies outside its window, the search starts again over THRESHOLD_SPAN
+    with one stage more.
+    """
+    from benches import slicer
+    vdd = vdd_of(corner)
+    step = f"tran {decks.largest_step(corner) * 1e12:g}p "
+    windows = {code: dac_window(code) for code in THRESHOLD_CODES}
+    stages, stage, runs = THRESHOLD_STAGES, 0, 0
+    while stage < stages:
+        rows = []
+        for code in THRESHOLD_CODES:
+            levels = np.linspace(*windows[code], slicer.SEARCH_LEVELS)
+            rows.append((code, np.concatenate([[levels[0]] * slicer.SETTLE_CYCLES, levels])))
+        deck, count = re.subn(r"(?m)^tran \S+ ", step, slicer.deck(corner, rows, slicer.SETTLE_CYCLES + slicer.SEARCH_LEVELS + 1))
+        if count != 1:
+            raise spice.SimulationError(f"the slicer deck has {count} tran lines, expected one")
+        spice.run(deck, folder, f"search{runs}")
+        runs += 1
+        waves = spice.read_wrdata(Path(folder) / "waves.txt", [f"q{k}" for k in range(len(rows))])
+        outside = []
+        for k, (code, levels) in enumerate(rows):
+            t, q = waves[f"q{k}"]
+            bits = slicer.decisions(t, q, slicer.edges(len(levels)), vdd)[slicer.SETTLE_CYCLES:]
+            if stage == 0 and windows[code] != THRESHOLD_SPAN and (bits.all() or not bits.any()):
+                outside.append(code)
+                continue
+            low, high = slicer.bracket(levels[slicer.SETTLE_CYCLES:], bits)
+            margin = 0.2 * (high - low)
+            windows[code] = (low - margin, high + margin)
+        if outside:
+            windows = {code: THRESHOLD_SPAN for code in THRESHOLD_CODES}
+            stages, stage = THRESHOLD_STAGES + 1, 0
+            continue
+        stage += 1
+    return {code: float(1e3 * sum(windows[code]) / 2) for code in THRESHOLD_CODES}
 
 
 # clock chain timing
@@ -104,9 +168,8 @@ CHAIN_SAVES = ["v(outp)", "v(outn)", "v(ck_i)", "v(ck_q)", "v(ckb_i)", "v(ckb_q)
                "v(err_0)", "v(err_1)", "v(err_2)", "v(err_3)"]
 
 
-def chain_run(corner, toggles, folder, name, cycles):
+def chain_run(corner, toggles, folder, name, stop):
     codes = decks.Codes(0, CHAIN_CODE, {kind: [0] * 4 for kind in decks.TYPES})
-    stop = decks.clock_rise(cycles)
     deck = decks.chain_deck(corner, codes, chain_points(toggles), stop, CHAIN_SAVES)
     run_folder = Path(folder) / name
     simulate(deck, run_folder)
@@ -140,42 +203,124 @@ def edge_in_cycle(edges, cycle):
     return after[0]
 
 
+def vernier_toggles(targets):
+    """Toggle times, one a UI, from the crossing targets of each phase in each cycle.
+
+    targets maps a phase to its target times, one for each trial cycle. Returns the toggles in time
+    order, each with its phase and the level it sets (1 for the p side high).
+    """
+    toggles = sorted((time, phase) for phase, times in targets.items() for time in times)
+    times = np.array([time for time, _ in toggles])
+    if times.size and np.any(np.diff(times) < CHAIN_EDGE):
+        raise measure.MeasurementError("two vernier toggles lie closer than one edge")
+    return [(time, phase, (index + 1) % 2) for index, (time, phase) in enumerate(toggles)]
+
+
+def vernier_trials(t, v, clocks, decisions, toggles, path_delay, apertures, vdd):
+    """For each toggle: its phase, the clock edge it is timed from, its crossing after that edge, and whether it was caught.
+
+    The edge is the phase's clock edge nearest the crossing less the phase's guessed aperture. The
+    error slicer's decision CHAIN_READ after the edge tells whether the crossing came early enough
+    for the new level.
+    """
+    edges = clock_edges(t, clocks, vdd)
+    found = []
+    for time, phase, level in toggles:
+        crossing = zero_crossing(t, v, time + path_delay)
+        own = edges[phase]
+        if own.size == 0:
+            raise measure.MeasurementError(f"phase {phase} has no clock edge")
+        near = own[np.argmin(np.abs(own - (crossing - apertures[phase])))]
+        if abs(crossing - apertures[phase] - near) > PERIOD / 4:
+            raise measure.MeasurementError(f"phase {phase} has no clock edge near the crossing at {crossing:.4g} s")
+        if near + CHAIN_READ > t[-1]:
+            raise measure.MeasurementError(f"the record ends before phase {phase} decides on the crossing at {crossing:.4g} s")
+        decided = int(np.interp(near + CHAIN_READ, t, decisions[:, phase]) > vdd / 2)
+        found.append((phase, near, crossing - near, decided == level))
+    return found
+
+
+def aperture_bracket(offsets, caught):
+    """The aperture of one phase, between the latest caught crossing and the earliest missed one.
+
+    offsets are crossing times after the phase's clock edge, and caught tells for each whether the
+    decision after that edge took the new level. Returns (low, high).
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    caught = np.asarray(caught)
+    if offsets.ndim != 1 or offsets.size == 0 or offsets.shape != caught.shape or not np.all(np.isfinite(offsets)):
+        raise measure.MeasurementError("aperture trials need one finite offset and one decision each")
+    if caught.dtype != bool:
+        raise measure.MeasurementError("aperture decisions must be true or false")
+    if caught.all() or not caught.any():
+        side = "after" if caught.all() else "before"
+        raise measure.MeasurementError(f"the aperture lies {side} every trial")
+    low, high = offsets[caught].max(), offsets[~caught].min()
+    if low >= high:
+        raise measure.MeasurementError(f"a crossing {low * 1e12:.2f} ps after the edge was caught and one at {high * 1e12:.2f} ps was missed")
+    return low, high
+
+
+def trial_stop(targets):
+    last = max(max(times) for times in targets.values())
+    return last + CHAIN_TAIL
+
+
+def phase_trials(trials, phase):
+    return [trial[2] for trial in trials if trial[0] == phase], [trial[3] for trial in trials if trial[0] == phase]
+
+
 def aperture(corner, folder):
     """Each phase's sampling instant, as the time at which the slicer input's zero crossing is caught.
 
-    A first run finds the settled slicer clock edges and the path from the bench source to the
-    slicer input. Then a data step is placed near each phase's own clock edge, in its own cycle,
-    and moved by bisection until the error slicer's decision flips. Returns the instants after
-    the bench clock's rising edge, the aperture offsets after each slicer clock edge, and the
-    final brackets.
+    The slicer input toggles once a UI, near the sampling edge of the phase that owns the UI, and
+    the toggles move from cycle to cycle, so one run tries each phase at several offsets. A coarse
+    run around CHAIN_GUESS finds the clock edges, the path from the bench source to the slicer
+    input and a bracket for each phase, and a fine run on the same edges splits each bracket.
+    Returns the instants after the bench clock's rising edge, the aperture offsets after each
+    slicer clock edge, and the final brackets.
     """
     vdd = vdd_of(corner)
-    probe = decks.clock_rise(CHAIN_SETTLED) + UI / 2
-    t, v, clocks, _ = chain_run(corner, [probe], folder, "chain0", CHAIN_SETTLED + 2)
-    path_delay = zero_crossing(t, v, probe, window=40e-12) - probe
-    edges = clock_edges(t, clocks, vdd)
-    settled = [edge_in_cycle(edges[phase], CHAIN_SETTLED) - decks.clock_rise(CHAIN_SETTLED) for phase in range(4)]
-    anchors = [edge_in_cycle(edges[phase], cycle) for phase, cycle in enumerate(CHAIN_CYCLES)]
+    cycles = range(CHAIN_FIRST, CHAIN_FIRST + COARSE_TRIALS)
+    spread = np.linspace(-COARSE_SPAN / 2, COARSE_SPAN / 2, COARSE_TRIALS)
+    shift = [0.0] * 4
+    for attempt in range(COARSE_RETRIES + 1):
+        targets = {p: [decks.clock_rise(c) + p * UI + CHAIN_GUESS + shift[p] + o for c, o in zip(cycles, spread)] for p in range(4)}
+        toggles = vernier_toggles(targets)
+        t, v, clocks, decisions = chain_run(corner, [time for time, _, _ in toggles], folder, f"coarse{attempt}", trial_stop(targets))
+        path_delay = float(np.median([zero_crossing(t, v, time) - time for time, _, _ in toggles]))
+        trials = vernier_trials(t, v, clocks, decisions, toggles, path_delay, [APERTURE_GUESS] * 4, vdd)
+        caught = [phase_trials(trials, p)[1] for p in range(4)]
+        if all(any(one) and not all(one) for one in caught):
+            break
+        for phase, one in enumerate(caught):
+            if all(one) or not any(one):
+                shift[phase] += (0.75 if all(one) else -0.75) * COARSE_SPAN
+    else:
+        raise measure.MeasurementError("the aperture of a phase lies outside every coarse run")
+    brackets = [aperture_bracket(*phase_trials(trials, p)) for p in range(4)]
 
-    low, high = [CHAIN_BRACKET[0]] * 4, [CHAIN_BRACKET[1]] * 4
-    for step in range(CHAIN_STEPS):
-        tried = [(low[p] + high[p]) / 2 for p in range(4)]
-        toggles = [anchors[p] + tried[p] - path_delay for p in range(4)]
-        t, v, clocks, decisions = chain_run(corner, toggles, folder, f"chain{step + 1}", max(CHAIN_CYCLES) + 2)
-        for phase in range(4):
-            crossing = zero_crossing(t, v, toggles[phase] + path_delay) - anchors[phase]
-            new_level = 1 if phase % 2 == 0 else 0
-            decided = int(np.interp(anchors[phase] + PERIOD / 2, t, decisions[:, phase]) > vdd / 2)
-            if decided == new_level:
-                low[phase] = crossing
-            else:
-                high[phase] = crossing
-    stuck = [p for p in range(4) if low[p] == CHAIN_BRACKET[0] or high[p] == CHAIN_BRACKET[1]]
-    if stuck:
-        raise measure.MeasurementError(f"the aperture of phase {stuck[0]} lies outside the search bracket")
-    offsets = [(low[p] + high[p]) / 2 for p in range(4)]
-    instants = [settled[p] + offsets[p] for p in range(4)]
-    return instants, offsets, [high[p] - low[p] for p in range(4)]
+    # fine trials evenly inside each bracket, timed from the coarse run's edges of the same cycle
+    edges = clock_edges(t, clocks, vdd)
+    fine_cycles = range(CHAIN_FIRST, CHAIN_FIRST + FINE_TRIALS)
+    targets = {}
+    for phase, (low, high) in enumerate(brackets):
+        offsets = np.linspace(low, high, FINE_TRIALS + 2)[1:-1]
+        anchors = []
+        for cycle in fine_cycles:
+            later = edges[phase][edges[phase] >= decks.clock_rise(cycle)]
+            anchors.append(later[0] - decks.clock_rise(cycle) if later.size else anchors[-1])
+        targets[phase] = [decks.clock_rise(c) + a + o for c, a, o in zip(fine_cycles, anchors, offsets)]
+    toggles = [(time - path_delay, phase, level) for time, phase, level in vernier_toggles(targets)]
+    settled_cycle = fine_cycles[-1]
+    t, v, clocks, decisions = chain_run(corner, [time for time, _, _ in toggles], folder, "fine", trial_stop(targets))
+    fine = vernier_trials(t, v, clocks, decisions, toggles, path_delay, [(low + high) / 2 for low, high in brackets], vdd)
+    brackets = [aperture_bracket(*phase_trials(trials + fine, p)) for p in range(4)]
+
+    edges = clock_edges(t, clocks, vdd)
+    settled = [edge_in_cycle(edges[p], settled_cycle) - decks.clock_rise(settled_cycle) for p in range(4)]
+    offsets = [(low + high) / 2 for low, high in brackets]
+    return [settled[p] + offsets[p] for p in range(4)], offsets, [high - low for low, high in brackets]
 
 
 def choose_pi(instants, delays, lock_rel):
@@ -201,6 +346,93 @@ def choose_thresholds(table_mv, d_mv):
     return {kind: [measure.code_for_threshold(table_mv, target)] * 4 for kind, target in targets.items()}
 
 
+# block runs
+
+def block_runs(corner, folder):
+    """Every block run of the corner, LANE_JOBS ngspice runs at a time.
+
+    Returns the CTLE pulses {code: (t_s, mV)}, each the response to one +1 symbol about zero at
+    the slicer input, the DAC table {signed code: mV}, the interpolator's delay at each code, the
+    four phases' sampling instants at CHAIN_CODE after the bench clock's rising edge and their
+    aperture offsets after the slicer clock edges, and the CPU time of all the runs. The record is
+    also written to blocks.json in folder.
+    """
+    from benches import pi
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = cpu_seconds()
+
+    # the serial chains first, so the pulses fill in around them
+    with ThreadPoolExecutor(jobs()) as pool:
+        aperture_job = pool.submit(aperture, corner, folder / "chain")
+        table_job = pool.submit(dac_table, corner, folder / "dac")
+        delays_job = pool.submit(pi.code_delays, corner, folder / "pi")
+        pulse_jobs = {code: pool.submit(ctle_pulse, corner, code, folder) for code in CTLE_CODES}
+        pulses = {code: job.result() for code, job in pulse_jobs.items()}
+        table = table_job.result()
+        delays = delays_job.result()
+        instants, offsets, brackets = aperture_job.result()
+
+    blocks = {"corner": corner, "pulses": pulses, "pulse_at_s": PULSE_AT, "dac_table_mv": table,
+              "pi_delays_ps": [float(d) for d in delays], "instants_ps": [float(i * 1e12) for i in instants],
+              "chain_code": CHAIN_CODE, "tx_start_s": TX_START, "aperture_offsets_ps": [float(o * 1e12) for o in offsets],
+              "cpu_s": cpu_seconds() - start}
+    save_blocks(blocks, folder / "blocks.json")
+    (folder / "chain" / "brackets.json").write_text(json.dumps([b * 1e12 for b in brackets]))
+    return blocks
+
+
+def save_blocks(blocks, path):
+    record = dict(blocks, pulses={str(code): [list(t), list(v)] for code, (t, v) in blocks["pulses"].items()},
+                  dac_table_mv={str(code): mv for code, mv in blocks["dac_table_mv"].items()})
+    Path(path).write_text(json.dumps(record, default=float))
+
+
+def load_blocks(path):
+    """A block-run record as block_runs returned it."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasurementError(f"{path}: no block-run record")
+    record = json.loads(path.read_text())
+    missing = {"corner", "pulses", "pulse_at_s", "dac_table_mv", "pi_delays_ps", "instants_ps", "chain_code",
+               "tx_start_s"} - set(record)
+    if missing:
+        raise measure.MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
+    record["pulses"] = {int(code): (np.array(t), np.array(v)) for code, (t, v) in record["pulses"].items()}
+    record["dac_table_mv"] = {int(code): mv for code, mv in record["dac_table_mv"].items()}
+    return record
+
+
+def choose_codes(blocks):
+    """The codes that stand in for training, and the figures they were chosen by."""
+    ctle_code, figures = measure.choose_ctle_code(blocks["pulses"], UI)
+    chosen = figures[ctle_code]
+    lock_rel = chosen.instant - blocks["pulse_at_s"]
+    thresholds = choose_thresholds(blocks["dac_table_mv"], chosen.level)
+    instants = np.array(blocks["instants_ps"]) * 1e-12
+    delays = np.array(blocks["pi_delays_ps"]) * 1e-12
+    pi_code, pi_error, predicted = choose_pi(instants, delays, lock_rel)
+    ctle = {code: {"opening_mv": f.opening, "d_mv": f.level, "cursors_mv": list(f.cursors),
+                   "lock_ps": (f.instant - blocks["pulse_at_s"]) * 1e12} for code, f in figures.items()}
+    return decks.Codes(ctle_code, pi_code, thresholds), {"ctle": ctle, "d_mv": chosen.level, "lock_rel_ps": lock_rel * 1e12,
+                                                         "pi_error_ps": pi_error * 1e12, "instants_ps": [i * 1e12 for i in predicted]}
+
+
+def deck_timing(blocks, codes):
+    """The channel delay to the lock point and the instant at which phase 0 samples symbol 0, for these codes."""
+    if blocks["tx_start_s"] != TX_START:
+        raise measure.MeasurementError(f"the block runs assumed a transmitter start of {blocks['tx_start_s']:.4g} s")
+    if codes.ctle not in blocks["pulses"]:
+        raise measure.MeasurementError(f"the block runs hold no pulse for CTLE code {codes.ctle}")
+    t, pulse = blocks["pulses"][codes.ctle]
+    lock_rel = measure.lock_instant(t, pulse, UI) - blocks["pulse_at_s"]
+    delays = np.array(blocks["pi_delays_ps"]) * 1e-12
+    chain = blocks["chain_code"]
+    phase0 = blocks["instants_ps"][0] * 1e-12 + delays[codes.pi] - delays[chain] + decks.clock_rise(0)
+    error = float(measure.wrapped(phase0 - (TX_START + lock_rel), UI))
+    return lock_rel, TX_START + lock_rel + error
+
+
 # whole lane
 
 WORD_BITS = 16
@@ -213,10 +445,19 @@ def lane_saves():
     return saves
 
 
+def lane_symbols(channel_delay):
+    """The precoded PRBS7 symbols sent and the end of the run.
+
+    The transmitter sends until the run ends, so the compared bits run from the preamble to the
+    last symbol whose word is out, LANE_TAIL after the last one needed.
+    """
+    stop = TX_START + channel_delay + (PREAMBLE + COMPARED_BITS + LANE_TAIL) * UI
+    x = prbs.prbs7(int(np.ceil((stop - TX_START) / UI)))
+    return x, prbs.precode(x), stop
+
+
 def lane_run(corner, codes, folder, channel_delay):
-    x = prbs.prbs7(PRBS_BITS)
-    w = prbs.precode(x)
-    stop = TX_START + (len(w) + 24) * UI + channel_delay
+    x, w, stop = lane_symbols(channel_delay)
     deck = decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), title="lane, precoded prbs7")
     run_folder = Path(folder) / "lane"
     simulate(deck, run_folder)
@@ -241,57 +482,51 @@ def count_errors(sent_x, streams):
     return errors + int(np.count_nonzero(impossible & ~wrong)), compared, lag
 
 
-def run(corner):
-    folder = folder_for(corner)
-    folder.mkdir(parents=True, exist_ok=True)
+def lane_deck(corner, codes, folder, blocks=None):
+    """The whole transistor deck on the given codes, and the lane figures with a log.
+
+    The channel delay and the instant at which the code samples come from the block runs, by
+    default from the record that block_runs left in folder.
+    """
+    folder = Path(folder)
+    blocks = blocks or load_blocks(folder / "blocks.json")
+    if blocks["corner"] != corner:
+        raise measure.MeasurementError(f"the block runs are of corner {blocks['corner']}, not {corner}")
     vdd = vdd_of(corner)
-    log = {"corner": corner}
+    channel_delay, first_symbol = deck_timing(blocks, codes)
 
-    # block runs, side by side
-    from benches import pi, slicer
-    with ThreadPoolExecutor(4) as pool:
-        ctle_job = pool.submit(choose_ctle, corner, folder)
-        table_job = pool.submit(slicer.search, corner, THRESHOLD_CODES, folder / "dac", THRESHOLD_SPAN, THRESHOLD_STAGES)
-        delays_job = pool.submit(pi.code_delays, corner, folder / "pi")
-        aperture_job = pool.submit(aperture, corner, folder)
-        ctle_code, figures, _ = ctle_job.result()
-        table = {int(code): volts * 1e3 for code, volts in table_job.result().items()}
-        delays = np.array(delays_job.result(), dtype=float) * 1e-12
-        instants, offsets, brackets = aperture_job.result()
-
-    chosen = figures[ctle_code]
-    lock_rel = chosen.instant - PULSE_AT
-    d_mv = chosen.level
-    log["ctle"] = {code: {"opening_mv": f.opening, "d_mv": f.level, "cursors_mv": list(f.cursors),
-                          "lock_ps": (f.instant - PULSE_AT) * 1e12} for code, f in figures.items()}
-    thresholds = choose_thresholds(table, d_mv)
-    pi_code, pi_error, predicted = choose_pi(instants, delays, lock_rel)
-    codes = decks.Codes(ctle_code, pi_code, thresholds)
-    log.update(codes=codes.describe(), lock_rel_ps=lock_rel * 1e12, pi_error_ps=pi_error * 1e12, d_mv=d_mv,
-               threshold_table_mv=table, aperture_offsets_ps=[o * 1e12 for o in offsets],
-               aperture_brackets_ps=[b * 1e12 for b in brackets], pi_delays_ps=list(delays * 1e12),
-               instants_ps=[i * 1e12 for i in predicted])
-    (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
-
-    # whole lane
-    blocks_cpu = cpu_seconds()
-    channel_delay = lock_rel
+    before = cpu_seconds()
     sent_x, sent_w, data, stop = lane_run(corner, codes, folder, channel_delay)
-    log["cpu_s"] = {"block_runs": blocks_cpu, "whole_deck": cpu_seconds() - blocks_cpu}
+    cpu = cpu_seconds() - before
     t = data[:, 0]
-    t_from = TX_START + channel_delay + SETTLE_WORDS * 4 * PERIOD
-    streams = received_bits(data, vdd, t_from)
+    arrival = TX_START + channel_delay
+    streams = received_bits(data, vdd, arrival + SETTLE_WORDS * 4 * PERIOD)
     errors, compared, lag = count_errors(sent_x, streams)
 
-    first_symbol = TX_START + lock_rel + pi_error
     symbols = 2 * np.array(sent_w) - 1
     v_mv = (data[:, 1] - data[:, 2]) * 1e3
-    eye = measure.subeye(t, v_mv, symbols, UI, first_symbol, t_from=TX_START + channel_delay + 8 * UI)
-    energy = measure.energy_pj_per_bit(t, -data[:, 4], vdd, t_from, stop)
+    eye = measure.subeye(t, v_mv, symbols, UI, first_symbol, t_from=arrival + EYE_SKIP * UI)
+    energy = measure.energy_pj_per_bit(t, -data[:, 4], vdd, arrival + ENERGY_SKIP * UI, stop)
 
     results = {"bit_errors": errors, "bits_compared": compared, "subeye_height_mv": eye.height_mv,
                "subeye_width_ui": eye.width_ui, "energy_pj_per_bit": energy}
-    log.update(results=results, lag=lag, subeye_uis=eye.uis, upper_mv=eye.upper_mv, lower_mv=eye.lower_mv,
-               symbols_simulated=len(sent_w))
+    log = {"corner": corner, "codes": codes.describe(), "results": results, "lag": lag, "subeye_uis": eye.uis,
+           "upper_mv": eye.upper_mv, "lower_mv": eye.lower_mv, "symbols_simulated": len(sent_w),
+           "channel_delay_ps": channel_delay * 1e12, "first_symbol_ps": first_symbol * 1e12, "cpu_s": cpu}
+    (folder / "deck.json").write_text(json.dumps(log, indent=1, default=float))
+    return results, log
+
+
+def run(corner):
+    """Block runs, codes chosen from them, and the whole deck on those codes."""
+    folder = folder_for(corner)
+    blocks = block_runs(corner, folder)
+    codes, choice = choose_codes(blocks)
+    results, deck_log = lane_deck(corner, codes, folder, blocks)
+    table = blocks["dac_table_mv"]
+    log = {"corner": corner, "codes": codes.describe(), **choice, "threshold_table_mv": table,
+           "aperture_offsets_ps": blocks["aperture_offsets_ps"], "pi_delays_ps": blocks["pi_delays_ps"],
+           "chain_instants_ps": blocks["instants_ps"], **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated")},
+           "cpu_s": {"block_runs": blocks["cpu_s"], "whole_deck": deck_log["cpu_s"]}}
     (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log

@@ -119,3 +119,173 @@ def test_largest_step_is_finer_at_the_fast_process_only():
     assert decks.largest_step("ss") == pytest.approx(2.5 * PS)
     with pytest.raises(Exception, match="nokit|no corner"):
         decks.largest_step("nokit")
+
+
+# pulse runs on a shortened channel line
+
+def test_channel_text_sets_only_the_line_delay():
+    text = decks.channel_text(0.2e-9)
+    assert decks.line_delay(text) == pytest.approx(0.2e-9)
+    assert decks.line_delay() > 0.2e-9
+    assert text.replace("2.000000e-10", "X") != decks.CHANNEL.read_text()
+    assert len(text.splitlines()) == len(decks.CHANNEL.read_text().splitlines())
+
+
+def test_line_delay_fails_without_exactly_one_line():
+    with pytest.raises(Exception, match="0 ideal delay lines"):
+        decks.line_delay(".subckt channel a b\nr1 a b 50\n.ends\n")
+    with pytest.raises(Exception, match="2 ideal delay lines"):
+        decks.line_delay("t1 a 0 b 0 z0=50 td=1n\nt2 b 0 c 0 z0=50 td=1n\n")
+
+
+# threshold search windows
+
+def test_dac_windows_follow_the_code_sign():
+    low, high = run.dac_window(64)
+    assert low == pytest.approx(64 * run.THRESHOLD_PRIOR[0] - run.THRESHOLD_OFFSET)
+    assert high == pytest.approx(64 * run.THRESHOLD_PRIOR[1] + run.THRESHOLD_OFFSET)
+    assert run.dac_window(-64) == pytest.approx((-high, -low))
+    assert run.dac_window(0) == pytest.approx((-run.THRESHOLD_OFFSET, run.THRESHOLD_OFFSET))
+
+
+# aperture vernier
+
+def test_vernier_toggles_are_in_time_order_with_alternate_levels():
+    targets = {0: [100 * PS, 350 * PS], 1: [162.5 * PS, 412.5 * PS]}
+    toggles = run.vernier_toggles(targets)
+    assert [round(time / PS, 1) for time, _, _ in toggles] == [100.0, 162.5, 350.0, 412.5]
+    assert [phase for _, phase, _ in toggles] == [0, 1, 0, 1]
+    assert [level for _, _, level in toggles] == [1, 0, 1, 0]
+
+
+def test_vernier_toggles_too_close_fail():
+    with pytest.raises(measure.MeasurementError):
+        run.vernier_toggles({0: [100 * PS], 1: [110 * PS]})
+
+
+def vernier_record(apertures, offsets, vdd=0.7, invert=False):
+    """Phase p's clock rising 85 ps + p UI into each bench cycle, one toggle a UI, and ideal error slicers."""
+    t = np.arange(0, 2.5e-9, 0.25 * PS)
+    firsts = [decks.clock_rise(0) + 85 * PS + p * run.UI for p in range(4)]
+    clocks = np.column_stack([vdd * ((t >= first) & (np.mod(t - first, run.PERIOD) < run.PERIOD / 2)) for first in firsts])
+    targets = {p: [firsts[p] + (1 + k) * run.PERIOD + offset for k, offset in enumerate(offsets[p])] for p in range(4)}
+    toggles = run.vernier_toggles(targets)
+    v = np.full_like(t, -0.15)
+    for time, _, new in toggles:
+        v += np.clip((t - time) / (10 * PS) + 0.5, 0, 1) * (0.3 if new else -0.3)
+    decisions = np.zeros((t.size, 4))
+    for p in range(4):
+        for edge in firsts[p] + run.PERIOD * np.arange(10):
+            sampled = np.interp(edge + apertures[p], t, v) > 0
+            decisions[(t >= edge + 40 * PS) & (t < edge + run.PERIOD + 40 * PS), p] = vdd * (sampled != invert)
+    return t, v, clocks, decisions, toggles
+
+
+def test_vernier_trials_time_each_crossing_from_its_own_edge():
+    apertures = [17 * PS, 18 * PS, 19 * PS, 16 * PS]
+    offsets = {p: [10 * PS, 14 * PS, 17.5 * PS, 21 * PS, 25 * PS] for p in range(4)}
+    t, v, clocks, decisions, toggles = vernier_record(apertures, offsets)
+    trials = run.vernier_trials(t, v, clocks, decisions, toggles, 0.0, [18 * PS] * 4, 0.7)
+    assert len(trials) == 20
+    for p in range(4):
+        found, caught = run.phase_trials(trials, p)
+        assert found == pytest.approx(offsets[p], abs=0.3 * PS)
+        assert caught == [offset < apertures[p] for offset in offsets[p]]
+        low, high = run.aperture_bracket(found, caught)
+        assert low < apertures[p] < high
+
+
+def test_vernier_trials_with_inverted_decisions_do_not_bracket():
+    offsets = {p: [10 * PS, 14 * PS, 17.5 * PS, 21 * PS, 25 * PS] for p in range(4)}
+    t, v, clocks, decisions, toggles = vernier_record([17 * PS] * 4, offsets, invert=True)
+    trials = run.vernier_trials(t, v, clocks, decisions, toggles, 0.0, [18 * PS] * 4, 0.7)
+    with pytest.raises(measure.MeasurementError):
+        run.aperture_bracket(*run.phase_trials(trials, 0))
+
+
+def test_vernier_trials_fail_where_the_record_ends_before_a_decision():
+    offsets = {p: [10 * PS, 14 * PS, 17.5 * PS, 21 * PS, 25 * PS] for p in range(4)}
+    t, v, clocks, decisions, toggles = vernier_record([17 * PS] * 4, offsets)
+    keep = t < toggles[-1][0] + 60 * PS
+    with pytest.raises(measure.MeasurementError, match="record ends"):
+        run.vernier_trials(t[keep], v[keep], clocks[keep], decisions[keep], toggles, 0.0, [18 * PS] * 4, 0.7)
+
+
+def test_aperture_bracket_in_either_order():
+    offsets = [10 * PS, 14 * PS, 18 * PS, 22 * PS]
+    caught = [True, True, False, False]
+    assert run.aperture_bracket(offsets, caught) == pytest.approx((14 * PS, 18 * PS))
+    assert run.aperture_bracket(offsets[::-1], caught[::-1]) == pytest.approx((14 * PS, 18 * PS))
+
+
+@pytest.mark.parametrize("offsets, caught", [
+    ([10 * PS, 20 * PS], [True, True]),
+    ([10 * PS, 20 * PS], [False, False]),
+    ([10 * PS, 20 * PS], [False, True]),
+    ([10 * PS, 20 * PS], [1, 0]),
+    ([10 * PS, float("nan")], [True, False]),
+    ([10 * PS], [True, False]),
+    ([], []),
+])
+def test_aperture_bracket_fails_on_garbled_trials(offsets, caught):
+    with pytest.raises(measure.MeasurementError):
+        run.aperture_bracket(offsets, caught)
+
+
+# block record and deck timing
+
+def duobinary_pulse(t0=1.4e-9):
+    t = np.arange(0.9e-9, 2.2e-9, 0.5 * PS)
+    pulse = 80 * (np.sinc((t - t0) / run.UI) + np.sinc((t - t0) / run.UI - 1))
+    return t, pulse
+
+
+def blocks_record():
+    t, pulse = duobinary_pulse()
+    return {"corner": "tt", "pulses": {5: (t, pulse)}, "pulse_at_s": 0.05e-9, "dac_table_mv": {-64: -120.0, 0: 0.0, 64: 120.0},
+            "pi_delays_ps": list(50 + 3.90625 * np.arange(64)), "instants_ps": [100.0, 162.5, 225.0, 37.5],
+            "chain_code": 0, "tx_start_s": run.TX_START, "aperture_offsets_ps": [18.0] * 4, "cpu_s": 1.0}
+
+
+@pytest.mark.parametrize("pi_code", [0, 3, 9])
+def test_deck_timing_puts_symbol_zero_on_the_sampling_instant_of_the_code(pi_code):
+    blocks = blocks_record()
+    codes = decks.Codes(5, pi_code, {kind: [0] * 4 for kind in decks.TYPES})
+    lock_rel, first = run.deck_timing(blocks, codes)
+    assert lock_rel == pytest.approx(1.4e-9 - 0.05e-9, abs=0.05 * PS)
+    phase0 = decks.clock_rise(0) + (100 + 3.90625 * pi_code) * PS
+    assert abs(first - (run.TX_START + lock_rel)) <= run.UI / 2
+    assert (first - phase0) / run.UI == pytest.approx(round((first - phase0) / run.UI), abs=1e-6)
+
+
+def test_deck_timing_fails_on_a_foreign_record():
+    blocks = blocks_record()
+    with pytest.raises(measure.MeasurementError):
+        run.deck_timing(blocks, decks.Codes(4, 0, {kind: [0] * 4 for kind in decks.TYPES}))
+    blocks["tx_start_s"] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        run.deck_timing(blocks, decks.Codes(5, 0, {kind: [0] * 4 for kind in decks.TYPES}))
+
+
+def test_block_record_survives_a_round_trip(tmp_path):
+    blocks = blocks_record()
+    run.save_blocks(blocks, tmp_path / "blocks.json")
+    back = run.load_blocks(tmp_path / "blocks.json")
+    assert back["dac_table_mv"] == blocks["dac_table_mv"]
+    assert np.array_equal(back["pulses"][5][1], blocks["pulses"][5][1])
+    assert back["instants_ps"] == blocks["instants_ps"]
+
+
+def test_block_record_missing_or_short_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        run.load_blocks(tmp_path / "none.json")
+    (tmp_path / "short.json").write_text('{"corner": "tt"}')
+    with pytest.raises(measure.MeasurementError, match="no chain_code"):
+        run.load_blocks(tmp_path / "short.json")
+
+
+def test_lane_sends_enough_symbols_for_the_compared_bits():
+    x, w, stop = run.lane_symbols(1.35e-9)
+    assert len(x) == len(w) >= run.PREAMBLE + run.COMPARED_BITS + run.LANE_TAIL
+    assert stop == pytest.approx(run.TX_START + 1.35e-9 + (run.PREAMBLE + run.COMPARED_BITS + run.LANE_TAIL) * run.UI)
+    assert run.COMPARED_BITS >= 254

@@ -267,3 +267,105 @@ def test_dead_clock_raises():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(pi.MeasurementError):
         pi.edge_faults(time, np.zeros_like(time), 0.35, 1e-9, 0.5e-9, 0.2e-9)
+
+
+# the lane's table from codes 0 to 16
+
+def edges_of(delays):
+    """Rising and falling delays of codes 0 to 16 for a 64-code table, inverted codes falling where c + 32 rises."""
+    delays = np.asarray(delays, float)
+    rising = np.mod([delays[c % CODES] for c in range(pi.TABLE_CODES)], PERIOD_PS)
+    falling = np.mod([delays[(c + 32) % CODES] for c in range(pi.TABLE_CODES)], PERIOD_PS)
+    return rising, falling
+
+
+def test_full_table_of_an_ideal_interpolator():
+    table = pi.full_table(*edges_of(ideal()), PERIOD_PS)
+    assert table == pytest.approx(ideal(), abs=1e-9)
+
+
+@pytest.mark.parametrize("bump", [2.0, -2.0])
+def test_full_table_repeats_a_bump_every_quarter(bump):
+    delays = ideal()
+    for code in (5, 21, 37, 53):
+        delays[code] += bump
+    rising, falling = edges_of(delays)
+    table = pi.full_table(rising, falling, PERIOD_PS)
+    assert table - ideal() == pytest.approx([bump if code % 16 == 5 else 0.0 for code in range(CODES)], abs=1e-9)
+
+
+def test_full_table_takes_the_falling_edges_for_the_inverted_half():
+    delays = ideal()
+    delays[40] += 3.0
+    rising, falling = edges_of(delays)
+    delays[56] += 3.0
+    table = pi.full_table(rising, falling, PERIOD_PS)
+    assert table == pytest.approx(delays, abs=1e-9)
+    swapped = pi.full_table(falling, rising, PERIOD_PS)
+    assert swapped[0] == pytest.approx(ideal()[0] + PERIOD_PS / 2)
+
+
+def test_full_table_fails_where_code_16_breaks_the_symmetry():
+    rising, falling = edges_of(ideal())
+    rising[16] += 1.0
+    with pytest.raises(pi.MeasurementError, match="rising"):
+        pi.full_table(rising, falling, PERIOD_PS)
+    rising, falling = edges_of(ideal())
+    falling[16] -= 1.0
+    with pytest.raises(pi.MeasurementError, match="falling"):
+        pi.full_table(rising, falling, PERIOD_PS)
+
+
+def test_full_table_fails_on_garbled_input():
+    rising, falling = edges_of(ideal())
+    with pytest.raises(pi.MeasurementError):
+        pi.full_table(rising[:16], falling[:16], PERIOD_PS)
+    rising[3] = np.nan
+    with pytest.raises(pi.MeasurementError):
+        pi.full_table(rising, falling, PERIOD_PS)
+
+
+def test_edge_delays_of_a_sine():
+    time = np.linspace(0, 1e-9, 8001)
+    rising, falling = pi.edge_delays(time, sine(time, 100), sine(time, 60), (500e-12, 750e-12))
+    assert rising * 1e12 == pytest.approx(40.0, abs=0.05)
+    assert falling * 1e12 == pytest.approx(165.0, abs=0.05)
+
+
+# reset jump
+
+def shifted_clock(time, jump, shift, period=1e-9):
+    """A 0.7 V square clock, high at the jump, whose edges move by shift from the jump on."""
+    moved = np.where(time >= jump, time - shift, time)
+    return np.where(np.mod(moved, period) < period / 2, 0.7, 0.0)
+
+
+@pytest.mark.parametrize("shift", [0.125e-9, -0.125e-9])
+def test_a_phase_jump_costs_one_irregular_edge(shift):
+    time = np.arange(0, 10e-9, 1e-12)
+    count, settle = pi.edges_until_regular(time, shifted_clock(time, 3.2e-9, shift), 0.35, 1e-9, 3.2e-9, 0.05e-9)
+    assert count == 1
+    assert settle == pytest.approx(4e-9 + shift - 3.2e-9, abs=2e-12)
+
+
+def test_a_clean_clock_is_regular_at_once():
+    time = np.arange(0, 10e-9, 1e-12)
+    assert pi.edges_until_regular(time, square(time, 1e-9), 0.35, 1e-9, 3.2e-9, 0.05e-9) == (0, 0.0)
+
+
+def test_a_runt_after_the_jump_counts_until_the_clock_is_regular():
+    time = np.arange(0, 10e-9, 1e-12)
+    count, settle = pi.edges_until_regular(time, square(time, 1e-9, extra=[4.7e-9]), 0.35, 1e-9, 3.2e-9, 0.05e-9)
+    assert count == 3
+    assert settle == pytest.approx(5e-9 - 3.2e-9, abs=2e-12)
+
+
+def test_reset_jump_fails_where_the_record_cannot_tell():
+    time = np.arange(0, 6e-9, 1e-12)
+    with pytest.raises(pi.MeasurementError, match="regular spacings"):
+        pi.edges_until_regular(time, square(time, 1e-9, extra=[4.7e-9]), 0.35, 1e-9, 3.2e-9, 0.05e-9)
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(pi.MeasurementError, match="before the jump"):
+        pi.edges_until_regular(time, square(time, 1e-9, skip=[2]), 0.35, 1e-9, 3.2e-9, 0.05e-9)
+    with pytest.raises(pi.MeasurementError):
+        pi.edges_until_regular(time, np.zeros_like(time), 0.35, 1e-9, 3.2e-9, 0.05e-9)
