@@ -129,10 +129,11 @@ def choose_ctle_code(responses, ui):
     return best, figures
 
 
-def choose_pi_code(instants_ps, target_ps, period_ps=250.0):
+def choose_pi_code(instants_ps, target_ps, period_ps=250.0, tie_ps=0.0):
     """The interpolator code whose sampling instant lies nearest the target around the period.
 
-    Returns the code and its instant minus the target, wrapped, in ps.
+    Codes within tie_ps of the best count as equal, and the lowest of them is taken. Returns the
+    code and its instant minus the target, wrapped, in ps.
     """
     instants = np.asarray(instants_ps, dtype=float)
     if instants.shape != (PI_CODES,):
@@ -140,8 +141,10 @@ def choose_pi_code(instants_ps, target_ps, period_ps=250.0):
     if not (np.all(np.isfinite(instants)) and np.isfinite(target_ps)):
         raise MeasurementError("interpolator instants or target are not finite")
     _positive(period_ps, "period")
+    if not tie_ps >= 0:
+        raise MeasurementError(f"tie tolerance {tie_ps} ps must not be negative")
     error = wrapped(instants - target_ps, period_ps)
-    code = int(np.argmin(np.abs(error)))
+    code = int(np.flatnonzero(np.abs(error) <= np.abs(error).min() + tie_ps)[0])
     return code, float(error[code])
 
 

@@ -28,12 +28,13 @@ THRESHOLD_SPAN = (-0.3, 0.3)
 THRESHOLD_STAGES = 2
 PULSE_AT = 0.05e-9
 # The pulse runs shorten the channel's ideal line to PULSE_LINE and add the cut back to their time
-# base. Reflections that cross the line twice come 2 x PULSE_LINE later than in the whole channel,
-# after the record ends, so the record is the whole channel's shifted in time.
-PULSE_LINE = 0.2e-9
+# base. Reflections that cross the line twice then trail the pulse by about 0.6 ns, past the end of
+# the record, so the record is the whole channel's shifted in time.
+PULSE_LINE = 0.15e-9
 PULSE_SPAN = 0.45e-9
 TX_START = 0.3e-9
 CHAIN_CODE = 0
+PI_TIE_PS = 0.5
 CHAIN_FIRST = 1
 # phase 0 caught the zero crossing 103 ps after the bench clock edge at the typical corner
 CHAIN_GUESS = 103e-12
@@ -42,14 +43,18 @@ COARSE_SPAN = 48e-12
 COARSE_TRIALS = 5
 COARSE_RETRIES = 2
 FINE_TRIALS = 7
+# fine trials look for each phase this close to the pooled bracket of all four
+PHASE_SPREAD = 1.5e-12
 CHAIN_SWING = 0.3
 CHAIN_EDGE = 25e-12
 CHAIN_READ = PERIOD / 2
 CHAIN_TAIL = PERIOD / 2 + 50e-12
-PREAMBLE = 16
-COMPARED_BITS = 2 * 127
-LANE_TAIL = 40
-SETTLE_WORDS = 1
+# The whole deck runs LANE_SYMBOLS UIs from the first symbol's arrival, 2 x 127 compared bits and
+# 56 more. After two settle words the first whole word starts up to 19 UI in, and the last whole
+# word ends up to the deserialiser's latency (16 UI at the typical corner) and 15 UI before the end.
+PREAMBLE = 8
+SETTLE_WORDS = 2
+LANE_SYMBOLS = 2 * 127 + 56
 EYE_SKIP = 8
 ENERGY_SKIP = 32
 def folder_for(corner):
@@ -270,6 +275,25 @@ def phase_trials(trials, phase):
     return [trial[2] for trial in trials if trial[0] == phase], [trial[3] for trial in trials if trial[0] == phase]
 
 
+def fine_windows(trials, spread=PHASE_SPREAD):
+    """Where each phase's fine trials go: its own coarse bracket, narrowed to the pooled bracket of all phases.
+
+    The coarse trials of the four phases are staggered by a quarter of their spacing, so pooled
+    they bracket a common aperture four times finer. A phase keeps only the part of its own
+    bracket within spread of the pooled one, or all of it where the phases do not pool.
+    """
+    own = [aperture_bracket(*phase_trials(trials, p)) for p in range(4)]
+    try:
+        low, high = aperture_bracket([trial[2] for trial in trials], [trial[3] for trial in trials])
+    except measure.MeasurementError:
+        return own
+    windows = []
+    for own_low, own_high in own:
+        narrowed = (max(own_low, low - spread), min(own_high, high + spread))
+        windows.append(narrowed if narrowed[0] < narrowed[1] else (own_low, own_high))
+    return windows
+
+
 def aperture(corner, folder):
     """Each phase's sampling instant, as the time at which the slicer input's zero crossing is caught.
 
@@ -282,8 +306,9 @@ def aperture(corner, folder):
     """
     vdd = vdd_of(corner)
     cycles = range(CHAIN_FIRST, CHAIN_FIRST + COARSE_TRIALS)
+    spacing = COARSE_SPAN / (COARSE_TRIALS - 1)
     spread = np.linspace(-COARSE_SPAN / 2, COARSE_SPAN / 2, COARSE_TRIALS)
-    shift = [0.0] * 4
+    shift = [p * spacing / 4 for p in range(4)]
     for attempt in range(COARSE_RETRIES + 1):
         targets = {p: [decks.clock_rise(c) + p * UI + CHAIN_GUESS + shift[p] + o for c, o in zip(cycles, spread)] for p in range(4)}
         toggles = vernier_toggles(targets)
@@ -298,13 +323,13 @@ def aperture(corner, folder):
                 shift[phase] += (0.75 if all(one) else -0.75) * COARSE_SPAN
     else:
         raise measure.MeasurementError("the aperture of a phase lies outside every coarse run")
-    brackets = [aperture_bracket(*phase_trials(trials, p)) for p in range(4)]
+    windows = fine_windows(trials)
 
-    # fine trials evenly inside each bracket, timed from the coarse run's edges of the same cycle
+    # fine trials evenly inside each window, timed from the coarse run's edges of the same cycle
     edges = clock_edges(t, clocks, vdd)
     fine_cycles = range(CHAIN_FIRST, CHAIN_FIRST + FINE_TRIALS)
     targets = {}
-    for phase, (low, high) in enumerate(brackets):
+    for phase, (low, high) in enumerate(windows):
         offsets = np.linspace(low, high, FINE_TRIALS + 2)[1:-1]
         anchors = []
         for cycle in fine_cycles:
@@ -314,7 +339,7 @@ def aperture(corner, folder):
     toggles = [(time - path_delay, phase, level) for time, phase, level in vernier_toggles(targets)]
     settled_cycle = fine_cycles[-1]
     t, v, clocks, decisions = chain_run(corner, [time for time, _, _ in toggles], folder, "fine", trial_stop(targets))
-    fine = vernier_trials(t, v, clocks, decisions, toggles, path_delay, [(low + high) / 2 for low, high in brackets], vdd)
+    fine = vernier_trials(t, v, clocks, decisions, toggles, path_delay, [(low + high) / 2 for low, high in windows], vdd)
     brackets = [aperture_bracket(*phase_trials(trials + fine, p)) for p in range(4)]
 
     edges = clock_edges(t, clocks, vdd)
@@ -328,10 +353,12 @@ def choose_pi(instants, delays, lock_rel):
 
     instants are the four phases' sampling instants at CHAIN_CODE after the bench clock's rising
     edge, and delays the interpolator's delay at each code. The Q interpolator runs 16 codes on.
+    A lock point comes once a quadrant, and the delay table takes three quadrants from the first
+    by symmetry, so codes within PI_TIE_PS of the best count as equal and the lowest is taken.
     """
     phase0 = instants[0] + delays - delays[CHAIN_CODE]
     target = TX_START + lock_rel - decks.clock_rise(0)
-    code, error = measure.choose_pi_code(phase0 * 1e12, target * 1e12, period_ps=UI * 1e12)
+    code, error = measure.choose_pi_code(phase0 * 1e12, target * 1e12, period_ps=UI * 1e12, tie_ps=PI_TIE_PS)
     shift = delays[code] - delays[CHAIN_CODE]
     q_shift = delays[(code + 16) % 64] - delays[(CHAIN_CODE + 16) % 64]
     predicted = [instants[0] + shift, instants[1] + q_shift, instants[2] + shift, instants[3] + q_shift]
@@ -446,12 +473,12 @@ def lane_saves():
 
 
 def lane_symbols(channel_delay):
-    """The precoded PRBS7 symbols sent and the end of the run.
+    """The PRBS7 bits, their precoded symbols and the end of the run.
 
-    The transmitter sends until the run ends, so the compared bits run from the preamble to the
-    last symbol whose word is out, LANE_TAIL after the last one needed.
+    The transmitter sends until the run ends, and the compared bits run from the preamble or the
+    first whole word after the settle words to the last whole word.
     """
-    stop = TX_START + channel_delay + (PREAMBLE + COMPARED_BITS + LANE_TAIL) * UI
+    stop = TX_START + channel_delay + LANE_SYMBOLS * UI
     x = prbs.prbs7(int(np.ceil((stop - TX_START) / UI)))
     return x, prbs.precode(x), stop
 

@@ -211,6 +211,31 @@ def test_vernier_trials_fail_where_the_record_ends_before_a_decision():
         run.vernier_trials(t[keep], v[keep], clocks[keep], decisions[keep], toggles, 0.0, [18 * PS] * 4, 0.7)
 
 
+def staggered_trials(apertures, spacing=12 * PS):
+    """Coarse trials of four phases, staggered by a quarter spacing, caught where they come before the aperture."""
+    trials = []
+    for phase, aperture in enumerate(apertures):
+        for k in range(5):
+            offset = (k - 2) * spacing + phase * spacing / 4 + 18 * PS
+            trials.append((phase, 0.0, offset, offset < aperture))
+    return trials
+
+
+def test_fine_windows_narrow_to_the_pooled_bracket():
+    apertures = [17.5 * PS, 17.8 * PS, 18.2 * PS, 17.2 * PS]
+    for low, high in run.fine_windows(staggered_trials(apertures)):
+        assert high - low <= 3 * PS + 2 * run.PHASE_SPREAD
+    for aperture, (low, high) in zip(apertures, run.fine_windows(staggered_trials(apertures))):
+        assert low < aperture < high
+
+
+def test_fine_windows_keep_each_bracket_where_the_phases_do_not_pool():
+    trials = staggered_trials([12 * PS, 24 * PS, 18 * PS, 18 * PS])
+    windows = run.fine_windows(trials)
+    for phase, window in enumerate(windows):
+        assert window == pytest.approx(run.aperture_bracket(*run.phase_trials(trials, phase)))
+
+
 def test_aperture_bracket_in_either_order():
     offsets = [10 * PS, 14 * PS, 18 * PS, 22 * PS]
     caught = [True, True, False, False]
@@ -286,6 +311,7 @@ def test_block_record_missing_or_short_fails(tmp_path):
 
 def test_lane_sends_enough_symbols_for_the_compared_bits():
     x, w, stop = run.lane_symbols(1.35e-9)
-    assert len(x) == len(w) >= run.PREAMBLE + run.COMPARED_BITS + run.LANE_TAIL
-    assert stop == pytest.approx(run.TX_START + 1.35e-9 + (run.PREAMBLE + run.COMPARED_BITS + run.LANE_TAIL) * run.UI)
-    assert run.COMPARED_BITS >= 254
+    assert stop == pytest.approx(run.TX_START + 1.35e-9 + run.LANE_SYMBOLS * run.UI)
+    assert len(x) == len(w) and run.TX_START + len(w) * run.UI >= stop
+    assert x == prbs.prbs7(len(x)) and w == prbs.precode(x)
+    assert run.LANE_SYMBOLS >= 254 + 19 + 16 + 15

@@ -129,6 +129,20 @@ def test_pi_code_across_the_wrap():
     assert measure.choose_pi_code(instants[::-1], 249.5)[0] == 50
 
 
+def test_pi_code_ties_within_the_tolerance_go_to_the_lowest_code():
+    instants = 30.0 + np.arange(64) * 250.0 / 64
+    instants[32] += 0.15
+    target = 30.0 + 3 * 62.5 + 0.1
+    assert measure.choose_pi_code(instants, target, period_ps=62.5)[0] == 32
+    code, error = measure.choose_pi_code(instants, target, period_ps=62.5, tie_ps=0.5)
+    assert (code, error) == (0, pytest.approx(-0.1))
+    instants[32] += 0.4
+    assert measure.choose_pi_code(instants, target, period_ps=62.5)[0] == 0
+    assert measure.choose_pi_code(instants[::-1], target, period_ps=62.5, tie_ps=0.5)[0] == 15
+    with pytest.raises(MeasurementError):
+        measure.choose_pi_code(instants, target, tie_ps=-1.0)
+
+
 def test_pi_code_rejects_bad_tables():
     instants = np.arange(64) * 250.0 / 64
     with pytest.raises(MeasurementError):
