@@ -1,6 +1,9 @@
+import argparse
+
 import numpy as np
 import pytest
 
+from lane import __main__ as cli
 from lane import decks, measure, prbs, run
 
 PS = 1e-12
@@ -315,3 +318,43 @@ def test_lane_sends_enough_symbols_for_the_compared_bits():
     assert len(x) == len(w) and run.TX_START + len(w) * run.UI >= stop
     assert x == prbs.prbs7(len(x)) and w == prbs.precode(x)
     assert run.LANE_SYMBOLS >= 254 + 19 + 16 + 15
+
+
+# codes for the deck action
+
+def deck_args(*pairs):
+    given = dict(codes=None, ctle=None, pi=None, hi=None, lo=None, err=None)
+    given.update(zip(pairs[::2], pairs[1::2]))
+    return cli.given_codes(argparse.Namespace(**given))
+
+
+def test_deck_codes_from_the_command_line():
+    codes = deck_args("ctle", 5, "pi", 0, "hi", [42], "lo", [170, 171, 170, 169], "err", [0])
+    assert (codes.ctle, codes.pi) == (5, 0)
+    assert codes.thresholds == {"hi": [42] * 4, "lo": [170, 171, 170, 169], "err": [0] * 4}
+
+
+def test_deck_codes_from_a_run_record(tmp_path):
+    path = tmp_path / "lane.json"
+    path.write_text('{"codes": {"ctle_code": 7, "pi_code": 57, "thr_hi": [33, 33, 33, 33], "thr_lo": [161, 161, 161, 161], "thr_err": [0, 0, 0, 0]}}')
+    codes = deck_args("codes", str(path))
+    assert (codes.ctle, codes.pi, codes.thresholds["lo"]) == (7, 57, [161] * 4)
+
+
+@pytest.mark.parametrize("pairs", [
+    ("ctle", 5, "pi", 0, "hi", [42], "lo", [170]),
+    ("ctle", 8, "pi", 0, "hi", [42], "lo", [170], "err", [0]),
+    ("ctle", 5, "pi", 64, "hi", [42], "lo", [170], "err", [0]),
+    ("ctle", 5, "pi", 0, "hi", [42, 42], "lo", [170], "err", [0]),
+    ("ctle", 5, "pi", 0, "hi", [256], "lo", [170], "err", [0]),
+])
+def test_deck_codes_that_are_missing_or_out_of_range_fail(pairs):
+    with pytest.raises(ValueError):
+        deck_args(*pairs)
+
+
+def test_deck_codes_file_without_a_code_fails(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text('{"ctle_code": 5, "pi_code": 0, "thr_hi": [42], "thr_lo": [170]}')
+    with pytest.raises(ValueError, match="thr_err"):
+        deck_args("codes", str(path))
