@@ -36,8 +36,10 @@ TX_START = 0.3e-9
 CHAIN_CODE = 0
 PI_TIE_PS = 0.5
 CHAIN_FIRST = 1
-# phase 0 caught the zero crossing 103 ps after the bench clock edge at the typical corner
-CHAIN_GUESS = 103e-12
+# Phase 0 caught the zero crossing this long after the bench clock edge in the first vernier runs
+# of the typical and slow processes, and the fast one is put below the typical by half their
+# difference. A guess more than COARSE_SPAN / 2 off costs one more coarse run.
+CHAIN_GUESS = {"tt": 103e-12, "ss": 134e-12, "ff": 88e-12}
 APERTURE_GUESS = 18e-12
 COARSE_SPAN = 48e-12
 COARSE_TRIALS = 5
@@ -299,18 +301,20 @@ def aperture(corner, folder):
 
     The slicer input toggles once a UI, near the sampling edge of the phase that owns the UI, and
     the toggles move from cycle to cycle, so one run tries each phase at several offsets. A coarse
-    run around CHAIN_GUESS finds the clock edges, the path from the bench source to the slicer
-    input and a bracket for each phase, and a fine run on the same edges splits each bracket.
+    run around the process's CHAIN_GUESS finds the clock edges, the path from the bench source to
+    the slicer input and a bracket for each phase, and a fine run on the same edges splits each
+    bracket.
     Returns the instants after the bench clock's rising edge, the aperture offsets after each
     slicer clock edge, and the final brackets.
     """
     vdd = vdd_of(corner)
+    guess = CHAIN_GUESS.get(spice.corner(corner)["process"], CHAIN_GUESS["tt"])
     cycles = range(CHAIN_FIRST, CHAIN_FIRST + COARSE_TRIALS)
     spacing = COARSE_SPAN / (COARSE_TRIALS - 1)
     spread = np.linspace(-COARSE_SPAN / 2, COARSE_SPAN / 2, COARSE_TRIALS)
     shift = [p * spacing / 4 for p in range(4)]
     for attempt in range(COARSE_RETRIES + 1):
-        targets = {p: [decks.clock_rise(c) + p * UI + CHAIN_GUESS + shift[p] + o for c, o in zip(cycles, spread)] for p in range(4)}
+        targets = {p: [decks.clock_rise(c) + p * UI + guess + shift[p] + o for c, o in zip(cycles, spread)] for p in range(4)}
         toggles = vernier_toggles(targets)
         t, v, clocks, decisions = chain_run(corner, [time for time, _, _ in toggles], folder, f"coarse{attempt}", trial_stop(targets))
         path_delay = float(np.median([zero_crossing(t, v, time) - time for time, _, _ in toggles]))
