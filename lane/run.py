@@ -479,12 +479,11 @@ def lane_saves():
 def lane_symbols(channel_delay):
     """The PRBS7 bits, their precoded symbols and the end of the run.
 
-    The transmitter sends until the run ends, and the compared bits run from the preamble or the
-    first whole word after the settle words to the last whole word.
+    The run ends as the last symbol reaches the slicers, and the compared bits run from the
+    preamble or the first whole word after the settle words to the last whole word.
     """
-    stop = TX_START + channel_delay + LANE_SYMBOLS * UI
-    x = prbs.prbs7(int(np.ceil((stop - TX_START) / UI)))
-    return x, prbs.precode(x), stop
+    x = prbs.prbs7(LANE_SYMBOLS)
+    return x, prbs.precode(x), TX_START + channel_delay + LANE_SYMBOLS * UI
 
 
 def lane_run(corner, codes, folder, channel_delay):
