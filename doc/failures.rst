@@ -229,3 +229,11 @@ capacitors of 0.5 fF cured it but raised the typical DAC step from 2.49 to 2.92 
 not kept, and the lane decks run the fast process with a 2.0 ps largest step instead of 2.5 ps.
 With a 2.4 ps step the unloaded dummy of the ck_aon driver in ``rx_clkbuf`` stopped the run the
 same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
+
+Fast-corner threshold search at the lane's step
+-----------------------------------------------
+
+The lane's threshold search runs the slicer bench's deck at the lane's largest step instead of
+1 ps. At the fast corner the second stage stopped at 1.91 ns with "timestep too small" on the
+enable node at 2.0 ps, while the first stage had run. A stage that stops this way now runs again
+at the bench's own 1 ps step (``python3 -m lane run --corner ff``).

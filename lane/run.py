@@ -120,8 +120,8 @@ def dac_window(code):
 def dac_table(corner, folder):
     """Input-referred thresholds in mV at THRESHOLD_CODES, by a staircase search narrowed over a few runs.
 
-    The stages are those of benches.slicer.search on its deck, but each stage runs at the lane's
-    largest step instead of 1 ps, and the first looks only where THRESHOLD_PRIOR puts each
+    The stages are those of benches.slicer.search on its deck, but each runs at the lane's largest
+    step instead of 1 ps where it can, and the first looks only where THRESHOLD_PRIOR puts each
     threshold. Where one lies outside its window, the search starts again over THRESHOLD_SPAN
     with one stage more.
     """
@@ -135,10 +135,18 @@ def dac_table(corner, folder):
         for code in THRESHOLD_CODES:
             levels = np.linspace(*windows[code], slicer.SEARCH_LEVELS)
             rows.append((code, np.concatenate([[levels[0]] * slicer.SETTLE_CYCLES, levels])))
-        deck, count = re.subn(r"(?m)^tran \S+ ", step, slicer.deck(corner, rows, slicer.SETTLE_CYCLES + slicer.SEARCH_LEVELS + 1))
+        own = slicer.deck(corner, rows, slicer.SETTLE_CYCLES + slicer.SEARCH_LEVELS + 1)
+        deck, count = re.subn(r"(?m)^tran \S+ ", step, own)
         if count != 1:
             raise spice.SimulationError(f"the slicer deck has {count} tran lines, expected one")
-        spice.run(deck, folder, f"search{runs}")
+
+        # at the fast corner a 2 ps step can stall on the enable node, and the bench's own 1 ps step runs
+        try:
+            spice.run(deck, folder, f"search{runs}")
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            spice.run(own, folder, f"search{runs}")
         runs += 1
         waves = spice.read_wrdata(Path(folder) / "waves.txt", [f"q{k}" for k in range(len(rows))])
         outside = []
