@@ -311,9 +311,8 @@ def aperture(corner, folder):
     the toggles move from cycle to cycle, so one run tries each phase at several offsets. A coarse
     run around the process's CHAIN_GUESS finds the clock edges, the path from the bench source to
     the slicer input and a bracket for each phase, and a fine run on the same edges splits each
-    bracket.
-    Returns the instants after the bench clock's rising edge, the aperture offsets after each
-    slicer clock edge, and the final brackets.
+    bracket. Returns the instants after the bench clock's rising edge, the aperture offsets after
+    each slicer clock edge, and the final brackets.
     """
     vdd = vdd_of(corner)
     guess = CHAIN_GUESS.get(spice.corner(corner)["process"], CHAIN_GUESS["tt"])
