@@ -329,24 +329,31 @@ def aperture(corner, folder):
         caught = [phase_trials(trials, p)[1] for p in range(4)]
         if all(any(one) and not all(one) for one in caught):
             break
-        for phase, one in enumerate(caught):
-            if all(one) or not any(one):
-                shift[phase] += (0.75 if all(one) else -0.75) * COARSE_SPAN
+        # every phase moves together, so the toggles keep their spacing
+        later, earlier = any(all(one) for one in caught), any(not any(one) for one in caught)
+        if later and earlier:
+            raise measure.MeasurementError("one phase's aperture lies after the coarse trials and another's before")
+        shift = [one + (0.75 if later else -0.75) * COARSE_SPAN for one in shift]
     else:
         raise measure.MeasurementError("the aperture of a phase lies outside every coarse run")
     windows = fine_windows(trials)
 
-    # fine trials evenly inside each window, timed from the coarse run's edges of the same cycle
+    # fine trials evenly inside each window, timed from the coarse run's edge nearest the coarse
+    # trial of the same cycle, or the last edge a whole number of periods on
     edges = clock_edges(t, clocks, vdd)
     fine_cycles = range(CHAIN_FIRST, CHAIN_FIRST + FINE_TRIALS)
     targets = {}
     for phase, (low, high) in enumerate(windows):
         offsets = np.linspace(low, high, FINE_TRIALS + 2)[1:-1]
-        anchors = []
-        for cycle in fine_cycles:
-            later = edges[phase][edges[phase] >= decks.clock_rise(cycle)]
-            anchors.append(later[0] - decks.clock_rise(cycle) if later.size else anchors[-1])
-        targets[phase] = [decks.clock_rise(c) + a + o for c, a, o in zip(fine_cycles, anchors, offsets)]
+        own = edges[phase]
+        targets[phase] = []
+        for cycle, offset in zip(fine_cycles, offsets):
+            nominal = decks.clock_rise(cycle) + phase * UI + guess + shift[phase] - APERTURE_GUESS
+            if nominal > own[-1] + PERIOD / 2:
+                anchor = own[-1] + PERIOD * np.round((nominal - own[-1]) / PERIOD)
+            else:
+                anchor = own[np.argmin(np.abs(own - nominal))]
+            targets[phase].append(anchor + offset)
     toggles = [(time - path_delay, phase, level) for time, phase, level in vernier_toggles(targets)]
     settled_cycle = fine_cycles[-1]
     t, v, clocks, decisions = chain_run(corner, [time for time, _, _ in toggles], folder, "fine", trial_stop(targets))
