@@ -338,17 +338,19 @@ def aperture(corner, folder):
         raise measure.MeasurementError("the aperture of a phase lies outside every coarse run")
     windows = fine_windows(trials)
 
-    # fine trials evenly inside each window, timed from the coarse run's edge nearest the coarse
-    # trial of the same cycle, or the last edge a whole number of periods on
+    # Fine trials go evenly inside each window, timed from the coarse run's edge of the same cycle.
+    # That is the edge nearest the place of the phase's edge in the last coarse cycle, because an
+    # edge close to the bench clock edge falls on either side of it as the clocks settle.
     edges = clock_edges(t, clocks, vdd)
     fine_cycles = range(CHAIN_FIRST, CHAIN_FIRST + FINE_TRIALS)
     targets = {}
     for phase, (low, high) in enumerate(windows):
         offsets = np.linspace(low, high, FINE_TRIALS + 2)[1:-1]
         own = edges[phase]
+        place = edge_in_cycle(own, cycles[-1]) - decks.clock_rise(cycles[-1])
         targets[phase] = []
         for cycle, offset in zip(fine_cycles, offsets):
-            nominal = decks.clock_rise(cycle) + phase * UI + guess + shift[phase] - APERTURE_GUESS
+            nominal = decks.clock_rise(cycle) + place
             if nominal > own[-1] + PERIOD / 2:
                 anchor = own[-1] + PERIOD * np.round((nominal - own[-1]) / PERIOD)
             else:
