@@ -57,6 +57,7 @@ def main(argv=None):
     folder = run.folder_for(corner)
 
     try:
+        spice.corner(corner)
         if args.action == "blocks":
             blocks = run.block_runs(corner, folder)
             codes, _ = run.choose_codes(blocks)
