@@ -33,8 +33,10 @@ def given_codes(args):
             raise ValueError("the deck action needs --ctle, --pi, --hi, --lo and --err, or --codes")
         ctle, pi = args.ctle, args.pi
         thresholds = {"hi": args.hi, "lo": args.lo, "err": args.err}
-    if not (isinstance(ctle, int) and 0 <= ctle < 8 and isinstance(pi, int) and 0 <= pi < 64):
-        raise ValueError(f"CTLE code {ctle!r} must be 0 to 7 and interpolator code {pi!r} 0 to 63")
+    if not (isinstance(ctle, int) and 0 <= ctle < 8):
+        raise ValueError(f"CTLE code {ctle!r} is not 0 to 7")
+    if not (isinstance(pi, int) and 0 <= pi < 64):
+        raise ValueError(f"interpolator code {pi!r} is not 0 to 63")
     return decks.Codes(ctle, pi, {kind: phase_codes(values if isinstance(values, list) else [values], kind)
                                   for kind, values in thresholds.items()})
 
