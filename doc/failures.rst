@@ -542,3 +542,11 @@ ff_rc_high 4         30 58 109 152 155 152 152 154      181.0 mV    3
 
 Four of the seven corners take code 7, and at tt and ff_rc_high the openings above the best code
 stay within 3 mV of it, so the sweep finds no clear peak there either.
+
+Fast-corner threshold search at the lane's step
+-----------------------------------------------
+
+The lane's threshold search runs the slicer bench's deck at the lane's largest step instead of
+1 ps. At the fast corner the second stage stopped at 1.91 ns with "timestep too small" on the
+enable node at 2.0 ps, while the first stage had run. A stage that stops this way now runs again
+at the bench's own 1 ps step (``python3 -m lane run --corner ff``).
