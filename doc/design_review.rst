@@ -16,15 +16,15 @@ R2   Phase 270 retimed onto phase 0 within one    serious   Retime every phase t
      UI leaves too little time at 0.665 V                   after its sampling edge             corner, 22 mV and 1 mV overdrive
 R3   Sign plus 6-bit DAC cannot reach the outer   serious   Sign plus 7 bits, tail-replica      Slicer bench reports step and range          open
      level plus offset                                      unit current, range +-260 mV
-R4   One time-out in the CTLE sweep ends          serious   A time-out scores the code as       Logic bench cases (closed codes 0 and 7;     owed
+R4   One time-out in the CTLE sweep ends          serious   A time-out scores the code as       Logic bench cases (closed codes 0 and 7;     done
      training                                               closed and the sweep goes on        every code closed)
 R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     done  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
-R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            owed
+R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            open
      opens the CDR loop                                     keep voting
-R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  owed
+R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  open
                                                             vote count
-R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           owed
+R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
      the slow corner                                        CTLE tail
 R10  Deserialiser clock load skews the phases     moderate  ck_aon on its own driver, equal     rx_clkbuf bench with slicers and             done  
@@ -40,7 +40,7 @@ key  failing case                                 severity  fix                 
 C1   Words and clk_1g both leave ck_aon, so a     serious   Words change on clk_1g's falling    Deserialiser testbench reports the word      done
      word changing on clk_1g's rising edge races            edge and the logic captures on its  delay from clk_1g's falling edge; the
      the logic's delayed clock (hold)                       rising edge                         flow's input delays are owed with the flow
-C2   Thresholds centred during training read      serious   A free-running PRBS and precoder    Logic bench case at 200 ppm with centring    owed
+C2   Thresholds centred during training read      serious   A free-running PRBS and precoder    Logic bench case at 200 ppm with centring    done
      middle symbols as +D, so w[n] is wrong and             replica, polarity from the outer
      the CDR's mean vote goes to zero                       levels, gives class and w[n]       
 P1   The plan's rx_slicer port list has no DAC    moderate  rx_slicer takes ibias from          rx_slice netlist; slicer testbench           done
@@ -49,7 +49,37 @@ P2   Kit flip-flops in rx_deser (extracted        serious   Own flip-flops in rx
      cells) make the lane take hours in ngspice             register clocked by clk_1g          simulated nanosecond
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
-Runs behind the table, all on the schematic:
+The first transistor lane and a second review round of the plan, after it, led to six repairs
+(L1 to L6) and four more findings (R11 to R14).
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+L1   No operating point for the whole deck or     serious   Power-up state by .ic without uic   The lane at three corners; the boundary      open
+     the boundary run at the slow corner                    on every stored node and ck_aon     run at three corners
+L2   The fast-corner lane stops with "timestep    serious   2.0 ps largest step at the fast     The lane at the fast corner                  done
+     too small" naming iref                                 process; loaded ck_aon dummy
+L3   The DAC unit current is a plain mirror, so   serious   Unit current from a replica of the  Slicer bench at three corners: step, range   open
+     the step follows gm (R3, R12)                          input pair                          and INL from every eighth code
+L4   The slow corner's best CTLE code is 7, the   moderate  Re-centre the capacitor code        Opening against code at seven corners        open
+     end of the range
+L5   The clock buffer run used gate stand-ins     moderate  Run it with the slicers and the     rx_clkbuf bench with rx_slice's loads at     done
+     for its loads (R10)                                    deserialiser as loads               three corners
+L6   rx_deser's en port does nothing              minor     Port removed                        rx_slice netlist and every bench deck        done
+R11  Kp of half a code makes the CDR oscillate    serious   Smaller Kp by default, shorter      Model at 0 and +-200 ppm with 99.9 % of      open
+     over two codes, and the lane's code may                loop; the lane gets the rounded     cycles within one code; logic case on the
+     sit two codes off                                      mean code of the last 1000 cycles   handed mean code
+R12  Halfway in DAC codes is not halfway in       serious   DAC nonlinearity within one step;   Slicer bench INL; logic case with the        open
+     millivolts                                             the model maps codes through the    measured table and +-45 mV offsets;
+                                                            measured table                      lane.margin_agreement_pct
+R13  A full-scale threshold on one sweep code     moderate  Score that code as closed; cause    Logic case with the top code out of range;   done
+     ends all training                                      code kept for the final retrain     slicer bench range at the slow corner
+R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset loads code 0,    Icarus reset test; interpolator jump from    done
+     and clear unknown values                               held 16 cycles, released            code 32 to 0 counting clk_1g edges
+                                                            synchronously
+===  ===========================================  ========  ==================================  ===========================================  ======
+
+Runs behind the tables, on the schematic unless they name the model:
 
 =====  ==================================================================================================
 key    result
@@ -75,12 +105,29 @@ R3     The DAC unit current comes from a replica of the slicer input pair in rx_
        stays open. The lane and the model take the nine codes -127, -96 and so on by 32 to 127 from
        one transient in 98 to 111 CPU seconds a corner, within 1.6 mV of the full table
        (``python3 -m benches.slicer --corner X``).
+R4     Model with the real logic at the typical corner's parameters: with 80 mV rms of noise on codes
+       0 and 7 training picks another code and tracks error-free, and with every code closed it ends
+       failed with cause 1 (cases codes_0_7_closed and every_code_closed of ``python3 -m model
+       logic``).
 R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
        stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
        quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge
        on ck_aon or clk_1g, spacing 246.1 to 253.6 ps on ck_aon and 995.9 to 1004.0 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 22 CPU minutes). The run needed the same
        power-up state as the lane.
+R6     Model, ``python3 -m model logic``: at +200 and -200 ppm training picks the same CTLE code as at
+       0 ppm and tracks error-free, but the phase error is within one code in only 96.6 and 98.8 % of
+       tracking cycles and about 96 to 97 % of the measuring cycles (worst 1.74 and 1.81 codes), so
+       both cases stay listed as failing and the finding open (Design failures, sections on the loop).
+R7     Model, ``python3 -m model run --corner X``: jitter tolerance at 2 MHz 1.034, 0.864 and 1.071
+       UIpp at tt, ss and ff (PRBS31 sets it; PRBS7 gives 1.303, 1.384 and 1.089), estimated at 1e-12
+       with 0.01 UI rms jitter and 1.5 mV rms noise. The slow corner misses 1 UIpp after eight
+       recorded attempts, limited by the interpolator's 4.9 to 5.9 ps steps near its lock codes
+       against a phase error of about 0.8 code at the sinusoid's peaks (Design failures, sections on
+       the 2 MHz tolerance). The 6.3e6 UI/s ramp case of ``python3 -m model logic`` passes.
+R8     Model: jitter tolerance at 50 MHz 0.186, 0.193 and 0.118 UIpp at tt, ss and ff
+       (``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
+       0.50 UI (usable half-width 0.176 UI) passes (``tests/test_budget.py``).
 R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
        0.425 to 0.454 V at the four crossed corners, the same at every code because no DC current
        flows in the degeneration (``python3 -m benches.ctle --codes --corner X``).
@@ -99,4 +146,36 @@ C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26
        falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the
        logic's rising edge comes 475 ps after the words settle (``python3 -m benches.deser --corner tt``).
        The slow and fast corners and the flow's input delays are owed.
+C2     Model, ``python3 -m model logic``, case centring_off_centre: at +200 ppm with the data
+       thresholds starting off centre, training centres them from the replica's classes and tracks
+       error-free.
+L1     The whole deck now finds its operating point at all three corners (``python3 -m lane run
+       --corner X``). The boundary run finds it at the typical corner (R5); at the slow and fast
+       corners it has not been run (22 CPU minutes each), so the repair stays open.
+L2     The fast-corner lane runs with a 2.0 ps largest step and decodes with no bit error
+       (``python3 -m lane run --corner ff``). The cause was the split slicer tails of 0.15 fF, which
+       the first Newton try after a clock edge throws past the rails (Design failures, section
+       Fast-corner time step).
+L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --codes --corner X``): best
+       code 5 (tt), 7 (ss), 6 (ff), 7 (ss_cold, ff_hot_low, ss_rc_low) and 4 (ff_rc_high). A wider
+       capacitor range, a resistor in series with the capacitors and a larger fixed degeneration did
+       not give a capacitor code that brackets every corner (Design failures, section CTLE code at
+       the end of its range), so the repair stays open.
+L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
+R11    Model, ``python3 -m model run --corner X``: with the loop cut from five cycles of delay to
+       three and KP 160 (0.156 code) by default, the phase error is within one code in 96.6, 98.0
+       and 94.5 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff, short of 99.9 %. Kp is below
+       the plan's quarter code because at the fast corner a detector slope of 1.28 votes a code on
+       interpolator steps of 1.4 codes gave a loop gain of 0.45 at a quarter code. The case mean_code
+       of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
+R12    The model maps each code through the corner's measured table. The logic case with the first
+       cut's table and +-45 mV offsets leaves data thresholds 8 to 10 mV from the centre and fails, as
+       the DAC's nonlinearity (8.4 to 8.8 steps, R3) predicts.
+R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best code while the top
+       code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -296.0 to
+       +300.7 mV at the slow corner (R3).
+R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Jumping the I code from 32
+       to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.81 ns after the jump,
+       well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
+       --reset-jump --corner tt``, 8.4 CPU minutes).
 =====  ==================================================================================================

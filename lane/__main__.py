@@ -6,7 +6,8 @@ from pathlib import Path
 from lane import decks, measure, run, spice
 
 FIGURES = (("bit_errors", "bits", "{:.0f}"), ("bits_compared", "bits", "{:.0f}"), ("subeye_height_mv", "mV", "{:.1f}"),
-           ("subeye_width_ui", "UI", "{:.3f}"), ("energy_pj_per_bit", "pJ/bit", "{:.3f}"))
+           ("subeye_width_ui", "UI", "{:.3f}"), ("energy_pj_per_bit", "pJ/bit", "{:.3f}"),
+           ("height_agreement_pct", "%", "{:.1f}"), ("margin_agreement_pct", "%", "{:.1f}"))
 
 
 def phase_codes(values, name):
@@ -79,20 +80,31 @@ def main(argv=None):
             results, log = run.run(corner)
             cpu = log["cpu_s"]
             cpu_note = f"{cpu['block_runs'] / 60:.1f} min in block runs and {cpu['whole_deck'] / 60:.1f} min in the whole deck"
-            chosen = "chosen by block runs"
+            chosen = "found by the real logic trained on the model of this corner's block runs"
     except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError, OSError) as error:
         print(f"lane failed at corner {corner}: {error}", file=sys.stderr)
         return 1
 
     for name, _, form in FIGURES:
-        print(f"{name} = {form.format(results[name])}")
+        if name in results:
+            print(f"{name} = {form.format(results[name])}")
+    if log.get("agreement"):
+        found = log["agreement"]
+        print(f"note: sub-eye height at phase 0, model {found['model_height_mv']:.1f} mV, transistors "
+              f"{found['lane_height_mv']:.1f} mV; sampling margin, model {found['model_margin_mv']:.1f} mV, "
+              f"transistors {found['lane_margin_mv']:.1f} mV (phase {found['margin_phase']}, {found['margin_slicer']} slicer)")
+        codes = log["codes"]
+        print(f"note: rerun the deck with: python3 -m lane deck --corner {corner} --ctle {codes['ctle_code']} "
+              f"--pi {codes['pi_code']} --hi {' '.join(map(str, codes['thr_hi']))} --lo {' '.join(map(str, codes['thr_lo']))} "
+              f"--err {' '.join(map(str, codes['thr_err']))}")
     print(f"note: schematic lane at corner {corner}, {log['symbols_simulated']} symbols simulated, "
           f"codes {log['codes']['ctle_code']} (ctle) and {log['codes']['pi_code']} (pi) {chosen}")
     print(f"note: ngspice CPU time {cpu_note}")
     if args.table:
         print(f"\n| figure (schematic, corner {corner}) | value | unit |\n|---|---|---|")
         for name, unit, form in FIGURES:
-            print(f"| lane.{name} | {form.format(results[name])} | {unit} |")
+            if name in results:
+                print(f"| lane.{name} | {form.format(results[name])} | {unit} |")
     return 0
 
 

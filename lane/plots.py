@@ -14,11 +14,11 @@ def eye(corner, out):
     import matplotlib.pyplot as plt
 
     folder = run.folder_for(corner)
-    log = json.loads((folder / "lane.json").read_text())
+    log = json.loads((folder / "deck.json").read_text())
     data = decks.read_waves(folder / "lane", len(run.lane_saves()))
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
-    first = run.TX_START + log["lock_rel_ps"] * 1e-12 + log["pi_error_ps"] * 1e-12
-    start = run.TX_START + log["lock_rel_ps"] * 1e-12 + 8 * run.UI
+    first = log["first_symbol_ps"] * 1e-12
+    start = run.TX_START + log["channel_delay_ps"] * 1e-12 + run.EYE_SKIP * run.UI
     stop = min(t[-1] - 2 * run.UI, first + (log["symbols_simulated"] - 1) * run.UI)
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
@@ -35,7 +35,8 @@ def eye(corner, out):
     axes.set_ylabel("slicer input, differential (mV)")
     axes.set_title(f"Slicer input eye, schematic lane, corner {corner}\n"
                    f"{symbols} UIs, height {results['subeye_height_mv']:.0f} mV, width {results['subeye_width_ui']:.2f} UI "
-                   f"(make lane CORNER={corner})", fontsize=9)
+                   f"(make lane CORNER={corner}, codes {log['codes']['ctle_code']} and {log['codes']['pi_code']})",
+                   fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

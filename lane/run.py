@@ -6,26 +6,17 @@ phase 0 where h(1) = h(0), and thresholds at +D/2, -D/2 and the middle level.
 """
 import json
 import os
-import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from lane import decks, measure, prbs, spice
+from lane import agreement, decks, measure, prbs, spice
 
 UI = decks.UI
 PERIOD = decks.PERIOD
 CTLE_CODES = range(8)
-# The data thresholds sit near +-D/2, well inside codes +-64. The first cut's DAC steps run from
-# 1.4 mV a code (fast corner) to 3.0 mV (slow), so a first stage between 1.2 and 3.8 mV a code,
-# 30 mV either side, and a second stage bracket each threshold within about 2 mV.
-THRESHOLD_CODES = (-64, -32, 0, 32, 64)
-THRESHOLD_PRIOR = (1.2e-3, 3.8e-3)
-THRESHOLD_OFFSET = 0.03
-THRESHOLD_SPAN = (-0.3, 0.3)
-THRESHOLD_STAGES = 2
 PULSE_AT = 0.05e-9
 # The pulse runs shorten the channel's ideal line to PULSE_LINE and add the cut back to their time
 # base. Reflections that cross the line twice then trail the pulse by about 0.6 ns, past the end of
@@ -110,61 +101,10 @@ def ctle_pulse(corner, code, folder):
 
 # threshold dac
 
-def dac_window(code):
-    """The span in volts in which the threshold of a code is first looked for."""
-    low, high = THRESHOLD_PRIOR
-    ends = sorted((code * low, code * high))
-    return ends[0] - THRESHOLD_OFFSET, ends[1] + THRESHOLD_OFFSET
-
-
 def dac_table(corner, folder):
-    """Input-referred thresholds in mV at THRESHOLD_CODES, by a staircase search narrowed over a few runs.
-
-    The stages are those of benches.slicer.search on its deck, but each runs at the lane's largest
-    step instead of 1 ps where it can, and the first looks only where THRESHOLD_PRIOR puts each
-    threshold. Where one lies outside its window, the search starts again over THRESHOLD_SPAN
-    with one stage more.
-    """
+    """Input-referred thresholds in mV of the slicer bench's nine lane codes, -127 to 127, from one transient."""
     from benches import slicer
-    vdd = vdd_of(corner)
-    step = f"tran {decks.largest_step(corner) * 1e12:g}p "
-    windows = {code: dac_window(code) for code in THRESHOLD_CODES}
-    stages, stage, runs = THRESHOLD_STAGES, 0, 0
-    while stage < stages:
-        rows = []
-        for code in THRESHOLD_CODES:
-            levels = np.linspace(*windows[code], slicer.SEARCH_LEVELS)
-            rows.append((code, np.concatenate([[levels[0]] * slicer.SETTLE_CYCLES, levels])))
-        own = slicer.deck(corner, rows, slicer.SETTLE_CYCLES + slicer.SEARCH_LEVELS + 1)
-        deck, count = re.subn(r"(?m)^tran \S+ ", step, own)
-        if count != 1:
-            raise spice.SimulationError(f"the slicer deck has {count} tran lines, expected one")
-
-        # at the fast corner a 2 ps step can stall on the enable node, and the bench's own 1 ps step runs
-        try:
-            spice.run(deck, folder, f"search{runs}")
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            spice.run(own, folder, f"search{runs}")
-        runs += 1
-        waves = spice.read_wrdata(Path(folder) / "waves.txt", [f"q{k}" for k in range(len(rows))])
-        outside = []
-        for k, (code, levels) in enumerate(rows):
-            t, q = waves[f"q{k}"]
-            bits = slicer.decisions(t, q, slicer.edges(len(levels)), vdd)[slicer.SETTLE_CYCLES:]
-            if stage == 0 and windows[code] != THRESHOLD_SPAN and (bits.all() or not bits.any()):
-                outside.append(code)
-                continue
-            low, high = slicer.bracket(levels[slicer.SETTLE_CYCLES:], bits)
-            margin = 0.2 * (high - low)
-            windows[code] = (low - margin, high + margin)
-        if outside:
-            windows = {code: THRESHOLD_SPAN for code in THRESHOLD_CODES}
-            stages, stage = THRESHOLD_STAGES + 1, 0
-            continue
-        stage += 1
-    return {code: float(1e3 * sum(windows[code]) / 2) for code in THRESHOLD_CODES}
+    return {int(code): float(1e3 * volts) for code, volts in slicer.search(corner, slicer.LANE_CODES, folder).items()}
 
 
 # clock chain timing
@@ -528,11 +468,13 @@ def count_errors(sent_x, streams):
     return errors + int(np.count_nonzero(impossible & ~wrong)), compared, lag
 
 
-def lane_deck(corner, codes, folder, blocks=None):
+def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
     """The whole transistor deck on the given codes, and the lane figures with a log.
 
     The channel delay and the instant at which the code samples come from the block runs, by
-    default from the record that block_runs left in folder.
+    default from the record that block_runs left in folder. With model_eye (the model's height,
+    margin and phases at the same codes) the slicer input is also sampled at the model's instants
+    and both agreements are added to the figures.
     """
     folder = Path(folder)
     blocks = blocks or load_blocks(folder / "blocks.json")
@@ -552,25 +494,51 @@ def lane_deck(corner, codes, folder, blocks=None):
     symbols = 2 * np.array(sent_w) - 1
     v_mv = (data[:, 1] - data[:, 2]) * 1e3
     eye = measure.subeye(t, v_mv, symbols, UI, first_symbol, t_from=arrival + EYE_SKIP * UI)
-    energy = measure.energy_pj_per_bit(t, -data[:, 4], vdd, arrival + ENERGY_SKIP * UI, stop)
+    # the deck's tran line carries the stop time to five digits, so the record may end a fraction of a
+    # picosecond short of it
+    if stop - t[-1] > 1e-12:
+        raise measure.MeasurementError(f"the deck ended at {t[-1]:.6g} s, before its stop time {stop:.6g} s")
+    energy = measure.energy_pj_per_bit(t, -data[:, 4], vdd, arrival + ENERGY_SKIP * UI, min(stop, t[-1]))
 
     results = {"bit_errors": errors, "bits_compared": compared, "subeye_height_mv": eye.height_mv,
                "subeye_width_ui": eye.width_ui, "energy_pj_per_bit": energy}
-    log = {"corner": corner, "codes": codes.describe(), "results": results, "lag": lag, "subeye_uis": eye.uis,
+    compared_with_model = None
+    if model_eye is not None:
+        lock_s = blocks["tx_start_s"] + channel_delay
+        offsets = [phase["offset_ps"] * 1e-12 for phase in model_eye["phases"]]
+        phases = agreement.phase_samples(t, v_mv, sent_w, lock_s, offsets, skip=EYE_SKIP)
+        table = blocks["dac_table_mv"]
+        hi_mv = [agreement.threshold_mv(code, table) for code in codes.thresholds["hi"]]
+        lo_mv = [agreement.threshold_mv(code, table) for code in codes.thresholds["lo"]]
+        compared_with_model = agreement.compare(model_eye["height_mv"], model_eye["margin_mv"], phases, hi_mv, lo_mv)
+        results["height_agreement_pct"] = compared_with_model["height_agreement_pct"]
+        results["margin_agreement_pct"] = compared_with_model["margin_agreement_pct"]
+    log = {"corner": corner, "codes": codes.describe(), "results": results, "agreement": compared_with_model,
+           "lag": lag, "subeye_uis": eye.uis,
            "upper_mv": eye.upper_mv, "lower_mv": eye.lower_mv, "symbols_simulated": len(sent_w),
            "channel_delay_ps": channel_delay * 1e12, "first_symbol_ps": first_symbol * 1e12, "cpu_s": cpu}
     (folder / "deck.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log
 
 
+def trained_codes(blocks, folder):
+    """Training by the real logic on the model of these block figures, and the model's eye at its codes."""
+    from model import corner_bench
+    handed, _, model_eye = corner_bench.train(blocks, Path(folder) / "model", jobs=jobs())
+    thresholds = {kind: handed[kind] for kind in decks.TYPES}
+    return decks.Codes(handed["ctle"], handed["pi"], thresholds), model_eye
+
+
 def run(corner):
-    """Block runs, codes chosen from them, and the whole deck on those codes."""
+    """Block runs, training by the logic on the model, and the whole deck on the codes it found."""
     folder = folder_for(corner)
     blocks = block_runs(corner, folder)
-    codes, choice = choose_codes(blocks)
-    results, deck_log = lane_deck(corner, codes, folder, blocks)
+    codes, model_eye = trained_codes(blocks, folder)
+    stand_in, choice = choose_codes(blocks)
+    results, deck_log = lane_deck(corner, codes, folder, blocks, model_eye)
     table = blocks["dac_table_mv"]
-    log = {"corner": corner, "codes": codes.describe(), **choice, "threshold_table_mv": table,
+    log = {"corner": corner, "codes": codes.describe(), "block_run_codes": stand_in.describe(), **choice,
+           "agreement": deck_log["agreement"], "threshold_table_mv": table,
            "aperture_offsets_ps": blocks["aperture_offsets_ps"], "pi_delays_ps": blocks["pi_delays_ps"],
            "chain_instants_ps": blocks["instants_ps"], **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated")},
            "cpu_s": {"block_runs": blocks["cpu_s"], "whole_deck": deck_log["cpu_s"]}}

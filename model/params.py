@@ -35,12 +35,15 @@ def _finite(values, name, shape=None):
     return array
 
 
+# kept by the block runs for their own log, not used by the model
+RECORD_KEYS = ("aperture_offsets_ps", "cpu_s")
+
 def checked(figures):
     """The block figures after every check the parameter file relies on."""
     if not isinstance(figures, dict):
         raise ParameterError("block figures must be a dict")
     missing = [key for key in KEYS if key not in figures]
-    extra = [key for key in figures if key not in KEYS]
+    extra = [key for key in figures if key not in KEYS and key not in RECORD_KEYS]
     if missing or extra:
         raise ParameterError(f"block figures: missing {missing}, unknown {extra}")
     corner = figures["corner"]

@@ -143,14 +143,6 @@ def test_line_delay_fails_without_exactly_one_line():
 
 # threshold search windows
 
-def test_dac_windows_follow_the_code_sign():
-    low, high = run.dac_window(64)
-    assert low == pytest.approx(64 * run.THRESHOLD_PRIOR[0] - run.THRESHOLD_OFFSET)
-    assert high == pytest.approx(64 * run.THRESHOLD_PRIOR[1] + run.THRESHOLD_OFFSET)
-    assert run.dac_window(-64) == pytest.approx((-high, -low))
-    assert run.dac_window(0) == pytest.approx((-run.THRESHOLD_OFFSET, run.THRESHOLD_OFFSET))
-
-
 # aperture vernier
 
 def test_vernier_toggles_are_in_time_order_with_alternate_levels():
