@@ -550,3 +550,15 @@ The lane's threshold search runs the slicer bench's deck at the lane's largest s
 1 ps. At the fast corner the second stage stopped at 1.91 ns with "timestep too small" on the
 enable node at 2.0 ps, while the first stage had run. A stage that stops this way now runs again
 at the bench's own 1 ps step (``python3 -m lane run --corner ff``).
+
+The lane now takes its thresholds from the slicer bench's own nine-code search at 1.25 ps, so this
+stage no longer runs.
+
+Lane record short of its stop time
+----------------------------------
+
+The typical corner's lane run on the trained codes stopped after its whole deck, because the
+energy window ended at the stop time and the record ended 0.1 ps before it: the deck's tran line
+carries the stop time to five digits. The lane now ends the window at the record's end, and fails
+only where the record falls more than 1 ps short (``python3 -m lane run --corner tt``; its figures
+were computed again from the same waveforms).

@@ -1,8 +1,9 @@
-"""The lane at one corner: block runs that choose the codes, then the whole transistor deck.
+"""The lane at one corner: block runs, training by the real logic on the model of them, then the whole
+transistor deck on the codes that the logic found.
 
-Until the logic and model exist, the codes come from block simulations here and stand in for
-training: the CTLE code with the widest worst-case sub-eye, the interpolator code that puts
-phase 0 where h(1) = h(0), and thresholds at +D/2, -D/2 and the middle level.
+The block runs also choose codes of their own (the CTLE code with the widest worst-case sub-eye,
+the interpolator code that puts phase 0 where h(1) = h(0), and thresholds at +D/2, -D/2 and the
+middle level), which the log keeps beside the trained ones.
 """
 import json
 import os

@@ -1,7 +1,8 @@
 # timbre-duo
 
 timbre-duo is a 16 Gb/s precoded duobinary receiver slice for ASAP7 at 0.7 V. It takes the host's
-precoded NRZ from a lossy board channel and delivers decisions as 16-bit words at 1 GHz. The channel
+precoded NRZ from a lossy board channel and delivers decisions as 16-bit words at 1 GHz, which its
+logic turns into 32-bit words at 500 MHz. The channel
 and one CTLE stage shape the pulse towards 1 + z^-1, so the slicers see three levels and a middle
 level decodes as a one. No DFE is used. Four quarter-rate phases from two 64-step interpolators
 sample where the first post-cursor equals the main cursor, h(1) = h(0), with three StrongARM slicers
@@ -15,42 +16,90 @@ for each phase.
 ```
 
 The leaf blocks are xschem schematics in `xschem/`, and `spice/rx_slice.sp` places them with the
-wire loads between them. Block ports, levels and code maps are in Block interfaces, and what failed on the way is in
+wire loads between them. The logic (`logic/`, SystemVerilog) holds the gearbox, the baud-rate
+Mueller-Muller CDR, the sign-sign threshold adaptation, the PRBS checker, the training sequencer
+with idle and wake, and the registers. The real-number model (`model/`) wraps the same logic in
+Verilator around the block figures that each bench measures at its corner. Block ports, levels and code maps are in Block interfaces, and what failed on the way is in
 Design failures (both under `doc/`).
 
 ## Results
 
 The lane bench of `signoff/rx.toml` runs the whole transistor lane at the three corners. At each
-corner its block runs choose the codes, and then 310 precoded PRBS7 symbols go from the bench
-transmitter through the channel and pads into the whole deck, and the decoded bits are compared
-with those sent. The figures below are from `python3 -m lane run --corner X` (the same command as
-`make lane CORNER=X` and as the sign-off bench), on the schematic. About 270 bits are too few to
-say anything of a low error rate, and ngspice's devices add no noise in a transient.
+corner its block runs measure the CTLE's pulse response at every code, the threshold DAC, the
+interpolator's delay table and each phase's sampling instant. The real logic then trains on the
+model built from those figures, and the codes that it finds (the CTLE code, the rounded mean
+interpolator code of the last 1000 cycles and the twelve thresholds) go to the whole deck. There
+310 precoded PRBS7 symbols go from the bench transmitter through the channel and pads, and the
+decoded bits are compared with those sent. The figures below are from `python3 -m lane run
+--corner X` (the same command as `make lane CORNER=X` and as the sign-off bench), on the schematic.
+About 270 bits are too few to say anything of a low error rate, and ngspice's devices add no noise
+in a transient.
 
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and two settle words | 272 | 272 | 272 |
-| smaller sub-eye height at the slicer input, locked phase | 108.6 mV | 118.2 mV | 97.0 mV |
-| sub-eye width | 0.733 UI | 0.640 UI | 0.721 UI |
-| receiver supply energy, clock buffers included | 0.237 pJ/bit | 0.194 pJ/bit | 0.310 pJ/bit |
-| codes: CTLE, interpolator, hi and lo thresholds | 5, 0, 42, 170 | 7, 9, 33, 161 | 6, 5, 54, 185 |
-| ngspice CPU time: block runs, whole deck | 6.2, 25.9 min | 5.0, 26.0 min | 8.4, 33.0 min |
+| bits compared after an 8-bit preamble and two settle words | 272 | 272 | 282 |
+| smaller sub-eye height at the slicer input, locked phase | 101.9 mV | 118.7 mV | 96.3 mV |
+| sub-eye width | 0.666 UI | 0.639 UI | 0.721 UI |
+| receiver supply energy, clock buffers included | 0.239 pJ/bit | 0.194 pJ/bit | 0.314 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 6, 0 | 7, 41 | 6, 37 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 41 40 40 41, 169 | 42, 170 170 171 170 | 35 36 35 35, 165 164 165 164 |
+| sub-eye height at phase 0, model and transistors | 139.9, 101.9 mV | 147.9, 118.7 mV | 128.9, 96.3 mV |
+| sampling margin, model and transistors | 57.7, 40.5 mV | 61.5, 46.4 mV | 61.6, 45.2 mV |
+| ngspice CPU time: block runs, whole deck | 6.4, about 27.5 min | 6.6, 27.3 min | 6.9, 33.3 min |
 
-The codes come from block runs, which stand in for training until the logic and the model exist.
-The error slicers sit at code 0. The fast corner's decks run with a 2.0 ps largest time step and
-the others with 2.5 ps (Design failures, section Fast-corner time step). The CTLE in these runs is
-the present one, whose code switches degeneration capacitors. Its best code at the slow corner is
-7, the end of the range, which is still open (below).
+The error slicers sit within one code of zero. The fast corner's decks run with a 2.0 ps largest
+time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
+the typical corner ended a fraction of a picosecond short of its stop time, which the energy window
+did not allow, so its figures were computed again from the same waveforms after that was mended
+(the lane code now takes the record's end); CI reruns it whole.
+
+The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
+superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
+lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % larger. The cause is not
+found yet. Both rows stay open in `signoff/pending`.
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
-the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before, and
-at the typical corner that moves phase 0's instant 1.1 ps earlier and the sub-eye height from
-116.1 to 108.6 mV, because the smaller sub-eye falls by about 6.5 mV a picosecond there. The CPU
-times above were taken while other simulations loaded the machine (load about 12 on 8 cores),
-when the bisection-based lane took 14.9 and 29.3 CPU minutes at the typical corner.
+the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
 ![Slicer input eye, schematic lane at the typical corner](doc/lane_eye_tt.png)
+
+The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
+with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
+with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
+count of errors. The figures below were taken on the block figures of the lane runs above.
+
+| model figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.887 UIpp | 1.207 UIpp | 1.270 UIpp | 1 UIpp, missed at tt |
+| jitter tolerance at 50 MHz | 0.227 UIpp | 0.181 UIpp | 0.155 UIpp | 0.1 UIpp (stretch 0.15) |
+| largest frequency offset held, either sign | 500 ppm | 500 ppm | 300 ppm | 200 ppm |
+| wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
+| phase error within one code, worst of 0 and +-200 ppm | 97.1 % | 98.8 % | 91.2 % | plan 99.9 % |
+
+The 2 MHz figure at the typical corner is set by PRBS31 (PRBS7 gives 1.337 UIpp). Eight attempts
+on the loop are recorded in Design failures. What limits it is the interpolator's step of 4.9 to
+5.9 ps near the lock codes, against the loop's phase error of about 0.8 code at the sinusoid's
+peaks. The loop gain is KP 160/1024 of a code, below the plan's quarter code, because at the fast
+corner a quarter code put the loop, three cycles of delay long, into a limit cycle.
+
+The logic bench (`python3 -m model logic`, bench `logic`) runs fifteen cases on the model at the
+typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. Twelve
+cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
+closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than
+10 wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a
+top code beyond the DAC's range. Three fail and are counted: +200 and -200 ppm keep the phase error
+within one code in only 96.6 and 98.8 % of cycles, and the first cut's bent DAC table with +-45 mV
+offsets leaves data thresholds 8 to 10 mV off centre. No output is unknown after reset. The logic
+itself is described in Receiver logic, its registers in Registers and the model in Real-number
+model (all under `doc/`).
+
+The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
+fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
+sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
+The worst is 44.0, 38.0 and 38.0 mV at tt, ss and ff, against 10 mV. Under mismatch the DAC's
+neighbouring codes differ by tens of millivolts, and the trim stops at those gaps. The raw offset
+sigma is 34.9, 31.4 and 46.0 mV.
 
 The block testbenches give these figures, all on the schematic with the 0.15 fF local wire loads.
 
@@ -111,7 +160,7 @@ cover.
 ![Sub-eye opening against CTLE code, schematic, tt, ss and ff](doc/ctle_codes.png)
 
 The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
-lane's own 0.237 pJ/bit. That sum comes from separate testbenches and stands in for no row.
+lane's own 0.239 pJ/bit. That sum comes from separate testbenches and stands in for no row.
 
 The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
 step follows the corner within about 11 % (first cut 45 %), but its table bends at every corner and
@@ -143,13 +192,13 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `make test` | netlists the schematics and runs the unit tests |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
-Until the logic and its model exist, the lane chooses its codes from block simulations in place of
-training: the CTLE code with the widest worst-case sub-eye on the pulse response, the interpolator
-code that puts phase 0 where h(1) = h(0), and slicer thresholds at +D/2, -D/2 and the middle level
-from the measured DAC table. The deck action reruns the whole deck on other codes, such as those
-the logic finds. Each threshold takes one code for all four phases or four codes, and `--codes`
+The deck action reruns the whole deck on other codes, such as those that the lane bench prints
+after training. Each threshold takes one code for all four phases or four codes, and `--codes`
 reads them from a JSON file with the keys of a run's `lane.json` (ctle_code, pi_code, thr_hi, thr_lo,
 thr_err) instead. Without block runs of that corner in its folder, the deck action runs them first.
+The lane's own block-run choice of codes (the widest worst-case sub-eye on the pulse response, the
+interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
+`lane.json` beside the trained codes for comparison.
 
 Sign-off runs the corners side by side. The lane bench takes 31 to 41 CPU minutes a corner (table
 above), and the interpolator bench 8 CPU minutes for the three corners together. The lane's block
