@@ -97,9 +97,10 @@ model (all under `doc/`).
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
 sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
-The worst is 44.0, 38.0 and 38.0 mV at tt, ss and ff, against 10 mV. Under mismatch the DAC's
+The worst is 44.0, 44.0 and 52.0 mV at tt, ss and ff in the last CI run, against 10 mV. Under mismatch the DAC's
 neighbouring codes differ by tens of millivolts, and the trim stops at those gaps. The raw offset
-sigma is 34.9, 31.4 and 46.0 mV.
+sigma is 34.9, 31.4 and 46.0 mV (`python3 -m benches.slicer_mc --corner X`, before the DAC's unit
+current came from the replica).
 
 The block testbenches give these figures, all on the schematic with the 0.15 fF local wire loads.
 
@@ -200,17 +201,16 @@ The lane's own block-run choice of codes (the widest worst-case sub-eye on the p
 interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
 `lane.json` beside the trained codes for comparison.
 
-Sign-off runs the corners side by side. The lane bench takes 31 to 41 CPU minutes a corner (table
-above), and the interpolator bench 8 CPU minutes for the three corners together. The lane's block
-runs take 5.0 to 6.2 CPU minutes a corner at the typical and slow corners: eight CTLE pulse runs
-of 0.65 ns on a channel whose ideal line is cut to 0.15 ns, two threshold search stages, one
-interpolator run over codes 0 to 16, whose other codes follow by symmetry, and a coarse and a fine
-aperture run. At the fast corner they take 8.4, because those decks run with a 2.0 ps step and one
-threshold stage stalled there and ran again at 1 ps (Design failures, section Fast-corner threshold
-search at the lane's step). The unit tests take seconds. The whole of `.ci/run` took 124 CPU
-minutes and 38 minutes of wall time on a clean clone with 8 cores, measured with `/usr/bin/time`,
-when the lane bench took 37 to 43 CPU minutes a corner, and it has not been measured since. Runs
-outside CI: the interpolator boundary run
+Sign-off runs the corners side by side, and its benches at once. In the last whole run of
+`.ci/run` on a clean clone with 8 cores (`/usr/bin/time`) the benches took, in ngspice and model CPU
+time: the lane 40.6, 34.5 and 34.4 minutes at ff, ss and tt (block runs 6.9 to 7.3 minutes, the
+whole deck 27.5 to 33.3, training on the model about 1.5), the model bench about 8 minutes a corner
+(the same block runs, a Verilator build and the model's runs), the mismatch bench 5.1 to 5.7 minutes
+a corner, the interpolator bench 8 minutes for the three corners together, and the logic bench 2
+minutes. The unit tests took 66 s. The whole run took 173 CPU minutes and 43 minutes of wall time,
+which is over the 150 CPU minutes that a machine with 2 cores allows within CI's limit, so the
+cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, is the largest
+single part. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 8.4, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
