@@ -46,13 +46,13 @@ in a transient.
 | hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 41 40 40 41, 169 | 42, 170 170 171 170 | 35 36 35 35, 165 164 165 164 |
 | sub-eye height at phase 0, model and transistors | 139.9, 101.9 mV | 147.9, 118.7 mV | 128.9, 96.3 mV |
 | sampling margin, model and transistors | 57.7, 40.5 mV | 61.5, 46.4 mV | 61.6, 45.2 mV |
-| ngspice CPU time: block runs, whole deck | 6.4, about 27.5 min | 6.6, 27.3 min | 6.9, 33.3 min |
+| ngspice CPU time in the last CI run: block runs, whole deck | 6.9, 27.5 min | 6.9, 27.6 min | 7.3, 33.3 min |
 
 The error slicers sit within one code of zero. The fast corner's decks run with a 2.0 ps largest
 time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
-the typical corner ended a fraction of a picosecond short of its stop time, which the energy window
-did not allow, so its figures were computed again from the same waveforms after that was mended
-(the lane code now takes the record's end); CI reruns it whole.
+the typical corner first ended a fraction of a picosecond short of its stop time, which the energy
+window did not allow. The lane now takes the record's end, and the lane bench of the last CI run
+gave the same figures at every corner again.
 
 The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
 superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
