@@ -31,7 +31,7 @@ STEP = 1e-12
 # ngspice's step control does not see the devices' fast evaluation.
 SEARCH_STEP = 1.25e-12
 # the CTLE output common mode at each corner, which rx_bias's replica assumes
-COMMON_MODE = {"tt": 0.447, "ss": 0.429, "ff": 0.465}
+COMMON_MODE = {"tt": 0.447, "ss": 0.429, "ff": 0.465, "ss_cold": 0.435, "ff_hot_low": 0.425, "ss_rc_low": 0.450, "ff_rc_high": 0.454}
 MAGNITUDE_MAX = 127
 
 # every eighth code for the full table, every 32nd for the lane and the model
