@@ -22,6 +22,10 @@ SETTLE = 4e-9
 WINDOW = 12 * PERIOD
 GATE_AT = 7.25e-9
 STOP = 8.5e-9
+# The short run keeps en high and measures four periods once the self-bias has settled, for
+# spacing and swing alone at under half the full run's cost.
+SHORT_SETTLE = 3e-9
+SHORT_STOP = 4e-9
 PHASES = ["ck_i", "ck_q", "ckb_i", "ckb_q"]
 IREF = 20e-6
 DATA_OHM = 180
@@ -89,9 +93,9 @@ def slice_loads(text):
     return lines
 
 
-def data_source():
+def data_source(stop=STOP):
     """Random data at the slicer inputs behind the CTLE's output resistance, so every slicer decides both ways."""
-    bits = prbs.prbs7(int(STOP / prbs.UI) + 2)
+    bits = prbs.prbs7(int(stop / prbs.UI) + 2)
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
         points = prbs.pwl_points(bits, high=DATA_COMMON + sign * DATA_SWING / 2, low=DATA_COMMON - sign * DATA_SWING / 2,
@@ -116,23 +120,23 @@ def clock_pwl(delay, invert=False, stop=STOP):
     return " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
 
 
-def deck(corner):
+def deck(corner, stop=STOP, gate=True):
     vdd = spice.corner(corner)["vdd"]
     words = [f"{kind}_w_{bit}" for kind in ("hi", "lo", "err") for bit in range(16)]
     lines = ["* rx_clkbuf quadrature bench, loaded by the slicer row and the deserialiser", spice.header(corner),
              ".param wire_scale=1", spice.cells(["rx_clkbuf", "rx_slicer", "rx_deser", "rx_bias"])]
     ramp = f"pwl(0 0 {RAMP * 1e12:.0f}p {vdd})"
-    lines += [f"Vsup vdd 0 {ramp}", f"Vload vload 0 {ramp}",
-              f"Ven en 0 pwl(0 0 {RAMP * 1e12:.0f}p {vdd} {GATE_AT * 1e12:.1f}p {vdd} {GATE_AT * 1e12 + 20:.1f}p 0)",
+    enable = f"pwl(0 0 {RAMP * 1e12:.0f}p {vdd} {GATE_AT * 1e12:.1f}p {vdd} {GATE_AT * 1e12 + 20:.1f}p 0)" if gate else ramp
+    lines += [f"Vsup vdd 0 {ramp}", f"Vload vload 0 {ramp}", f"Ven en 0 {enable}",
               f"Iref 0 iref {IREF}", "Rref iref 0 1meg",
               "* the bias outputs of the left-out blocks", "Rctle_ib ctle_ib 0 1k", "Rpi_ib0 pi_ib_0 0 1k",
               "Rpi_ib1 pi_ib_1 0 1k"]
     for name, delay in (("i", 2 * RAMP), ("q", 2 * RAMP + QUARTER)):
-        lines += [f"Vp_{name} srcp_{name} 0 pwl({clock_pwl(delay)})",
-                  f"Vn_{name} srcn_{name} 0 pwl({clock_pwl(delay, invert=True)})",
+        lines += [f"Vp_{name} srcp_{name} 0 pwl({clock_pwl(delay, stop=stop)})",
+                  f"Vn_{name} srcn_{name} 0 pwl({clock_pwl(delay, invert=True, stop=stop)})",
                   f"Rp_{name} srcp_{name} pi_{name}p {SOURCE_OHM}",
                   f"Rn_{name} srcn_{name} pi_{name}n {SOURCE_OHM}"]
-    lines += data_source()
+    lines += data_source(stop)
     lines += ["* rx_slice from the buffer inputs on"] + slice_loads(SLICE.read_text())
     lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
     lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
@@ -140,7 +144,7 @@ def deck(corner):
     # every stage rests at its trip point and each flip-flop and latch is bistable, so the run
     # starts from a supply ramp instead of an operating point
     vectors = " ".join(f"v({NETS[name]})" for name in COLUMNS[:-1]) + " i(Vsup)"
-    lines += [".control", f"save {vectors}", f"tran 1p {STOP * 1e12:.0f}p 0 1p uic", f"wrdata clkbuf.txt {vectors}",
+    lines += [".control", f"save {vectors}", f"tran 1p {stop * 1e12:.0f}p 0 1p uic", f"wrdata clkbuf.txt {vectors}",
               "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -236,8 +240,20 @@ def input_capacitance(time, source, pin, ohm, wire, start, stop):
     return float(np.trapezoid(np.abs(current), time) / swing)
 
 
-def figures(waves, vdd):
-    start, stop = SETTLE, SETTLE + WINDOW
+def swing(waves, phases, start, stop):
+    """Smallest high and largest low level of the phases in the window, in volts."""
+    highs, lows = [], []
+    for phase in phases:
+        time, value = (np.asarray(one, float) for one in waves[phase])
+        keep = (time >= start) & (time <= stop)
+        if keep.sum() < 3 or not np.all(np.isfinite(value[keep])):
+            raise ValueError(f"{phase}: too few finite samples in the swing window")
+        highs.append(float(np.max(value[keep])))
+        lows.append(float(np.min(value[keep])))
+    return min(highs), max(lows)
+
+
+def figures(waves, vdd, start=SETTLE, stop=SETTLE + WINDOW, gate=True):
     half = vdd / 2
     edges = {}
     for name in ("i", "q"):
@@ -256,30 +272,42 @@ def figures(waves, vdd):
                    for name in ("i", "q") for rising in (0, 1))
     time, supply = waves["vdd"]
     power = average_power(time, supply, waves["isup"][1], start, stop)
+    high, low = swing(waves, PHASES, start, stop)
+    time, pin = waves["inp_i"]
+    capacitance = input_capacitance(time, waves["srcp_i"][1], pin, SOURCE_OHM, INPUT_WIRE, start, stop)
+    found = {"delay_ps": delay * 1e12, "duty_pct": worst_duty(duties) * 100, "spacing_error_ps": spacing * 1e12,
+             "aon_skew_ps": abs(skew) * 1e12, "crossing_skew_ps": crossing * 1e12, "supply_mw": power * 1e3,
+             "high_min_mv": high * 1e3, "low_max_mv": low * 1e3, "input_cap_ff": capacitance * 1e15}
+    if not gate:
+        return found
 
     gated = [waves[phase][1][waves[phase][0] > GATE_AT + 0.3e-9] for phase in PHASES]
     gated_peak = max(float(np.max(one)) for one in gated)
     running = in_window(edges["aon_i"][0], GATE_AT + 0.3e-9, STOP)
     if len(running) < 3:
         raise ValueError("ck_aon stopped while en was low")
-    time, pin = waves["inp_i"]
-    capacitance = input_capacitance(time, waves["srcp_i"][1], pin, SOURCE_OHM, INPUT_WIRE, start, stop)
-    return {"delay_ps": delay * 1e12, "duty_pct": worst_duty(duties) * 100, "spacing_error_ps": spacing * 1e12,
-            "aon_skew_ps": abs(skew) * 1e12,
-            "crossing_skew_ps": crossing * 1e12, "supply_mw": power * 1e3, "gated_peak_mv": gated_peak * 1e3,
-            "input_cap_ff": capacitance * 1e15}
+    found["gated_peak_mv"] = gated_peak * 1e3
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--short", action="store_true",
+                        help="spacing, swing and power over four settled periods, en held high, about 8 CPU minutes")
     args = parser.parse_args(argv)
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "clkbuf" / args.corner)
+    vdd = spice.corner(args.corner)["vdd"]
 
-    spice.run(deck(args.corner), folder, "clkbuf")
-    waves = spice.read_wrdata(folder / "clkbuf.txt", COLUMNS)
-    result = figures(waves, spice.corner(args.corner)["vdd"])
+    if args.short:
+        spice.run(deck(args.corner, SHORT_STOP, gate=False), folder, "clkbuf")
+        waves = spice.read_wrdata(folder / "clkbuf.txt", COLUMNS)
+        result = figures(waves, vdd, SHORT_SETTLE, SHORT_STOP, gate=False)
+    else:
+        spice.run(deck(args.corner), folder, "clkbuf")
+        waves = spice.read_wrdata(folder / "clkbuf.txt", COLUMNS)
+        result = figures(waves, vdd)
     for key, value in result.items():
         print(f"clkbuf.{key} = {value:.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
