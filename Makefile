@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LOGIC := $(addprefix logic/,rx_pkg.sv rx_gearbox.sv rx_cdr.sv rx_adapt.sv rx_prbs.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all netlists test lane signoff clean lint logic-reset
+.PHONY: all netlists test lane signoff crossed clean lint logic-reset
 
 all: netlists
 
@@ -21,6 +21,9 @@ lane: netlists
 
 signoff: netlists
 	signoff run signoff/rx.toml
+
+crossed: netlists
+	TMPDIR=/tmp $(PYTHON) -m benches.crossed $(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER)) $(if $(BLOCK),--block $(BLOCK))
 
 lint:
 	TMPDIR=/tmp verilator --lint-only -Wall --top-module rx_logic $(LOGIC)
