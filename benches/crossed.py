@@ -1,5 +1,6 @@
 """Each block's shortest testbench at the four crossed corners, judged and kept in doc/crossed_corners.txt."""
 import argparse
+import fcntl
 import math
 import os
 import re
@@ -290,6 +291,22 @@ def render(records):
     return "\n".join(lines) + "\n"
 
 
+def store(path, finished):
+    """Write this run's finished cases into the results file over what it holds now.
+
+    Another make crossed may be writing other cases, so the file is read again under a lock before
+    each write, and every case that this run has finished is written again each time.
+    """
+    path = Path(path)
+    RUNS.mkdir(parents=True, exist_ok=True)
+    with open(RUNS / "results.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        records = read_records(path)
+        records.update(finished)
+        path.write_text(render(records))
+        return records
+
+
 def cases(block=None, corner=None):
     if block and block not in BLOCKS:
         raise CrossedError(f"no block {block!r}; known: {', '.join(BLOCKS)}")
@@ -307,7 +324,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         todo = cases(args.block, args.corner)
-        records = read_records(args.results)
+        read_records(args.results)
     except CrossedError as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 2
@@ -315,15 +332,14 @@ def main(argv=None):
         print(f"crossed: --jobs must be 1 to {JOBS}", file=sys.stderr)
         return 2
 
-    failed = 0
+    failed, finished = 0, {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         running = {pool.submit(run_case, block, corner): (block, corner) for block, corner in todo}
         for job in as_completed(running):
             block, corner = running[job]
             figures, cpu, error = job.result()
-            records[(block, corner)] = {"figures": figures, "cpu": cpu, "error": error, "note": ""}
-            args.results.write_text(render(records))
-            one = judged(records)[(block, corner)]
+            finished[(block, corner)] = {"figures": figures, "cpu": cpu, "error": error, "note": ""}
+            one = judged(store(args.results, finished))[(block, corner)]
             failed += not one["passed"]
             note = one["error"] or "; ".join(one["missed"]) or "every row met"
             print(f"{block} {corner}: {'pass' if one['passed'] else 'FAIL'}, {cpu / 60:.1f} CPU min, {note}")

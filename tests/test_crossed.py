@@ -190,3 +190,14 @@ def test_short_deck_keeps_en_high_and_stops_early():
     assert "tran 1p 4000p 0 1p uic" in text
     full = clkbuf.deck("ss_cold")
     assert "tran 1p 8500p 0 1p uic" in full and "7250.0p 0.665 7270.0p 0" in full
+
+
+def test_store_keeps_cases_written_by_another_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "RUNS", tmp_path / "runs")
+    path = tmp_path / "crossed.txt"
+    first, second = {key: value for key, value in records().items() if key[0] == "pi"}, records()
+    crossed.store(path, first)
+    path.write_text(crossed.render({("deser", "ss_cold"): second[("deser", "ss_cold")]}))
+    found = crossed.store(path, {("pi", "ss_cold"): first[("pi", "ss_cold")]})
+    assert set(found) == {("pi", "ss_cold"), ("deser", "ss_cold")}
+    assert set(crossed.read_records(path)) == set(found)
