@@ -32,20 +32,29 @@ def environment():
     return dict(os.environ, TMPDIR="/tmp")
 
 
-def build(folder=BUILD, jobs=2):
-    """Verilate and compile the bench once; returns the executable."""
+VERILATOR = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+             "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0", "--top-module", "model_bench"]
+
+
+def build(folder=None, jobs=2):
+    """Verilate and compile the bench once; returns the executable.
+
+    Without a folder the build is an entry shared by every bench of the run, named by its sources.
+    """
     if shutil.which("verilator") is None:
         raise BenchError("verilator is not on PATH")
+    files = sources()
+    if folder is None:
+        from lane import store
+        with store.entry(f"model-{store.digest(VERILATOR, files)}") as shared:
+            return build(shared, jobs)
     folder = Path(folder)
     objects = folder / "obj"
     executable = objects / BINARY
-    files = sources()
     if executable.exists() and all(path.stat().st_mtime < executable.stat().st_mtime for path in files):
         return executable
     objects.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0", "--top-module", "model_bench", "--Mdir", str(objects),
-               "-o", BINARY, "-j", str(jobs), *map(str, files)]
+    command = [*VERILATOR, "--Mdir", str(objects), "-o", BINARY, "-j", str(jobs), *map(str, files)]
     done = subprocess.run(command, capture_output=True, text=True, env=environment())
     if done.returncode != 0 or not executable.exists():
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-30:])

@@ -309,7 +309,7 @@ def test_lane_sends_enough_symbols_for_the_compared_bits():
     assert stop == pytest.approx(run.TX_START + 1.35e-9 + run.LANE_SYMBOLS * run.UI)
     assert len(x) == len(w) == run.LANE_SYMBOLS
     assert x == prbs.prbs7(len(x)) and w == prbs.precode(x)
-    assert run.LANE_SYMBOLS >= 254 + 19 + 16 + 15
+    assert run.LANE_SYMBOLS >= 254 + run.PREAMBLE + run.WORD_BITS * (run.SETTLE_WORDS + 1)
 
 
 # codes for the deck action
