@@ -562,3 +562,85 @@ energy window ended at the stop time and the record ended 0.1 ps before it: the 
 carries the stop time to five digits. The lane now ends the window at the record's end, and fails
 only where the record falls more than 1 ps short (``python3 -m lane run --corner tt``; its figures
 were computed again from the same waveforms).
+
+Phase error at +-200 ppm on the interpolator's large steps
+----------------------------------------------------------
+
+The logic bench's ppm_plus_200 and ppm_minus_200 cases keep the phase error within one code in
+96.59 and 98.83 % of the 20,000 tracking cycles (``python3 -m model logic``, model). A copy of
+``model_bench`` that adds the sequencer state and both interpolator codes to its trace line (not
+kept) shows where the other cycles lie. At +200 ppm 99.1 % of them are at I codes 2 and 7 of each
+quadrant, the codes below its 5.9 and 5.3 ps steps, and at -200 ppm 93.6 % are at codes 2, 3, 7 and
+8 of each quadrant, on either side of the same steps. There are 250 and 195 excursions in 32 turns
+of the code, about one at every passage of a large step. They are spread evenly over the run, and
+the vote count is 16.1 a cycle both inside and outside them, so neither acquisition nor PRBS runs
+without middle levels cause them. MEAN is read by the lane only and does not act on the loop. In
+the measurement states the loop votes on two phases (8.1 votes a cycle), and 64 to 74 % of the
+misses there are at the same codes.
+
+At 200 ppm the ideal instant moves 0.4 ps a cycle, so the code must dwell 5 cycles on a 2.0 ps step
+and 15 on a 5.9 ps step, while the integral word holds the mean rate of one code in 10 cycles. The
+proportional path makes up the difference only after an error has built up. The mean error is
+-0.47 code at code 7 and +0.36 code at codes 10 and 11 (2.5 and 2.0 ps steps), and the integral
+word swings by 21 to 24 % rms about its mean at the table's period of 16 codes (about 3 MHz).
+
+The bench takes each sample's error against the h(1) = h(0) instant through the measured table, in
+codes of 3.906 ps. Measured instead as a distance in steps of the measured table, a cycle is inside
+when both the I and the Q code are one of the two codes around the ideal instant. The two measures
+differ in which cycles they count, but neither brings a +-200 ppm case to 99.9 %:
+
+=============================================  ==========  ==========  ==========
+trace run (model)                              0 ppm, %    +200, %     -200, %
+=============================================  ==========  ==========  ==========
+logic bench table, 3.906 ps                    100.00      96.59       98.83
+logic bench table, steps of the table          95.51       97.63       97.04
+tt, 3.906 ps                                   100.00      98.24       97.07
+tt, steps of the table                         100.00      98.89       97.56
+ss, 3.906 ps                                   99.99       98.78       99.69
+ss, steps of the table                         99.99       95.47       99.67
+ff, 3.906 ps                                   91.18       97.79       98.01
+ff, steps of the table                         99.88       98.57       98.69
+=============================================  ==========  ==========  ==========
+
+Each run tracks for 20,000 cycles after training (the logic bench's nominal case for 50,000), and
+the tt, ss and ff rows run on the parameter files of the last CI run. At ff and 0 ppm, 8.70 of the
+8.82 % are the loop dithering between the two codes around the ideal instant, as a second-order loop
+must to hold its mean phase there. The far code lies 4 to 5.5 ps from the ideal instant, which the
+eye sees, and in steps of the table the nominal case would fail where its lock point lies among
+short steps. The bench therefore keeps the definition in picoseconds.
+
+A behavioural loop in Python (not kept), with each corner's measured detector curve, the measured
+tables, 16 votes a cycle and three cycles of delay, gave 96.99 and 98.40 % on the logic bench's
+table. With a uniform table the same loop gave 99.99 and 100 %, while a linear detector or a
+thousand votes a cycle left it below 99.4 %. On that table with each corner's detector curve, no
+pair of KP 96 to 384 and KI 4096 to 16384 reached 99.9 % at both signs (best 98.25 % with tt's
+curve, 96.26 % with ss's and 98.89 % with ff's), and a vote term added to the code without passing
+through the accumulator gained nothing. Two interpolator calibrations were tried in the same loop.
+Code boundaries learnt from the votes on either side of each boundary did not converge, since the
+accumulator absorbs the same votes (0.6 to 1.5 codes rms from the true boundaries for every learning
+step, lead and smoothing tried), and boundaries from the time spent at each code were 0.25 to 0.5
+code rms off. Even the true boundaries gave only 99.6 to 99.86 % at KP 160 and KI 8192.
+
+The model bench was then run on the block figures of the last CI run, with the interpolator delays
+moved towards a uniform table so that the INL scales by 0.5 and 0.25 (diagnostic runs of the model
+bench's own scripts and figures, 50 to 65 CPU seconds each, no new block runs):
+
+=========================  =====================  ===================  ==================
+interpolator INL (model)   within one code, %     jtol 2 MHz, UIpp     jtol 50 MHz, UIpp
+=========================  =====================  ===================  ==================
+as measured                97.08, 98.78, 91.18    0.887, 1.207, 1.270  0.227, 0.181, 0.155
+times 0.5                  99.64, 95.49, 98.36    1.495, 1.303, 1.587  0.231, 0.153, 0.231
+times 0.25                 99.93, 100.00, 98.49   1.534, 1.217, 1.729  0.203, 0.209, 0.217
+=========================  =====================  ===================  ==================
+
+Figures are at tt, ss and ff. The first row repeats the CI run's figures exactly. With seed 2
+instead of 1 the measured table gives 0.872 UIpp at tt (PRBS7 0.872, PRBS31 1.534) and half the INL
+1.534 UIpp, so the 2 MHz figure at tt is set by whichever trial meets a rare excursion, while with
+half the INL both patterns hold 1.495 to 1.587 UIpp under both seeds. At half the INL, ss at 0 ppm
+drops to 95.49 % because it trains on code 57, between steps of 4.3 and 3.7 ps, and its dither onto
+a neighbour reaches 1.05 codes.
+
+Both rows are bounded by the interpolator's steps (INL of 5.5 to 9.3 ps peak to peak and steps of up
+to 5.9 ps over the corners), not by the loop's gains. With the present loop, half the measured INL
+meets the 2 MHz row at every corner, and a quarter holds the phase error row at tt and ss, while ff
+stays near 98.5 %. The logic is unchanged and both rows stay open.
