@@ -644,3 +644,42 @@ Both rows are bounded by the interpolator's steps (INL of 5.5 to 9.3 ps peak to 
 to 5.9 ps over the corners), not by the loop's gains. With the present loop, half the measured INL
 meets the 2 MHz row at every corner, and a quarter holds the phase error row at tt and ss, while ff
 stays near 98.5 %. The logic is unchanged and both rows stay open.
+
+Data thresholds on the bent DAC table
+-------------------------------------
+
+The logic bench's dac_table_offsets_45mv case trains on the first cut's DAC table at the typical
+corner (61.2, 120.6, 200.2 and 272.6 mV at codes 32, 64, 96 and 127, mirrored below zero) with
++-45 mV of slicer offset, and checks each trained data threshold against the centre between the
+clean outer and middle medians (``python3 -m model logic``, model):
+
+=====  ======  ======  ================  =============  ==========
+phase  slicer  code    threshold (mV)    centre (mV)    step (mV)
+=====  ======  ======  ================  =============  ==========
+0      hi      19      81.34             79.25          1.91
+0      lo      -18     -79.42            -78.30         1.91
+1      hi      61      70.03             79.16          1.86
+1      lo      -60     -68.17            -78.40         1.86
+2      hi      18      79.43             79.44          1.91
+2      lo      -18     -79.42            -78.09         1.91
+3      hi      60      68.17             78.67          1.86
+3      lo      -60     -68.17            -78.00         1.86
+=====  ======  ======  ================  =============  ==========
+
+The logic centres each data threshold halfway between its two medians in code, and the model maps
+the code through the table, linearly between measured codes, which gives the thresholds above
+exactly. On phases 1 and 3 the offset puts the centre in the table's bend. For the upper slicer of
+phase 1 the outer median lies at code 97.3 and the middle median at code 23.5 in the slicer's own
+frame, so halfway in code is code 60.4 (69.0 mV), while the centre in millivolts needs code 65.4.
+The steps grow from 1.86 to 2.49 mV a code across code 64, and the table lies 16.8 mV (7.8 steps)
+below the straight line from zero to full scale there. On phases 0 and 2 the centre lies near code
+18 on the straight part, and the upper slicer of phase 0 misses by 2.09 mV against a 1.91 mV step,
+which is the rounding of a halfway point near code 18.3 to code 19 plus the median search's own
+resolution.
+
+Neither the centring criterion nor the check is at fault. The criterion is exact when the DAC's
+integral nonlinearity stays within one step, which is what the Receiver slice architecture asks of
+the DAC, and the check is that requirement's own test. The fault is the table. The present DAC
+bends the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in the last CI run),
+and its nonlinearity is the item left open in Threshold DAC table bends. The case stays in as a
+listed miss until the DAC is straightened.
