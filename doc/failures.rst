@@ -670,12 +670,13 @@ The logic centres each data threshold halfway between its two medians in code, a
 the code through the table, linearly between measured codes, which gives the thresholds above
 exactly. On phases 1 and 3 the offset puts the centre in the table's bend. For the upper slicer of
 phase 1 the outer median lies at code 97.3 and the middle median at code 23.5 in the slicer's own
-frame, so halfway in code is code 60.4 (69.0 mV), while the centre in millivolts needs code 65.4.
-The steps grow from 1.86 to 2.49 mV a code across code 64, and the table lies 16.8 mV (7.8 steps)
-below the straight line from zero to full scale there. On phases 0 and 2 the centre lies near code
-18 on the straight part, and the upper slicer of phase 0 misses by 2.09 mV against a 1.91 mV step,
-which is the rounding of a halfway point near code 18.3 to code 19 plus the median search's own
-resolution.
+frame, so halfway in code is code 60.4 (a threshold of 69.0 mV), while the centre in millivolts
+needs code 65.4. The steps grow from 1.86 to 2.49 mV a code across code 64, and the table lies 16.8
+mV (7.8 steps) below the straight line from zero to full scale there. On phases 0 and 2 the centre
+lies near code 18 on the straight part. The upper slicer of phase 0 still misses by 2.09 mV against
+a 1.91 mV step, because its trained code is 19 where the clean medians put the halfway point at code
+18.3 and the centre at code 17.9, which is the median search's resolution together with the rounding
+to a whole code.
 
 Neither the centring criterion nor the check is at fault. The criterion is exact when the DAC's
 integral nonlinearity stays within one step, which is what the Receiver slice architecture asks of
