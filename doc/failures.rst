@@ -674,9 +674,9 @@ frame, so halfway in code is code 60.4 (a threshold of 69.0 mV), while the centr
 needs code 65.4. The steps grow from 1.86 to 2.49 mV a code across code 64, and the table lies 16.8
 mV (7.8 steps) below the straight line from zero to full scale there. On phases 0 and 2 the centre
 lies near code 18 on the straight part. The upper slicer of phase 0 still misses by 2.09 mV against
-a 1.91 mV step, because its trained code is 19 where the clean medians put the halfway point at code
-18.3 and the centre at code 17.9, which is the median search's resolution together with the rounding
-to a whole code.
+a 1.91 mV step. The clean medians put its halfway point at code 18.3 and its centre at code 17.9, so
+the medians that the sign-sign search found lie a few tenths of a code from them, enough with the
+rounding to a whole code to give code 19.
 
 Neither the centring criterion nor the check is at fault. The criterion is exact when the DAC's
 integral nonlinearity stays within one step, which is what the Receiver slice architecture asks of
