@@ -566,17 +566,17 @@ were computed again from the same waveforms).
 Phase error at +-200 ppm on the interpolator's large steps
 ----------------------------------------------------------
 
-The logic bench's ppm_plus_200 and ppm_minus_200 cases keep the phase error within one code in
-96.59 and 98.83 % of the 20,000 tracking cycles (``python3 -m model logic``, model). A copy of
-``model_bench`` that adds the sequencer state and both interpolator codes to its trace line (not
-kept) shows where the other cycles lie. At +200 ppm 99.1 % of them are at I codes 2 and 7 of each
-quadrant, the codes below its 5.9 and 5.3 ps steps, and at -200 ppm 93.6 % are at codes 2, 3, 7 and
-8 of each quadrant, on either side of the same steps. There are 250 and 195 excursions in 32 turns
-of the code, about one at every passage of a large step. They are spread evenly over the run, and
-the vote count is 16.1 a cycle both inside and outside them, so neither acquisition nor PRBS runs
-without middle levels cause them. MEAN is read by the lane only and does not act on the loop. In
-the measurement states the loop votes on two phases (8.1 votes a cycle), and 64 to 74 % of the
-misses there are at the same codes.
+The logic bench's ppm_plus_200 and ppm_minus_200 cases keep the phase error within one code in 96.59
+and 98.83 % of the 20,000 tracking cycles (``python3 -m model logic``, model). A copy of
+``model_bench`` that adds the sequencer state, both interpolator codes and each phase's error to its
+trace line (not kept) shows where the other cycles lie. At +200 ppm 99.1 % of them are at I codes 2
+and 7 of each quadrant, the codes below its 5.9 and 5.3 ps steps, and at -200 ppm 93.6 % are at
+codes 2, 3, 7 and 8 of each quadrant, on either side of the same steps. There are 250 and 195
+excursions in 32 turns of the code, about one at every passage of a large step. They are spread
+evenly over the run, and the vote count is 16.1 a cycle both inside and outside them, so neither
+acquisition nor PRBS runs without middle levels cause them. MEAN is read by the lane only and does
+not act on the loop. In the measurement states the loop votes on two phases (8.1 votes a cycle), and
+64 to 74 % of the misses there are at the same codes.
 
 At 200 ppm the ideal instant moves 0.4 ps a cycle, so the code must dwell 5 cycles on a 2.0 ps step
 and 15 on a 5.9 ps step, while the integral word holds the mean rate of one code in 10 cycles. The
@@ -633,12 +633,12 @@ times 0.5                  99.64, 95.49, 98.36    1.495, 1.303, 1.587  0.231, 0.
 times 0.25                 99.93, 100.00, 98.49   1.534, 1.217, 1.729  0.203, 0.209, 0.217
 =========================  =====================  ===================  ==================
 
-Figures are at tt, ss and ff. The first row repeats the CI run's figures exactly. With seed 2
-instead of 1 the measured table gives 0.872 UIpp at tt (PRBS7 0.872, PRBS31 1.534) and half the INL
-1.534 UIpp, so the 2 MHz figure at tt is set by whichever trial meets a rare excursion, while with
-half the INL both patterns hold 1.495 to 1.587 UIpp under both seeds. At half the INL, ss at 0 ppm
-drops to 95.49 % because it trains on code 57, between steps of 4.3 and 3.7 ps, and its dither onto
-a neighbour reaches 1.05 codes.
+Figures are at tt, ss and ff, the phase error as the worst of 0 and +-200 ppm. The first row repeats
+the CI run's figures exactly. With seed 2 instead of 1 the measured table gives 0.872 UIpp at tt
+(PRBS7 0.872, PRBS31 1.534) and half the INL 1.534 UIpp, so the 2 MHz figure at tt is set by
+whichever trial meets a rare excursion, while with half the INL both patterns hold 1.495 to 1.587
+UIpp under both seeds. At half the INL, ss at 0 ppm drops to 95.49 % because it trains on code 57,
+between steps of 4.3 and 3.7 ps, and its dither onto a neighbour reaches 1.05 codes.
 
 Both rows are bounded by the interpolator's steps (INL of 5.5 to 9.3 ps peak to peak and steps of up
 to 5.9 ps over the corners), not by the loop's gains. With the present loop, half the measured INL
