@@ -79,10 +79,7 @@ def main(argv=None):
         else:
             results, log = run.run(corner)
             cpu = log["cpu_s"]
-            shared = log["block_runs"]
-            block_note = (f"{cpu['block_runs'] / 60:.1f} min in block runs" if shared["made_here"] else
-                          f"no block runs here (shared, made by {shared['made_by']})")
-            cpu_note = f"{block_note} and {cpu['whole_deck'] / 60:.1f} min in the whole deck"
+            cpu_note = f"{cpu['block_runs'] / 60:.1f} min in block runs and {cpu['whole_deck'] / 60:.1f} min in the whole deck"
             chosen = "found by the real logic trained on the model of this corner's block runs"
     except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError, OSError) as error:
         print(f"lane failed at corner {corner}: {error}", file=sys.stderr)

@@ -8,13 +8,12 @@ middle level), which the log keeps beside the trained ones.
 import json
 import os
 import resource
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from lane import agreement, decks, measure, prbs, spice, store
+from lane import agreement, decks, measure, prbs, spice
 
 UI = decks.UI
 PERIOD = decks.PERIOD
@@ -45,7 +44,7 @@ CHAIN_EDGE = 25e-12
 CHAIN_READ = PERIOD / 2
 CHAIN_TAIL = PERIOD / 2 + 50e-12
 # The whole deck runs LANE_SYMBOLS UIs from the first symbol's arrival, 2 x 127 compared bits and
-# 56 more. After two settle words the first whole word starts up to 19 UI in, and the last whole
+# 40 more. After one settle word the first whole word starts up to 19 UI in, and the last whole
 # word ends up to the deserialiser's latency (16 UI at the typical corner) and 15 UI before the end.
 PREAMBLE = 8
 SETTLE_WORDS = 1
@@ -371,26 +370,6 @@ def block_runs(corner, folder):
     return blocks
 
 
-def block_sources():
-    """The scripts and hand-written netlists that the block runs are made by."""
-    return sorted([*spice.ROOT.glob("lane/*.py"), *spice.ROOT.glob("benches/*.py"), *spice.ROOT.glob("spice/*.sp")])
-
-
-def shared_block_runs(corner):
-    """The corner's block runs, made by the first bench of the run that asks and read by the others.
-
-    Returns the record as load_blocks reads it, the entry's folder and whether this call made it.
-    """
-    name = f"blocks-{corner}-{store.digest([corner, spice.header(corner), spice.cells()], block_sources())}"
-    with store.entry(name) as folder:
-        marker = folder / "made_by"
-        made = not marker.exists()
-        if made:
-            block_runs(corner, folder)
-            marker.write_text(os.environ.get("SIGNOFF_DIR", "a run by hand") + "\n")
-        return load_blocks(folder / "blocks.json"), folder, made
-
-
 def save_blocks(blocks, path):
     record = dict(blocks, pulses={str(code): [list(t), list(v)] for code, (t, v) in blocks["pulses"].items()},
                   dac_table_mv={str(code): mv for code, mv in blocks["dac_table_mv"].items()})
@@ -554,9 +533,7 @@ def trained_codes(blocks, folder):
 def run(corner):
     """Block runs, training by the logic on the model, and the whole deck on the codes it found."""
     folder = folder_for(corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    blocks, shared, made = shared_block_runs(corner)
-    shutil.copyfile(shared / "blocks.json", folder / "blocks.json")
+    blocks = block_runs(corner, folder)
     codes, model_eye = trained_codes(blocks, folder)
     stand_in, choice = choose_codes(blocks)
     results, deck_log = lane_deck(corner, codes, folder, blocks, model_eye)
@@ -565,7 +542,6 @@ def run(corner):
            "agreement": deck_log["agreement"], "threshold_table_mv": table,
            "aperture_offsets_ps": blocks["aperture_offsets_ps"], "pi_delays_ps": blocks["pi_delays_ps"],
            "chain_instants_ps": blocks["instants_ps"], **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated")},
-           "block_runs": {"folder": str(shared), "made_here": made, "made_by": (shared / "made_by").read_text().strip()},
-           "cpu_s": {"block_runs": blocks["cpu_s"] if made else 0.0, "whole_deck": deck_log["cpu_s"]}}
+           "cpu_s": {"block_runs": blocks["cpu_s"], "whole_deck": deck_log["cpu_s"]}}
     (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log

@@ -36,18 +36,11 @@ VERILATOR = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lin
              "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0", "--top-module", "model_bench"]
 
 
-def build(folder=None, jobs=2):
-    """Verilate and compile the bench once; returns the executable.
-
-    Without a folder the build is an entry shared by every bench of the run, named by its sources.
-    """
+def build(folder=BUILD, jobs=2):
+    """Verilate and compile the bench once; returns the executable."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator is not on PATH")
     files = sources()
-    if folder is None:
-        from lane import store
-        with store.entry(f"model-{store.digest(VERILATOR, files)}") as shared:
-            return build(shared, jobs)
     folder = Path(folder)
     objects = folder / "obj"
     executable = objects / BINARY

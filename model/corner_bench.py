@@ -24,12 +24,9 @@ JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 16000), "50mhz": (50e6, 0.01, 1.0
 
 
 def figures_for(corner, folder):
-    """The corner's block figures, from the block runs that this bench shares with the lane bench."""
+    """The corner's block figures, from block runs of this bench at the corner."""
     from lane import run as lane_run
-    blocks, shared, made = lane_run.shared_block_runs(corner)
-    source = (f"block runs made here ({shared})" if made else
-              f"block runs shared with {(shared / 'made_by').read_text().strip()}")
-    return blocks, source
+    return lane_run.block_runs(corner, folder / "blocks"), "block runs of this bench"
 
 
 def train(figures, folder, jobs=2):
@@ -44,7 +41,7 @@ def train(figures, folder, jobs=2):
     path = folder / "model.par"
     params.write(figures, path, f"python3 -m model run --corner {figures['corner']}")
     parameters = params.read(path)
-    executable = bench.build(jobs=jobs)
+    executable = bench.build(folder, jobs=jobs)
     lines = bench.run(executable, path, TRAIN, folder, "train")
     found = bench.records(lines, "codes")
     trained = bench.records(lines, "train")
@@ -161,7 +158,7 @@ def run(corner, jobs=2):
     path = folder / "model.par"
     params.write(figures, path, f"python3 -m model run --corner {corner}")
     parameters = params.read(path)
-    executable = bench.build(jobs=jobs)
+    executable = bench.build(folder, jobs=jobs)
 
     named = scripts()
     with ThreadPoolExecutor(max(1, jobs)) as pool:
