@@ -44,11 +44,11 @@ CHAIN_EDGE = 25e-12
 CHAIN_READ = PERIOD / 2
 CHAIN_TAIL = PERIOD / 2 + 50e-12
 # The whole deck runs LANE_SYMBOLS UIs from the first symbol's arrival, 2 x 127 compared bits and
-# 56 more. After two settle words the first whole word starts up to 19 UI in, and the last whole
+# 40 more. After one settle word the first whole word starts up to 19 UI in, and the last whole
 # word ends up to the deserialiser's latency (16 UI at the typical corner) and 15 UI before the end.
 PREAMBLE = 8
-SETTLE_WORDS = 2
-LANE_SYMBOLS = 2 * 127 + 56
+SETTLE_WORDS = 1
+LANE_SYMBOLS = 2 * 127 + 40
 EYE_SKIP = 8
 ENERGY_SKIP = 32
 def folder_for(corner):
