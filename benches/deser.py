@@ -33,14 +33,34 @@ SLICER_SETTLE = 2e-9
 SLICER_COMMON_MODE = {"tt": 0.45, "ss": 0.40, "ff": 0.50}
 INPUT_OHM = 500
 OVERDRIVES = (0.022, 0.001)
+FALLING_PHASES = (0, 3)
+
+# The flip-flops' dynamic nodes float while the clock rests, and at ss and -40 C their leakage is
+# too small to set them, so no operating point was found. 10 Gohm to ground at every node sets them,
+# and the decks also hold each keeper, without which ff_hot_low then failed.
+SHUNT = ".option rshunt=1e10"
+
+
+def flops(netlist):
+    """Instance names of the flip-flops placed in the deserialiser's subcircuit, in lower case."""
+    body = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", re.sub(r"\n\+", " ", netlist))
+    if not body:
+        raise ValueError("no rx_deser subcircuit")
+    return [name.lower() for name in re.findall(r"(?im)^(x\S*)\s.*\srx_deser_dffn?\s*$", body.group(0))]
 
 
 def flop_count(netlist):
-    """Flip-flops placed in the deserialiser's subcircuit."""
-    body = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", netlist)
-    if not body:
-        raise ValueError("no rx_deser subcircuit")
-    return len(re.findall(r"(?im)^x\S*\s.*\srx_deser_dffn?\s*$", body.group(0)))
+    return len(flops(netlist))
+
+
+def power_up(names, vdd, clock="ck_aon"):
+    """.ic lines, without uic, that hold the clock low and every keeper node high for the operating point.
+
+    ngspice releases them at t = 0, before the first clock edge.
+    """
+    if not names:
+        raise ValueError("no flip-flop to hold")
+    return [f".ic v({clock})=0"] + [f".ic v({name}.qn)={vdd}" for name in names]
 
 
 def transistor_count(netlist, cell="rx_deser"):
@@ -99,8 +119,9 @@ def deck(corner, cycles):
     vdd = spice.corner(corner)["vdd"]
     inputs, words = port_nets()
     sent = patterns(cycles)
-    lines = ["* rx_deser bench", spice.header(corner), ".param wire_scale=1", ".option klu",
-             spice.cells(["rx_deser"]), f"Vsup vdd 0 {vdd}",
+    cells = spice.cells(["rx_deser"])
+    lines = ["* rx_deser bench", spice.header(corner), ".param wire_scale=1", ".option klu", SHUNT,
+             cells, f"Vsup vdd 0 {vdd}",
              clock_source(vdd), f"Rck ck_src ck_aon {CLOCK_OHM}", "* 40 um of ck_aon",
              "Cwck ck_aon 0 {8f*wire_scale}"]
     for kind in KINDS:
@@ -112,6 +133,7 @@ def deck(corner, cycles):
     lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
     columns = ["ck_src", "ck_aon", "clk_1g"] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs + words
     vectors = " ".join(f"v({name})" for name in columns) + " i(Vsup) v(vdd)"
+    lines += power_up([f"xdut.{name}" for name in flops(cells)], vdd)
     lines += [".control", f"save {vectors}", f"tran 1p {STOP * 1e12:.0f}p 0 {STEP}", "linearize",
               f"wrdata deser.txt {vectors}",
               "echo ngspice_done", ".endc", ".end"]
@@ -122,10 +144,12 @@ def op_deck(corner):
     """The block's operating point alone, with ck_aon low and every input low, on the default solver."""
     vdd = spice.corner(corner)["vdd"]
     inputs, words = port_nets()
-    lines = ["* rx_deser operating point", spice.header(corner), ".param wire_scale=1", spice.cells(["rx_deser"]),
+    cells = spice.cells(["rx_deser"])
+    lines = ["* rx_deser operating point", spice.header(corner), ".param wire_scale=1", SHUNT, cells,
              f"Vsup vdd 0 {vdd}", f"Rck 0 ck_aon {CLOCK_OHM}"]
     lines += [f"Rd_{net} {net} 0 {DATA_OHM}" for net in inputs]
     lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
+    lines += power_up([f"xdut.{name}" for name in flops(cells)], vdd)
     lines += [".control", "op", "print i(Vsup) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -133,7 +157,7 @@ def op_deck(corner):
 def setup_deck(corner):
     """Flip-flops of both kinds on one clock net, D moving at a sweep of offsets."""
     vdd = spice.corner(corner)["vdd"]
-    lines = ["* rx_deser flip-flop setup", spice.header(corner), ".param wire_scale=1", ".option klu",
+    lines = ["* rx_deser flip-flop setup", spice.header(corner), ".param wire_scale=1", ".option klu", SHUNT,
              spice.cells(["rx_deser"]), f"Vsup vdd 0 {vdd}", clock_source(vdd),
              f"Rck ck_src ck {CLOCK_OHM}", f"Cwck ck 0 {{{CLOCK_WIRE * 1e15:g}f*wire_scale}}"]
     for kind, cell in (("r", RISING_CELL), ("f", FALLING_CELL)):
@@ -146,6 +170,8 @@ def setup_deck(corner):
                       f"Rd{kind}{index} s{kind}{index} d{kind}{index} {DATA_OHM}",
                       f"X{kind}{index} d{kind}{index} ck q{kind}{index} vdd 0 {cell}",
                       f"Xn{kind}{index} q{kind}{index} ck qn{kind}{index} vdd 0 {RISING_CELL}"]
+    names = [f"{prefix}{kind}{index}" for prefix in ("x", "xn") for kind in "rf" for index in range(len(SETUP_OFFSETS))]
+    lines += power_up(names, vdd, "ck")
     columns = ["ck"] + [f"q{kind}{index}" for kind in "rf" for index in range(len(SETUP_OFFSETS))]
     stop = FIRST_EDGE + 10 * PERIOD
     vectors = " ".join(f"v({name})" for name in columns)
@@ -216,6 +242,11 @@ def setup_times(waves, vdd):
             worst = max(worst, setup_time(offsets, delays))
         found[kind] = worst
     return found
+
+
+def capture(phase, rises, falls, setup):
+    """The clock edges that retime a phase's decisions, and the setup that they need."""
+    return (falls, setup["f"]) if phase in FALLING_PHASES else (rises, setup["r"])
 
 
 def retiming_slack(data_edges, capture_edges, setup):
@@ -358,10 +389,10 @@ def figures(waves, sent, vdd, setup, flops):
         for phase in range(4):
             data = crossings(time, waves[f"d_{kind}{phase}"][1], vdd / 2, None)
             data = data[data > SETTLE]
-            capture, margin_setup = (falls, setup["f"]) if phase == 3 else (rises, setup["r"])
-            slack[phase] = min(slack[phase], retiming_slack(data, capture, margin_setup))
+            edges, margin = capture(phase, rises, falls, setup)
+            slack[phase] = min(slack[phase], retiming_slack(data, edges, margin))
             if phase == 0:
-                hold = min(hold, hold_margin(data, rises))
+                hold = min(hold, hold_margin(data, edges))
     # the history moves on the rising edge, so the word register wants clk_1g to fall near the middle
     history = crossings(time, waves["xdut.ck_hi"][1], vdd / 2)
     sampling = clk_falls[clk_falls > SETTLE]
@@ -426,13 +457,13 @@ def slicer_figures(waves, vdd, setup):
         for phase in range(4):
             data = crossings(time, waves[f"d_{kind}{phase}"][1], vdd / 2, None)
             data = data[data > SLICER_SETTLE]
-            capture, margin = (falls, setup["f"]) if phase == 3 else (rises, setup["r"])
-            slack[phase] = min(slack[phase], retiming_slack(data, capture, margin))
+            edges, margin = capture(phase, rises, falls, setup)
+            slack[phase] = min(slack[phase], retiming_slack(data, edges, margin))
             own = crossings(time, waves[f"ck{phase}"][1], vdd / 2)
             own = own[own > SLICER_SETTLE - PERIOD]
             for edge in data:
                 clock_to_q[phase] = max(clock_to_q[phase], edge - own[own < edge][-1])
-            for edge in capture[(capture > SLICER_SETTLE) & (capture < time[-1] - UI)]:
+            for edge in edges[(edges > SLICER_SETTLE) & (edges < time[-1] - UI)]:
                 cycle = int(np.floor((edge - FIRST_EDGE - phase * UI - 100e-12) / PERIOD))
                 level = np.interp(edge - margin, time, waves[f"d_{kind}{phase}"][1])
                 wrong += int((level > vdd / 2) != (cycle % 2 == 0))

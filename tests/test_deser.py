@@ -72,6 +72,18 @@ def test_retiming_slack_takes_the_worst_in_either_order():
         deser.retiming_slack([800 * PS], capture, 10 * PS)
 
 
+def test_phases_0_and_3_are_retimed_on_the_falling_edge():
+    rises, falls = np.array([45, 295]) * PS, np.array([170, 420]) * PS
+    setup = {"r": 17 * PS, "f": 12 * PS}
+    for phase, edges, margin in ((0, falls, 12), (1, rises, 17), (2, rises, 17), (3, falls, 12)):
+        found, need = deser.capture(phase, rises, falls, setup)
+        assert np.array_equal(found, edges) and need == margin * PS
+    # a phase-0 decision 45 ps after the sampling edge meets the falling edge, not the racing rising one
+    edges, need = deser.capture(0, rises, falls, setup)
+    assert deser.retiming_slack([45.5 * PS], edges, need) == pytest.approx(112.5 * PS)
+    assert deser.hold_margin([295.5 * PS], edges) == pytest.approx(125.5 * PS)
+
+
 def test_hold_margin_takes_the_worst_in_either_order():
     capture = np.array([0, 250, 500]) * PS
     data = np.array([45, 280]) * PS
@@ -141,6 +153,16 @@ def test_flop_count_reads_only_the_deserialiser():
     assert deser.flop_count(NETLIST) == 3
     with pytest.raises(ValueError):
         deser.flop_count(NETLIST.replace(".subckt rx_deser a", ".subckt rx_other a"))
+
+
+def test_power_up_holds_the_clock_low_and_every_keeper_high():
+    names = deser.flops(NETLIST.replace("Xc q1 ck q2", "Xc q1 ck\n+ q2"))
+    assert names == ["xa", "xb", "xc"]
+    lines = deser.power_up([f"xdut.{name}" for name in names], 0.665)
+    assert lines == [".ic v(ck_aon)=0", ".ic v(xdut.xa.qn)=0.665", ".ic v(xdut.xb.qn)=0.665", ".ic v(xdut.xc.qn)=0.665"]
+    assert deser.power_up(["xr0"], 0.735, "ck")[0] == ".ic v(ck)=0"
+    with pytest.raises(ValueError):
+        deser.power_up([], 0.7)
 
 
 def test_transistor_count_expands_subcircuits():

@@ -115,13 +115,13 @@ C {lab_pin.sym} 1020 -250 0 0 {name=l71 lab=clk_1g}
 C {lab_pin.sym} 980 -220 0 0 {name=l72 lab=c2}
 C {lab_pin.sym} 1020 -190 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1020 -220 0 0 {name=l74 lab=vss}
-C {rx_deser_dff.sym} 0 200 0 0 {name=Xhi_rt[2:0]}
-C {lab_pin.sym} -40 200 0 0 {name=l75 lab=hi[2:0]}
+C {rx_deser_dff.sym} 0 200 0 0 {name=Xhi_rt[2:1]}
+C {lab_pin.sym} -40 200 0 0 {name=l75 lab=hi[2:1]}
 C {lab_pin.sym} -40 220 0 0 {name=l76 lab=ck_hi}
-C {lab_pin.sym} 40 200 0 0 {name=l77 lab=hi_r[2:0]}
+C {lab_pin.sym} 40 200 0 0 {name=l77 lab=hi_r[2:1]}
 C {lab_pin.sym} 0 160 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 0 260 0 0 {name=l79 lab=vss}
-T {phases 0 to 2 on the next rising edge, 2 to 4 UI after sampling} -60 140 0 0 0.15 0.15 {}
+T {phases 1 and 2 on the next rising edge, 2 to 3 UI after sampling} -60 140 0 0 0.15 0.15 {}
 C {rx_deser_dffn.sym} 0 400 0 0 {name=Xhi_rt3}
 C {lab_pin.sym} -40 400 0 0 {name=l80 lab=hi[3]}
 C {lab_pin.sym} -40 420 0 0 {name=l81 lab=ck_hi}
@@ -129,6 +129,20 @@ C {lab_pin.sym} 40 400 0 0 {name=l82 lab=hi_r[3]}
 C {lab_pin.sym} 0 360 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 0 460 0 0 {name=l84 lab=vss}
 T {phase 3 on the falling edge, 3 UI after sampling, then into the history} -60 480 0 0 0.15 0.15 {}
+C {rx_deser_dffn.sym} 0 600 0 0 {name=Xhi_rt0f}
+C {lab_pin.sym} -40 600 0 0 {name=l225 lab=hi[0]}
+C {lab_pin.sym} -40 620 0 0 {name=l226 lab=ck_hi}
+C {lab_pin.sym} 40 600 0 0 {name=l227 lab=hi_f0}
+C {lab_pin.sym} 0 560 0 0 {name=l228 lab=vdd}
+C {lab_pin.sym} 0 660 0 0 {name=l229 lab=vss}
+C {rx_deser_dff.sym} 200 600 0 0 {name=Xhi_rt0}
+C {lab_pin.sym} 160 600 0 0 {name=l230 lab=hi_f0}
+C {lab_pin.sym} 160 620 0 0 {name=l231 lab=ck_hi}
+C {lab_pin.sym} 240 600 0 0 {name=l232 lab=hi_r[0]}
+C {lab_pin.sym} 200 560 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 200 660 0 0 {name=l234 lab=vss}
+T {phase 0 on the falling edge, 2 UI after sampling, then on the rising edge} -60 680 0 0 0.15 0.15 {}
+T {its decision changes about when ck_hi rises, so the rising edge alone races it} -60 700 0 0 0.15 0.15 {}
 C {rx_deser_dff.sym} 200 200 0 0 {name=Xhi_h1[3:0]}
 C {lab_pin.sym} 160 200 0 0 {name=l85 lab=hi_r[3:0]}
 C {lab_pin.sym} 160 220 0 0 {name=l86 lab=ck_hi}
@@ -180,13 +194,13 @@ C {lab_pin.sym} 2000 160 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2000 260 0 0 {name=l124 lab=vss}
 T {word register on the falling clk_1g edge, mid-way between two rising ck_aon edges} 1300 140 0 0 0.15 0.15 {}
 T {bit 4k + p is phase p of cycle k, bit 0 is the oldest} 1300 160 0 0 0.15 0.15 {}
-C {rx_deser_dff.sym} 0 900 0 0 {name=Xlo_rt[2:0]}
-C {lab_pin.sym} -40 900 0 0 {name=l125 lab=lo[2:0]}
+C {rx_deser_dff.sym} 0 900 0 0 {name=Xlo_rt[2:1]}
+C {lab_pin.sym} -40 900 0 0 {name=l125 lab=lo[2:1]}
 C {lab_pin.sym} -40 920 0 0 {name=l126 lab=ck_lo}
-C {lab_pin.sym} 40 900 0 0 {name=l127 lab=lo_r[2:0]}
+C {lab_pin.sym} 40 900 0 0 {name=l127 lab=lo_r[2:1]}
 C {lab_pin.sym} 0 860 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 0 960 0 0 {name=l129 lab=vss}
-T {phases 0 to 2 on the next rising edge, 2 to 4 UI after sampling} -60 840 0 0 0.15 0.15 {}
+T {phases 1 and 2 on the next rising edge, 2 to 3 UI after sampling} -60 840 0 0 0.15 0.15 {}
 C {rx_deser_dffn.sym} 0 1100 0 0 {name=Xlo_rt3}
 C {lab_pin.sym} -40 1100 0 0 {name=l130 lab=lo[3]}
 C {lab_pin.sym} -40 1120 0 0 {name=l131 lab=ck_lo}
@@ -194,6 +208,20 @@ C {lab_pin.sym} 40 1100 0 0 {name=l132 lab=lo_r[3]}
 C {lab_pin.sym} 0 1060 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 0 1160 0 0 {name=l134 lab=vss}
 T {phase 3 on the falling edge, 3 UI after sampling, then into the history} -60 1180 0 0 0.15 0.15 {}
+C {rx_deser_dffn.sym} 0 1300 0 0 {name=Xlo_rt0f}
+C {lab_pin.sym} -40 1300 0 0 {name=l235 lab=lo[0]}
+C {lab_pin.sym} -40 1320 0 0 {name=l236 lab=ck_lo}
+C {lab_pin.sym} 40 1300 0 0 {name=l237 lab=lo_f0}
+C {lab_pin.sym} 0 1260 0 0 {name=l238 lab=vdd}
+C {lab_pin.sym} 0 1360 0 0 {name=l239 lab=vss}
+C {rx_deser_dff.sym} 200 1300 0 0 {name=Xlo_rt0}
+C {lab_pin.sym} 160 1300 0 0 {name=l240 lab=lo_f0}
+C {lab_pin.sym} 160 1320 0 0 {name=l241 lab=ck_lo}
+C {lab_pin.sym} 240 1300 0 0 {name=l242 lab=lo_r[0]}
+C {lab_pin.sym} 200 1260 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 200 1360 0 0 {name=l244 lab=vss}
+T {phase 0 on the falling edge, 2 UI after sampling, then on the rising edge} -60 1380 0 0 0.15 0.15 {}
+T {its decision changes about when ck_lo rises, so the rising edge alone races it} -60 1400 0 0 0.15 0.15 {}
 C {rx_deser_dff.sym} 200 900 0 0 {name=Xlo_h1[3:0]}
 C {lab_pin.sym} 160 900 0 0 {name=l135 lab=lo_r[3:0]}
 C {lab_pin.sym} 160 920 0 0 {name=l136 lab=ck_lo}
@@ -245,13 +273,13 @@ C {lab_pin.sym} 2000 860 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 2000 960 0 0 {name=l174 lab=vss}
 T {word register on the falling clk_1g edge, mid-way between two rising ck_aon edges} 1300 840 0 0 0.15 0.15 {}
 T {bit 4k + p is phase p of cycle k, bit 0 is the oldest} 1300 860 0 0 0.15 0.15 {}
-C {rx_deser_dff.sym} 0 1600 0 0 {name=Xerr_rt[2:0]}
-C {lab_pin.sym} -40 1600 0 0 {name=l175 lab=err[2:0]}
+C {rx_deser_dff.sym} 0 1600 0 0 {name=Xerr_rt[2:1]}
+C {lab_pin.sym} -40 1600 0 0 {name=l175 lab=err[2:1]}
 C {lab_pin.sym} -40 1620 0 0 {name=l176 lab=ck_err}
-C {lab_pin.sym} 40 1600 0 0 {name=l177 lab=err_r[2:0]}
+C {lab_pin.sym} 40 1600 0 0 {name=l177 lab=err_r[2:1]}
 C {lab_pin.sym} 0 1560 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 0 1660 0 0 {name=l179 lab=vss}
-T {phases 0 to 2 on the next rising edge, 2 to 4 UI after sampling} -60 1540 0 0 0.15 0.15 {}
+T {phases 1 and 2 on the next rising edge, 2 to 3 UI after sampling} -60 1540 0 0 0.15 0.15 {}
 C {rx_deser_dffn.sym} 0 1800 0 0 {name=Xerr_rt3}
 C {lab_pin.sym} -40 1800 0 0 {name=l180 lab=err[3]}
 C {lab_pin.sym} -40 1820 0 0 {name=l181 lab=ck_err}
@@ -259,6 +287,20 @@ C {lab_pin.sym} 40 1800 0 0 {name=l182 lab=err_r[3]}
 C {lab_pin.sym} 0 1760 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 0 1860 0 0 {name=l184 lab=vss}
 T {phase 3 on the falling edge, 3 UI after sampling, then into the history} -60 1880 0 0 0.15 0.15 {}
+C {rx_deser_dffn.sym} 0 2000 0 0 {name=Xerr_rt0f}
+C {lab_pin.sym} -40 2000 0 0 {name=l245 lab=err[0]}
+C {lab_pin.sym} -40 2020 0 0 {name=l246 lab=ck_err}
+C {lab_pin.sym} 40 2000 0 0 {name=l247 lab=err_f0}
+C {lab_pin.sym} 0 1960 0 0 {name=l248 lab=vdd}
+C {lab_pin.sym} 0 2060 0 0 {name=l249 lab=vss}
+C {rx_deser_dff.sym} 200 2000 0 0 {name=Xerr_rt0}
+C {lab_pin.sym} 160 2000 0 0 {name=l250 lab=err_f0}
+C {lab_pin.sym} 160 2020 0 0 {name=l251 lab=ck_err}
+C {lab_pin.sym} 240 2000 0 0 {name=l252 lab=err_r[0]}
+C {lab_pin.sym} 200 1960 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 200 2060 0 0 {name=l254 lab=vss}
+T {phase 0 on the falling edge, 2 UI after sampling, then on the rising edge} -60 2080 0 0 0.15 0.15 {}
+T {its decision changes about when ck_err rises, so the rising edge alone races it} -60 2100 0 0 0.15 0.15 {}
 C {rx_deser_dff.sym} 200 1600 0 0 {name=Xerr_h1[3:0]}
 C {lab_pin.sym} 160 1600 0 0 {name=l185 lab=err_r[3:0]}
 C {lab_pin.sym} 160 1620 0 0 {name=l186 lab=ck_err}
