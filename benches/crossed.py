@@ -254,6 +254,10 @@ def render(records):
                f"{one['params']['rscale']}, {one['params']['cscale']}"
                for corner, one in ((name, spice.corner(name)) for name in CORNERS)],
              "",
+             "ss_cold and ff_hot_low move the locked slow and fast corners to the other end of the temperature",
+             "range (and the hot fast devices to 0.665 V), and ss_rc_low and ff_rc_high give them the other",
+             "passive spread.",
+             "",
              "block   command (X is the corner)",
              *[f"{block:<7} {shown(command(block, 'X', ''))}" for block in BLOCKS],
              "",

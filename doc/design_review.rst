@@ -90,8 +90,10 @@ R1     The lane times each phase from the bench clock through rx_pi, the loaded 
        mid-rail crossing (the chain runs of ``python3 -m lane run --corner X``), and the lane then
        decodes with no bit error at each corner.
 R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
-       overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
+       overdrive: retiming slack 97, 154, 92 and 160 ps (22 mV) and 86, 143, 72 and 135 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
+       Phase 0 is retimed on the falling edge of ck_hi first, because on the rising edge it raced its
+       own clock (Design failures, section Phase 0 retimed against its own clock edge).
 R3     The DAC unit current comes from a replica of the slicer input pair in rx_bias, 220 mV across
        its gates about the CTLE output common mode. Slicer testbench, every eighth code at a 1 ps
        step: the table reaches -269.5 to +274.6 mV (tt), -296.0 to +300.7 mV (ss) and -266.4 to

@@ -684,3 +684,99 @@ the DAC, and the check is that requirement's own test. The fault is the table. T
 bends the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in the last CI run),
 and its nonlinearity is the item left open in Threshold DAC table bends. The case stays in as a
 listed miss until the DAC is straightened.
+
+Deserialiser operating point at the slow cold corner
+----------------------------------------------------
+
+At ss_cold (slow devices at -40 C) the deserialiser testbench found no operating point, first in
+its flip-flop setup deck and then, run alone, in the block's own operating point and in the main
+deck ("Transient op failed, timestep too small" after gmin and source stepping had failed). The
+singular-matrix warnings named flip-flop internal nodes, such as x1 of a rising-edge cell and a of
+a falling-edge one. Halving the setup deck left one rising-edge and one falling-edge flip-flop on a
+resting clock, and that pair still failed under KLU, while each alone converged. While the clock
+rests, a true single-phase flip-flop leaves some dynamic nodes with no DC path (node b of the
+falling-edge cell with its clock low, for example), so only leakage ties them, and slow devices at
+-40 C leak least. The default solver instead of KLU, ``.ic`` on the clock and every keeper node,
+and a 1 Tohm shunt each failed alone.
+
+The testbench's three decks now carry ``.option rshunt=1e10``, the 10 Gohm path that the slicer
+decks already use, and the power-up state of the lane decks, ``.ic`` without ``uic`` holding the
+clock low and every keeper node high. The shunt alone let ss_cold converge, but the block's own
+operating point at ff_hot_low then failed after 10 CPU minutes. With both, every crossed corner and
+tt and ss converge, by dynamic gmin stepping except the operating-point deck at ff_hot_low, which
+needs source stepping. With the 0.15 fF local wire the shunt's time constant is 1.5 us against the
+250 ps clock. The circuit is not changed, because ``ck_aon`` is never gated and every dynamic node
+is driven again within each clock period. ss_cold now passes, with its operating point in 9 CPU
+seconds (schematic, ``python3 -m benches.deser --corner ss_cold``).
+
+Phase 0 retimed against its own clock edge
+------------------------------------------
+
+At ss_rc_low the deserialiser testbench read 12 of 15 words wrong, with -16.5 ps of retiming slack
+and 0.26 ps of hold on phase 0. Phases 0 to 2 were retimed on the next rising edge of ``ck_hi``,
+which is ``ck_aon`` through two inverters. Phase 0 is sampled on the same clock edge that starts
+``ck_aon``, so that edge reaches the retiming flip-flop about when the new decision does. At
+ss_rc_low ``ck_hi`` rises 43.8 to 46.3 ps after the bench clock's edge, and the testbench's
+decisions change 45 ps after their sampling edge, so the flip-flop raced the change. The block
+holds no resistor or capacitor that the corner scales, so the locked slow corner gives exactly the
+same run, and ff_hot_low kept only 7.8 ps of hold. The margin was the slicer's clock to output less
+the delay of the ``ck_hi`` buffer, two delays that do not track. At ss the slicer takes 61 ps at
+22 mV of overdrive and less at larger ones.
+
+Phase 0 is now retimed on the falling edge of ``ck_hi``, two UI after sampling, and then on the
+next rising edge, so its decisions enter the history in the same cycle as before and the word
+order is unchanged. Phases 1 and 2 stay on the rising edge and phase 3 on the falling edge. Each
+of ``hi``, ``lo`` and ``err`` gains two flip-flops for the one it loses, 113 in all and 1485
+transistors. The present testbench (``python3 -m benches.deser --corner ss``, schematic, 18 words)
+gives on the previous and the present schematic:
+
+================================================  ==========================  ==========================
+figure                                            previous                    present
+================================================  ==========================  ==========================
+word errors                                       14                          0
+retiming slack, phases 0 to 3 (ps)                -16.5, 168.6, 106.1, 174.0  112.0, 169.7, 107.0, 174.5
+hold after phase 0's capture edge (ps)            0.10                        124.7
+word change after clk_1g falls (ps)               33.9 to 35.1                34.0 to 35.2
+clk_1g fall after and before a ck_hi rise (ps)    170.6, 77.1                 169.4, 78.0
+flip-flop setup, rising and falling edge (ps)     16.7, 11.7                  16.7, 11.7
+power (mW)                                        0.216                       0.239
+================================================  ==========================  ==========================
+
+The extra load on ``ck_hi`` moves the other figures by about 1 ps. The three flip-flops add about
+8 uW at ff_hot_low (0.283 to 0.291 mW), where the previous schematic also read every word right, and
+the typical corner moves from 0.26 to 0.27 mW. The larger step at ss is measured against a history
+that carried wrong words, and it was not separated further. Every crossed corner now passes, with 96 to 112 ps of slack and
+124 to 140 ps of hold on phase 0 (``make crossed BLOCK=deser``).
+
+Threshold DAC range over temperature
+------------------------------------
+
+At the crossed corners the slicer testbench misses two rows. At ss_cold the nine-code search
+reaches -217.4 and +221.8 mV, below the 260 mV that the architecture asks of the DAC and below the
+outer level D of 236.1 mV that the CTLE's best code gives there, so the outer thresholds can't be
+placed at that corner. At ff_hot_low the mean step is 2.57 mV against 2.5 mV. Both follow the
+full scale's rise with temperature, which the replica of the slicer input pair in ``rx_bias`` does
+not take out:
+
+==========  =====================================  =================  ==========================
+corner      devices, vdd, temperature, passives    full scale (mV)    run
+==========  =====================================  =================  ==========================
+ss          ss, 0.665 V, 125 C, 1.2 and 1.1        -296.0, +300.7     ``--table --corner ss``
+ss_cold     ss, 0.665 V, -40 C, 1.2 and 1.1        -217.4, +221.8     ``--corner ss_cold``
+ss_rc_low   ss, 0.665 V, 125 C, 0.8 and 0.9        -317.4, +321.9     ``--corner ss_rc_low``
+ff          ff, 0.735 V, -40 C, 0.8 and 0.9        -266.4, +272.2     ``--table --corner ff``
+ff_hot_low  ff, 0.665 V, 125 C, 0.8 and 0.9        -335.4, +342.3     ``--corner ff_hot_low``
+ff_rc_high  ff, 0.735 V, -40 C, 1.2 and 1.1        -261.3, +267.2     ``--corner ff_rc_high``
+==========  =====================================  =================  ==========================
+
+All runs are ``python3 -m benches.slicer`` on the schematic. The two slow corners, which differ
+only in temperature, lie 26 % apart, and so do the two fast ones, which also differ in supply. In
+both pairs the hot corner has the larger full scale, while the passive spread moves it by 7 % or
+less. The search at the lane's nine
+codes lies within 1.6 mV of the full table at the locked corners. The mechanism inside the slicer
+is not yet separated. No fix was tried here, because the DAC's step and nonlinearity are already
+open after three attempts (sections Threshold DAC table bends and Threshold DAC attempts 2 and 3).
+The DAC proposed there, a second input pair on the integration nodes with its gates on a resistor
+DAC about the input common mode, balances where the input equals a resistor ratio of the
+reference, and so would hold the full scale over temperature as well. Both cases stay in the
+crossed-corner results as listed misses.

@@ -130,8 +130,8 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | slicer thresholds of nine codes for the lane and the model, ngspice CPU time | 98 s | 111 s | 103 s | schematic, `python3 -m benches.slicer --corner X` |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
-| retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
-| deserialiser power | 0.26 mW | | | schematic, `python3 -m benches.deser --corner tt` |
+| retiming slack at 1 mV overdrive, phases 0 to 3 | | 86, 143, 72, 135 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
+| deserialiser power | 0.27 mW | | | schematic, `python3 -m benches.deser --corner tt` |
 
 The CTLE code switches binary-weighted capacitors of 80 fF a step (0 to 560 fF a side) from the
 sources to ground, beside a fixed 720 ohm degeneration, so a higher code lowers the zero and gives
@@ -179,6 +179,23 @@ because the 1 mV overdrive needs its threshold to a small fraction of a millivol
 corner codes 40 and 48 give 74.8 to 95.3 mV either side of zero, which covers the data slicers'
 +-D/2, and code 0 lies within 0.1 mV of zero.
 
+Each block's shortest testbench also runs at four crossed corners, which the specification's
+ranges allow but the locked corners leave out: the slow devices at -40 C (ss_cold), the fast
+devices at 125 C and 0.665 V (ff_hot_low), and each device corner with the other passive spread
+(ss_rc_low with rscale 0.8 and cscale 0.9, ff_rc_high with 1.2 and 1.1). `make crossed` runs all
+20 cases and `make crossed CORNER=X BLOCK=Y` one of them. Each case writes its figures and verdict
+into `doc/crossed_corners.txt`, whose header names the command of every block, and those runs are
+not part of CI. In the last run 18 of 20 cases pass, all on the schematic. The slicer fails at
+ss_cold, where the threshold DAC reaches only -217.4 and +221.8 mV, below both 260 mV and the
+236.1 mV outer level of that corner, and at ff_hot_low, where its mean step is 2.57 mV. Both follow
+the DAC's full scale, which rises by about a quarter from -40 to 125 C (Design failures, section
+Threshold DAC range over temperature). The CTLE takes code 7, the end of its range, at ss_cold,
+ff_hot_low and ss_rc_low. The deserialiser passes at all four corners after two fixes. Its
+testbench now gives the operating point a power-up state and a 10 Gohm shunt, and phase 0 is
+retimed on the falling edge of `ck_hi` before the rising one (Design failures, sections
+Deserialiser operating point at the slow cold corner and Phase 0 retimed against its own clock
+edge).
+
 ## Use
 
 The project needs ngspice, xschem, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command, which
@@ -191,6 +208,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `python3 -m lane blocks --corner tt` | the lane's block runs alone, kept in `build/run/lane/tt/blocks.json` |
 | `python3 -m lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
 | `make test` | netlists the schematics and runs the unit tests |
+| `make crossed` | each block's shortest testbench at the four crossed corners, two runs at a time, outside CI |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
