@@ -35,13 +35,13 @@ INPUT_OHM = 500
 OVERDRIVES = (0.022, 0.001)
 FALLING_PHASES = (0, 3)
 
-# The flip-flops' dynamic nodes float while the clock rests, and at ss and -40 C their leakage is
-# too small to set them, so no operating point was found. 10 Gohm to ground at every node sets them,
-# and the decks also hold each keeper, without which ff_hot_low then failed.
+# The flip-flops' dynamic nodes float while the clock rests, and slow devices at -40 C leak too
+# little to set them, so no operating point was found. 10 Gohm to ground at every node sets them.
+# ff_hot_low then also needed the keepers held by power_up.
 SHUNT = ".option rshunt=1e10"
 
 
-def flops(netlist):
+def flop_names(netlist):
     """Instance names of the flip-flops placed in the deserialiser's subcircuit, in lower case."""
     body = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", re.sub(r"\n\+", " ", netlist))
     if not body:
@@ -50,7 +50,7 @@ def flops(netlist):
 
 
 def flop_count(netlist):
-    return len(flops(netlist))
+    return len(flop_names(netlist))
 
 
 def power_up(names, vdd, clock="ck_aon"):
@@ -133,7 +133,7 @@ def deck(corner, cycles):
     lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
     columns = ["ck_src", "ck_aon", "clk_1g"] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs + words
     vectors = " ".join(f"v({name})" for name in columns) + " i(Vsup) v(vdd)"
-    lines += power_up([f"xdut.{name}" for name in flops(cells)], vdd)
+    lines += power_up([f"xdut.{name}" for name in flop_names(cells)], vdd)
     lines += [".control", f"save {vectors}", f"tran 1p {STOP * 1e12:.0f}p 0 {STEP}", "linearize",
               f"wrdata deser.txt {vectors}",
               "echo ngspice_done", ".endc", ".end"]
@@ -149,7 +149,7 @@ def op_deck(corner):
              f"Vsup vdd 0 {vdd}", f"Rck 0 ck_aon {CLOCK_OHM}"]
     lines += [f"Rd_{net} {net} 0 {DATA_OHM}" for net in inputs]
     lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
-    lines += power_up([f"xdut.{name}" for name in flops(cells)], vdd)
+    lines += power_up([f"xdut.{name}" for name in flop_names(cells)], vdd)
     lines += [".control", "op", "print i(Vsup) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

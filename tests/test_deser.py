@@ -156,7 +156,7 @@ def test_flop_count_reads_only_the_deserialiser():
 
 
 def test_power_up_holds_the_clock_low_and_every_keeper_high():
-    names = deser.flops(NETLIST.replace("Xc q1 ck q2", "Xc q1 ck\n+ q2"))
+    names = deser.flop_names(NETLIST.replace("Xc q1 ck q2", "Xc q1 ck\n+ q2"))
     assert names == ["xa", "xb", "xc"]
     lines = deser.power_up([f"xdut.{name}" for name in names], 0.665)
     assert lines == [".ic v(ck_aon)=0", ".ic v(xdut.xa.qn)=0.665", ".ic v(xdut.xb.qn)=0.665", ".ic v(xdut.xc.qn)=0.665"]
