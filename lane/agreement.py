@@ -1,4 +1,10 @@
 """Model against transistors: slicer-input samples of the lane at the model's sampling instants."""
+import argparse
+import json
+import sys
+import tempfile
+from pathlib import Path
+
 import numpy as np
 
 from lane import measure
@@ -80,3 +86,69 @@ def compare(model_height, model_margin, phases, hi_mv, lo_mv):
             "model_height_mv": float(model_height), "model_margin_mv": float(model_margin),
             "height_agreement_pct": agreement_pct(model_height, height),
             "margin_agreement_pct": agreement_pct(model_margin, margin)}
+
+
+def from_folder(folder, blocks_path=None):
+    """Both agreements of a finished whole deck, computed again from its stored waveforms.
+
+    folder holds deck.json (the codes) and lane/waves.dat. The model is built from the block
+    figures in blocks_path, by default the folder's blocks.json, and its eye is taken at the deck's
+    codes, so the figures follow a change of the block runs without a new whole deck.
+    """
+    from lane import decks, run
+    from model import corner_bench, params
+
+    folder = Path(folder)
+    blocks = run.load_blocks(blocks_path or folder / "blocks.json")
+    try:
+        record = json.loads((folder / "deck.json").read_text())
+        given = record["codes"]
+        codes = decks.Codes(given["ctle_code"], given["pi_code"], {kind: given[f"thr_{kind}"] for kind in decks.TYPES})
+    except (OSError, ValueError, KeyError) as error:
+        raise measure.MeasurementError(f"{folder / 'deck.json'}: {error}") from None
+
+    with tempfile.TemporaryDirectory() as scratch:
+        path = Path(scratch) / "model.par"
+        figures = {key: blocks[key] for key in params.KEYS}
+        try:
+            params.write(figures, path, f"python3 -m lane.agreement --folder {folder}")
+        except params.ParameterError as error:
+            raise measure.MeasurementError(str(error)) from None
+        parameters = params.read(path)
+    height, (margin, _, _), model_phases = corner_bench.eye_figures(parameters, codes.ctle, codes.pi,
+                                                                    codes.thresholds["hi"], codes.thresholds["lo"])
+
+    channel_delay, _ = run.deck_timing(blocks, codes)
+    _, w, _ = run.lane_symbols(channel_delay)
+    data = decks.read_waves(folder / "lane", len(run.lane_saves()))
+    t, v_mv = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
+    offsets = [phase["offset_ps"] * 1e-12 for phase in model_phases]
+    phases = phase_samples(t, v_mv, w, blocks["tx_start_s"] + channel_delay, offsets, skip=run.EYE_SKIP)
+    table = blocks["dac_table_mv"]
+    hi_mv = [threshold_mv(code, table) for code in codes.thresholds["hi"]]
+    lo_mv = [threshold_mv(code, table) for code in codes.thresholds["lo"]]
+    return dict(compare(height, margin, phases, hi_mv, lo_mv), codes=codes.describe())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lane.agreement")
+    parser.add_argument("--folder", required=True, help="a lane run folder with deck.json, blocks.json and lane/waves.dat")
+    parser.add_argument("--blocks", help="block figures to build the model from instead of the folder's blocks.json")
+    args = parser.parse_args(argv)
+    try:
+        found = from_folder(args.folder, args.blocks)
+    except (measure.MeasurementError, margins.MarginError, RuntimeError, OSError) as error:
+        print(f"agreement failed for {args.folder}: {error}", file=sys.stderr)
+        return 1
+    for name in ("height_agreement_pct", "margin_agreement_pct"):
+        print(f"{name} = {found[name]:.1f}")
+    print(f"note: sub-eye height at phase 0, model {found['model_height_mv']:.1f} mV, transistors "
+          f"{found['lane_height_mv']:.1f} mV; sampling margin, model {found['model_margin_mv']:.1f} mV, "
+          f"transistors {found['lane_margin_mv']:.1f} mV (phase {found['margin_phase']}, {found['margin_slicer']} slicer)")
+    print(f"note: model from {args.blocks or 'the folder blocks.json'}, schematic lane from the stored waveforms, "
+          f"codes {json.dumps(found['codes'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -48,15 +48,8 @@ def train(figures, folder, jobs=2):
     if not found or not trained or trained[0]["trained"] != 1:
         raise bench.BenchError(f"the logic did not train on the model at corner {figures['corner']}")
     codes = found[0]
-    phases = model_eye(parameters, codes)
-    table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
-    offsets = parameters["offsets_mv"]
     hi, lo, err = parse_list(codes["hi"]), parse_list(codes["lo"]), parse_list(codes["err"])
-    for p, phase in enumerate(phases):
-        phase["hi_mv"] = threshold_mv(hi[p], table) + offsets[p]
-        phase["lo_mv"] = threshold_mv(lo[p], table) + offsets[4 + p]
-    height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
-    margin = margins.sampling_margin(phases)[0]
+    height, (margin, _, _), phases = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]), hi, lo)
     handed = {"ctle": int(codes["ctle"]), "pi": int(codes["mean"]), "hi": hi, "lo": lo, "err": err}
     return handed, parameters, {"height_mv": height, "margin_mv": margin, "phases": phases}
 
@@ -124,8 +117,24 @@ def threshold_mv(code, table):
     return values[index] + (signed - codes[index]) * (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
 
 
+def eye_figures(parameters, ctle, code_i, hi, lo):
+    """Noiseless sub-eye height at phase 0, the sampling margin with its phase and slicer, and the phases.
+
+    hi and lo hold each phase's sign-magnitude threshold code, which the measured DAC table and the
+    slicers' offsets turn into input levels.
+    """
+    phases = model_eye(parameters, {"ctle": ctle, "mean": code_i})
+    table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
+    offsets = parameters["offsets_mv"]
+    for p, phase in enumerate(phases):
+        phase["hi_mv"] = threshold_mv(hi[p], table) + offsets[p]
+        phase["lo_mv"] = threshold_mv(lo[p], table) + offsets[4 + p]
+    height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
+    return height, margins.sampling_margin(phases), phases
+
+
 def model_eye(parameters, codes, symbols=4 * 254 + 64):
-    """Smaller sub-eye height at phase 0's instant and the sampling margin at the trained codes, noiseless."""
+    """Each phase's noiseless samples and levels at its instant for the codes, with its offset from the lock point."""
     ctle, code_i = int(codes["ctle"]), int(codes["mean"])
     code_q = (code_i + 16) % params.PI_CODES
     delays, instants = parameters["pi_delays_ps"], parameters["instants_ps"]
@@ -138,16 +147,20 @@ def model_eye(parameters, codes, symbols=4 * 254 + 64):
     lock = parameters["lock_ps"][ctle]
     origin = parameters["clock_start_ps"][0] - parameters["tx_start_ps"][0]
 
+    # every cursor of the stored record, as model_channel sums them
+    taps = np.arange(-int(np.ceil((lock - grid[0]) / params.UI_PS)) - 1, int(np.ceil((grid[-1] - lock) / params.UI_PS)) + 2)
+    first, last = taps.max(), symbols + taps.min()
+    if last - first < 4 * 127:
+        raise bench.BenchError(f"{symbols} symbols leave fewer than four PRBS7 periods past the pulse's {taps.max()} cursors")
     w = 2 * np.array(prbs.precode(prbs.prbs7(symbols))) - 1
-    levels = w[16:] + w[15:-1]
-    taps = np.arange(-4, 16)
+    levels = w[first:last] + w[first - 1:last - 1]
     phases = []
     for p in range(4):
         instant = instants[p] + shift_i + (shift_q if p % 2 else 0.0)
         offset = float(measure.wrapped(origin + instant - lock, params.UI_PS))
         cursors = np.interp(lock + offset + taps * params.UI_PS, grid, pulse, left=0.0, right=0.0)
-        samples = np.array([np.dot(cursors, w[n - taps]) for n in range(16, symbols - 4)])
-        phases.append({"samples_mv": samples, "levels": levels[:samples.size], "offset_ps": offset})
+        samples = np.array([np.dot(cursors, w[n - taps]) for n in range(first, last)])
+        phases.append({"samples_mv": samples, "levels": levels, "offset_ps": offset})
     return phases
 
 
@@ -190,15 +203,8 @@ def run(corner, jobs=2):
         raise bench.BenchError(f"{len(sweep)} detector sweep points, expected {len(DETECTOR_SHIFTS_PS)}")
     bias, slope = detector_slope([r["mean_codes"] for r in sweep], [r["vote"] for r in sweep])
 
-    table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
-    offsets = parameters["offsets_mv"]
-    phases = model_eye(parameters, codes)
-    hi, lo = parse_list(codes["hi"]), parse_list(codes["lo"])
-    for p, phase in enumerate(phases):
-        phase["hi_mv"] = threshold_mv(hi[p], table) + offsets[p]
-        phase["lo_mv"] = threshold_mv(lo[p], table) + offsets[4 + p]
-    height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
-    margin, margin_phase, margin_kind = margins.sampling_margin(phases)
+    height, (margin, margin_phase, margin_kind), _ = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]),
+                                                                 parse_list(codes["hi"]), parse_list(codes["lo"]))
 
     results = [("jtol_2mhz_uipp", f"{jitter_2mhz:.3f}"), ("jtol_50mhz_uipp", f"{jitter['50mhz']:.3f}"),
                ("lock_offset_ppm", f"{lock_offset(outputs['offsets']):.0f}"),

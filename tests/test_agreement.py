@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -87,3 +89,82 @@ def test_garbled_or_missing_input_fails():
         agreement.agreement_pct(float("nan"), 40.0)
     with pytest.raises(measure.MeasurementError):
         agreement.with_thresholds([{}], [1.0, 2.0], [1.0])
+
+
+# whole-folder agreement
+
+def triangle(t, centre, height_mv, half_width=1.4 * UI):
+    return height_mv * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
+
+
+def lane_folder(folder, monkeypatch, lane_scale=1.0, tail_mv=0.0):
+    """A lane folder whose stored waveform is the superposition of the block runs' own pulse, scaled.
+
+    The pulse is a triangle 1.4 UI wide each side, so at its lock point h(0) = h(1) = 9/14 of its
+    peak, the other cursors are zero and the levels are 0 and +-9/7 of the peak. tail_mv adds a
+    cursor 30 UI after the lock point to the model's pulse only.
+    """
+    from lane import run
+    monkeypatch.setattr(run, "lane_saves", lambda: ["v(xslice.outp)", "v(xslice.outn)", "v(clk_1g)", "i(vsupply)"])
+    peak, launch, delay = 90.0, run.PULSE_AT, 1.0e-9
+    centre = launch + delay
+    lock = centre - UI / 2
+    t = np.arange(0.0, centre + 40 * UI, 1e-12)
+    pulses = {code: (t, triangle(t, centre, peak) + triangle(t, lock + 30 * UI, tail_mv, UI / 2)) for code in range(8)}
+    lock_rel_ps = (lock - launch) * 1e12
+    origin_ps = (run.decks.CLOCK_START - run.TX_START) * 1e12
+    blocks = {"corner": "tt", "pulses": pulses, "pulse_at_s": launch, "dac_table_mv": {-64: -128.0, 0: 0.0, 64: 128.0},
+              "pi_delays_ps": [0.0] * 64, "instants_ps": [(lock_rel_ps - origin_ps + p * 62.5) % 250.0 for p in range(4)],
+              "chain_code": 0, "tx_start_s": run.TX_START}
+    run.save_blocks(blocks, folder / "blocks.json")
+    codes = {"ctle_code": 6, "pi_code": 0, "thr_hi": [30] * 4, "thr_lo": [128 + 30] * 4, "thr_err": [0] * 4}
+    (folder / "deck.json").write_text(json.dumps({"codes": codes}))
+
+    _, w, stop = run.lane_symbols(lock - launch)
+    time = np.arange(0.0, stop, 2.5e-12)
+    v = np.zeros_like(time)
+    for n, s in enumerate(2 * np.array(w) - 1):
+        v += s * triangle(time, run.TX_START + n * UI + delay, peak)
+    v *= lane_scale
+    (folder / "lane").mkdir()
+    rows = np.column_stack([time, 0.45 + v / 2e3, 0.45 - v / 2e3, np.zeros_like(time), np.zeros_like(time)])
+    np.savetxt(folder / "lane" / "waves.dat", rows, header="time outp outn clk_1g i", comments="")
+    return 9 / 7 * peak
+
+
+def test_folder_agreement_is_zero_where_the_lane_is_the_superposition(tmp_path, monkeypatch):
+    height = lane_folder(tmp_path, monkeypatch)
+    found = agreement.from_folder(tmp_path)
+    assert found["model_height_mv"] == pytest.approx(height, rel=0.01)
+    assert found["lane_height_mv"] == pytest.approx(height, rel=0.01)
+    assert found["height_agreement_pct"] < 0.5 and found["margin_agreement_pct"] < 0.5
+    # hi thresholds at 60 mV against levels 0 and 115.7 mV
+    assert found["lane_margin_mv"] == pytest.approx(height - 60.0, abs=1.0)
+
+
+def test_folder_agreement_sees_a_smaller_lane_eye(tmp_path, monkeypatch):
+    height = lane_folder(tmp_path, monkeypatch, lane_scale=0.8)
+    found = agreement.from_folder(tmp_path)
+    assert found["lane_height_mv"] == pytest.approx(0.8 * height, rel=0.01)
+    assert found["height_agreement_pct"] == pytest.approx(25.0, abs=0.5)
+    # the lane's top level falls to 92.6 mV, so the hi margin to 32.6 mV
+    assert found["lane_margin_mv"] == pytest.approx(0.8 * height - 60.0, abs=1.0)
+    assert found["margin_agreement_pct"] == pytest.approx(100 * (height - 60.0) / (0.8 * height - 60.0) - 100, abs=4.0)
+
+
+def test_folder_agreement_counts_the_pulse_tail(tmp_path, monkeypatch):
+    height = lane_folder(tmp_path, monkeypatch, tail_mv=6.0)
+    found = agreement.from_folder(tmp_path)
+    assert found["model_height_mv"] == pytest.approx(height - 12.0, abs=0.5)
+
+
+def test_folder_agreement_fails_without_waveforms_or_codes(tmp_path, monkeypatch):
+    lane_folder(tmp_path, monkeypatch)
+    (tmp_path / "lane" / "waves.dat").unlink()
+    with pytest.raises(RuntimeError):
+        agreement.from_folder(tmp_path)
+    (tmp_path / "again").mkdir()
+    lane_folder(tmp_path / "again", monkeypatch)
+    (tmp_path / "again" / "deck.json").write_text("{}")
+    with pytest.raises(measure.MeasurementError):
+        agreement.from_folder(tmp_path / "again")
