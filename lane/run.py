@@ -19,10 +19,9 @@ UI = decks.UI
 PERIOD = decks.PERIOD
 CTLE_CODES = range(8)
 PULSE_AT = 0.05e-9
-# The pulse runs shorten the channel's ideal line to PULSE_LINE and add the cut back to their time
-# base. Reflections that cross the line twice then trail the pulse by about 0.6 ns, past the end of
-# the record, so the record is the whole channel's shifted in time.
-PULSE_LINE = 0.15e-9
+# The pulse runs keep the whole channel and record until PULSE_SPAN after the reflection that crosses
+# the ideal line twice more, 2.3 ns behind the pulse. A record cut 4 UI after the lock point left out
+# a tail that closes the typical corner's sub-eye by 20 mV.
 PULSE_SPAN = 0.45e-9
 TX_START = 0.3e-9
 CHAIN_CODE = 0
@@ -83,21 +82,42 @@ def simulate(deck, folder):
 
 # ctle pulses
 
-def ctle_pulse(corner, code, folder):
-    """The response to one +1 symbol about zero at the slicer input in mV, on the whole channel's time base."""
-    line = min(PULSE_LINE, decks.line_delay())
-    cut = decks.line_delay() - line
-    source = prbs.pulse_text(t0=PULSE_AT)
-    deck = decks.front_deck(corner, code, source, PULSE_AT + line + PULSE_SPAN, ["v(outp)", "v(outn)"],
-                            title=f"channel and ctle pulse, code {code}", delay=line)
-    run_folder = Path(folder) / f"pulse{code}"
-    simulate(deck, run_folder)
+def pulse_stop():
+    return PULSE_AT + 3 * decks.line_delay() + PULSE_SPAN
+
+
+def symbol_text():
+    """The bench transmitter sending one +1 symbol from its mid level and back, each side a quarter swing."""
+    high, low = prbs.side_levels()
+    middle = (high + low) / 2
+    lines = []
+    for name, node, level in (("vtxp", "txp_src", high), ("vtxn", "txn_src", low)):
+        points = prbs.pulse_points(high=level, low=middle, t0=PULSE_AT)
+        lines.append(f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def pulse_record(run_folder):
+    """A pulse run's slicer input in mV from its operating point, on its own time base."""
     data = decks.read_waves(run_folder, 2)
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
+    if t[-1] < pulse_stop() - 1e-12:
+        raise measure.MeasurementError(f"{run_folder}: the pulse record ends at {t[-1]:.4g} s, before {pulse_stop():.4g} s")
+    return t, v - v[0]
 
-    # the record starts at the operating point, and the bench pulse swings from -A to +A, twice
-    # the response to one +1 symbol about zero
-    return t + cut, (v - v[0]) / 2
+
+def ctle_pulse(corner, code, folder):
+    """The response to one +1 symbol about zero at the slicer input in mV, through the whole channel.
+
+    The symbol swings from the mid level, as one symbol of the lane does about the others. A pulse
+    from -A to +A, halved, drives the CTLE output to 0.24 V, where it compresses, and comes out 15 %
+    low at its peak and wider at the typical corner.
+    """
+    deck = decks.front_deck(corner, code, symbol_text(), pulse_stop(), ["v(outp)", "v(outn)"],
+                            title=f"channel and ctle pulse, code {code}")
+    run_folder = Path(folder) / f"pulse{code}"
+    simulate(deck, run_folder)
+    return pulse_record(run_folder)
 
 
 # threshold dac

@@ -166,9 +166,7 @@ def from_lane_folder(folder):
     try:
         pulses = {}
         for code in CTLE_CODES:
-            data = decks.read_waves(folder / f"pulse{code}", 2)
-            t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
-            pulses[code] = (t, (v - np.interp(lane_run.PULSE_AT, t, v)) / 2)
+            pulses[code] = lane_run.pulse_record(folder / f"pulse{code}")
         delays = np.asarray(log["pi_delays_ps"], dtype=float)
         pi_code = int(log["codes"]["pi_code"])
         table = {int(code): float(mv) for code, mv in log["threshold_table_mv"].items()}

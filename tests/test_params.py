@@ -74,3 +74,14 @@ def test_a_garbled_file_fails_to_read(tmp_path):
 def test_lane_folder_without_a_log_fails(tmp_path):
     with pytest.raises(params.ParameterError):
         params.from_lane_folder(tmp_path)
+
+
+def test_lane_folder_with_pulse_runs_short_of_the_reflection_fails(tmp_path):
+    (tmp_path / "lane.json").write_text('{"pi_delays_ps": [], "codes": {"pi_code": 0}, "threshold_table_mv": {}, "instants_ps": []}')
+    t = np.linspace(0.0, 0.65e-9, 100)
+    for code in range(8):
+        (tmp_path / f"pulse{code}").mkdir()
+        np.savetxt(tmp_path / f"pulse{code}" / "waves.dat", np.column_stack([t, 0.45 + 0 * t, 0.45 + 0 * t]),
+                   header="time outp outn", comments="")
+    with pytest.raises(params.ParameterError, match="before"):
+        params.from_lane_folder(tmp_path)
