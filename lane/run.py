@@ -86,34 +86,28 @@ def pulse_stop():
     return PULSE_AT + 3 * decks.line_delay() + PULSE_SPAN
 
 
-def symbol_text():
-    """The bench transmitter sending one +1 symbol from its mid level and back, each side a quarter swing."""
-    high, low = prbs.side_levels()
-    middle = (high + low) / 2
-    lines = []
-    for name, node, level in (("vtxp", "txp_src", high), ("vtxn", "txn_src", low)):
-        points = prbs.pulse_points(high=level, low=middle, t0=PULSE_AT)
-        lines.append(f"{name} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")")
-    return "\n".join(lines) + "\n"
-
-
 def pulse_record(run_folder):
-    """A pulse run's slicer input in mV from its operating point, on its own time base."""
+    """A pulse run's response to one +1 symbol about zero in mV, on its own time base.
+
+    The record starts at the operating point, and the bench pulse swings from -A to +A and back,
+    twice the response to one +1 symbol about zero.
+    """
     data = decks.read_waves(run_folder, 2)
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
     if t[-1] < pulse_stop() - 1e-12:
         raise measure.MeasurementError(f"{run_folder}: the pulse record ends at {t[-1]:.4g} s, before {pulse_stop():.4g} s")
-    return t, v - v[0]
+    return t, (v - v[0]) / 2
 
 
 def ctle_pulse(corner, code, folder):
     """The response to one +1 symbol about zero at the slicer input in mV, through the whole channel.
 
-    The symbol swings from the mid level, as one symbol of the lane does about the others. A pulse
-    from -A to +A, halved, drives the CTLE output to 0.24 V, where it compresses, and comes out 15 %
-    low at its peak and wider at the typical corner.
+    Each edge of the bench pulse swings the transmitter by 2A, as every transition of the lane
+    does. One symbol from the mid level, with edges of A, leaves the CTLE nearly linear and puts
+    the slow corner's middle level a third wider than the lane's (Design failures, Model and
+    transistor agreement).
     """
-    deck = decks.front_deck(corner, code, symbol_text(), pulse_stop(), ["v(outp)", "v(outn)"],
+    deck = decks.front_deck(corner, code, prbs.pulse_text(t0=PULSE_AT), pulse_stop(), ["v(outp)", "v(outn)"],
                             title=f"channel and ctle pulse, code {code}")
     run_folder = Path(folder) / f"pulse{code}"
     simulate(deck, run_folder)

@@ -352,31 +352,14 @@ def test_deck_codes_file_without_a_code_fails(tmp_path):
         deck_args("codes", str(path))
 
 
-def test_symbol_pulse_swings_a_quarter_swing_each_side_from_the_mid_level():
-    text = run.symbol_text()
-    sides = {}
-    for line in text.splitlines():
-        name, _, _, wave = line.split(" ", 3)
-        values = [float(word) for word in wave[4:-1].split()]
-        sides[name] = (np.array(values[0::2]), np.array(values[1::2]))
-    (tp, vp), (tn, vn) = sides["vtxp"], sides["vtxn"]
-    assert vp[0] == pytest.approx(prbs.COMMON) and vp[-1] == pytest.approx(prbs.COMMON)
-    assert vp.max() - vn.min() == pytest.approx(prbs.SWING / 2)
-    assert vn.max() == pytest.approx(prbs.COMMON)
-    # one UI between the 50 % crossings of the rising and falling edge
-    middle = prbs.COMMON + prbs.SWING / 8
-    rising, falling = np.interp(middle, vp[:3], tp[:3]), np.interp(-middle, -vp[2:], tp[2:])
-    assert falling - rising == pytest.approx(prbs.UI, rel=1e-6)
-    assert rising == pytest.approx(run.PULSE_AT, rel=1e-6)
-
-
-def test_pulse_record_is_taken_from_the_operating_point_and_must_reach_its_stop(tmp_path):
+def test_pulse_record_is_half_the_swing_from_the_operating_point_and_must_reach_its_stop(tmp_path):
     stop = run.pulse_stop()
+    assert stop > run.PULSE_AT + 3 * decks.line_delay()
     t = np.linspace(0.0, stop, 400)
     outp, outn = 0.45 + 0.01 + 0.05 * (t > 1e-9), 0.45 - 0.05 * (t > 1e-9)
     np.savetxt(tmp_path / "waves.dat", np.column_stack([t, outp, outn]), header="time outp outn", comments="")
     _, v = run.pulse_record(tmp_path)
-    assert v[0] == 0.0 and v[-1] == pytest.approx(100.0)
+    assert v[0] == 0.0 and v[-1] == pytest.approx(50.0)
     np.savetxt(tmp_path / "waves.dat", np.column_stack([t, outp, outn])[t < stop - 0.5e-9], header="time outp outn", comments="")
     with pytest.raises(measure.MeasurementError):
         run.pulse_record(tmp_path)
