@@ -562,3 +562,68 @@ energy window ended at the stop time and the record ended 0.1 ps before it: the 
 carries the stop time to five digits. The lane now ends the window at the record's end, and fails
 only where the record falls more than 1 ps short (``python3 -m lane run --corner tt``; its figures
 were computed again from the same waveforms).
+
+Model and transistor agreement
+------------------------------
+
+In the clean-clone CI run the model's noiseless sub-eye height at phase 0 lay 24.5 to 37.3 % above
+the transistor lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % above
+(``python3 -m lane run --corner X``). The stored waveforms of that run were then compared symbol by
+symbol with the model's superposition for the same symbols and instants. At the typical corner the
+level means agree within 6 mV, but the lane's middle level spreads over 65 mV against the model's
+34 mV. A least-squares fit of the lane's samples to the symbols with 51 cursors gives an eye within
+0.3 mV of the lane's, so the lane acts as a linear channel with another pulse response. The
+sampling instant is not the cause: the lane's best height, 116.3 mV, lies 2 ps after the model's
+instant and is still 17 % under the model. Two more runs of the typical corner at code 6 split the
+gap (schematic):
+
+=====================================================================  ============
+samples at the model's instants, typical corner, code 6                height
+=====================================================================  ============
+model, pulse record ending 4 UI after the lock point (the CI run)       139.9 mV
+model, the same pulse recorded to 3 ns after its arrival               119.4 mV
+channel, CTLE and idle slicer row on the lane's 310 symbols            104.5 mV
+whole lane                                                             101.9 mV
+=====================================================================  ============
+
+The pulse runs shortened the channel's ideal line and ended where the pulse still stood at
+-4.4 mV. The tail and the reflection 36 UI behind the pulse close the eye by 20.5 mV, which the model
+missed. The CTLE at the lane's full swing takes 15 mV more: in the lane each transition
+rides on the others, and the fitted pulse's post-cursors are 20 to 40 % smaller than those of an
+isolated symbol. The clocked slicer row takes 2.6 mV through its kickback and load (1.2 mV rms
+between the last two rows at the sampling instants), which is small and is left as a circuit
+effect.
+
+Each attempt below took new pulse runs at all eight codes of every corner (schematic), kept the
+CI run's other block figures and compared at the CI run's codes with its stored waveforms
+(``python3 -m lane.agreement --folder F --blocks B``). Each cell gives the model's height and
+margin in mV and, in parentheses, both agreements in percent.
+
+=======================  ========================  ========================  ========================
+model                    tt                        ss                        ff
+=======================  ========================  ========================  ========================
+CI run                   139.9, 57.7 (37.3, 42.5)  147.9, 61.5 (24.5, 32.4)  128.9, 61.6 (33.8, 36.1)
+1, one symbol            116.9, 39.8 (14.8, 1.8)   118.2, 30.1 (0.5, 35.2)   108.5, 51.0 (12.6, 12.7)
+2, cubic compression     112.2, 39.4 (10.2, 2.7)   111.0, 29.5 (6.6, 36.5)   105.2, 51.0 (9.3, 12.7)
+3, full swing, kept      120.4, 49.2 (18.1, 21.5)  113.3, 44.2 (4.6, 4.8)    107.8, 51.2 (12.0, 13.2)
+=======================  ========================  ========================  ========================
+
+The transistor figures are 101.9 and 40.5, 118.7 and 46.4, and 96.3 and 45.2 mV at tt, ss and ff.
+Attempt 1 sends one +1 symbol from the transmitter's mid level through the whole channel and records
+past the reflection, and the model sums every cursor of the record. This is the CTLE's small-signal
+pulse. Its peak is 142.1 mV against 120.4 mV for the halved full-swing pulse at the typical corner,
+its post-cursors are larger, and at the slow corner its middle level spreads a third wider than the
+lane's, so the margin fell to 30.1 mV. Its outer levels lie 10 % above the lane's, and the logic
+would set the data thresholds that far too high. Attempt 2 compresses the summed signal by x - k
+x^3, with k taken from the peaks of attempt 1's pulse and the CI run's -A to +A pulse (2.2e-6 per mV
+squared at tt). It was computed on the stored runs at the CI run's CTLE code only. It lowers the
+outer levels but not the slow corner's middle level. Attempt 3 keeps the bench pulse from -A to +A,
+halved, whose edges swing the transmitter by 2A as every lane transition does, with the same record
+and sum as attempt 1. A largest step of 10 ps instead of 2.5 ps in the long pulse runs moved the eye
+by 6 mV and was dropped.
+
+With attempt 3, at the stored codes, both rows are met at ss and ff and the height row at tt, while
+the margin at tt stays 1.5 points over its bar. The pulse runs take 373 to 407 s of ngspice CPU time
+at a corner against about 95 s before, and the model computes each sample 2.1 times slower. Trained
+on these pulses the logic keeps CTLE code 6 at tt with interpolator code 32 instead of 0, and moves
+to code 5 at ss and code 7 at ff, so only the typical corner has a whole deck on the new codes.

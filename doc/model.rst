@@ -46,6 +46,22 @@ slicers waking).
 Parameter file
 --------------
 
+Each CTLE code's pulse comes from a block run at the corner. The bench transmitter sends one
+isolated bit, from -A to +A and back, through the whole channel into the CTLE, which is loaded by
+the idle slicer row and the row's wire, and half the response is taken as the response to one +1
+symbol about zero. Each edge of that pulse swings the transmitter by 2A, as every transition of the
+lane does. The record runs three line delays plus 0.45 ns from launch, past the reflection that
+crosses the ideal line twice more, and the model sums every cursor that the record holds (about 40
+UI after the lock point). The tail beyond that, under 0.2 mV a cursor, is left out.
+
+The superposition still misses the CTLE's large-signal behaviour in the lane, where each
+transition rides on the others, and the clocked slicers' kickback. Model and transistor agreement
+in Design failures gives their size.
+
+``python3 -m lane.agreement --folder FOLDER`` computes both agreements again from a lane run folder
+(deck.json, blocks.json and the whole deck's waveforms), with ``--blocks FILE`` to build the model
+from other block figures at the same codes.
+
 ``python3 -m model.params --lane FOLDER -o FILE`` writes the file from a lane run folder, and
 ``model.params.write`` from a dict of block figures (corner, pulses, pulse_at_s, dac_table_mv,
 pi_delays_ps, instants_ps, chain_code, tx_start_s). Each line after the first holds a key, a count

@@ -54,10 +54,18 @@ the typical corner first ended a fraction of a picosecond short of its stop time
 window did not allow. The lane now takes the record's end, and the lane bench of the last CI run
 gave the same figures at every corner again.
 
-The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
-superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
-lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % larger. The cause is not
-found yet. Both rows stay open in `signoff/pending`.
+The model and the transistors do not yet agree within 20 % at every corner. In the last CI run the
+model's noiseless sub-eye, which superposes each CTLE code's measured pulse response, was 24.5 to
+37.3 % higher than the transistor lane's at the same codes and instants, and its sampling margin 32.4
+to 42.5 % larger. Most of that gap was the model's: the pulse runs ended 4 UI after the lock point,
+and the tail and the channel's reflection 36 UI later close the typical corner's eye by 20.5 mV. The
+pulse runs now keep the whole channel and record past that reflection, and the model sums every
+cursor of the record. Computed again from the CI run's stored waveforms at its codes, with the model
+built from new pulse runs at each corner (`python3 -m lane.agreement --folder F --blocks B`,
+schematic), the height agrees within 18.1, 4.6 and 12.0 % and the margin within 21.5, 4.8 and
+13.2 % at tt, ss and ff. What remains is the CTLE's large-signal behaviour in the lane, which no
+single pulse holds (15 mV of height at tt), and the clocked slicers' kickback (2.6 mV). Design
+failures, section Model and transistor agreement, gives the three attempts.
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
