@@ -171,7 +171,7 @@ def run(corner, jobs=2):
     path = folder / "model.par"
     params.write(figures, path, f"python3 -m model run --corner {corner}")
     parameters = params.read(path)
-    executable = bench.build(jobs=jobs)
+    executable = bench.build(folder, jobs=jobs)
 
     named = scripts()
     with ThreadPoolExecutor(max(1, jobs)) as pool:
