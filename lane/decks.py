@@ -23,12 +23,16 @@ DATA_COMMON = 0.45
 # KLU runs these decks about a quarter faster than the default solver. At the fast corner the slicer
 # row finds no operating point unless every node has a 10 Gohm path to ground (70 pA).
 SOLVER = [".option klu", ".option rshunt=1e10"]
+# The pulse runs find their operating point several times faster with the default solver, and
+# their records agree with KLU's within 0.2 uV.
+PULSE_SOLVER = [".option rshunt=1e10"]
 FLOP_CELLS = ("rx_deser_dff", "rx_deser_dffn")
 # at the fast process a 2.5 ps step lets one Newton try throw the slicer tails past the rails until
 # the device model returns NaN, and every retry then fails (Design failures, Fast-corner time step)
 LARGEST_STEP = {"ff": 2.0e-12}
 DEFAULT_STEP = 2.5e-12
 CTLE_OUTPUT_OHMS = 180
+ROW = 12
 
 
 def slice_ports():
@@ -206,6 +210,29 @@ def channel_text(delay=None):
     return re.sub(r"(?im)^(t\S*\s.*\btd\s*=\s*)[0-9.eE+-]+", lambda match: f"{match[1]}{delay:.6e}", text)
 
 
+def parallel_cell(cells_text, name, count):
+    """The subcircuit name from cells_text as count copies in parallel, named name_x<count>.
+
+    Every device line gets m=count. ngspice passes an instance's m to resistors and capacitors
+    but not to the OSDI transistors, so the multiplier goes on each line instead of the instance.
+    """
+    text = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
+    if not found:
+        raise spice.SimulationError(f"no subcircuit {name} among the cells")
+    lines = found[0].splitlines()
+    body = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].upper() not in "NRC" or re.search(r"(?i)\bm\s*=", line):
+            raise spice.SimulationError(f"{name}: {words[0]} can't be put in parallel by a device multiplier")
+        body.append(f"{line} m={count}")
+    header = re.sub(rf"(?i)^\.subckt\s+{re.escape(name)}\b", f".subckt {name}_x{count}", lines[0])
+    return "\n".join([header, *body, ".ends"])
+
+
 def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse", delay=None):
     """Channel, termination, CTLE and bias with the idle slicer row as the CTLE's load.
 
@@ -215,10 +242,13 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
     """
     code = bus_levels("code", ctle_code, 3)
     code_nodes = " ".join(SUPPLY if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
-    dac = " ".join(f"dac_ib[{k}]" for k in range(11, -1, -1))
-    slicers = [f"xslicer{k} outp outn 0 0 0 0 0 0 0 0 0 dac_ib[{k}] 0 q{k} qb{k} {SUPPLY} 0 rx_slicer" for k in range(12)]
-    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
-            spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"]).rstrip(),
+    cells = spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"])
+    # The twelve idle slicers share their inputs, codes and state, and the DAC's twelve outputs are
+    # equal mirrors, so one slicer of twelve devices in parallel on the joined outputs loads the
+    # CTLE exactly as the row does. The row is nine tenths of the run's device evaluations.
+    dac = " ".join(["dac_ib"] * ROW)
+    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(),
+            parallel_cell(cells, "rx_slicer", ROW),
             f".include {CHANNEL}" if delay is None else channel_text(delay).rstrip(),
             f"vsupply {SUPPLY} 0 {{vdd}}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
             *transmitter(source_text, True),
@@ -226,9 +256,9 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
             f"xctle padp padn outp outn {code_nodes} ctle_ib {SUPPLY} {SUPPLY} 0 rx_ctle",
             f"xbias iref ctle_ib pi_ib[1] pi_ib[0] {dac} {SUPPLY} 0 rx_bias",
             "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
-            *slicers,
+            f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {SUPPLY} 0 rx_slicer_x{ROW}",
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            *SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
+            *PULSE_SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"

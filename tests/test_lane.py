@@ -124,6 +124,48 @@ def test_largest_step_is_finer_at_the_fast_process_only():
         decks.largest_step("nokit")
 
 
+# idle slicer row of the pulse runs
+
+SLICER_TEXT = """.subckt rx_slicer inp inn clk ibias en q qb vdd vss
+*.PININFO inp:I inn:I
+N1 x1 inp tail1 vss nmos_slvt l=20n
++ nfin=4 nf=1
+C1 ibias vss c={50f * cscale}
+Cwire_x1 x1 vss {0.15f*wire_scale}
+.ends
+.subckt rx_other a b
+N1 a b 0 0 nmos_lvt l=20n nfin=1 nf=1
+.ends
+"""
+
+
+def test_parallel_cell_multiplies_every_device_of_that_cell_only():
+    text = decks.parallel_cell(SLICER_TEXT, "rx_slicer", 12)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt rx_slicer_x12 inp inn clk ibias en q qb vdd vss" and lines[-1] == ".ends"
+    assert lines[1:-1] == ["N1 x1 inp tail1 vss nmos_slvt l=20n  nfin=4 nf=1 m=12", "C1 ibias vss c={50f * cscale} m=12",
+                           "Cwire_x1 x1 vss {0.15f*wire_scale} m=12"]
+    assert "rx_other" not in text and "nmos_lvt" not in text
+
+
+def test_parallel_cell_fails_on_a_missing_cell_or_a_device_it_cannot_multiply():
+    with pytest.raises(Exception, match="no subcircuit rx_slicer"):
+        decks.parallel_cell(".subckt rx_other a b\n.ends\n", "rx_slicer", 12)
+    with pytest.raises(Exception, match="Xinner"):
+        decks.parallel_cell(SLICER_TEXT.replace("Cwire_x1 x1", "Xinner x1 vss rx_other\nCwire_x1 x1"), "rx_slicer", 12)
+    with pytest.raises(Exception, match="N1"):
+        decks.parallel_cell(SLICER_TEXT.replace("nf=1\nC1", "nf=1 m=2\nC1"), "rx_slicer", 12)
+
+
+def test_front_deck_loads_the_ctle_with_one_row_on_the_joined_dac_outputs():
+    deck = decks.front_deck("tt", 6, prbs.pulse_text(t0=run.PULSE_AT), 1e-9, ["v(outp)", "v(outn)"])
+    slicers = [line for line in deck.splitlines() if line.split()[:1] and line.split()[-1].startswith("rx_slicer")]
+    assert slicers == [f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {decks.SUPPLY} 0 rx_slicer_x12"]
+    bias = next(line for line in deck.splitlines() if line.startswith("xbias"))
+    assert bias.split()[5:17] == ["dac_ib"] * 12
+    assert deck.count(".subckt rx_slicer_x12 ") == 1
+
+
 # pulse runs on a shortened channel line
 
 def test_channel_text_sets_only_the_line_delay():
