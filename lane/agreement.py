@@ -62,22 +62,6 @@ def agreement_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def threshold_mv(code, table_mv):
-    """A sign-magnitude threshold code through the measured DAC table, linear between its codes."""
-    if not 0 <= int(code) <= 255:
-        raise measure.MeasurementError(f"threshold code {code} is not 8 bits")
-    signed = -(code & 0x7F) if code & 0x80 else code & 0x7F
-    codes = np.array(sorted(table_mv), dtype=float)
-    if codes.size < 2:
-        raise measure.MeasurementError("the DAC table has fewer than two codes")
-    values = np.array([table_mv[int(c)] for c in codes], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise measure.MeasurementError("the DAC table is not finite")
-    index = int(np.clip(np.searchsorted(codes, signed) - 1, 0, codes.size - 2))
-    slope = (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
-    return float(values[index] + (signed - codes[index]) * slope)
-
-
 def compare(model_height, model_margin, phases, hi_mv, lo_mv):
     """Lane height at phase 0 and sampling margin, and both agreements with the model."""
     height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
@@ -125,8 +109,8 @@ def from_folder(folder, blocks_path=None):
     offsets = [phase["offset_ps"] * 1e-12 for phase in model_phases]
     phases = phase_samples(t, v_mv, w, blocks["tx_start_s"] + channel_delay, offsets, skip=run.EYE_SKIP)
     table = blocks["dac_table_mv"]
-    hi_mv = [threshold_mv(code, table) for code in codes.thresholds["hi"]]
-    lo_mv = [threshold_mv(code, table) for code in codes.thresholds["lo"]]
+    hi_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["hi"]]
+    lo_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["lo"]]
     return dict(compare(height, margin, phases, hi_mv, lo_mv), codes=codes.describe())
 
 

@@ -400,3 +400,23 @@ def code_for_threshold(table_mv, target_mv):
         raise MeasurementError(f"threshold {target_mv:.1f} mV lies outside the measured {values[0]:.1f} to {values[-1]:.1f} mV")
     signed = int(np.round(np.interp(target_mv, values, codes)))
     return (0x80 | -signed) if signed < 0 else signed
+
+
+def threshold_from_table(code, table_mv):
+    """The threshold in mV that a sign-magnitude code sets, through the measured DAC table.
+
+    Between measured codes, and beyond the outermost ones, the threshold is taken as linear in the
+    code, as code_for_threshold takes it.
+    """
+    if not 0 <= int(code) <= 0xFF:
+        raise MeasurementError(f"threshold code {code} is not an 8-bit value")
+    signed = -(code & MAGNITUDE_MAX) if code & 0x80 else code & MAGNITUDE_MAX
+    if not table_mv or len(table_mv) < 2:
+        raise MeasurementError("a threshold table needs two codes or more")
+    codes = np.array(sorted(table_mv), dtype=float)
+    values = np.array([table_mv[int(c)] for c in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the threshold table is not finite")
+    index = int(np.clip(np.searchsorted(codes, signed) - 1, 0, codes.size - 2))
+    slope = (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+    return float(values[index] + (signed - codes[index]) * slope)

@@ -523,8 +523,8 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
         offsets = [phase["offset_ps"] * 1e-12 for phase in model_eye["phases"]]
         phases = agreement.phase_samples(t, v_mv, sent_w, lock_s, offsets, skip=EYE_SKIP)
         table = blocks["dac_table_mv"]
-        hi_mv = [agreement.threshold_mv(code, table) for code in codes.thresholds["hi"]]
-        lo_mv = [agreement.threshold_mv(code, table) for code in codes.thresholds["lo"]]
+        hi_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["hi"]]
+        lo_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["lo"]]
         compared_with_model = agreement.compare(model_eye["height_mv"], model_eye["margin_mv"], phases, hi_mv, lo_mv)
         results["height_agreement_pct"] = compared_with_model["height_agreement_pct"]
         results["margin_agreement_pct"] = compared_with_model["margin_agreement_pct"]

@@ -109,14 +109,6 @@ def parse_list(value):
     return [int(part) for part in str(value).split(",")]
 
 
-def threshold_mv(code, table):
-    codes = np.array(sorted(table), dtype=float)
-    values = np.array([table[int(c)] for c in codes])
-    signed = -(code & 0x7F) if code & 0x80 else code & 0x7F
-    index = int(np.clip(np.searchsorted(codes, signed) - 1, 0, len(codes) - 2))
-    return values[index] + (signed - codes[index]) * (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
-
-
 def eye_figures(parameters, ctle, code_i, hi, lo):
     """Noiseless sub-eye height at phase 0, the sampling margin with its phase and slicer, and the phases.
 
@@ -127,8 +119,8 @@ def eye_figures(parameters, ctle, code_i, hi, lo):
     table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
     offsets = parameters["offsets_mv"]
     for p, phase in enumerate(phases):
-        phase["hi_mv"] = threshold_mv(hi[p], table) + offsets[p]
-        phase["lo_mv"] = threshold_mv(lo[p], table) + offsets[4 + p]
+        phase["hi_mv"] = measure.threshold_from_table(hi[p], table) + offsets[p]
+        phase["lo_mv"] = measure.threshold_from_table(lo[p], table) + offsets[4 + p]
     height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
     return height, margins.sampling_margin(phases), phases
 

@@ -61,17 +61,6 @@ def test_height_and_margin_agreement_in_both_orders():
     assert lower["lane_margin_mv"] == pytest.approx(30.0, abs=1.0) and lower["margin_phase"] == 2
 
 
-def test_threshold_through_the_table():
-    table = {-64: -130.0, -32: -60.0, 0: 0.0, 32: 62.0, 64: 128.0}
-    assert agreement.threshold_mv(16, table) == pytest.approx(31.0)
-    assert agreement.threshold_mv(128 + 16, table) == pytest.approx(-30.0)
-    assert agreement.threshold_mv(48, table) == pytest.approx(95.0)
-    with pytest.raises(measure.MeasurementError):
-        agreement.threshold_mv(300, table)
-    with pytest.raises(measure.MeasurementError):
-        agreement.threshold_mv(16, {0: 0.0})
-
-
 def test_garbled_or_missing_input_fails():
     w = prbs.precode(prbs.prbs7(100))
     t, v = duobinary_record(w, 300e-12)

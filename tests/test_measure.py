@@ -395,6 +395,19 @@ def test_code_for_threshold_follows_the_offset_sign():
     assert measure.code_for_threshold(high, -10.0) == 0x80 | 10
 
 
+def test_threshold_from_table_is_linear_between_codes_and_inverts_code_for_threshold():
+    table = {-64: -130.0, -32: -60.0, 0: 0.0, 32: 62.0, 64: 128.0}
+    assert measure.threshold_from_table(16, table) == pytest.approx(31.0)
+    assert measure.threshold_from_table(128 + 16, table) == pytest.approx(-30.0)
+    assert measure.threshold_from_table(48, table) == pytest.approx(95.0)
+    assert measure.threshold_from_table(measure.code_for_threshold(table, 95.0), table) == pytest.approx(95.0)
+    assert measure.threshold_from_table(measure.code_for_threshold(table, -95.0), table) == pytest.approx(-95.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_from_table(300, table)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_from_table(16, {0: 0.0})
+
+
 def test_code_for_threshold_rejects_bad_tables():
     with pytest.raises(measure.MeasurementError):
         measure.code_for_threshold({0: 0.0}, 1.0)
