@@ -623,10 +623,86 @@ and sum as attempt 1. A largest step of 10 ps instead of 2.5 ps in the long puls
 by 6 mV and was dropped.
 
 With attempt 3, at the stored codes, both rows are met at ss and ff and the height row at tt, while
-the margin at tt stays 1.5 points over its bar. The pulse runs take 373 to 407 s of ngspice CPU time
-at a corner against about 95 s before, and the model computes each sample 2.1 times slower. Trained
-on these pulses the logic keeps CTLE code 6 at tt with interpolator code 32 instead of 0, and moves
-to code 5 at ss and code 7 at ff, so only the typical corner has a whole deck on the new codes.
+the margin at tt stays 1.5 points over its bar. The model computes each sample 2.1 times slower,
+because it sums every cursor of the longer record.
+
+The lane was then run again at every corner, with the pulse runs of Pulse run cost below, on the
+codes that the logic finds on them (``python3 -m lane run --corner X``, schematic, 294 symbols, no
+bit errors in 260 to 266 compared bits). Figures are in mV and the agreements in percent:
+
+==========================  =============  ============  ============  ============
+run                         codes          height        margin        agreement
+==========================  =============  ============  ============  ============
+tt                          5, 0           122.9, 108.7  52.1, 46.7    13.1, 11.6
+tt, attempt 3's codes       6, 32          121.9, 104.3  52.6, 44.6    16.8, 18.0
+ss                          5, 56          120.1, 117.1  47.2, 41.4    2.6, 14.0
+ff                          7, 53          108.8, 93.9   52.8, 45.5    15.8, 16.0
+==========================  =============  ============  ============  ============
+
+The codes are the CTLE code and the mean interpolator code, and each figure pair gives the model,
+then the transistors. The second row is the typical corner's run on attempt 3's own pulse runs and
+the codes trained on them. Both rows are now met at every corner. At tt the margin agrees within
+11.6 % on the trained codes and 18.0 % on attempt 3's. What remains is the CTLE's large-signal
+behaviour and the slicers' kickback, as above.
+
+Pulse run cost
+--------------
+
+Attempt 3's pulse runs took 373 to 407 s of ngspice CPU time for the eight codes of a corner in CI,
+against about 95 s for the shorter records before, and the model bench and the lane bench each make
+them at every corner. One run at the typical corner and code 6 was taken apart (schematic, the deck
+of ``lane.run.ctle_pulse`` with parts removed, CPU time on a machine shared with other runs):
+
+=============================================================  ========  ===========
+pulse run, tt, code 6                                          CPU, s    time points
+=============================================================  ========  ===========
+attempt 3: whole channel, 3.92 ns, twelve idle slicers, KLU    20.5      1598
+without the slicer row                                         2.1       1598
+without the slicer row and the CTLE                            1.4       1598
+largest step 10 ps instead of 2.5 ps                           11.0      767
+ideal line of 0.15 ns and a 0.65 ns record, as before          5.7       290
+slicer row as one slicer of twelve devices in parallel, KLU    5.9       1598
+the same on the default solver                                 3.7       1598
+=============================================================  ========  ===========
+
+Each time point takes two Newton iterations, and device evaluation takes 17.0 of the transient's
+19.0 s. The twelve idle slicers hold 852 of the deck's 898 transistors, so the row, and neither the
+channel ladder, the ideal line nor the time step, sets the cost. The 10 ps step moved the cursors by
+up to 3.2 mV and the lock instant by 1.05 ps, and was not taken.
+
+The twelve slicers of the pulse deck share their inputs, clock, codes and state, and each draws
+from one of twelve equal DAC mirrors. The deck now places one slicer whose every device is twelve in
+parallel (``m=12``), fed by the twelve DAC outputs joined. ngspice passes an instance's ``m`` to
+capacitors but not to the OSDI transistors, so the multiplier is written on each device line of a
+copy of the slicer's netlist. The supply current at the operating point matches the row's within
+0.05 uA. KLU took 2.8 s for that deck's operating point against 0.36 s for the default solver, which
+the pulse deck now uses. Its records agree with KLU's within 0.2 uV.
+
+Nothing is approximated, so the shorter line with the reflection moved to its true time, a tail
+shared by the codes and the lane's own waveform were not needed. The new records agree with attempt
+3's within 0.7 uV at every cursor of every code and corner. At the lane's codes the model's height
+and margin agree with attempt 3's within 0.001 mV at every corner, and so do both agreements
+(``python3 -m lane.agreement --folder F --blocks B``, with B the lane's block figures holding
+attempt 3's pulse records instead of the new ones). CPU time for the eight codes, on the same
+machine with other runs beside it:
+
+=========  ===================  =============
+corner     attempt 3, s         now, s
+=========  ===================  =============
+tt         220.2                22.6
+ss         198.5                30.2
+ff         206.5                41.8
+=========  ===================  =============
+
+The fast corner's runs take the 2.0 ps step. One run's CPU time varied by up to 50 % with the load
+of the machine. Scaled by the ratios above, the CI run's 373 to 407 s become about 40 to 85 s a
+corner, under the 95 s of the shorter records before.
+
+The logic's training is not robust to such small changes. On the new records at tt, which differ
+from attempt 3's by under 0.4 uV, it chose CTLE code 5 and interpolator code 0 instead of 6 and 32,
+while at ss and ff it kept attempt 3's CTLE codes. The model's eye at tt is 122.9 mV high with a
+52.1 mV margin at code 5 and 121.9 and 52.6 mV at code 6, so the two codes are a near tie for the
+logic's search.
 
 Phase error at +-200 ppm on the interpolator's large steps
 ----------------------------------------------------------

@@ -52,7 +52,10 @@ the idle slicer row and the row's wire, and half the response is taken as the re
 symbol about zero. Each edge of that pulse swings the transmitter by 2A, as every transition of the
 lane does. The record runs three line delays plus 0.45 ns from launch, past the reflection that
 crosses the ideal line twice more, and the model sums every cursor that the record holds (about 40
-UI after the lock point). The tail beyond that, under 0.2 mV a cursor, is left out.
+UI after the lock point). The tail beyond that, under 0.2 mV a cursor, is left out. The twelve idle
+slicers are placed as one slicer whose every device is twelve in parallel, on the DAC's twelve
+outputs joined. That loads the CTLE exactly as the row does (the records agree within 0.7 uV) at a
+sixth to a tenth of the CPU time, about 4 s a code (Design failures, Pulse run cost).
 
 The superposition still misses the CTLE's large-signal behaviour in the lane, where each
 transition rides on the others, and the clocked slicers' kickback. Model and transistor agreement

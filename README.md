@@ -29,43 +29,43 @@ corner its block runs measure the CTLE's pulse response at every code, the thres
 interpolator's delay table and each phase's sampling instant. The real logic then trains on the
 model built from those figures, and the codes that it finds (the CTLE code, the rounded mean
 interpolator code of the last 1000 cycles and the twelve thresholds) go to the whole deck. There
-310 precoded PRBS7 symbols go from the bench transmitter through the channel and pads, and the
+294 precoded PRBS7 symbols go from the bench transmitter through the channel and pads, and the
 decoded bits are compared with those sent. The figures below are from `python3 -m lane run
 --corner X` (the same command as `make lane CORNER=X` and as the sign-off bench), on the schematic.
-About 270 bits are too few to say anything of a low error rate, and ngspice's devices add no noise
+About 265 bits are too few to say anything of a low error rate, and ngspice's devices add no noise
 in a transient.
 
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and two settle words | 272 | 272 | 282 |
-| smaller sub-eye height at the slicer input, locked phase | 101.9 mV | 118.7 mV | 96.3 mV |
-| sub-eye width | 0.666 UI | 0.639 UI | 0.721 UI |
+| bits compared after an 8-bit preamble and one settle word | 264 | 260 | 263 |
+| smaller sub-eye height at the slicer input, locked phase | 108.7 mV | 117.1 mV | 93.9 mV |
+| sub-eye width | 0.733 UI | 0.733 UI | 0.663 UI |
 | receiver supply energy, clock buffers included | 0.239 pJ/bit | 0.194 pJ/bit | 0.314 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 6, 0 | 7, 41 | 6, 37 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 41 40 40 41, 169 | 42, 170 170 171 170 | 35 36 35 35, 165 164 165 164 |
-| sub-eye height at phase 0, model and transistors | 139.9, 101.9 mV | 147.9, 118.7 mV | 128.9, 96.3 mV |
-| sampling margin, model and transistors | 57.7, 40.5 mV | 61.5, 46.4 mV | 61.6, 45.2 mV |
-| ngspice CPU time in the last CI run: block runs, whole deck | 6.9, 27.5 min | 6.9, 27.6 min | 7.3, 33.3 min |
+| codes found by the logic: CTLE, interpolator | 5, 0 | 5, 56 | 7, 53 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 39 39 40 40, 168 168 167 167 | 39, 167 168 168 167 | 37, 166 |
+| sub-eye height at phase 0, model and transistors | 122.9, 108.7 mV | 120.1, 117.1 mV | 108.8, 93.9 mV |
+| sampling margin, model and transistors | 52.1, 46.7 mV | 47.2, 41.4 mV | 52.8, 45.5 mV |
+| ngspice CPU time, one run at a time on a shared machine: block runs, whole deck | 3.6, 17.7 min | 3.5, 16.7 min | 3.2, 19.7 min |
 
 The error slicers sit within one code of zero. The fast corner's decks run with a 2.0 ps largest
 time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
 the typical corner first ended a fraction of a picosecond short of its stop time, which the energy
 window did not allow. The lane now takes the record's end, and the lane bench of the last CI run
-gave the same figures at every corner again.
+gave the same figures at every corner again. The runs in the table are later than that CI run.
 
-The model and the transistors do not yet agree within 20 % at every corner. In the last CI run the
-model's noiseless sub-eye, which superposes each CTLE code's measured pulse response, was 24.5 to
-37.3 % higher than the transistor lane's at the same codes and instants, and its sampling margin 32.4
-to 42.5 % larger. Most of that gap was the model's: the pulse runs ended 4 UI after the lock point,
-and the tail and the channel's reflection 36 UI later close the typical corner's eye by 20.5 mV. The
-pulse runs now keep the whole channel and record past that reflection, and the model sums every
-cursor of the record. Computed again from the CI run's stored waveforms at its codes, with the model
-built from new pulse runs at each corner (`python3 -m lane.agreement --folder F --blocks B`,
-schematic), the height agrees within 18.1, 4.6 and 12.0 % and the margin within 21.5, 4.8 and
-13.2 % at tt, ss and ff. What remains is the CTLE's large-signal behaviour in the lane, which no
-single pulse holds (15 mV of height at tt), and the clocked slicers' kickback (2.6 mV). Design
-failures, section Model and transistor agreement, gives the three attempts.
+The model and the transistors now agree within 20 % at every corner. The model's noiseless sub-eye
+superposes each CTLE code's measured pulse response. In the last CI run it was 24.5 to 37.3 % higher
+than the transistor lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 %
+larger, because the pulse runs ended 4 UI after the lock point and left out the tail and the
+channel's reflection 36 UI later. The pulse runs now keep the whole channel and record past that
+reflection, and the model sums every cursor of the record. On the codes trained on them the height
+agrees within 13.1, 2.6 and 15.8 % and the margin within 11.6, 14.0 and 16.0 % at tt, ss and ff
+(the table above, schematic). What remains is the CTLE's large-signal behaviour in the lane, which
+no single pulse holds (15 mV of height at tt), and the clocked slicers' kickback (2.6 mV). The
+longer records cost less ngspice CPU time than the short ones did, about 4 s a code, because the
+pulse deck places the twelve idle slicers as one slicer whose every device is twelve in parallel.
+Design failures, sections Model and transistor agreement and Pulse run cost, gives the attempts.
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
@@ -75,7 +75,8 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below were taken on the block figures of the lane runs above.
+count of errors. The figures below were taken on the block figures of the last CI run, before the
+pulse runs recorded past the reflection.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -218,7 +219,9 @@ a corner, the interpolator bench 8 minutes for the three corners together, and t
 minutes. The unit tests took 66 s. The whole run took 173 CPU minutes and 43 minutes of wall time,
 which is over the 150 CPU minutes that a machine with 2 cores allows within CI's limit, so the
 cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, is the largest
-single part. Runs outside CI: the interpolator boundary run
+single part. The lane runs in the table above are later than that CI run: their block runs took 3.2
+to 3.6 ngspice CPU minutes a corner with the pulse runs' cheaper slicer row, and their whole decks
+of 294 symbols 16.7 to 19.7. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 8.4, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
