@@ -675,8 +675,9 @@ from one of twelve equal DAC mirrors. The deck now places one slicer whose every
 parallel (``m=12``), fed by the twelve DAC outputs joined. ngspice passes an instance's ``m`` to
 capacitors but not to the OSDI transistors, so the multiplier is written on each device line of a
 copy of the slicer's netlist. The supply current at the operating point matches the row's within
-0.05 uA. KLU took 2.8 s for that deck's operating point against 0.36 s for the default solver, which
-the pulse deck now uses. Its records agree with KLU's within 0.2 uV.
+0.05 uA. At tt KLU took 2.8 s for that deck's operating point against 0.36 s for the default
+solver, which the pulse deck now uses, and the default solver's records agree with KLU's within
+0.2 uV.
 
 Nothing is approximated, so the shorter line with the reflection moved to its true time, a tail
 shared by the codes and the lane's own waveform were not needed. The new records agree with attempt
@@ -694,9 +695,9 @@ ss         198.5                30.2
 ff         206.5                41.8
 =========  ===================  =============
 
-The fast corner's runs take the 2.0 ps step. One run's CPU time varied by up to 50 % with the load
-of the machine. Scaled by the ratios above, the CI run's 373 to 407 s become about 40 to 85 s a
-corner, under the 95 s of the shorter records before.
+The fast corner's runs take the 2.0 ps step. The same run took 20.5 to 28.2 s at different times,
+with the load of the machine. Scaled by the ratios above, the CI run's 373 to 407 s become about 40
+to 85 s a corner, under the 95 s of the shorter records before.
 
 The logic's training is not robust to such small changes. On the new records at tt, which differ
 from attempt 3's by under 0.4 uV, it chose CTLE code 5 and interpolator code 0 instead of 6 and 32,
