@@ -101,7 +101,10 @@ def fixture(corner, deser=False):
         aon = ["* deserialiser on ck_aon with 40 um of wire, data held low",
                "Cwaon ck_aon 0 {8f*wire_scale}",
                f"Xdeser {' '.join(['0'] * 12)} ck_aon {words} clk_1g vdd 0 rx_deser",
-               "Cdiv clk_1g 0 2f"]
+               "Cdiv clk_1g 0 2f",
+               "* nodes between two off devices carry only leakage, and without a shunt the fast",
+               "* corner's operating point fails",
+               ".option rshunt=1e10"]
     else:
         aon = ["Caon ck_aon 0 12f"]
     return [spice.header(corner), ".param wire_scale=1", spice.cells(names),

@@ -55,8 +55,9 @@ The first transistor lane and a second review round of the plan, after it, led t
 ===  ===========================================  ========  ==================================  ===========================================  ======
 key  failing case                                 severity  fix                                 test or run                                  status
 ===  ===========================================  ========  ==================================  ===========================================  ======
-L1   No operating point for the whole deck or     serious   Power-up state by .ic without uic   The lane at three corners; the boundary      open
-     the boundary run at the slow corner                    on every stored node and ck_aon     run at three corners
+L1   No operating point for the whole deck or     serious   Power-up state by .ic without uic   The lane at three corners; the boundary      done
+     the boundary run at the slow corner                    on every stored node and ck_aon;    run at three corners
+                                                            10 Gohm shunt in the boundary run
 L2   The fast-corner lane stops with "timestep    serious   2.0 ps largest step at the fast     The lane at the fast corner                  done
      too small" naming iref                                 process; loaded ck_aon dummy
 L3   The DAC unit current is a plain mirror, so   serious   Unit current from a replica of the  Slicer bench at three corners: step, range   open
@@ -151,8 +152,15 @@ C2     Model, ``python3 -m model logic``, case centring_off_centre: at +200 ppm 
        thresholds starting off centre, training centres them from the replica's classes and tracks
        error-free.
 L1     The whole deck now finds its operating point at all three corners (``python3 -m lane run
-       --corner X``). The boundary run finds it at the typical corner (R5); at the slow and fast
-       corners it has not been run (22 CPU minutes each), so the repair stays open.
+       --corner X``). The boundary run (R5) found it at the typical and slow corners with the power-up
+       state alone. At the fast corner its operating point still failed ("timestep too small",
+       naming iref) until the deck got the 10 Gohm shunt on every node that the lane decks carry
+       (Design failures, section Interpolator boundary run at the fast corner). With it, no edge of
+       ck_aon or clk_1g is extra or missing at any boundary, the spacing is 246.4 to 253.2 ps on
+       ck_aon and 996.9 to 1003.1 ps on clk_1g (``python3 -m benches.pi --boundaries --corner ff``,
+       20 CPU minutes). The slow corner gave 246.0 to 253.9 ps and 992.5 to 1007.3 ps, also with no
+       extra or missing edge (32 CPU minutes). The typical and slow runs were made before the shunt
+       was added and were not repeated.
 L2     The fast-corner lane runs with a 2.0 ps largest step and decodes with no bit error
        (``python3 -m lane run --corner ff``). The cause was the split slicer tails of 0.15 fF, which
        the first Newton try after a clock edge throws past the rails (Design failures, section

@@ -554,6 +554,18 @@ at the bench's own 1 ps step (``python3 -m lane run --corner ff``).
 The lane now takes its thresholds from the slicer bench's own nine-code search at 1.25 ps, so this
 stage no longer runs.
 
+Interpolator boundary run at the fast corner
+--------------------------------------------
+
+With the power-up state, the boundary run (interpolator, bias, clock buffer and the deserialiser
+on ck_aon) found its operating point at the typical and slow corners, but at the fast corner it
+stopped with "Transient op failed, timestep too small", naming iref. A copy of the deck cut to
+300 ps failed in the same way after 205 s of gmin and source stepping, while the same copy with
+``.option rshunt=1e10`` converged and ran in 26 s. As in the fast-corner slicer row, nodes between
+two devices that are both off, here in the deserialiser's flip-flops, carry only leakage at -40 C.
+The boundary and reset decks now carry the shunt, as the lane decks do, and the whole boundary run
+passes at the fast corner (``python3 -m benches.pi --boundaries --corner ff``).
+
 Lane record short of its stop time
 ----------------------------------
 
