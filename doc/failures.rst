@@ -564,7 +564,9 @@ stopped with "Transient op failed, timestep too small", naming iref. A copy of t
 ``.option rshunt=1e10`` converged and ran in 26 s. As in the fast-corner slicer row, nodes between
 two devices that are both off, here in the deserialiser's flip-flops, carry only leakage at -40 C.
 The boundary and reset decks now carry the shunt, as the lane decks do, and the whole boundary run
-passes at the fast corner (``python3 -m benches.pi --boundaries --corner ff``).
+passes at the fast corner (``python3 -m benches.pi --boundaries --corner ff``). The jump from code
+32 to 0 shares the deck's fixture, and its typical-corner figure was taken before the shunt and was
+not repeated.
 
 Lane record short of its stop time
 ----------------------------------
