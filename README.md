@@ -222,7 +222,8 @@ cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, 
 single part. The lane runs in the table above are later than that CI run: their block runs took 3.2
 to 3.6 ngspice CPU minutes a corner with the pulse runs' cheaper slicer row, and their whole decks
 of 294 symbols 16.7 to 19.7. Runs outside CI: the interpolator boundary run
-(`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, the jump from code 32 to 0
+(`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
+any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 8.4, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
 (`python3 -m benches.ctle --codes --corner X`) about 5, and the slicer's full DAC table
