@@ -213,8 +213,8 @@ def channel_text(delay=None):
 def parallel_cell(cells_text, name, count):
     """The subcircuit name from cells_text as count copies in parallel, named name_x<count>.
 
-    Every device line gets m=count. ngspice passes an instance's m to resistors and capacitors
-    but not to the OSDI transistors, so the multiplier goes on each line instead of the instance.
+    Every device line gets m=count. ngspice passes an instance's m to capacitors but not to the
+    OSDI transistors, so the multiplier goes on each line instead of the instance.
     """
     text = re.sub(r"\n\+", " ", cells_text)
     found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
@@ -245,7 +245,7 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
     cells = spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"])
     # The twelve idle slicers share their inputs, codes and state, and the DAC's twelve outputs are
     # equal mirrors, so one slicer of twelve devices in parallel on the joined outputs loads the
-    # CTLE exactly as the row does. The row is nine tenths of the run's device evaluations.
+    # CTLE exactly as the row does, at a sixth of the CPU time or less.
     dac = " ".join(["dac_ib"] * ROW)
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(),
             parallel_cell(cells, "rx_slicer", ROW),
