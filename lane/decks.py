@@ -245,7 +245,7 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
     cells = spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"])
     # The twelve idle slicers share their inputs, codes and state, and the DAC's twelve outputs are
     # equal mirrors, so one slicer of twelve devices in parallel on the joined outputs loads the
-    # CTLE exactly as the row does, at a sixth of the CPU time or less.
+    # CTLE exactly as the row does, at a fifth of the CPU time or less.
     dac = " ".join(["dac_ib"] * ROW)
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(),
             parallel_cell(cells, "rx_slicer", ROW),
