@@ -75,18 +75,22 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below were taken on the block figures of the last CI run, before the
-pulse runs recorded past the reflection.
+count of errors. The figures below are from `python3 -m model run --corner X` on the pulse runs that
+record past the reflection, with the same codes as the lane runs above. The bench took 5.0 to 5.7
+CPU minutes a corner, block runs included.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.887 UIpp | 1.207 UIpp | 1.270 UIpp | 1 UIpp, missed at tt |
-| jitter tolerance at 50 MHz | 0.227 UIpp | 0.181 UIpp | 0.155 UIpp | 0.1 UIpp (stretch 0.15) |
-| largest frequency offset held, either sign | 500 ppm | 500 ppm | 300 ppm | 200 ppm |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.674 UIpp | 1.127 UIpp | 1.052 UIpp | 1 UIpp, missed at tt |
+| jitter tolerance at 50 MHz | 0.173 UIpp | 0.195 UIpp | 0.109 UIpp | 0.1 UIpp (stretch 0.15) |
+| largest frequency offset held, either sign | 300 ppm | 300 ppm | 300 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 97.1 % | 98.8 % | 91.2 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 97.6 % | 98.7 % | 95.3 % | plan 99.9 % |
 
-The 2 MHz figure at the typical corner is set by PRBS31 (PRBS7 gives 1.337 UIpp). Eight attempts
+The 2 MHz figure at the typical corner is set by PRBS31 (PRBS7 gives 1.080 UIpp). On the last CI
+run's block figures, whose pulse records ended 4 UI after the lock point, the model gave 0.887, 1.207
+and 1.270 UIpp at 2 MHz, 0.227, 0.181 and 0.155 UIpp at 50 MHz and 500, 500 and 300 ppm at tt, ss
+and ff, so the smaller eye of the longer records costs tolerance at every corner. Eight attempts
 on the loop are recorded in Design failures. What limits it is the interpolator's step of 4.9 to
 5.9 ps near the lock codes, against the loop's phase error of about 0.8 code at the sinusoid's
 peaks. The loop gain is KP 160/1024 of a code, below the plan's quarter code, because at the fast
