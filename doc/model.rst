@@ -55,7 +55,7 @@ crosses the ideal line twice more, and the model sums every cursor that the reco
 UI after the lock point). The tail beyond that, under 0.2 mV a cursor, is left out. The twelve idle
 slicers are placed as one slicer whose every device is twelve in parallel, on the DAC's twelve
 outputs joined. That loads the CTLE exactly as the row does (the records agree within 0.7 uV) at a
-fifth to a tenth of the CPU time, about 4 s a code (Design failures, Pulse run cost).
+fifth to a tenth of the CPU time, 3 to 5 s a code (Design failures, Pulse run cost).
 
 The superposition still misses the CTLE's large-signal behaviour in the lane, where each
 transition rides on the others, and the clocked slicers' kickback. Model and transistor agreement

@@ -63,7 +63,7 @@ reflection, and the model sums every cursor of the record. On the codes trained 
 agrees within 13.1, 2.6 and 15.8 % and the margin within 11.6, 14.0 and 16.0 % at tt, ss and ff
 (the table above, schematic). What remains is the CTLE's large-signal behaviour in the lane, which
 no single pulse holds (15 mV of height at tt), and the clocked slicers' kickback (2.6 mV). The
-longer records cost less ngspice CPU time than the short ones did, about 4 s a code, because the
+longer records cost less ngspice CPU time than the short ones did, 3 to 5 s a code, because the
 pulse deck places the twelve idle slicers as one slicer whose every device is twelve in parallel.
 Design failures, sections Model and transistor agreement and Pulse run cost, gives the attempts.
 
