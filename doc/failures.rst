@@ -645,6 +645,79 @@ to 5.9 ps over the corners), not by the loop's gains. With the present loop, hal
 meets the 2 MHz row at every corner, and a quarter holds the phase error row at tt and ss, while ff
 stays near 98.5 %. The logic is unchanged and both rows stay open.
 
+Interpolator phase curve bowed within each quadrant
+---------------------------------------------------
+
+The interpolator's phase against the fraction of unit current on the new axis was bowed. With half
+the current on each axis the output lay 5.7, 4.3 and 8.0 ps (tt, ss, ff) past mid-quadrant, and the
+second half of every quadrant was compressed. The two output poles delay the third harmonic of the
+switched tail currents by a different fraction of its period than the fundamental, and the harmonic
+then moves the zero crossing by an amount that changes sign across the quadrant. Unit weights could
+not take the bow out, because odd quadrants used the units in reverse order. Their curve matches the
+even quadrants' only for symmetric weights, and codes 8 and 24 shared one unit state. The symmetric
+weights left steps of 2.0 to 5.9 ps and INL of 3.60, 3.14 and 5.39 ps (``python3 -m benches.pi
+--corner X``, schematic).
+
+A mux on every unit of ``rx_pi`` now passes line 15 - k to unit k in odd quadrants (``quad[1]`` xor
+``quad[0]`` set). Each quadrant then moves the units onto its new axis in the same order, from unit
+0 up, and code c + 16 is code c turned by a quarter period for any weights. The ports, the
+thermometer code and the logic are unchanged, and a one-code step still moves one line.
+
+With the output filter unchanged, weights refitted to the three corners' curves gave largest steps of
+4.70, 4.67 and 4.84 ps and INL of 1.27, 1.79 and 3.39 ps at tt, ss and ff. The run was a copy of the
+bench (not kept) that drove the odd quadrants' lines in the new order, with the full 64-code sweep.
+The fast corner kept more than half its INL, because its bow is 3.7 ps larger than the slow
+corner's and one set of weights can't follow both.
+
+The bow's spread over the corners was then measured for several output filters. Each filter was
+run at codes 0 to 16 on the old weights, in a copy of the bench that edits the netlist (not kept),
+which gives each corner's phase against the current fraction from the rising and falling edges. The
+best 128-fin weights for the three corners together were predicted from those curves, and the
+prediction lay within 0.07 ps of the full sweeps above. Swing is the smallest single-ended swing over
+codes 0 to 16, and the bow is the phase past mid-quadrant at half the current:
+
+=====================================  ================  ================  ==========  ==================
+output filter (RL, CM, CO)             swing (mV)        bow (ps)          step (ps)   INL (ps)
+=====================================  ================  ================  ==========  ==================
+1.2k, 54f, 20f (first cut)             173, 144, 193     5.7, 4.3, 8.0     5.52        2.02, 1.78, 3.04
+first cut, 10 fF on each pair gate     165, 127, 189     2.8, 0.3, 6.6     6.38        2.62, 2.41, 4.15
+1.2k, 54f, 30f                         145, 119, 166     4.4, 3.2, 6.6     4.80        1.18, 1.53, 2.36
+1.2k, 54f, 40f                         125, 101, 144     3.5, 2.3, 5.5     4.53        1.37, 1.35, 1.90
+1.4k, 45f, 30f, bleeders 34 fins       156, 129, 178     5.0, 3.8, 7.1     4.80        1.15, 1.55, 2.66
+1.84k, 35f, 40f, bleeders 38 fins      148, 119, 171     4.7, 3.7, 6.4     4.58        1.53, 1.47, 2.06
+1.6k, 40f, 40f, bleeders 36 fins       141, 113, 162     4.4, 3.3, 6.2     4.62        1.55, 1.40, 1.95
+1.6k, 40f, 40f                         150, 117, 175     4.3, 3.0, 5.8     4.48        1.15, 1.36, 1.78
+=====================================  ================  ================  ==========  ==================
+
+Figures are at tt, ss and ff, the step as the largest of the three, and the last three columns are
+predictions. CO of 60 fF, and 1.6k with 40 fF and 30 fF, left an output crossing missing from a
+measurement window at ss or ff and were not followed further. Slower edges at the pair gates made
+the bow smaller at tt and ss but not at ff, which widened the spread. Units of 2.5 uA a fin (256
+fins) moved the predicted figures of the kept filter by at most 0.12 ps, so the units stay at 5 uA a
+fin.
+
+The kept filter is RL 1.6k, CM 40 fF and CO 40 fF, which puts the second pole near 45 ps, with unit
+weights of 8, 8, 7, 6, 6, 6, 7, 7, 8, 9, 9, 10, 10, 10, 10 and 7 fins from unit 0. On the schematic
+(``python3 -m benches.pi --corner X``):
+
+=======================================  ==================  ==================  ==================
+figure                                   tt                  ss                  ff
+=======================================  ==================  ==================  ==================
+monotonic over 64 codes                  yes                 yes                 yes
+largest step                             4.49 ps             4.59 ps             4.40 ps
+smallest step                            2.46 ps             3.08 ps             2.30 ps
+INL, best-fit line                       1.26 ps             1.44 ps             1.88 ps
+power, one instance with bias            0.50 mW             0.44 mW             0.55 mW
+single-ended swing, smallest and largest 150, 223 mV         117, 157 mV         175, 269 mV
+output common mode                       0.50 V              0.44 to 0.46 V      0.55 V
+=======================================  ==================  ==================  ==================
+
+The first cut gave a swing of 173 to 250, 144 to 192 and 193 to 273 mV and a common mode of 0.53,
+0.47 to 0.49 and 0.58 V. The larger second pole costs 9 to 19 % of the smallest swing and about
+30 mV of common mode, and a larger load resistor won back only part of it (table above). Both
+figures were already short of the output levels of Block interfaces at the slow corner, and stay
+so.
+
 Data thresholds on the bent DAC table
 -------------------------------------
 

@@ -95,4 +95,6 @@ Gray code (q = 0, 1, 2, 3 is 00, 01, 11, 10); ``quad[0]`` set inverts the I axis
 set inverts the Q axis. Of the 16 thermometer lines, t steer their unit current to the Q axis and
 16 - t to the I axis, with t = f in even quadrants and t = 16 - f in odd ones. The output phase
 then rises by 90 degrees across each quadrant, a one-code step moves one thermometer line, and the
-quadrant bit that changes at a boundary moves an axis that carries at most one unit.
+quadrant bit that changes at a boundary moves an axis that carries at most one unit. Inside
+``rx_pi`` line k drives unit k in even quadrants and unit 15 - k in odd ones, so every quadrant
+moves the units onto its new axis in the same order and the unit weights need not be symmetric.

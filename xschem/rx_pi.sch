@@ -235,11 +235,11 @@ T {load, 0.22 V single-ended swing at code 0 with 640 uA} 720 -880 0 0 0.15 0.15
 C {cap.sym} 850 -900 0 0 {name=CMp value=40f}
 C {lab_pin.sym} 850 -930 0 0 {name=l133 lab=mixp}
 C {lab_pin.sym} 850 -870 0 0 {name=l134 lab=vss}
-T {first pole, about 75 ps with the load, rounds the edges toward a sine} 870 -880 0 0 0.15 0.15 {}
+T {first pole, about 70 ps with the load, rounds the edges toward a sine} 870 -880 0 0 0.15 0.15 {}
 C {res.sym} 700 -750 0 0 {name=ROp value=1k}
 C {lab_pin.sym} 700 -780 0 0 {name=l135 lab=mixp}
 C {lab_pin.sym} 700 -720 0 0 {name=l136 lab=outp}
-T {second pole, about 45 ps, so the third harmonic bends the phase curve alike at every corner} 720 -730 0 0 0.15 0.15 {}
+T {second pole, about 45 ps, shrinks the bow of the phase curve and its spread over corners} 720 -730 0 0 0.15 0.15 {}
 C {cap.sym} 850 -750 0 0 {name=COp value=40f}
 C {lab_pin.sym} 850 -780 0 0 {name=l137 lab=outp}
 C {lab_pin.sym} 850 -720 0 0 {name=l138 lab=vss}
@@ -251,11 +251,11 @@ T {load, 0.22 V single-ended swing at code 0 with 640 uA} 1220 -880 0 0 0.15 0.1
 C {cap.sym} 1350 -900 0 0 {name=CMn value=40f}
 C {lab_pin.sym} 1350 -930 0 0 {name=l141 lab=mixn}
 C {lab_pin.sym} 1350 -870 0 0 {name=l142 lab=vss}
-T {first pole, about 75 ps with the load, rounds the edges toward a sine} 1370 -880 0 0 0.15 0.15 {}
+T {first pole, about 70 ps with the load, rounds the edges toward a sine} 1370 -880 0 0 0.15 0.15 {}
 C {res.sym} 1200 -750 0 0 {name=ROn value=1k}
 C {lab_pin.sym} 1200 -780 0 0 {name=l143 lab=mixn}
 C {lab_pin.sym} 1200 -720 0 0 {name=l144 lab=outn}
-T {second pole, about 45 ps, so the third harmonic bends the phase curve alike at every corner} 1220 -730 0 0 0.15 0.15 {}
+T {second pole, about 45 ps, shrinks the bow of the phase curve and its spread over corners} 1220 -730 0 0 0.15 0.15 {}
 C {cap.sym} 1350 -750 0 0 {name=COn value=40f}
 C {lab_pin.sym} 1350 -780 0 0 {name=l145 lab=outn}
 C {lab_pin.sym} 1350 -720 0 0 {name=l146 lab=vss}

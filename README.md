@@ -115,9 +115,10 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | CTLE DC gain, and peaking at 8 GHz for codes 0 to 7 | -6.3 dB, 0 to 11.1 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | CTLE integrated output noise at the best code, 5 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
-| interpolator largest step | 5.94 ps | 5.55 ps | 5.55 ps | schematic, bench `pi` |
-| interpolator INL, best-fit line | 3.60 ps | 3.14 ps | 5.39 ps | schematic, bench `pi` |
-| interpolator power, one instance with bias | 0.50 mW | 0.45 mW | 0.55 mW | schematic, bench `pi` |
+| interpolator largest step | 4.49 ps | 4.59 ps | 4.40 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator INL, best-fit line | 1.26 ps | 1.44 ps | 1.88 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator power, one instance with bias | 0.50 mW | 0.44 mW | 0.55 mW | schematic, `python3 -m benches.pi --corner X` |
+| interpolator single-ended swing, smallest and largest code | 150, 223 mV | 117, 157 mV | 175, 269 mV | schematic, `python3 -m benches.pi --corner X` |
 | clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.81 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
 | clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
