@@ -18,6 +18,9 @@ SOURCE_OHM = 100
 FIRST_EDGE = 50e-12
 HOLD = 2 * PERIOD
 LEAD = 2 * PERIOD + 30e-12
+# a code step shifts the output's duty cycle for a few periods, by up to 0.3 ps an edge in the second
+# period at the slow corner, so the table that relies on code 16 matching code 0 holds each code longer
+TABLE_HOLD = 4 * PERIOD
 # 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, in a third of the time
 MAX_STEP = 2e-12
 IREF = 20e-6
@@ -63,9 +66,9 @@ def clock_source(name, node, delay, stop, invert=False):
     return [f"V{name} {node}_src 0 pwl({pwl})", f"R{name} {node}_src {node} {SOURCE_OHM}"]
 
 
-def schedule(codes):
+def schedule(codes, hold=HOLD):
     """Start of each code's hold; the first hold is longer by LEAD for start-up."""
-    return [0.0] + [LEAD + HOLD * index for index in range(1, len(codes))]
+    return [0.0] + [LEAD + hold * index for index in range(1, len(codes))]
 
 
 def code_sources(codes, vdd, starts=None, skew=0.0):
@@ -122,10 +125,11 @@ def fixture(corner, deser=False):
             "Cck ck 0 12f", "Cckb ckb 0 12f", *aon]
 
 
-def sweep_deck(corner, codes):
+def sweep_deck(corner, codes, hold=HOLD):
     vdd = spice.corner(corner)["vdd"]
-    stop = schedule(codes)[-1] + HOLD
-    lines = ["* rx_pi code sweep", *fixture(corner), *code_sources(codes, vdd)]
+    starts = schedule(codes, hold)
+    stop = starts[-1] + hold
+    lines = ["* rx_pi code sweep", *fixture(corner), *code_sources(codes, vdd, starts)]
     lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
     lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
     lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
@@ -388,18 +392,18 @@ def full_table(rising, falling, period):
 def code_delays(corner, folder=None):
     """Output delay after the I input crossing at each of the 64 codes in ps, unwrapped from code 0.
 
-    One transient steps through codes 0 to 16 and times both output edges of each, and the other
-    codes follow from the interpolator's symmetry (full_table). At the typical corner the table
-    lies within 0.31 ps of the full sweep's, in a fifth of the time.
+    One transient steps through codes 0 to 16, each held for TABLE_HOLD, and times both output
+    edges of each in the last period. The other codes follow from the interpolator's symmetry
+    (full_table).
     """
     codes = list(range(TABLE_CODES))
     folder = folder_for(corner, folder)
-    spice.run(sweep_deck(corner, codes), folder, "table")
+    spice.run(sweep_deck(corner, codes, TABLE_HOLD), folder, "table")
     waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
     time, out = waves["out"]
     ref = waves["ref"][1]
-    starts = schedule(codes)
-    ends = starts[1:] + [starts[-1] + HOLD]
+    starts = schedule(codes, TABLE_HOLD)
+    ends = starts[1:] + [starts[-1] + TABLE_HOLD]
     edges = [edge_delays(time, out, ref, (end - PERIOD, end)) for end in ends]
     return list(full_table([one[0] * 1e12 for one in edges], [one[1] * 1e12 for one in edges], PERIOD * 1e12))
 

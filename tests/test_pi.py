@@ -208,6 +208,20 @@ def test_code_sources_step_only_the_changed_lines():
     assert quad0.rstrip(")").endswith("0.7000")
 
 
+def test_schedule_holds_each_code_for_the_hold_given():
+    assert pi.schedule([0, 1, 2]) == pytest.approx([0.0, pi.LEAD + pi.HOLD, pi.LEAD + 2 * pi.HOLD])
+    starts = pi.schedule([0, 1, 2], pi.TABLE_HOLD)
+    assert np.diff(starts[1:]) == pytest.approx([pi.TABLE_HOLD])
+    assert pi.TABLE_HOLD > pi.HOLD
+
+
+def test_sweep_deck_steps_the_lines_at_the_longer_hold():
+    deck = pi.sweep_deck("tt", [0, 1, 2], pi.TABLE_HOLD)
+    therm1 = next(line for line in deck.splitlines() if line.startswith("Vtherm1 "))
+    at = (pi.LEAD + 2 * pi.TABLE_HOLD) * 1e12
+    assert f"{at:.1f}p 0.0000" in therm1
+
+
 def test_swing_of_a_sine():
     time = np.linspace(0, 1e-9, 4001)
     assert pi.swing(sine(time, 0, 0.25)) == pytest.approx(0.5, rel=1e-3)
