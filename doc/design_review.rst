@@ -112,9 +112,9 @@ R4     Model with the real logic at the typical corner's parameters: with 80 mV 
 R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
        stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
        quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge
-       on ck_aon or clk_1g, spacing 246.1 to 253.6 ps on ck_aon and 995.9 to 1004.0 ps on clk_1g
-       (``python3 -m benches.pi --boundaries --corner tt``, 22 CPU minutes). The run needed the same
-       power-up state as the lane.
+       on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
+       (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
+       line mux inside rx_pi. The run needed the same power-up state as the lane.
 R6     Model, ``python3 -m model logic``: at +200 and -200 ppm training picks the same CTLE code as at
        0 ppm and tracks error-free, but the phase error is within one code in only 96.6 and 98.8 % of
        tracking cycles and about 96 to 97 % of the measuring cycles (worst 1.74 and 1.81 codes), so

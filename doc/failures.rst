@@ -718,6 +718,25 @@ The first cut gave a swing of 173 to 250, 144 to 192 and 193 to 273 mV and a com
 figures were already short of the output levels of Block interfaces at the slow corner, and stay
 so.
 
+Interpolator table taken before the duty cycle settled
+------------------------------------------------------
+
+With the new output filter the lane run at the typical corner stopped in its block runs with "code
+16 rising edge lies 0.526 off a quarter period after code 0" (``python3 -m lane run --corner tt``).
+The table of codes 0 to 16 held each code for two periods and timed it in the second. A code step
+shifts the output's duty cycle for a few periods, so the rising and falling edges of code 16 moved
+apart. After the step to code 16 the high time was 121.5, 124.7, 124.9 and 125.0 ps in the first
+four periods at tt. Code 16 then lay 0.55 and 0.49 ps from a quarter period after code 0 on its
+rising and falling edges at tt, and 0.90 and 0.97 ps at ss, against the 0.5 ps that the table's
+symmetry allows. The first-cut filter's faster edges had kept the same effect at 0.10 to 0.44 ps.
+Held for six periods, code 16 lay within 0.06 ps at tt and ss (runs of a copy of the bench's table
+run, not kept).
+
+The table now holds each code for four periods and times the last. Code 16 passes the check at tt and
+ss (``pi.code_delays``), and at tt the table's largest step and INL (4.48 and 1.24 ps) match the
+full sweep's within 0.02 ps. The full sweep keeps its two-period hold, and its delays lie within
+0.53 ps of the table's.
+
 Data thresholds on the bent DAC table
 -------------------------------------
 

@@ -59,8 +59,8 @@ earlier 1 GHz capture. With the deserialiser's word and the model's sampling the
 three cycles of delay ahead of the accumulator, which is stable below a loop gain of 0.445 a cycle.
 
 The phase detector's slope near lock is 0.6 to 1.3 normalised vote per code (3.906 ps) over the
-corners, and one interpolator step spans 1.8 to 5.9 ps, so the loop gain of KP is up to about
-1.8 KP / 1024 per step. While the sequencer is in coarse or lock the loop runs on KP_ACQUIRE and
+corners, and one interpolator step spans 2.3 to 4.6 ps, so the loop gain of KP is up to about
+1.5 KP / 1024 per step. While the sequencer is in coarse or lock the loop runs on KP_ACQUIRE and
 KI_ACQUIRE (256 and 1024), which pull in 200 ppm on the proportional path before the integral word
 moves far. A larger integral gain during acquisition can carry the integral word further from the
 true frequency than the proportional path can slew, and the loop then slips without end. From

@@ -212,7 +212,7 @@ minutes. The unit tests took 66 s. The whole run took 173 CPU minutes and 43 min
 which is over the 150 CPU minutes that a machine with 2 cores allows within CI's limit, so the
 cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, is the largest
 single part. Runs outside CI: the interpolator boundary run
-(`python3 -m benches.pi --boundaries --corner tt`) takes 22 CPU minutes, the jump from code 32 to 0
+(`python3 -m benches.pi --boundaries --corner tt`) takes 19 CPU minutes, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 8.4, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
 (`python3 -m benches.ctle --codes --corner X`) about 5, and the slicer's full DAC table
