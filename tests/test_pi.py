@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -225,6 +226,45 @@ def test_sweep_deck_steps_the_lines_at_the_longer_hold():
 def test_swing_of_a_sine():
     time = np.linspace(0, 1e-9, 4001)
     assert pi.swing(sine(time, 0, 0.25)) == pytest.approx(0.5, rel=1e-3)
+
+
+
+# unit order inside rx_pi
+
+def unit_lines():
+    """The thermometer line that each unit's select follows in even and in odd quadrants, from the netlist."""
+    path = pi.ROOT / "build" / "xschem" / "rx_pi.spice"
+    assert path.exists(), "netlists missing, run make netlists"
+    text = path.read_text()
+    even = {int(k): int(line) for k, line in re.findall(r"(?m)^NMEN\[(\d+)\] sel\[\1\] oddb therm\[(\d+)\] ", text)}
+    odd = {int(k): int(line) for k, line in re.findall(r"(?m)^NMON\[(\d+)\] sel\[\1\] odd therm\[(\d+)\] ", text)}
+    assert sorted(even) == list(range(16)) and sorted(odd) == list(range(16))
+    return even, odd
+
+
+def new_axis_units(code, even, odd):
+    """Units on the axis that a quadrant moves current onto, Q in even quadrants and I in odd ones."""
+    quad1, quad0, therm = code_to_controls(code)
+    source = odd if quad1 ^ quad0 else even
+    on_q = {unit for unit, line in source.items() if therm[line]}
+    return on_q if (code // 16) % 2 == 0 else set(range(16)) - on_q
+
+
+def test_every_quadrant_moves_the_units_in_the_same_order():
+    even, odd = unit_lines()
+    for code in range(CODES):
+        assert new_axis_units(code, even, odd) == set(range(code % 16)), code
+
+
+def test_a_code_step_moves_one_unit_between_axes_including_the_wrap():
+    even, odd = unit_lines()
+    for code in range(CODES):
+        before, after = code_to_controls(code), code_to_controls((code + 1) % CODES)
+        on_q = []
+        for quad1, quad0, therm in (before, after):
+            source = odd if quad1 ^ quad0 else even
+            on_q.append({unit for unit, line in source.items() if therm[line]})
+        assert len(on_q[0] ^ on_q[1]) == 1, code
 
 
 # boundary bench
