@@ -363,8 +363,15 @@ def sweep(corner, folder=None, codes=None):
 
 
 def edge_delays(time, out, ref, window, period=PERIOD):
-    """Rising and falling output crossings after the rising reference crossing, each in [0, period)."""
-    return delay(time, out, ref, window, period), delay(time, -np.asarray(out, float), ref, window, period)
+    """Rising and falling output crossings after the rising reference crossing, each in [0, period).
+
+    The falling edge is timed in the window half a period earlier, where it lies as far from the
+    window's ends as the rising edge does in its own. In one fixed window an edge near an end can
+    fall just outside it in both periods while the duty cycle still settles.
+    """
+    start, stop = window
+    falling = delay(time, -np.asarray(out, float), ref, (start - period / 2, stop - period / 2), period)
+    return delay(time, out, ref, window, period), falling
 
 
 def full_table(rising, falling, period):

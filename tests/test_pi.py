@@ -386,6 +386,22 @@ def test_edge_delays_of_a_sine():
     assert falling * 1e12 == pytest.approx(165.0, abs=0.05)
 
 
+def test_edge_delays_with_the_falling_edge_drifting_across_the_window_end():
+    # a period of 250.2 ps puts the falling edges just before and just after the one-period window
+    time = np.linspace(0, 1.5e-9, 15001)
+    out = -np.sin(2 * math.pi * (time - 499.9e-12) / 250.2e-12)
+    rising, falling = pi.edge_delays(time, out, sine(time, 520), (500e-12, 750e-12))
+    assert rising * 1e12 == pytest.approx(105.0, abs=0.05)
+    assert falling * 1e12 == pytest.approx(229.9, abs=0.05)
+
+
+def test_edge_delays_fail_without_a_falling_edge():
+    time = np.linspace(0, 1e-9, 8001)
+    out = np.where(time < 650e-12, -0.3, sine(time, 100))
+    with pytest.raises(pi.MeasurementError):
+        pi.edge_delays(time, out, sine(time, 60), (500e-12, 750e-12))
+
+
 # reset jump
 
 def shifted_clock(time, jump, shift, period=1e-9):
