@@ -22,7 +22,7 @@ R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
 R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            open
      opens the CDR loop                                     keep voting
-R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  open
+R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
@@ -119,14 +119,14 @@ R6     Model, ``python3 -m model logic``: at +200 and -200 ppm training picks th
        0 ppm and tracks error-free, but the phase error is within one code in only 96.6 and 98.8 % of
        tracking cycles and about 96 to 97 % of the measuring cycles (worst 1.74 and 1.81 codes), so
        both cases stay listed as failing and the finding open (Design failures, sections on the loop).
-R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
-       at 2 MHz 0.887, 1.207 and 1.270 UIpp at tt, ss and ff (PRBS31 sets the typical corner's figure;
-       PRBS7 gives 1.337 UIpp there), estimated at 1e-12 with 0.01 UI rms jitter and 1.5 mV rms noise.
-       The typical corner misses 1 UIpp after eight recorded attempts, limited by the interpolator's
-       4.9 to 5.9 ps steps near its lock codes against a phase error of about 0.8 code at the
-       sinusoid's peaks (Design failures, sections on the 2 MHz tolerance). The 6.3e6 UI/s ramp case
-       of ``python3 -m model logic`` passes.
-R8     Model: jitter tolerance at 50 MHz 0.227, 0.181 and 0.155 UIpp at tt, ss and ff
+R7     Model, ``python3 -m model run --corner X``: jitter tolerance at 2 MHz 1.642, 1.146 and 1.614
+       UIpp at tt, ss and ff (PRBS7 sets the figure at tt and ss), estimated at 1e-12 with 0.01 UI
+       rms jitter and 1.5 mV rms noise. The first interpolator's steps of up to 5.9 ps had held the
+       typical corner to 0.887 UIpp through eight loop attempts, and the interpolator with steps of
+       at most 4.6 ps meets the row at every corner (Design failures, section Interpolator phase
+       curve bowed within each quadrant). The 6.3e6 UI/s ramp case of ``python3 -m model logic``
+       passes.
+R8     Model: jitter tolerance at 50 MHz 0.209, 0.191 and 0.223 UIpp at tt, ss and ff
        (``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
        0.50 UI (usable half-width 0.176 UI) passes (``tests/test_budget.py``).
 R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
@@ -164,10 +164,11 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
        the end of its range), so the repair stays open.
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
 R11    Model, ``python3 -m model run --corner X``: with the loop cut from five cycles of delay to
-       three and KP 160 (0.156 code) by default, the phase error is within one code in 97.1, 98.8
-       and 91.2 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff, short of 99.9 %. Kp is below
-       the plan's quarter code because at the fast corner a detector slope of 1.28 votes a code on
-       interpolator steps of 1.4 codes gave a loop gain of 0.45 at a quarter code. The case mean_code
+       three and KP 160 (0.156 code) by default, the phase error is within one code in 99.85, 100.00
+       and 98.36 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff, short of 99.9 % at tt and
+       ff (97.1, 98.8 and 91.2 % on the first interpolator). Kp is below the plan's quarter code
+       because at the fast corner a detector slope of 1.28 votes a code on interpolator steps of 1.4
+       codes gave a loop gain of 0.45 at a quarter code. The case mean_code
        of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
 R12    The model maps each code through the corner's measured table. The logic case with the first
        cut's table and +-45 mV offsets leaves data thresholds 8 to 10 mV from the centre and fails, as

@@ -700,23 +700,46 @@ The kept filter is RL 1.6k, CM 40 fF and CO 40 fF, which puts the second pole ne
 weights of 8, 8, 7, 6, 6, 6, 7, 7, 8, 9, 9, 10, 10, 10, 10 and 7 fins from unit 0. On the schematic
 (``python3 -m benches.pi --corner X``):
 
-=======================================  ==================  ==================  ==================
-figure                                   tt                  ss                  ff
-=======================================  ==================  ==================  ==================
-monotonic over 64 codes                  yes                 yes                 yes
-largest step                             4.49 ps             4.59 ps             4.40 ps
-smallest step                            2.46 ps             3.08 ps             2.30 ps
-INL, best-fit line                       1.26 ps             1.44 ps             1.88 ps
-power, one instance with bias            0.50 mW             0.44 mW             0.55 mW
-single-ended swing, smallest and largest 150, 223 mV         117, 157 mV         175, 269 mV
-output common mode                       0.50 V              0.44 to 0.46 V      0.55 V
-=======================================  ==================  ==================  ==================
+==========================================  ==================  ==================  ==================
+figure                                      tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+monotonic over 64 codes                     yes                 yes                 yes
+largest step                                4.49 ps             4.59 ps             4.40 ps
+smallest step                               2.46 ps             3.08 ps             2.30 ps
+INL, best-fit line                          1.26 ps             1.44 ps             1.88 ps
+power, one instance with bias               0.50 mW             0.44 mW             0.55 mW
+single-ended swing, smallest and largest    150, 223 mV         117, 157 mV         175, 269 mV
+output common mode                          0.50 V              0.44 to 0.46 V      0.55 V
+==========================================  ==================  ==================  ==================
 
 The first cut gave a swing of 173 to 250, 144 to 192 and 193 to 273 mV and a common mode of 0.53,
 0.47 to 0.49 and 0.58 V. The larger second pole costs 9 to 19 % of the smallest swing and about
 30 mV of common mode, and a larger load resistor won back only part of it (table above). Both
 figures were already short of the output levels of Block interfaces at the slow corner, and stay
 so.
+
+The ports and the supply current are unchanged, and the quadrant boundary run with 20 ps of skew
+gave no extra or missing edge on ``ck_aon`` or ``clk_1g`` (``python3 -m benches.pi --boundaries
+--corner tt``). The model bench then ran on the new tables, each corner with its own block runs
+(``python3 -m model run --corner X``, model):
+
+==================================================  ============  ============  ============
+model figure                                        tt            ss            ff
+==================================================  ============  ============  ============
+jitter tolerance at 2 MHz, PRBS7 and PRBS31 (UIpp)  1.642, 1.714  1.146, 1.260  1.614, 1.614
+jitter tolerance at 50 MHz (UIpp)                   0.209         0.191         0.223
+phase error within one code at 0 ppm                100.00 %      100.00 %      100.00 %
+phase error within one code at +200 ppm             99.86 %       100.00 %      98.70 %
+phase error within one code at -200 ppm             99.85 %       100.00 %      98.36 %
+largest frequency offset held                       500 ppm       500 ppm       500 ppm
+==================================================  ============  ============  ============
+
+The 2 MHz row is met at every corner, against 0.887, 1.207 and 1.270 UIpp before, close to the
+1.495, 1.303 and 1.587 UIpp that half the old INL gave in the model (section Phase error at +-200
+ppm on the interpolator's large steps). The phase error row stays open at tt and ff. Runs on tables
+that differed by up to 0.10 ps, before the falling-edge fix of section Interpolator table taken
+before the duty cycle settled, gave 1.656 UIpp and 99.91 % at tt and 1.017 UIpp and 100.00 % at ss,
+so at tt the row lies within the spread that a change of training brings.
 
 Interpolator table taken before the duty cycle settled
 ------------------------------------------------------
@@ -736,6 +759,13 @@ The table now holds each code for four periods and times the last. Code 16 passe
 ss (``pi.code_delays``), and at tt the table's largest step and INL (4.48 and 1.24 ps) match the
 full sweep's within 0.02 ps. The full sweep keeps its two-period hold, and its delays lie within
 0.53 ps of the table's.
+
+The model bench at the fast corner then stopped with "output: 0 rising crossings in the window, one
+expected" (``python3 -m model run --corner ff``). One code's falling edge lay at the end of its
+one-period window and, still moving by a fraction of a picosecond from period to period, fell
+outside it in both periods. The falling edge is now timed in the window half a period earlier, where
+it lies as far from the window's ends as the rising edge does in its own. Measured both ways on the
+same waveforms, the tables at tt and ss moved by at most 0.06 and 0.10 ps.
 
 Data thresholds on the bent DAC table
 -------------------------------------

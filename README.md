@@ -67,21 +67,24 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below were taken on the block figures of the lane runs above.
+count of errors. The figures below come from its own block runs on the interpolator of Design
+failures, section Interpolator phase curve bowed within each quadrant.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.887 UIpp | 1.207 UIpp | 1.270 UIpp | 1 UIpp, missed at tt |
-| jitter tolerance at 50 MHz | 0.227 UIpp | 0.181 UIpp | 0.155 UIpp | 0.1 UIpp (stretch 0.15) |
-| largest frequency offset held, either sign | 500 ppm | 500 ppm | 300 ppm | 200 ppm |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.642 UIpp | 1.146 UIpp | 1.614 UIpp | 1 UIpp |
+| jitter tolerance at 50 MHz | 0.209 UIpp | 0.191 UIpp | 0.223 UIpp | 0.1 UIpp (stretch 0.15) |
+| largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 97.1 % | 98.8 % | 91.2 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 99.85 % | 100.00 % | 98.36 % | plan 99.9 % |
 
-The 2 MHz figure at the typical corner is set by PRBS31 (PRBS7 gives 1.337 UIpp). Eight attempts
-on the loop are recorded in Design failures. What limits it is the interpolator's step of 4.9 to
-5.9 ps near the lock codes, against the loop's phase error of about 0.8 code at the sinusoid's
-peaks. The loop gain is KP 160/1024 of a code, below the plan's quarter code, because at the fast
-corner a quarter code put the loop, three cycles of delay long, into a limit cycle.
+PRBS7 sets the 2 MHz figure at tt and ss (PRBS31 gives 1.714 and 1.260 UIpp), and the two patterns
+agree at ff. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
+corner gave 0.887 UIpp and the phase error row 97.1, 98.8 and 91.2 %. The phase error now stays
+within one code at 0 ppm at every corner, and the misses are at +-200 ppm (99.86 and 99.85 % at tt,
+98.70 and 98.36 % at ff). The loop gain is KP 160/1024 of a code, below the plan's quarter code,
+because at the fast corner a quarter code put the loop, three cycles of delay long, into a limit
+cycle.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs fifteen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. Twelve
