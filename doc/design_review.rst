@@ -115,10 +115,11 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
        line mux inside rx_pi. The run needed the same power-up state as the lane.
-R6     Model, ``python3 -m model logic``: at +200 and -200 ppm training picks the same CTLE code as at
-       0 ppm and tracks error-free, but the phase error is within one code in only 96.6 and 98.8 % of
-       tracking cycles and about 96 to 97 % of the measuring cycles (worst 1.74 and 1.81 codes), so
-       both cases stay listed as failing and the finding open (Design failures, sections on the loop).
+R6     Model, ``python3 -m model logic``: at +200 and -200 ppm the phase error is within one code in
+       99.86 and 99.85 % of tracking cycles but only 86 to 87 % of the measuring cycles (worst 2.3 to
+       2.5 codes), and training picks CTLE code 5 against 6 at 0 ppm, so both cases stay listed as
+       failing and the finding open (Design failures, sections on the loop and Model parameters from
+       a lane run).
 R7     Model, ``python3 -m model run --corner X``: jitter tolerance at 2 MHz 1.642, 1.146 and 1.614
        UIpp at tt, ss and ff (PRBS7 sets the figure at tt and ss), estimated at 1e-12 with 0.01 UI
        rms jitter and 1.5 mV rms noise. The first interpolator's steps of up to 5.9 ps had held the

@@ -767,6 +767,29 @@ outside it in both periods. The falling edge is now timed in the window half a p
 it lies as far from the window's ends as the rising edge does in its own. Measured both ways on the
 same waveforms, the tables at tt and ss moved by at most 0.06 and 0.10 ps.
 
+Model parameters from a lane run
+--------------------------------
+
+``python3 -m model.params --lane build/run/lane/tt`` rebuilt the block figures from the lane log and
+the pulse runs' waveforms, and two of its steps no longer matched the lane. It moved the log's
+predicted instants back to the chain code by the trained interpolator code, but the log predicts
+them at the lane's own block-run choice of code. The two codes had matched (code 0) until the new
+interpolator, on which the logic trained on code 62 while the block runs chose code 13, and phase 0
+landed at -78.8 ps instead of 112.6 ps. It also read the pulses without the line delay that the
+block runs add, so every pulse sat 990 ps early. The logic bench on that file failed five cases.
+The generator now reads the lane's ``blocks.json``, and its file equals the one that the model bench
+writes from its own block runs at the same corner, line for line.
+
+On the file regenerated from the lane run at tt (``python3 -m lane run --corner tt``, then the
+generator), the logic bench fails the same three cases as before (``python3 -m model logic``). At
++200 and -200 ppm tracking keeps the phase error within one code in 99.86 and 99.85 % of cycles
+(96.59 and 98.83 % before), but in the measuring states it stays within one code in only 86 to 87 %
+(worst 2.3 to 2.5 codes), and training at +-200 ppm picks CTLE code 5 against 6 at 0 ppm. With the
+earlier file and only its interpolator table replaced by the new one (a diagnostic file, not kept)
+the measuring states held 99.71 and 99.77 %, so the drop there follows the file's other figures
+(the nine-point DAC table, the shorter pulses and the instants of the new chain runs), not the
+interpolator table itself. The cause is not found yet.
+
 Data thresholds on the bent DAC table
 -------------------------------------
 

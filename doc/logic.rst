@@ -69,11 +69,12 @@ frequency at 2 MHz with the vote saturated. Each training starts with the integr
 near the clamp by a slip lets the coarse step coast away and closes every code.
 
 At a frequency offset the code passes through every interpolator step, while the integral word holds
-the mean rate in codes. The measured steps span 1.8 to 5.9 ps, so the code must dwell up to three
-times longer on one step than on another, and the proportional path corrects this only after an
-error has built up. At 200 ppm the phase error therefore leaves one code once at each passage of the
-largest steps, and no pair of gains keeps it within one code in 99.9 % of cycles (Design failures,
-section Phase error at +-200 ppm on the interpolator's large steps).
+the mean rate in codes. The measured steps span 2.3 to 4.6 ps, so the code must dwell up to twice
+as long on one step as on another, and the proportional path corrects this only after an error has
+built up. On the first interpolator, whose steps reached 5.9 ps, the phase error at 200 ppm left one
+code once at each passage of the largest steps, and no pair of gains kept it within one code in
+99.9 % of cycles (Design failures, section Phase error at +-200 ppm on the interpolator's large
+steps). On the present one the model bench holds 99.85 to 100 % at tt and ss and 98.4 % at ff.
 
 The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good

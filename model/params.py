@@ -1,6 +1,5 @@
 """The model's parameter file, from the block figures of one corner."""
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -157,32 +156,11 @@ def write(figures, path, command, offsets_mv=None):
 
 
 def from_lane_folder(folder):
-    """Block figures from a saved lane run: lane.json and the pulse runs beside it."""
-    folder = Path(folder)
-    log_path = folder / "lane.json"
-    if not log_path.exists():
-        raise ParameterError(f"{log_path}: no lane log")
-    log = json.loads(log_path.read_text())
+    """Block figures from a saved lane run's blocks.json, as the model bench takes them from its own runs."""
     try:
-        pulses = {}
-        for code in CTLE_CODES:
-            data = decks.read_waves(folder / f"pulse{code}", 2)
-            t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
-            pulses[code] = (t, (v - np.interp(lane_run.PULSE_AT, t, v)) / 2)
-        delays = np.asarray(log["pi_delays_ps"], dtype=float)
-        pi_code = int(log["codes"]["pi_code"])
-        table = {int(code): float(mv) for code, mv in log["threshold_table_mv"].items()}
-        predicted = log["instants_ps"]
-    except (KeyError, TypeError, ValueError, RuntimeError) as error:
+        return lane_run.load_blocks(Path(folder) / "blocks.json")
+    except (measure.MeasurementError, KeyError, TypeError, ValueError) as error:
         raise ParameterError(f"{folder}: {error}") from None
-
-    # the log holds the instants predicted at the chosen code, so they are moved back to the chain code
-    chain = lane_run.CHAIN_CODE
-    shift_i = delays[pi_code] - delays[chain]
-    shift_q = delays[(pi_code + 16) % PI_CODES] - delays[(chain + 16) % PI_CODES]
-    instants = [predicted[0] - shift_i, predicted[1] - shift_q, predicted[2] - shift_i, predicted[3] - shift_q]
-    return dict(corner=log.get("corner", folder.name), pulses=pulses, pulse_at_s=lane_run.PULSE_AT, dac_table_mv=table,
-                pi_delays_ps=list(delays), instants_ps=instants, chain_code=chain, tx_start_s=lane_run.TX_START)
 
 
 def read(path):
@@ -208,7 +186,7 @@ def read(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.params")
-    parser.add_argument("--lane", required=True, help="a lane run folder (lane.json, pulse0 to pulse7)")
+    parser.add_argument("--lane", required=True, help="a lane run folder (blocks.json)")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     command = f"python3 -m model.params --lane {args.lane} -o {args.output}"

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from lane import run as lane_run
 from model import params
 
 UI = 62.5e-12
@@ -72,5 +73,25 @@ def test_a_garbled_file_fails_to_read(tmp_path):
 
 
 def test_lane_folder_without_a_log_fails(tmp_path):
+    with pytest.raises(params.ParameterError):
+        params.from_lane_folder(tmp_path)
+
+
+def test_lane_folder_gives_its_block_runs_unchanged(tmp_path):
+    found = figures(pi_delays_ps=list(60 + 3.90625 * np.arange(64)), instants_ps=[112.6, 174.7, 237.0, 49.6])
+    lane_run.save_blocks(found, tmp_path / "blocks.json")
+    back = params.from_lane_folder(tmp_path)
+    assert back["instants_ps"] == pytest.approx([112.6, 174.7, 237.0, 49.6])
+    assert back["pi_delays_ps"] == pytest.approx(found["pi_delays_ps"])
+    for code, (t, mv) in found["pulses"].items():
+        assert back["pulses"][code][0] == pytest.approx(t) and back["pulses"][code][1] == pytest.approx(mv)
+    assert params.text(back, "test") == params.text(found, "test")
+
+
+def test_lane_folder_with_a_garbled_record_fails(tmp_path):
+    (tmp_path / "blocks.json").write_text('{"corner": "tt"}')
+    with pytest.raises(params.ParameterError):
+        params.from_lane_folder(tmp_path)
+    (tmp_path / "blocks.json").write_text("not json")
     with pytest.raises(params.ParameterError):
         params.from_lane_folder(tmp_path)

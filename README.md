@@ -91,9 +91,11 @@ typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icaru
 cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
 closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than
 10 wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a
-top code beyond the DAC's range. Three fail and are counted: +200 and -200 ppm keep the phase error
-within one code in only 96.6 and 98.8 % of cycles, and the first cut's bent DAC table with +-45 mV
-offsets leaves data thresholds 8 to 10 mV off centre. No output is unknown after reset. The logic
+top code beyond the DAC's range. Three fail and are counted. At +200 and -200 ppm tracking keeps
+the phase error within one code in 99.86 and 99.85 % of cycles, but the measuring states only in 86
+to 87 %, and training picks CTLE code 5 against 6 at 0 ppm (Design failures, section Model
+parameters from a lane run). The first cut's bent DAC table with +-45 mV offsets leaves data
+thresholds off centre by up to 15 mV. No output is unknown after reset. The logic
 itself is described in Receiver logic, its registers in Registers and the model in Real-number
 model (all under `doc/`).
 
