@@ -38,15 +38,21 @@ in a transient.
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and two settle words | 272 | 272 | 282 |
-| smaller sub-eye height at the slicer input, locked phase | 101.9 mV | 118.7 mV | 96.3 mV |
+| bits compared after an 8-bit preamble and two settle words | 264 | 272 | 282 |
+| smaller sub-eye height at the slicer input, locked phase | 106.4 mV | 118.7 mV | 96.3 mV |
 | sub-eye width | 0.666 UI | 0.639 UI | 0.721 UI |
-| receiver supply energy, clock buffers included | 0.239 pJ/bit | 0.194 pJ/bit | 0.314 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 6, 0 | 7, 41 | 6, 37 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 41 40 40 41, 169 | 42, 170 170 171 170 | 35 36 35 35, 165 164 165 164 |
-| sub-eye height at phase 0, model and transistors | 139.9, 101.9 mV | 147.9, 118.7 mV | 128.9, 96.3 mV |
-| sampling margin, model and transistors | 57.7, 40.5 mV | 61.5, 46.4 mV | 61.6, 45.2 mV |
+| receiver supply energy, clock buffers included | 0.240 pJ/bit | 0.194 pJ/bit | 0.314 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 6, 62 | 7, 41 | 6, 37 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 41 41 41 40, 169 | 42, 170 170 171 170 | 35 36 35 35, 165 164 165 164 |
+| sub-eye height at phase 0, model and transistors | 132.8, 106.4 mV | 147.9, 118.7 mV | 128.9, 96.3 mV |
+| sampling margin, model and transistors | 54.6, 50.2 mV | 61.5, 46.4 mV | 61.6, 45.2 mV |
 | ngspice CPU time in the last CI run: block runs, whole deck | 6.9, 27.5 min | 6.9, 27.6 min | 7.3, 33.3 min |
+
+The typical corner's column is from a run on the present interpolator (Design failures, section
+Interpolator phase curve bowed within each quadrant), which took 5.3 and 19.4 ngspice CPU minutes
+outside CI. The slow and fast corners' columns and the CPU times are from the last CI run, on the
+first interpolator, and were not run again. At tt the model's sub-eye height is now 24.8 % above the
+transistors' and its sampling margin 8.8 %.
 
 The error slicers sit within one code of zero. The fast corner's decks run with a 2.0 ps largest
 time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
@@ -55,8 +61,8 @@ window did not allow. The lane now takes the record's end, and the lane bench of
 gave the same figures at every corner again.
 
 The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
-superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
-lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % larger. The cause is not
+superposes each CTLE code's measured pulse response, is 24.5 to 33.8 % higher than the transistor
+lane's at the same codes and instants, and its sampling margin 8.8 to 36.1 % larger. The cause is not
 found yet. Both rows stay open in `signoff/pending`.
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
