@@ -115,38 +115,36 @@ Results
 -------
 
 All figures are from the model with the real logic at its reset defaults (KP 160, KI 8192,
-KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X``. The corners' block
-figures come from the saved lane runs.
+KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X`` on the bench's own
+block runs, with the interpolator whose steps span 2.3 to 4.6 ps.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              1.034     0.864     1.071
-jtol_50mhz_uipp             0.186     0.193     0.118
-lock_offset_ppm             300       300       300
+jtol_2mhz_uipp              1.642     1.146     1.614
+jtol_50mhz_uipp             0.209     0.191     0.223
+lock_offset_ppm             500       500       500
 wake_settle_ns              12        12        12
-phase_within_code_pct       96.59     97.97     94.45
-detector zero, codes        -0.013    +0.018    -0.004
-detector slope, per code    0.59      0.90      1.28
-subeye_height_mv            122.9     120.7     108.3
-sampling_margin_mv          54.8      49.5      50.6
+phase_within_code_pct       99.85     100.00    98.36
+detector zero, codes        -0.053    +0.087    -0.001
+detector slope, per code    0.59      0.23      2.10
+subeye_height_mv            132.8     150.3     123.2
+sampling_margin_mv          54.6      65.0      53.4
 ==========================  ========  ========  ========
 
-The detector settles within 0.02 code of the h(1) = h(0) instant at every corner, so the phase
-error is the loop's wander around its own lock point, not a bias. The wander is set by the
-interpolator's steps, which span 1.8 to 5.9 ps against the 3.906 ps window. At the fast corner's
-lock code both neighbours lie 5.3 to 5.5 ps away, so every step off the lock code leaves the
-window. Inside the lock code's step the mean vote carries no restoring force, the accumulator's
-fraction wanders to an edge, and each excursion lasts at least the loop's four cycles. At 2 MHz
-PRBS7 gives 1.303, 1.384 and 1.089 UIpp and PRBS31 1.034, 0.864 and 1.071 UIpp. The error probability
-concentrates at the sinusoid's peaks, where the phase error reaches 2 to 2.3 codes, and a single
-rare pattern there can carry the whole mean, so the figure moves by about 0.2 UIpp with the
-alignment of the pattern and the sinusoid. Failures, sections Loop
-figures against their rows, Jitter tolerance at 2 MHz moved with the bench's path and Jitter
-tolerance at 2 MHz, loop attempts 6 to 8, hold the attempts.
+The detector settles within 0.09 code of the h(1) = h(0) instant at every corner, so the phase
+error is the loop's wander around its own lock point, not a bias. At 0 ppm the phase error stays
+within one code at every corner, and the misses are at +-200 ppm (99.86 and 99.85 % at tt, 98.70
+and 98.36 % at ff). At 2 MHz PRBS7 gives 1.642, 1.146 and 1.614 UIpp and PRBS31 1.714, 1.260 and
+1.614 UIpp. On the first interpolator, whose steps spanned 1.8 to 5.9 ps, the same bench gave 2 MHz
+figures of 0.887 to 1.270 UIpp and held the phase error within one code in only 91.2 to 98.8 % of
+cycles, because at the fast corner's lock code both neighbours lay 5.3 to 5.5 ps away and every
+step off the lock code left the 3.906 ps window. Design failures, sections Loop figures against
+their rows, Jitter tolerance at 2 MHz moved with the bench's path, Jitter tolerance at 2 MHz, loop
+attempts 6 to 8, and Interpolator phase curve bowed within each quadrant, hold the attempts.
 
 The logic bench gives 3 failures in 15 cases. At +200 and -200 ppm the phase error stays within one
-code in 96.6 and 98.8 % of tracking cycles and 95.7 to 97.6 % of measuring cycles, worst 1.8
-codes, and both choose the same CTLE code as at 0 ppm. The DAC table case leaves data thresholds 8
-to 10 mV from the centre at +-45 mV offsets because the first cut's table bends (about 1.9 mV a
+code in 99.86 and 99.85 % of tracking cycles but only 86 to 87 % of measuring cycles, worst 2.5
+codes, and training picks CTLE code 5 against 6 at 0 ppm. The DAC table case leaves data thresholds
+up to 15 mV from the centre at +-45 mV offsets because the first cut's table bends (about 1.9 mV a
 code below code 64 and 2.5 mV above it), so halfway in code is not halfway in millivolts.
