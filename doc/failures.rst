@@ -689,9 +689,10 @@ first cut, 10 fF on each pair gate     165, 127, 189     2.8, 0.3, 6.6     6.38 
 1.6k, 40f, 40f                         150, 117, 175     4.3, 3.0, 5.8     4.48        1.15, 1.36, 1.78
 =====================================  ================  ================  ==========  ==================
 
-Figures are at tt, ss and ff, the step as the largest of the three, and the last three columns are
-predictions. CO of 60 fF, and 1.6k with 40 fF and 30 fF, left an output crossing missing from a
-measurement window at ss or ff and were not followed further. Slower edges at the pair gates made
+Figures are at tt, ss and ff, the step as the largest of the three, and the last two columns are
+predictions. CO of 60 fF, and 1.6k with 40 fF and 30 fF, left a falling edge outside its
+measurement window at ss or ff, the fault of the table run that section Interpolator table taken
+before the duty cycle settled describes, and were not run again. Slower edges at the pair gates made
 the bow smaller at tt and ss but not at ff, which widened the spread. Units of 2.5 uA a fin (256
 fins) moved the predicted figures of the kept filter by at most 0.12 ps, so the units stay at 5 uA a
 fin.
