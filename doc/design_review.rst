@@ -178,7 +178,7 @@ R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best
        code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -296.0 to
        +300.7 mV at the slow corner (R3).
 R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Jumping the I code from 32
-       to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.81 ns after the jump,
+       to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
-       --reset-jump --corner tt``, 8.4 CPU minutes).
+       --reset-jump --corner tt``, 6.3 CPU minutes).
 =====  ==================================================================================================

@@ -130,7 +130,7 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | interpolator INL, best-fit line | 1.26 ps | 1.44 ps | 1.88 ps | schematic, `python3 -m benches.pi --corner X` |
 | interpolator power, one instance with bias | 0.50 mW | 0.44 mW | 0.55 mW | schematic, `python3 -m benches.pi --corner X` |
 | interpolator single-ended swing, smallest and largest code | 150, 223 mV | 117, 157 mV | 175, 269 mV | schematic, `python3 -m benches.pi --corner X` |
-| clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.81 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
+| clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.82 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
 | clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power, same run | 0.24 mW | 0.22 mW | 0.29 mW | schematic, `python3 -m benches.clkbuf --corner X` |
@@ -224,7 +224,7 @@ which is over the 150 CPU minutes that a machine with 2 cores allows within CI's
 cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, is the largest
 single part. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner tt`) takes 19 CPU minutes, the jump from code 32 to 0
-(`python3 -m benches.pi --reset-jump --corner tt`) 8.4, the clock buffer bench
+(`python3 -m benches.pi --reset-jump --corner tt`) 6.3, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
 (`python3 -m benches.ctle --codes --corner X`) about 5, and the slicer's full DAC table
 (`python3 -m benches.slicer --table --corner X`) about 8.
