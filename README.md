@@ -48,6 +48,12 @@ in a transient.
 | sampling margin, model and transistors | 52.1, 46.7 mV | 47.2, 41.4 mV | 52.8, 45.5 mV |
 | ngspice CPU time, one run at a time on a shared machine: block runs, whole deck | 3.6, 17.7 min | 3.5, 16.7 min | 3.2, 19.7 min |
 
+The typical corner's column is from a run on the present interpolator (Design failures, section
+Interpolator phase curve bowed within each quadrant), which took 5.3 and 19.4 ngspice CPU minutes
+outside CI. The slow and fast corners' columns and the CPU times are from the last CI run, on the
+first interpolator, and were not run again. At tt the model's sub-eye height is now 24.8 % above the
+transistors' and its sampling margin 8.8 %.
+
 The error slicers sit within one code of zero. The fast corner's decks run with a 2.0 ps largest
 time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
 the typical corner first ended a fraction of a picosecond short of its stop time, which the energy
@@ -75,35 +81,35 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below are from `python3 -m model run --corner X` on the pulse runs that
-record past the reflection, with the same codes as the lane runs above. The bench took 5.0 to 5.7
-CPU minutes a corner, block runs included.
+count of errors. The figures below come from its own block runs on the interpolator of Design
+failures, section Interpolator phase curve bowed within each quadrant.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.674 UIpp | 1.127 UIpp | 1.052 UIpp | 1 UIpp, missed at tt |
-| jitter tolerance at 50 MHz | 0.173 UIpp | 0.195 UIpp | 0.109 UIpp | 0.1 UIpp (stretch 0.15) |
-| largest frequency offset held, either sign | 300 ppm | 300 ppm | 300 ppm | 200 ppm |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.642 UIpp | 1.146 UIpp | 1.614 UIpp | 1 UIpp |
+| jitter tolerance at 50 MHz | 0.209 UIpp | 0.191 UIpp | 0.223 UIpp | 0.1 UIpp (stretch 0.15) |
+| largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 97.6 % | 98.7 % | 95.3 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 99.85 % | 100.00 % | 98.36 % | plan 99.9 % |
 
-The 2 MHz figure at the typical corner is set by PRBS31 (PRBS7 gives 1.080 UIpp). On the last CI
-run's block figures, whose pulse records ended 4 UI after the lock point, the model gave 0.887, 1.207
-and 1.270 UIpp at 2 MHz, 0.227, 0.181 and 0.155 UIpp at 50 MHz and 500, 500 and 300 ppm at tt, ss
-and ff, so the smaller eye of the longer records costs tolerance at every corner. Eight attempts
-on the loop are recorded in Design failures. What limits it is the interpolator's step of 4.9 to
-5.9 ps near the lock codes, against the loop's phase error of about 0.8 code at the sinusoid's
-peaks. The loop gain is KP 160/1024 of a code, below the plan's quarter code, because at the fast
-corner a quarter code put the loop, three cycles of delay long, into a limit cycle.
+PRBS7 sets the 2 MHz figure at tt and ss (PRBS31 gives 1.714 and 1.260 UIpp), and the two patterns
+agree at ff. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
+corner gave 0.887 UIpp and the phase error row 97.1, 98.8 and 91.2 %. The phase error now stays
+within one code at 0 ppm at every corner, and the misses are at +-200 ppm (99.86 and 99.85 % at tt,
+98.70 and 98.36 % at ff). The loop gain is KP 160/1024 of a code, below the plan's quarter code,
+because at the fast corner a quarter code put the loop, three cycles of delay long, into a limit
+cycle.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs fifteen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. Twelve
 cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
 closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than
 10 wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a
-top code beyond the DAC's range. Three fail and are counted: +200 and -200 ppm keep the phase error
-within one code in only 96.6 and 98.8 % of cycles, and the first cut's bent DAC table with +-45 mV
-offsets leaves data thresholds 8 to 10 mV off centre. No output is unknown after reset. The logic
+top code beyond the DAC's range. Three fail and are counted. At +200 and -200 ppm tracking keeps
+the phase error within one code in 99.86 and 99.85 % of cycles, but the measuring states only in 86
+to 87 %, and training picks CTLE code 5 against 6 at 0 ppm (Design failures, section Model
+parameters from a lane run). The first cut's bent DAC table with +-45 mV offsets leaves data
+thresholds off centre by up to 15 mV. No output is unknown after reset. The logic
 itself is described in Receiver logic, its registers in Registers and the model in Real-number
 model (all under `doc/`).
 
@@ -128,10 +134,11 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | CTLE DC gain, and peaking at 8 GHz for codes 0 to 7 | -6.3 dB, 0 to 11.1 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | CTLE integrated output noise at the best code, 5 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
-| interpolator largest step | 5.94 ps | 5.55 ps | 5.55 ps | schematic, bench `pi` |
-| interpolator INL, best-fit line | 3.60 ps | 3.14 ps | 5.39 ps | schematic, bench `pi` |
-| interpolator power, one instance with bias | 0.50 mW | 0.45 mW | 0.55 mW | schematic, bench `pi` |
-| clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.81 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
+| interpolator largest step | 4.49 ps | 4.59 ps | 4.40 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator INL, best-fit line | 1.26 ps | 1.44 ps | 1.88 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator power, one instance with bias | 0.50 mW | 0.44 mW | 0.55 mW | schematic, `python3 -m benches.pi --corner X` |
+| interpolator single-ended swing, smallest and largest code | 150, 223 mV | 117, 157 mV | 175, 269 mV | schematic, `python3 -m benches.pi --corner X` |
+| clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.82 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
 | clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power, same run | 0.24 mW | 0.22 mW | 0.29 mW | schematic, `python3 -m benches.clkbuf --corner X` |
