@@ -18,6 +18,9 @@ SOURCE_OHM = 100
 FIRST_EDGE = 50e-12
 HOLD = 2 * PERIOD
 LEAD = 2 * PERIOD + 30e-12
+# a code step shifts the output's duty cycle for a few periods, by up to 0.3 ps an edge in the second
+# period at the slow corner, so the table that relies on code 16 matching code 0 holds each code longer
+TABLE_HOLD = 4 * PERIOD
 # 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, in a third of the time
 MAX_STEP = 2e-12
 IREF = 20e-6
@@ -63,9 +66,9 @@ def clock_source(name, node, delay, stop, invert=False):
     return [f"V{name} {node}_src 0 pwl({pwl})", f"R{name} {node}_src {node} {SOURCE_OHM}"]
 
 
-def schedule(codes):
+def schedule(codes, hold=HOLD):
     """Start of each code's hold; the first hold is longer by LEAD for start-up."""
-    return [0.0] + [LEAD + HOLD * index for index in range(1, len(codes))]
+    return [0.0] + [LEAD + hold * index for index in range(1, len(codes))]
 
 
 def code_sources(codes, vdd, starts=None, skew=0.0):
@@ -101,7 +104,10 @@ def fixture(corner, deser=False):
         aon = ["* deserialiser on ck_aon with 40 um of wire, data held low",
                "Cwaon ck_aon 0 {8f*wire_scale}",
                f"Xdeser {' '.join(['0'] * 12)} ck_aon {words} clk_1g vdd 0 rx_deser",
-               "Cdiv clk_1g 0 2f"]
+               "Cdiv clk_1g 0 2f",
+               "* nodes between two off devices carry only leakage, and without a shunt the fast",
+               "* corner's operating point fails",
+               ".option rshunt=1e10"]
     else:
         aon = ["Caon ck_aon 0 12f"]
     return [spice.header(corner), ".param wire_scale=1", spice.cells(names),
@@ -122,10 +128,11 @@ def fixture(corner, deser=False):
             "Cck ck 0 12f", "Cckb ckb 0 12f", *aon]
 
 
-def sweep_deck(corner, codes):
+def sweep_deck(corner, codes, hold=HOLD):
     vdd = spice.corner(corner)["vdd"]
-    stop = schedule(codes)[-1] + HOLD
-    lines = ["* rx_pi code sweep", *fixture(corner), *code_sources(codes, vdd)]
+    starts = schedule(codes, hold)
+    stop = starts[-1] + hold
+    lines = ["* rx_pi code sweep", *fixture(corner), *code_sources(codes, vdd, starts)]
     lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
     lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
     lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
@@ -359,8 +366,15 @@ def sweep(corner, folder=None, codes=None):
 
 
 def edge_delays(time, out, ref, window, period=PERIOD):
-    """Rising and falling output crossings after the rising reference crossing, each in [0, period)."""
-    return delay(time, out, ref, window, period), delay(time, -np.asarray(out, float), ref, window, period)
+    """Rising and falling output crossings after the rising reference crossing, each in [0, period).
+
+    The falling edge is timed in the window half a period earlier, where it lies as far from the
+    window's ends as the rising edge does in its own. In one fixed window an edge near an end can
+    fall just outside it in both periods while the duty cycle still settles.
+    """
+    start, stop = window
+    falling = delay(time, -np.asarray(out, float), ref, (start - period / 2, stop - period / 2), period)
+    return delay(time, out, ref, window, period), falling
 
 
 def full_table(rising, falling, period):
@@ -388,18 +402,18 @@ def full_table(rising, falling, period):
 def code_delays(corner, folder=None):
     """Output delay after the I input crossing at each of the 64 codes in ps, unwrapped from code 0.
 
-    One transient steps through codes 0 to 16 and times both output edges of each, and the other
-    codes follow from the interpolator's symmetry (full_table). At the typical corner the table
-    lies within 0.31 ps of the full sweep's, in a fifth of the time.
+    One transient steps through codes 0 to 16, each held for TABLE_HOLD, and times both output
+    edges of each in the last period. The other codes follow from the interpolator's symmetry
+    (full_table).
     """
     codes = list(range(TABLE_CODES))
     folder = folder_for(corner, folder)
-    spice.run(sweep_deck(corner, codes), folder, "table")
+    spice.run(sweep_deck(corner, codes, TABLE_HOLD), folder, "table")
     waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
     time, out = waves["out"]
     ref = waves["ref"][1]
-    starts = schedule(codes)
-    ends = starts[1:] + [starts[-1] + HOLD]
+    starts = schedule(codes, TABLE_HOLD)
+    ends = starts[1:] + [starts[-1] + TABLE_HOLD]
     edges = [edge_delays(time, out, ref, (end - PERIOD, end)) for end in ends]
     return list(full_table([one[0] * 1e12 for one in edges], [one[1] * 1e12 for one in edges], PERIOD * 1e12))
 

@@ -22,7 +22,7 @@ R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
 R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            open
      opens the CDR loop                                     keep voting
-R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  open
+R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
@@ -55,8 +55,9 @@ The first transistor lane and a second review round of the plan, after it, led t
 ===  ===========================================  ========  ==================================  ===========================================  ======
 key  failing case                                 severity  fix                                 test or run                                  status
 ===  ===========================================  ========  ==================================  ===========================================  ======
-L1   No operating point for the whole deck or     serious   Power-up state by .ic without uic   The lane at three corners; the boundary      open
-     the boundary run at the slow corner                    on every stored node and ck_aon     run at three corners
+L1   No operating point for the whole deck or     serious   Power-up state by .ic without uic   The lane at three corners; the boundary      done
+     the boundary run at the slow corner                    on every stored node and ck_aon;    run at three corners
+                                                            10 Gohm shunt in the boundary run
 L2   The fast-corner lane stops with "timestep    serious   2.0 ps largest step at the fast     The lane at the fast corner                  done
      too small" naming iref                                 process; loaded ck_aon dummy
 L3   The DAC unit current is a plain mirror, so   serious   Unit current from a replica of the  Slicer bench at three corners: step, range   open
@@ -114,21 +115,22 @@ R4     Model with the real logic at the typical corner's parameters: with 80 mV 
 R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the typical corner, the code
        stepped twice across each quadrant boundary (15/16, 31/32, 47/48) and the wrap (63/0) with the
        quadrant lines 20 ps away from the thermometer line, in both orders: no extra or missing edge
-       on ck_aon or clk_1g, spacing 246.1 to 253.6 ps on ck_aon and 995.9 to 1004.0 ps on clk_1g
-       (``python3 -m benches.pi --boundaries --corner tt``, 22 CPU minutes). The run needed the same
-       power-up state as the lane.
-R6     Model, ``python3 -m model logic``: at +200 and -200 ppm training picks the same CTLE code as at
-       0 ppm and tracks error-free, but the phase error is within one code in only 96.6 and 98.8 % of
-       tracking cycles and about 96 to 97 % of the measuring cycles (worst 1.74 and 1.81 codes), so
-       both cases stay listed as failing and the finding open (Design failures, sections on the loop).
-R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
-       at 2 MHz 0.887, 1.207 and 1.270 UIpp at tt, ss and ff (PRBS31 sets the typical corner's figure;
-       PRBS7 gives 1.337 UIpp there), estimated at 1e-12 with 0.01 UI rms jitter and 1.5 mV rms noise.
-       The typical corner misses 1 UIpp after eight recorded attempts, limited by the interpolator's
-       4.9 to 5.9 ps steps near its lock codes against a phase error of about 0.8 code at the
-       sinusoid's peaks (Design failures, sections on the 2 MHz tolerance). The 6.3e6 UI/s ramp case
-       of ``python3 -m model logic`` passes.
-R8     Model: jitter tolerance at 50 MHz 0.227, 0.181 and 0.155 UIpp at tt, ss and ff
+       on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
+       (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
+       line mux inside rx_pi. The run needed the same power-up state as the lane.
+R6     Model, ``python3 -m model logic``: at +200 and -200 ppm the phase error is within one code in
+       99.86 and 99.85 % of tracking cycles but only 86 to 87 % of the measuring cycles (worst 2.3 to
+       2.5 codes), and training picks CTLE code 5 against 6 at 0 ppm, so both cases stay listed as
+       failing and the finding open (Design failures, sections on the loop and Model parameters from
+       a lane run).
+R7     Model, ``python3 -m model run --corner X``: jitter tolerance at 2 MHz 1.642, 1.146 and 1.614
+       UIpp at tt, ss and ff (PRBS7 sets the figure at tt and ss), estimated at 1e-12 with 0.01 UI
+       rms jitter and 1.5 mV rms noise. The first interpolator's steps of up to 5.9 ps had held the
+       typical corner to 0.887 UIpp through eight loop attempts, and the interpolator with steps of
+       at most 4.6 ps meets the row at every corner (Design failures, section Interpolator phase
+       curve bowed within each quadrant). The 6.3e6 UI/s ramp case of ``python3 -m model logic``
+       passes.
+R8     Model: jitter tolerance at 50 MHz 0.209, 0.191 and 0.223 UIpp at tt, ss and ff
        (``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
        0.50 UI (usable half-width 0.176 UI) passes (``tests/test_budget.py``).
 R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
@@ -153,8 +155,15 @@ C2     Model, ``python3 -m model logic``, case centring_off_centre: at +200 ppm 
        thresholds starting off centre, training centres them from the replica's classes and tracks
        error-free.
 L1     The whole deck now finds its operating point at all three corners (``python3 -m lane run
-       --corner X``). The boundary run finds it at the typical corner (R5); at the slow and fast
-       corners it has not been run (22 CPU minutes each), so the repair stays open.
+       --corner X``). The boundary run (R5) found it at the typical and slow corners with the power-up
+       state alone. At the fast corner its operating point still failed ("timestep too small",
+       naming iref) until the deck got the 10 Gohm shunt on every node that the lane decks carry
+       (Design failures, section Interpolator boundary run at the fast corner). With it, no edge of
+       ck_aon or clk_1g is extra or missing at any boundary, the spacing is 246.4 to 253.2 ps on
+       ck_aon and 996.9 to 1003.1 ps on clk_1g (``python3 -m benches.pi --boundaries --corner ff``,
+       20 CPU minutes). The slow corner gave 246.0 to 253.9 ps and 992.5 to 1007.3 ps, also with no
+       extra or missing edge (32 CPU minutes). The typical and slow runs were made before the shunt
+       was added and were not repeated.
 L2     The fast-corner lane runs with a 2.0 ps largest step and decodes with no bit error
        (``python3 -m lane run --corner ff``). The cause was the split slicer tails of 0.15 fF, which
        the first Newton try after a clock edge throws past the rails (Design failures, section
@@ -166,10 +175,11 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
        the end of its range), so the repair stays open.
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
 R11    Model, ``python3 -m model run --corner X``: with the loop cut from five cycles of delay to
-       three and KP 160 (0.156 code) by default, the phase error is within one code in 97.1, 98.8
-       and 91.2 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff, short of 99.9 %. Kp is below
-       the plan's quarter code because at the fast corner a detector slope of 1.28 votes a code on
-       interpolator steps of 1.4 codes gave a loop gain of 0.45 at a quarter code. The case mean_code
+       three and KP 160 (0.156 code) by default, the phase error is within one code in 99.85, 100.00
+       and 98.36 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff, short of 99.9 % at tt and
+       ff (97.1, 98.8 and 91.2 % on the first interpolator). Kp is below the plan's quarter code
+       because at the fast corner a detector slope of 1.28 votes a code on interpolator steps of 1.4
+       codes gave a loop gain of 0.45 at a quarter code. The case mean_code
        of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
 R12    The model maps each code through the corner's measured table. The logic case with the first
        cut's table and +-45 mV offsets leaves data thresholds 8 to 10 mV from the centre and fails, as
@@ -178,7 +188,7 @@ R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best
        code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -296.0 to
        +300.7 mV at the slow corner (R3).
 R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Jumping the I code from 32
-       to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.81 ns after the jump,
+       to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
-       --reset-jump --corner tt``, 8.4 CPU minutes).
+       --reset-jump --corner tt``, 6.3 CPU minutes).
 =====  ==================================================================================================

@@ -554,6 +554,20 @@ at the bench's own 1 ps step (``python3 -m lane run --corner ff``).
 The lane now takes its thresholds from the slicer bench's own nine-code search at 1.25 ps, so this
 stage no longer runs.
 
+Interpolator boundary run at the fast corner
+--------------------------------------------
+
+With the power-up state, the boundary run (interpolator, bias, clock buffer and the deserialiser
+on ck_aon) found its operating point at the typical and slow corners, but at the fast corner it
+stopped with "Transient op failed, timestep too small", naming iref. A copy of the deck cut to
+300 ps failed in the same way after 205 s of gmin and source stepping, while the same copy with
+``.option rshunt=1e10`` converged and ran in 26 s. As in the fast-corner slicer row, nodes between
+two devices that are both off, here in the deserialiser's flip-flops, carry only leakage at -40 C.
+The boundary and reset decks now carry the shunt, as the lane decks do, and the whole boundary run
+passes at the fast corner (``python3 -m benches.pi --boundaries --corner ff``). The jump from code
+32 to 0 shares the deck's fixture, and its typical-corner figure was taken before the shunt and was
+not repeated.
+
 Lane record short of its stop time
 ----------------------------------
 
@@ -562,6 +576,148 @@ energy window ended at the stop time and the record ended 0.1 ps before it: the 
 carries the stop time to five digits. The lane now ends the window at the record's end, and fails
 only where the record falls more than 1 ps short (``python3 -m lane run --corner tt``; its figures
 were computed again from the same waveforms).
+
+Model and transistor agreement
+------------------------------
+
+In the clean-clone CI run the model's noiseless sub-eye height at phase 0 lay 24.5 to 37.3 % above
+the transistor lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % above
+(``python3 -m lane run --corner X``). The stored waveforms of that run were then compared symbol by
+symbol with the model's superposition for the same symbols and instants. At the typical corner the
+level means agree within 6 mV, but the lane's middle level spreads over 65 mV against the model's
+34 mV. A least-squares fit of the lane's samples to the symbols with 51 cursors gives an eye within
+0.3 mV of the lane's, so the lane acts as a linear channel with another pulse response. The
+sampling instant is not the cause: the lane's best height, 116.3 mV, lies 2 ps after the model's
+instant and is still 17 % under the model. Two more runs of the typical corner at code 6 split the
+gap (schematic):
+
+=====================================================================  ============
+samples at the model's instants, typical corner, code 6                height
+=====================================================================  ============
+model, pulse record ending 4 UI after the lock point (the CI run)       139.9 mV
+model, the same pulse recorded to 3 ns after its arrival               119.4 mV
+channel, CTLE and idle slicer row on the lane's 310 symbols            104.5 mV
+whole lane                                                             101.9 mV
+=====================================================================  ============
+
+The pulse runs shortened the channel's ideal line and ended where the pulse still stood at
+-4.4 mV. The tail and the reflection 36 UI behind the pulse close the eye by 20.5 mV, which the model
+missed. The CTLE at the lane's full swing takes 15 mV more: in the lane each transition
+rides on the others, and the fitted pulse's post-cursors are 20 to 40 % smaller than those of an
+isolated symbol. The clocked slicer row takes 2.6 mV through its kickback and load (1.2 mV rms
+between the last two rows at the sampling instants), which is small and is left as a circuit
+effect.
+
+Each attempt below took new pulse runs at all eight codes of every corner (schematic), kept the
+CI run's other block figures and compared at the CI run's codes with its stored waveforms
+(``python3 -m lane.agreement --folder F --blocks B``). Each cell gives the model's height and
+margin in mV and, in parentheses, both agreements in percent.
+
+=======================  ========================  ========================  ========================
+model                    tt                        ss                        ff
+=======================  ========================  ========================  ========================
+CI run                   139.9, 57.7 (37.3, 42.5)  147.9, 61.5 (24.5, 32.4)  128.9, 61.6 (33.8, 36.1)
+1, one symbol            116.9, 39.8 (14.8, 1.8)   118.2, 30.1 (0.5, 35.2)   108.5, 51.0 (12.6, 12.7)
+2, cubic compression     112.2, 39.4 (10.2, 2.7)   111.0, 29.5 (6.6, 36.5)   105.2, 51.0 (9.3, 12.7)
+3, full swing, kept      120.4, 49.2 (18.1, 21.5)  113.3, 44.2 (4.6, 4.8)    107.8, 51.2 (12.0, 13.2)
+=======================  ========================  ========================  ========================
+
+The transistor figures are 101.9 and 40.5, 118.7 and 46.4, and 96.3 and 45.2 mV at tt, ss and ff.
+Attempt 1 sends one +1 symbol from the transmitter's mid level through the whole channel and records
+past the reflection, and the model sums every cursor of the record. This is the CTLE's small-signal
+pulse. Its peak is 142.1 mV against 120.4 mV for the halved full-swing pulse at the typical corner,
+its post-cursors are larger, and at the slow corner its middle level spreads a third wider than the
+lane's, so the margin fell to 30.1 mV. Its outer levels lie 10 % above the lane's, and the logic
+would set the data thresholds that far too high. Attempt 2 compresses the summed signal by x - k
+x^3, with k taken from the peaks of attempt 1's pulse and the CI run's -A to +A pulse (2.2e-6 per mV
+squared at tt). It was computed on the stored runs at the CI run's CTLE code only. It lowers the
+outer levels but not the slow corner's middle level. Attempt 3 keeps the bench pulse from -A to +A,
+halved, whose edges swing the transmitter by 2A as every lane transition does, with the same record
+and sum as attempt 1. A largest step of 10 ps instead of 2.5 ps in the long pulse runs moved the eye
+by 6 mV and was dropped.
+
+With attempt 3, at the stored codes, both rows are met at ss and ff and the height row at tt, while
+the margin at tt stays 1.5 points over its bar. The model computes each sample 2.1 times slower,
+because it sums every cursor of the longer record.
+
+The lane was then run again at every corner, with the pulse runs of Pulse run cost below, on the
+codes that the logic finds on them (``python3 -m lane run --corner X``, schematic, 294 symbols, no
+bit errors in 260 to 266 compared bits). Figures are in mV and the agreements in percent:
+
+==========================  =============  ============  ============  ============
+run                         codes          height        margin        agreement
+==========================  =============  ============  ============  ============
+tt                          5, 0           122.9, 108.7  52.1, 46.7    13.1, 11.6
+tt, attempt 3's codes       6, 32          121.9, 104.3  52.6, 44.6    16.8, 18.0
+ss                          5, 56          120.1, 117.1  47.2, 41.4    2.6, 14.0
+ff                          7, 53          108.8, 93.9   52.8, 45.5    15.8, 16.0
+==========================  =============  ============  ============  ============
+
+The codes are the CTLE code and the mean interpolator code, and each figure pair gives the model,
+then the transistors. The second row is the typical corner's run on attempt 3's own pulse runs and
+the codes trained on them. Both rows are now met at every corner. At tt the margin agrees within
+11.6 % on the trained codes and 18.0 % on attempt 3's. What remains is the CTLE's large-signal
+behaviour and the slicers' kickback, as above.
+
+Pulse run cost
+--------------
+
+Attempt 3's pulse runs took 373 to 407 s of ngspice CPU time for the eight codes of a corner in CI,
+against about 95 s for the shorter records before, and the model bench and the lane bench each make
+them at every corner. One run at the typical corner and code 6 was taken apart (schematic, the deck
+of ``lane.run.ctle_pulse`` with parts removed, CPU time on a machine shared with other runs):
+
+=============================================================  ========  ===========
+pulse run, tt, code 6                                          CPU, s    time points
+=============================================================  ========  ===========
+attempt 3: whole channel, 3.92 ns, twelve idle slicers, KLU    20.5      1598
+without the slicer row                                         2.1       1598
+without the slicer row and the CTLE                            1.4       1598
+largest step 10 ps instead of 2.5 ps                           11.0      767
+ideal line of 0.15 ns and a 0.65 ns record, as before          5.7       290
+slicer row as one slicer of twelve devices in parallel, KLU    5.9       1598
+the same on the default solver                                 3.7       1598
+=============================================================  ========  ===========
+
+Each time point takes two Newton iterations, and device evaluation takes 17.0 of the transient's
+19.0 s. The twelve idle slicers hold 852 of the deck's 898 transistors, so the row, and neither the
+channel ladder, the ideal line nor the time step, sets the cost. The 10 ps step moved the cursors by
+up to 3.2 mV and the lock instant by 1.05 ps, and was not taken.
+
+The twelve slicers of the pulse deck share their inputs, clock, codes and state, and each draws
+from one of twelve equal DAC mirrors. The deck now places one slicer whose every device is twelve in
+parallel (``m=12``), fed by the twelve DAC outputs joined. ngspice passes an instance's ``m`` to
+capacitors but not to the OSDI transistors, so the multiplier is written on each device line of a
+copy of the slicer's netlist. The supply current at the operating point matches the row's within
+0.05 uA. At tt KLU took 2.8 s for that deck's operating point against 0.36 s for the default
+solver, which the pulse deck now uses, and the default solver's records agree with KLU's within
+0.2 uV.
+
+Nothing is approximated, so the shorter line with the reflection moved to its true time, a tail
+shared by the codes and the lane's own waveform were not needed. The new records agree with attempt
+3's within 0.7 uV at every cursor of every code and corner. At the lane's codes the model's height
+and margin agree with attempt 3's within 0.001 mV at every corner, and so do both agreements
+(``python3 -m lane.agreement --folder F --blocks B``, with B the lane's block figures holding
+attempt 3's pulse records instead of the new ones). CPU time for the eight codes, on the same
+machine with other runs beside it:
+
+=========  ===================  =============
+corner     attempt 3, s         now, s
+=========  ===================  =============
+tt         220.2                22.6
+ss         198.5                30.2
+ff         206.5                41.8
+=========  ===================  =============
+
+The fast corner's runs take the 2.0 ps step. The same run took 20.5 to 28.2 s at different times,
+with the load of the machine. Scaled by the ratios above, the CI run's 373 to 407 s become about 40
+to 85 s a corner, under the 95 s of the shorter records before.
+
+The logic's training is not robust to such small changes. On the new records at tt, which differ
+from attempt 3's by under 0.4 uV, it chose CTLE code 5 and interpolator code 0 instead of 6 and 32,
+while at ss and ff it kept attempt 3's CTLE codes. The model's eye at tt is 122.9 mV high with a
+52.1 mV margin at code 5 and 121.9 and 52.6 mV at code 6, so the two codes are a near tie for the
+logic's search.
 
 Phase error at +-200 ppm on the interpolator's large steps
 ----------------------------------------------------------
@@ -644,6 +800,152 @@ Both rows are bounded by the interpolator's steps (INL of 5.5 to 9.3 ps peak to 
 to 5.9 ps over the corners), not by the loop's gains. With the present loop, half the measured INL
 meets the 2 MHz row at every corner, and a quarter holds the phase error row at tt and ss, while ff
 stays near 98.5 %. The logic is unchanged and both rows stay open.
+
+Interpolator phase curve bowed within each quadrant
+---------------------------------------------------
+
+The interpolator's phase against the fraction of unit current on the new axis was bowed. With half
+the current on each axis the output lay 5.7, 4.3 and 8.0 ps (tt, ss, ff) past mid-quadrant, and the
+second half of every quadrant was compressed. The two output poles delay the third harmonic of the
+switched tail currents by a different fraction of its period than the fundamental, and the harmonic
+then moves the zero crossing by an amount that changes sign across the quadrant. Unit weights could
+not take the bow out, because odd quadrants used the units in reverse order. Their curve matches the
+even quadrants' only for symmetric weights, and codes 8 and 24 shared one unit state. The symmetric
+weights left steps of 2.0 to 5.9 ps and INL of 3.60, 3.14 and 5.39 ps (``python3 -m benches.pi
+--corner X``, schematic).
+
+A mux on every unit of ``rx_pi`` now passes line 15 - k to unit k in odd quadrants (``quad[1]`` xor
+``quad[0]`` set). Each quadrant then moves the units onto its new axis in the same order, from unit
+0 up, and code c + 16 is code c turned by a quarter period for any weights. The ports, the
+thermometer code and the logic are unchanged, and a one-code step still moves one line.
+
+With the output filter unchanged, weights refitted to the three corners' curves gave largest steps of
+4.70, 4.67 and 4.84 ps and INL of 1.27, 1.79 and 3.39 ps at tt, ss and ff. The run was a copy of the
+bench (not kept) that drove the odd quadrants' lines in the new order, with the full 64-code sweep.
+The fast corner kept more than half its INL, because its bow is 3.7 ps larger than the slow
+corner's and one set of weights can't follow both.
+
+The bow's spread over the corners was then measured for several output filters. Each filter was
+run at codes 0 to 16 on the old weights, in a copy of the bench that edits the netlist (not kept),
+which gives each corner's phase against the current fraction from the rising and falling edges. The
+best 128-fin weights for the three corners together were predicted from those curves, and the
+prediction lay within 0.07 ps of the full sweeps above. Swing is the smallest single-ended swing over
+codes 0 to 16, and the bow is the phase past mid-quadrant at half the current:
+
+=====================================  ================  ================  ==========  ==================
+output filter (RL, CM, CO)             swing (mV)        bow (ps)          step (ps)   INL (ps)
+=====================================  ================  ================  ==========  ==================
+1.2k, 54f, 20f (first cut)             173, 144, 193     5.7, 4.3, 8.0     5.52        2.02, 1.78, 3.04
+first cut, 10 fF on each pair gate     165, 127, 189     2.8, 0.3, 6.6     6.38        2.62, 2.41, 4.15
+1.2k, 54f, 30f                         145, 119, 166     4.4, 3.2, 6.6     4.80        1.18, 1.53, 2.36
+1.2k, 54f, 40f                         125, 101, 144     3.5, 2.3, 5.5     4.53        1.37, 1.35, 1.90
+1.4k, 45f, 30f, bleeders 34 fins       156, 129, 178     5.0, 3.8, 7.1     4.80        1.15, 1.55, 2.66
+1.84k, 35f, 40f, bleeders 38 fins      148, 119, 171     4.7, 3.7, 6.4     4.58        1.53, 1.47, 2.06
+1.6k, 40f, 40f, bleeders 36 fins       141, 113, 162     4.4, 3.3, 6.2     4.62        1.55, 1.40, 1.95
+1.6k, 40f, 40f                         150, 117, 175     4.3, 3.0, 5.8     4.48        1.15, 1.36, 1.78
+=====================================  ================  ================  ==========  ==================
+
+Figures are at tt, ss and ff, the step as the largest of the three, and the last two columns are
+predictions. CO of 60 fF, and 1.6k with 40 fF and 30 fF, left a falling edge outside its
+measurement window at ss or ff, the fault of the table run that section Interpolator table taken
+before the duty cycle settled describes, and were not run again. Slower edges at the pair gates made
+the bow smaller at tt and ss but not at ff, which widened the spread. Units of 2.5 uA a fin (256
+fins) moved the predicted figures of the kept filter by at most 0.12 ps, so the units stay at 5 uA a
+fin.
+
+The kept filter is RL 1.6k, CM 40 fF and CO 40 fF, which puts the second pole near 45 ps, with unit
+weights of 8, 8, 7, 6, 6, 6, 7, 7, 8, 9, 9, 10, 10, 10, 10 and 7 fins from unit 0. On the schematic
+(``python3 -m benches.pi --corner X``):
+
+==========================================  ==================  ==================  ==================
+figure                                      tt                  ss                  ff
+==========================================  ==================  ==================  ==================
+monotonic over 64 codes                     yes                 yes                 yes
+largest step                                4.49 ps             4.59 ps             4.40 ps
+smallest step                               2.46 ps             3.08 ps             2.30 ps
+INL, best-fit line                          1.26 ps             1.44 ps             1.88 ps
+power, one instance with bias               0.50 mW             0.44 mW             0.55 mW
+single-ended swing, smallest and largest    150, 223 mV         117, 157 mV         175, 269 mV
+output common mode                          0.50 V              0.44 to 0.46 V      0.55 V
+==========================================  ==================  ==================  ==================
+
+The first cut gave a swing of 173 to 250, 144 to 192 and 193 to 273 mV and a common mode of 0.53,
+0.47 to 0.49 and 0.58 V. The larger second pole costs 9 to 19 % of the smallest swing and about
+30 mV of common mode, and a larger load resistor won back only part of it (table above). Both
+figures were already short of the output levels of Block interfaces at the slow corner, and stay
+so.
+
+The ports and the supply current are unchanged, and the quadrant boundary run with 20 ps of skew
+gave no extra or missing edge on ``ck_aon`` or ``clk_1g`` (``python3 -m benches.pi --boundaries
+--corner tt``). The model bench then ran on the new tables, each corner with its own block runs
+(``python3 -m model run --corner X``, model):
+
+==================================================  ============  ============  ============
+model figure                                        tt            ss            ff
+==================================================  ============  ============  ============
+jitter tolerance at 2 MHz, PRBS7 and PRBS31 (UIpp)  1.642, 1.714  1.146, 1.260  1.614, 1.614
+jitter tolerance at 50 MHz (UIpp)                   0.209         0.191         0.223
+phase error within one code at 0 ppm                100.00 %      100.00 %      100.00 %
+phase error within one code at +200 ppm             99.86 %       100.00 %      98.70 %
+phase error within one code at -200 ppm             99.85 %       100.00 %      98.36 %
+largest frequency offset held                       500 ppm       500 ppm       500 ppm
+==================================================  ============  ============  ============
+
+The 2 MHz row is met at every corner, against 0.887, 1.207 and 1.270 UIpp before, close to the
+1.495, 1.303 and 1.587 UIpp that half the old INL gave in the model (section Phase error at +-200
+ppm on the interpolator's large steps). The phase error row stays open at tt and ff. Runs on tables
+that differed by up to 0.10 ps, before the falling-edge fix of section Interpolator table taken
+before the duty cycle settled, gave 1.656 UIpp and 99.91 % at tt and 1.017 UIpp and 100.00 % at ss,
+so at tt the row lies within the spread that a change of training brings.
+
+Interpolator table taken before the duty cycle settled
+------------------------------------------------------
+
+With the new output filter the lane run at the typical corner stopped in its block runs with "code
+16 rising edge lies 0.526 off a quarter period after code 0" (``python3 -m lane run --corner tt``).
+The table of codes 0 to 16 held each code for two periods and timed it in the second. A code step
+shifts the output's duty cycle for a few periods, so the rising and falling edges of code 16 moved
+apart. After the step to code 16 the high time was 121.5, 124.7, 124.9 and 125.0 ps in the first
+four periods at tt. Code 16 then lay 0.55 and 0.49 ps from a quarter period after code 0 on its
+rising and falling edges at tt, and 0.90 and 0.97 ps at ss, against the 0.5 ps that the table's
+symmetry allows. The first-cut filter's faster edges had kept the same effect at 0.10 to 0.44 ps.
+Held for six periods, code 16 lay within 0.06 ps at tt and ss (runs of a copy of the bench's table
+run, not kept).
+
+The table now holds each code for four periods and times the last. Code 16 passes the check at tt and
+ss (``pi.code_delays``), and at tt the table's largest step and INL (4.48 and 1.24 ps) match the
+full sweep's within 0.02 ps. The full sweep keeps its two-period hold, and its delays lie within
+0.53 ps of the table's.
+
+The model bench at the fast corner then stopped with "output: 0 rising crossings in the window, one
+expected" (``python3 -m model run --corner ff``). One code's falling edge lay at the end of its
+one-period window and, still moving by a fraction of a picosecond from period to period, fell
+outside it in both periods. The falling edge is now timed in the window half a period earlier, where
+it lies as far from the window's ends as the rising edge does in its own. Measured both ways on the
+same waveforms, the tables at tt and ss moved by at most 0.06 and 0.10 ps.
+
+Model parameters from a lane run
+--------------------------------
+
+``python3 -m model.params --lane build/run/lane/tt`` rebuilt the block figures from the lane log and
+the pulse runs' waveforms, and two of its steps no longer matched the lane. It moved the log's
+predicted instants back to the chain code by the trained interpolator code, but the log predicts
+them at the lane's own block-run choice of code. The two codes had matched (code 0) until the new
+interpolator, on which the logic trained on code 62 while the block runs chose code 13, and phase 0
+landed at -78.8 ps instead of 112.6 ps. It also read the pulses without the line delay that the
+block runs add, so every pulse sat 990 ps early. The logic bench on that file failed five cases.
+The generator now reads the lane's ``blocks.json``, and its file equals the one that the model bench
+writes from its own block runs at the same corner, line for line.
+
+On the file regenerated from the lane run at tt (``python3 -m lane run --corner tt``, then the
+generator), the logic bench fails the same three cases as before (``python3 -m model logic``). At
++200 and -200 ppm tracking keeps the phase error within one code in 99.86 and 99.85 % of cycles
+(96.59 and 98.83 % before), but in the measuring states it stays within one code in only 86 to 87 %
+(worst 2.3 to 2.5 codes), and training at +-200 ppm picks CTLE code 5 against 6 at 0 ppm. With the
+earlier file and only its interpolator table replaced by the new one (a diagnostic file, not kept)
+the measuring states held 99.71 and 99.77 %, so the drop there follows the file's other figures
+(the nine-point DAC table, the shorter pulses and the instants of the new chain runs), not the
+interpolator table itself. The cause is not found yet.
 
 Data thresholds on the bent DAC table
 -------------------------------------

@@ -19,10 +19,9 @@ UI = decks.UI
 PERIOD = decks.PERIOD
 CTLE_CODES = range(8)
 PULSE_AT = 0.05e-9
-# The pulse runs shorten the channel's ideal line to PULSE_LINE and add the cut back to their time
-# base. Reflections that cross the line twice then trail the pulse by about 0.6 ns, past the end of
-# the record, so the record is the whole channel's shifted in time.
-PULSE_LINE = 0.15e-9
+# The pulse runs keep the whole channel and record until PULSE_SPAN after the reflection that crosses
+# the ideal line twice more, 2.3 ns behind the pulse. A record cut 4 UI after the lock point left out
+# a tail that closes the typical corner's sub-eye by 20 mV.
 PULSE_SPAN = 0.45e-9
 TX_START = 0.3e-9
 CHAIN_CODE = 0
@@ -83,21 +82,36 @@ def simulate(deck, folder):
 
 # ctle pulses
 
-def ctle_pulse(corner, code, folder):
-    """The response to one +1 symbol about zero at the slicer input in mV, on the whole channel's time base."""
-    line = min(PULSE_LINE, decks.line_delay())
-    cut = decks.line_delay() - line
-    source = prbs.pulse_text(t0=PULSE_AT)
-    deck = decks.front_deck(corner, code, source, PULSE_AT + line + PULSE_SPAN, ["v(outp)", "v(outn)"],
-                            title=f"channel and ctle pulse, code {code}", delay=line)
-    run_folder = Path(folder) / f"pulse{code}"
-    simulate(deck, run_folder)
+def pulse_stop():
+    return PULSE_AT + 3 * decks.line_delay() + PULSE_SPAN
+
+
+def pulse_record(run_folder):
+    """A pulse run's response to one +1 symbol about zero in mV, on its own time base.
+
+    The record starts at the operating point, and the bench pulse swings from -A to +A and back,
+    twice the response to one +1 symbol about zero.
+    """
     data = decks.read_waves(run_folder, 2)
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
+    if t[-1] < pulse_stop() - 1e-12:
+        raise measure.MeasurementError(f"{run_folder}: the pulse record ends at {t[-1]:.4g} s, before {pulse_stop():.4g} s")
+    return t, (v - v[0]) / 2
 
-    # the record starts at the operating point, and the bench pulse swings from -A to +A, twice
-    # the response to one +1 symbol about zero
-    return t + cut, (v - v[0]) / 2
+
+def ctle_pulse(corner, code, folder):
+    """The response to one +1 symbol about zero at the slicer input in mV, through the whole channel.
+
+    Each edge of the bench pulse swings the transmitter by 2A, as every transition of the lane
+    does. One symbol from the mid level, with edges of A, leaves the CTLE nearly linear and puts
+    the slow corner's middle level a third wider than the lane's (Design failures, Model and
+    transistor agreement).
+    """
+    deck = decks.front_deck(corner, code, prbs.pulse_text(t0=PULSE_AT), pulse_stop(), ["v(outp)", "v(outn)"],
+                            title=f"channel and ctle pulse, code {code}")
+    run_folder = Path(folder) / f"pulse{code}"
+    simulate(deck, run_folder)
+    return pulse_record(run_folder)
 
 
 # threshold dac
@@ -509,8 +523,8 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
         offsets = [phase["offset_ps"] * 1e-12 for phase in model_eye["phases"]]
         phases = agreement.phase_samples(t, v_mv, sent_w, lock_s, offsets, skip=EYE_SKIP)
         table = blocks["dac_table_mv"]
-        hi_mv = [agreement.threshold_mv(code, table) for code in codes.thresholds["hi"]]
-        lo_mv = [agreement.threshold_mv(code, table) for code in codes.thresholds["lo"]]
+        hi_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["hi"]]
+        lo_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["lo"]]
         compared_with_model = agreement.compare(model_eye["height_mv"], model_eye["margin_mv"], phases, hi_mv, lo_mv)
         results["height_agreement_pct"] = compared_with_model["height_agreement_pct"]
         results["margin_agreement_pct"] = compared_with_model["margin_agreement_pct"]

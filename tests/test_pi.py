@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -208,9 +209,62 @@ def test_code_sources_step_only_the_changed_lines():
     assert quad0.rstrip(")").endswith("0.7000")
 
 
+def test_schedule_holds_each_code_for_the_hold_given():
+    assert pi.schedule([0, 1, 2]) == pytest.approx([0.0, pi.LEAD + pi.HOLD, pi.LEAD + 2 * pi.HOLD])
+    starts = pi.schedule([0, 1, 2], pi.TABLE_HOLD)
+    assert np.diff(starts[1:]) == pytest.approx([pi.TABLE_HOLD])
+    assert pi.TABLE_HOLD > pi.HOLD
+
+
+def test_sweep_deck_steps_the_lines_at_the_longer_hold():
+    deck = pi.sweep_deck("tt", [0, 1, 2], pi.TABLE_HOLD)
+    therm1 = next(line for line in deck.splitlines() if line.startswith("Vtherm1 "))
+    at = (pi.LEAD + 2 * pi.TABLE_HOLD) * 1e12
+    assert f"{at:.1f}p 0.0000" in therm1
+
+
 def test_swing_of_a_sine():
     time = np.linspace(0, 1e-9, 4001)
     assert pi.swing(sine(time, 0, 0.25)) == pytest.approx(0.5, rel=1e-3)
+
+
+
+# unit order inside rx_pi
+
+def unit_lines():
+    """The thermometer line that each unit's select follows in even and in odd quadrants, from the netlist."""
+    path = pi.ROOT / "build" / "xschem" / "rx_pi.spice"
+    assert path.exists(), "netlists missing, run make netlists"
+    text = path.read_text()
+    even = {int(k): int(line) for k, line in re.findall(r"(?m)^NMEN\[(\d+)\] sel\[\1\] oddb therm\[(\d+)\] ", text)}
+    odd = {int(k): int(line) for k, line in re.findall(r"(?m)^NMON\[(\d+)\] sel\[\1\] odd therm\[(\d+)\] ", text)}
+    assert sorted(even) == list(range(16)) and sorted(odd) == list(range(16))
+    return even, odd
+
+
+def new_axis_units(code, even, odd):
+    """Units on the axis that a quadrant moves current onto, Q in even quadrants and I in odd ones."""
+    quad1, quad0, therm = code_to_controls(code)
+    source = odd if quad1 ^ quad0 else even
+    on_q = {unit for unit, line in source.items() if therm[line]}
+    return on_q if (code // 16) % 2 == 0 else set(range(16)) - on_q
+
+
+def test_every_quadrant_moves_the_units_in_the_same_order():
+    even, odd = unit_lines()
+    for code in range(CODES):
+        assert new_axis_units(code, even, odd) == set(range(code % 16)), code
+
+
+def test_a_code_step_moves_one_unit_between_axes_including_the_wrap():
+    even, odd = unit_lines()
+    for code in range(CODES):
+        before, after = code_to_controls(code), code_to_controls((code + 1) % CODES)
+        on_q = []
+        for quad1, quad0, therm in (before, after):
+            source = odd if quad1 ^ quad0 else even
+            on_q.append({unit for unit, line in source.items() if therm[line]})
+        assert len(on_q[0] ^ on_q[1]) == 1, code
 
 
 # boundary bench
@@ -330,6 +384,22 @@ def test_edge_delays_of_a_sine():
     rising, falling = pi.edge_delays(time, sine(time, 100), sine(time, 60), (500e-12, 750e-12))
     assert rising * 1e12 == pytest.approx(40.0, abs=0.05)
     assert falling * 1e12 == pytest.approx(165.0, abs=0.05)
+
+
+def test_edge_delays_with_the_falling_edge_drifting_across_the_window_end():
+    # a period of 250.2 ps puts the falling edges just before and just after the one-period window
+    time = np.linspace(0, 1.5e-9, 15001)
+    out = -np.sin(2 * math.pi * (time - 499.9e-12) / 250.2e-12)
+    rising, falling = pi.edge_delays(time, out, sine(time, 520), (500e-12, 750e-12))
+    assert rising * 1e12 == pytest.approx(105.0, abs=0.05)
+    assert falling * 1e12 == pytest.approx(229.9, abs=0.05)
+
+
+def test_edge_delays_fail_without_a_falling_edge():
+    time = np.linspace(0, 1e-9, 8001)
+    out = np.where(time < 650e-12, -0.3, sine(time, 100))
+    with pytest.raises(pi.MeasurementError):
+        pi.edge_delays(time, out, sine(time, 60), (500e-12, 750e-12))
 
 
 # reset jump
