@@ -1044,11 +1044,15 @@ flip-flop setup, rising and falling edge (ps)     16.7, 11.7                  16
 power (mW)                                        0.216                       0.239
 ================================================  ==========================  ==========================
 
-The extra load on ``ck_hi`` moves the other figures by about 1 ps. The three flip-flops add about
-8 uW at ff_hot_low (0.283 to 0.291 mW), where the previous schematic also read every word right, and
+The extra load on ``ck_hi`` moves the other figures by about 1 ps. The three flip-flops add
+about 8 uW at ff_hot_low (0.283 to 0.291 mW), where the previous schematic also read every word right, and
 the typical corner moves from 0.26 to 0.27 mW. The larger step at ss is measured against a history
-that carried wrong words, and it was not separated further. Every crossed corner now passes, with 96 to 112 ps of slack and
-124 to 140 ps of hold on phase 0 (``make crossed BLOCK=deser``).
+that carried wrong words, and it was not separated further. Every crossed corner now passes, with 96
+to 112 ps of slack and 124 to 140 ps of hold on phase 0 (``make crossed BLOCK=deser``). The lane at
+ss, run on the interpolator before the present one, kept its figures with the new retiming: no bit
+error in 263 bits, a 118.7 mV and 0.639 UI sub-eye, 0.194 pJ/bit, and the same codes
+(``python3 -m lane run --corner ss``). The lane has not been run on the present interpolator and retiming
+together.
 
 Threshold DAC range over temperature
 ------------------------------------
@@ -1082,3 +1086,15 @@ The DAC proposed there, a second input pair on the integration nodes with its ga
 DAC about the input common mode, balances where the input equals a resistor ratio of the
 reference, and so would hold the full scale over temperature as well. Both cases stay in the
 crossed-corner results as listed misses.
+
+Interpolator sweep not closed at ss_cold
+----------------------------------------
+
+On the present interpolator the code sweep at ss_cold stops with "one code measured 0.53 ps apart
+at the start and the end" (schematic, ``python3 -m benches.pi --corner ss_cold``, 2.8 CPU minutes).
+The sweep measures its first code again after the last, and the two readings must agree within
+0.5 ps before any step or nonlinearity is reported, so the case gives no figure there and stays a
+listed miss. The other three crossed corners pass with steps of 4.50 to 4.70 ps and 1.33 to
+2.10 ps of nonlinearity. The sweep holds each code for two periods, and a code step shifts the
+output's duty cycle for a few periods (section Interpolator table taken before the duty cycle
+settled), which is the likely cause, but it was not checked at this corner and no fix was tried.

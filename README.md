@@ -205,9 +205,11 @@ devices at 125 C and 0.665 V (ff_hot_low), and each device corner with the other
 (ss_rc_low with rscale 0.8 and cscale 0.9, ff_rc_high with 1.2 and 1.1). `make crossed` runs all
 20 cases and `make crossed CORNER=X BLOCK=Y` one of them. Each case writes its figures and verdict
 into `doc/crossed_corners.txt`, whose header names the command of every block, and those runs are
-not part of CI. In the last run 18 of 20 cases pass, all on the schematic. The slicer fails at
-ss_cold, where the threshold DAC reaches only -217.4 and +221.8 mV, below both 260 mV and the
-236.1 mV outer level of that corner, and at ff_hot_low, where its mean step is 2.57 mV. Both follow
+not part of CI. In the last run 17 of 20 cases pass, all on the schematic. The interpolator's
+sweep at ss_cold stops because its first code, measured again at the end, lies 0.53 ps from the
+first reading against 0.5 ps (Design failures, section Interpolator sweep not closed at ss_cold).
+The slicer fails at ss_cold, where the threshold DAC reaches only -217.4 and +221.8 mV, below
+both 260 mV and the 236.1 mV outer level of that corner, and at ff_hot_low, where its mean step is 2.57 mV. Both follow
 the DAC's full scale, which rises by about a quarter from -40 to 125 C (Design failures, section
 Threshold DAC range over temperature). The CTLE takes code 7, the end of its range, at ss_cold,
 ff_hot_low and ss_rc_low. The deserialiser passes at all four corners after two fixes. Its
