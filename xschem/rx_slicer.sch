@@ -213,241 +213,323 @@ C {lab_pin.sym} 4380 800 0 0 {name=l126 lab=q}
 C {lab_pin.sym} 4420 830 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 4420 800 0 0 {name=l128 lab=vss}
 T {SR latch NOR, feedback pull-down} 4380 860 0 0 0.15 0.15 {}
-C {nfet.sym} 0 1200 0 0 {name=N28 model=nmos_slvt l=20n nfin=32 nf=1}
-C {lab_pin.sym} 20 1170 0 0 {name=l129 lab=ibias}
-C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=ibias}
-C {lab_pin.sym} 20 1230 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l132 lab=vss}
-T {DAC reference diode, dac_ib over 32 fins is the unit, about 0.34 uA at tt} -20 1260 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1200 0 0 {name=N28 model=nmos_slvt l=20n nfin=100 nf=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l2001 lab=ibias}
+C {lab_pin.sym} -20 1200 0 0 {name=l2002 lab=ibias}
+C {lab_pin.sym} 20 1230 0 0 {name=l2003 lab=sr}
+C {lab_pin.sym} 20 1200 0 0 {name=l2004 lab=vss}
+T {DAC reference diode, 100 fins over R1 against 4 fins over 240k make the unit dac_ib / 25, about 0.43 uA at tt} -20 1260 0 0 0.15 0.15 {}
 C {nfet.sym} 400 1200 0 0 {name=N29 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 420 1170 0 0 {name=l133 lab=ibias}
-C {lab_pin.sym} 380 1200 0 0 {name=l134 lab=enb}
-C {lab_pin.sym} 420 1230 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 420 1200 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 420 1170 0 0 {name=l2005 lab=ibias}
+C {lab_pin.sym} 380 1200 0 0 {name=l2006 lab=enb}
+C {lab_pin.sym} 420 1230 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 420 1200 0 0 {name=l2008 lab=vss}
 T {pulls the reference low when disabled} 380 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 800 1200 0 0 {name=N30 model=pmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 820 1170 0 0 {name=l137 lab=sgnb}
-C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=thr[7]}
-C {lab_pin.sym} 820 1230 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 820 1200 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 820 1170 0 0 {name=l2009 lab=sgnb}
+C {lab_pin.sym} 780 1200 0 0 {name=l2010 lab=thr[7]}
+C {lab_pin.sym} 820 1230 0 0 {name=l2011 lab=vdd}
+C {lab_pin.sym} 820 1200 0 0 {name=l2012 lab=vdd}
 T {sign inverter, static} 780 1260 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 1200 0 0 {name=N31 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 1220 1170 0 0 {name=l141 lab=sgnb}
-C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=thr[7]}
-C {lab_pin.sym} 1220 1230 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 1220 1170 0 0 {name=l2013 lab=sgnb}
+C {lab_pin.sym} 1180 1200 0 0 {name=l2014 lab=thr[7]}
+C {lab_pin.sym} 1220 1230 0 0 {name=l2015 lab=vss}
+C {lab_pin.sym} 1220 1200 0 0 {name=l2016 lab=vss}
 T {sign inverter, static} 1180 1260 0 0 0.15 0.15 {}
-C {nfet.sym} 0 1600 0 0 {name=N40 model=nmos_slvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 20 1570 0 0 {name=l145 lab=dm0}
-C {lab_pin.sym} -20 1600 0 0 {name=l146 lab=ibias}
-C {lab_pin.sym} 20 1630 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 1600 0 0 {name=l148 lab=vss}
-T {bit 0 mirror, 1 unit fin of the reference} -20 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 1200 0 0 {name=N32 model=nmos_slvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 1620 1170 0 0 {name=l2017 lab=x2}
+C {lab_pin.sym} 1580 1200 0 0 {name=l2018 lab=vc}
+C {lab_pin.sym} 1620 1230 0 0 {name=l2019 lab=xp}
+C {lab_pin.sym} 1620 1200 0 0 {name=l2020 lab=vss}
+T {cascode of x2, slvt 8 fins: the DAC nodes stay near 0.25 V while x2 falls in evaluation} 1580 1260 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 1200 0 0 {name=N33 model=nmos_slvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 2020 1170 0 0 {name=l2021 lab=x1}
+C {lab_pin.sym} 1980 1200 0 0 {name=l2022 lab=vc}
+C {lab_pin.sym} 2020 1230 0 0 {name=l2023 lab=xn}
+C {lab_pin.sym} 2020 1200 0 0 {name=l2024 lab=vss}
+T {cascode of x1, matches N32} 1980 1260 0 0 0.15 0.15 {}
+C {nfet.sym} 2400 1200 0 0 {name=N39 model=nmos_slvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 2420 1170 0 0 {name=l2025 lab=xp}
+C {lab_pin.sym} 2380 1200 0 0 {name=l2026 lab=ibias}
+C {lab_pin.sym} 2420 1230 0 0 {name=l2027 lab=skp}
+C {lab_pin.sym} 2420 1200 0 0 {name=l2028 lab=vss}
+T {keeper on xp, one unit so that N32 conducts at code 0} 2380 1260 0 0 0.15 0.15 {}
+C {nfet.sym} 2800 1200 0 0 {name=N75 model=nmos_slvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 2820 1170 0 0 {name=l2029 lab=xn}
+C {lab_pin.sym} 2780 1200 0 0 {name=l2030 lab=ibias}
+C {lab_pin.sym} 2820 1230 0 0 {name=l2031 lab=skn}
+C {lab_pin.sym} 2820 1200 0 0 {name=l2032 lab=vss}
+T {keeper on xn, matches N39} 2780 1260 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1600 0 0 {name=N40 model=nmos_slvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 20 1570 0 0 {name=l2033 lab=dm0}
+C {lab_pin.sym} -20 1600 0 0 {name=l2034 lab=ibias}
+C {lab_pin.sym} 20 1630 0 0 {name=l2035 lab=ds0}
+C {lab_pin.sym} 20 1600 0 0 {name=l2036 lab=vss}
+T {bit 0 mirror, 4 fins a unit with degeneration for matching, 4 fins} -20 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 400 1600 0 0 {name=N41 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 420 1570 0 0 {name=l149 lab=x2}
-C {lab_pin.sym} 380 1600 0 0 {name=l150 lab=thr[0]}
-C {lab_pin.sym} 420 1630 0 0 {name=l151 lab=np0}
-C {lab_pin.sym} 420 1600 0 0 {name=l152 lab=vss}
-T {bit 0 magnitude switch on x2, static gate, cascode for the mirror} 380 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 1570 0 0 {name=l2037 lab=xp}
+C {lab_pin.sym} 380 1600 0 0 {name=l2038 lab=thr[0]}
+C {lab_pin.sym} 420 1630 0 0 {name=l2039 lab=np0}
+C {lab_pin.sym} 420 1600 0 0 {name=l2040 lab=vss}
+T {bit 0 magnitude switch on xp, static gate} 380 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 800 1600 0 0 {name=N42 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 820 1570 0 0 {name=l153 lab=x1}
-C {lab_pin.sym} 780 1600 0 0 {name=l154 lab=thr[0]}
-C {lab_pin.sym} 820 1630 0 0 {name=l155 lab=nn0}
-C {lab_pin.sym} 820 1600 0 0 {name=l156 lab=vss}
-T {bit 0 magnitude switch on x1, loads x1 exactly as N41 loads x2} 780 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 1570 0 0 {name=l2041 lab=xn}
+C {lab_pin.sym} 780 1600 0 0 {name=l2042 lab=thr[0]}
+C {lab_pin.sym} 820 1630 0 0 {name=l2043 lab=nn0}
+C {lab_pin.sym} 820 1600 0 0 {name=l2044 lab=vss}
+T {bit 0 magnitude switch on xn, matches the xp switch} 780 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 1600 0 0 {name=N43 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 1220 1570 0 0 {name=l157 lab=np0}
-C {lab_pin.sym} 1180 1600 0 0 {name=l158 lab=sgnb}
-C {lab_pin.sym} 1220 1630 0 0 {name=l159 lab=dm0}
-C {lab_pin.sym} 1220 1600 0 0 {name=l160 lab=vss}
-T {bit 0 sign switch, positive threshold pulls x2} 1180 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1570 0 0 {name=l2045 lab=np0}
+C {lab_pin.sym} 1180 1600 0 0 {name=l2046 lab=sgnb}
+C {lab_pin.sym} 1220 1630 0 0 {name=l2047 lab=dm0}
+C {lab_pin.sym} 1220 1600 0 0 {name=l2048 lab=vss}
+T {bit 0 sign switch, sized as the magnitude switch} 1180 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 1600 1600 0 0 {name=N44 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 1620 1570 0 0 {name=l161 lab=nn0}
-C {lab_pin.sym} 1580 1600 0 0 {name=l162 lab=thr[7]}
-C {lab_pin.sym} 1620 1630 0 0 {name=l163 lab=dm0}
-C {lab_pin.sym} 1620 1600 0 0 {name=l164 lab=vss}
-T {bit 0 sign switch, negative threshold pulls x1} 1580 1660 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 1600 0 0 {name=N45 model=nmos_slvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 2020 1570 0 0 {name=l165 lab=dm1}
-C {lab_pin.sym} 1980 1600 0 0 {name=l166 lab=ibias}
-C {lab_pin.sym} 2020 1630 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 2020 1600 0 0 {name=l168 lab=vss}
-T {bit 1 mirror, 2 unit fins of the reference} 1980 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 1570 0 0 {name=l2049 lab=nn0}
+C {lab_pin.sym} 1580 1600 0 0 {name=l2050 lab=thr[7]}
+C {lab_pin.sym} 1620 1630 0 0 {name=l2051 lab=dm0}
+C {lab_pin.sym} 1620 1600 0 0 {name=l2052 lab=vss}
+T {bit 0 sign switch, sized as the magnitude switch} 1580 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 1600 0 0 {name=N45 model=nmos_slvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 2020 1570 0 0 {name=l2053 lab=dm1}
+C {lab_pin.sym} 1980 1600 0 0 {name=l2054 lab=ibias}
+C {lab_pin.sym} 2020 1630 0 0 {name=l2055 lab=ds1}
+C {lab_pin.sym} 2020 1600 0 0 {name=l2056 lab=vss}
+T {bit 1 mirror, 4 fins a unit with degeneration for matching, 8 fins} 1980 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 2400 1600 0 0 {name=N46 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 2420 1570 0 0 {name=l169 lab=x2}
-C {lab_pin.sym} 2380 1600 0 0 {name=l170 lab=thr[1]}
-C {lab_pin.sym} 2420 1630 0 0 {name=l171 lab=np1}
-C {lab_pin.sym} 2420 1600 0 0 {name=l172 lab=vss}
-T {bit 1 magnitude switch on x2, static gate, cascode for the mirror} 2380 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2420 1570 0 0 {name=l2057 lab=xp}
+C {lab_pin.sym} 2380 1600 0 0 {name=l2058 lab=thr[1]}
+C {lab_pin.sym} 2420 1630 0 0 {name=l2059 lab=np1}
+C {lab_pin.sym} 2420 1600 0 0 {name=l2060 lab=vss}
+T {bit 1 magnitude switch on xp, static gate} 2380 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 2800 1600 0 0 {name=N47 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 2820 1570 0 0 {name=l173 lab=x1}
-C {lab_pin.sym} 2780 1600 0 0 {name=l174 lab=thr[1]}
-C {lab_pin.sym} 2820 1630 0 0 {name=l175 lab=nn1}
-C {lab_pin.sym} 2820 1600 0 0 {name=l176 lab=vss}
-T {bit 1 magnitude switch on x1, loads x1 exactly as N46 loads x2} 2780 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2820 1570 0 0 {name=l2061 lab=xn}
+C {lab_pin.sym} 2780 1600 0 0 {name=l2062 lab=thr[1]}
+C {lab_pin.sym} 2820 1630 0 0 {name=l2063 lab=nn1}
+C {lab_pin.sym} 2820 1600 0 0 {name=l2064 lab=vss}
+T {bit 1 magnitude switch on xn, matches the xp switch} 2780 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 3200 1600 0 0 {name=N48 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 3220 1570 0 0 {name=l177 lab=np1}
-C {lab_pin.sym} 3180 1600 0 0 {name=l178 lab=sgnb}
-C {lab_pin.sym} 3220 1630 0 0 {name=l179 lab=dm1}
-C {lab_pin.sym} 3220 1600 0 0 {name=l180 lab=vss}
-T {bit 1 sign switch, positive threshold pulls x2} 3180 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 1570 0 0 {name=l2065 lab=np1}
+C {lab_pin.sym} 3180 1600 0 0 {name=l2066 lab=sgnb}
+C {lab_pin.sym} 3220 1630 0 0 {name=l2067 lab=dm1}
+C {lab_pin.sym} 3220 1600 0 0 {name=l2068 lab=vss}
+T {bit 1 sign switch, sized as the magnitude switch} 3180 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 3600 1600 0 0 {name=N49 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 3620 1570 0 0 {name=l181 lab=nn1}
-C {lab_pin.sym} 3580 1600 0 0 {name=l182 lab=thr[7]}
-C {lab_pin.sym} 3620 1630 0 0 {name=l183 lab=dm1}
-C {lab_pin.sym} 3620 1600 0 0 {name=l184 lab=vss}
-T {bit 1 sign switch, negative threshold pulls x1} 3580 1660 0 0 0.15 0.15 {}
-C {nfet.sym} 4000 1600 0 0 {name=N50 model=nmos_slvt l=20n nfin=4 nf=1}
-C {lab_pin.sym} 4020 1570 0 0 {name=l185 lab=dm2}
-C {lab_pin.sym} 3980 1600 0 0 {name=l186 lab=ibias}
-C {lab_pin.sym} 4020 1630 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 4020 1600 0 0 {name=l188 lab=vss}
-T {bit 2 mirror, 4 unit fins of the reference} 3980 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 1570 0 0 {name=l2069 lab=nn1}
+C {lab_pin.sym} 3580 1600 0 0 {name=l2070 lab=thr[7]}
+C {lab_pin.sym} 3620 1630 0 0 {name=l2071 lab=dm1}
+C {lab_pin.sym} 3620 1600 0 0 {name=l2072 lab=vss}
+T {bit 1 sign switch, sized as the magnitude switch} 3580 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 4000 1600 0 0 {name=N50 model=nmos_slvt l=20n nfin=16 nf=1}
+C {lab_pin.sym} 4020 1570 0 0 {name=l2073 lab=dm2}
+C {lab_pin.sym} 3980 1600 0 0 {name=l2074 lab=ibias}
+C {lab_pin.sym} 4020 1630 0 0 {name=l2075 lab=ds2}
+C {lab_pin.sym} 4020 1600 0 0 {name=l2076 lab=vss}
+T {bit 2 mirror, 4 fins a unit with degeneration for matching, 16 fins} 3980 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 4400 1600 0 0 {name=N51 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 4420 1570 0 0 {name=l189 lab=x2}
-C {lab_pin.sym} 4380 1600 0 0 {name=l190 lab=thr[2]}
-C {lab_pin.sym} 4420 1630 0 0 {name=l191 lab=np2}
-C {lab_pin.sym} 4420 1600 0 0 {name=l192 lab=vss}
-T {bit 2 magnitude switch on x2, static gate, cascode for the mirror} 4380 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4420 1570 0 0 {name=l2077 lab=xp}
+C {lab_pin.sym} 4380 1600 0 0 {name=l2078 lab=thr[2]}
+C {lab_pin.sym} 4420 1630 0 0 {name=l2079 lab=np2}
+C {lab_pin.sym} 4420 1600 0 0 {name=l2080 lab=vss}
+T {bit 2 magnitude switch on xp, static gate} 4380 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 4800 1600 0 0 {name=N52 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 4820 1570 0 0 {name=l193 lab=x1}
-C {lab_pin.sym} 4780 1600 0 0 {name=l194 lab=thr[2]}
-C {lab_pin.sym} 4820 1630 0 0 {name=l195 lab=nn2}
-C {lab_pin.sym} 4820 1600 0 0 {name=l196 lab=vss}
-T {bit 2 magnitude switch on x1, loads x1 exactly as N51 loads x2} 4780 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4820 1570 0 0 {name=l2081 lab=xn}
+C {lab_pin.sym} 4780 1600 0 0 {name=l2082 lab=thr[2]}
+C {lab_pin.sym} 4820 1630 0 0 {name=l2083 lab=nn2}
+C {lab_pin.sym} 4820 1600 0 0 {name=l2084 lab=vss}
+T {bit 2 magnitude switch on xn, matches the xp switch} 4780 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 5200 1600 0 0 {name=N53 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 5220 1570 0 0 {name=l197 lab=np2}
-C {lab_pin.sym} 5180 1600 0 0 {name=l198 lab=sgnb}
-C {lab_pin.sym} 5220 1630 0 0 {name=l199 lab=dm2}
-C {lab_pin.sym} 5220 1600 0 0 {name=l200 lab=vss}
-T {bit 2 sign switch, positive threshold pulls x2} 5180 1660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5220 1570 0 0 {name=l2085 lab=np2}
+C {lab_pin.sym} 5180 1600 0 0 {name=l2086 lab=sgnb}
+C {lab_pin.sym} 5220 1630 0 0 {name=l2087 lab=dm2}
+C {lab_pin.sym} 5220 1600 0 0 {name=l2088 lab=vss}
+T {bit 2 sign switch, sized as the magnitude switch} 5180 1660 0 0 0.15 0.15 {}
 C {nfet.sym} 5600 1600 0 0 {name=N54 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 5620 1570 0 0 {name=l201 lab=nn2}
-C {lab_pin.sym} 5580 1600 0 0 {name=l202 lab=thr[7]}
-C {lab_pin.sym} 5620 1630 0 0 {name=l203 lab=dm2}
-C {lab_pin.sym} 5620 1600 0 0 {name=l204 lab=vss}
-T {bit 2 sign switch, negative threshold pulls x1} 5580 1660 0 0 0.15 0.15 {}
-C {nfet.sym} 0 2000 0 0 {name=N55 model=nmos_slvt l=20n nfin=8 nf=1}
-C {lab_pin.sym} 20 1970 0 0 {name=l205 lab=dm3}
-C {lab_pin.sym} -20 2000 0 0 {name=l206 lab=ibias}
-C {lab_pin.sym} 20 2030 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 20 2000 0 0 {name=l208 lab=vss}
-T {bit 3 mirror, 8 unit fins of the reference} -20 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 400 2000 0 0 {name=N56 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 420 1970 0 0 {name=l209 lab=x2}
-C {lab_pin.sym} 380 2000 0 0 {name=l210 lab=thr[3]}
-C {lab_pin.sym} 420 2030 0 0 {name=l211 lab=np3}
-C {lab_pin.sym} 420 2000 0 0 {name=l212 lab=vss}
-T {bit 3 magnitude switch on x2, static gate, cascode for the mirror} 380 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 800 2000 0 0 {name=N57 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 820 1970 0 0 {name=l213 lab=x1}
-C {lab_pin.sym} 780 2000 0 0 {name=l214 lab=thr[3]}
-C {lab_pin.sym} 820 2030 0 0 {name=l215 lab=nn3}
-C {lab_pin.sym} 820 2000 0 0 {name=l216 lab=vss}
-T {bit 3 magnitude switch on x1, loads x1 exactly as N56 loads x2} 780 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 2000 0 0 {name=N58 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 1220 1970 0 0 {name=l217 lab=np3}
-C {lab_pin.sym} 1180 2000 0 0 {name=l218 lab=sgnb}
-C {lab_pin.sym} 1220 2030 0 0 {name=l219 lab=dm3}
-C {lab_pin.sym} 1220 2000 0 0 {name=l220 lab=vss}
-T {bit 3 sign switch, positive threshold pulls x2} 1180 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 2000 0 0 {name=N59 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 1620 1970 0 0 {name=l221 lab=nn3}
-C {lab_pin.sym} 1580 2000 0 0 {name=l222 lab=thr[7]}
-C {lab_pin.sym} 1620 2030 0 0 {name=l223 lab=dm3}
-C {lab_pin.sym} 1620 2000 0 0 {name=l224 lab=vss}
-T {bit 3 sign switch, negative threshold pulls x1} 1580 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 2000 0 0 {name=N60 model=nmos_slvt l=20n nfin=16 nf=1}
-C {lab_pin.sym} 2020 1970 0 0 {name=l225 lab=dm4}
-C {lab_pin.sym} 1980 2000 0 0 {name=l226 lab=ibias}
-C {lab_pin.sym} 2020 2030 0 0 {name=l227 lab=vss}
-C {lab_pin.sym} 2020 2000 0 0 {name=l228 lab=vss}
-T {bit 4 mirror, 16 unit fins of the reference} 1980 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 2000 0 0 {name=N61 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 2420 1970 0 0 {name=l229 lab=x2}
-C {lab_pin.sym} 2380 2000 0 0 {name=l230 lab=thr[4]}
-C {lab_pin.sym} 2420 2030 0 0 {name=l231 lab=np4}
-C {lab_pin.sym} 2420 2000 0 0 {name=l232 lab=vss}
-T {bit 4 magnitude switch on x2, static gate, cascode for the mirror} 2380 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 2000 0 0 {name=N62 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 2820 1970 0 0 {name=l233 lab=x1}
-C {lab_pin.sym} 2780 2000 0 0 {name=l234 lab=thr[4]}
-C {lab_pin.sym} 2820 2030 0 0 {name=l235 lab=nn4}
-C {lab_pin.sym} 2820 2000 0 0 {name=l236 lab=vss}
-T {bit 4 magnitude switch on x1, loads x1 exactly as N61 loads x2} 2780 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 3200 2000 0 0 {name=N63 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 3220 1970 0 0 {name=l237 lab=np4}
-C {lab_pin.sym} 3180 2000 0 0 {name=l238 lab=sgnb}
-C {lab_pin.sym} 3220 2030 0 0 {name=l239 lab=dm4}
-C {lab_pin.sym} 3220 2000 0 0 {name=l240 lab=vss}
-T {bit 4 sign switch, positive threshold pulls x2} 3180 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 3600 2000 0 0 {name=N64 model=nmos_lvt l=20n nfin=1 nf=1}
-C {lab_pin.sym} 3620 1970 0 0 {name=l241 lab=nn4}
-C {lab_pin.sym} 3580 2000 0 0 {name=l242 lab=thr[7]}
-C {lab_pin.sym} 3620 2030 0 0 {name=l243 lab=dm4}
-C {lab_pin.sym} 3620 2000 0 0 {name=l244 lab=vss}
-T {bit 4 sign switch, negative threshold pulls x1} 3580 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 4000 2000 0 0 {name=N65 model=nmos_slvt l=20n nfin=32 nf=1}
-C {lab_pin.sym} 4020 1970 0 0 {name=l245 lab=dm5}
-C {lab_pin.sym} 3980 2000 0 0 {name=l246 lab=ibias}
-C {lab_pin.sym} 4020 2030 0 0 {name=l247 lab=vss}
-C {lab_pin.sym} 4020 2000 0 0 {name=l248 lab=vss}
-T {bit 5 mirror, 32 unit fins of the reference} 3980 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 4400 2000 0 0 {name=N66 model=nmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 4420 1970 0 0 {name=l249 lab=x2}
-C {lab_pin.sym} 4380 2000 0 0 {name=l250 lab=thr[5]}
-C {lab_pin.sym} 4420 2030 0 0 {name=l251 lab=np5}
-C {lab_pin.sym} 4420 2000 0 0 {name=l252 lab=vss}
-T {bit 5 magnitude switch on x2, static gate, cascode for the mirror} 4380 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 4800 2000 0 0 {name=N67 model=nmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 4820 1970 0 0 {name=l253 lab=x1}
-C {lab_pin.sym} 4780 2000 0 0 {name=l254 lab=thr[5]}
-C {lab_pin.sym} 4820 2030 0 0 {name=l255 lab=nn5}
-C {lab_pin.sym} 4820 2000 0 0 {name=l256 lab=vss}
-T {bit 5 magnitude switch on x1, loads x1 exactly as N66 loads x2} 4780 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 5200 2000 0 0 {name=N68 model=nmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 5220 1970 0 0 {name=l257 lab=np5}
-C {lab_pin.sym} 5180 2000 0 0 {name=l258 lab=sgnb}
-C {lab_pin.sym} 5220 2030 0 0 {name=l259 lab=dm5}
-C {lab_pin.sym} 5220 2000 0 0 {name=l260 lab=vss}
-T {bit 5 sign switch, positive threshold pulls x2} 5180 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 5600 2000 0 0 {name=N69 model=nmos_lvt l=20n nfin=2 nf=1}
-C {lab_pin.sym} 5620 1970 0 0 {name=l261 lab=nn5}
-C {lab_pin.sym} 5580 2000 0 0 {name=l262 lab=thr[7]}
-C {lab_pin.sym} 5620 2030 0 0 {name=l263 lab=dm5}
-C {lab_pin.sym} 5620 2000 0 0 {name=l264 lab=vss}
-T {bit 5 sign switch, negative threshold pulls x1} 5580 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 6000 2000 0 0 {name=N70 model=nmos_slvt l=20n nfin=64 nf=1}
-C {lab_pin.sym} 6020 1970 0 0 {name=l265 lab=dm6}
-C {lab_pin.sym} 5980 2000 0 0 {name=l266 lab=ibias}
-C {lab_pin.sym} 6020 2030 0 0 {name=l267 lab=vss}
-C {lab_pin.sym} 6020 2000 0 0 {name=l268 lab=vss}
-T {bit 6 mirror, 64 unit fins of the reference} 5980 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 6400 2000 0 0 {name=N71 model=nmos_lvt l=20n nfin=4 nf=1}
-C {lab_pin.sym} 6420 1970 0 0 {name=l269 lab=x2}
-C {lab_pin.sym} 6380 2000 0 0 {name=l270 lab=thr[6]}
-C {lab_pin.sym} 6420 2030 0 0 {name=l271 lab=np6}
-C {lab_pin.sym} 6420 2000 0 0 {name=l272 lab=vss}
-T {bit 6 magnitude switch on x2, static gate, cascode for the mirror} 6380 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 6800 2000 0 0 {name=N72 model=nmos_lvt l=20n nfin=4 nf=1}
-C {lab_pin.sym} 6820 1970 0 0 {name=l273 lab=x1}
-C {lab_pin.sym} 6780 2000 0 0 {name=l274 lab=thr[6]}
-C {lab_pin.sym} 6820 2030 0 0 {name=l275 lab=nn6}
-C {lab_pin.sym} 6820 2000 0 0 {name=l276 lab=vss}
-T {bit 6 magnitude switch on x1, loads x1 exactly as N71 loads x2} 6780 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 7200 2000 0 0 {name=N73 model=nmos_lvt l=20n nfin=4 nf=1}
-C {lab_pin.sym} 7220 1970 0 0 {name=l277 lab=np6}
-C {lab_pin.sym} 7180 2000 0 0 {name=l278 lab=sgnb}
-C {lab_pin.sym} 7220 2030 0 0 {name=l279 lab=dm6}
-C {lab_pin.sym} 7220 2000 0 0 {name=l280 lab=vss}
-T {bit 6 sign switch, positive threshold pulls x2} 7180 2060 0 0 0.15 0.15 {}
-C {nfet.sym} 7600 2000 0 0 {name=N74 model=nmos_lvt l=20n nfin=4 nf=1}
-C {lab_pin.sym} 7620 1970 0 0 {name=l281 lab=nn6}
-C {lab_pin.sym} 7580 2000 0 0 {name=l282 lab=thr[7]}
-C {lab_pin.sym} 7620 2030 0 0 {name=l283 lab=dm6}
-C {lab_pin.sym} 7620 2000 0 0 {name=l284 lab=vss}
-T {bit 6 sign switch, negative threshold pulls x1} 7580 2060 0 0 0.15 0.15 {}
-C {cap.sym} 0 2800 0 0 {name=C1 value=50f}
-C {lab_pin.sym} 0 2770 0 0 {name=lc1 lab=ibias}
-C {lab_pin.sym} 0 2830 0 0 {name=lc2 lab=vss}
-T {holds the DAC reference against the mirror drains' swing in evaluation} -20 2860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5620 1570 0 0 {name=l2089 lab=nn2}
+C {lab_pin.sym} 5580 1600 0 0 {name=l2090 lab=thr[7]}
+C {lab_pin.sym} 5620 1630 0 0 {name=l2091 lab=dm2}
+C {lab_pin.sym} 5620 1600 0 0 {name=l2092 lab=vss}
+T {bit 2 sign switch, sized as the magnitude switch} 5580 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 6000 1600 0 0 {name=N55 model=nmos_slvt l=20n nfin=32 nf=1}
+C {lab_pin.sym} 6020 1570 0 0 {name=l2093 lab=dm3}
+C {lab_pin.sym} 5980 1600 0 0 {name=l2094 lab=ibias}
+C {lab_pin.sym} 6020 1630 0 0 {name=l2095 lab=ds3}
+C {lab_pin.sym} 6020 1600 0 0 {name=l2096 lab=vss}
+T {bit 3 mirror, 4 fins a unit with degeneration for matching, 32 fins} 5980 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 6400 1600 0 0 {name=N56 model=nmos_lvt l=20n nfin=2 nf=1}
+C {lab_pin.sym} 6420 1570 0 0 {name=l2097 lab=xp}
+C {lab_pin.sym} 6380 1600 0 0 {name=l2098 lab=thr[3]}
+C {lab_pin.sym} 6420 1630 0 0 {name=l2099 lab=np3}
+C {lab_pin.sym} 6420 1600 0 0 {name=l2100 lab=vss}
+T {bit 3 magnitude switch on xp, fins follow the bit current} 6380 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 6800 1600 0 0 {name=N57 model=nmos_lvt l=20n nfin=2 nf=1}
+C {lab_pin.sym} 6820 1570 0 0 {name=l2101 lab=xn}
+C {lab_pin.sym} 6780 1600 0 0 {name=l2102 lab=thr[3]}
+C {lab_pin.sym} 6820 1630 0 0 {name=l2103 lab=nn3}
+C {lab_pin.sym} 6820 1600 0 0 {name=l2104 lab=vss}
+T {bit 3 magnitude switch on xn, matches the xp switch} 6780 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 7200 1600 0 0 {name=N58 model=nmos_lvt l=20n nfin=2 nf=1}
+C {lab_pin.sym} 7220 1570 0 0 {name=l2105 lab=np3}
+C {lab_pin.sym} 7180 1600 0 0 {name=l2106 lab=sgnb}
+C {lab_pin.sym} 7220 1630 0 0 {name=l2107 lab=dm3}
+C {lab_pin.sym} 7220 1600 0 0 {name=l2108 lab=vss}
+T {bit 3 sign switch, sized as the magnitude switch} 7180 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 7600 1600 0 0 {name=N59 model=nmos_lvt l=20n nfin=2 nf=1}
+C {lab_pin.sym} 7620 1570 0 0 {name=l2109 lab=nn3}
+C {lab_pin.sym} 7580 1600 0 0 {name=l2110 lab=thr[7]}
+C {lab_pin.sym} 7620 1630 0 0 {name=l2111 lab=dm3}
+C {lab_pin.sym} 7620 1600 0 0 {name=l2112 lab=vss}
+T {bit 3 sign switch, sized as the magnitude switch} 7580 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 8000 1600 0 0 {name=N60 model=nmos_slvt l=20n nfin=64 nf=1}
+C {lab_pin.sym} 8020 1570 0 0 {name=l2113 lab=dm4}
+C {lab_pin.sym} 7980 1600 0 0 {name=l2114 lab=ibias}
+C {lab_pin.sym} 8020 1630 0 0 {name=l2115 lab=ds4}
+C {lab_pin.sym} 8020 1600 0 0 {name=l2116 lab=vss}
+T {bit 4 mirror, 4 fins a unit with degeneration for matching, 64 fins} 7980 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 8400 1600 0 0 {name=N61 model=nmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 8420 1570 0 0 {name=l2117 lab=xp}
+C {lab_pin.sym} 8380 1600 0 0 {name=l2118 lab=thr[4]}
+C {lab_pin.sym} 8420 1630 0 0 {name=l2119 lab=np4}
+C {lab_pin.sym} 8420 1600 0 0 {name=l2120 lab=vss}
+T {bit 4 magnitude switch on xp, fins follow the bit current} 8380 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 8800 1600 0 0 {name=N62 model=nmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 8820 1570 0 0 {name=l2121 lab=xn}
+C {lab_pin.sym} 8780 1600 0 0 {name=l2122 lab=thr[4]}
+C {lab_pin.sym} 8820 1630 0 0 {name=l2123 lab=nn4}
+C {lab_pin.sym} 8820 1600 0 0 {name=l2124 lab=vss}
+T {bit 4 magnitude switch on xn, matches the xp switch} 8780 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 9200 1600 0 0 {name=N63 model=nmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 9220 1570 0 0 {name=l2125 lab=np4}
+C {lab_pin.sym} 9180 1600 0 0 {name=l2126 lab=sgnb}
+C {lab_pin.sym} 9220 1630 0 0 {name=l2127 lab=dm4}
+C {lab_pin.sym} 9220 1600 0 0 {name=l2128 lab=vss}
+T {bit 4 sign switch, sized as the magnitude switch} 9180 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 9600 1600 0 0 {name=N64 model=nmos_lvt l=20n nfin=4 nf=1}
+C {lab_pin.sym} 9620 1570 0 0 {name=l2129 lab=nn4}
+C {lab_pin.sym} 9580 1600 0 0 {name=l2130 lab=thr[7]}
+C {lab_pin.sym} 9620 1630 0 0 {name=l2131 lab=dm4}
+C {lab_pin.sym} 9620 1600 0 0 {name=l2132 lab=vss}
+T {bit 4 sign switch, sized as the magnitude switch} 9580 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 10000 1600 0 0 {name=N65 model=nmos_slvt l=20n nfin=128 nf=1}
+C {lab_pin.sym} 10020 1570 0 0 {name=l2133 lab=dm5}
+C {lab_pin.sym} 9980 1600 0 0 {name=l2134 lab=ibias}
+C {lab_pin.sym} 10020 1630 0 0 {name=l2135 lab=ds5}
+C {lab_pin.sym} 10020 1600 0 0 {name=l2136 lab=vss}
+T {bit 5 mirror, 4 fins a unit with degeneration for matching, 128 fins} 9980 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 10400 1600 0 0 {name=N66 model=nmos_lvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 10420 1570 0 0 {name=l2137 lab=xp}
+C {lab_pin.sym} 10380 1600 0 0 {name=l2138 lab=thr[5]}
+C {lab_pin.sym} 10420 1630 0 0 {name=l2139 lab=np5}
+C {lab_pin.sym} 10420 1600 0 0 {name=l2140 lab=vss}
+T {bit 5 magnitude switch on xp, fins follow the bit current} 10380 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 10800 1600 0 0 {name=N67 model=nmos_lvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 10820 1570 0 0 {name=l2141 lab=xn}
+C {lab_pin.sym} 10780 1600 0 0 {name=l2142 lab=thr[5]}
+C {lab_pin.sym} 10820 1630 0 0 {name=l2143 lab=nn5}
+C {lab_pin.sym} 10820 1600 0 0 {name=l2144 lab=vss}
+T {bit 5 magnitude switch on xn, matches the xp switch} 10780 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 11200 1600 0 0 {name=N68 model=nmos_lvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 11220 1570 0 0 {name=l2145 lab=np5}
+C {lab_pin.sym} 11180 1600 0 0 {name=l2146 lab=sgnb}
+C {lab_pin.sym} 11220 1630 0 0 {name=l2147 lab=dm5}
+C {lab_pin.sym} 11220 1600 0 0 {name=l2148 lab=vss}
+T {bit 5 sign switch, sized as the magnitude switch} 11180 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 11600 1600 0 0 {name=N69 model=nmos_lvt l=20n nfin=8 nf=1}
+C {lab_pin.sym} 11620 1570 0 0 {name=l2149 lab=nn5}
+C {lab_pin.sym} 11580 1600 0 0 {name=l2150 lab=thr[7]}
+C {lab_pin.sym} 11620 1630 0 0 {name=l2151 lab=dm5}
+C {lab_pin.sym} 11620 1600 0 0 {name=l2152 lab=vss}
+T {bit 5 sign switch, sized as the magnitude switch} 11580 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 12000 1600 0 0 {name=N70 model=nmos_slvt l=20n nfin=256 nf=1}
+C {lab_pin.sym} 12020 1570 0 0 {name=l2153 lab=dm6}
+C {lab_pin.sym} 11980 1600 0 0 {name=l2154 lab=ibias}
+C {lab_pin.sym} 12020 1630 0 0 {name=l2155 lab=ds6}
+C {lab_pin.sym} 12020 1600 0 0 {name=l2156 lab=vss}
+T {bit 6 mirror, 4 fins a unit with degeneration for matching, 256 fins} 11980 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 12400 1600 0 0 {name=N71 model=nmos_lvt l=20n nfin=16 nf=1}
+C {lab_pin.sym} 12420 1570 0 0 {name=l2157 lab=xp}
+C {lab_pin.sym} 12380 1600 0 0 {name=l2158 lab=thr[6]}
+C {lab_pin.sym} 12420 1630 0 0 {name=l2159 lab=np6}
+C {lab_pin.sym} 12420 1600 0 0 {name=l2160 lab=vss}
+T {bit 6 magnitude switch on xp, fins follow the bit current} 12380 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 12800 1600 0 0 {name=N72 model=nmos_lvt l=20n nfin=16 nf=1}
+C {lab_pin.sym} 12820 1570 0 0 {name=l2161 lab=xn}
+C {lab_pin.sym} 12780 1600 0 0 {name=l2162 lab=thr[6]}
+C {lab_pin.sym} 12820 1630 0 0 {name=l2163 lab=nn6}
+C {lab_pin.sym} 12820 1600 0 0 {name=l2164 lab=vss}
+T {bit 6 magnitude switch on xn, matches the xp switch} 12780 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 13200 1600 0 0 {name=N73 model=nmos_lvt l=20n nfin=16 nf=1}
+C {lab_pin.sym} 13220 1570 0 0 {name=l2165 lab=np6}
+C {lab_pin.sym} 13180 1600 0 0 {name=l2166 lab=sgnb}
+C {lab_pin.sym} 13220 1630 0 0 {name=l2167 lab=dm6}
+C {lab_pin.sym} 13220 1600 0 0 {name=l2168 lab=vss}
+T {bit 6 sign switch, sized as the magnitude switch} 13180 1660 0 0 0.15 0.15 {}
+C {nfet.sym} 13600 1600 0 0 {name=N74 model=nmos_lvt l=20n nfin=16 nf=1}
+C {lab_pin.sym} 13620 1570 0 0 {name=l2169 lab=nn6}
+C {lab_pin.sym} 13580 1600 0 0 {name=l2170 lab=thr[7]}
+C {lab_pin.sym} 13620 1630 0 0 {name=l2171 lab=dm6}
+C {lab_pin.sym} 13620 1600 0 0 {name=l2172 lab=vss}
+T {bit 6 sign switch, sized as the magnitude switch} 13580 1660 0 0 0.15 0.15 {}
+C {cap.sym} 0 2800 0 0 {name=C1 value=2p}
+C {lab_pin.sym} 0 2770 0 0 {name=l2173 lab=ibias}
+C {lab_pin.sym} 0 2830 0 0 {name=l2174 lab=vss}
+T {2 pF holds the DAC reference against the mirror gates' kick in each evaluation, 200 fF left 1.1 mV of memory at full scale} -20 2860 0 0 0.15 0.15 {}
+C {res.sym} 400 2800 0 0 {name=R1 value=9.6k}
+C {lab_pin.sym} 400 2770 0 0 {name=l2175 lab=sr}
+C {lab_pin.sym} 400 2830 0 0 {name=l2176 lab=vss}
+T {reference degeneration, 9.6k x 100 fins equals 240k x 4 fins} 380 2860 0 0 0.15 0.15 {}
+C {res.sym} 800 2800 0 0 {name=R2 value=240k}
+C {lab_pin.sym} 800 2770 0 0 {name=l2177 lab=ds0}
+C {lab_pin.sym} 800 2830 0 0 {name=l2178 lab=dg}
+T {bit 0 degeneration, 0.1 V at the bit current cuts the mirror's mismatch about fourfold} 780 2860 0 0 0.15 0.15 {}
+C {res.sym} 1200 2800 0 0 {name=R3 value=120k}
+C {lab_pin.sym} 1200 2770 0 0 {name=l2179 lab=ds1}
+C {lab_pin.sym} 1200 2830 0 0 {name=l2180 lab=dg}
+T {bit 1 degeneration, 240k / 2} 1180 2860 0 0 0.15 0.15 {}
+C {res.sym} 1600 2800 0 0 {name=R4 value=60k}
+C {lab_pin.sym} 1600 2770 0 0 {name=l2181 lab=ds2}
+C {lab_pin.sym} 1600 2830 0 0 {name=l2182 lab=dg}
+T {bit 2 degeneration, 240k / 4} 1580 2860 0 0 0.15 0.15 {}
+C {res.sym} 2000 2800 0 0 {name=R5 value=30k}
+C {lab_pin.sym} 2000 2770 0 0 {name=l2183 lab=ds3}
+C {lab_pin.sym} 2000 2830 0 0 {name=l2184 lab=dg}
+T {bit 3 degeneration, 240k / 8} 1980 2860 0 0 0.15 0.15 {}
+C {res.sym} 2400 2800 0 0 {name=R6 value=15k}
+C {lab_pin.sym} 2400 2770 0 0 {name=l2185 lab=ds4}
+C {lab_pin.sym} 2400 2830 0 0 {name=l2186 lab=dg}
+T {bit 4 degeneration, 240k / 16} 2380 2860 0 0 0.15 0.15 {}
+C {res.sym} 2800 2800 0 0 {name=R7 value=7.5k}
+C {lab_pin.sym} 2800 2770 0 0 {name=l2187 lab=ds5}
+C {lab_pin.sym} 2800 2830 0 0 {name=l2188 lab=dg}
+T {bit 5 degeneration, 240k / 32} 2780 2860 0 0 0.15 0.15 {}
+C {res.sym} 3200 2800 0 0 {name=R8 value=3.75k}
+C {lab_pin.sym} 3200 2770 0 0 {name=l2189 lab=ds6}
+C {lab_pin.sym} 3200 2830 0 0 {name=l2190 lab=dg}
+T {bit 6 degeneration, 240k / 64} 3180 2860 0 0 0.15 0.15 {}
+C {res.sym} 3600 2800 0 0 {name=R9 value=240k}
+C {lab_pin.sym} 3600 2770 0 0 {name=l2191 lab=skp}
+C {lab_pin.sym} 3600 2830 0 0 {name=l2192 lab=vss}
+T {keeper degeneration, as bit 0} 3580 2860 0 0 0.15 0.15 {}
+C {res.sym} 4000 2800 0 0 {name=R10 value=240k}
+C {lab_pin.sym} 4000 2770 0 0 {name=l2193 lab=skn}
+C {lab_pin.sym} 4000 2830 0 0 {name=l2194 lab=vss}
+T {keeper degeneration, as bit 0} 3980 2860 0 0 0.15 0.15 {}
+C {nfet.sym} 5600 2800 0 0 {name=N76 model=nmos_rvt l=20n nfin=10 nf=1}
+C {lab_pin.sym} 5620 2770 0 0 {name=l2195 lab=dg}
+C {lab_pin.sym} 5580 2800 0 0 {name=l2203 lab=vc}
+C {lab_pin.sym} 5620 2830 0 0 {name=l2196 lab=vss}
+C {lab_pin.sym} 5620 2800 0 0 {name=l2204 lab=vss}
+T {shared source device, rvt in triode at about 1 kohm, more at ss and less at ff, so it compresses the top codes about as far as the StrongARM expands them at each corner} 5580 2860 0 0 0.15 0.15 {}
+C {res.sym} 4400 2800 0 0 {name=R11 value=140k}
+C {lab_pin.sym} 4400 2770 0 0 {name=l2197 lab=vdd}
+C {lab_pin.sym} 4400 2830 0 0 {name=l2198 lab=vc}
+T {cascode gate at 0.72 vdd, 1.4 uA, high enough that the full-scale mirrors keep their drain voltage} 4380 2860 0 0 0.15 0.15 {}
+C {res.sym} 4800 2800 0 0 {name=R12 value=360k}
+C {lab_pin.sym} 4800 2770 0 0 {name=l2199 lab=vc}
+C {lab_pin.sym} 4800 2830 0 0 {name=l2200 lab=vss}
+T {cascode gate at 0.72 vdd, 1.4 uA, high enough that the full-scale mirrors keep their drain voltage} 4780 2860 0 0 0.15 0.15 {}
+C {cap.sym} 5200 2800 0 0 {name=C2 value=100f}
+C {lab_pin.sym} 5200 2770 0 0 {name=l2201 lab=vc}
+C {lab_pin.sym} 5200 2830 0 0 {name=l2202 lab=vss}
+T {cascode gate decoupling} 5180 2860 0 0 0.15 0.15 {}
