@@ -93,18 +93,19 @@ R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV
        overdrive: retiming slack 216, 154, 91 and 159 ps (22 mV) and 206, 142, 71 and 134 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
 R3     The DAC unit current comes from a replica of the slicer input pair in rx_bias, 220 mV across
-       its gates about the CTLE output common mode. Slicer testbench, every eighth code at a 1 ps
-       step: the table reaches -269.5 to +274.6 mV (tt), -296.0 to +300.7 mV (ss) and -266.4 to
-       +272.2 mV (ff), but its largest step is 3.55, 3.80 and 3.32 mV and its nonlinearity 8.7, 8.8
-       and 8.4 steps (``python3 -m benches.slicer --table --corner X``). A common source resistor on
-       the DAC mirrors cut the nonlinearity to 2.3 to 4.5 steps on the nine lane codes but spread
-       full scale by 32 to 38 % over the corners, which lost the range at the fast corner or the step at
-       the slow one, and unary top bits on top of it did not help, so neither was kept (Design
-       failures, sections Cause of the DAC table bend and Threshold DAC attempts 2 and 3). The range
-       holds at every corner, but step and nonlinearity miss after three attempts, so the finding
-       stays open. The lane and the model take the nine codes -127, -96 and so on by 32 to 127 from
-       one transient in 98 to 111 CPU seconds a corner, within 1.6 mV of the full table
-       (``python3 -m benches.slicer --corner X``).
+       its gates about the CTLE output common mode. The DAC sits behind cascodes on the integration
+       nodes, with four-fin degenerated mirror units and an rvt device in triode on their shared
+       source node that compresses the top codes. Slicer testbench, every eighth code at a 1 ps
+       step: the table reaches -278.9 to +284.4 mV (tt), -301.4 to +309.2 mV (ss) and -286.7 to
+       +290.9 mV (ff), but its largest step is 2.72, 3.55 and 2.60 mV and its nonlinearity 2.3, 4.6
+       and 1.3 steps (``python3 -m benches.slicer --table --corner X``). The replica DAC before it
+       gave 3.55, 3.80 and 3.32 mV and 8.7, 8.8 and 8.4 steps. The first eight codes either side of
+       zero are a sixth to a quarter wider than the rest, and the slow corner's top codes widen to
+       3.55 mV (Design failures, sections Cause of the DAC table bend, Threshold DAC attempts 2 and
+       3 and Threshold DAC attempt 4). The range holds at every corner, but step and nonlinearity
+       miss after four attempts, so the finding stays open. The lane and the model take the nine
+       codes -127, -96 and so on by 32 to 127 from one transient in 72 to 81 CPU seconds a corner,
+       within 2.71 mV of the full table (``python3 -m benches.slicer --corner X``).
 R4     Model with the real logic at the typical corner's parameters: with 80 mV rms of noise on codes
        0 and 7 training picks another code and tracks error-free, and with every code closed it ends
        failed with cause 1 (cases codes_0_7_closed and every_code_closed of ``python3 -m model
@@ -171,10 +172,10 @@ R11    Model, ``python3 -m model run --corner X``: with the loop cut from five c
        of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
 R12    The model maps each code through the corner's measured table. The logic case with the first
        cut's table and +-45 mV offsets leaves data thresholds 8 to 10 mV from the centre and fails, as
-       the DAC's nonlinearity (8.4 to 8.8 steps, R3) predicts.
+       the first cut's nonlinearity predicts. The present DAC's nonlinearity is 1.3 to 4.6 steps (R3).
 R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best code while the top
-       code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -296.0 to
-       +300.7 mV at the slow corner (R3).
+       code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -301.4 to
+       +309.2 mV at the slow corner (R3).
 R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Jumping the I code from 32
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.81 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi

@@ -457,6 +457,97 @@ draws current from the integration nodes inherits the StrongARM's expansion. A s
 the integration nodes, its gates driven by a resistor DAC about the input common mode, would cancel
 it, because the slicer then balances where the input equals the reference voltage.
 
+Threshold DAC under mismatch
+----------------------------
+
+With the mismatch bench's Vth shift on every device, the replica DAC trimmed ten seeds at the
+typical corner to a worst of 44.0 mV (``python3 -m benches.slicer_mc --corner tt --seeds 10``).
+Seed 7 stopped at code -15 with 44.0 mV left, seed 4 at code 7 with -17.0 mV and seed 6 at code 1
+with -11.0 mV, so the gaps sit at the carries into bits 4 and 3 and even at bit 0. A DC deck of the
+DAC alone showed why (x1 and x2 held at 0.55 V, 10.7 uA into the reference, the bench's own draws
+for 30 seeds; a diagnostic deck, not kept). Every mirror fin carries about 0.34 uA in weak
+inversion, where a 32 mV shift moves its current by about 95 %, so each bit is off by a unit or
+more. Within +-48 codes the largest step between neighbouring codes reached 15.9 units (median
+5.4), and some codes lay 16.6 units below the one before.
+
+Threshold DAC attempt 4
+-----------------------
+
+The first try kept the plain DAC and changed only its mirrors: four fins a unit, and a source
+resistor on each mirror and on the reference with about 0.18 V across it (540 kohm on bit 0, a
+128-fin reference). In the DC deck the largest step over all codes fell to 2.4 to 3.0 units at the
+three corners, with x1 and x2 at 0.45 or 0.7 V. In the slicer, however, the mismatch-free step fell
+from 2.06 to 1.31 mV and ten seeds still left 30.0 mV at the typical corner
+(``python3 -m benches.slicer_mc --corner tt --seeds 10``), and full scale fell to 179 mV
+(``python3 -m benches.slicer --corner tt``). The larger mirror drains hang on the integration nodes
+through the switches, and their charge flows back as the nodes fall in evaluation (inferred from
+the lost gain, not probed).
+
+The DAC that was kept puts an slvt cascode between each integration node and the DAC, so the
+switches and mirror drains sit on the cascode sources (xp, xn) instead of on x1 and x2. A keeper of
+one unit on each cascode source keeps both cascodes conducting at code 0. Each mirror has four fins
+a unit and its own source resistor (240 kohm on bit 0, scaled by the bit weight, about 0.1 V at the
+unit current), and the switches' fins follow the bit current from bit 3 up. The reference is 100
+fins over 9.6 kohm, so the unit is a 25th of dac_ib. The bit resistors meet at a node that an rvt
+device in triode ties to vss. Its gate sits at the cascode bias, so it is about 1 kohm at tt, more
+at ss and less at ff, and it compresses the top codes about as far as the StrongARM expands them
+at each corner. The slicer has 76 transistors (71 before), 13 resistors and two capacitors. Resistor
+mismatch is not in the mismatch bench, which shifts only the transistors' Vth.
+
+Three parts of it needed a second value. Each row below searched the nine lane codes on the
+schematic (``python3 -m benches.slicer --corner X``, threshold search at a 1.25 ps step). A search
+fails when a decision of 1 lies below a decision of 0 by more than 0.5 mV.
+
+===============================================  ==================================================
+change                                           result
+===============================================  ==================================================
+200 fF on ibias, cascode gate at 0.65 vdd,       code -127 at tt decided 1 at -262.76 mV and 0 at
+1 kohm resistor on the shared source node        -261.67 mV
+1 pF on ibias                                    tt passes, code -127 at ff decided 1 at -246.84 mV
+                                                 and 0 at -246.21 mV
+2 pF and 8 % more unit current (100-fin          ss and ff pass, nonlinearity 3.5 and 2.6 steps,
+reference)                                       range 324 and 268 mV; code -127 at tt decided 1
+                                                 at -280.83 mV and 0 at -279.75 mV
+cascode gate at 0.72 vdd (kept)                  every code passes at tt
+rvt device in place of the 1 kohm (kept)         nonlinearity 3.4, 1.2 and 1.0 steps at ss, tt and
+                                                 ff, range 300, 279 and 284 mV
+===============================================  ==================================================
+
+At code -127 with 2 pF and the 0.65 vdd cascode gate, ibias held within 0.03 mV over the search,
+but bit 6's mirror had only 65 mV from drain to source, where its current still depends on the
+drain voltage. The 0.72 vdd gate gives it 105 mV. Before the last two changes, thirty seeds trimmed
+to 6.5, 4.5 and 4.5 mV at tt, ss and ff.
+
+Three corners on the kept DAC, schematic:
+
+=========================================  ====================  ====================  ====================
+figure                                     tt                    ss                    ff
+=========================================  ====================  ====================  ====================
+worst trimmed offset, 30 seeds             6.5 mV                4.5 mV                3.5 mV
+offset at code 0, sigma over the seeds     40.9 mV               44.7 mV               44.1 mV
+offset at code 0, worst seed               -117.8 mV             -130.2 mV             -130.2 mV
+mismatch bench CPU time                    185 s                 161 s                 203 s
+reach                                      -278.9 to +284.4 mV   -301.4 to +309.2 mV   -286.7 to +290.9 mV
+largest step over eight codes              2.72 mV               3.55 mV               2.60 mV
+integral nonlinearity                      2.3 steps             4.6 steps             1.3 steps
+clock to output at 22 and 1 mV             49.4, 58.6 ps         64.7, 77.4 ps         38.9, 45.7 ps
+power at 4 GHz with the DAC                32.7 uW               25.5 uW               44.0 uW
+=========================================  ====================  ====================  ====================
+
+The rows down to the CPU time come from ``python3 -m benches.slicer_mc --corner X``, the others from
+``python3 -m benches.slicer --table --corner X``. Against the replica DAC the worst trimmed offset
+fell from 44.0, 44.0 and 52.0 mV, the largest step from 3.55, 3.80 and 3.32 mV and the
+nonlinearity from 8.7, 8.8 and 8.4 steps. Clock to output grew by 2 to 4 ps and power by 3.7 to
+5.9 uW. Step and nonlinearity still miss at every corner. Two shapes remain in the table. The first
+eight codes either side of zero take 2.6 to 2.9 mV a code against about 2.2 mV beyond. Keepers of
+eight units (32 fins over 30 kohm) made the first codes as wide as the rest at tt, so the excess
+follows the active cascode source, which moves most as its current rises from the keeper's one
+unit. The larger keepers lower both cascode sources, however. With a 106-fin reference to hold the
+range, code 120 at ss decided 1 at 279.87 mV and 0 at 280.96 mV. With the 100-fin reference and the
+cascode gate at 0.76 vdd, ss passed, but its top seven codes took 4.2 mV a code. The second
+shape is that knee at the top of the slow corner (3.55 mV a code from 120 to 127 on the kept DAC),
+where the StrongARM's expansion outruns the compression. Neither keeper change was kept.
+
 Threshold search time step
 --------------------------
 
@@ -680,7 +771,7 @@ rounding to a whole code to give code 19.
 
 Neither the centring criterion nor the check is at fault. The criterion is exact when the DAC's
 integral nonlinearity stays within one step, which is what the Receiver slice architecture asks of
-the DAC, and the check is that requirement's own test. The fault is the table. The present DAC
-bends the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in the last CI run),
-and its nonlinearity is the item left open in Threshold DAC table bends. The case stays in as a
-listed miss until the DAC is straightened.
+the DAC, and the check is that requirement's own test. The fault is the table. The replica DAC
+bent the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in the last CI run).
+The present DAC cuts the nonlinearity to 1.3 to 4.6 steps (Threshold DAC attempt 4), still more
+than one step. The case stays in as a listed miss until the DAC is straightened.

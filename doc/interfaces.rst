@@ -45,9 +45,9 @@ runs whenever ``ck_aon`` runs.
 The ``dac_ib`` lines are not copies of the bench reference. ``rx_bias`` holds a quarter-size replica
 of one slicer input device and its tail switch, twice, with the gates 110 mV above and below
 0.64 vdd, where the CTLE holds its output common mode. It mirrors 4/7 of the difference of the two
-currents, the input pair's gm times 220 mV, into every ``dac_ib`` line. Each slicer divides its
-line over the 32 fins of its reference diode, one fin a DAC unit, so the threshold step follows the
-input pair's gm over the corners.
+currents, the input pair's gm times 220 mV, into every ``dac_ib`` line. Each slicer's reference
+diode (100 fins over 9.6 kohm) and its bit mirrors (four fins over 240 kohm a unit) make the DAC
+unit a 25th of the line, so the threshold step follows the input pair's gm over the corners.
 
 Signals between blocks
 ----------------------

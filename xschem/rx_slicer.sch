@@ -242,7 +242,7 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l2017 lab=x2}
 C {lab_pin.sym} 1580 1200 0 0 {name=l2018 lab=vc}
 C {lab_pin.sym} 1620 1230 0 0 {name=l2019 lab=xp}
 C {lab_pin.sym} 1620 1200 0 0 {name=l2020 lab=vss}
-T {cascode of x2, slvt 8 fins: the DAC nodes stay near 0.25 V while x2 falls in evaluation} 1580 1260 0 0 0.15 0.15 {}
+T {cascode of x2, slvt 8 fins, so the mirror drains' charge stays off x2 as it falls in evaluation; xp sits at 0.23 to 0.36 V at tt} 1580 1260 0 0 0.15 0.15 {}
 C {nfet.sym} 2000 1200 0 0 {name=N33 model=nmos_slvt l=20n nfin=8 nf=1}
 C {lab_pin.sym} 2020 1170 0 0 {name=l2021 lab=x1}
 C {lab_pin.sym} 1980 1200 0 0 {name=l2022 lab=vc}

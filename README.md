@@ -52,7 +52,9 @@ The error slicers sit within one code of zero. The fast corner's decks run with 
 time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
 the typical corner first ended a fraction of a picosecond short of its stop time, which the energy
 window did not allow. The lane now takes the record's end, and the lane bench of the last CI run
-gave the same figures at every corner again.
+gave the same figures at every corner again. The lane figures above were made on the replica DAC
+that preceded the present one (Design failures, section Threshold DAC attempt 4), and the lane has
+not yet been run on the present DAC.
 
 The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
 superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
@@ -97,10 +99,11 @@ model (all under `doc/`).
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
 sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
-The worst is 44.0, 44.0 and 52.0 mV at tt, ss and ff in the last CI run, against 10 mV. Under mismatch the DAC's
-neighbouring codes differ by tens of millivolts, and the trim stops at those gaps. The raw offset
-sigma is 34.9, 31.4 and 46.0 mV (`python3 -m benches.slicer_mc --corner X`, before the DAC's unit
-current came from the replica).
+The worst is 6.5, 4.5 and 3.5 mV at tt, ss and ff, against 10 mV. The offset at code 0 has a sigma
+of 40.9, 44.7 and 44.1 mV, and its worst is -117.8, -130.2 and -130.2 mV, well inside the DAC's
+range. A corner takes 161 to 203 CPU seconds. The DAC's bit mirrors have four fins a unit and a
+source resistor each, so neighbouring codes stay close to one step apart under mismatch (Design
+failures, sections Threshold DAC under mismatch and Threshold DAC attempt 4).
 
 The block testbenches give these figures, all on the schematic with the 0.15 fF local wire loads.
 
@@ -123,11 +126,11 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power, same run | 0.24 mW | 0.22 mW | 0.29 mW | schematic, `python3 -m benches.clkbuf --corner X` |
 | aperture after the slicer clock edge, four phases | 17.0 to 17.5 ps | 22.6 to 22.9 ps | 13.5 to 13.7 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
-| slicer DAC largest step over eight codes, reach | 3.55 mV, -269.5 to +274.6 mV, misses the step | 3.80 mV, -296.0 to +300.7 mV, misses the step | 3.32 mV, -266.4 to +272.2 mV, misses the step | schematic, `python3 -m benches.slicer --table --corner X` |
-| slicer DAC integral nonlinearity, every eighth code | 8.7 steps, misses | 8.8 steps, flat from code -120 to -127, misses | 8.4 steps, misses | schematic, `python3 -m benches.slicer --table --corner X` |
-| slicer clock to output at 22 mV and 1 mV overdrive | 46.6 ps, 56.1 ps | 60.9 ps, 74.0 ps | 36.9 ps, 43.7 ps | schematic, `python3 -m benches.slicer --corner X` |
-| slicer power at 4 GHz with its DAC and dac_ib line | 28.1 uW | 21.8 uW | 38.1 uW | schematic, `python3 -m benches.slicer --corner X` |
-| slicer thresholds of nine codes for the lane and the model, ngspice CPU time | 98 s | 111 s | 103 s | schematic, `python3 -m benches.slicer --corner X` |
+| slicer DAC largest step over eight codes, reach | 2.72 mV, -278.9 to +284.4 mV, misses the step | 3.55 mV, -301.4 to +309.2 mV, misses the step | 2.60 mV, -286.7 to +290.9 mV, misses the step | schematic, `python3 -m benches.slicer --table --corner X` |
+| slicer DAC integral nonlinearity, every eighth code | 2.3 steps, misses | 4.6 steps, misses | 1.3 steps, misses | schematic, `python3 -m benches.slicer --table --corner X` |
+| slicer clock to output at 22 mV and 1 mV overdrive | 49.4 ps, 58.6 ps | 64.7 ps, 77.4 ps | 38.9 ps, 45.7 ps | schematic, `python3 -m benches.slicer --corner X` |
+| slicer power at 4 GHz with its DAC and dac_ib line | 32.7 uW | 25.5 uW | 44.0 uW | schematic, `python3 -m benches.slicer --corner X` |
+| slicer thresholds of nine codes for the lane and the model, ngspice CPU time | 81 s | 72 s | 75 s | schematic, `python3 -m benches.slicer --corner X` |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 206, 142, 71, 134 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
@@ -164,20 +167,23 @@ The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 G
 lane's own 0.239 pJ/bit. That sum comes from separate testbenches and stands in for no row.
 
 The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
-step follows the corner within about 11 % (first cut 45 %), but its table bends at every corner and
-misses the 2.5 mV step and the one-step nonlinearity. A current drawn from a StrongARM integration
-node moves the threshold further the larger the threshold already is, and the small DAC cells
-discharge into that node during evaluation (Design failures, sections Cause of the DAC table bend
-and Threshold DAC attempts 2 and 3). The slicer rows are at the CTLE output common mode of each
-corner. With `--table` the bench finds every eighth code (33 codes) at a 1 ps time step in two
-transients side by side, about 8 ngspice CPU minutes, and then takes 30 s for timing, power and
-input capacitance. Without it, the bench finds the nine codes that the lane and the model use
-(-127, -96, -64, -32, 0, 32, 64, 96 and 127) in one transient at a 1.25 ps step, within 0.94 mV of
-the full table at the typical corner, 1.59 mV at the fast corner and equal at the slow one. That
-search takes 98 to 111 CPU seconds, and code 0 is then searched again more finely in 11 to 13 s,
-because the 1 mV overdrive needs its threshold to a small fraction of a millivolt. At the fast
-corner codes 40 and 48 give 74.8 to 95.3 mV either side of zero, which covers the data slicers'
-+-D/2, and code 0 lies within 0.1 mV of zero.
+step follows the corner within about 11 % (first cut 45 %). Cascodes keep the DAC's switches and
+mirror drains off the integration nodes, each mirror has four fins a unit and its own source
+resistor, and an rvt device in triode on the mirrors' shared source node compresses the top codes
+against the StrongARM's expansion, more at the slow corner and less at the fast one (Design
+failures, sections Cause of the DAC table bend and Threshold DAC attempt 4). The table still misses
+the 2.5 mV step and the one-step nonlinearity. The first eight codes either side of zero are a sixth
+to a quarter wider than the rest, and the top codes at the slow corner widen to 3.55 mV. The slicer
+rows are at the CTLE output common mode of each corner. With `--table` the bench finds every eighth
+code (33 codes) at a 1 ps time step in two transients side by side, 5.7 to 6.8 ngspice CPU
+minutes, and then takes 16 to 25 s for timing, power and input capacitance. Without it, the bench
+finds the nine codes that the lane and the model use (-127, -96, -64, -32, 0, 32, 64, 96 and 127) in
+one transient at a 1.25 ps step, within 2.36 mV of the full table at the typical corner, 0.91 mV at
+the slow corner and 2.71 mV at the fast one. That search takes 72 to 81 CPU seconds, and code 0 is
+then searched again more finely in 6 to 8 s, because the 1 mV overdrive needs its threshold to a
+small fraction of a millivolt. At the fast corner codes 40 and 48 give 90.7 to 109.2 mV either side
+of zero, which covers the data slicers' +-D/2. Code 0 lies within 0.03 mV of zero at tt and ff and
+at 0.41 mV at ss, and the last decisions of its search bracket it within 0.01 mV without hysteresis.
 
 ## Use
 
@@ -206,7 +212,7 @@ Sign-off runs the corners side by side, and its benches at once. In the last who
 time: the lane 40.6, 34.5 and 34.4 minutes at ff, ss and tt (block runs 6.9 to 7.3 minutes, the
 whole deck 27.5 to 33.3, training on the model about 1.5), the model bench about 8 minutes a corner
 (the same block runs, a Verilator build and the model's runs), the mismatch bench 5.1 to 5.7 minutes
-a corner, the interpolator bench 8 minutes for the three corners together, and the logic bench 2
+a corner (2.7 to 3.4 on the present DAC in its own runs), the interpolator bench 8 minutes for the three corners together, and the logic bench 2
 minutes. The unit tests took 66 s. The whole run took 173 CPU minutes and 43 minutes of wall time,
 which is over the 150 CPU minutes that a machine with 2 cores allows within CI's limit, so the
 cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, is the largest
