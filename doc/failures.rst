@@ -491,7 +491,7 @@ unit current), and the switches' fins follow the bit current from bit 3 up. The 
 fins over 9.6 kohm, so the unit is a 25th of dac_ib. The bit resistors meet at a node that an rvt
 device in triode ties to vss. Its gate sits at the cascode bias, so it is about 1 kohm at tt, more
 at ss and less at ff, and it compresses the top codes about as far as the StrongARM expands them
-at each corner. The slicer has 76 transistors (71 before), 13 resistors and two capacitors. Resistor
+at each corner. The slicer has 76 transistors (71 before), 12 resistors and two capacitors. Resistor
 mismatch is not in the mismatch bench, which shifts only the transistors' Vth.
 
 Three parts of it needed a second value. Each row below searched the nine lane codes on the
@@ -516,37 +516,38 @@ rvt device in place of the 1 kohm (kept)         nonlinearity 3.4, 1.2 and 1.0 s
 At code -127 with 2 pF and the 0.65 vdd cascode gate, ibias held within 0.03 mV over the search,
 but bit 6's mirror had only 65 mV from drain to source, where its current still depends on the
 drain voltage. The 0.72 vdd gate gives it 105 mV. Before the last two changes, thirty seeds trimmed
-to 6.5, 4.5 and 4.5 mV at tt, ss and ff.
+to 6.5, 4.5 and 4.5 mV at tt, ss and ff (``python3 -m benches.slicer_mc --corner X``).
 
-Three corners on the kept DAC, schematic:
+The kept DAC gives these figures on the schematic.
 
-=========================================  ====================  ====================  ====================
-figure                                     tt                    ss                    ff
-=========================================  ====================  ====================  ====================
-worst trimmed offset, 30 seeds             6.5 mV                4.5 mV                3.5 mV
-offset at code 0, sigma over the seeds     40.9 mV               44.7 mV               44.1 mV
-offset at code 0, worst seed               -117.8 mV             -130.2 mV             -130.2 mV
-mismatch bench CPU time                    185 s                 161 s                 203 s
-reach                                      -278.9 to +284.4 mV   -301.4 to +309.2 mV   -286.7 to +290.9 mV
-largest step over eight codes              2.72 mV               3.55 mV               2.60 mV
-integral nonlinearity                      2.3 steps             4.6 steps             1.3 steps
-clock to output at 22 and 1 mV             49.4, 58.6 ps         64.7, 77.4 ps         38.9, 45.7 ps
-power at 4 GHz with the DAC                32.7 uW               25.5 uW               44.0 uW
-=========================================  ====================  ====================  ====================
+==================================  ===================  ===================  ===================
+figure                              tt                   ss                   ff
+==================================  ===================  ===================  ===================
+worst trimmed offset, 30 seeds      6.5 mV               4.5 mV               3.5 mV
+offset at code 0, sigma over seeds  40.9 mV              44.7 mV              44.1 mV
+offset at code 0, worst seed        -117.8 mV            -130.2 mV            -130.2 mV
+mismatch bench CPU time             185 s                161 s                203 s
+reach                               -278.9 to +284.4 mV  -301.4 to +309.2 mV  -286.7 to +290.9 mV
+largest step over eight codes       2.72 mV              3.55 mV              2.60 mV
+integral nonlinearity               2.3 steps            4.6 steps            1.3 steps
+clock to output at 22 and 1 mV      49.4, 58.6 ps        64.7, 77.4 ps        38.9, 45.7 ps
+power at 4 GHz with the DAC         32.7 uW              25.5 uW              44.0 uW
+==================================  ===================  ===================  ===================
 
 The rows down to the CPU time come from ``python3 -m benches.slicer_mc --corner X``, the others from
 ``python3 -m benches.slicer --table --corner X``. Against the replica DAC the worst trimmed offset
-fell from 44.0, 44.0 and 52.0 mV, the largest step from 3.55, 3.80 and 3.32 mV and the
-nonlinearity from 8.7, 8.8 and 8.4 steps. Clock to output grew by 2 to 4 ps and power by 3.7 to
-5.9 uW. Step and nonlinearity still miss at every corner. Two shapes remain in the table. The first
-eight codes either side of zero take 2.6 to 2.9 mV a code against about 2.2 mV beyond. Keepers of
-eight units (32 fins over 30 kohm) made the first codes as wide as the rest at tt, so the excess
-follows the active cascode source, which moves most as its current rises from the keeper's one
-unit. The larger keepers lower both cascode sources, however. With a 106-fin reference to hold the
-range, code 120 at ss decided 1 at 279.87 mV and 0 at 280.96 mV. With the 100-fin reference and the
-cascode gate at 0.76 vdd, ss passed, but its top seven codes took 4.2 mV a code. The second
-shape is that knee at the top of the slow corner (3.55 mV a code from 120 to 127 on the kept DAC),
-where the StrongARM's expansion outruns the compression. Neither keeper change was kept.
+fell from 44.0, 44.0 and 52.0 mV, the largest step from 3.55, 3.80 and 3.32 mV and the nonlinearity
+from 8.7, 8.8 and 8.4 steps. Clock to output grew by 2 to 4 ps and power by 3.7 to 5.9 uW. Step and
+nonlinearity still miss at every corner, and two shapes remain in the table. The first eight codes
+either side of zero take 2.6 to 2.9 mV a code against about 2.2 mV beyond. Keepers of eight units
+(32 fins over 30 kohm) made the first codes as wide as the rest at tt, which points at the active
+cascode source, whose voltage moves most as its current rises from the keeper's one unit. With those
+keepers and a 106-fin reference to hold the range, code 120 at ss decided 1 at 279.87 mV and 0 at
+280.96 mV. With the 100-fin reference and the cascode gate at 0.76 vdd, ss passed, but its top seven
+codes took 4.2 mV a code. With the rvt device cut to 8 fins as well, they took 3.6 mV a code, and
+the range at tt fell to -264.3 mV. Neither keeper change was kept. The second shape is the knee at
+the top of the slow corner (3.55 mV a code from code 120 to 127 on the kept DAC), where the
+StrongARM's expansion outruns the compression.
 
 Threshold search time step
 --------------------------
