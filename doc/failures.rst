@@ -511,12 +511,18 @@ reference)                                       range 324 and 268 mV; code -127
 cascode gate at 0.72 vdd (kept)                  every code passes at tt
 rvt device in place of the 1 kohm (kept)         nonlinearity 3.4, 1.2 and 1.0 steps at ss, tt and
                                                  ff, range 300, 279 and 284 mV
+back to 200 fF on ibias                          code 127 at ff decided 1 at 298.03 mV and 0 at
+                                                 299.13 mV
+1 pF on ibias                                    ss and ff pass, ff's full scale 0.8 mV wider at
+                                                 each end than with 2 pF
 ===============================================  ==================================================
 
-At code -127 with 2 pF and the 0.65 vdd cascode gate, ibias held within 0.03 mV over the search,
-but bit 6's mirror had only 65 mV from drain to source, where its current still depends on the
-drain voltage. The 0.72 vdd gate gives it 105 mV. Before the last two changes, thirty seeds trimmed
-to 6.5, 4.5 and 4.5 mV at tt, ss and ff (``python3 -m benches.slicer_mc --corner X``).
+At code -127 with 2 pF and the 0.65 vdd cascode gate, ibias held within 0.03 mV over the search, but
+bit 6's mirror had only 65 mV from drain to source, where its current still depends on the drain
+voltage. The 0.72 vdd gate gives it 105 mV. The 2 pF stays, because 200 fF still fails with the
+higher gate and 1 pF moves full scale at ff by 0.8 mV at each end. Before the last two changes,
+thirty seeds trimmed to 6.5, 4.5 and 4.5 mV at tt, ss and ff
+(``python3 -m benches.slicer_mc --corner X``).
 
 The kept DAC gives these figures on the schematic.
 
