@@ -163,8 +163,9 @@ cover.
 
 ![Sub-eye opening against CTLE code, schematic, tt, ss and ff](doc/ctle_codes.png)
 
-The block powers at the typical corner add up to 3.99 mW, or 0.25 pJ/bit at 16 Gb/s, close to the
-lane's own 0.239 pJ/bit. That sum comes from separate testbenches and stands in for no row.
+The block powers at the typical corner add up to about 4.05 mW with the present slicer DAC (3.99 mW
+before it), or 0.25 pJ/bit at 16 Gb/s, close to the lane's own 0.239 pJ/bit. That sum comes from
+separate testbenches and stands in for no row.
 
 The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
 step follows the corner within about 11 % (first cut 45 %). Cascodes keep the DAC's switches and
