@@ -474,7 +474,7 @@ T {bit 6 sign switch, sized as the magnitude switch} 13580 1660 0 0 0.15 0.15 {}
 C {cap.sym} 0 2800 0 0 {name=C1 value=2p}
 C {lab_pin.sym} 0 2770 0 0 {name=l2173 lab=ibias}
 C {lab_pin.sym} 0 2830 0 0 {name=l2174 lab=vss}
-T {2 pF holds the DAC reference against the mirror gates' kick in each evaluation, 200 fF left 1.1 mV of memory at full scale} -20 2860 0 0 0.15 0.15 {}
+T {2 pF on the DAC reference: with 200 fF or 1 pF a full-scale decision moved with the one before by up to 1.1 mV} -20 2860 0 0 0.15 0.15 {}
 C {res.sym} 400 2800 0 0 {name=R1 value=9.6k}
 C {lab_pin.sym} 400 2770 0 0 {name=l2175 lab=sr}
 C {lab_pin.sym} 400 2830 0 0 {name=l2176 lab=vss}
