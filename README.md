@@ -53,8 +53,12 @@ time step and the others with 2.5 ps (Design failures, section Fast-corner time 
 the typical corner first ended a fraction of a picosecond short of its stop time, which the energy
 window did not allow. The lane now takes the record's end, and the lane bench of the last CI run
 gave the same figures at every corner again. The lane figures above were made on the replica DAC
-that preceded the present one (Design failures, section Threshold DAC attempt 4), and the lane has
-not yet been run on the present DAC.
+that preceded the present one (Design failures, section Threshold DAC attempt 4). On the present DAC
+the lane at the typical corner (`python3 -m lane run --corner tt`) decodes 264 bits without error on
+CTLE code 6, interpolator code 0 and thresholds 37 37 38 37 and 166, with a 105.7 mV and 0.666 UI
+sub-eye and 0.241 pJ/bit. The model's height and margin lie 34.6 and 35.1 % above the transistors',
+and the apertures lie 18.1 to 18.4 ps after the clock edge. The slow and fast corners are not yet
+run on it.
 
 The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
 superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
