@@ -38,31 +38,28 @@ in a transient.
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and two settle words | 272 | 272 | 282 |
-| smaller sub-eye height at the slicer input, locked phase | 101.9 mV | 118.7 mV | 96.3 mV |
-| sub-eye width | 0.666 UI | 0.639 UI | 0.721 UI |
-| receiver supply energy, clock buffers included | 0.239 pJ/bit | 0.194 pJ/bit | 0.314 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 6, 0 | 7, 41 | 6, 37 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 41 40 40 41, 169 | 42, 170 170 171 170 | 35 36 35 35, 165 164 165 164 |
-| sub-eye height at phase 0, model and transistors | 139.9, 101.9 mV | 147.9, 118.7 mV | 128.9, 96.3 mV |
-| sampling margin, model and transistors | 57.7, 40.5 mV | 61.5, 46.4 mV | 61.6, 45.2 mV |
-| ngspice CPU time in the last CI run: block runs, whole deck | 6.9, 27.5 min | 6.9, 27.6 min | 7.3, 33.3 min |
+| bits compared after an 8-bit preamble and two settle words | 264 | 263 | 263 |
+| smaller sub-eye height at the slicer input, locked phase | 105.7 mV | 115.5 mV | 98.0 mV |
+| sub-eye width | 0.666 UI | 0.640 UI | 0.663 UI |
+| receiver supply energy, clock buffers included | 0.241 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 6, 0 | 7, 41 | 7, 53 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 37 37 38 37, 166 | 40 40 39 40, 168 169 170 169 | 33 33 32 33, 161 |
+| sub-eye height at phase 0, model and transistors | 142.2, 105.7 mV | 146.5, 115.5 mV | 125.2, 98.0 mV |
+| sampling margin, model and transistors | 67.6, 50.0 mV | 64.9, 48.5 mV | 58.7, 44.1 mV |
+| ngspice CPU time: block runs, whole deck | 4.3, 17.4 min | 5.0, 17.3 min | 5.9, 22.0 min |
 
-The error slicers sit within one code of zero. The fast corner's decks run with a 2.0 ps largest
+The error slicers sit within two codes of zero. The fast corner's decks run with a 2.0 ps largest
 time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
-the typical corner first ended a fraction of a picosecond short of its stop time, which the energy
-window did not allow. The lane now takes the record's end, and the lane bench of the last CI run
-gave the same figures at every corner again. The lane figures above were made on the replica DAC
-that preceded the present one (Design failures, section Threshold DAC attempt 4). On the present DAC
-the lane at the typical corner (`python3 -m lane run --corner tt`) decodes 264 bits without error on
-CTLE code 6, interpolator code 0 and thresholds 37 37 38 37 and 166, with a 105.7 mV and 0.666 UI
-sub-eye and 0.241 pJ/bit. The model's height and margin lie 34.6 and 35.1 % above the transistors',
-and the apertures lie 18.1 to 18.4 ps after the clock edge. The slow and fast corners are not yet
-run on it.
+the typical corner once ended a fraction of a picosecond short of its stop time, which the energy
+window did not allow, so the lane takes the record's end. The figures above are from runs on the
+present threshold DAC (Design failures, section Threshold DAC attempt 4) outside CI, so their CPU
+times come from a machine shared with other runs. On the replica DAC before it the last CI run gave
+101.9, 118.7 and 96.3 mV of sub-eye height and 0.239, 0.194 and 0.314 pJ/bit, and took 6.9 to 7.3
+minutes in block runs and 27.5 to 33.3 minutes in the whole deck.
 
 The model and the transistors do not yet agree within 20 %. The model's noiseless sub-eye, which
-superposes each CTLE code's measured pulse response, is 24.5 to 37.3 % higher than the transistor
-lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % larger. The cause is not
+superposes each CTLE code's measured pulse response, is 26.9 to 34.6 % higher than the transistor
+lane's at the same codes and instants, and its sampling margin 33.3 to 35.1 % larger. The cause is not
 found yet. Both rows stay open in `signoff/pending`.
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
@@ -129,7 +126,7 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power, same run | 0.24 mW | 0.22 mW | 0.29 mW | schematic, `python3 -m benches.clkbuf --corner X` |
-| aperture after the slicer clock edge, four phases | 17.0 to 17.5 ps | 22.6 to 22.9 ps | 13.5 to 13.7 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
+| aperture after the slicer clock edge, four phases | 18.1 to 18.4 ps | 23.4 to 23.9 ps | 14.0 to 15.0 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
 | slicer DAC largest step over eight codes, reach | 2.72 mV, -278.9 to +284.4 mV, misses the step | 3.55 mV, -301.4 to +309.2 mV, misses the step | 2.60 mV, -286.7 to +290.9 mV, misses the step | schematic, `python3 -m benches.slicer --table --corner X` |
 | slicer DAC integral nonlinearity, every eighth code | 2.3 steps, misses | 4.6 steps, misses | 1.3 steps, misses | schematic, `python3 -m benches.slicer --table --corner X` |
 | slicer clock to output at 22 mV and 1 mV overdrive | 49.4 ps, 58.6 ps | 64.7 ps, 77.4 ps | 38.9 ps, 45.7 ps | schematic, `python3 -m benches.slicer --corner X` |
@@ -168,7 +165,7 @@ cover.
 ![Sub-eye opening against CTLE code, schematic, tt, ss and ff](doc/ctle_codes.png)
 
 The block powers at the typical corner add up to about 4.05 mW with the present slicer DAC (3.99 mW
-before it), or 0.25 pJ/bit at 16 Gb/s, close to the lane's own 0.239 pJ/bit. That sum comes from
+before it), or 0.25 pJ/bit at 16 Gb/s, close to the lane's own 0.241 pJ/bit. That sum comes from
 separate testbenches and stands in for no row.
 
 The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
