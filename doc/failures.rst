@@ -1120,7 +1120,7 @@ ss_rc_low ``ck_hi`` rises 43.8 to 46.3 ps after the bench clock's edge, and the 
 decisions change 45 ps after their sampling edge, so the flip-flop raced the change. The block
 holds no resistor or capacitor that the corner scales, so the locked slow corner gives exactly the
 same run, and ff_hot_low kept only 7.8 ps of hold. The margin was the slicer's clock to output less
-the delay of the ``ck_hi`` buffer, two delays that do not track. At ss the slicer takes 61 ps at
+the delay of the ``ck_hi`` buffer, two delays that do not track. At ss the slicer takes 65 ps at
 22 mV of overdrive and less at larger ones.
 
 Phase 0 is now retimed on the falling edge of ``ck_hi``, two UI after sampling, and then on the
@@ -1152,38 +1152,33 @@ error in 263 bits, a 118.7 mV and 0.639 UI sub-eye, 0.194 pJ/bit, and the same c
 (``python3 -m lane run --corner ss``). The lane has not been run on the present interpolator and retiming
 together.
 
-Threshold DAC range over temperature
-------------------------------------
+Threshold DAC range at the slow cold corner
+-------------------------------------------
 
-At the crossed corners the slicer testbench misses two rows. At ss_cold the nine-code search
-reaches -217.4 and +221.8 mV, below the 260 mV that the architecture asks of the DAC and below the
-outer level D of 236.1 mV that the CTLE's best code gives there, so the outer thresholds can't be
-placed at that corner. At ff_hot_low the mean step is 2.57 mV against 2.5 mV. Both follow the
-full scale's rise with temperature, which the replica of the slicer input pair in ``rx_bias`` does
-not take out:
+At ss_cold the slicer testbench's nine-code search reaches -234.6 and +239.3 mV, below the 260 mV
+that the architecture asks of the DAC and, by 1.5 mV at the negative end, below the outer level D
+of 236.1 mV that the CTLE's best code gives there, so the outer thresholds can't be placed at that
+corner. The full scale rises with temperature, which the DAC's reference does not take out:
 
 ==========  =====================================  =================  ==========================
 corner      devices, vdd, temperature, passives    full scale (mV)    run
 ==========  =====================================  =================  ==========================
-ss          ss, 0.665 V, 125 C, 1.2 and 1.1        -296.0, +300.7     ``--table --corner ss``
-ss_cold     ss, 0.665 V, -40 C, 1.2 and 1.1        -217.4, +221.8     ``--corner ss_cold``
-ss_rc_low   ss, 0.665 V, 125 C, 0.8 and 0.9        -317.4, +321.9     ``--corner ss_rc_low``
-ff          ff, 0.735 V, -40 C, 0.8 and 0.9        -266.4, +272.2     ``--table --corner ff``
-ff_hot_low  ff, 0.665 V, 125 C, 0.8 and 0.9        -335.4, +342.3     ``--corner ff_hot_low``
-ff_rc_high  ff, 0.735 V, -40 C, 1.2 and 1.1        -261.3, +267.2     ``--corner ff_rc_high``
+ss          ss, 0.665 V, 125 C, 1.2 and 1.1        -301.4, +309.2     ``--table --corner ss``
+ss_cold     ss, 0.665 V, -40 C, 1.2 and 1.1        -234.6, +239.3     ``--corner ss_cold``
+ss_rc_low   ss, 0.665 V, 125 C, 0.8 and 0.9        -304.1, +313.0     ``--corner ss_rc_low``
+ff          ff, 0.735 V, -40 C, 0.8 and 0.9        -286.7, +290.9     ``--table --corner ff``
+ff_hot_low  ff, 0.665 V, 125 C, 0.8 and 0.9        -310.8, +318.3     ``--corner ff_hot_low``
+ff_rc_high  ff, 0.735 V, -40 C, 1.2 and 1.1        -286.6, +290.2     ``--corner ff_rc_high``
 ==========  =====================================  =================  ==========================
 
-All runs are ``python3 -m benches.slicer`` on the schematic. The two slow corners, which differ
-only in temperature, lie 26 % apart, and so do the two fast ones, which also differ in supply. In
-both pairs the hot corner has the larger full scale, while the passive spread moves it by 7 % or
-less. The search at the lane's nine
-codes lies within 1.6 mV of the full table at the locked corners. The mechanism inside the slicer
-is not yet separated. No fix was tried here, because the DAC's step and nonlinearity are already
-open after three attempts (sections Threshold DAC table bends and Threshold DAC attempts 2 and 3).
-The DAC proposed there, a second input pair on the integration nodes with its gates on a resistor
-DAC about the input common mode, balances where the input equals a resistor ratio of the
-reference, and so would hold the full scale over temperature as well. Both cases stay in the
-crossed-corner results as listed misses.
+All runs are ``python3 -m benches.slicer`` on the schematic with the present DAC. The two slow
+corners, which differ only in temperature, lie 22 % apart, and the fast ones, which also differ in
+supply, 9 %. In both pairs the hot corner has the larger full scale, while the passive spread
+moves it by 1 % or less. The replica DAC before it showed the same trend more strongly (-217.4 and
++221.8 mV at ss_cold, a mean step of 2.57 mV at ff_hot_low), and the present DAC's triode device,
+which compresses the top codes, brought ff_hot_low within the step. The mechanism at ss_cold is not
+yet separated and no fix was tried here. The case stays in the crossed-corner results as a listed
+miss.
 
 Interpolator sweep not closed at ss_cold
 ----------------------------------------

@@ -201,24 +201,22 @@ small fraction of a millivolt. At the fast corner codes 40 and 48 give 90.7 to 1
 of zero, which covers the data slicers' +-D/2. Code 0 lies within 0.03 mV of zero at tt and ff and
 at 0.41 mV at ss, and the last decisions of its search bracket it within 0.01 mV without hysteresis.
 
-Each block's shortest testbench also runs at four crossed corners, which the specification's
-ranges allow but the locked corners leave out: the slow devices at -40 C (ss_cold), the fast
-devices at 125 C and 0.665 V (ff_hot_low), and each device corner with the other passive spread
-(ss_rc_low with rscale 0.8 and cscale 0.9, ff_rc_high with 1.2 and 1.1). `make crossed` runs all
-20 cases and `make crossed CORNER=X BLOCK=Y` one of them. Each case writes its figures and verdict
-into `doc/crossed_corners.txt`, whose header names the command of every block, and those runs are
-not part of CI. In the last run 17 of 20 cases pass, all on the schematic. The interpolator's
-sweep at ss_cold stops because its first code, measured again at the end, lies 0.53 ps from the
-first reading against 0.5 ps (Design failures, section Interpolator sweep not closed at ss_cold).
-The slicer fails at ss_cold, where the threshold DAC reaches only -217.4 and +221.8 mV, below
-both 260 mV and the 236.1 mV outer level of that corner, and at ff_hot_low, where its mean step is 2.57 mV. Both follow
-the DAC's full scale, which rises by about a quarter from -40 to 125 C (Design failures, section
-Threshold DAC range over temperature). The CTLE takes code 7, the end of its range, at ss_cold,
-ff_hot_low and ss_rc_low. The deserialiser passes at all four corners after two fixes. Its
-testbench now gives the operating point a power-up state and a 10 Gohm shunt, and phase 0 is
-retimed on the falling edge of `ck_hi` before the rising one (Design failures, sections
-Deserialiser operating point at the slow cold corner and Phase 0 retimed against its own clock
-edge).
+Each block's shortest testbench also runs at four crossed corners, which the specification's ranges
+allow but the locked corners leave out: the slow devices at -40 C (ss_cold), the fast devices at 125
+C and 0.665 V (ff_hot_low), and each device corner with the other passive spread (ss_rc_low with
+rscale 0.8 and cscale 0.9, ff_rc_high with 1.2 and 1.1). `make crossed` runs all 20 cases and `make
+crossed CORNER=X BLOCK=Y` one of them. Each case writes its figures and verdict into
+`doc/crossed_corners.txt`, whose header names the command of every block, and those runs are not
+part of CI. In the last run 18 of 20 cases pass, all on the schematic. The interpolator's sweep at
+ss_cold stops because its first code, measured again at the end, lies 0.53 ps from the first reading
+against 0.5 ps (Design failures, section Interpolator sweep not closed at ss_cold). At ss_cold the
+threshold DAC also reaches only -234.6 and +239.3 mV, below both 260 mV and the 236.1 mV outer level
+of that corner, because its full scale falls by about a fifth from 125 to -40 C (Design failures,
+section Threshold DAC range at the slow cold corner). The CTLE takes code 7, the end of its range,
+at ss_cold, ff_hot_low and ss_rc_low. The deserialiser passes at all four corners after two fixes.
+Its testbench now gives the operating point a power-up state and a 10 Gohm shunt, and phase 0 is
+retimed on the falling edge of `ck_hi` before the rising one (Design failures, sections Deserialiser
+operating point at the slow cold corner and Phase 0 retimed against its own clock edge).
 
 ## Use
 
