@@ -1147,10 +1147,10 @@ about 8 uW at ff_hot_low (0.283 to 0.291 mW), where the previous schematic also 
 the typical corner moves from 0.26 to 0.27 mW. The larger step at ss is measured against a history
 that carried wrong words, and it was not separated further. Every crossed corner now passes, with 96
 to 112 ps of slack and 124 to 140 ps of hold on phase 0 (``make crossed BLOCK=deser``). The lane at
-ss, run on the interpolator before the present one, kept its figures with the new retiming: no bit
-error in 263 bits, a 118.7 mV and 0.639 UI sub-eye, 0.194 pJ/bit, and the same codes
-(``python3 -m lane run --corner ss``). The lane has not been run on the present interpolator and retiming
-together.
+ss, run on the interpolator and slicer DAC before the present ones, kept its figures with the new
+retiming: no bit error in 263 bits, a 118.7 mV and 0.639 UI sub-eye, 0.194 pJ/bit, and the same
+codes (``python3 -m lane run --corner ss``). The lane has not been run on the present interpolator,
+DAC and retiming together.
 
 Threshold DAC range at the slow cold corner
 -------------------------------------------
