@@ -91,7 +91,7 @@ R1     The lane times each phase from the bench clock through rx_pi, the loaded 
        mid-rail crossing (the chain runs of ``python3 -m lane run --corner X``), and the lane then
        decodes with no bit error at each corner.
 R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
-       overdrive: retiming slack 97, 154, 92 and 160 ps (22 mV) and 86, 143, 72 and 135 ps (1 mV) for
+       overdrive: retiming slack 93, 150, 88 and 156 ps (22 mV) and 80, 135, 69 and 135 ps (1 mV) for
        phases 0 to 3, with no decision error (``python3 -m benches.deser --slicers --corner ss``).
        Phase 0 is retimed on the falling edge of ck_hi first, because on the rising edge it raced its
        own clock (Design failures, section Phase 0 retimed against its own clock edge).

@@ -148,7 +148,7 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | slicer thresholds of nine codes for the lane and the model, ngspice CPU time | 81 s | 72 s | 75 s | schematic, `python3 -m benches.slicer --corner X` |
 | deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
 | word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
-| retiming slack at 1 mV overdrive, phases 0 to 3 | | 86, 143, 72, 135 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
+| retiming slack at 1 mV overdrive, phases 0 to 3 | | 80, 135, 69, 135 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
 | deserialiser power | 0.27 mW | | | schematic, `python3 -m benches.deser --corner tt` |
 
 The CTLE code switches binary-weighted capacitors of 80 fF a step (0 to 560 fF a side) from the
