@@ -119,19 +119,20 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
        line mux inside rx_pi. The run needed the same power-up state as the lane.
-R6     Model, ``python3 -m model logic``: at +200 and -200 ppm the phase error is within one code in
-       99.86 and 99.85 % of tracking cycles but only 86 to 87 % of the measuring cycles (worst 2.3 to
-       2.5 codes), and training picks CTLE code 5 against 6 at 0 ppm, so both cases stay listed as
-       failing and the finding open (Design failures, sections on the loop and Model parameters from
-       a lane run).
-R7     Model, ``python3 -m model run --corner X``: jitter tolerance at 2 MHz 1.642, 1.146 and 1.614
-       UIpp at tt, ss and ff (PRBS7 sets the figure at tt and ss), estimated at 1e-12 with 0.01 UI
+R6     Model, ``python3 -m model logic`` (logic bench of the last CI run): at +200 ppm the measuring
+       states keep the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes)
+       and training picks CTLE code 7 against 5 at 0 ppm, and at -200 ppm the last measuring state
+       holds 99.84 % (worst 1.08 codes), so both cases stay listed as failing and the finding open
+       (Design failures, sections on the loop and Model parameters from a lane run).
+R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
+       at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
+       estimated at 1e-12 with 0.01 UI
        rms jitter and 1.5 mV rms noise. The first interpolator's steps of up to 5.9 ps had held the
        typical corner to 0.887 UIpp through eight loop attempts, and the interpolator with steps of
        at most 4.6 ps meets the row at every corner (Design failures, section Interpolator phase
        curve bowed within each quadrant). The 6.3e6 UI/s ramp case of ``python3 -m model logic``
        passes.
-R8     Model: jitter tolerance at 50 MHz 0.209, 0.191 and 0.223 UIpp at tt, ss and ff
+R8     Model: jitter tolerance at 50 MHz 0.227, 0.253 and 0.198 UIpp at tt, ss and ff
        (``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
        0.50 UI (usable half-width 0.176 UI) passes (``tests/test_budget.py``).
 R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
@@ -176,14 +177,14 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
        the end of its range), so the repair stays open.
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
 R11    Model, ``python3 -m model run --corner X``: with the loop cut from five cycles of delay to
-       three and KP 160 (0.156 code) by default, the phase error is within one code in 99.85, 100.00
-       and 98.36 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff, short of 99.9 % at tt and
-       ff (97.1, 98.8 and 91.2 % on the first interpolator). Kp is below the plan's quarter code
+       three and KP 160 (0.156 code) by default, the phase error is within one code in 99.99, 99.98
+       and 99.72 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff in the last CI run, short of
+       99.9 % at ff (97.1, 98.8 and 91.2 % on the first interpolator). Kp is below the plan's quarter code
        because at the fast corner a detector slope of 1.28 votes a code on interpolator steps of 1.4
        codes gave a loop gain of 0.45 at a quarter code. The case mean_code
        of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
 R12    The model maps each code through the corner's measured table. The logic case with the first
-       cut's table and +-45 mV offsets leaves data thresholds 8 to 10 mV from the centre and fails, as
+       cut's table and +-45 mV offsets leaves data thresholds about 10 mV from the centre and fails, as
        the first cut's nonlinearity predicts. The present DAC's nonlinearity is 1.3 to 4.6 steps (R3).
 R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best code while the top
        code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -301.4 to

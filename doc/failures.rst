@@ -757,6 +757,13 @@ the codes trained on them. Both rows are now met at every corner. At tt the marg
 11.6 % on the trained codes and 18.0 % on attempt 3's. What remains is the CTLE's large-signal
 behaviour and the slicers' kickback, as above.
 
+With the present interpolator, threshold DAC and deserialiser, the lane bench of the last CI run
+agrees within 12.5 and 18.6 % at tt and 1.9 and 6.1 % at ss (height and margin), but the fast
+corner now trains on CTLE code 7 and interpolator code 35 and misses by 24.6 and 24.2 % (100.7
+against 80.8 mV of height and 47.7 against 38.4 mV of margin, ``python3 -m lane run --corner ff``).
+Why the fast corner's gap grew at code 7 was not examined, and both rows stay open with these
+figures.
+
 Pulse run cost
 --------------
 

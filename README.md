@@ -38,37 +38,37 @@ in a transient.
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and two settle words | 264 | 263 | 263 |
-| smaller sub-eye height at the slicer input, locked phase | 105.7 mV | 115.5 mV | 98.0 mV |
-| sub-eye width | 0.666 UI | 0.640 UI | 0.663 UI |
-| receiver supply energy, clock buffers included | 0.241 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 6, 0 | 7, 41 | 7, 53 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 37 37 38 37, 166 | 40 40 39 40, 168 169 170 169 | 33 33 32 33, 161 |
-| sub-eye height at phase 0, model and transistors | 142.2, 105.7 mV | 146.5, 115.5 mV | 125.2, 98.0 mV |
-| sampling margin, model and transistors | 67.6, 50.0 mV | 64.9, 48.5 mV | 58.7, 44.1 mV |
-| ngspice CPU time: block runs, whole deck | 4.3, 17.4 min | 5.0, 17.3 min | 5.9, 22.0 min |
+| bits compared after an 8-bit preamble and one settle word | 264 | 260 | 266 |
+| smaller sub-eye height at the slicer input, locked phase | 109.8 mV | 123.9 mV | 80.8 mV |
+| sub-eye width | 0.733 UI | 0.733 UI | 0.663 UI |
+| receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 5, 61 | 5, 55 | 7, 35 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 36 36 35 35, 164 | 37 37 36 36, 166 165 166 166 | 32 32 33 33, 162 162 161 160 |
+| sub-eye height at phase 0, model and transistors | 123.5, 109.8 mV | 126.3, 123.9 mV | 100.7, 80.8 mV |
+| sampling margin, model and transistors | 59.6, 50.2 mV | 58.4, 55.0 mV | 47.7, 38.4 mV |
+| ngspice CPU time in the last CI run: block runs, whole deck | 5.6, 19.6 min | 5.4, 18.6 min | 6.1, 24.6 min |
 
-The error slicers sit within two codes of zero. The fast corner's decks run with a 2.0 ps largest
-time step and the others with 2.5 ps (Design failures, section Fast-corner time step). The deck at
-the typical corner once ended a fraction of a picosecond short of its stop time, which the energy
-window did not allow, so the lane takes the record's end. The figures above are from runs on the
-present threshold DAC (Design failures, section Threshold DAC attempt 4) outside CI, so their CPU
-times come from a machine shared with other runs. On the replica DAC before it the last CI run gave
-101.9, 118.7 and 96.3 mV of sub-eye height and 0.239, 0.194 and 0.314 pJ/bit, and took 6.9 to 7.3
-minutes in block runs and 27.5 to 33.3 minutes in the whole deck.
+The figures are from the lane bench of the last whole run of `.ci/run` on a clean clone, on the
+present interpolator, threshold DAC and deserialiser. The error slicers sit within two codes of
+zero. The fast corner's decks run with a 2.0 ps largest time step and the others with 2.5 ps
+(Design failures, section Fast-corner time step). The deck at the typical corner once ended a
+fraction of a picosecond short of its stop time, which the energy window did not allow, so the lane
+takes the record's end.
 
-The model and the transistors now agree within 20 % at every corner. The model's noiseless sub-eye
-superposes each CTLE code's measured pulse response. In the last CI run it was 24.5 to 37.3 % higher
-than the transistor lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 %
-larger, because the pulse runs ended 4 UI after the lock point and left out the tail and the
-channel's reflection 36 UI later. The pulse runs now keep the whole channel and record past that
-reflection, and the model sums every cursor of the record. On the codes trained on them the height
-agrees within 13.1, 2.6 and 15.8 % and the margin within 11.6, 14.0 and 16.0 % at tt, ss and ff
-(the table above, schematic). What remains is the CTLE's large-signal behaviour in the lane, which
-no single pulse holds (15 mV of height at tt), and the clocked slicers' kickback (2.6 mV). The
-longer records cost less ngspice CPU time than the short ones did, 3 to 5 s a code, because the
-pulse deck places the twelve idle slicers as one slicer whose every device is twelve in parallel.
-Design failures, sections Model and transistor agreement and Pulse run cost, gives the attempts.
+The model and the transistors agree within 20 % at the typical and slow corners, and miss at the
+fast one. The model's noiseless sub-eye superposes each CTLE code's measured pulse response. In an
+earlier CI run it was 24.5 to 37.3 % higher than the transistor lane's at the same codes and
+instants, and its sampling margin 32.4 to 42.5 % larger, because the pulse runs ended 4 UI after the
+lock point and left out the tail and the channel's reflection 36 UI later. The pulse runs now keep
+the whole channel and record past that reflection, and the model sums every cursor of the record.
+In the last CI run the height agrees within 12.5, 1.9 and 24.6 % and the margin within 18.6, 6.1
+and 24.2 % at tt, ss and ff. The fast corner now trains on CTLE code 7, the end of the range, and
+why its gap is larger than at the other corners is not yet found, so both rows stay open in
+`signoff/pending`. At the typical corner the CTLE's large-signal behaviour in the lane, which no
+single pulse holds, takes about 15 mV of height, and the clocked slicers' kickback 2.6 mV. The
+pulse runs cost 3 to 5 s of ngspice CPU time a code, because the pulse deck places the twelve idle
+slicers as one slicer whose every device is twelve in parallel. Design failures, sections Model and
+transistor agreement and Pulse run cost, gives the attempts.
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
@@ -78,22 +78,22 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below come from its own block runs on the interpolator of Design
-failures, section Interpolator phase curve bowed within each quadrant.
+count of errors. The figures below are from the model bench of the last CI run, on its own block
+runs.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.642 UIpp | 1.146 UIpp | 1.614 UIpp | 1 UIpp |
-| jitter tolerance at 50 MHz | 0.209 UIpp | 0.191 UIpp | 0.223 UIpp | 0.1 UIpp (stretch 0.15) |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.573 UIpp | 1.337 UIpp | 1.495 UIpp | 1 UIpp |
+| jitter tolerance at 50 MHz | 0.227 UIpp | 0.253 UIpp | 0.198 UIpp | 0.1 UIpp (stretch 0.15) |
 | largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 99.85 % | 100.00 % | 98.36 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 99.99 % | 99.98 % | 99.72 % | plan 99.9 % |
 
-PRBS7 sets the 2 MHz figure at tt and ss (PRBS31 gives 1.714 and 1.260 UIpp), and the two patterns
-agree at ff. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
+PRBS31 sets the 2 MHz figure at tt and ff (PRBS7 gives 1.587 and 1.508 UIpp), and the two patterns
+agree at ss. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
 corner gave 0.887 UIpp and the phase error row 97.1, 98.8 and 91.2 %. The phase error now stays
-within one code at 0 ppm at every corner, and the misses are at +-200 ppm (99.86 and 99.85 % at tt,
-98.70 and 98.36 % at ff). The loop gain is KP 160/1024 of a code, below the plan's quarter code,
+within one code at 0 ppm at every corner, and the one miss of the plan's 99.9 % is at -200 ppm at
+the fast corner (99.72 %). The loop gain is KP 160/1024 of a code, below the plan's quarter code,
 because at the fast corner a quarter code put the loop, three cycles of delay long, into a limit
 cycle.
 
@@ -102,11 +102,13 @@ typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icaru
 cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
 closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than
 10 wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a
-top code beyond the DAC's range. Three fail and are counted. At +200 and -200 ppm tracking keeps
-the phase error within one code in 99.86 and 99.85 % of cycles, but the measuring states only in 86
-to 87 %, and training picks CTLE code 5 against 6 at 0 ppm (Design failures, section Model
-parameters from a lane run). The first cut's bent DAC table with +-45 mV offsets leaves data
-thresholds off centre by up to 15 mV. No output is unknown after reset. The logic
+top code beyond the DAC's range. Three fail and are counted. At +200 ppm the measuring states keep
+the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes), and training
+picks CTLE code 7 against 5 at 0 ppm. At -200 ppm the last measuring state holds 99.84 %. The first
+cut's bent DAC table with +-45 mV offsets leaves data thresholds about 10 mV off centre, and that
+case keeps the first cut's table. The committed parameters come from a lane run at the typical
+corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
+tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. The logic
 itself is described in Receiver logic, its registers in Registers and the model in Real-number
 model (all under `doc/`).
 
@@ -241,21 +243,19 @@ The lane's own block-run choice of codes (the widest worst-case sub-eye on the p
 interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
 `lane.json` beside the trained codes for comparison.
 
-Sign-off runs the corners side by side, and its benches at once. In the last whole run of
-`.ci/run` on a clean clone with 8 cores (`/usr/bin/time`) the benches took, in ngspice and model CPU
-time: the lane 40.6, 34.5 and 34.4 minutes at ff, ss and tt (block runs 6.9 to 7.3 minutes, the
-whole deck 27.5 to 33.3, training on the model about 1.5), the model bench about 8 minutes a corner
-(the same block runs, a Verilator build and the model's runs), the mismatch bench 5.1 to 5.7 minutes
-a corner (2.7 to 3.4 on the present DAC in its own runs), the interpolator bench 8 minutes for the three corners together, and the logic bench 2
-minutes. The unit tests took 66 s. The whole run took 173 CPU minutes and 43 minutes of wall time,
-which is over the 150 CPU minutes that a machine with 2 cores allows within CI's limit, so the
-cost stays open in `signoff/pending`. The fast corner's deck, at a 2.0 ps step, is the largest
-single part. The lane runs in the table above are later than that CI run: their block runs took 3.2
-to 3.6 ngspice CPU minutes a corner with the pulse runs' cheaper slicer row, and their whole decks
-of 294 symbols 16.7 to 19.7. Runs outside CI: the interpolator boundary run
+Sign-off runs the corners side by side, and its benches at once. The last whole run of `.ci/run`
+on a clean clone with 8 cores and an empty HOME (`/usr/bin/time`) took 126.7 CPU minutes (7600 s,
+user and system) and 31 minutes of wall time, under the 150 CPU minutes that a machine with 2 cores
+allows within CI's limit. In it the lane took 5.4 to 6.1 ngspice CPU minutes a corner in block runs
+and 18.6, 19.6 and 24.6 in the whole deck at ss, tt and ff, the mismatch bench 6.6 to 8.1 minutes a
+corner in its decks, the logic bench 81 s and the unit tests 41 s. The model bench makes the same
+block runs as the lane and then about 30 s of model runs a corner, and it and the interpolator bench
+together took the remaining 20 minutes or so. CPU time grows when every bench runs at once on 8
+cores: the typical corner's block runs took 3.6 CPU minutes alone and 6.9 in an earlier CI run. The fast corner's deck, at a 2.0 ps
+step, is the largest single part. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
 any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
-(`python3 -m benches.pi --reset-jump --corner tt`) 8.4, the clock buffer bench
+(`python3 -m benches.pi --reset-jump --corner tt`) 6.3, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
 (`python3 -m benches.ctle --codes --corner X`) about 5, and the slicer's full DAC table
-(`python3 -m benches.slicer --table --corner X`) about 8.
+(`python3 -m benches.slicer --table --corner X`) 5.7 to 6.8.
