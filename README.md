@@ -73,7 +73,7 @@ transistor agreement and Pulse run cost, gives the attempts.
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
-![Slicer input eye, schematic lane at the typical corner](doc/lane_eye_tt.png)
+![Slicer input eye, schematic, lane bench of the last CI run at the typical corner](doc/lane_eye_tt.png)
 
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
