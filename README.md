@@ -46,7 +46,7 @@ in a transient.
 | hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 36 36 35 35, 164 | 37 37 36 36, 166 165 166 166 | 32 32 33 33, 162 162 161 160 |
 | sub-eye height at phase 0, model and transistors | 123.5, 109.8 mV | 126.3, 123.9 mV | 100.7, 80.8 mV |
 | sampling margin, model and transistors | 59.6, 50.2 mV | 58.4, 55.0 mV | 47.7, 38.4 mV |
-| ngspice CPU time in the last CI run: block runs, whole deck | 5.6, 19.6 min | 5.4, 18.6 min | 6.1, 24.6 min |
+| ngspice CPU time in the last CI run: block runs, whole deck | 5.2, 21.8 min | 5.2, 21.1 min | 5.5, 26.9 min |
 
 The figures are from the lane bench of the last whole run of `.ci/run` on a clean clone, on the
 present interpolator, threshold DAC and deserialiser. The error slicers sit within two codes of
@@ -244,14 +244,15 @@ interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) i
 `lane.json` beside the trained codes for comparison.
 
 Sign-off runs the corners side by side, and its benches at once. The last whole run of `.ci/run`
-on a clean clone with 8 cores and an empty HOME (`/usr/bin/time`) took 126.7 CPU minutes (7600 s,
-user and system) and 31 minutes of wall time, under the 150 CPU minutes that a machine with 2 cores
-allows within CI's limit. In it the lane took 5.4 to 6.1 ngspice CPU minutes a corner in block runs
-and 18.6, 19.6 and 24.6 in the whole deck at ss, tt and ff, the mismatch bench 6.6 to 8.1 minutes a
-corner in its decks, the logic bench 81 s and the unit tests 41 s. The model bench makes the same
-block runs as the lane and then about 30 s of model runs a corner, and it and the interpolator bench
-together took the remaining 20 minutes or so. CPU time grows when every bench runs at once on 8
-cores: the typical corner's block runs took 3.6 CPU minutes alone and 6.9 in an earlier CI run. The fast corner's deck, at a 2.0 ps
+on a clean clone with 8 cores and an empty HOME (`/usr/bin/time`) took 132.6 CPU minutes (7955 s,
+user and system) and 33.5 minutes of wall time, under the 150 CPU minutes that a machine with 2
+cores allows within CI's limit, and gave the same figures as the run before it, which took 126.7.
+In the last run the lane took 5.2 to 5.5 ngspice CPU minutes a corner in block runs and 21.1, 21.8
+and 26.9 in the whole deck at ss, tt and ff, the mismatch bench 6.3 to 7.7 minutes a corner in its
+decks, the logic bench 77 s and the unit tests 45 s. The model bench makes the same block runs as
+the lane and then about 30 s of model runs a corner, and it and the interpolator bench together took
+most of the remaining 25 minutes. CPU time grows when every bench runs at once on 8 cores: the
+typical corner's block runs took 3.6 CPU minutes alone and 6.9 in an earlier CI run. The fast corner's deck, at a 2.0 ps
 step, is the largest single part. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
 any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
