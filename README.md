@@ -115,9 +115,10 @@ model (all under `doc/`).
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
 sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
-The worst is 6.5, 4.5 and 3.5 mV at tt, ss and ff, against 10 mV. The offset at code 0 has a sigma
-of 40.9, 44.7 and 44.1 mV, and its worst is -117.8, -130.2 and -130.2 mV, well inside the DAC's
-range. A corner takes 161 to 203 CPU seconds. The DAC's bit mirrors have four fins a unit and a
+On the schematic, in the bench slicer_mc of the last CI run, the worst is 6.5, 4.5 and 3.5 mV at tt,
+ss and ff, against 10 mV. The offset at code 0 has a sigma of 40.9, 44.7 and 44.1 mV, and its worst
+is -117.8, -130.2 and -130.2 mV, well inside the DAC's range. A corner took 161 to 203 CPU seconds
+run alone, and 6.3 to 7.7 CPU minutes in that CI run beside every other bench. The DAC's bit mirrors have four fins a unit and a
 source resistor each, so neighbouring codes stay close to one step apart under mismatch (Design
 failures, sections Threshold DAC under mismatch and Threshold DAC attempt 4).
 
@@ -180,8 +181,9 @@ cover.
 
 ![Sub-eye opening against CTLE code, schematic, tt, ss and ff](doc/ctle_codes.png)
 
-The block powers at the typical corner add up to about 4.05 mW with the present slicer DAC (3.99 mW
-before it), or 0.25 pJ/bit at 16 Gb/s, close to the lane's own 0.241 pJ/bit. That sum comes from
+The block powers at the typical corner, from the schematic testbenches in the table above, add up
+to about 4.05 mW with the present slicer DAC (3.99 mW before it), or 0.25 pJ/bit at 16 Gb/s, close
+to the lane's own 0.244 pJ/bit in the lane bench of the last CI run. That sum comes from
 separate testbenches and stands in for no row.
 
 The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
