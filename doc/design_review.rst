@@ -152,7 +152,9 @@ R10    Clock buffer testbench with both buffers driving the loads of ``rx_slice`
 C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's
        falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the
        logic's rising edge comes 475 ps after the words settle (``python3 -m benches.deser --corner tt``).
-       The slow and fast corners and the flow's input delays are owed.
+       At the slow and fast corners the words change 33.9 to 35.2 ps and 18.5 to 19.8 ps after
+       clk_1g falls (``python3 -m benches.deser --corner X``). The flow's input delays from these
+       figures are owed with the flow.
 C2     Model, ``python3 -m model logic``, case centring_off_centre: at +200 ppm with the data
        thresholds starting off centre, training centres them from the replica's classes and tracks
        error-free.

@@ -1114,7 +1114,11 @@ tt and ss converge, by dynamic gmin stepping except the operating-point deck at 
 needs source stepping. With the 0.15 fF local wire the shunt's time constant is 1.5 us against the
 250 ps clock. The circuit is not changed, because ``ck_aon`` is never gated and every dynamic node
 is driven again within each clock period. ss_cold now passes, with its operating point in 9 CPU
-seconds (schematic, ``python3 -m benches.deser --corner ss_cold``).
+seconds (schematic, ``python3 -m benches.deser --corner ss_cold``). The locked fast corner (-40 C)
+had failed in the same way, in the block's operating-point deck, before this fix. With it and the
+phase-0 retiming below, the testbench reads every word right at the locked slow and fast corners,
+with the words changing 33.9 to 35.2 ps (ss) and 18.5 to 19.8 ps (ff) after clk_1g falls
+(``python3 -m benches.deser --corner X``, schematic, 18 and 15 words).
 
 Phase 0 retimed against its own clock edge
 ------------------------------------------

@@ -149,10 +149,10 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | slicer clock to output at 22 mV and 1 mV overdrive | 49.4 ps, 58.6 ps | 64.7 ps, 77.4 ps | 38.9 ps, 45.7 ps | schematic, `python3 -m benches.slicer --corner X` |
 | slicer power at 4 GHz with its DAC and dac_ib line | 32.7 uW | 25.5 uW | 44.0 uW | schematic, `python3 -m benches.slicer --corner X` |
 | slicer thresholds of nine codes for the lane and the model, ngspice CPU time | 81 s | 72 s | 75 s | schematic, `python3 -m benches.slicer --corner X` |
-| deserialiser word errors over 15 words | 0 | | | schematic, `python3 -m benches.deser --corner tt` |
-| word change after clk_1g falls | 24.7 to 26.2 ps | | | schematic, `python3 -m benches.deser --corner tt` |
+| deserialiser word errors over the words checked (15, 18, 15) | 0 | 0 | 0 | schematic, `python3 -m benches.deser --corner X` |
+| word change after clk_1g falls | 24.7 to 26.2 ps | 33.9 to 35.2 ps | 18.5 to 19.8 ps | schematic, `python3 -m benches.deser --corner X` |
 | retiming slack at 1 mV overdrive, phases 0 to 3 | | 80, 135, 69, 135 ps | | schematic, `python3 -m benches.deser --slicers --corner ss` |
-| deserialiser power | 0.27 mW | | | schematic, `python3 -m benches.deser --corner tt` |
+| deserialiser power | 0.27 mW | 0.24 mW | 0.32 mW | schematic, `python3 -m benches.deser --corner X` |
 
 The CTLE code switches binary-weighted capacitors of 80 fF a step (0 to 560 fF a side) from the
 sources to ground, beside a fixed 720 ohm degeneration, so a higher code lowers the zero and gives
