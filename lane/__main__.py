@@ -42,6 +42,14 @@ def given_codes(args):
                                   for kind, values in thresholds.items()})
 
 
+def burst_note(summary):
+    shifts = [summary["lock_ps"][code] - summary["isolated_lock_ps"][code] for code in sorted(summary["lock_ps"])]
+    return (f"note: pulses corrected on {summary['symbols']} precoded PRBS9 symbols, lock instant moved "
+            f"{min(shifts):+.2f} to {max(shifts):+.2f} ps, {max(summary['fits'].values())} fits a code at most; "
+            f"the bursts added {summary['burst_cpu_s']:.1f} s of ngspice CPU time to the pulse runs' "
+            f"{summary['pulse_cpu_s']:.1f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lane")
     parser.add_argument("action", choices=["run", "blocks", "deck"],
@@ -66,6 +74,7 @@ def main(argv=None):
             codes, _ = run.choose_codes(blocks)
             print(f"note: block runs at corner {corner} in {folder / 'blocks.json'}, "
                   f"ngspice CPU time {blocks['cpu_s'] / 60:.1f} min")
+            print(burst_note(blocks["pulse_fit"]))
             print(f"note: codes they choose: {json.dumps(codes.describe())}")
             return 0
         if args.action == "deck":
@@ -80,6 +89,7 @@ def main(argv=None):
             results, log = run.run(corner)
             cpu = log["cpu_s"]
             cpu_note = f"{cpu['block_runs'] / 60:.1f} min in block runs and {cpu['whole_deck'] / 60:.1f} min in the whole deck"
+            print(burst_note(log["pulse_fit"]))
             chosen = "found by the real logic trained on the model of this corner's block runs"
     except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError, OSError) as error:
         print(f"lane failed at corner {corner}: {error}", file=sys.stderr)
@@ -97,6 +107,9 @@ def main(argv=None):
         print(f"note: rerun the deck with: python3 -m lane deck --corner {corner} --ctle {codes['ctle_code']} "
               f"--pi {codes['pi_code']} --hi {' '.join(map(str, codes['thr_hi']))} --lo {' '.join(map(str, codes['thr_lo']))} "
               f"--err {' '.join(map(str, codes['thr_err']))}")
+    residual = log["residual_mv"]
+    print(f"note: slicer input against the superposed pulses of CTLE code {log['codes']['ctle_code']}, rms: "
+          f"isolated {residual['isolated']:.1f} mV, corrected {residual['corrected']:.1f} mV")
     print(f"note: schematic lane at corner {corner}, {log['symbols_simulated']} symbols simulated, "
           f"codes {log['codes']['ctle_code']} (ctle) and {log['codes']['pi_code']} (pi) {chosen}")
     print(f"note: ngspice CPU time {cpu_note}")

@@ -233,12 +233,14 @@ def parallel_cell(cells_text, name, count):
     return "\n".join([header, *body, ".ends"])
 
 
-def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse", delay=None):
+def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse", delay=None,
+               usage=False):
     """Channel, termination, CTLE and bias with the idle slicer row as the CTLE's load.
 
     The clock path and deserialiser are left out because they hold still while the slicers are
     idle and would only slow the run. The wiring and wire loads are those of rx_slice. With
-    delay, the channel's ideal line is that long instead of its own length.
+    delay, the channel's ideal line is that long instead of its own length. With usage, the log
+    ends with ngspice's run statistics.
     """
     code = bus_levels("code", ctle_code, 3)
     code_nodes = " ".join(SUPPLY if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
@@ -259,7 +261,7 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
             f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {SUPPLY} 0 rx_slicer_x{ROW}",
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
             *PULSE_SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run", *(["rusage all"] if usage else []),
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"
 

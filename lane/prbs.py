@@ -1,4 +1,4 @@
-"""PRBS7 data, the duobinary precoder and the PWL sources of the bench transmitter."""
+"""PRBS7 and PRBS9 data, the duobinary precoder and the PWL sources of the bench transmitter."""
 from pathlib import Path
 
 UI = 62.5e-12
@@ -6,6 +6,7 @@ EDGE = 15e-12
 SWING = 1.6
 COMMON = 0.4
 SEED = 0x7F
+SEED9 = 0x1FF
 
 
 def prbs7(count, seed=SEED):
@@ -19,6 +20,21 @@ def prbs7(count, seed=SEED):
     for _ in range(count):
         bit = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def prbs9(count, seed=SEED9):
+    """count bits of x^9 + x^5 + 1 from a 9-bit Fibonacci register loaded with seed."""
+    if not isinstance(seed, int) or not 0 < seed < 512:
+        raise ValueError(f"PRBS9 seed must be 1 to 511, got {seed!r}")
+    if count < 0:
+        raise ValueError(f"bit count must not be negative, got {count}")
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | bit) & 0x1FF
         bits.append(bit)
     return bits
 
@@ -113,6 +129,29 @@ def pulse_text(names=("vtxp", "vtxn"), nodes=("txp_src", "txn_src"), swing=SWING
                ui=UI, edge=EDGE, t0=None):
     """The same two sources sending one isolated bit from a settled zero."""
     return _sources(lambda up, down: pulse_points(ui, edge, up, down, t0), names, nodes, swing, common)
+
+
+def pulse_burst_text(symbols, burst_at, names=("vtxp", "vtxn"), nodes=("txp_src", "txn_src"), swing=SWING,
+                     common=COMMON, ui=UI, edge=EDGE, t0=None):
+    """The pulse sources, then symbols from burst_at on at the same swing, centred on the pulse's low level.
+
+    The board's coupling capacitors hold the pulse's settled low level, so the burst swings a
+    quarter of the swing either side of it on each side and reaches the receiver centred, as the
+    lane's data does. After the last symbol the sources hold its level.
+    """
+    bits = _checked(symbols)
+    if not bits:
+        raise ValueError("no burst symbols")
+
+    def make(up, down):
+        points = pulse_points(ui, edge, up, down, t0)
+        middle = down
+        shift = middle - (up + down) / 2
+        burst = pwl_points(bits, ui, edge, up + shift, down + shift, burst_at, start=middle)
+        if burst_at - edge / 2 <= points[-1][0]:
+            raise ValueError(f"the burst at {burst_at} s starts before the pulse ends")
+        return points + burst[1:]
+    return _sources(make, names, nodes, swing, common)
 
 
 def write_sources(path, text):

@@ -7,13 +7,14 @@ middle level), which the log keeps beside the trained ones.
 """
 import json
 import os
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from lane import agreement, decks, measure, prbs, spice
+from lane import agreement, decks, fit, measure, prbs, spice
 
 UI = decks.UI
 PERIOD = decks.PERIOD
@@ -23,6 +24,10 @@ PULSE_AT = 0.05e-9
 # the ideal line twice more, 2.3 ns behind the pulse. A record cut 4 UI after the lock point left out
 # a tail that closes the typical corner's sub-eye by 20 mV.
 PULSE_SPAN = 0.45e-9
+# The burst of precoded PRBS9 follows the pulse in the same run. Its last symbol is sampled up to
+# half a UI after its lock instant, about 0.21 ns behind the ideal line
+BURST_SYMBOLS = 40
+BURST_TAIL = 0.3e-9
 TX_START = 0.3e-9
 CHAIN_CODE = 0
 PI_TIE_PS = 0.5
@@ -50,6 +55,8 @@ SETTLE_WORDS = 1
 LANE_SYMBOLS = 2 * 127 + 40
 EYE_SKIP = 8
 ENERGY_SKIP = 32
+ISOLATED = "isolated_pulses.json"
+
 def folder_for(corner):
     given = os.environ.get("SIGNOFF_DIR")
     return Path(given) if given else spice.ROOT / "build" / "run" / "lane" / corner
@@ -86,8 +93,21 @@ def pulse_stop():
     return PULSE_AT + 3 * decks.line_delay() + PULSE_SPAN
 
 
+def burst_at():
+    """The burst's launch, one ideal line before the pulse record ends, so it reaches the receiver after that."""
+    return pulse_stop() - decks.line_delay()
+
+
+def burst_stop():
+    return burst_at() + BURST_SYMBOLS * UI + decks.line_delay() + BURST_TAIL
+
+
+def burst_symbols(count=BURST_SYMBOLS):
+    return [2 * w - 1 for w in prbs.precode(prbs.prbs9(count))]
+
+
 def pulse_record(run_folder):
-    """A pulse run's response to one +1 symbol about zero in mV, on its own time base.
+    """A pulse run's response to one +1 symbol about zero in mV, on its own time base, up to pulse_stop().
 
     The record starts at the operating point, and the bench pulse swings from -A to +A and back,
     twice the response to one +1 symbol about zero.
@@ -96,22 +116,50 @@ def pulse_record(run_folder):
     t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
     if t[-1] < pulse_stop() - 1e-12:
         raise measure.MeasurementError(f"{run_folder}: the pulse record ends at {t[-1]:.4g} s, before {pulse_stop():.4g} s")
-    return t, (v - v[0]) / 2
+    kept = t <= pulse_stop()
+    return t[kept], (v[kept] - v[0]) / 2
+
+
+def burst_record(run_folder):
+    """The burst part of a pulse run in mV from the operating point, which is the burst's midpoint."""
+    data = decks.read_waves(run_folder, 2)
+    t, v = data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
+    if t[-1] < burst_stop() - 1e-12:
+        raise measure.MeasurementError(f"{run_folder}: the burst record ends at {t[-1]:.4g} s, before {burst_stop():.4g} s")
+    kept = t > pulse_stop()
+    return t[kept], v[kept] - v[0]
+
+
+def burst_cpu(run_folder, log):
+    """ngspice's analysis time of a pulse run, and the part of it spent on the burst, by time points."""
+    found = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise measure.MeasurementError(f"{run_folder}: no analysis time in the log")
+    t = decks.read_waves(run_folder, 2)[:, 0]
+    total = float(found[1])
+    return total, total * np.count_nonzero(t > pulse_stop()) / t.size
 
 
 def ctle_pulse(corner, code, folder):
-    """The response to one +1 symbol about zero at the slicer input in mV, through the whole channel.
+    """The corrected response to one +1 symbol about zero at the slicer input in mV, through the whole channel.
 
     Each edge of the bench pulse swings the transmitter by 2A, as every transition of the lane
     does. One symbol from the mid level, with edges of A, leaves the CTLE nearly linear and puts
     the slow corner's middle level a third wider than the lane's (Design failures, Model and
-    transistor agreement).
+    transistor agreement). The same run then sends the burst that corrects the pulse. Returns the
+    corrected pulse, the isolated one and a record of the fit.
     """
-    deck = decks.front_deck(corner, code, prbs.pulse_text(t0=PULSE_AT), pulse_stop(), ["v(outp)", "v(outn)"],
-                            title=f"channel and ctle pulse, code {code}")
+    source = prbs.pulse_burst_text([(s + 1) // 2 for s in burst_symbols()], burst_at(), t0=PULSE_AT)
+    deck = decks.front_deck(corner, code, source, burst_stop(), ["v(outp)", "v(outn)"], usage=True,
+                            title=f"channel and ctle pulse and burst, code {code}")
     run_folder = Path(folder) / f"pulse{code}"
-    simulate(deck, run_folder)
-    return pulse_record(run_folder)
+    log = simulate(deck, run_folder)
+    t, isolated = pulse_record(run_folder)
+    record_t, record_mv = burst_record(run_folder)
+    grid, corrected, figures = fit.correct(t - PULSE_AT, isolated, burst_symbols(), record_t, record_mv, burst_at(), UI)
+    total, burst = burst_cpu(run_folder, log)
+    figures = dict(figures, locks=[lock * 1e12 for lock in figures["locks"]], cpu_s=total, burst_cpu_s=burst)
+    return (grid + PULSE_AT, corrected), (t, isolated), figures
 
 
 # threshold dac
@@ -370,18 +418,39 @@ def block_runs(corner, folder):
         table_job = pool.submit(dac_table, corner, folder / "dac")
         delays_job = pool.submit(pi.code_delays, corner, folder / "pi")
         pulse_jobs = {code: pool.submit(ctle_pulse, corner, code, folder) for code in CTLE_CODES}
-        pulses = {code: job.result() for code, job in pulse_jobs.items()}
+        found = {code: job.result() for code, job in pulse_jobs.items()}
         table = table_job.result()
         delays = delays_job.result()
         instants, offsets, brackets = aperture_job.result()
 
+    pulses = {code: corrected for code, (corrected, _, _) in found.items()}
+    fits = {code: figures for code, (_, _, figures) in found.items()}
+    summary = {"symbols": BURST_SYMBOLS, "burst_cpu_s": sum(f["burst_cpu_s"] for f in fits.values()),
+               "pulse_cpu_s": sum(f["cpu_s"] for f in fits.values()),
+               "isolated_lock_ps": {str(code): f["locks"][0] for code, f in fits.items()},
+               "lock_ps": {str(code): f["locks"][-1] for code, f in fits.items()},
+               "fits": {str(code): len(f["locks"]) - 1 for code, f in fits.items()}}
     blocks = {"corner": corner, "pulses": pulses, "pulse_at_s": PULSE_AT, "dac_table_mv": table,
               "pi_delays_ps": [float(d) for d in delays], "instants_ps": [float(i * 1e12) for i in instants],
               "chain_code": CHAIN_CODE, "tx_start_s": TX_START, "aperture_offsets_ps": [float(o * 1e12) for o in offsets],
-              "cpu_s": cpu_seconds() - start}
+              "pulse_fit": summary, "cpu_s": cpu_seconds() - start}
     save_blocks(blocks, folder / "blocks.json")
+    isolated = {str(code): {"pulse": [list(t), list(v)], **fits[code]} for code, (_, (t, v), _) in found.items()}
+    (folder / ISOLATED).write_text(json.dumps(isolated, default=float))
     (folder / "chain" / "brackets.json").write_text(json.dumps([b * 1e12 for b in brackets]))
     return blocks
+
+
+def isolated_pulses(folder):
+    """The isolated pulses {code: (t_s, mV)} that the block runs in folder corrected, with each fit's figures."""
+    path = Path(folder) / ISOLATED
+    if not path.exists():
+        raise measure.MeasurementError(f"{path}: no record of the isolated pulses")
+    try:
+        record = json.loads(path.read_text())
+        return {int(code): ((np.array(one["pulse"][0]), np.array(one["pulse"][1])), one) for code, one in record.items()}
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
 
 
 def save_blocks(blocks, path):
@@ -397,7 +466,7 @@ def load_blocks(path):
         raise measure.MeasurementError(f"{path}: no block-run record")
     record = json.loads(path.read_text())
     missing = {"corner", "pulses", "pulse_at_s", "dac_table_mv", "pi_delays_ps", "instants_ps", "chain_code",
-               "tx_start_s"} - set(record)
+               "tx_start_s", "pulse_fit"} - set(record)
     if missing:
         raise measure.MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
     record["pulses"] = {int(code): (np.array(t), np.array(v)) for code, (t, v) in record["pulses"].items()}
@@ -517,6 +586,7 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
 
     results = {"bit_errors": errors, "bits_compared": compared, "subeye_height_mv": eye.height_mv,
                "subeye_width_ui": eye.width_ui, "energy_pj_per_bit": energy}
+    residuals = pulse_residuals(t, v_mv, symbols, blocks, folder, codes.ctle, arrival + EYE_SKIP * UI, t[-1])
     compared_with_model = None
     if model_eye is not None:
         lock_s = blocks["tx_start_s"] + channel_delay
@@ -529,11 +599,25 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
         results["height_agreement_pct"] = compared_with_model["height_agreement_pct"]
         results["margin_agreement_pct"] = compared_with_model["margin_agreement_pct"]
     log = {"corner": corner, "codes": codes.describe(), "results": results, "agreement": compared_with_model,
-           "lag": lag, "subeye_uis": eye.uis,
+           "lag": lag, "subeye_uis": eye.uis, "residual_mv": residuals,
            "upper_mv": eye.upper_mv, "lower_mv": eye.lower_mv, "symbols_simulated": len(sent_w),
            "channel_delay_ps": channel_delay * 1e12, "first_symbol_ps": first_symbol * 1e12, "cpu_s": cpu}
     (folder / "deck.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log
+
+
+def pulse_residuals(t, v_mv, symbols, blocks, folder, code, start, stop):
+    """rms difference in mV between the lane's slicer input and the superposed pulses of its code, isolated and corrected.
+
+    Both pulses keep their own time base from launch, with no shift, and the window starts
+    EYE_SKIP symbols after the first symbol's lock instant.
+    """
+    isolated, _ = isolated_pulses(folder)[code]
+    found = {}
+    for name, (pulse_t, pulse_mv) in (("isolated", isolated), ("corrected", blocks["pulses"][code])):
+        found[name] = fit.rms_residual(t, v_mv, pulse_t - blocks["pulse_at_s"], pulse_mv, symbols, blocks["tx_start_s"],
+                                       UI, start, stop)
+    return found
 
 
 def trained_codes(blocks, folder):
@@ -555,7 +639,8 @@ def run(corner):
     log = {"corner": corner, "codes": codes.describe(), "block_run_codes": stand_in.describe(), **choice,
            "agreement": deck_log["agreement"], "threshold_table_mv": table,
            "aperture_offsets_ps": blocks["aperture_offsets_ps"], "pi_delays_ps": blocks["pi_delays_ps"],
-           "chain_instants_ps": blocks["instants_ps"], **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated")},
-           "cpu_s": {"block_runs": blocks["cpu_s"], "whole_deck": deck_log["cpu_s"]}}
+           "chain_instants_ps": blocks["instants_ps"], "pulse_fit": blocks["pulse_fit"],
+           **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated", "residual_mv")},
+           "cpu_s": {"block_runs": blocks["cpu_s"], "burst": blocks["pulse_fit"]["burst_cpu_s"], "whole_deck": deck_log["cpu_s"]}}
     (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log

@@ -35,7 +35,7 @@ def _finite(values, name, shape=None):
 
 
 # kept by the block runs for their own log, not used by the model
-RECORD_KEYS = ("aperture_offsets_ps", "cpu_s")
+RECORD_KEYS = ("aperture_offsets_ps", "pulse_fit", "cpu_s")
 
 def checked(figures):
     """The block figures after every check the parameter file relies on."""

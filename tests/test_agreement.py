@@ -104,7 +104,7 @@ def lane_folder(folder, monkeypatch, lane_scale=1.0, tail_mv=0.0):
     origin_ps = (run.decks.CLOCK_START - run.TX_START) * 1e12
     blocks = {"corner": "tt", "pulses": pulses, "pulse_at_s": launch, "dac_table_mv": {-64: -128.0, 0: 0.0, 64: 128.0},
               "pi_delays_ps": [0.0] * 64, "instants_ps": [(lock_rel_ps - origin_ps + p * 62.5) % 250.0 for p in range(4)],
-              "chain_code": 0, "tx_start_s": run.TX_START}
+              "chain_code": 0, "tx_start_s": run.TX_START, "pulse_fit": {"symbols": 40}}
     run.save_blocks(blocks, folder / "blocks.json")
     codes = {"ctle_code": 6, "pi_code": 0, "thr_hi": [30] * 4, "thr_lo": [128 + 30] * 4, "thr_err": [0] * 4}
     (folder / "deck.json").write_text(json.dumps({"codes": codes}))

@@ -306,7 +306,8 @@ def blocks_record():
     t, pulse = duobinary_pulse()
     return {"corner": "tt", "pulses": {5: (t, pulse)}, "pulse_at_s": 0.05e-9, "dac_table_mv": {-64: -120.0, 0: 0.0, 64: 120.0},
             "pi_delays_ps": list(50 + 3.90625 * np.arange(64)), "instants_ps": [100.0, 162.5, 225.0, 37.5],
-            "chain_code": 0, "tx_start_s": run.TX_START, "aperture_offsets_ps": [18.0] * 4, "cpu_s": 1.0}
+            "chain_code": 0, "tx_start_s": run.TX_START, "aperture_offsets_ps": [18.0] * 4, "cpu_s": 1.0,
+            "pulse_fit": {"symbols": 40, "burst_cpu_s": 0.5}}
 
 
 @pytest.mark.parametrize("pi_code", [0, 3, 9])

@@ -78,7 +78,8 @@ def test_lane_folder_without_a_log_fails(tmp_path):
 
 
 def test_lane_folder_gives_its_block_runs_unchanged(tmp_path):
-    found = figures(pi_delays_ps=list(60 + 3.90625 * np.arange(64)), instants_ps=[112.6, 174.7, 237.0, 49.6])
+    found = figures(pi_delays_ps=list(60 + 3.90625 * np.arange(64)), instants_ps=[112.6, 174.7, 237.0, 49.6],
+                    pulse_fit={"symbols": 40})
     lane_run.save_blocks(found, tmp_path / "blocks.json")
     back = params.from_lane_folder(tmp_path)
     assert back["instants_ps"] == pytest.approx([112.6, 174.7, 237.0, 49.6])
