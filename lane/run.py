@@ -401,11 +401,13 @@ def choose_thresholds(table_mv, d_mv):
 def block_runs(corner, folder):
     """Every block run of the corner, LANE_JOBS ngspice runs at a time.
 
-    Returns the CTLE pulses {code: (t_s, mV)}, each the response to one +1 symbol about zero at
-    the slicer input, the DAC table {signed code: mV}, the interpolator's delay at each code, the
-    four phases' sampling instants at CHAIN_CODE after the bench clock's rising edge and their
-    aperture offsets after the slicer clock edges, and the CPU time of all the runs. The record is
-    also written to blocks.json in folder.
+    Returns the corrected CTLE pulses {code: (t_s, mV)}, each the response to one +1 symbol about
+    zero at the slicer input, the DAC table {signed code: mV}, the interpolator's delay at each
+    code, the four phases' sampling instants at CHAIN_CODE after the bench clock's rising edge and
+    their aperture offsets after the slicer clock edges, a summary of the pulse fits and the CPU
+    time of all the runs. The record is also written to blocks.json in folder, and the isolated
+    pulses with each fit's figures to ISOLATED beside it. Every reader takes its lock instant from
+    the corrected pulse, the only pulse of blocks.json.
     """
     from benches import pi
     folder = Path(folder)
