@@ -14,7 +14,8 @@ PHASES = 50
 TAPS = (-1, 0, 1, 2, 3)
 UNKNOWNS = len(TAPS) + 1
 MIN_EQUATIONS_PER_UNKNOWN = 6
-# precoded PRBS gives 1.6 to 2.0; a burst that is constant or alternating gives a singular fit
+# condition number of the equations with every column scaled to unit length: a burst that is
+# constant or alternating gives a singular fit
 LARGEST_CONDITION = 20.0
 LOCK_TOLERANCE = 0.01e-12
 LOCK_ITERATIONS = 5
@@ -99,7 +100,8 @@ def fit_phase(tau, pulse, w, record_t, record_mv, burst_at, instant, ui):
     columns = [held(w, n - k) for k in TAPS]
     columns.append((held(w, n[:, None] - cursors[None, :]) * rest).sum(axis=1))
     matrix = np.column_stack(columns)
-    condition = float(np.linalg.cond(matrix))
+    norms = np.linalg.norm(matrix, axis=0)
+    condition = float(np.linalg.cond(matrix / norms)) if np.all(norms > 0) else np.inf
     if not condition <= LARGEST_CONDITION:
         raise FitError(f"the burst's equations have a condition number of {condition:.3g}, so its symbols are garbled")
     solution, *_ = np.linalg.lstsq(matrix, observed, rcond=None)
