@@ -46,20 +46,40 @@ slicers waking).
 Parameter file
 --------------
 
-Each CTLE code's pulse comes from a block run at the corner. The bench transmitter sends one
-isolated bit, from -A to +A and back, through the whole channel into the CTLE, which is loaded by
-the idle slicer row and the row's wire, and half the response is taken as the response to one +1
-symbol about zero. Each edge of that pulse swings the transmitter by 2A, as every transition of the
-lane does. The record runs three line delays plus 0.45 ns from launch, past the reflection that
-crosses the ideal line twice more, and the model sums every cursor that the record holds (about 40
-UI after the lock point). The tail beyond that, under 0.2 mV a cursor, is left out. The twelve idle
-slicers are placed as one slicer whose every device is twelve in parallel, on the DAC's twelve
-outputs joined. That loads the CTLE exactly as the row does (the records agree within 0.7 uV) at a
-fifth to a tenth of the CPU time, 3 to 5 s a code (Design failures, Pulse run cost).
+Each CTLE code's pulse comes from one block run at the corner in two parts. The bench transmitter
+first sends one isolated bit, from -A to +A and back, through the whole channel into the CTLE,
+which is loaded by the idle slicer row and the row's wire, and half the response is taken as the
+response to one +1 symbol about zero. Each edge of that pulse swings the transmitter by 2A, as every
+transition of the lane does. The isolated record runs three line delays plus 0.45 ns from launch,
+past the reflection that crosses the ideal line twice more, and the model sums every cursor that the
+record holds (about 40 UI after the lock point). The tail beyond that, under 0.2 mV a cursor, is
+left out. The twelve idle slicers are placed as one slicer whose every device is twelve in parallel,
+on the DAC's twelve outputs joined. That loads the CTLE exactly as the row does (the records agree
+within 0.7 uV) at a fifth to a tenth of the CPU time (Design failures, Pulse run cost).
 
-The superposition still misses the CTLE's large-signal behaviour in the lane, where each
-transition rides on the others, and the clocked slicers' kickback. Model and transistor agreement
-in Design failures gives their size.
+A lone bit from a settled level misses the CTLE's large-signal response, in which each transition
+of the lane rides on the others. The same run therefore goes on with a burst of 40 precoded PRBS9
+symbols at the lane's swing, launched one line delay before the isolated record ends so that it
+reaches the receiver after it. On each side the burst swings a quarter of the swing either side of
+the pulse's low level, which the board's coupling capacitors hold, so it arrives centred as the
+lane's data does. At each of 50 phases a UI a least-squares fit to the burst record takes the
+cursors from one UI before to three UI after the lock instant h(1) = h(0), and one gain on the rest
+of the isolated pulse, six unknowns from 40 equations. The corrected pulse holds the fitted cursors
+in the five UI around the lock instant and the isolated pulse times its phase's gain elsewhere, so
+the tail and the reflection stay those of the isolated run. The fit is anchored at the lock
+instant, not at the launch, and its result moves the lock instant, so the fit is repeated at the new
+lock until it moves less than 0.01 ps. A burst is rejected by its count of equations per unknown
+(six at least) or by the condition number of its equations with every column scaled to unit length
+(20 at most), never by its residual.
+
+The corrected pulse is the only pulse of the block record, so the model's lock points, the lane's
+deck timing, the CTLE code choice and the agreement rows all take h(1) = h(0) from it. The isolated
+pulses and the figures of each fit are kept beside it (``isolated_pulses.json`` in the run folder).
+PRBS7 is never fitted, because precoded PRBS7 repeats every 127 UI and a fit to it would hold the
+lane's own windows. The lane's PRBS7 record is therefore a test of the model, and the lane reports
+the rms difference between its slicer input and the superposed isolated and corrected pulses of its
+CTLE code, with no time shift. The clocked slicers' kickback is in neither pulse, and Model and
+transistor agreement in Design failures gives its size.
 
 ``python3 -m lane.agreement --folder FOLDER`` computes both agreements again from a lane run folder
 (deck.json, blocks.json and the whole deck's waveforms), with ``--blocks FILE`` to build the model
