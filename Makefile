@@ -3,20 +3,28 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 CORNER ?= tt
 LOGIC := $(addprefix logic/,rx_pkg.sv rx_gearbox.sv rx_cdr.sv rx_adapt.sv rx_prbs.sv rx_seq.sv rx_regs.sv rx_logic.sv)
+TESTBENCHES := $(basename $(notdir $(wildcard logic/tb/*.sv)))
+# test code reads no DUT output it does not check, and drives reset from clocked blocks
+TB_WAIVERS := -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -Wno-SYNCASYNCNET
 
-.PHONY: all netlists test lane signoff crossed clean lint logic-reset
+.PHONY: all deps netlists test lane signoff crossed clean lint logic-reset
 
 all: netlists
 
 netlists: $(NETLISTS)
 
+# python packages of requirements.txt, where the machine lacks them
+deps:
+	@$(PYTHON) -m pip install -q -r requirements.txt 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --break-system-packages -r requirements.txt
+
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) tools/netlist.py
 	$(PYTHON) tools/netlist.py $< -o build/xschem
 
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-lane: netlists
+lane: deps netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lane run --table
 
 signoff: netlists
@@ -27,6 +35,10 @@ crossed: netlists
 
 lint:
 	TMPDIR=/tmp verilator --lint-only -Wall --top-module rx_logic $(LOGIC)
+	@for bench in $(TESTBENCHES); do \
+	    echo "lint $$bench"; \
+	    TMPDIR=/tmp verilator --lint-only --timing -Wall $(TB_WAIVERS) --top-module $$bench $(LOGIC) logic/tb/$$bench.sv || exit 1; \
+	done
 
 logic-reset:
 	@TMPDIR=/tmp $(PYTHON) logic/reset_test.py

@@ -35,6 +35,14 @@ def test_lint_clean():
     assert "%Warning" not in run.stderr and "%Error" not in run.stderr
 
 
+def test_lint_testbenches():
+    assert shutil.which("make"), "make is not on PATH"
+    run = subprocess.run(["make", "-s", "lint"], cwd=ROOT, capture_output=True, text=True, env=ENV)
+    assert run.returncode == 0, run.stdout + run.stderr
+    for bench in (LOGIC / "tb").glob("*.sv"):
+        assert f"lint {bench.stem}" in run.stdout, f"make lint skipped {bench.stem}"
+
+
 def simulate(bench, folder, cases=CASES):
     """Compile a unit testbench with Icarus and run it where its tables are; returns stdout."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not on PATH"

@@ -224,16 +224,26 @@ operating point at the slow cold corner and Phase 0 retimed against its own cloc
 
 ## Use
 
-The project needs ngspice, xschem, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command, which
+On a fresh machine, two commands set the project up and check it:
+
+```
+make test             # installs requirements.txt where missing, netlists the schematics, runs the unit tests
+make lane CORNER=tt   # the same set-up, then the lane at one corner
+```
+
+Both install the Python packages of `requirements.txt` that the machine lacks (pip, then pip with
+`--break-system-packages` where the system Python refuses). The project also needs ngspice,
+xschem, Icarus Verilog, Verilator, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command, which
 judges every figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make lane CORNER=tt` | netlists the schematics, runs the lane at one corner and prints its table |
+| `make lane CORNER=tt` | installs missing packages, netlists the schematics, runs the lane at one corner and prints its table |
 | `python3 -m lane blocks --corner tt` | the lane's block runs alone, kept in `build/run/lane/tt/blocks.json` |
 | `python3 -m lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
-| `make test` | netlists the schematics and runs the unit tests |
+| `make test` | installs missing packages, netlists the schematics and runs the unit tests |
+| `make lint` | Verilator with `-Wall` over the logic, then over it with each testbench of `logic/tb` (the unit tests run it too) |
 | `make crossed` | each block's shortest testbench at the four crossed corners, two runs at a time, outside CI |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
