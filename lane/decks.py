@@ -123,6 +123,38 @@ def power_up(cells_text, vdd, top="xslice.", latches=True):
     return lines
 
 
+def dac_stack_nodes(cells_text, code):
+    """The nodes of one slicer's threshold DAC that float at DC at this sign-magnitude code.
+
+    Each magnitude bit reaches xp and xn through a magnitude switch and a sign switch in series.
+    Where the bit is off, the node between them on the side whose sign switch is also off has
+    only leakage to hold it.
+    """
+    if not 0 <= code < 256:
+        raise spice.SimulationError(f"threshold code {code} is not an 8-bit sign-magnitude code")
+    text = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(r"(?ims)^\.subckt\s+rx_slicer\s.*?^\.ends", text)
+    if not found:
+        raise spice.SimulationError("no rx_slicer subcircuit among the cells")
+    devices = [line.split() for line in found[0].splitlines()[1:] if line[:1] in "nN"]
+    # thr[7] turns on the negative side's sign switches and sgnb the positive side's
+    off_sign = "sgnb" if code >> 7 else "thr[7]"
+    floating = []
+    for bit in range(7):
+        if code >> bit & 1:
+            continue
+        middles = [words[3] for words in devices if words[2].lower() == f"thr[{bit}]"]
+        if len(middles) != 2:
+            raise spice.SimulationError(f"rx_slicer: {len(middles)} magnitude switches on thr[{bit}], expected 2")
+        for middle in middles:
+            signs = [words[2].lower() for words in devices if words[1] == middle and words[2].lower() in ("sgnb", "thr[7]")]
+            if len(signs) != 1:
+                raise spice.SimulationError(f"rx_slicer: node {middle} has {len(signs)} sign switches, expected 1")
+            if signs[0] == off_sign:
+                floating.append(middle)
+    return floating
+
+
 def clock_sources(stop, running=True):
     """Quadrature CML clocks from the bench, 100 ohm a line. Q lags I by one UI.
 
@@ -247,6 +279,11 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
     # equal mirrors, so one slicer of twelve devices in parallel on the joined outputs loads the
     # CTLE exactly as the row does, at a fifth of the CPU time or less.
     dac = " ".join(["dac_ib"] * ROW)
+    # At code 0 one node of every DAC bit lies between two off switches. With the row's devices
+    # twelve in parallel, slow devices at -40 C found no operating point at most CTLE codes, so
+    # those nodes start at 0 V for the operating point only (Design failures, Pulse runs at the
+    # slow cold corner).
+    idle = [f".ic v(xslicers.{node})=0" for node in dac_stack_nodes(cells, 0)]
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(),
             parallel_cell(cells, "rx_slicer", ROW),
             f".include {CHANNEL}" if delay is None else channel_text(delay).rstrip(),
@@ -258,7 +295,7 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
             "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
             f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {SUPPLY} 0 rx_slicer_x{ROW}",
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            *PULSE_SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
+            *PULSE_SOLVER, *idle, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"

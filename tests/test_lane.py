@@ -166,6 +166,48 @@ def test_front_deck_loads_the_ctle_with_one_row_on_the_joined_dac_outputs():
     assert deck.count(".subckt rx_slicer_x12 ") == 1
 
 
+def dac_text(drop=None):
+    """A slicer DAC of seven magnitude bits, each through a magnitude and a sign switch to either side."""
+    lines = [".subckt rx_slicer inp inn thr[7] thr[6] thr[5] thr[4] thr[3] thr[2] thr[1] thr[0] vdd vss",
+             "N30 sgnb thr[7] vdd vdd pmos_lvt l=20n nfin=1 nf=1"]
+    for bit in range(7):
+        lines += [f"Nmp{bit} xp thr[{bit}] up{bit} vss nmos_lvt l=20n nfin=1 nf=1",
+                  f"Nmn{bit} xn thr[{bit}] un{bit} vss nmos_lvt l=20n",
+                  f"+ nfin=1 nf=1",
+                  f"Nsp{bit} up{bit} sgnb mid{bit} vss nmos_lvt l=20n nfin=1 nf=1",
+                  f"Nsn{bit} un{bit} thr[7] mid{bit} vss nmos_lvt l=20n nfin=1 nf=1"]
+    lines = [line for line in lines if drop is None or not line.startswith(drop)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def test_dac_stack_nodes_take_the_side_whose_sign_switch_is_off():
+    text = dac_text()
+    assert decks.dac_stack_nodes(text, 0) == [f"un{bit}" for bit in range(7)]
+    assert decks.dac_stack_nodes(text, 36) == ["un0", "un1", "un3", "un4", "un6"]
+    assert decks.dac_stack_nodes(text, 128 + 36) == ["up0", "up1", "up3", "up4", "up6"]
+    assert decks.dac_stack_nodes(text, 128) == [f"up{bit}" for bit in range(7)]
+    assert decks.dac_stack_nodes(text, 127) == [] and decks.dac_stack_nodes(text, 255) == []
+
+
+def test_dac_stack_nodes_fail_on_a_missing_switch_cell_or_code():
+    with pytest.raises(Exception, match="1 magnitude switches on thr\\[3\\]"):
+        decks.dac_stack_nodes(dac_text("Nmn3 "), 0)
+    with pytest.raises(Exception, match="un5 has 0 sign switches"):
+        decks.dac_stack_nodes(dac_text("Nsn5 "), 0)
+    with pytest.raises(Exception, match="no rx_slicer"):
+        decks.dac_stack_nodes(SLICER_TEXT.replace("rx_slicer", "rx_other"), 0)
+    for code in (-1, 256):
+        with pytest.raises(Exception, match="8-bit"):
+            decks.dac_stack_nodes(dac_text(), code)
+
+
+def test_front_deck_starts_every_floating_dac_node_of_the_idle_row_at_zero():
+    deck = decks.front_deck("ss_cold", 1, prbs.pulse_text(t0=run.PULSE_AT), 1e-9, ["v(outp)", "v(outn)"])
+    held = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert held == [f".ic v(xslicers.nn{bit})=0" for bit in range(7)]
+    assert "uic" not in deck.split(".tran", 1)[1].splitlines()[0]
+
+
 # pulse runs on a shortened channel line
 
 def test_channel_text_sets_only_the_line_delay():
