@@ -56,6 +56,7 @@ LANE_SYMBOLS = 2 * 127 + 40
 EYE_SKIP = 8
 ENERGY_SKIP = 32
 ISOLATED = "isolated_pulses.json"
+RETRY_STEP = 0.9
 
 def folder_for(corner):
     given = os.environ.get("SIGNOFF_DIR")
@@ -529,11 +530,26 @@ def lane_symbols(channel_delay):
 
 
 def lane_run(corner, codes, folder, channel_delay):
+    """The whole deck's bits, symbols, waveforms, stop time and largest time step.
+
+    Where the transient stops with a time step too small, the deck runs once more at RETRY_STEP
+    of its largest step. At the fast corner a slicer tail thrown past the rails by the first Newton
+    try after a clock edge stops the run within the first clock cycles at some interpolator codes
+    (Design failures, Fast-corner time step), so the failed try costs little.
+    """
     x, w, stop = lane_symbols(channel_delay)
-    deck = decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), title="lane, precoded prbs7")
     run_folder = Path(folder) / "lane"
-    simulate(deck, run_folder)
-    return x, w, decks.read_waves(run_folder, len(lane_saves())), stop
+    step = decks.largest_step(corner)
+    try:
+        simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
+                            title="lane, precoded prbs7"), run_folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        step *= RETRY_STEP
+        simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
+                            title="lane, precoded prbs7"), run_folder)
+    return x, w, decks.read_waves(run_folder, len(lane_saves())), stop, step
 
 
 def received_bits(data, vdd, t_from):
@@ -570,7 +586,7 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
     channel_delay, first_symbol = deck_timing(blocks, codes)
 
     before = cpu_seconds()
-    sent_x, sent_w, data, stop = lane_run(corner, codes, folder, channel_delay)
+    sent_x, sent_w, data, stop, step = lane_run(corner, codes, folder, channel_delay)
     cpu = cpu_seconds() - before
     t = data[:, 0]
     arrival = TX_START + channel_delay
@@ -603,7 +619,8 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
     log = {"corner": corner, "codes": codes.describe(), "results": results, "agreement": compared_with_model,
            "lag": lag, "subeye_uis": eye.uis, "residual_mv": residuals,
            "upper_mv": eye.upper_mv, "lower_mv": eye.lower_mv, "symbols_simulated": len(sent_w),
-           "channel_delay_ps": channel_delay * 1e12, "first_symbol_ps": first_symbol * 1e12, "cpu_s": cpu}
+           "channel_delay_ps": channel_delay * 1e12, "first_symbol_ps": first_symbol * 1e12, "step_ps": step * 1e12,
+           "cpu_s": cpu}
     (folder / "deck.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log
 
@@ -642,7 +659,8 @@ def run(corner):
            "agreement": deck_log["agreement"], "threshold_table_mv": table,
            "aperture_offsets_ps": blocks["aperture_offsets_ps"], "pi_delays_ps": blocks["pi_delays_ps"],
            "chain_instants_ps": blocks["instants_ps"], "pulse_fit": blocks["pulse_fit"],
-           **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated", "residual_mv")},
+           **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated", "residual_mv",
+                                             "step_ps")},
            "cpu_s": {"block_runs": blocks["cpu_s"], "burst": blocks["pulse_fit"]["burst_cpu_s"], "whole_deck": deck_log["cpu_s"]}}
     (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log
