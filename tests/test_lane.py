@@ -1,10 +1,11 @@
 import argparse
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lane import __main__ as cli
-from lane import decks, measure, prbs, run
+from lane import decks, measure, prbs, run, spice
 
 PS = 1e-12
 
@@ -448,3 +449,32 @@ def test_pulse_record_is_half_the_swing_from_the_operating_point_and_must_reach_
     np.savetxt(tmp_path / "waves.dat", np.column_stack([t, outp, outn])[t < stop - 0.5e-9], header="time outp outn", comments="")
     with pytest.raises(measure.MeasurementError):
         run.pulse_record(tmp_path)
+
+
+def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_small(tmp_path, monkeypatch):
+    steps = []
+
+    def simulate(deck, folder, failures):
+        steps.append(float(deck.split("\n.tran ", 1)[1].split()[0]))
+        if len(steps) <= failures:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 9.3e-11")
+        np.savetxt(Path(folder) / "waves.dat", np.zeros((4, len(run.lane_saves()) + 1)),
+                   header=" ".join(["time", *run.lane_saves()]), comments="")
+
+    Path(tmp_path / "lane").mkdir()
+    codes = decks.Codes(5, 0, {kind: [0] * 4 for kind in decks.TYPES})
+    monkeypatch.setattr(decks, "deck", lambda *args, step=None, **kw: f"* lane\n.tran {step:.4e} 1e-8\n")
+    monkeypatch.setattr(run, "simulate", lambda deck, folder: simulate(deck, folder, 1))
+    *_, step = run.lane_run("ff", codes, tmp_path, 1.35e-9)
+    assert steps == pytest.approx([2.0e-12, 1.8e-12]) and step == pytest.approx(1.8e-12)
+    steps.clear()
+    monkeypatch.setattr(run, "simulate", lambda deck, folder: simulate(deck, folder, 2))
+    with pytest.raises(spice.SimulationError):
+        run.lane_run("ff", codes, tmp_path, 1.35e-9)
+    assert len(steps) == 2
+
+    def broken(deck, folder):
+        raise spice.SimulationError("op failed")
+    monkeypatch.setattr(run, "simulate", broken)
+    with pytest.raises(spice.SimulationError, match="op failed"):
+        run.lane_run("tt", codes, tmp_path, 1.35e-9)
