@@ -80,6 +80,30 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
                                                             synchronously
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
+A third review round, after the corners, found that an isolated pulse cannot stand for the CTLE in
+the model, and three faults in the first form of the correction (R15, R18 to R20).
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R15  An isolated pulse per CTLE code misses the   serious   Correct each isolated pulse by a    lane.height_agreement_pct and                STATUS
+     CTLE's large-signal response, so the model             least-squares fit to a burst at     lane.margin_agreement_pct at three corners
+     stood 24.6 % above the transistors' sub-eye            the lane's swing, in the same       on corrected pulses; rms residual against
+     at the fast corner                                     pulse run                           the lane's own PRBS7 record
+R18  A burst short enough for the block runs      serious   Five cursors around the lock and    Fit test on a known linear front end; too    done
+     cannot fix 49 cursors a phase                          one gain on the rest of the         few symbols and garbled bursts must fail
+                                                            isolated pulse, six unknowns a
+                                                            phase; reject by equations per
+                                                            unknown
+R19  Model and lane taking the lock instant from  serious   The corrected pulse is the only     Test on a record whose isolated and          done
+     different pulses move the sub-eye about 7              pulse of the block record, and      corrected locks differ: the lane samples
+     mV a picosecond                                        every reader takes its lock from    within 0.1 ps of the model
+                                                            it
+R20  A fit to PRBS7 makes the agreement rows      serious   Fit on precoded PRBS9; the lane     Residual of both pulses against the lane's   done
+     nearly circular, since precoded PRBS7                  reports the residual against its    PRBS7 record at three corners
+     repeats every 127 UI                                   own PRBS7 record
+===  ===========================================  ========  ==================================  ===========================================  ======
+
 Runs behind the tables, on the schematic unless they name the model:
 
 =====  ==================================================================================================

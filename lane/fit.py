@@ -146,8 +146,8 @@ def correct(tau, pulse, symbols, record_t, record_mv, burst_at, ui):
     tau, pulse = _pulse(tau, pulse, "isolated pulse")
     record_t, record_mv = _pulse(record_t, record_mv, "burst record")
     w = _symbols(symbols)
-    _positive = measure._positive
-    _positive(ui, "ui")
+    if not ui > 0:
+        raise FitError(f"ui must be positive, got {ui}")
     locks = [measure.lock_instant(tau, pulse, ui)]
     for _ in range(LOCK_ITERATIONS):
         grid, values, figures = corrected_at(tau, pulse, w, record_t, record_mv, burst_at, locks[-1], ui)

@@ -37,49 +37,55 @@ in a transient.
 
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
-| bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and one settle word | 264 | 260 | 266 |
-| smaller sub-eye height at the slicer input, locked phase | 109.8 mV | 123.9 mV | 80.8 mV |
-| sub-eye width | 0.733 UI | 0.733 UI | 0.663 UI |
-| receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 5, 61 | 5, 55 | 7, 35 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 36 36 35 35, 164 | 37 37 36 36, 166 165 166 166 | 32 32 33 33, 162 162 161 160 |
-| sub-eye height at phase 0, model and transistors | 123.5, 109.8 mV | 126.3, 123.9 mV | 100.7, 80.8 mV |
-| sampling margin, model and transistors | 59.6, 50.2 mV | 58.4, 55.0 mV | 47.7, 38.4 mV |
-| ngspice CPU time in the last CI run: block runs, whole deck | 5.2, 21.8 min | 5.2, 21.1 min | 5.5, 26.9 min |
+| bit errors | 0 | 0 | FF_ERR |
+| bits compared after an 8-bit preamble and one settle word | 264 | 260 | FF_BITS |
+| smaller sub-eye height at the slicer input, locked phase | 103.2 mV | 123.9 mV | FF_H mV |
+| sub-eye width | 0.666 UI | 0.734 UI | FF_W UI |
+| receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | FF_E pJ/bit |
+| codes found by the logic: CTLE, interpolator | 6, 61 | 5, 55 | FF_CODES |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 37 37 37 37, 165 166 167 165 | 37 36 36 36, 165 166 165 165 | FF_THR |
+| sub-eye height at phase 0, model and transistors | 102.1, 103.2 mV | 124.9, 123.9 mV | FF_HM mV |
+| height agreement (row: 20 %) | 1.1 % | 0.8 % | FF_HA % |
+| sampling margin, model and transistors | 45.2, 49.4 mV | 55.5, 52.8 mV | FF_MM mV |
+| margin agreement (row: 20 %) | 8.5 % | 5.1 % | FF_MA % |
+| slicer input against the superposed pulses of its code, rms: isolated, corrected | 19.0, 4.6 mV | 18.4, 4.9 mV | FF_RES mV |
+| ngspice CPU time: block runs, bursts within them, whole deck | 7.8, 0.57, 23.5 min | 7.6, 0.64, 22.8 min | FF_CPU min |
 
-The figures are from the lane bench of the last whole run of `.ci/run` on a clean clone, on the
-present interpolator, threshold DAC and deserialiser. The error slicers sit within two codes of
-zero. The fast corner's decks run with a 2.0 ps largest time step and the others with 2.5 ps
-(Design failures, section Fast-corner time step). The deck at the typical corner once ended a
-fraction of a picosecond short of its stop time, which the energy window did not allow, so the lane
-takes the record's end.
+The figures are from `python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side
+by side on a machine shared with other runs, on the present interpolator, threshold DAC and
+deserialiser. On that machine the block runs took about half as long again as the 5.2 to 5.5 CPU
+minutes of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit
+within two codes of zero. The fast corner's decks run with a 2.0 ps largest time step and the
+others with 2.5 ps (Design failures, section Fast-corner time step). FF_STEP The deck at the typical
+corner once ended a fraction of a picosecond short of its stop time, which the energy window did
+not allow, so the lane takes the record's end.
 
-The model and the transistors agree within 20 % at the typical and slow corners, and miss at the
-fast one. The model's noiseless sub-eye superposes each CTLE code's measured pulse response. In an
-earlier CI run it was 24.5 to 37.3 % higher than the transistor lane's at the same codes and
-instants, and its sampling margin 32.4 to 42.5 % larger, because the pulse runs ended 4 UI after the
-lock point and left out the tail and the channel's reflection 36 UI later. The pulse runs now keep
-the whole channel and record past that reflection, and the model sums every cursor of the record.
-In the last CI run the height agrees within 12.5, 1.9 and 24.6 % and the margin within 18.6, 6.1
-and 24.2 % at tt, ss and ff. The fast corner now trains on CTLE code 7, the end of the range, and
-why its gap is larger than at the other corners is not yet found, so both rows stay open in
-`signoff/pending`. At the typical corner the CTLE's large-signal behaviour in the lane, which no
-single pulse holds, takes about 15 mV of height, and the clocked slicers' kickback 2.6 mV. The
-pulse runs cost 3 to 5 s of ngspice CPU time a code, because the pulse deck places the twelve idle
-slicers as one slicer whose every device is twelve in parallel. Design failures, sections Model and
-transistor agreement and Pulse run cost, gives the attempts.
+FF_AGREE The model's noiseless sub-eye superposes each CTLE code's corrected pulse (Real-number
+model, section Parameter file). Each pulse run sends one isolated bit through the whole channel and
+records past the channel's reflection 36 UI later, then sends 40 precoded PRBS9 symbols at the
+lane's swing. At each of 50 phases a UI a least-squares fit to that burst corrects the five cursors
+from one UI before to three UI after the lock instant h(1) = h(0) and scales the rest of the
+isolated pulse. The model, the code choice and the lane's deck timing all take the lock instant from
+the corrected pulse, which the fit moves by -0.86 to +0.95 ps at tt and ss. The lane's own PRBS7
+record is never fitted. Its slicer input stands FF_RESLIST mV rms from the superposed isolated
+pulses of its code at tt, ss and ff, and FF_CORLIST mV from the corrected ones. On isolated pulses
+alone the last CI run agreed within 12.5, 1.9 and 24.6 % (height) and 18.6, 6.1 and 24.2 % (margin),
+because a lone bit from a settled level misses the CTLE's large-signal response. The clocked
+slicers' kickback, 2.6 mV of height at the typical corner, is in neither pulse. The bursts add FF_BURST
+s of ngspice CPU time a corner to pulse runs of FF_PULSE s in these runs (Design failures, sections
+Model and transistor agreement and Pulse run cost).
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
-![Slicer input eye, schematic, lane bench of the last CI run at the typical corner](doc/lane_eye_tt.png)
+![Slicer input eye, schematic, python3 -m lane run --corner tt on corrected pulses](doc/lane_eye_tt.png)
 
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
 count of errors. The figures below are from the model bench of the last CI run, on its own block
-runs.
+runs, whose pulses were still the isolated ones. The model bench has not been run on corrected
+pulses yet.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -107,8 +113,8 @@ the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes
 picks CTLE code 7 against 5 at 0 ppm. At -200 ppm the last measuring state holds 99.84 %. The first
 cut's bent DAC table with +-45 mV offsets leaves data thresholds about 10 mV off centre, and that
 case keeps the first cut's table. The committed parameters come from a lane run at the typical
-corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
-tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. The logic
+corner (`python3 -m model.params --lane build/run/lane/tt -o tests/cases/model_tt.par`, the
+generator named in the file), made before the pulses were corrected, so they hold isolated pulses. No output is unknown after reset. The logic
 itself is described in Receiver logic, its registers in Registers and the model in Real-number
 model (all under `doc/`).
 
