@@ -80,13 +80,13 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
                                                             synchronously
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
-A third review round, after the corners, found that an isolated pulse cannot stand for the CTLE in
-the model, and three faults in the first form of the correction (R15, R18 to R20).
+Among the findings of a third review round, after the corners, an isolated pulse cannot stand for
+the CTLE in the model (R15), and the first form of its correction had three faults (R18 to R20).
 
 ===  ===========================================  ========  ==================================  ===========================================  ======
 key  failing case                                 severity  fix                                 test or run                                  status
 ===  ===========================================  ========  ==================================  ===========================================  ======
-R15  An isolated pulse per CTLE code misses the   serious   Correct each isolated pulse by a    lane.height_agreement_pct and                STATUS
+R15  An isolated pulse per CTLE code misses the   serious   Correct each isolated pulse by a    lane.height_agreement_pct and                done
      CTLE's large-signal response, so the model             least-squares fit to a burst at     lane.margin_agreement_pct at three corners
      stood 24.6 % above the transistors' sub-eye            the lane's swing, in the same       on corrected pulses; rms residual against
      at the fast corner                                     pulse run                           the lane's own PRBS7 record
@@ -219,4 +219,22 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
+R15    Lane at three corners on corrected pulses (``python3 -m lane run --corner X``, schematic): the
+       model's sub-eye height at phase 0 agrees within 1.1, 0.8 and 1.7 % and its sampling margin
+       within 8.5, 5.1 and 6.5 % at tt, ss and ff, against 12.5, 1.9 and 24.6 % and 18.6, 6.1 and
+       24.2 % on isolated pulses in the last CI run, with no bit error in 264, 260 and 263 compared
+       bits (Design failures, section Model and transistor agreement).
+R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
+       the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
+       within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and
+       the lock one UI within 0.1 ps. 35 symbols (under six equations an unknown), a constant or
+       alternating burst and a record that is short, misordered or not finite all fail. The lane
+       runs fit 40 symbols, 6.7 equations an unknown.
+R19    ``tests/test_fit.py``: on a record whose corrected lock lies 1.56 ps after the isolated one, the
+       lane's deck timing and the model's lock point agree within 0.01 ps and phase 0's offset from
+       the lock within 0.1 ps at three interpolator codes. In the lane runs the fit moves the lock
+       by -0.86 to +1.04 ps.
+R20    The lane's PRBS7 slicer input stands 19.0, 18.4 and 15.7 mV rms from the superposed isolated
+       pulses of its code and 4.6, 4.9 and 4.0 mV from the corrected ones at tt, ss and ff
+       (``python3 -m lane run --corner X``, schematic). The fit uses precoded PRBS9 only.
 =====  ==================================================================================================

@@ -233,9 +233,11 @@ same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
 On the corrected pulses of Model and transistor agreement, attempt 4, the fast corner trained on
 CTLE code 7 and interpolator code 52, and the whole deck stopped again at 93 ps at the 2.0 ps step,
 with "timestep too small" naming iref (``python3 -m lane run --corner ff``). The same deck with a
-1.8 ps step ran past the first 0.6 ns. Where the whole deck stops so, the lane now runs it once
-more at 0.9 of its largest step, and the step is recorded with the figures. The failed try ends
-within the first clock cycles and costs a few seconds. FF_RETRY
+1.8 ps step ran past the first 0.6 ns. Where the whole deck stops so, the lane now runs it once more
+at 0.9 of its largest step, and the step is recorded with the figures. The failed try ends within
+the first clock cycles, after the deck's operating point. The retry at 1.8 ps ran to the end with no bit
+error, and the whole deck took 32.1 CPU minutes with both tries, against 26.9 minutes in the last CI
+run at 2.0 ps.
 
 Stale flags at a sequencer state change
 ---------------------------------------
@@ -787,20 +789,25 @@ corner      codes         height        margin        agreement     residual
 ==========  ============  ============  ============  ============  ==================
 tt          6, 61         102.1, 103.2  45.2, 49.4    1.1, 8.5      19.0, 4.6
 ss          5, 55         124.9, 123.9  55.5, 52.8    0.8, 5.1      18.4, 4.9
-ff          FF_CODES      FF_H          FF_M          FF_A          FF_R
+ff          7, 52         91.2, 92.8    41.7, 44.6    1.7, 6.5      15.7, 4.0
 ==========  ============  ============  ============  ============  ==================
 
-FF_RESULT
+No bit error was found in 264, 260 and 263 compared bits. Both rows are met at every corner, and
+the fast corner, which trains on CTLE code 7 again, agrees as well as the others. The model now
+lies 1.1 and 1.6 mV below the transistors' height at tt and ff and 1.0 mV above it at ss, and its
+margin 2.7 to 4.2 mV either side. The residual that is left, 4.0 to 4.9 mV rms, includes the
+clocked slicers' kickback, which neither pulse carries, and whatever of the large-signal response a
+linear pulse can't hold. It was not split further.
 
-The corrected pulses are sharper than the isolated ones. At the typical corner and code 5 the
-peak rises from 113.6 to 131.3 mV, the cursors one UI before and after the peak fall from 11.3 and
-25.3 mV to 8.9 and 12.3 mV, and h(0) = h(1) falls from 78.9 to 76.7 mV. The isolated bit rises from
-the settled low level to twice its peak, where the CTLE compresses it, while the lane's data swings
-about the middle. The fit's own residual on the burst is 1.0 to 4.7 mV rms, and the condition
-number of its equations with unit columns 1.45 to 1.58. The first fit moves the lock instant by
--0.86 to +0.95 ps at tt and ss, and a second fit at the new lock moves it by at most 0.011 ps, so
-the lock converges in one step. The loop still refits until the lock moves by less than 0.01 ps,
-which took two fits a code and three at the slow corner's code 0.
+The corrected pulses are sharper than the isolated ones. At the typical corner and code 5 the peak
+rises from 113.6 to 131.3 mV, the cursors one UI before and after the peak fall from 11.3 and 25.3
+mV to 8.9 and 12.3 mV, and h(0) = h(1) falls from 78.9 to 76.7 mV. The isolated bit rises from the
+settled low level to twice its peak, where the CTLE compresses it, while the lane's data swings
+about the middle. The fit's own residual on the burst is 1.0 to 4.7 mV rms, and the condition number
+of its equations with unit columns 1.45 to 1.58. The first fit moves the lock instant by -0.86 to
++1.04 ps, and a second fit at the new lock moves it by at most 0.011 ps, so the lock converges in
+one step. The loop still refits until the lock moves by less than 0.01 ps, which took two fits a
+code and three at the slow corner's code 0.
 
 Pulse run cost
 --------------
@@ -856,19 +863,19 @@ The fast corner's runs take the 2.0 ps step. The same run took 20.5 to 28.2 s at
 with the load of the machine. Scaled by the ratios above, the CI run's 373 to 407 s become about 40
 to 85 s a corner, under the 95 s of the shorter records before.
 
-The burst adds 40 UI and its lock delay to each pulse run, about 70 % more simulated time. In the
-lane runs of attempt 4, with the three corners side by side on a loaded machine, the bursts took
-FF_BURSTS s of ngspice CPU time for the eight codes at tt, ss and ff, on pulse runs of FF_PULSES s.
-The burst's share is ngspice's analysis time times the share of time points after the isolated
-record. On that machine the isolated parts took 48 to FF_ISOMAX s against 23 to 42 s in CI, so in CI
-the bursts should add about 16 to 29 s a corner to block runs of 5.2 to 5.5 CPU minutes. The model
-bench makes the same block runs and pays the same again.
-
 The logic's training is not robust to such small changes. On the new records at tt, which differ
 from attempt 3's by under 0.4 uV, it chose CTLE code 5 and interpolator code 0 instead of 6 and 32,
 while at ss and ff it kept attempt 3's CTLE codes. The model's eye at tt is 122.9 mV high with a
 52.1 mV margin at code 5 and 121.9 and 52.6 mV at code 6, so the two codes are a near tie for the
 logic's search.
+
+The burst adds 40 UI and its lock delay to each pulse run, about 70 % more simulated time. In the
+lane runs of attempt 4, with the three corners side by side on a loaded machine, the bursts took
+34.1, 38.4 and 45.0 s of ngspice CPU time for the eight codes at tt, ss and ff, on pulse runs of
+82.4, 92.9 and 108.7 s. The burst's share is ngspice's analysis time times the share of time points
+after the isolated record. On that machine the isolated parts took 48 to 64 s against 23 to 42 s in
+CI, so in CI the bursts should add about 16 to 30 s a corner to block runs of 5.2 to 5.5 CPU
+minutes. The model bench makes the same block runs and pays the same again.
 
 Phase error at +-200 ppm on the interpolator's large steps
 ----------------------------------------------------------

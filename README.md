@@ -37,43 +37,45 @@ in a transient.
 
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
-| bit errors | 0 | 0 | FF_ERR |
-| bits compared after an 8-bit preamble and one settle word | 264 | 260 | FF_BITS |
-| smaller sub-eye height at the slicer input, locked phase | 103.2 mV | 123.9 mV | FF_H mV |
-| sub-eye width | 0.666 UI | 0.734 UI | FF_W UI |
-| receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | FF_E pJ/bit |
-| codes found by the logic: CTLE, interpolator | 6, 61 | 5, 55 | FF_CODES |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 37 37 37 37, 165 166 167 165 | 37 36 36 36, 165 166 165 165 | FF_THR |
-| sub-eye height at phase 0, model and transistors | 102.1, 103.2 mV | 124.9, 123.9 mV | FF_HM mV |
-| height agreement (row: 20 %) | 1.1 % | 0.8 % | FF_HA % |
-| sampling margin, model and transistors | 45.2, 49.4 mV | 55.5, 52.8 mV | FF_MM mV |
-| margin agreement (row: 20 %) | 8.5 % | 5.1 % | FF_MA % |
-| slicer input against the superposed pulses of its code, rms: isolated, corrected | 19.0, 4.6 mV | 18.4, 4.9 mV | FF_RES mV |
-| ngspice CPU time: block runs, bursts within them, whole deck | 7.8, 0.57, 23.5 min | 7.6, 0.64, 22.8 min | FF_CPU min |
+| bit errors | 0 | 0 | 0 |
+| bits compared after an 8-bit preamble and one settle word | 264 | 260 | 263 |
+| smaller sub-eye height at the slicer input, locked phase | 103.2 mV | 123.9 mV | 92.8 mV |
+| sub-eye width | 0.666 UI | 0.734 UI | 0.663 UI |
+| receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 6, 61 | 5, 55 | 7, 52 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 37 37 37 37, 165 166 167 165 | 37 36 36 36, 165 166 165 165 | 31 31 31 32, 160 161 160 160 |
+| sub-eye height at phase 0, model and transistors | 102.1, 103.2 mV | 124.9, 123.9 mV | 91.2, 92.8 mV |
+| height agreement (row: 20 %) | 1.1 % | 0.8 % | 1.7 % |
+| sampling margin, model and transistors | 45.2, 49.4 mV | 55.5, 52.8 mV | 41.7, 44.6 mV |
+| margin agreement (row: 20 %) | 8.5 % | 5.1 % | 6.5 % |
+| slicer input against the superposed pulses of its code, rms: isolated, corrected | 19.0, 4.6 mV | 18.4, 4.9 mV | 15.7, 4.0 mV |
+| ngspice CPU time: block runs, bursts within them, whole deck | 7.8, 0.57, 23.5 min | 7.6, 0.64, 22.8 min | 7.3, 0.75, 32.1 min |
 
-The figures are from `python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side
-by side on a machine shared with other runs, on the present interpolator, threshold DAC and
-deserialiser. On that machine the block runs took about half as long again as the 5.2 to 5.5 CPU
-minutes of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit
-within two codes of zero. The fast corner's decks run with a 2.0 ps largest time step and the
-others with 2.5 ps (Design failures, section Fast-corner time step). FF_STEP The deck at the typical
-corner once ended a fraction of a picosecond short of its stop time, which the energy window did
-not allow, so the lane takes the record's end.
+The figures are from `python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side by
+side on a machine shared with other runs, on the present interpolator, threshold DAC and
+deserialiser. On that machine the block runs took about 40 % longer than the 5.2 to 5.5 CPU minutes
+of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit within
+two codes of zero. The fast corner's decks run with a 2.0 ps largest time step and the others with
+2.5 ps (Design failures, section Fast-corner time step). At the fast corner the whole deck stopped
+at 93 ps at that step on these codes and ran once more at 1.8 ps, which its CPU time includes. The
+deck at the typical corner once ended a fraction of a picosecond short of its stop time, which the
+energy window did not allow, so the lane takes the record's end.
 
-FF_AGREE The model's noiseless sub-eye superposes each CTLE code's corrected pulse (Real-number
+The model and the transistors agree within 20 % at every corner, within 1.7 % in height and 8.5 % in
+margin. The model's noiseless sub-eye superposes each CTLE code's corrected pulse (Real-number
 model, section Parameter file). Each pulse run sends one isolated bit through the whole channel and
 records past the channel's reflection 36 UI later, then sends 40 precoded PRBS9 symbols at the
 lane's swing. At each of 50 phases a UI a least-squares fit to that burst corrects the five cursors
 from one UI before to three UI after the lock instant h(1) = h(0) and scales the rest of the
 isolated pulse. The model, the code choice and the lane's deck timing all take the lock instant from
-the corrected pulse, which the fit moves by -0.86 to +0.95 ps at tt and ss. The lane's own PRBS7
-record is never fitted. Its slicer input stands FF_RESLIST mV rms from the superposed isolated
-pulses of its code at tt, ss and ff, and FF_CORLIST mV from the corrected ones. On isolated pulses
-alone the last CI run agreed within 12.5, 1.9 and 24.6 % (height) and 18.6, 6.1 and 24.2 % (margin),
+the corrected pulse, which the fit moves by -0.86 to +1.04 ps. The lane's own PRBS7 record is never
+fitted. Its slicer input stands 19.0, 18.4 and 15.7 mV rms from the superposed isolated pulses of
+its code at tt, ss and ff, and 4.6, 4.9 and 4.0 mV from the corrected ones. On isolated pulses alone
+the last CI run agreed within 12.5, 1.9 and 24.6 % (height) and 18.6, 6.1 and 24.2 % (margin),
 because a lone bit from a settled level misses the CTLE's large-signal response. The clocked
-slicers' kickback, 2.6 mV of height at the typical corner, is in neither pulse. The bursts add FF_BURST
-s of ngspice CPU time a corner to pulse runs of FF_PULSE s in these runs (Design failures, sections
-Model and transistor agreement and Pulse run cost).
+slicers' kickback, 2.6 mV of height at the typical corner, is in neither pulse. The bursts add 34 to
+45 s of ngspice CPU time a corner to pulse runs of 82 to 109 s in these runs (Design failures,
+sections Model and transistor agreement and Pulse run cost).
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
