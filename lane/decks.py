@@ -27,6 +27,7 @@ SOLVER = [".option klu", ".option rshunt=1e10"]
 # their records agree with KLU's within 0.2 uV.
 PULSE_SOLVER = [".option rshunt=1e10"]
 FLOP_CELLS = ("rx_deser_dff", "rx_deser_dffn")
+SLICER_CLOCKS = ("ck_i", "ckb_i", "ck_q", "ckb_q")
 # at the fast process a 2.5 ps step lets one Newton try throw the slicer tails past the rails until
 # the device model returns NaN, and every retry then fails (Design failures, Fast-corner time step)
 LARGEST_STEP = {"ff": 2.0e-12}
@@ -103,9 +104,11 @@ def power_up(cells_text, vdd, top="xslice.", latches=True):
 
     Every flip-flop's keeper node and every slicer's SR latch is bistable at DC, and ck_aon rests
     at the clock buffer's trip point, near the deserialiser's clock threshold. Without a state the
-    whole deck found no operating point at the slow corner. The operating point holds ck_aon low,
-    each flip-flop with q low and each latch with q low; ngspice releases them at t = 0, before
-    the first clock edge, and the first words are dropped.
+    whole deck found no operating point at the slow corner. At ss_cold the idle clock buffers also
+    rest with all four slicer clocks high, which leaves every StrongARM evaluating at DC. The
+    operating point holds ck_aon and the slicer clocks low, each flip-flop with q low and each latch
+    with q low; ngspice releases them at t = 0, before the first clock edge, and the first words are
+    dropped.
     """
     text = re.sub(r"\n\+", " ", cells_text)
     found = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", text)
@@ -118,6 +121,7 @@ def power_up(cells_text, vdd, top="xslice.", latches=True):
     lines = [f".ic v({top}ck_aon)=0"]
     lines += [f".ic v({top}xdeser.{flop}.qn)={vdd}" for flop in flops]
     if latches:
+        lines.append(" ".join([".ic"] + [f"v({top}{clock})=0" for clock in SLICER_CLOCKS]))
         for kind in TYPES:
             lines += [f".ic v({top}{kind}[{phase}])=0 v({top}{kind}b[{phase}])={vdd}" for phase in range(4)]
     return lines

@@ -104,9 +104,17 @@ def test_power_up_holds_every_deserialiser_flop_and_slicer_latch():
     flops = [line for line in lines if ".xdeser." in line]
     assert flops == [".ic v(xslice.xdeser.xdiv_a.qn)=0.665", ".ic v(xslice.xdeser.xhi_rt[2].qn)=0.665",
                      ".ic v(xslice.xdeser.xhi_w3[3].qn)=0.665"]
-    latches = [line for line in lines if "xdeser" not in line and "ck_aon" not in line]
+    latches = [line for line in lines if "xdeser" not in line and "ck_" not in line and "ckb_" not in line]
     assert len(latches) == 12
     assert ".ic v(xslice.err[3])=0 v(xslice.errb[3])=0.665" in latches
+
+
+def test_power_up_holds_the_four_slicer_clocks_low_only_with_the_slicers():
+    lines = decks.power_up(DESER_TEXT, 0.665)
+    assert ".ic v(xslice.ck_i)=0 v(xslice.ckb_i)=0 v(xslice.ck_q)=0 v(xslice.ckb_q)=0" in lines
+    alone = decks.power_up(DESER_TEXT, 0.665, top="", latches=False)
+    assert not any("ck_i" in line or "ckb_q" in line for line in alone)
+    assert alone[0] == ".ic v(ck_aon)=0"
 
 
 def test_power_up_fails_without_the_deserialiser_or_its_flops():
