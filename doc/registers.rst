@@ -39,7 +39,7 @@ address  name        bits   reset  meaning
 0x0A     LOCK_TO     15:0   4096   lock time-out in cycles
 0x0B     SYNC_TO     15:0   256    replica synchronisation time-out in cycles
 0x0C     CENTRE_TO   15:0   2048   time-out of each of the two centring steps in cycles
-0x0D     MEASURE     15:0   256    length of each of the two measuring steps in cycles
+0x0D     MEASURE     15:0   256    length of each measuring step in cycles, four steps a sweep code
 0x0E     RETRAIN_TO  15:0   16384  time-out of the whole final retrain in cycles
 0x0F     WAKE        15:0   8      cycles from slicer enable to CDR and adaptation after wake
 0x10     THR_HI0     7:0    0x24   read: upper data threshold code of phase 0
@@ -54,7 +54,7 @@ address  name        bits   reset  meaning
 0x19     THR_ERR1    7:0    0      read: error threshold code of phase 1
 0x1A     THR_ERR2    7:0    0      read: error threshold code of phase 2
 0x1B     THR_ERR3    7:0    0      read: error threshold code of phase 3
-0x1C     RESULT      2:0    0      read: best CTLE code of the sweep
+0x1C     RESULT      2:0    0      read: CTLE code chosen by the sweep
 0x1C     RESULT      7      0      read: the sweep found an open code
 0x1C     RESULT      15:8   0      read: codes closed by a time-out or a full-scale threshold, bit c for code c
 0x1D     OPEN01      15:0   0      read: opening of code 0 in bits 7:0 and of code 1 in bits 15:8, in DAC steps
@@ -67,6 +67,7 @@ address  name        bits   reset  meaning
 0x23     STEP        5:0    8      training step of a threshold in 1/64 DAC step per symbol
 0x23     STEP        13:8   1      tracking step of the error thresholds in 1/64 DAC step per symbol
 0x24     OPEN_MIN    7:0    4      smallest opening in DAC steps that counts a sweep code as open
+0x24     OPEN_MIN    11:8   2      margin in DAC steps: the sweep takes the lowest open code within it of the largest opening
 0x25     COARSE      15:0   256    length of the coarse step in cycles
 0x26     WAKE_CLK    7:0    4      cycles from clock enable to slicer enable after wake
 0x27     INVALID     15:0   0      read: count of symbols with hi = 1 and lo = 0, saturating
@@ -93,8 +94,8 @@ state  name            action
 3      sync            replica loaded from the decoded data and checked over 7 words
 4      centre outer    data thresholds to the medians of their outer levels
 5      centre middle   data thresholds to the median of the middle level, then halfway
-6      measure outer   phases 0 and 2 error thresholds to the 1/16 quantile of the +D level
-7      measure middle  phases 0 and 2 error thresholds to the 15/16 quantile of the middle level
+6      measure outer   error threshold of phase 0, then of phase 2, to the 1/16 quantile of the +D level
+7      measure middle  the same error threshold to the 15/16 quantile of the middle level
 8      score           opening of the code recorded, next code or apply
 9      apply           best code set and the final retrain started
 10     track           trained, CDR on all phases, error thresholds track the middle level

@@ -84,11 +84,16 @@ module rx_cdr (
       w_last <= w_slicer[31];
 
   // normalised vote
+  logic [5:0]  vote_divisor;
   logic signed [18:0] norm_product;
   logic signed [11:0] norm;
 
+  // while phases measure, the sum is divided by the mean count of the voting phases (4 each), not by
+  // the cycle's own count, because weighting sparse cycles up biased the lock point on the weaker codes
+  assign vote_divisor = &vote_phases ? vote_count : count_ones({28'd0, vote_phases}) << 2;
+
   always_comb begin
-    norm_product = 19'(vote_sum) * 19'($signed({1'b0, vote_reciprocal(vote_count)}));
+    norm_product = 19'(vote_sum) * 19'($signed({1'b0, vote_reciprocal(vote_divisor)}));
     if (norm_product > 19'sd1024)
       norm = 12'sd1024;
     else if (norm_product < -19'sd1024)

@@ -26,6 +26,8 @@ module rx_logic (
     output logic        failed
 );
 
+  import rx_pkg::*;
+
   // reset release
   logic [1:0] release_1g, release_500;
   logic       rst_1g_n, rst_500_n;
@@ -84,6 +86,7 @@ module rx_logic (
   logic [6:0]  thr_init;
   logic [5:0]  step_train, step_track;
   logic [7:0]  open_minimum, wake_clock_cycles;
+  logic [3:0]  open_margin;
 
   // sequencer
   logic [3:0]  state, cause;
@@ -135,6 +138,7 @@ module rx_logic (
     .step_train(step_train),
     .step_track(step_track),
     .open_minimum(open_minimum),
+    .open_margin(open_margin),
     .coarse_cycles(coarse_cycles),
     .wake_clock_cycles(wake_clock_cycles),
     .state(state),
@@ -182,6 +186,7 @@ module rx_logic (
     .wake_clock_cycles(wake_clock_cycles),
     .wake_refill_cycles(wake_refill_cycles),
     .open_minimum(open_minimum),
+    .open_margin(open_margin),
     .locked(locked),
     .replica_synced(replica_synced),
     .settled(settled),
@@ -254,6 +259,12 @@ module rx_logic (
     .therm_q(therm_q)
   );
 
+  // the measuring quantiles take half the training step, which narrows their spread at the end of a
+  // window and steadies the sweep's choice between codes of nearly equal opening
+  logic [5:0] step_adapt;
+
+  assign step_adapt = mode_measure == ADAPT_HOLD ? step_train : step_train >> 1;
+
   rx_adapt u_adapt (
     .clk(clk_500),
     .rst_n(rst_500_n),
@@ -272,7 +283,7 @@ module rx_logic (
     .clear(clear),
     .freeze(freeze),
     .thr_init(thr_init),
-    .step_train(step_train),
+    .step_train(step_adapt),
     .step_track(step_track),
     .thr_hi(thr_hi),
     .thr_lo(thr_lo),

@@ -27,6 +27,7 @@ module rx_regs (
     output logic [5:0]  step_train,
     output logic [5:0]  step_track,
     output logic [7:0]  open_minimum,
+    output logic [3:0]  open_margin,
     output logic [15:0] coarse_cycles,
     output logic [7:0]  wake_clock_cycles,
     input  logic [3:0]  state,
@@ -86,6 +87,7 @@ module rx_regs (
       step_train <= 6'd8;
       step_track <= 6'd1;
       open_minimum <= 8'd4;
+      open_margin <= 4'd2;
       coarse_cycles <= 16'd256;
       wake_clock_cycles <= 8'd4;
     end else begin
@@ -121,7 +123,10 @@ module rx_regs (
             step_train <= reg_wdata[5:0];
             step_track <= reg_wdata[13:8];
           end
-          6'h24: open_minimum <= reg_wdata[7:0];
+          6'h24: begin
+            open_minimum <= reg_wdata[7:0];
+            open_margin <= reg_wdata[11:8];
+          end
           6'h25: coarse_cycles <= reg_wdata;
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
           6'h2A: kp_acquire <= reg_wdata;
@@ -176,7 +181,7 @@ module rx_regs (
       6'h21: read_value = {phase_override_enable, 9'd0, phase_override_code};
       6'h22: read_value = {9'd0, thr_init};
       6'h23: read_value = {2'd0, step_track, 2'd0, step_train};
-      6'h24: read_value = {8'd0, open_minimum};
+      6'h24: read_value = {4'd0, open_margin, open_minimum};
       6'h25: read_value = coarse_cycles;
       6'h26: read_value = {8'd0, wake_clock_cycles};
       6'h27: read_value = invalid_count;

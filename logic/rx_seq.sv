@@ -15,6 +15,7 @@ module rx_seq (
     input  logic [7:0]  wake_clock_cycles,
     input  logic [15:0] wake_refill_cycles,
     input  logic [7:0]  open_minimum,
+    input  logic [3:0]  open_margin,
     input  logic        locked,
     input  logic        replica_synced,
     input  logic        settled,
@@ -78,7 +79,7 @@ module rx_seq (
   localparam logic [1:0] CLOSED_CENTRE = 2'd2;
   localparam logic [1:0] CLOSED_FULL_SCALE = 2'd3;
 
-  localparam logic [3:0] MEASURING = 4'b0101;
+  localparam logic [3:0] MEASURED = 4'b0101;
 
   // idle and wake
   localparam logic [1:0] P_ON = 2'd0;
@@ -136,6 +137,9 @@ module rx_seq (
   logic [2:0]  sweep_code;
   logic [7:0]  best_opening;
   logic        start_pending, pinned_now, full_scale_seen;
+  logic        measure_pass, measure_pass_q;
+  logic [3:0]  measuring;
+  logic [2:0]  chosen_code;
 
   // a new state's clear reaches the loops a cycle late, so their flags are ignored until then
   assign pinned_now = pinned && timer >= 16'd2;
@@ -145,6 +149,25 @@ module rx_seq (
     for (int c = 0; c < 8; c++)
       full_scale_seen = full_scale_seen | (close_reasons[2*c +: 2] == CLOSED_FULL_SCALE);
   end
+
+  // the lowest open code within the margin of the largest opening
+  always_comb begin
+    chosen_code = best_code;
+    for (int c = 7; c >= 0; c--)
+      if (!closed_codes[c] && openings[8*c +: 8] >= open_minimum &&
+          {1'b0, openings[8*c +: 8]} + {5'd0, open_margin} >= {1'b0, best_opening})
+        chosen_code = 3'(c);
+  end
+
+  // phases 0 and 2 measure in turn, so three phases keep voting; the selection follows the pass a
+  // cycle late because the command that stores a pass's quantile arrives a cycle after the state
+  assign measuring = measure_pass_q ? 4'b0100 : 4'b0001;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      measure_pass_q <= 1'b0;
+    else
+      measure_pass_q <= measure_pass;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -164,6 +187,7 @@ module rx_seq (
       close_reasons <= '0;
       openings <= '0;
       start_pending <= 1'b0;
+      measure_pass <= 1'b0;
       command <= CMD_NONE;
       clear <= 1'b0;
       lock_clear <= 1'b0;
@@ -193,6 +217,7 @@ module rx_seq (
           closed_codes <= '0;
           close_reasons <= '0;
           openings <= '0;
+          measure_pass <= 1'b0;
           sweep_code <= '0;
           ctle_code <= ctle_override_enable ? ctle_override_code : 3'd0;
           final_retrain <= ctle_override_enable;
@@ -253,7 +278,7 @@ module rx_seq (
                 close_code(CAUSE_CENTRE);
 
             S_MEASURE_OUTER:
-              if (timer == 16'd0)
+              if (timer == 16'd1)
                 command <= CMD_MEASURE_START;
               else if (pinned_now)
                 close_code(CAUSE_FULL_SCALE);
@@ -266,8 +291,13 @@ module rx_seq (
               if (pinned_now)
                 close_code(CAUSE_FULL_SCALE);
               else if (timer >= measure_cycles) begin
-                enter(S_SCORE);
                 command <= CMD_STORE_MIDDLE_HIGH;
+                if (measure_pass)
+                  enter(S_SCORE);
+                else begin
+                  measure_pass <= 1'b1;
+                  enter(S_MEASURE_OUTER);
+                end
               end
 
             // the stored quantiles give the opening one cycle after the command
@@ -288,7 +318,8 @@ module rx_seq (
                 failed <= 1'b1;
                 cause <= full_scale_seen ? CAUSE_RANGE : CAUSE_NO_CODE;
               end else begin
-                ctle_code <= best_code;
+                ctle_code <= chosen_code;
+                best_code <= chosen_code;
                 final_retrain <= 1'b1;
                 retrain_timer <= '0;
                 enter(S_COARSE);
@@ -325,6 +356,7 @@ module rx_seq (
   endtask
 
   task automatic next_code();
+    measure_pass <= 1'b0;
     if (sweep_code == 3'd7)
       state <= S_APPLY;
     else begin
@@ -369,14 +401,15 @@ module rx_seq (
       end
       S_MEASURE_OUTER, S_MEASURE_MIDDLE: begin
         use_replica = 1'b1;
-        vote_phases = ~MEASURING;
+        vote_phases = ~measuring;
         mode_err = ADAPT_MIDDLE;
         mode_measure = state == S_MEASURE_OUTER ? ADAPT_OUTER_LOW : ADAPT_MIDDLE_HIGH;
-        measure_phases = MEASURING;
+        measure_phases = measuring;
       end
+      // the second pass's quantile is stored in the first cycle
       S_SCORE: begin
         use_replica = 1'b1;
-        measure_phases = MEASURING;
+        measure_phases = timer == 16'd0 ? measuring : MEASURED;
       end
       S_TRACK: mode_err = ADAPT_TRACK;
       default: ;

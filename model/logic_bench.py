@@ -33,9 +33,27 @@ def wide_dac_params(source=TYPICAL):
     return "\n".join(lines) + "\n"
 
 
-def dac_step(code, table=WIDE_DAC):
-    """The step in mV of the wide table's segment that holds a signed code."""
-    points = sorted([(-c, -v) for c, v in table.items()] + [(0, 0.0)] + list(table.items()))
+def wide_points(table=WIDE_DAC):
+    return sorted([(-c, -v) for c, v in table.items()] + [(0, 0.0)] + list(table.items()))
+
+
+def file_points(source=TYPICAL):
+    """(code, mV) of the DAC table in a parameter file."""
+    fields = {}
+    for line in Path(source).read_text().splitlines():
+        parts = line.split()
+        if parts and parts[0] in ("dac_codes", "dac_mv"):
+            if len(parts) < 2 or int(parts[1]) != len(parts) - 2:
+                raise ValueError(f"{parts[0]} has the wrong number of values in {source}")
+            fields[parts[0]] = [float(v) for v in parts[2:]]
+    if set(fields) != {"dac_codes", "dac_mv"} or len(fields["dac_codes"]) != len(fields["dac_mv"]):
+        raise ValueError(f"no DAC table in {source}")
+    return sorted(zip((int(c) for c in fields["dac_codes"]), fields["dac_mv"]))
+
+
+def dac_step(code, points=None):
+    """The step in mV of the table segment that holds a signed code (the wide table by default)."""
+    points = wide_points() if points is None else points
     for (c0, v0), (c1, v1) in zip(points, points[1:]):
         if c0 <= code <= c1:
             return (v1 - v0) / (c1 - c0)
@@ -159,7 +177,7 @@ def judge_mean(lines):
     return problems
 
 
-def judge_centres(lines):
+def judge_centres(lines, points=None):
     codes = one(lines, "codes")
     problems = trained(one(lines, "train"), "training") + clean(one(lines, "run"), "tracking")
     hi = [signed(int(c)) for c in str(codes["hi"]).split(",")]
@@ -168,7 +186,7 @@ def judge_centres(lines):
         p = record["phase"]
         for kind, code, value, centre in (("hi", hi[p], record["hi_mv"], record["hi_centre_mv"]),
                                           ("lo", lo[p], record["lo_mv"], record["lo_centre_mv"])):
-            step = dac_step(code)
+            step = dac_step(code, points)
             if abs(value - centre) > step:
                 problems.append(f"{kind} phase {p}: threshold {value:.1f} mV, centre {centre:.1f} mV, step {step:.2f} mV")
     if len(bench.records(lines, "centre")) != 4:
@@ -198,6 +216,8 @@ def cases(reference_ctle=None):
         ("centring_off_centre", None, "knob ppm 200\nwrite 34 8\n" + TRAIN + "run 20000\n", judge_centring),
         ("mean_code", None, TRAIN + "run 3000\nmean\nknob ppm 10\nrun 3000\nmean\nmean\n", judge_mean),
         ("dac_table_offsets_45mv", wide, offsets(OFFSETS_45) + TRAIN + "run 5000\nknob noise_mv 0\ncentres 20000\n", judge_centres),
+        ("measured_dac_offsets_45mv", None, offsets(OFFSETS_45) + TRAIN + "run 5000\nknob noise_mv 0\ncentres 20000\n",
+         lambda l: judge_centres(l, file_points())),
         ("top_code_beyond_dac", wide, "scale 7 1.6\n" + TRAIN + "run 20000\n", lambda l: judge_open_code(l, {7})),
     ]
 

@@ -99,3 +99,45 @@ def test_detector_slope_sees_a_steeper_detector():
 def test_detector_slope_rejects_a_falling_or_broken_sweep(votes):
     with pytest.raises(bench.BenchError):
         corner_bench.detector_slope([-1.0, -0.5, 0.0, 0.5, 1.0][:len(votes)], votes)
+
+
+def centre_lines(hi_mv, hi_centre_mv, phases=4):
+    run = ("run bits=1000 errors=0 impossible=0 slips=0 lock_violations=0 range_violations=0 wake_violations=0 "
+           "step_violations=0 therm_violations=0 words=2000 word_errors=0")
+    lines = ["train trained=1 failed=0 cause=0", run, "codes ctle=5 hi=36,36,36,36 lo=164,164,164,164"]
+    for p in range(phases):
+        lines.append(f"centre phase={p} hi_mv={hi_mv} hi_centre_mv={hi_centre_mv} lo_mv=-80.0 lo_centre_mv=-80.5")
+    return lines
+
+
+def test_measured_table_from_the_parameter_file():
+    points = logic_bench.file_points()
+    assert len(points) == 9 and (32, 71.622) in points and points[0][0] == -127
+    assert logic_bench.dac_step(40, points) == pytest.approx((141.321 - 71.622) / 32)
+    assert logic_bench.dac_step(-40, points) == pytest.approx((140.3211 - 71.4374) / 32)
+    assert logic_bench.dac_step(40) == pytest.approx((120.6 - 61.2) / 32)
+
+
+def test_measured_table_rejects_a_missing_or_garbled_table(tmp_path):
+    text = logic_bench.TYPICAL.read_text()
+    missing = tmp_path / "missing.par"
+    missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("dac_mv")))
+    with pytest.raises(ValueError):
+        logic_bench.file_points(missing)
+    garbled = tmp_path / "garbled.par"
+    garbled.write_text(text.replace("dac_mv 9 ", "dac_mv 8 "))
+    with pytest.raises(ValueError):
+        logic_bench.file_points(garbled)
+
+
+def test_centre_check_holds_one_step_of_the_measured_table():
+    points = logic_bench.file_points()
+    step = logic_bench.dac_step(36, points)
+    assert logic_bench.judge_centres(centre_lines(80.0, 80.0 + 0.9 * step), points) == []
+    assert logic_bench.judge_centres(centre_lines(80.0 + 0.9 * step, 80.0), points) == []
+    assert len(logic_bench.judge_centres(centre_lines(80.0, 80.0 + 1.1 * step), points)) == 4
+    assert len(logic_bench.judge_centres(centre_lines(80.0 + 1.1 * step, 80.0), points)) == 4
+    # the first cut's smaller step at the same code fails where the measured table passes
+    assert logic_bench.judge_centres(centre_lines(80.0, 82.0), points) == []
+    assert len(logic_bench.judge_centres(centre_lines(80.0, 82.0))) == 4
+    assert "four phases" in logic_bench.judge_centres(centre_lines(80.0, 80.0, phases=3), points)[-1]
