@@ -905,6 +905,95 @@ Both rows are bounded by the interpolator's steps (INL of 5.5 to 9.3 ps peak to 
 to 5.9 ps over the corners), not by the loop's gains. With the present loop, half the measured INL
 meets the 2 MHz row at every corner, and a quarter holds the phase error row at tt and ss, while ff
 stays near 98.5 %. The logic is unchanged and both rows stay open.
+The logic bench's misses at +-200 ppm were later traced to the measuring states and the CTLE
+choice (section Logic bench at +-200 ppm, attempts).
+
+Logic bench at +-200 ppm, attempts
+----------------------------------
+
+Before the attempts below, the logic bench's ppm_plus_200 case kept the phase error within one code
+in 99.48 and 99.42 % of the cycles of the two measuring states and trained on CTLE code 7 against 5
+at 0 ppm, and ppm_minus_200 held 99.84 % in the second measuring state (``python3 -m model logic``,
+model). The tracking runs of both cases held 99.99 %. A copy of ``model_bench`` (not kept) split the
+bench's phase error by CTLE code and sequencer state and traced the vote count, the normalised vote
+and both interpolator codes in every measuring cycle.
+
+Every miss lay on CTLE codes 2 to 4, the codes with the most residual ISI. There, with phases 1 and 3
+voting, the mean phase error was -0.23 to -0.34 code on code 2 and -0.13 on code 3, against -0.04 to
++0.01 code in the centring states before them, where all four phases vote. The four phases' own
+errors lay within 0.04 code of each other, and swapping the measuring pair left the offset where it
+was, so the cause is not a phase's own instant. The loop divided each cycle's vote sum by that
+cycle's count, about 8 votes with two phases, which weighs a vote in a sparse cycle up to three times
+as much as one in a full cycle. The patterns that make a sparse cycle carry their own ISI, so the
+loop settled where the weighted mean of the votes is zero, not at h(1) = h(0). The excursions beyond
+one code were then the loop's dither across the interpolator's large steps from that offset, with
+the vote noise of 8 votes a cycle.
+
+The CTLE choice followed the measurement's spread. The openings of codes 5, 6 and 7 were 58, 58 and
+57 steps at 0 ppm, 58, 57 and 59 at +200 ppm and 58, 57 and 58 at -200 ppm, so one step decided,
+and the opening at 0 ppm itself moved by a step or two with the seed. No bias with the sign of the
+frequency offset was found.
+
+The attempts, numbered on from the ones in the sections above:
+
+1. Loop gain sweep. KP 96 to 384 with KI 4096 to 16384 in a behavioural loop on the measured
+   tables and in the model bench (sections Loop figures against their rows and Phase error at
+   +-200 ppm on the interpolator's large steps). No pair reached 99.9 % at both signs.
+2. Interpolator calibrations in the behavioural loop, code boundaries learnt from the votes and
+   from the time spent at each code (same section). Neither converged closer than 0.25 code rms.
+3. The linearised interpolator, INL scaled by 0.5 and 0.25 in the model bench (same section). A
+   quarter of the INL held the phase error row at tt and ss, not at ff.
+4. Phases 1 and 3 measure, 0 and 2 vote.
+5. The vote sum divided by the mean count of the voting phases (4 each) while phases measure, so
+   each vote weighs the same and the loop gain stays that of four phases. Kept.
+6. As 5 in every state, tracking included.
+7. One phase (phase 0) measures and three vote, with the count division of before.
+8. As 7 with the division of 5.
+9. As 5, with phases 0 and 2 measuring in turn, three phases voting throughout, and the sweep taking
+   the lowest open code within 2 steps of the largest opening (register OPEN_MIN, bits 11:8). Kept.
+10. As 9, with every tracker on half of STEP while a phase measures, so the quantiles step by an
+    eighth of STEP. Kept.
+
+Attempts 4 to 10 were run with that copy of ``model_bench`` on the logic bench's script and
+parameters (``tests/cases/model_tt.par``, seed 1), and give the phase error within one code in the
+two measuring states of the whole sweep, and the CTLE code trained:
+
+=======  ==============  ==============  ==============  ===============
+attempt  0 ppm, %        +200 ppm, %     -200 ppm, %     CTLE code at
+                                                         0, +200, -200
+=======  ==============  ==============  ==============  ===============
+before   99.09, 99.03    99.48, 99.42    99.90, 99.84    5, 7, 5
+4        99.09, 99.09    99.90, 98.77    99.74, 99.35    7, 7, 6
+5        99.74, 100.00   99.81, 99.94    99.94, 99.97    5, 5, 7
+6        99.74, 100.00   99.94, 99.68    99.77, 99.97    5, 6, 5
+7        99.48, 100.00   99.68, 99.84    100.00, 99.94   6, 6, 7
+8        100.00, 100.00  99.94, 100.00   100.00, 100.00  6, 6, 7
+9        99.74, 99.81    100.00, 99.97   100.00, 100.00  5, 5, 5
+10       99.84, 99.55    100.00, 100.00  100.00, 100.00  5, 5, 5
+=======  ==============  ==============  ==============  ===============
+
+Attempt 5 took the offset away, -0.05 code on code 2. Attempt 6 gained nothing in the measuring
+states, and dividing by the mean count in tracking would change the loop's slew on the cycles with few
+votes that the jitter rows depend on, so tracking keeps the division by its own count. The 0 ppm
+misses of attempts 9 and 10 are the loop dithering onto a code 1.13 codes from the ideal instant on
+CTLE code 4, which the bench's nominal case does not check in the measuring states. With seeds 2 and
+3, attempt 9 trained on codes 5, 5, 5 and 4, 5, 5, and attempt 10 on code 5 in all six runs. On the
+openings of attempt 10 with those three seeds, taking the largest opening (the lower code on a tie)
+chose 6, 6, 7 and 5, 7, 6, a margin of one step 6, 6, 6 and 6, 5, 7, and a margin of two steps
+code 5 every time. Codes 5 to 7 open within about one step of each other at the typical corner, so
+the margin gives up about one step of opening for a choice that does not follow the spread. The
+measuring states of attempt 10 at +200 ppm held 99.98 and 99.89 % with seed 3, so the row passes
+at the bench's seed with little to spare.
+
+With attempts 5, 9 and 10 in the logic, ``python3 -m model logic`` (model, typical parameters) passes
+ppm_plus_200 and ppm_minus_200. Both measuring states hold the phase error within one code in 100.00 %
+of cycles at either sign (worst 0.96 code), the tracking runs hold 99.97 and 99.99 %, and training
+picks CTLE code 5 at 0 and +-200 ppm. The nominal case's measuring states hold 99.84 and 99.55 %, a
+miss that the bench does not check. On the model bench at the fast corner (``python3 -m model run
+--corner ff``, model, on its own block runs) training now picks CTLE code 6 instead of 7, and the
+tracking runs hold 100.00, 99.93 and 99.85 % at 0, +200 and -200 ppm against 99.72 % at -200 ppm
+before, still short of the plan's 99.9 %. Jitter tolerance there is 1.508 UIpp at 2 MHz (PRBS7
+1.587) and 0.205 UIpp at 50 MHz.
 
 Interpolator phase curve bowed within each quadrant
 ---------------------------------------------------
@@ -1091,6 +1180,15 @@ the DAC, and the check is that requirement's own test. The fault is the table. T
 bent the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in the last CI run).
 The present DAC cuts the nonlinearity to 1.3 to 4.6 steps (Threshold DAC attempt 4), still more
 than one step. The case stays in as a listed miss until the DAC is straightened.
+
+With the measuring and choice changes of section Logic bench at +-200 ppm, attempts, the case trains
+on CTLE code 4 and the upper and lower thresholds of phases 1 and 3 lie 8.9 mV inside their centres
+(62.6 against 71.5 mV, -64.5 against -73.4 mV), and the upper threshold of phase 0 2.2 mV outside
+against a 1.91 mV step (``python3 -m model logic``, model). The case measured_dac_offsets_45mv runs
+the same offsets on the measured table of ``tests/cases/model_tt.par`` (71.6, 141.3, 212.3 and 284.4
+mV at codes 32, 64, 96 and 127), whose steps lie within 2.15 to 2.33 mV a code. It trains on CTLE
+code 5, and every data threshold lies within 1.01 mV of its centre against steps of 2.15 to 2.24 mV,
+so it passes.
 
 Deserialiser operating point at the slow cold corner
 ----------------------------------------------------

@@ -43,6 +43,11 @@ sample is late. w[n] is the sign of the last outer level, flipped at every middl
 symbol class and w[n] come from the data slicers, or from the training replica while thresholds
 move. The vote sum is divided by the vote count through a reciprocal table (round(1024/n)), which
 gives a normalised vote v between -1 and 1 in steps of 1/1024. A cycle without votes gives v = 0.
+While a phase measures, the sum is divided instead by four times the number of voting phases, their
+mean count, and v is limited to +-1. Every vote then carries the same weight and the loop gain stays
+that of four phases. Divided by its own count, a cycle with few votes weighed as much as a full one,
+and with two phases voting that moved the lock point by 0.2 to 0.3 code on the weaker CTLE codes
+(Design failures, section Logic bench at +-200 ppm, attempts).
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
@@ -108,11 +113,12 @@ middle high        middle                       15 : 1     15/16 quantile of the
 track              middle                       1 : 1      median of the middle level
 =================  ===========================  =========  ========================
 
-The coarse and quantile modes step by a quarter of STEP, the medians by STEP, and tracking by the
-tracking step. The coarse step needs no symbol class and no lock, because a quarter of all
-duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
-reversals of its step direction. Each data threshold finds the median of its outer level, then the
-median of the middle level, and is set halfway between the two in code.
+The coarse and quantile modes step by a quarter of STEP (at least 1/64 step), the medians by STEP,
+and tracking by the tracking step. While a phase measures, every tracker runs on half of STEP. The
+coarse step needs no symbol class and no lock, because a quarter of all duobinary symbols lie at +D
+and a quarter at -D. A median search counts as settled after 12 reversals of its step direction.
+Each data threshold finds the median of its outer level, then the median of the middle level, and is
+set halfway between the two in code.
 
 Training
 --------
@@ -120,28 +126,31 @@ Training
 Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets the code, runs the
 coarse step, waits for lock, synchronises the replica, centres the thresholds and measures the
 opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
-after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the
-upper data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a
-threshold at full scale, scores the code as closed and the sweep moves on. The best code is the
-one with the largest opening that reaches OPEN_MIN, the lower code on a tie. The sequencer then
-sets it, repeats the steps up to the centring, and tracks. In the final retrain any time-out or
-full-scale threshold fails training with its own cause, as does a retrain longer than RETRAIN_TO.
-With the CTLE override enabled, training skips the sweep and retrains at the override code.
+after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
+data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a threshold at
+full scale, scores the code as closed and the sweep moves on. The best code is the lowest code whose
+opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by default) of the largest
+opening. At the typical corner codes 5 to 7 open within one step of each other, and the margin keeps
+the choice from following the measurement's spread. The sequencer then sets the code, repeats the
+steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
+fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
+enabled, training skips the sweep and retrains at the override code.
 
-The default registers bound a training at about 90,000 cycles (180 us). A sweep code takes at most
-COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 2 MEASURE cycles (9,216), and the final retrain at most
+The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
+COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE cycles (9,728), and the final retrain at most
 RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
 cycles.
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
-from the replica, and the CDR keeps running. The measurement moves only the error thresholds of
-phases 0 and 2, and the error slicers of phases 1 and 3 keep voting and tracking the middle level,
-so the loop stays closed and keeps tracking frequency.
+from the replica, and the CDR keeps running. The measurement moves the error threshold of phase 0
+and then that of phase 2. The error slicers of the other three phases keep voting and tracking the
+middle level, so the loop stays closed and keeps tracking frequency.
 
 The opening is measured by quantile tracking on the error slicer. Each measuring error threshold
 first starts at its own middle median plus the outer-to-middle spacing that its phase's upper data
 slicer found, and tracks the 1/16 quantile of the +D symbols for MEASURE cycles. It then restarts
 from its middle median and tracks the 15/16 quantile of the middle symbols for MEASURE cycles. The
+quantiles then step by an eighth of STEP, which narrows their spread at the end of a window. The
 opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
 so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative.
 
