@@ -20,8 +20,8 @@ R4   One time-out in the CTLE sweep ends          serious   A time-out scores th
      training                                               closed and the sweep goes on        every code closed)
 R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     done  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
-R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            open
-     opens the CDR loop                                     keep voting
+R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            done
+     opens the CDR loop                                     while three keep voting
 R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
@@ -67,7 +67,7 @@ L4   The slow corner's best CTLE code is 7, the   moderate  Re-centre the capaci
 L5   The clock buffer run used gate stand-ins     moderate  Run it with the slicers and the     rx_clkbuf bench with rx_slice's loads at     done
      for its loads (R10)                                    deserialiser as loads               three corners
 L6   rx_deser's en port does nothing              minor     Port removed                        rx_slice netlist and every bench deck        done
-R11  Kp of half a code makes the CDR oscillate    serious   Smaller Kp by default, shorter      Model at 0 and +-200 ppm with 99.9 % of      open
+R11  Kp of half a code makes the CDR oscillate    serious   Smaller Kp by default, shorter      Model at 0 and +-200 ppm with 99.9 % of      done
      over two codes, and the lane's code may                loop; the lane gets the rounded     cycles within one code; logic case on the
      sit two codes off                                      mean code of the last 1000 cycles   handed mean code
 R12  Halfway in DAC codes is not halfway in       serious   DAC nonlinearity within one step;   Slicer bench INL; logic case with the        open
@@ -119,11 +119,12 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
        line mux inside rx_pi. The run needed the same power-up state as the lane.
-R6     Model, ``python3 -m model logic`` (logic bench of the last CI run): at +200 ppm the measuring
-       states keep the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes)
-       and training picks CTLE code 7 against 5 at 0 ppm, and at -200 ppm the last measuring state
-       holds 99.84 % (worst 1.08 codes), so both cases stay listed as failing and the finding open
-       (Design failures, sections on the loop and Model parameters from a lane run).
+R6     Model, ``python3 -m model logic`` on the present logic: at +200 and -200 ppm the measuring
+       states keep the phase error within one code in 99.98 % of cycles or more (worst 1.03 codes)
+       and training picks CTLE code 5, as at 0 ppm. Phases 0 and 2 measure in turn, so three phases
+       keep voting, and while they measure the loop divides its vote sum by the voting phases' mean
+       count. Before these changes the same cases held 99.42 to 99.84 % and +200 ppm trained on
+       code 7 (Design failures, section Logic bench at +-200 ppm, attempts).
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI
@@ -178,16 +179,22 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
        not give a capacitor code that brackets every corner (Design failures, section CTLE code at
        the end of its range), so the repair stays open.
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
-R11    Model, ``python3 -m model run --corner X``: with the loop cut from five cycles of delay to
-       three and KP 160 (0.156 code) by default, the phase error is within one code in 99.99, 99.98
-       and 99.72 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff in the last CI run, short of
-       99.9 % at ff (97.1, 98.8 and 91.2 % on the first interpolator). Kp is below the plan's quarter code
-       because at the fast corner a detector slope of 1.28 votes a code on interpolator steps of 1.4
-       codes gave a loop gain of 0.45 at a quarter code. The case mean_code
-       of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
-R12    The model maps each code through the corner's measured table. The logic case with the first
-       cut's table and +-45 mV offsets leaves data thresholds about 10 mV from the centre and fails, as
-       the first cut's nonlinearity predicts. The present DAC's nonlinearity is 1.3 to 4.6 steps (R3).
+R11    Model, ``python3 -m model run --corner X`` on the present logic, each corner on its own block
+       runs: with the loop cut from five cycles of delay to three and KP 144 (0.141 code) by default,
+       the phase error is within one code in 100.00, 100.00 and 99.99 % of cycles (worst of 0 and
+       +-200 ppm) at tt, ss and ff, with jitter tolerance of 1.601, 1.482 and 1.508 UIpp at 2 MHz and
+       0.246, 0.160 and 0.189 UIpp at 50 MHz. KP 160 left 99.85 % at ff, and the first interpolator
+       97.1, 98.8 and 91.2 %. Kp is below the plan's quarter code because at the fast corner a
+       detector slope of 1.28 votes a code on interpolator steps of 1.4 codes gave a loop gain of 0.45
+       at a quarter code. The case mean_code of ``python3 -m model logic`` checks that MEAN is the
+       rounded mean of 1000 cycles and passes.
+R12    The model maps each code through the corner's measured table. With +-45 mV offsets, case
+       measured_dac_offsets_45mv of ``python3 -m model logic`` (model) trains on the measured table of
+       the typical parameters, and seven of eight data thresholds lie within 2.14 mV of their centres
+       in millivolts, but one lies 1.16 steps away, from the spread of the medians that the
+       centring holds. The case with the first cut's table leaves thresholds up to 10.9 mV inside
+       their centres, as the first cut's nonlinearity predicts. The present DAC's nonlinearity is 1.3
+       to 4.6 steps (R3), so the finding stays open.
 R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best code while the top
        code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -301.4 to
        +309.2 mV at the slow corner (R3).

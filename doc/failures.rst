@@ -905,6 +905,7 @@ Both rows are bounded by the interpolator's steps (INL of 5.5 to 9.3 ps peak to 
 to 5.9 ps over the corners), not by the loop's gains. With the present loop, half the measured INL
 meets the 2 MHz row at every corner, and a quarter holds the phase error row at tt and ss, while ff
 stays near 98.5 %. The logic is unchanged and both rows stay open.
+
 The logic bench's misses at +-200 ppm were later traced to the measuring states and the CTLE
 choice (section Logic bench at +-200 ppm, attempts).
 
@@ -985,15 +986,70 @@ the margin gives up about one step of opening for a choice that does not follow 
 measuring states of attempt 10 at +200 ppm held 99.98 and 99.89 % with seed 3, so the row passes
 at the bench's seed with little to spare.
 
-With attempts 5, 9 and 10 in the logic, ``python3 -m model logic`` (model, typical parameters) passes
-ppm_plus_200 and ppm_minus_200. Both measuring states hold the phase error within one code in 100.00 %
-of cycles at either sign (worst 0.96 code), the tracking runs hold 99.97 and 99.99 %, and training
-picks CTLE code 5 at 0 and +-200 ppm. The nominal case's measuring states hold 99.84 and 99.55 %, a
-miss that the bench does not check. On the model bench at the fast corner (``python3 -m model run
---corner ff``, model, on its own block runs) training now picks CTLE code 6 instead of 7, and the
-tracking runs hold 100.00, 99.93 and 99.85 % at 0, +200 and -200 ppm against 99.72 % at -200 ppm
-before, still short of the plan's 99.9 %. Jitter tolerance there is 1.508 UIpp at 2 MHz (PRBS7
-1.587) and 0.205 UIpp at 50 MHz.
+With attempts 5, 9 and 10 in the logic and KP still 160, ``python3 -m model logic`` (model, typical
+parameters) passed ppm_plus_200 and ppm_minus_200. Both measuring states held the phase error within
+one code in 100.00 % of cycles at either sign (worst 0.96 code), the tracking runs held 99.97 and
+99.99 %, and training picked CTLE code 5 at 0 and +-200 ppm. The nominal case's measuring states
+held 99.84 and 99.55 %, a miss that the bench does not check. On the model bench at the fast corner
+(``python3 -m model run --corner ff``, model, on its own block runs) training picked CTLE code 6
+instead of 7, and the tracking runs held 100.00, 99.93 and 99.85 % at 0, +200 and -200 ppm against
+99.72 % at -200 ppm before, still short of the plan's 99.9 %. Jitter tolerance there was 1.508 UIpp
+at 2 MHz (PRBS7 1.587) and 0.205 UIpp at 50 MHz.
+
+The fast corner's tracking row was then attempted on the parameters that this model bench run wrote,
+with the same copy of ``model_bench`` and the bench's own ``ppm+200`` and ``ppm-200`` scripts (train,
+then 20,000 cycles of tracking, seed 1). Gains were written before training.
+
+11. As 5 in tracking as well (the same change as 6): 99.88 and 99.84 % at +200 and -200 ppm against
+    99.93 and 99.85 %. Not kept.
+12. A screen of KP and KI. Lower KP shortened the dither across the large steps, and more KP or KI
+    lengthened it:
+
+    ===========  ==============  ==============
+    KP, KI       ff +200 ppm, %  ff -200 ppm, %
+    ===========  ==============  ==============
+    128, 8192    100.00          100.00
+    144, 8192    99.99           99.99
+    160, 4096    99.98           99.89
+    160, 12288   99.35           99.42
+    192, 8192    97.95           97.79
+    192, 12288   96.70           96.92
+    224, 8192    96.01           96.01
+    ===========  ==============  ==============
+
+    On the typical parameters KP 128 trained on CTLE code 6 at -200 ppm against 5 at 0 ppm, and KP
+    144 held 100.00 % at both signs on code 5. With the bench's jitter scripts KP 144 gave 1.534 and
+    1.508 UIpp at 2 MHz (PRBS7, PRBS31) and 0.202 UIpp at 50 MHz at ff, and 1.656, 1.587 and 0.235
+    UIpp at tt on the logic bench's typical parameters, where KP 160 gave 1.671 and 1.601 UIpp at
+    2 MHz.
+13. KP 144 (1/8 + 1/64 code) by default. Kept. The model bench then gives, at tt, ss and ff on its
+    own block runs (``python3 -m model run --corner X``, model, 10.5 to 12.0 CPU minutes a corner):
+
+    ============================================  ========  ========  ========
+    figure, model                                 tt        ss        ff
+    ============================================  ========  ========  ========
+    phase error within one code, 0 ppm, %         100.00    100.00    100.00
+    phase error within one code, +200 ppm, %      100.00    100.00    99.99
+    phase error within one code, -200 ppm, %      100.00    100.00    99.99
+    jitter tolerance at 2 MHz, PRBS7, UIpp        1.628     1.520     1.534
+    jitter tolerance at 2 MHz, PRBS31, UIpp       1.601     1.482     1.508
+    jitter tolerance at 50 MHz, UIpp              0.246     0.160     0.189
+    CTLE code trained                             5         4         6
+    ============================================  ========  ========  ========
+
+    The 50 MHz figure at ss is lower than the last CI run's 0.253 UIpp. The bench's 50 MHz script on
+    that run's ss parameters gave 0.191 UIpp with KP 160 and 0.157 UIpp with KP 144 (gains written
+    before training), so part of the drop comes from the gain. Both lie above the row of 0.1 UIpp
+    and the stretch of 0.15 UIpp.
+
+With KP 144, ``python3 -m model logic`` keeps the phase error within one code in 100.00 and 100.00 %
+of the measuring cycles at +200 ppm and 99.98 and 100.00 % at -200 ppm (worst 1.03 codes), the
+tracking runs hold 100.00 % at both signs, and training picks CTLE code 5 at 0 and +-200 ppm. The
+nominal case's measuring states hold 99.87 and 99.74 %, a miss that the bench does not check, where
+the loop dithers on CTLE code 4 onto a code 1.13 codes from the ideal instant.
+
+Attempt 14, on the measured DAC table case, is described in section Data thresholds on the bent DAC
+table. The logic bench now fails 2 of its 16 cases, both on data thresholds with +-45 mV offsets.
 
 Interpolator phase curve bowed within each quadrant
 ---------------------------------------------------
@@ -1181,14 +1237,24 @@ bent the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in th
 The present DAC cuts the nonlinearity to 1.3 to 4.6 steps (Threshold DAC attempt 4), still more
 than one step. The case stays in as a listed miss until the DAC is straightened.
 
-With the measuring and choice changes of section Logic bench at +-200 ppm, attempts, the case trains
-on CTLE code 4 and the upper and lower thresholds of phases 1 and 3 lie 8.9 mV inside their centres
-(62.6 against 71.5 mV, -64.5 against -73.4 mV), and the upper threshold of phase 0 2.2 mV outside
-against a 1.91 mV step (``python3 -m model logic``, model). The case measured_dac_offsets_45mv runs
-the same offsets on the measured table of ``tests/cases/model_tt.par`` (71.6, 141.3, 212.3 and 284.4
-mV at codes 32, 64, 96 and 127), whose steps lie within 2.15 to 2.33 mV a code. It trains on CTLE
-code 5, and every data threshold lies within 1.01 mV of its centre against steps of 2.15 to 2.24 mV,
-so it passes.
+With the changes of section Logic bench at +-200 ppm, attempts, the case trains on CTLE code 5, and
+the upper and lower thresholds of phases 1 and 3 lie 9.9 to 10.9 mV inside their centres (68.2 mV
+against 78.1 to 79.1 mV), and the upper threshold of phase 0 3.1 mV outside against a 1.91 mV step,
+as in the table above (``python3 -m model logic``, model).
+
+The case measured_dac_offsets_45mv runs the same offsets on the measured table of
+``tests/cases/model_tt.par`` (71.6, 141.3, 212.3 and 284.4 mV at codes 32, 64, 96 and 127), whose
+steps lie within 2.15 to 2.33 mV a code and whose bend stays under 1 mV. It trains on CTLE code 5.
+Seven of the eight data thresholds lie within 2.14 mV of their centres, but the upper threshold of
+phase 2 sits at code 16 (80.8 mV) against a centre of 78.2 mV, 1.16 steps of 2.24 mV away, so the
+case fails. The centre lies at code 14.8 in that slicer's frame, so the logic's halfway point was
+more than 0.66 code off. The table's bend accounts for about 0.3 code of it, and the rest is the
+spread of the two medians that the sign-sign search holds when it counts as settled. The outcome
+follows the seed. On copies of the case with seeds 1 to 10, the logic fails it in 3 of 10 runs, and
+with KP 160 written before training in 2 of 4 runs (seed 1 of the bench itself passed at KP 160,
+worst 1.01 mV). Attempt 14 ran every tracker on half of STEP during the centring as well, and failed
+2 of the same 10 seeds, so it was not kept. The median search and the halfway step are in
+``rx_adapt``, where the fix belongs, and the case stays in as a listed miss.
 
 Deserialiser operating point at the slow cold corner
 ----------------------------------------------------

@@ -69,7 +69,7 @@ corners, and one interpolator step spans 2.3 to 4.6 ps, so the loop gain of KP i
 KI_ACQUIRE (256 and 1024), which pull in 200 ppm on the proportional path before the integral word
 moves far. A larger integral gain during acquisition can carry the integral word further from the
 true frequency than the proportional path can slew, and the loop then slips without end. From
-synchronisation on it runs on KP and KI (160 and 8192). KI of 8192 follows 393 ppm of instantaneous
+synchronisation on it runs on KP and KI (144 and 8192). KI of 8192 follows 393 ppm of instantaneous
 frequency at 2 MHz with the vote saturated. Each training starts with the integral word cleared, because a word left
 near the clamp by a slip lets the coarse step coast away and closes every code.
 
@@ -79,7 +79,9 @@ as long on one step as on another, and the proportional path corrects this only 
 built up. On the first interpolator, whose steps reached 5.9 ps, the phase error at 200 ppm left one
 code once at each passage of the largest steps, and no pair of gains kept it within one code in
 99.9 % of cycles (Design failures, section Phase error at +-200 ppm on the interpolator's large
-steps). On the present one the model bench holds 99.85 to 100 % at tt and ss and 98.4 % at ff.
+steps). On the present one, with KP 144, the model bench holds 99.99 to 100 % at every corner
+(Design failures, section Logic bench at +-200 ppm, attempts). KP 160 left 99.85 % at -200 ppm at
+ff.
 
 The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good

@@ -133,37 +133,41 @@ fitted within half a code of it.
 Results
 -------
 
-All figures are from the model with the real logic at its reset defaults (KP 160, KI 8192,
+All figures are from the model with the real logic at its reset defaults (KP 144, KI 8192,
 KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X`` on the bench's own
 block runs, with the interpolator whose steps span 2.3 to 4.6 ps.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              1.642     1.146     1.614
-jtol_50mhz_uipp             0.209     0.191     0.223
+jtol_2mhz_uipp              1.601     1.482     1.508
+jtol_50mhz_uipp             0.246     0.160     0.189
 lock_offset_ppm             500       500       500
 wake_settle_ns              12        12        12
-phase_within_code_pct       99.85     100.00    98.36
-detector zero, codes        -0.053    +0.087    -0.001
-detector slope, per code    0.59      0.23      2.10
-subeye_height_mv            132.8     150.3     123.2
-sampling_margin_mv          54.6      65.0      53.4
+phase_within_code_pct       100.00    100.00    99.99
+detector zero, codes        -0.007    -0.012    -0.001
+detector slope, per code    1.34      1.10      1.83
+subeye_height_mv            123.5     122.7     101.9
+sampling_margin_mv          59.6      57.2      49.2
+CTLE code trained           5         4         6
 ==========================  ========  ========  ========
 
-The detector settles within 0.09 code of the h(1) = h(0) instant at every corner, so the phase
-error is the loop's wander around its own lock point, not a bias. At 0 ppm the phase error stays
-within one code at every corner, and the misses are at +-200 ppm (99.86 and 99.85 % at tt, 98.70
-and 98.36 % at ff). At 2 MHz PRBS7 gives 1.642, 1.146 and 1.614 UIpp and PRBS31 1.714, 1.260 and
-1.614 UIpp. On the first interpolator, whose steps spanned 1.8 to 5.9 ps, the same bench gave 2 MHz
+The detector settles within 0.02 code of the h(1) = h(0) instant at every corner, so the phase error
+is the loop's wander around its own lock point, not a bias. The phase error stays within one code
+in 99.99 % of cycles or more at 0 and +-200 ppm at every corner. At 2 MHz PRBS7 gives 1.628, 1.520
+and 1.534 UIpp and PRBS31 1.601, 1.482 and 1.508 UIpp. With KP 160 the fast corner held 99.85 % at
+-200 ppm. On the first interpolator, whose steps spanned 1.8 to 5.9 ps, the same bench gave 2 MHz
 figures of 0.887 to 1.270 UIpp and held the phase error within one code in only 91.2 to 98.8 % of
 cycles, because at the fast corner's lock code both neighbours lay 5.3 to 5.5 ps away and every
 step off the lock code left the 3.906 ps window. Design failures, sections Loop figures against
 their rows, Jitter tolerance at 2 MHz moved with the bench's path, Jitter tolerance at 2 MHz, loop
-attempts 6 to 8, and Interpolator phase curve bowed within each quadrant, hold the attempts.
+attempts 6 to 8, Interpolator phase curve bowed within each quadrant and Logic bench at +-200 ppm,
+attempts, hold the attempts.
 
-The logic bench gives 3 failures in 15 cases. At +200 and -200 ppm the phase error stays within one
-code in 99.86 and 99.85 % of tracking cycles but only 86 to 87 % of measuring cycles, worst 2.5
-codes, and training picks CTLE code 5 against 6 at 0 ppm. The DAC table case leaves data thresholds
-up to 15 mV from the centre at +-45 mV offsets because the first cut's table bends (about 1.9 mV a
-code below code 64 and 2.5 mV above it), so halfway in code is not halfway in millivolts.
+The logic bench (``python3 -m model logic``) gives 2 failures in 16 cases. At +200 and -200 ppm the
+measuring states keep the phase error within one code in 99.98 % of cycles or more and the tracking
+runs in 100.00 %, and training picks CTLE code 5 as at 0 ppm. Both failures are data thresholds with
++-45 mV offsets. On the first cut's table, which bends (about 1.9 mV a code below code 64 and 2.5 mV
+above it), halfway in code is not halfway in millivolts, and thresholds land up to 10.9 mV inside
+their centres. On the measured table of the typical parameters one of the eight thresholds lands
+1.16 steps from its centre, from the spread of the medians that the centring holds.

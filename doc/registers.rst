@@ -23,7 +23,7 @@ address  name        bits   reset  meaning
 0x01     STATUS      13     0      read: prbs_sync, the checker is synchronised
 0x01     STATUS      14     0      read: final retrain started (stays set in tracking)
 0x01     STATUS      15     0      read: training replica synchronised
-0x02     KP          15:0   160    proportional gain in 1/1024 code per unit of normalised vote
+0x02     KP          15:0   144    proportional gain in 1/1024 code per unit of normalised vote
 0x03     KI          15:0   8192   integral gain in 2^-20 code per cycle, per cycle and unit of normalised vote
 0x04     ERRCNT_L    15:0   0      read: checker error count, bits 15:0
 0x05     ERRCNT_H    15:0   0      read: checker error count, bits 31:16

@@ -68,7 +68,7 @@ module rx_regs (
       idle_request <= 1'b0;
       long_poly <= 1'b0;
       error_clear <= 1'b0;
-      kp <= 16'd160;
+      kp <= 16'd144;
       ki <= 16'd8192;
       kp_acquire <= 16'd256;
       ki_acquire <= 16'd1024;

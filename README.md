@@ -78,35 +78,43 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below are from the model bench of the last CI run, on its own block
-runs.
+count of errors. The figures below are from `python3 -m model run --corner X` on the present logic
+(KP 144), each on its own block runs, not from a CI run.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.573 UIpp | 1.337 UIpp | 1.495 UIpp | 1 UIpp |
-| jitter tolerance at 50 MHz | 0.227 UIpp | 0.253 UIpp | 0.198 UIpp | 0.1 UIpp (stretch 0.15) |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.601 UIpp | 1.482 UIpp | 1.508 UIpp | 1 UIpp |
+| jitter tolerance at 50 MHz | 0.246 UIpp | 0.160 UIpp | 0.189 UIpp | 0.1 UIpp (stretch 0.15) |
 | largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 99.99 % | 99.98 % | 99.72 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 100.00 % | 100.00 % | 99.99 % | plan 99.9 % |
+| CTLE code trained on the model | 5 | 4 | 6 | |
 
-PRBS31 sets the 2 MHz figure at tt and ff (PRBS7 gives 1.587 and 1.508 UIpp), and the two patterns
-agree at ss. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
-corner gave 0.887 UIpp and the phase error row 97.1, 98.8 and 91.2 %. The phase error now stays
-within one code at 0 ppm at every corner, and the one miss of the plan's 99.9 % is at -200 ppm at
-the fast corner (99.72 %). The loop gain is KP 160/1024 of a code, below the plan's quarter code,
-because at the fast corner a quarter code put the loop, three cycles of delay long, into a limit
-cycle.
+PRBS31 sets the 2 MHz figure at every corner (PRBS7 gives 1.628, 1.520 and 1.534 UIpp). With the
+first interpolator, whose steps reached 5.9 ps near the lock codes, the typical corner gave 0.887
+UIpp and the phase error row 97.1, 98.8 and 91.2 %. The loop gain is KP 144/1024 of a code, below
+the plan's quarter code, because at the fast corner a quarter code put the loop, three cycles of
+delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there. The lower gain took the
+50 MHz figure at ss from about 0.19 to 0.16 UIpp on the same parameters (Design failures, section
+Logic bench at +-200 ppm, attempts). The lane table above comes from the last CI run, whose logic
+trained on CTLE codes 5, 5 and 7, while the present logic picks 5, 4 and 6 on the model.
 
-The logic bench (`python3 -m model logic`, bench `logic`) runs fifteen cases on the model at the
-typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. Twelve
-cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
-closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than
-10 wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a
-top code beyond the DAC's range. Three fail and are counted. At +200 ppm the measuring states keep
-the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes), and training
-picks CTLE code 7 against 5 at 0 ppm. At -200 ppm the last measuring state holds 99.84 %. The first
-cut's bent DAC table with +-45 mV offsets leaves data thresholds about 10 mV off centre, and that
-case keeps the first cut's table. The committed parameters come from a lane run at the typical
+The logic bench (`python3 -m model logic`, bench `logic`) runs sixteen cases on the model at the
+typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
+run on the present logic (model, 126 CPU s) fourteen cases pass: nominal training, training and
+tracking at +200 and -200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
+closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than 10
+wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a top
+code beyond the DAC's range. At +-200 ppm the measuring states keep the phase error within one code
+in 99.98 % of cycles or more, and training picks CTLE code 5, as at 0 ppm. Three changes did it:
+while a phase measures the loop divides its vote sum by the mean count of the voting phases, phases
+0 and 2 measure in turn so that three phases keep voting, and the sweep takes the lowest code within
+2 steps of the largest opening, measured on half the training step. Two cases fail and are counted,
+both on data thresholds with +-45 mV offsets. On the first cut's bent DAC table thresholds land up to
+10.9 mV inside their centres, and that case keeps the first cut's table. On the present measured
+table one upper threshold lands 2.6 mV from its centre against a 2.24 mV step, from the spread of
+the medians that the centring holds, and copies of that case with seeds 1 to 10 fail in 3 (Design
+failures, sections Logic bench at +-200 ppm, attempts, and Data thresholds on the bent DAC table). The committed parameters come from a lane run at the typical
 corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
 tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. The logic
 itself is described in Receiver logic, its registers in Registers and the model in Real-number
