@@ -1046,7 +1046,10 @@ With KP 144, ``python3 -m model logic`` keeps the phase error within one code in
 of the measuring cycles at +200 ppm and 99.98 and 100.00 % at -200 ppm (worst 1.03 codes), the
 tracking runs hold 100.00 % at both signs, and training picks CTLE code 5 at 0 and +-200 ppm. The
 nominal case's measuring states hold 99.87 and 99.74 %, a miss that the bench does not check, where
-the loop dithers on CTLE code 4 onto a code 1.13 codes from the ideal instant.
+the loop dithers on CTLE code 4 onto a code 1.13 codes from the ideal instant. The copy of
+``model_bench`` with seeds 2 to 6 and 12 to 16 kept both measuring states at 99.95 % or more at
++200 and -200 ppm in all 20 runs, and every one of the 30 runs at 0 and +-200 ppm trained on CTLE
+code 5.
 
 Attempt 14, on the measured DAC table case, is described in section Data thresholds on the bent DAC
 table. The logic bench now fails 2 of its 16 cases, both on data thresholds with +-45 mV offsets.
@@ -1250,11 +1253,14 @@ phase 2 sits at code 16 (80.8 mV) against a centre of 78.2 mV, 1.16 steps of 2.2
 case fails. The centre lies at code 14.8 in that slicer's frame, so the logic's halfway point was
 more than 0.66 code off. The table's bend accounts for about 0.3 code of it, and the rest is the
 spread of the two medians that the sign-sign search holds when it counts as settled. The outcome
-follows the seed. On copies of the case with seeds 1 to 10, the logic fails it in 3 of 10 runs, and
-with KP 160 written before training in 2 of 4 runs (seed 1 of the bench itself passed at KP 160,
-worst 1.01 mV). Attempt 14 ran every tracker on half of STEP during the centring as well, and failed
-2 of the same 10 seeds, so it was not kept. The median search and the halfway step are in
-``rx_adapt``, where the fix belongs, and the case stays in as a listed miss.
+follows the seed. On copies of the case with seeds 1 to 10 the logic fails it in 3 runs, and with
+KP 160 written before training in 2 of 4 runs, while seed 1 of the bench itself passed at KP 160
+(worst 1.01 mV). Over those ten seeds the data thresholds of phases 0 and 2, whose offsets push them
+outwards, sat 0.24 to 0.48 step outside their centres on average, as the table's bend predicts, and
+every threshold spread by 0.3 to 0.5 step rms from seed to seed. Attempt 14 ran every tracker on
+half of STEP during the centring as well, and failed 2 of the same 10 seeds, so it was not kept.
+The median search and the halfway step are in ``rx_adapt``, where the fix belongs, and the case
+stays in as a listed miss.
 
 Deserialiser operating point at the slow cold corner
 ----------------------------------------------------
