@@ -159,8 +159,8 @@ module rx_seq (
         chosen_code = 3'(c);
   end
 
-  // phases 0 and 2 measure in turn, so three phases keep voting; the selection follows the pass a
-  // cycle late because the command that stores a pass's quantile arrives a cycle after the state
+  // phases 0 and 2 measure in turn, so three phases keep voting. The selection follows the pass a
+  // cycle late, because the command that stores a pass's quantile arrives a cycle after the state.
   assign measuring = measure_pass_q ? 4'b0100 : 4'b0001;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -141,3 +141,11 @@ def test_centre_check_holds_one_step_of_the_measured_table():
     assert logic_bench.judge_centres(centre_lines(80.0, 82.0), points) == []
     assert len(logic_bench.judge_centres(centre_lines(80.0, 82.0))) == 4
     assert "four phases" in logic_bench.judge_centres(centre_lines(80.0, 80.0, phases=3), points)[-1]
+
+
+def test_offset_cases_run_on_both_tables():
+    found = {name: (params, script) for name, params, script, _ in logic_bench.cases()}
+    assert found["dac_table_offsets_45mv"][0] == "wide"
+    assert found["measured_dac_offsets_45mv"][0] is None
+    assert found["measured_dac_offsets_45mv"][1] == found["dac_table_offsets_45mv"][1]
+    assert "offset 0 45\n" in found["measured_dac_offsets_45mv"][1]
