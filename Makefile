@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 LOGIC := $(addprefix logic/,rx_pkg.sv rx_gearbox.sv rx_cdr.sv rx_adapt.sv rx_prbs.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all netlists test lane signoff crossed clean lint logic-reset
+.PHONY: all netlists test lane signoff crossed clean lint logic-reset synth
 
 all: netlists
 
@@ -30,6 +30,9 @@ lint:
 
 logic-reset:
 	@TMPDIR=/tmp $(PYTHON) logic/reset_test.py
+
+synth:
+	TMPDIR=/tmp $(PYTHON) flow/synth.py
 
 clean:
 	rm -rf build

@@ -31,182 +31,224 @@ module rx_adapt (
 
   localparam int SLICERS = 12;
 
-  // hi 0..3, lo 4..7, err 8..11
-  logic [14*4-1:0]       value_err, middle_hi, outer_hi, outer_low_all, middle_high_all;
-  logic [SLICERS-1:0]    settled_each, pinned_each;
+  // only the error slicers of these phases store quantiles
+  localparam logic [3:0] MEASURED = 4'b0101;
+
+  // slicer s is hi (s / 4 = 0), lo (1) or err (2) of phase s % 4, and its turn comes once in 12 cycles
+  logic [3:0]  turn;
+  logic        restart, update;
+
+  assign restart = clear || command != CMD_NONE;
+  assign update = !freeze && !restart;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      turn <= '0;
+    else if (!freeze)
+      turn <= turn == 4'(SLICERS - 1) ? 4'd0 : turn + 4'd1;
+
+  logic [7*SLICERS-1:0]  above_all, below_all;
+  logic [3*SLICERS-1:0]  mode_all;
+  logic [14*SLICERS-1:0] value_all;
+  logic [SLICERS-1:0]    settled_each;
+  logic signed [13:0]    outer_all [SLICERS], middle_all [SLICERS];
   logic [8*SLICERS-1:0]  code_all;
 
-  logic [5:0] step_quarter;
+  // shared update
+  logic [6:0]  above, below;
+  logic [2:0]  mode;
+  logic [1:0]  kind;
+  logic [5:0]  unit, step_quarter;
+  logic signed [11:0] weighted;
+  logic signed [15:0] delta, sum;
+  logic signed [13:0] value, value_next;
+
   assign step_quarter = (step_train >> 2) == 6'd0 ? 6'd1 : step_train >> 2;
+  assign above = above_all[7*turn +: 7];
+  assign below = below_all[7*turn +: 7];
+  assign mode = mode_all[3*turn +: 3];
+  assign value = $signed(value_all[14*turn +: 14]);
+  assign kind = turn[3:2];
+
+  // weights of the mode
+  always_comb begin
+    logic signed [11:0] up1, down1;
+    up1 = 12'(above);
+    down1 = 12'(below);
+    unit = step_train;
+    case (mode)
+      ADAPT_COARSE: begin
+        unit = step_quarter;
+        if (kind == 2'd0)
+          weighted = (up1 <<< 1) + up1 - down1;
+        else if (kind == 2'd1)
+          weighted = up1 - (down1 <<< 1) - down1;
+        else
+          weighted = up1 - down1;
+      end
+      ADAPT_OUTER, ADAPT_MIDDLE: weighted = up1 - down1;
+      ADAPT_OUTER_LOW: begin
+        unit = step_quarter;
+        weighted = up1 - (down1 <<< 4) + down1;
+      end
+      ADAPT_MIDDLE_HIGH: begin
+        unit = step_quarter;
+        weighted = (up1 <<< 4) - up1 - down1;
+      end
+      ADAPT_TRACK: begin
+        unit = step_track;
+        weighted = up1 - down1;
+      end
+      default: begin
+        unit = 6'd0;
+        weighted = '0;
+      end
+    endcase
+  end
+
+  // step by shifts and adds, then the full-scale limit
+  always_comb begin
+    delta = '0;
+    for (int b = 0; b < 6; b++)
+      if (unit[b])
+        delta = delta + (16'(weighted) <<< b);
+    sum = 16'(value) + delta;
+    value_next = thr_clamp(sum);
+  end
 
   for (genvar s = 0; s < SLICERS; s++) begin : slicer
     localparam int KIND = s / 4;
     localparam int PHASE = s % 4;
+    localparam logic signed [13:0] START = KIND == 0 ? 14'($signed({1'b0, THR_INIT_DEFAULT, 6'd0})) :
+                                           KIND == 1 ? -14'($signed({1'b0, THR_INIT_DEFAULT, 6'd0})) : 14'sd0;
 
     logic [31:0] decision, select;
-    logic [2:0]  mode;
-    logic [3:0]  up, down;
-    logic [5:0]  unit;
-    logic [3:0]  above, below;
-    logic signed [8:0]  weighted;
-    logic signed [14:0] delta, sum;
-    logic signed [13:0] value, value_next, outer, middle, init_value;
+    logic [2:0]  mode_own;
+    logic [6:0]  above_count, below_count, above_total, below_total;
+    logic signed [13:0] value_own, init_value;
     logic [3:0]  reversals;
-    logic        last_up, pin;
+    logic        last_up, turn_own;
 
     assign decision = KIND == 0 ? hi : KIND == 1 ? lo : err;
+    assign turn_own = turn == 4'(s) && update;
 
     if (KIND == 0) begin : kind_hi
-      assign mode = mode_hi;
+      assign mode_own = mode_hi;
     end else if (KIND == 1) begin : kind_lo
-      assign mode = mode_lo;
+      assign mode_own = mode_lo;
     end else begin : kind_err
-      assign mode = measure_phases[PHASE] ? mode_measure : mode_err;
+      assign mode_own = measure_phases[PHASE] ? mode_measure : mode_err;
     end
 
-    // class and quantile weights
+    // symbols of the class at this phase
     always_comb begin
-      select = '0;
-      up = 4'd1;
-      down = 4'd1;
-      unit = step_train;
-      case (mode)
-        ADAPT_COARSE: begin
-          select = '1;
-          unit = step_quarter;
-          if (KIND == 0)
-            up = 4'd3;
-          else if (KIND == 1)
-            down = 4'd3;
-        end
+      case (mode_own)
+        ADAPT_COARSE: select = '1;
         ADAPT_OUTER: select = KIND == 1 ? class_neg : class_pos;
-        ADAPT_MIDDLE: select = class_mid;
-        ADAPT_OUTER_LOW: begin
-          select = class_pos;
-          down = 4'd15;
-          unit = step_quarter;
-        end
-        ADAPT_MIDDLE_HIGH: begin
-          select = class_mid;
-          up = 4'd15;
-          unit = step_quarter;
-        end
-        ADAPT_TRACK: begin
-          select = class_mid;
-          unit = step_track;
-        end
-        default: unit = 6'd0;
+        ADAPT_OUTER_LOW: select = class_pos;
+        ADAPT_MIDDLE, ADAPT_MIDDLE_HIGH, ADAPT_TRACK: select = class_mid;
+        default: select = '0;
       endcase
       select = select & {8{4'(1 << PHASE)}};
     end
 
-    always_comb begin
-      above = 4'(count_ones(select & decision));
-      below = 4'(count_ones(select & ~decision));
-      weighted = $signed({1'b0, {4'd0, above} * {4'd0, up}}) - $signed({1'b0, {4'd0, below} * {4'd0, down}});
-      delta = 15'(weighted) * $signed({9'd0, unit});
-      sum = 15'(value) + delta;
-      if (sum > 15'(THR_FULL))
-        value_next = THR_FULL;
-      else if (sum < -15'(THR_FULL))
-        value_next = -THR_FULL;
-      else
-        value_next = 14'(sum);
-    end
+    // counts since the last turn, this cycle's included
+    assign above_total = above_count + 7'(count_ones(select & decision));
+    assign below_total = below_count + 7'(count_ones(select & ~decision));
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        above_count <= '0;
+        below_count <= '0;
+      end else if (!freeze) begin
+        above_count <= restart || turn == 4'(s) ? 7'd0 : above_total;
+        below_count <= restart || turn == 4'(s) ? 7'd0 : below_total;
+      end
+
+    assign above_all[7*s +: 7] = above_total;
+    assign below_all[7*s +: 7] = below_total;
+    assign mode_all[3*s +: 3] = mode_own;
+    assign value_all[14*s +: 14] = value_own;
 
     assign init_value = KIND == 0 ? 14'($signed({1'b0, thr_init, 6'd0})) :
                         KIND == 1 ? -14'($signed({1'b0, thr_init, 6'd0})) : 14'sd0;
 
+    // threshold and its code
     always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        value <= KIND == 0 ? 14'($signed({1'b0, THR_INIT_DEFAULT, 6'd0})) :
-                 KIND == 1 ? -14'($signed({1'b0, THR_INIT_DEFAULT, 6'd0})) : 14'sd0;
-        outer <= '0;
-        middle <= '0;
-      end else begin
+      if (!rst_n)
+        value_own <= START;
+      else if (turn_own)
+        value_own <= value_next;
+      else
         case (command)
-          CMD_INIT: value <= init_value;
-          CMD_STORE_OUTER: outer <= value;
-          CMD_SET_HALF: begin
-            middle <= value;
+          CMD_INIT: value_own <= init_value;
+          CMD_SET_HALF:
             if (KIND != 2)
-              value <= 14'((15'(outer) + 15'(value)) >>> 1);
-          end
+              value_own <= 14'((15'(outer_all[s]) + 15'(value_own)) >>> 1);
           CMD_MEASURE_START:
-            if (KIND == 2 && measure_phases[PHASE])
-              value <= thr_clamp(16'(middle) + 16'($signed(outer_hi[14*PHASE +: 14])) -
-                                 16'($signed(middle_hi[14*PHASE +: 14])));
-          CMD_STORE_OUTER_LOW, CMD_STORE_MIDDLE_HIGH:
-            if (KIND == 2 && measure_phases[PHASE])
-              value <= middle;
-          default:
-            if (!freeze)
-              value <= value_next;
+            if (KIND == 2 && MEASURED[PHASE] && measure_phases[PHASE])
+              value_own <= thr_clamp(16'(middle_all[s]) + 16'(outer_all[PHASE]) - 16'(middle_all[PHASE]));
+          CMD_STORE_OUTER_LOW:
+            if (KIND == 2 && MEASURED[PHASE] && measure_phases[PHASE])
+              value_own <= middle_all[s];
+          default: ;
         endcase
-      end
 
-    // settling and full scale
+    assign code_all[8*s +: 8] = thr_code(value_own);
+
+    // settling
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
         reversals <= '0;
         last_up <= 1'b0;
-        pin <= 1'b0;
-      end else if (clear) begin
+      end else if (clear)
         reversals <= '0;
-        pin <= 1'b0;
-      end else if (!freeze && command == CMD_NONE) begin
-        if (delta != 15'sd0) begin
-          last_up <= delta > 15'sd0;
-          if ((delta > 15'sd0) != last_up && reversals != 4'd15)
-            reversals <= reversals + 4'd1;
-        end
-        if (mode != ADAPT_HOLD && mode != ADAPT_TRACK && (value_next == THR_FULL || value_next == -THR_FULL))
-          pin <= 1'b1;
+      else if (turn_own && delta != 16'sd0) begin
+        last_up <= delta > 16'sd0;
+        if ((delta > 16'sd0) != last_up && reversals != 4'd15)
+          reversals <= reversals + 4'd1;
       end
 
-    assign settled_each[s] = !(mode == ADAPT_OUTER || mode == ADAPT_MIDDLE) || reversals >= 4'd12;
-    assign pinned_each[s] = pin;
-    if (KIND == 0) begin : medians_hi
-      assign outer_hi[14*PHASE +: 14] = outer;
-      assign middle_hi[14*PHASE +: 14] = middle;
-    end else if (KIND == 2) begin : value_out
-      assign value_err[14*PHASE +: 14] = value;
+    assign settled_each[s] = !(mode_own == ADAPT_OUTER || mode_own == ADAPT_MIDDLE) || reversals >= 4'd12;
+
+    // stored medians and quantiles
+    if (KIND != 2 || MEASURED[PHASE]) begin : stored_outer
+      always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+          outer_all[s] <= '0;
+        else if (KIND != 2 && command == CMD_STORE_OUTER ||
+                 KIND == 2 && command == CMD_STORE_OUTER_LOW && measure_phases[PHASE])
+          outer_all[s] <= value_own;
+    end else begin : no_outer
+      always_comb outer_all[s] = '0;
     end
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n)
-        code_all[8*s +: 8] <= thr_code(KIND == 0 ? 14'($signed({1'b0, THR_INIT_DEFAULT, 6'd0})) :
-                                       KIND == 1 ? -14'($signed({1'b0, THR_INIT_DEFAULT, 6'd0})) : 14'sd0);
-      else
-        code_all[8*s +: 8] <= thr_code(value);
+    if (KIND != 1 && MEASURED[PHASE]) begin : stored_middle
+      always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+          middle_all[s] <= '0;
+        else if (command == CMD_SET_HALF)
+          middle_all[s] <= value_own;
+    end else begin : no_middle
+      always_comb middle_all[s] = '0;
+    end
   end
 
   assign thr_hi = code_all[31:0];
   assign thr_lo = code_all[63:32];
   assign thr_err = code_all[95:64];
   assign settled = &settled_each;
-  assign pinned = |pinned_each;
 
-  // measured quantiles
-  for (genvar p = 0; p < 4; p++) begin : measure
-    logic signed [13:0] outer_low, middle_high;
+  // full scale
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      pinned <= 1'b0;
+    else if (clear)
+      pinned <= 1'b0;
+    else if (update && mode != ADAPT_HOLD && mode != ADAPT_TRACK && (value_next == THR_FULL || value_next == -THR_FULL))
+      pinned <= 1'b1;
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        outer_low <= '0;
-        middle_high <= '0;
-      end else if (measure_phases[p]) begin
-        if (command == CMD_STORE_OUTER_LOW)
-          outer_low <= $signed(value_err[14*p +: 14]);
-        if (command == CMD_STORE_MIDDLE_HIGH)
-          middle_high <= $signed(value_err[14*p +: 14]);
-      end
-
-    assign outer_low_all[14*p +: 14] = outer_low;
-    assign middle_high_all[14*p +: 14] = middle_high;
-  end
-
-  // upper sub-eye opening
+  // upper sub-eye opening from the stored quantiles
   logic signed [14:0] gap;
   logic [7:0] steps;
 
@@ -214,13 +256,14 @@ module rx_adapt (
     gap = '0;
     steps = '0;
     opening = 8'd255;
-    for (int p = 0; p < 4; p++) begin
-      gap = (15'($signed(outer_low_all[14*p +: 14])) - 15'($signed(middle_high_all[14*p +: 14])) + 15'sd32) >>> THR_FRACTION;
-      steps = gap < 0 ? 8'd0 : gap > 15'sd255 ? 8'd255 : 8'(gap);
-      if (measure_phases[p] && steps < opening)
-        opening = steps;
-    end
-    if (measure_phases == 4'd0)
+    for (int p = 0; p < 4; p++)
+      if (MEASURED[p]) begin
+        gap = (15'(outer_all[8+p]) - 15'($signed(value_all[14*(8+p) +: 14])) + 15'sd32) >>> THR_FRACTION;
+        steps = gap < 0 ? 8'd0 : gap > 15'sd255 ? 8'd255 : 8'(gap);
+        if (measure_phases[p] && steps < opening)
+          opening = steps;
+      end
+    if ((measure_phases & MEASURED) == 4'd0)
       opening = 8'd0;
   end
 

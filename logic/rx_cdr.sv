@@ -109,8 +109,8 @@ module rx_cdr (
   logic [5:0]  target;
 
   always_comb begin
-    proportional_product = 30'($signed({1'b0, acquire ? kp_acquire : kp})) * 30'(norm);
-    integral_product = 30'($signed({1'b0, acquire ? ki_acquire : ki})) * 30'(norm);
+    proportional_product = gain_product(acquire ? kp_acquire : kp, norm);
+    integral_product = gain_product(acquire ? ki_acquire : ki, norm);
     proportional_step = 20'((proportional_product + 30'sd512) >>> 10);
     integral_step = 20'((integral_product + 30'sd512) >>> 10);
 

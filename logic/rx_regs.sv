@@ -60,6 +60,11 @@ module rx_regs (
 
   import rx_pkg::*;
 
+  // gains keep their two highest set bits, so the loop multiplies by two shifts and an add
+  logic [15:0] gain;
+
+  assign gain = gain_bits(reg_wdata);
+
   // write side
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -99,8 +104,8 @@ module rx_regs (
             long_poly <= reg_wdata[2];
             error_clear <= reg_wdata[3];
           end
-          6'h02: kp <= reg_wdata;
-          6'h03: ki <= reg_wdata;
+          6'h02: kp <= gain;
+          6'h03: ki <= gain;
           6'h06: begin
             ctle_override_enable <= reg_wdata[15];
             ctle_override_code <= reg_wdata[2:0];
@@ -124,8 +129,8 @@ module rx_regs (
           6'h24: open_minimum <= reg_wdata[7:0];
           6'h25: coarse_cycles <= reg_wdata;
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
-          6'h2A: kp_acquire <= reg_wdata;
-          6'h2B: ki_acquire <= reg_wdata;
+          6'h2A: kp_acquire <= gain;
+          6'h2B: ki_acquire <= gain;
           default: ;
         endcase
     end

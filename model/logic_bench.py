@@ -17,6 +17,9 @@ WIDE_DAC = {32: 61.2, 64: 120.6, 96: 200.2, 127: 272.6}
 OFFSETS_40 = [-40, -40, -40, -40, 40, 40, 40, 40, 40, -40, 40, -40]
 OFFSETS_45 = [45, -45, 45, -45, -45, 45, -45, 45, 45, -45, -45, 45]
 
+# the worst offset at code 0 over the mismatch bench's seeds at the typical corner, put on one upper slicer
+OFFSET_WORST = -118
+
 
 def wide_dac_params(source=TYPICAL):
     """The typical parameter file with the measured full-range DAC table in place of its own."""
@@ -199,6 +202,7 @@ def cases(reference_ctle=None):
         ("mean_code", None, TRAIN + "run 3000\nmean\nknob ppm 10\nrun 3000\nmean\nmean\n", judge_mean),
         ("dac_table_offsets_45mv", wide, offsets(OFFSETS_45) + TRAIN + "run 5000\nknob noise_mv 0\ncentres 20000\n", judge_centres),
         ("top_code_beyond_dac", wide, "scale 7 1.6\n" + TRAIN + "run 20000\n", lambda l: judge_open_code(l, {7})),
+        ("offset_118mv_one_slicer", None, f"offset 0 {OFFSET_WORST}\n" + TRAIN + "run 20000\n", lambda l: judge_open_code(l, set())),
     ]
 
 
