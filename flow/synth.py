@@ -70,7 +70,7 @@ def cell_counts(modules_report, flat_report):
         flat_row = ("flat", int(flat["num_cells"]), float(flat["area"]))
     except (KeyError, TypeError, ValueError) as error:
         raise SynthError(f"reports not understood: {error}") from error
-    if len(rows) < 2 or rows[-1][0] != "rx_logic" or any(cells <= 0 for _, cells, _ in rows) or flat_row[1] <= 0:
+    if len(rows) < 2 or rows[-1][0] != "rx_logic" or any(cells <= 0 for _, cells, _ in rows[:-1]) or flat_row[1] <= 0:
         raise SynthError("reports hold no cells or no top module")
     rows.append(("sum", sum(cells for _, cells, _ in rows), None))
     return rows + [flat_row]

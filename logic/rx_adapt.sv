@@ -50,6 +50,8 @@ module rx_adapt (
   logic [7*SLICERS-1:0]  above_all, below_all;
   logic [3*SLICERS-1:0]  mode_all;
   logic [14*SLICERS-1:0] value_all;
+  logic [4*SLICERS-1:0]  reversals_all;
+  logic [SLICERS-1:0]    last_up_all;
   logic [SLICERS-1:0]    settled_each;
   logic signed [13:0]    outer_all [SLICERS], middle_all [SLICERS];
   logic [8*SLICERS-1:0]  code_all;
@@ -62,13 +64,30 @@ module rx_adapt (
   logic signed [11:0] weighted;
   logic signed [15:0] delta, sum;
   logic signed [13:0] value, value_next;
+  logic [3:0]  reversals, reversals_next;
+  logic        last_up, last_up_next;
 
   assign step_quarter = (step_train >> 2) == 6'd0 ? 6'd1 : step_train >> 2;
-  assign above = above_all[7*turn +: 7];
-  assign below = below_all[7*turn +: 7];
-  assign mode = mode_all[3*turn +: 3];
-  assign value = $signed(value_all[14*turn +: 14]);
   assign kind = turn[3:2];
+
+  // the slicer whose turn it is
+  always_comb begin
+    above = '0;
+    below = '0;
+    mode = ADAPT_HOLD;
+    value = '0;
+    reversals = '0;
+    last_up = 1'b0;
+    for (int k = 0; k < SLICERS; k++)
+      if (turn == 4'(k)) begin
+        above = above_all[7*k +: 7];
+        below = below_all[7*k +: 7];
+        mode = mode_all[3*k +: 3];
+        value = $signed(value_all[14*k +: 14]);
+        reversals = reversals_all[4*k +: 4];
+        last_up = last_up_all[k];
+      end
+  end
 
   // weights of the mode
   always_comb begin
@@ -106,14 +125,22 @@ module rx_adapt (
     endcase
   end
 
-  // step by shifts and adds, then the full-scale limit
+  // the step registers keep two set bits, so the step is two shifts and an add
   always_comb begin
-    delta = '0;
-    for (int b = 0; b < 6; b++)
-      if (unit[b])
-        delta = delta + (16'(weighted) <<< b);
+    delta = 16'(gain_product({10'd0, unit}, weighted));
     sum = 16'(value) + delta;
     value_next = thr_clamp(sum);
+  end
+
+  // a median search counts the reversals of its step direction
+  always_comb begin
+    reversals_next = reversals;
+    last_up_next = last_up;
+    if (delta != 16'sd0) begin
+      last_up_next = delta > 16'sd0;
+      if (last_up_next != last_up && reversals != 4'd15)
+        reversals_next = reversals + 4'd1;
+    end
   end
 
   for (genvar s = 0; s < SLICERS; s++) begin : slicer
@@ -126,8 +153,8 @@ module rx_adapt (
     logic [2:0]  mode_own;
     logic [6:0]  above_count, below_count, above_total, below_total;
     logic signed [13:0] value_own, init_value;
-    logic [3:0]  reversals;
-    logic        last_up, turn_own;
+    logic [3:0]  reversals_own;
+    logic        last_up_own, turn_own;
 
     assign decision = KIND == 0 ? hi : KIND == 1 ? lo : err;
     assign turn_own = turn == 4'(s) && update;
@@ -156,14 +183,11 @@ module rx_adapt (
     assign above_total = above_count + 7'(count_ones(select & decision));
     assign below_total = below_count + 7'(count_ones(select & ~decision));
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        above_count <= '0;
-        below_count <= '0;
-      end else if (!freeze) begin
-        above_count <= restart || turn == 4'(s) ? 7'd0 : above_total;
-        below_count <= restart || turn == 4'(s) ? 7'd0 : below_total;
-      end
+    // the counts need no reset, because every slicer's turn in hold clears its own within 12 cycles
+    always_ff @(posedge clk) begin
+      above_count <= restart || freeze || turn == 4'(s) ? 7'd0 : above_total;
+      below_count <= restart || freeze || turn == 4'(s) ? 7'd0 : below_total;
+    end
 
     assign above_all[7*s +: 7] = above_total;
     assign below_all[7*s +: 7] = below_total;
@@ -196,27 +220,23 @@ module rx_adapt (
 
     assign code_all[8*s +: 8] = thr_code(value_own);
 
-    // settling
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        reversals <= '0;
-        last_up <= 1'b0;
-      end else if (clear)
-        reversals <= '0;
-      else if (turn_own && delta != 16'sd0) begin
-        last_up <= delta > 16'sd0;
-        if ((delta > 16'sd0) != last_up && reversals != 4'd15)
-          reversals <= reversals + 4'd1;
+    // settling, cleared on entry to every state
+    always_ff @(posedge clk)
+      if (clear)
+        reversals_own <= '0;
+      else if (turn_own) begin
+        reversals_own <= reversals_next;
+        last_up_own <= last_up_next;
       end
 
-    assign settled_each[s] = !(mode_own == ADAPT_OUTER || mode_own == ADAPT_MIDDLE) || reversals >= 4'd12;
+    assign reversals_all[4*s +: 4] = reversals_own;
+    assign last_up_all[s] = last_up_own;
+    assign settled_each[s] = !(mode_own == ADAPT_OUTER || mode_own == ADAPT_MIDDLE) || reversals_own >= 4'd12;
 
     // stored medians and quantiles
     if (KIND != 2 || MEASURED[PHASE]) begin : stored_outer
-      always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-          outer_all[s] <= '0;
-        else if (KIND != 2 && command == CMD_STORE_OUTER ||
+      always_ff @(posedge clk)
+        if (KIND != 2 && command == CMD_STORE_OUTER ||
                  KIND == 2 && command == CMD_STORE_OUTER_LOW && measure_phases[PHASE])
           outer_all[s] <= value_own;
     end else begin : no_outer
@@ -224,10 +244,8 @@ module rx_adapt (
     end
 
     if (KIND != 1 && MEASURED[PHASE]) begin : stored_middle
-      always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-          middle_all[s] <= '0;
-        else if (command == CMD_SET_HALF)
+      always_ff @(posedge clk)
+        if (command == CMD_SET_HALF)
           middle_all[s] <= value_own;
     end else begin : no_middle
       always_comb middle_all[s] = '0;

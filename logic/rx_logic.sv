@@ -59,8 +59,6 @@ module rx_logic (
   rx_gearbox u_gearbox (
     .clk_1g(clk_1g),
     .clk_500(clk_500),
-    .rst_1g_n(rst_1g_n),
-    .rst_500_n(rst_500_n),
     .pair_enable(clk_500),
     .hi_w(hi_w),
     .lo_w(lo_w),

@@ -60,7 +60,7 @@ module rx_regs (
 
   import rx_pkg::*;
 
-  // gains keep their two highest set bits, so the loop multiplies by two shifts and an add
+  // gains and steps keep their two highest set bits, so they multiply by two shifts and an add
   logic [15:0] gain;
 
   assign gain = gain_bits(reg_wdata);
@@ -123,8 +123,8 @@ module rx_regs (
           end
           6'h22: thr_init <= reg_wdata[6:0];
           6'h23: begin
-            step_train <= reg_wdata[5:0];
-            step_track <= reg_wdata[13:8];
+            step_train <= 6'(gain_bits({10'd0, reg_wdata[5:0]}));
+            step_track <= 6'(gain_bits({10'd0, reg_wdata[13:8]}));
           end
           6'h24: open_minimum <= reg_wdata[7:0];
           6'h25: coarse_cycles <= reg_wdata;
