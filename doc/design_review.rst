@@ -80,6 +80,25 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
                                                             synchronously
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
+A review of the plan's cell budget for the logic, with short re-enactments of the adaptation
+trackers on the typical pulses, found five faults in its first form, which updated each slicer only
+in its own turn and aimed at 6,000 cells.
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R21  6,000 cells cannot be reached by cutting     serious   A cell budget for every module      ``make synth``: each module's cells and the  open
+     rx_adapt and rx_cdr alone                              that sums to about 8,000            flat design; one flow run timed (owed)
+R22  With updates in turn, the 256-cycle coarse   serious   Every slicer keeps counting its     Logic case offset_118mv_one_slicer           done
+     step no longer trims large offsets                     own symbols while it waits
+R23  With updates in turn, the 256-cycle          moderate  As R22                              Logic bench: CTLE code of the nominal case   done
+     measuring steps inflate the openings
+R24  A centring time-out sized for nominal        moderate  The centring time-out covers a      Logic case d_beyond_dac_fails ends with      done
+     centring fires before the full-scale flag              threshold's travel to full scale    its own cause
+R25  Counts that build up between turns need      moderate  A 12-bit weighted sum and a 16-bit  Logic bench on the shared datapath           done
+     wider sums                                             step
+===  ===========================================  ========  ==================================  ===========================================  ======
+
 Runs behind the tables, on the schematic unless they name the model:
 
 =====  ==================================================================================================
@@ -119,11 +138,14 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
        line mux inside rx_pi. The run needed the same power-up state as the lane.
-R6     Model, ``python3 -m model logic`` (logic bench of the last CI run): at +200 ppm the measuring
-       states keep the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes)
-       and training picks CTLE code 7 against 5 at 0 ppm, and at -200 ppm the last measuring state
-       holds 99.84 % (worst 1.08 codes), so both cases stay listed as failing and the finding open
-       (Design failures, sections on the loop and Model parameters from a lane run).
+R6     Model, ``python3 -m model logic`` on the shared update datapath (R21 to R25): at +200 ppm
+       the measuring states keep the phase error within one code in 99.32 and 98.77 % of cycles
+       (worst 1.39 codes) and training picks CTLE code 6 against 5 at 0 ppm, and at -200 ppm the
+       measuring states hold 99.58 and 99.77 % (worst 1.18 codes), so both cases stay listed as
+       failing and the finding open (Design failures, sections on the loop and Model parameters from
+       a lane run). With one datapath for each slicer the logic bench of the last CI run gave 99.48
+       and 99.42 % (worst 1.26 codes) and code 7 at +200 ppm, and 99.84 % in the last measuring
+       state at -200 ppm.
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI
@@ -195,4 +217,25 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
+R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
+       the slow corner's Liberty files): 20,773 cells flat before the rework and 16,308 after, against
+       a budget of 8,000 (README, section Results). rx_adapt fell from 13,085 to 6,910 cells and rx_cdr
+       from 5,221 to 4,580, but rx_cdr with its gains as constant shifts still maps to 3,244 cells, so
+       the modules other than rx_adapt alone exceed the budget while rx_cdr and rx_seq keep their
+       structure (Design failures, section Logic above its cell budget). The timed flow run is owed
+       with the flow bench, and the finding stays open.
+R22    Model, ``python3 -m model logic``, case offset_118mv_one_slicer: with -118 mV of offset on the
+       upper slicer of phase 0, training sets that slicer to code 86, which with the offset sits at
+       72.1 mV, and tracks with no bit error, on the shared datapath where every slicer counts while
+       it waits.
+R23    Model, ``python3 -m model logic``: the nominal case trains on CTLE code 5, as with one datapath
+       for each slicer, and the +-200 ppm cases fail as before on their measuring states and code
+       choice (R6), not on the opening.
+R24    The slowest centring travel, an outer median from -127 to +127 at STEP 8 with about 2 outer
+       symbols a cycle, takes 1,016 cycles, within the default CENTRE_TO of 2,048, because the counts
+       keep the adaptation per symbol as fast as before (Receiver logic, section Training). Case
+       d_beyond_dac_fails of ``python3 -m model logic`` ends failed with cause 7.
+R25    The shared datapath weights the counts into a 12-bit sum and multiplies it into a 16-bit step
+       (``logic/rx_adapt.sv``), and every case of ``python3 -m model logic`` that passed with one
+       datapath for each slicer passes.
 =====  ==================================================================================================

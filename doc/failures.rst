@@ -1202,3 +1202,54 @@ listed miss. The other three crossed corners pass with steps of 4.50 to 4.70 ps 
 2.10 ps of nonlinearity. The sweep holds each code for two periods, and a code step shifts the
 output's duty cycle for a few periods (section Interpolator table taken before the duty cycle
 settled), which is the likely cause, but it was not checked at this corner and no fix was tried.
+
+Threshold codes behind their values after a command
+---------------------------------------------------
+
+The first shared update datapath also converted each threshold to its code at the tracker's turn
+and registered it there. A command that moves every threshold at once, such as the halfway step at
+the end of centring, then reached the slicers up to 12 cycles later. At the start of tracking the
+lower data thresholds still sat at the middle median (codes 1, 130, 0 and 2 in the nominal case),
+and ten cases of the logic bench failed with 15 to 42 bit errors in the first 6 ns of tracking
+(model, ``python3 -m model logic``). Each code now follows its threshold in the same cycle, at about
+450 cells, and every case that passed before passes again.
+
+Vote product as shifts and adds
+-------------------------------
+
+The product of the vote sum and its reciprocal from the table was written as shifts and adds on the
+sum's magnitude. Synthesised alone for asap7, rx_cdr grew from 4,491 to 4,756 cells, because yosys
+already narrows its own multiplier to the operands' widths. The multiplier was kept.
+
+Shared PRBS step
+----------------
+
+One generator step on a selected word, in place of one for each branch of the replica and of the
+checker, left rx_prbs at 1,845 cells against 1,826, because synthesis already merges the branches'
+steps. The change was not kept.
+
+Median searches settled on fewer reversals
+------------------------------------------
+
+With the shared update datapath a median search reverses at most once a turn, and training took
+17,369 cycles in the nominal case against 13,028 with one datapath for each slicer, most of it in
+the two centring states (model, ``python3 -m model logic``). Settling on 4 reversals in place of 12
+cut training to 14,466 cycles, but the nominal case then trained on CTLE code 6 instead of 5 and
+the +200 ppm case on code 7, so the searches keep 12 reversals and the longer training.
+
+Logic above its cell budget
+---------------------------
+
+The rework brought the flat count for asap7 from 20,773 to 16,308 cells, twice the budget of about
+8,000 (``make synth``, README, section Results). Syntheses of single modules show where the cells
+are. rx_cdr with its two gain products replaced by constant shifts still maps to 3,244 cells, and
+with rx_seq (1,619), rx_prbs (1,938), rx_regs (1,833), rx_gearbox (453) and the top's own 187 the
+modules other than rx_adapt come to about 9,300, above the whole budget. In rx_adapt alone (7,837
+cells before the last two changes) the per-slicer halfway and measuring-start adders took about
+1,100 cells, the reversal counters about 830, the per-slicer popcounts about 630, the shared
+multiply and limit about 570 and the code conversion about 450, besides about 600 flip-flops. The
+reversal counting then moved into the shared datapath (about 250 cells saved), and the counts and
+stores lost their reset. A further cut needs rx_cdr, rx_seq and rx_regs reworked beyond their
+multipliers and time-outs, and a second look at the adaptation's per-slicer arithmetic. The
+finding stays open.
+

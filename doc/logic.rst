@@ -15,7 +15,7 @@ module      contents
 ==========  ==============================================================================
 rx_gearbox  1 GHz capture and pairing into 32-bit words at 500 MHz
 rx_cdr      phase detector, loop filter, phase accumulator, interpolator codes, lock detector, mean code
-rx_adapt    the 12 threshold trackers, stored medians and quantiles, the sub-eye opening
+rx_adapt    the 12 threshold trackers and their shared update, stored medians and quantiles, opening
 rx_prbs     training replica (generator and precoder), self-synchronising checker, error counters
 rx_seq      training sequencer, time-outs, idle and wake
 rx_regs     register port
@@ -46,7 +46,9 @@ gives a normalised vote v between -1 and 1 in steps of 1/1024. A cycle without v
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. A positive vote therefore lowers the
+I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. The gain registers keep the two highest
+set bits of a written value, so each product is two shifts and an add (KP 160 is 128 + 32), while
+the division by the vote count stays a table. A positive vote therefore lowers the
 code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
 one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
 the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
@@ -95,6 +97,17 @@ tracker takes the symbols of one class at its phase, counts those above and belo
 and steps up by a weight times the count above and down by another weight times the count below.
 It settles where the fraction above equals the down weight over the sum of the weights.
 
+One update datapath serves all 12 trackers in turn, one a cycle, in the order hi 0 to 3, lo 0 to
+3 and err 0 to 3, so each tracker's turn comes every 12 cycles. Between turns every tracker keeps
+counting its own symbols in two 7-bit counts, so the adaptation per symbol is as fast as with one
+datapath each, and only its timing moves by up to 11 cycles. At its turn the datapath weights the
+counts since the tracker's last turn, this cycle's included, into a 12-bit sum (up to 96 symbols
+times 15), multiplies it by the step as two shifts and an add into a 16-bit step, adds it to the
+threshold and limits the result to full scale. The tracker's counts then restart. The counts also
+restart at every state entry and every command, so they always belong to one mode, and they are
+not kept in idle. A threshold's code follows its value in the same cycle, so a command that moves
+thresholds reaches the slicers at once.
+
 =================  ===========================  =========  ========================
 mode               symbols                      weights    settles at
 =================  ===========================  =========  ========================
@@ -109,10 +122,12 @@ track              middle                       1 : 1      median of the middle 
 =================  ===========================  =========  ========================
 
 The coarse and quantile modes step by a quarter of STEP, the medians by STEP, and tracking by the
-tracking step. The coarse step needs no symbol class and no lock, because a quarter of all
-duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
-reversals of its step direction. Each data threshold finds the median of its outer level, then the
-median of the middle level, and is set halfway between the two in code.
+tracking step. The step registers keep their two highest set bits, as the gains do. The coarse step
+needs no symbol class and no lock, because a quarter of all duobinary symbols lie at +D and a
+quarter at -D. A median search counts as settled after 12 reversals of its step direction, counted
+at its turns, so a search settles no sooner than 144 cycles after it reaches the median. Each data
+threshold finds the median of its outer level, then the median of the middle level, and is set
+halfway between the two in code.
 
 Training
 --------
@@ -131,7 +146,11 @@ With the CTLE override enabled, training skips the sweep and retrains at the ove
 The default registers bound a training at about 90,000 cycles (180 us). A sweep code takes at most
 COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 2 MEASURE cycles (9,216), and the final retrain at most
 RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
-cycles.
+cycles. A centring step must outlast a threshold's travel across the whole range, so that a
+threshold driven to full scale closes a code with its own cause and not by time-out. An outer
+median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
+travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
+the default CENTRE_TO of 2,048.
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
 from the replica, and the CDR keeps running. The measurement moves only the error thresholds of
@@ -143,7 +162,9 @@ first starts at its own middle median plus the outer-to-middle spacing that its 
 slicer found, and tracks the 1/16 quantile of the +D symbols for MEASURE cycles. It then restarts
 from its middle median and tracks the 15/16 quantile of the middle symbols for MEASURE cycles. The
 opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
-so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative.
+so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative. Only
+the error trackers of phases 0 and 2 hold the stores for this: the first quantile goes into the
+tracker's outer store, and the second stays in the threshold until the next coarse step.
 
 In tracking the CDR votes on all four phases with classes from the data slicers, the error
 thresholds track the middle level with the tracking step, and the data thresholds hold.
@@ -174,7 +195,8 @@ check                command                                             result
 ===================  ==================================================  =========================
 lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
 reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
-unit testbenches     ``python3 -m pytest tests/test_logic.py``           15 passed
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           16 passed
+synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
 The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
@@ -185,5 +207,7 @@ PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in th
 the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
 ``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
 on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
-across the wrap. ``tb_regs`` reads every address after reset and after writing ones, and the test
-compares each field with the table in Registers.
+across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
+every gain of one or two set bits over the whole range of normalised votes. ``tb_regs`` reads every
+address after reset and after writing ones, and the test compares each field with the table in
+Registers.

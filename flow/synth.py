@@ -60,11 +60,9 @@ def cell_counts(modules_report, flat_report):
             name = name.lstrip("\\").split("$")[0]
             if not name.startswith("rx_"):
                 continue
+            # the top's count leaves its submodules out, but its area takes them in
             cells, area = int(module["num_cells"]), float(module["area"])
-            if name == "rx_logic":
-                cells -= len(modules) - 1
-                area = None
-            rows.append((name, cells, area))
+            rows.append((name, cells, None if name == "rx_logic" else area))
         rows.sort(key=lambda row: (row[0] == "rx_logic", row[0]))
         flat = read_stat(flat_report)["design"]
         flat_row = ("flat", int(flat["num_cells"]), float(flat["area"]))

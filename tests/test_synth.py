@@ -26,7 +26,7 @@ def test_counts_of_each_module_and_the_top(tmp_path):
                      [("rx_seq", 300, 3.0), ("rx_adapt", 700, 7.0), ("rx_logic", 42, 10.0)], 0)
     flat = report(tmp_path / "flat.json", [("rx_logic", 950, 9.5)], 950)
     rows = synth.cell_counts(modules, flat)
-    assert [row[:2] for row in rows] == [("rx_adapt", 700), ("rx_seq", 300), ("rx_logic", 40), ("sum", 1040),
+    assert [row[:2] for row in rows] == [("rx_adapt", 700), ("rx_seq", 300), ("rx_logic", 42), ("sum", 1042),
                                          ("flat", 950)]
 
 

@@ -97,20 +97,55 @@ the fast corner (99.72 %). The loop gain is KP 160/1024 of a code, below the pla
 because at the fast corner a quarter code put the loop, three cycles of delay long, into a limit
 cycle.
 
-The logic bench (`python3 -m model logic`, bench `logic`) runs fifteen cases on the model at the
-typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. Twelve
-cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
-closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than
-10 wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a
-top code beyond the DAC's range. Three fail and are counted. At +200 ppm the measuring states keep
-the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes), and training
-picks CTLE code 7 against 5 at 0 ppm. At -200 ppm the last measuring state holds 99.84 %. The first
-cut's bent DAC table with +-45 mV offsets leaves data thresholds about 10 mV off centre, and that
-case keeps the first cut's table. The committed parameters come from a lane run at the typical
+The logic bench (`python3 -m model logic`, bench `logic`) runs sixteen cases on the model at the
+typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test.
+Thirteen cases pass: nominal training, 1 ms idle and wake, no signal, codes 0 and 7 closed, every
+code closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range (which
+fails with its own cause 7), more than 10 wraps at +200 ppm with the words aligned, centring while
+off centre, the handed mean code, a top code beyond the DAC's range and the upper slicer of phase 0
+at -118 mV of offset, the worst seed of the mismatch bench. Three fail and are counted. With the
+shared update datapath, at +200 ppm the measuring states keep the phase error within one code in
+99.32 and 98.77 % of cycles (worst 1.39 codes), and training picks CTLE code 6 against 5 at 0 ppm.
+At -200 ppm the two measuring states hold 99.58 and 99.77 % (worst 1.18 codes). With one datapath
+for each slicer the same runs gave 99.48 and 99.42 % (worst 1.26), code 7, and 100 and 99.84 %.
+The first cut's bent DAC table with +-45 mV offsets leaves data thresholds about 10 mV off centre,
+and that case keeps the first cut's table. The committed parameters come from a lane run at the typical
 corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
-tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. The logic
-itself is described in Receiver logic, its registers in Registers and the model in Real-number
-model (all under `doc/`).
+tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. In
+the nominal case training takes 17,369 cycles of clk_500 from CTRL.train to trained, 34.7 us at
+500 MHz, against 13,028 cycles (26.1 us) with one datapath for each slicer, because a median search
+now reverses its direction at most once a turn of 12 cycles (model, `python3 -m model logic`). The
+logic itself is described in Receiver logic, its registers in Registers and the model in
+Real-number model (all under `doc/`).
+
+`make synth` (`flow/synth.py`) synthesises rx_logic for asap7 as the kit's stock flow does: yosys
+with read_slang, `synth -noabc`, the flow's adder, latch and flip-flop mapping, and abc on the
+slow corner's RVT Liberty files with the flow's don't-use list. It counts the flat design, as the
+flow sees it, and each module synthesised on its own. The flat count lies 7 to 15 % below the sum,
+because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
+run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
+cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
+run.
+
+| module | cells before | cells after | budget |
+|---|---|---|---|
+| rx_adapt | 13,085 | 6,910 | 1,900 |
+| rx_cdr | 5,221 | 4,580 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 1,300 |
+| rx_regs | 1,638 | 1,833 | 1,200 |
+| rx_seq | 1,666 | 1,619 | 1,600 |
+| rx_gearbox | 647 | 453 | 450 |
+| rx_logic, own cells | 187 | 187 | 150 |
+| sum of the modules | 24,386 | 17,520 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,308 (2,079 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 254.6 s | |
+
+The logic misses its budget by a factor of two. rx_adapt now shares one update datapath among the
+twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
+counts and stores have no reset. rx_cdr and rx_seq keep their structure apart from the
+multipliers, and rx_cdr with its gains fixed as constant shifts still maps to 3,244 cells, so the
+budget needs more of rx_cdr than its multipliers (Design failures, section Logic above its cell
+budget).
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
@@ -234,6 +269,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `python3 -m lane blocks --corner tt` | the lane's block runs alone, kept in `build/run/lane/tt/blocks.json` |
 | `python3 -m lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
 | `make test` | netlists the schematics and runs the unit tests |
+| `make synth` | synthesises rx_logic for asap7 and prints each module's cells and the CPU time |
 | `make crossed` | each block's shortest testbench at the four crossed corners, two runs at a time, outside CI |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
