@@ -218,19 +218,21 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
 R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
-       the slow corner's Liberty files): 20,773 cells flat before the rework and 16,308 after, against
-       a budget of 8,000 (README, section Results). rx_adapt fell from 13,085 to 6,910 cells and rx_cdr
-       from 5,221 to 4,580, but rx_cdr with its gains as constant shifts still maps to 3,244 cells, so
+       the slow corner's Liberty files): 20,773 cells flat before the rework and 16,129 after, against
+       a budget of 8,000 (README, section Results). rx_adapt fell from 13,085 to 7,043 cells and rx_cdr
+       from 5,221 to 4,573, but rx_cdr with its gains as constant shifts still maps to 3,244 cells, so
        the modules other than rx_adapt alone exceed the budget while rx_cdr and rx_seq keep their
        structure (Design failures, section Logic above its cell budget). The timed flow run is owed
        with the flow bench, and the finding stays open.
 R22    Model, ``python3 -m model logic``, case offset_118mv_one_slicer: with -118 mV of offset on the
        upper slicer of phase 0, training sets that slicer to code 86, which with the offset sits at
        72.1 mV, and tracks with no bit error, on the shared datapath where every slicer counts while
-       it waits.
+       it waits. With the counts cut to the turn's own cycle, as in the plan's first form, the same
+       case ends failed with cause 1 and that slicer at -15.9 mV.
 R23    Model, ``python3 -m model logic``: the nominal case trains on CTLE code 5, as with one datapath
        for each slicer, and the +-200 ppm cases fail as before on their measuring states and code
-       choice (R6), not on the opening.
+       choice (R6). With the counts cut to the turn's own cycle the nominal case trained on code 2 in
+       28,071 cycles.
 R24    The slowest centring travel, an outer median from -127 to +127 at STEP 8 with about 2 outer
        symbols a cycle, takes 1,016 cycles, within the default CENTRE_TO of 2,048, because the counts
        keep the adaptation per symbol as fast as before (Receiver logic, section Training). Case

@@ -1240,16 +1240,17 @@ the +200 ppm case on code 7, so the searches keep 12 reversals and the longer tr
 Logic above its cell budget
 ---------------------------
 
-The rework brought the flat count for asap7 from 20,773 to 16,308 cells, twice the budget of about
+The rework brought the flat count for asap7 from 20,773 to 16,129 cells, twice the budget of about
 8,000 (``make synth``, README, section Results). Syntheses of single modules show where the cells
 are. rx_cdr with its two gain products replaced by constant shifts still maps to 3,244 cells, and
-with rx_seq (1,619), rx_prbs (1,938), rx_regs (1,833), rx_gearbox (453) and the top's own 187 the
-modules other than rx_adapt come to about 9,300, above the whole budget. In rx_adapt alone (7,837
-cells before the last two changes) the per-slicer halfway and measuring-start adders took about
-1,100 cells, the reversal counters about 830, the per-slicer popcounts about 630, the shared
-multiply and limit about 570 and the code conversion about 450, besides about 600 flip-flops. The
-reversal counting then moved into the shared datapath (about 250 cells saved), and the counts and
-stores lost their reset. A further cut needs rx_cdr, rx_seq and rx_regs reworked beyond their
-multipliers and time-outs, and a second look at the adaptation's per-slicer arithmetic. The
-finding stays open.
+with rx_seq (1,718), rx_prbs (1,938), rx_regs (1,638), rx_gearbox (453) and the top's own 187 the
+modules other than rx_adapt come to about 9,200, above the whole budget. In rx_adapt, syntheses
+of the module alone with one part left out each (7,837 cells then) gave about 830 cells for the
+reversal counting, 630 for the per-slicer popcounts, 570 for the shared multiply and limit and 450
+for the code conversion, besides about 600 flip-flops. The reversal counting then moved into the
+shared datapath (about 250 cells saved), and the counts and stores lost their reset. On the
+present module (6,980 cells alone) the halfway adders take 209 cells and the measuring-start adders
+184. A single module's count moves by up to 6 % from run to run. A further cut needs rx_cdr, rx_seq
+and rx_regs reworked beyond their multipliers and time-outs, and the adaptation's per-slicer
+counting and conversion done in fewer cells. The finding stays open.
 

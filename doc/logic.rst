@@ -27,7 +27,10 @@ Reset
 
 ``rst_n`` is asserted asynchronously and must be held for at least 16 cycles of ``clk_500`` (32 of
 ``clk_1g``). It clears a two-stage release chain on ``clk_1g``, which holds ``clk_500`` low, and a
-second chain on ``clk_500``, which resets every other flip-flop. Both interpolator codes are loaded
+second chain on ``clk_500``, which resets the other flip-flops. The gearbox pipeline and the
+adaptation's counts, reversal counts and stores have no reset, to save cells. The gearbox is full
+of known words before the ``clk_500`` domain leaves reset, each count is cleared at its tracker's
+first turn, and the reversal counts and stores are written before they are read. Both interpolator codes are loaded
 with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
 logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
 most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
@@ -46,9 +49,9 @@ gives a normalised vote v between -1 and 1 in steps of 1/1024. A cycle without v
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. The gain registers keep the two highest
-set bits of a written value, so each product is two shifts and an add (KP 160 is 128 + 32), while
-the division by the vote count stays a table. A positive vote therefore lowers the
+I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. Each product takes the two highest set
+bits of its gain register as two shifts and an add (KP 160 is 128 + 32), and the division by the
+vote count stays a table. A positive vote therefore lowers the
 code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
 one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
 the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
@@ -122,7 +125,7 @@ track              middle                       1 : 1      median of the middle 
 =================  ===========================  =========  ========================
 
 The coarse and quantile modes step by a quarter of STEP, the medians by STEP, and tracking by the
-tracking step. The step registers keep their two highest set bits, as the gains do. The coarse step
+tracking step, each by its two highest set bits, as the gains are. The coarse step
 needs no symbol class and no lock, because a quarter of all duobinary symbols lie at +D and a
 quarter at -D. A median search counts as settled after 12 reversals of its step direction, counted
 at its turns, so a search settles no sooner than 144 cycles after it reaches the median. Each data
@@ -208,6 +211,7 @@ the interpolator controls of all 64 codes with ``lane/picode.py`` through a tabl
 ``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
 on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
 across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
-every gain of one or two set bits over the whole range of normalised votes. ``tb_regs`` reads every
+every gain of one or two set bits over the whole range of normalised votes, and checks that a gain's
+lower set bits are left out. ``tb_regs`` reads every
 address after reset and after writing ones, and the test compares each field with the table in
 Registers.

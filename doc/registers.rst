@@ -76,9 +76,10 @@ address  name        bits   reset  meaning
 0x2B     KI_ACQUIRE  15:0   1024   integral gain in place of KI while the sequencer is in coarse or lock
 =======  ==========  =====  =====  =====================================================================
 
-KP, KI, KP_ACQUIRE, KI_ACQUIRE and both fields of STEP keep the two highest set bits of a written
-value, so the logic multiplies by them with two shifts and an add. Writing 200 to KP reads back 192,
-and writing 63 to STEP's training step reads back 48. The error count saturates at 2^32 - 1. The accumulator moves by at most 1023/1024 code a cycle
+The logic multiplies by KP, KI, KP_ACQUIRE, KI_ACQUIRE and both fields of STEP with two shifts and
+an add, on the two highest set bits of each, and leaves lower set bits out. KP written as 200 reads
+back 200 and acts as 192, and a training step of 7 acts as 6. The defaults need no more than two
+bits. The error count saturates at 2^32 - 1. The accumulator moves by at most 1023/1024 code a cycle
 whatever KP, and the integral word is limited to half a code a cycle (about 1000 ppm). The loop is
 stable for KP up to about 250 at the fast corner. A threshold code
 is sign and magnitude, bit 7 set for negative.

@@ -107,7 +107,7 @@ package rx_pkg;
     endcase
   endfunction
 
-  // a gain of at most two set bits times a value, as two shifts and an add
+  // a gain times a value by its two highest set bits, as two shifts and an add
   function automatic logic signed [29:0] gain_product(input logic [15:0] gain, input logic signed [11:0] value);
     logic [3:0] first, second;
     logic       has_first, has_second;
@@ -123,19 +123,6 @@ package rx_pkg;
         has_first = 1'b1;
       end
     gain_product = (has_first ? 30'(value) <<< first : 30'sd0) + (has_second ? 30'(value) <<< second : 30'sd0);
-  endfunction
-
-  // the two highest set bits of a gain
-  function automatic logic [15:0] gain_bits(input logic [15:0] gain);
-    logic [15:0] first, second;
-    first = '0;
-    second = '0;
-    for (int b = 0; b < 16; b++)
-      if (gain[b]) begin
-        second = first;
-        first = 16'(1) << b;
-      end
-    gain_bits = first | second;
   endfunction
 
   function automatic logic signed [13:0] thr_clamp(input logic signed [15:0] value);

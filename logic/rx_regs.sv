@@ -60,11 +60,6 @@ module rx_regs (
 
   import rx_pkg::*;
 
-  // gains and steps keep their two highest set bits, so they multiply by two shifts and an add
-  logic [15:0] gain;
-
-  assign gain = gain_bits(reg_wdata);
-
   // write side
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -104,8 +99,8 @@ module rx_regs (
             long_poly <= reg_wdata[2];
             error_clear <= reg_wdata[3];
           end
-          6'h02: kp <= gain;
-          6'h03: ki <= gain;
+          6'h02: kp <= reg_wdata;
+          6'h03: ki <= reg_wdata;
           6'h06: begin
             ctle_override_enable <= reg_wdata[15];
             ctle_override_code <= reg_wdata[2:0];
@@ -123,14 +118,14 @@ module rx_regs (
           end
           6'h22: thr_init <= reg_wdata[6:0];
           6'h23: begin
-            step_train <= 6'(gain_bits({10'd0, reg_wdata[5:0]}));
-            step_track <= 6'(gain_bits({10'd0, reg_wdata[13:8]}));
+            step_train <= reg_wdata[5:0];
+            step_track <= reg_wdata[13:8];
           end
           6'h24: open_minimum <= reg_wdata[7:0];
           6'h25: coarse_cycles <= reg_wdata;
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
-          6'h2A: kp_acquire <= gain;
-          6'h2B: ki_acquire <= gain;
+          6'h2A: kp_acquire <= reg_wdata;
+          6'h2B: ki_acquire <= reg_wdata;
           default: ;
         endcase
     end

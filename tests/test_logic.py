@@ -21,7 +21,6 @@ BENCHES = {
 }
 REGISTERS = ROOT / "doc" / "registers.rst"
 TABLES = ("logic_picode.mem", "logic_prbs7.mem", "logic_prbs31.mem")
-GAINS = ("KP", "KI", "KP_ACQUIRE", "KI_ACQUIRE", "STEP")
 
 
 @pytest.mark.parametrize("tool", ["iverilog", "vvp", "verilator"])
@@ -145,10 +144,7 @@ def test_registers_match_their_table(tmp_path):
         # the Q code walks from 0 to 16 in the cycles after reset
         if name != "QCODE":
             assert (reset[address] >> low) & mask == value, f"{name} bits {high}:{low} after reset"
-        # a loop gain or step keeps the two highest set bits of what is written
-        if name in GAINS:
-            assert (ones[address] >> low) & mask == 3 << (high - low - 1), f"{name} bits {high}:{low} after writing ones"
-        elif not read_only and address != 0x00:
+        if not read_only and address != 0x00:
             assert (ones[address] >> low) & mask == mask, f"{name} bits {high}:{low} after writing ones"
     for address in range(64):
         undocumented = ~masks.get(address, 0) & 0xFFFF

@@ -90,7 +90,9 @@ runs.
 | phase error within one code, worst of 0 and +-200 ppm | 99.99 % | 99.98 % | 99.72 % | plan 99.9 % |
 
 PRBS31 sets the 2 MHz figure at tt and ff (PRBS7 gives 1.587 and 1.508 UIpp), and the two patterns
-agree at ss. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
+agree at ss. On the shared adaptation datapath the model bench at the typical corner, outside CI
+(`python3 -m model run --corner tt`, 11.3 CPU minutes with its block runs), gave 1.601 and
+0.227 UIpp, 500 ppm, 12 ns and 100.00 %, on the same CTLE code 5 and mean code 45. With the first interpolator, whose steps reached 5.9 ps near the lock codes, the typical
 corner gave 0.887 UIpp and the phase error row 97.1, 98.8 and 91.2 %. The phase error now stays
 within one code at 0 ppm at every corner, and the one miss of the plan's 99.9 % is at -200 ppm at
 the fast corner (99.72 %). The loop gain is KP 160/1024 of a code, below the plan's quarter code,
@@ -121,7 +123,7 @@ Real-number model (all under `doc/`).
 `make synth` (`flow/synth.py`) synthesises rx_logic for asap7 as the kit's stock flow does: yosys
 with read_slang, `synth -noabc`, the flow's adder, latch and flip-flop mapping, and abc on the
 slow corner's RVT Liberty files with the flow's don't-use list. It counts the flat design, as the
-flow sees it, and each module synthesised on its own. The flat count lies 7 to 15 % below the sum,
+flow sees it, and each module synthesised on its own. The flat count lies 8 to 15 % below the sum,
 because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
 run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
@@ -129,18 +131,20 @@ run.
 
 | module | cells before | cells after | budget |
 |---|---|---|---|
-| rx_adapt | 13,085 | 6,910 | 1,900 |
-| rx_cdr | 5,221 | 4,580 | 1,400 |
+| rx_adapt | 13,085 | 7,043 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 1,400 |
 | rx_prbs | 1,942 | 1,938 | 1,300 |
-| rx_regs | 1,638 | 1,833 | 1,200 |
-| rx_seq | 1,666 | 1,619 | 1,600 |
+| rx_regs | 1,638 | 1,638 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 1,600 |
 | rx_gearbox | 647 | 453 | 450 |
 | rx_logic, own cells | 187 | 187 | 150 |
-| sum of the modules | 24,386 | 17,520 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,308 (2,079 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 254.6 s | |
+| sum of the modules | 24,386 | 17,550 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | |
 
-The logic misses its budget by a factor of two. rx_adapt now shares one update datapath among the
+rx_seq, rx_prbs and rx_regs are unchanged, and an unchanged module's count moved by up to 6 %
+from one run to the next, as abc's mapping follows the rest of the netlist. The logic misses its
+budget by a factor of two. rx_adapt now shares one update datapath among the
 twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
 counts and stores have no reset. rx_cdr and rx_seq keep their structure apart from the
 multipliers, and rx_cdr with its gains fixed as constant shifts still maps to 3,244 cells, so the
