@@ -27,6 +27,7 @@ SOLVER = [".option klu", ".option rshunt=1e10"]
 # their records agree with KLU's within 0.2 uV.
 PULSE_SOLVER = [".option rshunt=1e10"]
 FLOP_CELLS = ("rx_deser_dff", "rx_deser_dffn")
+SLICER_CLOCKS = ("ck_i", "ckb_i", "ck_q", "ckb_q")
 # at the fast process a 2.5 ps step lets one Newton try throw the slicer tails past the rails until
 # the device model returns NaN, and every retry then fails (Design failures, Fast-corner time step)
 LARGEST_STEP = {"ff": 2.0e-12}
@@ -103,9 +104,11 @@ def power_up(cells_text, vdd, top="xslice.", latches=True):
 
     Every flip-flop's keeper node and every slicer's SR latch is bistable at DC, and ck_aon rests
     at the clock buffer's trip point, near the deserialiser's clock threshold. Without a state the
-    whole deck found no operating point at the slow corner. The operating point holds ck_aon low,
-    each flip-flop with q low and each latch with q low; ngspice releases them at t = 0, before
-    the first clock edge, and the first words are dropped.
+    whole deck found no operating point at the slow corner. At ss_cold the idle clock buffers also
+    rest with all four slicer clocks high, which leaves every StrongARM evaluating at DC. The
+    operating point holds ck_aon and the slicer clocks low, each flip-flop with q low and each latch
+    with q low; ngspice releases them at t = 0, before the first clock edge, and the first words are
+    dropped.
     """
     text = re.sub(r"\n\+", " ", cells_text)
     found = re.search(r"(?ims)^\.subckt\s+rx_deser\s.*?^\.ends", text)
@@ -118,9 +121,42 @@ def power_up(cells_text, vdd, top="xslice.", latches=True):
     lines = [f".ic v({top}ck_aon)=0"]
     lines += [f".ic v({top}xdeser.{flop}.qn)={vdd}" for flop in flops]
     if latches:
+        lines.append(" ".join([".ic"] + [f"v({top}{clock})=0" for clock in SLICER_CLOCKS]))
         for kind in TYPES:
             lines += [f".ic v({top}{kind}[{phase}])=0 v({top}{kind}b[{phase}])={vdd}" for phase in range(4)]
     return lines
+
+
+def dac_stack_nodes(cells_text, code):
+    """The nodes of one slicer's threshold DAC that float at DC at this sign-magnitude code.
+
+    Each magnitude bit reaches xp and xn through a magnitude switch and a sign switch in series.
+    Where the bit is off, the node between them on the side whose sign switch is also off has
+    only leakage to hold it.
+    """
+    if not 0 <= code < 256:
+        raise spice.SimulationError(f"threshold code {code} is not an 8-bit sign-magnitude code")
+    text = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(r"(?ims)^\.subckt\s+rx_slicer\s.*?^\.ends", text)
+    if not found:
+        raise spice.SimulationError("no rx_slicer subcircuit among the cells")
+    devices = [line.split() for line in found[0].splitlines()[1:] if line[:1] in "nN"]
+    # thr[7] turns on the negative side's sign switches and sgnb the positive side's
+    off_sign = "sgnb" if code >> 7 else "thr[7]"
+    floating = []
+    for bit in range(7):
+        if code >> bit & 1:
+            continue
+        middles = [words[3] for words in devices if words[2].lower() == f"thr[{bit}]"]
+        if len(middles) != 2:
+            raise spice.SimulationError(f"rx_slicer: {len(middles)} magnitude switches on thr[{bit}], expected 2")
+        for middle in middles:
+            signs = [words[2].lower() for words in devices if words[1] == middle and words[2].lower() in ("sgnb", "thr[7]")]
+            if len(signs) != 1:
+                raise spice.SimulationError(f"rx_slicer: node {middle} has {len(signs)} sign switches, expected 1")
+            if signs[0] == off_sign:
+                floating.append(middle)
+    return floating
 
 
 def clock_sources(stop, running=True):
@@ -247,6 +283,11 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
     # equal mirrors, so one slicer of twelve devices in parallel on the joined outputs loads the
     # CTLE exactly as the row does, at a fifth of the CPU time or less.
     dac = " ".join(["dac_ib"] * ROW)
+    # At code 0 one node of every DAC bit lies between two off switches. With the row's devices
+    # twelve in parallel, slow devices at -40 C found no operating point at most CTLE codes, so
+    # those nodes start at 0 V for the operating point only (Design failures, Pulse runs at the
+    # slow cold corner).
+    idle = [f".ic v(xslicers.{node})=0" for node in dac_stack_nodes(cells, 0)]
     body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(),
             parallel_cell(cells, "rx_slicer", ROW),
             f".include {CHANNEL}" if delay is None else channel_text(delay).rstrip(),
@@ -258,7 +299,7 @@ def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="ch
             "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
             f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {SUPPLY} 0 rx_slicer_x{ROW}",
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            *PULSE_SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
+            *PULSE_SOLVER, *idle, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"

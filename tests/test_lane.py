@@ -104,9 +104,17 @@ def test_power_up_holds_every_deserialiser_flop_and_slicer_latch():
     flops = [line for line in lines if ".xdeser." in line]
     assert flops == [".ic v(xslice.xdeser.xdiv_a.qn)=0.665", ".ic v(xslice.xdeser.xhi_rt[2].qn)=0.665",
                      ".ic v(xslice.xdeser.xhi_w3[3].qn)=0.665"]
-    latches = [line for line in lines if "xdeser" not in line and "ck_aon" not in line]
+    latches = [line for line in lines if "xdeser" not in line and "ck_" not in line and "ckb_" not in line]
     assert len(latches) == 12
     assert ".ic v(xslice.err[3])=0 v(xslice.errb[3])=0.665" in latches
+
+
+def test_power_up_holds_the_four_slicer_clocks_low_only_with_the_slicers():
+    lines = decks.power_up(DESER_TEXT, 0.665)
+    assert ".ic v(xslice.ck_i)=0 v(xslice.ckb_i)=0 v(xslice.ck_q)=0 v(xslice.ckb_q)=0" in lines
+    alone = decks.power_up(DESER_TEXT, 0.665, top="", latches=False)
+    assert not any("ck_i" in line or "ckb_q" in line for line in alone)
+    assert alone[0] == ".ic v(ck_aon)=0"
 
 
 def test_power_up_fails_without_the_deserialiser_or_its_flops():
@@ -164,6 +172,48 @@ def test_front_deck_loads_the_ctle_with_one_row_on_the_joined_dac_outputs():
     bias = next(line for line in deck.splitlines() if line.startswith("xbias"))
     assert bias.split()[5:17] == ["dac_ib"] * 12
     assert deck.count(".subckt rx_slicer_x12 ") == 1
+
+
+def dac_text(drop=None):
+    """A slicer DAC of seven magnitude bits, each through a magnitude and a sign switch to either side."""
+    lines = [".subckt rx_slicer inp inn thr[7] thr[6] thr[5] thr[4] thr[3] thr[2] thr[1] thr[0] vdd vss",
+             "N30 sgnb thr[7] vdd vdd pmos_lvt l=20n nfin=1 nf=1"]
+    for bit in range(7):
+        lines += [f"Nmp{bit} xp thr[{bit}] up{bit} vss nmos_lvt l=20n nfin=1 nf=1",
+                  f"Nmn{bit} xn thr[{bit}] un{bit} vss nmos_lvt l=20n",
+                  f"+ nfin=1 nf=1",
+                  f"Nsp{bit} up{bit} sgnb mid{bit} vss nmos_lvt l=20n nfin=1 nf=1",
+                  f"Nsn{bit} un{bit} thr[7] mid{bit} vss nmos_lvt l=20n nfin=1 nf=1"]
+    lines = [line for line in lines if drop is None or not line.startswith(drop)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def test_dac_stack_nodes_take_the_side_whose_sign_switch_is_off():
+    text = dac_text()
+    assert decks.dac_stack_nodes(text, 0) == [f"un{bit}" for bit in range(7)]
+    assert decks.dac_stack_nodes(text, 36) == ["un0", "un1", "un3", "un4", "un6"]
+    assert decks.dac_stack_nodes(text, 128 + 36) == ["up0", "up1", "up3", "up4", "up6"]
+    assert decks.dac_stack_nodes(text, 128) == [f"up{bit}" for bit in range(7)]
+    assert decks.dac_stack_nodes(text, 127) == [] and decks.dac_stack_nodes(text, 255) == []
+
+
+def test_dac_stack_nodes_fail_on_a_missing_switch_cell_or_code():
+    with pytest.raises(Exception, match="1 magnitude switches on thr\\[3\\]"):
+        decks.dac_stack_nodes(dac_text("Nmn3 "), 0)
+    with pytest.raises(Exception, match="un5 has 0 sign switches"):
+        decks.dac_stack_nodes(dac_text("Nsn5 "), 0)
+    with pytest.raises(Exception, match="no rx_slicer"):
+        decks.dac_stack_nodes(SLICER_TEXT.replace("rx_slicer", "rx_other"), 0)
+    for code in (-1, 256):
+        with pytest.raises(Exception, match="8-bit"):
+            decks.dac_stack_nodes(dac_text(), code)
+
+
+def test_front_deck_starts_every_floating_dac_node_of_the_idle_row_at_zero():
+    deck = decks.front_deck("ss_cold", 1, prbs.pulse_text(t0=run.PULSE_AT), 1e-9, ["v(outp)", "v(outn)"])
+    held = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert held == [f".ic v(xslicers.nn{bit})=0" for bit in range(7)]
+    assert "uic" not in deck.split(".tran", 1)[1].splitlines()[0]
 
 
 # pulse runs on a shortened channel line
