@@ -125,7 +125,7 @@ module rx_adapt (
     endcase
   end
 
-  // the step registers keep two set bits, so the step is two shifts and an add
+  // step by the two highest set bits of the unit, then the full-scale limit
   always_comb begin
     delta = 16'(gain_product({10'd0, unit}, weighted));
     sum = 16'(value) + delta;
