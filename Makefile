@@ -7,7 +7,7 @@ TESTBENCHES := $(basename $(notdir $(wildcard logic/tb/*.sv)))
 # test code reads no DUT output it does not check, and drives reset from clocked blocks
 TB_WAIVERS := -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -Wno-SYNCASYNCNET
 
-.PHONY: all deps netlists test lane signoff crossed clean lint logic-reset
+.PHONY: all deps netlists test lane signoff crossed clean lint logic-reset synth
 
 all: netlists
 
@@ -42,6 +42,9 @@ lint:
 
 logic-reset:
 	@TMPDIR=/tmp $(PYTHON) logic/reset_test.py
+
+synth:
+	TMPDIR=/tmp $(PYTHON) flow/synth.py
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ module      contents
 ==========  ==============================================================================
 rx_gearbox  1 GHz capture and pairing into 32-bit words at 500 MHz
 rx_cdr      phase detector, loop filter, phase accumulator, interpolator codes, lock detector, mean code
-rx_adapt    the 12 threshold trackers, stored medians and quantiles, the sub-eye opening
+rx_adapt    the 12 threshold trackers and their shared update, stored medians and quantiles, opening
 rx_prbs     training replica (generator and precoder), self-synchronising checker, error counters
 rx_seq      training sequencer, time-outs, idle and wake
 rx_regs     register port
@@ -27,7 +27,10 @@ Reset
 
 ``rst_n`` is asserted asynchronously and must be held for at least 16 cycles of ``clk_500`` (32 of
 ``clk_1g``). It clears a two-stage release chain on ``clk_1g``, which holds ``clk_500`` low, and a
-second chain on ``clk_500``, which resets every other flip-flop. Both interpolator codes are loaded
+second chain on ``clk_500``, which resets the other flip-flops. The gearbox pipeline and the
+adaptation's counts, reversal counts and stores have no reset, to save cells. The gearbox is full
+of known words before the ``clk_500`` domain leaves reset, each count is cleared at its tracker's
+first turn, and the reversal counts and stores are written before they are read. Both interpolator codes are loaded
 with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
 logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
 most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
@@ -51,7 +54,9 @@ and with two phases voting that moved the lock point by 0.2 to 0.3 code on the w
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. A positive vote therefore lowers the
+I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. Each product takes the two highest set
+bits of its gain register as two shifts and an add (KP 144 is 128 + 16), and the division by the
+vote count stays a table. A positive vote therefore lowers the
 code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
 one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
 the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
@@ -79,9 +84,9 @@ as long on one step as on another, and the proportional path corrects this only 
 built up. On the first interpolator, whose steps reached 5.9 ps, the phase error at 200 ppm left one
 code once at each passage of the largest steps, and no pair of gains kept it within one code in
 99.9 % of cycles (Design failures, section Phase error at +-200 ppm on the interpolator's large
-steps). On the present one, with KP 144, the model bench holds 99.99 to 100 % at every corner
-(Design failures, section Logic bench at +-200 ppm, attempts). KP 160 left 99.85 % at -200 ppm at
-ff.
+steps). On the present one, with KP 144, the model bench holds 99.95 to 100 % at every corner
+(model, ``python3 -m model run --corner X``). KP 160 left 99.85 % at -200 ppm at ff, with one update
+datapath for each slicer (Design failures, section Logic bench at +-200 ppm, attempts).
 
 The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good
@@ -102,6 +107,17 @@ tracker takes the symbols of one class at its phase, counts those above and belo
 and steps up by a weight times the count above and down by another weight times the count below.
 It settles where the fraction above equals the down weight over the sum of the weights.
 
+One update datapath serves all 12 trackers in turn, one a cycle, in the order hi 0 to 3, lo 0 to
+3 and err 0 to 3, so each tracker's turn comes every 12 cycles. Between turns every tracker keeps
+counting its own symbols in two 7-bit counts, so the adaptation per symbol is as fast as with one
+datapath each, and only its timing moves by up to 11 cycles. At its turn the datapath weights the
+counts since the tracker's last turn, this cycle's included, into a 12-bit sum (up to 96 symbols
+times 15), multiplies it by the step as two shifts and an add into a 16-bit step, adds it to the
+threshold and limits the result to full scale. The tracker's counts then restart. The counts also
+restart at every state entry and every command, so they always belong to one mode, and they are
+not kept in idle. A threshold's code follows its value in the same cycle, so a command that moves
+thresholds reaches the slicers at once.
+
 =================  ===========================  =========  ========================
 mode               symbols                      weights    settles at
 =================  ===========================  =========  ========================
@@ -116,11 +132,12 @@ track              middle                       1 : 1      median of the middle 
 =================  ===========================  =========  ========================
 
 The coarse and quantile modes step by a quarter of STEP (at least 1/64 step), the medians by STEP,
-and tracking by the tracking step. While a phase measures, every tracker runs on half of STEP. The
-coarse step needs no symbol class and no lock, because a quarter of all duobinary symbols lie at +D
-and a quarter at -D. A median search counts as settled after 12 reversals of its step direction.
-Each data threshold finds the median of its outer level, then the median of the middle level, and is
-set halfway between the two in code.
+and tracking by the tracking step, each by its two highest set bits, as the gains are. While a
+phase measures, every tracker runs on half of STEP. The coarse step needs no symbol class and no
+lock, because a quarter of all duobinary symbols lie at +D and a quarter at -D. A median search
+counts as settled after 12 reversals of its step direction, counted at its turns, so a search
+settles no sooner than 144 cycles after it reaches the median. Each data threshold finds the median
+of its outer level, then the median of the middle level, and is set halfway between the two in code.
 
 Training
 --------
@@ -141,7 +158,11 @@ enabled, training skips the sweep and retrains at the override code.
 The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
 COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE cycles (9,728), and the final retrain at most
 RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
-cycles.
+cycles. A centring step must outlast a threshold's travel across the whole range, so that a
+threshold driven to full scale closes a code with its own cause and not by time-out. An outer
+median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
+travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
+the default CENTRE_TO of 2,048.
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
 from the replica, and the CDR keeps running. The measurement moves the error threshold of phase 0
@@ -154,7 +175,12 @@ slicer found, and tracks the 1/16 quantile of the +D symbols for MEASURE cycles.
 from its middle median and tracks the 15/16 quantile of the middle symbols for MEASURE cycles. The
 quantiles then step by an eighth of STEP, which narrows their spread at the end of a window. The
 opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
-so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative.
+so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative. Only
+the error trackers of phases 0 and 2 hold stores for this. The first quantile goes into the
+tracker's outer store. The second is swapped with the middle median in the tracker's middle store,
+so the threshold returns to the middle median in the same cycle. The swap matters because phase 0
+votes again while phase 2 measures, and a threshold left at the quantile would both bias the votes
+and drift away from the figure that the opening needs.
 
 In tracking the CDR votes on all four phases with classes from the data slicers, the error
 thresholds track the middle level with the tracking step, and the data thresholds hold.
@@ -185,7 +211,8 @@ check                command                                             result
 ===================  ==================================================  =========================
 lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
 reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
-unit testbenches     ``python3 -m pytest tests/test_logic.py``           15 passed
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           18 passed
+synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
 The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
@@ -196,5 +223,11 @@ PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in th
 the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
 ``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
 on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
-across the wrap. ``tb_regs`` reads every address after reset and after writing ones, and the test
-compares each field with the table in Registers.
+across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
+every gain of one or two set bits over the whole range of normalised votes, and checks that a gain's
+lower set bits are left out. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of phase 0
+and then one of phase 2, with phase 0 voting in between, and checks that each error threshold is
+back at its middle median after its pass and that each phase's opening, and the smaller of the two,
+come from the stored quantiles. ``tb_regs`` reads every
+address after reset and after writing ones, and the test compares each field with the table in
+Registers.

@@ -116,8 +116,10 @@ centring_off_centre        +200 ppm with data thresholds starting at 8 codes, tr
 mean_code                  MEAN equals the rounded mean of the last 1000 cycles at 0 and 10 ppm
 dac_table_offsets_45mv     each data threshold within one DAC step of its sub-eye centre in mV
 (wide)
+measured_dac_offsets_45mv  as dac_table_offsets_45mv on the measured table of the parameter file
 top_code_beyond_dac        code 7's outer level beyond the DAC range, training picks another code
 (wide)
+offset_118mv_one_slicer    -118 mV of offset on the upper slicer of phase 0 trains and tracks
 =========================  ===========================================================================
 
 ``python3 -m model run --corner X`` writes the corner's parameter file from its block figures,
@@ -135,27 +137,29 @@ Results
 
 All figures are from the model with the real logic at its reset defaults (KP 144, KI 8192,
 KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X`` on the bench's own
-block runs, with the interpolator whose steps span 2.3 to 4.6 ps.
+block runs, with the interpolator whose steps span 2.3 to 4.6 ps, on the present logic with the
+shared adaptation datapath.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
 jtol_2mhz_uipp              1.601     1.482     1.508
-jtol_50mhz_uipp             0.246     0.160     0.189
+jtol_50mhz_uipp             0.239     0.169     0.200
 lock_offset_ppm             500       500       500
 wake_settle_ns              12        12        12
-phase_within_code_pct       100.00    100.00    99.99
-detector zero, codes        -0.007    -0.012    -0.001
+phase_within_code_pct       100.00    100.00    99.95
+detector zero, codes        -0.009    -0.009    -0.003
 detector slope, per code    1.34      1.10      1.83
 subeye_height_mv            123.5     122.7     101.9
-sampling_margin_mv          59.6      57.2      49.2
+sampling_margin_mv          58.3      59.2      49.6
 CTLE code trained           5         4         6
 ==========================  ========  ========  ========
 
 The detector settles within 0.02 code of the h(1) = h(0) instant at every corner, so the phase error
 is the loop's wander around its own lock point, not a bias. The phase error stays within one code
-in 99.99 % of cycles or more at 0 and +-200 ppm at every corner. At 2 MHz PRBS7 gives 1.628, 1.520
-and 1.534 UIpp and PRBS31 1.601, 1.482 and 1.508 UIpp. With KP 160 the fast corner held 99.85 % at
+in 99.95 % of cycles or more at 0 and +-200 ppm at every corner (99.99 % with one update datapath
+for each slicer). At 2 MHz PRBS7 gives 1.642, 1.534 and 1.547 UIpp and PRBS31 1.601, 1.482 and 1.508
+UIpp. With KP 160 and one datapath for each slicer the fast corner held 99.85 % at
 -200 ppm. On the first interpolator, whose steps spanned 1.8 to 5.9 ps, the same bench gave 2 MHz
 figures of 0.887 to 1.270 UIpp and held the phase error within one code in only 91.2 to 98.8 % of
 cycles, because at the fast corner's lock code both neighbours lay 5.3 to 5.5 ps away and every
@@ -164,10 +168,11 @@ their rows, Jitter tolerance at 2 MHz moved with the bench's path, Jitter tolera
 attempts 6 to 8, Interpolator phase curve bowed within each quadrant and Logic bench at +-200 ppm,
 attempts, hold the attempts.
 
-The logic bench (``python3 -m model logic``) gives 2 failures in 16 cases. At +200 and -200 ppm the
+The logic bench (``python3 -m model logic``) gives 1 failure in 17 cases. At +200 and -200 ppm the
 measuring states keep the phase error within one code in 99.98 % of cycles or more and the tracking
-runs in 100.00 %, and training picks CTLE code 5 as at 0 ppm. Both failures are data thresholds with
-+-45 mV offsets. On the first cut's table, which bends (about 1.9 mV a code below code 64 and 2.5 mV
-above it), halfway in code is not halfway in millivolts, and thresholds land up to 10.9 mV inside
-their centres. On the measured table of the typical parameters one of the eight thresholds lands
-1.16 steps from its centre, from the spread of the medians that the centring holds.
+runs in 100.00 %, and training picks CTLE code 5 as at 0 ppm. The failure is the data thresholds
+with +-45 mV offsets on the first cut's table, which bends (about 1.9 mV a code below code 64 and
+2.5 mV above it), so halfway in code is not halfway in millivolts, and thresholds land up to 10.1 mV
+inside their centres. On the measured table of the typical parameters every threshold lands within
+1.40 mV of its centre at the bench's seed, but copies of the case with seeds 1 to 10 fail in 3, from
+the spread of the medians that the centring holds.
