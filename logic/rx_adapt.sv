@@ -212,7 +212,7 @@ module rx_adapt (
           CMD_MEASURE_START:
             if (KIND == 2 && MEASURED[PHASE] && measure_phases[PHASE])
               value_own <= thr_clamp(16'(middle_all[s]) + 16'(outer_all[PHASE]) - 16'(middle_all[PHASE]));
-          CMD_STORE_OUTER_LOW:
+          CMD_STORE_OUTER_LOW, CMD_STORE_MIDDLE_HIGH:
             if (KIND == 2 && MEASURED[PHASE] && measure_phases[PHASE])
               value_own <= middle_all[s];
           default: ;
@@ -243,9 +243,12 @@ module rx_adapt (
       always_comb outer_all[s] = '0;
     end
 
+    // an error slicer swaps its upper quantile with the median it returns to, because its phase votes
+    // again while the other measured phase takes its turn and must not hold the quantile
     if (KIND != 1 && MEASURED[PHASE]) begin : stored_middle
       always_ff @(posedge clk)
-        if (command == CMD_SET_HALF)
+        if (command == CMD_SET_HALF ||
+            KIND == 2 && command == CMD_STORE_MIDDLE_HIGH && measure_phases[PHASE])
           middle_all[s] <= value_own;
     end else begin : no_middle
       always_comb middle_all[s] = '0;
@@ -276,7 +279,7 @@ module rx_adapt (
     opening = 8'd255;
     for (int p = 0; p < 4; p++)
       if (MEASURED[p]) begin
-        gap = (15'(outer_all[8+p]) - 15'($signed(value_all[14*(8+p) +: 14])) + 15'sd32) >>> THR_FRACTION;
+        gap = (15'(outer_all[8+p]) - 15'(middle_all[8+p]) + 15'sd32) >>> THR_FRACTION;
         steps = gap < 0 ? 8'd0 : gap > 15'sd255 ? 8'd255 : 8'(gap);
         if (measure_phases[p] && steps < opening)
           opening = steps;
