@@ -1241,17 +1241,19 @@ bent the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in th
 The present DAC cuts the nonlinearity to 1.3 to 4.6 steps (Threshold DAC attempt 4), still more
 than one step. The case stays in as a listed miss until the DAC is straightened.
 
-With the changes of section Logic bench at +-200 ppm, attempts, the case trains on CTLE code 5, and
-the upper and lower thresholds of phases 1 and 3 lie 9.9 to 10.9 mV inside their centres (68.2 mV
-against 78.1 to 79.1 mV), and the upper threshold of phase 0 3.1 mV outside against a 1.91 mV step,
-as in the table above (``python3 -m model logic``, model).
+With the changes of section Logic bench at +-200 ppm, attempts, and one update datapath for each
+slicer, the case trained on CTLE code 5, and the upper and lower thresholds of phases 1 and 3 lay 9.9
+to 10.9 mV inside their centres (68.2 mV against 78.1 to 79.1 mV), and the upper threshold of phase
+0 3.1 mV outside against a 1.91 mV step, as in the table above (``python3 -m model logic``, model).
+On the present logic, with the shared datapath, the thresholds of phases 1 and 3 lie 8.8 to 10.1 mV
+inside their centres and the lower threshold of phase 0 2.2 mV outside against a 1.91 mV step.
 
 The case measured_dac_offsets_45mv runs the same offsets on the measured table of
 ``tests/cases/model_tt.par`` (71.6, 141.3, 212.3 and 284.4 mV at codes 32, 64, 96 and 127), whose
 steps lie within 2.15 to 2.33 mV a code and whose bend stays under 1 mV. It trains on CTLE code 5.
-Seven of the eight data thresholds lie within 2.14 mV of their centres, but the upper threshold of
-phase 2 sits at code 16 (80.8 mV) against a centre of 78.2 mV, 1.16 steps of 2.24 mV away, so the
-case fails. The centre lies at code 14.8 in that slicer's frame, so the logic's halfway point was
+On the logic with one update datapath for each slicer, seven of the eight data thresholds lay within
+2.14 mV of their centres, but the upper threshold of phase 2 sat at code 16 (80.8 mV) against a
+centre of 78.2 mV, 1.16 steps of 2.24 mV away, so the case failed. The centre lies at code 14.8 in that slicer's frame, so the logic's halfway point was
 more than 0.66 code off. The table's bend accounts for about 0.3 code of it, and the rest is the
 spread of the two medians that the sign-sign search holds when it counts as settled. The outcome
 follows the seed. On copies of the case with seeds 1 to 10 the logic fails it in 3 runs, and with

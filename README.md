@@ -116,20 +116,20 @@ of the largest opening, measured on half the training step. Before them the same
 99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the shared datapath. Copies
 of the two cases with seeds 2 to 6 and 12 to 16 all held 99.95 % or more, but one of the 20 (+200
 ppm, seed 3) trained on code 6. One case fails and is counted. With +-45 mV offsets on the first
-cut's bent DAC table, the data thresholds of phases 1 and 3 land 8.8 to 10.1 mV inside their
-centres, and that case keeps the first cut's table. The case on the present measured table passes at
-the bench's seed (within 1.40 mV against a 2.24 mV step), but copies of it with seeds 1 to 10 fail
-in 3, as they did with one datapath for each slicer (Design failures, sections Data thresholds on
-the bent DAC table and Measuring quantile lost between passes). The committed parameters come from a
-lane run at the typical corner on the present design (`python3 -m model.params --lane
-build/run/lane/tt -o tests/cases/model_tt.par`, the generator named in the file). No output is
-unknown after reset. In the nominal case training takes 20,388 cycles of clk_500 from CTRL.train to
-trained, 40.8 us at 500 MHz (model, `python3 -m model logic`). A median search reverses its
-direction at most once a turn of 12 cycles, and each code is measured in two passes. With both
-phases measured at once the same case took 17,369 cycles on the shared datapath and 13,028 (26.1 us)
-with one datapath for each slicer (model, `python3 -m model logic` on those logics). The logic
-itself is described in Receiver logic, its registers in Registers and the model in Real-number model
-(all under `doc/`).
+cut's bent DAC table, the data thresholds of phases 1 and 3 land 8.8 to 10.1 mV inside their centres
+and the lower one of phase 0 2.2 mV outside against a 1.91 mV step, and that case keeps the first
+cut's table. The case on the present measured table passes at the bench's seed (within 1.40 mV
+against a 2.24 mV step), but copies of it with seeds 1 to 10 fail in 3, as they did with one
+datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
+Measuring quantile lost between passes). The committed parameters come from a lane run at the
+typical corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
+tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. In
+the nominal case training takes 20,388 cycles of clk_500 from CTRL.train to trained, 40.8 us at 500
+MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
+12 cycles, and each code is measured in two passes. With both phases measured at once the same case
+took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
+(model, `python3 -m model logic` on those logics). The logic itself is described in Receiver logic,
+its registers in Registers and the model in Real-number model (all under `doc/`).
 
 `make synth` (`flow/synth.py`) synthesises rx_logic for asap7 as the kit's stock flow does: yosys
 with read_slang, `synth -noabc`, the flow's adder, latch and flip-flop mapping, and abc on the
