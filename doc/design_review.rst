@@ -80,6 +80,25 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
                                                             synchronously
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
+A review of the plan's cell budget for the logic, with short re-enactments of the adaptation
+trackers on the typical pulses, found five faults in its first form, which updated each slicer only
+in its own turn and aimed at 6,000 cells.
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R21  6,000 cells cannot be reached by cutting     serious   A cell budget for every module      ``make synth``: each module's cells and the  open
+     rx_adapt and rx_cdr alone                              that sums to about 8,000            flat design; one flow run timed (owed)
+R22  With updates in turn, the 256-cycle coarse   serious   Every slicer keeps counting its     Logic case offset_118mv_one_slicer           done
+     step no longer trims large offsets                     own symbols while it waits
+R23  With updates in turn, the 256-cycle          moderate  As R22                              Logic bench: CTLE code of the nominal case   done
+     measuring steps inflate the openings
+R24  A centring time-out sized for nominal        moderate  The centring time-out covers a      Logic case d_beyond_dac_fails ends with      done
+     centring fires before the full-scale flag              threshold's travel to full scale    its own cause
+R25  Counts that build up between turns need      moderate  A 12-bit weighted sum and a 16-bit  Logic bench on the shared datapath           done
+     wider sums                                             step
+===  ===========================================  ========  ==================================  ===========================================  ======
+
 Runs behind the tables, on the schematic unless they name the model:
 
 =====  ==================================================================================================
@@ -119,12 +138,16 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
        line mux inside rx_pi. The run needed the same power-up state as the lane.
-R6     Model, ``python3 -m model logic`` on the present logic: at +200 and -200 ppm the measuring
-       states keep the phase error within one code in 99.98 % of cycles or more (worst 1.03 codes)
-       and training picks CTLE code 5, as at 0 ppm. Phases 0 and 2 measure in turn, so three phases
-       keep voting, and while they measure the loop divides its vote sum by the voting phases' mean
-       count. Before these changes the same cases held 99.42 to 99.84 % and +200 ppm trained on
-       code 7 (Design failures, section Logic bench at +-200 ppm, attempts).
+R6     Model, ``python3 -m model logic`` on the present logic, with the shared update datapath (R22 to
+       R25): at +200 and -200 ppm the measuring states keep the phase error within one code in 99.98 %
+       of cycles or more (worst 1.01 codes) and training picks CTLE code 5, as at 0 ppm. Phases 0 and
+       2 measure in turn, so three phases keep voting, and while they measure the loop divides its vote
+       sum by the voting phases' mean count. Copies of both cases with seeds 2 to 6 and 12 to 16 kept
+       both measuring states at 99.95 % or more in all 20 runs, and 19 of them trained on code 5, the
+       other (+200 ppm, seed 3) on code 6. Before these changes the same cases held 99.42 to 99.84 %
+       with one datapath for each slicer and 98.77 to 99.77 % on the shared datapath, and +200 ppm
+       trained on code 7 and code 6 (Design failures, sections Logic bench at +-200 ppm, attempts, and
+       Measuring quantile lost between passes).
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI
@@ -181,20 +204,22 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
 R11    Model, ``python3 -m model run --corner X`` on the present logic, each corner on its own block
        runs: with the loop cut from five cycles of delay to three and KP 144 (0.141 code) by default,
-       the phase error is within one code in 100.00, 100.00 and 99.99 % of cycles (worst of 0 and
+       the phase error is within one code in 100.00, 100.00 and 99.95 % of cycles (worst of 0 and
        +-200 ppm) at tt, ss and ff, with jitter tolerance of 1.601, 1.482 and 1.508 UIpp at 2 MHz and
-       0.246, 0.160 and 0.189 UIpp at 50 MHz. KP 160 left 99.85 % at ff, and the first interpolator
-       97.1, 98.8 and 91.2 %. Kp is below the plan's quarter code because at the fast corner a
+       0.239, 0.169 and 0.200 UIpp at 50 MHz. With one update datapath for each slicer the same runs
+       gave 100.00, 100.00 and 99.99 %, KP 160 left 99.85 % at ff, and the first interpolator 97.1,
+       98.8 and 91.2 %. Kp is below the plan's quarter code because at the fast corner a
        detector slope of 1.28 votes a code on interpolator steps of 1.4 codes gave a loop gain of 0.45
        at a quarter code. The case mean_code of ``python3 -m model logic`` checks that MEAN is the
        rounded mean of 1000 cycles and passes.
 R12    The model maps each code through the corner's measured table. With +-45 mV offsets, case
        measured_dac_offsets_45mv of ``python3 -m model logic`` (model) trains on the measured table of
-       the typical parameters, and seven of eight data thresholds lie within 2.14 mV of their centres
-       in millivolts, but one lies 1.16 steps away, from the spread of the medians that the
-       centring holds. The case with the first cut's table leaves thresholds up to 10.9 mV inside
-       their centres, as the first cut's nonlinearity predicts. The present DAC's nonlinearity is 1.3
-       to 4.6 steps (R3), so the finding stays open.
+       the typical parameters, and on the present logic every data threshold lies within 1.40 mV of
+       its centre in millivolts against a 2.24 mV step. The outcome follows the seed, from the spread
+       of the medians that the centring holds, and copies of the case with seeds 1 to 10 fail in 3
+       runs, by up to 2.9 mV. The case with the first cut's table leaves thresholds 8.8 to 10.1 mV
+       inside their centres, as the first cut's nonlinearity predicts. The present DAC's nonlinearity
+       is 1.3 to 4.6 steps (R3), so the finding stays open.
 R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best code while the top
        code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -301.4 to
        +309.2 mV at the slow corner (R3).
@@ -202,4 +227,29 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
+R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
+       the slow corner's Liberty files): 20,773 cells flat before the rework, 16,129 after it on the
+       sequencer that measured phases 0 and 2 at once, and 16,855 on the present logic, against a
+       budget of 8,000 (README, section Results). rx_adapt fell from 13,085 to 7,077 cells and rx_cdr
+       from 5,221 to 4,683, but rx_cdr with its gains as constant shifts still maps to 3,244 cells, so
+       the modules other than rx_adapt alone exceed the budget while rx_cdr and rx_seq keep their
+       structure (Design failures, section Logic above its cell budget). The timed flow run is owed
+       with the flow bench, and the finding stays open.
+R22    Model, ``python3 -m model logic``, case offset_118mv_one_slicer: with -118 mV of offset on the
+       upper slicer of phase 0, training sets that slicer to code 88, which with the offset sits at
+       76.6 mV, and tracks with no bit error, on the shared datapath where every slicer counts while
+       it waits. With the counts cut to the turn's own cycle, as in the plan's first form, and on the
+       sequencer that measured phases 0 and 2 at once, the same
+       case ends failed with cause 1 and that slicer at -15.9 mV.
+R23    Model, ``python3 -m model logic``: the nominal case trains on CTLE code 5, as with one datapath
+       for each slicer, and the +-200 ppm cases pass (R6). With the counts cut to the turn's own cycle,
+       on the sequencer that measured phases 0 and 2 at once, the nominal case trained on code 2 in
+       28,071 cycles.
+R24    The slowest centring travel, an outer median from -127 to +127 at STEP 8 with about 2 outer
+       symbols a cycle, takes 1,016 cycles, within the default CENTRE_TO of 2,048, because the counts
+       keep the adaptation per symbol as fast as before (Receiver logic, section Training). Case
+       d_beyond_dac_fails of ``python3 -m model logic`` ends failed with cause 7.
+R25    The shared datapath weights the counts into a 12-bit sum and multiplies it into a 16-bit step
+       (``logic/rx_adapt.sv``), and every case of ``python3 -m model logic`` that passed with one
+       datapath for each slicer passes.
 =====  ==================================================================================================

@@ -1052,7 +1052,8 @@ the loop dithers on CTLE code 4 onto a code 1.13 codes from the ideal instant. T
 code 5.
 
 Attempt 14, on the measured DAC table case, is described in section Data thresholds on the bent DAC
-table. The logic bench now fails 2 of its 16 cases, both on data thresholds with +-45 mV offsets.
+table. On that logic, with one update datapath for each slicer, the logic bench failed 2 of its 16
+cases, both on data thresholds with +-45 mV offsets.
 
 Interpolator phase curve bowed within each quadrant
 ---------------------------------------------------
@@ -1240,17 +1241,19 @@ bent the same way (61.3, 121.4, 201.9 and 275.4 mV at the same codes at tt in th
 The present DAC cuts the nonlinearity to 1.3 to 4.6 steps (Threshold DAC attempt 4), still more
 than one step. The case stays in as a listed miss until the DAC is straightened.
 
-With the changes of section Logic bench at +-200 ppm, attempts, the case trains on CTLE code 5, and
-the upper and lower thresholds of phases 1 and 3 lie 9.9 to 10.9 mV inside their centres (68.2 mV
-against 78.1 to 79.1 mV), and the upper threshold of phase 0 3.1 mV outside against a 1.91 mV step,
-as in the table above (``python3 -m model logic``, model).
+With the changes of section Logic bench at +-200 ppm, attempts, and one update datapath for each
+slicer, the case trained on CTLE code 5, and the upper and lower thresholds of phases 1 and 3 lay 9.9
+to 10.9 mV inside their centres (68.2 mV against 78.1 to 79.1 mV), and the upper threshold of phase
+0 3.1 mV outside against a 1.91 mV step, as in the table above (``python3 -m model logic``, model).
+On the present logic, with the shared datapath, the thresholds of phases 1 and 3 lie 8.8 to 10.1 mV
+inside their centres and the lower threshold of phase 0 2.2 mV outside against a 1.91 mV step.
 
 The case measured_dac_offsets_45mv runs the same offsets on the measured table of
 ``tests/cases/model_tt.par`` (71.6, 141.3, 212.3 and 284.4 mV at codes 32, 64, 96 and 127), whose
 steps lie within 2.15 to 2.33 mV a code and whose bend stays under 1 mV. It trains on CTLE code 5.
-Seven of the eight data thresholds lie within 2.14 mV of their centres, but the upper threshold of
-phase 2 sits at code 16 (80.8 mV) against a centre of 78.2 mV, 1.16 steps of 2.24 mV away, so the
-case fails. The centre lies at code 14.8 in that slicer's frame, so the logic's halfway point was
+On the logic with one update datapath for each slicer, seven of the eight data thresholds lay within
+2.14 mV of their centres, but the upper threshold of phase 2 sat at code 16 (80.8 mV) against a
+centre of 78.2 mV, 1.16 steps of 2.24 mV away, so the case failed. The centre lies at code 14.8 in that slicer's frame, so the logic's halfway point was
 more than 0.66 code off. The table's bend accounts for about 0.3 code of it, and the rest is the
 spread of the two medians that the sign-sign search holds when it counts as settled. The outcome
 follows the seed. On copies of the case with seeds 1 to 10 the logic fails it in 3 runs, and with
@@ -1372,3 +1375,89 @@ listed miss. The other three crossed corners pass with steps of 4.50 to 4.70 ps 
 2.10 ps of nonlinearity. The sweep holds each code for two periods, and a code step shifts the
 output's duty cycle for a few periods (section Interpolator table taken before the duty cycle
 settled), which is the likely cause, but it was not checked at this corner and no fix was tried.
+
+Threshold codes behind their values after a command
+---------------------------------------------------
+
+The first shared update datapath also converted each threshold to its code at the tracker's turn
+and registered it there. A command that moves every threshold at once, such as the halfway step at
+the end of centring, then reached the slicers up to 12 cycles later. At the start of tracking the
+lower data thresholds still sat at the middle median (codes 1, 130, 0 and 2 in the nominal case),
+and ten cases of the logic bench failed with 15 to 42 bit errors in the first 6 ns of tracking
+(model, ``python3 -m model logic``). Each code now follows its threshold in the same cycle, at about
+450 cells, and every case that passed before passes again.
+
+Vote product as shifts and adds
+-------------------------------
+
+The product of the vote sum and its reciprocal from the table was written as shifts and adds on the
+sum's magnitude. Synthesised alone for asap7, rx_cdr grew from 4,491 to 4,756 cells, because yosys
+already narrows its own multiplier to the operands' widths. The multiplier was kept.
+
+Shared PRBS step
+----------------
+
+One generator step on a selected word, in place of one for each branch of the replica and of the
+checker, left rx_prbs at 1,845 cells against 1,826, because synthesis already merges the branches'
+steps. The change was not kept.
+
+Median searches settled on fewer reversals
+------------------------------------------
+
+With the shared update datapath a median search reverses at most once a turn, and training took
+17,369 cycles in the nominal case against 13,028 with one datapath for each slicer, most of it in
+the two centring states (model, ``python3 -m model logic``, both on the sequencer that measured
+phases 0 and 2 at once). Settling on 4 reversals in place of 12
+cut training to 14,466 cycles, but the nominal case then trained on CTLE code 6 instead of 5 and
+the +200 ppm case on code 7, so the searches keep 12 reversals and the longer training.
+
+Logic above its cell budget
+---------------------------
+
+The rework brought the flat count for asap7 from 20,773 to 16,129 cells, twice the budget of about
+8,000 (``make synth``, README, section Results). Syntheses of single modules show where the cells
+are. rx_cdr with its two gain products replaced by constant shifts still maps to 3,244 cells, and
+with rx_seq (1,718), rx_prbs (1,938), rx_regs (1,638), rx_gearbox (453) and the top's own 187 the
+modules other than rx_adapt come to about 9,200, above the whole budget. In rx_adapt, syntheses
+of the module alone with one part left out each (7,837 cells then) gave about 830 cells for the
+reversal counting, 630 for the per-slicer popcounts, 570 for the shared multiply and limit and 450
+for the code conversion, besides about 600 flip-flops. The reversal counting then moved into the
+shared datapath (about 250 cells saved), and the counts and stores lost their reset. On the
+present module (6,980 cells alone) the halfway adders take 209 cells and the measuring-start adders
+184. A single module's count moves by up to 6 % from run to run. A further cut needs rx_cdr, rx_seq
+and rx_regs reworked beyond their multipliers and time-outs, and the adaptation's per-slicer
+counting and conversion done in fewer cells. The finding stays open.
+
+The figures above are from the logic whose sequencer measured phases 0 and 2 at once. The present
+sequencer measures them in turn and picks the lowest code within a margin of the largest opening,
+and its flat count is 16,855 cells, with rx_seq at 2,220, rx_cdr at 4,683 and rx_adapt at 7,077
+(``make synth``).
+
+Measuring quantile lost between passes
+--------------------------------------
+
+The shared update datapath was first built on a sequencer that measured phases 0 and 2 at once. Its
+error trackers therefore kept the 15/16 quantile of the middle level in the threshold itself until
+the next code's coarse step, and the opening was read from the threshold. The present sequencer
+measures phase 0 and then phase 2, and phase 0 votes again during phase 2's pass. With the two put
+together as they were, phase 0's error threshold stayed at the quantile when its pass ended, so it
+voted from there and then tracked the middle median through both windows of phase 2's pass. Phase
+0's opening at the score was then the outer quantile less a threshold near the middle median, and a
+code's opening was in effect that of phase 2 alone.
+
+The logic bench did not show it. On that logic 15 of its 17 cases passed, the two +-45 mV cases
+failing, and at +-200 ppm the measuring states held 99.98 % or more with CTLE code 5 (model,
+``python3 -m model logic``). The unit testbench ``tb_adapt``, which takes ``rx_adapt`` through both
+passes, read a phase 0 opening of 84 steps from quantiles 28 codes apart. At the store command each
+measured error tracker now swaps the quantile into its middle store and returns to the middle
+median, which costs a multiplexer and no flip-flop. With it ``tb_adapt`` passes and 16 of the 17
+logic cases pass at the bench's seed (model, ``python3 -m model logic``).
+
+The margin that the sweep needs was then checked on seeds. Copies of the +-200 ppm cases with seeds 2
+to 6 and 12 to 16 kept both measuring states at 99.95 % or more in all 20 runs, but the copy at +200
+ppm with seed 3 trained on CTLE code 6 against code 5 at 0 ppm. With one datapath for each slicer
+every such run had trained on code 5. Copies of measured_dac_offsets_45mv with seeds 1 to 10 fail in
+3 runs (seeds 4, 5 and 9, by 2.5 to 2.9 mV against a 2.24 mV step), the same share as with one
+datapath for each slicer. That case passes at the bench's seed by the seed alone, and the finding
+behind it (Design review, R12) stays open.
+

@@ -107,6 +107,24 @@ package rx_pkg;
     endcase
   endfunction
 
+  // a gain times a value by its two highest set bits, as two shifts and an add
+  function automatic logic signed [29:0] gain_product(input logic [15:0] gain, input logic signed [11:0] value);
+    logic [3:0] first, second;
+    logic       has_first, has_second;
+    first = '0;
+    second = '0;
+    has_first = 1'b0;
+    has_second = 1'b0;
+    for (int b = 0; b < 16; b++)
+      if (gain[b]) begin
+        second = first;
+        has_second = has_first;
+        first = 4'(b);
+        has_first = 1'b1;
+      end
+    gain_product = (has_first ? 30'(value) <<< first : 30'sd0) + (has_second ? 30'(value) <<< second : 30'sd0);
+  endfunction
+
   function automatic logic signed [13:0] thr_clamp(input logic signed [15:0] value);
     if (value > 16'(THR_FULL))
       thr_clamp = THR_FULL;

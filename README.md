@@ -79,46 +79,93 @@ The model bench (`python3 -m model run --corner X`, bench `model`) makes the sam
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
 count of errors. The figures below are from `python3 -m model run --corner X` on the present logic
-(KP 144), each on its own block runs, not from a CI run.
+(KP 144), each on its own block runs in 9.3 to 10.7 CPU minutes, not from a CI run.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.601 UIpp | 1.482 UIpp | 1.508 UIpp | 1 UIpp |
-| jitter tolerance at 50 MHz | 0.246 UIpp | 0.160 UIpp | 0.189 UIpp | 0.1 UIpp (stretch 0.15) |
+| jitter tolerance at 50 MHz | 0.239 UIpp | 0.169 UIpp | 0.200 UIpp | 0.1 UIpp (stretch 0.15) |
 | largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 100.00 % | 100.00 % | 99.99 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 100.00 % | 100.00 % | 99.95 % | plan 99.9 % |
 | CTLE code trained on the model | 5 | 4 | 6 | |
 
-PRBS31 sets the 2 MHz figure at every corner (PRBS7 gives 1.628, 1.520 and 1.534 UIpp). With the
+PRBS31 sets the 2 MHz figure at every corner (PRBS7 gives 1.642, 1.534 and 1.547 UIpp). With the
 first interpolator, whose steps reached 5.9 ps near the lock codes, the typical corner gave 0.887
 UIpp and the phase error row 97.1, 98.8 and 91.2 %. The loop gain is KP 144/1024 of a code, below
 the plan's quarter code, because at the fast corner a quarter code put the loop, three cycles of
-delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there. The lower gain took the
-50 MHz figure at ss from about 0.19 to 0.16 UIpp on the same parameters (Design failures, section
-Logic bench at +-200 ppm, attempts). The lane table above comes from the last CI run, whose logic
-trained on CTLE codes 5, 5 and 7, while the present logic picks 5, 4 and 6 on the model.
+delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there on the logic with one
+update datapath for each slicer. The lower gain took the 50 MHz figure at ss from about 0.19 to 0.16
+UIpp on the same parameters (Design failures, section Logic bench at +-200 ppm, attempts). The lane
+table above comes from the last CI run, whose logic trained on CTLE codes 5, 5 and 7, while the
+present logic picks 5, 4 and 6 on the model.
 
-The logic bench (`python3 -m model logic`, bench `logic`) runs sixteen cases on the model at the
+The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic (model, 126 CPU s) fourteen cases pass: nominal training, training and
+run on the present logic (model, 126 CPU s) sixteen cases pass: nominal training, training and
 tracking at +200 and -200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
-closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range, more than 10
-wraps at +200 ppm with the words aligned, centring while off centre, the handed mean code and a top
-code beyond the DAC's range. At +-200 ppm the measuring states keep the phase error within one code
-in 99.98 % of cycles or more, and training picks CTLE code 5, as at 0 ppm. Three changes did it:
-while a phase measures the loop divides its vote sum by the mean count of the voting phases, phases
-0 and 2 measure in turn so that three phases keep voting, and the sweep takes the lowest code within
-2 steps of the largest opening, measured on half the training step. Two cases fail and are counted,
-both on data thresholds with +-45 mV offsets. On the first cut's bent DAC table thresholds land up to
-10.9 mV inside their centres, and that case keeps the first cut's table. On the present measured
-table one upper threshold lands 2.6 mV from its centre against a 2.24 mV step, from the spread of
-the medians that the centring holds, and copies of that case with seeds 1 to 10 fail in 3 (Design
-failures, sections Logic bench at +-200 ppm, attempts, and Data thresholds on the bent DAC table). The committed parameters come from a lane run at the typical
-corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
-tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. The logic
-itself is described in Receiver logic, its registers in Registers and the model in Real-number
-model (all under `doc/`).
+closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range (which fails
+with its own cause 7), more than 10 wraps at +200 ppm with the words aligned, centring while off
+centre, the handed mean code, +-45 mV offsets on the measured DAC table, a top code beyond the DAC's
+range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the mismatch bench. At
++-200 ppm the measuring states keep the phase error within one code in 99.98 % of cycles or more
+(worst 1.01 codes), and training picks CTLE code 5, as at 0 ppm. Three changes did it: while a phase
+measures the loop divides its vote sum by the mean count of the voting phases, phases 0 and 2
+measure in turn so that three phases keep voting, and the sweep takes the lowest code within 2 steps
+of the largest opening, measured on half the training step. Before them the same cases held 99.42 to
+99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the shared datapath. Copies
+of the two cases with seeds 2 to 6 and 12 to 16 all held 99.95 % or more, but one of the 20 (+200
+ppm, seed 3) trained on code 6. One case fails and is counted. With +-45 mV offsets on the first
+cut's bent DAC table, the data thresholds of phases 1 and 3 land 8.8 to 10.1 mV inside their centres
+and the lower one of phase 0 2.2 mV outside against a 1.91 mV step, and that case keeps the first
+cut's table. The case on the present measured table passes at the bench's seed (within 1.40 mV
+against a 2.24 mV step), but copies of it with seeds 1 to 10 fail in 3, as they did with one
+datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
+Measuring quantile lost between passes). The committed parameters come from a lane run at the
+typical corner on the present design (`python3 -m model.params --lane build/run/lane/tt -o
+tests/cases/model_tt.par`, the generator named in the file). No output is unknown after reset. In
+the nominal case training takes 20,388 cycles of clk_500 from CTRL.train to trained, 40.8 us at 500
+MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
+12 cycles, and each code is measured in two passes. With both phases measured at once the same case
+took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
+(model, `python3 -m model logic` on those logics). The logic itself is described in Receiver logic,
+its registers in Registers and the model in Real-number model (all under `doc/`).
+
+`make synth` (`flow/synth.py`) synthesises rx_logic for asap7 as the kit's stock flow does: yosys
+with read_slang, `synth -noabc`, the flow's adder, latch and flip-flop mapping, and abc on the
+slow corner's RVT Liberty files with the flow's don't-use list. It counts the flat design, as the
+flow sees it, and each module synthesised on its own. The flat count lies 8 to 15 % below the sum,
+because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
+run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
+cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
+run.
+
+The counts come from `make synth` on three logics: the first rx_logic, the shared adaptation
+datapath on the sequencer that measured phases 0 and 2 at once, and the present logic.
+
+| module | first logic | shared datapath | present logic | budget |
+|---|---|---|---|---|
+| rx_adapt | 13,085 | 7,043 | 7,077 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 1,600 |
+| rx_gearbox | 647 | 453 | 453 | 450 |
+| rx_logic, own cells | 187 | 187 | 202 | 150 |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | |
+
+rx_prbs has not changed since the first logic, so its spread shows how far an unchanged module's
+count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the netlist.
+The logic misses its budget by a factor of two. rx_adapt shares one update datapath among the
+twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
+counts and stores have no reset. The present sequencer's measuring in turn and its choice of the
+lowest code within a margin added about 500 cells to rx_seq, and the vote divisor while phases
+measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and
+rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
+logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above
+its cell budget).
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
@@ -242,7 +289,8 @@ make lane CORNER=tt   # the same set-up, then the lane at one corner
 Both install the Python packages of `requirements.txt` that the machine lacks (pip, then pip with
 `--break-system-packages` where the system Python refuses). The project also needs ngspice,
 xschem, Icarus Verilog, Verilator, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command, which
-judges every figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is
+judges every figure against the specification. `make synth` needs yosys with read_slang built in
+and the stock flow's asap7 platform under `$FLOW_HOME` (default `/opt/orfs/flow`). Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
@@ -252,6 +300,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `python3 -m lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
 | `make test` | installs missing packages, netlists the schematics and runs the unit tests |
 | `make lint` | Verilator with `-Wall` over the logic, then over it with each testbench of `logic/tb` (the unit tests run it too) |
+| `make synth` | synthesises rx_logic for asap7 and prints each module's cells and the CPU time |
 | `make crossed` | each block's shortest testbench at the four crossed corners, two runs at a time, outside CI |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
