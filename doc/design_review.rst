@@ -20,8 +20,8 @@ R4   One time-out in the CTLE sweep ends          serious   A time-out scores th
      training                                               closed and the sweep goes on        every code closed)
 R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     done  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
-R6   Error slicer moved to measure the eye        serious   Two phases measure while two        Logic bench training at +-200 ppm            open
-     opens the CDR loop                                     keep voting
+R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            done
+     opens the CDR loop                                     while three keep voting
 R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
@@ -67,7 +67,7 @@ L4   The slow corner's best CTLE code is 7, the   moderate  Re-centre the capaci
 L5   The clock buffer run used gate stand-ins     moderate  Run it with the slicers and the     rx_clkbuf bench with rx_slice's loads at     done
      for its loads (R10)                                    deserialiser as loads               three corners
 L6   rx_deser's en port does nothing              minor     Port removed                        rx_slice netlist and every bench deck        done
-R11  Kp of half a code makes the CDR oscillate    serious   Smaller Kp by default, shorter      Model at 0 and +-200 ppm with 99.9 % of      open
+R11  Kp of half a code makes the CDR oscillate    serious   Smaller Kp by default, shorter      Model at 0 and +-200 ppm with 99.9 % of      done
      over two codes, and the lane's code may                loop; the lane gets the rounded     cycles within one code; logic case on the
      sit two codes off                                      mean code of the last 1000 cycles   handed mean code
 R12  Halfway in DAC codes is not halfway in       serious   DAC nonlinearity within one step;   Slicer bench INL; logic case with the        open
@@ -102,6 +102,25 @@ R19  Model and lane taking the lock instant from  serious   The corrected pulse 
 R20  A fit to PRBS7 makes the agreement rows      serious   Fit on precoded PRBS9; the lane     Residual of both pulses against the lane's   done
      nearly circular, since precoded PRBS7                  reports the residual against its    PRBS7 record at three corners
      repeats every 127 UI                                   own PRBS7 record
+===  ===========================================  ========  ==================================  ===========================================  ======
+
+A review of the plan's cell budget for the logic, with short re-enactments of the adaptation
+trackers on the typical pulses, found five faults in its first form, which updated each slicer only
+in its own turn and aimed at 6,000 cells.
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R21  6,000 cells cannot be reached by cutting     serious   A cell budget for every module      ``make synth``: each module's cells and the  open
+     rx_adapt and rx_cdr alone                              that sums to about 8,000            flat design; one flow run timed (owed)
+R22  With updates in turn, the 256-cycle coarse   serious   Every slicer keeps counting its     Logic case offset_118mv_one_slicer           done
+     step no longer trims large offsets                     own symbols while it waits
+R23  With updates in turn, the 256-cycle          moderate  As R22                              Logic bench: CTLE code of the nominal case   done
+     measuring steps inflate the openings
+R24  A centring time-out sized for nominal        moderate  The centring time-out covers a      Logic case d_beyond_dac_fails ends with      done
+     centring fires before the full-scale flag              threshold's travel to full scale    its own cause
+R25  Counts that build up between turns need      moderate  A 12-bit weighted sum and a 16-bit  Logic bench on the shared datapath           done
+     wider sums                                             step
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
 Runs behind the tables, on the schematic unless they name the model:
@@ -143,11 +162,16 @@ R5     Interpolator, bias, clock buffer and the deserialiser on ck_aon at the ty
        on ck_aon or clk_1g, spacing 246.4 to 252.7 ps on ck_aon and 996.7 to 1003.2 ps on clk_1g
        (``python3 -m benches.pi --boundaries --corner tt``, 19 CPU minutes), with the odd quadrants'
        line mux inside rx_pi. The run needed the same power-up state as the lane.
-R6     Model, ``python3 -m model logic`` (logic bench of the last CI run): at +200 ppm the measuring
-       states keep the phase error within one code in 99.48 and 99.42 % of cycles (worst 1.26 codes)
-       and training picks CTLE code 7 against 5 at 0 ppm, and at -200 ppm the last measuring state
-       holds 99.84 % (worst 1.08 codes), so both cases stay listed as failing and the finding open
-       (Design failures, sections on the loop and Model parameters from a lane run).
+R6     Model, ``python3 -m model logic`` on the present logic, with the shared update datapath (R22 to
+       R25): at +200 and -200 ppm the measuring states keep the phase error within one code in 99.98 %
+       of cycles or more (worst 1.01 codes) and training picks CTLE code 5, as at 0 ppm. Phases 0 and
+       2 measure in turn, so three phases keep voting, and while they measure the loop divides its vote
+       sum by the voting phases' mean count. Copies of both cases with seeds 2 to 6 and 12 to 16 kept
+       both measuring states at 99.95 % or more in all 20 runs, and 19 of them trained on code 5, the
+       other (+200 ppm, seed 3) on code 6. Before these changes the same cases held 99.42 to 99.84 %
+       with one datapath for each slicer and 98.77 to 99.77 % on the shared datapath, and +200 ppm
+       trained on code 7 and code 6 (Design failures, sections Logic bench at +-200 ppm, attempts, and
+       Measuring quantile lost between passes).
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI
@@ -202,16 +226,24 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
        not give a capacitor code that brackets every corner (Design failures, section CTLE code at
        the end of its range), so the repair stays open.
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
-R11    Model, ``python3 -m model run --corner X``: with the loop cut from five cycles of delay to
-       three and KP 160 (0.156 code) by default, the phase error is within one code in 99.99, 99.98
-       and 99.72 % of cycles (worst of 0 and +-200 ppm) at tt, ss and ff in the last CI run, short of
-       99.9 % at ff (97.1, 98.8 and 91.2 % on the first interpolator). Kp is below the plan's quarter code
-       because at the fast corner a detector slope of 1.28 votes a code on interpolator steps of 1.4
-       codes gave a loop gain of 0.45 at a quarter code. The case mean_code
-       of ``python3 -m model logic`` checks that MEAN is the rounded mean of 1000 cycles and passes.
-R12    The model maps each code through the corner's measured table. The logic case with the first
-       cut's table and +-45 mV offsets leaves data thresholds about 10 mV from the centre and fails, as
-       the first cut's nonlinearity predicts. The present DAC's nonlinearity is 1.3 to 4.6 steps (R3).
+R11    Model, ``python3 -m model run --corner X`` on the present logic, each corner on its own block
+       runs: with the loop cut from five cycles of delay to three and KP 144 (0.141 code) by default,
+       the phase error is within one code in 100.00, 100.00 and 99.95 % of cycles (worst of 0 and
+       +-200 ppm) at tt, ss and ff, with jitter tolerance of 1.601, 1.482 and 1.508 UIpp at 2 MHz and
+       0.239, 0.169 and 0.200 UIpp at 50 MHz. With one update datapath for each slicer the same runs
+       gave 100.00, 100.00 and 99.99 %, KP 160 left 99.85 % at ff, and the first interpolator 97.1,
+       98.8 and 91.2 %. Kp is below the plan's quarter code because at the fast corner a
+       detector slope of 1.28 votes a code on interpolator steps of 1.4 codes gave a loop gain of 0.45
+       at a quarter code. The case mean_code of ``python3 -m model logic`` checks that MEAN is the
+       rounded mean of 1000 cycles and passes.
+R12    The model maps each code through the corner's measured table. With +-45 mV offsets, case
+       measured_dac_offsets_45mv of ``python3 -m model logic`` (model) trains on the measured table of
+       the typical parameters, and on the present logic every data threshold lies within 1.40 mV of
+       its centre in millivolts against a 2.24 mV step. The outcome follows the seed, from the spread
+       of the medians that the centring holds, and copies of the case with seeds 1 to 10 fail in 3
+       runs, by up to 2.9 mV. The case with the first cut's table leaves thresholds 8.8 to 10.1 mV
+       inside their centres, as the first cut's nonlinearity predicts. The present DAC's nonlinearity
+       is 1.3 to 4.6 steps (R3), so the finding stays open.
 R13    Case top_code_beyond_dac of ``python3 -m model logic`` trains on the best code while the top
        code's outer level lies beyond the DAC's range, and passes. The slicer bench reaches -301.4 to
        +309.2 mV at the slow corner (R3).
@@ -237,4 +269,29 @@ R19    ``tests/test_fit.py``: on a record whose corrected lock lies 1.56 ps afte
 R20    The lane's PRBS7 slicer input stands 19.0, 18.4 and 15.7 mV rms from the superposed isolated
        pulses of its code and 4.6, 4.9 and 4.0 mV from the corrected ones at tt, ss and ff
        (``python3 -m lane run --corner X``, schematic). The fit uses precoded PRBS9 only.
+R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
+       the slow corner's Liberty files): 20,773 cells flat before the rework, 16,129 after it on the
+       sequencer that measured phases 0 and 2 at once, and 16,855 on the present logic, against a
+       budget of 8,000 (README, section Results). rx_adapt fell from 13,085 to 7,077 cells and rx_cdr
+       from 5,221 to 4,683, but rx_cdr with its gains as constant shifts still maps to 3,244 cells, so
+       the modules other than rx_adapt alone exceed the budget while rx_cdr and rx_seq keep their
+       structure (Design failures, section Logic above its cell budget). The timed flow run is owed
+       with the flow bench, and the finding stays open.
+R22    Model, ``python3 -m model logic``, case offset_118mv_one_slicer: with -118 mV of offset on the
+       upper slicer of phase 0, training sets that slicer to code 88, which with the offset sits at
+       76.6 mV, and tracks with no bit error, on the shared datapath where every slicer counts while
+       it waits. With the counts cut to the turn's own cycle, as in the plan's first form, and on the
+       sequencer that measured phases 0 and 2 at once, the same
+       case ends failed with cause 1 and that slicer at -15.9 mV.
+R23    Model, ``python3 -m model logic``: the nominal case trains on CTLE code 5, as with one datapath
+       for each slicer, and the +-200 ppm cases pass (R6). With the counts cut to the turn's own cycle,
+       on the sequencer that measured phases 0 and 2 at once, the nominal case trained on code 2 in
+       28,071 cycles.
+R24    The slowest centring travel, an outer median from -127 to +127 at STEP 8 with about 2 outer
+       symbols a cycle, takes 1,016 cycles, within the default CENTRE_TO of 2,048, because the counts
+       keep the adaptation per symbol as fast as before (Receiver logic, section Training). Case
+       d_beyond_dac_fails of ``python3 -m model logic`` ends failed with cause 7.
+R25    The shared datapath weights the counts into a 12-bit sum and multiplies it into a 16-bit step
+       (``logic/rx_adapt.sv``), and every case of ``python3 -m model logic`` that passed with one
+       datapath for each slicer passes.
 =====  ==================================================================================================

@@ -15,7 +15,7 @@ module      contents
 ==========  ==============================================================================
 rx_gearbox  1 GHz capture and pairing into 32-bit words at 500 MHz
 rx_cdr      phase detector, loop filter, phase accumulator, interpolator codes, lock detector, mean code
-rx_adapt    the 12 threshold trackers, stored medians and quantiles, the sub-eye opening
+rx_adapt    the 12 threshold trackers and their shared update, stored medians and quantiles, opening
 rx_prbs     training replica (generator and precoder), self-synchronising checker, error counters
 rx_seq      training sequencer, time-outs, idle and wake
 rx_regs     register port
@@ -27,7 +27,10 @@ Reset
 
 ``rst_n`` is asserted asynchronously and must be held for at least 16 cycles of ``clk_500`` (32 of
 ``clk_1g``). It clears a two-stage release chain on ``clk_1g``, which holds ``clk_500`` low, and a
-second chain on ``clk_500``, which resets every other flip-flop. Both interpolator codes are loaded
+second chain on ``clk_500``, which resets the other flip-flops. The gearbox pipeline and the
+adaptation's counts, reversal counts and stores have no reset, to save cells. The gearbox is full
+of known words before the ``clk_500`` domain leaves reset, each count is cleared at its tracker's
+first turn, and the reversal counts and stores are written before they are read. Both interpolator codes are loaded
 with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
 logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
 most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
@@ -43,10 +46,17 @@ sample is late. w[n] is the sign of the last outer level, flipped at every middl
 symbol class and w[n] come from the data slicers, or from the training replica while thresholds
 move. The vote sum is divided by the vote count through a reciprocal table (round(1024/n)), which
 gives a normalised vote v between -1 and 1 in steps of 1/1024. A cycle without votes gives v = 0.
+While a phase measures, the sum is divided instead by four times the number of voting phases, their
+mean count, and v is limited to +-1. Every vote then carries the same weight and the loop gain stays
+that of four phases. Divided by its own count, a cycle with few votes weighed as much as a full one,
+and with two phases voting that moved the lock point by 0.2 to 0.3 code on the weaker CTLE codes
+(Design failures, section Logic bench at +-200 ppm, attempts).
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. A positive vote therefore lowers the
+I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. Each product takes the two highest set
+bits of its gain register as two shifts and an add (KP 144 is 128 + 16), and the division by the
+vote count stays a table. A positive vote therefore lowers the
 code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
 one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
 the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
@@ -64,7 +74,7 @@ corners, and one interpolator step spans 2.3 to 4.6 ps, so the loop gain of KP i
 KI_ACQUIRE (256 and 1024), which pull in 200 ppm on the proportional path before the integral word
 moves far. A larger integral gain during acquisition can carry the integral word further from the
 true frequency than the proportional path can slew, and the loop then slips without end. From
-synchronisation on it runs on KP and KI (160 and 8192). KI of 8192 follows 393 ppm of instantaneous
+synchronisation on it runs on KP and KI (144 and 8192). KI of 8192 follows 393 ppm of instantaneous
 frequency at 2 MHz with the vote saturated. Each training starts with the integral word cleared, because a word left
 near the clamp by a slip lets the coarse step coast away and closes every code.
 
@@ -74,7 +84,9 @@ as long on one step as on another, and the proportional path corrects this only 
 built up. On the first interpolator, whose steps reached 5.9 ps, the phase error at 200 ppm left one
 code once at each passage of the largest steps, and no pair of gains kept it within one code in
 99.9 % of cycles (Design failures, section Phase error at +-200 ppm on the interpolator's large
-steps). On the present one the model bench holds 99.85 to 100 % at tt and ss and 98.4 % at ff.
+steps). On the present one, with KP 144, the model bench holds 99.95 to 100 % at every corner
+(model, ``python3 -m model run --corner X``). KP 160 left 99.85 % at -200 ppm at ff, with one update
+datapath for each slicer (Design failures, section Logic bench at +-200 ppm, attempts).
 
 The lock detector sums votes and vote counts over windows of 256 cycles. A window is good when the
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good
@@ -95,6 +107,17 @@ tracker takes the symbols of one class at its phase, counts those above and belo
 and steps up by a weight times the count above and down by another weight times the count below.
 It settles where the fraction above equals the down weight over the sum of the weights.
 
+One update datapath serves all 12 trackers in turn, one a cycle, in the order hi 0 to 3, lo 0 to
+3 and err 0 to 3, so each tracker's turn comes every 12 cycles. Between turns every tracker keeps
+counting its own symbols in two 7-bit counts, so the adaptation per symbol is as fast as with one
+datapath each, and only its timing moves by up to 11 cycles. At its turn the datapath weights the
+counts since the tracker's last turn, this cycle's included, into a 12-bit sum (up to 96 symbols
+times 15), multiplies it by the step as two shifts and an add into a 16-bit step, adds it to the
+threshold and limits the result to full scale. The tracker's counts then restart. The counts also
+restart at every state entry and every command, so they always belong to one mode, and they are
+not kept in idle. A threshold's code follows its value in the same cycle, so a command that moves
+thresholds reaches the slicers at once.
+
 =================  ===========================  =========  ========================
 mode               symbols                      weights    settles at
 =================  ===========================  =========  ========================
@@ -108,11 +131,13 @@ middle high        middle                       15 : 1     15/16 quantile of the
 track              middle                       1 : 1      median of the middle level
 =================  ===========================  =========  ========================
 
-The coarse and quantile modes step by a quarter of STEP, the medians by STEP, and tracking by the
-tracking step. The coarse step needs no symbol class and no lock, because a quarter of all
-duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
-reversals of its step direction. Each data threshold finds the median of its outer level, then the
-median of the middle level, and is set halfway between the two in code.
+The coarse and quantile modes step by a quarter of STEP (at least 1/64 step), the medians by STEP,
+and tracking by the tracking step, each by its two highest set bits, as the gains are. While a
+phase measures, every tracker runs on half of STEP. The coarse step needs no symbol class and no
+lock, because a quarter of all duobinary symbols lie at +D and a quarter at -D. A median search
+counts as settled after 12 reversals of its step direction, counted at its turns, so a search
+settles no sooner than 144 cycles after it reaches the median. Each data threshold finds the median
+of its outer level, then the median of the middle level, and is set halfway between the two in code.
 
 Training
 --------
@@ -120,30 +145,42 @@ Training
 Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets the code, runs the
 coarse step, waits for lock, synchronises the replica, centres the thresholds and measures the
 opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
-after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the
-upper data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a
-threshold at full scale, scores the code as closed and the sweep moves on. The best code is the
-one with the largest opening that reaches OPEN_MIN, the lower code on a tie. The sequencer then
-sets it, repeats the steps up to the centring, and tracks. In the final retrain any time-out or
-full-scale threshold fails training with its own cause, as does a retrain longer than RETRAIN_TO.
-With the CTLE override enabled, training skips the sweep and retrains at the override code.
+after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
+data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a threshold at
+full scale, scores the code as closed and the sweep moves on. The best code is the lowest code whose
+opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by default) of the largest
+opening. At the typical corner codes 5 to 7 open within one step of each other, and the margin keeps
+the choice from following the measurement's spread. The sequencer then sets the code, repeats the
+steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
+fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
+enabled, training skips the sweep and retrains at the override code.
 
-The default registers bound a training at about 90,000 cycles (180 us). A sweep code takes at most
-COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 2 MEASURE cycles (9,216), and the final retrain at most
+The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
+COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE cycles (9,728), and the final retrain at most
 RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
-cycles.
+cycles. A centring step must outlast a threshold's travel across the whole range, so that a
+threshold driven to full scale closes a code with its own cause and not by time-out. An outer
+median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
+travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
+the default CENTRE_TO of 2,048.
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
-from the replica, and the CDR keeps running. The measurement moves only the error thresholds of
-phases 0 and 2, and the error slicers of phases 1 and 3 keep voting and tracking the middle level,
-so the loop stays closed and keeps tracking frequency.
+from the replica, and the CDR keeps running. The measurement moves the error threshold of phase 0
+and then that of phase 2. The error slicers of the other three phases keep voting and tracking the
+middle level, so the loop stays closed and keeps tracking frequency.
 
 The opening is measured by quantile tracking on the error slicer. Each measuring error threshold
 first starts at its own middle median plus the outer-to-middle spacing that its phase's upper data
 slicer found, and tracks the 1/16 quantile of the +D symbols for MEASURE cycles. It then restarts
 from its middle median and tracks the 15/16 quantile of the middle symbols for MEASURE cycles. The
+quantiles then step by an eighth of STEP, which narrows their spread at the end of a window. The
 opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
-so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative.
+so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative. Only
+the error trackers of phases 0 and 2 hold stores for this. The first quantile goes into the
+tracker's outer store. The second is swapped with the middle median in the tracker's middle store,
+so the threshold returns to the middle median in the same cycle. The swap matters because phase 0
+votes again while phase 2 measures, and a threshold left at the quantile would both bias the votes
+and drift away from the figure that the opening needs.
 
 In tracking the CDR votes on all four phases with classes from the data slicers, the error
 thresholds track the middle level with the tracking step, and the data thresholds hold.
@@ -174,7 +211,8 @@ check                command                                             result
 ===================  ==================================================  =========================
 lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
 reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
-unit testbenches     ``python3 -m pytest tests/test_logic.py``           15 passed
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           18 passed
+synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
 The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
@@ -185,5 +223,11 @@ PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in th
 the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
 ``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
 on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
-across the wrap. ``tb_regs`` reads every address after reset and after writing ones, and the test
-compares each field with the table in Registers.
+across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
+every gain of one or two set bits over the whole range of normalised votes, and checks that a gain's
+lower set bits are left out. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of phase 0
+and then one of phase 2, with phase 0 voting in between, and checks that each error threshold is
+back at its middle median after its pass and that each phase's opening, and the smaller of the two,
+come from the stored quantiles. ``tb_regs`` reads every
+address after reset and after writing ones, and the test compares each field with the table in
+Registers.
