@@ -251,11 +251,12 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
-R15    Lane at three corners on corrected pulses (``python3 -m lane run --corner X``, schematic): the
-       model's sub-eye height at phase 0 agrees within 1.1, 0.8 and 1.7 % and its sampling margin
-       within 8.5, 5.1 and 6.5 % at tt, ss and ff, against 12.5, 1.9 and 24.6 % and 18.6, 6.1 and
-       24.2 % on isolated pulses in the last CI run, with no bit error in 264, 260 and 263 compared
-       bits (Design failures, section Model and transistor agreement).
+R15    Lane at three corners on corrected pulses and the present logic (``python3 -m lane run
+       --corner X``, schematic): the model's sub-eye height at phase 0 agrees within 1.7, 2.4 and
+       1.8 % and its sampling margin within 4.8, 0.3 and 2.3 % at tt, ss and ff, against 12.5, 1.9
+       and 24.6 % and 18.6, 6.1 and 24.2 % on isolated pulses in the last CI run, with no bit error
+       in 266, 263 and 263 compared bits. On the earlier logic the same block runs gave 1.1, 0.8 and
+       1.7 % and 8.5, 5.1 and 6.5 % (Design failures, section Model and transistor agreement).
 R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
        the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
        within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and
@@ -266,8 +267,8 @@ R19    ``tests/test_fit.py``: on a record whose corrected lock lies 1.56 ps afte
        lane's deck timing and the model's lock point agree within 0.01 ps and phase 0's offset from
        the lock within 0.1 ps at three interpolator codes. In the lane runs the fit moves the lock
        by -0.86 to +1.04 ps.
-R20    The lane's PRBS7 slicer input stands 19.0, 18.4 and 15.7 mV rms from the superposed isolated
-       pulses of its code and 4.6, 4.9 and 4.0 mV from the corrected ones at tt, ss and ff
+R20    The lane's PRBS7 slicer input stands 16.9, 18.4 and 14.1 mV rms from the superposed isolated
+       pulses of its code and 4.4, 4.9 and 3.8 mV from the corrected ones at tt, ss and ff
        (``python3 -m lane run --corner X``, schematic). The fit uses precoded PRBS9 only.
 R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
        the slow corner's Liberty files): 20,773 cells flat before the rework, 16,129 after it on the

@@ -231,13 +231,14 @@ With a 2.4 ps step the unloaded dummy of the ck_aon driver in ``rx_clkbuf`` stop
 same way at 1.11 ns. It now carries 8 fF, the ck_aon wire's own load.
 
 On the corrected pulses of Model and transistor agreement, attempt 4, the fast corner trained on
-CTLE code 7 and interpolator code 52, and the whole deck stopped again at 93 ps at the 2.0 ps step,
-with "timestep too small" naming iref (``python3 -m lane run --corner ff``). The same deck with a
-1.8 ps step ran past the first 0.6 ns. Where the whole deck stops so, the lane now runs it once more
-at 0.9 of its largest step, and the step is recorded with the figures. The failed try ends within
-the first clock cycles, after the deck's operating point. The retry at 1.8 ps ran to the end with no bit
-error, and the whole deck took 32.1 CPU minutes with both tries, against 26.9 minutes in the last CI
-run at 2.0 ps.
+interpolator code 52 with CTLE code 7 on the earlier logic and code 6 on the present one, and both
+whole decks stopped at 93 ps at the 2.0 ps step, with "timestep too small" naming iref (``python3 -m
+lane run --corner ff``). Holding the four slicer clocks low for the operating point did not change
+that. The same deck with a 1.8 ps step ran past the first 0.6 ns. Where the whole deck stops so, the
+lane now runs it once more at 0.9 of its largest step, and the step is recorded with the figures.
+The failed try ends within the first clock cycles, after the deck's operating point. Both retries at
+1.8 ps ran to the end with no bit error, and the whole deck took 26.1 CPU minutes with both tries on
+the present logic and 32.1 on the earlier one, against 26.9 minutes in the last CI run at 2.0 ps.
 
 Stale flags at a sequencer state change
 ---------------------------------------
@@ -775,29 +776,34 @@ figures.
 
 Attempt 4 keeps attempt 3's isolated pulse for the tail and the reflection and corrects it by a
 least-squares fit to a burst of 40 precoded PRBS9 symbols at the lane's swing, sent in the same
-pulse run after the isolated record ends (Real-number model, section Parameter file). At each of
-50 phases a UI the fit takes the five cursors from one UI before to three UI after the lock instant
-and one gain on the rest of the isolated pulse. The corrected pulse is the only pulse of the block
+pulse run after the isolated record ends (Real-number model, section Parameter file). At each of 50
+phases a UI the fit takes the five cursors from one UI before to three UI after the lock instant and
+one gain on the rest of the isolated pulse. The corrected pulse is the only pulse of the block
 record, so the model, the code choice and the lane's deck timing share its lock instant. The lane
-was run at every corner on the codes that the logic finds on the corrected pulses (``python3 -m
-lane run --corner X``, schematic, 294 symbols). Figures are in mV, each pair model then
-transistors, and the residual is the rms difference between the lane's slicer input and the
-superposed isolated and corrected pulses of its code:
+was run at every corner on the codes that the logic finds on the corrected pulses (``python3 -m lane
+run --corner X``, schematic, 294 symbols), on the present logic and, before it, on the logic with
+one update datapath for each slicer and KP 160 (earlier logic). The block runs of both are the same.
+Figures are in mV, each pair model then transistors, the agreements in percent, and the residual is
+the rms difference between the lane's slicer input and the superposed isolated and corrected pulses
+of its code:
 
-==========  ============  ============  ============  ============  ==================
-corner      codes         height        margin        agreement     residual
-==========  ============  ============  ============  ============  ==================
-tt          6, 61         102.1, 103.2  45.2, 49.4    1.1, 8.5      19.0, 4.6
-ss          5, 55         124.9, 123.9  55.5, 52.8    0.8, 5.1      18.4, 4.9
-ff          7, 52         91.2, 92.8    41.7, 44.6    1.7, 6.5      15.7, 4.0
-==========  ============  ============  ============  ============  ==================
+==========================  ============  ============  ============  ============  ============
+corner and logic            codes         height        margin        agreement     residual
+==========================  ============  ============  ============  ============  ============
+tt                          5, 29         108.2, 110.1  48.0, 50.5    1.7, 4.8      16.9, 4.4
+ss                          5, 40         122.2, 119.3  52.7, 52.9    2.4, 0.3      18.4, 4.9
+ff                          6, 52         89.0, 87.4    39.7, 38.8    1.8, 2.3      14.1, 3.8
+tt, earlier logic           6, 61         102.1, 103.2  45.2, 49.4    1.1, 8.5      19.0, 4.6
+ss, earlier logic           5, 55         124.9, 123.9  55.5, 52.8    0.8, 5.1      18.4, 4.9
+ff, earlier logic           7, 52         91.2, 92.8    41.7, 44.6    1.7, 6.5      15.7, 4.0
+==========================  ============  ============  ============  ============  ============
 
-No bit error was found in 264, 260 and 263 compared bits. Both rows are met at every corner, and
-the fast corner, which trains on CTLE code 7 again, agrees as well as the others. The model now
-lies 1.1 and 1.6 mV below the transistors' height at tt and ff and 1.0 mV above it at ss, and its
-margin 2.7 to 4.2 mV either side. The residual that is left, 4.0 to 4.9 mV rms, includes the
-clocked slicers' kickback, which neither pulse carries, and whatever of the large-signal response a
-linear pulse can't hold. It was not split further.
+No bit error was found in any of the six runs. Both rows are met at every corner on either logic,
+and the fast corner, which trains on CTLE code 6 now and on code 7 before, agrees as well as the
+others. On the present logic the model's height lies 1.9 mV below, 2.8 mV above and 1.6 mV above the
+transistors' at tt, ss and ff. The residual that is left, 3.8 to 4.9 mV rms, includes the clocked
+slicers' kickback, which neither pulse carries, and whatever of the large-signal response a linear
+pulse can't hold. It was not split further.
 
 The corrected pulses are sharper than the isolated ones. At the typical corner and code 5 the peak
 rises from 113.6 to 131.3 mV, the cursors one UI before and after the peak fall from 11.3 and 25.3
@@ -870,12 +876,12 @@ while at ss and ff it kept attempt 3's CTLE codes. The model's eye at tt is 122.
 logic's search.
 
 The burst adds 40 UI and its lock delay to each pulse run, about 70 % more simulated time. In the
-lane runs of attempt 4, with the three corners side by side on a loaded machine, the bursts took
-34.1, 38.4 and 45.0 s of ngspice CPU time for the eight codes at tt, ss and ff, on pulse runs of
-82.4, 92.9 and 108.7 s. The burst's share is ngspice's analysis time times the share of time points
-after the isolated record. On that machine the isolated parts took 48 to 64 s against 23 to 42 s in
-CI, so in CI the bursts should add about 16 to 30 s a corner to block runs of 5.2 to 5.5 CPU
-minutes. The model bench makes the same block runs and pays the same again.
+lane runs of attempt 4 on the present logic, with the three corners side by side on a loaded
+machine, the bursts took 38.9, 36.7 and 45.3 s of ngspice CPU time for the eight codes at tt, ss and
+ff, on pulse runs of 94.1, 88.8 and 109.3 s. The burst's share is ngspice's analysis time times the
+share of time points after the isolated record. On that machine the isolated parts took 52 to 64 s
+against 23 to 42 s in CI, so in CI the bursts should add about 16 to 30 s a corner to block runs of
+5.2 to 5.5 CPU minutes. The model bench makes the same block runs and pays the same again.
 
 Phase error at +-200 ppm on the interpolator's large steps
 ----------------------------------------------------------

@@ -38,22 +38,22 @@ in a transient.
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and one settle word | 264 | 260 | 263 |
-| smaller sub-eye height at the slicer input, locked phase | 103.2 mV | 123.9 mV | 92.8 mV |
-| sub-eye width | 0.666 UI | 0.734 UI | 0.663 UI |
+| bits compared after an 8-bit preamble and one settle word | 266 | 263 | 263 |
+| smaller sub-eye height at the slicer input, locked phase | 110.1 mV | 119.3 mV | 87.4 mV |
+| sub-eye width | 0.733 UI | 0.734 UI | 0.722 UI |
 | receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 6, 61 | 5, 55 | 7, 52 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 37 37 37 37, 165 166 167 165 | 37 36 36 36, 165 166 165 165 | 31 31 31 32, 160 161 160 160 |
-| sub-eye height at phase 0, model and transistors | 102.1, 103.2 mV | 124.9, 123.9 mV | 91.2, 92.8 mV |
-| height agreement (row: 20 %) | 1.1 % | 0.8 % | 1.7 % |
-| sampling margin, model and transistors | 45.2, 49.4 mV | 55.5, 52.8 mV | 41.7, 44.6 mV |
-| margin agreement (row: 20 %) | 8.5 % | 5.1 % | 6.5 % |
-| slicer input against the superposed pulses of its code, rms: isolated, corrected | 19.0, 4.6 mV | 18.4, 4.9 mV | 15.7, 4.0 mV |
-| ngspice CPU time: block runs, bursts within them, whole deck | 7.8, 0.57, 23.5 min | 7.6, 0.64, 22.8 min | 7.3, 0.75, 32.1 min |
+| codes found by the logic: CTLE, interpolator | 5, 29 | 5, 40 | 6, 52 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 34 35 33 34, 162 162 164 163 | 37 36 37 36, 166 165 165 166 | 30 29 29 31, 158 159 159 158 |
+| sub-eye height at phase 0, model and transistors | 108.2, 110.1 mV | 122.2, 119.3 mV | 89.0, 87.4 mV |
+| height agreement (row: 20 %) | 1.7 % | 2.4 % | 1.8 % |
+| sampling margin, model and transistors | 48.0, 50.5 mV | 52.7, 52.9 mV | 39.7, 38.8 mV |
+| margin agreement (row: 20 %) | 4.8 % | 0.3 % | 2.3 % |
+| slicer input against the superposed pulses of its code, rms: isolated, corrected | 16.9, 4.4 mV | 18.4, 4.9 mV | 14.1, 3.8 mV |
+| ngspice CPU time: block runs, bursts within them, whole deck | 7.4, 0.65, 18.9 min | 7.1, 0.61, 18.5 min | 8.2, 0.76, 26.1 min |
 
 The figures are from `python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side by
-side on a machine shared with other runs, on the present interpolator, threshold DAC and
-deserialiser. On that machine the block runs took about 40 % longer than the 5.2 to 5.5 CPU minutes
+side on a machine shared with other runs, on the present logic, interpolator, threshold DAC and
+deserialiser. On that machine the block runs took 35 to 50 % longer than the 5.2 to 5.5 CPU minutes
 of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit within
 two codes of zero. The fast corner's decks run with a 2.0 ps largest time step and the others with
 2.5 ps (Design failures, section Fast-corner time step). At the fast corner the whole deck stopped
@@ -61,7 +61,7 @@ at 93 ps at that step on these codes and ran once more at 1.8 ps, which its CPU 
 deck at the typical corner once ended a fraction of a picosecond short of its stop time, which the
 energy window did not allow, so the lane takes the record's end.
 
-The model and the transistors agree within 20 % at every corner, within 1.7 % in height and 8.5 % in
+The model and the transistors agree within 20 % at every corner, within 2.4 % in height and 4.8 % in
 margin. The model's noiseless sub-eye superposes each CTLE code's corrected pulse (Real-number
 model, section Parameter file). Each pulse run sends one isolated bit through the whole channel and
 records past the channel's reflection 36 UI later, then sends 40 precoded PRBS9 symbols at the
@@ -69,12 +69,12 @@ lane's swing. At each of 50 phases a UI a least-squares fit to that burst correc
 from one UI before to three UI after the lock instant h(1) = h(0) and scales the rest of the
 isolated pulse. The model, the code choice and the lane's deck timing all take the lock instant from
 the corrected pulse, which the fit moves by -0.86 to +1.04 ps. The lane's own PRBS7 record is never
-fitted. Its slicer input stands 19.0, 18.4 and 15.7 mV rms from the superposed isolated pulses of
-its code at tt, ss and ff, and 4.6, 4.9 and 4.0 mV from the corrected ones. On isolated pulses alone
+fitted. Its slicer input stands 16.9, 18.4 and 14.1 mV rms from the superposed isolated pulses of
+its code at tt, ss and ff, and 4.4, 4.9 and 3.8 mV from the corrected ones. On isolated pulses alone
 the last CI run agreed within 12.5, 1.9 and 24.6 % (height) and 18.6, 6.1 and 24.2 % (margin),
 because a lone bit from a settled level misses the CTLE's large-signal response. The clocked
-slicers' kickback, 2.6 mV of height at the typical corner, is in neither pulse. The bursts add 34 to
-45 s of ngspice CPU time a corner to pulse runs of 82 to 109 s in these runs (Design failures,
+slicers' kickback, 2.6 mV of height at the typical corner, is in neither pulse. The bursts add 37 to
+45 s of ngspice CPU time a corner to pulse runs of 89 to 109 s in these runs (Design failures,
 sections Model and transistor agreement and Pulse run cost).
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
@@ -105,8 +105,8 @@ the plan's quarter code, because at the fast corner a quarter code put the loop,
 delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there on the logic with one
 update datapath for each slicer. The lower gain took the 50 MHz figure at ss from about 0.19 to 0.16
 UIpp on the same parameters (Design failures, section Logic bench at +-200 ppm, attempts). The lane
-table above comes from the last CI run, whose logic trained on CTLE codes 5, 5 and 7, while the
-present logic picks 5, 4 and 6 on the model.
+table above comes from lane runs on the present logic and corrected pulses, which trained on CTLE
+codes 5, 5 and 6, while this bench on isolated pulses picked 5, 4 and 6.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
