@@ -1,11 +1,13 @@
 """Each block's shortest testbench at the four crossed corners, judged and kept in doc/crossed_corners.txt."""
 import argparse
 import fcntl
+import json
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -17,6 +19,10 @@ RUNS = ROOT / "build" / "run" / "crossed"
 CORNERS = tuple(spice.CROSSED)
 BLOCKS = ("pi", "clkbuf", "slicer", "deser", "ctle")
 JOBS = 2
+# The whole lane takes 35 to 45 CPU minutes a corner, so it runs only when named (--block lane) and
+# writes into the lane's own run folder.
+LANE = "lane"
+LANE_RUNS = ROOT / "build" / "run" / "lane"
 
 # best code and its outer level D from the CTLE code sweep at each crossed corner
 # (python3 -m benches.ctle --codes --corner X), which is not run again here
@@ -36,6 +42,8 @@ class CrossedError(RuntimeError):
 
 def command(block, corner, folder):
     """The bench command of one case; the CTLE run sits at the corner's best code."""
+    if block == LANE:
+        return [sys.executable, "-m", "lane", "run", "--corner", corner]
     base = [sys.executable, "-m", f"benches.{block}", "--corner", corner, "--folder", str(folder)]
     if block == "clkbuf":
         return base + ["--short"]
@@ -79,11 +87,36 @@ def bench_env():
     return env
 
 
+def lane_figures(path, since):
+    """Codes, model and transistor eyes and CPU split from a lane run's lane.json, written after since."""
+    path = Path(path)
+    if not path.exists():
+        raise CrossedError(f"{path}: no lane record")
+    if path.stat().st_mtime < since:
+        raise CrossedError(f"{path}: the lane record is older than this run")
+    try:
+        record = json.loads(path.read_text())
+        codes, agreement, cpu = record["codes"], record["agreement"], record["cpu_s"]
+        found = {"ctle_code": codes["ctle_code"], "pi_code": codes["pi_code"]}
+        for kind in ("hi", "lo", "err"):
+            found.update({f"thr_{kind}_{phase}": code for phase, code in enumerate(codes[f"thr_{kind}"])})
+        found.update({name: agreement[name] for name in ("model_height_mv", "lane_height_mv", "model_margin_mv",
+                                                            "lane_margin_mv")})
+        found.update(block_runs_cpu_s=cpu["block_runs"], whole_deck_cpu_s=cpu["whole_deck"])
+        found = {name: float(value) for name, value in found.items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise CrossedError(f"{path}: unreadable lane record ({error!r})") from None
+    if not all(math.isfinite(value) for value in found.values()):
+        raise CrossedError(f"{path}: a figure of the lane record is not finite")
+    return found
+
+
 def run_case(block, corner):
     """One bench run. Returns its figures, its CPU seconds with ngspice's, and the error that stopped it or None."""
     folder = RUNS / corner / block
     folder.mkdir(parents=True, exist_ok=True)
     words = command(block, corner, folder)
+    started = time.time()
     with open(folder / "bench.out", "w") as out, open(folder / "bench.err", "w") as err:
         process = subprocess.Popen(words, cwd=ROOT, env=bench_env(), stdout=out, stderr=err)
 
@@ -101,6 +134,11 @@ def run_case(block, corner):
     if process.returncode:
         lines = [line.strip() for line in (folder / "bench.err").read_text().splitlines() if line.strip()]
         error = f"exit {process.returncode}: {lines[-1] if lines else 'no message'}"
+    elif block == LANE and error is None:
+        try:
+            figures.update(lane_figures(LANE_RUNS / corner / "lane.json", started))
+        except CrossedError as found:
+            error = str(found)
     return figures, cpu, error
 
 
@@ -126,7 +164,13 @@ def rows(block, corner):
         return [("out_cm_v", "min", 0.40, "architecture"), ("out_cm_v", "max", 0.50, "architecture"),
                 ("ctle_ib_ua", "min", 0, "positive"), ("pi_ib_min_ua", "min", 0, "positive"),
                 ("dac_ib_min_ua", "min", 0, "positive")]
-    raise CrossedError(f"no block {block!r}; known: {', '.join(BLOCKS)}")
+    if block == LANE:
+        return [("bit_errors", "max", 0, "locked row prbs_corners"), ("bits_compared", "min", 254, "locked row prbs_bits"),
+                ("subeye_height_mv", "min", 45, "locked row subeye_height"),
+                ("subeye_width_ui", "min", 0.35, "locked row subeye_width"),
+                ("height_agreement_pct", "max", 20, "locked row height_agreement"),
+                ("margin_agreement_pct", "max", 20, "locked row margin_agreement")]
+    raise CrossedError(f"no block {block!r}; known: {', '.join(BLOCKS + (LANE,))}")
 
 
 def derived(block, corner, figures, others):
@@ -229,6 +273,20 @@ SUMMARY = {
              ("pi_ib_min_ua", "rx_bias interpolator lines, lower, uA", "{:.1f}"),
              ("dac_ib_min_ua", "rx_bias DAC lines, lowest, uA", "{:.2f}"),
              ("dac_ib_max_ua", "rx_bias DAC lines, highest, uA", "{:.2f}")],
+    LANE: [("bit_errors", "bit errors", "{:.0f}"), ("bits_compared", "bits compared", "{:.0f}"),
+           ("subeye_height_mv", "smaller sub-eye height, mV", "{:.1f}"), ("subeye_width_ui", "sub-eye width, UI", "{:.3f}"),
+           ("energy_pj_per_bit", "receiver supply energy, pJ/bit", "{:.3f}"),
+           ("ctle_code", "CTLE code found by the logic", "{:.0f}"), ("pi_code", "interpolator code found", "{:.0f}"),
+           ("thr_hi", "hi threshold codes, phases 0 to 3", "{}"), ("thr_lo", "lo threshold codes, phases 0 to 3", "{}"),
+           ("thr_err", "err threshold codes, phases 0 to 3", "{}"),
+           ("model_height_mv", "sub-eye height at phase 0, model, mV", "{:.1f}"),
+           ("lane_height_mv", "the same, transistors, mV", "{:.1f}"),
+           ("height_agreement_pct", "height agreement, %", "{:.1f}"),
+           ("model_margin_mv", "sampling margin, model, mV", "{:.1f}"),
+           ("lane_margin_mv", "the same, transistors, mV", "{:.1f}"),
+           ("margin_agreement_pct", "margin agreement, %", "{:.1f}"),
+           ("block_runs_cpu_min", "ngspice CPU time in block runs, min", "{:.1f}"),
+           ("whole_deck_cpu_min", "ngspice CPU time in the whole deck, min", "{:.1f}")],
 }
 
 
@@ -238,6 +296,15 @@ def summary_value(block, corner, record, name, form):
         figures["slack_min_ps"] = min(figures[f"slack_p{phase}_ps"] for phase in range(4))
     if block == "ctle" and f"peaking_db_c{CTLE_BEST[corner][0]}" in figures:
         figures["peaking_db_best"] = figures[f"peaking_db_c{CTLE_BEST[corner][0]}"]
+    if block == LANE:
+        for kind in ("hi", "lo", "err"):
+            codes = [figures.get(f"thr_{kind}_{phase}") for phase in range(4)]
+            if None not in codes:
+                low, high = min(codes), max(codes)
+                figures[f"thr_{kind}"] = f"{low:.0f}" if low == high else f"{low:.0f} to {high:.0f}"
+        for part in ("block_runs", "whole_deck"):
+            if f"{part}_cpu_s" in figures:
+                figures[f"{part}_cpu_min"] = figures[f"{part}_cpu_s"] / 60
     return form.format(figures[name]) if name in figures else "-"
 
 
@@ -259,13 +326,18 @@ def render(records):
              "passive spread.",
              "",
              "block   command (X is the corner)",
-             *[f"{block:<7} {shown(command(block, 'X', ''))}" for block in BLOCKS],
+             *[f"{block:<7} {shown(command(block, 'X', ''))}" for block in BLOCKS + (LANE,)],
              "",
              "The CTLE run sits at the corner's best code C from the code sweep (7, 7, 7 and 4) and also",
              "gives the termination's centre tap and the rx_bias lines. The slicer's retiming figure adds",
              "the larger flip-flop setup of the deserialiser run at the same corner.",
+             "",
+             "The lane case is not among all cases and runs only by `make crossed BLOCK=lane CORNER=X`.",
+             "It is the lane bench's own run (block runs, training by the real logic on the model of them,",
+             "the whole deck on the codes found), on the isolated CTLE pulse runs of the present design,",
+             "and its codes, eyes and CPU split come from that run's lane.json.",
              ""]
-    for block in BLOCKS:
+    for block in BLOCKS + (LANE,):
         keys = [(block, corner) for corner in CORNERS if (block, corner) in found]
         if not keys:
             continue
@@ -282,7 +354,7 @@ def render(records):
         lines.append(f"  {'CPU time, bench and ngspice, min':<{width - 2}}" + "".join(f"{cell:>12}" for cell in cells))
         lines.append("")
     lines.append("Rows judged, a missing figure counted as missed:")
-    for block in BLOCKS:
+    for block in BLOCKS + (LANE,):
         for name, bound, limit, source in rows(block, CORNERS[0]):
             if name == "dac_range_mv" and source == "D of the corner":
                 text = "D of the corner's best CTLE code"
@@ -291,7 +363,7 @@ def render(records):
             lines.append(f"  {block} {name} {'at least' if bound == 'min' else 'at most'} {text} ({source})")
     lines += ["", "Records, one a case:"]
     lines += [record_line(block, corner, found[(block, corner)])
-              for block in BLOCKS for corner in CORNERS if (block, corner) in found]
+              for block in BLOCKS + (LANE,) for corner in CORNERS if (block, corner) in found]
     return "\n".join(lines) + "\n"
 
 
@@ -312,8 +384,8 @@ def store(path, finished):
 
 
 def cases(block=None, corner=None):
-    if block and block not in BLOCKS:
-        raise CrossedError(f"no block {block!r}; known: {', '.join(BLOCKS)}")
+    if block and block not in BLOCKS + (LANE,):
+        raise CrossedError(f"no block {block!r}; known: {', '.join(BLOCKS + (LANE,))}")
     if corner and corner not in CORNERS:
         raise CrossedError(f"no crossed corner {corner!r}; known: {', '.join(CORNERS)}")
     return [(one, two) for two in ([corner] if corner else CORNERS) for one in ([block] if block else BLOCKS)]
@@ -322,7 +394,7 @@ def cases(block=None, corner=None):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="one crossed corner, else all four")
-    parser.add_argument("--block", help=f"one of {', '.join(BLOCKS)}, else all")
+    parser.add_argument("--block", help=f"one of {', '.join(BLOCKS)}, else all of them, or {LANE}")
     parser.add_argument("--jobs", type=int, default=JOBS, help="cases at once, one ngspice each")
     parser.add_argument("--results", type=Path, default=RESULTS)
     args = parser.parse_args(argv)

@@ -1,3 +1,4 @@
+import json
 import sys
 
 import numpy as np
@@ -201,3 +202,102 @@ def test_store_keeps_cases_written_by_another_run(tmp_path, monkeypatch):
     found = crossed.store(path, {("pi", "ss_cold"): first[("pi", "ss_cold")]})
     assert set(found) == {("pi", "ss_cold"), ("deser", "ss_cold")}
     assert set(crossed.read_records(path)) == set(found)
+
+
+# lane case
+
+LANE_OUTPUT = """bit_errors = 0
+bits_compared = 262
+subeye_height_mv = 118.4
+subeye_width_ui = 0.720
+energy_pj_per_bit = 0.201
+height_agreement_pct = 6.2
+margin_agreement_pct = 9.8
+note: ngspice CPU time 5.1 min in block runs and 22.3 min in the whole deck
+"""
+
+LANE_RECORD = {"codes": {"ctle_code": 7, "pi_code": 52, "thr_hi": [60, 61, 60, 59], "thr_lo": [188] * 4,
+                         "thr_err": [0, 1, 0, 0]},
+               "agreement": {"model_height_mv": 126.1, "lane_height_mv": 118.4, "model_margin_mv": 55.0,
+                             "lane_margin_mv": 50.1},
+               "cpu_s": {"block_runs": 306.0, "whole_deck": 1338.0}}
+
+
+def write_lane(folder, record=LANE_RECORD):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane.json").write_text(json.dumps(record))
+    return folder / "lane.json"
+
+
+def test_lane_case_runs_only_when_named():
+    assert all(block != crossed.LANE for block, _ in crossed.cases())
+    assert crossed.cases("lane", "ss_cold") == [("lane", "ss_cold")]
+    words = crossed.command("lane", "ss_cold", "somewhere")
+    assert words[1:] == ["-m", "lane", "run", "--corner", "ss_cold"]
+    assert crossed.shown(crossed.command("lane", "X", "")) == "python3 -m lane run --corner X"
+
+
+def test_lane_figures_read_the_codes_eyes_and_cpu(tmp_path):
+    path = write_lane(tmp_path)
+    found = crossed.lane_figures(path, 0)
+    assert found["ctle_code"] == 7 and found["pi_code"] == 52
+    assert [found[f"thr_hi_{phase}"] for phase in range(4)] == [60, 61, 60, 59]
+    assert found["thr_err_1"] == 1 and found["thr_lo_3"] == 188
+    assert found["model_height_mv"] == pytest.approx(126.1) and found["lane_margin_mv"] == pytest.approx(50.1)
+    assert found["block_runs_cpu_s"] == pytest.approx(306.0) and found["whole_deck_cpu_s"] == pytest.approx(1338.0)
+
+
+def test_lane_figures_fail_on_a_missing_stale_or_garbled_record(tmp_path):
+    with pytest.raises(crossed.CrossedError, match="no lane record"):
+        crossed.lane_figures(tmp_path / "none" / "lane.json", 0)
+    path = write_lane(tmp_path)
+    with pytest.raises(crossed.CrossedError, match="older"):
+        crossed.lane_figures(path, path.stat().st_mtime + 10)
+    broken = {key: value for key, value in LANE_RECORD.items() if key != "agreement"}
+    with pytest.raises(crossed.CrossedError, match="unreadable"):
+        crossed.lane_figures(write_lane(tmp_path / "a", broken), 0)
+    with pytest.raises(crossed.CrossedError, match="unreadable"):
+        crossed.lane_figures(write_lane(tmp_path / "b", dict(LANE_RECORD, codes={"ctle_code": "x"})), 0)
+    (tmp_path / "c").mkdir()
+    (tmp_path / "c" / "lane.json").write_text("{")
+    with pytest.raises(crossed.CrossedError, match="unreadable"):
+        crossed.lane_figures(tmp_path / "c" / "lane.json", 0)
+
+
+def test_lane_rows_pass_and_miss():
+    good = crossed.parse_figures(LANE_OUTPUT)
+    assert crossed.missed_rows("lane", "ss_cold", good) == []
+    bad = dict(good, bit_errors=1, subeye_height_mv=44.0, margin_agreement_pct=20.5)
+    assert crossed.missed_rows("lane", "ss_cold", bad) == ["bit_errors 1 > 0", "subeye_height_mv 44 < 45",
+                                                           "margin_agreement_pct 20.5 > 20"]
+    del good["bits_compared"]
+    assert crossed.missed_rows("lane", "ff_hot_low", good) == ["bits_compared missing"]
+
+
+def test_run_case_adds_the_lane_record_of_that_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(crossed, "LANE_RUNS", tmp_path / "lane")
+    script = (f"import json, pathlib; folder = pathlib.Path({str(tmp_path / 'lane' / 'ss_cold')!r}); "
+              f"folder.mkdir(parents=True); (folder / 'lane.json').write_text(json.dumps({LANE_RECORD!r})); "
+              f"print({LANE_OUTPUT!r})")
+    monkeypatch.setattr(crossed, "command", stand_in(script))
+    figures, _, error = crossed.run_case("lane", "ss_cold")
+    assert error is None
+    assert figures["bit_errors"] == 0 and figures["ctle_code"] == 7 and figures["subeye_height_mv"] == pytest.approx(118.4)
+
+    monkeypatch.setattr(crossed, "command", stand_in(f"print({LANE_OUTPUT!r})"))
+    figures, _, error = crossed.run_case("lane", "ff_hot_low")
+    assert "no lane record" in error
+
+
+def test_lane_table_shows_the_threshold_codes_and_cpu_minutes(tmp_path):
+    figures = dict(crossed.parse_figures(LANE_OUTPUT), **crossed.lane_figures(write_lane(tmp_path), 0))
+    text = crossed.render({("lane", "ss_cold"): {"figures": figures, "cpu": 2100.0, "error": None, "note": ""}})
+    heading = next(line for line in text.splitlines() if line.startswith("lane ") and "ss_cold" in line)
+    table = text.split(heading, 1)[1].split("\n\n", 1)[0]
+    assert "59 to 61" in table and "188" in table and "0 to 1" in table
+    assert "5.1" in table and "22.3" in table and "pass" in table
+    path = tmp_path / "crossed.txt"
+    path.write_text(text)
+    found = crossed.judged(crossed.read_records(path))[("lane", "ss_cold")]
+    assert found["passed"] and found["figures"]["thr_hi_1"] == 61
