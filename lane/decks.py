@@ -310,7 +310,8 @@ def chain_deck(corner, codes, data_points, stop, saves, step=None, title="clock 
 
     The slicer row is driven from a bench source behind the CTLE's output resistance, so the
     aperture is timed against the crossing at the slicer input. ck_aon drives the same dummy as
-    the Q buffer's, because the deserialiser only loads that separate driver.
+    the Q buffer's, because the deserialiser only loads that separate driver. The slicer clocks
+    start low, as in the whole deck's power-up state.
     """
     levels = codes.levels()
     levels.update({"en": 1, "awake": 1})
@@ -342,7 +343,8 @@ def chain_deck(corner, codes, data_points, stop, saves, step=None, title="clock 
             "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
             "cdeser_aon ck_aon 0 {3f*cscale}",
             *[line.replace(" vss ", " 0 ").replace(" vss", " 0") for line in body_lines],
-            *SOLVER, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
+            *SOLVER, " ".join([".ic"] + [f"v({clock})=0" for clock in SLICER_CLOCKS]),
+            f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(body) + "\n"

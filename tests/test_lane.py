@@ -124,6 +124,15 @@ def test_power_up_fails_without_the_deserialiser_or_its_flops():
         decks.power_up(".subckt rx_deser a b\nNP1 a b vdd vdd pmos_lvt l=20n nfin=1\n.ends\n", 0.7)
 
 
+def test_chain_deck_starts_the_slicer_clocks_low_without_uic():
+    codes = decks.Codes(0, 0, {kind: [0] * 4 for kind in decks.TYPES})
+    deck = decks.chain_deck("ss_cold", codes, run.chain_points([100 * PS]), 300 * PS, run.CHAIN_SAVES)
+    held = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert held == [".ic v(ck_i)=0 v(ckb_i)=0 v(ck_q)=0 v(ckb_q)=0"]
+    assert "uic" not in next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert all(f" {clock} " in deck for clock in decks.SLICER_CLOCKS)
+
+
 def test_largest_step_is_finer_at_the_fast_process_only():
     assert decks.largest_step("ff") == pytest.approx(2.0 * PS)
     assert decks.largest_step("tt") == pytest.approx(2.5 * PS)
