@@ -277,8 +277,8 @@ SUMMARY = {
            ("subeye_height_mv", "smaller sub-eye height, mV", "{:.1f}"), ("subeye_width_ui", "sub-eye width, UI", "{:.3f}"),
            ("energy_pj_per_bit", "receiver supply energy, pJ/bit", "{:.3f}"),
            ("ctle_code", "CTLE code found by the logic", "{:.0f}"), ("pi_code", "interpolator code found", "{:.0f}"),
-           ("thr_hi", "hi threshold codes, phases 0 to 3", "{}"), ("thr_lo", "lo threshold codes, phases 0 to 3", "{}"),
-           ("thr_err", "err threshold codes, phases 0 to 3", "{}"),
+           ("thr_hi", "hi threshold codes, phases 0 to 3, signed", "{}"),
+           ("thr_lo", "lo threshold codes, signed", "{}"), ("thr_err", "err threshold codes, signed", "{}"),
            ("model_height_mv", "sub-eye height at phase 0, model, mV", "{:.1f}"),
            ("lane_height_mv", "the same, transistors, mV", "{:.1f}"),
            ("height_agreement_pct", "height agreement, %", "{:.1f}"),
@@ -300,7 +300,8 @@ def summary_value(block, corner, record, name, form):
         for kind in ("hi", "lo", "err"):
             codes = [figures.get(f"thr_{kind}_{phase}") for phase in range(4)]
             if None not in codes:
-                low, high = min(codes), max(codes)
+                signed = [-(code - 128) if code >= 128 else code for code in codes]
+                low, high = min(signed), max(signed)
                 figures[f"thr_{kind}"] = f"{low:.0f}" if low == high else f"{low:.0f} to {high:.0f}"
         for part in ("block_runs", "whole_deck"):
             if f"{part}_cpu_s" in figures:

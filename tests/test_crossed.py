@@ -295,9 +295,16 @@ def test_lane_table_shows_the_threshold_codes_and_cpu_minutes(tmp_path):
     text = crossed.render({("lane", "ss_cold"): {"figures": figures, "cpu": 2100.0, "error": None, "note": ""}})
     heading = next(line for line in text.splitlines() if line.startswith("lane ") and "ss_cold" in line)
     table = text.split(heading, 1)[1].split("\n\n", 1)[0]
-    assert "59 to 61" in table and "188" in table and "0 to 1" in table
+    assert "59 to 61" in table and "-60" in table and "0 to 1" in table
     assert "5.1" in table and "22.3" in table and "pass" in table
     path = tmp_path / "crossed.txt"
     path.write_text(text)
     found = crossed.judged(crossed.read_records(path))[("lane", "ss_cold")]
     assert found["passed"] and found["figures"]["thr_hi_1"] == 61
+
+
+@pytest.mark.parametrize("codes, shown", [([129, 0, 0, 130], "-2 to 0"), ([3, 131, 0, 1], "-3 to 3"), ([164] * 4, "-36")])
+def test_lane_threshold_codes_read_as_sign_and_magnitude(codes, shown):
+    figures = {f"thr_err_{phase}": float(code) for phase, code in enumerate(codes)}
+    record = {"figures": figures}
+    assert crossed.summary_value("lane", "ss_cold", record, "thr_err", "{}") == shown
