@@ -365,7 +365,7 @@ def render(records):
     lines += ["", "Records, one a case:"]
     lines += [record_line(block, corner, found[(block, corner)])
               for block in BLOCKS + (LANE,) for corner in CORNERS if (block, corner) in found]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
 def store(path, finished):
