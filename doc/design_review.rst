@@ -80,6 +80,18 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
                                                             synchronously
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
+A review of the crossed-corner runs found one more fault (R16).
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R16  The CTLE pulse runs find no operating point  serious   Power-up state by .ic without uic   Pulse runs at ss_cold, tt, ss and ff; the    done
+     at the slow cold corner; the clock-chain               on the idle row's floating DAC      lane at ss_cold and ff_hot_low, once,
+     runs and the whole deck then fail there too            nodes; the chain runs and the       outside CI
+                                                            whole deck start the slicer clocks
+                                                            low
+===  ===========================================  ========  ==================================  ===========================================  ======
+
 Runs behind the tables, on the schematic unless they name the model:
 
 =====  ==================================================================================================
@@ -195,4 +207,15 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
+R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, where code 0 leaves one
+       node of each DAC bit between two off switches, and with the row's devices twelve in parallel the
+       slow devices at -40 C found no operating point. The clock-chain runs and the whole deck then failed at ss_cold because the
+       idle clock buffers rest with the slicer clocks high there (Design failures, sections Pulse runs
+       at the slow cold corner and Slicer clocks high at rest at the slow cold corner). With those
+       nodes and clocks held low for the operating point only, all eight pulse runs converge at
+       ss_cold, tt, ss and ff, and the pulse at tt and code 5 is the same to 20 nV (the deck of
+       ``lane.run.ctle_pulse``). The lane runs through at ss_cold with no bit error in 267 bits and at
+       ff_hot_low in 260 bits, but ss_cold misses both agreement rows, by 22.9 and 32.0 % (``make
+       crossed BLOCK=lane CORNER=X``, 31.3 and 34.7 CPU minutes, figures in the crossed-corner
+       results).
 =====  ==================================================================================================

@@ -1202,3 +1202,103 @@ listed miss. The other three crossed corners pass with steps of 4.50 to 4.70 ps 
 2.10 ps of nonlinearity. The sweep holds each code for two periods, and a code step shifts the
 output's duty cycle for a few periods (section Interpolator table taken before the duty cycle
 settled), which is the likely cause, but it was not checked at this corner and no fix was tried.
+
+Pulse runs at the slow cold corner
+----------------------------------
+
+At ss_cold the lane's block runs stopped in five of the eight CTLE pulse runs (codes 1, 3, 4, 5 and
+6). Dynamic gmin stepping, true gmin stepping and source stepping failed, and the transient's own
+operating point then ended in "timestep too small" naming iref, with NaN on every node, on KLU and
+on the default solver. Codes 0, 2 and 7 converged, and every code converged at ff_hot_low. The
+deck of code 1 was halved, taking the operating point alone on the default solver, as the pulse
+runs use it:
+
+=========================================================================  ==========================
+pulse deck of code 1 at ss_cold                                            operating point
+=========================================================================  ==========================
+whole deck                                                                 fails
+without the idle slicer row                                                converges
+without channel and termination, pads at 0.57 V behind 50 ohm              fails
+slicer row and rx_bias alone, CTLE output a 0.435 V source behind 180 ohm  fails
+slicer row alone, its dac_ib line pulled low by the row's own disable      converges
+rx_bias alone                                                              converges
+row and rx_bias, the row without its threshold DAC                         converges
+row and rx_bias, the row without its SR latch                              only by the transient op
+row and rx_bias, twelve separate slicers on their own dac_ib lines         converges
+row and rx_bias, 1 Gohm from each of nn0 to nn6 to ground                  converges
+row and rx_bias, 1 Gohm from each of np0 to np6 to ground                  fails
+whole deck, 1 Gohm from each of nn0 to nn6 to ground                       converges
+whole deck, 1 Gohm from each of the CTLE's six switch nodes to ground      fails
+=========================================================================  ==========================
+
+The CTLE is not needed for the fault. The idle row's thresholds are tied to code 0, so in each of
+the seven magnitude bits both switches on the xn side are off, the magnitude switch (thr[k]) and
+the sign switch (thr[7]). The node between them (nn0 to nn6) is held only by the leakage of those
+two devices and the 10 Gohm shunt, and slow devices at -40 C leak least. At codes 0 and 2 these
+nodes sat at 13 to 18 mV. The pulse deck places the row as one slicer whose every device is twelve
+in parallel, and twelve separate slicers converged, so the stand-in makes the fault worse, but how
+it does so inside the Newton iteration was not traced. The CTLE code changes only the leakage on its
+own switch nodes, which moves the stepping's path and so decides which codes happen to converge.
+
+The pulse deck now holds those nodes at 0 V for the operating point only (``.ic`` without
+``uic``), and ngspice releases them at t = 0. They are found from the slicer netlist at the row's
+code: for each bit that is off, the node between the magnitude and the sign switch on the side
+whose sign switch is also off. All eight codes then run at ss_cold in 5.7 to 7.8 CPU seconds
+each, and at tt, ss and ff in 5.6 to 8.4 s (schematic, the deck of ``lane.run.ctle_pulse``). At tt
+and code 5 the pulse record is the same to 20 nV on the same 1594 time points, and the operating
+point is the same outside the idle row. Inside it nn0 to nn6 move from 23 mV to 0 V, the DAC's
+mirror nodes by up to 52 uV and xn by 1.6 mV. The slicer is not changed, because a floating node
+of this kind is cut off from xn and from its mirror by two off switches.
+
+Slicer clocks high at rest at the slow cold corner
+--------------------------------------------------
+
+With the pulse runs mended, a whole deck at ss_cold (CTLE code 7, interpolator code 55, thresholds
+59, 187 and 0, a 30 ps transient) found no operating point with KLU after 5.0 CPU minutes, and the
+default solver, which the lane tries next, had not found it after 9.9 CPU minutes when it was
+stopped. Holding every slicer's floating DAC nodes at its code, as above, did not help. Halved on
+KLU, the deck without the deserialiser still failed, and it converged in 5 to 6 s without the
+deserialiser and either the clock path (interpolators and clock buffers) or the slicer row. In the
+deck without the row the four slicer clocks rest at 0.653 V, high, while the whole deck's operating
+point at ss (125 C) has them at 0.12 V and at tt at 0.072 V. The clock buffers are AC coupled and
+self-biased, so at DC their outputs rest wherever the trip points of the inverter chain put them.
+At ss_cold that is high, which leaves every StrongARM evaluating at DC with its cross-coupled pair
+bistable.
+
+The lane deck's power-up state now also holds ck_i, ckb_i, ck_q and ckb_q at 0 V, as it holds
+ck_aon, and ngspice releases them at t = 0, 50 ps before the first bench clock edge. The ss_cold
+deck then converges with KLU by dynamic gmin stepping in 31 CPU seconds. Holding each slicer's
+gated clock (clkg) low instead also converged, in 69 s. Holding o1 and o2 of each slicer high did
+not, and was stopped in source stepping.
+
+The lane's first run at ss_cold with the pulse runs mended then stopped in its first clock-chain run
+in the same way, on KLU and on the default solver, after 6.3 CPU minutes (``make crossed BLOCK=lane
+CORNER=ss_cold``). That deck holds the interpolators, clock buffers, bias and slicers without the
+CTLE and the deserialiser, and it now starts the four slicer clocks low as well. Its operating point
+at ss_cold then converges in 11 CPU seconds with KLU and 20 s on the default solver. The chain runs
+time the slicer input's crossings from 0.3 ns on.
+
+The first 0.9 ns of the whole deck at the three locked corners were run with and without the clock
+hold (codes 5, 61, 36 36 35 35, 164 and 0, the same time points in both). At tt and ss the slicer
+clocks rest at 72 and 123 mV, so the first clock edges move by up to 0.52 ps at tt, and from 0.7 ns
+on every saved node agrees within 0.6 uV and the supply current within 20 nA, long before the first
+symbol reaches the slicers at about 2.6 ns. At ff the kickback spikes at the slicer input still differ by up to 0.25 mV and the
+clock edges by 0.05 ps at 0.9 ns. The run that held the gated clocks instead, whose operating point
+differs from the unheld one by under 0.03 mV, gave the same differences at ff and under 2 uV at tt,
+so the fast corner's deck moves this much with any change of its starting point. At tt the chain
+runs' four sampling instants with and without the hold agree within 0.0001 ps (``lane.run.aperture``
+at tt, 2.2 CPU minutes each). The lane was not run again at the locked corners with the slicer
+clocks held.
+
+Lane agreement at the slow cold corner
+--------------------------------------
+
+With both fixes the lane runs through at ss_cold (``make crossed BLOCK=lane CORNER=ss_cold``,
+schematic). The run at ff_hot_low made its chain runs before they held the slicer clocks, which that
+corner did not need, and its whole deck with the hold. Both decode with no bit error, but at ss_cold
+the model's sub-eye height at phase 0 is 22.9 % above the transistors' and its sampling margin
+32.0 %, against 20 % for each, while ff_hot_low agrees within 7.0 and 2.0 %. The logic trained
+ss_cold on CTLE code 5, where the block runs' own choice is code 7. The model there sums the
+isolated CTLE pulse runs, as at the locked corners. How much of the gap the CTLE's large-signal
+behaviour explains at this corner was not examined, and no fix was tried. Both misses stay in the
+crossed-corner results.

@@ -53,7 +53,12 @@ present interpolator, threshold DAC and deserialiser. The error slicers sit with
 zero. The fast corner's decks run with a 2.0 ps largest time step and the others with 2.5 ps
 (Design failures, section Fast-corner time step). The deck at the typical corner once ended a
 fraction of a picosecond short of its stop time, which the energy window did not allow, so the lane
-takes the record's end.
+takes the record's end. Since that run the whole deck and the lane's clock-chain runs start the four
+slicer clocks low for the operating point (Design failures, section Slicer clocks high at rest at
+the slow cold corner). Over the deck's first 0.9 ns this changed no saved node by more than 0.6 uV
+at tt and ss from 0.7 ns on, and at ff it moved the kickback spikes at the slicer input by up to
+0.25 mV, as any change of that deck's starting point does. The lane has not been run again at the
+locked corners since.
 
 The model and the transistors agree within 20 % at the typical and slow corners, and miss at the
 fast one. The model's noiseless sub-eye superposes each CTLE code's measured pulse response. In an
@@ -222,6 +227,38 @@ Its testbench now gives the operating point a power-up state and a 10 Gohm shunt
 retimed on the falling edge of `ck_hi` before the rising one (Design failures, sections Deserialiser
 operating point at the slow cold corner and Phase 0 retimed against its own clock edge).
 
+The whole lane also runs at a crossed corner outside CI, with `make crossed BLOCK=lane CORNER=X`,
+which runs `python3 -m lane run --corner X` and keeps its figures in the same results file. At
+ss_cold its block runs first stopped in five of the eight CTLE pulse runs (codes 1, 3, 4, 5 and 6),
+which found no operating point. Halving the pulse deck put the cause in the idle slicer row's
+threshold DAC, where code 0 leaves one node of every bit between two off switches with only leakage
+to hold it. The pulse deck now starts those nodes at 0 V (`.ic` without `uic`, released at t = 0).
+The clock-chain runs and the whole deck then failed at ss_cold as well, because there the idle
+clock buffers rest with the four slicer clocks high and every StrongARM evaluating at DC, and both
+decks now start those clocks low (Design failures, sections Pulse runs at the slow cold corner and
+Slicer clocks high at rest at the slow cold corner). The last run at each corner, with `LANE_JOBS=1`
+and the two corners side by side, gives these figures on the schematic:
+
+| lane figure, schematic, `make crossed BLOCK=lane CORNER=X` | ss_cold | ff_hot_low |
+|---|---|---|
+| bit errors | 0 | 0 |
+| bits compared after an 8-bit preamble and one settle word | 267 | 260 |
+| smaller sub-eye height at the slicer input, locked phase | 90.6 mV | 89.0 mV |
+| sub-eye width | 0.639 UI | 0.789 UI |
+| receiver supply energy, clock buffers included | 0.189 pJ/bit | 0.264 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 5, 42 | 7, 2 |
+| hi, lo and err thresholds, phases 0 to 3 (sign-magnitude) | 56 56 56 55, 184 183 184 186, 1 2 1 129 | 24 25 24 24, 153 153 153 154, 129 0 0 129 |
+| sub-eye height at phase 0, model and transistors | 111.4, 90.6 mV (22.9 %, misses) | 95.3, 89.0 mV (7.0 %) |
+| sampling margin, model and transistors | 33.6, 25.4 mV (32.0 %, misses) | 43.4, 42.6 mV (2.0 %) |
+| ngspice CPU time: block runs, whole deck | 5.9, 24.1 min | 7.0, 26.4 min |
+| CPU time of the case, bench and ngspice | 31.3 min | 34.7 min |
+
+These runs train on the isolated CTLE pulse runs of the present design, as the lane does at the
+locked corners. At ss_cold the logic chose CTLE code 5, where the block runs' own choice is code 7,
+and the model's height and margin lie more than 20 % above the transistors', so that case stays a
+listed miss (Design failures, section Lane agreement at the slow cold corner). The run at
+ff_hot_low made its chain runs before they held the slicer clocks, which that corner did not need.
+
 ## Use
 
 The project needs ngspice, xschem, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command, which
@@ -235,6 +272,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `python3 -m lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
 | `make test` | netlists the schematics and runs the unit tests |
 | `make crossed` | each block's shortest testbench at the four crossed corners, two runs at a time, outside CI |
+| `make crossed BLOCK=lane CORNER=ss_cold` | the whole lane at one crossed corner, outside CI, kept with the crossed cases |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
@@ -260,5 +298,6 @@ step, is the largest single part. Runs outside CI: the interpolator boundary run
 any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 6.3, the clock buffer bench
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
-(`python3 -m benches.ctle --codes --corner X`) about 5, and the slicer's full DAC table
-(`python3 -m benches.slicer --table --corner X`) 5.7 to 6.8.
+(`python3 -m benches.ctle --codes --corner X`) about 5, the slicer's full DAC table
+(`python3 -m benches.slicer --table --corner X`) 5.7 to 6.8, and the lane at a crossed corner
+(`make crossed BLOCK=lane CORNER=X`) 31 to 35.
