@@ -19,8 +19,8 @@ RUNS = ROOT / "build" / "run" / "crossed"
 CORNERS = tuple(spice.CROSSED)
 BLOCKS = ("pi", "clkbuf", "slicer", "deser", "ctle")
 JOBS = 2
-# The whole lane takes 35 to 45 CPU minutes a corner, so it runs only when named (--block lane) and
-# writes into the lane's own run folder.
+# The whole lane takes 31 to 35 CPU minutes at a crossed corner, so it runs only when named
+# (--block lane) and writes into the lane's own run folder.
 LANE = "lane"
 LANE_RUNS = ROOT / "build" / "run" / "lane"
 
