@@ -217,5 +217,5 @@ R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, wh
        ``lane.run.ctle_pulse``). The lane runs through at ss_cold with no bit error in 267 bits and at
        ff_hot_low in 260 bits, but ss_cold misses both agreement rows, by 22.9 and 32.0 % (``make
        crossed BLOCK=lane CORNER=X``, 31.3 and 34.7 CPU minutes, figures in the crossed-corner
-       results).
+       results). At tt the lane keeps its codes and figures (``python3 -m lane run --corner tt``).
 =====  ==================================================================================================

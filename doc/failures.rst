@@ -1287,8 +1287,11 @@ clock edges by 0.05 ps at 0.9 ns. The run that held the gated clocks instead, wh
 differs from the unheld one by under 0.03 mV, gave the same differences at ff and under 2 uV at tt,
 so the fast corner's deck moves this much with any change of its starting point. At tt the chain
 runs' four sampling instants with and without the hold agree within 0.0001 ps (``lane.run.aperture``
-at tt, 2.2 CPU minutes each). The lane was not run again at the locked corners with the slicer
-clocks held.
+at tt, 2.2 CPU minutes each). With the slicer clocks and the idle row's DAC nodes held, the lane at
+tt trained on the same codes (CTLE 5, interpolator 61, thresholds 36 36 35 35 and 164) and gave the
+same bit count, sub-eye, energy and agreements as the last CI run, to the digits of the lane table
+in timbre-duo, section Results (``python3 -m lane run --corner tt``). The lane was not run again at
+ss and ff.
 
 Lane agreement at the slow cold corner
 --------------------------------------

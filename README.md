@@ -57,8 +57,10 @@ takes the record's end. Since that run the whole deck and the lane's clock-chain
 slicer clocks low for the operating point (Design failures, section Slicer clocks high at rest at
 the slow cold corner). Over the deck's first 0.9 ns this changed no saved node by more than 0.6 uV
 at tt and ss from 0.7 ns on, and at ff it moved the kickback spikes at the slicer input by up to
-0.25 mV, as any change of that deck's starting point does. The lane has not been run again at the
-locked corners since.
+0.25 mV, as any change of that deck's starting point does. Run again at tt with both this hold and
+that of the pulse runs (`python3 -m lane run --corner tt`, 6.3 and 23.5 ngspice CPU minutes), the
+lane gave every tt figure of the table above to the digit shown, with the same codes. It has not
+been run again at ss and ff.
 
 The model and the transistors agree within 20 % at the typical and slow corners, and miss at the
 fast one. The model's noiseless sub-eye superposes each CTLE code's measured pulse response. In an
