@@ -80,6 +80,18 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
                                                             synchronously
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
+A review of the crossed-corner runs found one more fault (R16).
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R16  The CTLE pulse runs find no operating point  serious   Power-up state by .ic without uic   Pulse runs at ss_cold, tt, ss and ff; the    done
+     at the slow cold corner; the clock-chain               on the idle row's floating DAC      lane at ss_cold and ff_hot_low, once,
+     runs and the whole deck then fail there too            nodes; the chain runs and the       outside CI
+                                                            whole deck start the slicer clocks
+                                                            low
+===  ===========================================  ========  ==================================  ===========================================  ======
+
 A review of the plan's cell budget for the logic, with short re-enactments of the adaptation
 trackers on the typical pulses, found five faults in its first form, which updated each slicer only
 in its own turn and aimed at 6,000 cells.
@@ -227,6 +239,17 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
+R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, where code 0 leaves one
+       node of each DAC bit between two off switches, and with the row's devices twelve in parallel the
+       slow devices at -40 C found no operating point. The clock-chain runs and the whole deck then failed at ss_cold because the
+       idle clock buffers rest with the slicer clocks high there (Design failures, sections Pulse runs
+       at the slow cold corner and Slicer clocks high at rest at the slow cold corner). With those
+       nodes and clocks held low for the operating point only, all eight pulse runs converge at
+       ss_cold, tt, ss and ff, and the pulse at tt and code 5 is the same to 20 nV (the deck of
+       ``lane.run.ctle_pulse``). The lane runs through at ss_cold with no bit error in 267 bits and at
+       ff_hot_low in 260 bits, but ss_cold misses both agreement rows, by 22.9 and 32.0 % (``make
+       crossed BLOCK=lane CORNER=X``, 31.3 and 34.7 CPU minutes, figures in the crossed-corner
+       results). At tt the lane keeps its codes and figures (``python3 -m lane run --corner tt``).
 R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
        the slow corner's Liberty files): 20,773 cells flat before the rework, 16,129 after it on the
        sequencer that measured phases 0 and 2 at once, and 16,855 on the present logic, against a
