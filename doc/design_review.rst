@@ -82,6 +82,7 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
 
 Among the findings of a third review round, after the corners, an isolated pulse cannot stand for
 the CTLE in the model (R15), and the first form of its correction had three faults (R18 to R20).
+A review of the crossed-corner runs found one more fault (R16).
 
 ===  ===========================================  ========  ==================================  ===========================================  ======
 key  failing case                                 severity  fix                                 test or run                                  status
@@ -90,6 +91,11 @@ R15  An isolated pulse per CTLE code misses the   serious   Correct each isolate
      CTLE's large-signal response, so the model             least-squares fit to a burst at     lane.margin_agreement_pct at three corners
      stood 24.6 % above the transistors' sub-eye            the lane's swing, in the same       on corrected pulses; rms residual against
      at the fast corner                                     pulse run                           the lane's own PRBS7 record
+R16  The CTLE pulse runs find no operating point  serious   Power-up state by .ic without uic   Pulse runs at ss_cold, tt, ss and ff; the    done
+     at the slow cold corner; the clock-chain               on the idle row's floating DAC      lane at ss_cold and ff_hot_low, once,
+     runs and the whole deck then fail there too            nodes; the chain runs and the       outside CI
+                                                            whole deck start the slicer clocks
+                                                            low
 R18  A burst short enough for the block runs      serious   Five cursors around the lock and    Fit test on a known linear front end; too    done
      cannot fix 49 cursors a phase                          one gain on the rest of the         few symbols and garbled bursts must fail
                                                             isolated pulse, six unknowns a
@@ -257,6 +263,17 @@ R15    Lane at three corners on corrected pulses and the present logic (``python
        and 24.6 % and 18.6, 6.1 and 24.2 % on isolated pulses in the last CI run, with no bit error
        in 266, 263 and 263 compared bits. On the earlier logic the same block runs gave 1.1, 0.8 and
        1.7 % and 8.5, 5.1 and 6.5 % (Design failures, section Model and transistor agreement).
+R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, where code 0 leaves one
+       node of each DAC bit between two off switches, and with the row's devices twelve in parallel the
+       slow devices at -40 C found no operating point. The clock-chain runs and the whole deck then failed at ss_cold because the
+       idle clock buffers rest with the slicer clocks high there (Design failures, sections Pulse runs
+       at the slow cold corner and Slicer clocks high at rest at the slow cold corner). With those
+       nodes and clocks held low for the operating point only, all eight pulse runs converge at
+       ss_cold, tt, ss and ff, and the pulse at tt and code 5 is the same to 20 nV (the deck of
+       ``lane.run.ctle_pulse``). The lane runs through at ss_cold with no bit error in 267 bits and at
+       ff_hot_low in 260 bits, but ss_cold misses both agreement rows, by 22.9 and 32.0 % (``make
+       crossed BLOCK=lane CORNER=X``, 31.3 and 34.7 CPU minutes, figures in the crossed-corner
+       results). At tt the lane keeps its codes and figures (``python3 -m lane run --corner tt``).
 R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
        the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
        within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and
