@@ -25,7 +25,7 @@ PULSE_AT = 0.05e-9
 # a tail that closes the typical corner's sub-eye by 20 mV.
 PULSE_SPAN = 0.45e-9
 # The burst of precoded PRBS9 follows the pulse in the same run. Its last symbol is sampled up to
-# half a UI after its lock instant, about 0.21 ns behind the ideal line
+# half a UI after its lock instant, which comes 0.21 to 0.23 ns after the ideal line's delay.
 BURST_SYMBOLS = 40
 BURST_TAIL = 0.3e-9
 TX_START = 0.3e-9
