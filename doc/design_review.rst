@@ -20,7 +20,7 @@ R4   One time-out in the CTLE sweep ends          serious   A time-out scores th
      training                                               closed and the sweep goes on        every code closed)
 R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     done  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
-R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            done
+R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            open
      opens the CDR loop                                     while three keep voting
 R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
                                                             vote count
@@ -177,7 +177,10 @@ R6     Model, ``python3 -m model logic`` on the present logic, with the shared u
        other (+200 ppm, seed 3) on code 6. Before these changes the same cases held 99.42 to 99.84 %
        with one datapath for each slicer and 98.77 to 99.77 % on the shared datapath, and +200 ppm
        trained on code 7 and code 6 (Design failures, sections Logic bench at +-200 ppm, attempts, and
-       Measuring quantile lost between passes).
+       Measuring quantile lost between passes). Those runs used the committed parameters of the isolated
+       pulses. On the parameters of the corrected pulses the -200 ppm case holds 99.82 % in its third
+       measuring state (worst 1.58 codes), so R6 is open again, while +200 ppm holds 99.97 % and both
+       train on code 5.
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI

@@ -1622,3 +1622,29 @@ ss_cold on CTLE code 5, where the block runs' own choice is code 7. The model th
 isolated CTLE pulse runs, as at the locked corners. How much of the gap the CTLE's large-signal
 behaviour explains at this corner was not examined, and no fix was tried. Both misses stay in the
 crossed-corner results.
+
+Wake assertion at idle entry
+----------------------------
+
+With the typical parameters of the corrected pulses, the logic bench's idle_1ms_wake case counted
+one wake violation, "interpolator code moved 0 cycles after the slicers woke", at the instant idle
+began, not at wake (``python3 -m model logic``, model). The loop's last step before the freeze
+leaves the logic on the same clk_500 edge that gates the slicers, and the interpolator model
+registers the code once more, so the bench saw that step two cycles of clk_1g after the slicers
+went off, where its counter of cycles since the slicers woke read zero. On the isolated pulses'
+parameters the loop happened not to step on that edge. The assertion now tells the two cases
+apart: a code move while the slicers are off counts once three cycles of clk_1g have passed, so the
+hold through idle is checked as well, and a move within the pipeline's refill after the slicers
+rise counts as before. The case then passes with no violation.
+
+Logic bench on the corrected pulses
+-----------------------------------
+
+The committed typical parameters were generated again from the lane run at tt on corrected pulses.
+On them the -200 ppm case's third measuring state keeps the phase error within one code in 99.82 %
+of cycles (worst 1.58 codes) against 99.9 %, where the isolated pulses' parameters gave 99.98 % or
+more, and the case on the measured DAC table with +-45 mV offsets fails at the bench's seed, with
+the upper threshold of phase 2 2.8 mV from its centre against a 2.24 mV step
+(``python3 -m model logic``, model, 102 CPU s). Both stay in as listed misses. The corrected pulse
+puts the lock instant up to 1 ps later and changes the detector's slope near lock, and no loop
+change was tried on these parameters yet.

@@ -6,6 +6,7 @@ module model_bench;
   localparam real UI_PS = 62.5;
   localparam real CODE_PS = 250.0 / 64.0;
   localparam int REFILL = 6;
+  localparam int CODE_LATENCY = 3;
   localparam int HISTORY = 8192;
   localparam int CODE_HISTORY = 4096;
   localparam int STATUS = 1;
@@ -224,23 +225,32 @@ module model_bench;
   endfunction
 
   // assertions: lock, code range, wake order
-  int since_slicers = 0;
+  int since_slicers = 0, since_off = 0;
   logic clk_en_q = 0, slicer_en_q = 0, idle_seen = 0;
   int last_code = 0;
 
+  // The loop's last step before idle leaves the logic on the edge that gates the slicers and
+  // reaches code_i through the interpolator model's register, so a move is a fault only once
+  // CODE_LATENCY cycles of clk_1g have passed with the slicers off.
   always @(posedge clk_1g) begin
     clk_en_q <= clk_en;
     slicer_en_q <= slicer_en;
     last_code <= code_i;
     if (rst_n && clk_en_q && !clk_en) idle_seen <= 1;
     since_slicers <= (slicer_en && clk_en) ? since_slicers + 1 : 0;
+    since_off <= slicer_en ? 0 : since_off + 1;
     if (rst_n && idle_seen && slicer_en && !slicer_en_q && !clk_en_q) begin
       wake_violations++;
       $display("assertion: slicer_en rose before clk_en at %0t", $time);
     end
-    if (rst_n && idle_seen && code_i != last_code && since_slicers < REFILL) begin
-      wake_violations++;
-      $display("assertion: interpolator code moved %0d cycles after the slicers woke, at %0t", since_slicers, $time);
+    if (rst_n && idle_seen && code_i != last_code) begin
+      if (!slicer_en && since_off >= CODE_LATENCY) begin
+        wake_violations++;
+        $display("assertion: interpolator code moved while the slicers were off, at %0t", $time);
+      end else if (slicer_en && since_slicers < REFILL) begin
+        wake_violations++;
+        $display("assertion: interpolator code moved %0d cycles after the slicers woke, at %0t", since_slicers, $time);
+      end
     end
   end
 

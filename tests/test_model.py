@@ -17,13 +17,14 @@ def executable():
 
 
 def test_fixed_codes_sample_where_the_lane_predicts(executable, tmp_path):
-    # ctle 5 and interpolator code 13 are the lane's own block-run choice at tt, 0.47 ps (0.12 code)
-    # early on phase 0; the four phases' spacing error moves the mean by a few hundredths of a code
+    # ctle 5 and interpolator code 13 are the lane's own block-run choice at tt, 1.41 ps (0.36 code)
+    # early on phase 0 of the corrected pulse; the four phases' spacing error moves the mean by a few
+    # hundredths of a code
     script = "write 6 32773\nwrite 33 32781\ntrain 400000\ncodes\nrun 4000\n"
     lines = bench.run(executable, TYPICAL, script, tmp_path, "fixed")
     codes, run = bench.records(lines, "codes")[0], bench.records(lines, "run")[0]
     assert codes["ctle"] == 5 and codes["code_i"] == 13
-    assert run["mean_codes"] == pytest.approx(-0.14, abs=0.05)
+    assert run["mean_codes"] == pytest.approx(-0.36, abs=0.05)
     assert run["errors"] == 0 and run["bits"] > 100000
 
 

@@ -114,29 +114,33 @@ codes 5, 5 and 6, while this bench on isolated pulses picked 5, 4 and 6.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic (model, 126 CPU s) sixteen cases pass: nominal training, training and
-tracking at +200 and -200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
+run on the present logic and on the committed parameters of the corrected pulses (model, 102 CPU s)
+fourteen cases pass: nominal training, training and tracking at +200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
 closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range (which fails
 with its own cause 7), more than 10 wraps at +200 ppm with the words aligned, centring while off
-centre, the handed mean code, +-45 mV offsets on the measured DAC table, a top code beyond the DAC's
+centre, the handed mean code, a top code beyond the DAC's
 range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the mismatch bench. At
-+-200 ppm the measuring states keep the phase error within one code in 99.98 % of cycles or more
-(worst 1.01 codes), and training picks CTLE code 5, as at 0 ppm. Three changes did it: while a phase
++200 ppm the measuring states keep the phase error within one code in 99.97 % of cycles or more
+(worst 1.03 codes), and both signs train on CTLE code 5, as at 0 ppm. At -200 ppm the third
+measuring state holds 99.82 % (worst 1.58 codes), so that case fails. On the parameters of the
+isolated pulses, which the committed file held before, both cases held 99.98 % or more. Three changes did it: while a phase
 measures the loop divides its vote sum by the mean count of the voting phases, phases 0 and 2
 measure in turn so that three phases keep voting, and the sweep takes the lowest code within 2 steps
 of the largest opening, measured on half the training step. Before them the same cases held 99.42 to
 99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the shared datapath. Copies
 of the two cases with seeds 2 to 6 and 12 to 16 all held 99.95 % or more, but one of the 20 (+200
-ppm, seed 3) trained on code 6. One case fails and is counted. With +-45 mV offsets on the first
-cut's bent DAC table, the data thresholds of phases 1 and 3 land 8.8 to 10.1 mV inside their centres
-and the lower one of phase 0 2.2 mV outside against a 1.91 mV step, and that case keeps the first
-cut's table. The case on the present measured table passes at the bench's seed (within 1.40 mV
-against a 2.24 mV step), but copies of it with seeds 1 to 10 fail in 3, as they did with one
-datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
+ppm, seed 3) trained on code 6. Three cases fail and are counted. With +-45 mV offsets on the first
+cut's bent DAC table, the data thresholds of phases 1 and 3 land 7.0 to 9.1 mV inside their centres
+and the upper one of phase 2 2.1 mV outside against a 1.91 mV step (8.8 to 10.1 mV on the isolated
+pulses' parameters), and that case keeps the first cut's table. The case on the present measured table fails on the corrected pulses' parameters
+(the upper threshold of phase 2 lies 2.8 mV from its centre against a 2.24 mV step). On the isolated
+pulses' parameters it passed at the bench's seed, and copies of it with seeds 1 to 10 failed in 3, as
+they did with one datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
 Measuring quantile lost between passes). The committed parameters come from a lane run at the
-typical corner (`python3 -m model.params --lane build/run/lane/tt -o tests/cases/model_tt.par`, the
-generator named in the file), made before the pulses were corrected, so they hold isolated pulses. No output is unknown after reset. In
-the nominal case training takes 20,388 cycles of clk_500 from CTRL.train to trained, 40.8 us at 500
+typical corner on corrected pulses (`python3 -m model.params --lane build/run/lane/tt -o
+tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m lane run
+--corner tt` in the lane table above). No output is unknown after reset. In the nominal case
+training takes 20,572 cycles of clk_500 from CTRL.train to trained, 41.1 us at 500
 MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
 12 cycles, and each code is measured in two passes. With both phases measured at once the same case
 took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
