@@ -9,34 +9,30 @@ SEED = 0x7F
 SEED9 = 0x1FF
 
 
-def prbs7(count, seed=SEED):
-    """count bits of x^7 + x^6 + 1 from a 7-bit Fibonacci register loaded with seed."""
-    if not isinstance(seed, int) or not 0 < seed < 128:
-        raise ValueError(f"PRBS7 seed must be 1 to 127, got {seed!r}")
+def fibonacci(count, seed, order, tap):
+    """count bits of x^order + x^tap + 1 from a Fibonacci register of order bits loaded with seed."""
+    top = (1 << order) - 1
+    if not isinstance(seed, int) or not 0 < seed <= top:
+        raise ValueError(f"PRBS{order} seed must be 1 to {top}, got {seed!r}")
     if count < 0:
         raise ValueError(f"bit count must not be negative, got {count}")
     state = seed
     bits = []
     for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & top
         bits.append(bit)
     return bits
+
+
+def prbs7(count, seed=SEED):
+    """count bits of x^7 + x^6 + 1."""
+    return fibonacci(count, seed, 7, 6)
 
 
 def prbs9(count, seed=SEED9):
-    """count bits of x^9 + x^5 + 1 from a 9-bit Fibonacci register loaded with seed."""
-    if not isinstance(seed, int) or not 0 < seed < 512:
-        raise ValueError(f"PRBS9 seed must be 1 to 511, got {seed!r}")
-    if count < 0:
-        raise ValueError(f"bit count must not be negative, got {count}")
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 8) ^ (state >> 4)) & 1
-        state = ((state << 1) | bit) & 0x1FF
-        bits.append(bit)
-    return bits
+    """count bits of x^9 + x^5 + 1."""
+    return fibonacci(count, seed, 9, 5)
 
 
 def _checked(bits):
