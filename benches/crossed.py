@@ -335,7 +335,7 @@ def render(records):
              "",
              "The lane case is not among all cases and runs only by `make crossed BLOCK=lane CORNER=X`.",
              "It is the lane bench's own run (block runs, training by the real logic on the model of them,",
-             "the whole deck on the codes found), on the isolated CTLE pulse runs of the present design,",
+             "the whole deck on the codes found), on the corrected CTLE pulses of the present design,",
              "and its codes, eyes and CPU split come from that run's lane.json.",
              ""]
     for block in BLOCKS + (LANE,):

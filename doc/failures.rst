@@ -1620,8 +1620,12 @@ the model's sub-eye height at phase 0 is 22.9 % above the transistors' and its s
 32.0 %, against 20 % for each, while ff_hot_low agrees within 7.0 and 2.0 %. The logic trained
 ss_cold on CTLE code 5, where the block runs' own choice is code 7. The model there sums the
 isolated CTLE pulse runs, as at the locked corners. How much of the gap the CTLE's large-signal
-behaviour explains at this corner was not examined, and no fix was tried. Both misses stay in the
-crossed-corner results.
+behaviour explains at this corner was not examined in that run.
+
+The same case run again on the corrected pulses and the present logic (``make crossed BLOCK=lane``,
+schematic) trained ss_cold on CTLE code 6 and met every lane row: height within 3.3 % and margin
+within 13.4 %, with no bit error in 264 bits, and ff_hot_low within 2.3 and 3.7 %. The correction of
+the CTLE's large-signal response, which closed the gap at the locked corners, closes it here too.
 
 Wake assertion at idle entry
 ----------------------------

@@ -308,22 +308,22 @@ and the two corners side by side, gives these figures on the schematic:
 | lane figure, schematic, `make crossed BLOCK=lane CORNER=X` | ss_cold | ff_hot_low |
 |---|---|---|
 | bit errors | 0 | 0 |
-| bits compared after an 8-bit preamble and one settle word | 267 | 260 |
-| smaller sub-eye height at the slicer input, locked phase | 90.6 mV | 89.0 mV |
-| sub-eye width | 0.639 UI | 0.789 UI |
+| bits compared after an 8-bit preamble and one settle word | 264 | 260 |
+| smaller sub-eye height at the slicer input, locked phase | 132.4 mV | 81.9 mV |
+| sub-eye width | 0.570 UI | 0.826 UI |
 | receiver supply energy, clock buffers included | 0.189 pJ/bit | 0.264 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 5, 42 | 7, 2 |
-| hi, lo and err thresholds, phases 0 to 3 (sign-magnitude) | 56 56 56 55, 184 183 184 186, 1 2 1 129 | 24 25 24 24, 153 153 153 154, 129 0 0 129 |
-| sub-eye height at phase 0, model and transistors | 111.4, 90.6 mV (22.9 %, misses) | 95.3, 89.0 mV (7.0 %) |
-| sampling margin, model and transistors | 33.6, 25.4 mV (32.0 %, misses) | 43.4, 42.6 mV (2.0 %) |
-| ngspice CPU time: block runs, whole deck | 5.9, 24.1 min | 7.0, 26.4 min |
-| CPU time of the case, bench and ngspice | 31.3 min | 34.7 min |
+| codes found by the logic: CTLE, interpolator | 6, 57 | 6, 2 |
+| hi, lo and err thresholds, phases 0 to 3 (sign-magnitude) | 59 58 59 58, 186 187 187 188, 1 0 1 0 | 23 22 22 23, 151 151 152 151, 1 0 129 129 |
+| sub-eye height at phase 0, model and transistors | 128.1, 132.4 mV (3.3 %) | 83.8, 81.9 mV (2.3 %) |
+| sampling margin, model and transistors | 55.1, 63.6 mV (13.4 %) | 37.0, 35.6 mV (3.7 %) |
+| ngspice CPU time: block runs, whole deck | 5.4, 19.4 min | 5.7, 22.4 min |
+| CPU time of the case, bench and ngspice | 25.9 min | 29.3 min |
 
-These runs train on the isolated CTLE pulse runs of the present design, as the lane does at the
-locked corners. At ss_cold the logic chose CTLE code 5, where the block runs' own choice is code 7,
-and the model's height and margin lie more than 20 % above the transistors', so that case stays a
-listed miss (Design failures, section Lane agreement at the slow cold corner). The run at
-ff_hot_low made its chain runs before they held the slicer clocks, which that corner did not need.
+These runs train on the corrected CTLE pulses of the present design and logic, as the lane does at
+the locked corners, and every lane row is met at both corners. The earlier runs of the same cases
+on isolated pulses and the logic before it measured in turn had met every row at ff_hot_low, but at
+ss_cold the model's height and margin lay 22.9 and 32.0 % above the transistors' (Design failures,
+section Lane agreement at the slow cold corner). The lane was not run at ss_rc_low or ff_rc_high.
 
 ## Use
 
