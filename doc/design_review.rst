@@ -273,10 +273,12 @@ R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, wh
        at the slow cold corner and Slicer clocks high at rest at the slow cold corner). With those
        nodes and clocks held low for the operating point only, all eight pulse runs converge at
        ss_cold, tt, ss and ff, and the pulse at tt and code 5 is the same to 20 nV (the deck of
-       ``lane.run.ctle_pulse``). The lane runs through at ss_cold with no bit error in 267 bits and at
-       ff_hot_low in 260 bits, but ss_cold misses both agreement rows, by 22.9 and 32.0 % (``make
-       crossed BLOCK=lane CORNER=X``, 31.3 and 34.7 CPU minutes, figures in the crossed-corner
-       results). At tt the lane keeps its codes and figures (``python3 -m lane run --corner tt``).
+       ``lane.run.ctle_pulse``). On corrected pulses and the present logic the lane runs through at
+       ss_cold with no bit error in 264 bits and at ff_hot_low in 260 bits, and meets every lane row
+       there, with agreements of 3.3 and 13.4 % and of 2.3 and 3.7 % (``make crossed BLOCK=lane``,
+       25.9 and 29.3 CPU minutes, figures in the crossed-corner results). On isolated pulses the
+       first runs had missed both agreement rows at ss_cold. At tt the lane keeps its codes and
+       figures with the holds (``python3 -m lane run --corner tt``).
 R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
        the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
        within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and
