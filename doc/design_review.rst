@@ -22,7 +22,7 @@ R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
 R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            open
      opens the CDR loop                                     while three keep voting
-R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
+R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  open
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
@@ -188,9 +188,11 @@ R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI ru
        typical corner to 0.887 UIpp through eight loop attempts, and the interpolator with steps of
        at most 4.6 ps meets the row at every corner (Design failures, section Interpolator phase
        curve bowed within each quadrant). The 6.3e6 UI/s ramp case of ``python3 -m model logic``
-       passes.
-R8     Model: jitter tolerance at 50 MHz 0.227, 0.253 and 0.198 UIpp at tt, ss and ff
-       (``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
+       passes. On the corrected pulses the clean-clone CI run's model bench gives 0.828, 1.420 and
+       0.000 UIpp at tt, ss and ff, so the row is open again, bounded by the fast corner's eye and
+       not by the loop (Design failures, section Jitter tolerance on the corrected pulses).
+R8     Model: jitter tolerance at 50 MHz 0.126, 0.164 and 0.101 UIpp at tt, ss and ff on the
+       corrected pulses (bench model of the clean-clone CI run, ``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
        0.50 UI (usable half-width 0.176 UI) passes (``tests/test_budget.py``).
 R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
        0.425 to 0.454 V at the four crossed corners, the same at every code because no DC current
@@ -237,9 +239,9 @@ L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --c
 L6     ``rx_deser`` has no en port; ``make netlists`` and every deck that places it were rerun.
 R11    Model, ``python3 -m model run --corner X`` on the present logic, each corner on its own block
        runs: with the loop cut from five cycles of delay to three and KP 144 (0.141 code) by default,
-       the phase error is within one code in 100.00, 100.00 and 99.95 % of cycles (worst of 0 and
-       +-200 ppm) at tt, ss and ff, with jitter tolerance of 1.601, 1.482 and 1.508 UIpp at 2 MHz and
-       0.239, 0.169 and 0.200 UIpp at 50 MHz. With one update datapath for each slicer the same runs
+       the phase error is within one code in 99.94, 100.00 and 99.97 % of cycles (worst of 0 and
+       +-200 ppm) at tt, ss and ff on the corrected pulses (bench model of the clean-clone CI run),
+       and was 100.00, 100.00 and 99.95 % on the isolated pulses. With one update datapath for each slicer the same runs
        gave 100.00, 100.00 and 99.99 %, KP 160 left 99.85 % at ff, and the first interpolator 97.1,
        98.8 and 91.2 %. Kp is below the plan's quarter code because at the fast corner a
        detector slope of 1.28 votes a code on interpolator steps of 1.4 codes gave a loop gain of 0.45

@@ -1652,3 +1652,39 @@ the upper threshold of phase 2 2.8 mV from its centre against a 2.24 mV step
 (``python3 -m model logic``, model, 102 CPU s). Both stay in as listed misses. The corrected pulse
 puts the lock instant up to 1 ps later and changes the detector's slope near lock, and no loop
 change was tried on these parameters yet.
+
+Jitter tolerance on the corrected pulses
+----------------------------------------
+
+With each CTLE code's pulse corrected by the burst fit, the model bench of the clean-clone CI run
+estimates the jitter tolerance at 2 MHz at 0.828, 1.420 and 0.000 UIpp at tt, ss and ff (worse of
+PRBS7 and PRBS31; PRBS7 alone 1.432, 1.573 and 0.296), against 1 UIpp, and at 50 MHz at 0.126, 0.164
+and 0.101 UIpp (``python3 -m model run --corner X`` as bench model, estimates at 1e-12 with 0.01 UI
+rms jitter and 1.5 mV rms noise). The same design on isolated pulses gave 1.601, 1.482 and 1.508
+UIpp at 2 MHz and 0.239, 0.169 and 0.200 UIpp at 50 MHz. Neither the circuits nor the logic changed
+between the two. The model's sub-eye at phase 0 fell from about 100.7 to 89.0 mV at ff and its
+sampling margin from 47.7 to 39.7 mV, and both now agree with the transistor lane within 5 %
+(lane table of the README), so the earlier figures came from a model about 25 % too optimistic at
+ff. At ff the first PRBS31 trial, 0.1 UIpp at 2 MHz, already estimates an error probability of
+1.3e-12, so the usable window at 1e-12 is about used up by the static eye and one code of dither.
+
+Trials on that CI run's ff parameters, each the bench's own PRBS31 jitter sweep (model, a few CPU
+seconds each, outside the bench):
+
+===============================================  ==================
+change                                           jtol 2 MHz, UIpp
+===============================================  ==================
+none (KP 144, sweep margin 2 steps, code 6)      0.000
+KP 160                                           0.172
+KP 192                                           0.000
+KP 256                                           0.000
+sweep takes the largest opening (margin 0)       0.000
+CTLE code 5 forced                               0.000
+CTLE code 6 forced                               0.103
+CTLE code 7 forced                               0.000
+===============================================  ==================
+
+No loop gain or CTLE code recovers the row, because it is bounded by the fast corner's eye, not by
+the loop. The row stays open until the eye at ff grows (CTLE gain and peaking at ff, the slicers'
+share of the noise budget) or the dither shrinks. The typical corner misses by less (0.828 UIpp,
+PRBS31), and the slow corner meets it.

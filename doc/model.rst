@@ -156,30 +156,33 @@ Results
 -------
 
 All figures are from the model with the real logic at its reset defaults (KP 144, KI 8192,
-KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X`` on the bench's own
-block runs, with the interpolator whose steps span 2.3 to 4.6 ps, on the present logic with the
-shared adaptation datapath.
+KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X`` as the bench model of
+the clean-clone CI run, on the bench's own block runs and their corrected pulses, with the
+interpolator whose steps span 2.3 to 4.6 ps and the shared adaptation datapath.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              1.601     1.482     1.508
-jtol_50mhz_uipp             0.239     0.169     0.200
-lock_offset_ppm             500       500       500
+jtol_2mhz_uipp              0.828     1.420     0.000
+jtol_50mhz_uipp             0.126     0.164     0.101
+lock_offset_ppm             300       300       300
 wake_settle_ns              12        12        12
-phase_within_code_pct       100.00    100.00    99.95
-detector zero, codes        -0.009    -0.009    -0.003
-detector slope, per code    1.34      1.10      1.83
-subeye_height_mv            123.5     122.7     101.9
-sampling_margin_mv          58.3      59.2      49.6
-CTLE code trained           5         4         6
+phase_within_code_pct       99.94     100.00    99.97
+subeye_height_mv            108.2     122.2     89.0
+sampling_margin_mv          48.0      52.7      39.7
+CTLE code trained           5         5         6
 ==========================  ========  ========  ========
+
+On the isolated pulses the same logic gave 1.601, 1.482 and 1.508 UIpp at 2 MHz, 0.239, 0.169 and
+0.200 UIpp at 50 MHz and 500 ppm, with sub-eyes of 123.5, 122.7 and 101.9 mV that lay up to 25 %
+above the transistors' at ff. The corrected model agrees with the transistor lane within 5 %, and
+on it the 2 MHz row misses at tt and ff (Design failures, section Jitter tolerance on the
+corrected pulses).
 
 The detector settles within 0.02 code of the h(1) = h(0) instant at every corner, so the phase error
 is the loop's wander around its own lock point, not a bias. The phase error stays within one code
-in 99.95 % of cycles or more at 0 and +-200 ppm at every corner (99.99 % with one update datapath
-for each slicer). At 2 MHz PRBS7 gives 1.642, 1.534 and 1.547 UIpp and PRBS31 1.601, 1.482 and 1.508
-UIpp. With KP 160 and one datapath for each slicer the fast corner held 99.85 % at
+in 99.94 % of cycles or more at 0 and +-200 ppm at every corner. At 2 MHz on the corrected pulses PRBS7 gives 1.432, 1.573 and 0.296 UIpp and PRBS31 0.828, 1.420
+and 0.000 UIpp. With KP 160 and one datapath for each slicer the fast corner held 99.85 % at
 -200 ppm. On the first interpolator, whose steps spanned 1.8 to 5.9 ps, the same bench gave 2 MHz
 figures of 0.887 to 1.270 UIpp and held the phase error within one code in only 91.2 to 98.8 % of
 cycles, because at the fast corner's lock code both neighbours lay 5.3 to 5.5 ps away and every

@@ -89,28 +89,30 @@ the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below are from `python3 -m model run --corner X` on the present logic
-(KP 144), each on its own block runs in 9.3 to 10.7 CPU minutes, not from a CI run. Those block
-runs still held isolated pulses, and the model bench has not been run on corrected pulses.
+count of errors. The figures below are from the model bench of the clean-clone CI run on the
+corrected pulses (`python3 -m model run --corner X`), each corner on its own block runs.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.601 UIpp | 1.482 UIpp | 1.508 UIpp | 1 UIpp |
-| jitter tolerance at 50 MHz | 0.239 UIpp | 0.169 UIpp | 0.200 UIpp | 0.1 UIpp (stretch 0.15) |
-| largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.828 UIpp | 1.420 UIpp | 0.000 UIpp | 1 UIpp |
+| jitter tolerance at 50 MHz | 0.126 UIpp | 0.164 UIpp | 0.101 UIpp | 0.1 UIpp (stretch 0.15) |
+| largest frequency offset held, either sign | 300 ppm | 300 ppm | 300 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 100.00 % | 100.00 % | 99.95 % | plan 99.9 % |
-| CTLE code trained on the model | 5 | 4 | 6 | |
+| phase error within one code, worst of 0 and +-200 ppm | 99.94 % | 100.00 % | 99.97 % | plan 99.9 % |
+| CTLE code trained on the model | 5 | 5 | 6 | |
+| noiseless sub-eye height and sampling margin at phase 0 | 108.2, 48.0 mV | 122.2, 52.7 mV | 89.0, 39.7 mV | |
 
-PRBS31 sets the 2 MHz figure at every corner (PRBS7 gives 1.642, 1.534 and 1.547 UIpp). With the
-first interpolator, whose steps reached 5.9 ps near the lock codes, the typical corner gave 0.887
-UIpp and the phase error row 97.1, 98.8 and 91.2 %. The loop gain is KP 144/1024 of a code, below
+PRBS31 sets the 2 MHz figure at every corner (PRBS7 gives 1.432, 1.573 and 0.296 UIpp). The 2 MHz
+row misses at tt and ff, so it is open again. On isolated pulses the same design gave 1.601, 1.482
+and 1.508 UIpp, but that model's sub-eye and margin lay up to 25 % above the transistors' at ff,
+while the corrected model agrees with them within 5 %. At ff the first trial of 0.1 UIpp already
+estimates 1.3e-12, and neither a loop gain from KP 144 to 256 nor a forced CTLE code recovers the row
+(Design failures, section Jitter tolerance on the corrected pulses). The 50 MHz row holds with
+0.101 UIpp at ff and the stretch row misses there. The loop gain is KP 144/1024 of a code, below
 the plan's quarter code, because at the fast corner a quarter code put the loop, three cycles of
-delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there on the logic with one
-update datapath for each slicer. The lower gain took the 50 MHz figure at ss from about 0.19 to 0.16
-UIpp on the same parameters (Design failures, section Logic bench at +-200 ppm, attempts). The lane
-table above comes from lane runs on the present logic and corrected pulses, which trained on CTLE
-codes 5, 5 and 6, while this bench on isolated pulses picked 5, 4 and 6.
+delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there on isolated pulses with
+one update datapath for each slicer (Design failures, section Logic bench at +-200 ppm, attempts).
+The model trains on the same codes that the lane table above shows.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
