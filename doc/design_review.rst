@@ -82,7 +82,7 @@ R14  Reset cannot both obey the one-step rule     moderate  Asynchronous reset l
 
 Among the findings of a third review round, after the corners, an isolated pulse cannot stand for
 the CTLE in the model (R15), and the first form of its correction had three faults (R18 to R20).
-A review of the crossed-corner runs found one more fault (R16).
+A review of the crossed-corner runs found one more fault (R16), and the CI run's cost another (R17).
 
 ===  ===========================================  ========  ==================================  ===========================================  ======
 key  failing case                                 severity  fix                                 test or run                                  status
@@ -96,6 +96,9 @@ R16  The CTLE pulse runs find no operating point  serious   Power-up state by .i
      runs and the whole deck then fail there too            nodes; the chain runs and the       outside CI
                                                             whole deck start the slicer clocks
                                                             low
+R17  CI has no room for the flow and the four     moderate  Benches at about 95 CPU minutes,    .ci/run on a clean clone under               open
+     faults: 136.5 CPU minutes before either                flow about 30, faults about 25      ``/usr/bin/time``
+     exists, against 150
 R18  A burst short enough for the block runs      serious   Five cursors around the lock and    Fit test on a known linear front end; too    done
      cannot fix 49 cursors a phase                          one gain on the rest of the         few symbols and garbled bursts must fail
                                                             isolated pulse, six unknowns a
@@ -281,6 +284,12 @@ R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, wh
        25.9 and 29.3 CPU minutes, figures in the crossed-corner results). On isolated pulses the
        first runs had missed both agreement rows at ss_cold. At tt the lane keeps its codes and
        figures with the holds (``python3 -m lane run --corner tt``).
+R17    The clean-clone CI run on the corrected pulses took 132.9 CPU minutes (7,975 s of user and
+       system time) and 34.1 minutes of wall time on 8 cores, before the flow and the faults exist,
+       against about 95 planned for the benches. The whole decks took 18.1 to 26.7 ngspice CPU
+       minutes a corner and the block runs 6.1 to 6.6 in each of the lane and model benches. The
+       largest step is still bounded by the fast corner's time-step stop, whose cause lies on nodes
+       that carry no junction capacitance (open item junction_areas), so no bench was cut yet.
 R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
        the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
        within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and
