@@ -284,9 +284,10 @@ R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, wh
        25.9 and 29.3 CPU minutes, figures in the crossed-corner results). On isolated pulses the
        first runs had missed both agreement rows at ss_cold. At tt the lane keeps its codes and
        figures with the holds (``python3 -m lane run --corner tt``).
-R17    The clean-clone CI run on the corrected pulses took 132.9 CPU minutes (7,975 s of user and
-       system time) and 34.1 minutes of wall time on 8 cores, before the flow and the faults exist,
-       against about 95 planned for the benches. The whole decks took 18.1 to 26.7 ngspice CPU
+R17    Two clean-clone CI runs on the corrected pulses, with the same figures, took 132.9 and 170.1
+       CPU minutes (7,975 and 10,204 s of user and system time) and 34.1 and 43.4 minutes of wall
+       time on 8 cores, before the flow and the faults exist, against about 95 planned for the
+       benches. The whole decks took 18.1 to 26.7 ngspice CPU
        minutes a corner and the block runs 6.1 to 6.6 in each of the lane and model benches. The
        largest step is still bounded by the fast corner's time-step stop, whose cause lies on nodes
        that carry no junction capacitance (open item junction_areas), so no bench was cut yet.

@@ -51,7 +51,8 @@ in a transient.
 | slicer input against the superposed pulses of its code, rms: isolated, corrected | 16.9, 4.4 mV | 18.4, 4.9 mV | 14.1, 3.8 mV |
 | ngspice CPU time: block runs, bursts within them, whole deck | 7.4, 0.65, 18.9 min | 7.1, 0.61, 18.5 min | 8.2, 0.76, 26.1 min |
 
-The figures are from `python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side by
+The bench lane of both clean-clone CI runs gave the same figures and codes. They first came from
+`python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side by
 side on a machine shared with other runs, on the present logic, interpolator, threshold DAC and
 deserialiser. On that machine the block runs took 35 to 50 % longer than the 5.2 to 5.5 CPU minutes
 of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit within
@@ -363,17 +364,16 @@ The lane's own block-run choice of codes (the widest worst-case sub-eye on the p
 interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
 `lane.json` beside the trained codes for comparison.
 
-Sign-off runs the corners side by side, and its benches at once. The last whole run of `.ci/run`
-on a clean clone with 8 cores and an empty HOME (`/usr/bin/time`) took 132.6 CPU minutes (7955 s,
-user and system) and 33.5 minutes of wall time, under the 150 CPU minutes that a machine with 2
-cores allows within CI's limit, and gave the same figures as the run before it, which took 126.7.
-In the last run the lane took 5.2 to 5.5 ngspice CPU minutes a corner in block runs and 21.1, 21.8
-and 26.9 in the whole deck at ss, tt and ff, the mismatch bench 6.3 to 7.7 minutes a corner in its
-decks, the logic bench 77 s and the unit tests 45 s. The model bench makes the same block runs as
-the lane and then about 30 s of model runs a corner, and it and the interpolator bench together took
-most of the remaining 25 minutes. CPU time grows when every bench runs at once on 8 cores: the
-typical corner's block runs took 3.6 CPU minutes alone and 6.9 in an earlier CI run. The fast corner's deck, at a 2.0 ps
-step, is the largest single part. Runs outside CI: the interpolator boundary run
+Sign-off runs the corners side by side, and its benches at once. The last two whole runs of
+`.ci/run` on a clean clone with 8 cores and an empty HOME (`/usr/bin/time`), on the corrected pulses
+and with the same figures, took 132.9 and 170.1 CPU minutes (7,975 and 10,204 s, user and system)
+and 34.1 and 43.4 minutes of wall time. Every part of the second took about 27 % longer on a busier
+machine, so the figure moves with the machine, and the second lies over the 150 CPU minutes that a
+machine with 2 cores allows within CI's limit (review item R17, open). In the first run the lane
+took 6.1 to 6.6 ngspice CPU minutes a corner in block runs, bursts included, and 18.1, 19.4 and
+26.7 in the whole deck at ss, tt and ff, and the logic bench 91 s. The model bench makes the same
+block runs as the lane and then about 30 s of model runs a corner. The fast corner's deck, at a 2.0
+ps step, is the largest single part. Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
 any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 6.3, the clock buffer bench
