@@ -239,6 +239,9 @@ lane now runs it once more at 0.9 of its largest step, and the step is recorded 
 The failed try ends within the first clock cycles, after the deck's operating point. Both retries at
 1.8 ps ran to the end with no bit error, and the whole deck took 26.1 CPU minutes with both tries on
 the present logic and 32.1 on the earlier one, against 26.9 minutes in the last CI run at 2.0 ps.
+The retry is a workaround in the testbench, not a fix in the circuit. The node that stops the step
+carries no junction capacitance, because the device symbols give no junction area (open item
+junction_areas), and the mend belongs there.
 
 Stale flags at a sequencer state change
 ---------------------------------------

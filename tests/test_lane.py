@@ -1,4 +1,5 @@
 import argparse
+import json
 from pathlib import Path
 
 import numpy as np
@@ -495,3 +496,25 @@ def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_s
     monkeypatch.setattr(run, "simulate", broken)
     with pytest.raises(spice.SimulationError, match="op failed"):
         run.lane_run("tt", codes, tmp_path, 1.35e-9)
+
+
+def test_isolated_pulses_read_back_as_written(tmp_path):
+    record = {"5": {"pulse": [[0.0, 1e-12, 2e-12], [0.0, 40.0, 10.0]], "residual_mv": 3.5},
+              "6": {"pulse": [[0.0, 1e-12], [0.0, 25.0]], "residual_mv": 2.0}}
+    (tmp_path / run.ISOLATED).write_text(json.dumps(record))
+    found = run.isolated_pulses(tmp_path)
+    assert sorted(found) == [5, 6]
+    (t, mv), figures = found[5]
+    assert list(t) == [0.0, 1e-12, 2e-12] and list(mv) == [0.0, 40.0, 10.0]
+    assert figures["residual_mv"] == 3.5 and found[6][1]["residual_mv"] == 2.0
+
+
+def test_isolated_pulses_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        run.isolated_pulses(tmp_path)
+    (tmp_path / run.ISOLATED).write_text('{"5": {"residual_mv": 3.5}}')
+    with pytest.raises(measure.MeasurementError):
+        run.isolated_pulses(tmp_path)
+    (tmp_path / run.ISOLATED).write_text("not json")
+    with pytest.raises(measure.MeasurementError):
+        run.isolated_pulses(tmp_path)

@@ -380,4 +380,4 @@ any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
 (`python3 -m benches.clkbuf --corner X`) 17.4 to 18.3 CPU minutes a corner, the CTLE code sweep
 (`python3 -m benches.ctle --codes --corner X`) about 5, the slicer's full DAC table
 (`python3 -m benches.slicer --table --corner X`) 5.7 to 6.8, and the lane at a crossed corner
-(`make crossed BLOCK=lane CORNER=X`) 31 to 35.
+(`make crossed BLOCK=lane CORNER=X`) 26 to 29 on corrected pulses.
