@@ -21,8 +21,9 @@ LEAD = 2 * PERIOD + 30e-12
 # a code step shifts the output's duty cycle for a few periods, by up to 0.3 ps an edge in the second
 # period at the slow corner, so the table that relies on code 16 matching code 0 holds each code longer
 TABLE_HOLD = 4 * PERIOD
-# 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, in a third of the time
-MAX_STEP = 2e-12
+# 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, and 4 ps the same
+# figures as 2 ps within 0.03 ps at tt and ff, in two thirds of the time
+MAX_STEP = 4e-12
 IREF = 20e-6
 COLUMNS = ["out", "ref", "isup", "ibias", "cm"]
 INPUTS = ["ckip", "ckin", "ckqp", "ckqn"]
