@@ -642,7 +642,7 @@ def pulse_residuals(t, v_mv, symbols, blocks, folder, code, start, stop):
 def trained_codes(blocks, folder):
     """Training by the real logic on the model of these block figures, and the model's eye at its codes."""
     from model import corner_bench
-    handed, _, model_eye = corner_bench.train(blocks, Path(folder) / "model", jobs=jobs())
+    handed, _, model_eye = corner_bench.train(blocks, Path(folder) / "model")
     thresholds = {kind: handed[kind] for kind in decks.TYPES}
     return decks.Codes(handed["ctle"], handed["pi"], thresholds), model_eye
 

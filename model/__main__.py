@@ -67,7 +67,7 @@ def main(argv=None):
     runner.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
     runner.set_defaults(action=run)
     for one in (logic_parser, runner):
-        one.add_argument("--jobs", type=int, default=2, help="parallel compile jobs and model runs")
+        one.add_argument("--jobs", type=int, default=2, help="parallel model runs")
     args = parser.parse_args(argv)
     return args.action(args)
 

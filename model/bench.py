@@ -32,11 +32,13 @@ def environment():
     return dict(os.environ, TMPDIR="/tmp")
 
 
+# Each bench builds its own copy, eight in a whole sign-off run. Compiled for size on one job, a build
+# costs 46 instead of 66 CPU seconds and the runs are no slower, with the same output to the bit.
 VERILATOR = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-             "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0", "--top-module", "model_bench"]
+             "-MAKEFLAGS", "OPT_FAST=-Os OPT_SLOW=-O0", "-j", "1", "--top-module", "model_bench"]
 
 
-def build(folder=BUILD, jobs=2):
+def build(folder=BUILD):
     """Verilate and compile the bench once; returns the executable."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator is not on PATH")
@@ -47,7 +49,7 @@ def build(folder=BUILD, jobs=2):
     if executable.exists() and all(path.stat().st_mtime < executable.stat().st_mtime for path in files):
         return executable
     objects.mkdir(parents=True, exist_ok=True)
-    command = [*VERILATOR, "--Mdir", str(objects), "-o", BINARY, "-j", str(jobs), *map(str, files)]
+    command = [*VERILATOR, "--Mdir", str(objects), "-o", BINARY, *map(str, files)]
     done = subprocess.run(command, capture_output=True, text=True, env=environment())
     if done.returncode != 0 or not executable.exists():
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-30:])

@@ -29,7 +29,7 @@ def figures_for(corner, folder):
     return lane_run.block_runs(corner, folder / "blocks"), "block runs of this bench"
 
 
-def train(figures, folder, jobs=2):
+def train(figures, folder):
     """Training by the real logic on the model of one corner's block figures.
 
     Returns the trained codes (ctle, mean interpolator code, and hi, lo and err as lists of four
@@ -41,7 +41,7 @@ def train(figures, folder, jobs=2):
     path = folder / "model.par"
     params.write(figures, path, f"python3 -m model run --corner {figures['corner']}")
     parameters = params.read(path)
-    executable = bench.build(folder, jobs=jobs)
+    executable = bench.build(folder)
     lines = bench.run(executable, path, TRAIN, folder, "train")
     found = bench.records(lines, "codes")
     trained = bench.records(lines, "train")
@@ -163,7 +163,7 @@ def run(corner, jobs=2):
     path = folder / "model.par"
     params.write(figures, path, f"python3 -m model run --corner {corner}")
     parameters = params.read(path)
-    executable = bench.build(folder, jobs=jobs)
+    executable = bench.build(folder)
 
     named = scripts()
     with ThreadPoolExecutor(max(1, jobs)) as pool:

@@ -227,7 +227,7 @@ def cases(reference_ctle=None):
 
 
 def run_all(jobs=2):
-    executable = bench.build(jobs=jobs)
+    executable = bench.build()
     if not TYPICAL.exists():
         raise bench.BenchError(f"{TYPICAL} is missing")
     FOLDER.mkdir(parents=True, exist_ok=True)
