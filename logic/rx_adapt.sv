@@ -36,7 +36,8 @@ module rx_adapt (
   localparam logic signed [13:0] BIASED_EMPTY = -THR_FULL + 14'sd32;
 
   // slicer s is hi (s / 4 = 0), lo (1) or err (2) of phase s % 4, and its turn comes once in 12 cycles
-  logic [3:0] turn, cycles, round;
+  logic [SLICERS-1:0] turn;
+  logic [3:0]         cycles, round;
   logic [2:0] pending;
   logic       restart, update, first_turn, target_late;
 
@@ -47,9 +48,9 @@ module rx_adapt (
   // turn and rings run through idle, so that they stay aligned without an enable
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      turn <= '0;
+      turn <= SLICERS'(1);
     else
-      turn <= turn == 4'(SLICERS - 1) ? 4'd0 : turn + 4'd1;
+      turn <= {turn[SLICERS-2:0], turn[SLICERS-1]};
 
   // a restart opens a round of 12 turns, in which each slicer's turn carries out the command. A clear
   // without a command keeps a command whose round is under way.
@@ -114,7 +115,7 @@ module rx_adapt (
     localparam int PHASE = s % 4;
     localparam logic [7:0] START = KIND == 0 ? {1'b0, THR_INIT_DEFAULT} : KIND == 1 ? {1'b1, THR_INIT_DEFAULT} : 8'd0;
 
-    logic [7:0] decision, select, positive, negative, middle, count, tally, code_own;
+    logic [7:0] decision, select, positive, negative, middle, count, tally, code_inverted;
     logic [2:0] mode_own;
 
     for (genvar n = 0; n < 8; n++) begin : symbol
@@ -133,30 +134,30 @@ module rx_adapt (
     end
 
     // symbols of the class at this phase
-    always_comb
-      case (mode_own)
-        ADAPT_COARSE: select = '1;
-        ADAPT_OUTER: select = KIND == 1 ? negative : positive;
-        ADAPT_OUTER_LOW: select = positive;
-        ADAPT_MIDDLE, ADAPT_MIDDLE_HIGH, ADAPT_TRACK: select = middle;
-        default: select = '0;
-      endcase
+    logic take_all, take_outer, take_middle;
+
+    assign take_all = mode_own == ADAPT_COARSE;
+    assign take_outer = mode_own == ADAPT_OUTER || KIND == 2 && mode_own == ADAPT_OUTER_LOW;
+    assign take_middle = mode_own == ADAPT_MIDDLE || KIND == 2 && (mode_own == ADAPT_MIDDLE_HIGH || mode_own == ADAPT_TRACK);
+    assign select = {8{take_all}} | {8{take_outer}} & (KIND == 1 ? negative : positive) | {8{take_middle}} & middle;
 
     // twice the symbols above plus those not selected, so that above minus below is the count less 8 a cycle
     assign tally = tally_sum(count, select & decision, ~select);
 
     // the count needs no reset, because the slicer's turn in hold clears it within 12 cycles
     always_ff @(posedge clk)
-      count <= restart || freeze || turn == 4'(s) ? 8'd0 : tally;
+      count <= restart || freeze || turn[s] ? 8'd0 : tally;
 
+    // the code is held inverted, so that the inverting outputs of the reset flip-flops drive the DAC
+    // without an inverter
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n)
-        code_own <= START;
-      else if (turn == 4'(s) && code_write)
-        code_own <= code_next;
+        code_inverted <= ~START;
+      else if (turn[s] && code_write)
+        code_inverted <= ~code_next;
 
     assign tally_all[8*s +: 8] = tally;
-    assign code_all[8*s +: 8] = code_own;
+    assign code_all[8*s +: 8] = ~code_inverted;
     if (KIND == 2 && PHASE % 2 == 0) begin : measured
       assign measured_select[4*PHASE +: 8] = select;
     end
@@ -170,24 +171,23 @@ module rx_adapt (
   assign selected_total = 7'(sum16({9'd0, selected_count}, {12'd0, ones(measure_select)}, 1'b0));
 
   always_ff @(posedge clk)
-    selected_count <= restart || freeze || turn == {2'd2, measure_phase} ? 7'd0 : selected_total;
+    selected_count <= restart || freeze || turn[8 + 32'(measure_phase)] ? 7'd0 : selected_total;
 
   // the slicer whose turn it is
   logic [7:0]  tally, code;
   logic [2:0]  mode;
   logic [1:0]  kind, phase;
 
-  assign kind = turn[3:2];
-  assign phase = turn[1:0];
+  assign kind = {|turn[11:8], |turn[7:4]};
+  assign phase = {turn[2] | turn[3] | turn[6] | turn[7] | turn[10] | turn[11], turn[1] | turn[3] | turn[5] | turn[7] | turn[9] | turn[11]};
 
   always_comb begin
     tally = '0;
     code = '0;
-    for (int k = 0; k < SLICERS; k++)
-      if (turn == 4'(k)) begin
-        tally = tally_all[8*k +: 8];
-        code = code_all[8*k +: 8];
-      end
+    for (int k = 0; k < SLICERS; k++) begin
+      tally = tally | tally_all[8*k +: 8] & {8{turn[k]}};
+      code = code | code_all[8*k +: 8] & {8{turn[k]}};
+    end
   end
 
   always_comb
