@@ -1691,3 +1691,34 @@ No loop gain or CTLE code recovers the row, because it is bounded by the fast co
 the loop. The row stays open until the eye at ff grows (CTLE gain and peaking at ff, the slicers'
 share of the noise budget) or the dither shrinks. The typical corner misses by less (0.828 UIpp,
 PRBS31), and the slow corner meets it.
+
+Error trackers halved by the set-half command
+---------------------------------------------
+
+In the first form of the commands carried out at each tracker's turn, every tracker whose turn
+carried the set-half command took the datapath's halving path, the error trackers included. The
+error thresholds of phases 1 and 3 then moved halfway towards the store place that held the first
+quantile of the phase before them, and the nominal case of the logic bench ended training with
+them at code 34 instead of about 0 (model, ``python3 -m model logic``). Only the data trackers
+halve now, and the error trackers of phases 0 and 2 store their middle median at that turn.
+
+Synchronisation time-out after shorter measuring steps
+------------------------------------------------------
+
+With each measuring step counted from its own command, the measured threshold, which moves at its
+turn up to 12 cycles after the command, tracked each quantile for 1 to 12 cycles less than
+MEASURE. In the logic bench the case offset_40mv_d_1p2 then closed code 5 in the sweep by a
+time-out, chose code 6 and failed with cause 3, a replica synchronisation time-out in the final
+retrain, after a coarse step that left the upper data thresholds at code 41 (model, ``python3 -m
+model logic``). The same case trained at seeds 2 to 4, and with the CTLE override at code 5 or 6
+it trained at seeds 1 to 10, so the sweep's path set it up rather than the final retrain alone.
+The coarse step differs from the logic before only in that each threshold starts it at its own
+turn, and that logic also closed up to three codes of this case by time-outs at seeds 1 to 8.
+
+A first attempt kept the data thresholds on their coarse step through the lock state. The case
+then trained at seeds 1 to 8, but over seeds 1 to 6 at +-200 ppm the measuring states fell to
+99.53 % within one code, several runs trained on code 6 and one on code 3, so it was dropped. Each
+measuring step now lasts MEASURE + 12 cycles from its command, so the measured threshold tracks
+every quantile for at least MEASURE cycles, as the logic before it did. The case then trains at
+seed 1, and copies of all seventeen cases at seeds 2 to 4 passed 43 of 51 times against 41 of 51
+on the logic before the rework (model, the bench's cases and judges with other seeds).

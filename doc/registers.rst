@@ -39,7 +39,7 @@ address  name        bits   reset  meaning
 0x0A     LOCK_TO     15:0   4096   lock time-out in cycles
 0x0B     SYNC_TO     15:0   256    replica synchronisation time-out in cycles
 0x0C     CENTRE_TO   15:0   2048   time-out of each of the two centring steps in cycles
-0x0D     MEASURE     15:0   256    length of each measuring step in cycles, four steps a sweep code
+0x0D     MEASURE     15:0   256    least cycles each measured threshold tracks a quantile, four steps a sweep code
 0x0E     RETRAIN_TO  15:0   16384  time-out of the whole final retrain in cycles
 0x0F     WAKE        15:0   8      cycles from slicer enable to CDR and adaptation after wake
 0x10     THR_HI0     7:0    0x24   read: upper data threshold code of phase 0
@@ -100,7 +100,7 @@ state  name            action
 6      measure outer   error threshold of phase 0, then of phase 2, to the 1/16 quantile of the +D level
 7      measure middle  the same error threshold to the 15/16 quantile of the middle level
 8      score           opening of the code recorded, next code or apply
-9      apply           best code set and the final retrain started
+9      apply           codes tested one a cycle, the chosen code set and the final retrain started
 10     track           trained, CDR on all phases, error thresholds track the middle level
 11     failed          training stopped, loops held
 =====  ==============  =============================================================================

@@ -117,34 +117,39 @@ The model trains on the same codes that the lane table above shows.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic and on the committed parameters of the corrected pulses (model, 102 CPU s)
-fourteen cases pass: nominal training, training and tracking at +200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
-closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range (which fails
-with its own cause 7), more than 10 wraps at +200 ppm with the words aligned, centring while off
-centre, the handed mean code, a top code beyond the DAC's
-range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the mismatch bench. At
-+200 ppm the measuring states keep the phase error within one code in 99.97 % of cycles or more
-(worst 1.03 codes), and both signs train on CTLE code 5, as at 0 ppm. At -200 ppm the third
-measuring state holds 99.82 % (worst 1.58 codes), so that case fails. On the parameters of the
-isolated pulses, which the committed file held before, both cases held 99.98 % or more. Three changes did it: while a phase
-measures the loop divides its vote sum by the mean count of the voting phases, phases 0 and 2
-measure in turn so that three phases keep voting, and the sweep takes the lowest code within 2 steps
-of the largest opening, measured on half the training step. Before them the same cases held 99.42 to
-99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the shared datapath. Copies
-of the two cases with seeds 2 to 6 and 12 to 16 all held 99.95 % or more, but one of the 20 (+200
-ppm, seed 3) trained on code 6. Three cases fail and are counted. With +-45 mV offsets on the first
-cut's bent DAC table, the data thresholds of phases 1 and 3 land 7.0 to 9.1 mV inside their centres
-and the upper one of phase 2 2.1 mV outside against a 1.91 mV step (8.8 to 10.1 mV on the isolated
-pulses' parameters), and that case keeps the first cut's table. The case on the present measured table fails on the corrected pulses' parameters
-(the upper threshold of phase 2 lies 2.8 mV from its centre against a 2.24 mV step). On the isolated
-pulses' parameters it passed at the bench's seed, and copies of it with seeds 1 to 10 failed in 3, as
-they did with one datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
-Measuring quantile lost between passes). The committed parameters come from a lane run at the
+run on the present logic and on the committed parameters of the corrected pulses (model, CPUSECONDS CPU s)
+fifteen cases pass: nominal training, training and tracking at +200 and at -200 ppm, 1 ms idle and
+wake, no signal, codes 0 and 7 closed, every code closed, a 6.3e6 UI/s ramp, 40 mV offsets with D
+at 1.2 times, D beyond the DAC's range (which fails with its own cause 7), more than 10 wraps at
++200 ppm with the words aligned, centring while off centre, the handed mean code, a top code beyond
+the DAC's range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the
+mismatch bench. At +-200 ppm the measuring states keep the phase error within one code in PPMPCT %
+of cycles or more (worst PPMWORST codes), and both signs train on CTLE code 5, as at 0 ppm. On the
+logic before the adaptation's commands took turns (below), the third measuring state at -200 ppm
+held 99.82 % (worst 1.58 codes) and that case failed. Three earlier changes had brought both cases
+there: while a phase measures the loop divides its vote sum by the mean count of the voting phases,
+phases 0 and 2 measure in turn so that three phases keep voting, and the sweep takes the lowest code
+within 2 steps of the largest opening, measured on half the training step. Before them the same
+cases held 99.42 to 99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the
+shared datapath. Copies of all seventeen cases with seeds 2 to 4 passed 43 of 51 times on the
+present logic and 41 of 51 on the logic before it. Of the six runs at +-200 ppm, three failed on
+the present logic and four on the one before, each by a measuring state below 99.9 % or by training
+on code 6.
+
+Two cases fail and are counted. With +-45 mV offsets on the first cut's bent DAC table, the data
+thresholds of phases 1 and 3 land DACINNER mV inside their centres and those of phase 0 DACPHASE0
+mV from theirs against a 1.91 mV step (on the logic before, 7.0 to 9.1 mV inside, and the upper one
+of phase 2 2.1 mV outside), and that case keeps the first cut's table. On the present measured
+table MEASUREDTEXT (on the logic before, the upper threshold of phase 2 lay 2.8 mV from its centre
+against a 2.24 mV step). At seeds 2 to 4 this case's worst threshold lay up to 3.7 mV from its
+centre, and on the logic before up to 4.0 mV, and on the isolated pulses' parameters the logic
+before failed it at 3 of seeds 1 to 10 (Design failures, sections Data thresholds on the bent DAC
+table and Measuring quantile lost between passes). The committed parameters come from a lane run at the
 typical corner on corrected pulses (`python3 -m model.params --lane build/run/lane/tt -o
 tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m lane run
 --corner tt` in the lane table above). No output is unknown after reset. In the nominal case
-training takes 20,572 cycles of clk_500 from CTRL.train to trained, 41.1 us at 500
-MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
+training takes NOMCYCLES cycles of clk_500 from CTRL.train to trained, NOMUS us at 500
+MHz (model, `python3 -m model logic`), and took 20,572 on the logic before. A median search reverses its direction at most once a turn of
 12 cycles, and each code is measured in two passes. With both phases measured at once the same case
 took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
 (model, `python3 -m model logic` on those logics). The logic itself is described in Receiver logic,
