@@ -1722,3 +1722,21 @@ measuring step now lasts MEASURE + 12 cycles from its command, so the measured t
 every quantile for at least MEASURE cycles, as the logic before it did. The case then trains at
 seed 1, and copies of all seventeen cases at seeds 2 to 4 passed 43 of 51 times against 41 of 51
 on the logic before the rework (model, the bench's cases and judges with other seeds).
+
+Adaptation above its cell budget
+--------------------------------
+
+The rework of rx_adapt and rx_seq brought the flat count from 16,855 to 12,953 cells, rx_adapt from
+7,077 to 3,247 against 1,900 and rx_seq from 2,220 to 1,700 against 1,600 (``make synth``). In
+rx_adapt the commands now take each tracker's turn, the fractions, stores and reversal counts ride
+in rings, the arithmetic adds with ripple carries and each tracker keeps one 8-bit count. Syntheses
+of rx_adapt alone with one part left out each (3,300 to 4,600 cells then) gave about 720 cells for
+the twelve counts' carry-save trees with the parallel-prefix adders of the first form 1,400, about
+270 for the class selection before it was decoded once for each kind, and 378 for the step's two
+shifts and add. The flow maps every full or half adder to a cell with inverted outputs and an
+inverter on each, so an adder bit costs about three cells wherever the next stage is an adder too.
+A one-hot turn read through a priority chain cost 320 cells more than the 4-bit turn and 80 fewer
+once read through an AND-OR selection, and the step by AND-OR selected shifts cost 100 cells more
+than the barrel shifts. The per-tracker counting stays, because every slicer must keep counting its
+own symbols, so the budget needs fewer cells in the step, the stores or the counts' width. The
+finding stays open.

@@ -117,15 +117,15 @@ The model trains on the same codes that the lane table above shows.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic and on the committed parameters of the corrected pulses (model, CPUSECONDS CPU s)
+run on the present logic and on the committed parameters of the corrected pulses (model, 143 CPU s)
 fifteen cases pass: nominal training, training and tracking at +200 and at -200 ppm, 1 ms idle and
 wake, no signal, codes 0 and 7 closed, every code closed, a 6.3e6 UI/s ramp, 40 mV offsets with D
 at 1.2 times, D beyond the DAC's range (which fails with its own cause 7), more than 10 wraps at
 +200 ppm with the words aligned, centring while off centre, the handed mean code, a top code beyond
 the DAC's range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the
-mismatch bench. At +-200 ppm the measuring states keep the phase error within one code in PPMPCT %
-of cycles or more (worst PPMWORST codes), and both signs train on CTLE code 5, as at 0 ppm. On the
-logic before the adaptation's commands took turns (below), the third measuring state at -200 ppm
+mismatch bench. At +-200 ppm the measuring states keep the phase error within one code in 99.91 %
+of cycles or more (worst 1.55 codes), and both signs train on CTLE code 5, as at 0 ppm. On the
+logic before the rework of rx_adapt and rx_seq (cell counts below), the third measuring state at -200 ppm
 held 99.82 % (worst 1.58 codes) and that case failed. Three earlier changes had brought both cases
 there: while a phase measures the loop divides its vote sum by the mean count of the voting phases,
 phases 0 and 2 measure in turn so that three phases keep voting, and the sweep takes the lowest code
@@ -137,10 +137,12 @@ the present logic and four on the one before, each by a measuring state below 99
 on code 6.
 
 Two cases fail and are counted. With +-45 mV offsets on the first cut's bent DAC table, the data
-thresholds of phases 1 and 3 land DACINNER mV inside their centres and those of phase 0 DACPHASE0
+thresholds of phases 1 and 3 land 7.3 to 9.2 mV inside their centres and those of phase 0 2.1 and 2.4
 mV from theirs against a 1.91 mV step (on the logic before, 7.0 to 9.1 mV inside, and the upper one
 of phase 2 2.1 mV outside), and that case keeps the first cut's table. On the present measured
-table MEASUREDTEXT (on the logic before, the upper threshold of phase 2 lay 2.8 mV from its centre
+table three thresholds miss: the upper one of phase 0 lies 3.2 mV and the lower one of phase 1 4.4 mV
+from their centres against 2.24 and 2.15 mV steps, and the upper one of phase 1 2.5 mV against a
+2.18 mV step (on the logic before, the upper threshold of phase 2 lay 2.8 mV from its centre
 against a 2.24 mV step). At seeds 2 to 4 this case's worst threshold lay up to 3.7 mV from its
 centre, and on the logic before up to 4.0 mV, and on the isolated pulses' parameters the logic
 before failed it at 3 of seeds 1 to 10 (Design failures, sections Data thresholds on the bent DAC
@@ -148,7 +150,7 @@ table and Measuring quantile lost between passes). The committed parameters come
 typical corner on corrected pulses (`python3 -m model.params --lane build/run/lane/tt -o
 tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m lane run
 --corner tt` in the lane table above). No output is unknown after reset. In the nominal case
-training takes NOMCYCLES cycles of clk_500 from CTRL.train to trained, NOMUS us at 500
+training takes 21,113 cycles of clk_500 from CTRL.train to trained, 42.2 us at 500
 MHz (model, `python3 -m model logic`), and took 20,572 on the logic before. A median search reverses its direction at most once a turn of
 12 cycles, and each code is measured in two passes. With both phases measured at once the same case
 took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
@@ -164,27 +166,34 @@ run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logi
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
 run.
 
-The counts come from `make synth` on three logics: the first rx_logic, the shared adaptation
-datapath on the sequencer that measured phases 0 and 2 at once, and the present logic.
+The counts come from `make synth` on four logics: the first rx_logic, the shared adaptation
+datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework of
+rx_adapt and rx_seq, and the reworked logic, in which only those two modules changed.
 
-| module | first logic | shared datapath | present logic | budget |
-|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 1,900 |
-| rx_cdr | 5,221 | 4,573 | 4,683 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,300 |
-| rx_regs | 1,638 | 1,638 | 1,707 | 1,200 |
-| rx_seq | 1,666 | 1,718 | 2,220 | 1,600 |
-| rx_gearbox | 647 | 453 | 453 | 450 |
-| rx_logic, own cells | 187 | 187 | 202 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | |
+| module | first logic | shared datapath | before the rework | reworked logic | budget |
+|---|---|---|---|---|---|
+| rx_adapt | 13,085 | 7,043 | 7,077 | 3,247 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 4,642 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,943 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,707 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 1,700 | 1,600 |
+| rx_gearbox | 647 | 453 | 453 | 453 | 450 |
+| rx_logic, own cells | 187 | 187 | 202 | 202 | 150 |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 13,894 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 12,953 (1,702 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 198.4 s | |
 
 rx_prbs has not changed since the first logic, so its spread shows how far an unchanged module's
 count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the netlist.
-The logic misses its budget by a factor of two. rx_adapt shares one update datapath among the
-twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
-counts and stores have no reset. The present sequencer's measuring in turn and its choice of the
+The reworked logic misses its budget by about 60 %, rx_adapt by 71 % and rx_seq by 6 %. rx_adapt
+shares one update datapath among the twelve slicers, carries every command out at each tracker's
+turn, keeps its fractions, stores and reversal counts in rings without enables, and adds with ripple
+carries, and rx_seq compares its timer once for every state and tests the sweep codes one a cycle
+(Receiver logic, section Thresholds). Each tracker's own count of its symbols, which keeps the
+adaptation per symbol as fast as before, still takes about 800 cells of rx_adapt, and the step's
+two shifts and add about 380 (Design failures, section Adaptation above its cell budget). The loop
+gains and steps are shifts and adds, and the gearbox and the adaptation's counts and rings have no
+reset. The present sequencer's measuring in turn and its choice of the
 lowest code within a margin added about 500 cells to rx_seq, and the vote divisor while phases
 measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and
 rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
