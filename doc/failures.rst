@@ -1731,11 +1731,11 @@ The rework of rx_adapt and rx_seq brought the flat count from 16,855 to 12,953 c
 rx_adapt the commands now take each tracker's turn, the fractions, stores and reversal counts ride
 in rings, the arithmetic adds with ripple carries and each tracker keeps one 8-bit count. Syntheses
 of rx_adapt alone with one part left out each (3,300 to 4,600 cells then) gave about 720 cells for
-the twelve counts' carry-save trees with the parallel-prefix adders of the first form 1,400, about
-270 for the class selection before it was decoded once for each kind, and 378 for the step's two
-shifts and add. The flow maps every full or half adder to a cell with inverted outputs and an
+the twelve counts' carry-save trees (1,400 with the parallel-prefix adders of the first form),
+about 270 for the class selection, of which decoding it once for each kind then saved 130, and 378
+for the step's two shifts and add. The flow maps every full or half adder to a cell with inverted outputs and an
 inverter on each, so an adder bit costs about three cells wherever the next stage is an adder too.
-A one-hot turn read through a priority chain cost 320 cells more than the 4-bit turn and 80 fewer
+A one-hot turn read through a priority chain cost 240 cells more than the 4-bit turn and 80 fewer
 once read through an AND-OR selection, and the step by AND-OR selected shifts cost 100 cells more
 than the barrel shifts. The per-tracker counting stays, because every slicer must keep counting its
 own symbols, so the budget needs fewer cells in the step, the stores or the counts' width. The
