@@ -39,7 +39,7 @@ module rx_adapt (
   logic [SLICERS-1:0] turn;
   logic [3:0]         cycles, round;
   logic [2:0] pending;
-  logic       restart, update, first_turn, target_late;
+  logic       restart, update, first_turn, second_pass;
 
   assign restart = clear || command != CMD_NONE;
   assign update = !freeze && !restart;
@@ -58,12 +58,12 @@ module rx_adapt (
     if (!rst_n) begin
       round <= '0;
       pending <= CMD_NONE;
-      target_late <= 1'b0;
+      second_pass <= 1'b0;
     end else if (restart) begin
       round <= 4'(SLICERS);
       if (command != CMD_NONE) begin
         pending <= command;
-        target_late <= measure_phases[2];
+        second_pass <= measure_phases[2];
       end else if (!first_turn)
         pending <= CMD_NONE;
     end else if (first_turn)
@@ -81,8 +81,8 @@ module rx_adapt (
   logic signed [13:0] store [SLICERS];
   logic [4:0]         reversal [SLICERS];
   logic [5:0]         fraction_in;
-  logic signed [13:0] store_in, store_late;
-  logic               store_late_write;
+  logic signed [13:0] store_in, store_ahead;
+  logic               store_ahead_write;
   logic [4:0]         reversal_in;
 
   always_ff @(posedge clk) begin
@@ -94,8 +94,8 @@ module rx_adapt (
     fraction[SLICERS - 1] <= fraction_in;
     store[SLICERS - 1] <= store_in;
     reversal[SLICERS - 1] <= reversal_in;
-    if (store_late_write)
-      store[0] <= store_late;
+    if (store_ahead_write)
+      store[0] <= store_ahead;
   end
 
   // measured phase's selected symbols, for the quantile weights
@@ -259,7 +259,7 @@ module rx_adapt (
   logic is_data, is_target, do_init, do_outer, do_half, do_middle, do_start, do_low, do_high;
 
   assign is_data = kind != 2'd2;
-  assign is_target = kind == 2'd2 && phase == {target_late, 1'b0};
+  assign is_target = kind == 2'd2 && phase == {second_pass, 1'b0};
   assign do_init = first_turn && pending == CMD_INIT;
   assign do_outer = first_turn && pending == CMD_STORE_OUTER && is_data;
   assign do_half = first_turn && pending == CMD_SET_HALF && is_data;
@@ -321,8 +321,8 @@ module rx_adapt (
     else
       store_in = store[0];
 
-  assign store_late_write = do_low;
-  assign store_late = value;
+  assign store_ahead_write = do_low;
+  assign store_ahead = value;
 
   // a median search counts the reversals of its step direction, from zero at the first turn after a restart
   logic [3:0] reversals, reversals_next;
@@ -336,7 +336,7 @@ module rx_adapt (
     reversals_next = reversals;
     last_up_next = last_up;
     if (stepped && delta != 16'sd0) begin
-      last_up_next = delta > 16'sd0;
+      last_up_next = !delta[15];
       if (last_up_next != last_up && reversals != 4'd15)
         reversals_next = reversals + 4'd1;
     end
@@ -373,7 +373,7 @@ module rx_adapt (
   assign steps = steps_wide[14] ? 8'd0 : steps_wide[13:8] != 6'd0 ? 8'd255 : steps_wide[7:0];
 
   always_ff @(posedge clk)
-    if (do_high && (!target_late || negative({8'd0, steps}, ~{8'd0, opening}, 1'b1)))
+    if (do_high && (!second_pass || negative({8'd0, steps}, ~{8'd0, opening}, 1'b1)))
       opening <= steps;
 
   // ripple-carry sum, which takes about half the cells of the flow's parallel-prefix adder
