@@ -145,7 +145,8 @@ module rx_seq (
   // a new state's clear reaches the loops a cycle late, so their flags are ignored until then
   assign pinned_now = pinned && timer >= 16'd2;
 
-  // one comparison serves every state's time-out or length
+  // one comparison serves every state's time-out or length. A measuring step runs 12 cycles beyond
+  // MEASURE, because its threshold moves at its turn up to 12 cycles after the step's command.
   always_comb
     case (state)
       S_COARSE: limit = coarse_cycles;
@@ -281,7 +282,7 @@ module rx_seq (
                 close_code(CAUSE_CENTRE);
 
             // the measurement starts once the round of the last command has moved every threshold, and
-            // its length counts from there
+            // its length counts from its own command
             S_MEASURE_OUTER:
               if (!measure_started) begin
                 if (timer == 16'd13) begin
