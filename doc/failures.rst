@@ -1446,8 +1446,10 @@ and registered it there. A command that moves every threshold at once, such as t
 the end of centring, then reached the slicers up to 12 cycles later. At the start of tracking the
 lower data thresholds still sat at the middle median (codes 1, 130, 0 and 2 in the nominal case),
 and ten cases of the logic bench failed with 15 to 42 bit errors in the first 6 ns of tracking
-(model, ``python3 -m model logic``). Each code now follows its threshold in the same cycle, at about
-450 cells, and every case that passed before passes again.
+(model, ``python3 -m model logic``). Each code then followed its threshold in the same cycle, at
+about 450 cells, and every case that passed before passed again. The reworked rx_adapt moves each
+threshold at its turn again, and the sequencer now raises ``trained`` 15 cycles into tracking, after
+the halving's round, with the replica's classes until then (Receiver logic, section Training).
 
 Vote product as shifts and adds
 -------------------------------
@@ -1511,9 +1513,11 @@ The logic bench did not show it. On that logic 15 of its 17 cases passed, the tw
 failing, and at +-200 ppm the measuring states held 99.98 % or more with CTLE code 5 (model,
 ``python3 -m model logic``). The unit testbench ``tb_adapt``, which takes ``rx_adapt`` through both
 passes, read a phase 0 opening of 84 steps from quantiles 28 codes apart. At the store command each
-measured error tracker now swaps the quantile into its middle store and returns to the middle
-median, which costs a multiplexer and no flip-flop. With it ``tb_adapt`` passes and 16 of the 17
-logic cases pass at the bench's seed (model, ``python3 -m model logic``).
+measured error tracker then swapped the quantile into its middle store and returned to the middle
+median, which cost a multiplexer and no flip-flop. With it ``tb_adapt`` passed and 16 of the 17
+logic cases passed at the bench's seed (model, ``python3 -m model logic``). In the reworked rx_adapt
+the tracker returns to its middle median at its turn and keeps the opening of the pass instead of
+the quantile (Receiver logic, section Training).
 
 The margin that the sweep needs was then checked on seeds. Copies of the +-200 ppm cases with seeds 2
 to 6 and 12 to 16 kept both measuring states at 99.95 % or more in all 20 runs, but the copy at +200
