@@ -1730,8 +1730,8 @@ on the logic before the rework (model, the bench's cases and judges with other s
 Adaptation above its cell budget
 --------------------------------
 
-The rework of rx_adapt and rx_seq brought the flat count from 16,855 to 12,953 cells, rx_adapt from
-7,077 to 3,247 against 1,900 and rx_seq from 2,220 to 1,700 against 1,600 (``make synth``). In
+The rework of rx_adapt and rx_seq brought the flat count from 16,855 to 12,949 cells, rx_adapt from
+7,077 to 3,276 against 1,900 and rx_seq from 2,220 to 1,700 against 1,600 (``make synth``). In
 rx_adapt the commands now take each tracker's turn, the fractions, stores and reversal counts ride
 in rings, the arithmetic adds with ripple carries and each tracker keeps one 8-bit count. Syntheses
 of rx_adapt alone with one part left out each (3,300 to 4,600 cells then) gave about 720 cells for

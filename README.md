@@ -117,7 +117,7 @@ The model trains on the same codes that the lane table above shows.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic and on the committed parameters of the corrected pulses (model, 143 CPU s)
+run on the present logic and on the committed parameters of the corrected pulses (model, 49 CPU s for the runs after the Verilator build)
 fifteen cases pass: nominal training, training and tracking at +200 and at -200 ppm, 1 ms idle and
 wake, no signal, codes 0 and 7 closed, every code closed, a 6.3e6 UI/s ramp, 40 mV offsets with D
 at 1.2 times, D beyond the DAC's range (which fails with its own cause 7), more than 10 wraps at
@@ -139,10 +139,10 @@ on code 6.
 Two cases fail and are counted. With +-45 mV offsets on the first cut's bent DAC table, the data
 thresholds of phases 1 and 3 land 7.3 to 9.2 mV inside their centres and those of phase 0 2.1 and 2.4
 mV from theirs against a 1.91 mV step (on the logic before, 7.0 to 9.1 mV inside, and the upper one
-of phase 2 2.1 mV outside), and that case keeps the first cut's table. On the present measured
-table three thresholds miss: the upper one of phase 0 lies 3.2 mV and the lower one of phase 1 4.4 mV
-from their centres against 2.24 and 2.15 mV steps, and the upper one of phase 1 2.5 mV against a
-2.18 mV step (on the logic before, the upper threshold of phase 2 lay 2.8 mV from its centre
+of phase 2 2.1 mV outside), and that case keeps the first cut's table. The case on the present
+measured table fails with three thresholds off: the upper one of phase 0 lies 3.2 mV and the lower
+one of phase 1 4.4 mV from their centres against 2.24 and 2.15 mV steps, and the upper one of phase
+1 2.5 mV against a 2.18 mV step (on the logic before, the upper threshold of phase 2 lay 2.8 mV from its centre
 against a 2.24 mV step). At seeds 2 to 4 this case's worst threshold lay up to 3.7 mV from its
 centre, and on the logic before up to 4.0 mV, and on the isolated pulses' parameters the logic
 before failed it at 3 of seeds 1 to 10 (Design failures, sections Data thresholds on the bent DAC
@@ -172,20 +172,20 @@ rx_adapt and rx_seq, and the reworked logic, in which only those two modules cha
 
 | module | first logic | shared datapath | before the rework | reworked logic | budget |
 |---|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 3,247 | 1,900 |
+| rx_adapt | 13,085 | 7,043 | 7,077 | 3,276 | 1,900 |
 | rx_cdr | 5,221 | 4,573 | 4,683 | 4,642 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,943 | 1,300 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,946 | 1,300 |
 | rx_regs | 1,638 | 1,638 | 1,707 | 1,707 | 1,200 |
 | rx_seq | 1,666 | 1,718 | 2,220 | 1,700 | 1,600 |
 | rx_gearbox | 647 | 453 | 453 | 453 | 450 |
 | rx_logic, own cells | 187 | 187 | 202 | 202 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 13,894 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 12,953 (1,702 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 198.4 s | |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 13,926 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 12,949 (1,699 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 172.3 s | |
 
 rx_prbs has not changed since the first logic, so its spread shows how far an unchanged module's
 count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the netlist.
-The reworked logic misses its budget by about 60 %, rx_adapt by 71 % and rx_seq by 6 %. rx_adapt
+The reworked logic misses its budget by about 60 %, rx_adapt by 72 % and rx_seq by 6 %. rx_adapt
 shares one update datapath among the twelve slicers, carries every command out at each tracker's
 turn, keeps its fractions, stores and reversal counts in rings without enables, and adds with ripple
 carries, and rx_seq compares its timer once for every state and tests the sweep codes one a cycle
