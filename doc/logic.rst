@@ -30,9 +30,10 @@ Reset
 second chain on ``clk_500``, which resets the other flip-flops. The gearbox pipeline, the
 adaptation's counts and rings and the sequencer's wake count have no reset, to save cells. The
 gearbox is full of known words before the ``clk_500`` domain leaves reset, each count is cleared at
-its tracker's first turn, a threshold code changes only at a command or an update, which write its
-fraction first, and the stores, reversal counts and wake count are written before they are read.
-Both interpolator codes are loaded with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
+its tracker's first turn, a threshold code changes only at a command or an update, which writes
+its fraction in the same cycle, and the stores, reversal counts and wake count are written before
+they are read. Both interpolator codes are loaded with code 0 at once. After ``rst_n`` rises,
+``clk_500`` starts within two ``clk_1g`` cycles and the
 logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
 most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
 with ``clk_1g``. In an event simulator ``rst_n`` must fall after time 0, since a reset that starts
@@ -165,7 +166,8 @@ after 7 words that match it. Its precoder polarity is then set by comparing its 
 data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a threshold at
 full scale, scores the code as closed and the sweep moves on. The best code is the lowest code whose
 opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by default) of the largest
-opening. The apply state tests one code a cycle from code 0 for this, with one comparison. At the typical corner codes 5 to 7 open within one step of each other, and the margin keeps
+opening. The apply state tests one code a cycle from code 0 for this, with one comparison. At the
+typical corner codes 5 to 7 open within one step of each other, and the margin keeps
 the choice from following the measurement's spread. The sequencer then sets the code, repeats the
 steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
 fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
@@ -173,7 +175,8 @@ enabled, training skips the sweep and retrains at the override code.
 
 The default registers bound a training at about 95,000 cycles (190 us). A sweep code takes at most
 COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE + 88 cycles (9,816), the apply state 8 and
-the final retrain at most RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
+the final retrain at most RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code
+takes at least about 1,100
 cycles. A centring step must outlast a threshold's travel across the whole range, so that a
 threshold driven to full scale closes a code with its own cause and not by time-out. An outer
 median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
@@ -203,10 +206,10 @@ if smaller on the second pass. The return matters because phase 0 votes again wh
 measures, and a threshold left at the quantile would both bias the votes and drift away from the
 figure that the opening needs.
 
-Each measuring step waits for the round of the command before it, starts its quantile with its own
-command 14 cycles into the state and lasts MEASURE + 12 cycles from that command (the second step
-from its state entry). The measured threshold moves up to 12 cycles after each command, so it
-tracks each quantile for at least MEASURE cycles. Phase 0 stays out of the vote until the command
+The first measuring step of a pass waits for the round of the command before it and starts its
+quantile with its own command 14 cycles into the state. Each step lasts MEASURE + 12 cycles from
+its command, which for the second step comes with its state entry. The measured threshold moves up
+to 12 cycles after each command, so it tracks each quantile for at least MEASURE cycles. Phase 0 stays out of the vote until the command
 that starts phase 2's first quantile, and phase 2 until the score state, so neither votes while
 its threshold is off the middle median. The score state reads the opening 13 cycles after its
 entry.
