@@ -176,9 +176,9 @@ enabled, training skips the sweep and retrains at the override code.
 The default registers bound a training at about 95,000 cycles (190 us). A sweep code takes at most
 COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE + 88 cycles (9,816), the apply state 8 and
 the final retrain at most RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code
-takes at least about 1,100
-cycles. A centring step must outlast a threshold's travel across the whole range, so that a
-threshold driven to full scale closes a code with its own cause and not by time-out. An outer
+takes at least about 1,100 cycles. A centring step must outlast a threshold's travel across the
+whole range, so that a threshold driven to full scale closes a code with its own cause and not by
+time-out. An outer
 median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
 travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
 the default CENTRE_TO of 2,048.
