@@ -12,10 +12,10 @@ module rx_cdr (
     input  logic [1:0]  loop_mode,
     input  logic        freeze,
     input  logic        lock_clear,
-    input  logic [15:0] kp,
-    input  logic [15:0] ki,
-    input  logic [15:0] kp_acquire,
-    input  logic [15:0] ki_acquire,
+    input  logic [7:0]  kp,
+    input  logic [7:0]  ki,
+    input  logic [7:0]  kp_acquire,
+    input  logic [7:0]  ki_acquire,
     input  logic        acquire,
     input  logic        integral_clear,
     input  logic        override_enable,
@@ -38,7 +38,46 @@ module rx_cdr (
 
   import rx_pkg::*;
 
-  localparam logic signed [21:0] INTEGRAL_LIMIT = 22'sd524288;
+  // Adders are written as ripple chains. The flow maps a plain '+' to a Kogge-Stone adder of about
+  // twice the cells, and every path here has time for a ripple.
+  function automatic logic [23:0] sum(input logic [23:0] a, input logic [23:0] b, input logic carry);
+    logic c;
+    c = carry;
+    for (int n = 0; n < 24; n++) begin
+      sum[n] = a[n] ^ b[n] ^ c;
+      c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
+    end
+  endfunction
+
+  // one bit of a ripple sum
+  function automatic logic sum_bit(input logic [23:0] a, input logic [23:0] b, input logic carry, input int index);
+    logic c;
+    c = carry;
+    sum_bit = 1'b0;
+    for (int n = 0; n < 24; n++) begin
+      if (n == index)
+        sum_bit = a[n] ^ b[n] ^ c;
+      c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
+    end
+  endfunction
+
+  // a gain of two shift fields {on, shift} times a value
+  function automatic logic [23:0] shifted_pair(input logic [7:0] gain, input logic signed [11:0] value);
+    logic [23:0] first, second;
+    first = gain[3] ? 24'(value) << gain[2:0] : 24'd0;
+    second = gain[7] ? 24'(value) << gain[6:4] : 24'd0;
+    shifted_pair = sum(first, second, 1'b0);
+  endfunction
+
+  // one step towards a target
+  function automatic logic [5:0] step_towards(input logic [5:0] code, input logic [5:0] target);
+    logic [5:0] distance;
+    distance = 6'(sum(24'(target), ~24'(code), 1'b1));
+    if (distance == 6'd0)
+      step_towards = code;
+    else
+      step_towards = 6'(sum(24'(code), distance[5] ? 24'hFFFFFF : 24'd0, !distance[5]));
+  endfunction
 
   // class and w[n]
   logic        w_last;
@@ -67,79 +106,83 @@ module rx_cdr (
     end
   end
 
-  // phase detector: a middle sample is (h0 - h1) w[n], so agreement means late
-  logic [31:0] voting, agreeing;
-  logic [5:0]  vote_count;
-  logic signed [6:0] vote_sum;
-
-  assign voting = class_mid & {8{vote_phases}};
-  assign agreeing = voting & ~(err ^ w_symbol);
-  assign vote_count = count_ones(voting);
-  assign vote_sum = 7'($signed({1'b0, count_ones(agreeing), 1'b0}) - $signed({2'b0, vote_count}));
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       w_last <= 1'b0;
     else
       w_last <= w_slicer[31];
 
+  // phase detector: a middle sample is (h0 - h1) w[n], so agreement means late
+  logic [31:0] voting, agreeing;
+  logic [5:0]  vote_count, agree_count;
+  logic signed [6:0] vote_sum;
+
+  assign voting = class_mid & {8{vote_phases}};
+  assign agreeing = voting & ~(err ^ w_symbol);
+  assign vote_count = count_ones(voting);
+  assign agree_count = count_ones(agreeing);
+  assign vote_sum = 7'(sum({17'd0, agree_count, 1'b0}, ~{18'd0, vote_count}, 1'b1));
+
   // normalised vote
-  logic [5:0]  vote_divisor;
-  logic signed [18:0] norm_product;
+  logic [5:0]  vote_divisor, vote_magnitude;
+  logic [10:0] reciprocal;
+  logic [11:0] magnitude_product;
+  logic [10:0] norm_magnitude;
   logic signed [11:0] norm;
 
   // while phases measure, the sum is divided by the mean count of the voting phases (4 each), not by
   // the cycle's own count, because weighting sparse cycles up biased the lock point on the weaker codes
   assign vote_divisor = &vote_phases ? vote_count : count_ones({28'd0, vote_phases}) << 2;
+  assign reciprocal = vote_reciprocal(vote_divisor);
+  assign vote_magnitude = 6'(sum(vote_sum[6] ? ~24'(vote_sum) : 24'(vote_sum), 24'd0, vote_sum[6]));
 
+  // The product stays within 12 bits: a full word of 32 votes divides by 32, and while phases
+  // measure at most 8 votes a phase meet a divisor of 4 a phase, so it never exceeds 2048.
   always_comb begin
-    norm_product = 19'(vote_sum) * 19'($signed({1'b0, vote_reciprocal(vote_divisor)}));
-    if (norm_product > 19'sd1024)
-      norm = 12'sd1024;
-    else if (norm_product < -19'sd1024)
-      norm = -12'sd1024;
-    else
-      norm = 12'(norm_product);
+    logic [23:0] partial;
+    partial = vote_magnitude[5] ? 24'(reciprocal) << 5 : 24'd0;
+    for (int i = 0; i < 5; i++)
+      partial = sum(partial, vote_magnitude[i] ? 24'(reciprocal) << i : 24'd0, 1'b0);
+    magnitude_product = partial[11:0];
+    norm_magnitude = magnitude_product > 12'd1024 ? 11'd1024 : magnitude_product[10:0];
+    norm = 12'(sum(vote_sum[6] ? ~24'(norm_magnitude) : 24'(norm_magnitude), 24'd0, vote_sum[6]));
   end
 
   // loop filter and accumulator
-  localparam logic signed [21:0] STEP_LIMIT = 22'sd1023;
+  localparam logic signed [20:0] INTEGRAL_LIMIT = 21'sd524288;
 
   logic [15:0] acc, acc_next;
-  logic signed [21:0] integral, integral_next;
-  logic signed [29:0] proportional_product, integral_product;
-  logic signed [19:0] proportional_step, integral_step;
-  logic signed [21:0] integral_sum, step_sum;
-  logic signed [10:0] step_limited;
+  logic signed [20:0] integral, integral_next;
+  logic [7:0]  gain_proportional, gain_integral;
+  logic [10:0] proportional_product;
+  logic [22:0] integral_product;
+  logic [23:0] integral_sum;
+  logic [11:0] step;
   logic [5:0]  target;
 
-  always_comb begin
-    proportional_product = gain_product(acquire ? kp_acquire : kp, norm);
-    integral_product = gain_product(acquire ? ki_acquire : ki, norm);
-    proportional_step = 20'((proportional_product + 30'sd512) >>> 10);
-    integral_step = 20'((integral_product + 30'sd512) >>> 10);
+  // KP is in 1/1024 code and its shifts are 0 to 7, so the proportional step stays within a quarter
+  // code and the sum of both paths within 768/1024 code, inside the one-step limit; KI's shifts are
+  // 8 to 15 and its product is taken in units of 2^-18 code
+  assign gain_proportional = loop_mode == LOOP_RUN ? (acquire ? kp_acquire : kp) : 8'd0;
+  assign gain_integral = loop_mode == LOOP_RUN ? (acquire ? ki_acquire : ki) : 8'd0;
+  assign proportional_product = 11'(shifted_pair(gain_proportional, norm) >> 9);
+  assign integral_product = 23'(shifted_pair(gain_integral, norm) >> 1);
 
-    integral_sum = integral - 22'(integral_step);
-    if (integral_sum > INTEGRAL_LIMIT)
+  always_comb begin
+    // I - round(KI v / 1024), the rounding bit entering as the carry of the subtraction
+    integral_sum = sum(24'(integral), ~{{2{integral_product[22]}}, integral_product[22:1]}, ~integral_product[0]);
+    if (!integral_sum[23] && integral_sum[22:0] > 23'd524288)
       integral_next = INTEGRAL_LIMIT;
-    else if (integral_sum < -INTEGRAL_LIMIT)
+    else if (integral_sum[23] && integral_sum[22:0] < 23'h780000)
       integral_next = -INTEGRAL_LIMIT;
     else
-      integral_next = integral_sum;
+      integral_next = 21'(integral_sum);
 
-    if (loop_mode == LOOP_RUN)
-      step_sum = ((integral_next + 22'sd512) >>> 10) - 22'(proportional_step);
-    else
-      step_sum = (integral + 22'sd512) >>> 10;
-    if (step_sum > STEP_LIMIT)
-      step_limited = 11'sd1023;
-    else if (step_sum < -STEP_LIMIT)
-      step_limited = -11'sd1023;
-    else
-      step_limited = 11'(step_sum);
+    // I / 1024 - round(KP v / 1024); the rounding bit of I enters with the accumulator's carry
+    step = 12'(sum(24'($signed(integral_next[20:10])), ~24'($signed(proportional_product[10:1])), ~proportional_product[0]));
 
     // the I code is the accumulator's integer part, so a step under one code keeps the one-step rule
-    target = picode_step(acc[15:10], override_code);
+    target = step_towards(acc[15:10], override_code);
     if (freeze)
       acc_next = acc;
     else if (override_enable)
@@ -147,7 +190,7 @@ module rx_cdr (
     else if (loop_mode == LOOP_HOLD)
       acc_next = acc;
     else
-      acc_next = acc + 16'(step_limited);
+      acc_next = 16'(sum(24'(acc), 24'($signed(step)), integral_next[9]));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -168,7 +211,7 @@ module rx_cdr (
   // interpolator controls, registered with the accumulator
   logic [5:0] code_q_next;
 
-  assign code_q_next = picode_step(code_q, acc_next[15:10] + 6'd16 + skew);
+  assign code_q_next = step_towards(code_q, 6'(sum(24'(acc_next[15:10]), {18'd0, skew[5] ^ skew[4], ~skew[4], skew[3:0]}, 1'b0)));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -187,15 +230,17 @@ module rx_cdr (
 
   // lock detector
   logic [7:0]  window_count;
-  logic signed [15:0] window_sum, window_sum_next;
-  logic [14:0] window_votes, window_votes_next;
-  logic [15:0] window_magnitude;
+  logic signed [14:0] window_sum, window_sum_next;
+  logic [13:0] window_votes, window_votes_next;
+  logic [17:0] window_scaled, window_test;
   logic        window_good, window_good_last;
 
-  assign window_sum_next = window_sum + 16'(vote_sum);
-  assign window_votes_next = window_votes + 15'(vote_count);
-  assign window_magnitude = window_sum_next < 0 ? -window_sum_next : window_sum_next;
-  assign window_good = {window_magnitude, 3'd0} <= {4'd0, window_votes_next} && window_votes_next >= 15'd256;
+  // a window of 256 cycles holds at most 8192 votes
+  assign window_sum_next = 15'(sum(24'(window_sum), 24'(vote_sum), 1'b0));
+  assign window_votes_next = 14'(sum(24'(window_votes), 24'(vote_count), 1'b0));
+  assign window_scaled = {window_sum_next, 3'd0};
+  assign window_test = window_sum_next[14] ? window_scaled : ~window_scaled;
+  assign window_good = !sum_bit(24'(window_votes_next), 24'(window_test), !window_sum_next[14], 17) && window_votes_next[13:8] != 6'd0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -211,7 +256,7 @@ module rx_cdr (
       window_good_last <= 1'b0;
       locked <= 1'b0;
     end else if (!freeze && loop_mode == LOOP_RUN) begin
-      window_count <= window_count + 8'd1;
+      window_count <= 8'(sum(24'(window_count), 24'd0, 1'b1));
       if (window_count == 8'd255) begin
         window_sum <= '0;
         window_votes <= '0;
@@ -223,55 +268,56 @@ module rx_cdr (
       end
     end
 
-  // mean code of 1000 cycles
+  // Mean code of 1000 cycles. The sum of the unwrapped codes is taken as the sum of each step
+  // weighted by the cycles left in the block, which the block counter holds while it counts down,
+  // and is divided by 1000 with a running quotient and remainder. The quotient starts at the
+  // block's first code and is kept modulo 64.
   logic [9:0]  block_count;
-  logic [5:0]  block_reference, code_last;
-  logic signed [10:0] unwrapped, unwrapped_next;
-  logic signed [10:0] quotient, quotient_next;
-  logic signed [11:0] remainder, remainder_sum, remainder_next;
+  logic [1:0]  code_last;
+  logic [5:0]  quotient, quotient_next;
+  logic [9:0]  remainder, remainder_next;
+  logic [11:0] remainder_sum;
+  logic [9:0]  remainder_wrapped;
+  logic        moved, moved_up, carried;
+
+  assign moved = code_i[0] ^ code_last[0];
+  assign moved_up = (code_i[1] ^ code_last[1]) == code_last[0];
 
   always_comb begin
-    unwrapped_next = unwrapped + 11'($signed(code_i - code_last));
-    remainder_sum = remainder + 12'(unwrapped_next);
+    remainder_sum = 12'(sum(24'(remainder), moved_up ? 24'(block_count) : ~24'(block_count), !moved_up));
+    carried = moved_up ? remainder_sum >= 12'd1000 : remainder_sum[11];
+    remainder_wrapped = 10'(sum(24'(remainder_sum), moved_up ? 24'hFFFC18 : 24'd1000, 1'b0));
+    remainder_next = remainder;
     quotient_next = quotient;
-    remainder_next = remainder_sum;
-    if (remainder_sum >= 12'sd1000) begin
-      remainder_next = remainder_sum - 12'sd1000;
-      quotient_next = quotient + 11'sd1;
-    end else if (remainder_sum < 12'sd0) begin
-      remainder_next = remainder_sum + 12'sd1000;
-      quotient_next = quotient - 11'sd1;
+    if (moved) begin
+      remainder_next = carried ? remainder_wrapped : remainder_sum[9:0];
+      if (carried)
+        quotient_next = 6'(sum(24'(quotient), moved_up ? 24'd0 : 24'hFFFFFF, moved_up));
     end
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       block_count <= '0;
-      block_reference <= '0;
       code_last <= '0;
-      unwrapped <= '0;
       quotient <= '0;
       remainder <= '0;
       mean_code <= '0;
       mean_blocks <= '0;
     end else begin
-      code_last <= code_i;
+      code_last <= code_i[1:0];
       if (block_count == 10'd0) begin
-        block_reference <= code_i;
-        unwrapped <= '0;
-        quotient <= '0;
-        remainder <= 12'sd500;
-        block_count <= 10'd1;
+        quotient <= code_i;
+        remainder <= 10'd500;
+        block_count <= 10'd999;
       end else begin
-        unwrapped <= unwrapped_next;
         quotient <= quotient_next;
         remainder <= remainder_next;
-        if (block_count == 10'd999) begin
-          mean_code <= block_reference + quotient_next[5:0];
-          mean_blocks <= mean_blocks + 8'd1;
-          block_count <= 10'd0;
-        end else
-          block_count <= block_count + 10'd1;
+        block_count <= 10'(sum(24'(block_count), 24'hFFFFFF, 1'b0));
+        if (block_count == 10'd1) begin
+          mean_code <= quotient_next;
+          mean_blocks <= 8'(sum(24'(mean_blocks), 24'd0, 1'b1));
+        end
       end
     end
 

@@ -59,9 +59,7 @@ module rx_logic (
   logic [31:0] hi, lo, err;
 
   rx_gearbox u_gearbox (
-    .clk_1g(clk_1g),
     .clk_500(clk_500),
-    .pair_enable(clk_500),
     .hi_w(hi_w),
     .lo_w(lo_w),
     .err_w(err_w),
@@ -72,7 +70,7 @@ module rx_logic (
 
   // registers
   logic        train, idle_request, long_poly, error_clear;
-  logic [15:0] kp, ki, kp_acquire, ki_acquire;
+  logic [7:0]  kp, ki, kp_acquire, ki_acquire;
   logic        acquire, integral_clear;
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;
@@ -313,12 +311,14 @@ module rx_logic (
   always_ff @(posedge clk_500 or negedge rst_500_n)
     if (!rst_500_n) begin
       ctle_code <= '0;
-      rx_data <= '0;
       rx_valid <= 1'b0;
     end else begin
       ctle_code <= ctle_override_enable ? ctle_override_code : seq_ctle_code;
-      rx_data <= hi ^ lo;
       rx_valid <= !freeze;
     end
+
+  // data needs no reset, since rx_valid is low until known words arrive
+  always_ff @(posedge clk_500)
+    rx_data <= hi ^ lo;
 
 endmodule

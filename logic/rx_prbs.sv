@@ -24,11 +24,22 @@ module rx_prbs (
   localparam logic [2:0] CHECKER_BAD_WORDS = 3'd4;
   localparam logic [5:0] BAD_WORD_ERRORS = 6'd8;
 
+  // Adders are written as ripple chains. The flow maps a plain '+' to a Kogge-Stone adder of about
+  // twice the cells, and these counts have a whole cycle.
+  function automatic logic [32:0] sum(input logic [32:0] a, input logic [32:0] b, input logic carry);
+    logic c;
+    c = carry;
+    for (int n = 0; n < 33; n++) begin
+      sum[n] = a[n] ^ b[n] ^ c;
+      c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
+    end
+  endfunction
+
   // training replica
-  logic        replica_hunting, w_last;
+  logic        replica_hunting, w_last, replica_reload;
   logic [2:0]  replica_good;
-  logic signed [11:0] polarity, polarity_next;
-  logic [31:0] outer_agree, outer_disagree;
+  logic signed [8:0] polarity, polarity_next;
+  logic [31:0] outer_agree, outer;
 
   always_comb begin : precoder
     logic running;
@@ -39,57 +50,65 @@ module rx_prbs (
     end
   end
 
-  assign outer_agree = ~x_pred & ~(w_pred ^ hi);
-  assign outer_disagree = ~x_pred & (w_pred ^ hi);
-  assign polarity_next = polarity + 12'(count_ones(outer_agree)) - 12'(count_ones(outer_disagree));
+  // seven words of 32 outer symbols at most, so the polarity sum stays within 9 bits
+  assign outer = ~x_pred;
+  assign outer_agree = outer & ~(w_pred ^ hi);
+  assign polarity_next = 9'(sum(sum(33'($signed(polarity)), {26'd0, count_ones(outer_agree), 1'b0}, 1'b0),
+                                ~{27'd0, count_ones(outer)}, 1'b1));
+  assign replica_reload = replica_start || (replica_hunting && valid && x != x_pred);
+
+  // the replica and its start share one generator; no reset, as replica_start loads them before use
+  always_ff @(posedge clk) begin
+    x_pred <= prbs_next(replica_reload ? x : x_pred, long_poly);
+    if (replica_start)
+      w_last <= 1'b0;
+    else if (!replica_reload && replica_hunting && valid && replica_good == REPLICA_GOOD_WORDS - 3'd1)
+      // polarity from the outer levels
+      w_last <= w_pred[31] ^ polarity_next[8];
+    else
+      w_last <= w_pred[31];
+    if (replica_reload)
+      polarity <= '0;
+    else if (replica_hunting && valid)
+      polarity <= polarity_next;
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      x_pred <= '0;
-      w_last <= 1'b0;
       replica_hunting <= 1'b0;
       replica_synced <= 1'b0;
       replica_good <= '0;
-      polarity <= '0;
     end else if (replica_start) begin
-      x_pred <= prbs_next(x, long_poly);
-      w_last <= 1'b0;
       replica_hunting <= 1'b1;
       replica_synced <= 1'b0;
       replica_good <= '0;
-      polarity <= '0;
-    end else if (replica_hunting && valid && x != x_pred) begin
-      x_pred <= prbs_next(x, long_poly);
-      w_last <= w_pred[31];
+    end else if (replica_reload)
       replica_good <= '0;
-      polarity <= '0;
-    end else begin
-      x_pred <= prbs_next(x_pred, long_poly);
-      w_last <= w_pred[31];
-      if (replica_hunting && valid) begin
-        polarity <= polarity_next;
-        if (replica_good == REPLICA_GOOD_WORDS - 3'd1) begin
-          replica_hunting <= 1'b0;
-          replica_synced <= 1'b1;
-          // polarity from the outer levels
-          w_last <= w_pred[31] ^ polarity_next[11];
-        end
-        replica_good <= replica_good + 3'd1;
+    else if (replica_hunting && valid) begin
+      if (replica_good == REPLICA_GOOD_WORDS - 3'd1) begin
+        replica_hunting <= 1'b0;
+        replica_synced <= 1'b1;
       end
+      replica_good <= replica_good + 3'd1;
     end
 
   // self-synchronising checker
   logic [31:0] check_pred, check_errors;
   logic [2:0]  check_good, check_bad;
   logic [5:0]  word_errors;
-  logic        long_last;
+  logic        long_last, check_reload;
 
   assign check_errors = x ^ check_pred;
   assign word_errors = count_ones(check_errors);
+  assign check_reload = long_poly != long_last || (!checker_synced && !(valid && x != 32'd0 && check_errors == 32'd0 &&
+                                                                      check_good == CHECKER_GOOD_WORDS - 3'd1));
+
+  // the checker's prediction is loaded from the data until it synchronises, so it needs no reset
+  always_ff @(posedge clk)
+    check_pred <= prbs_next(check_reload ? x : check_pred, long_poly);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      check_pred <= '0;
       check_good <= '0;
       check_bad <= '0;
       checker_synced <= 1'b0;
@@ -99,30 +118,24 @@ module rx_prbs (
       if (long_poly != long_last) begin
         checker_synced <= 1'b0;
         check_good <= '0;
-        check_pred <= prbs_next(x, long_poly);
       end else if (!checker_synced) begin
-        check_pred <= prbs_next(x, long_poly);
         if (valid && x != 32'd0 && check_errors == 32'd0) begin
           check_good <= check_good + 3'd1;
           if (check_good == CHECKER_GOOD_WORDS - 3'd1) begin
             checker_synced <= 1'b1;
             check_bad <= '0;
-            check_pred <= prbs_next(check_pred, long_poly);
           end
         end else if (valid)
           check_good <= '0;
-      end else begin
-        check_pred <= prbs_next(check_pred, long_poly);
-        if (valid) begin
-          if (word_errors >= BAD_WORD_ERRORS) begin
-            check_bad <= check_bad + 3'd1;
-            if (check_bad == CHECKER_BAD_WORDS - 3'd1) begin
-              checker_synced <= 1'b0;
-              check_good <= '0;
-            end
-          end else
-            check_bad <= '0;
-        end
+      end else if (valid) begin
+        if (word_errors >= BAD_WORD_ERRORS) begin
+          check_bad <= check_bad + 3'd1;
+          if (check_bad == CHECKER_BAD_WORDS - 3'd1) begin
+            checker_synced <= 1'b0;
+            check_good <= '0;
+          end
+        end else
+          check_bad <= '0;
       end
     end
 
@@ -130,8 +143,8 @@ module rx_prbs (
   logic [32:0] error_sum;
   logic [16:0] invalid_sum;
 
-  assign error_sum = {1'b0, error_count} + 33'(word_errors);
-  assign invalid_sum = {1'b0, invalid_count} + 17'(count_ones(invalid));
+  assign error_sum = sum({1'b0, error_count}, {27'd0, word_errors}, 1'b0);
+  assign invalid_sum = 17'(sum({17'd0, invalid_count}, {27'd0, count_ones(invalid)}, 1'b0));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -10,8 +10,8 @@ module rx_regs (
     output logic        idle_request,
     output logic        long_poly,
     output logic        error_clear,
-    output logic [15:0] kp,
-    output logic [15:0] ki,
+    output logic [7:0]  kp,
+    output logic [7:0]  ki,
     output logic        ctle_override_enable,
     output logic [2:0]  ctle_override_code,
     output logic [5:0]  skew,
@@ -55,11 +55,24 @@ module rx_regs (
     input  logic [7:0]  closed_codes,
     input  logic [15:0] close_reasons,
     input  logic [63:0] openings,
-    output logic [15:0] kp_acquire,
-    output logic [15:0] ki_acquire
+    output logic [7:0]  kp_acquire,
+    output logic [7:0]  ki_acquire
 );
 
   import rx_pkg::*;
+
+  // A gain is held as two shift fields {enable, shift} (Receiver logic, section Clock and data
+  // recovery). KP's exponents are the shifts, 0 to 7, and KI's are 8 plus the shifts.
+
+  function automatic logic [15:0] gain_read(input logic [7:0] gain, input logic high);
+    gain_read = {gain[7], 3'd0, high, gain[6:4], gain[3], 3'd0, high, gain[2:0]};
+  endfunction
+
+  logic [7:0] wake_refill, gain_written;
+
+  assign gain_written = {reg_wdata[15], reg_wdata[10:8], reg_wdata[7], reg_wdata[2:0]};
+
+  assign wake_refill_cycles = {8'd0, wake_refill};
 
   // write side
   always_ff @(posedge clk or negedge rst_n)
@@ -68,10 +81,10 @@ module rx_regs (
       idle_request <= 1'b0;
       long_poly <= 1'b0;
       error_clear <= 1'b0;
-      kp <= 16'd144;
-      ki <= 16'd8192;
-      kp_acquire <= 16'd256;
-      ki_acquire <= 16'd1024;
+      kp <= 8'hCF;
+      ki <= 8'h0D;
+      kp_acquire <= 8'hFF;
+      ki_acquire <= 8'h0A;
       ctle_override_enable <= 1'b0;
       ctle_override_code <= '0;
       skew <= '0;
@@ -80,7 +93,7 @@ module rx_regs (
       centre_timeout <= 16'd2048;
       measure_cycles <= 16'd256;
       retrain_timeout <= 16'd16384;
-      wake_refill_cycles <= 16'd8;
+      wake_refill <= 8'd8;
       phase_override_enable <= 1'b0;
       phase_override_code <= '0;
       thr_init <= THR_INIT_DEFAULT;
@@ -101,8 +114,8 @@ module rx_regs (
             long_poly <= reg_wdata[2];
             error_clear <= reg_wdata[3];
           end
-          6'h02: kp <= reg_wdata;
-          6'h03: ki <= reg_wdata;
+          6'h02: kp <= gain_written;
+          6'h03: ki <= gain_written;
           6'h06: begin
             ctle_override_enable <= reg_wdata[15];
             ctle_override_code <= reg_wdata[2:0];
@@ -113,7 +126,7 @@ module rx_regs (
           6'h0C: centre_timeout <= reg_wdata;
           6'h0D: measure_cycles <= reg_wdata;
           6'h0E: retrain_timeout <= reg_wdata;
-          6'h0F: wake_refill_cycles <= reg_wdata;
+          6'h0F: wake_refill <= reg_wdata[7:0];
           6'h21: begin
             phase_override_enable <= reg_wdata[15];
             phase_override_code <= reg_wdata[5:0];
@@ -129,8 +142,8 @@ module rx_regs (
           end
           6'h25: coarse_cycles <= reg_wdata;
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
-          6'h2A: kp_acquire <= reg_wdata;
-          6'h2B: ki_acquire <= reg_wdata;
+          6'h2A: kp_acquire <= gain_written;
+          6'h2B: ki_acquire <= gain_written;
           default: ;
         endcase
     end
@@ -156,8 +169,8 @@ module rx_regs (
     case (reg_addr)
       6'h00: read_value = {12'd0, 1'b0, long_poly, idle_request, 1'b0};
       6'h01: read_value = {replica_synced, final_retrain, checker_synced, idle, cause, 1'b0, failed, trained, locked, state};
-      6'h02: read_value = kp;
-      6'h03: read_value = ki;
+      6'h02: read_value = gain_read(kp, 1'b0);
+      6'h03: read_value = gain_read(ki, 1'b1);
       6'h04: read_value = error_low;
       6'h05: read_value = error_high;
       6'h06: read_value = {ctle_override_enable, 8'd0, ctle_override_code, 1'b0, ctle_code};
@@ -169,7 +182,7 @@ module rx_regs (
       6'h0C: read_value = centre_timeout;
       6'h0D: read_value = measure_cycles;
       6'h0E: read_value = retrain_timeout;
-      6'h0F: read_value = wake_refill_cycles;
+      6'h0F: read_value = {8'd0, wake_refill};
       6'h10, 6'h11, 6'h12, 6'h13: read_value = {8'd0, hi_read};
       6'h14, 6'h15, 6'h16, 6'h17: read_value = {8'd0, lo_read};
       6'h18, 6'h19, 6'h1A, 6'h1B: read_value = {8'd0, err_read};
@@ -187,15 +200,13 @@ module rx_regs (
       6'h27: read_value = invalid_count;
       6'h28: read_value = {10'd0, code_q};
       6'h29: read_value = close_reasons;
-      6'h2A: read_value = kp_acquire;
-      6'h2B: read_value = ki_acquire;
+      6'h2A: read_value = gain_read(kp_acquire, 1'b0);
+      6'h2B: read_value = gain_read(ki_acquire, 1'b1);
       default: read_value = 16'd0;
     endcase
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      reg_rdata <= '0;
-    else
-      reg_rdata <= read_value;
+  // no reset: clk_500 stops in reset and the first edge after it loads a known value
+  always_ff @(posedge clk)
+    reg_rdata <= read_value;
 
 endmodule
