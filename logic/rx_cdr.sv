@@ -12,10 +12,10 @@ module rx_cdr (
     input  logic [1:0]  loop_mode,
     input  logic        freeze,
     input  logic        lock_clear,
-    input  logic [7:0]  kp,
-    input  logic [7:0]  ki,
-    input  logic [7:0]  kp_acquire,
-    input  logic [7:0]  ki_acquire,
+    input  logic [6:0]  kp,
+    input  logic [6:0]  ki,
+    input  logic [6:0]  kp_acquire,
+    input  logic [6:0]  ki_acquire,
     input  logic        acquire,
     input  logic        integral_clear,
     input  logic        override_enable,
@@ -61,12 +61,16 @@ module rx_cdr (
     end
   endfunction
 
-  // a gain of two shift fields {on, shift} times a value
-  function automatic logic [23:0] shifted_pair(input logic [7:0] gain, input logic signed [11:0] value);
+  // A gain {enable, second, offset, shift} times a value, times 8. The gain is 2^shift, plus
+  // 2^(shift - offset) with the second term, so the value is added to itself shifted by the offset
+  // and the sum shifted once.
+  function automatic logic [22:0] gain_product(input logic [6:0] gain, input logic signed [11:0] value);
     logic [23:0] first, second;
-    first = gain[3] ? 24'(value) << gain[2:0] : 24'd0;
-    second = gain[7] ? 24'(value) << gain[6:4] : 24'd0;
-    shifted_pair = sum(first, second, 1'b0);
+    logic [15:0] total;
+    first = gain[6] ? 24'(value) << 3 : 24'd0;
+    second = gain[6] && gain[5] ? 24'(value) << (3 - gain[4:3]) : 24'd0;
+    total = 16'(sum(first, second, 1'b0));
+    gain_product = 23'($signed(total)) << gain[2:0];
   endfunction
 
   // one step towards a target
@@ -153,24 +157,24 @@ module rx_cdr (
 
   logic [15:0] acc, acc_next;
   logic signed [20:0] integral, integral_next;
-  logic [7:0]  gain_proportional, gain_integral;
+  logic signed [11:0] norm_run;
   logic [10:0] proportional_product;
-  logic [22:0] integral_product;
+  logic [18:0] integral_product;
   logic [23:0] integral_sum;
   logic [11:0] step;
-  logic [5:0]  target;
+  logic [15:0] acc_sum;
+  logic [5:0]  override_distance;
 
-  // KP is in 1/1024 code and its shifts are 0 to 7, so the proportional step stays within a quarter
-  // code and the sum of both paths within 768/1024 code, inside the one-step limit; KI's shifts are
-  // 8 to 15 and its product is taken in units of 2^-18 code
-  assign gain_proportional = loop_mode == LOOP_RUN ? (acquire ? kp_acquire : kp) : 8'd0;
-  assign gain_integral = loop_mode == LOOP_RUN ? (acquire ? ki_acquire : ki) : 8'd0;
-  assign proportional_product = 11'(shifted_pair(gain_proportional, norm) >> 9);
-  assign integral_product = 23'(shifted_pair(gain_integral, norm) >> 1);
+  // KP's shift is 0 to 7, so KP is at most 256/1024 code, the proportional step stays within a
+  // quarter code and the sum of both paths within 768/1024 code, inside the one-step limit. KI's
+  // shift is its exponent less 8, so its product comes in units of 2^-23 code.
+  assign norm_run = loop_mode == LOOP_RUN ? norm : 12'sd0;
+  assign proportional_product = 11'(gain_product(acquire ? kp_acquire : kp, norm_run) >> 12);
+  assign integral_product = 19'(gain_product(acquire ? ki_acquire : ki, norm_run) >> 4);
 
   always_comb begin
     // I - round(KI v / 1024), the rounding bit entering as the carry of the subtraction
-    integral_sum = sum(24'(integral), ~{{2{integral_product[22]}}, integral_product[22:1]}, ~integral_product[0]);
+    integral_sum = sum(24'(integral), ~24'($signed(integral_product[18:1])), ~integral_product[0]);
     if (!integral_sum[23] && integral_sum[22:0] > 23'd524288)
       integral_next = INTEGRAL_LIMIT;
     else if (integral_sum[23] && integral_sum[22:0] < 23'h780000)
@@ -181,16 +185,19 @@ module rx_cdr (
     // I / 1024 - round(KP v / 1024); the rounding bit of I enters with the accumulator's carry
     step = 12'(sum(24'($signed(integral_next[20:10])), ~24'($signed(proportional_product[10:1])), ~proportional_product[0]));
 
-    // the I code is the accumulator's integer part, so a step under one code keeps the one-step rule
-    target = step_towards(acc[15:10], override_code);
-    if (freeze)
+    // The I code is the accumulator's integer part, so a step under one code keeps the one-step
+    // rule. The override walks by one code a cycle through the same adder and drops the fraction.
+    override_distance = 6'(sum(24'(override_code), ~24'(acc[15:10]), 1'b1));
+    if (override_enable)
+      acc_sum = 16'(sum(24'(acc), override_distance[5] ? 24'hFFFC00 : 24'h000400, 1'b0));
+    else
+      acc_sum = 16'(sum(24'(acc), 24'($signed(step)), integral_next[9]));
+    if (freeze || (override_enable ? override_distance == 6'd0 : loop_mode == LOOP_HOLD))
       acc_next = acc;
     else if (override_enable)
-      acc_next = {target, target == acc[15:10] ? acc[9:0] : 10'd0};
-    else if (loop_mode == LOOP_HOLD)
-      acc_next = acc;
+      acc_next = {acc_sum[15:10], 10'd0};
     else
-      acc_next = 16'(sum(24'(acc), 24'($signed(step)), integral_next[9]));
+      acc_next = acc_sum;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -236,35 +243,33 @@ module rx_cdr (
   logic        window_good, window_good_last;
 
   // a window of 256 cycles holds at most 8192 votes
-  assign window_sum_next = 15'(sum(24'(window_sum), 24'(vote_sum), 1'b0));
-  assign window_votes_next = 14'(sum(24'(window_votes), 24'(vote_count), 1'b0));
+  // the sums start from zero in a window's first cycle, so they need no reset or clear
+  assign window_sum_next = 15'(sum(window_count == 8'd0 ? 24'd0 : 24'(window_sum), 24'(vote_sum), 1'b0));
+  assign window_votes_next = 14'(sum(window_count == 8'd0 ? 24'd0 : 24'(window_votes), 24'(vote_count), 1'b0));
   assign window_scaled = {window_sum_next, 3'd0};
   assign window_test = window_sum_next[14] ? window_scaled : ~window_scaled;
   assign window_good = !sum_bit(24'(window_votes_next), 24'(window_test), !window_sum_next[14], 17) && window_votes_next[13:8] != 6'd0;
 
+  always_ff @(posedge clk)
+    if (!freeze && loop_mode == LOOP_RUN) begin
+      window_sum <= window_sum_next;
+      window_votes <= window_votes_next;
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       window_count <= '0;
-      window_sum <= '0;
-      window_votes <= '0;
       window_good_last <= 1'b0;
       locked <= 1'b0;
     end else if (lock_clear) begin
       window_count <= '0;
-      window_sum <= '0;
-      window_votes <= '0;
       window_good_last <= 1'b0;
       locked <= 1'b0;
     end else if (!freeze && loop_mode == LOOP_RUN) begin
       window_count <= 8'(sum(24'(window_count), 24'd0, 1'b1));
       if (window_count == 8'd255) begin
-        window_sum <= '0;
-        window_votes <= '0;
         window_good_last <= window_good;
         locked <= window_good && window_good_last;
-      end else begin
-        window_sum <= window_sum_next;
-        window_votes <= window_votes_next;
       end
     end
 

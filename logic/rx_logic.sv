@@ -70,7 +70,7 @@ module rx_logic (
 
   // registers
   logic        train, idle_request, long_poly, error_clear;
-  logic [7:0]  kp, ki, kp_acquire, ki_acquire;
+  logic [6:0]  kp, ki, kp_acquire, ki_acquire;
   logic        acquire, integral_clear;
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;

@@ -10,8 +10,8 @@ module rx_regs (
     output logic        idle_request,
     output logic        long_poly,
     output logic        error_clear,
-    output logic [7:0]  kp,
-    output logic [7:0]  ki,
+    output logic [6:0]  kp,
+    output logic [6:0]  ki,
     output logic        ctle_override_enable,
     output logic [2:0]  ctle_override_code,
     output logic [5:0]  skew,
@@ -55,24 +55,34 @@ module rx_regs (
     input  logic [7:0]  closed_codes,
     input  logic [15:0] close_reasons,
     input  logic [63:0] openings,
-    output logic [7:0]  kp_acquire,
-    output logic [7:0]  ki_acquire
+    output logic [6:0]  kp_acquire,
+    output logic [6:0]  ki_acquire
 );
 
   import rx_pkg::*;
 
-  // A gain is held as two shift fields {enable, shift} (Receiver logic, section Clock and data
-  // recovery). KP's exponents are the shifts, 0 to 7, and KI's are 8 plus the shifts.
-
-  function automatic logic [15:0] gain_read(input logic [7:0] gain, input logic high);
-    gain_read = {gain[7], 3'd0, high, gain[6:4], gain[3], 3'd0, high, gain[2:0]};
+  // a gain is held as {enable, second, offset, shift}; KI's exponent is 8 plus its shift
+  function automatic logic [15:0] gain_read(input logic [6:0] gain, input logic high);
+    gain_read = {gain[6:5], 8'd0, gain[4:3], high, gain[2:0]};
   endfunction
 
-  logic [7:0] wake_refill, gain_written;
+  // time-outs and lengths are held as exponents of 2
+  function automatic logic [15:0] power(input logic [3:0] exponent);
+    power = 16'd1 << exponent;
+  endfunction
 
-  assign gain_written = {reg_wdata[15], reg_wdata[10:8], reg_wdata[7], reg_wdata[2:0]};
+  logic [6:0] gain_written;
+  logic [7:0] wake_refill;
+  logic [3:0] lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent, coarse_exponent;
 
+  assign gain_written = {reg_wdata[15:14], reg_wdata[5:4], reg_wdata[2:0]};
   assign wake_refill_cycles = {8'd0, wake_refill};
+  assign lock_timeout = power(lock_exponent);
+  assign sync_timeout = power(sync_exponent);
+  assign centre_timeout = power(centre_exponent);
+  assign measure_cycles = power(measure_exponent);
+  assign retrain_timeout = power(retrain_exponent);
+  assign coarse_cycles = power(coarse_exponent);
 
   // write side
   always_ff @(posedge clk or negedge rst_n)
@@ -81,18 +91,18 @@ module rx_regs (
       idle_request <= 1'b0;
       long_poly <= 1'b0;
       error_clear <= 1'b0;
-      kp <= 8'hCF;
-      ki <= 8'h0D;
-      kp_acquire <= 8'hFF;
-      ki_acquire <= 8'h0A;
+      kp <= 7'h7F;
+      ki <= 7'h45;
+      kp_acquire <= 7'h67;
+      ki_acquire <= 7'h42;
       ctle_override_enable <= 1'b0;
       ctle_override_code <= '0;
       skew <= '0;
-      lock_timeout <= 16'd4096;
-      sync_timeout <= 16'd256;
-      centre_timeout <= 16'd2048;
-      measure_cycles <= 16'd256;
-      retrain_timeout <= 16'd16384;
+      lock_exponent <= 4'd12;
+      sync_exponent <= 4'd8;
+      centre_exponent <= 4'd11;
+      measure_exponent <= 4'd8;
+      retrain_exponent <= 4'd14;
       wake_refill <= 8'd8;
       phase_override_enable <= 1'b0;
       phase_override_code <= '0;
@@ -101,7 +111,7 @@ module rx_regs (
       step_track <= 6'd1;
       open_minimum <= 8'd4;
       open_margin <= 4'd2;
-      coarse_cycles <= 16'd256;
+      coarse_exponent <= 4'd8;
       wake_clock_cycles <= 8'd4;
     end else begin
       train <= 1'b0;
@@ -121,11 +131,11 @@ module rx_regs (
             ctle_override_code <= reg_wdata[2:0];
           end
           6'h08: skew <= reg_wdata[5:0];
-          6'h0A: lock_timeout <= reg_wdata;
-          6'h0B: sync_timeout <= reg_wdata;
-          6'h0C: centre_timeout <= reg_wdata;
-          6'h0D: measure_cycles <= reg_wdata;
-          6'h0E: retrain_timeout <= reg_wdata;
+          6'h0A: lock_exponent <= reg_wdata[3:0];
+          6'h0B: sync_exponent <= reg_wdata[3:0];
+          6'h0C: centre_exponent <= reg_wdata[3:0];
+          6'h0D: measure_exponent <= reg_wdata[3:0];
+          6'h0E: retrain_exponent <= reg_wdata[3:0];
           6'h0F: wake_refill <= reg_wdata[7:0];
           6'h21: begin
             phase_override_enable <= reg_wdata[15];
@@ -140,7 +150,7 @@ module rx_regs (
             open_minimum <= reg_wdata[7:0];
             open_margin <= reg_wdata[11:8];
           end
-          6'h25: coarse_cycles <= reg_wdata;
+          6'h25: coarse_exponent <= reg_wdata[3:0];
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
           6'h2A: kp_acquire <= gain_written;
           6'h2B: ki_acquire <= gain_written;
@@ -177,11 +187,11 @@ module rx_regs (
       6'h07: read_value = {code_i, phase_fraction};
       6'h08: read_value = skew_read;
       6'h09: read_value = {mean_blocks, 2'd0, mean_code};
-      6'h0A: read_value = lock_timeout;
-      6'h0B: read_value = sync_timeout;
-      6'h0C: read_value = centre_timeout;
-      6'h0D: read_value = measure_cycles;
-      6'h0E: read_value = retrain_timeout;
+      6'h0A: read_value = {12'd0, lock_exponent};
+      6'h0B: read_value = {12'd0, sync_exponent};
+      6'h0C: read_value = {12'd0, centre_exponent};
+      6'h0D: read_value = {12'd0, measure_exponent};
+      6'h0E: read_value = {12'd0, retrain_exponent};
       6'h0F: read_value = {8'd0, wake_refill};
       6'h10, 6'h11, 6'h12, 6'h13: read_value = {8'd0, hi_read};
       6'h14, 6'h15, 6'h16, 6'h17: read_value = {8'd0, lo_read};
@@ -195,7 +205,7 @@ module rx_regs (
       6'h22: read_value = {9'd0, thr_init};
       6'h23: read_value = {2'd0, step_track, 2'd0, step_train};
       6'h24: read_value = {4'd0, open_margin, open_minimum};
-      6'h25: read_value = coarse_cycles;
+      6'h25: read_value = {12'd0, coarse_exponent};
       6'h26: read_value = {8'd0, wake_clock_cycles};
       6'h27: read_value = invalid_count;
       6'h28: read_value = {10'd0, code_q};

@@ -14,7 +14,7 @@ module tb_mean;
 
   rx_cdr dut (.clk, .rst_n, .hi(32'd0), .lo(32'd0), .err(32'd0), .x_pred(32'd0), .w_pred(32'd0),
               .use_replica(1'b0), .vote_phases(4'hf), .loop_mode(2'd0), .freeze(1'b0), .lock_clear(1'b0),
-              .kp(8'hFF), .ki(8'h0A), .kp_acquire(8'hFF), .ki_acquire(8'h0A), .acquire(1'b0), .integral_clear(1'b0), .override_enable, .override_code, .skew(6'd0),
+              .kp(7'h67), .ki(7'h42), .kp_acquire(7'h67), .ki_acquire(7'h42), .acquire(1'b0), .integral_clear(1'b0), .override_enable, .override_code, .skew(6'd0),
               .class_pos, .class_neg, .class_mid, .locked, .phase_fraction, .code_i, .code_q,
               .mean_code, .mean_blocks, .quad_i, .therm_i, .quad_q, .therm_q);
 
