@@ -23,8 +23,14 @@ address  name        bits   reset  meaning
 0x01     STATUS      13     0      read: prbs_sync, the checker is synchronised
 0x01     STATUS      14     0      read: final retrain started (stays set in tracking)
 0x01     STATUS      15     0      read: training replica synchronised
-0x02     KP          15:0   144    proportional gain in 1/1024 code per unit of normalised vote
-0x03     KI          15:0   8192   integral gain in 2^-20 code per cycle, per cycle and unit of normalised vote
+0x02     KP          2:0    7      proportional gain: exponent e of 2^e in 1/1024 code per unit of normalised vote
+0x02     KP          5:4    3      proportional gain: offset d of the second term 2^(e-d)
+0x02     KP          14     1      proportional gain: second term on
+0x02     KP          15     1      proportional gain on
+0x03     KI          3:0    13     integral gain: exponent e of 2^e in 2^-20 code per cycle, per cycle and unit of normalised vote, 8 to 15
+0x03     KI          5:4    0      integral gain: offset d of the second term 2^(e-d)
+0x03     KI          14     0      integral gain: second term on
+0x03     KI          15     1      integral gain on
 0x04     ERRCNT_L    15:0   0      read: checker error count, bits 15:0
 0x05     ERRCNT_H    15:0   0      read: checker error count, bits 31:16
 0x06     CTLE        2:0    0      read: CTLE code driven on ``ctle_code``; write: override code
@@ -36,12 +42,12 @@ address  name        bits   reset  meaning
 0x08     SKEW        15:6   0      read: copies of bit 5
 0x09     MEAN        5:0    0      read: rounded mean I code of the last completed block of 1000 cycles
 0x09     MEAN        15:8   0      read: number of completed blocks, modulo 256
-0x0A     LOCK_TO     15:0   4096   lock time-out in cycles
-0x0B     SYNC_TO     15:0   256    replica synchronisation time-out in cycles
-0x0C     CENTRE_TO   15:0   2048   time-out of each of the two centring steps in cycles
-0x0D     MEASURE     15:0   256    length of each measuring step in cycles, four steps a sweep code
-0x0E     RETRAIN_TO  15:0   16384  time-out of the whole final retrain in cycles
-0x0F     WAKE        15:0   8      cycles from slicer enable to CDR and adaptation after wake
+0x0A     LOCK_TO     3:0    12     lock time-out, 2^n cycles
+0x0B     SYNC_TO     3:0    8      replica synchronisation time-out, 2^n cycles
+0x0C     CENTRE_TO   3:0    11     time-out of each of the two centring steps, 2^n cycles
+0x0D     MEASURE     3:0    8      length of each measuring step, 2^n cycles, four steps a sweep code
+0x0E     RETRAIN_TO  3:0    14     time-out of the whole final retrain, 2^n cycles
+0x0F     WAKE        7:0    8      cycles from slicer enable to CDR and adaptation after wake
 0x10     THR_HI0     7:0    0x24   read: upper data threshold code of phase 0
 0x11     THR_HI1     7:0    0x24   read: upper data threshold code of phase 1
 0x12     THR_HI2     7:0    0x24   read: upper data threshold code of phase 2
@@ -68,22 +74,34 @@ address  name        bits   reset  meaning
 0x23     STEP        13:8   1      tracking step of the error thresholds in 1/64 DAC step per symbol
 0x24     OPEN_MIN    7:0    4      smallest opening in DAC steps that counts a sweep code as open
 0x24     OPEN_MIN    11:8   2      margin in DAC steps: the sweep takes the lowest open code within it of the largest opening
-0x25     COARSE      15:0   256    length of the coarse step in cycles
+0x25     COARSE      3:0    8      length of the coarse step, 2^n cycles
 0x26     WAKE_CLK    7:0    4      cycles from clock enable to slicer enable after wake
 0x27     INVALID     15:0   0      read: count of symbols with hi = 1 and lo = 0, saturating
 0x28     QCODE       5:0    0      read: Q interpolator code
 0x29     CLOSE_WHY   15:0   0      read: why code c closed, bits 2c+1:2c (table below)
-0x2A     KP_ACQUIRE  15:0   256    proportional gain in place of KP while the sequencer is in coarse or lock
-0x2B     KI_ACQUIRE  15:0   1024   integral gain in place of KI while the sequencer is in coarse or lock
+0x2A     KP_ACQUIRE  2:0    7      exponent of the proportional gain in place of KP while the sequencer is in coarse or lock
+0x2A     KP_ACQUIRE  5:4    0      offset of its second term
+0x2A     KP_ACQUIRE  14     1      its second term on
+0x2A     KP_ACQUIRE  15     1      the gain on
+0x2B     KI_ACQUIRE  3:0    10     exponent of the integral gain in place of KI while the sequencer is in coarse or lock, 8 to 15
+0x2B     KI_ACQUIRE  5:4    0      offset of its second term
+0x2B     KI_ACQUIRE  14     0      its second term on
+0x2B     KI_ACQUIRE  15     1      the gain on
 =======  ==========  =====  =====  =====================================================================
 
-The logic multiplies by KP, KI, KP_ACQUIRE, KI_ACQUIRE and both fields of STEP with two shifts and
-an add, on the two highest set bits of each, and leaves lower set bits out. KP written as 200 reads
-back 200 and acts as 192, and a training step of 7 acts as 6. The defaults need no more than two
-bits. The error count saturates at 2^32 - 1. The accumulator moves by at most 1023/1024 code a cycle
-whatever KP, and the integral word is limited to half a code a cycle (about 1000 ppm). The loop is
-stable for KP up to about 250 at the fast corner. A threshold code
-is sign and magnitude, bit 7 set for negative.
+Each loop gain register holds its gain as a shift and an add, so it reads what acts. The gain is
+2^e, plus 2^(e - d) with the second term on, and 0 with the gain off. An offset of 0 doubles the
+first term. The defaults are KP = 2^7 + 2^4 = 144 (0xC037), KI = 2^13 = 8192 (0x800D), KP_ACQUIRE =
+2^7 + 2^7 = 256 (0xC007) and KI_ACQUIRE = 2^10 = 1024 (0x800A), and KP 160 is written as 0xC027.
+KP's exponent is 0 to 7, so KP is at most 256, a quarter code per unit of normalised vote. KI's
+exponent is 8 to 15, and bit 3 of KI and KI_ACQUIRE always reads 1. STEP is still a number whose
+two highest set bits act, so a training step of 7 acts as 6.
+
+The time-outs and the coarse and measuring lengths are powers of 2 from 1 to 2^15 cycles, and each
+register holds the exponent. WAKE is 8 bits wide, since the pipeline refills in a few cycles. The
+error count saturates at 2^32 - 1. The accumulator moves by at most 768/1024 code a cycle, and the
+integral word is limited to half a code a cycle (about 1000 ppm). The loop is stable for KP up to
+about 250 at the fast corner. A threshold code is sign and magnitude, bit 7 set for negative.
 
 Sequencer states
 ----------------

@@ -157,7 +157,8 @@ module rx_cdr (
 
   logic [15:0] acc, acc_next;
   logic signed [20:0] integral, integral_next;
-  logic signed [11:0] norm_run;
+  logic signed [11:0] norm_live;
+  logic [15:0] acc_step;
   logic [10:0] proportional_product;
   logic [18:0] integral_product;
   logic [23:0] integral_sum;
@@ -168,9 +169,11 @@ module rx_cdr (
   // KP's shift is 0 to 7, so KP is at most 256/1024 code, the proportional step stays within a
   // quarter code and the sum of both paths within 768/1024 code, inside the one-step limit. KI's
   // shift is its exponent less 8, so its product comes in units of 2^-23 code.
-  assign norm_run = loop_mode == LOOP_RUN ? norm : 12'sd0;
-  assign proportional_product = 11'(gain_product(acquire ? kp_acquire : kp, norm_run) >> 12);
-  assign integral_product = 19'(gain_product(acquire ? ki_acquire : ki, norm_run) >> 4);
+  // Outside a running update both products are zero, so the integral word keeps its value and a
+  // coasting accumulator moves by the integral word alone.
+  assign norm_live = loop_mode == LOOP_RUN && !freeze && !override_enable ? norm : 12'sd0;
+  assign proportional_product = 11'(gain_product(acquire ? kp_acquire : kp, norm_live) >> 12);
+  assign integral_product = 19'(gain_product(acquire ? ki_acquire : ki, norm_live) >> 4);
 
   always_comb begin
     // I - round(KI v / 1024), the rounding bit entering as the carry of the subtraction
@@ -188,16 +191,14 @@ module rx_cdr (
     // The I code is the accumulator's integer part, so a step under one code keeps the one-step
     // rule. The override walks by one code a cycle through the same adder and drops the fraction.
     override_distance = 6'(sum(24'(override_code), ~24'(acc[15:10]), 1'b1));
-    if (override_enable)
-      acc_sum = 16'(sum(24'(acc), override_distance[5] ? 24'hFFFC00 : 24'h000400, 1'b0));
-    else
-      acc_sum = 16'(sum(24'(acc), 24'($signed(step)), integral_next[9]));
     if (freeze || (override_enable ? override_distance == 6'd0 : loop_mode == LOOP_HOLD))
-      acc_next = acc;
+      acc_step = 16'd0;
     else if (override_enable)
-      acc_next = {acc_sum[15:10], 10'd0};
+      acc_step = override_distance[5] ? 16'hFC00 : 16'h0400;
     else
-      acc_next = acc_sum;
+      acc_step = 16'($signed(step));
+    acc_sum = 16'(sum(24'(acc), 24'(acc_step), !freeze && !override_enable && loop_mode != LOOP_HOLD && integral_next[9]));
+    acc_next = !freeze && override_enable && override_distance != 6'd0 ? {acc_sum[15:10], 10'd0} : acc_sum;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -206,10 +207,7 @@ module rx_cdr (
       integral <= '0;
     end else begin
       acc <= acc_next;
-      if (integral_clear)
-        integral <= '0;
-      else if (!freeze && !override_enable && loop_mode == LOOP_RUN)
-        integral <= integral_next;
+      integral <= integral_clear ? 21'sd0 : integral_next;
     end
 
   assign phase_fraction = acc[9:0];
@@ -218,7 +216,8 @@ module rx_cdr (
   // interpolator controls, registered with the accumulator
   logic [5:0] code_q_next;
 
-  assign code_q_next = step_towards(code_q, 6'(sum(24'(acc_next[15:10]), {18'd0, skew[5] ^ skew[4], ~skew[4], skew[3:0]}, 1'b0)));
+  // the controls follow the codes every cycle; in idle both codes hold
+  assign code_q_next = freeze ? code_q : step_towards(code_q, 6'(sum(24'(acc_next[15:10]), {18'd0, skew[5] ^ skew[4], ~skew[4], skew[3:0]}, 1'b0)));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -227,7 +226,7 @@ module rx_cdr (
       therm_i <= '0;
       quad_q <= 2'b00;
       therm_q <= '0;
-    end else if (!freeze) begin
+    end else begin
       code_q <= code_q_next;
       quad_i <= picode_quad(acc_next[15:14]);
       therm_i <= picode_therm(acc_next[14:10]);
@@ -240,21 +239,23 @@ module rx_cdr (
   logic signed [14:0] window_sum, window_sum_next;
   logic [13:0] window_votes, window_votes_next;
   logic [17:0] window_scaled, window_test;
-  logic        window_good, window_good_last;
+  logic        window_good, window_good_last, window_counting;
 
   // a window of 256 cycles holds at most 8192 votes
-  // the sums start from zero in a window's first cycle, so they need no reset or clear
-  assign window_sum_next = 15'(sum(window_count == 8'd0 ? 24'd0 : 24'(window_sum), 24'(vote_sum), 1'b0));
-  assign window_votes_next = 14'(sum(window_count == 8'd0 ? 24'd0 : 24'(window_votes), 24'(vote_count), 1'b0));
+  // The sums start from zero in a window's first cycle, so they need no reset or clear, and they
+  // add nothing while the window waits.
+  assign window_counting = !freeze && loop_mode == LOOP_RUN;
+  assign window_sum_next = 15'(sum(window_count == 8'd0 ? 24'd0 : 24'(window_sum), window_counting ? 24'(vote_sum) : 24'd0, 1'b0));
+  assign window_votes_next = 14'(sum(window_count == 8'd0 ? 24'd0 : 24'(window_votes), window_counting ? 24'(vote_count) : 24'd0,
+                                     1'b0));
   assign window_scaled = {window_sum_next, 3'd0};
   assign window_test = window_sum_next[14] ? window_scaled : ~window_scaled;
   assign window_good = !sum_bit(24'(window_votes_next), 24'(window_test), !window_sum_next[14], 17) && window_votes_next[13:8] != 6'd0;
 
-  always_ff @(posedge clk)
-    if (!freeze && loop_mode == LOOP_RUN) begin
-      window_sum <= window_sum_next;
-      window_votes <= window_votes_next;
-    end
+  always_ff @(posedge clk) begin
+    window_sum <= window_sum_next;
+    window_votes <= window_votes_next;
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -265,9 +266,9 @@ module rx_cdr (
       window_count <= '0;
       window_good_last <= 1'b0;
       locked <= 1'b0;
-    end else if (!freeze && loop_mode == LOOP_RUN) begin
-      window_count <= 8'(sum(24'(window_count), 24'd0, 1'b1));
-      if (window_count == 8'd255) begin
+    end else begin
+      window_count <= 8'(sum(24'(window_count), 24'd0, window_counting));
+      if (window_counting && window_count == 8'd255) begin
         window_good_last <= window_good;
         locked <= window_good && window_good_last;
       end

@@ -293,7 +293,7 @@ module rx_logic (
     .clk(clk_500),
     .rst_n(rst_500_n),
     .x(hi ^ lo),
-    .hi(hi),
+    .hi(hi[15:0]),
     .invalid(hi & ~lo),
     .valid(!freeze),
     .long_poly(long_poly),

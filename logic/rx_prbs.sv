@@ -3,7 +3,7 @@ module rx_prbs (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [31:0] x,
-    input  logic [31:0] hi,
+    input  logic [15:0] hi,
     input  logic [31:0] invalid,
     input  logic        valid,
     input  logic        long_poly,
@@ -38,8 +38,8 @@ module rx_prbs (
   // training replica
   logic        replica_hunting, w_last, replica_reload;
   logic [2:0]  replica_good;
-  logic signed [8:0] polarity, polarity_next;
-  logic [31:0] outer_agree, outer;
+  logic signed [7:0] polarity, polarity_next;
+  logic [15:0] outer_agree, outer;
 
   always_comb begin : precoder
     logic running;
@@ -50,11 +50,12 @@ module rx_prbs (
     end
   end
 
-  // seven words of 32 outer symbols at most, so the polarity sum stays within 9 bits
-  assign outer = ~x_pred;
-  assign outer_agree = outer & ~(w_pred ^ hi);
-  assign polarity_next = 9'(sum(sum(33'($signed(polarity)), {26'd0, count_ones(outer_agree), 1'b0}, 1'b0),
-                                ~{27'd0, count_ones(outer)}, 1'b1));
+  // The polarity is voted on the outer symbols among the earlier 16 bits of each word, at most 112
+  // in seven words, which decide it as surely as the whole word and cost half the counting.
+  assign outer = ~x_pred[15:0];
+  assign outer_agree = outer & ~(w_pred[15:0] ^ hi);
+  assign polarity_next = 8'(sum(sum(33'($signed(polarity)), {26'd0, count_ones({16'd0, outer_agree}), 1'b0}, 1'b0),
+                                ~{27'd0, count_ones({16'd0, outer})}, 1'b1));
   assign replica_reload = replica_start || (replica_hunting && valid && x != x_pred);
 
   // the replica and its start share one generator; no reset, as replica_start loads them before use
@@ -64,7 +65,7 @@ module rx_prbs (
       w_last <= 1'b0;
     else if (!replica_reload && replica_hunting && valid && replica_good == REPLICA_GOOD_WORDS - 3'd1)
       // polarity from the outer levels
-      w_last <= w_pred[31] ^ polarity_next[8];
+      w_last <= w_pred[31] ^ polarity_next[7];
     else
       w_last <= w_pred[31];
     if (replica_reload)
@@ -143,8 +144,9 @@ module rx_prbs (
   logic [32:0] error_sum;
   logic [16:0] invalid_sum;
 
-  assign error_sum = sum({1'b0, error_count}, {27'd0, word_errors}, 1'b0);
-  assign invalid_sum = 17'(sum({17'd0, invalid_count}, {27'd0, count_ones(invalid)}, 1'b0));
+  // a count that does not count adds zero
+  assign error_sum = sum({1'b0, error_count}, {27'd0, valid && checker_synced ? word_errors : 6'd0}, 1'b0);
+  assign invalid_sum = 17'(sum({17'd0, invalid_count}, {27'd0, count_ones(valid ? invalid : 32'd0)}, 1'b0));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -153,9 +155,8 @@ module rx_prbs (
     end else if (error_clear) begin
       error_count <= '0;
       invalid_count <= '0;
-    end else if (valid) begin
-      if (checker_synced)
-        error_count <= error_sum[32] ? '1 : error_sum[31:0];
+    end else begin
+      error_count <= error_sum[32] ? '1 : error_sum[31:0];
       invalid_count <= invalid_sum[16] ? '1 : invalid_sum[15:0];
     end
 

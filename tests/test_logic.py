@@ -139,7 +139,8 @@ def register_dump(text, label):
 def test_register_table_parses():
     fields = documented_fields()
     assert len(fields) > 40
-    assert (0x02, "KP", 15, 0, 144, False) in fields
+    assert (0x02, "KP", 2, 0, 7, False) in fields
+    assert (0x02, "KP", 5, 4, 3, False) in fields
     assert (0x01, "STATUS", 11, 8, 0, True) in fields
 
 

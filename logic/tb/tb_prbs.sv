@@ -8,7 +8,7 @@ module tb_prbs;
   logic [15:0] invalid_count;
   logic        replica_synced, checker_synced;
 
-  rx_prbs dut (.clk, .rst_n, .x, .hi, .invalid(32'd0), .valid, .long_poly, .error_clear, .replica_start,
+  rx_prbs dut (.clk, .rst_n, .x, .hi(hi[15:0]), .invalid(32'd0), .valid, .long_poly, .error_clear, .replica_start,
                .x_pred, .w_pred, .replica_synced, .checker_synced, .error_count, .invalid_count);
 
   always #1000 clk = ~clk;
