@@ -3,11 +3,13 @@ Receiver logic
 
 ``rx_logic`` runs in the recovered clock domain. ``clk_1g`` comes from the deserialiser, and
 ``clk_500`` is made from it by one flip-flop, so all logic keeps running in idle. The 16-bit words
-``hi_w``, ``lo_w`` and ``err_w`` are captured on the rising edge of ``clk_1g``. ``rx_gearbox``
-pairs two captured words on the ``clk_1g`` edge where ``clk_500`` falls and hands the 32-bit words
-to the ``clk_500`` domain at its next rising edge, which leaves half a ``clk_500`` cycle of setup
-and of hold on that transfer. Bits 0 to 15 of a 32-bit word are the earlier 1 GHz word, and bit n is
-phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data`` with ``rx_valid``.
+``hi_w``, ``lo_w`` and ``err_w`` change after ``clk_1g`` falls, and ``rx_gearbox`` captures them on
+both edges of ``clk_500``, each of which follows a rising edge of ``clk_1g``. The earlier word of a
+pair is taken as ``clk_500`` rises and the later one as it falls, and the 32-bit words move on at
+the next rising edge, which leaves half a ``clk_500`` cycle of setup and of hold on that transfer.
+This gives the same words at the same edge as a pairing on ``clk_1g`` with an enable, in 48 fewer
+flip-flops and without the enable's multiplexers. Bits 0 to 15 of a 32-bit word are the earlier
+1 GHz word, and bit n is phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data`` with ``rx_valid``.
 Register and port details are in Registers.
 
 ==========  ==============================================================================
@@ -27,10 +29,15 @@ Reset
 
 ``rst_n`` is asserted asynchronously and must be held for at least 16 cycles of ``clk_500`` (32 of
 ``clk_1g``). It clears a two-stage release chain on ``clk_1g``, which holds ``clk_500`` low, and a
-second chain on ``clk_500``, which resets the other flip-flops. The gearbox pipeline and the
-adaptation's counts, reversal counts and stores have no reset, to save cells. The gearbox is full
-of known words before the ``clk_500`` domain leaves reset, each count is cleared at its tracker's
-first turn, and the reversal counts and stores are written before they are read. Both interpolator codes are loaded
+second chain on ``clk_500``, which resets the other flip-flops. A flip-flop with reset maps to a
+cell with an inverted output and so costs an inverter more, and flip-flops that are always loaded
+before they are read have none: the gearbox pipeline, ``rx_data``, the read data, the replica's and
+the checker's predictions and polarity sum, the lock detector's sums, the mean's remainder and
+quotient, and the adaptation's counts, reversal counts and stores. The gearbox is full of known
+words before the ``clk_500`` domain leaves reset, the predictions are loaded from the data before
+they are compared, the lock sums and the mean restart from zero in a window's or block's first
+cycle, each count is cleared at its tracker's first turn, and the reversal counts and stores are
+written before they are read. Both interpolator codes are loaded
 with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
 logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
 most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
@@ -54,11 +61,13 @@ and with two phases voting that moved the lock point by 0.2 to 0.3 code on the w
 
 Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
 code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. Each product takes the two highest set
-bits of its gain register as two shifts and an add (KP 144 is 128 + 16), and the division by the
-vote count stays a table. A positive vote therefore lowers the
-code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
-one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
+I - KP v / 1024 in 1/1024 code, each term rounded half up. Each gain register holds a shift e and
+an optional second term 2^(e - d) (Registers), so a product is v added to v shifted by d, shifted
+once by e (KP 144 is 2^7 + 2^4, e = 7 and d = 3). The division by the vote count stays a table,
+and v is the magnitude of the vote sum times the reciprocal, limited to 1024 and given the sum's
+sign. KP is at most 256 and I at most half a code, so a step never exceeds 768/1024 code and needs
+no limiter. A positive vote therefore lowers the code, which samples earlier. The I code is the
+accumulator's integer part, so a step under one code keeps the one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
 the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
 Both are decoded to a Gray quadrant and a thermometer that counts up in even quadrants and down in
 odd ones (Block interfaces, section Interpolator code) and registered with the accumulator.
@@ -92,10 +101,13 @@ The lock detector sums votes and vote counts over windows of 256 cycles. A windo
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good
 windows in a row set ``locked``, and a bad window clears it.
 
-MEAN holds the rounded mean of the I code over blocks of 1000 cycles. Each block unwraps the code
-from its first value, which is exact because the code moves one step a cycle at most, divides the
-sum by 1000 with a running quotient and remainder, and adds the result to the first code modulo
-64. Half a code rounds up. This is the code handed to the transistor lane.
+MEAN holds the rounded mean of the I code over blocks of 1000 cycles. The block unwraps the code
+from its first value, which is exact because the code moves one step a cycle at most. The sum of
+the unwrapped codes equals the sum of the code's steps, each weighted by the cycles left in the
+block, and the block counter counts down those cycles. Each step adds or subtracts the counter to a
+remainder of 0 to 999, which carries into a 6-bit quotient that starts at the block's first code,
+so the quotient ends as the first code plus the rounded mean offset, modulo 64. Half a code rounds
+up. This is the code handed to the transistor lane.
 
 Thresholds
 ----------
@@ -146,7 +158,8 @@ Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets
 coarse step, waits for lock, synchronises the replica, centres the thresholds and measures the
 opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
 after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
-data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a threshold at
+data decisions on the outer symbols among the earlier 16 bits of each word, about 56 symbols in the
+7 words. A lock, synchronisation or centring time-out, or a threshold at
 full scale, scores the code as closed and the sweep moves on. The best code is the lowest code whose
 opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by default) of the largest
 opening. At the typical corner codes 5 to 7 open within one step of each other, and the margin keeps
@@ -202,6 +215,15 @@ non-zero words. It then runs free and counts every bit that differs, so a single
 once. Four words in a row with 8 or more wrong bits, or a change of CTRL.prbs31, send it back to
 hunting. PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1, with x[n] = x[n-7] XOR x[n-6] and
 x[n] = x[n-31] XOR x[n-28].
+
+Cell count
+----------
+
+The flow maps every ``+`` to a Kogge-Stone adder of about twice the cells of a ripple-carry adder
+(107 against 55 cells at 19 bits), so rx_cdr and rx_prbs write their adders as ripple chains, which
+the flow maps to full adders. Counts, sums and codes that wait add zero, or follow a code that
+holds, instead of keeping their value through a multiplexer. The cells of each module are in the
+README.
 
 Verification
 ------------

@@ -55,8 +55,10 @@ module rx_logic (
 
   assign rst_500_n = release_500[1];
 
-  // words at 500 MHz
-  logic [31:0] hi, lo, err;
+  // words at 500 MHz; a symbol with hi set and lo clear is invalid, and there x = hi XOR lo is set
+  logic [31:0] hi, lo, err, symbols;
+
+  assign symbols = hi ^ lo;
 
   rx_gearbox u_gearbox (
     .clk_500(clk_500),
@@ -292,9 +294,9 @@ module rx_logic (
   rx_prbs u_prbs (
     .clk(clk_500),
     .rst_n(rst_500_n),
-    .x(hi ^ lo),
+    .x(symbols),
     .hi(hi[15:0]),
-    .invalid(hi & ~lo),
+    .invalid(hi & symbols),
     .valid(!freeze),
     .long_poly(long_poly),
     .error_clear(error_clear),
@@ -319,6 +321,6 @@ module rx_logic (
 
   // data needs no reset, since rx_valid is low until known words arrive
   always_ff @(posedge clk_500)
-    rx_data <= hi ^ lo;
+    rx_data <= symbols;
 
 endmodule
