@@ -233,7 +233,7 @@ check                command                                             result
 ===================  ==================================================  =========================
 lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
 reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
-unit testbenches     ``python3 -m pytest tests/test_logic.py``           18 passed
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           19 passed
 synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
@@ -247,7 +247,10 @@ the interpolator controls of all 64 codes with ``lane/picode.py`` through a tabl
 on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
 across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
 every gain of one or two set bits over the whole range of normalised votes, and checks that a gain's
-lower set bits are left out. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of phase 0
+lower set bits are left out. ``tb_gain`` runs ``rx_cdr`` on 32 votes a cycle from the replica with
+eight pairs of KP and KI, second terms, offsets, a gain off and an integral word at its limit among
+them, and compares the integral word and the accumulator with a reference loop in integers every
+cycle, then checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of phase 0
 and then one of phase 2, with phase 0 voting in between, and checks that each error threshold is
 back at its middle median after its pass and that each phase's opening, and the smaller of the two,
 come from the stored quantiles. ``tb_regs`` reads every
