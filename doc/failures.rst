@@ -1495,6 +1495,35 @@ sequencer measures them in turn and picks the lowest code within a margin of the
 and its flat count is 16,855 cells, with rx_seq at 2,220, rx_cdr at 4,683 and rx_adapt at 7,077
 (``make synth``).
 
+A rework of rx_cdr, rx_prbs, rx_regs, rx_gearbox and the top brought their cells from 9,071 to
+5,817 against 4,500, and the flat count to 14,075 (``make synth``). Three causes of the excess lay
+in the flow's mapping. A plain ``+`` becomes a Kogge-Stone adder, 107 cells at 19 bits against 55
+for a ripple chain, and rx_cdr maps to 3,296 cells with ``+`` against 2,761 with ripple chains. A
+flip-flop with reset maps to a cell with an inverted output and an inverter. A register that holds
+its value does so through a multiplexer on every bit. The adders are now ripple chains, flip-flops
+loaded before they are read have no reset, and counts and codes that wait add zero instead of
+holding. Besides, the vote normalisation multiplied 19 by 19 bits where 6 by 11 suffice, the gains'
+top-bit search and shifts on 16-bit registers gave way to a shift and an optional second term, the
+1000-cycle mean dropped its unwrapped sum for steps weighted by the cycles left, the gearbox
+captures on both edges of clk_500 without enables, and the time-outs are exponents of 2. The logic
+bench's output is the same, record for record, in all 17 cases (model, ``python3 -m model logic``).
+
+rx_cdr still maps to 2,759 cells against 1,400. Syntheses of an intermediate version (about 3,000
+cells) alone with one part left out each gave about 430 cells for the two gain products, 340 for
+the two vote popcounts, 250 for the normalisation's product, 230 for the mean, 280 for the
+interpolator controls, 200 for the lock detector and 170 for the class outputs' selection between
+slicers and replica. The present module alone has about 630 inverters, most of them on the outputs
+of full and half adders, and 150 buffers. A thermometer
+decode that maps to 40 cells alone against the package's 98 gave 2,812 cells in rx_cdr against
+2,761, since it sits behind the accumulator's ripple chain, and was left out. rx_prbs (1,441 against
+1,300) keeps two popcounts of 32 bits and two of 16, two PRBS generators of about 135 cells each and
+a 32-bit saturating error count, and rx_regs (1,255 against 1,200) a read multiplexer of about 510
+cells over 44 addresses and 87 cells that decode the time-out exponents for rx_seq. The top's own 170 cells
+against 150 are mostly the decoded word and the invalid symbols, whose exclusive-or the flow maps
+to half adders and inverters. A further cut of rx_cdr needs a different loop structure, such as
+fewer votes a cycle or a loop update every other cycle, which changes the loop's behaviour and has
+not been tried. The finding stays open.
+
 Measuring quantile lost between passes
 --------------------------------------
 

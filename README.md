@@ -159,25 +159,27 @@ run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logi
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
 run.
 
-The counts come from `make synth` on three logics: the first rx_logic, the shared adaptation
-datapath on the sequencer that measured phases 0 and 2 at once, and the present logic.
+The counts come from `make synth` on four logics: the first rx_logic, the shared adaptation
+datapath on the sequencer that measured phases 0 and 2 at once, the present logic before the rework
+of its loop, checker, registers and gearbox, and the reworked logic.
 
-| module | first logic | shared datapath | present logic | budget |
-|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 1,900 |
-| rx_cdr | 5,221 | 4,573 | 4,683 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,300 |
-| rx_regs | 1,638 | 1,638 | 1,707 | 1,200 |
-| rx_seq | 1,666 | 1,718 | 2,220 | 1,600 |
-| rx_gearbox | 647 | 453 | 453 | 450 |
-| rx_logic, own cells | 187 | 187 | 202 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | |
+| module | first logic | shared datapath | present logic | reworked logic | budget |
+|---|---|---|---|---|---|
+| rx_adapt | 13,085 | 7,043 | 7,077 | 6,827 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 2,759 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,441 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 2,239 | 1,600 |
+| rx_gearbox | 647 | 453 | 453 | 192 | 450 |
+| rx_logic, own cells | 187 | 187 | 202 | 170 | 150 |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | |
 
-rx_prbs has not changed since the first logic, so its spread shows how far an unchanged module's
-count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the netlist.
-The logic misses its budget by a factor of two. rx_adapt shares one update datapath among the
+rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
+module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
+netlist. rx_adapt and rx_seq are unchanged in the reworked logic. The present logic missed its
+budget by a factor of two. rx_adapt shares one update datapath among the
 twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
 counts and stores have no reset. The present sequencer's measuring in turn and its choice of the
 lowest code within a margin added about 500 cells to rx_seq, and the vote divisor while phases
@@ -185,6 +187,21 @@ measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from t
 rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
 logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above
 its cell budget).
+
+The reworked logic writes its adders as ripple chains, because the flow maps each `+` to a
+Kogge-Stone adder of about twice the cells. It sizes the vote normalisation's product to the 6-bit
+vote magnitude and the 11-bit reciprocal, holds each loop gain as a shift with an optional second
+term (Registers), takes the 1000-cycle mean from the code's steps weighted by the cycles left,
+captures the gearbox's words on both edges of clk_500, holds the time-outs as exponents of 2, and
+drops the reset, which costs an inverter, from flip-flops that are loaded before they are read. Its
+loop, checker, registers and gearbox behave as before: the logic bench's output is the same, record
+for record, in all 17 cases, including 20,572 cycles of training in the nominal case (model,
+`python3 -m model logic`). Every script of `python3 -m model run --corner tt`, run again on the
+present logic with the parameter file of that run, gives the same output as on the reworked logic.
+Only the replica's polarity vote has changed, to half of each word. That run of the model bench on the
+reworked logic gave 0.887 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns
+and 99.94 %, on its own block runs. rx_cdr stays at about twice its budget and rx_prbs, rx_regs and
+the top's own cells a little above theirs (Design failures, section Logic above its cell budget).
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
