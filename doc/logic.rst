@@ -169,13 +169,14 @@ fails training with its own cause, as does a retrain longer than RETRAIN_TO. Wit
 enabled, training skips the sweep and retrains at the override code.
 
 The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
-COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE cycles (9,728), and the final retrain at most
-RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
+the coarse step, the lock and synchronisation time-outs, two centring time-outs and four measuring
+steps (256 + 4,096 + 256 + 2 x 2,048 + 4 x 256 = 9,728 cycles), and the final retrain at most its
+time-out (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
 cycles. A centring step must outlast a threshold's travel across the whole range, so that a
 threshold driven to full scale closes a code with its own cause and not by time-out. An outer
 median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
 travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
-the default CENTRE_TO of 2,048.
+the default centring time-out of 2,048 (CENTRE_TO = 11).
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
 from the replica, and the CDR keeps running. The measurement moves the error threshold of phase 0
@@ -184,8 +185,9 @@ middle level, so the loop stays closed and keeps tracking frequency.
 
 The opening is measured by quantile tracking on the error slicer. Each measuring error threshold
 first starts at its own middle median plus the outer-to-middle spacing that its phase's upper data
-slicer found, and tracks the 1/16 quantile of the +D symbols for MEASURE cycles. It then restarts
-from its middle median and tracks the 15/16 quantile of the middle symbols for MEASURE cycles. The
+slicer found, and tracks the 1/16 quantile of the +D symbols for one measuring step (2^MEASURE
+cycles). It then restarts from its middle median and tracks the 15/16 quantile of the middle symbols
+for another. The
 quantiles then step by an eighth of STEP, which narrows their spread at the end of a window. The
 opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
 so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative. Only
