@@ -9,8 +9,8 @@ pair is taken as ``clk_500`` rises and the later one as it falls, and the 32-bit
 the next rising edge, which leaves half a ``clk_500`` cycle of setup and of hold on that transfer.
 This gives the same words at the same edge as a pairing on ``clk_1g`` with an enable, in 48 fewer
 flip-flops and without the enable's multiplexers. Bits 0 to 15 of a 32-bit word are the earlier
-1 GHz word, and bit n is phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data`` with ``rx_valid``.
-Register and port details are in Registers.
+1 GHz word, and bit n is phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data``
+with ``rx_valid``. Register and port details are in Registers.
 
 ==========  ==============================================================================
 module      contents
@@ -37,12 +37,12 @@ quotient, and the adaptation's counts, reversal counts and stores. The gearbox i
 words before the ``clk_500`` domain leaves reset, the predictions are loaded from the data before
 they are compared, the lock sums and the mean restart from zero in a window's or block's first
 cycle, each count is cleared at its tracker's first turn, and the reversal counts and stores are
-written before they are read. Both interpolator codes are loaded
-with code 0 at once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the
-logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
-most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
-with ``clk_1g``. In an event simulator ``rst_n`` must fall after time 0, since a reset that starts
-low at time 0 gives no edge to the asynchronous reset.
+written before they are read. Both interpolator codes are loaded with code 0 at once. After
+``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the logic leaves reset two
+``clk_500`` cycles later. Outside reset the codes move by one step a cycle at most. Note that
+``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset with ``clk_1g``. In
+an event simulator ``rst_n`` must fall after time 0, since a reset that starts low at time 0 gives
+no edge to the asynchronous reset.
 
 Clock and data recovery
 -----------------------
@@ -59,18 +59,19 @@ that of four phases. Divided by its own count, a cycle with few votes weighed as
 and with two phases voting that moved the lock point by 0.2 to 0.3 code on the weaker CTLE codes
 (Design failures, section Logic bench at +-200 ppm, attempts).
 
-Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
-code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, each term rounded half up. Each gain register holds a shift e and
-an optional second term 2^(e - d) (Registers), so a product is v added to v shifted by d, shifted
-once by e (KP 144 is 2^7 + 2^4, e = 7 and d = 3). The division by the vote count stays a table,
-and v is the magnitude of the vote sum times the reciprocal, limited to 1024 and given the sum's
-sign. KP is at most 256 and I at most half a code, so a step never exceeds 768/1024 code and needs
-no limiter. A positive vote therefore lowers the code, which samples earlier. The I code is the
-accumulator's integer part, so a step under one code keeps the one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
-the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
-Both are decoded to a Gray quadrant and a thermometer that counts up in even quadrants and down in
-odd ones (Block interfaces, section Interpolator code) and registered with the accumulator.
+Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half
+a code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by I - KP v /
+1024 in 1/1024 code, each term rounded half up. Each gain register holds a shift e and an optional
+second term 2^(e - d) (Registers), so a product is v added to v shifted by d, shifted once by e (KP
+144 is 2^7 + 2^4, e = 7 and d = 3). The division by the vote count stays a table, and v is the
+magnitude of the vote sum times the reciprocal, limited to 1024 and given the sum's sign. KP is at
+most 256 and I at most half a code, so a step never exceeds 768/1024 code and needs no limiter. A
+positive vote therefore lowers the code, which samples earlier. The I code is the accumulator's
+integer part, so a step under one code keeps the one-step rule. With PHASE_OVR enabled the
+accumulator walks one code a cycle the short way towards the override code instead. The Q code steps
+towards the I code plus 16 plus SKEW in the same cycle. Both are decoded to a Gray quadrant and a
+thermometer that counts up in even quadrants and down in odd ones (Block interfaces, section
+Interpolator code) and registered with the accumulator.
 
 The votes, their normalisation and the accumulator update take one cycle, so a word in the
 ``clk_500`` domain sets the interpolator controls at the next rising edge, two cycles from the
@@ -144,11 +145,11 @@ track              middle                       1 : 1      median of the middle 
 =================  ===========================  =========  ========================
 
 The coarse and quantile modes step by a quarter of STEP (at least 1/64 step), the medians by STEP,
-and tracking by the tracking step, each by its two highest set bits, as the gains are. While a
-phase measures, every tracker runs on half of STEP. The coarse step needs no symbol class and no
-lock, because a quarter of all duobinary symbols lie at +D and a quarter at -D. A median search
-counts as settled after 12 reversals of its step direction, counted at its turns, so a search
-settles no sooner than 144 cycles after it reaches the median. Each data threshold finds the median
+and tracking by the tracking step, each by its two highest set bits. While a phase measures, every
+tracker runs on half of STEP. The coarse step needs no symbol class and no lock, because a quarter
+of all duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
+reversals of its step direction, counted at its turns, so a search settles no sooner than 144 cycles
+after it reaches the median. Each data threshold finds the median
 of its outer level, then the median of the middle level, and is set halfway between the two in code.
 
 Training
@@ -159,11 +160,11 @@ coarse step, waits for lock, synchronises the replica, centres the thresholds an
 opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
 after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
 data decisions on the outer symbols among the earlier 16 bits of each word, about 56 symbols in the
-7 words. A lock, synchronisation or centring time-out, or a threshold at
-full scale, scores the code as closed and the sweep moves on. The best code is the lowest code whose
-opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by default) of the largest
-opening. At the typical corner codes 5 to 7 open within one step of each other, and the margin keeps
-the choice from following the measurement's spread. The sequencer then sets the code, repeats the
+7 words. A lock, synchronisation or centring time-out, or a threshold at full scale, scores the code
+as closed and the sweep moves on. The best code is the lowest code whose opening reaches OPEN_MIN
+and lies within the margin in OPEN_MIN (2 steps by default) of the largest opening. At the typical
+corner codes 5 to 7 open within one step of each other, and the margin keeps the choice from
+following the measurement's spread. The sequencer then sets the code, repeats the
 steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
 fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
 enabled, training skips the sweep and retrains at the override code.
@@ -187,15 +188,14 @@ The opening is measured by quantile tracking on the error slicer. Each measuring
 first starts at its own middle median plus the outer-to-middle spacing that its phase's upper data
 slicer found, and tracks the 1/16 quantile of the +D symbols for one measuring step (2^MEASURE
 cycles). It then restarts from its middle median and tracks the 15/16 quantile of the middle symbols
-for another. The
-quantiles then step by an eighth of STEP, which narrows their spread at the end of a window. The
-opening of a phase is the first quantile minus the second, in DAC steps of that slicer's own frame,
-so its offset cancels. The opening of a code is the smaller of the two phases, 0 if negative. Only
-the error trackers of phases 0 and 2 hold stores for this. The first quantile goes into the
-tracker's outer store. The second is swapped with the middle median in the tracker's middle store,
-so the threshold returns to the middle median in the same cycle. The swap matters because phase 0
-votes again while phase 2 measures, and a threshold left at the quantile would both bias the votes
-and drift away from the figure that the opening needs.
+for another. The quantiles then step by an eighth of STEP, which narrows their spread at the end of
+a window. The opening of a phase is the first quantile minus the second, in DAC steps of that
+slicer's own frame, so its offset cancels. The opening of a code is the smaller of the two phases, 0
+if negative. Only the error trackers of phases 0 and 2 hold stores for this. The first quantile goes
+into the tracker's outer store. The second is swapped with the middle median in the tracker's middle
+store, so the threshold returns to the middle median in the same cycle. The swap matters because
+phase 0 votes again while phase 2 measures, and a threshold left at the quantile would both bias the
+votes and drift away from the figure that the opening needs.
 
 In tracking the CDR votes on all four phases with classes from the data slicers, the error
 thresholds track the middle level with the tracking step, and the data thresholds hold.
@@ -239,22 +239,21 @@ unit testbenches     ``python3 -m pytest tests/test_logic.py``           19 pass
 synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
-The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
-``rst_n`` low for 20 cycles of ``clk_500``, releases it and then samples every output on every
-cycle while it reads all 64 addresses, trains for 800 cycles on random words and passes through
-idle and wake. The unit testbenches in ``logic/tb/`` compare the PRBS generator with the lane's
-PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in the checker, compare
-the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
-``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
-on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
-across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
-every gain of one or two set bits over the whole range of normalised votes, and checks that a gain's
-lower set bits are left out. ``tb_gain`` runs ``rx_cdr`` on 32 votes a cycle from the replica with
-eight pairs of KP and KI, second terms, offsets, a gain off and an integral word at its limit among
-them, and compares the integral word and the accumulator with a reference loop in integers every
-cycle, then checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of phase 0
-and then one of phase 2, with phase 0 voting in between, and checks that each error threshold is
-back at its middle median after its pass and that each phase's opening, and the smaller of the two,
-come from the stored quantiles. ``tb_regs`` reads every
-address after reset and after writing ones, and the test compares each field with the table in
-Registers.
+The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds ``rst_n``
+low for 20 cycles of ``clk_500``, releases it and then samples every output on every cycle while it
+reads all 64 addresses, trains for 800 cycles on random words and passes through idle and wake. The
+unit testbenches in ``logic/tb/`` compare the PRBS generator with the lane's PRBS7 and a PRBS31
+reference over two PRBS7 periods, count injected errors in the checker, compare the interpolator
+controls of all 64 codes with ``lane/picode.py`` through a table made by ``python3
+tools/logic_tables.py``, check the one-step rule across the wrap in both directions and on jumps,
+and compare MEAN with a reference over six blocks, one of them an exact half and two across the
+wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for every gain of
+one or two set bits over the whole range of normalised votes, and checks that a gain's lower set
+bits are left out. ``tb_gain`` runs ``rx_cdr`` on 32 votes a cycle from the replica with eight pairs
+of KP and KI, second terms, offsets, a gain off and an integral word at its limit among them, and
+compares the integral word and the accumulator with a reference loop in integers every cycle, then
+checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of
+phase 0 and then one of phase 2, with phase 0 voting in between, and checks that each error
+threshold is back at its middle median after its pass and that each phase's opening, and the smaller
+of the two, come from the stored quantiles. ``tb_regs`` reads every address after reset and after
+writing ones, and the test compares each field with the table in Registers.
