@@ -50,8 +50,8 @@ module rx_prbs (
     end
   end
 
-  // The polarity is voted on the outer symbols among the earlier 16 bits of each word, at most 112
-  // in seven words, which decide it as surely as the whole word and cost half the counting.
+  // The polarity is voted on the outer symbols among the earlier 16 bits of each word, at half the
+  // counting of the whole word. Seven words hold at most 112 of them, so the sum fits 8 bits.
   assign outer = ~x_pred[15:0];
   assign outer_agree = outer & ~(w_pred[15:0] ^ hi);
   assign polarity_next = 8'(sum(sum(33'($signed(polarity)), {26'd0, count_ones({16'd0, outer_agree}), 1'b0}, 1'b0),
