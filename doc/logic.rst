@@ -3,12 +3,14 @@ Receiver logic
 
 ``rx_logic`` runs in the recovered clock domain. ``clk_1g`` comes from the deserialiser, and
 ``clk_500`` is made from it by one flip-flop, so all logic keeps running in idle. The 16-bit words
-``hi_w``, ``lo_w`` and ``err_w`` are captured on the rising edge of ``clk_1g``. ``rx_gearbox``
-pairs two captured words on the ``clk_1g`` edge where ``clk_500`` falls and hands the 32-bit words
-to the ``clk_500`` domain at its next rising edge, which leaves half a ``clk_500`` cycle of setup
-and of hold on that transfer. Bits 0 to 15 of a 32-bit word are the earlier 1 GHz word, and bit n is
-phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data`` with ``rx_valid``.
-Register and port details are in Registers.
+``hi_w``, ``lo_w`` and ``err_w`` change after ``clk_1g`` falls, and ``rx_gearbox`` captures them on
+both edges of ``clk_500``, each of which follows a rising edge of ``clk_1g``. The earlier word of a
+pair is taken as ``clk_500`` rises and the later one as it falls, and the 32-bit words move on at
+the next rising edge, which leaves half a ``clk_500`` cycle of setup and of hold on that transfer.
+This gives the same words at the same edge as a pairing on ``clk_1g`` with an enable, in 48 fewer
+flip-flops and without the enable's multiplexers. Bits 0 to 15 of a 32-bit word are the earlier
+1 GHz word, and bit n is phase n mod 4. The decoded symbol is x = hi XOR lo, registered on ``rx_data``
+with ``rx_valid``. Register and port details are in Registers.
 
 ==========  ==============================================================================
 module      contents
@@ -27,17 +29,21 @@ Reset
 
 ``rst_n`` is asserted asynchronously and must be held for at least 16 cycles of ``clk_500`` (32 of
 ``clk_1g``). It clears a two-stage release chain on ``clk_1g``, which holds ``clk_500`` low, and a
-second chain on ``clk_500``, which resets the other flip-flops. The gearbox pipeline, the
-adaptation's counts and rings and the sequencer's wake count have no reset, to save cells. The
-gearbox is full of known words before the ``clk_500`` domain leaves reset, each count is cleared at
-its tracker's first turn, a threshold code changes only at a command or an update, which writes
-its fraction in the same cycle, and the stores, reversal counts and wake count are written before
-they are read. Both interpolator codes are loaded with code 0 at once. After ``rst_n`` rises,
-``clk_500`` starts within two ``clk_1g`` cycles and the
-logic leaves reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at
-most. Note that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset
-with ``clk_1g``. In an event simulator ``rst_n`` must fall after time 0, since a reset that starts
-low at time 0 gives no edge to the asynchronous reset.
+second chain on ``clk_500``, which resets the other flip-flops. A flip-flop with reset maps to a
+cell with an inverted output and so costs an inverter more, and flip-flops that are always loaded
+before they are read have none: the gearbox pipeline, ``rx_data``, the read data, the replica's and
+the checker's predictions and polarity sum, the lock detector's sums, the mean's remainder and
+quotient, the adaptation's counts and rings, and the sequencer's wake count. The gearbox is full of
+known words before the ``clk_500`` domain leaves reset, the predictions are loaded from the data
+before they are compared, the lock sums and the mean restart from zero in a window's or block's
+first cycle, and each count is cleared at its tracker's first turn. A threshold code changes only at
+a command or an update, which writes its fraction in the same cycle, and the stores, reversal counts
+and wake count are written before they are read. Both interpolator codes are loaded with code 0 at
+once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the logic leaves
+reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at most. Note
+that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset with
+``clk_1g``. In an event simulator ``rst_n`` must fall after time 0, since a reset that starts low at
+time 0 gives no edge to the asynchronous reset.
 
 Clock and data recovery
 -----------------------
@@ -54,16 +60,19 @@ that of four phases. Divided by its own count, a cycle with few votes weighed as
 and with two phases voting that moved the lock point by 0.2 to 0.3 code on the weaker CTLE codes
 (Design failures, section Logic bench at +-200 ppm, attempts).
 
-Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half a
-code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by
-I - KP v / 1024 in 1/1024 code, limited to 1023/1024 code. Each product takes the two highest set
-bits of its gain register as two shifts and an add (KP 144 is 128 + 16), and the division by the
-vote count stays a table. A positive vote therefore lowers the
-code, which samples earlier. The I code is the accumulator's integer part, so the limit keeps the
-one-step rule. With PHASE_OVR enabled the accumulator walks one code a cycle the short way towards
-the override code instead. The Q code steps towards the I code plus 16 plus SKEW in the same cycle.
-Both are decoded to a Gray quadrant and a thermometer that counts up in even quadrants and down in
-odd ones (Block interfaces, section Interpolator code) and registered with the accumulator.
+Each cycle the integral word I (2^-20 code a cycle per unit) moves by -KI v / 1024, limited to half
+a code a cycle, and the accumulator (6 code bits and 10 fraction bits, wrapping) moves by I - KP v /
+1024 in 1/1024 code, each term rounded half up. Each gain register holds a shift e and an optional
+second term 2^(e - d) (Registers), so a product is v added to v shifted by d, shifted once by e (KP
+144 is 2^7 + 2^4, e = 7 and d = 3). The division by the vote count stays a table, and v is the
+magnitude of the vote sum times the reciprocal, limited to 1024 and given the sum's sign. KP is at
+most 256 and I at most half a code, so a step never exceeds 768/1024 code and needs no limiter. A
+positive vote therefore lowers the code, which samples earlier. The I code is the accumulator's
+integer part, so a step under one code keeps the one-step rule. With PHASE_OVR enabled the
+accumulator walks one code a cycle the short way towards the override code instead. The Q code steps
+towards the I code plus 16 plus SKEW in the same cycle. Both are decoded to a Gray quadrant and a
+thermometer that counts up in even quadrants and down in odd ones (Block interfaces, section
+Interpolator code) and registered with the accumulator.
 
 The votes, their normalisation and the accumulator update take one cycle, so a word in the
 ``clk_500`` domain sets the interpolator controls at the next rising edge, two cycles from the
@@ -94,10 +103,13 @@ The lock detector sums votes and vote counts over windows of 256 cycles. A windo
 magnitude of the sum is at most one eighth of the count and the count is at least 256. Two good
 windows in a row set ``locked``, and a bad window clears it.
 
-MEAN holds the rounded mean of the I code over blocks of 1000 cycles. Each block unwraps the code
-from its first value, which is exact because the code moves one step a cycle at most, divides the
-sum by 1000 with a running quotient and remainder, and adds the result to the first code modulo
-64. Half a code rounds up. This is the code handed to the transistor lane.
+MEAN holds the rounded mean of the I code over blocks of 1000 cycles. The block unwraps the code
+from its first value, which is exact because the code moves one step a cycle at most. The sum of
+the unwrapped codes equals the sum of the code's steps, each weighted by the cycles left in the
+block, and the block counter counts down those cycles. Each step adds or subtracts the counter to a
+remainder of 0 to 999, which carries into a 6-bit quotient that starts at the block's first code,
+so the quotient ends as the first code plus the rounded mean offset, modulo 64. Half a code rounds
+up. This is the code handed to the transistor lane.
 
 Thresholds
 ----------
@@ -149,11 +161,11 @@ track              middle                       1 : 1      median of the middle 
 =================  ===========================  =========  ========================
 
 The coarse and quantile modes step by a quarter of STEP (at least 1/64 step), the medians by STEP,
-and tracking by the tracking step, each by its two highest set bits, as the gains are. While a
-phase measures, every tracker runs on half of STEP. The coarse step needs no symbol class and no
-lock, because a quarter of all duobinary symbols lie at +D and a quarter at -D. A median search
-counts as settled after 12 reversals of its step direction, counted at its turns, so a search
-settles no sooner than 144 cycles after it reaches the median. Each data threshold finds the median
+and tracking by the tracking step, each by its two highest set bits. While a phase measures, every
+tracker runs on half of STEP. The coarse step needs no symbol class and no lock, because a quarter
+of all duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
+reversals of its step direction, counted at its turns, so a search settles no sooner than 144 cycles
+after it reaches the median. Each data threshold finds the median
 of its outer level, then the median of the middle level, and is set halfway between the two in code.
 
 Training
@@ -163,25 +175,27 @@ Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets
 coarse step, waits for lock, synchronises the replica, centres the thresholds and measures the
 opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
 after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
-data decisions on the outer symbols. A lock, synchronisation or centring time-out, or a threshold at
-full scale, scores the code as closed and the sweep moves on. The best code is the lowest code whose
-opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by default) of the largest
-opening. The apply state tests one code a cycle from code 0 for this, with one comparison. At the
-typical corner codes 5 to 7 open within one step of each other, and the margin keeps
-the choice from following the measurement's spread. The sequencer then sets the code, repeats the
+data decisions on the outer symbols among the earlier 16 bits of each word, about 56 symbols in the
+7 words. A lock, synchronisation or centring time-out, or a threshold at full scale, scores the code
+as closed and the sweep moves on. The best code is the lowest code whose opening reaches OPEN_MIN
+and lies within the margin in OPEN_MIN (2 steps by default) of the largest opening. The apply state
+tests one code a cycle from code 0 for this, with one comparison. At the typical corner codes 5 to 7
+open within one step of each other, and the margin keeps the choice from following the
+measurement's spread. The sequencer then sets the code, repeats the
 steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
 fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
 enabled, training skips the sweep and retrains at the override code.
 
 The default registers bound a training at about 95,000 cycles (190 us). A sweep code takes at most
-COARSE + LOCK_TO + SYNC_TO + 2 CENTRE_TO + 4 MEASURE + 88 cycles (9,816), the apply state 8 and
-the final retrain at most RETRAIN_TO (16,384). Lock needs two windows of 256 cycles, so a code
-takes at least about 1,100 cycles. A centring step must outlast a threshold's travel across the
-whole range, so that a threshold driven to full scale closes a code with its own cause and not by
-time-out. An outer
+the coarse step, the lock and synchronisation time-outs, two centring time-outs, four measuring
+steps and 88 cycles of command rounds (256 + 4,096 + 256 + 2 x 2,048 + 4 x 256 + 88 = 9,816
+cycles). The apply state takes up to 8 cycles and the final retrain at most its time-out (16,384).
+Lock needs two windows of 256 cycles, so a code takes at least about 1,100 cycles. A centring step
+must outlast a threshold's travel across the whole range, so that a threshold driven to full scale
+closes a code with its own cause and not by time-out. An outer
 median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
 travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
-the default CENTRE_TO of 2,048.
+the default centring time-out of 2,048 (CENTRE_TO = 11).
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
 from the replica, and the CDR keeps running. The measurement moves the error threshold of phase 0
@@ -207,12 +221,12 @@ measures, and a threshold left at the quantile would both bias the votes and dri
 figure that the opening needs.
 
 The first measuring step of a pass waits for the round of the command before it and starts its
-quantile with its own command 14 cycles into the state. Each step lasts MEASURE + 12 cycles from
+quantile with its own command 14 cycles into the state. Each step lasts 2^MEASURE + 12 cycles from
 its command, which for the second step comes with its state entry. The measured threshold moves up
-to 12 cycles after each command, so it tracks each quantile for at least MEASURE cycles. Phase 0 stays out of the vote until the command
-that starts phase 2's first quantile, and phase 2 until the score state, so neither votes while
-its threshold is off the middle median. The score state reads the opening 13 cycles after its
-entry.
+to 12 cycles after each command, so it tracks each quantile for at least 2^MEASURE cycles. Phase 0
+stays out of the vote until the command that starts phase 2's first quantile, and phase 2 until the
+score state, so neither votes while its threshold is off the middle median. The score state reads
+the opening 13 cycles after its entry.
 
 In tracking the CDR votes on all four phases with classes from the data slicers, the error
 thresholds track the middle level with the tracking step, and the data thresholds hold. The data
@@ -237,6 +251,14 @@ once. Four words in a row with 8 or more wrong bits, or a change of CTRL.prbs31,
 hunting. PRBS7 is x^7 + x^6 + 1 and PRBS31 is x^31 + x^28 + 1, with x[n] = x[n-7] XOR x[n-6] and
 x[n] = x[n-31] XOR x[n-28].
 
+Cell count
+----------
+
+The flow maps every ``+`` to a Kogge-Stone adder of about twice the cells of a ripple-carry adder
+(107 against 55 cells at 19 bits), so the logic writes its adders as ripple chains, which the flow
+maps to full adders. Counts, sums and codes that wait add zero, or follow a code that holds, instead
+of keeping their value through a multiplexer. The cells of each module are in the README.
+
 Verification
 ------------
 
@@ -245,24 +267,26 @@ check                command                                             result
 ===================  ==================================================  =========================
 lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
 reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
-unit testbenches     ``python3 -m pytest tests/test_logic.py``           18 passed
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           19 passed
 synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
-The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds
-``rst_n`` low for 20 cycles of ``clk_500``, releases it and then samples every output on every
-cycle while it reads all 64 addresses, trains for 800 cycles on random words and passes through
-idle and wake. The unit testbenches in ``logic/tb/`` compare the PRBS generator with the lane's
-PRBS7 and a PRBS31 reference over two PRBS7 periods, count injected errors in the checker, compare
-the interpolator controls of all 64 codes with ``lane/picode.py`` through a table made by
-``python3 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and
-on jumps, and compare MEAN with a reference over six blocks, one of them an exact half and two
-across the wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for
-every gain of one or two set bits over the whole range of normalised votes, and checks that a gain's
-lower set bits are left out. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of phase 0
-and then one of phase 2, with phase 0 voting in between, giving each command its round of 12
-cycles. It checks that each error threshold is back at its middle median after its pass, that the
-opening after the first pass is that phase's and after the second the smaller of the two, and then
-repeats both passes with phase 2 on the narrower sub-eye. ``tb_regs`` reads every
-address after reset and after writing ones, and the test compares each field with the table in
-Registers.
+The reset testbench (``logic/tb/tb_reset.sv``) drives unknown values on every input, holds ``rst_n``
+low for 20 cycles of ``clk_500``, releases it and then samples every output on every cycle while it
+reads all 64 addresses, trains for 800 cycles on random words and passes through idle and wake. The
+unit testbenches in ``logic/tb/`` compare the PRBS generator with the lane's PRBS7 and a PRBS31
+reference over two PRBS7 periods, count injected errors in the checker, compare the interpolator
+controls of all 64 codes with ``lane/picode.py`` through a table made by ``python3
+tools/logic_tables.py``, check the one-step rule across the wrap in both directions and on jumps,
+and compare MEAN with a reference over six blocks, one of them an exact half and two across the
+wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for every gain of
+one or two set bits over the whole range of normalised votes, and checks that a gain's lower set
+bits are left out. ``tb_gain`` runs ``rx_cdr`` on 32 votes a cycle from the replica with eight pairs
+of KP and KI, second terms, offsets, a gain off and an integral word at its limit among them, and
+compares the integral word and the accumulator with a reference loop in integers every cycle, then
+checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of
+phase 0 and then one of phase 2, with phase 0 voting in between, giving each command its round of
+12 cycles. It checks that each error threshold is back at its middle median after its pass, that
+the opening after the first pass is that phase's and after the second the smaller of the two, and
+then repeats both passes with phase 2 on the narrower sub-eye. ``tb_regs`` reads every address
+after reset and after writing ones, and the test compares each field with the table in Registers.

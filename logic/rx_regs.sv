@@ -10,8 +10,8 @@ module rx_regs (
     output logic        idle_request,
     output logic        long_poly,
     output logic        error_clear,
-    output logic [15:0] kp,
-    output logic [15:0] ki,
+    output logic [6:0]  kp,
+    output logic [6:0]  ki,
     output logic        ctle_override_enable,
     output logic [2:0]  ctle_override_code,
     output logic [5:0]  skew,
@@ -55,11 +55,34 @@ module rx_regs (
     input  logic [7:0]  closed_codes,
     input  logic [15:0] close_reasons,
     input  logic [63:0] openings,
-    output logic [15:0] kp_acquire,
-    output logic [15:0] ki_acquire
+    output logic [6:0]  kp_acquire,
+    output logic [6:0]  ki_acquire
 );
 
   import rx_pkg::*;
+
+  // a gain is held as {enable, second, offset, shift}; KI's exponent is 8 plus its shift
+  function automatic logic [15:0] gain_read(input logic [6:0] gain, input logic high);
+    gain_read = {gain[6:5], 8'd0, gain[4:3], high, gain[2:0]};
+  endfunction
+
+  // time-outs and lengths are held as exponents of 2
+  function automatic logic [15:0] power(input logic [3:0] exponent);
+    power = 16'd1 << exponent;
+  endfunction
+
+  logic [6:0] gain_written;
+  logic [7:0] wake_refill;
+  logic [3:0] lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent, coarse_exponent;
+
+  assign gain_written = {reg_wdata[15:14], reg_wdata[5:4], reg_wdata[2:0]};
+  assign wake_refill_cycles = {8'd0, wake_refill};
+  assign lock_timeout = power(lock_exponent);
+  assign sync_timeout = power(sync_exponent);
+  assign centre_timeout = power(centre_exponent);
+  assign measure_cycles = power(measure_exponent);
+  assign retrain_timeout = power(retrain_exponent);
+  assign coarse_cycles = power(coarse_exponent);
 
   // write side
   always_ff @(posedge clk or negedge rst_n)
@@ -68,19 +91,19 @@ module rx_regs (
       idle_request <= 1'b0;
       long_poly <= 1'b0;
       error_clear <= 1'b0;
-      kp <= 16'd144;
-      ki <= 16'd8192;
-      kp_acquire <= 16'd256;
-      ki_acquire <= 16'd1024;
+      kp <= 7'h7F;
+      ki <= 7'h45;
+      kp_acquire <= 7'h67;
+      ki_acquire <= 7'h42;
       ctle_override_enable <= 1'b0;
       ctle_override_code <= '0;
       skew <= '0;
-      lock_timeout <= 16'd4096;
-      sync_timeout <= 16'd256;
-      centre_timeout <= 16'd2048;
-      measure_cycles <= 16'd256;
-      retrain_timeout <= 16'd16384;
-      wake_refill_cycles <= 16'd8;
+      lock_exponent <= 4'd12;
+      sync_exponent <= 4'd8;
+      centre_exponent <= 4'd11;
+      measure_exponent <= 4'd8;
+      retrain_exponent <= 4'd14;
+      wake_refill <= 8'd8;
       phase_override_enable <= 1'b0;
       phase_override_code <= '0;
       thr_init <= THR_INIT_DEFAULT;
@@ -88,7 +111,7 @@ module rx_regs (
       step_track <= 6'd1;
       open_minimum <= 8'd4;
       open_margin <= 4'd2;
-      coarse_cycles <= 16'd256;
+      coarse_exponent <= 4'd8;
       wake_clock_cycles <= 8'd4;
     end else begin
       train <= 1'b0;
@@ -101,19 +124,19 @@ module rx_regs (
             long_poly <= reg_wdata[2];
             error_clear <= reg_wdata[3];
           end
-          6'h02: kp <= reg_wdata;
-          6'h03: ki <= reg_wdata;
+          6'h02: kp <= gain_written;
+          6'h03: ki <= gain_written;
           6'h06: begin
             ctle_override_enable <= reg_wdata[15];
             ctle_override_code <= reg_wdata[2:0];
           end
           6'h08: skew <= reg_wdata[5:0];
-          6'h0A: lock_timeout <= reg_wdata;
-          6'h0B: sync_timeout <= reg_wdata;
-          6'h0C: centre_timeout <= reg_wdata;
-          6'h0D: measure_cycles <= reg_wdata;
-          6'h0E: retrain_timeout <= reg_wdata;
-          6'h0F: wake_refill_cycles <= reg_wdata;
+          6'h0A: lock_exponent <= reg_wdata[3:0];
+          6'h0B: sync_exponent <= reg_wdata[3:0];
+          6'h0C: centre_exponent <= reg_wdata[3:0];
+          6'h0D: measure_exponent <= reg_wdata[3:0];
+          6'h0E: retrain_exponent <= reg_wdata[3:0];
+          6'h0F: wake_refill <= reg_wdata[7:0];
           6'h21: begin
             phase_override_enable <= reg_wdata[15];
             phase_override_code <= reg_wdata[5:0];
@@ -127,10 +150,10 @@ module rx_regs (
             open_minimum <= reg_wdata[7:0];
             open_margin <= reg_wdata[11:8];
           end
-          6'h25: coarse_cycles <= reg_wdata;
+          6'h25: coarse_exponent <= reg_wdata[3:0];
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
-          6'h2A: kp_acquire <= reg_wdata;
-          6'h2B: ki_acquire <= reg_wdata;
+          6'h2A: kp_acquire <= gain_written;
+          6'h2B: ki_acquire <= gain_written;
           default: ;
         endcase
     end
@@ -156,20 +179,20 @@ module rx_regs (
     case (reg_addr)
       6'h00: read_value = {12'd0, 1'b0, long_poly, idle_request, 1'b0};
       6'h01: read_value = {replica_synced, final_retrain, checker_synced, idle, cause, 1'b0, failed, trained, locked, state};
-      6'h02: read_value = kp;
-      6'h03: read_value = ki;
+      6'h02: read_value = gain_read(kp, 1'b0);
+      6'h03: read_value = gain_read(ki, 1'b1);
       6'h04: read_value = error_low;
       6'h05: read_value = error_high;
       6'h06: read_value = {ctle_override_enable, 8'd0, ctle_override_code, 1'b0, ctle_code};
       6'h07: read_value = {code_i, phase_fraction};
       6'h08: read_value = skew_read;
       6'h09: read_value = {mean_blocks, 2'd0, mean_code};
-      6'h0A: read_value = lock_timeout;
-      6'h0B: read_value = sync_timeout;
-      6'h0C: read_value = centre_timeout;
-      6'h0D: read_value = measure_cycles;
-      6'h0E: read_value = retrain_timeout;
-      6'h0F: read_value = wake_refill_cycles;
+      6'h0A: read_value = {12'd0, lock_exponent};
+      6'h0B: read_value = {12'd0, sync_exponent};
+      6'h0C: read_value = {12'd0, centre_exponent};
+      6'h0D: read_value = {12'd0, measure_exponent};
+      6'h0E: read_value = {12'd0, retrain_exponent};
+      6'h0F: read_value = {8'd0, wake_refill};
       6'h10, 6'h11, 6'h12, 6'h13: read_value = {8'd0, hi_read};
       6'h14, 6'h15, 6'h16, 6'h17: read_value = {8'd0, lo_read};
       6'h18, 6'h19, 6'h1A, 6'h1B: read_value = {8'd0, err_read};
@@ -182,20 +205,18 @@ module rx_regs (
       6'h22: read_value = {9'd0, thr_init};
       6'h23: read_value = {2'd0, step_track, 2'd0, step_train};
       6'h24: read_value = {4'd0, open_margin, open_minimum};
-      6'h25: read_value = coarse_cycles;
+      6'h25: read_value = {12'd0, coarse_exponent};
       6'h26: read_value = {8'd0, wake_clock_cycles};
       6'h27: read_value = invalid_count;
       6'h28: read_value = {10'd0, code_q};
       6'h29: read_value = close_reasons;
-      6'h2A: read_value = kp_acquire;
-      6'h2B: read_value = ki_acquire;
+      6'h2A: read_value = gain_read(kp_acquire, 1'b0);
+      6'h2B: read_value = gain_read(ki_acquire, 1'b1);
       default: read_value = 16'd0;
     endcase
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      reg_rdata <= '0;
-    else
-      reg_rdata <= read_value;
+  // no reset: clk_500 stops in reset and the first edge after it loads a known value
+  always_ff @(posedge clk)
+    reg_rdata <= read_value;
 
 endmodule

@@ -17,6 +17,7 @@ BENCHES = {
     "tb_picode": ["rx_pkg", "rx_cdr"],
     "tb_mean": ["rx_pkg", "rx_cdr"],
     "tb_arith": ["rx_pkg"],
+    "tb_gain": ["rx_pkg", "rx_cdr"],
     "tb_adapt": ["rx_pkg", "rx_adapt"],
     "tb_regs": ["rx_pkg", "rx_gearbox", "rx_cdr", "rx_adapt", "rx_prbs", "rx_seq", "rx_regs", "rx_logic"],
 }
@@ -139,7 +140,8 @@ def register_dump(text, label):
 def test_register_table_parses():
     fields = documented_fields()
     assert len(fields) > 40
-    assert (0x02, "KP", 15, 0, 144, False) in fields
+    assert (0x02, "KP", 2, 0, 7, False) in fields
+    assert (0x02, "KP", 5, 4, 3, False) in fields
     assert (0x01, "STATUS", 11, 8, 0, True) in fields
 
 

@@ -167,38 +167,55 @@ cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placemen
 run.
 
 The counts come from `make synth` on four logics: the first rx_logic, the shared adaptation
-datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework of
-rx_adapt and rx_seq, and the reworked logic, in which only those two modules changed.
+datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework, and
+the reworked logic, in which every module has changed.
 
 | module | first logic | shared datapath | before the rework | reworked logic | budget |
 |---|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 3,276 | 1,900 |
-| rx_cdr | 5,221 | 4,573 | 4,683 | 4,642 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,946 | 1,300 |
-| rx_regs | 1,638 | 1,638 | 1,707 | 1,707 | 1,200 |
-| rx_seq | 1,666 | 1,718 | 2,220 | 1,700 | 1,600 |
-| rx_gearbox | 647 | 453 | 453 | 453 | 450 |
-| rx_logic, own cells | 187 | 187 | 202 | 202 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 13,926 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 12,949 (1,699 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 172.3 s | |
+| rx_adapt | 13,085 | 7,043 | 7,077 | 3,237 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 2,835 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,582 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 1,793 | 1,600 |
+| rx_gearbox | 647 | 453 | 453 | 192 | 450 |
+| rx_logic, own cells | 187 | 187 | 202 | 170 | 150 |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 11,064 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 10,114 (1,367 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 164.2 s | |
 
-rx_prbs has not changed since the first logic, so its spread shows how far an unchanged module's
-count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the netlist.
-The reworked logic misses its budget by about 60 %, rx_adapt by 72 % and rx_seq by 6 %. rx_adapt
+rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
+module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
+netlist. The reworked rx_prbs and rx_seq mapped to 1,441 and 1,700 cells in runs where the other
+modules were those before the rework, against 1,582 and 1,793 here from the same code. The reworked
+logic misses its budget by about 26 %, rx_cdr by a factor of two and rx_adapt by 70 %. rx_adapt
 shares one update datapath among the twelve slicers, carries every command out at each tracker's
 turn, keeps its fractions, stores and reversal counts in rings without enables, and adds with ripple
 carries, and rx_seq compares its timer once for every state and tests the sweep codes one a cycle
 (Receiver logic, section Thresholds). Each tracker's own count of its symbols, which keeps the
 adaptation per symbol as fast as before, still takes about 800 cells of rx_adapt, and the step's
-two shifts and add about 380 (Design failures, section Adaptation above its cell budget). The loop
-gains and steps are shifts and adds, and the gearbox and the adaptation's counts and rings have no
-reset. The present sequencer's measuring in turn and its choice of the
-lowest code within a margin added about 500 cells to rx_seq, and the vote divisor while phases
-measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and
-rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
-logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above
-its cell budget).
+two shifts and add about 380 (Design failures, section Adaptation above its cell budget). The
+present sequencer's measuring in turn and its choice of the lowest code within a margin added about
+500 cells to rx_seq before the rework, and the vote divisor while phases measure about 110 to
+rx_cdr. rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared
+datapath's logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section
+Logic above its cell budget).
+
+The reworked logic writes its adders as ripple chains, because the flow maps each `+` to a
+Kogge-Stone adder of about twice the cells. It sizes the vote normalisation's product to the 6-bit
+vote magnitude and the 11-bit reciprocal, holds each loop gain as a shift with an optional second
+term (Registers), takes the 1000-cycle mean from the code's steps weighted by the cycles left,
+captures the gearbox's words on both edges of clk_500, holds the time-outs as exponents of 2, and
+drops the reset, which costs an inverter, from flip-flops that are loaded before they are read. The
+gearbox and the adaptation's counts and rings have no reset. The rework of the loop, checker,
+registers and gearbox alone left the logic bench's output the same, record for record, in all 17
+cases, including 20,572 cycles of training in the nominal case (model, `python3 -m model logic`).
+Every script of `python3 -m model run --corner tt`, run again on that logic and on the logic before
+with the parameter file of that run, gave the same output, apart from the replica's polarity vote,
+which now takes half of each word. That run of the model bench gave 0.887 UIpp at 2 MHz (PRBS31,
+PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns and 99.94 %, on its own block runs. The rework of
+rx_adapt and rx_seq changes the adaptation's timing, so the whole reworked logic trains in 21,113
+cycles. Its logic bench output is the same, record for record, as with only rx_adapt and rx_seq
+reworked (model, `python3 -m model logic`, 152 CPU s with the Verilator build).
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
