@@ -77,8 +77,9 @@ module rx_logic (
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;
   logic [5:0]  skew;
-  logic [15:0] lock_timeout, sync_timeout, centre_timeout, measure_cycles, retrain_timeout;
-  logic [15:0] wake_refill_cycles, coarse_cycles;
+  logic [3:0]  lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent;
+  logic [3:0]  coarse_exponent;
+  logic [15:0] wake_refill_cycles;
   logic        phase_override_enable;
   logic [5:0]  phase_override_code;
   logic [6:0]  thr_init;
@@ -124,11 +125,11 @@ module rx_logic (
     .ctle_override_enable(ctle_override_enable),
     .ctle_override_code(ctle_override_code),
     .skew(skew),
-    .lock_timeout(lock_timeout),
-    .sync_timeout(sync_timeout),
-    .centre_timeout(centre_timeout),
-    .measure_cycles(measure_cycles),
-    .retrain_timeout(retrain_timeout),
+    .lock_exponent(lock_exponent),
+    .sync_exponent(sync_exponent),
+    .centre_exponent(centre_exponent),
+    .measure_exponent(measure_exponent),
+    .retrain_exponent(retrain_exponent),
     .wake_refill_cycles(wake_refill_cycles),
     .phase_override_enable(phase_override_enable),
     .phase_override_code(phase_override_code),
@@ -137,7 +138,7 @@ module rx_logic (
     .step_track(step_track),
     .open_minimum(open_minimum),
     .open_margin(open_margin),
-    .coarse_cycles(coarse_cycles),
+    .coarse_exponent(coarse_exponent),
     .wake_clock_cycles(wake_clock_cycles),
     .state(state),
     .locked(locked),
@@ -175,12 +176,12 @@ module rx_logic (
     .idle_request(idle_request),
     .ctle_override_enable(ctle_override_enable),
     .ctle_override_code(ctle_override_code),
-    .coarse_cycles(coarse_cycles),
-    .lock_timeout(lock_timeout),
-    .sync_timeout(sync_timeout),
-    .centre_timeout(centre_timeout),
-    .measure_cycles(measure_cycles),
-    .retrain_timeout(retrain_timeout),
+    .coarse_exponent(coarse_exponent),
+    .lock_exponent(lock_exponent),
+    .sync_exponent(sync_exponent),
+    .centre_exponent(centre_exponent),
+    .measure_exponent(measure_exponent),
+    .retrain_exponent(retrain_exponent),
     .wake_clock_cycles(wake_clock_cycles),
     .wake_refill_cycles(wake_refill_cycles),
     .open_minimum(open_minimum),

@@ -6,12 +6,12 @@ module rx_seq (
     input  logic        idle_request,
     input  logic        ctle_override_enable,
     input  logic [2:0]  ctle_override_code,
-    input  logic [15:0] coarse_cycles,
-    input  logic [15:0] lock_timeout,
-    input  logic [15:0] sync_timeout,
-    input  logic [15:0] centre_timeout,
-    input  logic [15:0] measure_cycles,
-    input  logic [15:0] retrain_timeout,
+    input  logic [3:0]  coarse_exponent,
+    input  logic [3:0]  lock_exponent,
+    input  logic [3:0]  sync_exponent,
+    input  logic [3:0]  centre_exponent,
+    input  logic [3:0]  measure_exponent,
+    input  logic [3:0]  retrain_exponent,
     input  logic [7:0]  wake_clock_cycles,
     input  logic [15:0] wake_refill_cycles,
     input  logic [7:0]  open_minimum,
@@ -139,24 +139,28 @@ module rx_seq (
   logic        start_pending, pinned_now, full_scale_seen;
   logic        measure_pass, measure_started, expired, candidate;
   logic [3:0]  measuring;
-  logic [15:0] limit;
+  logic [3:0]  exponent;
+  logic [15:0] measured;
   logic [7:0]  candidate_opening;
 
   // a new state's clear reaches the loops a cycle late, so their flags are ignored until then
   assign pinned_now = pinned && timer >= 16'd2;
 
-  // one comparison serves every state's time-out or length. A measuring step runs 12 cycles beyond
-  // MEASURE, because its threshold moves at its turn up to 12 cycles after the step's command.
+  // One comparison with a power of 2 serves every state's time-out or length. A measuring step runs
+  // 12 cycles beyond 2^MEASURE, because its threshold moves at its turn up to 12 cycles after the
+  // step's command, so it compares the timer less 12.
   always_comb
     case (state)
-      S_COARSE: limit = coarse_cycles;
-      S_LOCK: limit = lock_timeout;
-      S_SYNC: limit = sync_timeout;
-      S_CENTRE_OUTER, S_CENTRE_MIDDLE: limit = centre_timeout;
-      default: limit = sum16(measure_cycles, 16'd12, 1'b0);
+      S_COARSE: exponent = coarse_exponent;
+      S_LOCK: exponent = lock_exponent;
+      S_SYNC: exponent = sync_exponent;
+      S_CENTRE_OUTER, S_CENTRE_MIDDLE: exponent = centre_exponent;
+      default: exponent = measure_exponent;
     endcase
 
-  assign expired = at_least(timer, limit);
+  assign measured = sum16(timer, 16'hFFF4, 1'b0);
+  assign expired = state == S_MEASURE_OUTER || state == S_MEASURE_MIDDLE ?
+                   at_least(timer, 16'd12) && reached(measured, exponent) : reached(timer, exponent);
 
   always_comb begin
     full_scale_seen = 1'b0;
@@ -238,7 +242,7 @@ module rx_seq (
           // beyond what the acquisition gains pull in and closes every code
           integral_clear <= 1'b1;
         end else if (final_retrain && state != S_TRACK && state != S_FAILED && state != S_OFF &&
-                     at_least(retrain_timer, retrain_timeout)) begin
+                     reached(retrain_timer, retrain_exponent)) begin
           state <= S_FAILED;
           failed <= 1'b1;
           cause <= CAUSE_RETRAIN;
@@ -447,6 +451,13 @@ module rx_seq (
       sum16[i] = a[i] ^ b[i] ^ carry;
       carry = a[i] & b[i] | a[i] & carry | b[i] & carry;
     end
+  endfunction
+
+  // count >= 2^exponent
+  function automatic logic reached(input logic [15:0] count, input logic [3:0] order);
+    reached = 1'b0;
+    for (int i = 0; i < 16; i++)
+      reached = reached | count[i] & 4'(i) >= order;
   endfunction
 
   // a >= b, from the carry out of a - b
