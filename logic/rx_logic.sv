@@ -79,12 +79,11 @@ module rx_logic (
   logic [5:0]  skew;
   logic [3:0]  lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent;
   logic [3:0]  coarse_exponent;
-  logic [15:0] wake_refill_cycles;
   logic        phase_override_enable;
   logic [5:0]  phase_override_code;
   logic [6:0]  thr_init;
   logic [5:0]  step_train, step_track;
-  logic [7:0]  open_minimum, wake_clock_cycles;
+  logic [7:0]  open_minimum, wake_clock_cycles, wake_refill_cycles;
   logic [3:0]  open_margin;
 
   // sequencer

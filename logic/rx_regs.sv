@@ -20,7 +20,7 @@ module rx_regs (
     output logic [3:0]  centre_exponent,
     output logic [3:0]  measure_exponent,
     output logic [3:0]  retrain_exponent,
-    output logic [15:0] wake_refill_cycles,
+    output logic [7:0]  wake_refill_cycles,
     output logic        phase_override_enable,
     output logic [5:0]  phase_override_code,
     output logic [6:0]  thr_init,
@@ -67,10 +67,8 @@ module rx_regs (
   endfunction
 
   logic [6:0] gain_written;
-  logic [7:0] wake_refill;
 
   assign gain_written = {reg_wdata[15:14], reg_wdata[5:4], reg_wdata[2:0]};
-  assign wake_refill_cycles = {8'd0, wake_refill};
 
   // write side
   always_ff @(posedge clk or negedge rst_n)
@@ -91,7 +89,7 @@ module rx_regs (
       centre_exponent <= 4'd11;
       measure_exponent <= 4'd8;
       retrain_exponent <= 4'd14;
-      wake_refill <= 8'd8;
+      wake_refill_cycles <= 8'd8;
       phase_override_enable <= 1'b0;
       phase_override_code <= '0;
       thr_init <= THR_INIT_DEFAULT;
@@ -124,7 +122,7 @@ module rx_regs (
           6'h0C: centre_exponent <= reg_wdata[3:0];
           6'h0D: measure_exponent <= reg_wdata[3:0];
           6'h0E: retrain_exponent <= reg_wdata[3:0];
-          6'h0F: wake_refill <= reg_wdata[7:0];
+          6'h0F: wake_refill_cycles <= reg_wdata[7:0];
           6'h21: begin
             phase_override_enable <= reg_wdata[15];
             phase_override_code <= reg_wdata[5:0];
@@ -180,7 +178,7 @@ module rx_regs (
       6'h0C: read_value = {12'd0, centre_exponent};
       6'h0D: read_value = {12'd0, measure_exponent};
       6'h0E: read_value = {12'd0, retrain_exponent};
-      6'h0F: read_value = {8'd0, wake_refill};
+      6'h0F: read_value = {8'd0, wake_refill_cycles};
       6'h10, 6'h11, 6'h12, 6'h13: read_value = {8'd0, hi_read};
       6'h14, 6'h15, 6'h16, 6'h17: read_value = {8'd0, lo_read};
       6'h18, 6'h19, 6'h1A, 6'h1B: read_value = {8'd0, err_read};

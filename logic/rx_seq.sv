@@ -13,7 +13,7 @@ module rx_seq (
     input  logic [3:0]  measure_exponent,
     input  logic [3:0]  retrain_exponent,
     input  logic [7:0]  wake_clock_cycles,
-    input  logic [15:0] wake_refill_cycles,
+    input  logic [7:0]  wake_refill_cycles,
     input  logic [7:0]  open_minimum,
     input  logic [3:0]  open_margin,
     input  logic        locked,
@@ -86,14 +86,15 @@ module rx_seq (
   localparam logic [1:0] P_REFILL = 2'd3;
 
   logic [1:0]  power;
-  logic [15:0] power_count;
+  logic [7:0]  power_count;
   logic        power_done;
 
   // the count needs no reset, because it starts from zero on every wake
   always_ff @(posedge clk)
-    power_count <= power == P_IDLE || power == P_CLOCKS && power_done ? 16'd0 : sum16(power_count, 16'd0, 1'b1);
+    power_count <= power == P_IDLE || power == P_CLOCKS && power_done ? 8'd0 : 8'(sum16({8'd0, power_count}, 16'd0, 1'b1));
 
-  assign power_done = at_least(power_count, power == P_CLOCKS ? {8'd0, wake_clock_cycles} : wake_refill_cycles);
+  // both wake lengths are 8 bits, and the count starts from zero at each of them
+  assign power_done = at_least({8'd0, power_count}, {8'd0, power == P_CLOCKS ? wake_clock_cycles : wake_refill_cycles});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
