@@ -1773,3 +1773,42 @@ once read through an AND-OR selection, and the step by AND-OR selected shifts co
 than the barrel shifts. The per-tracker counting stays, because every slicer must keep counting its
 own symbols, so the budget needs fewer cells in the step, the stores or the counts' width. The
 finding stays open.
+
+Logic above its cell budget after both reworks
+----------------------------------------------
+
+The two reworks together gave a flat count of 10,114 cells (``make synth``). The sequencer then took
+the time-out exponents from the registers as they are, instead of 16-bit limits decoded in rx_regs,
+and its wake count shrank to 8 bits. rx_regs went from 1,255 to 1,100 cells and rx_seq from 1,793 to
+1,584, and the flat count reads 9,889. The logic bench's output stayed the same, record for record,
+in all 17 cases (model, ``python3 -m model logic``). The flat count was 9,780 after the first of the
+two changes alone, so the second, which only removes logic, came out above it. Unchanged modules
+moved by up to 10 % between these runs (rx_prbs 1,441 to 1,582), so a saving below about 150 cells
+cannot be measured with one run.
+
+A thermometer decode that compares the code's low bits, inverted in odd quadrants, with 2k gave
+2,756 cells in rx_cdr against 2,736 and a flat count of 9,888, and was dropped. The flow maps each
+full or half adder to a cell with inverted outputs and puts an inverter on each output. A 16-bit
+ripple adder written with carries of alternating polarity mapped to the same 16 full adders and 32
+inverters, since the flow's adder extraction chooses the polarity itself, and with its carries and
+operands kept as named nets it grew from 64 to 98 cells with its register (yosys with the script of
+``make synth`` on a test module). rx_cdr (2,736 against 1,400) and rx_adapt (3,291 against 1,900)
+hold the largest gaps, in the parts listed in sections Logic above its cell budget and Adaptation
+above its cell budget, and no further cut within the architecture's rules was found. The finding
+stays open.
+
+Logic paths beyond the clock period
+-----------------------------------
+
+A static timing run on the flat netlist of ``make synth`` (OpenSTA 3.1, ``sta`` on
+``build/synth/rx_logic.v``, the slow corner's RVT Liberty files, ideal clocks, a 2 ns clock on
+``clk_500``, no derate and no wires) gives a worst arrival of 10.8 ns. 338 of 1,259 endpoints of
+``clk_500`` miss 2 ns: the interpolator controls and the accumulator (up to 10.8 ns), the threshold
+codes (6.7 ns), the lock detector's sums (5.4 ns), the adaptation's counts (4.3 ns) and the error
+count (2.5 ns). rx_cdr synthesised alone has a worst path of 7.5 ns and rx_adapt alone one of 3.3
+ns. In one cycle the loop runs the vote popcounts, the normalisation's product, a gain product, the
+integral word, the step, the accumulator and the Q code's step, about 15 ripple adders of up to 24
+bits in series, and a full adder's carry with its inverter takes about 65 ps. Closing 2 ns needs the
+loop's arithmetic pipelined within the latency rule and the integral path taken from the word's
+value before the update, which changes the loop's timing and has not been tried. The finding stays
+open.

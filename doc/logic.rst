@@ -257,7 +257,9 @@ Cell count
 The flow maps every ``+`` to a Kogge-Stone adder of about twice the cells of a ripple-carry adder
 (107 against 55 cells at 19 bits), so the logic writes its adders as ripple chains, which the flow
 maps to full adders. Counts, sums and codes that wait add zero, or follow a code that holds, instead
-of keeping their value through a multiplexer. The cells of each module are in the README.
+of keeping their value through a multiplexer. The sequencer takes the time-out exponents from the
+registers as they are and compares its timer with 2^n by the timer's bits at and above bit n, and a
+measuring step compares the timer less 12. The cells of each module are in the README.
 
 Verification
 ------------

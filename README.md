@@ -164,7 +164,9 @@ flow sees it, and each module synthesised on its own. The flat count lies 8 to 1
 because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
 run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
-run.
+run. A static timing run on the flat netlist at the slow corner puts the loop's longest path at
+10.8 ns against the 2 ns of clk_500, so the logic does not yet close timing (Design failures, section
+Logic paths beyond the clock period).
 
 The counts come from `make synth` on four logics: the first rx_logic, the shared adaptation
 datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework, and
@@ -172,33 +174,35 @@ the reworked logic, in which every module has changed.
 
 | module | first logic | shared datapath | before the rework | reworked logic | budget |
 |---|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 3,237 | 1,900 |
-| rx_cdr | 5,221 | 4,573 | 4,683 | 2,835 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,582 | 1,300 |
-| rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,200 |
-| rx_seq | 1,666 | 1,718 | 2,220 | 1,793 | 1,600 |
+| rx_adapt | 13,085 | 7,043 | 7,077 | 3,291 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 2,736 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,449 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,100 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 1,584 | 1,600 |
 | rx_gearbox | 647 | 453 | 453 | 192 | 450 |
 | rx_logic, own cells | 187 | 187 | 202 | 170 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 11,064 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 10,114 (1,367 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 164.2 s | |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 10,522 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 9,889 (1,338 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 140.0 s | |
 
 rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
 module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
-netlist. The reworked rx_prbs and rx_seq mapped to 1,441 and 1,700 cells in runs where the other
-modules were those before the rework, against 1,582 and 1,793 here from the same code. The reworked
-logic misses its budget by about 26 %, rx_cdr by a factor of two and rx_adapt by 70 %. rx_adapt
-shares one update datapath among the twelve slicers, carries every command out at each tracker's
-turn, keeps its fractions, stores and reversal counts in rings without enables, and adds with ripple
-carries, and rx_seq compares its timer once for every state and tests the sweep codes one a cycle
-(Receiver logic, section Thresholds). Each tracker's own count of its symbols, which keeps the
-adaptation per symbol as fast as before, still takes about 800 cells of rx_adapt, and the step's
-two shifts and add about 380 (Design failures, section Adaptation above its cell budget). The
-present sequencer's measuring in turn and its choice of the lowest code within a margin added about
-500 cells to rx_seq before the rework, and the vote divisor while phases measure about 110 to
-rx_cdr. rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared
-datapath's logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section
-Logic above its cell budget).
+netlist. The reworked rx_prbs has not changed since its rework either, and mapped to 1,441 to 1,582
+cells in four runs, so a count moves by up to 10 % between runs, and a change of less than about 150
+cells in the flat count cannot be told from that spread. The reworked logic misses its budget by
+about 24 %, rx_cdr by a factor of two, rx_adapt by 73 % and rx_prbs by 11 %, while rx_regs, rx_seq
+and the gearbox are within theirs. rx_adapt shares one update datapath among the twelve slicers,
+carries every command out at each tracker's turn, keeps its fractions, stores and reversal counts in
+rings without enables, and adds with ripple carries. rx_seq compares its timer once for every state
+with a power of 2 taken straight from the exponent in the register, counts the wake lengths in 8
+bits and tests the sweep codes one a cycle (Receiver logic, section Thresholds). Each tracker's own
+count of its symbols, which keeps the adaptation per symbol as fast as before, still takes about 800
+cells of rx_adapt, and the step's two shifts and add about 380 (Design failures, section Adaptation
+above its cell budget). The present sequencer's measuring in turn and its choice of the lowest code
+within a margin added about 500 cells to rx_seq before the rework, and the vote divisor while phases
+measure about 110 to rx_cdr. rx_cdr with its gains fixed as constant shifts still mapped to 3,244
+cells on the shared datapath's logic, so the budget needs more of rx_cdr than its multipliers
+(Design failures, section Logic above its cell budget).
 
 The reworked logic writes its adders as ripple chains, because the flow maps each `+` to a
 Kogge-Stone adder of about twice the cells. It sizes the vote normalisation's product to the 6-bit
@@ -215,7 +219,10 @@ which now takes half of each word. That run of the model bench gave 0.887 UIpp a
 PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns and 99.94 %, on its own block runs. The rework of
 rx_adapt and rx_seq changes the adaptation's timing, so the whole reworked logic trains in 21,113
 cycles. Its logic bench output is the same, record for record, as with only rx_adapt and rx_seq
-reworked (model, `python3 -m model logic`, 152 CPU s with the Verilator build).
+reworked (model, `python3 -m model logic`, 152 CPU s with the Verilator build). The model bench on
+the present logic (`LANE_JOBS=2 python3 -m model run --corner tt`, 8.7 CPU minutes with its own
+block runs) gives 1.127 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.123 UIpp at 50 MHz, 300 ppm, 12 ns
+and 99.96 %, the figures of the same run with only rx_adapt and rx_seq reworked.
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
