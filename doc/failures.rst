@@ -1787,15 +1787,17 @@ moved by up to 10 % between these runs (rx_prbs 1,441 to 1,582), so a saving bel
 cannot be measured with one run.
 
 A thermometer decode that compares the code's low bits, inverted in odd quadrants, with 2k gave
-2,756 cells in rx_cdr against 2,736 and a flat count of 9,888, and was dropped. The flow maps each
-full or half adder to a cell with inverted outputs and puts an inverter on each output. A 16-bit
-ripple adder written with carries of alternating polarity mapped to the same 16 full adders and 32
-inverters, since the flow's adder extraction chooses the polarity itself, and with its carries and
-operands kept as named nets it grew from 64 to 98 cells with its register (yosys with the script of
-``make synth`` on a test module). rx_cdr (2,736 against 1,400) and rx_adapt (3,291 against 1,900)
-hold the largest gaps, in the parts listed in sections Logic above its cell budget and Adaptation
-above its cell budget, and no further cut within the architecture's rules was found. The finding
-stays open.
+2,756 cells in rx_cdr against 2,736 and a flat count of 9,888, and was dropped. Carrying each
+threshold's whole value in the adaptation's ring, so that the datapath reads no code register, kept
+the logic bench's output but gave 3,366 cells in rx_adapt against 3,291, a flat count of 9,794 and
+20 um2 more flat area, and was dropped too. The flow maps each full or half adder to a cell with
+inverted outputs and puts an inverter on each output. A 16-bit ripple adder written with carries of
+alternating polarity mapped to the same 16 full adders and 32 inverters, since the flow's adder
+extraction chooses the polarity itself, and with its carries and operands kept as named nets it grew
+from 64 to 98 cells with its register (yosys with the script of ``make synth`` on a test module).
+rx_cdr (2,736 against 1,400) and rx_adapt (3,291 against 1,900) hold the largest gaps, in the parts
+listed in sections Logic above its cell budget and Adaptation above its cell budget, and no further
+cut within the architecture's rules was found. The finding stays open.
 
 Logic paths beyond the clock period
 -----------------------------------
