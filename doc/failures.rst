@@ -1446,8 +1446,10 @@ and registered it there. A command that moves every threshold at once, such as t
 the end of centring, then reached the slicers up to 12 cycles later. At the start of tracking the
 lower data thresholds still sat at the middle median (codes 1, 130, 0 and 2 in the nominal case),
 and ten cases of the logic bench failed with 15 to 42 bit errors in the first 6 ns of tracking
-(model, ``python3 -m model logic``). Each code now follows its threshold in the same cycle, at about
-450 cells, and every case that passed before passes again.
+(model, ``python3 -m model logic``). Each code then followed its threshold in the same cycle, at
+about 450 cells, and every case that passed before passed again. The reworked rx_adapt moves each
+threshold at its turn again, and the sequencer now raises ``trained`` 15 cycles into tracking, after
+the halving's round, with the replica's classes until then (Receiver logic, section Training).
 
 Vote product as shifts and adds
 -------------------------------
@@ -1495,6 +1497,35 @@ sequencer measures them in turn and picks the lowest code within a margin of the
 and its flat count is 16,855 cells, with rx_seq at 2,220, rx_cdr at 4,683 and rx_adapt at 7,077
 (``make synth``).
 
+A rework of rx_cdr, rx_prbs, rx_regs, rx_gearbox and the top brought their cells from 9,071 to
+5,817 against 4,500, and the flat count to 14,075 (``make synth``). Three causes of the excess lay
+in the flow's mapping. A plain ``+`` becomes a Kogge-Stone adder, 107 cells at 19 bits against 55
+for a ripple chain, and rx_cdr maps to 3,296 cells with ``+`` against 2,761 with ripple chains. A
+flip-flop with reset maps to a cell with an inverted output and an inverter. A register that holds
+its value does so through a multiplexer on every bit. The adders are now ripple chains, flip-flops
+loaded before they are read have no reset, and counts and codes that wait add zero instead of
+holding. Besides, the vote normalisation multiplied 19 by 19 bits where 6 by 11 suffice, the gains'
+top-bit search and shifts on 16-bit registers gave way to a shift and an optional second term, the
+1000-cycle mean dropped its unwrapped sum for steps weighted by the cycles left, the gearbox
+captures on both edges of clk_500 without enables, and the time-outs are exponents of 2. The logic
+bench's output is the same, record for record, in all 17 cases (model, ``python3 -m model logic``).
+
+rx_cdr still maps to 2,759 cells against 1,400. Syntheses of an intermediate version (about 3,000
+cells) alone with one part left out each gave about 430 cells for the two gain products, 340 for
+the two vote popcounts, 250 for the normalisation's product, 230 for the mean, 280 for the
+interpolator controls, 200 for the lock detector and 170 for the class outputs' selection between
+slicers and replica. The present module alone has about 630 inverters, most of them on the outputs
+of full and half adders, and 150 buffers. A thermometer
+decode that maps to 40 cells alone against the package's 98 gave 2,812 cells in rx_cdr against
+2,761, since it sits behind the accumulator's ripple chain, and was left out. rx_prbs (1,441 against
+1,300) keeps two popcounts of 32 bits and two of 16, two PRBS generators of about 135 cells each and
+a 32-bit saturating error count, and rx_regs (1,255 against 1,200) a read multiplexer of about 510
+cells over 44 addresses and 87 cells that decode the time-out exponents for rx_seq. The top's own 170 cells
+against 150 are mostly the decoded word and the invalid symbols, whose exclusive-or the flow maps
+to half adders and inverters. A further cut of rx_cdr needs a different loop structure, such as
+fewer votes a cycle or a loop update every other cycle, which changes the loop's behaviour and has
+not been tried. The finding stays open.
+
 Measuring quantile lost between passes
 --------------------------------------
 
@@ -1511,9 +1542,11 @@ The logic bench did not show it. On that logic 15 of its 17 cases passed, the tw
 failing, and at +-200 ppm the measuring states held 99.98 % or more with CTLE code 5 (model,
 ``python3 -m model logic``). The unit testbench ``tb_adapt``, which takes ``rx_adapt`` through both
 passes, read a phase 0 opening of 84 steps from quantiles 28 codes apart. At the store command each
-measured error tracker now swaps the quantile into its middle store and returns to the middle
-median, which costs a multiplexer and no flip-flop. With it ``tb_adapt`` passes and 16 of the 17
-logic cases pass at the bench's seed (model, ``python3 -m model logic``).
+measured error tracker then swapped the quantile into its middle store and returned to the middle
+median, which cost a multiplexer and no flip-flop. With it ``tb_adapt`` passed and 16 of the 17
+logic cases passed at the bench's seed (model, ``python3 -m model logic``). In the reworked rx_adapt
+the tracker returns to its middle median at its turn and keeps the opening of the pass instead of
+the quantile (Receiver logic, section Training).
 
 The margin that the sweep needs was then checked on seeds. Copies of the +-200 ppm cases with seeds 2
 to 6 and 12 to 16 kept both measuring states at 99.95 % or more in all 20 runs, but the copy at +200
@@ -1691,3 +1724,93 @@ No loop gain or CTLE code recovers the row, because it is bounded by the fast co
 the loop. The row stays open until the eye at ff grows (CTLE gain and peaking at ff, the slicers'
 share of the noise budget) or the dither shrinks. The typical corner misses by less (0.828 UIpp,
 PRBS31), and the slow corner meets it.
+
+Error trackers halved by the set-half command
+---------------------------------------------
+
+In the first form of the commands carried out at each tracker's turn, every tracker whose turn
+carried the set-half command took the datapath's halving path, the error trackers included. The
+error thresholds of phases 1 and 3 then moved halfway towards the store place that held the first
+quantile of the phase before them, and the nominal case of the logic bench ended training with
+them at code 34 instead of about 0 (model, ``python3 -m model logic``). Only the data trackers
+halve now, and the error trackers of phases 0 and 2 store their middle median at that turn.
+
+Synchronisation time-out after shorter measuring steps
+------------------------------------------------------
+
+With each measuring step counted from its own command, the measured threshold, which moves at its
+turn up to 12 cycles after the command, tracked each quantile for 1 to 12 cycles less than
+MEASURE. In the logic bench the case offset_40mv_d_1p2 then closed code 5 in the sweep by a
+time-out, chose code 6 and failed with cause 3, a replica synchronisation time-out in the final
+retrain, after a coarse step that left the upper data thresholds at code 41 (model, ``python3 -m
+model logic``). The same case trained at seeds 2 to 4, and with the CTLE override at code 5 or 6
+it trained at seeds 1 to 10, so the sweep's path set it up rather than the final retrain alone.
+The coarse step differs from the logic before only in that each threshold starts it at its own
+turn, and that logic also closed up to three codes of this case by time-outs at seeds 1 to 8.
+
+A first attempt kept the data thresholds on their coarse step through the lock state. The case
+then trained at seeds 1 to 8, but over seeds 1 to 6 at +-200 ppm the measuring states fell to
+99.53 % within one code, several runs trained on code 6 and one on code 3, so it was dropped. Each
+measuring step now lasts MEASURE + 12 cycles from its command, so the measured threshold tracks
+every quantile for at least MEASURE cycles, as the logic before it did. The case then trains at
+seed 1, and copies of all seventeen cases at seeds 2 to 4 passed 43 of 51 times against 41 of 51
+on the logic before the rework (model, the bench's cases and judges with other seeds).
+
+Adaptation above its cell budget
+--------------------------------
+
+The rework of rx_adapt and rx_seq brought the flat count from 16,855 to 12,949 cells, rx_adapt from
+7,077 to 3,276 against 1,900 and rx_seq from 2,220 to 1,700 against 1,600 (``make synth``). In
+rx_adapt the commands now take each tracker's turn, the fractions, stores and reversal counts ride
+in rings, the arithmetic adds with ripple carries and each tracker keeps one 8-bit count. Syntheses
+of rx_adapt alone with one part left out each (3,300 to 4,600 cells then) gave about 720 cells for
+the twelve counts' carry-save trees (1,400 with the parallel-prefix adders of the first form),
+about 270 for the class selection, of which decoding it once for each kind then saved 130, and 378
+for the step's two shifts and add. The flow maps every full or half adder to a cell with inverted outputs and an
+inverter on each, so an adder bit costs about three cells wherever the next stage is an adder too.
+A one-hot turn read through a priority chain cost 240 cells more than the 4-bit turn and 80 fewer
+once read through an AND-OR selection, and the step by AND-OR selected shifts cost 100 cells more
+than the barrel shifts. The per-tracker counting stays, because every slicer must keep counting its
+own symbols, so the budget needs fewer cells in the step, the stores or the counts' width. The
+finding stays open.
+
+Logic above its cell budget after both reworks
+----------------------------------------------
+
+The two reworks together gave a flat count of 10,114 cells (``make synth``). The sequencer then took
+the time-out exponents from the registers as they are, instead of 16-bit limits decoded in rx_regs,
+and its wake count shrank to 8 bits. rx_regs went from 1,255 to 1,100 cells and rx_seq from 1,793 to
+1,584, and the flat count reads 9,889. The logic bench's output stayed the same, record for record,
+in all 17 cases (model, ``python3 -m model logic``). The flat count was 9,780 after the first of the
+two changes alone, so the second, which only removes logic, came out above it. Unchanged modules
+moved by up to 10 % between these runs (rx_prbs 1,441 to 1,582), so a saving below about 150 cells
+cannot be measured with one run.
+
+A thermometer decode that compares the code's low bits, inverted in odd quadrants, with 2k gave
+2,756 cells in rx_cdr against 2,736 and a flat count of 9,888, and was dropped. Carrying each
+threshold's whole value in the adaptation's ring, so that the datapath reads no code register, kept
+the logic bench's output but gave 3,366 cells in rx_adapt against 3,291, a flat count of 9,794 and
+20 um2 more flat area, and was dropped too. The flow maps each full or half adder to a cell with
+inverted outputs and puts an inverter on each output. A 16-bit ripple adder written with carries of
+alternating polarity mapped to the same 16 full adders and 32 inverters, since the flow's adder
+extraction chooses the polarity itself, and with its carries and operands kept as named nets it grew
+from 64 to 98 cells with its register (yosys with the script of ``make synth`` on a test module).
+rx_cdr (2,736 against 1,400) and rx_adapt (3,291 against 1,900) hold the largest gaps, in the parts
+listed in sections Logic above its cell budget and Adaptation above its cell budget, and no further
+cut within the architecture's rules was found. The finding stays open.
+
+Logic paths beyond the clock period
+-----------------------------------
+
+A static timing run on the flat netlist of ``make synth`` (OpenSTA 3.1, ``sta`` on
+``build/synth/rx_logic.v``, the slow corner's RVT Liberty files, ideal clocks, a 2 ns clock on
+``clk_500``, no derate and no wires) gives a worst arrival of 10.8 ns. 338 of 1,259 endpoints of
+``clk_500`` miss 2 ns: the interpolator controls and the accumulator (up to 10.8 ns), the threshold
+codes (6.7 ns), the lock detector's sums (5.4 ns), the adaptation's counts (4.3 ns) and the error
+count (2.5 ns). rx_cdr synthesised alone has a worst path of 7.5 ns and rx_adapt alone one of 3.3
+ns. In one cycle the loop runs the vote popcounts, the normalisation's product, a gain product, the
+integral word, the step, the accumulator and the Q code's step, about 15 ripple adders of up to 24
+bits in series, and a full adder's carry with its inverter takes about 65 ps. Closing 2 ns needs the
+loop's arithmetic pipelined within the latency rule and the integral path taken from the word's
+value before the update, which changes the loop's timing and has not been tried. The finding stays
+open.

@@ -55,13 +55,13 @@ module rx_logic (
 
   assign rst_500_n = release_500[1];
 
-  // words at 500 MHz
-  logic [31:0] hi, lo, err;
+  // words at 500 MHz; a symbol with hi set and lo clear is invalid, and there x = hi XOR lo is set
+  logic [31:0] hi, lo, err, symbols;
+
+  assign symbols = hi ^ lo;
 
   rx_gearbox u_gearbox (
-    .clk_1g(clk_1g),
     .clk_500(clk_500),
-    .pair_enable(clk_500),
     .hi_w(hi_w),
     .lo_w(lo_w),
     .err_w(err_w),
@@ -72,18 +72,18 @@ module rx_logic (
 
   // registers
   logic        train, idle_request, long_poly, error_clear;
-  logic [15:0] kp, ki, kp_acquire, ki_acquire;
+  logic [6:0]  kp, ki, kp_acquire, ki_acquire;
   logic        acquire, integral_clear;
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;
   logic [5:0]  skew;
-  logic [15:0] lock_timeout, sync_timeout, centre_timeout, measure_cycles, retrain_timeout;
-  logic [15:0] wake_refill_cycles, coarse_cycles;
+  logic [3:0]  lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent;
+  logic [3:0]  coarse_exponent;
   logic        phase_override_enable;
   logic [5:0]  phase_override_code;
   logic [6:0]  thr_init;
   logic [5:0]  step_train, step_track;
-  logic [7:0]  open_minimum, wake_clock_cycles;
+  logic [7:0]  open_minimum, wake_clock_cycles, wake_refill_cycles;
   logic [3:0]  open_margin;
 
   // sequencer
@@ -124,11 +124,11 @@ module rx_logic (
     .ctle_override_enable(ctle_override_enable),
     .ctle_override_code(ctle_override_code),
     .skew(skew),
-    .lock_timeout(lock_timeout),
-    .sync_timeout(sync_timeout),
-    .centre_timeout(centre_timeout),
-    .measure_cycles(measure_cycles),
-    .retrain_timeout(retrain_timeout),
+    .lock_exponent(lock_exponent),
+    .sync_exponent(sync_exponent),
+    .centre_exponent(centre_exponent),
+    .measure_exponent(measure_exponent),
+    .retrain_exponent(retrain_exponent),
     .wake_refill_cycles(wake_refill_cycles),
     .phase_override_enable(phase_override_enable),
     .phase_override_code(phase_override_code),
@@ -137,7 +137,7 @@ module rx_logic (
     .step_track(step_track),
     .open_minimum(open_minimum),
     .open_margin(open_margin),
-    .coarse_cycles(coarse_cycles),
+    .coarse_exponent(coarse_exponent),
     .wake_clock_cycles(wake_clock_cycles),
     .state(state),
     .locked(locked),
@@ -175,12 +175,12 @@ module rx_logic (
     .idle_request(idle_request),
     .ctle_override_enable(ctle_override_enable),
     .ctle_override_code(ctle_override_code),
-    .coarse_cycles(coarse_cycles),
-    .lock_timeout(lock_timeout),
-    .sync_timeout(sync_timeout),
-    .centre_timeout(centre_timeout),
-    .measure_cycles(measure_cycles),
-    .retrain_timeout(retrain_timeout),
+    .coarse_exponent(coarse_exponent),
+    .lock_exponent(lock_exponent),
+    .sync_exponent(sync_exponent),
+    .centre_exponent(centre_exponent),
+    .measure_exponent(measure_exponent),
+    .retrain_exponent(retrain_exponent),
     .wake_clock_cycles(wake_clock_cycles),
     .wake_refill_cycles(wake_refill_cycles),
     .open_minimum(open_minimum),
@@ -294,9 +294,9 @@ module rx_logic (
   rx_prbs u_prbs (
     .clk(clk_500),
     .rst_n(rst_500_n),
-    .x(hi ^ lo),
-    .hi(hi),
-    .invalid(hi & ~lo),
+    .x(symbols),
+    .hi(hi[15:0]),
+    .invalid(hi & symbols),
     .valid(!freeze),
     .long_poly(long_poly),
     .error_clear(error_clear),
@@ -313,12 +313,14 @@ module rx_logic (
   always_ff @(posedge clk_500 or negedge rst_500_n)
     if (!rst_500_n) begin
       ctle_code <= '0;
-      rx_data <= '0;
       rx_valid <= 1'b0;
     end else begin
       ctle_code <= ctle_override_enable ? ctle_override_code : seq_ctle_code;
-      rx_data <= hi ^ lo;
       rx_valid <= !freeze;
     end
+
+  // data needs no reset, since rx_valid is low until known words arrive
+  always_ff @(posedge clk_500)
+    rx_data <= symbols;
 
 endmodule
