@@ -475,6 +475,7 @@ def main():
     if args.inputs:
         for name, value in input_capacitance(args.corner, args.folder).items():
             print(f"cin_{name}_ff = {value * 1e15:.2f}")
+    print(spice.bench_cpu_note())
     return 0
 
 

@@ -724,6 +724,7 @@ def main(argv=None):
           f"{figures['raw_mean_mv']:.1f} mV, sigma {figures['raw_sigma_mv']:.1f} mV, worst {figures['raw_worst_mv']:.1f} mV; "
           f"largest offset after the trim at seed {figures['worst_seed']}; mismatch-free DAC step {step * 1e3:.2f} mV")
     print(f"note: {'; '.join(decks)}; CPU time {cpu:.0f} s")
+    print(spice.bench_cpu_note())
     return 0
 
 

@@ -118,6 +118,7 @@ def main(argv=None):
         for name, unit, form in FIGURES:
             if name in results:
                 print(f"| lane.{name} | {form.format(results[name])} | {unit} |")
+    print(spice.bench_cpu_note())
     return 0
 
 

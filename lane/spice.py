@@ -6,6 +6,7 @@ gives the same deck either way.
 """
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -183,3 +184,16 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * len(columns):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
     return {name: (data[:, 2 * k], data[:, 2 * k + 1]) for k, name in enumerate(columns)}
+
+
+def bench_cpu_seconds():
+    """User and system CPU time of this process and of every finished process it started."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        used = resource.getrusage(who)
+        total += used.ru_utime + used.ru_stime
+    return total
+
+
+def bench_cpu_note():
+    return f"note: CPU time of the bench {bench_cpu_seconds():.0f} s, its own process and every run it started"

@@ -3,6 +3,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+from lane import spice
 from model import bench, params
 
 RESET_TEST = Path(__file__).resolve().parent.parent / "logic" / "reset_test.py"
@@ -39,11 +40,11 @@ def logic(args):
     for text in reset_notes:
         print(f"note: reset test: {text}")
     print(f"note: CPU time of the build and runs {bench.cpu_seconds() - start:.0f} s")
+    print(spice.bench_cpu_note())
     return 0
 
 
 def run(args):
-    from lane import spice
     from model import corner_bench
     corner = args.corner or spice.corner_name()
     try:
@@ -55,6 +56,7 @@ def run(args):
         print(f"{name} = {value}")
     for note in notes:
         print(f"note: {note}")
+    print(spice.bench_cpu_note())
     return 0
 
 

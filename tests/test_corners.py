@@ -1,3 +1,8 @@
+import re
+import subprocess
+import sys
+import time
+
 import pytest
 
 from lane import spice
@@ -29,3 +34,27 @@ def test_crossed_corners_by_name(name, process, vdd, temp, rscale, cscale):
 def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError):
         spice.corner("nokit")
+
+
+def busy_child(seconds):
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass"],
+                   check=True)
+
+
+def test_bench_cpu_counts_finished_children():
+    before = spice.bench_cpu_seconds()
+    busy_child(0.4)
+    spent = spice.bench_cpu_seconds() - before
+    assert 0.35 < spent < 2.0
+
+
+def test_bench_cpu_counts_its_own_process():
+    before = spice.bench_cpu_seconds()
+    end = time.process_time() + 0.3
+    while time.process_time() < end:
+        pass
+    assert 0.25 < spice.bench_cpu_seconds() - before < 1.5
+
+
+def test_bench_cpu_note_names_whole_seconds():
+    assert re.fullmatch(r"note: CPU time of the bench \d+ s, its own process and every run it started", spice.bench_cpu_note())
