@@ -1814,3 +1814,40 @@ bits in series, and a full adder's carry with its inverter takes about 65 ps. Cl
 loop's arithmetic pipelined within the latency rule and the integral path taken from the word's
 value before the update, which changes the loop's timing and has not been tried. The finding stays
 open.
+
+CI time of the benches
+----------------------
+
+Two clean-clone runs of ``.ci/run`` took 132.9 and 170.1 CPU minutes, against about 95 for the
+benches. ngspice's own accounting (``.option acct``) of the typical corner's whole deck from the
+last CI run, on its codes and cut to the first 2 ns, shows where the time goes. The transient
+accepted 1,061 time points, rejected none, and took 3,953 Newton iterations, 3.7 a point. Of its
+122.0 s, 110.2 s went to loading the devices, 4.4 s to factoring, 1.3 s to solving and 3.7 s to
+truncation, and the operating point took 26.6 s. An iteration costs 28 ms for 3,027 BSIM-CMG
+instances, about 9 us each. The deserialiser holds 1,485 of them (49 %), the twelve slicers 912
+(30 %) and the two interpolators 528 (17 %). The mean step was 1.9 ps against the 2.5 ps bound, so
+the bound sets most points, and the cost is the device count times the Newton iterations that the
+circuit's edges need.
+
+Attempt 1, a longer step. With junction areas on every device (a trial of the open item
+junction_areas, not in the design), the fast corner's whole deck ran to the end at 2.5 ps in 22.1
+CPU minutes, where without them it needs 2.0 ps and a retry. At 3.5 ps it stopped at 11.09 ns,
+naming iref, and at 5 ps at 0.35 ns, naming padp. At the typical corner 5 ps ran through in 7,206
+time points against 10,796 at 2.5 ps, but took 19.4 CPU minutes, as the deck without areas did at
+2.5 ps, because each point took more iterations. A longer step does not make the deck cheaper.
+
+Attempt 2, the integration method and tolerances. The same 2 ns of the typical deck took 1,069
+points and 4,039 iterations with gear integration and 1,060 points and 3,882 iterations with a
+relative tolerance of 2e-3, against 1,061 and 3,953, so neither saves time.
+
+Attempt 3, cuts that keep the figures. The interpolator sweeps (the bench pi and the 17-code table
+of the block runs) run at a 4 ps largest step, which gave the same figures as 2 ps within 0.03 ps
+at tt and ff and cut the bench from 131.7 to 86.5 CPU seconds at tt (``python3 -m benches.pi
+--corner X``, schematic). The model bench's executable, built once by each bench that runs the
+model (eight in a sign-off run), is compiled for size on one job, 46 instead of 66 CPU seconds,
+with the same output to the bit. The bits compared cannot shrink, as 263 to 266 stand against the
+row's 254. The whole decks and the two sets of block runs, which the lane and the model bench make
+alike because benches share no results, stay the largest parts. A cut of the order the budget asks
+needs fewer device evaluations: fewer devices in the deserialiser's 113 flip-flops or the
+interpolators, which is a design change. The finding stays open with the CI run's figure
+(README, section CI time).
