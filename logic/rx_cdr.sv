@@ -38,8 +38,8 @@ module rx_cdr (
 
   import rx_pkg::*;
 
-  // Adders are written as ripple chains. The flow maps a plain '+' to a Kogge-Stone adder of about
-  // twice the cells, and every path here has time for a ripple.
+  // Adders are written as ripple chains, because the flow maps a plain '+' to a Kogge-Stone adder of
+  // about twice the cells. The loop's chain of them does not fit one 2 ns cycle yet.
   function automatic logic [23:0] sum(input logic [23:0] a, input logic [23:0] b, input logic carry);
     logic c;
     c = carry;

@@ -24,8 +24,8 @@ module rx_prbs (
   localparam logic [2:0] CHECKER_BAD_WORDS = 3'd4;
   localparam logic [5:0] BAD_WORD_ERRORS = 6'd8;
 
-  // Adders are written as ripple chains. The flow maps a plain '+' to a Kogge-Stone adder of about
-  // twice the cells, and these counts have a whole cycle.
+  // Adders are written as ripple chains, because the flow maps a plain '+' to a Kogge-Stone adder of
+  // about twice the cells. The error count's chain does not fit one 2 ns cycle yet.
   function automatic logic [32:0] sum(input logic [32:0] a, input logic [32:0] b, input logic carry);
     logic c;
     c = carry;
