@@ -1834,7 +1834,10 @@ junction_areas, not in the design), the fast corner's whole deck ran to the end 
 CPU minutes, where without them it needs 2.0 ps and a retry. At 3.5 ps it stopped at 11.09 ns,
 naming iref, and at 5 ps at 0.35 ns, naming padp. At the typical corner 5 ps ran through in 7,206
 time points against 10,796 at 2.5 ps, but took 19.4 CPU minutes, as the deck without areas did at
-2.5 ps, because each point took more iterations. A longer step does not make the deck cheaper.
+2.5 ps, because each point took more iterations. With the areas at 2.5 ps the typical deck took
+26.7 CPU minutes, against 20.8 without them on the same shared machine and the CI run's codes, so
+the added capacitance costs time as well (``python3 -m lane run --corner tt`` and ``python3 -m lane
+deck --corner tt``, schematic). A longer step does not make the deck cheaper.
 
 Attempt 2, the integration method and tolerances. The same 2 ns of the typical deck took 1,069
 points and 4,039 iterations with gear integration and 1,060 points and 3,882 iterations with a
