@@ -1832,8 +1832,8 @@ circuit's edges need.
 Attempt 1, a longer step. With junction areas on every device (a trial of the open item
 junction_areas, not in the design), the fast corner's whole deck ran to the end at 2.5 ps in 22.1
 CPU minutes, where without them it needs 2.0 ps and a retry at 1.8 ps (32.3 CPU minutes on the same
-shared machine). At 3.5 ps it stopped at 11.09 ns and at 5 ps at 0.35 ns, both naming iref, 10 to 33
-ps after the phase-0 or phase-2 slicers begin to evaluate. A time point of the typical deck cost
+shared machine). At 3.5 ps it stopped at 11.09 ns, naming iref, and at 5 ps at 0.35 ns, naming padp, each
+10 to 33 ps after the phase-0 or phase-2 slicers begin to evaluate. A time point of the typical deck cost
 0.148 CPU seconds with the areas, against 0.116 without them. At the typical corner 5 ps ran through
 in 7,206 time points against 10,796 at 2.5 ps, but took 19.4 CPU minutes, no less than the deck
 without areas at 2.5 ps, and its sub-eye was 3.3 mV lower than at 2.5 ps (``python3 -m lane run
