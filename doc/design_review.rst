@@ -20,7 +20,7 @@ R4   One time-out in the CTLE sweep ends          serious   A time-out scores th
      training                                               closed and the sweep goes on        every code closed)
 R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up/down           Interpolator bench across every quadrant     done  
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
-R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            done
+R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            open
      opens the CDR loop                                     while three keep voting
 R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  open
                                                             vote count
@@ -183,10 +183,12 @@ R6     Model, ``python3 -m model logic`` on the present logic, with the shared u
        Measuring quantile lost between passes). Those runs used the committed parameters of the isolated
        pulses. On the parameters of the corrected pulses the -200 ppm case holds 99.82 % in its third
        measuring state (worst 1.58 codes), so R6 was open again, while +200 ppm held 99.97 % and both
-       trained on code 5. On the reworked logic, whose adaptation carries commands out at each
-       tracker's turn and whose sequencer lengthens each measuring step by one round of 12 cycles,
-       both cases keep every measuring state at 99.91 % or more (worst 1.55 codes) on the corrected
-       pulses' parameters and train on code 5, as at 0 ppm (``python3 -m model logic``, model).
+       trained on code 5. A rework of the adaptation that carries commands out at each tracker's turn
+       and lengthens each measuring step by one round of 12 cycles kept every measuring state at
+       99.91 % or more (worst 1.55 codes) and trained both cases on code 5 (``python3 -m model
+       logic``, model), but it moved the fast corner's lane to a CTLE code where model and
+       transistors disagree, so it is not in the design (Design failures, section Adaptation rework
+       at the fast corner), and R6 stays open.
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI
@@ -313,15 +315,16 @@ R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with
        budget of 8,000 (README, section Results). rx_adapt fell from 13,085 to 7,077 cells and rx_cdr
        from 5,221 to 4,683, but rx_cdr with its gains as constant shifts still maps to 3,244 cells, so
        the modules other than rx_adapt alone exceed the budget while rx_cdr and rx_seq keep their
-       structure (Design failures, section Logic above its cell budget). The reworked logic carries
-       each adaptation command out at its tracker's turn, keeps fractions and stores in rings, adds
-       with ripple carries, takes gains as shift fields and time-outs as exponents, and captures the
-       gearbox's words on both edges of clk_500: 9,889 cells flat (rx_adapt 3,291, rx_cdr 2,736,
-       rx_prbs 1,449, rx_regs 1,100, rx_seq 1,584, rx_gearbox 192, own 170), with the logic bench's
-       records unchanged by the loop's rework and 15 of 17 cases passing. No further cut was found
-       within the architecture's rules (Design failures, section Logic above its cell budget after
-       both reworks), and the same netlist misses the 2 ns clock by far (section Logic paths beyond
-       the clock period). The timed flow run is owed with the flow bench, and the finding stays open.
+       structure (Design failures, section Logic above its cell budget). The logic now adds with
+       ripple carries, takes gains as shift fields and time-outs as exponents, and captures the
+       gearbox's words on both edges of clk_500: 14,075 cells flat (rx_adapt 6,827, rx_cdr 2,759,
+       rx_prbs 1,441, rx_regs 1,255, rx_seq 2,239, rx_gearbox 192, own 170), with the logic bench's
+       records unchanged. A further rework of the adaptation reached 9,889 cells flat but moved the
+       fast corner's lane to a CTLE code where model and transistors disagree, and is not in the
+       design (Design failures, sections Logic above its cell budget after both reworks and
+       Adaptation rework at the fast corner). The logic also misses the 2 ns clock by far (section
+       Logic paths beyond the clock period). The timed flow run is owed with the flow bench, and the
+       finding stays open.
 R22    Model, ``python3 -m model logic``, case offset_118mv_one_slicer: with -118 mV of offset on the
        upper slicer of phase 0, training sets that slicer to code 88, which with the offset sits at
        76.6 mV, and tracks with no bit error, on the shared datapath where every slicer counts while

@@ -1815,6 +1815,25 @@ loop's arithmetic pipelined within the latency rule and the integral path taken 
 value before the update, which changes the loop's timing and has not been tried. The finding stays
 open.
 
+Adaptation rework at the fast corner
+------------------------------------
+
+The rework of rx_adapt and rx_seq (sections Error trackers halved by the set-half command,
+Synchronisation time-out after shorter measuring steps, Adaptation above its cell budget and Logic
+above its cell budget after both reworks) passed 15 of 17 logic cases, +-200 ppm included, at 9,889
+cells flat. In a clean-clone CI run with it, the lane bench at the fast corner trained on CTLE code
+5 instead of 6, and there the model's sub-eye was 86.0 mV and margin 34.5 mV against the
+transistors' 74.9 and 26.6 mV, a margin agreement of 29.9 % against the row's 20 % (``python3 -m
+lane run --corner ff``, schematic; tt and ss met every lane row). The logic without that rework, on
+the same block runs' parameters, trains on code 6 (model, the lane's training script), where the
+earlier CI runs agreed within 2.3 %. The codes 5 and 6 lie close at ff, so a change in how the
+openings are measured flips the choice, and the model overrates the eye at code 5. The rework is
+therefore not in the design. The logic keeps the loop's, checker's, registers' and gearbox's rework
+(14,075 cells flat), the -200 ppm case misses again (review item R6), and the model's accuracy at
+the fast corner's lower codes is to be found before the adaptation's rework returns. The static
+timing figures of section Logic paths beyond the clock period were taken on the logic with both
+reworks; a rough run of the same kind on the logic in the design gave a worst path of 10.7 ns.
+
 CI time of the benches
 ----------------------
 

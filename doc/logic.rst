@@ -33,17 +33,16 @@ second chain on ``clk_500``, which resets the other flip-flops. A flip-flop with
 cell with an inverted output and so costs an inverter more, and flip-flops that are always loaded
 before they are read have none: the gearbox pipeline, ``rx_data``, the read data, the replica's and
 the checker's predictions and polarity sum, the lock detector's sums, the mean's remainder and
-quotient, the adaptation's counts and rings, and the sequencer's wake count. The gearbox is full of
-known words before the ``clk_500`` domain leaves reset, the predictions are loaded from the data
-before they are compared, the lock sums and the mean restart from zero in a window's or block's
-first cycle, and each count is cleared at its tracker's first turn. A threshold code changes only at
-a command or an update, which writes its fraction in the same cycle, and the stores, reversal counts
-and wake count are written before they are read. Both interpolator codes are loaded with code 0 at
-once. After ``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the logic leaves
-reset two ``clk_500`` cycles later. Outside reset the codes move by one step a cycle at most. Note
-that ``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset with
-``clk_1g``. In an event simulator ``rst_n`` must fall after time 0, since a reset that starts low at
-time 0 gives no edge to the asynchronous reset.
+quotient, and the adaptation's counts, reversal counts and stores. The gearbox is full of known
+words before the ``clk_500`` domain leaves reset, the predictions are loaded from the data before
+they are compared, the lock sums and the mean restart from zero in a window's or block's first
+cycle, each count is cleared at its tracker's first turn, and the reversal counts and stores are
+written before they are read. Both interpolator codes are loaded with code 0 at once. After
+``rst_n`` rises, ``clk_500`` starts within two ``clk_1g`` cycles and the logic leaves reset two
+``clk_500`` cycles later. Outside reset the codes move by one step a cycle at most. Note that
+``clk_500`` does not run while ``rst_n`` is low, so a testbench times the reset with ``clk_1g``. In
+an event simulator ``rst_n`` must fall after time 0, since a reset that starts low at time 0 gives
+no edge to the asynchronous reset.
 
 Clock and data recovery
 -----------------------
@@ -123,29 +122,14 @@ It settles where the fraction above equals the down weight over the sum of the w
 
 One update datapath serves all 12 trackers in turn, one a cycle, in the order hi 0 to 3, lo 0 to
 3 and err 0 to 3, so each tracker's turn comes every 12 cycles. Between turns every tracker keeps
-counting its own symbols, so the adaptation per symbol is as fast as with one datapath each, and
-only its timing moves by up to 11 cycles. Each tracker holds one 8-bit count, to which every cycle
-adds twice its selected symbols above the threshold and once its symbols that are not selected.
-The count less 8 a cycle is the symbols above less those below, and the quantile modes take the
-number of selected symbols from one further count of the measured error slicer. At its turn the
-datapath weights the counts since the tracker's last turn, this cycle's included, into a 12-bit
-sum (up to 96 symbols times 15), multiplies it by the step as two shifts and an add into a 16-bit
-step, adds it to the threshold and limits the result to full scale. The tracker's count then
-restarts. The counts also restart at every state entry and every command, so they always belong
-to one mode, and they are not kept in idle.
-
-Only the 8-bit sign-magnitude code of each threshold sits in a register of its own, because it
-drives the DAC. The six fraction bits below it, the stores and the reversal counts travel in
-rings of 12 places that move one place a cycle, so the tracker whose turn it is always finds its
-own at the datapath and no register needs a write enable or a read multiplexer. A value is held
-half a DAC step above the threshold, so its upper bits are the rounded code. The ripple-carry
-arithmetic of the datapath takes about half the cells of the flow's parallel-prefix adders.
-
-A command, like a state entry, opens a round of 12 turns. Each tracker carries the command out at
-its own turn in that round and steps again at its next turn, so a command has moved every
-threshold 12 cycles after it was given. The sequencer waits for the round wherever it reads a
-moved threshold or gives the next command (section Training). A round under way when idle starts
-is completed.
+counting its own symbols in two 7-bit counts, so the adaptation per symbol is as fast as with one
+datapath each, and only its timing moves by up to 11 cycles. At its turn the datapath weights the
+counts since the tracker's last turn, this cycle's included, into a 12-bit sum (up to 96 symbols
+times 15), multiplies it by the step as two shifts and an add into a 16-bit step, adds it to the
+threshold and limits the result to full scale. The tracker's counts then restart. The counts also
+restart at every state entry and every command, so they always belong to one mode, and they are
+not kept in idle. A threshold's code follows its value in the same cycle, so a command that moves
+thresholds reaches the slicers at once.
 
 =================  ===========================  =========  ========================
 mode               symbols                      weights    settles at
@@ -178,21 +162,19 @@ after 7 words that match it. Its precoder polarity is then set by comparing its 
 data decisions on the outer symbols among the earlier 16 bits of each word, about 56 symbols in the
 7 words. A lock, synchronisation or centring time-out, or a threshold at full scale, scores the code
 as closed and the sweep moves on. The best code is the lowest code whose opening reaches OPEN_MIN
-and lies within the margin in OPEN_MIN (2 steps by default) of the largest opening. The apply state
-tests one code a cycle from code 0 for this, with one comparison. At the typical corner codes 5 to 7
-open within one step of each other, and the margin keeps the choice from following the
-measurement's spread. The sequencer then sets the code, repeats the
+and lies within the margin in OPEN_MIN (2 steps by default) of the largest opening. At the typical
+corner codes 5 to 7 open within one step of each other, and the margin keeps the choice from
+following the measurement's spread. The sequencer then sets the code, repeats the
 steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
 fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
 enabled, training skips the sweep and retrains at the override code.
 
-The default registers bound a training at about 95,000 cycles (190 us). A sweep code takes at most
-the coarse step, the lock and synchronisation time-outs, two centring time-outs, four measuring
-steps and 88 cycles of command rounds (256 + 4,096 + 256 + 2 x 2,048 + 4 x 256 + 88 = 9,816
-cycles). The apply state takes up to 8 cycles and the final retrain at most its time-out (16,384).
-Lock needs two windows of 256 cycles, so a code takes at least about 1,100 cycles. A centring step
-must outlast a threshold's travel across the whole range, so that a threshold driven to full scale
-closes a code with its own cause and not by time-out. An outer
+The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
+the coarse step, the lock and synchronisation time-outs, two centring time-outs and four measuring
+steps (256 + 4,096 + 256 + 2 x 2,048 + 4 x 256 = 9,728 cycles), and the final retrain at most its
+time-out (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
+cycles. A centring step must outlast a threshold's travel across the whole range, so that a
+threshold driven to full scale closes a code with its own cause and not by time-out. An outer
 median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
 travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
 the default centring time-out of 2,048 (CENTRE_TO = 11).
@@ -204,34 +186,19 @@ middle level, so the loop stays closed and keeps tracking frequency.
 
 The opening is measured by quantile tracking on the error slicer. Each measuring error threshold
 first starts at its own middle median plus the outer-to-middle spacing that its phase's upper data
-slicer found, and tracks the 1/16 quantile of the +D symbols. It then restarts from its middle
-median and tracks the 15/16 quantile of the middle symbols. The quantiles then step by an eighth of
-STEP, which narrows their spread at the end of a window. The opening of a phase is the first
-quantile minus the second, in DAC steps of that slicer's own frame, so its offset cancels. The
-opening of a code is the smaller of the two phases, 0 if negative.
-
-The stores are kept in one ring. A data tracker keeps its outer median there until the halving,
-and the upper data tracker then keeps its outer-to-middle spacing, which the error tracker of its
-phase reads 8 places further on. An error tracker of phase 0 or 2 keeps its middle median, and its
-first quantile goes into the place of the error tracker of the next phase, which stores nothing of
-its own. At the end of each quantile the measured threshold returns to its middle median at its
-turn, and the second quantile gives that phase's opening, which is kept, or replaces the kept one
-if smaller on the second pass. The return matters because phase 0 votes again while phase 2
-measures, and a threshold left at the quantile would both bias the votes and drift away from the
-figure that the opening needs.
-
-The first measuring step of a pass waits for the round of the command before it and starts its
-quantile with its own command 14 cycles into the state. Each step lasts 2^MEASURE + 12 cycles from
-its command, which for the second step comes with its state entry. The measured threshold moves up
-to 12 cycles after each command, so it tracks each quantile for at least 2^MEASURE cycles. Phase 0
-stays out of the vote until the command that starts phase 2's first quantile, and phase 2 until the
-score state, so neither votes while its threshold is off the middle median. The score state reads
-the opening 13 cycles after its entry.
+slicer found, and tracks the 1/16 quantile of the +D symbols for one measuring step (2^MEASURE
+cycles). It then restarts from its middle median and tracks the 15/16 quantile of the middle symbols
+for another. The quantiles then step by an eighth of STEP, which narrows their spread at the end of
+a window. The opening of a phase is the first quantile minus the second, in DAC steps of that
+slicer's own frame, so its offset cancels. The opening of a code is the smaller of the two phases, 0
+if negative. Only the error trackers of phases 0 and 2 hold stores for this. The first quantile goes
+into the tracker's outer store. The second is swapped with the middle median in the tracker's middle
+store, so the threshold returns to the middle median in the same cycle. The swap matters because
+phase 0 votes again while phase 2 measures, and a threshold left at the quantile would both bias the
+votes and drift away from the figure that the opening needs.
 
 In tracking the CDR votes on all four phases with classes from the data slicers, the error
-thresholds track the middle level with the tracking step, and the data thresholds hold. The data
-thresholds reach their halfway codes within the first round of the tracking state, so the classes
-come from the replica and ``trained`` rises only 15 cycles after its entry.
+thresholds track the middle level with the tracking step, and the data thresholds hold.
 
 Idle and wake
 -------------
@@ -255,11 +222,10 @@ Cell count
 ----------
 
 The flow maps every ``+`` to a Kogge-Stone adder of about twice the cells of a ripple-carry adder
-(107 against 55 cells at 19 bits), so the logic writes its adders as ripple chains, which the flow
-maps to full adders. Counts, sums and codes that wait add zero, or follow a code that holds, instead
-of keeping their value through a multiplexer. The sequencer takes the time-out exponents from the
-registers as they are and compares its timer with 2^n by the timer's bits at and above bit n, and a
-measuring step compares the timer less 12. The cells of each module are in the README.
+(107 against 55 cells at 19 bits), so rx_cdr and rx_prbs write their adders as ripple chains, which
+the flow maps to full adders. Counts, sums and codes that wait add zero, or follow a code that
+holds, instead of keeping their value through a multiplexer. The cells of each module are in the
+README.
 
 Verification
 ------------
@@ -287,8 +253,7 @@ bits are left out. ``tb_gain`` runs ``rx_cdr`` on 32 votes a cycle from the repl
 of KP and KI, second terms, offsets, a gain off and an integral word at its limit among them, and
 compares the integral word and the accumulator with a reference loop in integers every cycle, then
 checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of
-phase 0 and then one of phase 2, with phase 0 voting in between, giving each command its round of
-12 cycles. It checks that each error threshold is back at its middle median after its pass, that
-the opening after the first pass is that phase's and after the second the smaller of the two, and
-then repeats both passes with phase 2 on the narrower sub-eye. ``tb_regs`` reads every address
-after reset and after writing ones, and the test compares each field with the table in Registers.
+phase 0 and then one of phase 2, with phase 0 voting in between, and checks that each error
+threshold is back at its middle median after its pass and that each phase's opening, and the smaller
+of the two, come from the stored quantiles. ``tb_regs`` reads every address after reset and after
+writing ones, and the test compares each field with the table in Registers.

@@ -45,7 +45,7 @@ address  name        bits   reset  meaning
 0x0A     LOCK_TO     3:0    12     lock time-out, 2^n cycles
 0x0B     SYNC_TO     3:0    8      replica synchronisation time-out, 2^n cycles
 0x0C     CENTRE_TO   3:0    11     time-out of each of the two centring steps, 2^n cycles
-0x0D     MEASURE     3:0    8      least time each measured threshold tracks a quantile, 2^n cycles, four steps a sweep code
+0x0D     MEASURE     3:0    8      length of each measuring step, 2^n cycles, four steps a sweep code
 0x0E     RETRAIN_TO  3:0    14     time-out of the whole final retrain, 2^n cycles
 0x0F     WAKE        7:0    8      cycles from slicer enable to CDR and adaptation after wake
 0x10     THR_HI0     7:0    0x24   read: upper data threshold code of phase 0
@@ -118,7 +118,7 @@ state  name            action
 6      measure outer   error threshold of phase 0, then of phase 2, to the 1/16 quantile of the +D level
 7      measure middle  the same error threshold to the 15/16 quantile of the middle level
 8      score           opening of the code recorded, next code or apply
-9      apply           codes tested one a cycle, the chosen code set and the final retrain started
+9      apply           best code set and the final retrain started
 10     track           trained, CDR on all phases, error thresholds track the middle level
 11     failed          training stopped, loops held
 =====  ==============  =============================================================================

@@ -77,13 +77,13 @@ module rx_logic (
   logic        ctle_override_enable;
   logic [2:0]  ctle_override_code;
   logic [5:0]  skew;
-  logic [3:0]  lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent;
-  logic [3:0]  coarse_exponent;
+  logic [15:0] lock_timeout, sync_timeout, centre_timeout, measure_cycles, retrain_timeout;
+  logic [15:0] wake_refill_cycles, coarse_cycles;
   logic        phase_override_enable;
   logic [5:0]  phase_override_code;
   logic [6:0]  thr_init;
   logic [5:0]  step_train, step_track;
-  logic [7:0]  open_minimum, wake_clock_cycles, wake_refill_cycles;
+  logic [7:0]  open_minimum, wake_clock_cycles;
   logic [3:0]  open_margin;
 
   // sequencer
@@ -124,11 +124,11 @@ module rx_logic (
     .ctle_override_enable(ctle_override_enable),
     .ctle_override_code(ctle_override_code),
     .skew(skew),
-    .lock_exponent(lock_exponent),
-    .sync_exponent(sync_exponent),
-    .centre_exponent(centre_exponent),
-    .measure_exponent(measure_exponent),
-    .retrain_exponent(retrain_exponent),
+    .lock_timeout(lock_timeout),
+    .sync_timeout(sync_timeout),
+    .centre_timeout(centre_timeout),
+    .measure_cycles(measure_cycles),
+    .retrain_timeout(retrain_timeout),
     .wake_refill_cycles(wake_refill_cycles),
     .phase_override_enable(phase_override_enable),
     .phase_override_code(phase_override_code),
@@ -137,7 +137,7 @@ module rx_logic (
     .step_track(step_track),
     .open_minimum(open_minimum),
     .open_margin(open_margin),
-    .coarse_exponent(coarse_exponent),
+    .coarse_cycles(coarse_cycles),
     .wake_clock_cycles(wake_clock_cycles),
     .state(state),
     .locked(locked),
@@ -175,12 +175,12 @@ module rx_logic (
     .idle_request(idle_request),
     .ctle_override_enable(ctle_override_enable),
     .ctle_override_code(ctle_override_code),
-    .coarse_exponent(coarse_exponent),
-    .lock_exponent(lock_exponent),
-    .sync_exponent(sync_exponent),
-    .centre_exponent(centre_exponent),
-    .measure_exponent(measure_exponent),
-    .retrain_exponent(retrain_exponent),
+    .coarse_cycles(coarse_cycles),
+    .lock_timeout(lock_timeout),
+    .sync_timeout(sync_timeout),
+    .centre_timeout(centre_timeout),
+    .measure_cycles(measure_cycles),
+    .retrain_timeout(retrain_timeout),
     .wake_clock_cycles(wake_clock_cycles),
     .wake_refill_cycles(wake_refill_cycles),
     .open_minimum(open_minimum),

@@ -41,6 +41,18 @@ package rx_pkg;
       picode_therm[k] = 5'(k) < lines;
   endfunction
 
+  // one step towards a target
+  function automatic logic [5:0] picode_step(input logic [5:0] code, input logic [5:0] target);
+    logic [5:0] distance;
+    distance = target - code;
+    if (distance == 6'd0)
+      picode_step = code;
+    else if (distance[5])
+      picode_step = code - 6'd1;
+    else
+      picode_step = code + 6'd1;
+  endfunction
+
   // next 32 PRBS bits
   function automatic logic [31:0] prbs_next(input logic [31:0] word, input logic long_poly);
     logic [63:0] bits;
@@ -111,6 +123,25 @@ package rx_pkg;
         has_first = 1'b1;
       end
     gain_product = (has_first ? 30'(value) <<< first : 30'sd0) + (has_second ? 30'(value) <<< second : 30'sd0);
+  endfunction
+
+  function automatic logic signed [13:0] thr_clamp(input logic signed [15:0] value);
+    if (value > 16'(THR_FULL))
+      thr_clamp = THR_FULL;
+    else if (value < -16'(THR_FULL))
+      thr_clamp = -THR_FULL;
+    else
+      thr_clamp = 14'(value);
+  endfunction
+
+  // sign-magnitude DAC code
+  function automatic logic [7:0] thr_code(input logic signed [13:0] value);
+    logic signed [13:0] steps;
+    steps = (value + 14'sd32) >>> THR_FRACTION;
+    if (steps < 0)
+      thr_code = {1'b1, 7'(-steps)};
+    else
+      thr_code = {1'b0, steps[6:0]};
   endfunction
 
 endpackage

@@ -15,12 +15,12 @@ module rx_regs (
     output logic        ctle_override_enable,
     output logic [2:0]  ctle_override_code,
     output logic [5:0]  skew,
-    output logic [3:0]  lock_exponent,
-    output logic [3:0]  sync_exponent,
-    output logic [3:0]  centre_exponent,
-    output logic [3:0]  measure_exponent,
-    output logic [3:0]  retrain_exponent,
-    output logic [7:0]  wake_refill_cycles,
+    output logic [15:0] lock_timeout,
+    output logic [15:0] sync_timeout,
+    output logic [15:0] centre_timeout,
+    output logic [15:0] measure_cycles,
+    output logic [15:0] retrain_timeout,
+    output logic [15:0] wake_refill_cycles,
     output logic        phase_override_enable,
     output logic [5:0]  phase_override_code,
     output logic [6:0]  thr_init,
@@ -28,7 +28,7 @@ module rx_regs (
     output logic [5:0]  step_track,
     output logic [7:0]  open_minimum,
     output logic [3:0]  open_margin,
-    output logic [3:0]  coarse_exponent,
+    output logic [15:0] coarse_cycles,
     output logic [7:0]  wake_clock_cycles,
     input  logic [3:0]  state,
     input  logic        locked,
@@ -66,9 +66,23 @@ module rx_regs (
     gain_read = {gain[6:5], 8'd0, gain[4:3], high, gain[2:0]};
   endfunction
 
+  // time-outs and lengths are held as exponents of 2
+  function automatic logic [15:0] power(input logic [3:0] exponent);
+    power = 16'd1 << exponent;
+  endfunction
+
   logic [6:0] gain_written;
+  logic [7:0] wake_refill;
+  logic [3:0] lock_exponent, sync_exponent, centre_exponent, measure_exponent, retrain_exponent, coarse_exponent;
 
   assign gain_written = {reg_wdata[15:14], reg_wdata[5:4], reg_wdata[2:0]};
+  assign wake_refill_cycles = {8'd0, wake_refill};
+  assign lock_timeout = power(lock_exponent);
+  assign sync_timeout = power(sync_exponent);
+  assign centre_timeout = power(centre_exponent);
+  assign measure_cycles = power(measure_exponent);
+  assign retrain_timeout = power(retrain_exponent);
+  assign coarse_cycles = power(coarse_exponent);
 
   // write side
   always_ff @(posedge clk or negedge rst_n)
@@ -89,7 +103,7 @@ module rx_regs (
       centre_exponent <= 4'd11;
       measure_exponent <= 4'd8;
       retrain_exponent <= 4'd14;
-      wake_refill_cycles <= 8'd8;
+      wake_refill <= 8'd8;
       phase_override_enable <= 1'b0;
       phase_override_code <= '0;
       thr_init <= THR_INIT_DEFAULT;
@@ -122,7 +136,7 @@ module rx_regs (
           6'h0C: centre_exponent <= reg_wdata[3:0];
           6'h0D: measure_exponent <= reg_wdata[3:0];
           6'h0E: retrain_exponent <= reg_wdata[3:0];
-          6'h0F: wake_refill_cycles <= reg_wdata[7:0];
+          6'h0F: wake_refill <= reg_wdata[7:0];
           6'h21: begin
             phase_override_enable <= reg_wdata[15];
             phase_override_code <= reg_wdata[5:0];
@@ -178,7 +192,7 @@ module rx_regs (
       6'h0C: read_value = {12'd0, centre_exponent};
       6'h0D: read_value = {12'd0, measure_exponent};
       6'h0E: read_value = {12'd0, retrain_exponent};
-      6'h0F: read_value = {8'd0, wake_refill_cycles};
+      6'h0F: read_value = {8'd0, wake_refill};
       6'h10, 6'h11, 6'h12, 6'h13: read_value = {8'd0, hi_read};
       6'h14, 6'h15, 6'h16, 6'h17: read_value = {8'd0, lo_read};
       6'h18, 6'h19, 6'h1A, 6'h1B: read_value = {8'd0, err_read};

@@ -6,14 +6,14 @@ module rx_seq (
     input  logic        idle_request,
     input  logic        ctle_override_enable,
     input  logic [2:0]  ctle_override_code,
-    input  logic [3:0]  coarse_exponent,
-    input  logic [3:0]  lock_exponent,
-    input  logic [3:0]  sync_exponent,
-    input  logic [3:0]  centre_exponent,
-    input  logic [3:0]  measure_exponent,
-    input  logic [3:0]  retrain_exponent,
+    input  logic [15:0] coarse_cycles,
+    input  logic [15:0] lock_timeout,
+    input  logic [15:0] sync_timeout,
+    input  logic [15:0] centre_timeout,
+    input  logic [15:0] measure_cycles,
+    input  logic [15:0] retrain_timeout,
     input  logic [7:0]  wake_clock_cycles,
-    input  logic [7:0]  wake_refill_cycles,
+    input  logic [15:0] wake_refill_cycles,
     input  logic [7:0]  open_minimum,
     input  logic [3:0]  open_margin,
     input  logic        locked,
@@ -79,6 +79,8 @@ module rx_seq (
   localparam logic [1:0] CLOSED_CENTRE = 2'd2;
   localparam logic [1:0] CLOSED_FULL_SCALE = 2'd3;
 
+  localparam logic [3:0] MEASURED = 4'b0101;
+
   // idle and wake
   localparam logic [1:0] P_ON = 2'd0;
   localparam logic [1:0] P_IDLE = 2'd1;
@@ -86,22 +88,16 @@ module rx_seq (
   localparam logic [1:0] P_REFILL = 2'd3;
 
   logic [1:0]  power;
-  logic [7:0]  power_count;
-  logic        power_done;
-
-  // the count needs no reset, because it starts from zero on every wake
-  always_ff @(posedge clk)
-    power_count <= power == P_IDLE || power == P_CLOCKS && power_done ? 8'd0 : 8'(sum16({8'd0, power_count}, 16'd0, 1'b1));
-
-  // both wake lengths are 8 bits, and the count starts from zero at each of them
-  assign power_done = at_least({8'd0, power_count}, {8'd0, power == P_CLOCKS ? wake_clock_cycles : wake_refill_cycles});
+  logic [15:0] power_count;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       power <= P_ON;
+      power_count <= '0;
       clk_en <= 1'b1;
       slicer_en <= 1'b1;
-    end else
+    end else begin
+      power_count <= power_count + 16'd1;
       case (power)
         P_ON:
           if (idle_request) begin
@@ -112,14 +108,16 @@ module rx_seq (
         P_IDLE:
           if (!idle_request) begin
             power <= P_CLOCKS;
+            power_count <= '0;
             clk_en <= 1'b1;
           end
         P_CLOCKS:
           if (idle_request) begin
             power <= P_IDLE;
             clk_en <= 1'b0;
-          end else if (power_done) begin
+          end else if (power_count >= 16'(wake_clock_cycles)) begin
             power <= P_REFILL;
+            power_count <= '0;
             slicer_en <= 1'b1;
           end
         default:
@@ -127,9 +125,10 @@ module rx_seq (
             power <= P_IDLE;
             slicer_en <= 1'b0;
             clk_en <= 1'b0;
-          end else if (power_done)
+          end else if (power_count >= wake_refill_cycles)
             power <= P_ON;
       endcase
+    end
 
   assign freeze = power != P_ON;
 
@@ -138,30 +137,12 @@ module rx_seq (
   logic [2:0]  sweep_code;
   logic [7:0]  best_opening;
   logic        start_pending, pinned_now, full_scale_seen;
-  logic        measure_pass, measure_started, expired, candidate;
+  logic        measure_pass, measure_pass_q;
   logic [3:0]  measuring;
-  logic [3:0]  exponent;
-  logic [15:0] measured;
-  logic [7:0]  candidate_opening;
+  logic [2:0]  chosen_code;
 
   // a new state's clear reaches the loops a cycle late, so their flags are ignored until then
   assign pinned_now = pinned && timer >= 16'd2;
-
-  // One comparison with a power of 2 serves every state's time-out or length. A measuring step runs
-  // 12 cycles beyond 2^MEASURE, because its threshold moves at its turn up to 12 cycles after the
-  // step's command, so it compares the timer less 12.
-  always_comb
-    case (state)
-      S_COARSE: exponent = coarse_exponent;
-      S_LOCK: exponent = lock_exponent;
-      S_SYNC: exponent = sync_exponent;
-      S_CENTRE_OUTER, S_CENTRE_MIDDLE: exponent = centre_exponent;
-      default: exponent = measure_exponent;
-    endcase
-
-  assign measured = sum16(timer, 16'hFFF4, 1'b0);
-  assign expired = state == S_MEASURE_OUTER || state == S_MEASURE_MIDDLE ?
-                   at_least(timer, 16'd12) && reached(measured, exponent) : reached(timer, exponent);
 
   always_comb begin
     full_scale_seen = 1'b0;
@@ -169,19 +150,24 @@ module rx_seq (
       full_scale_seen = full_scale_seen | (close_reasons[2*c +: 2] == CLOSED_FULL_SCALE);
   end
 
-  // the apply state tests one code a cycle from code 0 for the lowest open code within the margin of
-  // the largest opening
-  assign candidate_opening = openings[8*sweep_code +: 8];
-  assign candidate = !closed_codes[sweep_code] && at_least({8'd0, candidate_opening}, {8'd0, open_minimum}) &&
-                     at_least(sum16({8'd0, candidate_opening}, {12'd0, open_margin}, 1'b0), {8'd0, best_opening});
+  // the lowest open code within the margin of the largest opening
+  always_comb begin
+    chosen_code = best_code;
+    for (int c = 7; c >= 0; c--)
+      if (!closed_codes[c] && openings[8*c +: 8] >= open_minimum &&
+          {1'b0, openings[8*c +: 8]} + {5'd0, open_margin} >= {1'b0, best_opening})
+        chosen_code = 3'(c);
+  end
 
-  assign closed_codes = {|close_reasons[15:14], |close_reasons[13:12], |close_reasons[11:10], |close_reasons[9:8],
-                         |close_reasons[7:6], |close_reasons[5:4], |close_reasons[3:2], |close_reasons[1:0]};
+  // phases 0 and 2 measure in turn, so three phases keep voting. The selection follows the pass a
+  // cycle late, because the command that stores a pass's quantile arrives a cycle after the state.
+  assign measuring = measure_pass_q ? 4'b0100 : 4'b0001;
 
-  // phases 0 and 2 measure in turn, so three phases keep voting. A phase's error threshold moves at
-  // its turn in the adaptation's round after a command, up to 12 cycles late, so phase 0 stays out of
-  // the vote until phase 2's measurement starts, and phase 2 until the score.
-  assign measuring = measure_pass && (state != S_MEASURE_OUTER || measure_started) ? 4'b0100 : 4'b0001;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      measure_pass_q <= 1'b0;
+    else
+      measure_pass_q <= measure_pass;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -197,11 +183,11 @@ module rx_seq (
       best_code <= '0;
       best_valid <= 1'b0;
       best_opening <= '0;
+      closed_codes <= '0;
       close_reasons <= '0;
       openings <= '0;
       start_pending <= 1'b0;
       measure_pass <= 1'b0;
-      measure_started <= 1'b0;
       command <= CMD_NONE;
       clear <= 1'b0;
       lock_clear <= 1'b0;
@@ -217,8 +203,8 @@ module rx_seq (
         start_pending <= 1'b1;
 
       if (!freeze) begin
-        timer <= sum16(timer, 16'd0, 1'b1);
-        retrain_timer <= sum16(retrain_timer, 16'd0, 1'b1);
+        timer <= timer == 16'hffff ? timer : timer + 16'd1;
+        retrain_timer <= retrain_timer == 16'hffff ? retrain_timer : retrain_timer + 16'd1;
 
         if (train || start_pending) begin
           start_pending <= 1'b0;
@@ -228,6 +214,7 @@ module rx_seq (
           best_valid <= 1'b0;
           best_opening <= '0;
           best_code <= '0;
+          closed_codes <= '0;
           close_reasons <= '0;
           openings <= '0;
           measure_pass <= 1'b0;
@@ -243,7 +230,7 @@ module rx_seq (
           // beyond what the acquisition gains pull in and closes every code
           integral_clear <= 1'b1;
         end else if (final_retrain && state != S_TRACK && state != S_FAILED && state != S_OFF &&
-                     reached(retrain_timer, retrain_exponent)) begin
+                     retrain_timer >= retrain_timeout) begin
           state <= S_FAILED;
           failed <= 1'b1;
           cause <= CAUSE_RETRAIN;
@@ -252,20 +239,20 @@ module rx_seq (
             S_COARSE:
               if (pinned_now)
                 close_code(CAUSE_FULL_SCALE);
-              else if (expired)
+              else if (timer >= coarse_cycles)
                 enter(S_LOCK);
 
             S_LOCK:
               if (locked && timer >= 16'd2) begin
                 enter(S_SYNC);
                 replica_start <= 1'b1;
-              end else if (expired)
+              end else if (timer >= lock_timeout)
                 close_code(CAUSE_LOCK);
 
             S_SYNC:
               if (replica_synced && timer >= 16'd2)
                 enter(S_CENTRE_OUTER);
-              else if (expired)
+              else if (timer >= sync_timeout)
                 close_code(CAUSE_SYNC);
 
             S_CENTRE_OUTER:
@@ -274,7 +261,7 @@ module rx_seq (
               else if (settled && timer >= 16'd8) begin
                 enter(S_CENTRE_MIDDLE);
                 command <= CMD_STORE_OUTER;
-              end else if (expired)
+              end else if (timer >= centre_timeout)
                 close_code(CAUSE_CENTRE);
 
             S_CENTRE_MIDDLE:
@@ -282,22 +269,20 @@ module rx_seq (
                 close_code(CAUSE_FULL_SCALE);
               else if (settled && timer >= 16'd8) begin
                 command <= CMD_SET_HALF;
-                enter(final_retrain ? S_TRACK : S_MEASURE_OUTER);
-              end else if (expired)
+                if (final_retrain) begin
+                  state <= S_TRACK;
+                  trained <= 1'b1;
+                end else
+                  enter(S_MEASURE_OUTER);
+              end else if (timer >= centre_timeout)
                 close_code(CAUSE_CENTRE);
 
-            // the measurement starts once the round of the last command has moved every threshold, and
-            // its length counts from its own command
             S_MEASURE_OUTER:
-              if (!measure_started) begin
-                if (timer == 16'd13) begin
-                  command <= CMD_MEASURE_START;
-                  measure_started <= 1'b1;
-                  timer <= '0;
-                end
-              end else if (pinned_now)
+              if (timer == 16'd1)
+                command <= CMD_MEASURE_START;
+              else if (pinned_now)
                 close_code(CAUSE_FULL_SCALE);
-              else if (expired) begin
+              else if (timer >= measure_cycles) begin
                 enter(S_MEASURE_MIDDLE);
                 command <= CMD_STORE_OUTER_LOW;
               end
@@ -305,7 +290,7 @@ module rx_seq (
             S_MEASURE_MIDDLE:
               if (pinned_now)
                 close_code(CAUSE_FULL_SCALE);
-              else if (expired) begin
+              else if (timer >= measure_cycles) begin
                 command <= CMD_STORE_MIDDLE_HIGH;
                 if (measure_pass)
                   enter(S_SCORE);
@@ -315,12 +300,11 @@ module rx_seq (
                 end
               end
 
-            // the opening is ready once the command's round has reached the measured threshold
+            // the stored quantiles give the opening one cycle after the command
             S_SCORE:
-              if (timer >= 16'd13) begin
+              if (timer >= 16'd1) begin
                 openings[8*sweep_code +: 8] <= opening;
-                if (at_least({8'd0, opening}, {8'd0, open_minimum}) &&
-                    (!best_valid || !at_least({8'd0, best_opening}, {8'd0, opening}))) begin
+                if (opening >= open_minimum && (!best_valid || opening > best_opening)) begin
                   best_valid <= 1'b1;
                   best_opening <= opening;
                   best_code <= sweep_code;
@@ -333,19 +317,14 @@ module rx_seq (
                 state <= S_FAILED;
                 failed <= 1'b1;
                 cause <= full_scale_seen ? CAUSE_RANGE : CAUSE_NO_CODE;
-              end else if (candidate) begin
-                ctle_code <= sweep_code;
-                best_code <= sweep_code;
+              end else begin
+                ctle_code <= chosen_code;
+                best_code <= chosen_code;
                 final_retrain <= 1'b1;
                 retrain_timer <= '0;
                 enter(S_COARSE);
                 command <= CMD_INIT;
-              end else
-                sweep_code <= sweep_code + 3'd1;
-
-            S_TRACK:
-              if (timer == 16'd15)
-                trained <= 1'b1;
+              end
 
             default: ;
           endcase
@@ -357,7 +336,6 @@ module rx_seq (
     state <= next;
     timer <= '0;
     clear <= 1'b1;
-    measure_started <= 1'b0;
     if (next == S_LOCK)
       lock_clear <= 1'b1;
   endtask
@@ -369,6 +347,7 @@ module rx_seq (
       failed <= 1'b1;
       cause <= reason;
     end else begin
+      closed_codes[sweep_code] <= 1'b1;
       close_reasons[2*sweep_code +: 2] <= reason == CAUSE_FULL_SCALE ? CLOSED_FULL_SCALE :
                                           reason == CAUSE_CENTRE ? CLOSED_CENTRE : CLOSED_TIMEOUT;
       openings[8*sweep_code +: 8] <= 8'd0;
@@ -378,10 +357,8 @@ module rx_seq (
 
   task automatic next_code();
     measure_pass <= 1'b0;
-    if (sweep_code == 3'd7) begin
+    if (sweep_code == 3'd7)
       state <= S_APPLY;
-      sweep_code <= '0;
-    end
     else begin
       sweep_code <= sweep_code + 3'd1;
       ctle_code <= sweep_code + 3'd1;
@@ -429,45 +406,14 @@ module rx_seq (
         mode_measure = state == S_MEASURE_OUTER ? ADAPT_OUTER_LOW : ADAPT_MIDDLE_HIGH;
         measure_phases = measuring;
       end
+      // the second pass's quantile is stored in the first cycle
       S_SCORE: begin
         use_replica = 1'b1;
-        vote_phases = ~measuring;
-        measure_phases = measuring;
+        measure_phases = timer == 16'd0 ? measuring : MEASURED;
       end
-      // the data thresholds reach their centres within the first round, so the classes come from the
-      // replica until trained is set
-      S_TRACK: begin
-        use_replica = !trained;
-        mode_err = ADAPT_TRACK;
-      end
+      S_TRACK: mode_err = ADAPT_TRACK;
       default: ;
     endcase
   end
-
-  // ripple-carry sum, which takes about half the cells of the flow's parallel-prefix adder
-  function automatic logic [15:0] sum16(input logic [15:0] a, input logic [15:0] b, input logic carry_in);
-    logic carry;
-    carry = carry_in;
-    for (int i = 0; i < 16; i++) begin
-      sum16[i] = a[i] ^ b[i] ^ carry;
-      carry = a[i] & b[i] | a[i] & carry | b[i] & carry;
-    end
-  endfunction
-
-  // count >= 2^exponent
-  function automatic logic reached(input logic [15:0] count, input logic [3:0] order);
-    reached = 1'b0;
-    for (int i = 0; i < 16; i++)
-      reached = reached | count[i] & 4'(i) >= order;
-  endfunction
-
-  // a >= b, from the carry out of a - b
-  function automatic logic at_least(input logic [15:0] a, input logic [15:0] b);
-    logic carry;
-    carry = 1'b1;
-    for (int i = 0; i < 16; i++)
-      carry = a[i] & ~b[i] | a[i] & carry | ~b[i] & carry;
-    at_least = carry;
-  endfunction
 
 endmodule

@@ -33,33 +33,30 @@ module tb_adapt;
     return code[7] ? -int'(code[6:0]) : int'(code[6:0]);
   endfunction
 
-  // a command moves each threshold at its own turn, within the 12 cycles that follow
   task automatic issue(input logic [2:0] next);
     command = next;
     @(negedge clk);
     command = CMD_NONE;
-    repeat (13) @(negedge clk);
+    @(negedge clk);
   endtask
 
   // the 1/16 quantile of +D, then the 15/16 quantile of the middle level
   task automatic measure(input int outer_cycles, input int middle_cycles, output int outer, output int middle,
                          input int phase);
-    measure_phases = 4'(1 << phase);
+    issue(CMD_MEASURE_START);
     mode_measure = ADAPT_OUTER_LOW;
     class_pos = '1;
     class_mid = '0;
     err = '1;
-    issue(CMD_MEASURE_START);
     repeat (outer_cycles) @(negedge clk);
     outer = code_of(phase);
+    issue(CMD_STORE_OUTER_LOW);
     mode_measure = ADAPT_MIDDLE_HIGH;
     class_pos = '0;
     class_mid = '1;
     err = '0;
-    issue(CMD_STORE_OUTER_LOW);
     repeat (middle_cycles) @(negedge clk);
     middle = code_of(phase);
-    mode_measure = ADAPT_HOLD;
     issue(CMD_STORE_MIDDLE_HIGH);
   endtask
 
@@ -75,31 +72,34 @@ module tb_adapt;
     issue(CMD_STORE_OUTER);
     issue(CMD_SET_HALF);
 
-    // phase 0 measures while phase 2 votes, then the other way round, and then both again with phase 2
-    // on the narrower sub-eye
+    // phase 0 measures while phase 2 votes, then the other way round
     mode_err = ADAPT_MIDDLE;
+    measure_phases = 4'b0001;
     measure(120, 120, outer0, middle0, 0);
     check(code_of(0) >= -2 && code_of(0) <= 2,
           $sformatf("phase 0 error slicer at code %0d after its pass, not back at 0", code_of(0)));
-    check(int'(opening) >= outer0 - middle0 - 1 && int'(opening) <= outer0 - middle0 + 1,
-          $sformatf("phase 0 opening %0d, quantiles at codes %0d and %0d", opening, outer0, middle0));
 
+    measure_phases = 4'b0100;
     measure(240, 120, outer2, middle2, 2);
     check(code_of(2) >= -2 && code_of(2) <= 2,
           $sformatf("phase 2 error slicer at code %0d after its pass, not back at 0", code_of(2)));
     check(code_of(0) < middle0 - 10, $sformatf("phase 0 voted at code %0d during the second pass", code_of(0)));
-    check(outer2 - middle2 > outer0 - middle0 + 8, "the second pass should open wider than the first");
-    check(int'(opening) >= outer0 - middle0 - 1 && int'(opening) <= outer0 - middle0 + 1,
-          $sformatf("opening %0d over both phases, not the smaller of %0d and %0d", opening, outer0 - middle0,
-                    outer2 - middle2));
 
+    // each opening from its own stored quantiles, whatever phase 0 did since
     mode_err = ADAPT_HOLD;
-    measure(120, 120, outer0, middle0, 0);
-    measure(60, 60, outer2, middle2, 2);
-    check(outer2 - middle2 < outer0 - middle0 - 8, "the fourth pass should open narrower than the third");
+    mode_measure = ADAPT_HOLD;
+    measure_phases = 4'b0001;
+    @(negedge clk);
+    check(int'(opening) >= outer0 - middle0 - 1 && int'(opening) <= outer0 - middle0 + 1,
+          $sformatf("phase 0 opening %0d, quantiles at codes %0d and %0d", opening, outer0, middle0));
+    measure_phases = 4'b0100;
+    @(negedge clk);
     check(int'(opening) >= outer2 - middle2 - 1 && int'(opening) <= outer2 - middle2 + 1,
-          $sformatf("opening %0d over both phases, not the smaller of %0d and %0d", opening, outer0 - middle0,
-                    outer2 - middle2));
+          $sformatf("phase 2 opening %0d, quantiles at codes %0d and %0d", opening, outer2, middle2));
+    check(outer2 - middle2 > outer0 - middle0 + 8, "the second pass should open wider than the first");
+    measure_phases = 4'b0101;
+    @(negedge clk);
+    check(int'(opening) <= outer0 - middle0 + 1, $sformatf("opening %0d over both phases, not the smaller", opening));
 
     if (failures == 0)
       $display("PASS tb_adapt");

@@ -117,41 +117,34 @@ The model trains on the same codes that the lane table above shows.
 
 The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
 typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic and on the committed parameters of the corrected pulses (model, 49 CPU s for the runs after the Verilator build)
-fifteen cases pass: nominal training, training and tracking at +200 and at -200 ppm, 1 ms idle and
-wake, no signal, codes 0 and 7 closed, every code closed, a 6.3e6 UI/s ramp, 40 mV offsets with D
-at 1.2 times, D beyond the DAC's range (which fails with its own cause 7), more than 10 wraps at
-+200 ppm with the words aligned, centring while off centre, the handed mean code, a top code beyond
-the DAC's range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the
-mismatch bench. At +-200 ppm the measuring states keep the phase error within one code in 99.91 %
-of cycles or more (worst 1.55 codes), and both signs train on CTLE code 5, as at 0 ppm. On the
-logic before the rework of rx_adapt and rx_seq (cell counts below), the third measuring state at -200 ppm
-held 99.82 % (worst 1.58 codes) and that case failed. Three earlier changes had brought both cases
-there: while a phase measures the loop divides its vote sum by the mean count of the voting phases,
-phases 0 and 2 measure in turn so that three phases keep voting, and the sweep takes the lowest code
-within 2 steps of the largest opening, measured on half the training step. Before them the same
-cases held 99.42 to 99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the
-shared datapath. Copies of all seventeen cases with seeds 2 to 4 passed 43 of 51 times on the
-present logic and 41 of 51 on the logic before it. Of the six runs at +-200 ppm, three failed on
-the present logic and four on the one before, each by a measuring state below 99.9 % or by training
-on code 6.
-
-Two cases fail and are counted. With +-45 mV offsets on the first cut's bent DAC table, the data
-thresholds of phases 1 and 3 land 7.3 to 9.2 mV inside their centres and those of phase 0 2.1 and 2.4
-mV from theirs against a 1.91 mV step (on the logic before, 7.0 to 9.1 mV inside, and the upper one
-of phase 2 2.1 mV outside), and that case keeps the first cut's table. The case on the present
-measured table fails with three thresholds off: the upper one of phase 0 lies 3.2 mV and the lower
-one of phase 1 4.4 mV from their centres against 2.24 and 2.15 mV steps, and the upper one of phase
-1 2.5 mV against a 2.18 mV step (on the logic before, the upper threshold of phase 2 lay 2.8 mV from its centre
-against a 2.24 mV step). At seeds 2 to 4 this case's worst threshold lay up to 3.7 mV from its
-centre, and on the logic before up to 4.0 mV, and on the isolated pulses' parameters the logic
-before failed it at 3 of seeds 1 to 10 (Design failures, sections Data thresholds on the bent DAC
-table and Measuring quantile lost between passes). The committed parameters come from a lane run at the
+run on the present logic and on the committed parameters of the corrected pulses (model, 102 CPU s)
+fourteen cases pass: nominal training, training and tracking at +200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
+closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range (which fails
+with its own cause 7), more than 10 wraps at +200 ppm with the words aligned, centring while off
+centre, the handed mean code, a top code beyond the DAC's
+range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the mismatch bench. At
++200 ppm the measuring states keep the phase error within one code in 99.97 % of cycles or more
+(worst 1.03 codes), and both signs train on CTLE code 5, as at 0 ppm. At -200 ppm the third
+measuring state holds 99.82 % (worst 1.58 codes), so that case fails. On the parameters of the
+isolated pulses, which the committed file held before, both cases held 99.98 % or more. Three changes did it: while a phase
+measures the loop divides its vote sum by the mean count of the voting phases, phases 0 and 2
+measure in turn so that three phases keep voting, and the sweep takes the lowest code within 2 steps
+of the largest opening, measured on half the training step. Before them the same cases held 99.42 to
+99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the shared datapath. Copies
+of the two cases with seeds 2 to 6 and 12 to 16 all held 99.95 % or more, but one of the 20 (+200
+ppm, seed 3) trained on code 6. Three cases fail and are counted. With +-45 mV offsets on the first
+cut's bent DAC table, the data thresholds of phases 1 and 3 land 7.0 to 9.1 mV inside their centres
+and the upper one of phase 2 2.1 mV outside against a 1.91 mV step (8.8 to 10.1 mV on the isolated
+pulses' parameters), and that case keeps the first cut's table. The case on the present measured table fails on the corrected pulses' parameters
+(the upper threshold of phase 2 lies 2.8 mV from its centre against a 2.24 mV step). On the isolated
+pulses' parameters it passed at the bench's seed, and copies of it with seeds 1 to 10 failed in 3, as
+they did with one datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
+Measuring quantile lost between passes). The committed parameters come from a lane run at the
 typical corner on corrected pulses (`python3 -m model.params --lane build/run/lane/tt -o
 tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m lane run
 --corner tt` in the lane table above). No output is unknown after reset. In the nominal case
-training takes 21,113 cycles of clk_500 from CTRL.train to trained, 42.2 us at 500
-MHz (model, `python3 -m model logic`), and took 20,572 on the logic before. A median search reverses its direction at most once a turn of
+training takes 20,572 cycles of clk_500 from CTRL.train to trained, 41.1 us at 500
+MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
 12 cycles, and each code is measured in two passes. With both phases measured at once the same case
 took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
 (model, `python3 -m model logic` on those logics). The logic itself is described in Receiver logic,
@@ -164,65 +157,51 @@ flow sees it, and each module synthesised on its own. The flat count lies 8 to 1
 because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
 run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
-run. A static timing run on the flat netlist at the slow corner puts the loop's longest path at
-10.8 ns against the 2 ns of clk_500, so the logic does not yet close timing (Design failures, section
-Logic paths beyond the clock period).
+run.
 
 The counts come from `make synth` on four logics: the first rx_logic, the shared adaptation
-datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework, and
-the reworked logic, in which every module has changed.
+datapath on the sequencer that measured phases 0 and 2 at once, the present logic before the rework
+of its loop, checker, registers and gearbox, and the reworked logic.
 
-| module | first logic | shared datapath | before the rework | reworked logic | budget |
+| module | first logic | shared datapath | present logic | reworked logic | budget |
 |---|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 3,291 | 1,900 |
-| rx_cdr | 5,221 | 4,573 | 4,683 | 2,736 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,449 | 1,300 |
-| rx_regs | 1,638 | 1,638 | 1,707 | 1,100 | 1,200 |
-| rx_seq | 1,666 | 1,718 | 2,220 | 1,584 | 1,600 |
+| rx_adapt | 13,085 | 7,043 | 7,077 | 6,827 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 2,759 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,441 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 2,239 | 1,600 |
 | rx_gearbox | 647 | 453 | 453 | 192 | 450 |
 | rx_logic, own cells | 187 | 187 | 202 | 170 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 10,522 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 9,889 (1,338 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 140.0 s | |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | |
 
 rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
 module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
-netlist. The reworked rx_prbs has not changed since its rework either, and mapped to 1,441 to 1,582
-cells in four runs, so a count moves by up to 10 % between runs, and a change of less than about 150
-cells in the flat count cannot be told from that spread. The reworked logic misses its budget by
-about 24 %, rx_cdr by a factor of two, rx_adapt by 73 % and rx_prbs by 11 %, while rx_regs, rx_seq
-and the gearbox are within theirs. rx_adapt shares one update datapath among the twelve slicers,
-carries every command out at each tracker's turn, keeps its fractions, stores and reversal counts in
-rings without enables, and adds with ripple carries. rx_seq compares its timer once for every state
-with a power of 2 taken straight from the exponent in the register, counts the wake lengths in 8
-bits and tests the sweep codes one a cycle (Receiver logic, section Thresholds). Each tracker's own
-count of its symbols, which keeps the adaptation per symbol as fast as before, still takes about 800
-cells of rx_adapt, and the step's two shifts and add about 380 (Design failures, section Adaptation
-above its cell budget). The present sequencer's measuring in turn and its choice of the lowest code
-within a margin added about 500 cells to rx_seq before the rework, and the vote divisor while phases
-measure about 110 to rx_cdr. rx_cdr with its gains fixed as constant shifts still mapped to 3,244
-cells on the shared datapath's logic, so the budget needs more of rx_cdr than its multipliers
-(Design failures, section Logic above its cell budget).
+netlist. rx_adapt and rx_seq are unchanged in the reworked logic. The present logic missed its
+budget by a factor of two. rx_adapt shares one update datapath among the
+twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
+counts and stores have no reset. The present sequencer's measuring in turn and its choice of the
+lowest code within a margin added about 500 cells to rx_seq, and the vote divisor while phases
+measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and
+rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
+logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above
+its cell budget).
 
 The reworked logic writes its adders as ripple chains, because the flow maps each `+` to a
 Kogge-Stone adder of about twice the cells. It sizes the vote normalisation's product to the 6-bit
 vote magnitude and the 11-bit reciprocal, holds each loop gain as a shift with an optional second
 term (Registers), takes the 1000-cycle mean from the code's steps weighted by the cycles left,
 captures the gearbox's words on both edges of clk_500, holds the time-outs as exponents of 2, and
-drops the reset, which costs an inverter, from flip-flops that are loaded before they are read. The
-gearbox and the adaptation's counts and rings have no reset. The rework of the loop, checker,
-registers and gearbox alone left the logic bench's output the same, record for record, in all 17
-cases, including 20,572 cycles of training in the nominal case (model, `python3 -m model logic`).
-Every script of `python3 -m model run --corner tt`, run again on that logic and on the logic before
-with the parameter file of that run, gave the same output, apart from the replica's polarity vote,
-which now takes half of each word. That run of the model bench gave 0.887 UIpp at 2 MHz (PRBS31,
-PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns and 99.94 %, on its own block runs. The rework of
-rx_adapt and rx_seq changes the adaptation's timing, so the whole reworked logic trains in 21,113
-cycles. Its logic bench output is the same, record for record, as with only rx_adapt and rx_seq
-reworked (model, `python3 -m model logic`, 152 CPU s with the Verilator build). The model bench on
-the present logic (`LANE_JOBS=2 python3 -m model run --corner tt`, 8.7 CPU minutes with its own
-block runs) gives 1.127 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.123 UIpp at 50 MHz, 300 ppm, 12 ns
-and 99.96 %, the figures of the same run with only rx_adapt and rx_seq reworked.
+drops the reset, which costs an inverter, from flip-flops that are loaded before they are read. Its
+loop, checker, registers and gearbox behave as before: the logic bench's output is the same, record
+for record, in all 17 cases, including 20,572 cycles of training in the nominal case (model,
+`python3 -m model logic`). Every script of `python3 -m model run --corner tt`, run again on the
+present logic with the parameter file of that run, gives the same output as on the reworked logic.
+Only the replica's polarity vote has changed, to half of each word. That run of the model bench on the
+reworked logic gave 0.887 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns
+and 99.94 %, on its own block runs. rx_cdr stays at about twice its budget and rx_prbs, rx_regs and
+the top's own cells a little above theirs (Design failures, section Logic above its cell budget).
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
