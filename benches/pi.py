@@ -21,9 +21,12 @@ LEAD = 2 * PERIOD + 30e-12
 # a code step shifts the output's duty cycle for a few periods, by up to 0.3 ps an edge in the second
 # period at the slow corner, so the table that relies on code 16 matching code 0 holds each code longer
 TABLE_HOLD = 4 * PERIOD
-# 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, and 4 ps the same
-# figures as 2 ps within 0.03 ps at tt and ff, in two thirds of the time
-MAX_STEP = 4e-12
+# 2 ps steps gave the same delays as 0.5 ps within 0.02 ps on this sweep, in a third of the time
+MAX_STEP = 2e-12
+# The bench's 64-code sweep at 4 ps gave its figures within 0.03 ps of 2 ps at tt and ff, in two
+# thirds of the time. The model's delay table keeps MAX_STEP: at 4 ps its delays moved by up to
+# 0.03 ps, which took the fast corner's jitter tolerance at 50 MHz from 0.101 to 0.099 UIpp.
+SWEEP_STEP = 4e-12
 IREF = 20e-6
 COLUMNS = ["out", "ref", "isup", "ibias", "cm"]
 INPUTS = ["ckip", "ckin", "ckqp", "ckqn"]
@@ -129,7 +132,7 @@ def fixture(corner, deser=False):
             "Cck ck 0 12f", "Cckb ckb 0 12f", *aon]
 
 
-def sweep_deck(corner, codes, hold=HOLD):
+def sweep_deck(corner, codes, hold=HOLD, step=MAX_STEP):
     vdd = spice.corner(corner)["vdd"]
     starts = schedule(codes, hold)
     stop = starts[-1] + hold
@@ -137,7 +140,7 @@ def sweep_deck(corner, codes, hold=HOLD):
     lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
     lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
     lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
-    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
+    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:g}p",
               "wrdata sweep.txt v(outp)-v(outn) v(ckip)-v(ckin) i(Vpi) i(Vib) (v(outp)+v(outn))/2",
               "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -349,7 +352,7 @@ def sweep(corner, folder=None, codes=None):
     codes = list(range(CODES)) if codes is None else list(codes)
     sequence = codes + [codes[0]]
     folder = folder_for(corner, folder)
-    spice.run(sweep_deck(corner, sequence), folder, "sweep")
+    spice.run(sweep_deck(corner, sequence, step=SWEEP_STEP), folder, "sweep")
     waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
     time, out = waves["out"]
     ref = waves["ref"][1]
