@@ -67,6 +67,56 @@ ff      ff       0.735 V  -40 C         0.8     0.9
 ======  =======  =======  ============  ======  ======
 
 rscale and cscale spread every ideal resistor and capacitor with process. Four crossed corners
-(ss_cold, ff_hot_low, ss_rc_low, ff_rc_high) are run outside CI (README, section Crossed corners).
+(ss_cold, ff_hot_low, ss_rc_low, ff_rc_high) are run outside CI (README, section Results).
 The channel is the project's own RLGC model of 20 cm of differential stripline and two package
 traces, with 16 dB of loss at 8 GHz and 200 fF of pad and ESD capacitance a pin.
+
+Results
+-------
+
+The table holds the specification's rows at each corner from one clean-clone run of ``.ci/run``
+(the last clean-clone run, 145.5 CPU minutes, SIGNOFF OPEN). The lane figures come from ``python3 -m lane run --corner X`` on the schematic: 294
+precoded PRBS7 symbols through the channel and the whole transistor lane on the codes that the real
+logic found on the model of that corner's block runs. The interpolator figures come from
+``python3 -m benches.pi --corner X``, the trimmed offset from ``python3 -m benches.slicer_mc
+--corner X`` (30 fixed seeds of Vth mismatch), and the model figures from ``python3 -m model run
+--corner X``, whose jitter tolerance is an estimate at 1e-12 with 0.01 UI rms random jitter and
+1.5 mV rms noise at the slicer input.
+
+================================================  =======  =======  =======  ===================
+figure                                            tt       ss       ff       from
+================================================  =======  =======  =======  ===================
+bit errors in the bits compared                   0        0        0        schematic
+bits compared (PRBS7)                             266      263      263      schematic
+smaller sub-eye height, mV                        110.1    119.3    87.4     schematic
+sub-eye width, UI                                 0.733    0.734    0.722    schematic
+receiver energy, pJ/bit                           0.244    0.196    0.317    schematic
+model against transistors, sub-eye height, %      1.7      2.4      1.8      schematic and model
+model against transistors, sampling margin, %     4.8      0.3      2.3      schematic and model
+interpolator monotonic over 64 codes              1        1        1        schematic
+interpolator largest step, ps                     4.491    4.586    4.406    schematic
+interpolator INL, ps                              1.271    1.432    1.869    schematic
+worst slicer offset after trim, 30 seeds, mV      6.50     4.50     3.50     schematic
+jitter tolerance at 2 MHz, UIpp (estimate)        0.828    1.420    0.000    model
+jitter tolerance at 50 MHz, UIpp (estimate)       0.126    0.164    0.101    model
+frequency offset held, ppm                        300      300      300      model
+wake to error-free data, ns                       12       12       12       model
+phase error within one code, %                    99.94    100.00   99.97    model
+================================================  =======  =======  =======  ===================
+
+The energy is the receiver supply's, clock buffers included, at 16 Gb/s. It excludes the bench
+reference, the transmitter, the termination current from the line and the logic, which has not been
+placed and routed yet. The logic bench (``python3 -m model logic``, model with the real logic)
+passes 14 of 17 cases, and the reset test leaves no output unknown. Figures that miss
+their rows are listed in ``signoff/pending`` with their runs: jitter tolerance at 2 MHz at tt and ff
+(the eye at ff bounds it, not the loop), the -200 ppm logic case and two logic cases on the DAC
+table.
+
+Not in this datasheet yet
+-------------------------
+
+The wire-load study (every estimated wire load doubled), the idle power of the transistor lane, the
+wake sequence after 1 ms of idle, the slicer-input eye at each corner, a bathtub or margin scan from
+the model and the training trace have not been run or drawn, and the logic's power from the flow
+waits for the flow. Block figures beyond the rows (CTLE, clock buffer, slicer and deserialiser
+benches) stand in the README with their runs.

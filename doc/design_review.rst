@@ -290,12 +290,15 @@ R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, wh
        first runs had missed both agreement rows at ss_cold. At tt the lane keeps its codes and
        figures with the holds (``python3 -m lane run --corner tt``).
 R17    Two clean-clone CI runs on the corrected pulses, with the same figures, took 132.9 and 170.1
-       CPU minutes (7,975 and 10,204 s of user and system time) and 34.1 and 43.4 minutes of wall
-       time on 8 cores, before the flow and the faults exist, against about 95 planned for the
-       benches. The whole decks took 18.1 to 26.7 ngspice CPU
-       minutes a corner and the block runs 6.1 to 6.6 in each of the lane and model benches. The
-       largest step is still bounded by the fast corner's time-step stop, whose cause lies on nodes
-       that carry no junction capacitance (open item junction_areas), so no bench was cut yet.
+       CPU minutes, so the figure moves by about a quarter with the machine's load. ngspice's
+       accounting puts 90 % of the whole deck into loading 3,027 BSIM-CMG instances at 3.7 Newton
+       iterations a point. A longer step (tried with junction areas), gear integration and a looser
+       tolerance saved nothing, and the cuts that keep every figure (the interpolator bench at 4 ps,
+       the model built for size) saved a few minutes. The last clean-clone run took 145.5 CPU minutes
+       (lane 94.2, model 27.7, slicer_mc 11.8, pi 7.2, logic 2.1; README, section CI time), above the
+       95 planned for the benches, so the finding stays open. A cut of that order needs fewer device
+       evaluations in the deserialiser or the interpolators (Design failures, section CI time of the
+       benches).
 R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
        the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
        within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and

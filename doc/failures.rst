@@ -1837,8 +1837,8 @@ reworks; a rough run of the same kind on the logic in the design gave a worst pa
 CI time of the benches
 ----------------------
 
-Two clean-clone runs of ``.ci/run`` took 132.9 and 170.1 CPU minutes, against about 95 for the
-benches. ngspice's own accounting (``.option acct``) of the typical corner's whole deck from the
+Two clean-clone runs of ``.ci/run`` took 132.9 and 170.1 CPU minutes with the same figures, against
+about 95 for the benches, and the last run with the cuts below took 145.5 (README, section CI time). ngspice's own accounting (``.option acct``) of the typical corner's whole deck from the
 last CI run, on its codes and cut to the first 2 ns, shows where the time goes. The transient
 accepted 1,061 time points, rejected none, and took 3,953 Newton iterations, 3.7 a point. Of its
 122.0 s, 110.2 s went to loading the devices, 4.4 s to factoring, 1.3 s to solving and 3.7 s to
@@ -1863,14 +1863,17 @@ Attempt 2, the integration method and tolerances. The same 2 ns of the typical d
 points and 4,039 iterations with gear integration and 1,060 points and 3,882 iterations with a
 relative tolerance of 2e-3, against 1,061 and 3,953, so neither saves time.
 
-Attempt 3, cuts that keep the figures. The interpolator sweeps (the bench pi and the 17-code table
-of the block runs) run at a 4 ps largest step, which gave the same figures as 2 ps within 0.03 ps
-at tt and ff and cut the bench from 131.7 to 86.5 CPU seconds at tt (``python3 -m benches.pi
---corner X``, schematic). The model bench's executable, built once by each bench that runs the
-model (eight in a sign-off run), is compiled for size on one job, 46 instead of 66 CPU seconds,
-with the same output to the bit. The bits compared cannot shrink, as 263 to 266 stand against the
-row's 254. The whole decks and the two sets of block runs, which the lane and the model bench make
-alike because benches share no results, stay the largest parts. A cut of the order the budget asks
-needs fewer device evaluations: fewer devices in the deserialiser's 113 flip-flops or the
-interpolators, which is a design change. The finding stays open with the CI run's figure
+Attempt 3, cuts that keep the figures. The interpolator bench's 64-code sweep runs at a 4 ps
+largest step, which gave the same figures as 2 ps within 0.03 ps at tt and ff and cut the bench from
+131.7 to 86.5 CPU seconds at tt (``python3 -m benches.pi --corner X``, schematic). The same step on
+the 17-code delay table of the block runs moved the model's delays by up to 0.03 ps, and in a
+clean-clone CI run the fast corner's jitter tolerance at 50 MHz fell from 0.101 to 0.099 UIpp,
+across its row of 0.1, with the logic ruled out by rerunning the old logic on the same parameters
+(model). The table therefore keeps 2 ps. The model bench's executable, built once by each bench
+that runs the model (eight in a sign-off run), is compiled for size on one job, 46 instead of 66
+CPU seconds, with the same output to the bit. The bits compared cannot shrink, as 263 to 267 stand
+against the row's 254. The whole decks and the two sets of block runs, which the lane and the model
+bench make alike because benches share no results, stay the largest parts. A cut of the order the
+budget asks needs fewer device evaluations: fewer devices in the deserialiser's 113 flip-flops or
+the interpolators, which is a design change. The finding stays open with the CI run's figure
 (README, section CI time).

@@ -226,8 +226,8 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | CTLE DC gain, and peaking at 8 GHz for codes 0 to 7 | -6.3 dB, 0 to 11.1 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | CTLE integrated output noise at the best code, 5 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
-| interpolator largest step | 4.49 ps | 4.59 ps | 4.40 ps | schematic, `python3 -m benches.pi --corner X` |
-| interpolator INL, best-fit line | 1.26 ps | 1.44 ps | 1.88 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator largest step | 4.49 ps | 4.59 ps | 4.41 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator INL, best-fit line | 1.27 ps | 1.43 ps | 1.87 ps | schematic, `python3 -m benches.pi --corner X` |
 | interpolator power, one instance with bias | 0.50 mW | 0.44 mW | 0.55 mW | schematic, `python3 -m benches.pi --corner X` |
 | interpolator single-ended swing, smallest and largest code | 150, 223 mV | 117, 157 mV | 175, 269 mV | schematic, `python3 -m benches.pi --corner X` |
 | clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.82 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
@@ -381,16 +381,35 @@ The lane's own block-run choice of codes (the widest worst-case sub-eye on the p
 interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
 `lane.json` beside the trained codes for comparison.
 
-Sign-off runs the corners side by side, and its benches at once. The last two whole runs of
-`.ci/run` on a clean clone with 8 cores and an empty HOME (`/usr/bin/time`), on the corrected pulses
-and with the same figures, took 132.9 and 170.1 CPU minutes (7,975 and 10,204 s, user and system)
-and 34.1 and 43.4 minutes of wall time. Every part of the second took about 27 % longer on a busier
-machine, so the figure moves with the machine, and the second lies over the 150 CPU minutes that a
-machine with 2 cores allows within CI's limit (review item R17, open). In the first run the lane
-took 6.1 to 6.6 ngspice CPU minutes a corner in block runs, bursts included, and 18.1, 19.4 and
-26.7 in the whole deck at ss, tt and ff, and the logic bench 91 s. The model bench makes the same
-block runs as the lane and then about 30 s of model runs a corner. The fast corner's deck, at a 2.0
-ps step, is the largest single part. Runs outside CI: the interpolator boundary run
+## CI time
+
+Sign-off runs the corners side by side, and its benches at once. Every bench prints its own CPU
+time, of its process and of every run that it started, so the table below comes from the bench logs
+of one clean-clone run of `.ci/run` (8 cores, empty HOME, `/usr/bin/time`, the run on the present design, 39.0 minutes of wall time).
+
+| bench, CPU minutes | tt | ss | ff | sum |
+|---|---|---|---|---|
+| lane (block runs, training, whole deck) | 28.2 | 27.8 | 38.2 | 94.2 |
+| model (block runs, training, model rows) | 9.7 | 9.3 | 8.7 | 27.7 |
+| slicer_mc | 3.9 | 3.5 | 4.3 | 11.8 |
+| pi | 2.5 | 2.4 | 2.4 | 7.2 |
+| logic (no corners) | 2.1 | | | 2.1 |
+| unit tests, netlists and set-up | | | | 2.6 |
+| whole `.ci/run` (`/usr/bin/time`, user and system) | | | | 145.5 |
+
+Inside the lane the ngspice block runs took 7.6, 7.6 and 8.4 CPU minutes and the whole deck 19.5, 19.1 and 28.9 at tt, ss and ff; the fast corner's deck runs at 2.0 ps with one retry at 1.8 ps. The whole run took 145.5 CPU minutes (8,731 s), within the 150 that a machine with 2 cores allows but above the 95 planned for the benches, so the flow and the faults have no room yet. Earlier clean-clone runs took 132.9, 170.1, 156.0 and 136.6 CPU minutes, the two before this one with the adaptation rework that was taken out; the first two did the same work and differ by 28 %, so the figure moves with the machine's load.
+
+The whole deck costs about 4 CPU seconds a simulated symbol. ngspice's accounting of the typical
+corner's deck (`.option acct`, first 2 ns) puts 90 % of it into loading the devices: 3.7 Newton
+iterations a time point, 28 ms an iteration for 3,027 BSIM-CMG instances, of which the
+deserialiser holds 49 %, the slicers 30 % and the interpolators 17 %. A longer largest step takes
+fewer points but more iterations a point and stops at the fast corner, and neither gear integration
+nor a looser tolerance saves time (Design failures, section CI time of the benches). The bits
+compared cannot shrink below the row's 254. The interpolator bench's sweep runs at a 4 ps step and the
+model's executable is built for size on one job, which keep the figures. The benches stay above the
+95 CPU minutes planned for them (review item R17, open).
+
+Runs outside CI: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
 any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 6.3, the clock buffer bench
