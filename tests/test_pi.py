@@ -439,3 +439,28 @@ def test_reset_jump_fails_where_the_record_cannot_tell():
         pi.edges_until_regular(time, square(time, 1e-9, skip=[2]), 0.35, 1e-9, 3.2e-9, 0.05e-9)
     with pytest.raises(pi.MeasurementError):
         pi.edges_until_regular(time, np.zeros_like(time), 0.35, 1e-9, 3.2e-9, 0.05e-9)
+
+
+class DeckCaught(Exception):
+    pass
+
+
+def caught_deck(monkeypatch, action):
+    decks = []
+
+    def capture(deck, folder, name="run", limit_lines=None):
+        decks.append(deck)
+        raise DeckCaught
+
+    monkeypatch.setattr(pi.spice, "run", capture)
+    with pytest.raises(DeckCaught):
+        action()
+    return re.search(r"^tran 1p \d+p 0 (\S+)p$", decks[0], re.M)[1]
+
+
+def test_model_delay_table_keeps_the_fine_step(monkeypatch, tmp_path):
+    assert float(caught_deck(monkeypatch, lambda: pi.code_delays("tt", tmp_path))) == pi.MAX_STEP * 1e12 == 2.0
+
+
+def test_bench_sweep_takes_the_coarse_step(monkeypatch, tmp_path):
+    assert float(caught_deck(monkeypatch, lambda: pi.sweep("tt", tmp_path))) == pi.SWEEP_STEP * 1e12 == 4.0
