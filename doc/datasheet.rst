@@ -69,7 +69,8 @@ ff      ff       0.735 V  -40 C         0.8     0.9
 rscale and cscale spread every ideal resistor and capacitor with process. Four crossed corners
 (ss_cold, ff_hot_low, ss_rc_low, ff_rc_high) are run outside CI (README, section Results).
 The channel is the project's own RLGC model of 20 cm of differential stripline and two package
-traces, with 16 dB of loss at 8 GHz and 200 fF of pad and ESD capacitance a pin.
+traces, with 16.00 dB of insertion loss at 8 GHz, 16.68 dB with the 200 fF of pad and ESD
+capacitance a pin (channel model, ``python3 -m lane.channel``).
 
 Results
 -------
