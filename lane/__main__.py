@@ -63,7 +63,12 @@ def main(argv=None):
         parser.add_argument(f"--{kind}", type=int, nargs="+", help=f"deck: {kind} threshold code, one for all phases or four")
     parser.add_argument("--codes", help="deck: a JSON file with ctle_code, pi_code, thr_hi, thr_lo and thr_err, "
                                         "such as the lane.json of a run")
+    parser.add_argument("--step", type=float, help="run and deck: largest time step of the whole deck in ps "
+                                                   "(default: the corner's own)")
     args = parser.parse_args(argv)
+    if args.step is not None and not args.step > 0:
+        parser.error("--step takes a positive time in ps")
+    step = args.step * 1e-12 if args.step else None
     corner = args.corner or spice.corner_name()
     folder = run.folder_for(corner)
 
@@ -82,11 +87,11 @@ def main(argv=None):
             if not (folder / "blocks.json").exists():
                 print(f"note: no block runs in {folder} yet, running them first")
                 run.block_runs(corner, folder)
-            results, log = run.lane_deck(corner, codes, folder)
+            results, log = run.lane_deck(corner, codes, folder, step=step)
             cpu_note = f"{log['cpu_s'] / 60:.1f} min in the whole deck"
             chosen = "given"
         else:
-            results, log = run.run(corner)
+            results, log = run.run(corner, step)
             cpu = log["cpu_s"]
             cpu_note = f"{cpu['block_runs'] / 60:.1f} min in block runs and {cpu['whole_deck'] / 60:.1f} min in the whole deck"
             print(burst_note(log["pulse_fit"]))
@@ -113,6 +118,7 @@ def main(argv=None):
     print(f"note: schematic lane at corner {corner}, {log['symbols_simulated']} symbols simulated, "
           f"codes {log['codes']['ctle_code']} (ctle) and {log['codes']['pi_code']} (pi) {chosen}")
     print(f"note: ngspice CPU time {cpu_note}")
+    print(f"note: whole deck at a largest time step of {log['step_ps']:.2f} ps, {log['time_points']} time points")
     if args.table:
         print(f"\n| figure (schematic, corner {corner}) | value | unit |\n|---|---|---|")
         for name, unit, form in FIGURES:

@@ -9,6 +9,7 @@ import json
 import os
 import re
 import resource
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -529,23 +530,25 @@ def lane_symbols(channel_delay):
     return x, prbs.precode(x), TX_START + channel_delay + LANE_SYMBOLS * UI
 
 
-def lane_run(corner, codes, folder, channel_delay):
+def lane_run(corner, codes, folder, channel_delay, step=None):
     """The whole deck's bits, symbols, waveforms, stop time and largest time step.
 
     Where the transient stops with a time step too small, the deck runs once more at RETRY_STEP
-    of its largest step. At the fast corner a slicer tail thrown past the rails by the first Newton
-    try after a clock edge stops the run within the first clock cycles at some interpolator codes
-    (Design failures, Fast-corner time step), so the failed try costs little.
+    of its largest step, and the stopped try's log is kept as stopped.log. At the fast corner a
+    slicer tail thrown past the rails by the first Newton try after a clock edge stops the run within
+    the first clock cycles at some interpolator codes (Design failures, Fast-corner time step), so the
+    failed try costs little. step, where given, replaces the corner's largest step.
     """
     x, w, stop = lane_symbols(channel_delay)
     run_folder = Path(folder) / "lane"
-    step = decks.largest_step(corner)
+    step = step or decks.largest_step(corner)
     try:
         simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
                             title="lane, precoded prbs7"), run_folder)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
+        shutil.copyfile(run_folder / "run.log", run_folder / "stopped.log")
         step *= RETRY_STEP
         simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
                             title="lane, precoded prbs7"), run_folder)
@@ -570,7 +573,7 @@ def count_errors(sent_x, streams):
     return errors + int(np.count_nonzero(impossible & ~wrong)), compared, lag
 
 
-def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
+def lane_deck(corner, codes, folder, blocks=None, model_eye=None, step=None):
     """The whole transistor deck on the given codes, and the lane figures with a log.
 
     The channel delay and the instant at which the code samples come from the block runs, by
@@ -586,7 +589,7 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
     channel_delay, first_symbol = deck_timing(blocks, codes)
 
     before = cpu_seconds()
-    sent_x, sent_w, data, stop, step = lane_run(corner, codes, folder, channel_delay)
+    sent_x, sent_w, data, stop, step = lane_run(corner, codes, folder, channel_delay, step)
     cpu = cpu_seconds() - before
     t = data[:, 0]
     arrival = TX_START + channel_delay
@@ -620,7 +623,7 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None):
            "lag": lag, "subeye_uis": eye.uis, "residual_mv": residuals,
            "upper_mv": eye.upper_mv, "lower_mv": eye.lower_mv, "symbols_simulated": len(sent_w),
            "channel_delay_ps": channel_delay * 1e12, "first_symbol_ps": first_symbol * 1e12, "step_ps": step * 1e12,
-           "cpu_s": cpu}
+           "time_points": len(t), "cpu_s": cpu}
     (folder / "deck.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log
 
@@ -647,20 +650,20 @@ def trained_codes(blocks, folder):
     return decks.Codes(handed["ctle"], handed["pi"], thresholds), model_eye
 
 
-def run(corner):
+def run(corner, step=None):
     """Block runs, training by the logic on the model, and the whole deck on the codes it found."""
     folder = folder_for(corner)
     blocks = block_runs(corner, folder)
     codes, model_eye = trained_codes(blocks, folder)
     stand_in, choice = choose_codes(blocks)
-    results, deck_log = lane_deck(corner, codes, folder, blocks, model_eye)
+    results, deck_log = lane_deck(corner, codes, folder, blocks, model_eye, step)
     table = blocks["dac_table_mv"]
     log = {"corner": corner, "codes": codes.describe(), "block_run_codes": stand_in.describe(), **choice,
            "agreement": deck_log["agreement"], "threshold_table_mv": table,
            "aperture_offsets_ps": blocks["aperture_offsets_ps"], "pi_delays_ps": blocks["pi_delays_ps"],
            "chain_instants_ps": blocks["instants_ps"], "pulse_fit": blocks["pulse_fit"],
            **{key: deck_log[key] for key in ("results", "lag", "subeye_uis", "upper_mv", "lower_mv", "symbols_simulated", "residual_mv",
-                                             "step_ps")},
+                                             "step_ps", "time_points")},
            "cpu_s": {"block_runs": blocks["cpu_s"], "burst": blocks["pulse_fit"]["burst_cpu_s"], "whole_deck": deck_log["cpu_s"]}}
     (folder / "lane.json").write_text(json.dumps(log, indent=1, default=float))
     return results, log

@@ -474,6 +474,7 @@ def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_s
 
     def simulate(deck, folder, failures):
         steps.append(float(deck.split("\n.tran ", 1)[1].split()[0]))
+        (Path(folder) / "run.log").write_text(f"try {len(steps)}\n")
         if len(steps) <= failures:
             raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 9.3e-11")
         np.savetxt(Path(folder) / "waves.dat", np.zeros((4, len(run.lane_saves()) + 1)),
@@ -485,6 +486,10 @@ def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_s
     monkeypatch.setattr(run, "simulate", lambda deck, folder: simulate(deck, folder, 1))
     *_, step = run.lane_run("ff", codes, tmp_path, 1.35e-9)
     assert steps == pytest.approx([2.0e-12, 1.8e-12]) and step == pytest.approx(1.8e-12)
+    assert (tmp_path / "lane" / "stopped.log").read_text() == "try 1\n"
+    steps.clear()
+    *_, step = run.lane_run("ff", codes, tmp_path, 1.35e-9, step=5e-12)
+    assert steps == pytest.approx([5e-12, 4.5e-12]) and step == pytest.approx(4.5e-12)
     steps.clear()
     monkeypatch.setattr(run, "simulate", lambda deck, folder: simulate(deck, folder, 2))
     with pytest.raises(spice.SimulationError):
@@ -518,3 +523,10 @@ def test_isolated_pulses_missing_or_garbled_fail(tmp_path):
     (tmp_path / run.ISOLATED).write_text("not json")
     with pytest.raises(measure.MeasurementError):
         run.isolated_pulses(tmp_path)
+
+
+def test_step_option_refuses_a_step_that_is_not_positive(capsys):
+    for given in ("0", "-2.5"):
+        with pytest.raises(SystemExit):
+            cli.main(["deck", "--corner", "ff", "--codes", "missing.json", "--step", given])
+        assert "--step takes a positive time" in capsys.readouterr().err
