@@ -243,6 +243,66 @@ The retry is a workaround in the testbench, not a fix in the circuit. The node t
 carries no junction capacitance, because the device symbols give no junction area (open item
 junction_areas), and the mend belongs there.
 
+The device symbols now give every transistor its junction areas and perimeters (Block interfaces,
+section Junction areas), and the fast corner's whole deck runs through at a 2.5 ps largest step.
+The trials below ran the deck action on the codes of the last CI run (CTLE 6, interpolator 52 at
+ff, CTLE 5, interpolator 29 at tt) with block runs of the same corner with junction areas
+(``python3 -m lane deck --corner X --codes lane.json --step S``), on the schematic.
+
+======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
+corner  step    outcome                               ngspice CPU  time points  errors  height   width     energy
+======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
+ff      2.5 ps  ran through                           22.1 min     10,794       2/263   53.0 mV  0.721 UI  0.328 pJ/bit
+ff      3.5 ps  stopped at 11.96 ns, retry 11.09 ns   24.0 min     5,316
+ff      5 ps    stopped at 0.198 ns, retry 0.346 ns   1.5 min      64
+tt      3.5 ps  ran through                           20.8 min     8,840        0/266   80.5 mV  0.730 UI  0.253 pJ/bit
+tt      5 ps    ran through                           19.4 min     7,206        0/266   81.8 mV  0.727 UI  0.253 pJ/bit
+======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
+
+The CPU time of a stopped deck includes its retry at 0.9 of the step, and its time points are
+those of the first try.
+
+Every stop named iref and came 10 to 33 ps after the slicers of phase 0 or 2 began to evaluate,
+while their tails fell from 0.47 to 0.03 V, so the first Newton try of the next step still throws
+those slicers off as before. The singular-matrix warnings just before each stop named a different
+internal node each time. Halving by added capacitance names no single node at 5 ps: 0.5 fF more on
+the tails or on the integration nodes of one slicer moved the stop past 0.25 ns, and so did the same
+capacitance on the tails of an error slicer of phase 3, which is idle at that instant.
+
+The step of the typical deck can grow to 5 ps, but it saves less than its points suggest and costs
+accuracy. On the same trained codes and block runs, the whole typical lane (``python3 -m lane run
+--corner tt --step S``) took 26.7 CPU minutes at 2.5 ps and 20.2 at 5 ps, a quarter less for a third
+fewer points, because a point cost 0.15 and 0.16 CPU s. At 5 ps the sub-eye height came out 3.3 mV
+lower and the sampling margin 3.1 mV lower than at 2.5 ps. At the fast corner 2.5 ps saves the
+retry and the 1.8 ps step that the last two CI runs needed (26.7 and 33.7 CPU minutes).
+
+The last CI run's codes no longer suit the circuit, which is why the fast deck above made two errors
+and both sub-eye heights fell. Junction areas delay the four slicer clocks by 6 to 8 ps, move the
+aperture 3 ps later and bring threshold codes 32 to 96 down by 3 to 9 % (``python3 -m lane blocks
+--corner X``). In the slicer testbench at tt (``python3 -m benches.slicer --corner tt``) the clock
+to output grew from 49.4 to 62.7 ps at 22 mV and from 58.6 to 74.2 ps at 1 mV, and the power from
+32.7 to 40.0 uW. The whole lane on its own training is compared with the last CI run below, all on
+the schematic at tt.
+
+=================================================  ====================  ====================  ====================
+lane figure, ``python3 -m lane run --corner tt``   last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
+=================================================  ====================  ====================  ====================
+bit errors, bits compared                          0, 266                0, 267                0, 267
+smaller sub-eye height, locked phase               110.1 mV              105.7 mV              102.4 mV
+sub-eye width                                      0.733 UI              0.732 UI              0.727 UI
+receiver supply energy                             0.244 pJ/bit          0.254 pJ/bit          0.254 pJ/bit
+codes: CTLE, interpolator                          5, 29                 5, 43                 5, 43
+hi, lo and err thresholds, phases 0 to 3           34 35 33 34,          37 37 36 35,          37 37 36 35,
+                                                   162 162 164 163,      164 165 165 166,      164 165 165 166,
+                                                   2 0 130 1             0 2 129 131           0 2 129 131
+sub-eye height at phase 0, model and transistors   108.2, 110.1 mV       103.5, 105.7 mV       103.5, 102.4 mV
+sampling margin, model and transistors             48.0, 50.5 mV         41.4, 45.0 mV         41.4, 41.9 mV
+height and margin agreement                        1.7, 4.8 %            2.0, 8.0 %            1.1, 1.2 %
+slicer input against superposed pulses, rms        16.9, 4.4 mV          16.9, 4.4 mV          17.2, 4.7 mV
+ngspice CPU time: block runs, whole deck           8.1, 23.9 min         7.3, 26.7 min         7.2, 20.2 min
+time points of the whole deck                      10,796                10,796                7,377
+=================================================  ====================  ====================  ====================
+
 Stale flags at a sequencer state change
 ---------------------------------------
 
