@@ -265,9 +265,13 @@ those of the first try.
 Every stop named iref and came 10 to 33 ps after the slicers of phase 0 or 2 began to evaluate,
 while their tails fell from 0.47 to 0.03 V, so the first Newton try of the next step still throws
 those slicers off as before. The singular-matrix warnings just before each stop named a different
-internal node each time. Halving by added capacitance names no single node at 5 ps: 0.5 fF more on
-the tails or on the integration nodes of one slicer moved the stop past 0.25 ns, and so did the same
-capacitance on the tails of an error slicer of phase 3, which is idle at that instant.
+internal node each time. A single added capacitor does not locate the fault, because 0.5 fF more on
+the tails of any one slicer, even an error slicer of phase 3 that is idle at that instant, moved the
+stop past 0.25 ns. Over the first 2 ns of the 5 ps deck, 0.5 fF more on both tails of all twelve
+slicers gave no stop, while the same on their integration nodes (x1, x2) stopped at 0.59 ns and the
+deck as it is at 0.198 ns. The tails remain the node that limits the step. The junction areas put
+0.22 fF on each tail at zero bias (the source of a 4-fin input device and the drain of an 8-fin tail
+switch) beside its 0.15 fF of wire, which is enough for 2.5 ps at the fast corner but not for 3.5 ps.
 
 The step of the typical deck can grow to 5 ps, but it saves less than its points suggest and costs
 accuracy. On the same trained codes and block runs, the whole typical lane (``python3 -m lane run
