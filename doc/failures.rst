@@ -273,12 +273,14 @@ deck as it is at 0.198 ns. The tails remain the node that limits the step. The j
 0.22 fF on each tail at zero bias (the source of a 4-fin input device and the drain of an 8-fin tail
 switch) beside its 0.15 fF of wire, which is enough for 2.5 ps at the fast corner but not for 3.5 ps.
 
-The step of the typical deck can grow to 5 ps, but it saves less than its points suggest and costs
-accuracy. On the same trained codes and block runs, the whole typical lane (``python3 -m lane run
---corner tt --step S``) took 26.7 CPU minutes at 2.5 ps and 20.2 at 5 ps, a quarter less for a third
-fewer points, because a point cost 0.15 and 0.16 CPU s. At 5 ps the sub-eye height came out 3.3 mV
-lower and the sampling margin 3.1 mV lower than at 2.5 ps. At the fast corner 2.5 ps saves the
-retry and the 1.8 ps step that the last two CI runs needed (26.7 and 33.7 CPU minutes).
+The step of the typical deck can grow to 5 ps, but that only wins back what the junction areas cost,
+and it costs accuracy. On the same machine the typical deck without junction areas, on the last CI
+run's codes and block runs, gave that run's figures to the digit in 20.8 CPU minutes (the deck
+action on the netlists from before the change). With junction areas a time point costs about a
+quarter more, 0.148 against 0.116 CPU s at 2.5 ps, so the whole typical lane on its own training
+(``python3 -m lane run --corner tt --step S``) took 26.7 CPU minutes in its deck at 2.5 ps and 20.2
+at 5 ps. At 5 ps the sub-eye height came out 3.3 mV and the sampling margin 3.1 mV below those at
+2.5 ps.
 
 The last CI run's codes no longer suit the circuit, which is why the fast deck above made two errors
 and both sub-eye heights fell. Junction areas delay the four slicer clocks by 6 to 8 ps, move the
@@ -286,7 +288,7 @@ aperture 3 ps later and bring threshold codes 32 to 96 down by 3 to 9 % (``pytho
 --corner X``). In the slicer testbench at tt (``python3 -m benches.slicer --corner tt``) the clock
 to output grew from 49.4 to 62.7 ps at 22 mV and from 58.6 to 74.2 ps at 1 mV, and the power from
 32.7 to 40.0 uW. The whole lane on its own training is compared with the last CI run below, all on
-the schematic at tt.
+the schematic.
 
 =================================================  ====================  ====================  ====================
 lane figure, ``python3 -m lane run --corner tt``   last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
@@ -306,6 +308,29 @@ slicer input against superposed pulses, rms        16.9, 4.4 mV          16.9, 4
 ngspice CPU time: block runs, whole deck           8.1, 23.9 min         7.3, 26.7 min         7.2, 20.2 min
 time points of the whole deck                      10,796                10,796                7,377
 =================================================  ====================  ====================  ====================
+
+At the fast corner the whole lane with junction areas (``python3 -m lane run --corner ff --step
+2.5``) ran through on its first try, and it trained on CTLE code 5 where the last CI run took 6. Its margin agreement of 16.7 % lies within
+the 20 % row but well above the 2.3 % of that run.
+
+=================================================  ============================  ====================
+lane figure, ``python3 -m lane run --corner ff``   last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
+=================================================  ============================  ====================
+bit errors, bits compared                          0, 263                        0, 263
+smaller sub-eye height, locked phase               87.4 mV                       86.5 mV
+sub-eye width                                      0.722 UI                      0.759 UI
+receiver supply energy                             0.317 pJ/bit                  0.326 pJ/bit
+codes: CTLE, interpolator                          6, 52                         5, 50
+hi, lo and err thresholds, phases 0 to 3           30 29 29 31,                  31 31 31 31,
+                                                   158 159 159 158,              159 159 159 160,
+                                                   1 130 0 2                     0 0 129 1
+sub-eye height at phase 0, model and transistors   89.0, 87.4 mV                 93.9, 86.5 mV
+sampling margin, model and transistors             39.7, 38.8 mV                 45.2, 38.8 mV
+height and margin agreement                        1.8, 2.3 %                    8.5, 16.7 %
+slicer input against superposed pulses, rms        14.1, 3.8 mV                  12.4, 3.6 mV
+ngspice CPU time: block runs, whole deck           8.8, 33.7 min                 8.3, 21.9 min
+time points of the whole deck                      13,999                        10,794
+=================================================  ============================  ====================
 
 Stale flags at a sequencer state change
 ---------------------------------------
