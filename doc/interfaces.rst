@@ -42,10 +42,10 @@ diffusion at either end      25 nm    GATE.ACTIVE.EX.2 (active past the gate)
 
 A device has nf + 1 diffusions along its row of gates, source and drain in turn from the left. Where
 nf is odd the source takes one end and the drain the other, and where nf is even the source takes
-both ends and every drain diffusion lies between two gates, which it shares with both fingers. A
-diffusion's area is nfin x 27 nm times its length. Its perimeter leaves out the gate edges, because
-BSIM-CMG counts those apart (CJSWGS, zero in the kit's cards), so an end diffusion adds nfin x 27 nm
-+ 50 nm and one between gates 68 nm.
+both ends and every drain diffusion lies between two gates and is shared by the fingers on either
+side. A diffusion's area is nfin x 27 nm times its length. Its perimeter leaves out the gate edges,
+because BSIM-CMG counts those apart (CJSWGS, which the kit's cards leave at zero), so an end
+diffusion adds 50 nm plus nfin x 27 nm and one between gates 68 nm.
 
 The kit's model cards set no junction parameters, so BSIM-CMG's defaults apply (0.5 fF/um2 of area
 and 0.5 fF/um of perimeter at zero bias), and the perimeter carries most of the capacitance. A
