@@ -311,7 +311,10 @@ time points of the whole deck                      10,796                10,796 
 
 At the fast corner the whole lane with junction areas (``python3 -m lane run --corner ff --step
 2.5``) ran through on its first try, and it trained on CTLE code 5 where the last CI run took 6. Its margin agreement of 16.7 % lies within
-the 20 % row but well above the 2.3 % of that run.
+the 20 % row but well above the 2.3 % of that run. On the same machine the fast deck without
+junction areas, on that run's codes and block runs, again stopped at 93 ps at 2.0 ps, ran through
+at 1.8 ps with that run's figures and took 32.3 CPU minutes for both tries, against 21.9 with the
+areas at 2.5 ps.
 
 =================================================  ============================  ====================
 lane figure, ``python3 -m lane run --corner ff``   last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
