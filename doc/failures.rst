@@ -243,6 +243,98 @@ The retry is a workaround in the testbench, not a fix in the circuit. The node t
 carries no junction capacitance, because the device symbols give no junction area (open item
 junction_areas), and the mend belongs there.
 
+The device symbols now give every transistor its junction areas and perimeters (Block interfaces,
+section Junction areas), and the fast corner's whole deck runs through at a 2.5 ps largest step.
+The trials below ran the deck action on the codes of the last CI run (CTLE 6, interpolator 52 at
+ff, CTLE 5, interpolator 29 at tt) with block runs of the same corner with junction areas
+(``python3 -m lane deck --corner X --codes lane.json --step S``), on the schematic.
+
+======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
+corner  step    outcome                               ngspice CPU  time points  errors  height   width     energy
+======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
+ff      2.5 ps  ran through                           22.1 min     10,794       2/263   53.0 mV  0.721 UI  0.328 pJ/bit
+ff      3.5 ps  stopped at 11.96 ns, retry 11.09 ns   24.0 min     5,316
+ff      5 ps    stopped at 0.198 ns, retry 0.346 ns   1.5 min      64
+tt      3.5 ps  ran through                           20.8 min     8,840        0/266   80.5 mV  0.730 UI  0.253 pJ/bit
+tt      5 ps    ran through                           19.4 min     7,206        0/266   81.8 mV  0.727 UI  0.253 pJ/bit
+======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
+
+The CPU time of a stopped deck includes its retry at 0.9 of the step, and its time points are
+those of the first try.
+
+Every stop named iref and came 10 to 33 ps after the slicers of phase 0 or 2 began to evaluate,
+while their tails fell from 0.47 to 0.03 V, so the first Newton try of the next step still throws
+those slicers off as before. The singular-matrix warnings just before each stop named a different
+internal node each time. A single added capacitor does not locate the fault, because 0.5 fF more on
+the tails of any one slicer, even an error slicer of phase 3 that is idle at that instant, moved the
+stop past 0.25 ns. Over the first 2 ns of the 5 ps deck, 0.5 fF more on both tails of all twelve
+slicers gave no stop, while the same on their integration nodes (x1, x2) stopped at 0.59 ns and the
+deck as it is at 0.198 ns. The tails remain the node that limits the step. The junction areas put
+0.22 fF on each tail at zero bias (the source of a 4-fin input device and the drain of an 8-fin tail
+switch) beside its 0.15 fF of wire, which is enough for 2.5 ps at the fast corner but not for 3.5 ps.
+
+The step of the typical deck can grow to 5 ps, but that only wins back what the junction areas cost,
+and it costs accuracy. On the same machine the typical deck without junction areas, on the last CI
+run's codes and block runs, gave that run's figures to the digit in 20.8 CPU minutes (the deck
+action on the netlists from before the change). With junction areas a time point costs about a
+quarter more, 0.148 against 0.116 CPU s at 2.5 ps, so the whole typical lane on its own training
+(``python3 -m lane run --corner tt --step S``) took 26.7 CPU minutes in its deck at 2.5 ps and 20.2
+at 5 ps. At 5 ps the sub-eye height came out 3.3 mV and the sampling margin 3.1 mV below those at
+2.5 ps.
+
+The last CI run's codes no longer suit the circuit, which is why the fast deck above made two errors
+and both sub-eye heights fell. Junction areas delay the four slicer clocks by 6 to 8 ps, move the
+aperture 3 ps later and bring threshold codes 32 to 96 down by 3 to 9 % (``python3 -m lane blocks
+--corner X``). In the slicer testbench at tt (``python3 -m benches.slicer --corner tt``) the clock
+to output grew from 49.4 to 62.7 ps at 22 mV and from 58.6 to 74.2 ps at 1 mV, and the power from
+32.7 to 40.0 uW. The whole lane on its own training is compared with the last CI run below, all on
+the schematic.
+
+=================================================  ====================  ====================  ====================
+lane figure, ``python3 -m lane run --corner tt``   last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
+=================================================  ====================  ====================  ====================
+bit errors, bits compared                          0, 266                0, 267                0, 267
+smaller sub-eye height, locked phase               110.1 mV              105.7 mV              102.4 mV
+sub-eye width                                      0.733 UI              0.732 UI              0.727 UI
+receiver supply energy                             0.244 pJ/bit          0.254 pJ/bit          0.254 pJ/bit
+codes: CTLE, interpolator                          5, 29                 5, 43                 5, 43
+hi, lo and err thresholds, phases 0 to 3           34 35 33 34,          37 37 36 35,          37 37 36 35,
+                                                   162 162 164 163,      164 165 165 166,      164 165 165 166,
+                                                   2 0 130 1             0 2 129 131           0 2 129 131
+sub-eye height at phase 0, model and transistors   108.2, 110.1 mV       103.5, 105.7 mV       103.5, 102.4 mV
+sampling margin, model and transistors             48.0, 50.5 mV         41.4, 45.0 mV         41.4, 41.9 mV
+height and margin agreement                        1.7, 4.8 %            2.0, 8.0 %            1.1, 1.2 %
+slicer input against superposed pulses, rms        16.9, 4.4 mV          16.9, 4.4 mV          17.2, 4.7 mV
+ngspice CPU time: block runs, whole deck           8.1, 23.9 min         7.3, 26.7 min         7.2, 20.2 min
+time points of the whole deck                      10,796                10,796                7,377
+=================================================  ====================  ====================  ====================
+
+At the fast corner the whole lane with junction areas (``python3 -m lane run --corner ff --step
+2.5``) ran through on its first try, and it trained on CTLE code 5 where the last CI run took 6. Its margin agreement of 16.7 % lies within
+the 20 % row but well above the 2.3 % of that run. On the same machine the fast deck without
+junction areas, on that run's codes and block runs, again stopped at 93 ps at 2.0 ps, ran through
+at 1.8 ps with that run's figures and took 32.3 CPU minutes for both tries, against 21.9 with the
+areas at 2.5 ps.
+
+=================================================  ============================  ====================
+lane figure, ``python3 -m lane run --corner ff``   last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
+=================================================  ============================  ====================
+bit errors, bits compared                          0, 263                        0, 263
+smaller sub-eye height, locked phase               87.4 mV                       86.5 mV
+sub-eye width                                      0.722 UI                      0.759 UI
+receiver supply energy                             0.317 pJ/bit                  0.326 pJ/bit
+codes: CTLE, interpolator                          6, 52                         5, 50
+hi, lo and err thresholds, phases 0 to 3           30 29 29 31,                  31 31 31 31,
+                                                   158 159 159 158,              159 159 159 160,
+                                                   1 130 0 2                     0 0 129 1
+sub-eye height at phase 0, model and transistors   89.0, 87.4 mV                 93.9, 86.5 mV
+sampling margin, model and transistors             39.7, 38.8 mV                 45.2, 38.8 mV
+height and margin agreement                        1.8, 2.3 %                    8.5, 16.7 %
+slicer input against superposed pulses, rms        14.1, 3.8 mV                  12.4, 3.6 mV
+ngspice CPU time: block runs, whole deck           8.8, 33.7 min                 8.3, 21.9 min
+time points of the whole deck                      13,999                        10,794
+=================================================  ============================  ====================
+
 Stale flags at a sequencer state change
 ---------------------------------------
 
