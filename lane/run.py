@@ -541,7 +541,7 @@ def lane_run(corner, codes, folder, channel_delay, step=None):
     """
     x, w, stop = lane_symbols(channel_delay)
     run_folder = Path(folder) / "lane"
-    step = step or decks.largest_step(corner)
+    step = step or decks.whole_deck_step(corner)
     try:
         simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
                             title="lane, precoded prbs7"), run_folder)

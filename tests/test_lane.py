@@ -143,6 +143,14 @@ def test_largest_step_is_finer_at_the_fast_process_only():
         decks.largest_step("nokit")
 
 
+
+def test_whole_deck_step_is_finer_at_the_fast_process():
+    assert decks.whole_deck_step("ff") == pytest.approx(2.5 * PS)
+    assert decks.whole_deck_step("tt") == pytest.approx(5.0 * PS)
+    assert decks.whole_deck_step("ss") == pytest.approx(5.0 * PS)
+    with pytest.raises(Exception, match="nokit|no corner"):
+        decks.whole_deck_step("nokit")
+
 # idle slicer row of the pulse runs
 
 SLICER_TEXT = """.subckt rx_slicer inp inn clk ibias en q qb vdd vss
