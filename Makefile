@@ -25,7 +25,7 @@ test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 lane: deps netlists
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lane run --table
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m benches.lane run --table
 
 signoff: netlists
 	signoff run signoff/rx.toml

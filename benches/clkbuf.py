@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import prbs, spice
+from benchlib import prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICE = ROOT / "spice" / "rx_slice.sp"

@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from lane import spice
+from benchlib import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "crossed_corners.txt"
@@ -43,7 +43,7 @@ class CrossedError(RuntimeError):
 def command(block, corner, folder):
     """The bench command of one case; the CTLE run sits at the corner's best code."""
     if block == LANE:
-        return [sys.executable, "-m", "lane", "run", "--corner", corner]
+        return [sys.executable, "-m", "benches.lane", "run", "--corner", corner]
     base = [sys.executable, "-m", f"benches.{block}", "--corner", corner, "--folder", str(folder)]
     if block == "clkbuf":
         return base + ["--short"]

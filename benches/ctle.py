@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import measure, spice
+from benchlib import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "channel.sp"
@@ -226,7 +226,7 @@ def output_noise(corner, code, folder=None):
 
 def code_sweep(corner, folder=None):
     """The lane's own CTLE choice: every code's pulse through the channel into the slicer row."""
-    from lane import run
+    from benches.lane import run
     work = folder_for(corner, folder) / "codes"
     best, found, _ = run.choose_ctle(corner, work)
     table = {"corner": corner, "best": int(best),

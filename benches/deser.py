@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import measure, prbs, spice
+from benchlib import measure, prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12

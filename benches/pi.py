@@ -6,8 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import decks, spice
-from lane.picode import CODES, code_to_controls
+from benchlib import spice
+
+from benches.lane import decks
+from benchlib.picode import CODES, code_to_controls
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import spice
+from benchlib import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "run" / "slicer"

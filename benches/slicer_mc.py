@@ -13,7 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from benches import slicer
-from lane import decks, spice
+from benchlib import spice
+
+from benches.lane import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "run" / "slicer_mc"

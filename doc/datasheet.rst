@@ -70,13 +70,13 @@ rscale and cscale spread every ideal resistor and capacitor with process. Four c
 (ss_cold, ff_hot_low, ss_rc_low, ff_rc_high) are run outside CI (README, section Results).
 The channel is the project's own RLGC model of 20 cm of differential stripline and two package
 traces, with 16.00 dB of insertion loss at 8 GHz, 16.68 dB with the 200 fF of pad and ESD
-capacitance a pin (channel model, ``python3 -m lane.channel``).
+capacitance a pin (channel model, ``python3 -m benchlib.channel``).
 
 Results
 -------
 
 The table holds the specification's rows at each corner from one clean-clone run of ``.ci/run``
-(the last clean-clone run, 145.5 CPU minutes, SIGNOFF OPEN). The lane figures come from ``python3 -m lane run --corner X`` on the schematic: 294
+(the last clean-clone run, 145.5 CPU minutes, SIGNOFF OPEN). The lane figures come from ``python3 -m benches.lane run --corner X`` on the schematic: 294
 precoded PRBS7 symbols through the channel and the whole transistor lane on the codes that the real
 logic found on the model of that corner's block runs. The interpolator figures come from
 ``python3 -m benches.pi --corner X``, the trimmed offset from ``python3 -m benches.slicer_mc

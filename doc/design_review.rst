@@ -140,7 +140,7 @@ key    result
 R1     The lane times each phase from the bench clock through rx_pi, the loaded rx_clkbuf, 30 um of wire
        and the slicer by a data step swept past each error slicer (bisection to 1.5 ps). The aperture
        lies 17.4 to 18.8 ps (tt), 23.2 ps (ss) and 12.9 to 14.3 ps (ff) after the slicer clock's
-       mid-rail crossing (the chain runs of ``python3 -m lane run --corner X``), and the lane then
+       mid-rail crossing (the chain runs of ``python3 -m benches.lane run --corner X``), and the lane then
        decodes with no bit error at each corner.
 R2     rx_slicer plus rx_deser at the slow corner, every phase driven with 22 mV and then 1 mV of
        overdrive: retiming slack 93, 150, 88 and 156 ps (22 mV) and 80, 135, 69 and 135 ps (1 mV) for
@@ -214,7 +214,7 @@ R10    Clock buffer testbench with both buffers driving the loads of ``rx_slice`
        change of their DAC bias. The interpolators' own spacing error is not in this run. In the
        lane's chain runs, which have the interpolators and the real slicers, the four sampling
        instants sit 62.5, 62.4, 61.0 and 64.1 ps apart at the typical corner, which is 1.6 ps of
-       spacing error from the interpolators' INL at codes 0 and 16 (``python3 -m lane run --corner
+       spacing error from the interpolators' INL at codes 0 and 16 (``python3 -m benches.lane run --corner
        tt``).
 C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26.2 ps after clk_1g's
        falling edge, which falls 157 ps after a rising ck_aon edge and 91 ps before the next, so the
@@ -225,7 +225,7 @@ C1     Deserialiser testbench at the typical corner: the words change 24.7 to 26
 C2     Model, ``python3 -m model logic``, case centring_off_centre: at +200 ppm with the data
        thresholds starting off centre, training centres them from the replica's classes and tracks
        error-free.
-L1     The whole deck now finds its operating point at all three corners (``python3 -m lane run
+L1     The whole deck now finds its operating point at all three corners (``python3 -m benches.lane run
        --corner X``). The boundary run (R5) found it at the typical and slow corners with the power-up
        state alone. At the fast corner its operating point still failed ("timestep too small",
        naming iref) until the deck got the 10 Gohm shunt on every node that the lane decks carry
@@ -236,7 +236,7 @@ L1     The whole deck now finds its operating point at all three corners (``pyth
        extra or missing edge (32 CPU minutes). The typical and slow runs were made before the shunt
        was added and were not repeated.
 L2     The fast-corner lane runs with a 2.0 ps largest step and decodes with no bit error
-       (``python3 -m lane run --corner ff``). The cause was the split slicer tails of 0.15 fF, which
+       (``python3 -m benches.lane run --corner ff``). The cause was the split slicer tails of 0.15 fF, which
        the first Newton try after a clock edge throws past the rails (Design failures, section
        Fast-corner time step).
 L4     Opening against CTLE code at seven corners (``python3 -m benches.ctle --codes --corner X``): best
@@ -270,7 +270,7 @@ R14    The Icarus reset test leaves no output unknown (``make logic-reset``). Ju
        to 0 at once gives one irregular clk_1g edge, and clk_1g is regular 0.82 ns after the jump,
        well inside the 16 cycles of the 500 MHz clock that reset is held (``python3 -m benches.pi
        --reset-jump --corner tt``, 6.3 CPU minutes).
-R15    Lane at three corners on corrected pulses and the present logic (``python3 -m lane run
+R15    Lane at three corners on corrected pulses and the present logic (``python3 -m benches.lane run
        --corner X``, schematic): the model's sub-eye height at phase 0 agrees within 1.7, 2.4 and
        1.8 % and its sampling margin within 4.8, 0.3 and 2.3 % at tt, ss and ff, against 12.5, 1.9
        and 24.6 % and 18.6, 6.1 and 24.2 % on isolated pulses in the last CI run, with no bit error
@@ -283,12 +283,12 @@ R16    Halving the pulse deck of code 1 put the cause in the idle slicer row, wh
        at the slow cold corner and Slicer clocks high at rest at the slow cold corner). With those
        nodes and clocks held low for the operating point only, all eight pulse runs converge at
        ss_cold, tt, ss and ff, and the pulse at tt and code 5 is the same to 20 nV (the deck of
-       ``lane.run.ctle_pulse``). On corrected pulses and the present logic the lane runs through at
+       ``benches.lane.run.ctle_pulse``). On corrected pulses and the present logic the lane runs through at
        ss_cold with no bit error in 264 bits and at ff_hot_low in 260 bits, and meets every lane row
        there, with agreements of 3.3 and 13.4 % and of 2.3 and 3.7 % (``make crossed BLOCK=lane``,
        25.9 and 29.3 CPU minutes, figures in the crossed-corner results). On isolated pulses the
        first runs had missed both agreement rows at ss_cold. At tt the lane keeps its codes and
-       figures with the holds (``python3 -m lane run --corner tt``).
+       figures with the holds (``python3 -m benches.lane run --corner tt``).
 R17    Two clean-clone CI runs on the corrected pulses, with the same figures, took 132.9 and 170.1
        CPU minutes, so the figure moves by about a quarter with the machine's load. ngspice's
        accounting puts 90 % of the whole deck into loading 3,027 BSIM-CMG instances at 3.7 Newton
@@ -311,7 +311,7 @@ R19    ``tests/test_fit.py``: on a record whose corrected lock lies 1.56 ps afte
        by -0.86 to +1.04 ps.
 R20    The lane's PRBS7 slicer input stands 16.9, 18.4 and 14.1 mV rms from the superposed isolated
        pulses of its code and 4.4, 4.9 and 3.8 mV from the corrected ones at tt, ss and ff
-       (``python3 -m lane run --corner X``, schematic). The fit uses precoded PRBS9 only.
+       (``python3 -m benches.lane run --corner X``, schematic). The fit uses precoded PRBS9 only.
 R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with ``synth -noabc`` and
        the slow corner's Liberty files): 20,773 cells flat before the rework, 16,129 after it on the
        sequencer that measured phases 0 and 2 at once, and 16,855 on the present logic, against a

@@ -247,7 +247,7 @@ The device symbols now give every transistor its junction areas and perimeters (
 section Junction areas), and the fast corner's whole deck runs through at a 2.5 ps largest step.
 The trials below ran the deck action on the codes of the last CI run (CTLE 6, interpolator 52 at
 ff, CTLE 5, interpolator 29 at tt) with block runs of the same corner with junction areas
-(``python3 -m lane deck --corner X --codes lane.json --step S``), on the schematic.
+(``python3 -m benches.lane deck --corner X --codes lane.json --step S``), on the schematic.
 
 ======  ======  ====================================  ===========  ===========  ======  =======  ========  ============
 corner  step    outcome                               ngspice CPU  time points  errors  height   width     energy
@@ -278,20 +278,20 @@ and it costs accuracy. On the same machine the typical deck without junction are
 run's codes and block runs, gave that run's figures to the digit in 20.8 CPU minutes (the deck
 action on the netlists from before the change). With junction areas a time point costs about a
 quarter more, 0.148 against 0.116 CPU s at 2.5 ps, so the whole typical lane on its own training
-(``python3 -m lane run --corner tt --step S``) took 26.7 CPU minutes in its deck at 2.5 ps and 20.2
+(``python3 -m benches.lane run --corner tt --step S``) took 26.7 CPU minutes in its deck at 2.5 ps and 20.2
 at 5 ps. At 5 ps the sub-eye height came out 3.3 mV and the sampling margin 3.1 mV below those at
 2.5 ps.
 
 The last CI run's codes no longer suit the circuit, which is why the fast deck above made two errors
 and both sub-eye heights fell. Junction areas delay the four slicer clocks by 6 to 8 ps, move the
-aperture 3 ps later and bring threshold codes 32 to 96 down by 3 to 9 % (``python3 -m lane blocks
+aperture 3 ps later and bring threshold codes 32 to 96 down by 3 to 9 % (``python3 -m benches.lane blocks
 --corner X``). In the slicer testbench at tt (``python3 -m benches.slicer --corner tt``) the clock
 to output grew from 49.4 to 62.7 ps at 22 mV and from 58.6 to 74.2 ps at 1 mV, and the power from
 32.7 to 40.0 uW. The whole lane on its own training is compared with the last CI run below, all on
 the schematic.
 
 =================================================  ====================  ====================  ====================
-lane figure, ``python3 -m lane run --corner tt``   last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
+lane figure, ``python3 -m benches.lane run --corner tt``   last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
 =================================================  ====================  ====================  ====================
 bit errors, bits compared                          0, 266                0, 267                0, 267
 smaller sub-eye height, locked phase               110.1 mV              105.7 mV              102.4 mV
@@ -309,7 +309,7 @@ ngspice CPU time: block runs, whole deck           8.1, 23.9 min         7.3, 26
 time points of the whole deck                      10,796                10,796                7,377
 =================================================  ====================  ====================  ====================
 
-At the fast corner the whole lane with junction areas (``python3 -m lane run --corner ff --step
+At the fast corner the whole lane with junction areas (``python3 -m benches.lane run --corner ff --step
 2.5``) ran through on its first try, and it trained on CTLE code 5 where the last CI run took 6. Its margin agreement of 16.7 % lies within
 the 20 % row but well above the 2.3 % of that run. On the same machine the fast deck without
 junction areas, on that run's codes and block runs, again stopped at 93 ps at 2.0 ps, ran through
@@ -317,7 +317,7 @@ at 1.8 ps with that run's figures and took 32.3 CPU minutes for both tries, agai
 areas at 2.5 ps.
 
 =================================================  ============================  ====================
-lane figure, ``python3 -m lane run --corner ff``   last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
+lane figure, ``python3 -m benches.lane run --corner ff``   last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
 =================================================  ============================  ====================
 bit errors, bits compared                          0, 263                        0, 263
 smaller sub-eye height, locked phase               87.4 mV                       86.5 mV
@@ -752,7 +752,7 @@ Fast-corner threshold search at the lane's step
 The lane's threshold search runs the slicer bench's deck at the lane's largest step instead of
 1 ps. At the fast corner the second stage stopped at 1.91 ns with "timestep too small" on the
 enable node at 2.0 ps, while the first stage had run. A stage that stops this way now runs again
-at the bench's own 1 ps step (``python3 -m lane run --corner ff``).
+at the bench's own 1 ps step (``python3 -m benches.lane run --corner ff``).
 
 The lane now takes its thresholds from the slicer bench's own nine-code search at 1.25 ps, so this
 stage no longer runs.
@@ -777,7 +777,7 @@ Lane record short of its stop time
 The typical corner's lane run on the trained codes stopped after its whole deck, because the
 energy window ended at the stop time and the record ended 0.1 ps before it: the deck's tran line
 carries the stop time to five digits. The lane now ends the window at the record's end, and fails
-only where the record falls more than 1 ps short (``python3 -m lane run --corner tt``; its figures
+only where the record falls more than 1 ps short (``python3 -m benches.lane run --corner tt``; its figures
 were computed again from the same waveforms).
 
 Model and transistor agreement
@@ -785,7 +785,7 @@ Model and transistor agreement
 
 In the clean-clone CI run the model's noiseless sub-eye height at phase 0 lay 24.5 to 37.3 % above
 the transistor lane's at the same codes and instants, and its sampling margin 32.4 to 42.5 % above
-(``python3 -m lane run --corner X``). The stored waveforms of that run were then compared symbol by
+(``python3 -m benches.lane run --corner X``). The stored waveforms of that run were then compared symbol by
 symbol with the model's superposition for the same symbols and instants. At the typical corner the
 level means agree within 6 mV, but the lane's middle level spreads over 65 mV against the model's
 34 mV. A least-squares fit of the lane's samples to the symbols with 51 cursors gives an eye within
@@ -813,7 +813,7 @@ effect.
 
 Each attempt below took new pulse runs at all eight codes of every corner (schematic), kept the
 CI run's other block figures and compared at the CI run's codes with its stored waveforms
-(``python3 -m lane.agreement --folder F --blocks B``). Each cell gives the model's height and
+(``python3 -m benches.lane.agreement --folder F --blocks B``). Each cell gives the model's height and
 margin in mV and, in parentheses, both agreements in percent.
 
 =======================  ========================  ========================  ========================
@@ -844,7 +844,7 @@ the margin at tt stays 1.5 points over its bar. The model computes each sample 2
 because it sums every cursor of the longer record.
 
 The lane was then run again at every corner, with the pulse runs of Pulse run cost below, on the
-codes that the logic finds on them (``python3 -m lane run --corner X``, schematic, 294 symbols, no
+codes that the logic finds on them (``python3 -m benches.lane run --corner X``, schematic, 294 symbols, no
 bit errors in 260 to 266 compared bits). Figures are in mV and the agreements in percent:
 
 ==========================  =============  ============  ============  ============
@@ -865,7 +865,7 @@ behaviour and the slicers' kickback, as above.
 With the present interpolator, threshold DAC and deserialiser, the lane bench of the last CI run
 agrees within 12.5 and 18.6 % at tt and 1.9 and 6.1 % at ss (height and margin), but the fast
 corner now trains on CTLE code 7 and interpolator code 35 and misses by 24.6 and 24.2 % (100.7
-against 80.8 mV of height and 47.7 against 38.4 mV of margin, ``python3 -m lane run --corner ff``).
+against 80.8 mV of height and 47.7 against 38.4 mV of margin, ``python3 -m benches.lane run --corner ff``).
 Why the fast corner's gap grew at code 7 was not examined, and both rows stay open with these
 figures.
 
@@ -875,7 +875,7 @@ pulse run after the isolated record ends (Real-number model, section Parameter f
 phases a UI the fit takes the five cursors from one UI before to three UI after the lock instant and
 one gain on the rest of the isolated pulse. The corrected pulse is the only pulse of the block
 record, so the model, the code choice and the lane's deck timing share its lock instant. The lane
-was run at every corner on the codes that the logic finds on the corrected pulses (``python3 -m lane
+was run at every corner on the codes that the logic finds on the corrected pulses (``python3 -m benches.lane
 run --corner X``, schematic, 294 symbols), on the present logic and, before it, on the logic with
 one update datapath for each slicer and KP 160 (earlier logic). The block runs of both are the same.
 Figures are in mV, each pair model then transistors, the agreements in percent, and the residual is
@@ -916,7 +916,7 @@ Pulse run cost
 Attempt 3's pulse runs took 373 to 407 s of ngspice CPU time for the eight codes of a corner in CI,
 against about 95 s for the shorter records before, and the model bench and the lane bench each make
 them at every corner. One run at the typical corner and code 6 was taken apart (schematic, the deck
-of ``lane.run.ctle_pulse`` with parts removed, CPU time on a machine shared with other runs):
+of ``benches.lane.run.ctle_pulse`` with parts removed, CPU time on a machine shared with other runs):
 
 =============================================================  ========  ===========
 pulse run, tt, code 6                                          CPU, s    time points
@@ -948,7 +948,7 @@ Nothing is approximated, so the shorter line with the reflection moved to its tr
 shared by the codes and the lane's own waveform were not needed. The new records agree with attempt
 3's within 0.7 uV at every cursor of every code and corner. At the lane's codes the model's height
 and margin agree with attempt 3's within 0.001 mV at every corner, and so do both agreements
-(``python3 -m lane.agreement --folder F --blocks B``, with B the lane's block figures holding
+(``python3 -m benches.lane.agreement --folder F --blocks B``, with B the lane's block figures holding
 attempt 3's pulse records instead of the new ones). CPU time for the eight codes, on the same
 machine with other runs beside it:
 
@@ -1310,7 +1310,7 @@ Interpolator table taken before the duty cycle settled
 ------------------------------------------------------
 
 With the new output filter the lane run at the typical corner stopped in its block runs with "code
-16 rising edge lies 0.526 off a quarter period after code 0" (``python3 -m lane run --corner tt``).
+16 rising edge lies 0.526 off a quarter period after code 0" (``python3 -m benches.lane run --corner tt``).
 The table of codes 0 to 16 held each code for two periods and timed it in the second. A code step
 shifts the output's duty cycle for a few periods, so the rising and falling edges of code 16 moved
 apart. After the step to code 16 the high time was 121.5, 124.7, 124.9 and 125.0 ps in the first
@@ -1345,7 +1345,7 @@ block runs add, so every pulse sat 990 ps early. The logic bench on that file fa
 The generator now reads the lane's ``blocks.json``, and its file equals the one that the model bench
 writes from its own block runs at the same corner, line for line.
 
-On the file regenerated from the lane run at tt (``python3 -m lane run --corner tt``, then the
+On the file regenerated from the lane run at tt (``python3 -m benches.lane run --corner tt``, then the
 generator), the logic bench fails the same three cases as before (``python3 -m model logic``). At
 +200 and -200 ppm tracking keeps the phase error within one code in 99.86 and 99.85 % of cycles
 (96.59 and 98.83 % before), but in the measuring states it stays within one code in only 86 to 87 %
@@ -1487,7 +1487,7 @@ that carried wrong words, and it was not separated further. Every crossed corner
 to 112 ps of slack and 124 to 140 ps of hold on phase 0 (``make crossed BLOCK=deser``). The lane at
 ss, run on the interpolator and slicer DAC before the present ones, kept its figures with the new
 retiming: no bit error in 263 bits, a 118.7 mV and 0.639 UI sub-eye, 0.194 pJ/bit, and the same
-codes (``python3 -m lane run --corner ss``). The lane has not been run on the present interpolator,
+codes (``python3 -m benches.lane run --corner ss``). The lane has not been run on the present interpolator,
 DAC and retiming together.
 
 Threshold DAC range at the slow cold corner
@@ -1689,7 +1689,7 @@ The pulse deck now holds those nodes at 0 V for the operating point only (``.ic`
 ``uic``), and ngspice releases them at t = 0. They are found from the slicer netlist at the row's
 code: for each bit that is off, the node between the magnitude and the sign switch on the side
 whose sign switch is also off. All eight codes then run at ss_cold in 5.7 to 7.8 CPU seconds
-each, and at tt, ss and ff in 5.6 to 8.4 s (schematic, the deck of ``lane.run.ctle_pulse``). At tt
+each, and at tt, ss and ff in 5.6 to 8.4 s (schematic, the deck of ``benches.lane.run.ctle_pulse``). At tt
 and code 5 the pulse record is the same to 20 nV on the same 1594 time points, and the operating
 point is the same outside the idle row. Inside it nn0 to nn6 move from 23 mV to 0 V, the DAC's
 mirror nodes by up to 52 uV and xn by 1.6 mV. The slicer is not changed, because a floating node
@@ -1731,11 +1731,11 @@ symbol reaches the slicers at about 2.6 ns. At ff the kickback spikes at the sli
 clock edges by 0.05 ps at 0.9 ns. The run that held the gated clocks instead, whose operating point
 differs from the unheld one by under 0.03 mV, gave the same differences at ff and under 2 uV at tt,
 so the fast corner's deck moves this much with any change of its starting point. At tt the chain
-runs' four sampling instants with and without the hold agree within 0.0001 ps (``lane.run.aperture``
+runs' four sampling instants with and without the hold agree within 0.0001 ps (``benches.lane.run.aperture``
 at tt, 2.2 CPU minutes each). With the slicer clocks and the idle row's DAC nodes held, the lane at
 tt trained on the same codes (CTLE 5, interpolator 61, thresholds 36 36 35 35 and 164) and gave the
 same bit count, sub-eye, energy and agreements as the last CI run, to the digits of the lane table
-in timbre-duo, section Results (``python3 -m lane run --corner tt``). The lane was not run again at
+in timbre-duo, section Results (``python3 -m benches.lane run --corner tt``). The lane was not run again at
 ss and ff.
 
 Lane agreement at the slow cold corner
@@ -1947,8 +1947,8 @@ shared machine). At 3.5 ps it stopped at 11.09 ns, naming iref, and at 5 ps at 0
 10 to 33 ps after the phase-0 or phase-2 slicers begin to evaluate. A time point of the typical deck cost
 0.148 CPU seconds with the areas, against 0.116 without them. At the typical corner 5 ps ran through
 in 7,206 time points against 10,796 at 2.5 ps, but took 19.4 CPU minutes, no less than the deck
-without areas at 2.5 ps, and its sub-eye was 3.3 mV lower than at 2.5 ps (``python3 -m lane run
---corner X`` and ``python3 -m lane deck --corner X``, schematic). A longer step does not make the
+without areas at 2.5 ps, and its sub-eye was 3.3 mV lower than at 2.5 ps (``python3 -m benches.lane run
+--corner X`` and ``python3 -m benches.lane deck --corner X``, schematic). A longer step does not make the
 deck cheaper, and the areas move every block's figures, so they wait for the wire-load study.
 
 Attempt 2, the integration method and tolerances. The same 2 ns of the typical deck took 1,069

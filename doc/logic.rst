@@ -244,7 +244,7 @@ low for 20 cycles of ``clk_500``, releases it and then samples every output on e
 reads all 64 addresses, trains for 800 cycles on random words and passes through idle and wake. The
 unit testbenches in ``logic/tb/`` compare the PRBS generator with the lane's PRBS7 and a PRBS31
 reference over two PRBS7 periods, count injected errors in the checker, compare the interpolator
-controls of all 64 codes with ``lane/picode.py`` through a table made by ``python3
+controls of all 64 codes with ``benchlib/picode.py`` through a table made by ``python3
 tools/logic_tables.py``, check the one-step rule across the wrap in both directions and on jumps,
 and compare MEAN with a reference over six blocks, one of them an exact half and two across the
 wrap. ``tb_arith`` compares the shift-and-add gain product with a multiplication for every gain of

@@ -81,7 +81,7 @@ the rms difference between its slicer input and the superposed isolated and corr
 CTLE code, with no time shift. The clocked slicers' kickback is in neither pulse, and Model and
 transistor agreement in Design failures gives its size.
 
-``python3 -m lane.agreement --folder FOLDER`` computes both agreements again from a lane run folder
+``python3 -m benches.lane.agreement --folder FOLDER`` computes both agreements again from a lane run folder
 (deck.json, blocks.json and the whole deck's waveforms), with ``--blocks FILE`` to build the model
 from other block figures at the same codes.
 

@@ -3,7 +3,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from lane import spice
+from benchlib import spice
 from model import bench, params
 
 RESET_TEST = Path(__file__).resolve().parent.parent / "logic" / "reset_test.py"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import measure, prbs
+from benchlib import measure, prbs
 from model import bench, margins, params
 
 TRAIN = "train 400000\ncodes\n"
@@ -25,7 +25,7 @@ JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 16000), "50mhz": (50e6, 0.01, 1.0
 
 def figures_for(corner, folder):
     """The corner's block figures, from block runs of this bench at the corner."""
-    from lane import run as lane_run
+    from benches.lane import run as lane_run
     return lane_run.block_runs(corner, folder / "blocks"), "block runs of this bench"
 
 

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import decks, measure
-from lane import run as lane_run
+from benchlib import measure
+
+from benches.lane import decks
+from benches.lane import run as lane_run
 
 UI_PS = 62.5
 PERIOD_PS = 4 * UI_PS

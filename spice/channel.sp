@@ -1,4 +1,4 @@
-* written by python3 -m lane.channel --fit
+* written by python3 -m benchlib.channel --fit
 * the channel is the board, not the IP, so its resistors and capacitors are fixed board
 * values and take no rscale or cscale
 

@@ -3,7 +3,10 @@ import json
 import numpy as np
 import pytest
 
-from lane import agreement, measure, prbs
+from benchlib import measure, prbs
+
+
+from benches.lane import agreement
 
 UI = agreement.UI
 
@@ -93,7 +96,7 @@ def lane_folder(folder, monkeypatch, lane_scale=1.0, tail_mv=0.0):
     peak, the other cursors are zero and the levels are 0 and +-9/7 of the peak. tail_mv adds a
     cursor 30 UI after the lock point to the model's pulse only.
     """
-    from lane import run
+    from benches.lane import run
     monkeypatch.setattr(run, "lane_saves", lambda: ["v(xslice.outp)", "v(xslice.outn)", "v(clk_1g)", "i(vsupply)"])
     peak, launch, delay = 90.0, run.PULSE_AT, 1.0e-9
     centre = launch + delay

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lane import channel, prbs, spice
-from lane.channel import ChannelError
+from benchlib import channel, prbs, spice
+from benchlib.channel import ChannelError
 
 RUNS = spice.ROOT / "build" / "run" / "channel" / "tests"
 UI = 62.5e-12

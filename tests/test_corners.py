@@ -5,7 +5,7 @@ import time
 
 import pytest
 
-from lane import spice
+from benchlib import spice
 
 
 def test_locked_corners_unchanged_by_the_crossed_ones():

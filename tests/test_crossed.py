@@ -233,8 +233,8 @@ def test_lane_case_runs_only_when_named():
     assert all(block != crossed.LANE for block, _ in crossed.cases())
     assert crossed.cases("lane", "ss_cold") == [("lane", "ss_cold")]
     words = crossed.command("lane", "ss_cold", "somewhere")
-    assert words[1:] == ["-m", "lane", "run", "--corner", "ss_cold"]
-    assert crossed.shown(crossed.command("lane", "X", "")) == "python3 -m lane run --corner X"
+    assert words[1:] == ["-m", "benches.lane", "run", "--corner", "ss_cold"]
+    assert crossed.shown(crossed.command("lane", "X", "")) == "python3 -m benches.lane run --corner X"
 
 
 def test_lane_figures_read_the_codes_eyes_and_cpu(tmp_path):

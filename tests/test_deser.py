@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import deser
-from lane import spice
+from benchlib import spice
 
 PS = 1e-12
 

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from lane import decks, fit, measure, prbs, run
+from benchlib import fit, measure, prbs
+
+from benches.lane import decks, run
 from model import corner_bench, params
 
 UI = run.UI

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane import __main__ as cli
-from lane import decks, measure, prbs, run, spice
+from benches.lane import __main__ as cli
+from benchlib import measure, prbs, spice
+
+from benches.lane import decks, run
 
 PS = 1e-12
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lane import measure
-from lane.measure import MeasurementError
+from benchlib import measure
+from benchlib.measure import MeasurementError
 
 UI = 62.5e-12
 VDD = 0.7

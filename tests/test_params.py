@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lane import run as lane_run
+from benches.lane import run as lane_run
 from model import params
 
 UI = 62.5e-12

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import pi
-from lane.picode import CODES, code_to_controls
+from benchlib.picode import CODES, code_to_controls
 
 PERIOD_PS = 250.0
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lane import prbs, spice
+from benchlib import prbs, spice
 
 RUNS = spice.ROOT / "build" / "run" / "channel" / "tests"
 UI = 62.5e-12

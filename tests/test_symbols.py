@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from lane import spice
+from benchlib import spice
 
 SYMBOLS = spice.ROOT / "xschem" / "sym"
 FIN_PITCH, GATE_PITCH, GATE_LENGTH, END_DIFFUSION = 27e-9, 54e-9, 20e-9, 25e-9

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import picode, prbs  # noqa: E402
+from benchlib import picode, prbs  # noqa: E402
 
 COMMAND = "python3 tools/logic_tables.py"
 CASES = ROOT / "tests" / "cases"

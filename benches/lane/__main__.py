@@ -3,7 +3,10 @@ import json
 import sys
 from pathlib import Path
 
-from lane import decks, measure, run, spice
+from benchlib import measure, spice
+
+
+from benches.lane import decks, run
 
 FIGURES = (("bit_errors", "bits", "{:.0f}"), ("bits_compared", "bits", "{:.0f}"), ("subeye_height_mv", "mV", "{:.1f}"),
            ("subeye_width_ui", "UI", "{:.3f}"), ("energy_pj_per_bit", "pJ/bit", "{:.3f}"),
@@ -51,7 +54,7 @@ def burst_note(summary):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lane")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.lane")
     parser.add_argument("action", choices=["run", "blocks", "deck"],
                         help="run: block runs, then the whole deck on the codes they choose; blocks: the block runs "
                              "alone; deck: the whole deck on given codes, timed by the corner's last block runs")
@@ -109,7 +112,7 @@ def main(argv=None):
               f"{found['lane_height_mv']:.1f} mV; sampling margin, model {found['model_margin_mv']:.1f} mV, "
               f"transistors {found['lane_margin_mv']:.1f} mV (phase {found['margin_phase']}, {found['margin_slicer']} slicer)")
         codes = log["codes"]
-        print(f"note: rerun the deck with: python3 -m lane deck --corner {corner} --ctle {codes['ctle_code']} "
+        print(f"note: rerun the deck with: python3 -m benches.lane deck --corner {corner} --ctle {codes['ctle_code']} "
               f"--pi {codes['pi_code']} --hi {' '.join(map(str, codes['thr_hi']))} --lo {' '.join(map(str, codes['thr_lo']))} "
               f"--err {' '.join(map(str, codes['thr_err']))}")
     residual = log["residual_mv"]

@@ -15,7 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import agreement, decks, fit, measure, prbs, spice
+from benchlib import fit, measure, prbs, spice
+
+
+from benches.lane import agreement, decks
 
 UI = decks.UI
 PERIOD = decks.PERIOD

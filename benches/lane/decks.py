@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from lane import picode, prbs, spice
+from benchlib import picode, prbs, spice
 
 UI = prbs.UI
 PERIOD = 4 * UI

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import measure
+from benchlib import measure
 from model import margins
 
 UI = 62.5e-12
@@ -79,7 +79,7 @@ def from_folder(folder, blocks_path=None):
     figures in blocks_path, by default the folder's blocks.json, and its eye is taken at the deck's
     codes, so the figures follow a change of the block runs without a new whole deck.
     """
-    from lane import decks, run
+    from benches.lane import decks, run
     from model import corner_bench, params
 
     folder = Path(folder)
@@ -95,7 +95,7 @@ def from_folder(folder, blocks_path=None):
         path = Path(scratch) / "model.par"
         figures = {key: blocks[key] for key in params.KEYS}
         try:
-            params.write(figures, path, f"python3 -m lane.agreement --folder {folder}")
+            params.write(figures, path, f"python3 -m benches.lane.agreement --folder {folder}")
         except params.ParameterError as error:
             raise measure.MeasurementError(str(error)) from None
         parameters = params.read(path)
@@ -115,7 +115,7 @@ def from_folder(folder, blocks_path=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lane.agreement")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.lane.agreement")
     parser.add_argument("--folder", required=True, help="a lane run folder with deck.json, blocks.json and lane/waves.dat")
     parser.add_argument("--blocks", help="block figures to build the model from instead of the folder's blocks.json")
     args = parser.parse_args(argv)

@@ -5,7 +5,11 @@ import sys
 
 import numpy as np
 
-from lane import decks, run, spice
+from benchlib import spice
+
+
+
+from benches.lane import decks, run
 
 
 def eye(corner, out):
@@ -44,7 +48,7 @@ def eye(corner, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lane.plots")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.lane.plots")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)

@@ -8,7 +8,7 @@ own PRBS7 record is never fitted, so it stays a test of the model.
 """
 import numpy as np
 
-from lane import measure
+from benchlib import measure
 
 PHASES = 50
 TAPS = (-1, 0, 1, 2, 3)

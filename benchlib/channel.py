@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import prbs, spice
+from benchlib import prbs, spice
 
 ROOT = spice.ROOT
 NETLIST = ROOT / "spice" / "channel.sp"
@@ -199,7 +199,7 @@ def netlist(line):
     """The text of spice/channel.sp for a fitted ladder cell."""
     package = package_section()
     text = [
-        "* written by python3 -m lane.channel --fit",
+        "* written by python3 -m benchlib.channel --fit",
         "* the channel is the board, not the IP, so its resistors and capacitors are fixed board",
         "* values and take no rscale or cscale",
         "",
@@ -432,7 +432,7 @@ def plot(figures, curves, path=PLOT):
 
     figure.suptitle(f"Channel model, {figures['channel.loss_8ghz_db']:.1f} dB at 8 GHz without pins, "
                     f"{figures['channel.loss_8ghz_with_pads_db']:.1f} dB with them\n"
-                    "(python3 -m lane.channel)", fontsize=10)
+                    "(python3 -m benchlib.channel)", fontsize=10)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=72)

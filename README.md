@@ -30,7 +30,7 @@ interpolator's delay table and each phase's sampling instant. The real logic the
 model built from those figures, and the codes that it finds (the CTLE code, the rounded mean
 interpolator code of the last 1000 cycles and the twelve thresholds) go to the whole deck. There
 294 precoded PRBS7 symbols go from the bench transmitter through the channel and pads, and the
-decoded bits are compared with those sent. The figures below are from `python3 -m lane run
+decoded bits are compared with those sent. The figures below are from `python3 -m benches.lane run
 --corner X` (the same command as `make lane CORNER=X` and as the sign-off bench), on the schematic.
 About 265 bits are too few to say anything of a low error rate, and ngspice's devices add no noise
 in a transient.
@@ -52,7 +52,7 @@ in a transient.
 | ngspice CPU time: block runs, bursts within them, whole deck | 7.4, 0.65, 18.9 min | 7.1, 0.61, 18.5 min | 8.2, 0.76, 26.1 min |
 
 The bench lane of both clean-clone CI runs gave the same figures and codes. They first came from
-`python3 -m lane run --corner X` with `LANE_JOBS=1`, the three corners side by
+`python3 -m benches.lane run --corner X` with `LANE_JOBS=1`, the three corners side by
 side on a machine shared with other runs, on the present logic, interpolator, threshold DAC and
 deserialiser. On that machine the block runs took 35 to 50 % longer than the 5.2 to 5.5 CPU minutes
 of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit within
@@ -85,7 +85,7 @@ sections Model and transistor agreement and Pulse run cost).
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
-![Slicer input eye, schematic, python3 -m lane run --corner tt on corrected pulses](doc/lane_eye_tt.png)
+![Slicer input eye, schematic, python3 -m benches.lane run --corner tt on corrected pulses](doc/lane_eye_tt.png)
 
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
@@ -141,7 +141,7 @@ pulses' parameters it passed at the bench's seed, and copies of it with seeds 1 
 they did with one datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
 Measuring quantile lost between passes). The committed parameters come from a lane run at the
 typical corner on corrected pulses (`python3 -m model.params --lane build/run/lane/tt -o
-tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m lane run
+tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m benches.lane run
 --corner tt` in the lane table above). No output is unknown after reset. In the nominal case
 training takes 20,572 cycles of clk_500 from CTRL.train to trained, 41.1 us at 500
 MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
@@ -217,8 +217,8 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 
 | figure | tt | ss | ff | source and run |
 |---|---|---|---|---|
-| channel insertion loss at 8 GHz, without and with pin capacitance | 16.00 / 16.68 dB | | | channel model, `python3 -m lane.channel` |
-| channel pulse against the FFT of S21, largest difference | 0.77 % of peak | | | channel model, `python3 -m lane.channel` |
+| channel insertion loss at 8 GHz, without and with pin capacitance | 16.00 / 16.68 dB | | | channel model, `python3 -m benchlib.channel` |
+| channel pulse against the FFT of S21, largest difference | 0.77 % of peak | | | channel model, `python3 -m benchlib.channel` |
 | CTLE best code on the pulse response, outer level D at it | 5, 157.8 mV | 7, 191.8 mV | 6, 138.4 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
 | CTLE worst-case sub-eye opening at the best code | 145.6 mV | 152.3 mV | 129.9 mV | schematic, `python3 -m benches.ctle --codes --corner X` |
 | CTLE output common mode, any code | 0.447 V | 0.429 V | 0.465 V | schematic, `python3 -m benches.ctle --codes --corner X` |
@@ -234,7 +234,7 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | both clock buffers, power, same run | 0.24 mW | 0.22 mW | 0.29 mW | schematic, `python3 -m benches.clkbuf --corner X` |
-| aperture after the slicer clock edge, four phases | 18.1 to 18.4 ps | 23.4 to 23.9 ps | 14.0 to 15.0 ps | schematic, `python3 -m lane run --corner X` (chain runs) |
+| aperture after the slicer clock edge, four phases | 18.1 to 18.4 ps | 23.4 to 23.9 ps | 14.0 to 15.0 ps | schematic, `python3 -m benches.lane run --corner X` (chain runs) |
 | slicer DAC largest step over eight codes, reach | 2.72 mV, -278.9 to +284.4 mV, misses the step | 3.55 mV, -301.4 to +309.2 mV, misses the step | 2.60 mV, -286.7 to +290.9 mV, misses the step | schematic, `python3 -m benches.slicer --table --corner X` |
 | slicer DAC integral nonlinearity, every eighth code | 2.3 steps, misses | 4.6 steps, misses | 1.3 steps, misses | schematic, `python3 -m benches.slicer --table --corner X` |
 | slicer clock to output at 22 mV and 1 mV overdrive | 49.4 ps, 58.6 ps | 64.7 ps, 77.4 ps | 38.9 ps, 45.7 ps | schematic, `python3 -m benches.slicer --corner X` |
@@ -314,7 +314,7 @@ retimed on the falling edge of `ck_hi` before the rising one (Design failures, s
 operating point at the slow cold corner and Phase 0 retimed against its own clock edge).
 
 The whole lane also runs at a crossed corner outside CI, with `make crossed BLOCK=lane CORNER=X`,
-which runs `python3 -m lane run --corner X` and keeps its figures in the same results file. At
+which runs `python3 -m benches.lane run --corner X` and keeps its figures in the same results file. At
 ss_cold its block runs first stopped in five of the eight CTLE pulse runs (codes 1, 3, 4, 5 and 6),
 which found no operating point. Halving the pulse deck put the cause in the idle slicer row's
 threshold DAC, where code 0 leaves one node of every bit between two off switches with only leakage
@@ -364,8 +364,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | command | what it does |
 |---|---|
 | `make lane CORNER=tt` | installs missing packages, netlists the schematics, runs the lane at one corner and prints its table |
-| `python3 -m lane blocks --corner tt` | the lane's block runs alone, kept in `build/run/lane/tt/blocks.json` |
-| `python3 -m lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
+| `python3 -m benches.lane blocks --corner tt` | the lane's block runs alone, kept in `build/run/lane/tt/blocks.json` |
+| `python3 -m benches.lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
 | `make test` | installs missing packages, netlists the schematics and runs the unit tests |
 | `make lint` | Verilator with `-Wall` over the logic, then over it with each testbench of `logic/tb` (the unit tests run it too) |
 | `make synth` | synthesises rx_logic for asap7 and prints each module's cells and the CPU time |
