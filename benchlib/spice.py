@@ -164,6 +164,67 @@ def run(deck, folder, name="run", limit_lines=None):
     return log
 
 
+DECKS = ROOT / "benches"
+DEFAULTS = ROOT / "build" / "bench"
+
+
+def deck_text(name):
+    """The plain deck benches/NAME.sp, with its includes taken from the run folder it is copied to."""
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise SimulationError(f"no deck {path}")
+    text = path.read_text()
+    prefix = f"../build/bench/{name}/"
+    if prefix not in text:
+        raise SimulationError(f"{path}: includes nothing from {prefix}")
+    return text.replace(prefix, "")
+
+
+def env_wire_scale():
+    """The estimated wire loads' scale: $WIRE_SCALE, 1 where unset (2 in the wire-load study)."""
+    given = os.environ.get("WIRE_SCALE", "1")
+    try:
+        scale = float(given)
+    except ValueError:
+        raise SimulationError(f"WIRE_SCALE must be a number, not {given!r}") from None
+    if not scale > 0:
+        raise SimulationError(f"WIRE_SCALE must be positive, not {given!r}")
+    return scale
+
+
+def corner_text(corner=None, wire_scale=None):
+    """corner.spice of a plain deck: the corner's header and the wire-load scale."""
+    wire_scale = env_wire_scale() if wire_scale is None else wire_scale
+    if not wire_scale > 0:
+        raise SimulationError(f"wire_scale must be positive, not {wire_scale}")
+    return header(corner) + f".param wire_scale={wire_scale:g}\n"
+
+
+def run_deck(name, folder, files, run_name="run", corner=None, wire_scale=None, cell_names=None):
+    """Run the plain deck benches/NAME.sp in folder.
+
+    folder gets the deck and its includes: corner.spice (header and wire_scale), cells.spice (the
+    cell netlists) and each of files, {file name: text}, such as a stimulus or a code file.
+    Returns the log, as run() does.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    written = {"corner.spice": corner_text(corner, wire_scale), "cells.spice": cells(cell_names), **files}
+    for file_name, text in written.items():
+        (folder / file_name).write_text(text)
+    return run(deck_text(name), folder, run_name)
+
+
+def write_defaults(name, files, corner="tt", wire_scale=None, cell_names=None):
+    """The includes of benches/NAME.sp at the typical corner in build/bench/NAME, for a run by hand."""
+    folder = DEFAULTS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    written = {"corner.spice": corner_text(corner, wire_scale), "cells.spice": cells(cell_names), **files}
+    for file_name, text in written.items():
+        (folder / file_name).write_text(text)
+    return folder
+
+
 def measures(log):
     """name = value lines that ngspice's meas and print wrote, failed ones left out."""
     found = {}
