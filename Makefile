@@ -7,7 +7,7 @@ TESTBENCHES := $(basename $(notdir $(wildcard logic/tb/*.sv)))
 # test code reads no DUT output it does not check, and drives reset from clocked blocks
 TB_WAIVERS := -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -Wno-SYNCASYNCNET
 
-.PHONY: all deps netlists test lane signoff crossed clean lint logic-reset synth
+.PHONY: all deps netlists test lane signoff crossed wireload clean lint logic-reset synth
 
 all: netlists
 
@@ -29,6 +29,10 @@ lane: deps netlists
 
 signoff: netlists
 	signoff run signoff/rx.toml
+
+# every bench at the locked corners with the wire loads as estimated and doubled, into doc/wireload.txt
+wireload: deps netlists
+	TMPDIR=/tmp $(PYTHON) -m benches.wireload
 
 crossed: netlists
 	TMPDIR=/tmp $(PYTHON) -m benches.crossed $(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER)) $(if $(BLOCK),--block $(BLOCK))

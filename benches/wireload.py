@@ -1,0 +1,151 @@
+"""The wire-load study: every bench at the locked corners with the estimated wire loads doubled.
+
+Each bench runs as its own command in its own folder, with WIRE_SCALE, SIGNOFF_CORNER and
+SIGNOFF_DIR set, and every "name = number" line it prints is a figure. A bench that fails keeps
+its last error line in the results, so a broken margin shows as a failure beside the others.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from benchlib import spice
+
+ROOT = spice.ROOT
+RUNS = ROOT / "build" / "run" / "wireload"
+RESULTS = ROOT / "doc" / "wireload.txt"
+CORNERS = ("tt", "ss", "ff")
+SCALES = (1.0, 2.0)
+
+# the sign-off benches, then the block benches that sign-off does not run
+BENCHES = {
+    "lane": "python3 -m benches.lane run",
+    "model": "python3 -m model run",
+    "pi": "python3 -m benches.pi",
+    "slicer_mc": "python3 -m benches.slicer_mc",
+    "slicer": "python3 -m benches.slicer --table",
+    "clkbuf": "python3 -m benches.clkbuf",
+    "ctle": "python3 -m benches.ctle",
+    "deser": "python3 -m benches.deser",
+}
+# the longest first, so the pool ends together
+ORDER = ("lane", "model", "slicer_mc", "slicer", "pi", "deser", "ctle", "clkbuf")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """{name: value} of the "name = number" lines of a bench's output, in order."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def last_error(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def run_case(bench, corner, scale, runs=RUNS, python=sys.executable):
+    """One bench at one corner and wire-load scale. Returns (figures, None) or (figures so far, error)."""
+    if bench not in BENCHES:
+        raise StudyError(f"no bench {bench!r}; known: {', '.join(BENCHES)}")
+    folder = (Path(runs) / f"scale{scale:g}" / bench / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    words = BENCHES[bench].split()
+    words[0] = python
+    env = dict(os.environ, WIRE_SCALE=f"{scale:g}", SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(folder),
+               LANE_JOBS=os.environ.get("LANE_JOBS", "2"))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
+        env.pop(name, None)
+    done = subprocess.run(words + ["--corner", corner], cwd=ROOT, env=env, capture_output=True, text=True)
+    (folder / "command.log").write_text(done.stdout + done.stderr)
+    found = figures(done.stdout)
+    if done.returncode:
+        return found, f"exit {done.returncode}: {last_error(done.stdout + done.stderr)}"
+    if not found:
+        return found, "printed no figure"
+    return found, None
+
+
+def table(results, corners=CORNERS, scales=SCALES):
+    """Text of the results: a block per bench, a row per figure, a column per corner and scale."""
+    heads = [f"{corner} x{scale:g}" for corner in corners for scale in scales]
+    lines = []
+    for bench in ORDER:
+        cases = {key: value for key, value in results.items() if key[0] == bench}
+        if not cases:
+            continue
+        names = []
+        for found, _ in cases.values():
+            names += [name for name in found if name not in names]
+        width = max([len(name) for name in names] + [24])
+        lines += ["", f"{bench} ({BENCHES[bench]})", "  ".join([" " * width] + [f"{h:>10}" for h in heads])]
+        for name in names:
+            row = []
+            for corner in corners:
+                for scale in scales:
+                    found, _ = cases.get((bench, corner, scale), ({}, None))
+                    row.append(f"{found[name]:>10.4g}" if name in found else f"{'-':>10}")
+            lines.append("  ".join([name.ljust(width)] + row))
+        for (_, corner, scale), (_, error) in sorted(cases.items(), key=lambda item: (item[0][1], item[0][2])):
+            if error:
+                lines.append(f"FAILED at {corner} x{scale:g}: {error}")
+    return "\n".join(lines) + "\n"
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise StudyError("not in a git checkout: the results must name the commit they ran on")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.wireload")
+    parser.add_argument("--benches", nargs="+", default=list(ORDER), help="some of: " + " ".join(ORDER))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--scales", nargs="+", type=float, default=list(SCALES))
+    parser.add_argument("--jobs", type=int, default=4, help="bench commands at once (the lane and model run LANE_JOBS ngspice each)")
+    parser.add_argument("--out", type=Path, default=RESULTS)
+    args = parser.parse_args(argv)
+    unknown = [bench for bench in args.benches if bench not in BENCHES]
+    if unknown or args.jobs < 1 or any(not scale > 0 for scale in args.scales):
+        parser.error(f"unknown bench {unknown}" if unknown else "jobs and scales must be positive")
+    for corner in args.corners:
+        spice.corner(corner)
+
+    where = commit()
+    cases = [(bench, corner, scale) for bench in ORDER if bench in args.benches
+             for corner in args.corners for scale in args.scales]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        jobs = {case: pool.submit(run_case, *case) for case in cases}
+        results = {case: job.result() for case, job in jobs.items()}
+    given = sys.argv[1:] if argv is None else list(argv)
+    command = " ".join(["python3 -m benches.wireload", *given])
+    header = [f"# generated by benches/wireload.py ({command}, make wireload) on commit {where}; do not edit",
+              "# schematic figures of each bench at the locked corners, with every estimated wire load",
+              "# (leaf blocks and rx_slice) scaled by the factor in the column head; a failed case keeps",
+              "# its last line and no figures"]
+    text = "\n".join(header) + "\n" + table(results, args.corners, args.scales)
+    args.out.write_text(text)
+    print(text)
+    failed = [case for case, (_, error) in results.items() if error]
+    print(f"{len(cases) - len(failed)} of {len(cases)} cases ran, results in {args.out}")
+    for bench, corner, scale in failed:
+        print(f"failed: {bench} at {corner} x{scale:g}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+import sys
+
+import pytest
+
+from benches import wireload
+
+
+def test_figures_are_the_name_number_lines():
+    text = "note: lane at tt\nsubeye_height_mv = 105.7\nbits = 266\nenergy = 2.5e-1 pJ\n  width_ui = .73\n"
+    assert wireload.figures(text) == {"subeye_height_mv": 105.7, "bits": 266.0, "width_ui": 0.73}
+
+
+def test_garbled_lines_are_no_figures():
+    assert wireload.figures("height = high\n= 3\nnote: a = 1 and b\n") == {}
+
+
+def test_table_puts_each_scale_beside_the_other():
+    results = {("pi", "tt", 2.0): ({"step_ps": 4.6}, None), ("pi", "tt", 1.0): ({"step_ps": 4.5}, None),
+               ("pi", "ff", 2.0): ({}, "exit 1: timestep too small")}
+    text = wireload.table(results, ("tt", "ff"), (1.0, 2.0))
+    row = next(line for line in text.splitlines() if line.startswith("step_ps"))
+    assert row.split()[1:] == ["4.5", "4.6", "-", "-"]
+    assert "FAILED at ff x2: exit 1: timestep too small" in text
+
+
+
+
+def test_case_runs_with_its_scale_and_corner(tmp_path, monkeypatch):
+    script = tmp_path / "fake.py"
+    script.write_text("import os, sys\ns = float(os.environ['WIRE_SCALE'])\nprint('load_ff =', 2 * s)\n"
+                      "print('corner_ok =', int(os.environ['SIGNOFF_CORNER'] == sys.argv[-1]))\n"
+                      "print('folder_ok =', int(os.getcwd() != os.environ['SIGNOFF_DIR']))\n"
+                      "sys.exit(3 if s > 2 else 0)\n")
+    monkeypatch.setitem(wireload.BENCHES, "fake", f"python3 {script}")
+    found, error = wireload.run_case("fake", "ss", 2.0, runs=tmp_path / "runs")
+    assert error is None and found == {"load_ff": 4.0, "corner_ok": 1.0, "folder_ok": 1.0}
+    assert (tmp_path / "runs" / "scale2" / "fake" / "ss" / "command.log").exists()
+    found, error = wireload.run_case("fake", "ss", 3.0, runs=tmp_path / "runs")
+    assert error.startswith("exit 3") and found["load_ff"] == 6.0
+    with pytest.raises(wireload.StudyError, match="no bench"):
+        wireload.run_case("nobench", "tt", 2.0, runs=tmp_path / "runs")
