@@ -349,10 +349,12 @@ def sweep(corner, folder=None, codes=None):
     """Per code: delay (s), differential swing (V), supply current with bias (A) and output common mode (V).
 
     The codes are stepped in one transient, each held for two periods and measured in the second.
-    The sweep ends on its first code again, and the two delays of that code must agree.
+    The sweep ends on its first code again, and the two delays of that code must agree. The last
+    code leads in, so that the first code is also reached by a step: a step still moves the edges
+    in the second period (0.5 ps at the slow corner), which a start from rest would not.
     """
     codes = list(range(CODES)) if codes is None else list(codes)
-    sequence = codes + [codes[0]]
+    sequence = [codes[-1]] + codes + [codes[0]]
     folder = folder_for(corner, folder)
     spice.run(sweep_deck(corner, sequence, step=SWEEP_STEP), folder, "sweep")
     waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
@@ -362,7 +364,7 @@ def sweep(corner, folder=None, codes=None):
     starts = schedule(sequence)
     ends = starts[1:] + [starts[-1] + HOLD]
     found = []
-    for index in range(len(sequence)):
+    for index in range(1, len(sequence)):
         window = (ends[index] - PERIOD, ends[index])
         keep = (time >= window[0]) & (time < window[1])
         found.append((delay(time, out, ref, window), swing(out[keep]), float(np.mean(supply[keep])),
