@@ -128,9 +128,26 @@ def test_power_up_fails_without_the_deserialiser_or_its_flops():
         decks.power_up(".subckt rx_deser a b\nNP1 a b vdd vdd pmos_lvt l=20n nfin=1\n.ends\n", 0.7)
 
 
+def plain_deck(name, files):
+    """benches/NAME.sp as ngspice reads it in its run folder, with the written files put in place of their includes."""
+    lines = []
+    for line in spice.deck_text(name).splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and words[1] in files:
+            lines += files[words[1]].splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def deck_includes(name):
+    text = (spice.DECKS / f"{name}.sp").read_text()
+    return {line.split()[1] for line in text.splitlines() if line.startswith(".include")}
+
+
 def test_chain_deck_starts_the_slicer_clocks_low_without_uic():
     codes = decks.Codes(0, 0, {kind: [0] * 4 for kind in decks.TYPES})
-    deck = decks.chain_deck("ss_cold", codes, run.chain_points([100 * PS]), 300 * PS, run.CHAIN_SAVES)
+    deck = plain_deck("lane_chain", decks.chain_files("ss_cold", codes, run.chain_points([100 * PS]), 300 * PS))
     held = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert held == [".ic v(ck_i)=0 v(ckb_i)=0 v(ck_q)=0 v(ckb_q)=0"]
     assert "uic" not in next(line for line in deck.splitlines() if line.startswith(".tran"))
@@ -187,7 +204,7 @@ def test_parallel_cell_fails_on_a_missing_cell_or_a_device_it_cannot_multiply():
 
 
 def test_front_deck_loads_the_ctle_with_one_row_on_the_joined_dac_outputs():
-    deck = decks.front_deck("tt", 6, prbs.pulse_text(t0=run.PULSE_AT), 1e-9, ["v(outp)", "v(outn)"])
+    deck = plain_deck("lane_pulse", decks.pulse_files("tt", 6, prbs.pulse_text(t0=run.PULSE_AT), 1e-9))
     slicers = [line for line in deck.splitlines() if line.split()[:1] and line.split()[-1].startswith("rx_slicer")]
     assert slicers == [f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {decks.SUPPLY} 0 rx_slicer_x12"]
     bias = next(line for line in deck.splitlines() if line.startswith("xbias"))
@@ -231,7 +248,7 @@ def test_dac_stack_nodes_fail_on_a_missing_switch_cell_or_code():
 
 
 def test_front_deck_starts_every_floating_dac_node_of_the_idle_row_at_zero():
-    deck = decks.front_deck("ss_cold", 1, prbs.pulse_text(t0=run.PULSE_AT), 1e-9, ["v(outp)", "v(outn)"])
+    deck = plain_deck("lane_pulse", decks.pulse_files("ss_cold", 1, prbs.pulse_text(t0=run.PULSE_AT), 1e-9))
     held = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert held == [f".ic v(xslicers.nn{bit})=0" for bit in range(7)]
     assert "uic" not in deck.split(".tran", 1)[1].splitlines()[0]
@@ -482,8 +499,9 @@ def test_pulse_record_is_half_the_swing_from_the_operating_point_and_must_reach_
 def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_small(tmp_path, monkeypatch):
     steps = []
 
-    def simulate(deck, folder, failures):
-        steps.append(float(deck.split("\n.tran ", 1)[1].split()[0]))
+    def simulate(name, folder, files, failures):
+        assert name == "lane"
+        steps.append(float(files["tran.spice"].split()[1]))
         (Path(folder) / "run.log").write_text(f"try {len(steps)}\n")
         if len(steps) <= failures:
             raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 9.3e-11")
@@ -492,8 +510,8 @@ def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_s
 
     Path(tmp_path / "lane").mkdir()
     codes = decks.Codes(5, 0, {kind: [0] * 4 for kind in decks.TYPES})
-    monkeypatch.setattr(decks, "deck", lambda *args, step=None, **kw: f"* lane\n.tran {step:.4e} 1e-8\n")
-    monkeypatch.setattr(run, "simulate", lambda deck, folder: simulate(deck, folder, 1))
+    monkeypatch.setattr(decks, "lane_files", lambda corner, codes, source, stop, step, awake=True: {"tran.spice": decks.tran_text(step, stop)})
+    monkeypatch.setattr(run, "simulate", lambda name, folder, files, corner: simulate(name, folder, files, 1))
     *_, step = run.lane_run("ff", codes, tmp_path, 1.35e-9)
     assert steps == pytest.approx([2.0e-12, 1.8e-12]) and step == pytest.approx(1.8e-12)
     assert (tmp_path / "lane" / "stopped.log").read_text() == "try 1\n"
@@ -501,12 +519,12 @@ def test_whole_deck_runs_once_more_at_a_finer_step_only_where_the_step_got_too_s
     *_, step = run.lane_run("ff", codes, tmp_path, 1.35e-9, step=5e-12)
     assert steps == pytest.approx([5e-12, 4.5e-12]) and step == pytest.approx(4.5e-12)
     steps.clear()
-    monkeypatch.setattr(run, "simulate", lambda deck, folder: simulate(deck, folder, 2))
+    monkeypatch.setattr(run, "simulate", lambda name, folder, files, corner: simulate(name, folder, files, 2))
     with pytest.raises(spice.SimulationError):
         run.lane_run("ff", codes, tmp_path, 1.35e-9)
     assert len(steps) == 2
 
-    def broken(deck, folder):
+    def broken(name, folder, files, corner):
         raise spice.SimulationError("op failed")
     monkeypatch.setattr(run, "simulate", broken)
     with pytest.raises(spice.SimulationError, match="op failed"):
@@ -540,3 +558,118 @@ def test_step_option_refuses_a_step_that_is_not_positive(capsys):
         with pytest.raises(SystemExit):
             cli.main(["deck", "--corner", "ff", "--codes", "missing.json", "--step", given])
         assert "--step takes a positive time" in capsys.readouterr().err
+
+
+# plain decks
+
+LANE_CODES = decks.Codes(5, 43, {"hi": [37, 37, 36, 35], "lo": [164, 165, 165, 166], "err": [0, 2, 129, 131]})
+
+
+def test_tran_file_keeps_the_digits_of_the_tran_line():
+    assert decks.tran_text(5e-12, 2.00301e-8) == ".tran 5.000e-12 2.0030e-08\n"
+
+
+def test_every_include_of_the_lane_decks_is_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "DEFAULTS", tmp_path)
+    run.write_defaults()
+    for name in ("lane", "lane_pulse", "lane_chain"):
+        wanted = {include.replace(f"../build/bench/{name}/", "") for include in deck_includes(name)}
+        assert all(include.startswith(f"../build/bench/{name}/") for include in deck_includes(name))
+        assert wanted == {path.name for path in (tmp_path / name).iterdir()}
+    assert (tmp_path / "lane" / "tran.spice").read_text().startswith(".tran 5.000e-12 ")
+    assert (tmp_path / "lane" / "corner.spice").read_text().endswith(".param wire_scale=1\n")
+
+
+def test_lane_deck_writes_the_vectors_that_the_lane_reads():
+    deck = spice.deck_text("lane")
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata "))
+    assert written.split()[2:] == run.lane_saves()
+    saved = [word for line in deck.splitlines() if line.startswith(".save") for word in line.split()[1:]]
+    assert saved == run.lane_saves()
+    chain = next(line for line in spice.deck_text("lane_chain").splitlines() if line.startswith("wrdata "))
+    assert chain.split()[2:] == run.CHAIN_SAVES
+
+
+def test_lane_codes_tie_awake_and_every_code_input():
+    source = prbs.source_text([1, 0, 1], t0=run.TX_START)
+    ports = decks.slice_ports()
+    for awake, level in ((True, decks.SUPPLY), (False, "0")):
+        files = decks.lane_files("tt", LANE_CODES, source, 2e-9, 5e-12, awake=awake)
+        nodes = files["codes.spice"].split()[1:-1]
+        assert len(nodes) == len(ports)
+        tied = dict(zip(ports, nodes))
+        assert tied["awake"] == level and tied["en"] == decks.SUPPLY
+        # ctle code 5, and phase 3's hi threshold 35
+        assert [tied[f"ctle_code[{bit}]"] for bit in (2, 1, 0)] == [decks.SUPPLY, "0", decks.SUPPLY]
+        assert [tied[f"thr_hi3[{bit}]"] for bit in range(6)] == [decks.SUPPLY, decks.SUPPLY, "0", "0", "0", decks.SUPPLY]
+        assert files["stimulus.spice"].count(" pwl(") == 6
+
+
+def test_lane_deck_without_one_of_its_files_fails(tmp_path):
+    files = decks.lane_files("tt", LANE_CODES, prbs.source_text([1, 0], t0=run.TX_START), 1e-9, 5e-12)
+    del files["state.spice"]
+    with pytest.raises(spice.SimulationError, match="state.spice"):
+        spice.run_deck("lane", tmp_path, files, corner="tt")
+
+
+# supply power in idle
+
+def test_power_window_is_two_whole_words_after_the_arrival_and_the_power_up_words():
+    start, end = run.power_window(1.65e-9, 1.65e-9 + run.IDLE_SYMBOLS * run.UI)
+    assert start == pytest.approx(decks.clock_rise(8)) and end - start == pytest.approx(2e-9)
+    start, end = run.power_window(2.3e-9, 5e-9)
+    assert start == pytest.approx(decks.clock_rise(9)) and end == pytest.approx(decks.clock_rise(17))
+    with pytest.raises(measure.MeasurementError, match="whole words"):
+        run.power_window(1.65e-9, 4.0e-9)
+
+
+def test_supply_power_over_whole_periods_has_a_known_answer():
+    t = np.linspace(0, 5e-9, 50001)
+    # 2 mA with a ripple of one bench clock period, which whole periods cancel
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * (t - decks.CLOCK_START) / run.PERIOD)
+    assert run.supply_power_mw(t, current, 0.7, decks.clock_rise(2), decks.clock_rise(10)) == pytest.approx(1.4, rel=1e-4)
+    half = run.supply_power_mw(t, current, 0.7, decks.clock_rise(2), decks.clock_rise(2) + run.PERIOD / 2)
+    assert half == pytest.approx(1.4 + 0.7 * 2 / np.pi, rel=1e-3)
+
+
+def test_supply_power_with_a_swapped_sign_or_a_missing_record_fails():
+    t = np.linspace(0, 5e-9, 5001)
+    with pytest.raises(measure.MeasurementError, match="reversed"):
+        run.supply_power_mw(t, -2e-3 * np.ones_like(t), 0.7, 1e-9, 3e-9)
+    with pytest.raises(measure.MeasurementError):
+        run.supply_power_mw(np.array([]), np.array([]), 0.7, 1e-9, 3e-9)
+    with pytest.raises(measure.MeasurementError):
+        run.supply_power_mw(t, 2e-3 * np.ones_like(t), 0.7, 1e-9, 6e-9)
+
+
+def test_idle_runs_the_same_deck_with_awake_low_and_high(tmp_path, monkeypatch):
+    awake_at = decks.slice_ports().index("awake")
+    runs = {}
+
+    def simulate(name, folder, files, corner):
+        assert name == "lane"
+        awake = files["codes.spice"].split()[1 + awake_at] == decks.SUPPLY
+        stop = float(files["tran.spice"].split()[2])
+        runs[Path(folder).name] = (awake, stop)
+        t = np.linspace(0, stop, 2001)
+        data = np.zeros((t.size, len(run.lane_saves()) + 1))
+        data[:, 0] = t
+        data[:, 4] = -(5e-3 if awake else 1e-3)
+        np.savetxt(Path(folder) / "waves.dat", data, header=" ".join(["time", *run.lane_saves()]), comments="")
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    monkeypatch.setattr(spice, "cells", lambda names=None: DESER_TEXT)
+    for name in ("idle", "active"):
+        (tmp_path / "idle" / name).mkdir(parents=True)
+    results, log = run.idle("tt", LANE_CODES, tmp_path, blocks=dict(blocks_record(), pulses={5: duobinary_pulse(1.4e-9 + 1.35e-9)}))
+    assert runs["idle"][0] is False and runs["active"][0] is True
+    assert runs["idle"][1] == runs["active"][1] == pytest.approx(log["arrival_ps"] * 1e-12 + run.IDLE_SYMBOLS * run.UI)
+    assert results["idle_power_mw"] == pytest.approx(0.7) and results["active_power_mw"] == pytest.approx(3.5)
+    assert results["idle_to_active_ratio"] == pytest.approx(0.2)
+    assert json.loads((tmp_path / "idle" / "idle.json").read_text())["results"] == pytest.approx(results)
+
+
+def test_idle_action_without_codes_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["idle", "--corner", "tt"]) == 1
+    assert "lane.json" in capsys.readouterr().err

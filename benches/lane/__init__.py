@@ -1,0 +1,3 @@
+def write_defaults():
+    from benches.lane import run
+    run.write_defaults()

@@ -55,18 +55,20 @@ def burst_note(summary):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.lane")
-    parser.add_argument("action", choices=["run", "blocks", "deck"],
+    parser.add_argument("action", choices=["run", "blocks", "deck", "idle"],
                         help="run: block runs, then the whole deck on the codes they choose; blocks: the block runs "
-                             "alone; deck: the whole deck on given codes, timed by the corner's last block runs")
+                             "alone; deck: the whole deck on given codes, timed by the corner's last block runs; "
+                             "idle: the slice's supply power with awake low and high on given codes, by default "
+                             "those of the corner's last lane.json")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--table", action="store_true", help="also print a table of the figures")
     parser.add_argument("--ctle", type=int, help="deck: CTLE code")
     parser.add_argument("--pi", type=int, help="deck: I interpolator code (Q runs 16 codes on)")
     for kind in decks.TYPES:
         parser.add_argument(f"--{kind}", type=int, nargs="+", help=f"deck: {kind} threshold code, one for all phases or four")
-    parser.add_argument("--codes", help="deck: a JSON file with ctle_code, pi_code, thr_hi, thr_lo and thr_err, "
-                                        "such as the lane.json of a run")
-    parser.add_argument("--step", type=float, help="run and deck: largest time step of the whole deck in ps "
+    parser.add_argument("--codes", help="deck and idle: a JSON file with ctle_code, pi_code, thr_hi, thr_lo and "
+                                        "thr_err, such as the lane.json of a run")
+    parser.add_argument("--step", type=float, help="run, deck and idle: largest time step of the whole deck in ps "
                                                    "(default: the corner's own)")
     args = parser.parse_args(argv)
     if args.step is not None and not args.step > 0:
@@ -84,6 +86,27 @@ def main(argv=None):
                   f"ngspice CPU time {blocks['cpu_s'] / 60:.1f} min")
             print(burst_note(blocks["pulse_fit"]))
             print(f"note: codes they choose: {json.dumps(codes.describe())}")
+            return 0
+        if args.action == "idle":
+            if not args.codes and args.ctle is None:
+                if not (folder / "lane.json").exists():
+                    raise ValueError(f"the idle action needs --codes, the code options or a lane.json in {folder}")
+                args.codes = str(folder / "lane.json")
+            codes = given_codes(args)
+            if not (folder / "blocks.json").exists():
+                print(f"note: no block runs in {folder} yet, running them first")
+                run.block_runs(corner, folder)
+            results, log = run.idle(corner, codes, folder, step=step)
+            for name in ("idle_power_mw", "active_power_mw"):
+                print(f"{name} = {results[name]:.3f}")
+            print(f"idle_to_active_ratio = {results['idle_to_active_ratio']:.3f}")
+            start, end = log["window_ps"]
+            print(f"note: schematic slice at corner {corner}, codes {json.dumps(log['codes'])}, awake low from the "
+                  f"operating point on and high in the active run, precoded PRBS7 on the line, runs of "
+                  f"{log['symbols_after_arrival']} symbols after the first reaches the slicers, supply power over "
+                  f"{log['words']} whole words from {start / 1e3:.3f} to {end / 1e3:.3f} ns")
+            print(f"note: ngspice CPU time {log['cpu_s'] / 60:.1f} min in both runs")
+            print(spice.bench_cpu_note())
             return 0
         if args.action == "deck":
             codes = given_codes(args)

@@ -11,9 +11,6 @@ CLOCK_LOW = 0.4
 CLOCK_EDGE = 20e-12
 CLOCK_SOURCE_OHMS = 100
 CLOCK_START = 50e-12
-TX_OHMS = 50
-IREF = 20e-6
-IREF_SHUNT = 1e6
 SLICE = spice.ROOT / "spice" / "rx_slice.sp"
 CHANNEL = spice.ROOT / "spice" / "channel.sp"
 TYPES = ("hi", "lo", "err")
@@ -23,9 +20,6 @@ DATA_COMMON = 0.45
 # KLU runs these decks about a quarter faster than the default solver. At the fast corner the slicer
 # row finds no operating point unless every node has a 10 Gohm path to ground (70 pA).
 SOLVER = [".option klu", ".option rshunt=1e10"]
-# The pulse runs find their operating point several times faster with the default solver, and
-# their records agree with KLU's within 0.2 uV.
-PULSE_SOLVER = [".option rshunt=1e10"]
 FLOP_CELLS = ("rx_deser_dff", "rx_deser_dffn")
 SLICER_CLOCKS = ("ck_i", "ckb_i", "ck_q", "ckb_q")
 # at the fast process a 2.5 ps step lets one Newton try throw the slicer tails past the rails until
@@ -169,7 +163,7 @@ def dac_stack_nodes(cells_text, code):
     return floating
 
 
-def clock_sources(stop, running=True):
+def clock_sources(stop):
     """Quadrature CML clocks from the bench, 100 ohm a line. Q lags I by one UI.
 
     Every line starts at the common mode and the first edge comes at CLOCK_START, so the
@@ -178,20 +172,17 @@ def clock_sources(stop, running=True):
     middle = (CLOCK_HIGH + CLOCK_LOW) / 2
     lines = []
     for name, delay, invert in (("ckip", 0, False), ("ckin", 0, True), ("ckqp", UI, False), ("ckqn", UI, True)):
-        if running:
-            level = CLOCK_LOW if invert else CLOCK_HIGH
-            first = CLOCK_START + delay + CLOCK_EDGE / 2
-            points = [(0.0, middle), (CLOCK_START + delay, middle), (first, level)]
-            time = first
-            while time < stop:
-                time += PERIOD / 2 - CLOCK_EDGE
-                points.append((time, level))
-                level = CLOCK_HIGH + CLOCK_LOW - level
-                time += CLOCK_EDGE
-                points.append((time, level))
-            wave = "pwl(" + " ".join(f"{t:.5e} {v:.3f}" for t, v in points) + ")"
-        else:
-            wave = f"dc {middle}"
+        level = CLOCK_LOW if invert else CLOCK_HIGH
+        first = CLOCK_START + delay + CLOCK_EDGE / 2
+        points = [(0.0, middle), (CLOCK_START + delay, middle), (first, level)]
+        time = first
+        while time < stop:
+            time += PERIOD / 2 - CLOCK_EDGE
+            points.append((time, level))
+            level = CLOCK_HIGH + CLOCK_LOW - level
+            time += CLOCK_EDGE
+            points.append((time, level))
+        wave = "pwl(" + " ".join(f"{t:.5e} {v:.3f}" for t, v in points) + ")"
         lines.append(f"v{name} {name}_src 0 {wave}")
         lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHMS}")
     return lines
@@ -202,26 +193,24 @@ def clock_rise(k=0):
     return CLOCK_START + k * PERIOD
 
 
-def transmitter(source_text, channel=True):
-    lines = [source_text.rstrip(), f"rtxp txp_src txp {TX_OHMS}", f"rtxn txn_src txn {TX_OHMS}"]
-    if channel:
-        lines.append("xchannel txp txn padp padn channel")
-    else:
-        lines += ["cpadp txp padp 100n", "cpadn txn padn 100n"]
-    return lines
+def tran_text(step, stop):
+    """tran.spice of a deck: the tran line with its largest time step and stop time.
+
+    The line is written whole because ngspice reads a .param value back from its own 16-digit print,
+    which can end the run on a time one bit from the literal and so change the last time point.
+    """
+    return f".tran {step:.3e} {stop:.4e}\n"
 
 
-def deck(corner, codes, source_text, stop, saves, *, channel=True, clocks=True, awake=True, step=None, title="lane"):
-    includes = [f".include {SLICE}"] + ([f".include {CHANNEL}"] if channel else [])
+def lane_files(corner, codes, source_text, stop, step, awake=True):
+    """The include files of benches/lane.sp: slice and channel netlists, bench clocks and transmitter,
+    the slice instance on its codes, solver, power-up state and the tran line."""
     cells = spice.cells()
-    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(), *includes,
-            f"vsupply {SUPPLY} 0 {{vdd}}",
-            f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
-            *clock_sources(stop, clocks), *transmitter(source_text, channel), instance(codes, awake=awake),
-            *SOLVER, *power_up(cells, spice.corner(corner)["vdd"]), f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(body) + "\n"
+    return {"slice.spice": SLICE.read_text(), "channel.spice": CHANNEL.read_text(),
+            "stimulus.spice": "\n".join(clock_sources(stop)) + "\n" + source_text,
+            "codes.spice": instance(codes, awake=awake) + "\n", "solver.spice": "\n".join(SOLVER) + "\n",
+            "state.spice": "\n".join(power_up(cells, spice.corner(corner)["vdd"])) + "\n",
+            "tran.spice": tran_text(step, stop)}
 
 
 def read_waves(folder, count):
@@ -279,51 +268,41 @@ def parallel_cell(cells_text, name, count):
     return "\n".join([header, *body, ".ends"])
 
 
-def front_deck(corner, ctle_code, source_text, stop, saves, step=None, title="channel and ctle pulse", delay=None,
-               usage=False):
-    """Channel, termination, CTLE and bias with the idle slicer row as the CTLE's load.
+PULSE_CELLS = ["rx_term", "rx_ctle", "rx_bias", "rx_slicer"]
+CHAIN_CELLS = ["rx_pi", "rx_clkbuf", "rx_slicer", "rx_bias"]
+
+
+def pulse_files(corner, ctle_code, source_text, stop, step=None, delay=None):
+    """The include files of benches/lane_pulse.sp: channel, CTLE and bias with the idle slicer row as the CTLE's load.
 
     The clock path and deserialiser are left out because they hold still while the slicers are
     idle and would only slow the run. The wiring and wire loads are those of rx_slice. With
-    delay, the channel's ideal line is that long instead of its own length. With usage, the log
-    ends with ngspice's run statistics.
+    delay, the channel's ideal line is that long instead of its own length.
     """
     code = bus_levels("code", ctle_code, 3)
     code_nodes = " ".join(SUPPLY if code[f"code[{bit}]"] else "0" for bit in (2, 1, 0))
-    cells = spice.cells(["rx_term", "rx_ctle", "rx_bias", "rx_slicer"])
+    cells = spice.cells(PULSE_CELLS)
     # The twelve idle slicers share their inputs, codes and state, and the DAC's twelve outputs are
     # equal mirrors, so one slicer of twelve devices in parallel on the joined outputs loads the
     # CTLE exactly as the row does, at a fifth of the CPU time or less.
-    dac = " ".join(["dac_ib"] * ROW)
+    row = parallel_cell(cells, "rx_slicer", ROW)
     # At code 0 one node of every DAC bit lies between two off switches. With the row's devices
     # twelve in parallel, slow devices at -40 C found no operating point at most CTLE codes, so
     # those nodes start at 0 V for the operating point only (Design failures, Pulse runs at the
     # slow cold corner).
     idle = [f".ic v(xslicers.{node})=0" for node in dac_stack_nodes(cells, 0)]
-    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1", cells.rstrip(),
-            parallel_cell(cells, "rx_slicer", ROW),
-            f".include {CHANNEL}" if delay is None else channel_text(delay).rstrip(),
-            f"vsupply {SUPPLY} 0 {{vdd}}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
-            *transmitter(source_text, True),
-            f"xterm padp padn vcm {SUPPLY} 0 rx_term",
-            f"xctle padp padn outp outn {code_nodes} ctle_ib {SUPPLY} {SUPPLY} 0 rx_ctle",
-            f"xbias iref ctle_ib pi_ib[1] pi_ib[0] {dac} {SUPPLY} 0 rx_bias",
-            "rpi1 pi_ib[1] 0 1k", "rpi0 pi_ib[0] 0 1k",
-            f"xslicers outp outn 0 0 0 0 0 0 0 0 0 dac_ib 0 q qb {SUPPLY} 0 rx_slicer_x{ROW}",
-            "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            *PULSE_SOLVER, *idle, f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run", *(["rusage all"] if usage else []),
-            f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(body) + "\n"
+    return {"row.spice": row + "\n", "channel.spice": channel_text(delay), "stimulus.spice": source_text,
+            "codes.spice": f"xctle padp padn outp outn {code_nodes} ctle_ib {SUPPLY} {SUPPLY} 0 rx_ctle\n",
+            "state.spice": "\n".join(idle) + "\n", "tran.spice": tran_text(step or largest_step(corner), stop)}
 
 
-def chain_deck(corner, codes, data_points, stop, saves, step=None, title="clock chain aperture"):
-    """Bench clocks through both interpolators, both clock buffers and the twelve slicers.
+def chain_files(corner, codes, data_points, stop, step=None):
+    """The include files of benches/lane_chain.sp: bench clocks through both interpolators, both clock buffers and the twelve slicers.
 
     The slicer row is driven from a bench source behind the CTLE's output resistance, so the
     aperture is timed against the crossing at the slicer input. ck_aon drives the same dummy as
-    the Q buffer's, because the deserialiser only loads that separate driver. The slicer clocks
-    start low, as in the whole deck's power-up state.
+    the Q buffer's, because the deserialiser only loads that separate driver. path.spice holds
+    rx_slice without its line end and deserialiser, on the codes given.
     """
     levels = codes.levels()
     levels.update({"en": 1, "awake": 1})
@@ -335,28 +314,19 @@ def chain_deck(corner, codes, data_points, stop, saves, step=None, title="clock 
 
     ports = slice_ports()
     text = re.sub(r"\n\+", " ", SLICE.read_text())
-    body_lines = []
+    path = []
     for line in text.split(".subckt rx_slice", 1)[1].split("\n")[1:]:
         words = line.split()
         if not words or words[0].startswith("*") or words[0].lower() == ".ends":
             continue
         if words[0] in ("xterm", "xctle", "xdeser", "cw_outp", "cw_outn") or words[0].startswith("cl_vcm"):
             continue
-        body_lines.append(" ".join(flat(node(word)) if word in ports else flat(word) for word in words[:-1]) + " " + words[-1])
+        line = " ".join(flat(node(word)) if word in ports else flat(word) for word in words[:-1]) + " " + words[-1]
+        path.append(line.replace(" vss ", " 0 ").replace(" vss", " 0"))
     sources = []
     for name, node_name, flip in (("vdatap", "outp", False), ("vdatan", "outn", True)):
         points = [(t, (2 * DATA_COMMON - v) if flip else v) for t, v in data_points]
         sources.append(f"{name} {node_name}_src 0 pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")")
         sources.append(f"r{name} {node_name}_src {node_name} {CTLE_OUTPUT_OHMS}")
-    body = [f"* {title}", spice.header(corner).rstrip(), ".param wire_scale=1",
-            spice.cells(["rx_pi", "rx_clkbuf", "rx_slicer", "rx_bias"]).rstrip(),
-            f"vsupply {SUPPLY} 0 {{vdd}}", f"iref 0 iref {IREF}", f"rref iref 0 {IREF_SHUNT}",
-            "rctle_ib ctle_ib 0 1k", *clock_sources(stop), *sources,
-            "cw_outp outp 0 {9.6f*wire_scale}", "cw_outn outn 0 {9.6f*wire_scale}",
-            "cdeser_aon ck_aon 0 {3f*cscale}",
-            *[line.replace(" vss ", " 0 ").replace(" vss", " 0") for line in body_lines],
-            *SOLVER, " ".join([".ic"] + [f"v({clock})=0" for clock in SLICER_CLOCKS]),
-            f".save {' '.join(saves)}", f".tran {step or largest_step(corner):.3e} {stop:.4e}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata waves.dat {' '.join(saves)}", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(body) + "\n"
+    return {"stimulus.spice": "\n".join(clock_sources(stop) + sources) + "\n", "path.spice": "\n".join(path) + "\n",
+            "solver.spice": "\n".join(SOLVER) + "\n", "tran.spice": tran_text(step or largest_step(corner), stop)}

@@ -59,6 +59,15 @@ SETTLE_WORDS = 1
 LANE_SYMBOLS = 2 * 127 + 40
 EYE_SKIP = 8
 ENERGY_SKIP = 32
+BIT_RATE = 16e9
+WORD = 16 * UI
+# The idle and active runs average the supply power over IDLE_WORDS whole words from the first bench
+# clock edge after the first symbol's arrival and after STARTUP_WORDS words from the release of the
+# power-up state at t = 0. They stop IDLE_SYMBOLS UIs after the first symbol's arrival, 1.65 ns at
+# the typical corner, which covers that window.
+IDLE_SYMBOLS = 40
+IDLE_WORDS = 2
+STARTUP_WORDS = 2
 ISOLATED = "isolated_pulses.json"
 RETRY_STEP = 0.9
 
@@ -82,14 +91,16 @@ def jobs():
     return max(1, int(os.environ.get("LANE_JOBS", "2")))
 
 
-def simulate(deck, folder):
-    """Run a deck with KLU, and once more with the default solver where KLU finds no operating point."""
+def simulate(name, folder, files, corner, cell_names=None):
+    """Run a plain deck with KLU, and once more with the default solver where KLU finds no operating point."""
     try:
-        return spice.run(deck, folder)
+        return spice.run_deck(name, folder, files, corner=corner, cell_names=cell_names)
     except spice.SimulationError as error:
-        if ".option klu" not in deck or "op failed" not in str(error).lower():
+        solver = files.get("solver.spice", "")
+        if ".option klu" not in solver or "op failed" not in str(error).lower():
             raise
-        return spice.run(deck.replace(".option klu\n", ""), folder)
+        files = dict(files, **{"solver.spice": solver.replace(".option klu\n", "")})
+        return spice.run_deck(name, folder, files, corner=corner, cell_names=cell_names)
 
 
 # ctle pulses
@@ -155,10 +166,8 @@ def ctle_pulse(corner, code, folder):
     corrected pulse, the isolated one and a record of the fit.
     """
     source = prbs.pulse_burst_text([(s + 1) // 2 for s in burst_symbols()], burst_at(), t0=PULSE_AT)
-    deck = decks.front_deck(corner, code, source, burst_stop(), ["v(outp)", "v(outn)"], usage=True,
-                            title=f"channel and ctle pulse and burst, code {code}")
     run_folder = Path(folder) / f"pulse{code}"
-    log = simulate(deck, run_folder)
+    log = simulate("lane_pulse", run_folder, decks.pulse_files(corner, code, source, burst_stop()), corner, decks.PULSE_CELLS)
     t, isolated = pulse_record(run_folder)
     record_t, record_mv = burst_record(run_folder)
     grid, corrected, figures = fit.correct(t - PULSE_AT, isolated, burst_symbols(), record_t, record_mv, burst_at(), UI)
@@ -191,11 +200,14 @@ CHAIN_SAVES = ["v(outp)", "v(outn)", "v(ck_i)", "v(ck_q)", "v(ckb_i)", "v(ckb_q)
                "v(err_0)", "v(err_1)", "v(err_2)", "v(err_3)"]
 
 
+def chain_codes():
+    return decks.Codes(0, CHAIN_CODE, {kind: [0] * 4 for kind in decks.TYPES})
+
+
 def chain_run(corner, toggles, folder, name, stop):
-    codes = decks.Codes(0, CHAIN_CODE, {kind: [0] * 4 for kind in decks.TYPES})
-    deck = decks.chain_deck(corner, codes, chain_points(toggles), stop, CHAIN_SAVES)
+    codes = chain_codes()
     run_folder = Path(folder) / name
-    simulate(deck, run_folder)
+    simulate("lane_chain", run_folder, decks.chain_files(corner, codes, chain_points(toggles), stop), corner, decks.CHAIN_CELLS)
     data = decks.read_waves(run_folder, len(CHAIN_SAVES))
     t = data[:, 0]
     return t, (data[:, 1] - data[:, 2]), data[:, 3:7], data[:, 7:11]
@@ -312,6 +324,23 @@ def fine_windows(trials, spread=PHASE_SPREAD):
     return windows
 
 
+def chain_guess(corner):
+    return CHAIN_GUESS.get(spice.corner(corner)["process"], CHAIN_GUESS["tt"])
+
+
+def coarse_shifts():
+    """The four phases' coarse trials staggered by a quarter of their spacing."""
+    spacing = COARSE_SPAN / (COARSE_TRIALS - 1)
+    return [p * spacing / 4 for p in range(4)]
+
+
+def coarse_targets(guess, shift):
+    """Crossing targets of the coarse trials, one a cycle for each phase, spread over COARSE_SPAN about guess."""
+    cycles = range(CHAIN_FIRST, CHAIN_FIRST + COARSE_TRIALS)
+    spread = np.linspace(-COARSE_SPAN / 2, COARSE_SPAN / 2, COARSE_TRIALS)
+    return {p: [decks.clock_rise(c) + p * UI + guess + shift[p] + o for c, o in zip(cycles, spread)] for p in range(4)}
+
+
 def aperture(corner, folder):
     """Each phase's sampling instant, as the time at which the slicer input's zero crossing is caught.
 
@@ -323,13 +352,11 @@ def aperture(corner, folder):
     each slicer clock edge, and the final brackets.
     """
     vdd = vdd_of(corner)
-    guess = CHAIN_GUESS.get(spice.corner(corner)["process"], CHAIN_GUESS["tt"])
+    guess = chain_guess(corner)
     cycles = range(CHAIN_FIRST, CHAIN_FIRST + COARSE_TRIALS)
-    spacing = COARSE_SPAN / (COARSE_TRIALS - 1)
-    spread = np.linspace(-COARSE_SPAN / 2, COARSE_SPAN / 2, COARSE_TRIALS)
-    shift = [p * spacing / 4 for p in range(4)]
+    shift = coarse_shifts()
     for attempt in range(COARSE_RETRIES + 1):
-        targets = {p: [decks.clock_rise(c) + p * UI + guess + shift[p] + o for c, o in zip(cycles, spread)] for p in range(4)}
+        targets = coarse_targets(guess, shift)
         toggles = vernier_toggles(targets)
         t, v, clocks, decisions = chain_run(corner, [time for time, _, _ in toggles], folder, f"coarse{attempt}", trial_stop(targets))
         path_delay = float(np.median([zero_crossing(t, v, time) - time for time, _, _ in toggles]))
@@ -523,17 +550,18 @@ def lane_saves():
     return saves
 
 
-def lane_symbols(channel_delay):
+def lane_symbols(channel_delay, symbols=LANE_SYMBOLS):
     """The PRBS7 bits, their precoded symbols and the end of the run.
 
     The run ends as the last symbol reaches the slicers, and the compared bits run from the
-    preamble or the first whole word after the settle words to the last whole word.
+    preamble or the first whole word after the settle words to the last whole word. With fewer
+    symbols the line carries the same data and the run ends as symbol `symbols` arrives.
     """
     x = prbs.prbs7(LANE_SYMBOLS)
-    return x, prbs.precode(x), TX_START + channel_delay + LANE_SYMBOLS * UI
+    return x, prbs.precode(x), TX_START + channel_delay + symbols * UI
 
 
-def lane_run(corner, codes, folder, channel_delay, step=None):
+def lane_run(corner, codes, folder, channel_delay, step=None, symbols=LANE_SYMBOLS, awake=True, name="lane"):
     """The whole deck's bits, symbols, waveforms, stop time and largest time step.
 
     Where the transient stops with a time step too small, the deck runs once more at RETRY_STEP
@@ -542,19 +570,18 @@ def lane_run(corner, codes, folder, channel_delay, step=None):
     the first clock cycles at some interpolator codes (Design failures, Fast-corner time step), so the
     failed try costs little. step, where given, replaces the corner's largest step.
     """
-    x, w, stop = lane_symbols(channel_delay)
-    run_folder = Path(folder) / "lane"
+    x, w, stop = lane_symbols(channel_delay, symbols)
+    run_folder = Path(folder) / name
     step = step or decks.whole_deck_step(corner)
+    source = prbs.source_text(w, t0=TX_START)
     try:
-        simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
-                            title="lane, precoded prbs7"), run_folder)
+        simulate("lane", run_folder, decks.lane_files(corner, codes, source, stop, step, awake), corner)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         shutil.copyfile(run_folder / "run.log", run_folder / "stopped.log")
         step *= RETRY_STEP
-        simulate(decks.deck(corner, codes, prbs.source_text(w, t0=TX_START), stop, lane_saves(), step=step,
-                            title="lane, precoded prbs7"), run_folder)
+        simulate("lane", run_folder, decks.lane_files(corner, codes, source, stop, step, awake), corner)
     return x, w, decks.read_waves(run_folder, len(lane_saves())), stop, step
 
 
@@ -643,6 +670,86 @@ def pulse_residuals(t, v_mv, symbols, blocks, folder, code, start, stop):
         found[name] = fit.rms_residual(t, v_mv, pulse_t - blocks["pulse_at_s"], pulse_mv, symbols, blocks["tx_start_s"],
                                        UI, start, stop)
     return found
+
+
+# slice in idle
+
+def power_window(arrival, stop, words=IDLE_WORDS):
+    """Whole word periods of the deserialiser's clock, four bench clock periods each, from the first
+    bench clock edge after both the first symbol's arrival and the power-up words."""
+    after = max(arrival, STARTUP_WORDS * WORD)
+    first = int(np.ceil((after - decks.CLOCK_START) / PERIOD - 1e-9))
+    start, end = decks.clock_rise(first), decks.clock_rise(first + 4 * words)
+    if end > stop:
+        raise measure.MeasurementError(f"{words} whole words from {start:.4g} s end after the run's stop at {stop:.4g} s")
+    return start, end
+
+
+def supply_power_mw(t, i_supply, vdd, t_from, t_to):
+    """Mean supply power in mW from t_from to t_to. i_supply is the current drawn, -i(vsupply)."""
+    return measure.energy_pj_per_bit(t, i_supply, vdd, t_from, t_to, BIT_RATE) * BIT_RATE * 1e-9
+
+
+def idle(corner, codes, folder, blocks=None, step=None):
+    """The slice's supply power with awake low and with awake high, on the same codes, data and run length.
+
+    awake is held low from the operating point on, so the slicers and their clocks never start,
+    while the interpolators, CTLE, bias and ck_aon run. Both runs stop IDLE_SYMBOLS UIs after the
+    first symbol reaches the slicers and go side by side.
+    """
+    folder = Path(folder)
+    blocks = blocks or load_blocks(folder / "blocks.json")
+    if blocks["corner"] != corner:
+        raise measure.MeasurementError(f"the block runs are of corner {blocks['corner']}, not {corner}")
+    vdd = vdd_of(corner)
+    channel_delay, _ = deck_timing(blocks, codes)
+    arrival = TX_START + channel_delay
+    stop = lane_symbols(channel_delay, IDLE_SYMBOLS)[2]
+    start, end = power_window(arrival, stop)
+
+    before = cpu_seconds()
+    with ThreadPoolExecutor(min(2, jobs())) as pool:
+        found = {name: pool.submit(lane_run, corner, codes, folder / "idle", channel_delay, step, IDLE_SYMBOLS, name == "active", name)
+                 for name in ("idle", "active")}
+        found = {name: job.result() for name, job in found.items()}
+    results = {}
+    for name, (_, _, data, run_stop, run_step) in found.items():
+        t = data[:, 0]
+        if stop - t[-1] > 1e-12:
+            raise measure.MeasurementError(f"the {name} run ended at {t[-1]:.6g} s, before its stop time {stop:.6g} s")
+        results[f"{name}_power_mw"] = supply_power_mw(t, -data[:, 4], vdd, start, end)
+    results["idle_to_active_ratio"] = results["idle_power_mw"] / results["active_power_mw"]
+    log = {"corner": corner, "codes": codes.describe(), "results": results, "symbols_after_arrival": IDLE_SYMBOLS,
+           "arrival_ps": arrival * 1e12, "window_ps": [start * 1e12, end * 1e12], "words": IDLE_WORDS,
+           "step_ps": {name: one[4] * 1e12 for name, one in found.items()}, "cpu_s": cpu_seconds() - before}
+    (folder / "idle" / "idle.json").write_text(json.dumps(log, indent=1, default=float))
+    return results, log
+
+
+# decks for a run by hand
+
+# codes that the logic found at the typical corner in the last CI run, and the channel delay to the
+# lock instant of CTLE code 5 in that corner's block runs
+DEFAULT_CODES = decks.Codes(5, 43, {"hi": [37, 37, 36, 35], "lo": [164, 165, 165, 166], "err": [0, 2, 129, 131]})
+DEFAULT_CHANNEL_DELAY = 1354.57e-12
+DEFAULT_PULSE_CODE = 5
+
+
+def write_defaults():
+    """The includes of benches/lane.sp, lane_pulse.sp and lane_chain.sp at the typical corner, so that
+    ngspice runs each by hand: the whole deck on DEFAULT_CODES, the pulse run of DEFAULT_PULSE_CODE and
+    the first coarse run of the clock chain."""
+    corner = "tt"
+    _, w, stop = lane_symbols(DEFAULT_CHANNEL_DELAY)
+    files = decks.lane_files(corner, DEFAULT_CODES, prbs.source_text(w, t0=TX_START), stop, decks.whole_deck_step(corner))
+    spice.write_defaults("lane", files, corner, wire_scale=1)
+    source = prbs.pulse_burst_text([(s + 1) // 2 for s in burst_symbols()], burst_at(), t0=PULSE_AT)
+    files = decks.pulse_files(corner, DEFAULT_PULSE_CODE, source, burst_stop())
+    spice.write_defaults("lane_pulse", files, corner, wire_scale=1, cell_names=decks.PULSE_CELLS)
+    targets = coarse_targets(chain_guess(corner), coarse_shifts())
+    toggles = [time for time, _, _ in vernier_toggles(targets)]
+    files = decks.chain_files(corner, chain_codes(), chain_points(toggles), trial_stop(targets))
+    spice.write_defaults("lane_chain", files, corner, wire_scale=1, cell_names=decks.CHAIN_CELLS)
 
 
 def trained_codes(blocks, folder):
