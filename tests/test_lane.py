@@ -673,3 +673,15 @@ def test_idle_action_without_codes_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cli.main(["idle", "--corner", "tt"]) == 1
     assert "lane.json" in capsys.readouterr().err
+
+
+def test_chain_stimulus_mirrors_the_slicer_input_about_its_common_mode():
+    files = decks.chain_files("tt", run.chain_codes(), run.chain_points([100 * PS]), 300 * PS)
+    lines = files["stimulus.spice"].splitlines()
+    p = next(line for line in lines if line.startswith("vdatap "))
+    n = next(line for line in lines if line.startswith("vdatan "))
+    assert p == "vdatap outp_src 0 pwl(0.000000e+00 0.375 8.750000e-11 0.375 1.125000e-10 0.525)"
+    assert n == "vdatan outn_src 0 pwl(0.000000e+00 0.525 8.750000e-11 0.525 1.125000e-10 0.375)"
+    assert "rvdatap outp_src outp 180" in lines and "rvdatan outn_src outn 180" in lines
+    assert sum(line.startswith(("vck", "rck")) for line in lines) == 8
+    assert files["tran.spice"] == ".tran 2.500e-12 3.0000e-10\n"

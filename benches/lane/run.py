@@ -693,9 +693,9 @@ def supply_power_mw(t, i_supply, vdd, t_from, t_to):
 def idle(corner, codes, folder, blocks=None, step=None):
     """The slice's supply power with awake low and with awake high, on the same codes, data and run length.
 
-    awake is held low from the operating point on, so the slicers and their clocks never start,
-    while the interpolators, CTLE, bias and ck_aon run. Both runs stop IDLE_SYMBOLS UIs after the
-    first symbol reaches the slicers and go side by side.
+    In the idle run awake is low from the operating point on, which gates the slicers and their
+    clocks while the interpolators, CTLE, bias and ck_aon run. Both runs stop IDLE_SYMBOLS UIs after
+    the first symbol reaches the slicers and go side by side.
     """
     folder = Path(folder)
     blocks = blocks or load_blocks(folder / "blocks.json")
@@ -713,7 +713,7 @@ def idle(corner, codes, folder, blocks=None, step=None):
                  for name in ("idle", "active")}
         found = {name: job.result() for name, job in found.items()}
     results = {}
-    for name, (_, _, data, run_stop, run_step) in found.items():
+    for name, (_, _, data, _, _) in found.items():
         t = data[:, 0]
         if stop - t[-1] > 1e-12:
             raise measure.MeasurementError(f"the {name} run ended at {t[-1]:.6g} s, before its stop time {stop:.6g} s")
@@ -729,7 +729,7 @@ def idle(corner, codes, folder, blocks=None, step=None):
 # decks for a run by hand
 
 # codes that the logic found at the typical corner in the last CI run, and the channel delay to the
-# lock instant of CTLE code 5 in that corner's block runs
+# lock instant of CTLE code 5 in block runs at that corner
 DEFAULT_CODES = decks.Codes(5, 43, {"hi": [37, 37, 36, 35], "lo": [164, 165, 165, 166], "err": [0, 2, 129, 131]})
 DEFAULT_CHANNEL_DELAY = 1354.57e-12
 DEFAULT_PULSE_CODE = 5

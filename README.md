@@ -366,6 +366,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `make lane CORNER=tt` | installs missing packages, netlists the schematics, runs the lane at one corner and prints its table |
 | `python3 -m benches.lane blocks --corner tt` | the lane's block runs alone, kept in `build/run/lane/tt/blocks.json` |
 | `python3 -m benches.lane deck --corner tt --ctle 5 --pi 0 --hi 42 --lo 170 --err 0` | the whole deck on given codes, timed by that corner's last block runs |
+| `python3 -m benches.lane idle --corner tt --codes build/run/lane/tt/lane.json` | the slice's supply power with `awake` low and high on the same codes and data, kept in `build/run/lane/tt/idle/idle.json` |
 | `make test` | installs missing packages, netlists the schematics and runs the unit tests |
 | `make lint` | Verilator with `-Wall` over the logic, then over it with each testbench of `logic/tb` (the unit tests run it too) |
 | `make synth` | synthesises rx_logic for asap7 and prints each module's cells and the CPU time |
@@ -380,6 +381,23 @@ thr_err) instead. Without block runs of that corner in its folder, the deck acti
 The lane's own block-run choice of codes (the widest worst-case sub-eye on the pulse response, the
 interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
 `lane.json` beside the trained codes for comparison.
+
+The idle action runs the whole deck twice side by side, once with `awake` low from the operating
+point on and once with it high, on the same codes and precoded PRBS7 data. Both runs stop 40 UI
+after the first symbol reaches the slicers, and the supply power is averaged over two whole words
+(8 bench clock periods) from the first bench clock edge after both that arrival and the first two
+words. Without `--codes` or code options it takes the codes of the corner's last `lane.json`.
+
+Each bench deck is a plain ngspice deck in `benches/`, and its script writes the files that it
+includes (corner, cell netlists, stimulus, codes, power-up state and tran line). `make netlists`
+also writes each deck's files for the typical corner into `build/bench/<deck>/`, so that ngspice
+runs the deck by hand from any folder:
+
+| deck | run by hand after `make netlists` |
+|---|---|
+| `benches/lane.sp` | `ngspice benches/lane.sp`, the whole deck on codes 5 and 43 with the thresholds of the last CI run at tt |
+| `benches/lane_pulse.sp` | `ngspice benches/lane_pulse.sp`, the isolated pulse and burst of CTLE code 5 |
+| `benches/lane_chain.sp` | `ngspice benches/lane_chain.sp`, the first coarse run of the clock-chain vernier |
 
 ## CI time
 
