@@ -728,8 +728,8 @@ def idle(corner, codes, folder, blocks=None, step=None):
 
 # decks for a run by hand
 
-# codes that the logic found at the typical corner in the last CI run, and the channel delay to the
-# lock instant of CTLE code 5 in block runs at that corner
+# codes that the logic found at the typical corner in a lane run, and the channel delay to the lock
+# instant of CTLE code 5 in block runs at that corner
 DEFAULT_CODES = decks.Codes(5, 43, {"hi": [37, 37, 36, 35], "lo": [164, 165, 165, 166], "err": [0, 2, 129, 131]})
 DEFAULT_CHANNEL_DELAY = 1354.57e-12
 DEFAULT_PULSE_CODE = 5
