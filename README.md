@@ -384,14 +384,15 @@ interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) i
 
 The idle action runs the whole deck twice side by side, once with `awake` low from the operating
 point on and once with it high, on the same codes and precoded PRBS7 data. Both runs stop 40 UI
-after the first symbol reaches the slicers, and the supply power is averaged over two whole words
-(8 bench clock periods) from the first bench clock edge after both that arrival and the first two
-words. Without `--codes` or code options it takes the codes of the corner's last `lane.json`. At
-the typical corner on CTLE code 5, interpolator code 43 and thresholds hi 37 37 36 35, lo 164 165
-165 166 and err 0 2 129 131, which the logic found in a lane run, the slice draws 3.637 mW in idle and 4.053 mW awake, a ratio of 0.897
-(schematic, `python3 -m benches.lane idle --corner tt` with those codes, 7.8 ngspice CPU minutes for
-both runs). Idle gates only the slicers and their clocks. The interpolators, clock buffers, CTLE,
-bias and deserialiser, whose 1 GHz clock keeps running, draw the rest.
+after the first symbol reaches the slicers, and the supply power is averaged over two whole words (8
+bench clock periods) from the first bench clock edge after both that arrival and the first two
+words. Without `--codes` or code options it takes the codes of the corner's last `lane.json`. At the
+typical corner on CTLE code 5, interpolator code 43 and thresholds hi 37 37 36 35, lo 164 165 165
+166 and err 0 2 129 131, which the logic found in a lane run, the slice draws 3.637 mW in idle and
+4.053 mW awake, a ratio of 0.897 (schematic, `python3 -m benches.lane idle --corner tt` with those
+codes, 7.8 ngspice CPU minutes for both runs). Idle gates only the slicers and their clocks. The
+interpolators, clock buffers, CTLE, bias and deserialiser, whose 1 GHz clock keeps running, draw the
+rest.
 
 Each bench deck is a plain ngspice deck in `benches/`, and its script writes the files that it
 includes (corner, cell netlists, stimulus, codes, power-up state and tran line). `make netlists`
