@@ -217,6 +217,57 @@ module model_bench;
     if (counting) record_samples();
   end
 
+  // timeline of codes, state, votes and errors; it keeps its own counts so that it changes no other record
+  int timeline_every = 0, timeline_left = 0;
+  logic [3:0] timeline_state;
+  longint timeline_bits, timeline_errors, timeline_skipped, timeline_votes;
+  longint timeline_vote_sum;
+
+  task automatic start_timeline(int every);
+    timeline_every = every;
+    timeline_left = every;
+    timeline_state = status_q[3:0];
+    timeline_bits = 0; timeline_errors = 0; timeline_skipped = 0; timeline_votes = 0; timeline_vote_sum = 0;
+  endtask
+
+  function automatic void mark(string event_name);
+    if (timeline_every > 0) $display("mark event=%s t_ns=%.3f state=%0d", event_name, now_ps / 1000.0, status_q[3:0]);
+  endfunction
+
+  always @(negedge clk_1g) begin
+    logic [15:0] x;
+    if (timeline_every > 0) begin
+      if (status_q[3:0] != timeline_state) begin
+        timeline_state = status_q[3:0];
+        $display("mark event=state t_ns=%.3f state=%0d", now_qq / 1000.0, timeline_state);
+      end
+      if (valid_q) begin
+        x = decision_word(0) ^ decision_word(1);
+        for (int s = 0; s < 16; s++) begin
+          timeline_bits++;
+          if (x[s] != expected_q[s] || (decision_word(0)[s] && !decision_word(1)[s])) timeline_errors++;
+          if (level_q[s] == 0) begin
+            timeline_votes++;
+            timeline_vote_sum += (decision_word(2)[s] == rising_q[s]) ? 1 : -1;
+          end
+        end
+      end else timeline_skipped++;
+      timeline_left--;
+      if (timeline_left == 0) begin
+        $write("timeline t_ns=%.3f state=%0d trained=%0d failed=%0d slicers=%0d ctle=%0d code_i=%0d unwrapped=%0d",
+               now_qq / 1000.0, status_q[3:0], trained, failed, slicer_en && clk_en, ctle_code, code_i, unwrapped_i);
+        $write(" hi=%0d,%0d,%0d,%0d", thr_hi[7:0], thr_hi[15:8], thr_hi[23:16], thr_hi[31:24]);
+        $write(" lo=%0d,%0d,%0d,%0d", thr_lo[7:0], thr_lo[15:8], thr_lo[23:16], thr_lo[31:24]);
+        $write(" err=%0d,%0d,%0d,%0d", thr_err[7:0], thr_err[15:8], thr_err[23:16], thr_err[31:24]);
+        $display(" votes=%0d vote_sum=%0d bits=%0d errors=%0d skipped=%0d", timeline_votes, timeline_vote_sum,
+                 timeline_bits, timeline_errors, timeline_skipped);
+        timeline_votes = 0;
+        timeline_vote_sum = 0;
+        timeline_left = timeline_every;
+      end
+    end
+  end
+
   function automatic logic [15:0] decision_word(int kind);
     logic [15:0] word;
     for (int j = 0; j < 4; j++)
@@ -578,13 +629,16 @@ module model_bench;
         $display("read address=%0d value=%0d", address, data);
       end else if (command == "train") begin
         void'($fscanf(fd, "%d", count));
+        mark("train");
         train(count);
       end else if (command == "idle") begin
+        mark("idle");
         reg_write(0, 2 | (int'(prbs31) << 2));
       end else if (command == "wake") begin
         void'($fscanf(fd, "%d", count));
         clear_statistics();
         start_ps = now_ps;
+        mark("wake");
         wake_mode = 1;
         counting = 1;
         reg_write(0, int'(prbs31) << 2);
@@ -625,6 +679,9 @@ module model_bench;
       end else if (command == "hold") begin
         reg_read(9, data);
         reg_write(33, 32768 | (data & 63));
+      end else if (command == "timeline") begin
+        void'($fscanf(fd, "%d", count));
+        start_timeline(count);
       end else if (command == "codes") print_codes();
       else if (command == "centres") begin
         void'($fscanf(fd, "%d", count));
