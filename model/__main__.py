@@ -60,6 +60,23 @@ def run(args):
     return 0
 
 
+def plots(args):
+    from model import plots as figures
+    command = f"python3 -m model plots --par {figures.named_source(args.par)}"
+    start = bench.cpu_seconds()
+    try:
+        paths, notes = figures.draw(args.par, args.out, command, jobs=args.jobs)
+    except (bench.BenchError, params.ParameterError) as error:
+        print(f"model plots could not be drawn: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(path)
+    for note in notes:
+        print(f"note: {note}")
+    print(f"note: CPU time of the build and runs {bench.cpu_seconds() - start:.0f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -68,7 +85,12 @@ def main(argv=None):
     runner = commands.add_parser("run", help="the model bench at one corner")
     runner.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
     runner.set_defaults(action=run)
-    for one in (logic_parser, runner):
+    drawer = commands.add_parser("plots", help="training, wake and bathtub figures of the model")
+    drawer.add_argument("--par", default=str(Path(__file__).resolve().parent.parent / "tests" / "cases" / "model_tt.par"),
+                        help="parameter file (default: tests/cases/model_tt.par)")
+    drawer.add_argument("--out", default="doc", help="folder of the PNG files")
+    drawer.set_defaults(action=plots)
+    for one in (logic_parser, runner, drawer):
         one.add_argument("--jobs", type=int, default=2, help="parallel model runs")
     args = parser.parse_args(argv)
     return args.action(args)

@@ -125,8 +125,11 @@ def eye_figures(parameters, ctle, code_i, hi, lo):
     return height, margins.sampling_margin(phases), phases
 
 
-def model_eye(parameters, codes, symbols=4 * 254 + 64):
-    """Each phase's noiseless samples and levels at its instant for the codes, with its offset from the lock point."""
+def model_eye(parameters, codes, symbols=4 * 254 + 64, shift_ps=0.0):
+    """Each phase's noiseless samples and levels at its instant for the codes, with its offset from the lock point.
+
+    shift_ps moves every phase's sampling instant by that much while each sample keeps its symbol.
+    """
     ctle, code_i = int(codes["ctle"]), int(codes["mean"])
     code_q = (code_i + 16) % params.PI_CODES
     delays, instants = parameters["pi_delays_ps"], parameters["instants_ps"]
@@ -150,7 +153,7 @@ def model_eye(parameters, codes, symbols=4 * 254 + 64):
     for p in range(4):
         instant = instants[p] + shift_i + (shift_q if p % 2 else 0.0)
         offset = float(measure.wrapped(origin + instant - lock, params.UI_PS))
-        cursors = np.interp(lock + offset + taps * params.UI_PS, grid, pulse, left=0.0, right=0.0)
+        cursors = np.interp(lock + offset + shift_ps + taps * params.UI_PS, grid, pulse, left=0.0, right=0.0)
         samples = np.array([np.dot(cursors, w[n - taps]) for n in range(first, last)])
         phases.append({"samples_mv": samples, "levels": levels, "offset_ps": offset})
     return phases

@@ -1,4 +1,6 @@
 """Sub-eye height and sampling margin from slicer-input samples taken at the sampling instants."""
+import math
+
 import numpy as np
 
 LEVELS = (2, 0, -2)
@@ -58,3 +60,28 @@ def sampling_margin(phases):
             if worst is None or value < worst[0]:
                 worst = (value, index, kind)
     return worst
+
+
+def error_probability(samples_mv, slopes_mv_per_ui, levels, hi_mv, lo_mv, noise_mv, rj_ui):
+    """Each sample's probability of a wrong decision from Gaussian noise and random jitter.
+
+    The jitter acts through the sample's own slope and adds to the noise in power. A sample of the
+    middle level can cross either threshold, so both tails count.
+    """
+    samples = np.asarray(samples_mv, dtype=float)
+    slopes = np.asarray(slopes_mv_per_ui, dtype=float)
+    levels = np.asarray(levels)
+    if samples.ndim != 1 or samples.size == 0 or samples.shape != slopes.shape or samples.shape != levels.shape:
+        raise MarginError(f"{samples.shape} samples, {slopes.shape} slopes and {levels.shape} levels")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(slopes)) and np.isfinite(hi_mv) and np.isfinite(lo_mv)):
+        raise MarginError("samples, slopes or thresholds are not finite")
+    if not np.all(np.isin(levels, LEVELS)):
+        raise MarginError("levels other than 2, 0 and -2")
+    if not (noise_mv > 0 or rj_ui > 0):
+        raise MarginError("neither noise nor jitter is given")
+    sigma = np.hypot(noise_mv, slopes * rj_ui)
+    tail = np.frompyfunc(lambda x: 0.5 * math.erfc(x / math.sqrt(2.0)), 1, 1)
+    above = (samples - hi_mv) / sigma
+    below = (lo_mv - samples) / sigma
+    middle = tail(-above).astype(float) + tail(-below).astype(float)
+    return np.where(levels == 2, tail(above).astype(float), np.where(levels == -2, tail(below).astype(float), middle))
