@@ -152,6 +152,25 @@ and the transmitter is shifted from -6 to +6 ps in 0.5 ps steps. The zero crossi
 is the loop's own lock point, given in codes from the pulse's h(1) = h(0) instant, and the slope is
 fitted within half a code of it.
 
+The script command ``timeline N`` prints a ``timeline`` record every N cycles of ``clk_1g`` (0
+stops it) with the time of the samples, the sequencer state, the CTLE, interpolator and threshold
+codes, the votes of the interval and the bit, error and no-sample counts since the command. A vote
+counts +1 for each middle sample whose error slicer agrees with the rising symbol, as the model's
+``vote`` figure does. While the timeline runs, ``mark`` records give the time of each ``train``,
+``idle`` and ``wake`` command and of each state change. The timeline keeps its own counts, so a
+script gives the same other records with it as without it.
+
+``python3 -m model plots --out doc`` (``--par FILE``, by default ``tests/cases/model_tt.par``)
+trains the real logic from reset with a timeline every 8 cycles, repeats the logic bench's wake case
+with a timeline every cycle from 200 ns before the wake write, and draws the training trace
+(``model_training.png``), the wake trace (``model_wake.png``) and a bathtub at the trained codes
+(``model_bathtub.png``). The bathtub moves every phase's sampling instant together while each sample
+keeps its symbol, takes each sample's error probability as the jitter tolerance estimate does (1.5
+mV rms noise and 0.01 UI rms random jitter through the sample's slope, both thresholds for the
+middle level) and averages it over the samples of all four phases. It is an estimate, not a count.
+With the build the command takes about 90 CPU seconds, of which the two model runs take 13 s and
+the bathtub 17 s.
+
 Results
 -------
 

@@ -63,7 +63,6 @@ def run(args):
 def plots(args):
     from model import plots as figures
     command = f"python3 -m model plots --par {figures.named_source(args.par)}"
-    start = bench.cpu_seconds()
     try:
         paths, notes = figures.draw(args.par, args.out, command, jobs=args.jobs)
     except (bench.BenchError, params.ParameterError) as error:
@@ -73,7 +72,7 @@ def plots(args):
         print(path)
     for note in notes:
         print(f"note: {note}")
-    print(f"note: CPU time of the build and runs {bench.cpu_seconds() - start:.0f} s")
+    print(spice.bench_cpu_note())
     return 0
 
 

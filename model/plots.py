@@ -269,7 +269,7 @@ def bathtub_figure(curves, codes, out, source, command, noise_mv=budget.NOISE_MV
         axis.grid(alpha=0.3)
     span = open_span(shifts, mean)
     what = (f"Bathtub estimate, {noise_mv} mV rms noise, {rj_ui} UI rms jitter: {span:.2f} UI under 1e-12\n"
-            f"trained codes: CTLE {codes['ctle']}, interpolator {codes['mean']}, hi {codes['hi']}, lo {codes['lo']}")
+            f"trained codes: CTLE {codes['ctle']}, interpolator {codes['mean']}, hi {codes['hi']}, lo {codes['lo']} (sign-magnitude)")
     _title(figure, what, source, command)
     figure.tight_layout(h_pad=0.2)
     figure.savefig(out)
@@ -317,7 +317,7 @@ def draw(parameter_path, out, command, jobs=2):
              bathtub_figure(curves, codes, out / "model_bathtub.png", source, command)]
     mean = curves["probability"].mean(axis=1)
     notes = [f"trained codes: ctle {codes['ctle']}, mean {codes['mean']}, hi {codes['hi']}, lo {codes['lo']}, err {codes['err']}",
-             f"wake: {wake[0]['skipped']} cycles without decisions, last error {wake[0]['last_error_ns']:.0f} ns",
+             f"wake: {wake[0]['skipped']} cycles without samples, {wake[0]['errors']} bit errors, the last {wake[0]['last_error_ns']:.0f} ns",
              f"bathtub: {open_span(curves['shifts_ui'], mean):.2f} UI under 1e-12, estimate {mean[np.argmin(np.abs(curves['shifts_ui']))]:.2e} "
              f"at the trained instant, noiseless margin {curves['margin_mv'][np.argmin(np.abs(curves['shifts_ui']))]:.1f} mV"]
     return paths, notes
