@@ -23,6 +23,7 @@ def eye(corner, out, folder=None, made_by=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    command = f"python3 -m benches.lane.plots --corner {corner}" + (f" --folder {folder}" if folder else "")
     folder = Path(folder) if folder else run.folder_for(corner)
     try:
         log = json.loads((folder / "deck.json").read_text())
@@ -54,7 +55,7 @@ def eye(corner, out, folder=None, made_by=None):
     thresholds = ", ".join(f"{kind} {' '.join(str(c) for c in codes[f'thr_{kind}'])}" for kind in decks.TYPES)
     axes.set_title(f"Slicer input eye, schematic, {made_by}\n"
                    f"{symbols} UIs, height {results['subeye_height_mv']:.1f} mV, width {results['subeye_width_ui']:.3f} UI, "
-                   f"CTLE {codes['ctle_code']}, interpolator {codes['pi_code']}\n{thresholds} (sign-magnitude)",
+                   f"CTLE {codes['ctle_code']}, interpolator {codes['pi_code']}\n{thresholds} (sign-magnitude)\n{command}",
                    fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
