@@ -56,7 +56,7 @@ def eye(corner, out, folder=None, made_by=None):
     axes.set_title(f"Slicer input eye, schematic, {made_by}\n"
                    f"{symbols} UIs, height {results['subeye_height_mv']:.1f} mV, width {results['subeye_width_ui']:.3f} UI, "
                    f"CTLE {codes['ctle_code']}, interpolator {codes['pi_code']}\n{thresholds} (sign-magnitude)\n{command}",
-                   fontsize=8)
+                   fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
