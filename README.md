@@ -85,7 +85,7 @@ sections Model and transistor agreement and Pulse run cost).
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
-![Slicer input eye, schematic, python3 -m benches.lane run --corner tt on corrected pulses](doc/lane_eye_tt.png)
+![Slicer input eye, schematic, bench lane of the clean-clone CI run at commit 2728335, corner tt (python3 -m benches.lane.plots --folder on that run)](doc/lane_eye_tt.png)
 
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
