@@ -161,8 +161,8 @@ counts +1 for each middle sample whose error slicer agrees with the rising symbo
 script gives the same other records with it as without it.
 
 ``python3 -m model plots --out doc`` (``--par FILE``, by default ``tests/cases/model_tt.par``)
-trains the real logic from reset with a timeline every 8 cycles, repeats the logic bench's wake case
-with a timeline every cycle from 200 ns before the wake write, and draws the training trace
+trains the real logic from reset with a timeline every 8 cycles, runs the logic bench's wake case up
+to 1.2 us after the wake write with a timeline every cycle from 200 ns before it, and draws the training trace
 (``model_training.png``), the wake trace (``model_wake.png``) and a bathtub at the trained codes
 (``model_bathtub.png``). The bathtub moves every phase's sampling instant together while each sample
 keeps its symbol, takes each sample's error probability as the jitter tolerance estimate does (1.5
