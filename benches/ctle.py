@@ -21,17 +21,14 @@ UI = 62.5e-12
 EDGE = 15e-12
 TX_STEP = 0.4
 TX_CM = 0.35
-TX_OHM = 50
 PULSE_AT = 100e-12
-PULSE_STOP = 1.9e-9
-STEP = 0.5e-12
 CODES = range(8)
 MIDDLE_CODE = 4
 PEAK_HZ = 8e9
-BAND_HZ = (1e6, 1e11)
-IREF = 20e-6
 SLICERS = 12
 DAC_LINES = 12
+CELLS = ["rx_term", "rx_ctle", "rx_bias"]
+DECKS = ("ctle_op", "ctle_ac", "ctle_noise", "ctle_pulse")
 
 # Each slicer input is a gate whose channel is formed (d and s at vss), which errs on the heavy side.
 # The gates are copied from the slicer netlist where it exists, so the row follows its sizing.
@@ -71,48 +68,42 @@ def slicer_gates(netlist):
 
 
 def slicer_load():
-    """Twelve slicer input gates on each output, plus 48 um of wire."""
+    """The slicer row's input gates, twelve on each output."""
     gates = slicer_gates(SLICER.read_text()) if SLICER.exists() else {"inp": [DEFAULT_GATE], "inn": [DEFAULT_GATE]}
     lines = []
     for side, net in (("inp", "outp"), ("inn", "outn")):
         for k, (model, nfin, nf) in enumerate(gates[side]):
             lines.append(f"Ng{side}{k} 0 {net} 0 0 {model} l=20n nfin={nfin} nf={int(nf) * SLICERS}")
-    lines += ["Cwp outp 0 {9.6f*wire_scale}", "Cwn outn 0 {9.6f*wire_scale}"]
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
 
 
-def deck(corner, code, control, pulse=False, ac=False):
-    vdd = spice.corner(corner)["vdd"]
-    cells = spice.cells(["rx_term", "rx_ctle", "rx_bias"])
+def codes_text(code):
+    """codes.spice: one parameter a code bit, MSB first."""
+    return "".join(f".param code{bit}={value}\n" for bit, value in zip((2, 1, 0), code_bits(code)))
+
+
+def stimulus_text():
+    """stimulus.spice of the pulse deck: one UI of +-TX_STEP about TX_CM on each side."""
+    return f"Vtxp srcp 0 pwl({pulse_pwl(TX_STEP)})\nVtxn srcn 0 pwl({pulse_pwl(-TX_STEP)})\n"
+
+
+def includes(name, code):
+    """The files that a CTLE deck reads besides its corner and cells."""
     if not CHANNEL.exists():
         raise BenchError(f"no channel model at {CHANNEL}")
-    if pulse:
-        sources = [f"Vtxp srcp 0 pwl({pulse_pwl(TX_STEP)})", f"Vtxn srcn 0 pwl({pulse_pwl(-TX_STEP)})"]
-    elif ac:
-        sources = [f"Vtxp srcp 0 dc {TX_CM} ac 1", f"Vtxn srcn 0 dc {TX_CM} ac 1 180"]
-    else:
-        sources = [f"Vtxp srcp 0 dc {TX_CM}", f"Vtxn srcn 0 dc {TX_CM}"]
-    lines = ["* rx_ctle bench", spice.header(corner), ".param wire_scale=1", cells, f".include {CHANNEL}"]
-    lines += ["", "* transmitter and channel", *sources,
-              f"Rtxp srcp txp {TX_OHM}", f"Rtxn srcn txn {TX_OHM}",
-              "Xch txp txn padp padn channel"]
-    lines += ["", "* supplies, the ctle and tap on their own source for the power figure",
-              f"Vsup vdd 0 {vdd}", f"Vctle vddc 0 {vdd}", f"Ven en 0 {vdd}"]
-    lines += [f"Vc{bit} c{bit} 0 {value * vdd}" for bit, value in zip((2, 1, 0), code_bits(code))]
-    lines += ["", "* bias, with its other outputs ended in diodes as the blocks end them",
-              f"Iref 0 iref {IREF}", "Rref 0 iref 1meg",
-              "Xbias iref ctle_ib pi1 pi0 " + " ".join(f"dac{k}" for k in range(DAC_LINES - 1, -1, -1)) + " vdd 0 rx_bias",
-              "Vib ctle_ib ibias 0"]
-    for k in range(2):
-        lines += [f"Vpi{k} pi{k} pid{k} 0", f"Npi{k} pid{k} pid{k} 0 0 nmos_lvt l=20n nfin=8 nf=1"]
-    for k in range(DAC_LINES):
-        lines += [f"Vdac{k} dac{k} dacd{k} 0", f"Ndac{k} dacd{k} dacd{k} 0 0 nmos_lvt l=20n nfin=2 nf=1"]
-    lines += ["", "* receiver", "Xterm padp padn vcm vddc 0 rx_term",
-              "Vsensep padp inp 0", "Vsensen padn inn 0",
-              "Xctle inp inn outp outn c2 c1 c0 ibias en vddc 0 rx_ctle"]
-    lines += ["", "* slicer row", slicer_load()]
-    lines += ["", ".control", *control, "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    files = {"channel.spice": CHANNEL.read_text(), "codes.spice": codes_text(code), "load.spice": slicer_load()}
+    if name == "ctle_pulse":
+        files["stimulus.spice"] = stimulus_text()
+    return files
+
+
+def run_deck(name, corner, code, folder):
+    return spice.run_deck(name, folder, includes(name, code), corner=corner, cell_names=CELLS)
+
+
+def write_defaults():
+    """Each CTLE deck's includes at the typical corner and the middle code, for a run by hand."""
+    return [spice.write_defaults(name, includes(name, MIDDLE_CODE), cell_names=CELLS) for name in DECKS]
 
 
 def folder_for(corner, folder=None):
@@ -136,14 +127,7 @@ def current_range(values, name):
 
 def operating_point(corner, code=MIDDLE_CODE, folder=None):
     vdd = spice.corner(corner)["vdd"]
-    control = ["op",
-               "let out_cm = (v(outp) + v(outn)) / 2", "let out_diff = v(outp) - v(outn)",
-               "let in_cm = v(padp)", "let ctle_ma = -i(Vctle) * 1000", "let ib_ua = i(Vib) * 1e6",
-               "let pi0_ua = i(Vpi0) * 1e6", "let pi1_ua = i(Vpi1) * 1e6",
-               "print out_cm out_diff in_cm ctle_ma ib_ua pi0_ua pi1_ua"]
-    control += [f"let dac{k}_ua = i(Vdac{k}) * 1e6" for k in range(DAC_LINES)]
-    control += ["print " + " ".join(f"dac{k}_ua" for k in range(DAC_LINES))]
-    log = spice.run(deck(corner, code, control), folder_for(corner, folder), f"op_c{code}")
+    log = run_deck("ctle_op", corner, code, folder_for(corner, folder) / f"op_c{code}")
     found = spice.measures(log)
     needed = ["out_cm", "out_diff", "in_cm", "ctle_ma", "ib_ua", "pi0_ua", "pi1_ua"] + [f"dac{k}_ua" for k in range(DAC_LINES)]
     missing = [name for name in needed if name not in found]
@@ -164,14 +148,9 @@ def supply_mw(ctle_ma, ibias_ua, vdd):
 
 def ac_response(corner, code, folder=None):
     """CTLE gain from the pads to the slicer inputs, and the input capacitance a side."""
-    name = f"ac_c{code}"
-    control = ["ac dec 40 1e7 4e10",
-               "let gain = mag((v(outp) - v(outn)) / (v(padp) - v(padn)))",
-               "let cin = imag(i(Vsensep) / v(padp)) / (2 * pi * real(frequency))",
-               f"wrdata {name}.txt gain cin"]
-    work = folder_for(corner, folder)
-    spice.run(deck(corner, code, control, ac=True), work, name)
-    waves = spice.read_wrdata(work / f"{name}.txt", ["gain", "cin"])
+    work = folder_for(corner, folder) / f"ac_c{code}"
+    run_deck("ctle_ac", corner, code, work)
+    waves = spice.read_wrdata(work / "ac.txt", ["gain", "cin"])
     frequency, gain = waves["gain"]
     return frequency, gain, waves["cin"][1]
 
@@ -193,12 +172,9 @@ def peaking(frequency, gain, at_hz=PEAK_HZ):
 
 def pulse_response(corner, code, folder=None):
     """Times and differential slicer input for a one-UI pulse of 0.8 V open circuit, baseline removed."""
-    name = f"pulse_c{code}"
-    control = [f"tran {STEP * 1e12:.2f}p {PULSE_STOP * 1e12:.0f}p 0 {STEP * 1e12:.2f}p",
-               f"wrdata {name}.txt v(outp) v(outn)"]
-    work = folder_for(corner, folder)
-    spice.run(deck(corner, code, control, pulse=True), work, name)
-    waves = spice.read_wrdata(work / f"{name}.txt", ["outp", "outn"])
+    work = folder_for(corner, folder) / f"pulse_c{code}"
+    run_deck("ctle_pulse", corner, code, work)
+    waves = spice.read_wrdata(work / "pulse.txt", ["outp", "outn"])
     t, outp = waves["outp"]
     return t, baseline_removed(t, outp - waves["outn"][1])
 
@@ -213,11 +189,8 @@ def baseline_removed(t, v, before=PULSE_AT):
 
 
 def output_noise(corner, code, folder=None):
-    """Output noise at the slicer inputs, integrated over BAND_HZ, in mV rms."""
-    name = f"noise_c{code}"
-    control = [f"noise v(outp,outn) Vtxp dec 20 {BAND_HZ[0]:.0e} {BAND_HZ[1]:.0e}",
-               "setplot noise2", "let noise_total = onoise_total", "print noise_total"]
-    log = spice.run(deck(corner, code, control, ac=True), folder_for(corner, folder), name)
+    """Output noise at the slicer inputs, integrated from 1 MHz to 100 GHz, in mV rms."""
+    log = run_deck("ctle_noise", corner, code, folder_for(corner, folder) / f"noise_c{code}")
     found = spice.measures(log)
     if "noise_total" not in found:
         raise BenchError("noise run printed no total")

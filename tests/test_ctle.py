@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -156,3 +158,33 @@ def test_spare_codes_at_the_middle_and_the_ends():
     assert ctle.spare_codes(7) == (7, 0)
     with pytest.raises(ctle.BenchError):
         ctle.spare_codes(8)
+
+
+# plain decks
+
+def test_codes_file_sets_one_parameter_a_bit():
+    assert ctle.codes_text(5) == ".param code2=1\n.param code1=0\n.param code0=1\n"
+    assert ctle.codes_text(6) == ".param code2=1\n.param code1=1\n.param code0=0\n"
+    with pytest.raises(ctle.BenchError):
+        ctle.codes_text(8)
+
+
+def test_pulse_stimulus_drives_both_sides_apart():
+    lines = ctle.stimulus_text().splitlines()
+    assert [line.split()[:3] for line in lines] == [["Vtxp", "srcp", "0"], ["Vtxn", "srcn", "0"]]
+    assert "0.7500" in lines[0] and "-0.0500" in lines[1]
+
+
+def test_every_include_of_each_deck_is_written():
+    for name in ctle.DECKS:
+        text = (ctle.ROOT / "benches" / f"{name}.sp").read_text()
+        wanted = set(re.findall(rf"(?m)^\.include \.\./build/bench/{name}/(\S+)$", text))
+        written = {"corner.spice", "cells.spice"} | set(ctle.includes(name, 3))
+        assert wanted == written, name
+        assert "wire_scale=" not in text
+
+
+def test_deck_without_the_channel_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ctle, "CHANNEL", tmp_path / "absent.sp")
+    with pytest.raises(ctle.BenchError, match="channel"):
+        ctle.includes("ctle_ac", 3)
