@@ -27,12 +27,10 @@ STOP = 8.5e-9
 SHORT_SETTLE = 3e-9
 SHORT_STOP = 4e-9
 PHASES = ["ck_i", "ck_q", "ckb_i", "ckb_q"]
-IREF = 20e-6
 DATA_OHM = 180
 DATA_COMMON = 0.45
 DATA_SWING = 0.08
-WORD_LOAD = "1f"
-CLK_1G_LOAD = "10f"
+CELLS = ["rx_clkbuf", "rx_slicer", "rx_deser", "rx_bias"]
 
 # bench waveforms and the rx_slice nets they are read from
 NETS = {"srcp_i": "srcp_i", "inp_i": "pi_ip", "inn_i": "pi_in", "ck_i": "ck_i", "ckb_i": "ckb_i", "aon_i": "ck_aon",
@@ -120,33 +118,40 @@ def clock_pwl(delay, invert=False, stop=STOP):
     return " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
 
 
-def deck(corner, stop=STOP, gate=True):
-    vdd = spice.corner(corner)["vdd"]
-    words = [f"{kind}_w_{bit}" for kind in ("hi", "lo", "err") for bit in range(16)]
-    lines = ["* rx_clkbuf quadrature bench, loaded by the slicer row and the deserialiser", spice.header(corner),
-             ".param wire_scale=1", spice.cells(["rx_clkbuf", "rx_slicer", "rx_deser", "rx_bias"])]
-    ramp = f"pwl(0 0 {RAMP * 1e12:.0f}p {vdd})"
-    enable = f"pwl(0 0 {RAMP * 1e12:.0f}p {vdd} {GATE_AT * 1e12:.1f}p {vdd} {GATE_AT * 1e12 + 20:.1f}p 0)" if gate else ramp
-    lines += [f"Vsup vdd 0 {ramp}", f"Vload vload 0 {ramp}", f"Ven en 0 {enable}",
-              f"Iref 0 iref {IREF}", "Rref iref 0 1meg",
-              "* the bias outputs of the left-out blocks", "Rctle_ib ctle_ib 0 1k", "Rpi_ib0 pi_ib_0 0 1k",
-              "Rpi_ib1 pi_ib_1 0 1k"]
+def stimulus(stop=STOP):
+    """stimulus.spice: the I and Q clocks and the data, each source with its own source resistor.
+
+    ngspice numbers the nodes in the order in which they appear and pivots in that order, so moving
+    the resistors into the deck, away from their sources, can move the last digits of the figures.
+    """
+    lines = []
     for name, delay in (("i", 2 * RAMP), ("q", 2 * RAMP + QUARTER)):
         lines += [f"Vp_{name} srcp_{name} 0 pwl({clock_pwl(delay, stop=stop)})",
                   f"Vn_{name} srcn_{name} 0 pwl({clock_pwl(delay, invert=True, stop=stop)})",
                   f"Rp_{name} srcp_{name} pi_{name}p {SOURCE_OHM}",
                   f"Rn_{name} srcn_{name} pi_{name}n {SOURCE_OHM}"]
-    lines += data_source(stop)
-    lines += ["* rx_slice from the buffer inputs on"] + slice_loads(SLICE.read_text())
-    lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
-    lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
+    return "\n".join(lines + data_source(stop)) + "\n"
 
-    # every stage rests at its trip point and each flip-flop and latch is bistable, so the run
-    # starts from a supply ramp instead of an operating point
-    vectors = " ".join(f"v({NETS[name]})" for name in COLUMNS[:-1]) + " i(Vsup)"
-    lines += [".control", f"save {vectors}", f"tran 1p {stop * 1e12:.0f}p 0 1p uic", f"wrdata clkbuf.txt {vectors}",
-              "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+
+def run_text(stop=STOP, gate=True):
+    """run.spice: the stop time, and en's level after 7.25 ns, 0 to check the gated clocks or vdd to keep them."""
+    return f".param stop={stop * 1e12:.0f}p en_end={'0' if gate else '{vdd}'}\n"
+
+
+def includes(stop=STOP, gate=True):
+    if not SLICE.exists():
+        raise BenchError(f"no rx_slice netlist at {SLICE}")
+    return {"run.spice": run_text(stop, gate), "stimulus.spice": stimulus(stop),
+            "slice.spice": "\n".join(slice_loads(SLICE.read_text())) + "\n"}
+
+
+def run_deck(corner, folder, stop=STOP, gate=True):
+    return spice.run_deck("clkbuf", folder, includes(stop, gate), "clkbuf", corner, cell_names=CELLS)
+
+
+def write_defaults():
+    """The clock buffer deck's includes for the full run at the typical corner, for a run by hand."""
+    return spice.write_defaults("clkbuf", includes(), cell_names=CELLS)
 
 
 def crossings(time, value, level, rising=True):
@@ -301,11 +306,11 @@ def main(argv=None):
     vdd = spice.corner(args.corner)["vdd"]
 
     if args.short:
-        spice.run(deck(args.corner, SHORT_STOP, gate=False), folder, "clkbuf")
+        run_deck(args.corner, folder, SHORT_STOP, gate=False)
         waves = spice.read_wrdata(folder / "clkbuf.txt", COLUMNS)
         result = figures(waves, vdd, SHORT_SETTLE, SHORT_STOP, gate=False)
     else:
-        spice.run(deck(args.corner), folder, "clkbuf")
+        run_deck(args.corner, folder)
         waves = spice.read_wrdata(folder / "clkbuf.txt", COLUMNS)
         result = figures(waves, vdd)
     for key, value in result.items():

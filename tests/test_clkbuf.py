@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -222,3 +224,28 @@ def test_slice_loads_fail_without_a_slice_or_a_load():
         clkbuf.slice_loads(without_deser)
     with pytest.raises(clkbuf.BenchError):
         clkbuf.slice_loads(text.replace("xerr3 ", "* xerr3 "))
+
+
+# plain deck
+
+def test_every_include_of_the_deck_is_written():
+    text = (clkbuf.ROOT / "benches" / "clkbuf.sp").read_text()
+    wanted = set(re.findall(r"(?m)^\.include \.\./build/bench/clkbuf/(\S+)$", text))
+    assert wanted == {"corner.spice", "cells.spice"} | set(clkbuf.includes())
+    assert "wire_scale=" not in text
+
+
+def test_stimulus_drives_each_clock_behind_its_resistor():
+    lines = clkbuf.stimulus(1e-9).splitlines()
+    assert [line.split()[0] for line in lines] == ["Vp_i", "Vn_i", "Rp_i", "Rn_i", "Vp_q", "Vn_q", "Rp_q", "Rn_q",
+                                                   "Vdatap", "Rdatap", "Vdatan", "Rdatan"]
+    assert lines[2] == "Rp_i srcp_i pi_ip 300"
+    # I's first whole edge is centred at 525 ps, each side the other way, and Q's a quarter period later
+    assert "512.50p 0.7000 537.50p 0.4000" in lines[0] and "512.50p 0.4000 537.50p 0.7000" in lines[1]
+    assert "575.00p 0.7000 600.00p 0.4000" in lines[4]
+
+
+def test_deck_without_the_slice_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(clkbuf, "SLICE", tmp_path / "absent.sp")
+    with pytest.raises(clkbuf.BenchError, match="rx_slice"):
+        clkbuf.includes()

@@ -185,12 +185,11 @@ def test_swing_needs_samples_in_the_window():
 
 
 def test_short_deck_keeps_en_high_and_stops_early():
-    text = clkbuf.deck("ss_cold", clkbuf.SHORT_STOP, gate=False)
-    enable = next(line for line in text.splitlines() if line.startswith("Ven "))
-    assert enable == "Ven en 0 pwl(0 0 200p 0.665)"
-    assert "tran 1p 4000p 0 1p uic" in text
-    full = clkbuf.deck("ss_cold")
-    assert "tran 1p 8500p 0 1p uic" in full and "7250.0p 0.665 7270.0p 0" in full
+    deck = (clkbuf.ROOT / "benches" / "clkbuf.sp").read_text()
+    assert "Ven en 0 pwl(0 0 200p {vdd} 7250.0p {vdd} 7270.0p {en_end})" in deck
+    assert "tran 1p $&stop 0 1p uic" in deck and ".csparam stop={stop}" in deck
+    assert clkbuf.includes(clkbuf.SHORT_STOP, gate=False)["run.spice"] == ".param stop=4000p en_end={vdd}\n"
+    assert clkbuf.includes()["run.spice"] == ".param stop=8500p en_end=0\n"
 
 
 def test_store_keeps_cases_written_by_another_run(tmp_path, monkeypatch):
