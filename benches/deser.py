@@ -18,27 +18,18 @@ STOP = 8.5e-9
 SETTLE = 3e-9
 DATA_DELAY = 45e-12
 CLOCK_OHM = 50
-DATA_OHM = 500
-WORD_LOAD = "1f"
-CLK_1G_LOAD = "10f"
 KINDS = ("hi", "lo", "err")
 SEEDS = {"hi": 0x5A, "lo": 0x33, "err": 0x0F}
-RISING_CELL = "rx_deser_dff"
-FALLING_CELL = "rx_deser_dffn"
 CLOCK_WIRE = 8e-15
 SETUP_OFFSETS = np.arange(40, -47.5, -5) * 1e-12
-STEP = "1p"
 SLICER_STOP = 3.5e-9
 SLICER_SETTLE = 2e-9
 SLICER_COMMON_MODE = {"tt": 0.45, "ss": 0.40, "ff": 0.50}
-INPUT_OHM = 500
 OVERDRIVES = (0.022, 0.001)
 FALLING_PHASES = (0, 3)
-
-# The flip-flops' dynamic nodes float while the clock rests, and slow devices at -40 C leak too
-# little to set them, so no operating point was found. 10 Gohm to ground at every node sets them.
-# ff_hot_low then also needed the keepers held by power_up.
-SHUNT = ".option rshunt=1e10"
+CELLS = ["rx_deser"]
+SLICER_CELLS = ["rx_slicer", "rx_deser"]
+DECKS = ("deser", "deser_op", "deser_setup", "deser_slicers")
 
 
 def flop_names(netlist):
@@ -104,80 +95,35 @@ def data_pwl(bits, phase, vdd):
     return " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
 
 
-def clock_source(vdd, name="ck_src", delay=0.0):
-    return (f"Vck {name} 0 pulse(0 {vdd} {(FIRST_EDGE + delay - EDGE / 2) * 1e12:.2f}p {EDGE * 1e12:.0f}p "
-            f"{EDGE * 1e12:.0f}p {(PERIOD / 2 - EDGE) * 1e12:.2f}p {PERIOD * 1e12:.0f}p)")
-
-
 def port_nets():
     inputs = [f"d_{kind}{phase}" for kind in KINDS for phase in (3, 2, 1, 0)]
     words = [f"w_{kind}{bit}" for kind in KINDS for bit in range(15, -1, -1)]
     return inputs, words
 
 
-def deck(corner, cycles):
-    vdd = spice.corner(corner)["vdd"]
+def data_sources(sent, vdd):
+    """stimulus.spice of the deser deck: each phase's decisions as a PWL source."""
+    return "".join(f"Vd_{kind}{phase} s_{kind}{phase} 0 pwl({data_pwl(sent[kind], phase, vdd)})\n"
+                   for kind in KINDS for phase in range(4))
+
+
+def power_up_text(netlist, vdd):
+    """powerup.spice: ck_aon low and every keeper of the block's flip-flops high."""
+    return "\n".join(power_up([f"xdut.{name}" for name in flop_names(netlist)], vdd)) + "\n"
+
+
+def deser_columns():
     inputs, words = port_nets()
-    sent = patterns(cycles)
-    cells = spice.cells(["rx_deser"])
-    lines = ["* rx_deser bench", spice.header(corner), ".param wire_scale=1", ".option klu", SHUNT,
-             cells, f"Vsup vdd 0 {vdd}",
-             clock_source(vdd), f"Rck ck_src ck_aon {CLOCK_OHM}", "* 40 um of ck_aon",
-             "Cwck ck_aon 0 {8f*wire_scale}"]
-    for kind in KINDS:
-        for phase in range(4):
-            lines += [f"Vd_{kind}{phase} s_{kind}{phase} 0 pwl({data_pwl(sent[kind], phase, vdd)})",
-                      f"Rd_{kind}{phase} s_{kind}{phase} d_{kind}{phase} {DATA_OHM}"]
-    lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
-    lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
-    lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
-    columns = ["ck_src", "ck_aon", "clk_1g"] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs + words
-    vectors = " ".join(f"v({name})" for name in columns) + " i(Vsup) v(vdd)"
-    lines += power_up([f"xdut.{name}" for name in flop_names(cells)], vdd)
-    lines += [".control", f"save {vectors}", f"tran 1p {STOP * 1e12:.0f}p 0 {STEP}", "linearize",
-              f"wrdata deser.txt {vectors}",
-              "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n", columns + ["isup", "vdd"], sent
+    return ["ck_src", "ck_aon", "clk_1g"] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs + words + ["isup", "vdd"]
 
 
-def op_deck(corner):
-    """The block's operating point alone, with ck_aon low and every input low, on the default solver."""
-    vdd = spice.corner(corner)["vdd"]
-    inputs, words = port_nets()
-    cells = spice.cells(["rx_deser"])
-    lines = ["* rx_deser operating point", spice.header(corner), ".param wire_scale=1", SHUNT, cells,
-             f"Vsup vdd 0 {vdd}", f"Rck 0 ck_aon {CLOCK_OHM}"]
-    lines += [f"Rd_{net} {net} 0 {DATA_OHM}" for net in inputs]
-    lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
-    lines += power_up([f"xdut.{name}" for name in flop_names(cells)], vdd)
-    lines += [".control", "op", "print i(Vsup) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def setup_columns():
+    return ["ck"] + [f"q{kind}{index}" for kind in "rf" for index in range(len(SETUP_OFFSETS))]
 
 
-def setup_deck(corner):
-    """Flip-flops of both kinds on one clock net, D moving at a sweep of offsets."""
-    vdd = spice.corner(corner)["vdd"]
-    lines = ["* rx_deser flip-flop setup", spice.header(corner), ".param wire_scale=1", ".option klu", SHUNT,
-             spice.cells(["rx_deser"]), f"Vsup vdd 0 {vdd}", clock_source(vdd),
-             f"Rck ck_src ck {CLOCK_OHM}", f"Cwck ck 0 {{{CLOCK_WIRE * 1e15:g}f*wire_scale}}"]
-    for kind, cell in (("r", RISING_CELL), ("f", FALLING_CELL)):
-        for index, offset in enumerate(SETUP_OFFSETS):
-            rise = data_time(4, kind, offset)
-            fall = rise + 4 * PERIOD
-            lines += [f"Vd{kind}{index} s{kind}{index} 0 pwl(0 0 {(rise - EDGE / 2) * 1e12:.2f}p 0 "
-                      f"{(rise + EDGE / 2) * 1e12:.2f}p {vdd} {(fall - EDGE / 2) * 1e12:.2f}p {vdd} "
-                      f"{(fall + EDGE / 2) * 1e12:.2f}p 0)",
-                      f"Rd{kind}{index} s{kind}{index} d{kind}{index} {DATA_OHM}",
-                      f"X{kind}{index} d{kind}{index} ck q{kind}{index} vdd 0 {cell}",
-                      f"Xn{kind}{index} q{kind}{index} ck qn{kind}{index} vdd 0 {RISING_CELL}"]
-    names = [f"{prefix}{kind}{index}" for prefix in ("x", "xn") for kind in "rf" for index in range(len(SETUP_OFFSETS))]
-    lines += power_up(names, vdd, "ck")
-    columns = ["ck"] + [f"q{kind}{index}" for kind in "rf" for index in range(len(SETUP_OFFSETS))]
-    stop = FIRST_EDGE + 10 * PERIOD
-    vectors = " ".join(f"v({name})" for name in columns)
-    lines += [".control", f"save {vectors}", f"tran 0.5p {stop * 1e12:.0f}p 0 {STEP}",
-              "linearize", f"wrdata setup.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n", columns
+def slicer_columns():
+    inputs, _ = port_nets()
+    return [f"ck{phase}" for phase in range(4)] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs
 
 
 def data_time(step, kind, offset):
@@ -410,41 +356,32 @@ def figures(waves, sent, vdd, setup, flops):
     return result
 
 
-def slicer_deck(corner, overdrive):
-    """Twelve slicers on four phase clocks into the deserialiser, the input flipping sign every cycle."""
-    one = spice.corner(corner)
-    vdd, common = one["vdd"], SLICER_COMMON_MODE[corner]
-    inputs, words = port_nets()
-    lines = [f"* rx_slicer and rx_deser retiming at {overdrive * 1e3:g} mV", spice.header(corner), ".param wire_scale=1",
-             ".option klu", spice.cells(["rx_slicer", "rx_deser"]),
-             f"Vsup vdd 0 {vdd}", f"Ven en_src 0 {vdd}", "Ren en_src en 1k"]
-    for phase in range(4):
-        lines += [clock_source(vdd, f"ck{phase}_src", phase * UI).replace("Vck ", f"Vck{phase} "),
-                  f"Rck{phase} ck{phase}_src ck{phase} {CLOCK_OHM}", "* three slicers and 30 um",
-                  f"Cwck{phase} ck{phase} 0 {{6f*wire_scale}}"]
-    lines += [clock_source(vdd), f"Rck ck_src ck_aon {CLOCK_OHM}", "Cwck ck_aon 0 {8f*wire_scale}"]
+def slicer_input(corner, overdrive):
+    """stimulus.spice of the slicers deck: +-overdrive about the corner's common mode, flipping every cycle."""
+    common = SLICER_COMMON_MODE[corner]
+    points = [(0.0, overdrive)]
+    for cycle in range(1, int(SLICER_STOP / PERIOD) + 1):
+        middle = FIRST_EDGE + cycle * PERIOD - UI / 2
+        level = overdrive if cycle % 2 == 0 else -overdrive
+        points += [(middle - EDGE / 2, -level), (middle + EDGE / 2, level)]
+    lines = []
     for side, sign in (("p", 1), ("n", -1)):
-        points = [(0.0, overdrive)]
-        for cycle in range(1, int(SLICER_STOP / PERIOD) + 1):
-            middle = FIRST_EDGE + cycle * PERIOD - UI / 2
-            level = overdrive if cycle % 2 == 0 else -overdrive
-            points += [(middle - EDGE / 2, -level), (middle + EDGE / 2, level)]
         text = " ".join(f"{t * 1e12:.2f}p {common + sign * v / 2:.6f}" for t, v in points)
-        lines += [f"Vin{side} in{side}_src 0 pwl({text})", f"Rin{side} in{side}_src in{side} {INPUT_OHM}",
-                  "* 48 um from the CTLE", f"Cwin{side} in{side} 0 {{9.6f*wire_scale}}"]
-    for kind in KINDS:
-        for phase in range(4):
-            name = f"{kind}{phase}"
-            lines += [f"Ib_{name} vdd ib_{name} 10u", f"Rib_{name} vdd ib_{name} 1meg",
-                      f"Xs_{name} inp inn ck{phase} 0 0 0 0 0 0 0 0 ib_{name} en d_{name} qb_{name} vdd 0 rx_slicer"]
-    lines.append(f"Xdut {' '.join(inputs)} ck_aon {' '.join(words)} clk_1g vdd 0 rx_deser")
-    lines += ["* logic inputs and the clk_1g tree"] + [f"Cl_{net} {net} 0 {WORD_LOAD}" for net in words]
-    lines.append(f"Cl_clk_1g clk_1g 0 {CLK_1G_LOAD}")
-    columns = [f"ck{phase}" for phase in range(4)] + [f"xdut.ck_{kind}" for kind in KINDS] + inputs
-    vectors = " ".join(f"v({name})" for name in columns)
-    lines += [".control", f"save {vectors}", f"tran 1p {SLICER_STOP * 1e12:.0f}p 0 {STEP}", "linearize",
-              f"wrdata slicers.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n", columns
+        lines.append(f"Vin{side} in{side}_src 0 pwl({text})\n")
+    return "".join(lines)
+
+
+def write_defaults():
+    """Each deserialiser deck's includes at the typical corner, for a run by hand."""
+    vdd = spice.corner("tt")["vdd"]
+    netlist = spice.cells(CELLS)
+    sent = patterns(int(STOP / PERIOD) + 2)
+    return [spice.write_defaults("deser", {"stimulus.spice": data_sources(sent, vdd),
+                                           "powerup.spice": power_up_text(netlist, vdd)}, cell_names=CELLS),
+            spice.write_defaults("deser_op", {"powerup.spice": power_up_text(netlist, vdd)}, cell_names=CELLS),
+            spice.write_defaults("deser_setup", {}, cell_names=CELLS),
+            spice.write_defaults("deser_slicers", {"stimulus.spice": slicer_input("tt", OVERDRIVES[0])},
+                                 cell_names=SLICER_CELLS)]
 
 
 def slicer_figures(waves, vdd, setup):
@@ -482,33 +419,33 @@ def main(argv=None):
     folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "deser" / args.corner)).resolve()
     vdd = spice.corner(args.corner)["vdd"]
 
-    text, columns = setup_deck(args.corner)
-    spice.run(text, folder, "setup")
-    setup = setup_times(spice.read_wrdata(folder / "setup.txt", columns), vdd)
+    spice.run_deck("deser_setup", folder / "setup", {}, "setup", args.corner, cell_names=CELLS)
+    setup = setup_times(spice.read_wrdata(folder / "setup" / "setup.txt", setup_columns()), vdd)
 
     if args.slicers:
         print(f"deser.setup_rise_ps = {setup['r'] * 1e12:.3f}")
         print(f"deser.setup_fall_ps = {setup['f'] * 1e12:.3f}")
         for overdrive in OVERDRIVES:
             name = f"slicers_{overdrive * 1e3:g}mv"
-            text, columns = slicer_deck(args.corner, overdrive)
-            spice.run(text, folder / name, "slicers")
-            result = slicer_figures(spice.read_wrdata(folder / name / "slicers.txt", columns), vdd, setup)
+            spice.run_deck("deser_slicers", folder / name, {"stimulus.spice": slicer_input(args.corner, overdrive)},
+                           "slicers", args.corner, cell_names=SLICER_CELLS)
+            result = slicer_figures(spice.read_wrdata(folder / name / "slicers.txt", slicer_columns()), vdd, setup)
             for key, value in result.items():
                 print(f"deser.{name}_{key} = {value:.3f}" if isinstance(value, float) else f"deser.{name}_{key} = {value}")
         return 0
 
+    netlist = spice.cells(CELLS)
+    held = {"powerup.spice": power_up_text(netlist, vdd)}
     start = cpu_seconds()
-    spice.run(op_deck(args.corner), folder / "op", "op")
+    spice.run_deck("deser_op", folder / "op", held, "op", args.corner, cell_names=CELLS)
     op_cpu = cpu_seconds() - start
 
-    cycles = int(STOP / PERIOD) + 2
-    text, columns, sent = deck(args.corner, cycles)
+    sent = patterns(int(STOP / PERIOD) + 2)
     start = cpu_seconds()
-    spice.run(text, folder, "deser")
+    spice.run_deck("deser", folder / "deser", {"stimulus.spice": data_sources(sent, vdd), **held}, "deser", args.corner,
+                   cell_names=CELLS)
     run_cpu = cpu_seconds() - start
-    waves = spice.read_wrdata(folder / "deser.txt", columns)
-    netlist = spice.cells(["rx_deser"])
+    waves = spice.read_wrdata(folder / "deser" / "deser.txt", deser_columns())
     result = figures(waves, sent, vdd, setup, flop_count(netlist))
     result["transistors"] = transistor_count(netlist)
     result["op_cpu_s"] = op_cpu

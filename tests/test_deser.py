@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -185,3 +187,38 @@ def test_pin_capacitance_of_a_known_rc():
     assert deser.pin_capacitance(time, source, pin, 2 * ohm, 0.7, 300 * PS, 2000 * PS) == pytest.approx(cap / 2, rel=0.03)
     with pytest.raises(ValueError):
         deser.pin_capacitance(time, source, pin, ohm, 0.7, 1900 * PS, 2000 * PS)
+
+
+# plain decks
+
+def test_every_include_of_each_deck_is_written(monkeypatch):
+    monkeypatch.setattr(spice, "cells", lambda names=None: NETLIST)
+    written = {"deser": {"stimulus.spice", "powerup.spice"}, "deser_op": {"powerup.spice"}, "deser_setup": set(),
+               "deser_slicers": {"stimulus.spice"}}
+    for name in deser.DECKS:
+        text = (deser.ROOT / "benches" / f"{name}.sp").read_text()
+        wanted = set(re.findall(rf"(?m)^\.include \.\./build/bench/{name}/(\S+)$", text))
+        assert wanted == {"corner.spice", "cells.spice"} | written[name], name
+        assert "wire_scale=" not in text
+
+
+def test_data_sources_follow_each_phase_of_the_pattern():
+    sent = {kind: np.zeros(16, dtype=np.uint8) for kind in deser.KINDS}
+    sent["lo"][4 + 2] = 1
+    lines = deser.data_sources(sent, 0.7).splitlines()
+    assert [line.split()[0] for line in lines] == [f"Vd_{kind}{phase}" for kind in deser.KINDS for phase in range(4)]
+    # cycle 1, phase 2 rises 45 ps after its sampling instant at 1.375 ns; the rest stay low
+    assert lines[6] == "Vd_lo2 s_lo2 0 pwl(0.00p 0.0000 1412.50p 0.0000 1427.50p 0.7000 1662.50p 0.7000 1677.50p 0.0000)"
+    assert lines[5] == "Vd_lo1 s_lo1 0 pwl(0.00p 0.0000)"
+
+
+def test_slicer_input_flips_sign_every_cycle_about_the_common_mode():
+    lines = deser.slicer_input("tt", 0.022).splitlines()
+    plus = np.array([float(word.rstrip("p")) for word in lines[0].split("pwl(")[1].rstrip(")").split()]).reshape(-1, 2)
+    minus = np.array([float(word.rstrip("p")) for word in lines[1].split("pwl(")[1].rstrip(")").split()]).reshape(-1, 2)
+    assert np.allclose(plus[:, 1] + minus[:, 1], 2 * 0.45)
+    assert plus[0, 1] - minus[0, 1] == pytest.approx(0.022)
+    assert plus[1:3, 0] == pytest.approx([1211.25, 1226.25])
+    assert plus[2, 1] - minus[2, 1] == pytest.approx(-0.022)
+    with pytest.raises(KeyError):
+        deser.slicer_input("nokit", 0.022)
