@@ -381,6 +381,28 @@ The lane's own block-run choice of codes (the widest worst-case sub-eye on the p
 interpolator code nearest h(1) = h(0), thresholds at +-D/2 from the DAC table) is kept in
 `lane.json` beside the trained codes for comparison.
 
+Each testbench's decks are plain ngspice files in `benches/`. The bench's script writes a run's
+includes (the corner, the cells and the run's own stimulus, codes or power-up state) into its run
+folder, and `make netlists` writes those of the typical corner into `build/bench/<deck>/`, so that
+a deck also runs by hand from any directory:
+
+| deck, run by hand after `make netlists` | what it runs |
+|---|---|
+| `ngspice benches/ctle_op.sp` | CTLE, termination and bias operating point behind the channel at code 4, with the bias lines' currents |
+| `ngspice benches/ctle_ac.sp` | CTLE gain from the pads to the slicer row and the pad input capacitance at code 4, into `ac.txt` |
+| `ngspice benches/ctle_noise.sp` | CTLE output noise at the slicer row at code 4 |
+| `ngspice benches/ctle_pulse.sp` | one-UI pulse through the channel and the CTLE at code 4, into `pulse.txt` |
+| `ngspice benches/deser.sp` | deserialiser words from PRBS7 decisions on the four phases, into `deser.txt` |
+| `ngspice benches/deser_op.sp` | deserialiser operating point with ck_aon and every input low |
+| `ngspice benches/deser_setup.sp` | setup sweep of the deserialiser's flip-flops of both kinds, into `setup.txt` |
+| `ngspice benches/deser_slicers.sp` | twelve slicers retimed by the deserialiser at 22 mV overdrive, into `slicers.txt` |
+| `ngspice benches/clkbuf.sp` | both clock buffers loaded by the slicer row and the deserialiser, en falling at 7.25 ns, into `clkbuf.txt` |
+
+ngspice must load the kit's BSIM-CMG model at start-up, as each bench run does with the `.spiceinit`
+that it writes into its run folder's `spiceinit/` (`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`),
+for example with `SPICE_USERINIT_DIR` set to that folder. A deck writes its waveform file into the
+directory that ngspice runs in.
+
 ## CI time
 
 Sign-off runs the corners side by side, and its benches at once. Every bench prints its own CPU
