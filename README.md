@@ -394,17 +394,28 @@ codes, 7.8 ngspice CPU minutes for both runs). Idle gates only the slicers and t
 interpolators, clock buffers, CTLE, bias and deserialiser, whose 1 GHz clock keeps running, draw the
 rest.
 
-Each bench deck is a plain ngspice deck in `benches/`, and its script writes the files that it
-includes (corner, cell netlists, stimulus, codes, power-up state and tran line). `make netlists`
-also writes each deck's files for the typical corner into `build/bench/<deck>/`, so that ngspice
-runs the deck by hand from any folder. ngspice must load the kit's BSIM-CMG OSDI model at start, as
-the `.spiceinit` that each run folder holds does (`SPICE_USERINIT_DIR` can point at such a folder).
+Each testbench's decks are plain ngspice files in `benches/`. The bench's script writes a run's
+includes (the corner with its wire-load scale, the cells and the run's own stimulus, codes, power-up
+state or tran line) into its run folder and runs a copy of the deck there. `make netlists` writes
+the includes of the typical corner into `build/bench/<deck>/`, and the start-up file that loads the
+kit's BSIM-CMG model into `build/bench/spiceinit/`, so that a deck also runs by hand from the
+project's root, for example `SPICE_USERINIT_DIR=build/bench/spiceinit ngspice benches/ctle_op.sp`.
+A deck writes its waveform file into the directory that ngspice runs in.
 
-| deck | run by hand after `make netlists` |
+| deck, run by hand after `make netlists` | what it runs |
 |---|---|
-| `benches/lane.sp` | `ngspice benches/lane.sp`, the whole deck on the codes of the idle figure above |
-| `benches/lane_pulse.sp` | `ngspice benches/lane_pulse.sp`, the isolated pulse and burst of CTLE code 5 |
-| `benches/lane_chain.sp` | `ngspice benches/lane_chain.sp`, the first coarse run of the clock-chain vernier |
+| `ngspice benches/lane.sp` | the whole deck on the codes of the idle figure above |
+| `ngspice benches/lane_pulse.sp` | the isolated pulse and burst of CTLE code 5 |
+| `ngspice benches/lane_chain.sp` | the first coarse run of the clock-chain vernier |
+| `ngspice benches/ctle_op.sp` | CTLE, termination and bias operating point behind the channel at code 4, with the bias lines' currents |
+| `ngspice benches/ctle_ac.sp` | CTLE gain from the pads to the slicer row and the pad input capacitance at code 4, into `ac.txt` |
+| `ngspice benches/ctle_noise.sp` | CTLE output noise at the slicer row at code 4 |
+| `ngspice benches/ctle_pulse.sp` | one-UI pulse through the channel and the CTLE at code 4, into `pulse.txt` |
+| `ngspice benches/deser.sp` | deserialiser words from PRBS7 decisions on the four phases, into `deser.txt` |
+| `ngspice benches/deser_op.sp` | deserialiser operating point with ck_aon and every input low |
+| `ngspice benches/deser_setup.sp` | setup sweep of the deserialiser's flip-flops of both kinds, into `setup.txt` |
+| `ngspice benches/deser_slicers.sp` | twelve slicers retimed by the deserialiser at 22 mV overdrive, into `slicers.txt` |
+| `ngspice benches/clkbuf.sp` | both clock buffers loaded by the slicer row and the deserialiser, en falling at 7.25 ns, into `clkbuf.txt` |
 
 ## CI time
 
