@@ -12,6 +12,7 @@ TB_WAIVERS := -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -W
 all: netlists
 
 netlists: $(NETLISTS)
+	$(PYTHON) -m benches defaults
 
 # python packages of requirements.txt, where the machine lacks them
 deps:

@@ -46,3 +46,14 @@ def test_plain_deck_runs_with_its_files(decks, tmp_path):
     # 0.7 V over 3k and 1k
     assert spice.measures(log)["mid"] == pytest.approx(0.175, rel=1e-3)
     assert (tmp_path / "run" / "run.sp").read_text().count(".include load.spice") == 1
+
+
+def test_every_listed_bench_writes_its_defaults(tmp_path, monkeypatch):
+    import importlib
+
+    from benches import __main__ as defaults
+    for name in defaults.MODULES:
+        assert callable(importlib.import_module(name).write_defaults)
+    monkeypatch.setattr(spice, "DEFAULTS", tmp_path)
+    text = (defaults.spiceinit() / ".spiceinit").read_text()
+    assert "set num_threads=1" in text and "bsimcmg.osdi" in text
