@@ -199,9 +199,15 @@ def output_noise(corner, code, folder=None):
 
 def code_sweep(corner, folder=None):
     """The lane's own CTLE choice: every code's pulse through the channel into the slicer row."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from benches.lane import run
     work = folder_for(corner, folder) / "codes"
-    best, found, _ = run.choose_ctle(corner, work)
+    work.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(run.jobs()) as pool:
+        jobs = {code: pool.submit(run.ctle_pulse, corner, code, work) for code in CODES}
+        pulses = {code: job.result()[0] for code, job in jobs.items()}
+    best, found = measure.choose_ctle_code(pulses, UI)
     table = {"corner": corner, "best": int(best),
              "opening_mv": {int(code): float(one.opening) for code, one in found.items()},
              "level_mv": {int(code): float(one.level) for code, one in found.items()}}

@@ -188,3 +188,23 @@ def test_deck_without_the_channel_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ctle, "CHANNEL", tmp_path / "absent.sp")
     with pytest.raises(ctle.BenchError, match="channel"):
         ctle.includes("ctle_ac", 3)
+
+
+def test_code_sweep_picks_the_widest_corrected_pulse(tmp_path, monkeypatch):
+    from benches.lane import run
+    ui = ctle.UI
+    t = np.arange(-4, 8, 0.05) * ui
+
+    def pulse(main, post):
+        # main cursor at 0, first post-cursor one UI later, and a small third post-cursor
+        return main * np.exp(-((t / ui) ** 2) * 8) + post * np.exp(-(((t - ui) / ui) ** 2) * 8) \
+            + 0.05 * main * np.exp(-(((t - 3 * ui) / ui) ** 2) * 8)
+
+    shapes = {code: pulse(50 + 5 * code - (code - 4) ** 2 * 3, 50 + 5 * code - (code - 4) ** 2 * 3) for code in ctle.CODES}
+    monkeypatch.setattr(run, "ctle_pulse", lambda corner, code, folder: ((t, shapes[code]), None, None))
+    monkeypatch.setattr(run, "jobs", lambda: 1)
+    table = ctle.code_sweep("tt", tmp_path)
+    openings = table["opening_mv"]
+    assert table["best"] == max(openings, key=lambda code: (openings[code], -code))
+    assert table["best"] == 5
+    assert ctle.read_sweep(tmp_path / "codes" / "codes.json")[0] == 5
