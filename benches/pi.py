@@ -16,7 +16,6 @@ PERIOD = 250e-12
 QUARTER = PERIOD / 4
 EDGE = 20e-12
 HIGH, LOW = 0.70, 0.40
-SOURCE_OHM = 100
 FIRST_EDGE = 50e-12
 HOLD = 2 * PERIOD
 LEAD = 2 * PERIOD + 30e-12
@@ -29,7 +28,7 @@ MAX_STEP = 2e-12
 # thirds of the time. The model's delay table keeps MAX_STEP: at 4 ps its delays moved by up to
 # 0.03 ps, which took the fast corner's jitter tolerance at 50 MHz from 0.101 to 0.099 UIpp.
 SWEEP_STEP = 4e-12
-IREF = 20e-6
+CELLS = ["rx_pi", "rx_bias", "rx_clkbuf"]
 COLUMNS = ["out", "ref", "isup", "ibias", "cm"]
 INPUTS = ["ckip", "ckin", "ckqp", "ckqn"]
 LINES = ["quad1", "quad0"] + [f"therm{k}" for k in range(16)]
@@ -53,7 +52,7 @@ class MeasurementError(ValueError):
 
 
 def clock_source(name, node, delay, stop, invert=False):
-    """CML clock behind its line resistance, from the common mode, rising (falling) 50 % at delay.
+    """CML clock into its line resistance, from the common mode, rising (falling) 50 % at delay.
 
     Both lines start at the common mode so that the operating point is balanced, which keeps the
     buffer's AC-coupled inputs at their own bias and the two output edges alike from the first period.
@@ -69,7 +68,7 @@ def clock_source(name, node, delay, stop, invert=False):
         time += EDGE
         points.append((time, level))
     pwl = " ".join(f"{t * 1e12:.2f}p {v:.3f}" for t, v in points)
-    return [f"V{name} {node}_src 0 pwl({pwl})", f"R{name} {node}_src {node} {SOURCE_OHM}"]
+    return f"V{name} {node}_src 0 pwl({pwl})"
 
 
 def schedule(codes, hold=HOLD):
@@ -100,52 +99,28 @@ def code_sources(codes, vdd, starts=None, skew=0.0):
     return lines
 
 
-def fixture(corner, deser=False):
-    """Sources, bias, the PI under test and its load, shared by the benches here."""
-    vdd = spice.corner(corner)["vdd"]
-    therm = " ".join(f"therm{k}" for k in range(15, -1, -1))
-    names = ["rx_pi", "rx_bias", "rx_clkbuf"] + (["rx_deser"] if deser else [])
-    if deser:
-        words = " ".join(f"{kind}_w{k}" for kind in ("hi", "lo", "err") for k in range(15, -1, -1))
-        aon = ["* deserialiser on ck_aon with 40 um of wire, data held low",
-               "Cwaon ck_aon 0 {8f*wire_scale}",
-               f"Xdeser {' '.join(['0'] * 12)} ck_aon {words} clk_1g vdd 0 rx_deser",
-               "Cdiv clk_1g 0 2f",
-               "* nodes between two off devices carry only leakage, and without a shunt the fast",
-               "* corner's operating point fails",
-               ".option rshunt=1e10"]
-    else:
-        aon = ["Caon ck_aon 0 12f"]
-    return [spice.header(corner), ".param wire_scale=1", spice.cells(names),
-            f"Vsup vdd 0 {vdd}", f"Vpi vdd_pi 0 {vdd}", f"Ven en 0 {vdd}",
-            "* bench reference into rx_bias, which feeds the PI as in the slice",
-            f"Iref vdd iref {IREF}", "Rref vdd iref 1meg",
-            "Xbias iref ctle_ib pi_ib1 pi_ib0 " + " ".join(f"dac{k}" for k in range(11, -1, -1)) + " vdd 0 rx_bias",
-            "* the other bias outputs into resistors near their working voltage",
-            "Rctle ctle_ib 0 10k",
-            *[f"Rdac{k} dac{k} 0 10k" for k in range(12)],
-            "Rpi1 pi_ib1 0 10k",
-            "Vib pi_ib0 ibias 0",
-            f"Xpi ckip ckin ckqp ckqn quad1 quad0 {therm} outp outn ibias en vdd_pi 0 rx_pi",
-            "* 20 um to the buffer",
-            "Cwp outp 0 {4f*wire_scale}", "Cwn outn 0 {4f*wire_scale}",
-            "Xbuf outp outn ck ckb ck_aon en vdd 0 rx_clkbuf",
-            "* lumped slicer clock loads",
-            "Cck ck 0 12f", "Cckb ckb 0 12f", *aon]
+def clocks(stop):
+    """The four input clocks, I then Q a quarter period later, each pair in antiphase."""
+    return [clock_source("ckip", "ckip", FIRST_EDGE, stop), clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True),
+            clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop),
+            clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)]
 
 
-def sweep_deck(corner, codes, hold=HOLD, step=MAX_STEP):
-    vdd = spice.corner(corner)["vdd"]
-    starts = schedule(codes, hold)
-    stop = starts[-1] + hold
-    lines = ["* rx_pi code sweep", *fixture(corner), *code_sources(codes, vdd, starts)]
-    lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
-    lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
-    lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
-    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:g}p",
-              "wrdata sweep.txt v(outp)-v(outn) v(ckip)-v(ckin) i(Vpi) i(Vib) (v(outp)+v(outn))/2",
-              "echo ngspice_done", ".endc", ".end"]
+def stimulus(codes, vdd, starts, stop, step, skew=0.0):
+    """stimulus.spice of a transient deck: the control lines, the clocks and the run's length and step."""
+    lines = [*code_sources(codes, vdd, starts, skew), *clocks(stop),
+             f".param tstop={stop * 1e12:.0f}p tmax={step * 1e12:g}p"]
     return "\n".join(lines) + "\n"
+
+
+def sweep_stimulus(corner, codes, hold=HOLD, step=MAX_STEP):
+    starts = schedule(codes, hold)
+    return stimulus(codes, spice.corner(corner)["vdd"], starts, starts[-1] + hold, step)
+
+
+def power_up(corner):
+    """powerup.spice of the decks with the deserialiser on ck_aon."""
+    return "\n".join(decks.power_up(spice.cells(["rx_deser"]), spice.corner(corner)["vdd"], top="", latches=False)) + "\n"
 
 
 def boundary_codes(boundary, steps=BOUNDARY_STEPS):
@@ -154,20 +129,10 @@ def boundary_codes(boundary, steps=BOUNDARY_STEPS):
     return [below if index % 2 == 0 else at for index in range(steps + 1)]
 
 
-def boundary_deck(corner, boundary):
-    vdd = spice.corner(corner)["vdd"]
+def boundary_stimulus(corner, boundary):
     codes = boundary_codes(boundary)
     starts = [0.0] + [BOUNDARY_LEAD + BOUNDARY_HOLD * (index - 1) for index in range(1, len(codes))]
-    stop = starts[-1] + BOUNDARY_HOLD
-    lines = [f"* rx_pi quadrant boundary {boundary} with skewed control lines", *fixture(corner, deser=True),
-             *code_sources(codes, vdd, starts, SKEW),
-             *decks.power_up(spice.cells(["rx_deser"]), vdd, top="", latches=False)]
-    lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
-    lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
-    lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
-    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
-              "wrdata boundary.txt v(ck_aon) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return stimulus(codes, spice.corner(corner)["vdd"], starts, starts[-1] + BOUNDARY_HOLD, MAX_STEP, SKEW)
 
 
 def edge_faults(time, wave, level, period, start, tolerance):
@@ -186,19 +151,9 @@ def edge_faults(time, wave, level, period, start, tolerance):
     return extra, missing, float(np.min(spacing)), float(np.max(spacing))
 
 
-def reset_deck(corner):
-    """Code RESET_FROM, then code 0 on every control line at once, as reset loads it, with the deserialiser on ck_aon."""
-    vdd = spice.corner(corner)["vdd"]
-    stop = RESET_LEAD + RESET_AFTER
-    lines = [f"* rx_pi jump from code {RESET_FROM} to 0", *fixture(corner, deser=True),
-             *code_sources([RESET_FROM, 0], vdd, [0.0, RESET_LEAD]),
-             *decks.power_up(spice.cells(["rx_deser"]), vdd, top="", latches=False)]
-    lines += clock_source("ckip", "ckip", FIRST_EDGE, stop) + clock_source("ckin", "ckin", FIRST_EDGE, stop, invert=True)
-    lines += clock_source("ckqp", "ckqp", FIRST_EDGE + QUARTER, stop)
-    lines += clock_source("ckqn", "ckqn", FIRST_EDGE + QUARTER, stop, invert=True)
-    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
-              "wrdata reset.txt v(ck_aon) v(clk_1g)", "echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def reset_stimulus(corner):
+    """Code RESET_FROM, then code 0 on every control line at once, as reset loads it."""
+    return stimulus([RESET_FROM, 0], spice.corner(corner)["vdd"], [0.0, RESET_LEAD], RESET_LEAD + RESET_AFTER, MAX_STEP)
 
 
 def edges_until_regular(time, wave, level, period, jump, tolerance, confirm=RESET_CONFIRM):
@@ -227,7 +182,8 @@ def reset_jump(corner, folder=None):
     """clk_1g edges after a jump from code RESET_FROM to 0 until they are regular, and the time that takes."""
     folder = folder_for(corner, folder)
     vdd = spice.corner(corner)["vdd"]
-    spice.run(reset_deck(corner), folder, "reset")
+    files = {"stimulus.spice": reset_stimulus(corner), "powerup.spice": power_up(corner)}
+    spice.run_deck("pi_reset", folder, files, "reset", corner, cell_names=CELLS + ["rx_deser"])
     waves = spice.read_wrdata(folder / "reset.txt", ["aon", "div"])
     time = waves["div"][0]
     return edges_until_regular(time, waves["div"][1], vdd / 2, 4 * PERIOD, RESET_LEAD, 0.2 * PERIOD)
@@ -239,7 +195,8 @@ def boundaries(corner, folder=None):
     vdd = spice.corner(corner)["vdd"]
     found = {}
     for boundary in (16, 32, 48, 0):
-        spice.run(boundary_deck(corner, boundary), folder, f"boundary{boundary}")
+        files = {"stimulus.spice": boundary_stimulus(corner, boundary), "powerup.spice": power_up(corner)}
+        spice.run_deck("pi_boundary", folder, files, f"boundary{boundary}", corner, cell_names=CELLS + ["rx_deser"])
         waves = spice.read_wrdata(folder / "boundary.txt", ["aon", "div"])
         time = waves["aon"][0]
         found[boundary] = {"aon": edge_faults(time, waves["aon"][1], vdd / 2, PERIOD, BOUNDARY_CHECK, 0.2 * PERIOD),
@@ -247,19 +204,9 @@ def boundaries(corner, folder=None):
     return found
 
 
-def input_deck(corner, code=0, frequency=4e9):
-    """Input capacitance of each clock pin at its common mode, from the admittance at 4 GHz."""
-    vdd = spice.corner(corner)["vdd"]
-    middle = (HIGH + LOW) / 2
-    lines = ["* rx_pi clock input capacitance", *fixture(corner), *code_sources([code], vdd)]
-    lines += [f"V{name} {name} 0 dc {middle} ac 0" for name in INPUTS]
-    lines += [".control"]
-    for name in INPUTS:
-        lines += [f"alter V{name} ac = 1", f"ac lin 1 {frequency:.4g} {frequency:.4g}",
-                  f"let cin_{name} = -imag(i(V{name})) / (2 * pi * {frequency:.4g})",
-                  f"print cin_{name}", f"alter V{name} ac = 0"]
-    lines += ["echo ngspice_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def input_codes(corner, code=0):
+    """codes.spice of the input capacitance deck: the control lines held at one code."""
+    return "\n".join(code_sources([code], spice.corner(corner)["vdd"])) + "\n"
 
 
 def crossings(time, value, rising=True):
@@ -354,7 +301,8 @@ def sweep(corner, folder=None, codes=None):
     codes = list(range(CODES)) if codes is None else list(codes)
     sequence = codes + [codes[0]]
     folder = folder_for(corner, folder)
-    spice.run(sweep_deck(corner, sequence, step=SWEEP_STEP), folder, "sweep")
+    files = {"stimulus.spice": sweep_stimulus(corner, sequence, step=SWEEP_STEP)}
+    spice.run_deck("pi_sweep", folder, files, "sweep", corner, cell_names=CELLS)
     waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
     time, out = waves["out"]
     ref = waves["ref"][1]
@@ -414,7 +362,8 @@ def code_delays(corner, folder=None):
     """
     codes = list(range(TABLE_CODES))
     folder = folder_for(corner, folder)
-    spice.run(sweep_deck(corner, codes, TABLE_HOLD), folder, "table")
+    files = {"stimulus.spice": sweep_stimulus(corner, codes, TABLE_HOLD)}
+    spice.run_deck("pi_sweep", folder, files, "table", corner, cell_names=CELLS)
     waves = spice.read_wrdata(folder / "sweep.txt", COLUMNS)
     time, out = waves["out"]
     ref = waves["ref"][1]
@@ -426,11 +375,25 @@ def code_delays(corner, folder=None):
 
 def input_capacitance(corner, folder=None):
     folder = folder_for(corner, folder)
-    values = spice.measures(spice.run(input_deck(corner), folder, "input"))
+    log = spice.run_deck("pi_input", folder, {"codes.spice": input_codes(corner)}, "input", corner, cell_names=CELLS)
+    values = spice.measures(log)
     missing = [name for name in INPUTS if f"cin_{name}" not in values]
     if missing:
         raise MeasurementError(f"no input capacitance for {', '.join(missing)}")
     return {name: values[f"cin_{name}"] for name in INPUTS}
+
+
+def write_defaults():
+    """Each deck's includes at the typical corner for a run by hand: the whole sweep, the wrap, the
+    reset jump and code 0."""
+    sequence = list(range(CODES)) + [0]
+    runs = {"pi_sweep": ({"stimulus.spice": sweep_stimulus("tt", sequence, step=SWEEP_STEP)}, CELLS),
+            "pi_boundary": ({"stimulus.spice": boundary_stimulus("tt", 0), "powerup.spice": power_up("tt")},
+                            CELLS + ["rx_deser"]),
+            "pi_reset": ({"stimulus.spice": reset_stimulus("tt"), "powerup.spice": power_up("tt")}, CELLS + ["rx_deser"]),
+            "pi_input": ({"codes.spice": input_codes("tt")}, CELLS)}
+    for name, (files, cells) in runs.items():
+        spice.write_defaults(name, files, "tt", 1, cells)
 
 
 def main():

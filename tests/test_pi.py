@@ -216,9 +216,9 @@ def test_schedule_holds_each_code_for_the_hold_given():
     assert pi.TABLE_HOLD > pi.HOLD
 
 
-def test_sweep_deck_steps_the_lines_at_the_longer_hold():
-    deck = pi.sweep_deck("tt", [0, 1, 2], pi.TABLE_HOLD)
-    therm1 = next(line for line in deck.splitlines() if line.startswith("Vtherm1 "))
+def test_sweep_stimulus_steps_the_lines_at_the_longer_hold():
+    stimulus = pi.sweep_stimulus("tt", [0, 1, 2], pi.TABLE_HOLD)
+    therm1 = next(line for line in stimulus.splitlines() if line.startswith("Vtherm1 "))
     at = (pi.LEAD + 2 * pi.TABLE_HOLD) * 1e12
     assert f"{at:.1f}p 0.0000" in therm1
 
@@ -449,13 +449,14 @@ def caught_deck(monkeypatch, action):
     decks = []
 
     def capture(deck, folder, name="run", limit_lines=None):
-        decks.append(deck)
+        decks.append(deck + (folder / "stimulus.spice").read_text())
         raise DeckCaught
 
     monkeypatch.setattr(pi.spice, "run", capture)
     with pytest.raises(DeckCaught):
         action()
-    return re.search(r"^tran 1p \d+p 0 (\S+)p$", decks[0], re.M)[1]
+    assert re.search(r"(?m)^\.tran 1p \{tstop\} 0 \{tmax\}$", decks[0])
+    return re.search(r"(?m)^\.param tstop=\d+p tmax=(\S+)p$", decks[0])[1]
 
 
 def test_model_delay_table_keeps_the_fine_step(monkeypatch, tmp_path):
@@ -464,3 +465,36 @@ def test_model_delay_table_keeps_the_fine_step(monkeypatch, tmp_path):
 
 def test_bench_sweep_takes_the_coarse_step(monkeypatch, tmp_path):
     assert float(caught_deck(monkeypatch, lambda: pi.sweep("tt", tmp_path))) == pi.SWEEP_STEP * 1e12 == 4.0
+
+
+# plain decks
+
+PI_DECKS = ("pi_sweep", "pi_boundary", "pi_reset", "pi_input")
+
+
+def test_every_written_include_is_in_its_deck(monkeypatch):
+    written = {}
+    monkeypatch.setattr(pi.spice, "write_defaults", lambda name, files, *args: written.update({name: set(files)}))
+    pi.write_defaults()
+    assert set(written) == set(PI_DECKS)
+    for name, files in written.items():
+        text = (pi.ROOT / "benches" / f"{name}.sp").read_text()
+        included = set(re.findall(rf"(?m)^\.include \.\./build/bench/{name}/(\S+)$", text))
+        assert included == files | {"corner.spice", "cells.spice"}, name
+        assert len(re.findall(r"(?m)^\.include ", text)) == len(included), name
+        assert "wire_scale=" not in text
+
+
+def test_stimulus_clocks_in_quadrature_and_run_length():
+    lines = pi.sweep_stimulus("tt", [0, 1], step=pi.SWEEP_STEP).splitlines()
+    clocks = {line.split()[0]: line for line in lines if line.startswith("Vck")}
+    assert clocks["Vckip"].startswith("Vckip ckip_src 0 pwl(0.00p 0.550 50.00p 0.550 60.00p 0.700 ")
+    assert clocks["Vckin"].startswith("Vckin ckin_src 0 pwl(0.00p 0.550 50.00p 0.550 60.00p 0.400 ")
+    assert clocks["Vckqp"].startswith("Vckqp ckqp_src 0 pwl(0.00p 0.550 112.50p 0.550 122.50p 0.700 ")
+    # code 1 starts at LEAD + HOLD and holds for HOLD
+    assert lines[-1] == f".param tstop={(pi.LEAD + 2 * pi.HOLD) * 1e12:.0f}p tmax=4p" == ".param tstop=1530p tmax=4p"
+
+
+def test_deck_without_its_stimulus_fails(tmp_path):
+    with pytest.raises(pi.spice.SimulationError, match="codes.spice"):
+        pi.spice.run_deck("pi_input", tmp_path, {}, "input", "tt", cell_names=pi.CELLS)

@@ -373,6 +373,19 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `make crossed BLOCK=lane CORNER=ss_cold` | the whole lane at one crossed corner, outside CI, kept with the crossed cases |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
+Each bench runs plain ngspice decks (`benches/*.sp`), and its script writes what changes from one
+run to the next (the corner, the cell netlists, stimuli and codes) into include files beside the
+deck in its run folder. After `make netlists` each deck also runs by hand from any directory on the
+typical corner's default includes in `build/bench/<deck>/`, and its waveform files land in the
+current directory.
+
+| run by hand | what the deck runs at the typical corner |
+|---|---|
+| `ngspice benches/pi_sweep.sp` | the interpolator's 64 codes and code 0 again at a 4 ps step (`sweep.txt`) |
+| `ngspice benches/pi_boundary.sp` | codes 63 and 0 in turn across the wrap, with skewed control lines and the deserialiser on ck_aon (`boundary.txt`) |
+| `ngspice benches/pi_reset.sp` | the jump from code 32 to 0 on every control line at once (`reset.txt`) |
+| `ngspice benches/pi_input.sp` | the input capacitance of each clock pin at code 0 |
+
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
 after training. Each threshold takes one code for all four phases or four codes, and `--codes`
 reads them from a JSON file with the keys of a run's `lane.json` (ctle_code, pi_code, thr_hi, thr_lo,
