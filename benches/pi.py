@@ -107,9 +107,12 @@ def clocks(stop):
 
 
 def stimulus(codes, vdd, starts, stop, step, skew=0.0):
-    """stimulus.spice of a transient deck: the control lines, the clocks and the run's length and step."""
-    lines = [*code_sources(codes, vdd, starts, skew), *clocks(stop),
-             f".param tstop={stop * 1e12:.0f}p tmax={step * 1e12:g}p"]
+    """stimulus.spice of a transient deck: the control lines, the clocks and the run's length and step.
+
+    The transient's times stay plain numbers, because ngspice rounds a parameter's value
+    differently and the run's time points would move.
+    """
+    lines = [*code_sources(codes, vdd, starts, skew), *clocks(stop), f".tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:g}p"]
     return "\n".join(lines) + "\n"
 
 

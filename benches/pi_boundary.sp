@@ -55,7 +55,7 @@ Cdiv clk_1g 0 2f
 * corner's operating point fails
 .option rshunt=1e10
 
-* control lines, clocks and run length
+* control lines, clocks and the transient
 .include ../build/bench/pi_boundary/stimulus.spice
 .include ../build/bench/pi_boundary/powerup.spice
 
@@ -64,8 +64,6 @@ Rckip ckip_src ckip 100
 Rckin ckin_src ckin 100
 Rckqp ckqp_src ckqp 100
 Rckqn ckqn_src ckqn 100
-
-.tran 1p {tstop} 0 {tmax}
 
 .control
 run

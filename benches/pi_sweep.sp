@@ -43,7 +43,7 @@ Cck ck 0 12f
 Cckb ckb 0 12f
 Caon ck_aon 0 12f
 
-* control lines, clocks and run length
+* control lines, clocks and the transient
 .include ../build/bench/pi_sweep/stimulus.spice
 
 * clock inputs behind their line resistance
@@ -51,8 +51,6 @@ Rckip ckip_src ckip 100
 Rckin ckin_src ckin 100
 Rckqp ckqp_src ckqp 100
 Rckqn ckqn_src ckqn 100
-
-.tran 1p {tstop} 0 {tmax}
 
 .control
 run

@@ -455,8 +455,7 @@ def caught_deck(monkeypatch, action):
     monkeypatch.setattr(pi.spice, "run", capture)
     with pytest.raises(DeckCaught):
         action()
-    assert re.search(r"(?m)^\.tran 1p \{tstop\} 0 \{tmax\}$", decks[0])
-    return re.search(r"(?m)^\.param tstop=\d+p tmax=(\S+)p$", decks[0])[1]
+    return re.search(r"(?m)^\.tran 1p \d+p 0 (\S+)p$", decks[0])[1]
 
 
 def test_model_delay_table_keeps_the_fine_step(monkeypatch, tmp_path):
@@ -492,7 +491,7 @@ def test_stimulus_clocks_in_quadrature_and_run_length():
     assert clocks["Vckin"].startswith("Vckin ckin_src 0 pwl(0.00p 0.550 50.00p 0.550 60.00p 0.400 ")
     assert clocks["Vckqp"].startswith("Vckqp ckqp_src 0 pwl(0.00p 0.550 112.50p 0.550 122.50p 0.700 ")
     # code 1 starts at LEAD + HOLD and holds for HOLD
-    assert lines[-1] == f".param tstop={(pi.LEAD + 2 * pi.HOLD) * 1e12:.0f}p tmax=4p" == ".param tstop=1530p tmax=4p"
+    assert lines[-1] == f".tran 1p {(pi.LEAD + 2 * pi.HOLD) * 1e12:.0f}p 0 4p" == ".tran 1p 1530p 0 4p"
 
 
 def test_deck_without_its_stimulus_fails(tmp_path):
