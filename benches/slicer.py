@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "run" / "slicer"
 KIT_CDL = spice.KIT_NETLIST.with_suffix(".cdl")
 FLOP = "DFFHQNx1_ASAP7_75t_R"
+CELLS = ["rx_slicer", "rx_bias"]
 
 PERIOD = 250e-12
 EDGE = 15e-12
@@ -60,7 +61,6 @@ POWER_CODE = 37
 # The 1 mV overdrive needs code 0's threshold to a small fraction of a millivolt, finer than the
 # table's search closes, so code 0 is searched again within this much of its first value.
 ZERO_SPAN = 3e-3
-CAP_HZ = 1e9
 
 
 class BenchError(RuntimeError):
@@ -149,26 +149,16 @@ def step_schedule(steps):
     return " ".join(f"{t * 1e12:.2f}p {v:.6e}" for t, v in points)
 
 
-def deck(corner, slicers, cycles, probes=(), extra="", steps=None, step=STEP):
-    """One transient with a slicer instance for each (code, input) pair, all biased through rx_bias.
+def rows(corner, slicers, cycles, steps=None):
+    """slicers.spice: a slicer for each (code, input) pair with its own supply, input and clock
+    resistors, dac_ib line, code lines and retiming flip-flop.
 
     The input is a list of differential levels, one for each cycle, or with steps given, the
     starting level of a search whose step after each decision is steps[n].
     """
     common_mode = COMMON_MODE[corner]
     vdd = spice.corner(corner)["vdd"]
-    lines = [f"* rx_slicer bench, {corner}", spice.header(corner), ".param wire_scale=1",
-             spice.cells(["rx_slicer", "rx_bias"]), flop_subcircuit(),
-             "Vbench bench 0 {vdd}",
-             f"Vck ck0 0 PULSE(0 {{vdd}} {CLOCK_AT * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
-             f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
-             f"Vckb ckb0 0 PULSE(0 {{vdd}} {(CLOCK_AT + PERIOD / 2) * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
-             f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
-             f"Ren bench en {CODE_OHM}", *bias_lines(len(slicers))]
-    if steps is not None:
-        if len(steps) + 1 > cycles:
-            raise BenchError(f"{len(steps)} search steps for {cycles} cycles")
-        lines.append(f"Vstep step 0 PWL({step_schedule(steps)})")
+    lines = []
     for k, (code, levels) in enumerate(slicers):
         bits = code_bits(code)
         thr = " ".join(f"t{k}_{7 - j}" for j in range(8))
@@ -185,12 +175,23 @@ def deck(corner, slicers, cycles, probes=(), extra="", steps=None, step=STEP):
         lines += [f"Rt{k}_{7 - j} {'bench' if bit else '0'} t{k}_{7 - j} {CODE_OHM}" for j, bit in enumerate(bits)]
         lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 rx_slicer",
                   f"Xff{k} ckb{k} q{k} qn{k} bench 0 {FLOP}"]
-    stop = CLOCK_AT + cycles * PERIOD
-    vectors = " ".join(f"v(q{k})" for k in range(len(slicers))) + " " + " ".join(probes)
-    # at the fast corner the slicers find no operating point unless every node has 10 Gohm to ground
-    lines += [extra, ".option rshunt=1e10", ".control", f"tran {step * 1e12:g}p {stop * 1e12:.1f}p",
-              f"wrdata waves.txt {vectors}", "echo ngspice_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck_files(corner, slicers, cycles, steps=None, step=STEP):
+    """The includes of the search and toggle decks: the flip-flop, the bias rows, the search's step
+    source with the run's time step and length, and the slicers."""
+    stimulus = []
+    if steps is not None:
+        if len(steps) + 1 > cycles:
+            raise BenchError(f"{len(steps)} search steps for {cycles} cycles")
+        stimulus.append(f"Vstep step 0 PWL({step_schedule(steps)})")
+    # the time step stays a plain number, because a parameter's value reaches ngspice rounded
+    # differently and moved a threshold of the search by 0.03 mV
+    stop = CLOCK_AT + cycles * PERIOD
+    stimulus += [f".param slicers={len(slicers)}", f".tran {step * 1e12:g}p {stop * 1e12:.1f}p"]
+    return {"flop.spice": flop_subcircuit(), "bias.spice": "\n".join(bias_lines(len(slicers))) + "\n",
+            "stimulus.spice": "\n".join(stimulus) + "\n", "slicers.spice": rows(corner, slicers, cycles, steps)}
 
 
 def decisions(t, q, instants, vdd, delay=0.8 * PERIOD):
@@ -333,12 +334,13 @@ def search(corner, codes, folder, span=SEARCH_SPAN, stages=SEARCH_STAGES, step=S
     steps = search_steps(span, stages)
     cycles = len(steps) + 1
     slicers = [(code, sum(span) / 2) for code in codes]
-    probes = [f"v(acc{k})" for k in range(len(codes))]
-    spice.run(deck(corner, slicers, cycles, probes, steps=steps, step=step), folder, "search")
-    names = [f"q{k}" for k in range(len(codes))] + [f"acc{k}" for k in range(len(codes))]
-    waves = spice.read_wrdata(folder / "waves.txt", names)
+    for old in folder.glob("slicer*.txt"):
+        old.unlink()
+    spice.run_deck("slicer_search", folder, deck_files(corner, slicers, cycles, steps, step), "search", corner,
+                   cell_names=CELLS)
     found = {}
     for k, code in enumerate(codes):
+        waves = spice.read_wrdata(folder / f"slicer{k}.txt", [f"q{k}", f"acc{k}"])
         t, q = waves[f"q{k}"]
         bits = decisions(t, q, edges(cycles), vdd)[SETTLE_CYCLES:]
         levels = np.interp(edges(cycles) + 0.2 * PERIOD, *waves[f"acc{k}"])[SETTLE_CYCLES:]
@@ -370,9 +372,7 @@ def timing_and_power(corner, thresholds, folder):
     power_threshold = float(np.interp(POWER_CODE, codes, [thresholds[c] for c in codes]))
     slicers = [(0, toggling(thresholds[0], overdrive)) for overdrive in OVERDRIVES]
     slicers.append((POWER_CODE, toggling(power_threshold, OVERDRIVES[0])))
-    power = len(slicers) - 1
-    probes = ["v(clk0)", "v(clk1)", f"i(vdd{power})", f"i(vib{power})"]
-    spice.run(deck(corner, slicers, TOGGLE_CYCLES, probes), folder, "toggle")
+    spice.run_deck("slicer_toggle", folder, deck_files(corner, slicers, TOGGLE_CYCLES), "toggle", corner, cell_names=CELLS)
     names = [f"q{k}" for k in range(len(slicers))] + ["clk0", "clk1", "supply", "line"]
     waves = spice.read_wrdata(Path(folder) / "waves.txt", names)
     for k, (_, levels) in enumerate(slicers):
@@ -392,29 +392,34 @@ def timing_and_power(corner, thresholds, folder):
     return figures
 
 
+def cap_stimulus(corner, clock):
+    return f".param clock={clock} common_mode={COMMON_MODE[corner]}\n"
+
+
 def input_cap(corner, folder):
     """Largest input capacitance of one side, precharging and evaluating, from the ac current at 1 GHz."""
-    common_mode = COMMON_MODE[corner]
     found = []
     for name, clock in (("precharge", 0), ("evaluate", 1)):
-        text = "\n".join([
-            f"* rx_slicer input capacitance, {corner}", spice.header(corner), ".param wire_scale=1",
-            spice.cells(["rx_slicer", "rx_bias"]), flop_subcircuit(),
-            "Vdd vdd 0 {vdd}", f"Vck clk 0 {{{clock}*vdd}}", "Ven en 0 {vdd}",
-            f"Vp inp 0 dc {common_mode + 0.025} ac 1", f"Vn inn 0 dc {common_mode - 0.025}",
-            "Vbench bench 0 {vdd}", *bias_lines(1), "Vckb ckb 0 0",
-            " ".join(["X1 inp inn clk"] + ["0"] * 8 + ["ib0 en q qb vdd 0 rx_slicer"]),
-            f"Xff ckb q qn vdd 0 {FLOP}",
-            # without a path to ground at every node the operating point fails at the fast corner
-            ".option rshunt=1e10", ".control", f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
-            f"let cin = abs(imag(i(vp))) / (2 * pi * {CAP_HZ:g})", "print cin",
-            "echo ngspice_done", ".endc", ".end"])
-        log = spice.run(text + "\n", folder, f"cap_{name}")
+        files = {"flop.spice": flop_subcircuit(), "stimulus.spice": cap_stimulus(corner, clock)}
+        log = spice.run_deck("slicer_cap", folder, files, f"cap_{name}", corner, cell_names=CELLS)
         value = spice.measures(log).get("cin")
         if value is None or not value > 0:
             raise BenchError(f"{name}: no input capacitance printed")
         found.append(value)
     return 1e15 * max(found)
+
+
+def write_defaults():
+    """Each deck's includes at the typical corner for a run by hand: the lane's nine codes, the
+    toggling slicers about a table of 2 mV steps, and the precharging slicer."""
+    steps = search_steps(SEARCH_SPAN, SEARCH_STAGES)
+    slicers = [(code, sum(SEARCH_SPAN) / 2) for code in LANE_CODES]
+    spice.write_defaults("slicer_search", deck_files("tt", slicers, len(steps) + 1, steps, SEARCH_STEP), "tt", 1, CELLS)
+    toggling_slicers = [(0, toggling(0.0, overdrive)) for overdrive in OVERDRIVES]
+    toggling_slicers.append((POWER_CODE, toggling(POWER_CODE * 2e-3, OVERDRIVES[0])))
+    spice.write_defaults("slicer_toggle", deck_files("tt", toggling_slicers, TOGGLE_CYCLES), "tt", 1, CELLS)
+    files = {"flop.spice": flop_subcircuit(), "stimulus.spice": cap_stimulus("tt", 0)}
+    spice.write_defaults("slicer_cap", files, "tt", 1, CELLS)
 
 
 def cpu_seconds():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -270,10 +272,11 @@ def test_search_schedule_closes_below_a_millivolt_in_eleven_cycles():
     assert sum(steps) > (slicer.SEARCH_SPAN[1] - slicer.SEARCH_SPAN[0]) / 2
 
 
-def test_deck_writes_the_time_step_asked_for():
-    fine = slicer.deck("tt", [(0, [0.0, 0.0])], 2)
-    coarse = slicer.deck("tt", [(0, [0.0, 0.0])], 2, step=2e-12)
-    assert "tran 1p " in fine and "tran 2p " in coarse
+def test_deck_files_write_the_time_step_asked_for():
+    fine = slicer.deck_files("tt", [(0, [0.0, 0.0])], 2)["stimulus.spice"]
+    coarse = slicer.deck_files("tt", [(0, [0.0, 0.0])], 2, step=2e-12)["stimulus.spice"]
+    assert fine == ".param slicers=1\n.tran 1p 600.0p\n"
+    assert coarse == ".param slicers=1\n.tran 2p 600.0p\n"
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -291,3 +294,43 @@ def test_search_recovers_from_a_wrong_second_decision(side):
         level += -step if bit else step
     found = slicer.track_threshold(np.array(levels), np.array(bits), steps[-1])
     assert found == pytest.approx(threshold, abs=2 * steps[-1])
+
+
+# plain decks
+
+SLICER_DECKS = ("slicer_search", "slicer_toggle", "slicer_cap")
+
+
+def test_every_written_include_is_in_its_deck(monkeypatch):
+    written = {}
+    monkeypatch.setattr(slicer.spice, "write_defaults", lambda name, files, *args: written.update({name: set(files)}))
+    slicer.write_defaults()
+    assert set(written) == set(SLICER_DECKS)
+    for name, files in written.items():
+        text = (slicer.ROOT / "benches" / f"{name}.sp").read_text()
+        included = set(re.findall(rf"(?m)^\.include \.\./build/bench/{name}/(\S+)$", text))
+        assert included == files | {"corner.spice", "cells.spice"}, name
+        assert len(re.findall(r"(?m)^\.include ", text)) == len(included), name
+        assert "wire_scale=" not in text
+
+
+def test_search_rows_track_from_the_start_level_with_the_code_lines():
+    steps = slicer.search_steps(slicer.SEARCH_SPAN, slicer.SEARCH_STAGES)
+    files = slicer.deck_files("tt", [(-5, 0.01), (3, 0.01)], len(steps) + 1, steps, slicer.SEARCH_STEP)
+    rows = files["slicers.spice"].splitlines()
+    assert ".ic v(acc1)=0.010000" in rows
+    # -5 is sign 1, magnitude 0000101
+    codes = {line.split()[0]: line.split()[1] for line in rows if line.startswith("Rt0_")}
+    assert [codes[f"Rt0_{bit}"] for bit in range(7, -1, -1)] == ["bench", "0", "0", "0", "0", "bench", "0", "bench"]
+    assert sum(line.startswith("X") and line.endswith(" rx_slicer") for line in rows) == 2
+    stimulus = files["stimulus.spice"].splitlines()
+    assert stimulus[0].startswith("Vstep step 0 PWL(0.00p 0.000000e+00 ")
+    assert stimulus[1:] == [".param slicers=2", ".tran 1.25p 2850.0p"]
+    assert files["bias.spice"].count(" rx_bias") == 1 and files["bias.spice"].count("Nspare0_") == 10
+
+
+def test_search_deck_without_its_rows_fails(tmp_path):
+    files = slicer.deck_files("tt", [(0, 0.0)], 2, [0.001])
+    del files["slicers.spice"]
+    with pytest.raises(slicer.spice.SimulationError, match="slicers.spice"):
+        slicer.spice.run_deck("slicer_search", tmp_path, files, "search", "tt", cell_names=slicer.CELLS)

@@ -385,6 +385,9 @@ current directory.
 | `ngspice benches/pi_boundary.sp` | codes 63 and 0 in turn across the wrap, with skewed control lines and the deserialiser on ck_aon (`boundary.txt`) |
 | `ngspice benches/pi_reset.sp` | the jump from code 32 to 0 on every control line at once (`reset.txt`) |
 | `ngspice benches/pi_input.sp` | the input capacitance of each clock pin at code 0 |
+| `ngspice benches/slicer_search.sp` | the threshold search of the lane's nine codes (`slicer0.txt` to `slicer8.txt`) |
+| `ngspice benches/slicer_toggle.sp` | clock to q and power of three toggling slicers, about a table of 2 mV steps (`waves.txt`) |
+| `ngspice benches/slicer_cap.sp` | the slicer's input capacitance while it precharges |
 
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
 after training. Each threshold takes one code for all four phases or four codes, and `--codes`
