@@ -672,6 +672,16 @@ table. One cycle fewer, with the search step shrinking by 0.52 instead of 0.55 a
 the slow corner: the second decision after the operating point came out wrong 8 mV from the
 threshold, and the steps left were too short to make it good. The search keeps eleven cycles.
 
+Full DAC table at the typical corner
+------------------------------------
+
+``python3 -m benches.slicer --table --corner tt`` stops with "search: decided 1 at 245.03 mV and 0
+at 246.99 mV" on the present schematic. Three of its 33 codes fail in the same way (-72, 72 and
+112). Their fourth decision, taken after a 60 mV move of the input, comes out wrong by 1.5 to 2.5 mV,
+and since it is still among the last eight decisions that the threshold is read from, the bracket
+closes inverted by more than the 0.5 mV allowed. The other 30 codes close, and the nine-code search
+of the lane and of the bench without ``--table`` passes. The item is open, and no fix was tried.
+
 CTLE code at the end of its range
 ---------------------------------
 
