@@ -50,12 +50,9 @@ LOOP_CYCLES_MAX = 64
 CYCLES_MAX = 200
 # decisions dropped after the operating point of each deck after the first
 SETTLE_CYCLES = 1
-# Breakpoints this far apart over the first clock edge hold the time step short there. Without
-# them one fast-corner seed's tails left the rails on the first Newton try past that edge.
-PACE = 1.5e-12
-PACE_SPAN = (8e-12, 32e-12)
 # a deck stops once this share of its seeds is done, and the rest go on in a smaller one
 SPLIT_DONE = 0.4
+SOLVERS = {"klu": ".option klu\n", "sparse": "* the default solver\n"}
 
 
 class BenchError(RuntimeError):
@@ -426,18 +423,11 @@ def bias_lines(count):
     return lines
 
 
-def deck(corner, cells, netlist, stop):
-    """Slicers named by cells (subcircuit names), each with its own bench sources, clock and
-    input resistors, DAC reference line and retiming flip-flop. Inputs and codes are external
-    sources that the bench sets cycle by cycle."""
-    step = decks.largest_step(corner)
-    lines = [f"* rx_slicer mismatch run, {corner}", spice.header(corner), ".param wire_scale=1", netlist,
-             "Vbench bench 0 {vdd}",
-             f"Vck ck0 0 PULSE(0 {{vdd}} {CLOCK_AT * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
-             f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
-             f"Vckb ckb0 0 PULSE(0 {{vdd}} {(CLOCK_AT + PERIOD / 2) * 1e12}p {EDGE * 1e12}p {EDGE * 1e12}p "
-             f"{(PERIOD / 2 - EDGE) * 1e12}p {PERIOD * 1e12}p)",
-             f"Ren bench en {slicer.CODE_OHM:g}", *bias_lines(len(cells))]
+def rows(cells):
+    """slicers.spice: slicers named by cells (subcircuit names), each with its own bench sources,
+    clock and input resistors, DAC reference line and retiming flip-flop. Inputs and codes are
+    external sources that the bench sets cycle by cycle."""
+    lines = []
     for k, name in enumerate(cells):
         thr = " ".join(f"t{k}_{bit}" for bit in range(7, -1, -1))
         lines += [f"Vdd{k} vdd{k} 0 {{vdd}}",
@@ -450,14 +440,42 @@ def deck(corner, cells, netlist, stop):
         lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 {name}",
                   f"Cq{k} q{k} 0 {{0.15f*wire_scale}}", f"Cqb{k} qb{k} 0 {{0.15f*wire_scale}}",
                   f"Xff{k} q{k} ckb{k} r{k} vdd{k} 0 {LOAD}"]
-    marks = CLOCK_AT + np.arange(*PACE_SPAN, PACE)
-    lines += [f"Vpace pace 0 PWL(0 0 {' '.join(f'{t * 1e12:.2f}p {k % 2}' for k, t in enumerate(marks))})",
-              f"Rpace pace 0 {SPARE_OHM:g}"]
-    # the bench raises halt when it stops driving, and ngspice stops on it
-    lines += ["Vhalt halt 0 dc 0 external", f"Rhalt halt 0 {SPARE_OHM:g}",
-              ".save v(halt) " + " ".join(f"v(q{k})" for k in range(len(cells))),
-              ".option rshunt=1e10 klu", f".tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {step * 1e12:g}p", ".end"]
+    lines.append(".save " + " ".join(f"v(q{k})" for k in range(len(cells))))
     return "\n".join(lines) + "\n"
+
+
+def deck_files(corner, cells, seeded, stop, solver="klu"):
+    """The includes of benches/slicer_mc.sp apart from the corner and the cells: the seeded copies,
+    the bias and slicer rows, the solver and the run's length at the corner's largest step."""
+    if solver not in SOLVERS:
+        raise BenchError(f"no solver {solver!r}; known: {', '.join(SOLVERS)}")
+    step = decks.largest_step(corner)
+    return {"seeds.spice": seeded, "bias.spice": "\n".join(bias_lines(len(cells))) + "\n", "slicers.spice": rows(cells),
+            "solver.spice": SOLVERS[solver],
+            "tran.spice": f".tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {step * 1e12:g}p\n"}
+
+
+def write_deck(folder, corner, netlist, files):
+    """benches/slicer_mc.sp in folder with its includes, for the shared library to source."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in {"corner.spice": spice.corner_text(corner), "cells.spice": netlist, **files}.items():
+        (folder / name).write_text(text)
+    # The shared library resolves a relative include against the folder of the first deck it
+    # sourced, so a later deck would take the first deck's rows. The includes are made absolute.
+    text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {folder / match[1]}", spice.deck_text("slicer_mc"))
+    path = folder / "slicer_mc.sp"
+    path.write_text(text)
+    return path
+
+
+def write_defaults():
+    """The includes at the typical corner on the first seed and the reference slicer. The deck's
+    external sources need the bench's loop, so it runs only through the shared library."""
+    netlist = spice.cells([CELL, "rx_deser", "rx_bias"])
+    seeded, name, _ = seeded_cells(netlist, SEEDS[0])
+    files = deck_files("tt", [name, CELL], seeded, edge_time(CYCLES_MAX))
+    spice.write_defaults("slicer_mc", files, "tt", 1, [CELL, "rx_deser", "rx_bias"])
 
 
 # ngspice as a shared library
@@ -629,7 +647,11 @@ class Simulator:
         self.bench = bench
         first = len(self.log)
         try:
-            self.command(f"source {deck_path}")
+            try:
+                self.command(f"source {deck_path}")
+            except BenchError:
+                bad = [line for line in self.log[first:] if spice.ERROR.search(line)]
+                raise BenchError(f"{deck_path.name}: {bad[0].strip() if bad else 'ngspice refused the deck'}") from None
             bad = [line for line in self.log[first:] if spice.ERROR.search(line)]
             if bad:
                 raise BenchError(f"{deck_path.name}: {bad[0].strip()}")
@@ -669,12 +691,12 @@ def run(corner, seeds, folder):
     while pending:
         number = len(decks) + 1
         names = [copies[trim.seed][1] for trim in pending] + ([] if reference.done else [CELL])
-        text = deck(corner, names, netlist + "\n" + "".join(copies[trim.seed][0] for trim in pending), edge_time(CYCLES_MAX))
-        path = folder / f"slicer_mc_{number}.sp"
+        seeded = "".join(copies[trim.seed][0] for trim in pending)
         start = time.process_time()
         # KLU can miss an operating point that the default solver finds, so such a deck runs again without it
-        for solver in ("klu", "sparse"):
-            path.write_text(text if solver == "klu" else text.replace(" klu\n", "\n"))
+        for solver in SOLVERS:
+            files = deck_files(corner, names, seeded, edge_time(CYCLES_MAX), solver)
+            path = write_deck(folder / f"deck{number}", corner, netlist, files)
             bench = Bench(corner, pending, reference, settle=0 if number == 1 else SETTLE_CYCLES)
             try:
                 simulator.run(path, bench)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -362,15 +363,38 @@ def ctypes_name(text, kept=[]):
     return ctypes.addressof(buffer)
 
 
-def test_deck_loads_each_slicer_with_its_own_stage():
-    text = mc.deck("tt", ["rx_slicer_mc1", "rx_slicer"], "* cells\n", mc.edge_time(4))
+def test_deck_loads_each_slicer_with_its_own_stage(tmp_path):
+    files = mc.deck_files("tt", ["rx_slicer_mc1", "rx_slicer"], "* seeded cells\n", mc.edge_time(4))
+    path = mc.write_deck(tmp_path, "tt", "* cells\n", files)
+    text = path.read_text()
+    for name in ("corner.spice", "cells.spice", *files):
+        assert f".include {tmp_path / name}\n" in text
+        assert (tmp_path / name).exists()
+    text = "".join((tmp_path / name).read_text() for name in files)
     for k, name in enumerate(["rx_slicer_mc1", "rx_slicer"]):
         assert f"Xff{k} q{k} ckb{k} r{k} vdd{k} 0 rx_deser_dff" in text
         assert f" ibias{k} en q{k} qb{k} vdd{k} 0 {name}" in text
         assert f"Vp{k} sp{k} 0 dc 0 external" in text
         assert sum(f"Vt{k}_" in line for line in text.splitlines()) == 8
     assert text.count(" rx_bias") == 1 and text.count("Rspare0_") == 10
-    assert ".tran 2.5p" in text
+    assert ".save v(q0) v(q1)\n" in text
+    assert files["tran.spice"] == ".tran 2.5p 1107.5p 0 2.5p\n"
+    assert files["solver.spice"] == ".option klu\n"
+    assert "klu" not in mc.deck_files("tt", ["rx_slicer"], "", mc.edge_time(4), "sparse")["solver.spice"]
+    with pytest.raises(mc.BenchError, match="solver"):
+        mc.deck_files("tt", ["rx_slicer"], "", mc.edge_time(4), "dense")
+
+
+def test_every_written_include_is_in_the_deck(monkeypatch):
+    written = {}
+    monkeypatch.setattr(mc.spice, "write_defaults", lambda name, files, *args: written.update({name: set(files)}))
+    mc.write_defaults()
+    assert set(written) == {"slicer_mc"}
+    text = (mc.ROOT / "benches" / "slicer_mc.sp").read_text()
+    included = set(re.findall(r"(?m)^\.include \.\./build/bench/slicer_mc/(\S+)$", text))
+    assert included == written["slicer_mc"] | {"corner.spice", "cells.spice"}
+    assert len(re.findall(r"(?m)^\.include ", text)) == len(included)
+    assert "wire_scale=" not in text
 
 
 class Echo:
@@ -401,3 +425,37 @@ def test_shared_library_runs_bench_sources_and_halts(tmp_path):
     assert 3e-10 < bench.seen[-1][0] < 0.4e-9
     assert bench.seen[-1][1] == pytest.approx(0.5, abs=0.01)
     assert path.with_suffix(".log").exists()
+
+
+class Asked(Echo):
+    def __init__(self):
+        super().__init__()
+        self.names = set()
+
+    def source(self, pointer, t):
+        import ctypes
+        self.names.add(ctypes.string_at(pointer).decode().lower())
+        return super().source(pointer, t)
+
+
+def test_each_deck_takes_its_own_includes(tmp_path, monkeypatch):
+    decks = tmp_path / "benches"
+    decks.mkdir()
+    (decks / "slicer_mc.sp").write_text(
+        "* include test\n.include ../build/bench/slicer_mc/load.spice\nVq0 s 0 dc 0 external\nR1 s q0 1k\n"
+        "Vhalt halt 0 dc 0 external\nRhalt halt 0 1k\n.save v(halt) v(q0)\n.tran 1p 2n\n.end\n")
+    monkeypatch.setattr(mc.spice, "DECKS", decks)
+    monkeypatch.setattr(mc.spice, "corner_text", lambda corner: "* corner\n")
+    simulator = mc.Simulator([])
+    # the second folder's rows hold one more source than the first's
+    loads = {"first": "C1 q0 0 1f\n", "second": "C1 q0 0 1f\nVq1 s1 0 dc 0 external\nR2 s1 0 1k\n"}
+    asked = {}
+    for name, load in loads.items():
+        path = mc.write_deck(tmp_path / name, "tt", "* cells\n", {"load.spice": load})
+        asked[name] = Asked()
+        simulator.run(path, asked[name])
+        assert asked[name].finished and asked[name].fault is None
+    assert "vq1" not in asked["first"].names and "vq1" in asked["second"].names
+    (tmp_path / "second" / "load.spice").unlink()
+    with pytest.raises(mc.BenchError, match="load.spice"):
+        simulator.run(tmp_path / "second" / "slicer_mc.sp", Echo())

@@ -377,7 +377,9 @@ Each bench runs plain ngspice decks (`benches/*.sp`), and its script writes what
 run to the next (the corner, the cell netlists, stimuli and codes) into include files beside the
 deck in its run folder. After `make netlists` each deck also runs by hand from any directory on the
 typical corner's default includes in `build/bench/<deck>/`, and its waveform files land in the
-current directory.
+current directory. ngspice must then load the kit's BSIM-CMG model at start-up, as the `.spiceinit`
+does that each bench writes into the `spiceinit/` folder of its run folder. `SPICE_USERINIT_DIR`
+can name that folder, or a copy of the file can be placed in the home directory.
 
 | run by hand | what the deck runs at the typical corner |
 |---|---|
@@ -388,6 +390,7 @@ current directory.
 | `ngspice benches/slicer_search.sp` | the threshold search of the lane's nine codes (`slicer0.txt` to `slicer8.txt`) |
 | `ngspice benches/slicer_toggle.sp` | clock to q and power of three toggling slicers, about a table of 2 mV steps (`waves.txt`) |
 | `ngspice benches/slicer_cap.sp` | the slicer's input capacitance while it precharges |
+| `python3 -m benches.slicer_mc --seeds 1` | `benches/slicer_mc.sp` on the first mismatch seed and the reference slicer. Its input, code and halt sources are external sources that the bench sets through ngspice's shared library, so this deck runs only from the bench |
 
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
 after training. Each threshold takes one code for all four phases or four codes, and `--codes`
