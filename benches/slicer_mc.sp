@@ -5,6 +5,8 @@
 
 * bench supply, clocks and enable
 Vbench bench 0 {vdd}
+* The pulse times keep all their digits, because a threshold search moves with the last bit
+* of a time.
 Vck ck0 0 PULSE(0 {vdd} 100.0p 15.0p 15.0p 110.00000000000001p 250.00000000000003p)
 Vckb ckb0 0 PULSE(0 {vdd} 225.0p 15.0p 15.0p 110.00000000000001p 250.00000000000003p)
 Ren bench en 1000
