@@ -7,7 +7,8 @@ import sys
 from benchlib import spice
 
 # every bench module with plain decks
-MODULES = ("benches.lane", "benches.ctle", "benches.deser", "benches.clkbuf")
+MODULES = ("benches.lane", "benches.pi", "benches.slicer", "benches.slicer_mc", "benches.ctle", "benches.deser",
+           "benches.clkbuf")
 
 
 def spiceinit():

@@ -391,7 +391,7 @@ def input_capacitance(corner, folder=None):
 def write_defaults():
     """Each deck's includes at the typical corner for a run by hand: the whole sweep, the wrap, the
     reset jump and code 0."""
-    sequence = list(range(CODES)) + [0]
+    sequence = [CODES - 1] + list(range(CODES)) + [0]
     runs = {"pi_sweep": ({"stimulus.spice": sweep_stimulus("tt", sequence, step=SWEEP_STEP)}, CELLS),
             "pi_boundary": ({"stimulus.spice": boundary_stimulus("tt", 0), "powerup.spice": power_up("tt")},
                             CELLS + ["rx_deser"]),

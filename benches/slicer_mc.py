@@ -434,12 +434,12 @@ def rows(cells):
                   f"Vp{k} sp{k} 0 dc 0 external", f"Vn{k} sn{k} 0 dc 0 external",
                   f"Rp{k} sp{k} inp{k} {slicer.SOURCE_OHM:g}", f"Rn{k} sn{k} inn{k} {slicer.SOURCE_OHM:g}",
                   f"Rck{k} ck0 clk{k} {slicer.CLOCK_OHM:g}", f"Cck{k} clk{k} 0 {slicer.CLOCK_WIRE:g}",
-                  f"Rckb{k} ckb0 ckb{k} {slicer.CLOCK_OHM:g}", f"Cib{k} ibias{k} 0 {{0.15f*wire_scale}}"]
+                  f"Rckb{k} ckb0 fck{k} {slicer.CLOCK_OHM:g}", f"Cib{k} ibias{k} 0 {{0.15f*wire_scale}}"]
         lines += [f"Vt{k}_{bit} ts{k}_{bit} 0 dc 0 external" for bit in range(8)]
         lines += [f"Rt{k}_{bit} ts{k}_{bit} t{k}_{bit} {slicer.CODE_OHM:g}" for bit in range(8)]
         lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 {name}",
                   f"Cq{k} q{k} 0 {{0.15f*wire_scale}}", f"Cqb{k} qb{k} 0 {{0.15f*wire_scale}}",
-                  f"Xff{k} q{k} ckb{k} r{k} vdd{k} 0 {LOAD}"]
+                  f"Xff{k} q{k} fck{k} r{k} vdd{k} 0 {LOAD}"]
     lines.append(".save " + " ".join(f"v(q{k})" for k in range(len(cells))))
     return "\n".join(lines) + "\n"
 

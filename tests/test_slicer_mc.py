@@ -372,7 +372,8 @@ def test_deck_loads_each_slicer_with_its_own_stage(tmp_path):
         assert (tmp_path / name).exists()
     text = "".join((tmp_path / name).read_text() for name in files)
     for k, name in enumerate(["rx_slicer_mc1", "rx_slicer"]):
-        assert f"Xff{k} q{k} ckb{k} r{k} vdd{k} 0 rx_deser_dff" in text
+        assert f"Xff{k} q{k} fck{k} r{k} vdd{k} 0 rx_deser_dff" in text
+        assert f"Rckb{k} ckb0 fck{k} " in text
         assert f" ibias{k} en q{k} qb{k} vdd{k} 0 {name}" in text
         assert f"Vp{k} sp{k} 0 dc 0 external" in text
         assert sum(f"Vt{k}_" in line for line in text.splitlines()) == 8

@@ -374,25 +374,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `make crossed BLOCK=lane CORNER=ss_cold` | the whole lane at one crossed corner, outside CI, kept with the crossed cases |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
-Each bench runs plain ngspice decks (`benches/*.sp`), and its script writes what changes from one
-run to the next (the corner, the cell netlists, stimuli and codes) into include files beside the
-deck in its run folder. After `make netlists` each deck also runs by hand from any directory on the
-typical corner's default includes in `build/bench/<deck>/`, and its waveform files land in the
-current directory. ngspice must then load the kit's BSIM-CMG model at start-up, as the `.spiceinit`
-does that each bench writes into the `spiceinit/` folder of its run folder. `SPICE_USERINIT_DIR`
-can name that folder, or a copy of the file can be placed in the home directory.
-
-| run by hand | what the deck runs at the typical corner |
-|---|---|
-| `ngspice benches/pi_sweep.sp` | the interpolator's 64 codes and code 0 again at a 4 ps step (`sweep.txt`) |
-| `ngspice benches/pi_boundary.sp` | codes 63 and 0 in turn across the wrap, with skewed control lines and the deserialiser on ck_aon (`boundary.txt`) |
-| `ngspice benches/pi_reset.sp` | the jump from code 32 to 0 on every control line at once (`reset.txt`) |
-| `ngspice benches/pi_input.sp` | the input capacitance of each clock pin at code 0 |
-| `ngspice benches/slicer_search.sp` | the threshold search of the lane's nine codes (`slicer0.txt` to `slicer8.txt`) |
-| `ngspice benches/slicer_toggle.sp` | clock to q and power of three toggling slicers, about a table of 2 mV steps (`waves.txt`) |
-| `ngspice benches/slicer_cap.sp` | the slicer's input capacitance while it precharges |
-| `python3 -m benches.slicer_mc --seeds 1` | `benches/slicer_mc.sp` on the first mismatch seed and the reference slicer. Its input, code and halt sources are external sources that the bench sets through ngspice's shared library, so this deck runs only from the bench |
-
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
 after training. Each threshold takes one code for all four phases or four codes, and `--codes`
 reads them from a JSON file with the keys of a run's `lane.json` (ctle_code, pi_code, thr_hi, thr_lo,
@@ -426,6 +407,14 @@ A deck writes its waveform file into the directory that ngspice runs in.
 | `ngspice benches/lane.sp` | the whole deck on the codes of the idle figure above |
 | `ngspice benches/lane_pulse.sp` | the isolated pulse and burst of CTLE code 5 |
 | `ngspice benches/lane_chain.sp` | the first coarse run of the clock-chain vernier |
+| `ngspice benches/pi_sweep.sp` | the interpolator's 64 codes, led in by code 63 and closed by code 0 again, at a 4 ps step (`sweep.txt`) |
+| `ngspice benches/pi_boundary.sp` | codes 63 and 0 in turn across the wrap, with skewed control lines and the deserialiser on ck_aon (`boundary.txt`) |
+| `ngspice benches/pi_reset.sp` | the jump from code 32 to 0 on every control line at once (`reset.txt`) |
+| `ngspice benches/pi_input.sp` | the input capacitance of each clock pin at code 0 |
+| `ngspice benches/slicer_search.sp` | the threshold search of the lane's nine codes (`slicer0.txt` to `slicer8.txt`) |
+| `ngspice benches/slicer_toggle.sp` | clock to q and power of three toggling slicers, about a table of 2 mV steps (`waves.txt`) |
+| `ngspice benches/slicer_cap.sp` | the slicer's input capacitance while it precharges |
+| `python3 -m benches.slicer_mc --seeds 1` | `benches/slicer_mc.sp` on the first mismatch seed and the reference slicer. Its input, code and halt sources are external sources that the bench sets through ngspice's shared library, so this deck runs only from the bench |
 | `ngspice benches/ctle_op.sp` | CTLE, termination and bias operating point behind the channel at code 4, with the bias lines' currents |
 | `ngspice benches/ctle_ac.sp` | CTLE gain from the pads to the slicer row and the pad input capacitance at code 4, into `ac.txt` |
 | `ngspice benches/ctle_noise.sp` | CTLE output noise at the slicer row at code 4 |
