@@ -39,3 +39,9 @@ def test_case_runs_with_its_scale_and_corner(tmp_path, monkeypatch):
     assert error.startswith("exit 3") and found["load_ff"] == 6.0
     with pytest.raises(wireload.StudyError, match="no bench"):
         wireload.run_case("nobench", "tt", 2.0, runs=tmp_path / "runs")
+
+
+def test_signoff_benches_run_at_the_doubled_loads_only():
+    assert wireload.scales_of("lane") == (2.0,) and wireload.scales_of("model") == (2.0,)
+    assert wireload.scales_of("clkbuf") == (1.0, 2.0) and wireload.scales_of("deser") == (1.0, 2.0)
+    assert set(wireload.ORDER) == set(wireload.BENCHES)
