@@ -105,6 +105,28 @@ def lock_offset(lines):
     return held
 
 
+def phase_within(runs):
+    """Worst share of cycles within one code over the tracking runs, in %.
+
+    A run whose training failed holds its loop, so it counts as 0 % whatever share the drift past
+    the held code left inside the window.
+    """
+    if not runs:
+        raise bench.BenchError("no tracking runs")
+    shares = []
+    for name, run in runs.items():
+        if any(key not in run for key in ("within_pct", "trained", "failed")):
+            raise bench.BenchError(f"tracking run {name} lacks its share or its training flags")
+        shares.append(run["within_pct"] if run["trained"] == 1 and run["failed"] == 0 else 0.0)
+    return min(shares)
+
+
+def tracking_note(ppm, run):
+    if run["trained"] != 1 or run["failed"] != 0:
+        return f"{ppm} ppm training failed, {run['within_pct']:.2f} % on the held code"
+    return f"{ppm} ppm {run['within_pct']:.2f} % (mean {run['mean_codes']:+.2f} codes)"
+
+
 def parse_list(value):
     return [int(part) for part in str(value).split(",")]
 
@@ -201,13 +223,12 @@ def run(corner, jobs=2):
     results = [("jtol_2mhz_uipp", f"{jitter_2mhz:.3f}"), ("jtol_50mhz_uipp", f"{jitter['50mhz']:.3f}"),
                ("lock_offset_ppm", f"{lock_offset(outputs['offsets']):.0f}"),
                ("wake_settle_ns", f"{max(wake['last_error_ns'], 0.0):.0f}"),
-               ("phase_within_code_pct", f"{min(r['within_pct'] for r in tracking.values()):.2f}"),
+               ("phase_within_code_pct", f"{phase_within(tracking):.2f}"),
                ("subeye_height_mv", f"{height:.1f}"), ("sampling_margin_mv", f"{margin:.1f}")]
     notes = [f"model at corner {corner}, parameters from {source}, trained by the real rx_logic",
              f"trained codes: ctle {codes['ctle']}, mean interpolator code {codes['mean']}, "
              f"thr_hi {codes['hi']}, thr_lo {codes['lo']}, thr_err {codes['err']} (p0 to p3, sign-magnitude)",
-             "phase error within one code: " + ", ".join(f"{ppm} ppm {r['within_pct']:.2f} % (mean {r['mean_codes']:+.2f} codes)"
-                                                      for ppm, r in tracking.items()),
+             "phase error within one code: " + ", ".join(tracking_note(ppm, r) for ppm, r in tracking.items()),
              f"jitter tolerance at 2 MHz: PRBS7 {jitter['2mhz']:.3f} UIpp, PRBS31 {prbs31[0]['uipp']:.3f} UIpp, "
              f"estimated at 1e-12 with 0.01 UI rms random jitter and 1.5 mV rms noise",
              f"sampling margin {margin:.1f} mV at phase {margin_phase} ({margin_kind} slicer), noiseless model at the mean code",

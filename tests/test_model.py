@@ -81,6 +81,27 @@ def test_lock_offset_needs_both_signs_and_every_smaller_offset():
         corner_bench.lock_offset([good])
 
 
+def test_phase_within_takes_the_worst_run():
+    high = {"within_pct": 99.95, "trained": 1, "failed": 0}
+    low = {"within_pct": 99.2, "trained": 1, "failed": 0}
+    assert corner_bench.phase_within({"0": high, "+200": low}) == 99.2
+    assert corner_bench.phase_within({"0": low, "+200": high}) == 99.2
+
+
+def test_phase_within_counts_a_failed_training_as_zero():
+    good = {"within_pct": 99.95, "trained": 1, "failed": 0}
+    held = {"within_pct": 12.48, "trained": 0, "failed": 1}
+    assert corner_bench.phase_within({"0": good, "-200": held}) == 0.0
+    assert corner_bench.phase_within({"0": held, "-200": good}) == 0.0
+    assert "training failed" in corner_bench.tracking_note("-200", held)
+
+
+@pytest.mark.parametrize("runs", [{}, {"0": {"within_pct": 99.9}}, {"0": {"trained": 1, "failed": 0}}])
+def test_phase_within_rejects_missing_runs_or_fields(runs):
+    with pytest.raises(bench.BenchError):
+        corner_bench.phase_within(runs)
+
+
 def test_detector_slope_finds_a_known_line():
     # vote = 0.8 (e - 0.2), clipped at full agreement, points listed from late to early
     errors = [1.5 - 0.25 * k for k in range(13)]
