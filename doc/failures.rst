@@ -1817,6 +1817,110 @@ the loop. The row stays open until the eye at ff grows (CTLE gain and peaking at
 share of the noise budget) or the dither shrinks. The typical corner misses by less (0.828 UIpp,
 PRBS31), and the slow corner meets it.
 
+Loop figures with junction areas
+--------------------------------
+
+With junction areas on every device, the model bench of a clean-clone CI run gave 0.104, 0.091 and
+0.046 UIpp at 50 MHz at tt, ss and ff against the row of 0.1 UIpp, and at ff it kept the phase
+error within one code in 90.50 % of cycles at 0 ppm and 12.48 % at -200 ppm. The CI run before it,
+without the areas, gave 0.126, 0.164 and 0.101 UIpp and 99.94 % or more. The figures below come
+from the model bench's own scripts (``model/corner_bench.py``) run outside the bench on the
+parameter files that both runs wrote, at seed 1 unless stated (model, 2 to 55 CPU seconds a
+script). Per-cycle traces came from a copy of ``model_bench`` that prints the sequencer state, the
+codes, the integral word and the votes every cycle (not kept).
+
+The -200 ppm figure was not a limit cycle. Training failed with cause 3, a replica synchronisation
+time-out in the final retrain, so the loops were held and the tracking run measured the
+transmitter drifting past a fixed code. The bench now counts such a run as 0 % and says so in its
+note. The trace shows the cause in the final retrain's coarse step, where the accumulator coasts
+for 256 cycles on the integral word. The word read 0.069 code a cycle on entry against a mean of
+0.102, the phase drifted by 8 codes during the step, and the coarse data thresholds followed the
+drifting samples up from 74 to 116 mV, against 66 to 70 mV after training at +200 ppm. The
+decisions then erred about once in 100 bits, and the replica never saw 7 matching words in a row.
+The integral word's spread in the measuring states, from which the coarse step takes it, is set by
+KI, in thousandths of a code a cycle rms (KP 144 and 128 gave the same within 1):
+
+====  ==========  ============
+KI    at 0 ppm    at -200 ppm
+====  ==========  ============
+8192  10.6        13.4
+6144  7.4         10.1
+4096  5.0         7.0
+====  ==========  ============
+
+At KI 8192 this is a drift of 3.4 codes rms over the coarse step at -200 ppm, so the failure is
+rare. At 0 and +-200 ppm on both ff files, seeds 2 to 7 failed one training in 36 with KP 144 and
+with KP 96 and none with KP 128, and seeds 1 to 16, with two register writes ahead of training that
+shift the run by a few cycles, failed none in 96 with KP 144 or KP 128. KI 6144 lowered the 2 MHz
+figure at ss with areas from 1.026 to 0.800 UIpp, so KI stays at 8192.
+
+The 0 ppm figure at ff with areas comes from the lock instant's place in the interpolator table.
+Training picks CTLE code 5 at seed 1 and at 5 of seeds 2 to 7. The nearest code there lies 0.05 code
+early, and the next one 1.016 codes late. The mean vote must be zero, so the loop steps to the far
+code for 4 to 5 cycles, its delay, about once in 30 cycles, in the ratio of the mean votes at the
+two codes (about 0.09 against 1). Each of those cycles lies 0.016 code (0.06 ps) outside the
+window. KP 96 to 192 gave 90.3 to 90.6 %, and the seeds that trained on code 6 held 100.00 %.
+
+The 50 MHz figures are bounded by the eye and the interpolator step, not by the loop gain. The
+sinusoid's slope at 0.1 UIpp is 0.5 code a cycle against at most 0.14 on the proportional path, so
+the loop does not follow it and its whole amplitude adds to the static phase. That phase is the
+lock code in most cycles and the far code of the dither in the rest. With the I code held at the
+mean code and the transmitter shifted in 2 ps steps, the estimate reaches 1e-12 at these phase
+errors:
+
+=========================  ==========  ==============  ==============
+parameter file             CTLE code   early edge      late edge
+=========================  ==========  ==============  ==============
+tt, no areas               5           -1.40 codes     +1.50 codes
+ss, no areas               5           -1.59 codes     beyond +1.7
+ff, no areas               6           -1.39 codes     +1.24 codes
+tt, areas                  5           -1.38 codes     +1.45 codes
+ss, areas                  5           -1.31 codes     +1.77 codes
+ff, areas                  5           -1.42 codes     +1.32 codes
+=========================  ==========  ==============  ==============
+
+With areas the dither's far code lies 0.78 code early at ss and 1.016 codes late at ff, which
+leaves 0.53 and 0.30 code to the edges, or about 0.07 and 0.04 UIpp of sinusoid. At ss with 0.09
+UIpp the worst phase error was 1.39 codes, in the cycles where the code stood on the far one at
+the sinusoid's early peak. Every gain tried, down to a nearly open loop, gave the same figures
+within the bisection's spread (jitter sweep of the bench at 50 MHz, UIpp):
+
+===============================  ==========  ==========  ============  ==========
+change                           ss, areas   ff, areas   ff, no areas  tt, areas
+===============================  ==========  ==========  ============  ==========
+none (KP 144, KI 8192)           0.091       0.046       0.101         0.104
+KP 96                            0.100       0.042       0.097         0.107
+KP 128                           0.091       0.040       0.103         0.107
+KP 160                           0.100       0.056       0.098         0.106
+KP 192                           0.094       0.039       0.102         0.107
+KI 4096                          0.102       0.031       0.102         0.080
+KI 2048                          0.094       0.052       0.104         0.104
+KP 96, KI 4096                   0.089       0.048       0.104         0.099
+KP 80                            0.097       0.050       0.095         0.109
+KP 64                            0.083       0.056       0.099         0.106
+KP 64, KI 2048                   0.094       0.040       0.098         0.089
+KP 32, KI 1024                   0.090       0.047       0.099         0.102
+KP 16, KI off                    0.091       0.057       0.100         0.107
+sweep margin 1 step (OPEN_MIN)   0.084       0.058                     0.094
+sweep margin 0                   0.070       0.056                     0.053
+===============================  ==========  ==========  ============  ==========
+
+A margin of one step trains ff on code 6, where the phase error stays within one code in 100.00 %
+of cycles at 0 ppm, but the 50 MHz figure stays at 0.058 UIpp and tt falls to 0.094. KP 128 kept
+every tracking run at 99.99 % or more on both sets of files, against 99.91 % at worst with KP 144
+over seeds 2 to 7 at ff, but the 2 MHz figure with PRBS31 over seeds 1 to 3 fell at tt with areas
+(0.000, 0.292 and 0.894 against 1.071, 1.061 and 0.000 UIpp) and at ss with areas (1.043, 0.879
+and 0.958 against 1.176, 0.958 and 1.061), so it was not kept. The 2 MHz figures with PRBS31 move
+by up to 1 UIpp with the seed, because the first trial at 0.1 UIpp already lies near 1e-12 at tt
+and ff.
+
+The design is unchanged. With areas the 50 MHz row stays open at ss and ff and the phase error row
+at ff at 0 ppm on CTLE code 5. A wider eye at 1e-12 at ss and ff, or shorter interpolator steps
+around the lock codes, would move both. A vote that adds nothing below a threshold would shorten
+the dwell on the far code, but the mean vote stays zero, so it cannot remove it, and it was not
+tried. The rare training failure at -200 ppm needs a quieter integral word for the coarse step's
+coast, or a shorter coast, which were not tried either.
+
 Error trackers halved by the set-half command
 ---------------------------------------------
 

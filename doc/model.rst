@@ -146,7 +146,7 @@ offset_118mv_one_slicer    -118 mV of offset on the upper slicer of phase 0 trai
 trains, and prints ``jtol_2mhz_uipp`` (worse of PRBS7 and PRBS31), ``jtol_50mhz_uipp``,
 ``lock_offset_ppm`` (largest of 200, 300, 500, 1000 and 2000 ppm held at both signs with no bit
 error or slip after a step from 0 ppm), ``wake_settle_ns``, ``phase_within_code_pct`` (worst of 0
-and +-200 ppm), the phase detector's zero crossing and slope, and the noiseless ``subeye_height_mv`` at phase 0's instant and
+and +-200 ppm, where a run whose training failed counts as 0 %), the phase detector's zero crossing and slope, and the noiseless ``subeye_height_mv`` at phase 0's instant and
 ``sampling_margin_mv`` at the trained codes. For the detector the I code is held at the mean code
 and the transmitter is shifted from -6 to +6 ps in 0.5 ps steps. The zero crossing of the mean vote
 is the loop's own lock point, given in codes from the pulse's h(1) = h(0) instant, and the slope is
