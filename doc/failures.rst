@@ -1918,8 +1918,12 @@ The design is unchanged. With areas the 50 MHz row stays open at ss and ff and t
 at ff at 0 ppm on CTLE code 5. A wider eye at 1e-12 at ss and ff, or shorter interpolator steps
 around the lock codes, would move both. A vote that adds nothing below a threshold would shorten
 the dwell on the far code, but the mean vote stays zero, so it cannot remove it, and it was not
-tried. The rare training failure at -200 ppm needs a quieter integral word for the coarse step's
-coast, or a shorter coast, which were not tried either.
+tried. A coarse step of 128 cycles (COARSE 7), which halves the coast's drift, was screened on
+trainings at +-300 and +-400 ppm, seeds 1 to 16, on the tt, ss and ff files with areas and the ff
+file without. At +-300 ppm it failed none of 128 trainings against 2 at the default of 256 cycles,
+but at +-400 ppm it failed 9 of 128 against 4, every one at ss at -400 ppm on CTLE code 7, where
+the coarse thresholds did not settle in time, so COARSE stays at 8. The rare training failure at
+-200 ppm needs a quieter integral word for the coarse step's coast, which was not tried.
 
 Error trackers halved by the set-half command
 ---------------------------------------------
