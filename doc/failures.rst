@@ -1908,7 +1908,7 @@ sweep margin 0                   0.070       0.056                     0.053
 A margin of one step trains ff on code 6, where the phase error stays within one code in 100.00 %
 of cycles at 0 ppm, but the 50 MHz figure stays at 0.058 UIpp and tt falls to 0.094. KP 128 kept
 every tracking run at 99.99 % or more on both sets of files, against 99.91 % at worst with KP 144
-over seeds 2 to 7 at ff, but the 2 MHz figure with PRBS31 over seeds 1 to 3 fell at tt with areas
+over seeds 2 to 7 at ff apart from its failed training, but the 2 MHz figure with PRBS31 over seeds 1 to 3 fell at tt with areas
 (0.000, 0.292 and 0.894 against 1.071, 1.061 and 0.000 UIpp) and at ss with areas (1.043, 0.879
 and 0.958 against 1.176, 0.958 and 1.061), so it was not kept. The 2 MHz figures with PRBS31 move
 by up to 1 UIpp with the seed, because the first trial at 0.1 UIpp already lies near 1e-12 at tt
@@ -1921,8 +1921,8 @@ the dwell on the far code, but the mean vote stays zero, so it cannot remove it,
 tried. A coarse step of 128 cycles (COARSE 7), which halves the coast's drift, was screened on
 trainings at +-300 and +-400 ppm, seeds 1 to 16, on the tt, ss and ff files with areas and the ff
 file without. At +-300 ppm it failed none of 128 trainings against 2 at the default of 256 cycles,
-but at +-400 ppm it failed 9 of 128 against 4, every one at ss at -400 ppm on CTLE code 7, where
-the coarse thresholds did not settle in time, so COARSE stays at 8. The rare training failure at
+but at +-400 ppm it failed 9 of 128 against 4, every one at ss at -400 ppm on CTLE code 7 (not
+traced further), so COARSE stays at 8. The rare training failure at
 -200 ppm needs a quieter integral word for the coarse step's coast, which was not tried.
 
 Error trackers halved by the set-half command
