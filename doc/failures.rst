@@ -291,7 +291,7 @@ to output grew from 49.4 to 62.7 ps at 22 mV and from 58.6 to 74.2 ps at 1 mV, a
 the schematic.
 
 =================================================  ====================  ====================  ====================
-lane figure, ``python3 -m benches.lane run --corner tt``   last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
+lane figure, lane run at tt                        last CI run, 2.5 ps   areas, 2.5 ps         areas, 5 ps
 =================================================  ====================  ====================  ====================
 bit errors, bits compared                          0, 266                0, 267                0, 267
 smaller sub-eye height, locked phase               110.1 mV              105.7 mV              102.4 mV
@@ -317,7 +317,7 @@ at 1.8 ps with that run's figures and took 32.3 CPU minutes for both tries, agai
 areas at 2.5 ps.
 
 =================================================  ============================  ====================
-lane figure, ``python3 -m benches.lane run --corner ff``   last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
+lane figure, lane run at ff                        last CI run, 2.0 and 1.8 ps   areas, 2.5 ps
 =================================================  ============================  ====================
 bit errors, bits compared                          0, 263                        0, 263
 smaller sub-eye height, locked phase               87.4 mV                       86.5 mV
@@ -1826,6 +1826,38 @@ No loop gain or CTLE code recovers the row, because it is bounded by the fast co
 the loop. The row stays open until the eye at ff grows (CTLE gain and peaking at ff, the slicers'
 share of the noise budget) or the dither shrinks. The typical corner misses by less (0.828 UIpp,
 PRBS31), and the slow corner meets it.
+
+Junction areas in a clean-clone CI run
+--------------------------------------
+
+The device symbols took junction areas and perimeters from the kit's design rules (the trial of
+Fast-corner time step above), and the whole deck ran at 5 ps at tt and ss and 2.5 ps at ff. A
+clean-clone ``.ci/run`` on that design (commit 2728335, machine shared with other runs, so its CPU
+time of 135.7 minutes is not comparable) gave, on the schematic:
+
+======================================  =========  =========  =========
+figure                                  tt         ss         ff
+======================================  =========  =========  =========
+bit errors, bits compared               0, 267     0, 260     0, 263
+smaller sub-eye height, mV              102.4      129.9      86.5
+sub-eye width, UI                       0.727      0.724      0.759
+energy, pJ/bit                          0.254      0.203      0.326
+height and margin agreement, %          1.1, 1.2   0.2, 1.7   8.5, 16.7
+trained CTLE and interpolator codes     5, 43      5, 52      5, 50
+whole deck, ngspice CPU minutes         16.8       14.9       23.1
+jitter tolerance at 50 MHz, UIpp        0.104      0.091      0.046
+jitter tolerance at 2 MHz, UIpp         1.071      1.026      0.179
+======================================  =========  =========  =========
+
+Every lane row held, and the whole deck took 55 against 67 CPU minutes over the three corners. The
+50 MHz jitter tolerance, a row met before, fell below 0.1 UIpp at ss and ff (model, ``python3 -m
+model run --corner X``), and the interpolator bench stopped at ss on its closing check (0.51 ps
+against 0.5 ps). The interpolator sweep now leads in with code 63, so that code 0 is reached by a
+step at both ends of the sweep, and the check closes at ss with areas and at ss_cold without them
+(``make crossed CORNER=ss_cold BLOCK=pi``, 4.71 ps largest step, 2.04 ps INL). The 50 MHz figure is
+bounded by the eye at 1e-12 and the interpolator step near the lock code, not by the loop's gains
+(next section), so it needs a wider eye at ss and ff or finer interpolator steps there. Until then
+the symbols give no junction areas and the whole deck keeps its 2.5 and 2.0 ps steps.
 
 Loop figures with junction areas
 --------------------------------
