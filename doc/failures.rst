@@ -1538,7 +1538,11 @@ The sweep measures its first code again after the last, and the two readings mus
 listed miss. The other three crossed corners pass with steps of 4.50 to 4.70 ps and 1.33 to
 2.10 ps of nonlinearity. The sweep holds each code for two periods, and a code step shifts the
 output's duty cycle for a few periods (section Interpolator table taken before the duty cycle
-settled), which is the likely cause, but it was not checked at this corner and no fix was tried.
+settled). The first reading came from rest after the start-up, the second after a step from code
+63, so the check compared two conditions rather than the same code twice. The sweep now leads in
+with code 63, and ss_cold closes and passes with a largest step of 4.68 ps and 1.90 ps of
+nonlinearity (``make crossed CORNER=ss_cold BLOCK=pi``, schematic). The other three crossed cases
+of the interpolator in Crossed corners were run before the lead-in.
 
 Threshold codes behind their values after a command
 ---------------------------------------------------
