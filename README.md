@@ -387,10 +387,11 @@ point on and once with it high, on the same codes and precoded PRBS7 data. Both 
 after the first symbol reaches the slicers, and the supply power is averaged over two whole words (8
 bench clock periods) from the first bench clock edge after both that arrival and the first two
 words. Without `--codes` or code options it takes the codes of the corner's last `lane.json`. At the
-typical corner on CTLE code 5, interpolator code 43 and thresholds hi 37 37 36 35, lo 164 165 165
-166 and err 0 2 129 131, which the logic found in a lane run, the slice draws 3.637 mW in idle and
-4.053 mW awake, a ratio of 0.897 (schematic, `python3 -m benches.lane idle --corner tt` with those
-codes, 7.8 ngspice CPU minutes for both runs). Idle gates only the slicers and their clocks. The
+typical corner on CTLE code 5, interpolator code 29 and thresholds hi 34 35 33 34, lo 162 162 164
+163 and err 2 0 130 1, which the logic found in the lane run of the last clean-clone CI run, the
+slice draws 3.566 mW in idle and 3.878 mW awake, a ratio of 0.920 (schematic, `python3 -m
+benches.lane idle --corner tt --codes FILE` with those codes on that corner's block runs, 10.7
+ngspice CPU minutes for both runs). Idle gates only the slicers and their clocks. The
 interpolators, clock buffers, CTLE, bias and deserialiser, whose 1 GHz clock keeps running, draw the
 rest.
 
