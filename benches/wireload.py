@@ -5,6 +5,7 @@ SIGNOFF_DIR set, and every "name = number" line it prints is a figure. A bench t
 its last error line in the results, so a broken margin shows as a failure beside the others.
 """
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -61,11 +62,50 @@ def scales_of(bench):
     return (2.0,) if bench in SIGNOFF_BENCHES else SCALES
 
 
+def lane_figures(folder):
+    """Figures of the lane's block runs that it prints no line for: the aperture after each slicer
+    clock edge, the four sampling instants' spacing error and the DAC's mean step over its range."""
+    path = Path(folder) / "blocks.json"
+    if not path.exists():
+        return {}
+    try:
+        blocks = json.loads(path.read_text())
+        apertures = [float(value) for value in blocks["aperture_offsets_ps"]]
+        instants = [float(value) for value in blocks["instants_ps"]]
+        table = {int(code): float(mv) for code, mv in blocks["dac_table_mv"].items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+    if len(apertures) != 4 or len(instants) != 4 or -127 not in table or 127 not in table:
+        raise StudyError(f"{path}: four apertures, four instants and codes -127 and 127 are needed")
+    quarter = 62.5
+    spacing = max(abs((instants[(p + 1) % 4] - instants[p]) % 250.0 - quarter) for p in range(4))
+    return {"aperture_min_ps": min(apertures), "aperture_max_ps": max(apertures),
+            "phase_spacing_error_ps": spacing, "dac_mean_step_mv": (table[127] - table[-127]) / 254}
+
+
+def outcome(bench, folder, text, returncode=None):
+    """(figures, error) of a case from its output; where the exit code is not known, a traceback or
+    no figure at all marks a failure."""
+    found = figures(text)
+    if bench == "lane":
+        found.update(lane_figures(folder))
+    failed = returncode if returncode is not None else int("Traceback" in text)
+    if failed:
+        return found, f"exit {failed}: {last_error(text)}"
+    if not found:
+        return found, "printed no figure"
+    return found, None
+
+
+def case_folder(bench, corner, scale, runs=RUNS):
+    return (Path(runs) / f"scale{scale:g}" / bench / corner).resolve()
+
+
 def run_case(bench, corner, scale, runs=RUNS, python=sys.executable):
     """One bench at one corner and wire-load scale. Returns (figures, None) or (figures so far, error)."""
     if bench not in BENCHES:
         raise StudyError(f"no bench {bench!r}; known: {', '.join(BENCHES)}")
-    folder = (Path(runs) / f"scale{scale:g}" / bench / corner).resolve()
+    folder = case_folder(bench, corner, scale, runs)
     folder.mkdir(parents=True, exist_ok=True)
     words = BENCHES[bench].split()
     words[0] = python
@@ -75,12 +115,16 @@ def run_case(bench, corner, scale, runs=RUNS, python=sys.executable):
         env.pop(name, None)
     done = subprocess.run(words + ["--corner", corner], cwd=ROOT, env=env, capture_output=True, text=True)
     (folder / "command.log").write_text(done.stdout + done.stderr)
-    found = figures(done.stdout)
-    if done.returncode:
-        return found, f"exit {done.returncode}: {last_error(done.stdout + done.stderr)}"
-    if not found:
-        return found, "printed no figure"
-    return found, None
+    return outcome(bench, folder, done.stdout, done.returncode)
+
+
+def collect_case(bench, corner, scale, runs=RUNS):
+    """A case from the command.log that an earlier run left in its folder."""
+    folder = case_folder(bench, corner, scale, runs)
+    log = folder / "command.log"
+    if not log.exists():
+        return {}, "not run: no command.log"
+    return outcome(bench, folder, log.read_text())
 
 
 def table(results, corners=CORNERS, scales=SCALES):
@@ -125,6 +169,8 @@ def main(argv=None):
                         "sign-off benches, 1 and 2 for the others)")
     parser.add_argument("--jobs", type=int, default=4, help="bench commands at once (the lane and model run LANE_JOBS ngspice each)")
     parser.add_argument("--out", type=Path, default=RESULTS)
+    parser.add_argument("--collect", type=Path, help="run nothing, and read the cases that an earlier run left in "
+                        "this folder (its build/run/wireload)")
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.benches if bench not in BENCHES]
     if unknown or args.jobs < 1 or any(not scale > 0 for scale in args.scales or []):
@@ -133,14 +179,26 @@ def main(argv=None):
         spice.corner(corner)
 
     where = commit()
+    if args.collect:
+        stamp = Path(args.collect) / "commit.txt"
+        if not stamp.exists():
+            raise StudyError(f"{stamp}: the runs do not say which commit made them")
+        where = stamp.read_text().strip()
+    else:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        (RUNS / "commit.txt").write_text(where + "\n")
     cases = [(bench, corner, scale) for bench in ORDER if bench in args.benches
              for corner in args.corners for scale in (args.scales or scales_of(bench))]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {case: pool.submit(run_case, *case) for case in cases}
-        results = {case: job.result() for case, job in jobs.items()}
+    if args.collect:
+        results = {case: collect_case(*case, runs=args.collect) for case in cases}
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            jobs = {case: pool.submit(run_case, *case) for case in cases}
+            results = {case: job.result() for case, job in jobs.items()}
     given = sys.argv[1:] if argv is None else list(argv)
     command = " ".join(["python3 -m benches.wireload", *given])
-    header = [f"# generated by benches/wireload.py ({command}, make wireload) on commit {where}; do not edit",
+    made = f"from the runs of make wireload on commit {where}" if args.collect else f"make wireload, on commit {where}"
+    header = [f"# generated by benches/wireload.py ({command}) {made}; do not edit",
               "# schematic figures of each bench at the locked corners, with every estimated wire load",
               "# (leaf blocks and rx_slice) scaled by the factor in the column head; a failed case keeps",
               "# its last line and no figures; the sign-off benches at scale 1 are CI's own runs"]

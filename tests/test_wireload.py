@@ -45,3 +45,33 @@ def test_signoff_benches_run_at_the_doubled_loads_only():
     assert wireload.scales_of("lane") == (2.0,) and wireload.scales_of("model") == (2.0,)
     assert wireload.scales_of("clkbuf") == (1.0, 2.0) and wireload.scales_of("deser") == (1.0, 2.0)
     assert set(wireload.ORDER) == set(wireload.BENCHES)
+
+
+def test_lane_block_figures_from_its_record(tmp_path):
+    import json
+    blocks = {"aperture_offsets_ps": [18.4, 18.1, 18.3, 18.2], "instants_ps": [100.0, 162.0, 225.0, 287.5],
+              "dac_table_mv": {"-127": -290.0, "0": 0.0, "127": 292.0}}
+    (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    found = wireload.lane_figures(tmp_path)
+    assert found["aperture_min_ps"] == 18.1 and found["aperture_max_ps"] == 18.4
+    # 62.0, 63.0, 62.5 and 62.5 ps apart, the last across the 250 ps period
+    assert found["phase_spacing_error_ps"] == pytest.approx(0.5)
+    assert found["dac_mean_step_mv"] == pytest.approx(582.0 / 254)
+    assert wireload.lane_figures(tmp_path / "none") == {}
+    (tmp_path / "blocks.json").write_text(json.dumps(dict(blocks, instants_ps=[100.0])))
+    with pytest.raises(wireload.StudyError, match="four"):
+        wireload.lane_figures(tmp_path)
+    (tmp_path / "blocks.json").write_text("{garbled")
+    with pytest.raises(wireload.StudyError):
+        wireload.lane_figures(tmp_path)
+
+
+def test_collected_case_fails_on_a_traceback_or_a_missing_log(tmp_path):
+    folder = wireload.case_folder("pi", "ss", 2.0, tmp_path)
+    assert wireload.collect_case("pi", "ss", 2.0, tmp_path)[1] == "not run: no command.log"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("max_step_ps = 4.5\nTraceback (most recent call last):\nMeasurementError: drift\n")
+    found, error = wireload.collect_case("pi", "ss", 2.0, tmp_path)
+    assert found == {"max_step_ps": 4.5} and error == "exit 1: MeasurementError: drift"
+    (folder / "command.log").write_text("max_step_ps = 4.5\nnote: fine\n")
+    assert wireload.collect_case("pi", "ss", 2.0, tmp_path) == ({"max_step_ps": 4.5}, None)
