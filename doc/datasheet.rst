@@ -52,8 +52,35 @@ pin                                 dir    function
 ``trained``, ``failed``             out    training state
 ==================================  =====  ===========================================================
 
-The register map, the training sequence and the logic's timing are in Registers and Receiver logic,
-and the levels between the blocks in Block interfaces.
+The levels between the blocks are in Block interfaces, and the training sequence and the logic's
+timing in Receiver logic.
+
+Registers
+---------
+
+The logic's registers sit on a 6-bit address and 16-bit data port synchronous to ``clk_500``. The
+table lists those that a user writes or reads in normal operation. Every field, the time-outs of the
+training sequence and the status codes are in Registers.
+
+=======  ===========  ===============================================================================
+address  name         use
+=======  ===========  ===============================================================================
+0x00     CTRL         start training, enter and leave idle, PRBS7 or PRBS31, clear the error count
+0x01     STATUS       sequencer state, lock, trained, failed with its cause, idle, checker synchronised
+0x02     KP           proportional gain of the loop, 2^e plus an optional second term (default 144/1024)
+0x03     KI           integral gain of the loop (default 2^13 in 2^-20 code a cycle)
+0x04     ERRCNT_L     checker error count, bits 15:0 (0x05 holds bits 31:16)
+0x06     CTLE         CTLE code in use, and an override
+0x07     PHASE        I interpolator code and the accumulator's fraction
+0x08     SKEW         signed trim of the Q code against I
+0x09     MEAN         mean I code over the last block of 1000 cycles
+0x0F     WAKE         cycles from slicer enable to the loop after wake (default 8)
+0x10     THR_HI0      trained threshold codes, 0x10 to 0x1B: hi, lo and err of phases 0 to 3
+0x1C     RESULT       the CTLE code that the sweep chose, and the codes it closed
+0x21     PHASE_OVR    interpolator override, walked one step a cycle
+0x24     OPEN_MIN     least sub-eye opening that counts a CTLE code as open, and the sweep's margin
+0x26     WAKE_CLK     cycles from clock enable to slicer enable after wake (default 4)
+=======  ===========  ===============================================================================
 
 Operating conditions
 --------------------
@@ -113,11 +140,4 @@ their rows are listed in ``signoff/pending`` with their runs: jitter tolerance a
 (the eye at ff bounds it, not the loop), the -200 ppm logic case and two logic cases on the DAC
 table.
 
-Not in this datasheet yet
--------------------------
-
-The wire-load study (every estimated wire load doubled), the idle power of the transistor lane, the
-wake sequence after 1 ms of idle, the slicer-input eye at each corner, a bathtub or margin scan from
-the model and the training trace have not been run or drawn, and the logic's power from the flow
-waits for the flow. Block figures beyond the rows (CTLE, clock buffer, slicer and deserialiser
-benches) stand in the README with their runs.
+@@TAIL@@

@@ -2081,6 +2081,70 @@ the fast corner's lower codes is to be found before the adaptation's rework retu
 timing figures of section Logic paths beyond the clock period were taken on the logic with both
 reworks; a rough run of the same kind on the logic in the design gave a worst path of 10.7 ns.
 
+Adaptation rework with junction areas
+-------------------------------------
+
+With junction areas on every device, the logic without the rework also trains the fast corner's lane
+on CTLE code 5. The reworked logic was trained on the model of the block runs of one clean-clone CI
+run of that design, which ran the logic without the rework (``python3 -m benches.lane run`` and
+``python3 -m model run`` at tt, ss and ff, whose block figures were the same in both benches). The
+whole deck then ran on the reworked logic's codes with copies of those block runs (``python3 -m
+benches.lane deck --corner X --codes FILE``, then ``python3 -m benches.lane.agreement``, schematic),
+and the model bench's scripts ran on the same block figures (model). Both logics chose the same CTLE
+code at every corner and the same mean interpolator code at tt and ff. At ss the reworked logic
+locked on code 20 instead of 52, which lies two UI away and gives the same sampling instants. The
+data thresholds differ by one or two DAC codes in some slicers.
+
+======  ========  ====  ==  ==============  ==================  ======  ================  ================  ========================  ===========
+corner  logic     CTLE  PI  thr_hi          thr_lo              errors  height agreement  margin agreement  jtol 2 MHz, PRBS7 and 31  jtol 50 MHz
+======  ========  ====  ==  ==============  ==================  ======  ================  ================  ========================  ===========
+tt      before    5     43  37, 37, 36, 35  164, 165, 165, 166  0/267   1.1 %             1.2 %             1.457, 1.071              0.104
+tt      reworked  5     43  37, 35, 36, 37  164, 166, 166, 164  0/267   1.1 %             6.5 %             1.089, 0.202              0.101
+ss      before    5     52  34, 35, 35, 34  162, 162, 162, 162  0/260   0.2 %             1.7 %             1.026, 1.176              0.091
+ss      reworked  5     20  35, 35, 34, 34  163, 163, 163, 161  0/262   0.2 %             4.8 %             1.186, 0.614              0.091
+ff      before    5     50  31, 31, 31, 31  159, 159, 159, 160  0/263   8.5 %             16.7 %            0.864, 0.179              0.046
+ff      reworked  5     50  31, 31, 31, 30  159, 158, 159, 160  0/263   8.5 %             16.7 %            0.828, 0.304              0.051
+======  ========  ====  ==  ==============  ==================  ======  ================  ================  ========================  ===========
+
+The sub-eye height, width and energy of each whole deck were the same for both logics to the digit
+shown (102.4, 129.9 and 86.5 mV). Both logics held 300 ppm and woke in 12 ns at every corner. The
+lane rows therefore hold on the reworked logic, but the jitter tolerance at 2 MHz, set by PRBS31,
+falls below its 1 UIpp row at tt and ss, where the logic without the rework met it in that CI run.
+The 50 MHz row misses at ss and ff on both logics. At ff the phase error stayed within one code
+in 90.5 % of the tracking cycles at 0 ppm on both logics, and at -200 ppm in 12.5 % on the logic
+before and 100.0 % on the reworked one.
+
+The bisection's second trial, at 0.894 UIpp, decides the 2 MHz figure. With an estimate below 1e-12
+there, the search ends near 1.1 UIpp, and above it, below 0.9 UIpp. The logic before the rework
+estimated 9.6e-13 (tt) and 2.4e-14 (ss) in that trial, the reworked logic 1.2e-11 and 6.1e-11. The
+whole PRBS31 search at seeds 1 to 6 on the same parameters shows how near its limit the figure lies
+for both logics (model, the bench's script with the seed changed):
+
+======  ========  ========================================  =========
+corner  logic     PRBS31 at 2 MHz, seeds 1 to 6 (UIpp)      seeds met
+======  ========  ========================================  =========
+tt      before    1.071, 0.983, 0.950, 0.226, 1.026, 0.282  2 of 6
+tt      reworked  0.202, 0.000, 0.887, 0.463, 0.277, 0.767  0 of 6
+ss      before    1.176, 1.176, 0.692, 0.630, 1.156, 0.894  3 of 6
+ss      reworked  0.614, 1.098, 1.026, 0.842, 1.035, 0.966  3 of 6
+======  ========  ========================================  =========
+
+At ss the two logics cannot be told apart. At tt the reworked logic lies lower at four of six seeds,
+with a median of 0.37 against 0.97 UIpp, and the logic before meets the row at only two seeds.
+Single trials at fixed amplitudes, each from a fresh training, show no difference between the
+logics. With seeds 1 to 10 the estimate exceeded 1e-12 in 6 of 10 trials at 0.7 UIpp at both
+corners, and at 0.9 UIpp in 5 of 10 at tt and 3 of 10 at ss, the same counts on both logics, and it
+spread from 2.5e-15 to 6.3e-10 between seeds. The trained thresholds move by one or two codes from
+seed to seed with either logic, and at seed 3 the logic before trained tt on CTLE code 6 and the
+reworked logic ss on code 6. A static estimate on the bench's noise and jitter with the phase held
+off the lock point (random symbols, the tt codes of seed 1) gives the same figure for both sets of
+codes within a factor of 1.3 at 1 and 1.5 codes early, where it is several decades larger than late,
+so the thresholds do not set the difference either. The loop is the same in both logics. The 2 MHz
+row at tt and ss therefore rests on the draw of the bench's seed for either logic, and in the
+bench's own run the draw went against the reworked logic. A figure that the row can judge needs an
+estimate that does not spread over decades from seed to seed, such as the mean over several seeds or
+a longer measuring window, which has not been tried. The finding stays open.
+
 CI time of the benches
 ----------------------
 
