@@ -36,7 +36,7 @@ BENCHES = {
 SIGNOFF_BENCHES = ("lane", "model", "pi", "slicer_mc")
 # the longest first, so the pool ends together
 ORDER = ("lane", "model", "slicer_mc", "slicer", "pi", "deser", "ctle", "clkbuf")
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class StudyError(RuntimeError):

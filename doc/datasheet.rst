@@ -140,4 +140,70 @@ their rows are listed in ``signoff/pending`` with their runs: jitter tolerance a
 (the eye at ff bounds it, not the loop), the -200 ppm logic case and two logic cases on the DAC
 table.
 
-@@TAIL@@
+Idle and wake
+-------------
+
+Idle gates the twelve slicers and their clocks and keeps the interpolators, the clock buffers'
+always-on path, the CTLE, the bias, the codes and ``clk_1g`` running, so the logic holds every code
+and the loop's integral word. On the typical corner the slice draws 3.566 mW in idle against
+3.878 mW awake, on the codes that the logic trained in the lane bench of the clean-clone CI run
+before this one (CTLE 5, interpolator 29) with precoded PRBS7 on the line (schematic, ``python3 -m
+benches.lane idle --corner tt --codes FILE``, two runs of 40 symbols, power over two whole words).
+Idle saves only 8 %, because the interpolators, the clock buffers' always-on path, the CTLE and the
+deserialiser keep running.
+
+.. figure:: model_wake.png
+
+   Wake after 1 ms of idle with 0.1 UI of phase drift, typical corner: interpolator code, CTLE code,
+   phase detector vote and bit errors against time from the wake write. Model, committed typical
+   parameters (``python3 -m model plots --par tests/cases/model_tt.par``).
+
+The wake sequence enables the slicer clocks, then after WAKE_CLK cycles the slicers, then after WAKE
+cycles the loop and the adaptation. In the model the first 7 cycles of ``clk_1g`` carry no slicer
+decisions and the last bit error comes 12 ns after the wake write, against the row of 1 us. The
+loop then pulls the 0.1 UI of drift back within about 100 ns with no further error.
+
+Training
+--------
+
+.. figure:: model_training.png
+
+   Training from reset at the typical corner: sequencer state, CTLE code, interpolator code and the
+   threshold codes against time. Model, committed typical parameters (``python3 -m model plots``).
+
+Training takes 41.1 us in this run: coarse thresholds, then for each CTLE code lock, replica
+synchronisation, centring and measuring, then the best code and a final retrain.
+
+Eyes and margins
+----------------
+
+.. figure:: lane_eye_tt.png
+
+   Slicer-input eye at tt, schematic, lane bench of the clean-clone CI run named in the title.
+
+.. figure:: lane_eye_ss.png
+
+   Slicer-input eye at ss, schematic, the same run.
+
+.. figure:: lane_eye_ff.png
+
+   Slicer-input eye at ff, schematic, the same run.
+
+.. figure:: model_bathtub.png
+
+   Estimated error probability and noiseless sampling margin against a shift of every sampling
+   instant from the trained one, at the trained codes of the typical corner, with 1.5 mV rms noise
+   and 0.01 UI rms jitter. An estimate, not a count. Model, committed typical parameters
+   (``python3 -m model plots``).
+
+The bathtub stays below 1e-12 over 0.17 UI about the trained instant at the typical corner.
+
+@@WIRE@@
+
+Not in this datasheet yet
+-------------------------
+
+The logic's power at 500 MHz waits for its placed and routed netlist, which the flow will give.
+Junction areas are not in the device symbols (Design failures, section Junction areas in a
+clean-clone CI run). Block figures beyond the rows (CTLE, clock buffer, slicer and deserialiser
+benches) stand in the README with their runs.

@@ -6,8 +6,10 @@ from benches import wireload
 
 
 def test_figures_are_the_name_number_lines():
-    text = "note: lane at tt\nsubeye_height_mv = 105.7\nbits = 266\nenergy = 2.5e-1 pJ\n  width_ui = .73\n"
-    assert wireload.figures(text) == {"subeye_height_mv": 105.7, "bits": 266.0, "width_ui": 0.73}
+    text = ("note: lane at tt\nsubeye_height_mv = 105.7\nbits = 266\nenergy = 2.5e-1 pJ\n  width_ui = .73\n"
+            "slicer.dac_step_mv = 2.716\n")
+    assert wireload.figures(text) == {"subeye_height_mv": 105.7, "bits": 266.0, "width_ui": 0.73,
+                                      "slicer.dac_step_mv": 2.716}
 
 
 def test_garbled_lines_are_no_figures():
