@@ -287,6 +287,11 @@ def average_power(time, voltage, current, start, stop):
     return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def pin_without_wire(pin):
+    """The ck_aon pin's own capacitance: the measured load less the bench's wire at its scale."""
+    return pin - CLOCK_WIRE * spice.env_wire_scale()
+
+
 def pin_capacitance(time, source, pin, ohm, vdd, start, stop):
     """Charge drawn through the source resistor on each rising half period, per volt, averaged over whole periods."""
     time, source, pin = (np.asarray(one, float) for one in (time, source, pin))
@@ -350,7 +355,7 @@ def figures(waves, sent, vdd, setup, flops):
     result.update({f"slack_p{phase}_ps": slack[phase] * 1e12 for phase in range(4)})
     result.update({"clk_1g_after_rise_ps": window_after * 1e12, "clk_1g_before_rise_ps": window_before * 1e12})
     pin = pin_capacitance(time, waves["ck_src"][1], waves["ck_aon"][1], CLOCK_OHM, vdd, SETTLE, STOP)
-    result["ck_aon_pin_ff"] = (pin - CLOCK_WIRE) * 1e15
+    result["ck_aon_pin_ff"] = pin_without_wire(pin) * 1e15
     result.update({"hold_p0_ps": hold * 1e12, "setup_rise_ps": setup["r"] * 1e12, "setup_fall_ps": setup["f"] * 1e12,
                    "first_ui": first_ui, "first_word_ns": samples[0] * 1e9})
     return result

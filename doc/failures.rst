@@ -2188,3 +2188,36 @@ bench make alike because benches share no results, stay the largest parts. A cut
 budget asks needs fewer device evaluations: fewer devices in the deserialiser's 113 flip-flops or
 the interpolators, which is a design change. The finding stays open with the CI run's figure
 (README, section CI time).
+
+Doubled wire loads
+------------------
+
+The wire-load study doubled every estimated wire load, in the leaf blocks and in rx_slice, and ran
+every bench at the three corners (``make wireload``, results in ``doc/wireload.txt``, schematic and
+model). Every lane row held at doubled loads: no bit error in 263 to 264 bits, sub-eye heights of
+97.3, 126.8 and 85.9 mV, widths of 0.739 to 0.767 UI and agreements within 14.8 %. The row that
+broke is the jitter tolerance at 50 MHz, which fell to 0.096, 0.069 and 0.064 UIpp at tt, ss and ff
+against 0.1 (model on the doubled loads' block runs).
+
+The cause is the one found with junction areas (section Loop figures with junction areas). The
+loop does not follow a 50 MHz sinusoid of 0.1 UIpp, so its whole amplitude adds to the static phase,
+and the figure is set by the eye's width at 1e-12 less the dither to the interpolator code beyond
+the lock. The doubled loads slow the slicers (clock to output at 22 mV from 49.4 to 57.7 ps at tt,
+``python3 -m benches.slicer --table``), move the aperture 4 to 6 ps later (22.0 to 22.6 ps at tt
+from the lane's chain runs) and narrow the model's sampling margin at tt from 48.0 to 38.9 mV, while
+the interpolator step near the lock stays as it was. At ff the training also moved from CTLE code 6
+to 5, where the dither's far code lies further off.
+
+The threshold DAC, which already missed the 2.5 mV step and the one-step nonlinearity (open items
+review_R3 and review_R12), got worse at ss: a largest step of 4.61 against 3.55 mV and a
+nonlinearity of 7.6 against 4.6 steps. The deserialiser's word delay grew from 26.2 to 31.3 ps at
+tt and from 35.2 to 42.7 ps at ss, and its flip-flops' setup time by about 5 ps, with every word
+still correct and 98 ps or more of retiming slack. The clock buffer's delay rose by a quarter and the
+skew of ck_aon behind the slicer clocks doubled (3.3 to 6.6 ps at tt), while the four-phase spacing
+error stayed below 0.1 ps.
+
+None of this is mended. A wider eye at 1e-12 at every corner, or finer interpolator steps around the
+lock codes, would give the 50 MHz row room for the wire loads, and the datasheet lists the miss.
+In the deserialiser's run at doubled loads the ck_aon pin figure (8.29 fF at tt) still holds the
+extra 8 fF of bench wire, because the bench subtracted the wire at its estimated value. It now
+subtracts the wire at the run's scale, which leaves about 0.3 fF as at the estimated loads.

@@ -222,3 +222,10 @@ def test_slicer_input_flips_sign_every_cycle_about_the_common_mode():
     assert plus[2, 1] - minus[2, 1] == pytest.approx(-0.022)
     with pytest.raises(KeyError):
         deser.slicer_input("nokit", 0.022)
+
+
+def test_pin_leaves_out_the_wire_at_its_scale(monkeypatch):
+    monkeypatch.setenv("WIRE_SCALE", "1")
+    assert deser.pin_without_wire(8.3e-15) == pytest.approx(0.3e-15)
+    monkeypatch.setenv("WIRE_SCALE", "2")
+    assert deser.pin_without_wire(16.3e-15) == pytest.approx(0.3e-15)
