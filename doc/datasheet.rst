@@ -198,7 +198,28 @@ Eyes and margins
 
 The bathtub stays below 1e-12 over 0.17 UI about the trained instant at the typical corner.
 
-@@WIRE@@
+Doubled wire loads
+------------------
+
+Nothing analog is drawn, so every net carries an estimated wire load, a capacitor of
+``{C*wire_scale}`` in the leaf blocks and in rx_slice. The wire-load study runs every bench with
+``wire_scale`` = 2 at the three corners (``make wireload``, results in ``doc/wireload.txt``). The
+table sets each margin at the estimated loads (x1) beside the doubled ones (x2). The x1 figures of
+the sign-off benches (lane, model, pi and slicer_mc) come from the clean-clone CI run of the
+Results table, and the others from the study's own runs at both scales. Figures are schematic unless
+marked model.
+
+@@TABLE@@
+
+The doubled loads keep every lane row, with no bit error in 263 to 264 bits at each corner, but
+break the jitter tolerance at 50 MHz at every corner: 0.096, 0.069 and 0.064 UIpp against the row
+of 0.1 UIpp. The loop does not follow a 50 MHz sinusoid, so the figure is set by the eye's width at
+1e-12 less the dither to the interpolator code beyond the lock, and the slower slicers and later
+aperture of the doubled loads take that room. It is not mended (Design failures, section Doubled
+wire loads). The DAC's largest step and nonlinearity at ss grow to 4.61 mV and 7.6 steps, further
+from the 2.5 mV and one step of the plan. The lane's four sampling instants come from its chain
+runs, whose aperture brackets are 0.4 to 0.8 ps wide, so their spacing error holds the bracket's
+resolution as well as the clocks' spacing, which the clock buffer bench gives by itself.
 
 Not in this datasheet yet
 -------------------------

@@ -326,8 +326,11 @@ R21    Synthesis for asap7 as the stock flow does it (``make synth``, yosys with
        fast corner's lane to a CTLE code where model and transistors disagree, and is not in the
        design (Design failures, sections Logic above its cell budget after both reworks and
        Adaptation rework at the fast corner). The logic also misses the 2 ns clock by far (section
-       Logic paths beyond the clock period). The timed flow run is owed with the flow bench, and the
-       finding stays open.
+       Logic paths beyond the clock period). On the block runs of the design with junction areas
+       the same rework kept every lane row at the three corners, but its trained thresholds lowered
+       the 2 MHz jitter figure at tt and ss in the bench's own run, a figure that moves by up to 1
+       UIpp with the seed (section Adaptation rework with junction areas), and the areas are out of
+       the design again. The timed flow run is owed with the flow bench, and the finding stays open.
 R22    Model, ``python3 -m model logic``, case offset_118mv_one_slicer: with -118 mV of offset on the
        upper slicer of phase 0, training sets that slicer to code 88, which with the offset sits at
        76.6 mV, and tracks with no bit error, on the shared datapath where every slicer counts while

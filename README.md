@@ -19,8 +19,13 @@ The leaf blocks are xschem schematics in `xschem/`, and `spice/rx_slice.sp` plac
 wire loads between them. The logic (`logic/`, SystemVerilog) holds the gearbox, the baud-rate
 Mueller-Muller CDR, the sign-sign threshold adaptation, the PRBS checker, the training sequencer
 with idle and wake, and the registers. The real-number model (`model/`) wraps the same logic in
-Verilator around the block figures that each bench measures at its corner. Block ports, levels and code maps are in Block interfaces, and what failed on the way is in
-Design failures (both under `doc/`).
+Verilator around the block figures that each bench measures at its corner. The testbenches are
+plain ngspice decks in `benches/` with the Python that writes their stimuli and reads their results
+beside them, and `benchlib/` holds what they share: the runner and corner header, the measurements,
+the PRBS and the channel fit. The datasheet (`doc/datasheet.rst`) describes the slice with its
+figures at each corner, its idle power, its wake sequence and how each margin moves when the wire
+loads double. Block ports, levels and code maps are in Block interfaces, and what failed on the way
+is in Design failures (both under `doc/`).
 
 ## Results
 
@@ -372,6 +377,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `make synth` | synthesises rx_logic for asap7 and prints each module's cells and the CPU time |
 | `make crossed` | each block's shortest testbench at the four crossed corners, two runs at a time, outside CI |
 | `make crossed BLOCK=lane CORNER=ss_cold` | the whole lane at one crossed corner, outside CI, kept with the crossed cases |
+| `make wireload` | every bench at the three corners with the wire loads doubled (the block benches also at the estimated loads), into `doc/wireload.txt`, outside CI |
+| `python3 -m benches.wireload --collect build/run/wireload` | the same results file from the runs that an earlier study left, running nothing |
+| `python3 -m model plots --out doc` | the model's wake trace, training trace and bathtub on `tests/cases/model_tt.par` |
+| `python3 -m benches.lane.plots --corner X --folder F --run NAME` | the slicer-input eye of a finished lane run |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
