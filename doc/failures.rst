@@ -1857,9 +1857,9 @@ Every lane row held, and the whole deck took 55 against 67 CPU minutes over the 
 50 MHz jitter tolerance, a row met before, fell below 0.1 UIpp at ss and ff (model, ``python3 -m
 model run --corner X``), and the interpolator bench stopped at ss on its closing check (0.51 ps
 against 0.5 ps). The interpolator sweep now leads in with code 63, so that code 0 is reached by a
-step at both ends of the sweep, and the check then closed at ss with areas (``python3 -m benches.pi
---corner ss``, 4.501 ps largest step, 1.415 ps INL) and at ss_cold with areas (``make crossed
-CORNER=ss_cold BLOCK=pi``, 4.71 ps, 2.04 ps). The 50 MHz figure is
+step at both ends of the sweep. The check then closed at ss_cold with areas (``make crossed
+CORNER=ss_cold BLOCK=pi``, 4.71 ps largest step, 2.04 ps INL) and at ss without them (``python3 -m
+benches.pi --corner ss``, 4.501 ps, 1.415 ps). The bench was not run again at ss with areas. The 50 MHz figure is
 bounded by the eye at 1e-12 and the interpolator step near the lock code, not by the loop's gains
 (next section), so it needs a wider eye at ss and ff or finer interpolator steps there. Until then
 the symbols give no junction areas and the whole deck keeps its 2.5 and 2.0 ps steps.
