@@ -102,8 +102,8 @@ capacitance a pin (channel model, ``python3 -m benchlib.channel``).
 Results
 -------
 
-The table holds the specification's rows at each corner from one clean-clone run of ``.ci/run``
-(the last clean-clone run, 145.5 CPU minutes, SIGNOFF OPEN). The lane figures come from ``python3 -m benches.lane run --corner X`` on the schematic: 294
+The table holds the specification's rows at each corner from the clean-clone run of ``.ci/run`` on
+commit 7b9bcc7 (SIGNOFF OPEN, README section CI time). The lane figures come from ``python3 -m benches.lane run --corner X`` on the schematic: 294
 precoded PRBS7 symbols through the channel and the whole transistor lane on the codes that the real
 logic found on the model of that corner's block runs. The interpolator figures come from
 ``python3 -m benches.pi --corner X``, the trimmed offset from ``python3 -m benches.slicer_mc
@@ -122,8 +122,8 @@ receiver energy, pJ/bit                           0.244    0.196    0.317    sch
 model against transistors, sub-eye height, %      1.7      2.4      1.8      schematic and model
 model against transistors, sampling margin, %     4.8      0.3      2.3      schematic and model
 interpolator monotonic over 64 codes              1        1        1        schematic
-interpolator largest step, ps                     4.491    4.586    4.406    schematic
-interpolator INL, ps                              1.271    1.432    1.869    schematic
+interpolator largest step, ps                     4.491    4.501    4.406    schematic
+interpolator INL, ps                              1.264    1.415    1.867    schematic
 worst slicer offset after trim, 30 seeds, mV      6.50     4.50     3.50     schematic
 jitter tolerance at 2 MHz, UIpp (estimate)        0.828    1.420    0.000    model
 jitter tolerance at 50 MHz, UIpp (estimate)       0.126    0.164    0.101    model
@@ -179,7 +179,8 @@ Eyes and margins
 
 .. figure:: lane_eye_tt.png
 
-   Slicer-input eye at tt, schematic, lane bench of the clean-clone CI run named in the title.
+   Slicer-input eye at tt, schematic, lane bench of the clean-clone CI run on 7b9bcc7 (``python3 -m
+   benches.lane.plots --corner tt --folder`` on that run's lane folder), with the codes in the title.
 
 .. figure:: lane_eye_ss.png
 
@@ -204,12 +205,35 @@ Doubled wire loads
 Nothing analog is drawn, so every net carries an estimated wire load, a capacitor of
 ``{C*wire_scale}`` in the leaf blocks and in rx_slice. The wire-load study runs every bench with
 ``wire_scale`` = 2 at the three corners (``make wireload``, results in ``doc/wireload.txt``). The
-table sets each margin at the estimated loads (x1) beside the doubled ones (x2). The x1 figures of
-the sign-off benches (lane, model, pi and slicer_mc) come from the clean-clone CI run of the
-Results table, and the others from the study's own runs at both scales. Figures are schematic unless
-marked model.
+table sets each margin at the estimated loads (x1) beside the doubled ones (x2). The study ran on
+commit 86c6a7d. The x1 figures of the sign-off benches (lane, model, pi and slicer_mc) come from a
+clean-clone CI run of a4bd372, whose benches are the study's, and the others from the study's own
+runs at both scales. In both, the slicer bench clocked its first flop through its resistor, which
+moved the lane's training to CTLE code 6 at tt and 5 at ff at the estimated loads, where the fast
+lane's margin agreement missed its row (27.5 %). The design's sign-off run (Results) uses the bench
+as it was before, and its training takes codes 5 and 6 (Design failures, section Slicer bench's
+first flop without its clock resistor). Figures are schematic unless marked model.
 
-@@TABLE@@
+=================================================  ============  ============  ============  ============  ============  ============
+figure                                             tt x1         tt x2         ss x1         ss x2         ff x1         ff x2
+=================================================  ============  ============  ============  ============  ============  ============
+smaller sub-eye height, mV                         103.2         97.3          119.3         126.8         75.0          85.9
+sub-eye width, UI                                  0.666         0.739         0.734         0.739         0.760         0.767
+sampling margin at the trained codes, mV (model)   43.0          38.9          52.7          57.3          36.9          44.0
+margin agreement, model against transistors, %     8.9           7.9           0.3           0.7           27.5          14.8
+interpolator largest step, ps                      4.49          4.50          4.50          4.53          4.41          4.42
+interpolator INL, ps                               1.26          1.32          1.42          1.58          1.87          1.54
+four-phase spacing error, ps (clock buffer bench)  0.048         0.056         0.079         0.089         0.012         0.016
+four sampling instants' spacing error, ps (lane)   0.14          0.86          0.60          0.84          0.64          0.64
+aperture after the slicer clock edge, ps           18.0 to 18.4  22.0 to 22.6  23.5 to 24.0  29.2 to 30.1  13.9 to 14.6  16.8 to 17.4
+DAC largest step, mV                               2.72          3.10          3.55          4.61          2.60          2.58
+DAC INL, steps                                     2.33          3.40          4.64          7.64          1.33          1.86
+worst trimmed slicer offset, mV                    6.50          4.50          4.50          3.50          3.50          4.50
+receiver energy, pJ/bit                            0.244         0.257         0.196         0.205         0.316         0.328
+jitter tolerance at 2 MHz, UIpp (model)            0.857         1.228         1.408         1.196         0.578         0.254
+jitter tolerance at 50 MHz, UIpp (model)           0.129         0.096         0.158         0.069         0.103         0.064
+bit errors, bits compared                          0, 264        0, 264        0, 263        0, 261        0, 263        0, 263
+=================================================  ============  ============  ============  ============  ============  ============
 
 The doubled loads keep every lane row, with no bit error in 263 to 264 bits at each corner, but
 break the jitter tolerance at 50 MHz at every corner: 0.096, 0.069 and 0.064 UIpp against the row

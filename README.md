@@ -90,7 +90,7 @@ sections Model and transistor agreement and Pulse run cost).
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
-![Slicer input eye, schematic, bench lane of the clean-clone CI run at commit 2728335, corner tt (python3 -m benches.lane.plots --folder on that run)](doc/lane_eye_tt.png)
+![Slicer input eye, schematic, bench lane of the clean-clone CI run at commit 7b9bcc7, corner tt (python3 -m benches.lane.plots --folder on that run)](doc/lane_eye_tt.png)
 
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
@@ -231,10 +231,10 @@ The block testbenches give these figures, all on the schematic with the 0.15 fF 
 | CTLE DC gain, and peaking at 8 GHz for codes 0 to 7 | -6.3 dB, 0 to 11.1 dB | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | CTLE integrated output noise at the best code, 5 | 1.00 mV rms | | | schematic, `python3 -m benches.ctle --corner tt --code 5 --skip-pulse` |
 | interpolator monotonic over 64 codes | yes | yes | yes | schematic, bench `pi` of `signoff/rx.toml` |
-| interpolator largest step | 4.49 ps | 4.59 ps | 4.41 ps | schematic, `python3 -m benches.pi --corner X` |
-| interpolator INL, best-fit line | 1.27 ps | 1.43 ps | 1.87 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator largest step, code 63 leading in | 4.49 ps | 4.50 ps | 4.41 ps | schematic, `python3 -m benches.pi --corner X` |
+| interpolator INL, best-fit line | 1.26 ps | 1.42 ps | 1.87 ps | schematic, `python3 -m benches.pi --corner X` |
 | interpolator power, one instance with bias | 0.50 mW | 0.44 mW | 0.55 mW | schematic, `python3 -m benches.pi --corner X` |
-| interpolator single-ended swing, smallest and largest code | 150, 223 mV | 117, 157 mV | 175, 269 mV | schematic, `python3 -m benches.pi --corner X` |
+| interpolator single-ended swing, smallest and largest code | 150, 222 mV | 117, 157 mV | 175, 267 mV | schematic, `python3 -m benches.pi --corner X` |
 | clk_1g edges out of step after a jump from code 32 to 0 | 1, regular 0.82 ns after the jump | | | schematic, `python3 -m benches.pi --reset-jump --corner tt` |
 | clock buffer four-phase spacing error, slicer row and deserialiser as loads | 0.003 ps | 0.011 ps | 0.002 ps | schematic, `python3 -m benches.clkbuf --corner X` |
 | ck_aon behind ck, same run | 3.31 ps | 4.88 ps | 2.34 ps | schematic, `python3 -m benches.clkbuf --corner X` |
@@ -443,15 +443,15 @@ of one clean-clone run of `.ci/run` (8 cores, empty HOME, `/usr/bin/time`, the r
 
 | bench, CPU minutes | tt | ss | ff | sum |
 |---|---|---|---|---|
-| lane (block runs, training, whole deck) | 28.2 | 27.8 | 38.2 | 94.2 |
-| model (block runs, training, model rows) | 9.7 | 9.3 | 8.7 | 27.7 |
-| slicer_mc | 3.9 | 3.5 | 4.3 | 11.8 |
-| pi | 2.5 | 2.4 | 2.4 | 7.2 |
+| lane (block runs, training, whole deck) | 29.2 | 27.2 | 36.5 | 93.0 |
+| model (block runs, training, model rows) | 9.9 | 8.7 | 9.0 | 27.7 |
+| slicer_mc | 4.0 | 3.7 | 4.1 | 11.8 |
+| pi | 2.4 | 2.2 | 2.5 | 7.1 |
 | logic (no corners) | 2.1 | | | 2.1 |
-| unit tests, netlists and set-up | | | | 2.6 |
-| whole `.ci/run` (`/usr/bin/time`, user and system) | | | | 145.5 |
+| unit tests, netlists and set-up | | | | 2.9 |
+| whole `.ci/run` (`/usr/bin/time`, user and system) | | | | 144.6 |
 
-Inside the lane the ngspice block runs took 7.6, 7.6 and 8.4 CPU minutes and the whole deck 19.5, 19.1 and 28.9 at tt, ss and ff; the fast corner's deck runs at 2.0 ps with one retry at 1.8 ps. The whole run took 145.5 CPU minutes (8,731 s), within the 150 that a machine with 2 cores allows but above the 95 planned for the benches, so the flow and the faults have no room yet. Earlier clean-clone runs took 132.9, 170.1, 156.0 and 136.6 CPU minutes, the two before this one with the adaptation rework that was taken out; the first two did the same work and differ by 28 %, so the figure moves with the machine's load.
+The run was on commit 7b9bcc7 and took 37.5 minutes of wall time. Inside the lane the ngspice block runs took 7.7, 7.5 and 8.4 CPU minutes and the whole deck 20.4, 18.5 and 27.0 at tt, ss and ff; the fast corner's deck runs at 2.0 ps with one retry at 1.8 ps. The whole run took 144.6 CPU minutes (8,676 s), within the 150 that a machine with 2 cores allows but above the 95 planned for the benches, so the flow and the faults have no room yet. Earlier clean-clone runs took 132.9, 170.1, 156.0, 136.6 and 145.5 CPU minutes, so the figure moves with the machine's load. A run with junction areas on every device and the whole deck at 5, 5 and 2.5 ps took the whole deck from 67 to 55 CPU minutes, but the areas broke the 50 MHz jitter row at ss and ff and are out of the design again (Design failures, section Junction areas in a clean-clone CI run).
 
 The whole deck costs about 4 CPU seconds a simulated symbol. ngspice's accounting of the typical
 corner's deck (`.option acct`, first 2 ns) puts 90 % of it into loading the devices: 3.7 Newton
