@@ -300,7 +300,7 @@ def sweep(corner, folder=None, codes=None):
 
     The codes are stepped in one transient, each held for two periods and measured in the second.
     The sweep ends on its first code again, and the two delays of that code must agree. The last
-    code leads in, so that the first code is also reached by a step: a step still moves the edges
+    code comes first, so that the first code is also reached by a step: a step still moves the edges
     in the second period (0.5 ps at the slow corner), which a start from rest would not.
     """
     codes = list(range(CODES)) if codes is None else list(codes)

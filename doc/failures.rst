@@ -1539,10 +1539,10 @@ listed miss. The other three crossed corners pass with steps of 4.50 to 4.70 ps 
 2.10 ps of nonlinearity. The sweep holds each code for two periods, and a code step shifts the
 output's duty cycle for a few periods (section Interpolator table taken before the duty cycle
 settled). The first reading came from rest after the start-up, the second after a step from code
-63, so the check compared two conditions rather than the same code twice. The sweep now leads in
+63, so the check compared two conditions rather than the same code twice. The sweep now opens
 with code 63, and ss_cold closes and passes with a largest step of 4.68 ps and 1.90 ps of
 nonlinearity (``make crossed CORNER=ss_cold BLOCK=pi``, schematic). The other three crossed cases
-of the interpolator in Crossed corners were run before the lead-in.
+of the interpolator in Crossed corners were run before that change.
 
 Threshold codes behind their values after a command
 ---------------------------------------------------
@@ -1856,7 +1856,7 @@ jitter tolerance at 2 MHz, UIpp         1.071      1.026      0.179
 Every lane row held, and the whole deck took 55 against 67 CPU minutes over the three corners. The
 50 MHz jitter tolerance, a row met before, fell below 0.1 UIpp at ss and ff (model, ``python3 -m
 model run --corner X``), and the interpolator bench stopped at ss on its closing check (0.51 ps
-against 0.5 ps). The interpolator sweep now leads in with code 63, so that code 0 is reached by a
+against 0.5 ps). The interpolator sweep now opens with code 63, so that code 0 is reached by a
 step at both ends of the sweep. The check then closed at ss_cold with areas (``make crossed
 CORNER=ss_cold BLOCK=pi``, 4.71 ps largest step, 2.04 ps INL) and at ss without them (``python3 -m
 benches.pi --corner ss``, 4.501 ps, 1.415 ps). The bench was not run again at ss with areas. The 50 MHz figure is
