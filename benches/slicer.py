@@ -171,10 +171,10 @@ def rows(corner, slicers, cycles, steps=None):
                       f"Vn{k} sn{k} 0 PWL({staircase(levels, common_mode, -1)})"]
         lines += [f"Vdd{k} vdd{k} 0 {{vdd}}", f"Rp{k} sp{k} inp{k} {SOURCE_OHM}", f"Rn{k} sn{k} inn{k} {SOURCE_OHM}",
                   f"Rck{k} ck0 clk{k} {CLOCK_OHM}", f"Cck{k} clk{k} 0 {CLOCK_WIRE}",
-                  f"Rckb{k} ckb0 ckb{k} {CLOCK_OHM}", f"Vib{k} ib{k} ibias{k} 0"]
+                  f"Rckb{k} ckb0 fck{k} {CLOCK_OHM}", f"Vib{k} ib{k} ibias{k} 0"]
         lines += [f"Rt{k}_{7 - j} {'bench' if bit else '0'} t{k}_{7 - j} {CODE_OHM}" for j, bit in enumerate(bits)]
         lines += [f"X{k} inp{k} inn{k} clk{k} {thr} ibias{k} en q{k} qb{k} vdd{k} 0 rx_slicer",
-                  f"Xff{k} ckb{k} q{k} qn{k} bench 0 {FLOP}"]
+                  f"Xff{k} fck{k} q{k} qn{k} bench 0 {FLOP}"]
     return "\n".join(lines) + "\n"
 
 

@@ -23,6 +23,35 @@ Conventions
 * Bias currents flow from ``rx_bias`` (PMOS mirrors from vdd) into each block's ``ibias`` pin, which
   ends in a diode-connected NMOS inside the block.
 
+Junction areas
+--------------
+
+Every transistor gives BSIM-CMG the area and perimeter of its source and drain diffusions (``asej``,
+``adej``, ``psej``, ``pdej``). The symbols' format computes them from ``nfin`` and ``nf`` with the
+geometry of the ASAP7 design rule manual:
+
+===========================  =======  ==========================================
+quantity                     value    rule
+===========================  =======  ==========================================
+diffusion height per fin     27 nm    FIN.S.1 and ACTIVE.W.2 (fin pitch)
+gate pitch                   54 nm    GATE.S.1
+gate length                  20 nm    GATE.W.1
+diffusion between two gates  34 nm    gate pitch less gate length
+diffusion at either end      25 nm    GATE.ACTIVE.EX.2 (active past the gate)
+===========================  =======  ==========================================
+
+A device has nf + 1 diffusions along its row of gates, source and drain in turn from the left. Where
+nf is odd the source takes one end and the drain the other, and where nf is even the source takes
+both ends and every drain diffusion lies between two gates and is shared by the fingers on either
+side. A diffusion's area is nfin x 27 nm times its length. Its perimeter leaves out the gate edges,
+because BSIM-CMG counts those apart (CJSWGS, which the kit's cards leave at zero), so an end
+diffusion adds 50 nm plus nfin x 27 nm and one between gates 68 nm.
+
+The kit's model cards set no junction parameters, so BSIM-CMG's defaults apply (0.5 fF/um2 of area
+and 0.5 fF/um of perimeter at zero bias), and the perimeter carries most of the capacitance. A
+one-finger drain of 4 fins adds 0.080 fF at zero bias to its own 0.045 fF (``tests/test_symbols.py``,
+an ac run on the typical models).
+
 Ports
 -----
 

@@ -164,9 +164,9 @@ def test_largest_step_is_finer_at_the_fast_process_only():
 
 
 def test_whole_deck_step_is_finer_at_the_fast_process():
-    assert decks.whole_deck_step("ff") == pytest.approx(2.0 * PS)
-    assert decks.whole_deck_step("tt") == pytest.approx(2.5 * PS)
-    assert decks.whole_deck_step("ss") == pytest.approx(2.5 * PS)
+    assert decks.whole_deck_step("ff") == pytest.approx(2.5 * PS)
+    assert decks.whole_deck_step("tt") == pytest.approx(5.0 * PS)
+    assert decks.whole_deck_step("ss") == pytest.approx(5.0 * PS)
     with pytest.raises(Exception, match="nokit|no corner"):
         decks.whole_deck_step("nokit")
 
@@ -576,7 +576,7 @@ def test_every_include_of_the_lane_decks_is_written(tmp_path, monkeypatch):
         wanted = {include.replace(f"../build/bench/{name}/", "") for include in deck_includes(name)}
         assert all(include.startswith(f"../build/bench/{name}/") for include in deck_includes(name))
         assert wanted == {path.name for path in (tmp_path / name).iterdir()}
-    assert (tmp_path / "lane" / "tran.spice").read_text().startswith(".tran 2.500e-12 ")
+    assert (tmp_path / "lane" / "tran.spice").read_text().startswith(".tran 5.000e-12 ")
     assert (tmp_path / "lane" / "corner.spice").read_text().endswith(".param wire_scale=1\n")
 
 

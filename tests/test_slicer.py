@@ -335,3 +335,12 @@ def test_search_deck_without_its_rows_fails(tmp_path):
     with pytest.raises(slicer.spice.SimulationError, match="slicers.spice"):
         slicer.spice.run_deck("slicer_search", tmp_path, files, "search", "tt", cell_names=slicer.CELLS)
 
+
+def test_every_row_takes_its_clocks_through_the_source_resistance():
+    steps = slicer.search_steps(slicer.SEARCH_SPAN, slicer.SEARCH_STAGES)
+    rows = slicer.deck_files("tt", [(-5, 0.01), (3, 0.01)], len(steps) + 1, steps, slicer.SEARCH_STEP)["slicers.spice"]
+    for line in rows.splitlines():
+        if line.startswith("R"):
+            _, one, other, _ = line.split()
+            assert one != other, line
+    assert "Rckb0 ckb0 fck0 " in rows and "Xff0 fck0 q0 " in rows

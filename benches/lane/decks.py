@@ -26,10 +26,11 @@ SLICER_CLOCKS = ("ck_i", "ckb_i", "ck_q", "ckb_q")
 # the device model returns NaN, and every retry then fails (Design failures, Fast-corner time step)
 LARGEST_STEP = {"ff": 2.0e-12}
 DEFAULT_STEP = 2.5e-12
-# The whole deck's largest step. The typical and slow decks stop on the slicer tails above 2.5 ps and
-# the fast one above 2.0 ps, because the device symbols give no junction areas yet (Design failures,
-# Fast-corner time step).
-WHOLE_DECK_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2.0e-12}
+# The whole deck's largest step. With junction areas the fast deck runs through at 2.5 ps but stops
+# at 3.5 ps on the slicer tails. The typical deck at 5 ps gave a sub-eye 3.3 mV (3 %) and a sampling
+# margin 3.1 mV lower than at 2.5 ps, the same errors and energy, for three quarters of the CPU time
+# (Design failures, Fast-corner time step); the slow deck takes the typical one's step.
+WHOLE_DECK_STEP = {"tt": 5.0e-12, "ss": 5.0e-12, "ff": 2.5e-12}
 CTLE_OUTPUT_OHMS = 180
 ROW = 12
 

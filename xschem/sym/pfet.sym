@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin nf=@nf"
+format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin nf=@nf asej=\{@nfin *27*(25*(2-@nf +2*floor(@nf /2))+34*floor((@nf -1)/2))*1e-18\} adej=\{@nfin *27*(25*(@nf -2*floor(@nf /2))+34*floor(@nf /2))*1e-18\} psej=\{((2-@nf +2*floor(@nf /2))*(27*@nfin +50)+68*floor((@nf -1)/2))*1e-9\} pdej=\{((@nf -2*floor(@nf /2))*(27*@nfin +50)+68*floor(@nf /2))*1e-9\}"
 template="name=N1 model=pmos_lvt l=20n nfin=2 nf=1"}
 V {}
 S {}
