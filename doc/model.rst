@@ -110,6 +110,18 @@ code, the integral word, the vote count and sum, and the cycle's error probabili
 sub-eye height and the sampling margin (the smallest distance from a data threshold to the nearer
 edge of its sub-eye at the sampling instant, worst over phases), which the lane can use as well.
 
+The sampling margin in time is the one the lane's agreement row compares. Every phase's sampling
+instant is moved together, early and late, while each sample keeps its symbol, and the margin is
+the smaller shift at which any decision at any phase goes wrong (a level-2 sample below its hi
+threshold, a middle sample beyond either threshold, a level -2 sample above lo). Each side is
+scanned in 0.25 ps steps to half a UI (31.25 ps) and the first wrong step is bisected to 0.01 ps.
+A decision that is already wrong at the trained instant gives 0 ps. A side with no crossing within
+half a UI holds 31.25 ps and is flagged, and where neither side crosses the figure is only a bound,
+so the lane's agreement fails on it. The margin in mV is still given, but since the middle level is
+steep at the lock and the outer ones flat, it no longer says how close a slicer is to error. On the
+model the trajectories cover every PRBS7 pattern of the pulse's length, and on the lane only the
+patterns of its record, interpolated linearly between time points.
+
 Benches
 -------
 
@@ -146,8 +158,8 @@ offset_118mv_one_slicer    -118 mV of offset on the upper slicer of phase 0 trai
 trains, and prints ``jtol_2mhz_uipp`` (worse of PRBS7 and PRBS31), ``jtol_50mhz_uipp``,
 ``lock_offset_ppm`` (largest of 200, 300, 500, 1000 and 2000 ppm held at both signs with no bit
 error or slip after a step from 0 ppm), ``wake_settle_ns``, ``phase_within_code_pct`` (worst of 0
-and +-200 ppm, where a run whose training failed counts as 0 %), the phase detector's zero crossing and slope, and the noiseless ``subeye_height_mv`` at phase 0's instant and
-``sampling_margin_mv`` at the trained codes. For the detector the I code is held at the mean code
+and +-200 ppm, where a run whose training failed counts as 0 %), the phase detector's zero crossing and slope, and the noiseless ``subeye_height_mv`` at phase 0's instant,
+``sampling_margin_mv`` and ``sampling_margin_ps`` at the trained codes. For the detector the I code is held at the mean code
 and the transmitter is shifted from -6 to +6 ps in 0.5 ps steps. The zero crossing of the mean vote
 is the loop's own lock point, given in codes from the pulse's h(1) = h(0) instant, and the slope is
 fitted within half a code of it.

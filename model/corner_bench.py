@@ -1,5 +1,6 @@
 """The model bench at one corner: parameters from block figures, training with the real logic, model figures."""
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,7 @@ def train(figures, folder):
 
     Returns the trained codes (ctle, mean interpolator code, and hi, lo and err as lists of four
     sign-magnitude codes), the parameters and the noiseless model eye at those codes: sub-eye
-    height at phase 0 and the sampling margin.
+    height at phase 0 and the sampling margin in mV and in time.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,9 +50,9 @@ def train(figures, folder):
         raise bench.BenchError(f"the logic did not train on the model at corner {figures['corner']}")
     codes = found[0]
     hi, lo, err = parse_list(codes["hi"]), parse_list(codes["lo"]), parse_list(codes["err"])
-    height, (margin, _, _), phases = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]), hi, lo)
+    height, (margin, _, _), timing, phases = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]), hi, lo)
     handed = {"ctle": int(codes["ctle"]), "pi": int(codes["mean"]), "hi": hi, "lo": lo, "err": err}
-    return handed, parameters, {"height_mv": height, "margin_mv": margin, "phases": phases}
+    return handed, parameters, {"height_mv": height, "margin_mv": margin, "timing": timing, "phases": phases}
 
 
 def scripts():
@@ -127,24 +128,53 @@ def tracking_note(ppm, run):
     return f"{ppm} ppm {run['within_pct']:.2f} % (mean {run['mean_codes']:+.2f} codes)"
 
 
+def timing_note(timing):
+    if not timing.found:
+        return (f"sampling margin in time: no wrong decision within {timing.span_ps:.2f} ps either way, "
+                f"so {timing.margin_ps:.2f} ps is a bound, noiseless model at the mean code")
+    if timing.side == "closed":
+        return f"sampling margin in time 0 ps: phase {timing.phase} ({timing.slicer} slicer) decides wrongly at the trained instant"
+    return (f"sampling margin in time {timing.margin_ps:.2f} ps {timing.side} at phase {timing.phase} ({timing.slicer} slicer), "
+            f"early {timing.early_ps:.2f} ps and late {timing.late_ps:.2f} ps, noiseless model at the mean code")
+
+
 def parse_list(value):
     return [int(part) for part in str(value).split(",")]
 
 
 def eye_figures(parameters, ctle, code_i, hi, lo):
-    """Noiseless sub-eye height at phase 0, the sampling margin with its phase and slicer, and the phases.
+    """Noiseless sub-eye height at phase 0, the sampling margin in mV and in time, and the phases.
 
     hi and lo hold each phase's sign-magnitude threshold code, which the measured DAC table and the
-    slicers' offsets turn into input levels.
+    slicers' offsets turn into input levels. The margin in mV comes with its phase and slicer, and
+    the one in time is a margins.Timing.
     """
-    phases = model_eye(parameters, {"ctle": ctle, "mean": code_i})
+    codes = {"ctle": ctle, "mean": code_i}
+    phases = model_eye(parameters, codes)
     table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
     offsets = parameters["offsets_mv"]
     for p, phase in enumerate(phases):
         phase["hi_mv"] = measure.threshold_from_table(hi[p], table) + offsets[p]
         phase["lo_mv"] = measure.threshold_from_table(lo[p], table) + offsets[4 + p]
     height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
-    return height, margins.sampling_margin(phases), phases
+    timing = margins.timing_margin(shifted(parameters, codes, phases))
+    return height, margins.sampling_margin(phases), timing, phases
+
+
+def shifted(parameters, codes, phases):
+    """The phases with their samples as a function of a shift of every instant, as margins.timing_margin takes them.
+
+    The model's trajectories cover every PRBS7 pattern of the pulse's length. The margin search
+    asks for all four phases at one shift in turn, so each shift's eye is computed once.
+    """
+    last = {}
+
+    def samples(p, shift_ps):
+        if last.get("shift_ps") != shift_ps:
+            last.update(shift_ps=shift_ps, phases=model_eye(parameters, codes, shift_ps=shift_ps))
+        return last["phases"][p]["samples_mv"]
+
+    return [dict(phase, at=partial(samples, p)) for p, phase in enumerate(phases)]
 
 
 def model_eye(parameters, codes, symbols=4 * 254 + 64, shift_ps=0.0):
@@ -220,14 +250,15 @@ def run(corner, jobs=2):
         raise bench.BenchError(f"{len(sweep)} detector sweep points, expected {len(DETECTOR_SHIFTS_PS)}")
     bias, slope = detector_slope([r["mean_codes"] for r in sweep], [r["vote"] for r in sweep])
 
-    height, (margin, margin_phase, margin_kind), _ = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]),
-                                                                 parse_list(codes["hi"]), parse_list(codes["lo"]))
+    height, (margin, margin_phase, margin_kind), timing, _ = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]),
+                                                                         parse_list(codes["hi"]), parse_list(codes["lo"]))
 
     results = [("jtol_2mhz_uipp", f"{jitter_2mhz:.3f}"), ("jtol_50mhz_uipp", f"{jitter['50mhz']:.3f}"),
                ("lock_offset_ppm", f"{lock_offset(outputs['offsets']):.0f}"),
                ("wake_settle_ns", f"{max(wake['last_error_ns'], 0.0):.0f}"),
                ("phase_within_code_pct", f"{phase_within(tracking):.2f}"),
-               ("subeye_height_mv", f"{height:.1f}"), ("sampling_margin_mv", f"{margin:.1f}")]
+               ("subeye_height_mv", f"{height:.1f}"), ("sampling_margin_mv", f"{margin:.1f}"),
+               ("sampling_margin_ps", f"{timing.margin_ps:.2f}")]
     notes = [f"model at corner {corner}, parameters from {source}, trained by the real rx_logic",
              f"trained codes: ctle {codes['ctle']}, mean interpolator code {codes['mean']}, "
              f"thr_hi {codes['hi']}, thr_lo {codes['lo']}, thr_err {codes['err']} (p0 to p3, sign-magnitude)",
@@ -235,6 +266,7 @@ def run(corner, jobs=2):
              f"jitter tolerance at 2 MHz: PRBS7 {jitter['2mhz']:.3f} UIpp, PRBS31 {prbs31[0]['uipp']:.3f} UIpp, "
              f"estimated at 1e-12 with 0.01 UI rms random jitter and 1.5 mV rms noise",
              f"sampling margin {margin:.1f} mV at phase {margin_phase} ({margin_kind} slicer), noiseless model at the mean code",
+             timing_note(timing),
              f"phase detector at the held mean code: zero crossing {bias:+.3f} codes from the pulse's h(1) = h(0) "
              f"instant, slope {slope:.2f} normalised vote per code within half a code of it",
              f"wake: {wake['skipped']} cycles of clk_1g without slicer decisions, last error {wake['last_error_ns']:.0f} ns after the wake write"]

@@ -7,6 +7,7 @@ from benchlib import measure, prbs
 
 
 from benches.lane import agreement
+from model import margins
 
 UI = agreement.UI
 
@@ -48,20 +49,110 @@ def test_offset_moves_the_instant_and_its_sign_matters():
     assert not np.allclose(early["samples_mv"][keep], expected_late, atol=5.0)
 
 
+def timing(margin_ps, side="late", found=True):
+    return margins.Timing(margin_ps, 0, "hi", side, margin_ps, margin_ps, found, margins.HALF_UI_PS)
+
+
+def triangle_record(w, lock, peak_mv=90.0, half_width=1.4 * UI, step=0.5e-12):
+    """A slicer input whose symbol n is a triangle centred half a UI after its lock point.
+
+    Shifted by a UI from the lock point, a sample holds peak / 1.4 times (0.9 + a) of its own
+    symbol, (0.9 - a) of the one before and (|a| - 0.1) of the one after (late) or two before
+    (early). A middle sample between two unlike neighbours therefore crosses x of the peak at
+    |a| = (1.4 x + 0.1) / 3, and the outer levels cross no threshold under 0.5 UI.
+    """
+    symbols = 2 * np.array(w) - 1
+    t = np.arange(0.0, lock + (len(w) + 3) * UI, step)
+    v = np.zeros_like(t)
+    for n, s in enumerate(symbols):
+        v += s * triangle(t, lock + n * UI + UI / 2, peak_mv, half_width)
+    return t, v
+
+
+def crossing_ps(threshold_mv, peak_mv=90.0):
+    return (1.4 * threshold_mv / peak_mv + 0.1) / 3 * UI * 1e12
+
+
 def test_height_and_margin_agreement_in_both_orders():
     w = prbs.precode(prbs.prbs7(200))
     lock = 300e-12
     t, v = duobinary_record(w, lock)
     phases = agreement.phase_samples(t, v, w, lock, [0.0, 0.0, 0.0, 0.0], skip=8)
-    found = agreement.compare(132.0, 66.0, phases, [60.0] * 4, [-60.0] * 4)
+    # outer levels at 120 mV, so with thresholds at 40 mV the middle level crosses a third of a UI away
+    found = agreement.compare(132.0, 66.0, timing(23.0), phases, [40.0] * 4, [-40.0] * 4)
     assert found["lane_height_mv"] == pytest.approx(120.0, abs=1.0)
-    assert found["lane_margin_mv"] == pytest.approx(60.0, abs=1.0)
+    assert found["lane_margin_mv"] == pytest.approx(40.0, abs=1.0)
+    assert found["lane_margin_ps"] == pytest.approx(UI / 3 * 1e12, abs=0.1)
     assert found["height_agreement_pct"] == pytest.approx(10.0, abs=1.0)
-    assert found["margin_agreement_pct"] == pytest.approx(10.0, abs=2.0)
+    assert found["margin_agreement_pct"] == pytest.approx(10.4, abs=0.5)
     assert agreement.agreement_pct(60.0, 120.0) == pytest.approx(50.0)
     assert agreement.agreement_pct(120.0, 60.0) == pytest.approx(100.0)
-    lower = agreement.compare(132.0, 66.0, phases, [60.0, 60.0, 90.0, 60.0], [-60.0] * 4)
+    lower = agreement.compare(132.0, 66.0, timing(23.0), phases, [40.0, 40.0, 90.0, 40.0], [-40.0] * 4)
     assert lower["lane_margin_mv"] == pytest.approx(30.0, abs=1.0) and lower["margin_phase"] == 2
+    assert lower["lane_timing"]["phase"] == 2 and lower["lane_timing"]["slicer"] == "hi"
+    assert lower["lane_margin_ps"] == pytest.approx(UI / 4 * 1e12, abs=0.1)
+
+
+def test_margin_agreement_is_in_time_with_its_side_and_phase():
+    w = prbs.precode(prbs.prbs7(200))
+    lock = 300e-12
+    t, v = triangle_record(w, lock)
+    expected = crossing_ps(60.0)
+    centred = agreement.phase_samples(t, v, w, lock, [0.0] * 4, skip=8)
+    found = agreement.compare(115.7, 55.7, timing(expected), centred, [60.0] * 4, [-60.0] * 4)
+    assert found["lane_margin_ps"] == pytest.approx(expected, abs=0.1)
+    assert found["lane_timing"]["early_ps"] == pytest.approx(expected, abs=0.1)
+    assert found["margin_agreement_pct"] < 0.5
+    assert found["lane_margin_mv"] == pytest.approx(115.7 - 60.0, abs=0.5)
+
+    late = agreement.phase_samples(t, v, w, lock, [0.0, 2e-12, 0.0, 0.0], skip=8)
+    found = agreement.compare(115.7, 55.7, timing(expected), late, [60.0] * 4, [-60.0] * 4)
+    assert found["lane_margin_ps"] == pytest.approx(expected - 2.0, abs=0.1)
+    assert (found["lane_timing"]["side"], found["lane_timing"]["phase"]) == ("late", 1)
+    assert found["margin_agreement_pct"] == pytest.approx(200 / (expected - 2.0), abs=0.5)
+
+    early = agreement.phase_samples(t, v, w, lock, [0.0, 0.0, -3e-12, 0.0], skip=8)
+    found = agreement.compare(115.7, 55.7, timing(expected), early, [60.0] * 4, [-60.0] * 4)
+    assert found["lane_margin_ps"] == pytest.approx(expected - 3.0, abs=0.1)
+    assert (found["lane_timing"]["side"], found["lane_timing"]["phase"]) == ("early", 2)
+
+    low = agreement.compare(115.7, 55.7, timing(expected), centred, [60.0] * 4, [-50.0, -50.0, -50.0, -50.0])
+    assert low["lane_margin_ps"] == pytest.approx(crossing_ps(50.0), abs=0.1)
+    assert low["lane_timing"]["slicer"] == "lo"
+    # the model's margin is compared in time, not in mV
+    assert low["model_margin_ps"] == pytest.approx(expected)
+    assert low["margin_agreement_pct"] == pytest.approx(100 * (expected / crossing_ps(50.0) - 1), abs=0.5)
+
+
+def test_margin_agreement_fails_on_a_closed_eye_or_a_bound():
+    w = prbs.precode(prbs.prbs7(200))
+    lock = 300e-12
+    t, v = triangle_record(w, lock)
+    phases = agreement.phase_samples(t, v, w, lock, [0.0] * 4, skip=8)
+    with pytest.raises(measure.MeasurementError, match="closed"):
+        agreement.compare(115.7, 55.7, timing(20.0), phases, [130.0] * 4, [-60.0] * 4)
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        agreement.compare(115.7, 55.7, timing(31.25, side="", found=False), phases, [60.0] * 4, [-60.0] * 4)
+    frozen = [dict(phase, at=lambda shift, held=phase["samples_mv"]: held) for phase in phases]
+    with pytest.raises(measure.MeasurementError, match="bound"):
+        agreement.compare(115.7, 55.7, timing(20.0), frozen, [60.0] * 4, [-60.0] * 4)
+
+
+def test_margin_in_time_fails_on_a_missing_level_or_record():
+    w = prbs.precode(prbs.prbs7(200))
+    lock = 300e-12
+    t, v = triangle_record(w, lock)
+    phases = agreement.phase_samples(t, v, w, lock, [0.0] * 4, skip=8)
+    no_bottom = [dict(phase, levels=np.where(phase["levels"] == -2, 0, phase["levels"])) for phase in phases]
+    with pytest.raises(margins.MarginError):
+        agreement.compare(115.7, 55.7, timing(20.0), no_bottom, [60.0] * 4, [-60.0] * 4)
+    with pytest.raises(margins.MarginError):
+        agreement.compare(115.7, 55.7, timing(20.0), [{k: p[k] for k in ("samples_mv", "levels")} for p in phases],
+                          [60.0] * 4, [-60.0] * 4)
+    with pytest.raises(measure.MeasurementError):
+        agreement.phase_samples(t[::-1], v, w, lock, [0.0], skip=8)
+    with pytest.raises(measure.MeasurementError):
+        agreement.phase_samples(t[:int(400e-12 / 0.5e-12)], v[:int(400e-12 / 0.5e-12)], w, lock, [0.0], skip=8)
 
 
 def test_garbled_or_missing_input_fails():
@@ -132,6 +223,8 @@ def test_folder_agreement_is_zero_where_the_lane_is_the_superposition(tmp_path, 
     assert found["height_agreement_pct"] < 0.5 and found["margin_agreement_pct"] < 0.5
     # hi thresholds at 60 mV against levels 0 and 115.7 mV
     assert found["lane_margin_mv"] == pytest.approx(height - 60.0, abs=1.0)
+    assert found["lane_margin_ps"] == pytest.approx(crossing_ps(60.0), abs=0.1)
+    assert found["model_margin_ps"] == pytest.approx(crossing_ps(60.0), abs=0.1)
 
 
 def test_folder_agreement_sees_a_smaller_lane_eye(tmp_path, monkeypatch):
@@ -141,7 +234,10 @@ def test_folder_agreement_sees_a_smaller_lane_eye(tmp_path, monkeypatch):
     assert found["height_agreement_pct"] == pytest.approx(25.0, abs=0.5)
     # the lane's top level falls to 92.6 mV, so the hi margin to 32.6 mV
     assert found["lane_margin_mv"] == pytest.approx(0.8 * height - 60.0, abs=1.0)
-    assert found["margin_agreement_pct"] == pytest.approx(100 * (height - 60.0) / (0.8 * height - 60.0) - 100, abs=4.0)
+    # while the middle level, 0.8 times as steep, reaches the same threshold later
+    assert found["model_margin_ps"] == pytest.approx(crossing_ps(60.0), abs=0.1)
+    assert found["lane_margin_ps"] == pytest.approx(crossing_ps(60.0, 0.8 * 90.0), abs=0.1)
+    assert found["margin_agreement_pct"] == pytest.approx(100 * (1 - crossing_ps(60.0) / crossing_ps(60.0, 72.0)), abs=0.5)
 
 
 def test_folder_agreement_counts_the_pulse_tail(tmp_path, monkeypatch):
@@ -160,3 +256,14 @@ def test_folder_agreement_fails_without_waveforms_or_codes(tmp_path, monkeypatch
     (tmp_path / "again" / "deck.json").write_text("{}")
     with pytest.raises(measure.MeasurementError):
         agreement.from_folder(tmp_path / "again")
+
+
+def test_script_prints_the_margins_in_time(tmp_path, monkeypatch, capsys):
+    lane_folder(tmp_path, monkeypatch)
+    assert agreement.main(["--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "margin_agreement_pct = 0.0" in printed
+    expected = f"{crossing_ps(60.0):.2f} ps late (phase 0, hi slicer"
+    assert f"sampling margin in time, model {expected}" in printed and f"transistors {expected}" in printed
+    (tmp_path / "deck.json").write_text("{}")
+    assert agreement.main(["--folder", str(tmp_path)]) == 1

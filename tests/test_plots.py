@@ -102,7 +102,7 @@ def test_bathtub_at_the_trained_codes_of_the_typical_file():
     parameters = params.read(TYPICAL)
     codes = {"ctle": 5, "mean": 29, "hi": [34, 35, 33, 34], "lo": [162, 162, 164, 163]}
     curves = plots.bathtub(parameters, codes, shifts_ui=[-0.4, 0.0, 0.4])
-    _, (margin, _, _), _ = corner_bench.eye_figures(parameters, 5, 29, codes["hi"], codes["lo"])
+    _, (margin, _, _), _, _ = corner_bench.eye_figures(parameters, 5, 29, codes["hi"], codes["lo"])
     assert curves["margin_mv"][1] == pytest.approx(margin)
     assert curves["margin_mv"][0] < 0 and curves["margin_mv"][2] < 0
     assert np.all(curves["probability"][1] < 1e-12)

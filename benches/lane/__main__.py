@@ -6,7 +6,7 @@ from pathlib import Path
 from benchlib import measure, spice
 
 
-from benches.lane import decks, run
+from benches.lane import agreement, decks, run
 
 FIGURES = (("bit_errors", "bits", "{:.0f}"), ("bits_compared", "bits", "{:.0f}"), ("subeye_height_mv", "mV", "{:.1f}"),
            ("subeye_width_ui", "UI", "{:.3f}"), ("energy_pj_per_bit", "pJ/bit", "{:.3f}"),
@@ -130,10 +130,8 @@ def main(argv=None):
         if name in results:
             print(f"{name} = {form.format(results[name])}")
     if log.get("agreement"):
-        found = log["agreement"]
-        print(f"note: sub-eye height at phase 0, model {found['model_height_mv']:.1f} mV, transistors "
-              f"{found['lane_height_mv']:.1f} mV; sampling margin, model {found['model_margin_mv']:.1f} mV, "
-              f"transistors {found['lane_margin_mv']:.1f} mV (phase {found['margin_phase']}, {found['margin_slicer']} slicer)")
+        for line in agreement.margin_notes(log["agreement"]):
+            print(f"note: {line}")
         codes = log["codes"]
         print(f"note: rerun the deck with: python3 -m benches.lane deck --corner {corner} --ctle {codes['ctle_code']} "
               f"--pi {codes['pi_code']} --hi {' '.join(map(str, codes['thr_hi']))} --lo {' '.join(map(str, codes['thr_lo']))} "

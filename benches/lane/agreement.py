@@ -1,5 +1,6 @@
 """Model against transistors: slicer-input samples of the lane at the model's sampling instants."""
 import argparse
+import dataclasses
 import json
 import sys
 import tempfile
@@ -13,13 +14,21 @@ from model import margins
 UI = 62.5e-12
 
 
-def phase_samples(t, v_mv, w, lock_s, offsets_s, skip, ui=UI):
+def phase_samples(t, v_mv, w, lock_s, offsets_s, skip, ui=UI, span_ps=margins.HALF_UI_PS):
     """Each phase's samples of the lane's slicer input, one a symbol, at that phase's offset from the lock instant.
 
     w holds the precoded symbols as 0 and 1, lock_s the instant at which symbol 0's lock point
     (h(1) = h(0)) reaches the slicers, and offsets_s each phase's sampling instant from a
-    symbol's lock point. Symbols before skip, and those whose instant lies past the record, are
-    left out. Returns a list of dicts with samples_mv and levels (w[n] + w[n-1] as 2, 0 or -2).
+    symbol's lock point. Symbols before skip, and those whose instant moved by span_ps either way
+    lies outside the record, are left out. Returns a list of dicts with samples_mv, levels (w[n] +
+    w[n-1] as 2, 0 or -2) and at, the same symbols' samples at a shift in ps, as
+    margins.timing_margin takes them.
+
+    Every phase samples every kept symbol, so with the whole deck's 294 PRBS7 symbols each phase
+    sees more than two whole periods after the skip, and so every level. The lane's trajectories
+    cover only the patterns of its record, though, while the model's cover every PRBS7 pattern
+    of the pulse's length, and the tails of the lane's first kept symbols still hold the line at
+    its midpoint before symbol 0.
     """
     t = np.asarray(t, dtype=float)
     v_mv = np.asarray(v_mv, dtype=float)
@@ -33,15 +42,17 @@ def phase_samples(t, v_mv, w, lock_s, offsets_s, skip, ui=UI):
     if skip < 1 or skip >= symbols.size:
         raise measure.MeasurementError(f"skip {skip} leaves no symbols of {symbols.size}")
 
+    span = span_ps * 1e-12
     phases = []
     for offset in offsets_s:
         index = np.arange(skip, symbols.size)
         times = lock_s + index * ui + offset
-        inside = (times >= t[0]) & (times <= t[-1])
+        inside = (times - span >= t[0]) & (times + span <= t[-1])
         if np.count_nonzero(inside) < 16:
             raise measure.MeasurementError(f"fewer than 16 symbols reach the slicers at offset {offset:.4g} s")
         index, times = index[inside], times[inside]
-        phases.append({"samples_mv": np.interp(times, t, v_mv), "levels": symbols[index] + symbols[index - 1]})
+        phases.append({"samples_mv": np.interp(times, t, v_mv), "levels": symbols[index] + symbols[index - 1],
+                       "at": margins.record_at(t * 1e12, v_mv, times * 1e12)})
     return phases
 
 
@@ -62,14 +73,46 @@ def agreement_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def compare(model_height, model_margin, phases, hi_mv, lo_mv):
-    """Lane height at phase 0 and sampling margin, and both agreements with the model."""
+def timing_record(timing, who):
+    """A margins.Timing as a plain dict; a search that found no crossing fails, because its figure is only a bound."""
+    if not timing.found:
+        raise measure.MeasurementError(f"no wrong decision within {timing.span_ps:.2f} ps either way on the {who}, "
+                                       f"so its sampling margin is a bound")
+    return dataclasses.asdict(timing)
+
+
+def compare(model_height, model_margin, model_timing, phases, hi_mv, lo_mv):
+    """Lane height at phase 0 and sampling margin in mV and in time, and the agreements with the model.
+
+    The margin agreement compares the margins in time (margins.Timing), the model's as the caller
+    measured it and the lane's from the phases' records. The margins in mV are kept beside them,
+    with margin_phase and margin_slicer naming where the lane's lies.
+    """
     height = margins.height(phases[0]["samples_mv"], phases[0]["levels"])
-    margin, phase, kind = margins.sampling_margin(with_thresholds(phases, hi_mv, lo_mv))
+    thresholded = with_thresholds(phases, hi_mv, lo_mv)
+    margin, phase, kind = margins.sampling_margin(thresholded)
+    model = timing_record(model_timing, "model")
+    lane = timing_record(margins.timing_margin(thresholded), "lane")
     return {"lane_height_mv": height, "lane_margin_mv": margin, "margin_phase": phase, "margin_slicer": kind,
             "model_height_mv": float(model_height), "model_margin_mv": float(model_margin),
+            "lane_margin_ps": lane["margin_ps"], "model_margin_ps": model["margin_ps"],
+            "lane_timing": lane, "model_timing": model,
             "height_agreement_pct": agreement_pct(model_height, height),
-            "margin_agreement_pct": agreement_pct(model_margin, margin)}
+            "margin_agreement_pct": agreement_pct(model["margin_ps"], lane["margin_ps"])}
+
+
+def margin_notes(found):
+    """The note lines on both eyes that the lane and this script print."""
+    def side(timing):
+        if timing["side"] == "closed":
+            return f"0 ps, phase {timing['phase']} ({timing['slicer']} slicer) wrong at the instant"
+        return (f"{timing['margin_ps']:.2f} ps {timing['side']} (phase {timing['phase']}, {timing['slicer']} slicer; "
+                f"early {timing['early_ps']:.2f}, late {timing['late_ps']:.2f} ps)")
+
+    return [f"sub-eye height at phase 0, model {found['model_height_mv']:.1f} mV, transistors "
+            f"{found['lane_height_mv']:.1f} mV; sampling margin in mV, model {found['model_margin_mv']:.1f} mV, "
+            f"transistors {found['lane_margin_mv']:.1f} mV (phase {found['margin_phase']}, {found['margin_slicer']} slicer)",
+            f"sampling margin in time, model {side(found['model_timing'])}, transistors {side(found['lane_timing'])}"]
 
 
 def from_folder(folder, blocks_path=None):
@@ -99,8 +142,8 @@ def from_folder(folder, blocks_path=None):
         except params.ParameterError as error:
             raise measure.MeasurementError(str(error)) from None
         parameters = params.read(path)
-    height, (margin, _, _), model_phases = corner_bench.eye_figures(parameters, codes.ctle, codes.pi,
-                                                                    codes.thresholds["hi"], codes.thresholds["lo"])
+    height, (margin, _, _), timing, model_phases = corner_bench.eye_figures(parameters, codes.ctle, codes.pi,
+                                                                            codes.thresholds["hi"], codes.thresholds["lo"])
 
     channel_delay, _ = run.deck_timing(blocks, codes)
     _, w, _ = run.lane_symbols(channel_delay)
@@ -111,7 +154,7 @@ def from_folder(folder, blocks_path=None):
     table = blocks["dac_table_mv"]
     hi_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["hi"]]
     lo_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["lo"]]
-    return dict(compare(height, margin, phases, hi_mv, lo_mv), codes=codes.describe())
+    return dict(compare(height, margin, timing, phases, hi_mv, lo_mv), codes=codes.describe())
 
 
 def main(argv=None):
@@ -126,9 +169,8 @@ def main(argv=None):
         return 1
     for name in ("height_agreement_pct", "margin_agreement_pct"):
         print(f"{name} = {found[name]:.1f}")
-    print(f"note: sub-eye height at phase 0, model {found['model_height_mv']:.1f} mV, transistors "
-          f"{found['lane_height_mv']:.1f} mV; sampling margin, model {found['model_margin_mv']:.1f} mV, "
-          f"transistors {found['lane_margin_mv']:.1f} mV (phase {found['margin_phase']}, {found['margin_slicer']} slicer)")
+    for line in margin_notes(found):
+        print(f"note: {line}")
     print(f"note: model from {args.blocks or 'the folder blocks.json'}, schematic lane from the stored waveforms, "
           f"codes {json.dumps(found['codes'])}")
     return 0

@@ -608,8 +608,8 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None, step=None):
 
     The channel delay and the instant at which the code samples come from the block runs, by
     default from the record that block_runs left in folder. With model_eye (the model's height,
-    margin and phases at the same codes) the slicer input is also sampled at the model's instants
-    and both agreements are added to the figures.
+    margins in mV and in time and phases at the same codes) the slicer input is also sampled at the
+    model's instants and both agreements are added to the figures.
     """
     folder = Path(folder)
     blocks = blocks or load_blocks(folder / "blocks.json")
@@ -646,7 +646,8 @@ def lane_deck(corner, codes, folder, blocks=None, model_eye=None, step=None):
         table = blocks["dac_table_mv"]
         hi_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["hi"]]
         lo_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["lo"]]
-        compared_with_model = agreement.compare(model_eye["height_mv"], model_eye["margin_mv"], phases, hi_mv, lo_mv)
+        compared_with_model = agreement.compare(model_eye["height_mv"], model_eye["margin_mv"], model_eye["timing"],
+                                                phases, hi_mv, lo_mv)
         results["height_agreement_pct"] = compared_with_model["height_agreement_pct"]
         results["margin_agreement_pct"] = compared_with_model["margin_agreement_pct"]
     log = {"corner": corner, "codes": codes.describe(), "results": results, "agreement": compared_with_model,
