@@ -180,6 +180,8 @@ to 1.2 us after the wake write with a timeline every cycle from 200 ns before it
 keeps its symbol, takes each sample's error probability as the jitter tolerance estimate does (1.5
 mV rms noise and 0.01 UI rms random jitter through the sample's slope, both thresholds for the
 middle level) and averages it over the samples of all four phases. It is an estimate, not a count.
+Dashed lines in its lower panel mark the margin in time on either side, where the noiseless margin
+in mV turns negative.
 With the build the command takes about 90 CPU seconds, of which the two model runs take 13 s and
 the bathtub 17 s.
 

@@ -106,7 +106,7 @@ def bathtub(parameters, codes, noise_mv=budget.NOISE_MV, rj_ui=budget.RJ_UI, shi
     """Estimated error probability of each phase and the sampling margin against a shift of every instant.
 
     codes holds ctle, mean and the signed-magnitude hi and lo codes of the four phases, as the codes
-    record gives them.
+    record gives them. The margin in time at the trained instant (a margins.Timing) comes as well.
     """
     table = dict(zip((int(c) for c in parameters["dac_codes"]), parameters["dac_mv"]))
     offsets = parameters["offsets_mv"]
@@ -125,7 +125,13 @@ def bathtub(parameters, codes, noise_mv=budget.NOISE_MV, rj_ui=budget.RJ_UI, shi
                                                           noise_mv, rj_ui).mean()
             phase["hi_mv"], phase["lo_mv"] = hi[p], lo[p]
         margin[k] = margins.sampling_margin(centre)[0]
-    return {"shifts_ui": np.asarray(shifts_ui, dtype=float), "probability": probability, "margin_mv": margin}
+
+    trained = corner_bench.model_eye(parameters, codes)
+    for p, phase in enumerate(trained):
+        phase["hi_mv"], phase["lo_mv"] = hi[p], lo[p]
+    timing = margins.timing_margin(corner_bench.shifted(parameters, codes, trained))
+    return {"shifts_ui": np.asarray(shifts_ui, dtype=float), "probability": probability, "margin_mv": margin,
+            "timing": timing}
 
 
 def open_span(shifts_ui, probability, limit=budget.BER):
@@ -261,6 +267,13 @@ def bathtub_figure(curves, codes, out, source, command, noise_mv=budget.NOISE_MV
     axes[0].legend(fontsize=6, loc="lower left")
     axes[1].plot(shifts, curves["margin_mv"], color="tab:blue", linewidth=0.9)
     axes[1].axhline(0, color="gray", linewidth=0.7)
+    timing = curves["timing"]
+    if timing.found and timing.side != "closed":
+        for edge in (-timing.early_ps, timing.late_ps):
+            axes[1].axvline(edge / params.UI_PS, color="tab:red", linestyle="--", linewidth=0.7)
+        edge = timing.late_ps if timing.side == "late" else -timing.early_ps
+        axes[1].text(edge / params.UI_PS, axes[1].get_ylim()[1], f" {timing.margin_ps:.1f} ps {timing.side}",
+                     fontsize=6, color="tab:red", va="top")
     axes[1].set_ylabel("noiseless\nmargin (mV)", fontsize=7)
     axes[1].set_xlabel("shift of every sampling instant from the trained one (UI)", fontsize=7)
     for axis in axes:
@@ -319,5 +332,6 @@ def draw(parameter_path, out, command, jobs=2):
     notes = [f"trained codes: ctle {codes['ctle']}, mean {codes['mean']}, hi {codes['hi']}, lo {codes['lo']}, err {codes['err']}",
              f"wake: {wake[0]['skipped']} cycles without samples, {wake[0]['errors']} bit errors, the last {wake[0]['last_error_ns']:.0f} ns",
              f"bathtub: {open_span(curves['shifts_ui'], mean):.2f} UI under 1e-12, estimate {mean[np.argmin(np.abs(curves['shifts_ui']))]:.2e} "
-             f"at the trained instant, noiseless margin {curves['margin_mv'][np.argmin(np.abs(curves['shifts_ui']))]:.1f} mV"]
+             f"at the trained instant, noiseless margin {curves['margin_mv'][np.argmin(np.abs(curves['shifts_ui']))]:.1f} mV",
+             corner_bench.timing_note(curves["timing"])]
     return paths, notes

@@ -102,11 +102,24 @@ def test_bathtub_at_the_trained_codes_of_the_typical_file():
     parameters = params.read(TYPICAL)
     codes = {"ctle": 5, "mean": 29, "hi": [34, 35, 33, 34], "lo": [162, 162, 164, 163]}
     curves = plots.bathtub(parameters, codes, shifts_ui=[-0.4, 0.0, 0.4])
-    _, (margin, _, _), _, _ = corner_bench.eye_figures(parameters, 5, 29, codes["hi"], codes["lo"])
+    _, (margin, _, _), timing, _ = corner_bench.eye_figures(parameters, 5, 29, codes["hi"], codes["lo"])
     assert curves["margin_mv"][1] == pytest.approx(margin)
     assert curves["margin_mv"][0] < 0 and curves["margin_mv"][2] < 0
+    assert curves["timing"] == timing
     assert np.all(curves["probability"][1] < 1e-12)
     assert np.all(curves["probability"][[0, 2]] > 1e-3)
+
+
+def test_margin_in_time_ends_where_the_margin_in_mv_turns_negative():
+    parameters = params.read(TYPICAL)
+    codes = {"ctle": 5, "mean": 29, "hi": [34, 35, 33, 34], "lo": [162, 162, 164, 163]}
+    timing = plots.bathtub(parameters, codes, shifts_ui=[0.0])["timing"]
+    assert timing.found and 0 < timing.margin_ps < margins.HALF_UI_PS
+    ui = params.UI_PS
+    edges = [-timing.early_ps / ui, timing.late_ps / ui]
+    curves = plots.bathtub(parameters, codes, shifts_ui=[edges[0] - 0.001, edges[0] + 0.001, edges[1] - 0.001, edges[1] + 0.001])
+    assert curves["margin_mv"][0] < 0 < curves["margin_mv"][1]
+    assert curves["margin_mv"][3] < 0 < curves["margin_mv"][2]
 
 
 @pytest.fixture(scope="module")
