@@ -19,11 +19,13 @@ module rx_adapt (
     input  logic [6:0]  thr_init,
     input  logic [5:0]  step_train,
     input  logic [5:0]  step_track,
+    input  logic [3:0]  split,
     output logic [31:0] thr_hi,
     output logic [31:0] thr_lo,
     output logic [31:0] thr_err,
     output logic        settled,
     output logic        pinned,
+    output logic        placed,
     output logic [7:0]  opening
 );
 
@@ -52,7 +54,7 @@ module rx_adapt (
   logic [14*SLICERS-1:0] value_all;
   logic [4*SLICERS-1:0]  reversals_all;
   logic [SLICERS-1:0]    last_up_all;
-  logic [SLICERS-1:0]    settled_each;
+  logic [SLICERS-1:0]    settled_each, pending_all;
   logic signed [13:0]    outer_all [SLICERS], middle_all [SLICERS];
   logic [8*SLICERS-1:0]  code_all;
 
@@ -66,6 +68,9 @@ module rx_adapt (
   logic signed [13:0] value, value_next;
   logic [3:0]  reversals, reversals_next;
   logic        last_up, last_up_next;
+  logic signed [13:0] outer;
+  logic signed [14:0] distance;
+  logic        placing;
 
   assign step_quarter = (step_train >> 2) == 6'd0 ? 6'd1 : step_train >> 2;
   assign kind = turn[3:2];
@@ -78,6 +83,8 @@ module rx_adapt (
     value = '0;
     reversals = '0;
     last_up = 1'b0;
+    outer = '0;
+    placing = 1'b0;
     for (int k = 0; k < SLICERS; k++)
       if (turn == 4'(k)) begin
         above = above_all[7*k +: 7];
@@ -86,7 +93,11 @@ module rx_adapt (
         value = $signed(value_all[14*k +: 14]);
         reversals = reversals_all[4*k +: 4];
         last_up = last_up_all[k];
+        placing = pending_all[k];
       end
+    for (int k = 0; k < 8; k++)
+      if (turn == 4'(k))
+        outer = outer_all[k];
   end
 
   // weights of the mode
@@ -125,9 +136,12 @@ module rx_adapt (
     endcase
   end
 
+  // a pending placement steps by split/16 of the way from the middle median to the outer one
+  assign distance = 15'(ripple_add(19'(outer), ~19'(value), 1'b1));
+
   // step by the two highest set bits of the unit, then the full-scale limit
   always_comb begin
-    delta = 16'(gain_product({10'd0, unit}, weighted));
+    delta = placing ? 16'(split_offset(distance, split)) : 16'(gain_product({10'd0, unit}, weighted));
     sum = 16'(value) + delta;
     value_next = thr_clamp(sum);
   end
@@ -136,7 +150,7 @@ module rx_adapt (
   always_comb begin
     reversals_next = reversals;
     last_up_next = last_up;
-    if (delta != 16'sd0) begin
+    if (delta != 16'sd0 && !placing) begin
       last_up_next = delta > 16'sd0;
       if (last_up_next != last_up && reversals != 4'd15)
         reversals_next = reversals + 4'd1;
@@ -206,9 +220,6 @@ module rx_adapt (
       else
         case (command)
           CMD_INIT: value_own <= init_value;
-          CMD_SET_HALF:
-            if (KIND != 2)
-              value_own <= 14'((15'(outer_all[s]) + 15'(value_own)) >>> 1);
           CMD_MEASURE_START:
             if (KIND == 2 && MEASURED[PHASE] && measure_phases[PHASE])
               value_own <= thr_clamp(16'(middle_all[s]) + 16'(outer_all[PHASE]) - 16'(middle_all[PHASE]));
@@ -219,6 +230,23 @@ module rx_adapt (
         endcase
 
     assign code_all[8*s +: 8] = thr_code(value_own);
+
+    // placement, one data tracker at each of its turns after the command
+    if (KIND != 2) begin : placement
+      logic pending;
+
+      always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+          pending <= 1'b0;
+        else if (command != CMD_NONE)
+          pending <= command == CMD_SET_SPLIT;
+        else if (turn_own)
+          pending <= 1'b0;
+
+      assign pending_all[s] = pending;
+    end else begin : no_placement
+      assign pending_all[s] = 1'b0;
+    end
 
     // settling, cleared on entry to every state
     always_ff @(posedge clk)
@@ -247,7 +275,7 @@ module rx_adapt (
     // again while the other measured phase takes its turn and must not hold the quantile
     if (KIND != 1 && MEASURED[PHASE]) begin : stored_middle
       always_ff @(posedge clk)
-        if (command == CMD_SET_HALF ||
+        if (command == CMD_SET_SPLIT ||
             KIND == 2 && command == CMD_STORE_MIDDLE_HIGH && measure_phases[PHASE])
           middle_all[s] <= value_own;
     end else begin : no_middle
@@ -259,6 +287,7 @@ module rx_adapt (
   assign thr_lo = code_all[63:32];
   assign thr_err = code_all[95:64];
   assign settled = &settled_each;
+  assign placed = pending_all == '0;
 
   // full scale
   always_ff @(posedge clk or negedge rst_n)

@@ -84,7 +84,7 @@ module rx_logic (
   logic [6:0]  thr_init;
   logic [5:0]  step_train, step_track;
   logic [7:0]  open_minimum, wake_clock_cycles;
-  logic [3:0]  open_margin;
+  logic [3:0]  open_margin, thr_split;
 
   // sequencer
   logic [3:0]  state, cause;
@@ -100,7 +100,7 @@ module rx_logic (
 
   // loops and checker
   logic [31:0] class_pos, class_neg, class_mid, x_pred, w_pred;
-  logic        locked, replica_synced, checker_synced, settled, pinned;
+  logic        locked, replica_synced, checker_synced, settled, pinned, placed;
   logic [9:0]  phase_fraction;
   logic [5:0]  code_i, code_q, mean_code;
   logic [7:0]  mean_blocks;
@@ -139,6 +139,7 @@ module rx_logic (
     .open_margin(open_margin),
     .coarse_cycles(coarse_cycles),
     .wake_clock_cycles(wake_clock_cycles),
+    .thr_split(thr_split),
     .state(state),
     .locked(locked),
     .trained(trained),
@@ -189,6 +190,7 @@ module rx_logic (
     .replica_synced(replica_synced),
     .settled(settled),
     .pinned(pinned),
+    .placed(placed),
     .opening(opening),
     .state(state),
     .loop_mode(loop_mode),
@@ -283,11 +285,13 @@ module rx_logic (
     .thr_init(thr_init),
     .step_train(step_adapt),
     .step_track(step_track),
+    .split(thr_split),
     .thr_hi(thr_hi),
     .thr_lo(thr_lo),
     .thr_err(thr_err),
     .settled(settled),
     .pinned(pinned),
+    .placed(placed),
     .opening(opening)
   );
 

@@ -19,7 +19,7 @@ package rx_pkg;
   localparam logic [2:0] CMD_NONE = 3'd0;
   localparam logic [2:0] CMD_INIT = 3'd1;
   localparam logic [2:0] CMD_STORE_OUTER = 3'd2;
-  localparam logic [2:0] CMD_SET_HALF = 3'd3;
+  localparam logic [2:0] CMD_SET_SPLIT = 3'd3;
   localparam logic [2:0] CMD_MEASURE_START = 3'd4;
   localparam logic [2:0] CMD_STORE_OUTER_LOW = 3'd5;
   localparam logic [2:0] CMD_STORE_MIDDLE_HIGH = 3'd6;
@@ -28,6 +28,9 @@ package rx_pkg;
   localparam int THR_FRACTION = 6;
   localparam logic signed [13:0] THR_FULL = 14'sd8128;
   localparam logic [6:0] THR_INIT_DEFAULT = 7'd36;
+
+  // data threshold placement in sixteenths of the way from the middle median to the outer one
+  localparam logic [3:0] THR_SPLIT_DEFAULT = 4'd11;
 
   function automatic logic [1:0] picode_quad(input logic [1:0] quadrant);
     picode_quad = {quadrant[1], quadrant[1] ^ quadrant[0]};
@@ -123,6 +126,25 @@ package rx_pkg;
         has_first = 1'b1;
       end
     gain_product = (has_first ? 30'(value) <<< first : 30'sd0) + (has_second ? 30'(value) <<< second : 30'sd0);
+  endfunction
+
+  function automatic logic [18:0] ripple_add(input logic [18:0] a, input logic [18:0] b, input logic carry);
+    logic c;
+    c = carry;
+    for (int n = 0; n < 19; n++) begin
+      ripple_add[n] = a[n] ^ b[n] ^ c;
+      c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
+    end
+  endfunction
+
+  // split/16 of a distance, rounded down, as three shifted adds
+  function automatic logic signed [14:0] split_offset(input logic signed [14:0] distance, input logic [3:0] split);
+    logic [18:0] total;
+    total = split[3] ? 19'(distance) << 3 : 19'd0;
+    total = ripple_add(total, split[2] ? 19'(distance) << 2 : 19'd0, 1'b0);
+    total = ripple_add(total, split[1] ? 19'(distance) << 1 : 19'd0, 1'b0);
+    total = ripple_add(total, split[0] ? 19'(distance) : 19'd0, 1'b0);
+    split_offset = total[18:4];
   endfunction
 
   function automatic logic signed [13:0] thr_clamp(input logic signed [15:0] value);

@@ -30,6 +30,7 @@ module rx_regs (
     output logic [3:0]  open_margin,
     output logic [15:0] coarse_cycles,
     output logic [7:0]  wake_clock_cycles,
+    output logic [3:0]  thr_split,
     input  logic [3:0]  state,
     input  logic        locked,
     input  logic        trained,
@@ -113,6 +114,7 @@ module rx_regs (
       open_margin <= 4'd2;
       coarse_exponent <= 4'd8;
       wake_clock_cycles <= 8'd4;
+      thr_split <= THR_SPLIT_DEFAULT;
     end else begin
       train <= 1'b0;
       error_clear <= 1'b0;
@@ -154,6 +156,7 @@ module rx_regs (
           6'h26: wake_clock_cycles <= reg_wdata[7:0];
           6'h2A: kp_acquire <= gain_written;
           6'h2B: ki_acquire <= gain_written;
+          6'h2C: thr_split <= reg_wdata[3:0];
           default: ;
         endcase
     end
@@ -212,6 +215,7 @@ module rx_regs (
       6'h29: read_value = close_reasons;
       6'h2A: read_value = gain_read(kp_acquire, 1'b0);
       6'h2B: read_value = gain_read(ki_acquire, 1'b1);
+      6'h2C: read_value = {12'd0, thr_split};
       default: read_value = 16'd0;
     endcase
 

@@ -20,6 +20,7 @@ module rx_seq (
     input  logic        replica_synced,
     input  logic        settled,
     input  logic        pinned,
+    input  logic        placed,
     input  logic [7:0]  opening,
     output logic [3:0]  state,
     output logic [1:0]  loop_mode,
@@ -65,6 +66,7 @@ module rx_seq (
   localparam logic [3:0] S_APPLY = 4'd9;
   localparam logic [3:0] S_TRACK = 4'd10;
   localparam logic [3:0] S_FAILED = 4'd11;
+  localparam logic [3:0] S_PLACE = 4'd12;
 
   localparam logic [3:0] CAUSE_NONE = 4'd0;
   localparam logic [3:0] CAUSE_NO_CODE = 4'd1;
@@ -268,14 +270,21 @@ module rx_seq (
               if (pinned_now)
                 close_code(CAUSE_FULL_SCALE);
               else if (settled && timer >= 16'd8) begin
-                command <= CMD_SET_HALF;
+                enter(S_PLACE);
+                command <= CMD_SET_SPLIT;
+              end else if (timer >= centre_timeout)
+                close_code(CAUSE_CENTRE);
+
+            // The data thresholds are placed one at each of their turns, within 12 cycles of the command,
+            // so the measurement and tracking start only once the last one is in place.
+            S_PLACE:
+              if (placed && timer >= 16'd2) begin
                 if (final_retrain) begin
                   state <= S_TRACK;
                   trained <= 1'b1;
                 end else
                   enter(S_MEASURE_OUTER);
-              end else if (timer >= centre_timeout)
-                close_code(CAUSE_CENTRE);
+              end
 
             S_MEASURE_OUTER:
               if (timer == 16'd1)
@@ -397,6 +406,10 @@ module rx_seq (
         use_replica = 1'b1;
         mode_hi = ADAPT_MIDDLE;
         mode_lo = ADAPT_MIDDLE;
+        mode_err = ADAPT_MIDDLE;
+      end
+      S_PLACE: begin
+        use_replica = 1'b1;
         mode_err = ADAPT_MIDDLE;
       end
       S_MEASURE_OUTER, S_MEASURE_MIDDLE: begin

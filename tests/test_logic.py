@@ -19,6 +19,7 @@ BENCHES = {
     "tb_arith": ["rx_pkg"],
     "tb_gain": ["rx_pkg", "rx_cdr"],
     "tb_adapt": ["rx_pkg", "rx_adapt"],
+    "tb_split": ["rx_pkg", "rx_adapt"],
     "tb_regs": ["rx_pkg", "rx_gearbox", "rx_cdr", "rx_adapt", "rx_prbs", "rx_seq", "rx_regs", "rx_logic"],
 }
 REGISTERS = ROOT / "doc" / "registers.rst"

@@ -8,13 +8,14 @@ module tb_adapt;
   logic [2:0]  mode_err = ADAPT_HOLD, mode_measure = ADAPT_HOLD, command = CMD_NONE;
   logic [3:0]  measure_phases = '0;
   logic [31:0] thr_hi, thr_lo, thr_err;
-  logic        settled, pinned;
+  logic        settled, pinned, placed;
   logic [7:0]  opening;
 
   rx_adapt dut (.clk, .rst_n, .hi(32'd0), .lo(32'd0), .err, .class_pos, .class_neg(32'd0), .class_mid,
                 .mode_hi(3'd0), .mode_lo(3'd0), .mode_err, .mode_measure, .measure_phases,
                 .command, .clear(1'b0), .freeze(1'b0), .thr_init(7'd36), .step_train(6'd4),
-                .step_track(6'd1), .thr_hi, .thr_lo, .thr_err, .settled, .pinned, .opening);
+                .step_track(6'd1), .split(4'd11), .thr_hi, .thr_lo, .thr_err, .settled, .pinned, .placed,
+                .opening);
 
   always #1000 clk = ~clk;
 
@@ -70,7 +71,7 @@ module tb_adapt;
     @(negedge clk);
     issue(CMD_INIT);
     issue(CMD_STORE_OUTER);
-    issue(CMD_SET_HALF);
+    issue(CMD_SET_SPLIT);
 
     // phase 0 measures while phase 2 votes, then the other way round
     mode_err = ADAPT_MIDDLE;
