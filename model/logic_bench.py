@@ -1,4 +1,5 @@
 """The logic's self-checking bench: the real rx_logic trained and tracking on the model."""
+import math
 from pathlib import Path
 
 from model import bench
@@ -8,6 +9,7 @@ TYPICAL = CASES_DIR / "model_tt.par"
 FOLDER = bench.BUILD / "logic"
 TRAIN_LIMIT = 400000
 WORDS_LOW = 1000
+THR_SPLIT = 0x2C
 
 # the first cut's DAC table at the typical corner from the slicer testbench (codes 32, 64, 96 and 127);
 # the negative side mirrors it
@@ -197,7 +199,48 @@ def judge_centres(lines, points=None):
     return problems
 
 
+def judge_split(lines, sixteenths, points=None):
+    """Each data threshold at sixteenths/16 of the way from the middle level's median to its outer level's,
+    within one DAC step at its code, on both sides of all four phases."""
+    codes = one(lines, "codes")
+    problems = trained(one(lines, "train"), "training") + clean(one(lines, "run"), "tracking")
+    hi = [signed(int(c)) for c in str(codes["hi"]).split(",")]
+    lo = [signed(int(c)) for c in str(codes["lo"]).split(",")]
+    records = bench.records(lines, "centre")
+    if len(hi) != 4 or len(lo) != 4:
+        raise ValueError("threshold codes of four phases expected")
+    phases = [record.get("phase") for record in records]
+    if len(phases) != 4 or set(phases) != {0, 1, 2, 3}:
+        return problems + [f"centres of four phases expected, found phases {phases}"]
+    for record in records:
+        p = record["phase"]
+        top, middle, bottom, hi_mv, lo_mv = (float(record[key]) for key in
+                                             ("top_mv", "middle_mv", "bottom_mv", "hi_mv", "lo_mv"))
+        if not all(math.isfinite(v) for v in (hi_mv, lo_mv)) or not top > middle > bottom:
+            raise ValueError(f"phase {p}: medians {top}, {middle} and {bottom} mV, thresholds {hi_mv} and {lo_mv} mV")
+        for kind, code, value, outer in (("hi", hi[p], hi_mv, top), ("lo", lo[p], lo_mv, bottom)):
+            target = middle + sixteenths / 16 * (outer - middle)
+            step = dac_step(code, points)
+            if abs(value - target) > step:
+                problems.append(f"{kind} phase {p}: threshold {value:.1f} mV, {sixteenths}/16 of the way at "
+                                f"{target:.1f} mV, step {step:.2f} mV")
+    return problems
+
+
+def judged(judge, lines):
+    """A judge's problems, with output it cannot read as one of them."""
+    try:
+        return judge(lines)
+    except (bench.BenchError, KeyError, ValueError) as error:
+        return [f"output not understood: {error}"]
+
+
 TRAIN = f"train {TRAIN_LIMIT}\ncodes\n"
+CENTRES = "run 5000\nknob noise_mv 0\ncentres 20000\n"
+
+
+def split(sixteenths):
+    return f"write {THR_SPLIT} {sixteenths}\n"
 
 
 def cases(reference_ctle=None):
@@ -218,11 +261,13 @@ def cases(reference_ctle=None):
         ("wraps_plus_200", None, "knob ppm 200\n" + TRAIN + "run 15000\n", judge_wraps),
         ("centring_off_centre", None, "knob ppm 200\nwrite 34 8\n" + TRAIN + "run 20000\n", judge_centring),
         ("mean_code", None, TRAIN + "run 3000\nmean\nknob ppm 10\nrun 3000\nmean\nmean\n", judge_mean),
-        ("dac_table_offsets_45mv", wide, offsets(OFFSETS_45) + TRAIN + "run 5000\nknob noise_mv 0\ncentres 20000\n", judge_centres),
-        ("measured_dac_offsets_45mv", None, offsets(OFFSETS_45) + TRAIN + "run 5000\nknob noise_mv 0\ncentres 20000\n",
+        ("dac_table_offsets_45mv", wide, split(8) + offsets(OFFSETS_45) + TRAIN + CENTRES, judge_centres),
+        ("measured_dac_offsets_45mv", None, split(8) + offsets(OFFSETS_45) + TRAIN + CENTRES,
          lambda l: judge_centres(l, file_points())),
         ("top_code_beyond_dac", wide, "scale 7 1.6\n" + TRAIN + "run 20000\n", lambda l: judge_open_code(l, {7})),
         ("offset_118mv_one_slicer", None, f"offset 0 {OFFSET_WORST}\n" + TRAIN + "run 20000\n", lambda l: judge_open_code(l, set())),
+        ("split_8_halfway", None, split(8) + TRAIN + CENTRES, lambda l: judge_split(l, 8, file_points())),
+        ("split_11_of_16", None, split(11) + TRAIN + CENTRES, lambda l: judge_split(l, 11, file_points())),
     ]
 
 
@@ -239,11 +284,7 @@ def run_all(jobs=2):
     reference = one(nominal, "codes")["ctle"]
     for name, params, script, judge in cases(reference):
         lines = nominal if name == "nominal" else bench.run(executable, wide_path if params else TYPICAL, script, FOLDER, name)
-        try:
-            problems = judge(lines)
-        except (bench.BenchError, KeyError, ValueError) as error:
-            problems = [f"output not understood: {error}"]
-        results.append((name, problems))
+        results.append((name, judged(judge, lines)))
     return results
 
 

@@ -567,8 +567,9 @@ module model_bench;
       top = median(top_samples[p]);
       middle = median(middle_samples[p]);
       bottom = median(bottom_samples[p]);
-      $display("centre phase=%0d hi_mv=%.2f hi_centre_mv=%.2f lo_mv=%.2f lo_centre_mv=%.2f samples=%0d,%0d,%0d",
-               p, threshold_mv[p], (top + middle) / 2.0, threshold_mv[4 + p], (middle + bottom) / 2.0,
+      $write("centre phase=%0d hi_mv=%.2f hi_centre_mv=%.2f lo_mv=%.2f lo_centre_mv=%.2f",
+             p, threshold_mv[p], (top + middle) / 2.0, threshold_mv[4 + p], (middle + bottom) / 2.0);
+      $display(" top_mv=%.2f middle_mv=%.2f bottom_mv=%.2f samples=%0d,%0d,%0d", top, middle, bottom,
                top_samples[p].size(), middle_samples[p].size(), bottom_samples[p].size());
     end
   endtask
