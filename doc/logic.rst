@@ -149,15 +149,32 @@ and tracking by the tracking step, each by its two highest set bits. While a pha
 tracker runs on half of STEP. The coarse step needs no symbol class and no lock, because a quarter
 of all duobinary symbols lie at +D and a quarter at -D. A median search counts as settled after 12
 reversals of its step direction, counted at its turns, so a search settles no sooner than 144 cycles
-after it reaches the median. Each data threshold finds the median
-of its outer level, then the median of the middle level, and is set halfway between the two in code.
+after it reaches the median.
+
+Each data threshold finds the median of its outer level, then the median of the middle level, and
+is then placed THR_SPLIT sixteenths of the way from the middle median to the outer one, in code and
+in its own frame. At the lock instant a middle-level sample is an edge caught halfway and carries
+its whole slope, while the outer levels are nearly flat, so a threshold moved towards the outer
+level gains far more timing margin on the middle level than it loses on the outer one (Receiver
+slice architecture, section Budgets). The default is 11/16. THR_SPLIT = 8 gives exactly the
+halfway point, (outer + middle) / 2 rounded down, and 0 leaves the threshold at the middle median.
+
+The placement uses the shared datapath at each data tracker's turn, so the eight data thresholds
+are placed one a cycle within 12 cycles of the set-split command. The datapath takes the distance
+from the threshold, which stands at the middle median, to its stored outer median, multiplies it
+by THR_SPLIT as three shifted adds with ripple carries, drops the four lowest bits (rounding down)
+and adds the result in place of the step. The error thresholds are not moved. The sequencer waits
+in the place state until the last data threshold is placed, which takes at most 14 cycles, so the
+measurement and the tracking after the final retrain always start with the thresholds in place.
+Any later command, such as the initial setting of a new training, cancels the placements still
+pending, and idle holds them.
 
 Training
 --------
 
 Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets the code, runs the
-coarse step, waits for lock, synchronises the replica, centres the thresholds and measures the
-opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
+coarse step, waits for lock, synchronises the replica, centres the thresholds, places the data
+thresholds and measures the opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
 after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
 data decisions on the outer symbols among the earlier 16 bits of each word, about 56 symbols in the
 7 words. A lock, synchronisation or centring time-out, or a threshold at full scale, scores the code
@@ -165,14 +182,14 @@ as closed and the sweep moves on. The best code is the lowest code whose opening
 and lies within the margin in OPEN_MIN (2 steps by default) of the largest opening. At the typical
 corner codes 5 to 7 open within one step of each other, and the margin keeps the choice from
 following the measurement's spread. The sequencer then sets the code, repeats the
-steps up to the centring, and tracks. In the final retrain any time-out or full-scale threshold
+steps up to the placement, and tracks. In the final retrain any time-out or full-scale threshold
 fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
 enabled, training skips the sweep and retrains at the override code.
 
 The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
-the coarse step, the lock and synchronisation time-outs, two centring time-outs and four measuring
-steps (256 + 4,096 + 256 + 2 x 2,048 + 4 x 256 = 9,728 cycles), and the final retrain at most its
-time-out (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
+the coarse step, the lock and synchronisation time-outs, two centring time-outs, the placement and
+four measuring steps (256 + 4,096 + 256 + 2 x 2,048 + 14 + 4 x 256 = 9,742 cycles), and the final
+retrain at most its time-out (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
 cycles. A centring step must outlast a threshold's travel across the whole range, so that a
 threshold driven to full scale closes a code with its own cause and not by time-out. An outer
 median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
@@ -235,7 +252,7 @@ check                command                                             result
 ===================  ==================================================  =========================
 lint                 ``make lint`` (``verilator --lint-only -Wall``)     clean, no waivers
 reset in Icarus      ``make logic-reset``                                logic.unknown_outputs = 0
-unit testbenches     ``python3 -m pytest tests/test_logic.py``           19 passed
+unit testbenches     ``python3 -m pytest tests/test_logic.py``           20 passed
 synthesis            ``make synth``                                      cells in README
 ===================  ==================================================  =========================
 
@@ -255,5 +272,10 @@ compares the integral word and the accumulator with a reference loop in integers
 checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a measuring pass of
 phase 0 and then one of phase 2, with phase 0 voting in between, and checks that each error
 threshold is back at its middle median after its pass and that each phase's opening, and the smaller
-of the two, come from the stored quantiles. ``tb_regs`` reads every address after reset and after
+of the two, come from the stored quantiles. ``tb_split`` compares the placement's shifted adds with
+integer arithmetic for every THR_SPLIT over the range of distances and checks that 8/16 gives the
+halfway point. It then places the data thresholds of ``rx_adapt`` from known medians (10 and 60
+steps, 44 steps at 11/16) and from unequal medians on every tracker at 1, 8, 11 and 15 sixteenths,
+checks that no placement lands at once, that all are done 13 cycles after the command, that the
+error thresholds stay, and that a later command cancels a placement and idle holds it. ``tb_regs`` reads every address after reset and after
 writing ones, and the test compares each field with the table in Registers.

@@ -87,6 +87,7 @@ address  name        bits   reset  meaning
 0x2B     KI_ACQUIRE  5:4    0      offset of its second term
 0x2B     KI_ACQUIRE  14     0      its second term on
 0x2B     KI_ACQUIRE  15     1      the gain on
+0x2C     THR_SPLIT   3:0    11     data threshold placement in 1/16 of the way from the middle median to the outer median
 =======  ==========  =====  =====  =====================================================================
 
 Each loop gain register holds its gain as a shift and an add, so it reads what acts. The gain is
@@ -95,7 +96,8 @@ first term. The defaults are KP = 2^7 + 2^4 = 144 (0xC037), KI = 2^13 = 8192 (0x
 2^7 + 2^7 = 256 (0xC007) and KI_ACQUIRE = 2^10 = 1024 (0x800A), and KP 160 is written as 0xC027.
 KP's exponent is 0 to 7, so KP is at most 256, a quarter code per unit of normalised vote. KI's
 exponent is 8 to 15, and bit 3 of KI and KI_ACQUIRE always reads 1. STEP is still a number whose
-two highest set bits act, so a training step of 7 acts as 6.
+two highest set bits act, so a training step of 7 acts as 6. THR_SPLIT = 8 places each data
+threshold halfway between its two medians, and 0 leaves it at the middle median.
 
 The time-outs and the coarse and measuring lengths are powers of 2 from 1 to 2^15 cycles, and each
 register holds the exponent. WAKE is 8 bits wide, since the pipeline refills in a few cycles. The
@@ -114,13 +116,14 @@ state  name            action
 2      lock            CDR on decisions of the data slicers, until the lock detector is set
 3      sync            replica loaded from the decoded data and checked over 7 words
 4      centre outer    data thresholds to the medians of their outer levels
-5      centre middle   data thresholds to the median of the middle level, then halfway
+5      centre middle   data thresholds to the median of the middle level
 6      measure outer   error threshold of phase 0, then of phase 2, to the 1/16 quantile of the +D level
 7      measure middle  the same error threshold to the 15/16 quantile of the middle level
 8      score           opening of the code recorded, next code or apply
 9      apply           best code set and the final retrain started
 10     track           trained, CDR on all phases, error thresholds track the middle level
 11     failed          training stopped, loops held
+12     place           data thresholds placed at THR_SPLIT between their medians, then measure or track
 =====  ==============  =============================================================================
 
 Failure causes
