@@ -174,27 +174,27 @@ Training
 
 Training starts on CTRL.train. For each CTLE code from 0 to 7 the sequencer sets the code, runs the
 coarse step, waits for lock, synchronises the replica, centres the thresholds, places the data
-thresholds and measures the opening of the upper sub-eye. The replica is loaded from a decoded word and counts as synchronised
-after 7 words that match it. Its precoder polarity is then set by comparing its w[n] with the upper
-data decisions on the outer symbols among the earlier 16 bits of each word, about 56 symbols in the
-7 words. A lock, synchronisation or centring time-out, or a threshold at full scale, scores the code
-as closed and the sweep moves on. The best code is the lowest code whose opening reaches OPEN_MIN
-and lies within the margin in OPEN_MIN (2 steps by default) of the largest opening. At the typical
-corner codes 5 to 7 open within one step of each other, and the margin keeps the choice from
-following the measurement's spread. The sequencer then sets the code, repeats the
-steps up to the placement, and tracks. In the final retrain any time-out or full-scale threshold
-fails training with its own cause, as does a retrain longer than RETRAIN_TO. With the CTLE override
-enabled, training skips the sweep and retrains at the override code.
+thresholds and measures the opening of the upper sub-eye. The replica is loaded from a decoded word
+and counts as synchronised after 7 words that match it. Its precoder polarity is then set by
+comparing its w[n] with the upper data decisions on the outer symbols among the earlier 16 bits of
+each word, about 56 symbols in the 7 words. A lock, synchronisation or centring time-out, or a
+threshold at full scale, scores the code as closed and the sweep moves on. The best code is the
+lowest code whose opening reaches OPEN_MIN and lies within the margin in OPEN_MIN (2 steps by
+default) of the largest opening. At the typical corner codes 5 to 7 open within one step of each
+other, and the margin keeps the choice from following the measurement's spread. The sequencer then
+sets the code, repeats the steps up to the placement, and tracks. In the final retrain any time-out
+or full-scale threshold fails training with its own cause, as does a retrain longer than RETRAIN_TO.
+With the CTLE override enabled, training skips the sweep and retrains at the override code.
 
 The default registers bound a training at about 94,000 cycles (190 us). A sweep code takes at most
 the coarse step, the lock and synchronisation time-outs, two centring time-outs, the placement and
 four measuring steps (256 + 4,096 + 256 + 2 x 2,048 + 14 + 4 x 256 = 9,742 cycles), and the final
-retrain at most its time-out (16,384). Lock needs two windows of 256 cycles, so a code takes at least about 1,100
-cycles. A centring step must outlast a threshold's travel across the whole range, so that a
-threshold driven to full scale closes a code with its own cause and not by time-out. An outer
-median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so the
-travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8, within
-the default centring time-out of 2,048 (CENTRE_TO = 11).
+retrain at most its time-out (16,384). Lock needs two windows of 256 cycles, so a code takes at
+least about 1,100 cycles. A centring step must outlast a threshold's travel across the whole range,
+so that a threshold driven to full scale closes a code with its own cause and not by time-out. An
+outer median moves by STEP/64 of a DAC step for each outer symbol at its phase, about 2 a cycle, so
+the travel from -127 to +127 takes 254 x 64 / (2 STEP) cycles, 1,016 at the default STEP of 8,
+within the default centring time-out of 2,048 (CENTRE_TO = 11).
 
 While the thresholds centre and during the measurement, the class and w[n] of every symbol come
 from the replica, and the CDR keeps running. The measurement moves the error threshold of phase 0
@@ -273,9 +273,10 @@ checks that both hold while frozen. ``tb_adapt`` takes ``rx_adapt`` through a me
 phase 0 and then one of phase 2, with phase 0 voting in between, and checks that each error
 threshold is back at its middle median after its pass and that each phase's opening, and the smaller
 of the two, come from the stored quantiles. ``tb_split`` compares the placement's shifted adds with
-integer arithmetic for every THR_SPLIT over the range of distances and checks that 8/16 gives the
-halfway point. It then places the data thresholds of ``rx_adapt`` from known medians (10 and 60
-steps, 44 steps at 11/16) and from unequal medians on every tracker at 1, 8, 11 and 15 sixteenths,
-checks that no placement lands at once, that all are done 13 cycles after the command, that the
-error thresholds stay, and that a later command cancels a placement and idle holds it. ``tb_regs`` reads every address after reset and after
-writing ones, and the test compares each field with the table in Registers.
+integer arithmetic for every THR_SPLIT, on every distance near zero and on distances spread over the
+range, and checks that 8/16 gives the halfway point. It then places the data thresholds of
+``rx_adapt`` from known medians (10 and 60 steps, 44 steps at 11/16) and from unequal medians on
+every tracker at 1, 8, 11 and 15 sixteenths, checks that no placement lands at once, that all are
+done 13 cycles after the command, that the error thresholds stay, and that a later command cancels a
+placement and idle holds it. ``tb_regs`` reads every address after reset and after writing ones, and
+the test compares each field with the table in Registers.

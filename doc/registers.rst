@@ -96,8 +96,7 @@ first term. The defaults are KP = 2^7 + 2^4 = 144 (0xC037), KI = 2^13 = 8192 (0x
 2^7 + 2^7 = 256 (0xC007) and KI_ACQUIRE = 2^10 = 1024 (0x800A), and KP 160 is written as 0xC027.
 KP's exponent is 0 to 7, so KP is at most 256, a quarter code per unit of normalised vote. KI's
 exponent is 8 to 15, and bit 3 of KI and KI_ACQUIRE always reads 1. STEP is still a number whose
-two highest set bits act, so a training step of 7 acts as 6. THR_SPLIT = 8 places each data
-threshold halfway between its two medians, and 0 leaves it at the middle median.
+two highest set bits act, so a training step of 7 acts as 6.
 
 The time-outs and the coarse and measuring lengths are powers of 2 from 1 to 2^15 cycles, and each
 register holds the exponent. WAKE is 8 bits wide, since the pipeline refills in a few cycles. The
