@@ -87,6 +87,7 @@ address  name        bits   reset  meaning
 0x2B     KI_ACQUIRE  5:4    0      offset of its second term
 0x2B     KI_ACQUIRE  14     0      its second term on
 0x2B     KI_ACQUIRE  15     1      the gain on
+0x2C     THR_SPLIT   3:0    11     data threshold placement in 1/16 of the way from the middle median to the outer median
 =======  ==========  =====  =====  =====================================================================
 
 Each loop gain register holds its gain as a shift and an add, so it reads what acts. The gain is
@@ -114,13 +115,14 @@ state  name            action
 2      lock            CDR on decisions of the data slicers, until the lock detector is set
 3      sync            replica loaded from the decoded data and checked over 7 words
 4      centre outer    data thresholds to the medians of their outer levels
-5      centre middle   data thresholds to the median of the middle level, then halfway
+5      centre middle   data thresholds to the median of the middle level
 6      measure outer   error threshold of phase 0, then of phase 2, to the 1/16 quantile of the +D level
 7      measure middle  the same error threshold to the 15/16 quantile of the middle level
 8      score           opening of the code recorded, next code or apply
 9      apply           best code set and the final retrain started
 10     track           trained, CDR on all phases, error thresholds track the middle level
 11     failed          training stopped, loops held
+12     place           data thresholds placed at THR_SPLIT between their medians, then measure or track
 =====  ==============  =============================================================================
 
 Failure causes
