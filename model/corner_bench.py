@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure, prbs
+from benchlib import measure, prbs, spice
 from model import bench, margins, params
 
 TRAIN = "train 400000\ncodes\n"
@@ -19,7 +19,7 @@ WAKE_CYCLES = 2000
 DETECTOR_SHIFTS_PS = [0.5 * k for k in range(-12, 13)]
 DETECTOR_CYCLES = (100, 2000)
 # frequency, lowest and highest amplitude, bisection steps, then ramp, settle and measure in cycles; every
-# trial starts from a fresh training
+# trial pools three seeds, each from a fresh training
 JITTER = {"2mhz": (2e6, 0.1, 8.0, 9, 500, 500, 16000), "50mhz": (50e6, 0.01, 1.0, 9, 100, 100, 2000)}
 
 
@@ -72,6 +72,65 @@ def scripts():
     named["detector"] = TRAIN + "run 2000\nhold\nwait 200\n" + "".join(
         f"knob phase_ps {shift}\nwait {settle}\nrun {measure_cycles}\n" for shift in DETECTOR_SHIFTS_PS)
     return named
+
+
+def seed_estimates(trial):
+    value = trial.get("seed_prob")
+    try:
+        estimates = [float(part) for part in str(value).split(",")]
+    except ValueError:
+        raise bench.BenchError(f"trial at {trial.get('amplitude')} UIpp: seed estimates {value!r} are not numbers") from None
+    if len(estimates) != trial.get("seeds") or not all(0.0 <= e <= 2.0 for e in estimates):
+        raise bench.BenchError(f"trial at {trial.get('amplitude')} UIpp: {len(estimates)} seed estimates for "
+                               f"{trial.get('seeds')} seeds")
+    return estimates
+
+
+def jitter_result(lines, name):
+    """A jitter script's tolerance, with the pooled and per-seed estimates of the trial that set it.
+
+    That trial is the last passing one at the reported amplitude, or the first trial when even the
+    lowest amplitude failed.
+    """
+    found = bench.records(lines, "jtol")
+    trials = bench.records(lines, "trial")
+    if not found or not trials:
+        raise bench.BenchError(f"no jitter tolerance or no trial at {name}")
+    keys = ("amplitude", "seeds", "seed_prob", "prob", "pass")
+    for trial in trials:
+        missing = [key for key in keys if key not in trial]
+        if missing:
+            raise bench.BenchError(f"{name}: a trial lacks {', '.join(missing)}")
+    uipp = found[0]["uipp"]
+    if uipp > 0:
+        setting = [t for t in trials if t["pass"] == 1 and abs(t["amplitude"] - uipp) < 1e-4]
+        if not setting:
+            raise bench.BenchError(f"{name}: no passing trial at the reported {uipp} UIpp")
+        trial = setting[-1]
+    else:
+        trial = trials[0]
+        if trial["pass"] != 0:
+            raise bench.BenchError(f"{name}: 0 UIpp reported after a passing first trial")
+    return {"uipp": uipp, "failed_at": found[0]["failed_at"], "amplitude": trial["amplitude"], "prob": trial["prob"],
+            "seed_prob": seed_estimates(trial), "trials": len(trials)}
+
+
+def jitter_note(label, result):
+    seeds = ", ".join(f"{e:.1e}" for e in result["seed_prob"])
+    return (f"{label} {result['uipp']:.3f} UIpp (pooled {result['prob']:.1e}, seeds {seeds} at {result['amplitude']:.3f} "
+            f"UIpp; failed at {result['failed_at']:.3f})")
+
+
+def jitter_figures(outputs):
+    """The 2 MHz figure (worse of PRBS7 and PRBS31), the 50 MHz figure and their notes from the jitter scripts."""
+    results = {name: jitter_result(outputs[name], name) for name in ("jtol_2mhz", "jtol_2mhz_prbs31", "jtol_50mhz")}
+    slow = min(results["jtol_2mhz"]["uipp"], results["jtol_2mhz_prbs31"]["uipp"])
+    notes = ["jitter tolerance at 2 MHz: " + jitter_note("PRBS7", results["jtol_2mhz"]) + ", "
+             + jitter_note("PRBS31", results["jtol_2mhz_prbs31"]),
+             "jitter tolerance at 50 MHz: " + jitter_note("PRBS7", results["jtol_50mhz"]),
+             "jitter estimated at 1e-12 with 0.01 UI rms random jitter and 1.5 mV rms noise, each trial pooled over "
+             "three seeds, each from its own training, and failed by a bit error or slip in any of them"]
+    return slow, results["jtol_50mhz"]["uipp"], notes
 
 
 def detector_slope(errors, votes, span=0.5):
@@ -185,6 +244,7 @@ def run(corner, jobs=2):
     folder = bench.BUILD / corner
     folder.mkdir(parents=True, exist_ok=True)
     figures, source = figures_for(corner, folder)
+    start = spice.bench_cpu_seconds()
     path = folder / "model.par"
     params.write(figures, path, f"python3 -m model run --corner {corner}")
     parameters = params.read(path)
@@ -204,16 +264,7 @@ def run(corner, jobs=2):
     for ppm in (200, -200):
         tracking[f"{ppm:+d}"] = bench.records(outputs[f"ppm{ppm:+d}"], "run")[0]
 
-    jitter = {}
-    for name in JITTER:
-        found = bench.records(outputs[f"jtol_{name}"], "jtol")
-        if not found:
-            raise bench.BenchError(f"no jitter tolerance at {name}")
-        jitter[name] = found[0]["uipp"]
-    prbs31 = bench.records(outputs["jtol_2mhz_prbs31"], "jtol")
-    if not prbs31:
-        raise bench.BenchError("no jitter tolerance at 2 MHz with PRBS31")
-    jitter_2mhz = min(jitter["2mhz"], prbs31[0]["uipp"])
+    jitter_2mhz, jitter_50mhz, jitter_notes = jitter_figures(outputs)
     wake = bench.records(outputs["wake"], "wake")[0]
     sweep = bench.records(outputs["detector"], "run")[1:]
     if len(sweep) != len(DETECTOR_SHIFTS_PS):
@@ -223,7 +274,7 @@ def run(corner, jobs=2):
     height, (margin, margin_phase, margin_kind), _ = eye_figures(parameters, int(codes["ctle"]), int(codes["mean"]),
                                                                  parse_list(codes["hi"]), parse_list(codes["lo"]))
 
-    results = [("jtol_2mhz_uipp", f"{jitter_2mhz:.3f}"), ("jtol_50mhz_uipp", f"{jitter['50mhz']:.3f}"),
+    results = [("jtol_2mhz_uipp", f"{jitter_2mhz:.3f}"), ("jtol_50mhz_uipp", f"{jitter_50mhz:.3f}"),
                ("lock_offset_ppm", f"{lock_offset(outputs['offsets']):.0f}"),
                ("wake_settle_ns", f"{max(wake['last_error_ns'], 0.0):.0f}"),
                ("phase_within_code_pct", f"{phase_within(tracking):.2f}"),
@@ -232,10 +283,10 @@ def run(corner, jobs=2):
              f"trained codes: ctle {codes['ctle']}, mean interpolator code {codes['mean']}, "
              f"thr_hi {codes['hi']}, thr_lo {codes['lo']}, thr_err {codes['err']} (p0 to p3, sign-magnitude)",
              "phase error within one code: " + ", ".join(tracking_note(ppm, r) for ppm, r in tracking.items()),
-             f"jitter tolerance at 2 MHz: PRBS7 {jitter['2mhz']:.3f} UIpp, PRBS31 {prbs31[0]['uipp']:.3f} UIpp, "
-             f"estimated at 1e-12 with 0.01 UI rms random jitter and 1.5 mV rms noise",
+             *jitter_notes,
              f"sampling margin {margin:.1f} mV at phase {margin_phase} ({margin_kind} slicer), noiseless model at the mean code",
              f"phase detector at the held mean code: zero crossing {bias:+.3f} codes from the pulse's h(1) = h(0) "
              f"instant, slope {slope:.2f} normalised vote per code within half a code of it",
-             f"wake: {wake['skipped']} cycles of clk_1g without slicer decisions, last error {wake['last_error_ns']:.0f} ns after the wake write"]
+             f"wake: {wake['skipped']} cycles of clk_1g without slicer decisions, last error {wake['last_error_ns']:.0f} ns after the wake write",
+             f"CPU time of the model's build and runs {spice.bench_cpu_seconds() - start:.0f} s, block runs excluded"]
     return results, notes

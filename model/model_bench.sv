@@ -43,6 +43,7 @@ module model_bench;
   logic tx_on = 1, prbs31 = 0, estimate = 0, trace = 0;
   real rj_ps;
   assign rj_ps = rj_ui * UI_PS;
+  longint unsigned seed_offset = 0;
 
   // model
   real instant_ps [16], nominal_ps [16], now_ps;
@@ -51,7 +52,7 @@ module model_bench;
   longint unwrapped_i;
 
   model_clock clock (
-      .clk(clk_1g), .rst_n, .clk_en, .quad_i, .therm_i, .quad_q, .therm_q, .rj_ps,
+      .clk(clk_1g), .rst_n, .clk_en, .quad_i, .therm_i, .quad_q, .therm_q, .rj_ps, .seed_offset,
       .instant_ps, .nominal_ps, .sampled, .now_ps, .code_i, .code_q, .unwrapped_i, .step_violations,
       .therm_violations);
 
@@ -63,7 +64,7 @@ module model_bench;
 
   model_channel channel (
       .clk(clk_1g), .sampled, .instant_ps, .nominal_ps, .ctle_code, .ppm, .sj_uipp, .sj_hz, .phase_ps,
-      .noise_mv, .closed_noise_mv, .scale, .closed, .tx_on, .prbs31, .estimate, .y_mv,
+      .noise_mv, .closed_noise_mv, .scale, .closed, .tx_on, .prbs31, .estimate, .seed_offset, .y_mv,
       .clean_mv, .slope_mv_ps, .level, .expected, .rising, .symbol, .phase_error_ps, .valid);
 
   logic [3:0] decision [12];
@@ -502,35 +503,68 @@ module model_bench;
     print_statistics(name);
   endtask
 
-  // one trial from a fresh training, so that no trial inherits the state a previous one left; the
-  // amplitude ramps up over whole cycles because a sinusoid switched on at full amplitude steps the
-  // phase by up to half its peak-to-peak and slips a loop that would track it in steady state
+  // One trial pools three seed offsets, each from a fresh training, so that no seed inherits the state a
+  // previous one left. A few rare samples set one seed's mean, which moved by orders of magnitude from
+  // seed to seed. The amplitude ramps up over whole cycles because a sinusoid switched on at full
+  // amplitude steps the phase by up to half its peak-to-peak and slips a loop that would track it in
+  // steady state.
+  localparam int JITTER_SEEDS = 3;
+
   task automatic jitter_trial(real frequency, real amplitude, int ramp, int settle, int measure, output logic pass);
-    longint ramp_errors, ramp_slips;
-    real mean;
-    sj_uipp = 0.0;
-    estimate = 0;
-    train(TRAIN_LIMIT);
-    run_cycles(AFTER_TRAINING);
-    sj_hz = frequency;
-    clear_statistics();
-    counting = 1;
-    for (int c = 1; c <= ramp; c++) begin
-      @(posedge clk_500);
-      sj_uipp = amplitude * real'(c) / real'(ramp);
+    longint ramp_errors, ramp_slips, total_bits, total_errors, total_slips, total_count, most;
+    real total_probability, mean;
+    string estimates;
+    logic healthy;
+    int seeds;
+    ramp_errors = 0; ramp_slips = 0; total_bits = 0; total_errors = 0; total_slips = 0; total_count = 0;
+    total_probability = 0.0;
+    estimates = "";
+    healthy = 1;
+    seeds = 0;
+    for (int k = 0; k < JITTER_SEEDS; k++) begin
+      seed_offset = longint'(k);
+      sj_uipp = 0.0;
+      estimate = 0;
+      train(TRAIN_LIMIT);
+      run_cycles(AFTER_TRAINING);
+      sj_hz = frequency;
+      clear_statistics();
+      counting = 1;
+      for (int c = 1; c <= ramp; c++) begin
+        @(posedge clk_500);
+        sj_uipp = amplitude * real'(c) / real'(ramp);
+      end
+      // the estimate takes the clean level a cycle late, so it is switched on while settling
+      estimate = 1;
+      run_cycles(settle);
+      counting = 0;
+      ramp_errors += errors;
+      ramp_slips += slips;
+      measured_run($sformatf("trial_seed frequency=%.4g amplitude=%.4f offset=%0d ramp_errors=%0d ramp_slips=%0d", frequency,
+                             amplitude, k, errors, slips), measure);
+      estimate = 0;
+      sj_uipp = 0.0;
+      seeds++;
+      total_bits += bits;
+      total_errors += errors;
+      total_slips += slips;
+      total_probability += probability;
+      total_count += probability_count;
+      healthy &= trained && !failed;
+      estimates = {estimates, (k > 0) ? "," : "", $sformatf("%.3e", probability_count > 0 ? probability / real'(probability_count) : 1.0)};
+
+      // stop once the remaining seeds cannot pass the trial: 16 samples a cycle of clk_1g bound their count
+      most = total_count + longint'(JITTER_SEEDS - 1 - k) * 32 * longint'(measure + 1);
+      if (total_errors + total_slips + ramp_errors + ramp_slips > 0 || !healthy || total_probability >= 1.0e-12 * real'(most))
+        break;
     end
-    // the estimate takes the clean level a cycle late, so it is switched on while settling
-    estimate = 1;
-    run_cycles(settle);
-    counting = 0;
-    ramp_errors = errors;
-    ramp_slips = slips;
-    measured_run($sformatf("trial frequency=%.4g amplitude=%.4f ramp_errors=%0d ramp_slips=%0d", frequency, amplitude,
-                           ramp_errors, ramp_slips), measure);
-    estimate = 0;
-    mean = probability_count > 0 ? probability / real'(probability_count) : 1.0;
-    pass = mean < 1.0e-12 && errors == 0 && slips == 0 && ramp_errors == 0 && ramp_slips == 0 && trained && !failed;
-    sj_uipp = 0.0;
+    seed_offset = 0;
+    mean = total_count > 0 ? total_probability / real'(total_count) : 1.0;
+    pass = seeds == JITTER_SEEDS && mean < 1.0e-12 && total_errors == 0 && total_slips == 0 && ramp_errors == 0 &&
+           ramp_slips == 0 && healthy;
+    $display("trial frequency=%.4g amplitude=%.4f seeds=%0d bits=%0d errors=%0d slips=%0d ramp_errors=%0d ramp_slips=%0d prob=%.4e seed_prob=%s trained=%0d pass=%0d",
+             frequency, amplitude, seeds, total_bits, total_errors, total_slips, ramp_errors, ramp_slips, mean, estimates,
+             healthy, pass);
   endtask
 
   task automatic jitter_tolerance(real frequency, real low, real high, int steps, int ramp, int settle, int measure);

@@ -16,6 +16,7 @@ module model_channel (
     input  logic        tx_on,
     input  logic        prbs31,
     input  logic        estimate,
+    input  longint unsigned seed_offset,
     output real         y_mv [16],
     output real         clean_mv [16],
     output real         slope_mv_ps [16],
@@ -134,10 +135,13 @@ module model_channel (
     int levels [16];
     logic [15:0] wanted, rise;
     longint symbols [16];
+    longint unsigned stream;
     valid <= sampled;
     tick <= tick + 1;
     if (sampled) begin
       code = int'(ctle_code);
+      // offset 0 keeps the seed's own stream of draws
+      stream = (seed_offset == 0) ? seed : mix(seed ^ (seed_offset * 64'hA076_1D64_78BD_642F));
       latest = 0.0;
       for (int s = 0; s < 16; s++) begin
         if (instant_ps[s] > latest) latest = instant_ps[s];
@@ -167,8 +171,8 @@ module model_channel (
         rise[s] = (w[best] > 0);
         offset[s] = best_error;
 
-        y[s] = response(instant_ps[s], code) + noise_mv * normal_at(seed, 32 * tick + 2 * s);
-        if (closed[code]) y[s] += closed_noise_mv * normal_at(seed, 32 * tick + 2 * s + 1);
+        y[s] = response(instant_ps[s], code) + noise_mv * normal_at(stream, 32 * tick + 2 * s);
+        if (closed[code]) y[s] += closed_noise_mv * normal_at(stream, 32 * tick + 2 * s + 1);
         if (estimate) begin
           clean[s] = response(t, code);
           slope[s] = response(t + 0.5, code) - response(t - 0.5, code);

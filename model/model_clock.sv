@@ -8,6 +8,7 @@ module model_clock (
     input  logic [1:0]  quad_q,
     input  logic [15:0] therm_q,
     input  real         rj_ps,
+    input  longint unsigned seed_offset,
     output real         instant_ps [16],
     output real         nominal_ps [16],
     output logic        sampled,
@@ -77,6 +78,9 @@ module model_clock (
     logic bad_i, bad_q;
     real shift_i, shift_q, base;
     real nominal [16], jittered [16];
+    longint unsigned stream;
+    // offset 0 keeps the seed's own stream of draws
+    stream = (seed_offset == 0) ? seed : mix(seed ^ (seed_offset * 64'hA076_1D64_78BD_642F));
     ci = decoded(quad_i, therm_i, bad_i);
     cq = decoded(quad_q, therm_q, bad_q);
     if (rst_n && (bad_i || bad_q)) therm_violations <= therm_violations + 1;
@@ -100,7 +104,7 @@ module model_clock (
       for (int p = 0; p < 4; p++) begin
         base = clock_start + real'(cycle + j) * period + instants[p] + shift_i + ((p % 2 == 1) ? shift_q : 0.0);
         nominal[4 * j + p] = base;
-        jittered[4 * j + p] = base + rj_ps * normal_at(seed, longint'(4 * (cycle + j) + p));
+        jittered[4 * j + p] = base + rj_ps * normal_at(stream, longint'(4 * (cycle + j) + p));
       end
     end
     nominal_ps <= nominal;

@@ -36,13 +36,21 @@ def test_training_tracks_without_errors(executable, tmp_path):
     assert abs(run["mean_codes"]) < 0.5
 
 
-def test_jitter_trials_pass_small_and_fail_large_amplitudes(executable, tmp_path):
+def test_jitter_trials_pool_three_seeds_each_from_its_own_training(executable, tmp_path):
     lines = bench.run(executable, TYPICAL, "jtol 2e6 0.1 3.0 1 250 250 1000\n", tmp_path, "jtol")
     trains, trials = bench.records(lines, "train"), bench.records(lines, "trial")
-    assert len(trains) == 2 and all(t["trained"] == 1 for t in trains)
+    assert len(trains) == 6 and all(t["trained"] == 1 for t in trains)
     assert [t["amplitude"] for t in trials] == pytest.approx([0.1, 0.5477], abs=1e-3)
-    assert all(t["prob"] < 1e-12 and t["errors"] == 0 and t["slips"] == 0 for t in trials)
+    assert all(t["pass"] == 1 and t["seeds"] == 3 and t["errors"] == 0 and t["slips"] == 0 for t in trials)
     assert bench.records(lines, "jtol")[0]["uipp"] == pytest.approx(0.5477, abs=1e-3)
+    seeds = bench.records(lines, "trial_seed")
+    assert [s["offset"] for s in seeds] == [0, 1, 2, 0, 1, 2]
+    for k, trial in enumerate(trials):
+        estimates = corner_bench.seed_estimates(trial)
+        # every seed measures as many samples, so the pooled estimate is their plain mean
+        assert trial["prob"] == pytest.approx(sum(estimates) / 3, rel=2e-3)
+        assert trial["bits"] == sum(s["bits"] for s in seeds[3 * k:3 * k + 3])
+        assert len(set(estimates)) == 3
 
 
 def test_training_after_a_slipping_trial(executable, tmp_path):
@@ -50,6 +58,8 @@ def test_training_after_a_slipping_trial(executable, tmp_path):
     lines = bench.run(executable, TYPICAL, "jtol 2e6 3.0 8.0 0 250 250 1000\ntrain 400000\nrun 2000\n", tmp_path, "slip")
     trial = bench.records(lines, "trial")[0]
     assert trial["slips"] + trial["ramp_slips"] > 0 and bench.records(lines, "jtol")[0]["uipp"] == 0.0
+    # a slip decides the trial, so the other two seeds are not run
+    assert trial["seeds"] == 1 and trial["pass"] == 0 and len(bench.records(lines, "trial_seed")) == 1
     assert bench.records(lines, "train")[-1]["trained"] == 1
     assert bench.records(lines, "run")[-1]["errors"] == 0
 
@@ -57,7 +67,8 @@ def test_training_after_a_slipping_trial(executable, tmp_path):
 def test_jitter_tolerance_is_zero_without_a_signal(executable, tmp_path):
     lines = bench.run(executable, TYPICAL, "knob tx_on 0\njtol 2e6 0.1 3.0 2 250 250 1000\n", tmp_path, "off")
     assert bench.records(lines, "jtol")[0]["uipp"] == 0.0
-    assert len(bench.records(lines, "trial")) == 1
+    trials = bench.records(lines, "trial")
+    assert len(trials) == 1 and trials[0]["trained"] == 0 and trials[0]["pass"] == 0
 
 
 def test_unknown_command_stops_the_run(executable, tmp_path):
@@ -171,3 +182,53 @@ def test_offset_cases_run_on_both_tables():
     assert found["measured_dac_offsets_45mv"][0] is None
     assert found["measured_dac_offsets_45mv"][1] == found["dac_table_offsets_45mv"][1]
     assert "offset 0 45\n" in found["measured_dac_offsets_45mv"][1]
+
+
+def jitter_lines(uipp, amplitudes, passes, estimates):
+    lines = []
+    for amplitude, passed, seeds in zip(amplitudes, passes, estimates):
+        pooled = sum(seeds) / len(seeds)
+        lines.append(f"trial frequency=2e+06 amplitude={amplitude:.4f} seeds={len(seeds)} bits=96000 errors=0 slips=0 "
+                     f"ramp_errors=0 ramp_slips=0 prob={pooled:.4e} seed_prob={','.join(f'{e:.3e}' for e in seeds)} "
+                     f"trained=1 pass={passed}")
+    lines.append(f"jtol frequency=2e+06 uipp={uipp:.4f} failed_at=8.0000")
+    return lines
+
+
+def test_jitter_result_takes_the_trial_at_the_reported_amplitude():
+    lines = jitter_lines(0.8944, [0.1, 0.8944, 2.675], [1, 1, 0], [[1e-20, 2e-20, 3e-20], [4e-13, 1e-15, 2e-14], [0.2]])
+    result = corner_bench.jitter_result(lines, "jtol_2mhz")
+    assert result["uipp"] == pytest.approx(0.8944) and result["amplitude"] == pytest.approx(0.8944)
+    assert result["seed_prob"] == pytest.approx([4e-13, 1e-15, 2e-14])
+    assert result["prob"] == pytest.approx(1.4033e-13, rel=1e-3)
+
+
+def test_jitter_result_at_zero_reports_the_first_trial():
+    result = corner_bench.jitter_result(jitter_lines(0.0, [0.1], [0], [[7.5e-11]]), "jtol_2mhz")
+    assert result["uipp"] == 0.0 and result["seed_prob"] == pytest.approx([7.5e-11])
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["jtol frequency=2e+06 uipp=0.5000 failed_at=0.6000"],
+    jitter_lines(0.5, [0.1, 0.4], [1, 1], [[1e-20] * 3, [1e-20] * 3]),
+    jitter_lines(0.0, [0.1], [1], [[1e-20] * 3]),
+    [line.replace("seeds=3", "seeds=2") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
+    [line.replace("seed_prob=", "seed_prob=x") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
+    [line.replace(" pass=1", "") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
+])
+def test_jitter_result_rejects_missing_or_garbled_records(lines):
+    with pytest.raises(bench.BenchError):
+        corner_bench.jitter_result(lines, "jtol_2mhz")
+
+
+def test_jitter_figures_take_the_worse_pattern_in_either_order():
+    low = jitter_lines(0.3, [0.1, 0.3], [1, 1], [[1e-20] * 3, [1e-14] * 3])
+    high = jitter_lines(0.9, [0.1, 0.9], [1, 1], [[1e-20] * 3, [1e-14] * 3])
+    fast = [line.replace("2e+06", "5e+07") for line in jitter_lines(0.12, [0.01, 0.12], [1, 1], [[1e-20] * 3, [5e-13] * 3])]
+    for prbs7, prbs31 in ((low, high), (high, low)):
+        slow, quick, notes = corner_bench.jitter_figures({"jtol_2mhz": prbs7, "jtol_2mhz_prbs31": prbs31, "jtol_50mhz": fast})
+        assert slow == pytest.approx(0.3) and quick == pytest.approx(0.12)
+        assert "5.0e-13, 5.0e-13, 5.0e-13" in notes[1]
+    with pytest.raises(bench.BenchError):
+        corner_bench.jitter_figures({"jtol_2mhz": low, "jtol_2mhz_prbs31": [], "jtol_50mhz": fast})
