@@ -156,7 +156,10 @@ is then placed THR_SPLIT sixteenths of the way from the middle median to the out
 in its own frame. At the lock instant a middle-level sample is an edge caught halfway and carries
 its whole slope, while the outer levels are nearly flat, so a threshold moved towards the outer
 level gains far more timing margin on the middle level than it loses on the outer one (Receiver
-slice architecture, section Budgets). The default is 11/16. THR_SPLIT = 8 gives exactly the
+slice architecture, section Budgets). The default is 10/16, the middle of the settings from 9/16
+to 11/16 that met both jitter rows at the three corners on the model, so that a placement error of
+one sixteenth either way keeps both rows (Design failures, section Threshold placement for the
+error rate). THR_SPLIT = 8 gives exactly the
 halfway point, (outer + middle) / 2 rounded down, and 0 leaves the threshold at the middle median.
 
 The placement uses the shared datapath at each data tracker's turn, so the eight data thresholds

@@ -87,7 +87,7 @@ address  name        bits   reset  meaning
 0x2B     KI_ACQUIRE  5:4    0      offset of its second term
 0x2B     KI_ACQUIRE  14     0      its second term on
 0x2B     KI_ACQUIRE  15     1      the gain on
-0x2C     THR_SPLIT   3:0    11     data threshold placement in 1/16 of the way from the middle median to the outer median
+0x2C     THR_SPLIT   3:0    10     data threshold placement in 1/16 of the way from the middle median to the outer median
 =======  ==========  =====  =====  =====================================================================
 
 Each loop gain register holds its gain as a shift and an add, so it reads what acts. The gain is

@@ -30,7 +30,7 @@ package rx_pkg;
   localparam logic [6:0] THR_INIT_DEFAULT = 7'd36;
 
   // data threshold placement in sixteenths of the way from the middle median to the outer one
-  localparam logic [3:0] THR_SPLIT_DEFAULT = 4'd11;
+  localparam logic [3:0] THR_SPLIT_DEFAULT = 4'd10;
 
   function automatic logic [1:0] picode_quad(input logic [1:0] quadrant);
     picode_quad = {quadrant[1], quadrant[1] ^ quadrant[0]};
