@@ -132,6 +132,32 @@ R25  Counts that build up between turns need      moderate  A 12-bit weighted su
      wider sums                                             step
 ===  ===========================================  ========  ==================================  ===========================================  ======
 
+A fourth review round, after the model's pulses were corrected, traced the jitter rows' misses to
+the place of the data thresholds (R26, R27, R29) and found the logic far beyond its clock period
+(R28, R30, R31) and the CI budget beyond a 2-core machine (R32).
+
+===  ===========================================  ========  ==================================  ===========================================  ======
+key  failing case                                 severity  fix                                 test or run                                  status
+===  ===========================================  ========  ==================================  ===========================================  ======
+R26  Thresholds halfway between the medians       serious   THR_SPLIT places each data          Logic cases split_8_halfway and              done
+     leave +-3 to +-4 ps under 1e-12, because               threshold a fraction of the way to  split_11_of_16; budget known answers;
+     the middle level carries the whole edge                the outer median; budget on two     the jitter rows at three corners with
+     slope at h(1) = h(0)                                   slopes; sampling margin in time     junction areas
+R27  One jitter trial's estimate spread over      serious   Each trial pools three fixed        The model bench's jitter rows                done
+     four decades with the seed                             seeds, each from its own training
+R28  About 15 ripple adders in one cycle of the   serious   Pipeline within 4 cycles, under     ``make synth``'s static timing, then the     open
+     loop: 10.7 ns against 2 ns                             12,000 cells                        flow's rows
+R29  11/16 lies one register step from the        serious   Default chosen on the model with    The jitter rows at three corners; scan of    done
+     collapse once placement errors are added               room for a step either way          THR_SPLIT 8 to 13 on the model
+R30  Two stages cannot hold 14 ripple adders in   serious   Shallower chain: prefix adders,     ``make synth``'s static timing               open
+     1.9 ns                                                 reciprocal table
+R31  A fourth cycle of delay puts a quarter-code  moderate  Kp and acquisition gain at most     Logic bench and the model's tracking runs    open
+     Kp above the stability limit at ff                     192/1024                            at ff
+R32  The wall-time budget does not fit a 2-core   moderate  None now: a leaner deserialiser     .ci/run's CPU time in the README             open
+     machine in 120 minutes                                 and faults aimed at short benches
+                                                            stay goals
+===  ===========================================  ========  ==================================  ===========================================  ======
+
 Runs behind the tables, on the schematic unless they name the model:
 
 =====  ==================================================================================================

@@ -17,14 +17,14 @@ def executable():
 
 
 def test_fixed_codes_sample_where_the_lane_predicts(executable, tmp_path):
-    # ctle 5 and interpolator code 13 are the lane's own block-run choice at tt, 1.41 ps (0.36 code)
+    # ctle 5 and interpolator code 11 are the lane's own block-run choice at tt, 2.16 ps (0.55 code)
     # early on phase 0 of the corrected pulse; the four phases' spacing error moves the mean by a few
     # hundredths of a code
-    script = "write 6 32773\nwrite 33 32781\ntrain 400000\ncodes\nrun 4000\n"
+    script = "write 6 32773\nwrite 33 32779\ntrain 400000\ncodes\nrun 4000\n"
     lines = bench.run(executable, TYPICAL, script, tmp_path, "fixed")
     codes, run = bench.records(lines, "codes")[0], bench.records(lines, "run")[0]
-    assert codes["ctle"] == 5 and codes["code_i"] == 13
-    assert run["mean_codes"] == pytest.approx(-0.36, abs=0.05)
+    assert codes["ctle"] == 5 and codes["code_i"] == 11
+    assert run["mean_codes"] == pytest.approx(-0.55, abs=0.05)
     assert run["errors"] == 0 and run["bits"] > 100000
 
 
@@ -145,9 +145,9 @@ def centre_lines(hi_mv, hi_centre_mv, phases=4):
 
 def test_measured_table_from_the_parameter_file():
     points = logic_bench.file_points()
-    assert len(points) == 9 and (32, 71.622) in points and points[0][0] == -127
-    assert logic_bench.dac_step(40, points) == pytest.approx((141.321 - 71.622) / 32)
-    assert logic_bench.dac_step(-40, points) == pytest.approx((140.3211 - 71.4374) / 32)
+    assert len(points) == 9 and (32, 66.6789) in points and points[0][0] == -127
+    assert logic_bench.dac_step(40, points) == pytest.approx((132.3498 - 66.6789) / 32)
+    assert logic_bench.dac_step(-40, points) == pytest.approx((131.4147 - 66.5304) / 32)
     assert logic_bench.dac_step(40) == pytest.approx((120.6 - 61.2) / 32)
 
 

@@ -100,9 +100,9 @@ def test_open_span_around_zero():
 
 def test_bathtub_at_the_trained_codes_of_the_typical_file():
     parameters = params.read(TYPICAL)
-    codes = {"ctle": 5, "mean": 29, "hi": [34, 35, 33, 34], "lo": [162, 162, 164, 163]}
+    codes = {"ctle": 5, "mean": 43, "hi": [45, 46, 46, 45], "lo": [175, 173, 175, 175]}
     curves = plots.bathtub(parameters, codes, shifts_ui=[-0.4, 0.0, 0.4])
-    _, (margin, _, _), timing, _ = corner_bench.eye_figures(parameters, 5, 29, codes["hi"], codes["lo"])
+    _, (margin, _, _), timing, _ = corner_bench.eye_figures(parameters, 5, 43, codes["hi"], codes["lo"])
     assert curves["margin_mv"][1] == pytest.approx(margin)
     assert curves["margin_mv"][0] < 0 and curves["margin_mv"][2] < 0
     assert curves["timing"] == timing
@@ -112,7 +112,7 @@ def test_bathtub_at_the_trained_codes_of_the_typical_file():
 
 def test_margin_in_time_ends_where_the_margin_in_mv_turns_negative():
     parameters = params.read(TYPICAL)
-    codes = {"ctle": 5, "mean": 29, "hi": [34, 35, 33, 34], "lo": [162, 162, 164, 163]}
+    codes = {"ctle": 5, "mean": 43, "hi": [45, 46, 46, 45], "lo": [175, 173, 175, 175]}
     timing = plots.bathtub(parameters, codes, shifts_ui=[0.0])["timing"]
     assert timing.found and 0 < timing.margin_ps < margins.HALF_UI_PS
     ui = params.UI_PS
