@@ -22,7 +22,7 @@ R5   Binary interpolator code glitches ck_aon     serious   Gray quadrant and up
      at quadrant steps and the wrap                         thermometer, one step a cycle       boundary and the wrap with 20 ps skew
 R6   Error slicer moved to measure the eye        serious   Phases 0 and 2 measure in turn      Logic bench training at +-200 ppm            open
      opens the CDR loop                                     while three keep voting
-R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  open
+R7   Loop slew counted twice the votes            serious   Normalise the vote sum by the       model.jtol_2mhz_uipp; logic phase-ramp case  done
                                                             vote count
 R8   50 MHz budget used the zero-height width     serious   Budget on the eye contour           model.jtol_50mhz_uipp; budget test           done
 R9   CTLE output common mode below 0.40 V at      moderate  Constant-IR replica bias for the    rx_ctle operating point at three corners     done
@@ -215,6 +215,10 @@ R6     Model, ``python3 -m model logic`` on the present logic, with the shared u
        logic``, model), but it moved the fast corner's lane to a CTLE code where model and
        transistors disagree, so it is not in the design (Design failures, section Adaptation rework
        at the fast corner), and R6 stays open.
+       On the typical parameters of the lane run with junction areas and THR_SPLIT 10/16 the -200
+       ppm case passes, and the +200 ppm case keeps its loop within one code but trains on CTLE code
+       6 against 5 at 0 ppm, so R6 stays open (Design failures, section Logic bench on the
+       parameters with junction areas).
 R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI run): jitter tolerance
        at 2 MHz 1.573, 1.337 and 1.495 UIpp at tt, ss and ff (PRBS31 sets the figure at tt and ff),
        estimated at 1e-12 with 0.01 UI
@@ -222,12 +226,15 @@ R7     Model, ``python3 -m model run --corner X`` (bench model of the last CI ru
        typical corner to 0.887 UIpp through eight loop attempts, and the interpolator with steps of
        at most 4.6 ps meets the row at every corner (Design failures, section Interpolator phase
        curve bowed within each quadrant). The 6.3e6 UI/s ramp case of ``python3 -m model logic``
-       passes. On the corrected pulses the clean-clone CI run's model bench gives 0.828, 1.420 and
-       0.000 UIpp at tt, ss and ff, so the row is open again, bounded by the fast corner's eye and
-       not by the loop (Design failures, section Jitter tolerance on the corrected pulses).
-R8     Model: jitter tolerance at 50 MHz 0.126, 0.164 and 0.101 UIpp at tt, ss and ff on the
-       corrected pulses (bench model of the clean-clone CI run, ``python3 -m model run --corner X``), and the budget test on a cosine sub-eye of 80 mV and
-       0.50 UI (usable half-width 0.176 UI) passes (``tests/test_budget.py``).
+       passes. On the corrected pulses the clean-clone CI run's model bench gave 0.828, 1.420 and
+       0.000 UIpp at tt, ss and ff, bounded by the eye and not by the loop (Design failures, section
+       Jitter tolerance on the corrected pulses). With junction areas, the data thresholds at
+       THR_SPLIT 10/16 and every trial pooled over three seeds, the model bench's runs on the block
+       runs of commit 4a44689 give 1.482, 1.614 and 1.587 UIpp (R26).
+R8     Model: jitter tolerance at 50 MHz 0.215, 0.211 and 0.167 UIpp at tt, ss and ff with junction
+       areas and THR_SPLIT 10/16 (the model bench's runs on the block runs of commit 4a44689). The
+       budget's cosine sub-eye is replaced by the window of two slopes (R26), whose known answers
+       are in ``tests/test_budget.py``.
 R9     CTLE operating point: output common mode 0.447 V (tt), 0.429 V (ss) and 0.465 V (ff), and
        0.425 to 0.454 V at the four crossed corners, the same at every code because no DC current
        flows in the degeneration (``python3 -m benches.ctle --codes --corner X``).
@@ -376,4 +383,26 @@ R24    The slowest centring travel, an outer median from -127 to +127 at STEP 8 
 R25    The shared datapath weights the counts into a 12-bit sum and multiplies it into a 16-bit step
        (``logic/rx_adapt.sv``), and every case of ``python3 -m model logic`` that passed with one
        datapath for each slicer passes.
+R26    Model, on parameter files from ``python3 -m benches.lane blocks --corner X`` (commit 4a44689,
+       junction areas): the two-slope budget (``python3 -m model.budget``) gives windows under 1e-12
+       of +-4.8, +-6.0 and +-3.9 ps at tt, ss and ff with halfway thresholds and +-8.0, +-9.7 and
+       +-7.0 ps at 10/16, one DAC step taken off. Jitter tolerance with every trial pooled over three
+       seeds, at 2 MHz and 50 MHz: 0.000, 0.588, 0.517 and 0.103, 0.091, 0.045 UIpp halfway, and
+       1.482, 1.614, 1.587 and 0.215, 0.211, 0.167 UIpp at 10/16. Logic case split_11_of_16 lands
+       within 0.77 steps on the parameters without areas and misses by 1.5 steps on those with
+       them, and split_8_halfway misses by 1.6 steps, both from the median search's bias on the split
+       middle level (Design failures, section Median search on a split middle level); the unit
+       testbench ``logic/tb/tb_split.sv`` checks the placement against integer arithmetic for every
+       setting and 8/16 against the halfway formula. Lane at three corners (``python3 -m
+       benches.lane run --corner X``, commit 3dc1fe2, schematic): margin agreement in time 2.8, 6.4
+       and 3.1 %, height agreement 1.1, 0.2 and 1.4 %.
+R27    Model: at 0.1 UIpp and 2 MHz with PRBS31 at tt the three pooled seeds gave 1.6e-13, 3.1e-17
+       and 1.4e-13 at 1.482 UIpp. Before pooling, one trial's estimate had ranged from 2.5e-15 to
+       6.3e-10 over seeds at one amplitude (Design failures, section Adaptation rework with junction
+       areas). ``tests/test_model.py`` checks six trainings for three seeds and the
+       pooled mean.
+R29    Model: THR_SPLIT 8 to 13 at three corners (Design failures, section Threshold placement for
+       the error rate). 9/16 to 11/16 meet both jitter rows everywhere and 12/16 fails PRBS31 at tt
+       and ff, so the default is 10/16, one sixteenth (8 to 10 mV) from either side of the settings
+       that fail.
 =====  ==================================================================================================

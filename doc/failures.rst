@@ -2238,3 +2238,83 @@ tt gave 103.2 mV and 0.666 UI with 8.9 % margin agreement). The mismatch bench k
 The slicer bench is back to the writer as it was, until the model's accuracy at ff on code 5 is
 mended, because the training's choice between codes 5 and 6 at tt and ff is marginal enough that a
 millivolt in the DAC table decides it.
+
+Threshold placement for the error rate
+--------------------------------------
+
+With junction areas back on every device, the model of the block runs (``python3 -m benches.lane
+blocks --corner X`` on commit 4a44689) missed both jitter rows with the data thresholds halfway
+between the medians, even with each trial pooled over three seeds: 0.000, 0.588 and 0.517 UIpp at 2
+MHz and 0.103, 0.091 and 0.045 UIpp at 50 MHz at tt, ss and ff. The cause is the place of the
+thresholds, not the loop. At the lock instant h(1) = h(0) a middle-level sample is an edge caught
+halfway and moves 5.1 to 5.9 mV/ps rms, while an outer-level sample moves 0.14 to 0.46 mV/ps, so
+0.01 UI of random jitter loads the middle margin 12 to 40 times as hard as the outer one. The
+two-slope budget of the same parameter files (``python3 -m model.budget --par FILE --ctle 5``)
+gives windows under 1e-12 of +-4.8, +-6.0 and +-3.9 ps with the thresholds halfway and +-8.0, +-9.7
+and +-7.0 ps at 10/16 of the way to the outer median, with one DAC step taken off.
+
+rx_adapt now places each data threshold THR_SPLIT sixteenths of the way from its middle median to
+its outer median. The model bench's jitter scripts, run with a THR_SPLIT write before each training
+on the same parameter files, gave (model, worse of PRBS7 and PRBS31 at 2 MHz, then 50 MHz, UIpp,
+every trial pooled over three seeds):
+
+========  ===============  ===============  ===============
+setting   tt               ss               ff
+========  ===============  ===============  ===============
+8/16      0.000, 0.103     0.588, 0.091     0.517, 0.045
+9/16      1.469, 0.160     1.337, 0.154     1.547, 0.105
+10/16     1.482, 0.211     1.614, 0.203     1.601, 0.164
+11/16     1.587, 0.274     1.685, 0.279     1.656, 0.227
+12/16     0.000, 0.340     1.671, 0.322     0.000, 0.305
+13/16     0.000, 0.000     0.000, 0.205     0.000, 0.000
+========  ===============  ===============  ===============
+
+The 8/16 row ran on the logic before the register, whose halfway placement 8/16 reproduces exactly.
+At 12/16 PRBS31 fails the first trial at tt and ff, because its longer runs spread the outer level
+further than PRBS7 does and the threshold has come too close to it. Every row is met from 9/16 to
+11/16, so the default is 10/16, where a placement error of one sixteenth (about 8 to 10 mV, more
+than the half DAC step, trimmed offset and DAC nonlinearity together) leaves both rows met either
+way. 11/16 would have stood one register step from the collapse at 12/16.
+
+Median search on a split middle level
+-------------------------------------
+
+The logic bench's cases split_8_halfway and split_11_of_16 judge the data thresholds against the
+medians that the model measures from the clean levels, within one DAC step. On the typical
+parameters of the lane run with junction areas they miss by 1.6 and 1.5 steps (hi of phase 0 at
+79.0 against 75.7 mV, lo of phase 0 at -103.0 against -106.0 mV, ``python3 -m model logic``, model).
+At the lock instant the middle level falls into clusters of rising and falling edges with a gap
+between them, and a sign-sign median search counts as many symbols above as below anywhere inside
+that gap, so it stops at the first edge of the gap it reaches. The upper data slicer arrives from
+above and the lower one from below, so each holds a middle median a few millivolts outwards of the
+model's, about 0.6 of a step on average at 8/16. The halfway logic before THR_SPLIT missed the same
+judgement at seeds 1 to 4, and at 11/16 only 5/16 of the bias remains. The cases stay in and are
+counted. Searching the middle median from the error slicer's value, which starts at zero inside the
+gap, would remove the bias but lose the data slicer's own offset trim, and is not done.
+
+Junction areas back in the design
+---------------------------------
+
+With THR_SPLIT at 10/16 the jitter rows have room for the areas, so every device symbol passes its
+junction areas and perimeters again (section Junction areas in a clean-clone CI run), and the whole
+deck runs at 5, 5 and 2.5 ps at tt, ss and ff. The lane at the three corners (``python3 -m
+benches.lane run --corner X`` on commit 3dc1fe2, schematic) gave 0 errors in 267, 263 and 263
+bits, sub-eyes of 102.4, 129.9 and 97.6 mV and 0.727, 0.724 and 0.721 UI, 0.255 pJ/bit at tt, and
+margin agreement in time of 2.8, 6.4 and 3.1 %, with the whole deck at 9.8, 8.3 and 13.9 ngspice
+CPU minutes. The interpolator bench closes at ss with the areas (``python3 -m benches.pi --corner
+ss``, 4.530 ps largest step, 1.637 ps INL). The slicer bench's first flop now takes its clock
+through its 100 ohm like the others (section Slicer bench's first flop without its clock
+resistor), and the fast lane trains on CTLE code 6 with its margin agreement at 3.1 %.
+
+Logic bench on the parameters with junction areas
+-------------------------------------------------
+
+The committed typical parameters now come from the lane run at tt above (``python3 -m model.params
+--lane build/run/lane/tt -o tests/cases/model_tt.par``). On them the logic bench fails 5 of its 19
+cases (``python3 -m model logic``, model). ppm_minus_200 passes, while ppm_plus_200 trains on CTLE
+code 6 against 5 at 0 ppm, because the openings of codes 4 to 7 lie within about two steps of each
+other and a shift of a few cycles decides between them. The two centring cases with +-45 mV
+offsets miss their centres by up to 4.3 mV on the measured table and 14.2 mV on the first cut's
+bent table, against steps of about 2 mV (open items review_R12 and review_R3), and the two split
+cases miss as the previous section explains. On the parameters without areas the same logic passed
+17 of 19.
