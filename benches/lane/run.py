@@ -731,7 +731,7 @@ def idle(corner, codes, folder, blocks=None, step=None):
 
 # codes that the logic found at the typical corner in a lane run, and the channel delay to the lock
 # instant of CTLE code 5 in block runs at that corner
-DEFAULT_CODES = decks.Codes(5, 43, {"hi": [37, 37, 36, 35], "lo": [164, 165, 165, 166], "err": [0, 2, 129, 131]})
+DEFAULT_CODES = decks.Codes(5, 43, {"hi": [45, 46, 46, 45], "lo": [175, 173, 175, 175], "err": [129, 2, 0, 130]})
 DEFAULT_CHANNEL_DELAY = 1354.57e-12
 DEFAULT_PULSE_CODE = 5
 
