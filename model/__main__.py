@@ -5,6 +5,7 @@ from pathlib import Path
 
 from benchlib import spice
 from model import bench, params
+from model import scan as placement
 
 RESET_TEST = Path(__file__).resolve().parent.parent / "logic" / "reset_test.py"
 
@@ -76,6 +77,35 @@ def plots(args):
     return 0
 
 
+def scan(args):
+    given = f"--lane {args.lane}" if args.lane is not None else f"--par {args.par}"
+    source = f"the lane run in {args.lane}" if args.lane is not None else args.par
+    command = f"python3 -m model scan {given} --splits {' '.join(map(str, args.splits))}"
+    start = bench.cpu_seconds()
+    try:
+        splits = placement.checked_splits(args.splits)
+        path, corner, folder = placement.parameters(args.lane, args.par, command)
+        found, rows = placement.run(path, splits, folder, jobs=args.jobs)
+    except (placement.ScanError, bench.BenchError, params.ParameterError) as error:
+        print(f"threshold placement scan could not run: {error}", file=sys.stderr)
+        return 1
+
+    lines = [f"model at corner {corner}, parameters from {source}, "
+             f"THR_SPLIT written before every training of the real rx_logic, jitter tolerance in UIpp",
+             *placement.table(found, rows),
+             f"note: {found[0]['notes'][-1]}",
+             f"note: {placement.limits_note(rows)}",
+             "note: ctle is the code of one PRBS7 training at the setting, without jitter"]
+    for one in found:
+        lines += [f"note: THR_SPLIT {one['split']}: {text}" for text in one["notes"][:-1]]
+    lines += [f"note: CPU time of the build and runs {bench.cpu_seconds() - start:.0f} s", spice.bench_cpu_note()]
+    print("\n".join(lines))
+    if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text("\n".join([command, *lines]) + "\n")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -89,7 +119,15 @@ def main(argv=None):
                         help="parameter file (default: tests/cases/model_tt.par)")
     drawer.add_argument("--out", default="doc", help="folder of the PNG files")
     drawer.set_defaults(action=plots)
-    for one in (logic_parser, runner, drawer):
+    scanner = commands.add_parser("scan", help="the jitter scripts of the model bench at each THR_SPLIT setting")
+    given = scanner.add_mutually_exclusive_group(required=True)
+    given.add_argument("--lane", help="a lane run folder holding blocks.json")
+    given.add_argument("--par", help="a parameter file")
+    scanner.add_argument("--splits", type=int, nargs="+", default=list(placement.DEFAULT_SPLITS),
+                         help="THR_SPLIT settings, 0 to 15")
+    scanner.add_argument("--out", default=None, help="a file that also receives the table and its notes")
+    scanner.set_defaults(action=scan)
+    for one in (logic_parser, runner, drawer, scanner):
         one.add_argument("--jobs", type=int, default=2, help="parallel model runs")
     args = parser.parse_args(argv)
     return args.action(args)
