@@ -7,7 +7,7 @@ TESTBENCHES := $(basename $(notdir $(wildcard logic/tb/*.sv)))
 # test code reads no DUT output it does not check, and drives reset from clocked blocks
 TB_WAIVERS := -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -Wno-SYNCASYNCNET
 
-.PHONY: all deps netlists test lane signoff crossed wireload clean lint logic-reset synth
+.PHONY: all deps netlists test lane scan signoff crossed wireload clean lint logic-reset synth
 
 all: netlists
 
@@ -27,6 +27,10 @@ test: deps netlists
 
 lane: deps netlists
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m benches.lane run --table
+
+# the model bench's jitter scripts at each THR_SPLIT setting, on a saved lane run's block figures
+scan: deps
+	$(PYTHON) -m model scan --lane $(or $(LANE),build/run/lane/$(CORNER)) $(if $(SPLITS),--splits $(SPLITS)) $(if $(JOBS),--jobs $(JOBS))
 
 signoff: netlists
 	signoff run signoff/rx.toml
