@@ -102,6 +102,10 @@ def jitter_result(lines, name):
         missing = [key for key in keys if key not in trial]
         if missing:
             raise bench.BenchError(f"{name}: a trial lacks {', '.join(missing)}")
+        if not all(isinstance(trial[key], (int, float)) for key in ("amplitude", "prob", "pass")):
+            raise bench.BenchError(f"{name}: a trial's amplitude, estimate or verdict is not a number")
+    if not all(isinstance(found[0].get(key), (int, float)) for key in ("uipp", "failed_at")):
+        raise bench.BenchError(f"{name}: the tolerance line lacks a numeric uipp or failed_at")
     uipp = found[0]["uipp"]
     if uipp > 0:
         setting = [t for t in trials if t["pass"] == 1 and abs(t["amplitude"] - uipp) < 1e-4]

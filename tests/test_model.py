@@ -216,6 +216,9 @@ def test_jitter_result_at_zero_reports_the_first_trial():
     [line.replace("seeds=3", "seeds=2") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
     [line.replace("seed_prob=", "seed_prob=x") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
     [line.replace(" pass=1", "") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
+    [line.replace("amplitude=0.1000", "amplitude=abc") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
+    [line.replace("uipp=0.1000", "uipp=abc") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
+    [line.replace(" uipp=0.1000", "") for line in jitter_lines(0.1, [0.1], [1], [[1e-20] * 3])],
 ])
 def test_jitter_result_rejects_missing_or_garbled_records(lines):
     with pytest.raises(bench.BenchError):
