@@ -36,158 +36,216 @@ model built from those figures, and the codes that it finds (the CTLE code, the 
 interpolator code of the last 1000 cycles and the twelve thresholds) go to the whole deck. There
 294 precoded PRBS7 symbols go from the bench transmitter through the channel and pads, and the
 decoded bits are compared with those sent. The figures below are from `python3 -m benches.lane run
---corner X` (the same command as `make lane CORNER=X` and as the sign-off bench), on the schematic.
-About 265 bits are too few to say anything of a low error rate, and ngspice's devices add no noise
-in a transient.
+--corner X` (the same command as `make lane CORNER=X` and as the sign-off bench) on commit 3dc1fe2,
+on the schematic with junction areas on every device, run with `LANE_JOBS=2` and the three corners
+side by side. About 265 bits are too few to say anything of a low error rate, and ngspice's devices
+add no noise in a transient.
 
 | lane figure, schematic | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
-| bits compared after an 8-bit preamble and one settle word | 266 | 263 | 263 |
-| smaller sub-eye height at the slicer input, locked phase | 110.1 mV | 119.3 mV | 87.4 mV |
-| sub-eye width | 0.733 UI | 0.734 UI | 0.722 UI |
-| receiver supply energy, clock buffers included | 0.244 pJ/bit | 0.196 pJ/bit | 0.317 pJ/bit |
-| codes found by the logic: CTLE, interpolator | 5, 29 | 5, 40 | 6, 52 |
-| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 34 35 33 34, 162 162 164 163 | 37 36 37 36, 166 165 165 166 | 30 29 29 31, 158 159 159 158 |
-| sub-eye height at phase 0, model and transistors | 108.2, 110.1 mV | 122.2, 119.3 mV | 89.0, 87.4 mV |
-| height agreement (row: 20 %) | 1.7 % | 2.4 % | 1.8 % |
-| sampling margin, model and transistors | 48.0, 50.5 mV | 52.7, 52.9 mV | 39.7, 38.8 mV |
-| margin agreement (row: 20 %) | 4.8 % | 0.3 % | 2.3 % |
-| slicer input against the superposed pulses of its code, rms: isolated, corrected | 16.9, 4.4 mV | 18.4, 4.9 mV | 14.1, 3.8 mV |
-| ngspice CPU time: block runs, bursts within them, whole deck | 7.4, 0.65, 18.9 min | 7.1, 0.61, 18.5 min | 8.2, 0.76, 26.1 min |
+| bits compared after an 8-bit preamble and one settle word | 267 | 263 | 263 |
+| smaller sub-eye height at the slicer input, locked phase | 102.4 mV | 129.9 mV | 97.6 mV |
+| sub-eye width | 0.727 UI | 0.724 UI | 0.721 UI |
+| receiver supply energy, clock buffers included | 0.255 pJ/bit | 0.204 pJ/bit | 0.328 pJ/bit |
+| codes found by the logic: CTLE, interpolator | 5, 43 | 5, 36 | 6, 50 |
+| hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 45 46 46 45, 175 173 175 175 | 43 43 43 43, 172 172 171 171 | 41 41 41 41, 170 169 170 169 |
+| err thresholds, phases 0 to 3 (sign-magnitude) | 129 2 0 130 | 0 0 129 1 | 0 0 130 2 |
+| sub-eye height at phase 0, model and transistors | 103.5, 102.4 mV | 129.6, 129.9 mV | 98.9, 97.6 mV |
+| height agreement (row: 20 %) | 1.1 % | 0.2 % | 1.4 % |
+| sampling margin in time, model and transistors | 11.44, 11.13 ps | 13.93, 13.09 ps | 13.35, 12.94 ps |
+| nearest crossing, model and transistors alike | early, phase 3 lo | early, phase 2 lo | early, phase 2 lo |
+| margin agreement in time (row: 20 %) | 2.8 % | 6.4 % | 3.1 % |
+| early and late margin, model | 11.44, 16.00 ps | 13.93, 15.84 ps | 13.35, 13.72 ps |
+| early and late margin, transistors | 11.13, 15.86 ps | 13.09, 15.78 ps | 12.94, 13.16 ps |
+| voltage margin (reported), model and transistors | 37.7, 35.8 mV | 47.2, 47.2 mV | 29.4, 28.4 mV |
+| slicer input against the superposed pulses of its code, rms: isolated, corrected | 17.2, 4.7 mV | 18.6, 5.2 mV | 14.1, 3.8 mV |
+| lock instant moved by the burst fit | -0.79 to +0.95 ps | -0.95 to +0.72 ps | -0.59 to +1.04 ps |
+| whole deck: largest time step, time points | 5 ps, 7,374 | 5 ps, 7,200 | 2.5 ps, 10,794 |
+| ngspice CPU time: block runs, whole deck | 3.8, 9.8 min | 3.5, 8.3 min | 4.1, 13.9 min |
+| CPU time of the bench, its own process and every run | 850 s | 743 s | 1,112 s |
 
-The bench lane of both clean-clone CI runs gave the same figures and codes. They first came from
-`python3 -m benches.lane run --corner X` with `LANE_JOBS=1`, the three corners side by
-side on a machine shared with other runs, on the present logic, interpolator, threshold DAC and
-deserialiser. On that machine the block runs took 35 to 50 % longer than the 5.2 to 5.5 CPU minutes
-of the last CI run, whose whole decks took 21.1 to 26.9 CPU minutes. The error slicers sit within
-two codes of zero. The fast corner's decks run with a 2.0 ps largest time step and the others with
-2.5 ps (Design failures, section Fast-corner time step). At the fast corner the whole deck stopped
-at 93 ps at that step on these codes and ran once more at 1.8 ps, which its CPU time includes. The
-deck at the typical corner once ended a fraction of a picosecond short of its stop time, which the
-energy window did not allow, so the lane takes the record's end. The clock-chain runs now also start
-the four slicer clocks low for the operating point, a change made after these runs, as the whole
-deck already did in them (Design failures, section Slicer clocks high at rest at the slow cold
-corner). On isolated pulses at tt it left every lane figure unchanged to the digit shown, with the
-same codes.
+The error slicers sit within two codes of zero. Junction areas let the whole deck run with a 5 ps
+largest time step at tt and ss and 2.5 ps at ff (Design failures, section Junction areas in a
+clean-clone CI run). The deck at the typical corner once ended a fraction of a picosecond short of
+its stop time, which the energy window did not allow, so the lane takes the record's end.
 
-The model and the transistors agree within 20 % at every corner, within 2.4 % in height and 4.8 % in
-margin. The model's noiseless sub-eye superposes each CTLE code's corrected pulse (Real-number
-model, section Parameter file). Each pulse run sends one isolated bit through the whole channel and
+The model and the transistors agree within 1.4 % in sub-eye height and 6.4 % in sampling margin at
+every corner. The sampling margin is measured in time. Every phase's sampling instant is moved
+together, early and late, while each sample keeps its symbol, and the margin is the smaller shift
+at which any symbol's trajectory crosses a data threshold the wrong way. The same function
+(`model/margins.py`, `timing_margin`) reads the model's trajectories and the lane's record. The
+voltage margin, from each data threshold to its nearer sub-eye edge at the locked instant, is
+still reported. At the lock h(1) = h(0) the middle level carries the whole slope of the edge and
+the outer levels almost none, so the voltage margin no longer says how close a slicer is to error.
+
+The model's noiseless sub-eye superposes each CTLE code's corrected pulse (Real-number model,
+section Parameter file). Each pulse run sends one isolated bit through the whole channel and
 records past the channel's reflection 36 UI later, then sends 40 precoded PRBS9 symbols at the
 lane's swing. At each of 50 phases a UI a least-squares fit to that burst corrects the five cursors
 from one UI before to three UI after the lock instant h(1) = h(0) and scales the rest of the
 isolated pulse. The model, the code choice and the lane's deck timing all take the lock instant from
-the corrected pulse, which the fit moves by -0.86 to +1.04 ps. The lane's own PRBS7 record is never
-fitted. Its slicer input stands 16.9, 18.4 and 14.1 mV rms from the superposed isolated pulses of
-its code at tt, ss and ff, and 4.4, 4.9 and 3.8 mV from the corrected ones. On isolated pulses alone
-the last CI run agreed within 12.5, 1.9 and 24.6 % (height) and 18.6, 6.1 and 24.2 % (margin),
-because a lone bit from a settled level misses the CTLE's large-signal response. The clocked
-slicers' kickback, 2.6 mV of height at the typical corner, is in neither pulse. The bursts add 37 to
-45 s of ngspice CPU time a corner to pulse runs of 89 to 109 s in these runs (Design failures,
-sections Model and transistor agreement and Pulse run cost).
+the corrected pulse. The lane's own PRBS7 record is never fitted, and its slicer input stands 3.8
+to 5.2 mV rms from the superposed corrected pulses of its code against 14.1 to 18.6 mV from the
+isolated ones. Before junction areas the model on isolated pulses alone missed the transistors by
+up to 24.6 % in height and 24.2 % in margin at ff, because a lone bit from a settled level misses
+the CTLE's large-signal response. The clocked slicers' kickback is in neither pulse (Design
+failures, section Model and transistor agreement).
 
 The sampling instants come from a vernier in which the slicer input toggles once a UI. It catches
 the zero crossing 0.3 to 1.8 ps earlier than the isolated steps of the bisection used before.
 
-![Slicer input eye, schematic, bench lane of the clean-clone CI run at commit 7b9bcc7, corner tt (python3 -m benches.lane.plots --folder on that run)](doc/lane_eye_tt.png)
+![Slicer input eye at tt, schematic, lane run of python3 -m benches.lane run --corner tt on commit 3dc1fe2, drawn by python3 -m benches.lane.plots --corner tt from that run's folder](doc/lane_eye_tt.png)
 
 The model bench (`python3 -m model run --corner X`, bench `model`) makes the same block runs, trains
 with the real logic and then estimates the loop's figures. Jitter tolerance is an estimate at 1e-12
 with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin and slope, not a
-count of errors. The figures below are from the model bench of the clean-clone CI run on the
-corrected pulses (`python3 -m model run --corner X`), each corner on its own block runs.
+count of errors. Each trial pools its samples over three fixed seeds, each from its own training,
+and fails on a bit error or slip in any of them, because a single seed's estimate at one amplitude
+spread over several decades from seed to seed (Design failures, section Adaptation rework with
+junction areas). The figures below are from the model bench's own runs (`model/corner_bench.py`)
+on commit 3dc1fe2, on the block figures of `python3 -m benches.lane blocks --corner X` on commit
+4a44689, which equal those of the lane runs above. They are what `python3 -m model run --corner X`
+prints after its own block runs.
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 0.828 UIpp | 1.420 UIpp | 0.000 UIpp | 1 UIpp |
-| jitter tolerance at 50 MHz | 0.126 UIpp | 0.164 UIpp | 0.101 UIpp | 0.1 UIpp (stretch 0.15) |
-| largest frequency offset held, either sign | 300 ppm | 300 ppm | 300 ppm | 200 ppm |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.482 UIpp | 1.614 UIpp | 1.587 UIpp | 1 UIpp |
+| PRBS7 and PRBS31 at 2 MHz | 1.560, 1.482 UIpp | 1.656, 1.614 UIpp | 1.656, 1.587 UIpp | |
+| jitter tolerance at 50 MHz (PRBS7) | 0.215 UIpp | 0.211 UIpp | 0.167 UIpp | 0.1 UIpp (stretch 0.15) |
+| largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
-| phase error within one code, worst of 0 and +-200 ppm | 99.94 % | 100.00 % | 99.97 % | plan 99.9 % |
+| phase error within one code, worst of 0 and +-200 ppm | 99.97 % | 99.99 % | 99.92 % | plan 99.9 % |
 | CTLE code trained on the model | 5 | 5 | 6 | |
-| noiseless sub-eye height and sampling margin at phase 0 | 108.2, 48.0 mV | 122.2, 52.7 mV | 89.0, 39.7 mV | |
+| noiseless sub-eye height at phase 0 | 103.5 mV | 129.6 mV | 98.9 mV | |
+| noiseless sampling margin in time, voltage margin | 11.44 ps, 37.7 mV | 13.93 ps, 47.2 mV | 13.35 ps, 29.4 mV | |
+| CPU time of the model's build and runs, block runs excluded | 202 s | 181 s | 173 s | |
 
-PRBS31 sets the 2 MHz figure at every corner (PRBS7 gives 1.432, 1.573 and 0.296 UIpp). The 2 MHz
-row misses at tt and ff, so it is open again. On isolated pulses the same design gave 1.601, 1.482
-and 1.508 UIpp, but that model's sub-eye and margin lay up to 25 % above the transistors' at ff,
-while the corrected model agrees with them within 5 %. At ff the first trial of 0.1 UIpp already
-estimates 1.3e-12, and neither a loop gain from KP 144 to 256 nor a forced CTLE code recovers the row
-(Design failures, section Jitter tolerance on the corrected pulses). The 50 MHz row holds with
-0.101 UIpp at ff and the stretch row misses there. The loop gain is KP 144/1024 of a code, below
-the plan's quarter code, because at the fast corner a quarter code put the loop, three cycles of
-delay long, into a limit cycle, and KP 160 left 99.85 % at -200 ppm there on isolated pulses with
-one update datapath for each slicer (Design failures, section Logic bench at +-200 ppm, attempts).
-The model trains on the same codes that the lane table above shows.
+Every row of the model is met at the three corners, and the 50 MHz figure reaches the stretch row
+as well. PRBS31 sets the 2 MHz figure at every corner. At the final amplitude at tt the pooled
+estimate is 1.0e-13 at 2 MHz (PRBS31, seeds 1.6e-13, 3.1e-17 and 1.4e-13) and 1.3e-13 at 50 MHz.
+The loop gain is KP 144/1024 of a code, below the plan's quarter code, because at the fast corner
+a quarter code put the loop, three cycles of delay long, into a limit cycle, and KP 160 left
+99.85 % at -200 ppm there on isolated pulses with one update datapath for each slicer (Design
+failures, section Logic bench at +-200 ppm, attempts). The model trains on the same codes that the
+lane table above shows.
 
-The logic bench (`python3 -m model logic`, bench `logic`) runs seventeen cases on the model at the
-typical corner's committed parameters (`tests/cases/model_tt.par`) and the Icarus reset test. In its
-run on the present logic and on the committed parameters of the corrected pulses (model, 102 CPU s)
-fourteen cases pass: nominal training, training and tracking at +200 ppm, 1 ms idle and wake, no signal, codes 0 and 7 closed, every code
-closed, a 6.3e6 UI/s ramp, 40 mV offsets with D at 1.2 times, D beyond the DAC's range (which fails
-with its own cause 7), more than 10 wraps at +200 ppm with the words aligned, centring while off
-centre, the handed mean code, a top code beyond the DAC's
-range and the upper slicer of phase 0 at -118 mV of offset, the worst seed of the mismatch bench. At
-+200 ppm the measuring states keep the phase error within one code in 99.97 % of cycles or more
-(worst 1.03 codes), and both signs train on CTLE code 5, as at 0 ppm. At -200 ppm the third
-measuring state holds 99.82 % (worst 1.58 codes), so that case fails. On the parameters of the
-isolated pulses, which the committed file held before, both cases held 99.98 % or more. Three changes did it: while a phase
-measures the loop divides its vote sum by the mean count of the voting phases, phases 0 and 2
-measure in turn so that three phases keep voting, and the sweep takes the lowest code within 2 steps
-of the largest opening, measured on half the training step. Before them the same cases held 99.42 to
-99.84 % with one update datapath for each slicer and 98.77 to 99.77 % on the shared datapath. Copies
-of the two cases with seeds 2 to 6 and 12 to 16 all held 99.95 % or more, but one of the 20 (+200
-ppm, seed 3) trained on code 6. Three cases fail and are counted. With +-45 mV offsets on the first
-cut's bent DAC table, the data thresholds of phases 1 and 3 land 7.0 to 9.1 mV inside their centres
-and the upper one of phase 2 2.1 mV outside against a 1.91 mV step (8.8 to 10.1 mV on the isolated
-pulses' parameters), and that case keeps the first cut's table. The case on the present measured table fails on the corrected pulses' parameters
-(the upper threshold of phase 2 lies 2.8 mV from its centre against a 2.24 mV step). On the isolated
-pulses' parameters it passed at the bench's seed, and copies of it with seeds 1 to 10 failed in 3, as
-they did with one datapath for each slicer (Design failures, sections Data thresholds on the bent DAC table and
-Measuring quantile lost between passes). The committed parameters come from a lane run at the
-typical corner on corrected pulses (`python3 -m model.params --lane build/run/lane/tt -o
-tests/cases/model_tt.par`, the generator named in the file, from the run of `python3 -m benches.lane run
---corner tt` in the lane table above). No output is unknown after reset. In the nominal case
-training takes 20,572 cycles of clk_500 from CTRL.train to trained, 41.1 us at 500
-MHz (model, `python3 -m model logic`). A median search reverses its direction at most once a turn of
-12 cycles, and each code is measured in two passes. With both phases measured at once the same case
-took 17,369 cycles on the shared datapath and 13,028 (26.1 us) with one datapath for each slicer
-(model, `python3 -m model logic` on those logics). The logic itself is described in Receiver logic,
-its registers in Registers and the model in Real-number model (all under `doc/`).
+### Threshold placement
+
+Each data threshold is placed THR_SPLIT sixteenths of the way from the middle level's median to
+its outer level's median (register 0x2C, default 10/16, described in Receiver logic). At the lock a
+middle-level sample is a transition caught halfway and carries the whole slope of the edge, while
+the outer levels are nearly flat, so a threshold moved towards the outer level gains far more time
+on the middle level than it loses on the outer one. The budget (`python3 -m model.budget --par FILE
+--ctle 5 --fractions 0.5 0.625 0.6875 0.75`, model, on the parameter files of `python3 -m
+benches.lane blocks --corner X` on commit 4a44689) gives the window about the lock instant in which
+both levels of both sub-eyes stay usable at 1e-12 with one step of the measured DAC table:
+
+| budget at CTLE code 5, model | tt | ss | ff |
+|---|---|---|---|
+| middle level slope, rms | 5.94 mV/ps | 5.73 mV/ps | 5.14 mV/ps |
+| outer level slope, rms | 0.27 mV/ps | 0.46 mV/ps | 0.14 mV/ps |
+| window at 0.5 (halfway) | +-4.8 ps | +-6.0 ps | +-3.9 ps |
+| window at 0.625 (10/16) | +-8.0 ps | +-9.7 ps | +-7.0 ps |
+| window at 0.6875 (11/16) | +-9.6 ps | +-11.5 ps | +-8.5 ps |
+| window at 0.75 (12/16) | +-11.2 ps | +-13.4 ps | +-10.0 ps |
+
+The window leaves out the adaptation's and the loop's dither, which the model adds, so the setting
+was chosen on the model's jitter sweeps. The scan below ran the model bench's jitter scripts with a
+THR_SPLIT write before each training, on the parameter files of the same block runs, each trial
+pooled over three seeds (model). `python3 -m model scan --lane build/run/lane/X` reproduces it.
+
+| THR_SPLIT, model, UIpp at 2 MHz (worse of PRBS7 and PRBS31) / 50 MHz (PRBS7) | tt | ss | ff |
+|---|---|---|---|
+| 8/16 (halfway) | 0.000 / 0.103 | 0.588 / 0.091 | 0.517 / 0.045 |
+| 9/16 | 1.469 / 0.160 | 1.337 / 0.154 | 1.547 / 0.105 |
+| 10/16 | 1.482 / 0.211 | 1.614 / 0.203 | 1.601 / 0.164 |
+| 11/16 | 1.587 / 0.274 | 1.685 / 0.279 | 1.656 / 0.227 |
+| 12/16 | 0.000 / 0.340 | 1.671 / 0.322 | 0.000 / 0.305 |
+| 13/16 | 0.000 / 0.000 | 0.000 / 0.205 | 0.000 / 0.000 |
+
+Only 9/16 to 11/16 meet both jitter rows at the three corners, and the default of 10/16 lies in the
+middle of them, so a placement error of one sixteenth either way keeps both rows. Halfway misses
+the 2 MHz row at every corner and the 50 MHz row at ss and ff. At 12/16 PRBS31 sets the misses at
+2 MHz, because a threshold that near the outer level leaves too little room for PRBS31's longer
+runs. The 8/16 row ran on the logic before the register, whose halfway placement 8/16 reproduces
+exactly. The scan's 10/16 gives 0.211 UIpp at 50 MHz at tt against the bench's 0.215, because the
+register write before training shifts the run by a few cycles.
+
+### Logic bench
+
+The logic bench (`python3 -m model logic`, bench `logic`) runs 19 cases on the model at the typical
+corner's committed parameters and the Icarus reset test. The parameters (`tests/cases/model_tt.par`)
+come from the tt lane run of the table above (`python3 -m model.params --lane build/run/lane/tt -o
+tests/cases/model_tt.par`, the generator named in the file). In its run on them (model, 82 CPU s) 14
+cases pass and 5 fail, and no output is unknown after reset. The passing cases are nominal,
+ppm_minus_200, idle_1ms_wake, no_signal_fails, codes_0_7_closed, every_code_closed, phase_ramp_6m3,
+offset_40mv_d_1p2, d_beyond_dac_fails, wraps_plus_200, centring_off_centre, mean_code,
+top_code_beyond_dac and offset_118mv_one_slicer (Real-number model, section Benches, gives what each
+case judges). The failures stay in and are counted:
+
+| failing case | result |
+|---|---|
+| ppm_plus_200 | trains on CTLE code 6 against code 5 at 0 ppm, where the openings of codes 4 to 7 lie within about 2 steps |
+| dac_table_offsets_45mv | on the first cut's bent DAC table, which the case keeps, thresholds up to 14.2 mV from their centres (hi of phase 3 at 62.6 against 76.8 mV) |
+| measured_dac_offsets_45mv | thresholds up to 4.3 mV from their centres against steps of about 2.05 mV |
+| split_8_halfway | hi of phase 0 at 79.0 mV against 75.7 mV at 8/16, 1.6 steps of 2.05 mV |
+| split_11_of_16 | lo of phase 0 at -103.0 mV against -106.0 mV at 11/16, 1.5 steps of 2.03 mV |
+
+The two split cases miss for one cause. At the lock the middle level
+splits into two clusters, from rising and from falling edges. A sign-sign median search stops at
+the first edge of the gap between them that it reaches, from above for hi and from below for lo,
+so the middle median that a data slicer holds lies a few millivolts outwards of the model's median,
+about 0.6 step on average at 8/16. At 11/16 only 5/16 of that bias remains. The bias predates THR_SPLIT, because the halfway logic
+failed the same judgement at seeds 1 to 4. On the previous committed parameters, without junction
+areas, the same logic passed 17 of 19 cases (split_8_halfway and dac_table_offsets_45mv failed,
+and split_11_of_16 passed with its worst threshold 0.77 steps off).
+
+Training from CTRL.train to trained takes 42.2 us on the committed parameters (model, `python3 -m
+model plots`, training trace). In the nominal case on the previous parameters it took 20,727 cycles
+of clk_500, against 20,572 before THR_SPLIT (model, `python3 -m model logic`). A median search
+reverses its direction at most once a turn of 12 cycles, and each code is measured in two passes.
+The logic itself is described in Receiver logic, its registers in Registers and the model in
+Real-number model (all under `doc/`).
+
+### Synthesis
 
 `make synth` (`flow/synth.py`) synthesises rx_logic for asap7 as the kit's stock flow does: yosys
 with read_slang, `synth -noabc`, the flow's adder, latch and flip-flop mapping, and abc on the
 slow corner's RVT Liberty files with the flow's don't-use list. It counts the flat design, as the
-flow sees it, and each module synthesised on its own. The flat count lies 8 to 15 % below the sum,
+flow sees it, and each module synthesised on its own. The flat count lies 5 to 15 % below the sum,
 because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
 run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
 run.
 
-The counts come from `make synth` on four logics: the first rx_logic, the shared adaptation
-datapath on the sequencer that measured phases 0 and 2 at once, the present logic before the rework
-of its loop, checker, registers and gearbox, and the reworked logic.
+The counts come from `make synth` on five logics: the first rx_logic, the shared adaptation
+datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework of its
+loop, checker, registers and gearbox, the reworked logic, and the present logic, which adds the
+threshold placement (THR_SPLIT) to the reworked one.
 
-| module | first logic | shared datapath | present logic | reworked logic | budget |
-|---|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 6,827 | 1,900 |
-| rx_cdr | 5,221 | 4,573 | 4,683 | 2,759 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,441 | 1,300 |
-| rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,200 |
-| rx_seq | 1,666 | 1,718 | 2,220 | 2,239 | 1,600 |
-| rx_gearbox | 647 | 453 | 453 | 192 | 450 |
-| rx_logic, own cells | 187 | 187 | 202 | 170 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | |
+| module | first logic | shared datapath | before the rework | reworked logic | present logic | budget |
+|---|---|---|---|---|---|---|
+| rx_adapt | 13,085 | 7,043 | 7,077 | 6,827 | 6,899 | 1,900 |
+| rx_cdr | 5,221 | 4,573 | 4,683 | 2,759 | 2,786 | 1,400 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,441 | 1,500 | 1,300 |
+| rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,255 | 1,200 |
+| rx_seq | 1,666 | 1,718 | 2,220 | 2,239 | 2,189 | 1,600 |
+| rx_gearbox | 647 | 453 | 453 | 192 | 192 | 450 |
+| rx_logic, own cells | 187 | 187 | 202 | 170 | 170 | 150 |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 14,991 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | 13,995 | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | 93 s | |
 
 rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
 module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
-netlist. rx_adapt and rx_seq are unchanged in the reworked logic. The present logic missed its
-budget by a factor of two. rx_adapt shares one update datapath among the
+netlist. rx_adapt and rx_seq are unchanged in the reworked logic, and rx_prbs and rx_cdr in the
+present one, where they moved by 59 and 27 cells. The threshold placement left the flat count at
+13,995 cells, 80 below the reworked logic's, within that spread. The logic before the rework missed
+its budget by a factor of two. rx_adapt shares one update datapath among the
 twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
-counts and stores have no reset. The present sequencer's measuring in turn and its choice of the
-lowest code within a margin added about 500 cells to rx_seq, and the vote divisor while phases
+counts and stores have no reset. That logic's sequencer, with its measuring in turn and its choice of the
+lowest code within a margin, added about 500 cells to rx_seq, and the vote divisor while phases
 measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and
 rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
 logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above
@@ -200,25 +258,33 @@ term (Registers), takes the 1000-cycle mean from the code's steps weighted by th
 captures the gearbox's words on both edges of clk_500, holds the time-outs as exponents of 2, and
 drops the reset, which costs an inverter, from flip-flops that are loaded before they are read. Its
 loop, checker, registers and gearbox behave as before: the logic bench's output is the same, record
-for record, in all 17 cases, including 20,572 cycles of training in the nominal case (model,
+for record, in all 17 cases that the bench then held, including 20,572 cycles of training in the nominal case (model,
 `python3 -m model logic`). Every script of `python3 -m model run --corner tt`, run again on the
-present logic with the parameter file of that run, gives the same output as on the reworked logic.
+logic before the rework with the parameter file of that run, gives the same output as on the reworked logic.
 Only the replica's polarity vote has changed, to half of each word. That run of the model bench on the
 reworked logic gave 0.887 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns
 and 99.94 %, on its own block runs. rx_cdr stays at about twice its budget and rx_prbs, rx_regs and
 the top's own cells a little above theirs (Design failures, section Logic above its cell budget).
 
+### Block benches
+
+The figures of this section were taken before junction areas were put on the devices, and of the
+block benches only the interpolator's has run since, at ss. It stays monotonic with a largest step
+of 4.530 ps and an INL of 1.637 ps, and its closing check passes (`python3 -m benches.pi --corner
+ss` on commit 3dc1fe2, schematic, 62 CPU s).
+
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
 sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
-On the schematic, in the bench slicer_mc of the last CI run, the worst is 6.5, 4.5 and 3.5 mV at tt,
+On the schematic, in the bench slicer_mc of the CI run on 7b9bcc7, the worst is 6.5, 4.5 and 3.5 mV at tt,
 ss and ff, against 10 mV. The offset at code 0 has a sigma of 40.9, 44.7 and 44.1 mV, and its worst
 is -117.8, -130.2 and -130.2 mV, well inside the DAC's range. A corner took 161 to 203 CPU seconds
 run alone, and 6.3 to 7.7 CPU minutes in that CI run beside every other bench. The DAC's bit mirrors have four fins a unit and a
 source resistor each, so neighbouring codes stay close to one step apart under mismatch (Design
 failures, sections Threshold DAC under mismatch and Threshold DAC attempt 4).
 
-The block testbenches give these figures, all on the schematic with the 0.15 fF local wire loads.
+The block testbenches gave these figures, all on the schematic with the 0.15 fF local wire loads
+and without junction areas.
 
 | figure | tt | ss | ff | source and run |
 |---|---|---|---|---|
@@ -279,8 +345,9 @@ cover.
 
 The block powers at the typical corner, from the schematic testbenches in the table above, add up
 to about 4.05 mW with the present slicer DAC (3.99 mW before it), or 0.25 pJ/bit at 16 Gb/s, close
-to the lane's own 0.244 pJ/bit in the lane bench of the last CI run. That sum comes from
-separate testbenches and stands in for no row.
+to the 0.244 pJ/bit of the lane bench in the CI run on 7b9bcc7, before junction areas. With them the
+lane draws 0.255 pJ/bit (lane table above). That sum comes from separate testbenches and stands in
+for no row.
 
 The threshold DAC's unit current comes from a replica of the slicer input pair in `rx_bias`, so its
 step follows the corner within about 11 % (first cut 45 %). Cascodes keep the DAC's switches and
@@ -301,13 +368,15 @@ small fraction of a millivolt. At the fast corner codes 40 and 48 give 90.7 to 1
 of zero, which covers the data slicers' +-D/2. Code 0 lies within 0.03 mV of zero at tt and ff and
 at 0.41 mV at ss, and the last decisions of its search bracket it within 0.01 mV without hysteresis.
 
+### Crossed corners
+
 Each block's shortest testbench also runs at four crossed corners, which the specification's ranges
 allow but the locked corners leave out: the slow devices at -40 C (ss_cold), the fast devices at 125
 C and 0.665 V (ff_hot_low), and each device corner with the other passive spread (ss_rc_low with
 rscale 0.8 and cscale 0.9, ff_rc_high with 1.2 and 1.1). `make crossed` runs all 20 cases and `make
 crossed CORNER=X BLOCK=Y` one of them. Each case writes its figures and verdict into
 `doc/crossed_corners.txt`, whose header names the command of every block, and those runs are not
-part of CI. In the last run 18 of 20 cases pass, all on the schematic. The interpolator's sweep at
+part of CI. In the last run, before junction areas, 18 of 20 cases pass, all on the schematic. The interpolator's sweep at
 ss_cold stops because its first code, measured again at the end, lies 0.53 ps from the first reading
 against 0.5 ps (Design failures, section Interpolator sweep not closed at ss_cold). At ss_cold the
 threshold DAC also reaches only -234.6 and +239.3 mV, below both 260 mV and the 236.1 mV outer level
@@ -340,15 +409,17 @@ and the two corners side by side, gives these figures on the schematic:
 | codes found by the logic: CTLE, interpolator | 6, 57 | 6, 2 |
 | hi, lo and err thresholds, phases 0 to 3 (sign-magnitude) | 59 58 59 58, 186 187 187 188, 1 0 1 0 | 23 22 22 23, 151 151 152 151, 1 0 129 129 |
 | sub-eye height at phase 0, model and transistors | 128.1, 132.4 mV (3.3 %) | 83.8, 81.9 mV (2.3 %) |
-| sampling margin, model and transistors | 55.1, 63.6 mV (13.4 %) | 37.0, 35.6 mV (3.7 %) |
+| sampling margin in mV, model and transistors | 55.1, 63.6 mV (13.4 %) | 37.0, 35.6 mV (3.7 %) |
 | ngspice CPU time: block runs, whole deck | 5.4, 19.4 min | 5.7, 22.4 min |
 | CPU time of the case, bench and ngspice | 25.9 min | 29.3 min |
 
-These runs train on the corrected CTLE pulses of the present design and logic, as the lane does at
-the locked corners, and every lane row is met at both corners. The earlier runs of the same cases
+These runs train on corrected CTLE pulses, as the lane does at the locked corners, but on the design
+before junction areas and on the logic before THR_SPLIT, when the margin agreement compared margins
+in mV. Every lane row was met at both corners. The earlier runs of the same cases
 on isolated pulses and the logic before it measured in turn had met every row at ff_hot_low, but at
 ss_cold the model's height and margin lay 22.9 and 32.0 % above the transistors' (Design failures,
-section Lane agreement at the slow cold corner). The lane was not run at ss_rc_low or ff_rc_high.
+section Lane agreement at the slow cold corner). The lane was not run at ss_rc_low or ff_rc_high,
+nor at any crossed corner since junction areas and THR_SPLIT went in.
 
 ## Use
 
@@ -381,6 +452,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `python3 -m benches.wireload --collect build/run/wireload` | the same results file from the runs that an earlier study left, running nothing |
 | `python3 -m model plots --out doc` | the model's wake trace, training trace and bathtub on `tests/cases/model_tt.par` |
 | `python3 -m benches.lane.plots --corner X --folder F --run NAME` | the slicer-input eye of a finished lane run |
+| `python3 -m model.budget --par FILE --ctle 5 --fractions 0.5 0.625` | the budget's window about the lock instant at each threshold fraction, from a parameter file |
+| `python3 -m model scan --lane build/run/lane/tt` | the model's jitter sweeps at THR_SPLIT 8 to 13 on the block runs of a lane folder |
 | `signoff run signoff/rx.toml` | the whole sign-off, as CI runs it after the tests |
 
 The deck action reruns the whole deck on other codes, such as those that the lane bench prints
@@ -397,8 +470,8 @@ after the first symbol reaches the slicers, and the supply power is averaged ove
 bench clock periods) from the first bench clock edge after both that arrival and the first two
 words. Without `--codes` or code options it takes the codes of the corner's last `lane.json`. At the
 typical corner on CTLE code 5, interpolator code 29 and thresholds hi 34 35 33 34, lo 162 162 164
-163 and err 2 0 130 1, which the logic found in the lane run of the last clean-clone CI run, the
-slice draws 3.566 mW in idle and 3.878 mW awake, a ratio of 0.920 (schematic, `python3 -m
+163 and err 2 0 130 1, which the logic found in the lane run of the CI run on 7b9bcc7, before
+junction areas, the slice draws 3.566 mW in idle and 3.878 mW awake, a ratio of 0.920 (schematic, `python3 -m
 benches.lane idle --corner tt --codes FILE` with those codes on that corner's block runs, 10.7
 ngspice CPU minutes for both runs). Idle gates only the slicers and their clocks. The
 interpolators, clock buffers, CTLE, bias and deserialiser, whose 1 GHz clock keeps running, draw the
@@ -438,10 +511,15 @@ A deck writes its waveform file into the directory that ngspice runs in.
 ## CI time
 
 Sign-off runs the corners side by side, and its benches at once. Every bench prints its own CPU
-time, of its process and of every run that it started, so the table below comes from the bench logs
-of one clean-clone run of `.ci/run` (8 cores, empty HOME, `/usr/bin/time`, the run on the present design, 39.0 minutes of wall time).
+time, of its process and of every run that it started, and the whole run is timed by `/usr/bin/time`
+in a clean clone (8 cores, empty HOME).
 
-| bench, CPU minutes | tt | ss | ff | sum |
+CI TIME TO FILL
+
+The table below is the previous clean-clone run of `.ci/run`, on commit 7b9bcc7, before junction
+areas, when the whole deck ran at a 2.5 ps largest step at tt and ss and 2.0 ps at ff.
+
+| bench, CPU minutes, previous run | tt | ss | ff | sum |
 |---|---|---|---|---|
 | lane (block runs, training, whole deck) | 29.2 | 27.2 | 36.5 | 93.0 |
 | model (block runs, training, model rows) | 9.9 | 8.7 | 9.0 | 27.7 |
@@ -451,19 +529,28 @@ of one clean-clone run of `.ci/run` (8 cores, empty HOME, `/usr/bin/time`, the r
 | unit tests, netlists and set-up | | | | 2.9 |
 | whole `.ci/run` (`/usr/bin/time`, user and system) | | | | 144.6 |
 
-The run was on commit 7b9bcc7 and took 37.5 minutes of wall time. Inside the lane the ngspice block runs took 7.7, 7.5 and 8.4 CPU minutes and the whole deck 20.4, 18.5 and 27.0 at tt, ss and ff; the fast corner's deck runs at 2.0 ps with one retry at 1.8 ps. The whole run took 144.6 CPU minutes (8,676 s), within the 150 that a machine with 2 cores allows but above the 95 planned for the benches, so the flow and the faults have no room yet. Earlier clean-clone runs took 132.9, 170.1, 156.0, 136.6 and 145.5 CPU minutes, so the figure moves with the machine's load. A run with junction areas on every device and the whole deck at 5, 5 and 2.5 ps took the whole deck from 67 to 55 CPU minutes, but the areas broke the 50 MHz jitter row at ss and ff and are out of the design again (Design failures, section Junction areas in a clean-clone CI run).
+That run took 37.5 minutes of wall time and 144.6 CPU minutes (8,676 s), within the 150 that a
+machine with 2 cores allows but above the 95 planned for the benches, so the flow and the faults had
+no room. Inside its lane the ngspice block runs took 7.7, 7.5 and 8.4 CPU minutes and the whole deck
+20.4, 18.5 and 27.0 at tt, ss and ff, the fast corner's with one retry at 1.8 ps. Earlier
+clean-clone runs took 132.9, 170.1, 156.0, 136.6 and 145.5 CPU minutes, so the figure moves with the
+machine's load. With junction areas the whole deck runs at 5, 5 and 2.5 ps, and in the lane runs of
+the Results section (commit 3dc1fe2, `LANE_JOBS=2`, not a CI run) the block runs took 3.8, 3.5 and
+4.1 ngspice CPU minutes, the whole deck 9.8, 8.3 and 13.9, and the lane bench 850, 743 and 1,112
+CPU seconds in all.
 
-The whole deck costs about 4 CPU seconds a simulated symbol. ngspice's accounting of the typical
-corner's deck (`.option acct`, first 2 ns) puts 90 % of it into loading the devices: 3.7 Newton
+Before junction areas the whole deck cost about 4 CPU seconds a simulated symbol, and the lane runs
+above take 1.7 to 2.8. ngspice's accounting of the typical corner's deck before junction areas
+(`.option acct`, first 2 ns, 2.5 ps step) put 90 % of it into loading the devices: 3.7 Newton
 iterations a time point, 28 ms an iteration for 3,027 BSIM-CMG instances, of which the
-deserialiser holds 49 %, the slicers 30 % and the interpolators 17 %. A longer largest step takes
-fewer points but more iterations a point and stops at the fast corner, and neither gear integration
-nor a looser tolerance saves time (Design failures, section CI time of the benches). The bits
-compared cannot shrink below the row's 254. The interpolator bench's sweep runs at a 4 ps step and the
-model's executable is built for size on one job, which keep the figures. The benches stay above the
-95 CPU minutes planned for them (review item R17, open).
+deserialiser holds 49 %, the slicers 30 % and the interpolators 17 %. There a longer largest step
+took fewer points but more iterations a point and stopped at the fast corner, and neither gear
+integration nor a looser tolerance saved time (Design failures, section CI time of the benches).
+The bits compared cannot shrink below the row's 254. The interpolator bench's sweep runs at a 4 ps
+step and the model's executable is built for size on one job, which keep the figures. The benches
+stayed above the 95 CPU minutes planned for them in the previous run (review item R17, open).
 
-Runs outside CI: the interpolator boundary run
+Runs outside CI, timed before junction areas: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
 any corner) takes 20 to 32 CPU minutes a corner, the jump from code 32 to 0
 (`python3 -m benches.pi --reset-jump --corner tt`) 6.3, the clock buffer bench
