@@ -80,6 +80,8 @@ address  name         use
 0x21     PHASE_OVR    interpolator override, walked one step a cycle
 0x24     OPEN_MIN     least sub-eye opening that counts a CTLE code as open, and the sweep's margin
 0x26     WAKE_CLK     cycles from clock enable to slicer enable after wake (default 4)
+0x2C     THR_SPLIT    data threshold placement in sixteenths of the way from the middle median to the
+                      outer one (default 10/16, 8 halfway)
 =======  ===========  ===============================================================================
 
 Operating conditions
@@ -102,43 +104,87 @@ capacitance a pin (channel model, ``python3 -m benchlib.channel``).
 Results
 -------
 
-The table holds the specification's rows at each corner from the clean-clone run of ``.ci/run`` on
-commit 7b9bcc7 (SIGNOFF OPEN, README section CI time). The lane figures come from ``python3 -m benches.lane run --corner X`` on the schematic: 294
-precoded PRBS7 symbols through the channel and the whole transistor lane on the codes that the real
-logic found on the model of that corner's block runs. The interpolator figures come from
-``python3 -m benches.pi --corner X``, the trimmed offset from ``python3 -m benches.slicer_mc
---corner X`` (30 fixed seeds of Vth mismatch), and the model figures from ``python3 -m model run
---corner X``, whose jitter tolerance is an estimate at 1e-12 with 0.01 UI rms random jitter and
-1.5 mV rms noise at the slicer input.
+The table holds the specification's rows at each corner, on the schematic with junction areas on
+every device and with THR_SPLIT at 10/16. The lane figures come from ``python3 -m benches.lane run
+--corner X`` on commit 3dc1fe2: 294 precoded PRBS7 symbols through the channel and the whole
+transistor lane on the codes that the real logic found on the model of that corner's block runs.
+The model figures come from the model bench's runs (``model/corner_bench.py``) on the block figures
+of ``python3 -m benches.lane blocks --corner X`` on commit 4a44689, which equal those of the lane
+runs, and are what ``python3 -m model run --corner X`` prints (section Jitter tolerance gives the
+assumptions). The interpolator figures at ss come from ``python3 -m benches.pi --corner ss`` on
+commit 3dc1fe2. The interpolator at tt and ff and the trimmed offset (``python3 -m benches.slicer_mc
+--corner X``, 30 fixed seeds of Vth mismatch) have not run since junction areas went in, and their
+figures are those of the clean-clone CI run on commit 7b9bcc7.
 
-================================================  =======  =======  =======  ===================
-figure                                            tt       ss       ff       from
-================================================  =======  =======  =======  ===================
-bit errors in the bits compared                   0        0        0        schematic
-bits compared (PRBS7)                             266      263      263      schematic
-smaller sub-eye height, mV                        110.1    119.3    87.4     schematic
-sub-eye width, UI                                 0.733    0.734    0.722    schematic
-receiver energy, pJ/bit                           0.244    0.196    0.317    schematic
-model against transistors, sub-eye height, %      1.7      2.4      1.8      schematic and model
-model against transistors, sampling margin, %     4.8      0.3      2.3      schematic and model
-interpolator monotonic over 64 codes              1        1        1        schematic
-interpolator largest step, ps                     4.491    4.501    4.406    schematic
-interpolator INL, ps                              1.264    1.415    1.867    schematic
-worst slicer offset after trim, 30 seeds, mV      6.50     4.50     3.50     schematic
-jitter tolerance at 2 MHz, UIpp (estimate)        0.828    1.420    0.000    model
-jitter tolerance at 50 MHz, UIpp (estimate)       0.126    0.164    0.101    model
-frequency offset held, ppm                        300      300      300      model
-wake to error-free data, ns                       12       12       12       model
-phase error within one code, %                    99.94    100.00   99.97    model
-================================================  =======  =======  =======  ===================
+=================================================  =======  =======  =======  ==========================
+figure                                             tt       ss       ff       from
+=================================================  =======  =======  =======  ==========================
+bit errors in the bits compared                    0        0        0        schematic
+bits compared (PRBS7)                              267      263      263      schematic
+smaller sub-eye height, mV                         102.4    129.9    97.6     schematic
+sub-eye width, UI                                  0.727    0.724    0.721    schematic
+receiver energy, pJ/bit                            0.255    0.204    0.328    schematic
+model against transistors, sub-eye height, %       1.1      0.2      1.4      schematic and model
+model against transistors, margin in time, %       2.8      6.4      3.1      schematic and model
+interpolator monotonic over 64 codes               1        1        1        schematic, tt and ff on
+                                                                              7b9bcc7
+interpolator largest step, ps                      4.491    4.530    4.406    schematic, tt and ff on
+                                                                              7b9bcc7
+interpolator INL, ps                               1.264    1.637    1.867    schematic, tt and ff on
+                                                                              7b9bcc7
+worst slicer offset after trim, 30 seeds, mV       6.50     4.50     3.50     schematic, on 7b9bcc7
+jitter tolerance at 2 MHz, UIpp (estimate)         1.482    1.614    1.587    model
+jitter tolerance at 50 MHz, UIpp (estimate)        0.215    0.211    0.167    model
+frequency offset held, ppm                         500      500      500      model
+wake to error-free data, ns                        12       12       12       model
+phase error within one code, %                     99.97    99.99    99.92    model
+=================================================  =======  =======  =======  ==========================
 
 The energy is the receiver supply's, clock buffers included, at 16 Gb/s. It excludes the bench
 reference, the transmitter, the termination current from the line and the logic, which has not been
-placed and routed yet. The logic bench (``python3 -m model logic``, model with the real logic)
-passes 14 of 17 cases, and the reset test leaves no output unknown. Figures that miss
-their rows are listed in ``signoff/pending`` with their runs: jitter tolerance at 2 MHz at tt and ff
-(the eye at ff bounds it, not the loop), the -200 ppm logic case and two logic cases on the DAC
-table.
+placed and routed yet. The sampling margin that the agreement row compares is measured in time, the
+smaller shift of every sampling instant, early or late, at which any symbol's trajectory crosses a
+data threshold, with the same function on the model and the lane (README, section Results). It is
+11.13, 13.09 and 12.94 ps on the transistors at tt, ss and ff. The logic bench (``python3 -m model
+logic``, model with the real logic) passes 14 of 19 cases, and the reset test leaves no output
+unknown. The five failures are training at +200 ppm on CTLE code 6 instead of 5, the data
+thresholds with +-45 mV offsets on both DAC tables, and the placement at 8/16 and 11/16, each off
+its point by 1.5 to 1.6 DAC steps against one (README, section Logic bench). Rows not met stand in
+``signoff/pending`` with their runs.
+
+CI TIME TO FILL
+
+Jitter tolerance
+----------------
+
+Jitter tolerance is estimated, not counted. For every data sample the model takes the noiseless
+margin to its threshold and the local slope, and the error probability under 1.5 mV rms noise at
+the slicer input and 0.01 UI rms random jitter through that slope. The tolerance is the largest
+sinusoidal amplitude whose mean probability stays below 1e-12 with no bit error or slip. Each trial
+pools its samples over three fixed seeds, each from its own training, and fails on an error, a slip
+or a failed training in any of them. Real-number model, section Estimates, gives the trial's
+training, ramp and averaging. The figures are from the runs of section Results (model, THR_SPLIT
+10/16).
+
+===========================================================  =========  =========  =========  ===========================
+figure, model                                                tt         ss         ff         row
+===========================================================  =========  =========  =========  ===========================
+jitter tolerance at 2 MHz, PRBS7, UIpp                       1.560      1.656      1.656
+jitter tolerance at 2 MHz, PRBS31, UIpp                      1.482      1.614      1.587      1 (worse of the two)
+jitter tolerance at 50 MHz, PRBS7, UIpp                      0.215      0.211      0.167      0.1 (stretch 0.15)
+CTLE code trained                                            5          5          6
+noiseless sub-eye height at phase 0, mV                      103.5      129.6      98.9
+noiseless sampling margin in time, ps                        11.44      13.93      13.35
+noiseless voltage margin, mV                                 37.7       47.2       29.4
+CPU time of the model's build and runs, block runs excluded  202 s      181 s      173 s
+===========================================================  =========  =========  =========  ===========================
+
+At tt the pooled estimate at the final amplitude is 1.0e-13 at 2 MHz (PRBS31) and 1.3e-13 at
+50 MHz. The data thresholds sit at 10/16 of the way from the middle median to the outer one,
+because at the lock the middle level carries the whole slope of the edge and the outer levels
+almost none. Halfway placement left a window of only +-3.9 to +-6.0 ps under 1e-12 (budget, model),
+and of the settings 8/16 to 13/16 only 9/16 to 11/16 met both rows at the three corners on the
+model (README, section Threshold placement).
 
 Idle and wake
 -------------
@@ -146,10 +192,11 @@ Idle and wake
 Idle gates the twelve slicers and their clocks and keeps the interpolators, the clock buffers'
 always-on path, the CTLE, the bias, the codes and ``clk_1g`` running, so the logic holds every code
 and the loop's integral word. On the typical corner the slice draws 3.566 mW in idle against
-3.878 mW awake, on the codes that the logic trained in the lane bench of the clean-clone CI run
-before this one (CTLE 5, interpolator 29) with precoded PRBS7 on the line (schematic, ``python3 -m
-benches.lane idle --corner tt --codes FILE``, two runs of 40 symbols, power over two whole words).
-Idle saves only 8 %, because the interpolators, the clock buffers' always-on path, the CTLE and the
+3.878 mW awake, on the design before junction areas and the codes that the logic trained in the
+lane bench of the clean-clone CI run on 7b9bcc7 (CTLE 5, interpolator 29) with precoded PRBS7 on
+the line (schematic, ``python3 -m benches.lane idle --corner tt --codes FILE``, two runs of 40
+symbols, power over two whole words). Idle has not been run since junction areas went in. It saves
+only 8 %, because the interpolators, the clock buffers' always-on path, the CTLE and the
 deserialiser keep running.
 
 .. figure:: model_wake.png
@@ -160,8 +207,8 @@ deserialiser keep running.
 
 The wake sequence enables the slicer clocks, then after WAKE_CLK cycles the slicers, then after WAKE
 cycles the loop and the adaptation. In the model the first 7 cycles of ``clk_1g`` carry no slicer
-decisions and the last bit error comes 12 ns after the wake write, against the row of 1 us. The
-loop then pulls the 0.1 UI of drift back within about 100 ns with no further error.
+decisions and the last bit error comes 12 ns after the wake write, against the row of 1 us, with
+none after it to 1.2 us.
 
 Training
 --------
@@ -171,24 +218,28 @@ Training
    Training from reset at the typical corner: sequencer state, CTLE code, interpolator code and the
    threshold codes against time. Model, committed typical parameters (``python3 -m model plots``).
 
-Training takes 41.1 us in this run: coarse thresholds, then for each CTLE code lock, replica
-synchronisation, centring and measuring, then the best code and a final retrain.
+Training takes 42.2 us in this run: coarse thresholds, then for each CTLE code lock, replica
+synchronisation, centring, placement at THR_SPLIT and measuring, then the best code and a final
+retrain up to the placement, after which the slice tracks.
 
 Eyes and margins
 ----------------
 
 .. figure:: lane_eye_tt.png
 
-   Slicer-input eye at tt, schematic, lane bench of the clean-clone CI run on 7b9bcc7 (``python3 -m
-   benches.lane.plots --corner tt --folder`` on that run's lane folder), with the codes in the title.
+   Slicer-input eye at tt, schematic, lane run of ``python3 -m benches.lane run --corner tt`` on
+   commit 3dc1fe2, drawn by ``python3 -m benches.lane.plots --corner tt`` from that run's folder,
+   with the codes in the title.
 
 .. figure:: lane_eye_ss.png
 
-   Slicer-input eye at ss, schematic, the same run.
+   Slicer-input eye at ss, schematic, lane run of ``python3 -m benches.lane run --corner ss`` on
+   commit 3dc1fe2, drawn in the same way.
 
 .. figure:: lane_eye_ff.png
 
-   Slicer-input eye at ff, schematic, the same run.
+   Slicer-input eye at ff, schematic, lane run of ``python3 -m benches.lane run --corner ff`` on
+   commit 3dc1fe2, drawn in the same way.
 
 .. figure:: model_bathtub.png
 
@@ -197,7 +248,8 @@ Eyes and margins
    and 0.01 UI rms jitter. An estimate, not a count. Model, committed typical parameters
    (``python3 -m model plots``).
 
-The bathtub stays below 1e-12 over 0.17 UI about the trained instant at the typical corner.
+The bathtub stays below 1e-12 over 0.29 UI about the trained instant at the typical corner, and
+the noiseless margin in time is 11.4 ps early and 16.0 ps late.
 
 Doubled wire loads
 ------------------
@@ -205,50 +257,23 @@ Doubled wire loads
 Nothing analog is drawn, so every net carries an estimated wire load, a capacitor of
 ``{C*wire_scale}`` in the leaf blocks and in rx_slice. The wire-load study runs every bench with
 ``wire_scale`` = 2 at the three corners (``make wireload``, results in ``doc/wireload.txt``). The
-table sets each margin at the estimated loads (x1) beside the doubled ones (x2). The study ran on
-commit 86c6a7d. The x1 figures of the sign-off benches (lane, model, pi and slicer_mc) come from a
-clean-clone CI run of a4bd372, whose benches are the study's, and the others from the study's own
-runs at both scales. In both, the slicer bench clocked its first flop through its resistor, which
-moved the lane's training to CTLE code 6 at tt and 5 at ff at the estimated loads, where the fast
-lane's margin agreement missed its row (27.5 %). The design's sign-off run (Results) uses the bench
-as it was before, and its training takes codes 5 and 6 (Design failures, section Slicer bench's
-first flop without its clock resistor). Figures are schematic unless marked model.
+table sets each margin at the estimated loads (x1) beside the doubled ones (x2). Figures are
+schematic unless marked model.
 
-=================================================  ============  ============  ============  ============  ============  ============
-figure                                             tt x1         tt x2         ss x1         ss x2         ff x1         ff x2
-=================================================  ============  ============  ============  ============  ============  ============
-smaller sub-eye height, mV                         103.2         97.3          119.3         126.8         75.0          85.9
-sub-eye width, UI                                  0.666         0.739         0.734         0.739         0.760         0.767
-sampling margin at the trained codes, mV (model)   43.0          38.9          52.7          57.3          36.9          44.0
-margin agreement, model against transistors, %     8.9           7.9           0.3           0.7           27.5          14.8
-interpolator largest step, ps                      4.49          4.50          4.50          4.53          4.41          4.42
-interpolator INL, ps                               1.26          1.32          1.42          1.58          1.87          1.54
-four-phase spacing error, ps (clock buffer bench)  0.048         0.056         0.079         0.089         0.012         0.016
-four sampling instants' spacing error, ps (lane)   0.14          0.86          0.60          0.84          0.64          0.64
-aperture after the slicer clock edge, ps           18.0 to 18.4  22.0 to 22.6  23.5 to 24.0  29.2 to 30.1  13.9 to 14.6  16.8 to 17.4
-DAC largest step, mV                               2.72          3.10          3.55          4.61          2.60          2.58
-DAC INL, steps                                     2.33          3.40          4.64          7.64          1.33          1.86
-worst trimmed slicer offset, mV                    6.50          4.50          4.50          3.50          3.50          4.50
-receiver energy, pJ/bit                            0.244         0.257         0.196         0.205         0.316         0.328
-jitter tolerance at 2 MHz, UIpp (model)            0.857         1.228         1.408         1.196         0.578         0.254
-jitter tolerance at 50 MHz, UIpp (model)           0.129         0.096         0.158         0.069         0.103         0.064
-bit errors, bits compared                          0, 264        0, 264        0, 263        0, 261        0, 263        0, 263
-=================================================  ============  ============  ============  ============  ============  ============
+WIRELOAD TO FILL
 
-The doubled loads keep every lane row, with no bit error in 263 to 264 bits at each corner, but
-break the jitter tolerance at 50 MHz at every corner: 0.096, 0.069 and 0.064 UIpp against the row
-of 0.1 UIpp. The loop does not follow a 50 MHz sinusoid, so the figure is set by the eye's width at
-1e-12 less the dither to the interpolator code beyond the lock, and the slower slicers and later
-aperture of the doubled loads take that room. It is not mended (Design failures, section Doubled
-wire loads). The DAC's largest step and nonlinearity at ss grow to 4.61 mV and 7.6 steps, further
-from the 2.5 mV and one step of the plan. The lane's four sampling instants come from its chain
-runs, whose aperture brackets are 0.4 to 0.8 ps wide, so their spacing error holds the bracket's
-resolution as well as the clocks' spacing, which the clock buffer bench gives by itself.
+The previous study, on commit 86c6a7d before junction areas and THR_SPLIT, kept every lane row at
+doubled loads, with no bit error in 261 to 264 bits at each corner, but broke the jitter tolerance
+at 50 MHz at every corner (0.096, 0.069 and 0.064 UIpp at tt, ss and ff against 0.1 UIpp, model).
+There the loop did not follow a 50 MHz sinusoid, so the figure was set by the eye's width at 1e-12
+less the dither to the interpolator code beyond the lock, and the slower slicers and later aperture
+of the doubled loads took that room. The DAC's largest step and nonlinearity at ss grew from 3.55 to
+4.61 mV and from 4.6 to 7.6 steps (Design failures, section Doubled wire loads).
 
 Not in this datasheet yet
 -------------------------
 
 The logic's power at 500 MHz waits for its placed and routed netlist, which the flow will give.
-Junction areas are not in the device symbols (Design failures, section Junction areas in a
-clean-clone CI run). Block figures beyond the rows (CTLE, clock buffer, slicer and deserialiser
-benches) stand in the README with their runs.
+Block figures beyond the rows (CTLE, clock buffer, slicer and deserialiser benches) stand in the
+README with their runs, taken before junction areas went in, and of the block benches only the
+interpolator's at ss has run since.
