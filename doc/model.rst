@@ -99,28 +99,45 @@ Jitter tolerance is estimated, not counted. For every data sample the noiseless 
 local slope give the error probability Q(margin / sigma) with sigma the noise (1.5 mV rms) and the
 random jitter (0.01 UI rms) through the slope, added in power. The bench bisects the sinusoidal
 amplitude and keeps the largest amplitude whose mean probability stays under 1e-12 with no bit error
-or slip. Each trial starts from a fresh training and 2000 cycles of tracking, so no trial inherits the
-state of the one before. The amplitude then ramps in over two periods, because a sinusoid switched on
-at full amplitude steps the phase by up to half its peak-to-peak value and can slip a loop that tracks
-it in steady state. After two more periods the probability is averaged over 64 periods at 2 MHz and
-200 at 50 MHz. Slips and bit errors count from the start of the ramp.
+or slip. A trial runs three times, at seed offsets 0, 1 and 2, and pools the samples of all three
+into one mean. A single seed's mean spread over several decades at one amplitude, because a few
+rare samples set it (Design failures, section Adaptation rework with junction areas). Each of the
+three starts from its own training and 2000 cycles of tracking, so no run inherits the state of the
+one before. The amplitude then ramps in over two periods, because a sinusoid switched on at full
+amplitude steps the phase by up to half its peak-to-peak value and can slip a loop that tracks it in
+steady state. After two more periods the probability is averaged over 64 periods at 2 MHz and 200 at
+50 MHz. Slips and bit errors count from the start of the ramp. The trial fails on an error, a slip
+or a failed training in any seed, and stops early once the seeds left cannot bring the pooled mean
+under 1e-12. Its ``trial`` record gives the pooled mean and each seed's own.
 The knob ``trace`` prints one line per ``clk_1g`` cycle with the sinusoid, the phase error, the
 code, the integral word, the vote count and sum, and the cycle's error probability.
-``model/budget.py`` holds the plan's arithmetic on the eye contour, and ``model/margins.py`` the
-sub-eye height and the sampling margin (the smallest distance from a data threshold to the nearer
-edge of its sub-eye at the sampling instant, worst over phases), which the lane can use as well.
+``model/margins.py`` holds the sub-eye height, the voltage margin (the smallest distance from a
+data threshold to the nearer edge of its sub-eye at the sampling instant, worst over phases) and
+the sampling margin in time, which the lane uses as well.
 
-The sampling margin in time is the one the lane's agreement row compares. Every phase's sampling
-instant is moved together, early and late, while each sample keeps its symbol, and the margin is
-the smaller shift at which any decision at any phase goes wrong (a level-2 sample below its hi
-threshold, a middle sample beyond either threshold, a level -2 sample above lo). Each side is
-scanned in 0.25 ps steps to half a UI (31.25 ps) and the first wrong step is bisected to 0.01 ps.
-A decision that is already wrong at the trained instant gives 0 ps. A side with no crossing within
-half a UI holds 31.25 ps and is flagged, and where neither side crosses the figure is only a bound,
-so the lane's agreement fails on it. The margin in mV is still given, but since the middle level is
-steep at the lock and the outer ones flat, it no longer says how close a slicer is to error. On the
-model the trajectories cover every PRBS7 pattern of the pulse's length, and on the lane only the
-patterns of its record, interpolated linearly between time points.
+``model/budget.py`` holds the Q-scale arithmetic and the window of two slopes. At the lock instant
+it measures, on the noiseless precoded PRBS7 eye of a parameter file, the medians and inner edges of
+both sub-eyes, the rms slope of the middle level and the slope of the outer level's inner edge. A
+level is usable while its margin exceeds 7.03 times the noise and the jitter through its slope,
+added in power, plus one step of the measured DAC table. The middle margin closes at its slope on
+both sides of the lock, and the outer one opens on one side and closes on the other, so the window
+is the range of shifts in which both levels of both sub-eyes stay usable, cut at half a UI. It
+leaves out the adaptation's and the loop's dither, which the model adds. ``python3 -m model.budget
+--par FILE --ctle N --fractions 0.5 0.625 ...`` prints the levels and slopes and the window at each
+threshold fraction, without and with the DAC step, and the sinusoid that the window leaves after
+one code of dither, 0.03 UI of phase spacing and a peaking of 1.3.
+
+The sampling margin in time (``timing_margin``) is the one the lane's agreement row compares. Every
+phase's sampling instant is moved together, early and late, while each sample keeps its symbol, and
+the margin is the smaller shift at which any decision at any phase goes wrong (a level-2 sample
+below its hi threshold, a middle sample beyond either threshold, a level -2 sample above lo). Each
+side is scanned in 0.25 ps steps to half a UI (31.25 ps) and the first wrong step is bisected to
+0.01 ps. A decision that is already wrong at the trained instant gives 0 ps. A side with no crossing
+within half a UI holds 31.25 ps and is flagged, and where neither side crosses the figure is only a
+bound, so the lane's agreement fails on it. The margin in mV is still given, but since the middle
+level is steep at the lock and the outer ones flat, it no longer says how close a slicer is to
+error. On the model the trajectories cover every PRBS7 pattern of the pulse's length, and on the
+lane only the patterns of its record, interpolated linearly between time points.
 
 Benches
 -------
@@ -128,6 +145,9 @@ Benches
 ``python3 -m model logic`` runs the cases below on the typical parameter file and prints
 ``failures`` and ``cases``. Cases marked wide use the first cut's full-range DAC table at the
 typical corner (61.2, 120.6, 200.2 and 272.6 mV at codes 32, 64, 96 and 127, mirrored below zero).
+Every case trains at the default THR_SPLIT of 10/16 unless its script writes another. The two
+cases with +-45 mV offsets and split_8_halfway write 8/16, where a data threshold's centre lies
+halfway between its medians.
 
 =========================  ===========================================================================
 case                       passes when
@@ -152,14 +172,19 @@ measured_dac_offsets_45mv  as dac_table_offsets_45mv on the measured table of th
 top_code_beyond_dac        code 7's outer level beyond the DAC range, training picks another code
 (wide)
 offset_118mv_one_slicer    -118 mV of offset on the upper slicer of phase 0 trains and tracks
+split_8_halfway            at 8/16, each data threshold within one DAC step of the point 8/16 of the way
+                           from the middle level's median to its outer level's, in mV
+split_11_of_16             the same at 11/16
 =========================  ===========================================================================
 
 ``python3 -m model run --corner X`` writes the corner's parameter file from its block figures,
-trains, and prints ``jtol_2mhz_uipp`` (worse of PRBS7 and PRBS31), ``jtol_50mhz_uipp``,
+trains, and prints ``jtol_2mhz_uipp`` (worse of PRBS7 and PRBS31), ``jtol_50mhz_uipp`` (PRBS7),
 ``lock_offset_ppm`` (largest of 200, 300, 500, 1000 and 2000 ppm held at both signs with no bit
 error or slip after a step from 0 ppm), ``wake_settle_ns``, ``phase_within_code_pct`` (worst of 0
 and +-200 ppm, where a run whose training failed counts as 0 %), the phase detector's zero crossing and slope, and the noiseless ``subeye_height_mv`` at phase 0's instant,
-``sampling_margin_mv`` and ``sampling_margin_ps`` at the trained codes. For the detector the I code is held at the mean code
+``sampling_margin_mv`` and ``sampling_margin_ps`` at the trained codes. Its notes give each
+pattern's figure with the pooled and per-seed estimates at the final amplitude, and the CPU time of
+the model's build and runs. For the detector the I code is held at the mean code
 and the transmitter is shifted from -6 to +6 ps in 0.5 ps steps. The zero crossing of the mean vote
 is the loop's own lock point, given in codes from the pulse's h(1) = h(0) instant, and the slope is
 fitted within half a code of it.
@@ -181,54 +206,68 @@ keeps its symbol, takes each sample's error probability as the jitter tolerance 
 mV rms noise and 0.01 UI rms random jitter through the sample's slope, both thresholds for the
 middle level) and averages it over the samples of all four phases. It is an estimate, not a count.
 Dashed lines in its lower panel mark the margin in time on either side, where the noiseless margin
-in mV turns negative.
-With the build the command takes about 90 CPU seconds, of which the two model runs take 13 s and
-the bathtub 17 s.
+in mV turns negative. On the committed typical parameters the command took 44 CPU seconds with the
+build, and its notes give 0.29 UI under 1e-12 and a margin of 11.44 ps early and 16.00 ps late.
 
 Results
 -------
 
 All figures are from the model with the real logic at its reset defaults (KP 144, KI 8192,
-KP_ACQUIRE 256, KI_ACQUIRE 1024), made by ``python3 -m model run --corner X`` as the bench model of
-the clean-clone CI run, on the bench's own block runs and their corrected pulses, with the
-interpolator whose steps span 2.3 to 4.6 ps and the shared adaptation datapath.
+KP_ACQUIRE 256, KI_ACQUIRE 1024, THR_SPLIT 10/16), made by the model bench's runs
+(``model/corner_bench.py``) on commit 3dc1fe2 on the block figures of ``python3 -m benches.lane blocks
+--corner X`` on commit 4a44689, with junction areas on every device. Those block figures equal the
+lane runs' of the README's lane table, so the figures are what ``python3 -m model run --corner X``
+prints after its own block runs.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              0.828     1.420     0.000
-jtol_50mhz_uipp             0.126     0.164     0.101
-lock_offset_ppm             300       300       300
+jtol_2mhz_uipp              1.482     1.614     1.587
+jtol_50mhz_uipp             0.215     0.211     0.167
+lock_offset_ppm             500       500       500
 wake_settle_ns              12        12        12
-phase_within_code_pct       99.94     100.00    99.97
-subeye_height_mv            108.2     122.2     89.0
-sampling_margin_mv          48.0      52.7      39.7
+phase_within_code_pct       99.97     99.99     99.92
+subeye_height_mv            103.5     129.6     98.9
+sampling_margin_mv          37.7      47.2      29.4
+sampling_margin_ps          11.44     13.93     13.35
 CTLE code trained           5         5         6
+CPU time, block runs out    202 s     181 s     173 s
 ==========================  ========  ========  ========
 
-On the isolated pulses the same logic gave 1.601, 1.482 and 1.508 UIpp at 2 MHz, 0.239, 0.169 and
-0.200 UIpp at 50 MHz and 500 ppm, with sub-eyes of 123.5, 122.7 and 101.9 mV that lay up to 25 %
-above the transistors' at ff. The corrected model agrees with the transistor lane within 5 %, and
-on it the 2 MHz row misses at tt and ff (Design failures, section Jitter tolerance on the
-corrected pulses).
+PRBS31 sets the 2 MHz figure at every corner, and PRBS7 alone gives 1.560, 1.656 and 1.656 UIpp. At
+the final amplitude at tt the pooled estimate is 1.0e-13 at 2 MHz (PRBS31, seeds 1.6e-13, 3.1e-17
+and 1.4e-13) and 1.3e-13 at 50 MHz. The detector's zero crossing lies within 0.015 code of the
+h(1) = h(0) instant at every corner, with a slope of 1.37 to 2.01 normalised vote per code, so the
+phase error is the loop's wander around its own lock point, not a bias. The noiseless margin in
+time lies 2.8 to 6.4 % above the transistor lane's (README, section Results). Design failures,
+sections Loop figures against their rows, Jitter tolerance at 2 MHz moved with the bench's path,
+Jitter tolerance at 2 MHz, loop attempts 6 to 8, Interpolator phase curve bowed within each
+quadrant and Logic bench at +-200 ppm, attempts, hold the earlier attempts on the loop.
 
-The detector settles within 0.02 code of the h(1) = h(0) instant at every corner, so the phase error
-is the loop's wander around its own lock point, not a bias. The phase error stays within one code
-in 99.94 % of cycles or more at 0 and +-200 ppm at every corner. At 2 MHz on the corrected pulses PRBS7 gives 1.432, 1.573 and 0.296 UIpp and PRBS31 0.828, 1.420
-and 0.000 UIpp. With KP 160 and one datapath for each slicer the fast corner held 99.85 % at
--200 ppm. On the first interpolator, whose steps spanned 1.8 to 5.9 ps, the same bench gave 2 MHz
-figures of 0.887 to 1.270 UIpp and held the phase error within one code in only 91.2 to 98.8 % of
-cycles, because at the fast corner's lock code both neighbours lay 5.3 to 5.5 ps away and every
-step off the lock code left the 3.906 ps window. Design failures, sections Loop figures against
-their rows, Jitter tolerance at 2 MHz moved with the bench's path, Jitter tolerance at 2 MHz, loop
-attempts 6 to 8, Interpolator phase curve bowed within each quadrant and Logic bench at +-200 ppm,
-attempts, hold the attempts.
+The logic bench (``python3 -m model logic``, model, 82 CPU s) gives 5 failures in 19 cases on the
+committed typical parameters, which come from the tt lane run with junction areas:
 
-The logic bench (``python3 -m model logic``) gives 1 failure in 17 cases. At +200 and -200 ppm the
-measuring states keep the phase error within one code in 99.98 % of cycles or more and the tracking
-runs in 100.00 %, and training picks CTLE code 5 as at 0 ppm. The failure is the data thresholds
-with +-45 mV offsets on the first cut's table, which bends (about 1.9 mV a code below code 64 and
-2.5 mV above it), so halfway in code is not halfway in millivolts, and thresholds land up to 10.1 mV
-inside their centres. On the measured table of the typical parameters every threshold lands within
-1.40 mV of its centre at the bench's seed, but copies of the case with seeds 1 to 10 fail in 3, from
-the spread of the medians that the centring holds.
+=========================  ===========================================================================
+failing case               result
+=========================  ===========================================================================
+ppm_plus_200               trains on CTLE code 6 against 5 at 0 ppm, where the openings of codes 4 to 7
+                           lie within about 2 steps
+dac_table_offsets_45mv     on the first cut's bent table, data thresholds up to 14.2 mV from their
+                           centres (hi of phase 3 at 62.6 against 76.8 mV)
+measured_dac_offsets_45mv  data thresholds up to 4.3 mV from their centres against steps of about
+                           2.05 mV
+split_8_halfway            hi of phase 0 at 79.0 mV against 75.7 mV at 8/16, step 2.05 mV (1.6 steps)
+split_11_of_16             lo of phase 0 at -103.0 mV against -106.0 mV at 11/16, step 2.03 mV (1.5
+                           steps)
+=========================  ===========================================================================
+
+The split cases miss because the middle level at the lock splits into two clusters, from rising and
+from falling edges. A sign-sign median search stops at the first edge of the gap between them that
+it reaches, from above for hi and from below for lo, so the middle median that a data slicer holds
+lies a few millivolts outwards of the model's median, about 0.6 step on average at 8/16. At 11/16
+only 5/16 of that bias remains. The bias predates THR_SPLIT, since the halfway logic failed the same
+judgement at seeds 1 to 4. On the previous committed parameters, without junction areas, the same
+logic failed only split_8_halfway and dac_table_offsets_45mv, and split_11_of_16 passed with its
+worst threshold 0.77 steps from its point. The first cut's table bends (about 1.9 mV a code below
+code 64 and 2.5 mV above it), so halfway in code is not halfway in millivolts. The reset test leaves
+no output unknown.
