@@ -214,10 +214,10 @@ Results
 
 All figures are from the model with the real logic at its reset defaults (KP 144, KI 8192,
 KP_ACQUIRE 256, KI_ACQUIRE 1024, THR_SPLIT 10/16), made by the model bench's runs
-(``model/corner_bench.py``) on commit 3dc1fe2 on the block figures of ``python3 -m benches.lane blocks
---corner X`` on commit 4a44689, with junction areas on every device. Those block figures equal the
-lane runs' of the README's lane table, so the figures are what ``python3 -m model run --corner X``
-prints after its own block runs.
+(``model/corner_bench.py``) on commit 3dc1fe2 on the block figures of ``python3 -m benches.lane
+blocks --corner X`` on commit 4a44689, with junction areas on every device. Those block figures
+equal the lane runs' of the README's lane table, so the figures are what ``python3 -m model run
+--corner X`` prints after its own block runs.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff

@@ -192,14 +192,14 @@ case judges). The failures stay in and are counted:
 | split_8_halfway | hi of phase 0 at 79.0 mV against 75.7 mV at 8/16, 1.6 steps of 2.05 mV |
 | split_11_of_16 | lo of phase 0 at -103.0 mV against -106.0 mV at 11/16, 1.5 steps of 2.03 mV |
 
-The two split cases miss for one cause. At the lock the middle level
-splits into two clusters, from rising and from falling edges. A sign-sign median search stops at
-the first edge of the gap between them that it reaches, from above for hi and from below for lo,
-so the middle median that a data slicer holds lies a few millivolts outwards of the model's median,
-about 0.6 step on average at 8/16. At 11/16 only 5/16 of that bias remains. The bias predates THR_SPLIT, because the halfway logic
-failed the same judgement at seeds 1 to 4. On the previous committed parameters, without junction
-areas, the same logic passed 17 of 19 cases (split_8_halfway and dac_table_offsets_45mv failed,
-and split_11_of_16 passed with its worst threshold 0.77 steps off).
+The two split cases miss for one cause. At the lock the middle level splits into two clusters, from
+rising and from falling edges. A sign-sign median search stops at the first edge of the gap between
+them that it reaches, from above for hi and from below for lo, so the middle median that a data
+slicer holds lies a few millivolts outwards of the model's median, about 0.6 step on average at
+8/16. At 11/16 only 5/16 of that bias remains. The bias predates THR_SPLIT, because the halfway
+logic failed the same judgement at seeds 1 to 4. On the previous committed parameters, without
+junction areas, the same logic passed 17 of 19 cases (split_8_halfway and dac_table_offsets_45mv
+failed, and split_11_of_16 passed with its worst threshold 0.77 steps off).
 
 Training from CTRL.train to trained takes 42.2 us on the committed parameters (model, `python3 -m
 model plots`, training trace). In the nominal case on the previous parameters it took 20,727 cycles
@@ -242,14 +242,14 @@ module's count moves from one run to the next (up to 6 %), as abc's mapping foll
 netlist. rx_adapt and rx_seq are unchanged in the reworked logic, and rx_prbs and rx_cdr in the
 present one, where they moved by 59 and 27 cells. The threshold placement left the flat count at
 13,995 cells, 80 below the reworked logic's, within that spread. The logic before the rework missed
-its budget by a factor of two. rx_adapt shares one update datapath among the
-twelve slicers, the loop gains and steps are shifts and adds, and the gearbox and the adaptation's
-counts and stores have no reset. That logic's sequencer, with its measuring in turn and its choice of the
-lowest code within a margin, added about 500 cells to rx_seq, and the vote divisor while phases
-measure about 110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and
-rx_cdr with its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's
-logic, so the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above
-its cell budget).
+its budget by a factor of two. rx_adapt shares one update datapath among the twelve slicers, the
+loop gains and steps are shifts and adds, and the gearbox and the adaptation's counts and stores
+have no reset. That logic's sequencer, with its measuring in turn and its choice of the lowest code
+within a margin, added about 500 cells to rx_seq, and the vote divisor while phases measure about
+110 to rx_cdr. rx_cdr and rx_seq keep their structure apart from the multipliers, and rx_cdr with
+its gains fixed as constant shifts still mapped to 3,244 cells on the shared datapath's logic, so
+the budget needs more of rx_cdr than its multipliers (Design failures, section Logic above its cell
+budget).
 
 The reworked logic writes its adders as ripple chains, because the flow maps each `+` to a
 Kogge-Stone adder of about twice the cells. It sizes the vote normalisation's product to the 6-bit
@@ -258,13 +258,14 @@ term (Registers), takes the 1000-cycle mean from the code's steps weighted by th
 captures the gearbox's words on both edges of clk_500, holds the time-outs as exponents of 2, and
 drops the reset, which costs an inverter, from flip-flops that are loaded before they are read. Its
 loop, checker, registers and gearbox behave as before: the logic bench's output is the same, record
-for record, in all 17 cases that the bench then held, including 20,572 cycles of training in the nominal case (model,
-`python3 -m model logic`). Every script of `python3 -m model run --corner tt`, run again on the
-logic before the rework with the parameter file of that run, gives the same output as on the reworked logic.
-Only the replica's polarity vote has changed, to half of each word. That run of the model bench on the
-reworked logic gave 0.887 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.126 UIpp at 50 MHz, 300 ppm, 12 ns
-and 99.94 %, on its own block runs. rx_cdr stays at about twice its budget and rx_prbs, rx_regs and
-the top's own cells a little above theirs (Design failures, section Logic above its cell budget).
+for record, in all 17 cases that the bench then held, including 20,572 cycles of training in the
+nominal case (model, `python3 -m model logic`). Every script of `python3 -m model run --corner tt`,
+run again on the logic before the rework with the parameter file of that run, gives the same output
+as on the reworked logic. Only the replica's polarity vote has changed, to half of each word. That
+run of the model bench on the reworked logic gave 0.887 UIpp at 2 MHz (PRBS31, PRBS7 1.420), 0.126
+UIpp at 50 MHz, 300 ppm, 12 ns and 99.94 %, on its own block runs. rx_cdr stays at about twice its
+budget and rx_prbs, rx_regs and the top's own cells a little above theirs (Design failures, section
+Logic above its cell budget).
 
 ### Block benches
 
@@ -276,12 +277,13 @@ ss` on commit 3dc1fe2, schematic, 62 CPU s).
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
 sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
-On the schematic, in the bench slicer_mc of the CI run on 7b9bcc7, the worst is 6.5, 4.5 and 3.5 mV at tt,
-ss and ff, against 10 mV. The offset at code 0 has a sigma of 40.9, 44.7 and 44.1 mV, and its worst
-is -117.8, -130.2 and -130.2 mV, well inside the DAC's range. A corner took 161 to 203 CPU seconds
-run alone, and 6.3 to 7.7 CPU minutes in that CI run beside every other bench. The DAC's bit mirrors have four fins a unit and a
-source resistor each, so neighbouring codes stay close to one step apart under mismatch (Design
-failures, sections Threshold DAC under mismatch and Threshold DAC attempt 4).
+On the schematic, in the bench slicer_mc of the CI run on 7b9bcc7, the worst is 6.5, 4.5 and 3.5 mV
+at tt, ss and ff, against 10 mV. The offset at code 0 has a sigma of 40.9, 44.7 and 44.1 mV, and its
+worst is -117.8, -130.2 and -130.2 mV, well inside the DAC's range. A corner took 161 to 203 CPU
+seconds run alone, and 6.3 to 7.7 CPU minutes in that CI run beside every other bench. The DAC's bit
+mirrors have four fins a unit and a source resistor each, so neighbouring codes stay close to one
+step apart under mismatch (Design failures, sections Threshold DAC under mismatch and Threshold DAC
+attempt 4).
 
 The block testbenches gave these figures, all on the schematic with the 0.15 fF local wire loads
 and without junction areas.
@@ -376,16 +378,17 @@ C and 0.665 V (ff_hot_low), and each device corner with the other passive spread
 rscale 0.8 and cscale 0.9, ff_rc_high with 1.2 and 1.1). `make crossed` runs all 20 cases and `make
 crossed CORNER=X BLOCK=Y` one of them. Each case writes its figures and verdict into
 `doc/crossed_corners.txt`, whose header names the command of every block, and those runs are not
-part of CI. In the last run, before junction areas, 18 of 20 cases pass, all on the schematic. The interpolator's sweep at
-ss_cold stops because its first code, measured again at the end, lies 0.53 ps from the first reading
-against 0.5 ps (Design failures, section Interpolator sweep not closed at ss_cold). At ss_cold the
-threshold DAC also reaches only -234.6 and +239.3 mV, below both 260 mV and the 236.1 mV outer level
-of that corner, because its full scale falls by about a fifth from 125 to -40 C (Design failures,
-section Threshold DAC range at the slow cold corner). The CTLE takes code 7, the end of its range,
-at ss_cold, ff_hot_low and ss_rc_low. The deserialiser passes at all four corners after two fixes.
-Its testbench now gives the operating point a power-up state and a 10 Gohm shunt, and phase 0 is
-retimed on the falling edge of `ck_hi` before the rising one (Design failures, sections Deserialiser
-operating point at the slow cold corner and Phase 0 retimed against its own clock edge).
+part of CI. In the last run, before junction areas, 18 of 20 cases pass, all on the schematic. The
+interpolator's sweep at ss_cold stops because its first code, measured again at the end, lies 0.53
+ps from the first reading against 0.5 ps (Design failures, section Interpolator sweep not closed at
+ss_cold). At ss_cold the threshold DAC also reaches only -234.6 and +239.3 mV, below both 260 mV and
+the 236.1 mV outer level of that corner, because its full scale falls by about a fifth from 125 to
+-40 C (Design failures, section Threshold DAC range at the slow cold corner). The CTLE takes code 7,
+the end of its range, at ss_cold, ff_hot_low and ss_rc_low. The deserialiser passes at all four
+corners after two fixes. Its testbench now gives the operating point a power-up state and a 10 Gohm
+shunt, and phase 0 is retimed on the falling edge of `ck_hi` before the rising one (Design failures,
+sections Deserialiser operating point at the slow cold corner and Phase 0 retimed against its own
+clock edge).
 
 The whole lane also runs at a crossed corner outside CI, with `make crossed BLOCK=lane CORNER=X`,
 which runs `python3 -m benches.lane run --corner X` and keeps its figures in the same results file. At
@@ -471,9 +474,9 @@ bench clock periods) from the first bench clock edge after both that arrival and
 words. Without `--codes` or code options it takes the codes of the corner's last `lane.json`. At the
 typical corner on CTLE code 5, interpolator code 29 and thresholds hi 34 35 33 34, lo 162 162 164
 163 and err 2 0 130 1, which the logic found in the lane run of the CI run on 7b9bcc7, before
-junction areas, the slice draws 3.566 mW in idle and 3.878 mW awake, a ratio of 0.920 (schematic, `python3 -m
-benches.lane idle --corner tt --codes FILE` with those codes on that corner's block runs, 10.7
-ngspice CPU minutes for both runs). Idle gates only the slicers and their clocks. The
+junction areas, the slice draws 3.566 mW in idle and 3.878 mW awake, a ratio of 0.920 (schematic,
+`python3 -m benches.lane idle --corner tt --codes FILE` with those codes on that corner's block
+runs, 10.7 ngspice CPU minutes for both runs). Idle gates only the slicers and their clocks. The
 interpolators, clock buffers, CTLE, bias and deserialiser, whose 1 GHz clock keeps running, draw the
 rest.
 
