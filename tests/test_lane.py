@@ -336,6 +336,25 @@ def test_vernier_trials_fail_where_the_record_ends_before_a_decision():
         run.vernier_trials(t[keep], v[keep], clocks[keep], decisions[keep], toggles, 0.0, [18 * PS] * 4, 0.7)
 
 
+def test_vernier_trials_match_an_early_crossing_to_its_own_edge():
+    # a crossing 50 ps ahead of its edge lies 68 ps from the guessed aperture, beyond a quarter period
+    offsets = {p: [-50 * PS, -40 * PS, 10 * PS, 25 * PS] for p in range(4)}
+    t, v, clocks, decisions, toggles = vernier_record([17 * PS] * 4, offsets)
+    trials = run.vernier_trials(t, v, clocks, decisions, toggles, 0.0, [18 * PS] * 4, 0.7)
+    for p in range(4):
+        found, caught = run.phase_trials(trials, p)
+        assert found == pytest.approx(offsets[p], abs=0.3 * PS)
+        # the 50 ps trial may be overwritten by the next toggle before the aperture, so it is not judged
+        assert caught[1:] == [True, True, False]
+
+
+def test_vernier_trials_fail_where_no_edge_lies_near_a_crossing():
+    offsets = {p: [-110 * PS, 10 * PS] for p in range(4)}
+    t, v, clocks, decisions, toggles = vernier_record([17 * PS] * 4, offsets)
+    with pytest.raises(measure.MeasurementError, match="no clock edge near"):
+        run.vernier_trials(t, v, clocks, decisions, toggles, 0.0, [18 * PS] * 4, 0.7)
+
+
 def staggered_trials(apertures, spacing=12 * PS):
     """Coarse trials of four phases, staggered by a quarter spacing, caught where they come before the aperture."""
     trials = []

@@ -50,6 +50,11 @@ PHASE_SPREAD = 1.5e-12
 CHAIN_SWING = 0.3
 CHAIN_EDGE = 25e-12
 CHAIN_READ = PERIOD / 2
+# A crossing is timed from its phase's nearest clock edge where the two lie within this of each
+# other. The edges of one phase lie a period apart, so any bound under half a period keeps the match
+# unique; a quarter period was too tight for the doubled wire loads, whose chain delay runs 25 ps
+# beyond the guess.
+EDGE_MATCH = 3 * PERIOD / 8
 CHAIN_TAIL = PERIOD / 2 + 50e-12
 # The whole deck runs LANE_SYMBOLS UIs from the first symbol's arrival, 2 x 127 compared bits and
 # 40 more. After one settle word the first whole word starts up to 19 UI in, and the last whole
@@ -266,7 +271,7 @@ def vernier_trials(t, v, clocks, decisions, toggles, path_delay, apertures, vdd)
         if own.size == 0:
             raise measure.MeasurementError(f"phase {phase} has no clock edge")
         near = own[np.argmin(np.abs(own - (crossing - apertures[phase])))]
-        if abs(crossing - apertures[phase] - near) > PERIOD / 4:
+        if abs(crossing - apertures[phase] - near) > EDGE_MATCH:
             raise measure.MeasurementError(f"phase {phase} has no clock edge near the crossing at {crossing:.4g} s")
         if near + CHAIN_READ > t[-1]:
             raise measure.MeasurementError(f"the record ends before phase {phase} decides on the crossing at {crossing:.4g} s")
