@@ -387,7 +387,7 @@ R26    Model, on parameter files from ``python3 -m benches.lane blocks --corner 
        junction areas): the two-slope budget (``python3 -m model.budget``) gives windows under 1e-12
        of +-4.8, +-6.0 and +-3.9 ps at tt, ss and ff with halfway thresholds and +-8.0, +-9.7 and
        +-7.0 ps at 10/16, one DAC step taken off. Jitter tolerance with every trial pooled over three
-       seeds, at 2 MHz and 50 MHz: 0.000, 0.588, 0.517 and 0.103, 0.091, 0.045 UIpp halfway, and
+       seeds, at 2 MHz and 50 MHz: 0.735, 0.296, 0.241 and 0.100, 0.093, 0.042 UIpp at 8/16, and
        1.482, 1.614, 1.587 and 0.215, 0.211, 0.167 UIpp at 10/16. Logic case split_11_of_16 lands
        within 0.77 steps on the parameters without areas and misses by 1.5 steps on those with
        them, and split_8_halfway misses by 1.6 steps, both from the median search's bias on the split

@@ -2255,13 +2255,14 @@ and +-7.0 ps at 10/16 of the way to the outer median, with one DAC step taken of
 
 rx_adapt now places each data threshold THR_SPLIT sixteenths of the way from its middle median to
 its outer median. The model bench's jitter scripts, run with a THR_SPLIT write before each training
-on the same parameter files, gave (model, worse of PRBS7 and PRBS31 at 2 MHz, then 50 MHz, UIpp,
+on the same block figures (``python3 -m model scan --lane build/run/lane/X``, results in
+``doc/thr_split_scan.txt``), gave (model, worse of PRBS7 and PRBS31 at 2 MHz, then 50 MHz, UIpp,
 every trial pooled over three seeds):
 
 ========  ===============  ===============  ===============
 setting   tt               ss               ff
 ========  ===============  ===============  ===============
-8/16      0.000, 0.103     0.588, 0.091     0.517, 0.045
+8/16      0.735, 0.100     0.296, 0.093     0.241, 0.042
 9/16      1.469, 0.160     1.337, 0.154     1.547, 0.105
 10/16     1.482, 0.211     1.614, 0.203     1.601, 0.164
 11/16     1.587, 0.274     1.685, 0.279     1.656, 0.227
@@ -2269,10 +2270,11 @@ setting   tt               ss               ff
 13/16     0.000, 0.000     0.000, 0.205     0.000, 0.000
 ========  ===============  ===============  ===============
 
-The 8/16 row ran on the logic before the register, whose halfway placement 8/16 reproduces exactly.
+The logic before the register, whose halfway placement 8/16 reproduces exactly, gave 0.000, 0.588
+and 0.517 UIpp and 0.103, 0.091 and 0.045 UIpp in the same runs, a few cycles of training apart.
 At 12/16 PRBS31 fails the first trial at tt and ff, because its longer runs spread the outer level
 further than PRBS7 does and the threshold has come too close to it. Every row is met from 9/16 to
-11/16, so the default is 10/16, where a placement error of one sixteenth (about 8 to 10 mV, more
+11/16 (the stretch row of 0.15 UIpp misses at 9/16 at ff), so the default is 10/16, where a placement error of one sixteenth (about 8 to 10 mV, more
 than the half DAC step, trimmed offset and DAC nonlinearity together) leaves both rows met either
 way. 11/16 would have stood one register step from the collapse at 12/16.
 

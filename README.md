@@ -152,12 +152,13 @@ both levels of both sub-eyes stay usable at 1e-12 with one step of the measured 
 
 The window leaves out the adaptation's and the loop's dither, which the model adds, so the setting
 was chosen on the model's jitter sweeps. The scan below ran the model bench's jitter scripts with a
-THR_SPLIT write before each training, on the parameter files of the same block runs, each trial
-pooled over three seeds (model). `python3 -m model scan --lane build/run/lane/X` reproduces it.
+THR_SPLIT write before each training, on the block figures of the lane runs above, each trial
+pooled over three seeds (model, `python3 -m model scan --lane build/run/lane/X`, results in
+`doc/thr_split_scan.txt`).
 
 | THR_SPLIT, model, UIpp at 2 MHz (worse of PRBS7 and PRBS31) / 50 MHz (PRBS7) | tt | ss | ff |
 |---|---|---|---|
-| 8/16 (halfway) | 0.000 / 0.103 | 0.588 / 0.091 | 0.517 / 0.045 |
+| 8/16 (halfway) | 0.735 / 0.100 | 0.296 / 0.093 | 0.241 / 0.042 |
 | 9/16 | 1.469 / 0.160 | 1.337 / 0.154 | 1.547 / 0.105 |
 | 10/16 | 1.482 / 0.211 | 1.614 / 0.203 | 1.601 / 0.164 |
 | 11/16 | 1.587 / 0.274 | 1.685 / 0.279 | 1.656 / 0.227 |
@@ -166,10 +167,11 @@ pooled over three seeds (model). `python3 -m model scan --lane build/run/lane/X`
 
 Only 9/16 to 11/16 meet both jitter rows at the three corners, and the default of 10/16 lies in the
 middle of them, so a placement error of one sixteenth either way keeps both rows. Halfway misses
-the 2 MHz row at every corner and the 50 MHz row at ss and ff. At 12/16 PRBS31 sets the misses at
-2 MHz, because a threshold that near the outer level leaves too little room for PRBS31's longer
-runs. The 8/16 row ran on the logic before the register, whose halfway placement 8/16 reproduces
-exactly. The scan's 10/16 gives 0.211 UIpp at 50 MHz at tt against the bench's 0.215, because the
+the 2 MHz row at every corner and the 50 MHz row at ss and ff, and 9/16 the stretch row at ff.
+At 12/16 PRBS31 sets the misses at 2 MHz, because a threshold that near the outer level leaves too little room for PRBS31's longer
+runs. The logic before the register, whose halfway placement 8/16 reproduces exactly, gave 0.000,
+0.588 and 0.517 UIpp and 0.103, 0.091 and 0.045 UIpp in the same runs, its training a few cycles
+apart. The scan's 10/16 gives 0.211 UIpp at 50 MHz at tt against the bench's 0.215, because the
 register write before training shifts the run by a few cycles.
 
 ### Logic bench
