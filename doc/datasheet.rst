@@ -105,16 +105,14 @@ Results
 -------
 
 The table holds the specification's rows at each corner, on the schematic with junction areas on
-every device and with THR_SPLIT at 10/16. The lane figures come from ``python3 -m benches.lane run
---corner X`` on commit 3dc1fe2: 294 precoded PRBS7 symbols through the channel and the whole
-transistor lane on the codes that the real logic found on the model of that corner's block runs.
-The model figures come from the model bench's runs (``model/corner_bench.py``) on the block figures
-of ``python3 -m benches.lane blocks --corner X`` on commit 4a44689, which equal those of the lane
-runs, and are what ``python3 -m model run --corner X`` prints (section Jitter tolerance gives the
-assumptions). The interpolator figures at ss come from ``python3 -m benches.pi --corner ss`` on
-commit 3dc1fe2. The interpolator at tt and ff and the trimmed offset (``python3 -m benches.slicer_mc
---corner X``, 30 fixed seeds of Vth mismatch) have not run since junction areas went in, and their
-figures are those of the clean-clone CI run on commit 7b9bcc7.
+every device and with THR_SPLIT at 10/16, from the sign-off run of a clean-clone ``.ci/run`` on
+commit 43eb828 (``signoff run signoff/rx.toml``). The lane figures come from its bench lane
+(``python3 -m benches.lane run --corner X``): 294 precoded PRBS7 symbols through the channel and
+the whole transistor lane on the codes that the real logic found on the model of that corner's
+block runs. The same command on commit 3dc1fe2 gave the same lane figures and codes. The model
+figures come from its bench model (``python3 -m model run --corner X``, section Jitter tolerance
+gives the assumptions), the interpolator's from ``python3 -m benches.pi`` and the trimmed offset
+from ``python3 -m benches.slicer_mc`` (30 fixed seeds of Vth mismatch).
 
 =================================================  =======  =======  =======  ==========================
 figure                                             tt       ss       ff       from
@@ -126,15 +124,12 @@ sub-eye width, UI                                  0.727    0.724    0.721    sc
 receiver energy, pJ/bit                            0.255    0.204    0.328    schematic
 model against transistors, sub-eye height, %       1.1      0.2      1.4      schematic and model
 model against transistors, margin in time, %       2.8      6.4      3.1      schematic and model
-interpolator monotonic over 64 codes               1        1        1        schematic, tt and ff on
-                                                                              7b9bcc7
-interpolator largest step, ps                      4.491    4.530    4.406    schematic, tt and ff on
-                                                                              7b9bcc7
-interpolator INL, ps                               1.264    1.637    1.867    schematic, tt and ff on
-                                                                              7b9bcc7
-worst slicer offset after trim, 30 seeds, mV       6.50     4.50     3.50     schematic, on 7b9bcc7
-jitter tolerance at 2 MHz, UIpp (estimate)         1.482    1.614    1.587    model
-jitter tolerance at 50 MHz, UIpp (estimate)        0.215    0.211    0.167    model
+interpolator monotonic over 64 codes               1        1        1        schematic
+interpolator largest step, ps                      4.500    4.530    4.424    schematic
+interpolator INL, ps                               1.247    1.637    1.562    schematic
+worst slicer offset after trim, 30 seeds, mV       2.50     1.50     3.50     schematic
+jitter tolerance at 2 MHz, UIpp (estimate)         1.482    1.573    1.601    model
+jitter tolerance at 50 MHz, UIpp (estimate)        0.213    0.215    0.167    model
 frequency offset held, ppm                         500      500      500      model
 wake to error-free data, ns                        12       12       12       model
 phase error within one code, %                     99.97    99.99    99.92    model
@@ -152,7 +147,11 @@ thresholds with +-45 mV offsets on both DAC tables, and the placement at 8/16 an
 its point by 1.5 to 1.6 DAC steps against one (README, section Logic bench). Rows not met stand in
 ``signoff/pending`` with their runs.
 
-CI TIME TO FILL
+The clean-clone ``.ci/run`` on commit 43eb828 (``CI=true``, an empty HOME, measured with
+``/usr/bin/time``, 8 cores) passed 736 tests and ended SIGNOFF OPEN with 19 of 26 rows met and every
+miss on ``signoff/pending``. It took 77.7 CPU minutes (4,662 s) and 18.8 minutes of wall time,
+while other runs shared the machine: lane 43.8, model 20.6, slicer_mc 6.5, pi 3.8 and logic 1.4
+CPU minutes, the tests and set-up the rest.
 
 Jitter tolerance
 ----------------
@@ -169,17 +168,17 @@ training, ramp and averaging. The figures are from the runs of section Results (
 ===========================================================  =========  =========  =========  ===========================
 figure, model                                                tt         ss         ff         row
 ===========================================================  =========  =========  =========  ===========================
-jitter tolerance at 2 MHz, PRBS7, UIpp                       1.560      1.656      1.656
-jitter tolerance at 2 MHz, PRBS31, UIpp                      1.482      1.614      1.587      1 (worse of the two)
-jitter tolerance at 50 MHz, PRBS7, UIpp                      0.215      0.211      0.167      0.1 (stretch 0.15)
+jitter tolerance at 2 MHz, PRBS7, UIpp                       1.560      1.642      1.656
+jitter tolerance at 2 MHz, PRBS31, UIpp                      1.482      1.573      1.601      1 (worse of the two)
+jitter tolerance at 50 MHz, PRBS7, UIpp                      0.213      0.215      0.167      0.1 (stretch 0.15)
 CTLE code trained                                            5          5          6
 noiseless sub-eye height at phase 0, mV                      103.5      129.6      98.9
 noiseless sampling margin in time, ps                        11.44      13.93      13.35
 noiseless voltage margin, mV                                 37.7       47.2       29.4
-CPU time of the model's build and runs, block runs excluded  202 s      181 s      173 s
+CPU time of the model's build and runs, block runs excluded  186 s      176 s      157 s
 ===========================================================  =========  =========  =========  ===========================
 
-At tt the pooled estimate at the final amplitude is 1.0e-13 at 2 MHz (PRBS31) and 1.3e-13 at
+At tt the pooled estimate at the final amplitude is 6.7e-13 at 2 MHz (PRBS31) and 4.3e-13 at
 50 MHz. The data thresholds sit at 10/16 of the way from the middle median to the outer one,
 because at the lock the middle level carries the whole slope of the edge and the outer levels
 almost none. Halfway placement left a window of only +-3.9 to +-6.0 ps under 1e-12 (budget, model),
@@ -260,7 +259,34 @@ Nothing analog is drawn, so every net carries an estimated wire load, a capacito
 table sets each margin at the estimated loads (x1) beside the doubled ones (x2). Figures are
 schematic unless marked model.
 
-WIRELOAD TO FILL
+=====================================  ===============  ===============  ===============  =======
+figure                                 tt, x1 / x2      ss, x1 / x2      ff, x1 / x2      from
+=====================================  ===============  ===============  ===============  =======
+bit errors                             0 / 0            0 / 0            0 / 0            lane
+bits compared                          267 / 264        263 / 261        263 / 264        lane
+smaller sub-eye height, mV             102.4 / 101.1    129.9 / 127.5    97.6 / 95.6      lane
+sub-eye width, UI                      0.727 / 0.665    0.724 / 0.672    0.721 / 0.730    lane
+energy, pJ/bit                         0.255 / 0.267    0.204 / 0.213    0.328 / 0.340    lane
+height agreement, %                    1.1 / 2.6        0.2 / 2.2        1.4 / 1.1        lane
+margin agreement in time, %            2.8 / 5.9        6.4 / 10.0       3.1 / 3.0        lane
+jitter tolerance at 2 MHz, UIpp        1.482 / 1.587    1.573 / 1.432    1.601 / 1.729    model
+jitter tolerance at 50 MHz, UIpp       0.213 / 0.217    0.215 / 0.178    0.167 / 0.225    model
+frequency offset held, ppm             500 / 500        500 / 300        500 / 500        model
+wake to error-free data, ns            12 / 12          12 / 12          12 / 12          model
+phase error within one code, %         99.97 / 99.98    99.99 / 82.76    99.92 / 99.98    model
+worst trimmed offset, mV               2.5 / 2.5        1.5 / 8.5        3.5 / 3.5        mismatch
+interpolator largest step, ps          4.500 / 4.517    4.530 / 4.601    4.424 / 4.432    pi
+interpolator INL, ps                   1.247 / 1.376    1.637 / 1.824    1.562 / 1.384    pi
+=====================================  ===============  ===============  ===============  =======
+
+The x1 column is the clean-clone CI run on commit 43eb828 and the x2 column ``make wireload`` on
+commit 3dc1fe2, with the lane and model at tt and ss at x2 run again on ae262cf after the chain
+runs' edge match was widened (Design failures, section Chain runs at doubled wire loads with
+junction areas). Every row of the specification holds at doubled loads, the 50 MHz jitter row
+included. The slow corner's loop keeps the phase within one code in only 82.76 % of cycles at
+doubled loads, a figure of the plan (99.9 %) and not a row, and holds 300 ppm of offset. The
+slicer table bench did not close at tt x1 or at any corner x2, so its DAC step and nonlinearity
+are missing there (Design failures, section Threshold search of the slicer table).
 
 The previous study, on commit 86c6a7d before junction areas and THR_SPLIT, kept every lane row at
 doubled loads, with no bit error in 261 to 264 bits at each corner, but broke the jitter tolerance

@@ -332,8 +332,12 @@ R17    Two clean-clone CI runs on the corrected pulses, with the same figures, t
        95 planned for the benches, so the finding stays open. A cut of that order needs fewer device
        evaluations in the deserialiser or the interpolators (Design failures, section CI time of the
        benches). Junction areas with the whole deck at 5, 5 and 2.5 ps cut the whole deck from 67 to
-       55 CPU minutes in a clean-clone run but broke the 50 MHz jitter row at ss and ff, so they are out
-       again. The last clean-clone run, on the plain decks, took 144.6 CPU minutes.
+       55 CPU minutes in a clean-clone run but broke the 50 MHz jitter row at ss and ff, so they were out
+       again until THR_SPLIT (R26). The last clean-clone run, on the plain decks, took 144.6 CPU minutes.
+       With junction areas and the whole deck at 5, 5 and 2.5 ps, the clean-clone CI run on commit
+       43eb828 took 77.7 CPU minutes, the benches 76.0 against about 95 (lane 43.8, model 20.6),
+       on a machine shared with other runs (18.8 minutes of wall time). R17 stays open until the
+       flow and the four faults run inside the rest of the budget.
 R18    ``tests/test_fit.py``: on a linear front end whose pulse differs from the isolated one around
        the lock and by a gain of 0.9 elsewhere, the fit on 40 PRBS9 symbols gives the true pulse
        within 0.1 mV and the gain within 0.002, and a burst one UI late moves the fitted cursors and

@@ -2320,3 +2320,32 @@ offsets miss their centres by up to 4.3 mV on the measured table and 14.2 mV on 
 bent table, against steps of about 2 mV (open items review_R12 and review_R3), and the two split
 cases miss as the previous section explains. On the parameters without areas the same logic passed
 17 of 19.
+
+Chain runs at doubled wire loads with junction areas
+----------------------------------------------------
+
+The wire-load study's lane and model benches stopped at tt and ss at doubled loads with "phase 0
+has no clock edge near the crossing" (``make wireload`` on commit 3dc1fe2). The chain runs aim
+their first toggles at the process's guessed chain delay (103 ps at tt), but with junction areas and
+doubled loads phase 0's slicer clock rose 127.5 ps into the bench cycle at tt, and the earliest
+coarse crossing lay 62.8 ps from that edge less the guessed aperture, beyond the quarter period
+within which a crossing was matched to an edge. The edges of one phase lie a whole period apart, so
+the match now allows 3/8 of a period and stays unique. No crossing of the runs at the estimated
+loads lay beyond a quarter period, so their figures do not change. The lane and model benches at
+tt and ss at doubled loads then ran again on commit ae262cf.
+
+Threshold search of the slicer table
+------------------------------------
+
+``python3 -m benches.slicer --table`` stops at tt with junction areas (decided 1 at 245.03 mV and 0
+at 246.99 mV, code 112) and at every corner at doubled loads. Each slicer's search makes about ten
+decisions with a step that shrinks from 198 mV, and the threshold is taken from the last eight. At
+codes 72 and 112 (and -72) that window still holds the decision made right after a move of 60 mV,
+which comes out about 2 mV off, as the first decision after a large move did before (2.4 mV after
+176 mV in the first table at the typical corner), and which the check against 0.5 mV of hysteresis
+then rejects. Every other code of the table closed within the check (``python3 -m benches.slicer
+--table --corner tt`` on commit ae262cf, schematic). The lane's DAC table comes from the same search
+on nine codes, none of which stopped, and it is not changed here, because the DAC table feeds
+every model and lane figure. A search that leaves out decisions after moves larger than a few
+millivolts, or a second stage of steps, would mend it, and the table's step and nonlinearity at tt
+(open item review_R3) wait for it.

@@ -213,17 +213,14 @@ Results
 -------
 
 All figures are from the model with the real logic at its reset defaults (KP 144, KI 8192,
-KP_ACQUIRE 256, KI_ACQUIRE 1024, THR_SPLIT 10/16), made by the model bench's runs
-(``model/corner_bench.py``) on commit 3dc1fe2 on the block figures of ``python3 -m benches.lane
-blocks --corner X`` on commit 4a44689, with junction areas on every device. Those block figures
-equal the lane runs' of the README's lane table, so the figures are what ``python3 -m model run
---corner X`` prints after its own block runs.
+KP_ACQUIRE 256, KI_ACQUIRE 1024, THR_SPLIT 10/16), from the bench model of the clean-clone CI
+run on commit 43eb828 (``python3 -m model run --corner X``), with junction areas on every device.
 
 ==========================  ========  ========  ========
 figure, model               tt        ss        ff
 ==========================  ========  ========  ========
-jtol_2mhz_uipp              1.482     1.614     1.587
-jtol_50mhz_uipp             0.215     0.211     0.167
+jtol_2mhz_uipp              1.482     1.573     1.601
+jtol_50mhz_uipp             0.213     0.215     0.167
 lock_offset_ppm             500       500       500
 wake_settle_ns              12        12        12
 phase_within_code_pct       99.97     99.99     99.92
@@ -231,12 +228,12 @@ subeye_height_mv            103.5     129.6     98.9
 sampling_margin_mv          37.7      47.2      29.4
 sampling_margin_ps          11.44     13.93     13.35
 CTLE code trained           5         5         6
-CPU time, block runs out    202 s     181 s     173 s
+CPU time, block runs out    186 s     176 s     157 s
 ==========================  ========  ========  ========
 
-PRBS31 sets the 2 MHz figure at every corner, and PRBS7 alone gives 1.560, 1.656 and 1.656 UIpp. At
-the final amplitude at tt the pooled estimate is 1.0e-13 at 2 MHz (PRBS31, seeds 1.6e-13, 3.1e-17
-and 1.4e-13) and 1.3e-13 at 50 MHz. The detector's zero crossing lies within 0.015 code of the
+PRBS31 sets the 2 MHz figure at every corner, and PRBS7 alone gives 1.560, 1.642 and 1.656 UIpp. At
+the final amplitude at tt the pooled estimate is 6.7e-13 at 2 MHz (PRBS31, seeds 2.6e-14, 4.9e-20
+and 2.0e-12) and 4.3e-13 at 50 MHz. The detector's zero crossing lies within 0.015 code of the
 h(1) = h(0) instant at every corner, with a slope of 1.37 to 2.01 normalised vote per code, so the
 phase error is the loop's wander around its own lock point, not a bias. The noiseless margin in
 time lies 2.8 to 6.4 % above the transistor lane's (README, section Results). Design failures,

@@ -103,27 +103,29 @@ with 0.01 UI rms random jitter and 1.5 mV rms noise, from each sample's margin a
 count of errors. Each trial pools its samples over three fixed seeds, each from its own training,
 and fails on a bit error or slip in any of them, because a single seed's estimate at one amplitude
 spread over several decades from seed to seed (Design failures, section Adaptation rework with
-junction areas). The figures below are from the model bench's own runs (`model/corner_bench.py`)
-on commit 3dc1fe2, on the block figures of `python3 -m benches.lane blocks --corner X` on commit
-4a44689, which equal those of the lane runs above. They are what `python3 -m model run --corner X`
-prints after its own block runs.
+junction areas). The figures below are from the bench model of the clean-clone CI run on commit
+43eb828 (`python3 -m model run --corner X`, each corner on its own block runs).
 
 | model figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.482 UIpp | 1.614 UIpp | 1.587 UIpp | 1 UIpp |
-| PRBS7 and PRBS31 at 2 MHz | 1.560, 1.482 UIpp | 1.656, 1.614 UIpp | 1.656, 1.587 UIpp | |
-| jitter tolerance at 50 MHz (PRBS7) | 0.215 UIpp | 0.211 UIpp | 0.167 UIpp | 0.1 UIpp (stretch 0.15) |
+| jitter tolerance at 2 MHz, worse of PRBS7 and PRBS31 | 1.482 UIpp | 1.573 UIpp | 1.601 UIpp | 1 UIpp |
+| PRBS7 and PRBS31 at 2 MHz | 1.560, 1.482 UIpp | 1.642, 1.573 UIpp | 1.656, 1.601 UIpp | |
+| jitter tolerance at 50 MHz (PRBS7) | 0.213 UIpp | 0.215 UIpp | 0.167 UIpp | 0.1 UIpp (stretch 0.15) |
 | largest frequency offset held, either sign | 500 ppm | 500 ppm | 500 ppm | 200 ppm |
 | wake to last bit error after 1 ms idle and 0.1 UI drift | 12 ns | 12 ns | 12 ns | 1000 ns |
 | phase error within one code, worst of 0 and +-200 ppm | 99.97 % | 99.99 % | 99.92 % | plan 99.9 % |
 | CTLE code trained on the model | 5 | 5 | 6 | |
 | noiseless sub-eye height at phase 0 | 103.5 mV | 129.6 mV | 98.9 mV | |
 | noiseless sampling margin in time, voltage margin | 11.44 ps, 37.7 mV | 13.93 ps, 47.2 mV | 13.35 ps, 29.4 mV | |
-| CPU time of the model's build and runs, block runs excluded | 202 s | 181 s | 173 s | |
+| CPU time of the model's build and runs, block runs excluded | 186 s | 176 s | 157 s | |
 
 Every row of the model is met at the three corners, and the 50 MHz figure reaches the stretch row
 as well. PRBS31 sets the 2 MHz figure at every corner. At the final amplitude at tt the pooled
-estimate is 1.0e-13 at 2 MHz (PRBS31, seeds 1.6e-13, 3.1e-17 and 1.4e-13) and 1.3e-13 at 50 MHz.
+estimate is 6.7e-13 at 2 MHz (PRBS31, seeds 2.6e-14, 4.9e-20 and 2.0e-12) and 4.3e-13 at 50 MHz.
+The model bench's runs on the block figures of an earlier run of the same design (commit 3dc1fe2)
+gave 1.482, 1.614 and 1.587 UIpp at 2 MHz and 0.215, 0.211 and 0.167 UIpp at 50 MHz with the same
+codes and noiseless figures. The two block runs' pulses differ only in their last digits, and the
+estimates near 1e-12 follow such differences by up to 0.04 UIpp.
 The loop gain is KP 144/1024 of a code, below the plan's quarter code, because at the fast corner
 a quarter code put the loop, three cycles of delay long, into a limit cycle, and KP 160 left
 99.85 % at -200 ppm there on isolated pulses with one update datapath for each slicer (Design
@@ -171,7 +173,7 @@ the 2 MHz row at every corner and the 50 MHz row at ss and ff, and 9/16 the stre
 At 12/16 PRBS31 sets the misses at 2 MHz, because a threshold that near the outer level leaves too little room for PRBS31's longer
 runs. The logic before the register, whose halfway placement 8/16 reproduces exactly, gave 0.000,
 0.588 and 0.517 UIpp and 0.103, 0.091 and 0.045 UIpp in the same runs, its training a few cycles
-apart. The scan's 10/16 gives 0.211 UIpp at 50 MHz at tt against the bench's 0.215, because the
+apart. The scan's 10/16 gives 0.211 UIpp at 50 MHz at tt against 0.215 in the bench's runs on the same block figures, because the
 register write before training shifts the run by a few cycles.
 
 ### Logic bench
@@ -271,18 +273,21 @@ Logic above its cell budget).
 
 ### Block benches
 
-The figures of this section were taken before junction areas were put on the devices, and of the
-block benches only the interpolator's has run since, at ss. It stays monotonic with a largest step
-of 4.530 ps and an INL of 1.637 ps, and its closing check passes (`python3 -m benches.pi --corner
-ss` on commit 3dc1fe2, schematic, 62 CPU s).
+The figures of this section were taken before junction areas were put on the devices, except those
+of the two sign-off block benches. With the areas, in the clean-clone CI run on commit 43eb828, the
+interpolators stay monotonic with a largest step of 4.500, 4.530 and 4.424 ps and an INL of 1.247,
+1.637 and 1.562 ps at tt, ss and ff (bench pi, `python3 -m benches.pi --corner X`, schematic), and
+the closing check passes at ss. The other block benches ran with the areas only in the wire-load
+study (`doc/wireload.txt`).
 
 The mismatch bench (`python3 -m benches.slicer_mc --corner X`, bench `slicer_mc`) gives each of 30
 fixed seeds a Vth shift of 32 mV / sqrt(nfin x nf) sigma on every slicer device, trims the slicer by
 sign-sign steps at zero input, as `rx_adapt` does, and measures the offset left at the trimmed code.
-On the schematic, in the bench slicer_mc of the CI run on 7b9bcc7, the worst is 6.5, 4.5 and 3.5 mV
-at tt, ss and ff, against 10 mV. The offset at code 0 has a sigma of 40.9, 44.7 and 44.1 mV, and its
-worst is -117.8, -130.2 and -130.2 mV, well inside the DAC's range. A corner took 161 to 203 CPU
-seconds run alone, and 6.3 to 7.7 CPU minutes in that CI run beside every other bench. The DAC's bit
+On the schematic with junction areas, in the bench slicer_mc of the CI run on 43eb828, the worst is
+2.5, 1.5 and 3.5 mV at tt, ss and ff, against 10 mV (6.5, 4.5 and 3.5 mV before the areas, on
+7b9bcc7). The offset at code 0 has a sigma of 40.9, 44.7 and 44.1 mV, and its
+worst is -117.8, -130.2 and -130.2 mV, well inside the DAC's range (before the areas). A corner
+took 122 to 141 CPU seconds in the CI run on 43eb828. The DAC's bit
 mirrors have four fins a unit and a source resistor each, so neighbouring codes stay close to one
 step apart under mismatch (Design failures, sections Threshold DAC under mismatch and Threshold DAC
 attempt 4).
@@ -519,7 +524,25 @@ Sign-off runs the corners side by side, and its benches at once. Every bench pri
 time, of its process and of every run that it started, and the whole run is timed by `/usr/bin/time`
 in a clean clone (8 cores, empty HOME).
 
-CI TIME TO FILL
+The clean-clone `.ci/run` on commit 43eb828 (`CI=true`, an empty HOME, 8 cores) passed 736 tests
+and ended SIGNOFF OPEN, with 19 of 26 rows met and every miss on `signoff/pending`. It took 77.7
+CPU minutes (4,662 s of user and system time) and 18.8 minutes of wall time, while other runs
+(the wire-load study and a threshold scan) shared the machine, so the wall time is an upper bound.
+
+| bench, CPU minutes, run on 43eb828 | tt | ss | ff | sum |
+|---|---|---|---|---|
+| lane (block runs, training, whole deck) | 13.6 | 12.6 | 17.6 | 43.8 |
+| model (block runs, training, model rows) | 7.1 | 6.8 | 6.8 | 20.6 |
+| slicer_mc | 2.0 | 2.1 | 2.4 | 6.5 |
+| pi | 1.3 | 1.3 | 1.2 | 3.8 |
+| logic (no corners) | 1.4 | | | 1.4 |
+| unit tests, netlists and set-up | | | | 1.7 |
+| whole `.ci/run` (`/usr/bin/time`, user and system) | | | | 77.7 |
+
+Junction areas let the whole deck run at 5, 5 and 2.5 ps, where it took 9.8, 8.3 and 13.9 ngspice
+CPU minutes in the lane runs of the Results section, against 20.4, 18.5 and 27.0 before. The
+benches now take 76.0 CPU minutes against the 95 planned for them, which leaves room for the flow
+and the faults.
 
 The table below is the previous clean-clone run of `.ci/run`, on commit 7b9bcc7, before junction
 areas, when the whole deck ran at a 2.5 ps largest step at tt and ss and 2.0 ps at ff.
@@ -553,7 +576,7 @@ took fewer points but more iterations a point and stopped at the fast corner, an
 integration nor a looser tolerance saved time (Design failures, section CI time of the benches).
 The bits compared cannot shrink below the row's 254. The interpolator bench's sweep runs at a 4 ps
 step and the model's executable is built for size on one job, which keep the figures. The benches
-stayed above the 95 CPU minutes planned for them in the previous run (review item R17, open).
+stayed above the 95 CPU minutes planned for them in that run.
 
 Runs outside CI, timed before junction areas: the interpolator boundary run
 (`python3 -m benches.pi --boundaries --corner X`, no extra or missing edge of ck_aon or clk_1g at
