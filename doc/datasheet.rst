@@ -151,7 +151,8 @@ The clean-clone ``.ci/run`` on commit 43eb828 (``CI=true``, an empty HOME, measu
 ``/usr/bin/time``, 8 cores) passed 736 tests and ended SIGNOFF OPEN with 19 of 26 rows met and every
 miss on ``signoff/pending``. It took 77.7 CPU minutes (4,662 s) and 18.8 minutes of wall time,
 while other runs shared the machine: lane 43.8, model 20.6, slicer_mc 6.5, pi 3.8 and logic 1.4
-CPU minutes, the tests and set-up the rest.
+CPU minutes, the tests and set-up the rest. A second clean-clone run, on commit a4bd46b with nothing else
+running, gave the same figures in 79.2 CPU minutes and 19.6 minutes of wall time.
 
 Jitter tolerance
 ----------------

@@ -527,7 +527,9 @@ in a clean clone (8 cores, empty HOME).
 The clean-clone `.ci/run` on commit 43eb828 (`CI=true`, an empty HOME, 8 cores) passed 736 tests
 and ended SIGNOFF OPEN, with 19 of 26 rows met and every miss on `signoff/pending`. It took 77.7
 CPU minutes (4,662 s of user and system time) and 18.8 minutes of wall time, while other runs
-(the wire-load study and a threshold scan) shared the machine, so the wall time is an upper bound.
+(the wire-load study and a threshold scan) shared the machine, so the wall time is an upper bound. A
+second clean-clone run, on commit a4bd46b with nothing else running, gave the same figures to the
+digit in 79.2 CPU minutes (4,752 s) and 19.6 minutes of wall time.
 
 | bench, CPU minutes, run on 43eb828 | tt | ss | ff | sum |
 |---|---|---|---|---|
