@@ -137,7 +137,7 @@ module rx_adapt (
   end
 
   // a pending placement steps by split/16 of the way from the middle median to the outer one
-  assign distance = 15'(ripple_add(19'(outer), ~19'(value), 1'b1));
+  assign distance = 15'(ripple_sum(33'(outer), ~33'(value), 1'b1));
 
   // step by the two highest set bits of the unit, then the full-scale limit
   always_comb begin

@@ -38,15 +38,9 @@ module rx_cdr (
 
   import rx_pkg::*;
 
-  // Adders are written as ripple chains, because the flow maps a plain '+' to a Kogge-Stone adder of
-  // about twice the cells. The loop's chain of them does not fit one 2 ns cycle yet.
+  // the loop's chain of ripple sums does not fit one 2 ns cycle yet
   function automatic logic [23:0] sum(input logic [23:0] a, input logic [23:0] b, input logic carry);
-    logic c;
-    c = carry;
-    for (int n = 0; n < 24; n++) begin
-      sum[n] = a[n] ^ b[n] ^ c;
-      c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
-    end
+    sum = 24'(ripple_sum(33'(a), 33'(b), carry));
   endfunction
 
   // one bit of a ripple sum

@@ -128,11 +128,13 @@ package rx_pkg;
     gain_product = (has_first ? 30'(value) <<< first : 30'sd0) + (has_second ? 30'(value) <<< second : 30'sd0);
   endfunction
 
-  function automatic logic [18:0] ripple_add(input logic [18:0] a, input logic [18:0] b, input logic carry);
+  // Adders are written as ripple chains, because the flow maps a plain '+' to a Kogge-Stone adder of
+  // about twice the cells. Narrower sums take the low bits, which the unused high bits do not reach.
+  function automatic logic [32:0] ripple_sum(input logic [32:0] a, input logic [32:0] b, input logic carry);
     logic c;
     c = carry;
-    for (int n = 0; n < 19; n++) begin
-      ripple_add[n] = a[n] ^ b[n] ^ c;
+    for (int n = 0; n < 33; n++) begin
+      ripple_sum[n] = a[n] ^ b[n] ^ c;
       c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
     end
   endfunction
@@ -141,9 +143,9 @@ package rx_pkg;
   function automatic logic signed [14:0] split_offset(input logic signed [14:0] distance, input logic [3:0] split);
     logic [18:0] total;
     total = split[3] ? 19'(distance) << 3 : 19'd0;
-    total = ripple_add(total, split[2] ? 19'(distance) << 2 : 19'd0, 1'b0);
-    total = ripple_add(total, split[1] ? 19'(distance) << 1 : 19'd0, 1'b0);
-    total = ripple_add(total, split[0] ? 19'(distance) : 19'd0, 1'b0);
+    total = 19'(ripple_sum(33'(total), split[2] ? 33'(19'(distance) << 2) : 33'd0, 1'b0));
+    total = 19'(ripple_sum(33'(total), split[1] ? 33'(19'(distance) << 1) : 33'd0, 1'b0));
+    total = 19'(ripple_sum(33'(total), split[0] ? 33'(19'(distance)) : 33'd0, 1'b0));
     split_offset = total[18:4];
   endfunction
 

@@ -24,17 +24,6 @@ module rx_prbs (
   localparam logic [2:0] CHECKER_BAD_WORDS = 3'd4;
   localparam logic [5:0] BAD_WORD_ERRORS = 6'd8;
 
-  // Adders are written as ripple chains, because the flow maps a plain '+' to a Kogge-Stone adder of
-  // about twice the cells. The error count's chain does not fit one 2 ns cycle yet.
-  function automatic logic [32:0] sum(input logic [32:0] a, input logic [32:0] b, input logic carry);
-    logic c;
-    c = carry;
-    for (int n = 0; n < 33; n++) begin
-      sum[n] = a[n] ^ b[n] ^ c;
-      c = (a[n] & b[n]) | (a[n] & c) | (b[n] & c);
-    end
-  endfunction
-
   // training replica
   logic        replica_hunting, w_last, replica_reload;
   logic [2:0]  replica_good;
@@ -54,7 +43,7 @@ module rx_prbs (
   // counting of the whole word. Seven words hold at most 112 of them, so the sum fits 8 bits.
   assign outer = ~x_pred[15:0];
   assign outer_agree = outer & ~(w_pred[15:0] ^ hi);
-  assign polarity_next = 8'(sum(sum(33'($signed(polarity)), {26'd0, count_ones({16'd0, outer_agree}), 1'b0}, 1'b0),
+  assign polarity_next = 8'(ripple_sum(ripple_sum(33'($signed(polarity)), {26'd0, count_ones({16'd0, outer_agree}), 1'b0}, 1'b0),
                                 ~{27'd0, count_ones({16'd0, outer})}, 1'b1));
   assign replica_reload = replica_start || (replica_hunting && valid && x != x_pred);
 
@@ -145,8 +134,9 @@ module rx_prbs (
   logic [16:0] invalid_sum;
 
   // a count that does not count adds zero
-  assign error_sum = sum({1'b0, error_count}, {27'd0, valid && checker_synced ? word_errors : 6'd0}, 1'b0);
-  assign invalid_sum = 17'(sum({17'd0, invalid_count}, {27'd0, count_ones(valid ? invalid : 32'd0)}, 1'b0));
+  // the error count's ripple sum does not fit one 2 ns cycle yet
+  assign error_sum = ripple_sum({1'b0, error_count}, {27'd0, valid && checker_synced ? word_errors : 6'd0}, 1'b0);
+  assign invalid_sum = 17'(ripple_sum({17'd0, invalid_count}, {27'd0, count_ones(valid ? invalid : 32'd0)}, 1'b0));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

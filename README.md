@@ -226,7 +226,7 @@ run.
 The counts come from `make synth` on five logics: the first rx_logic, the shared adaptation
 datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework of its
 loop, checker, registers and gearbox, the reworked logic, and the present logic, which adds the
-threshold placement (THR_SPLIT) to the reworked one.
+threshold placement (THR_SPLIT) to the reworked one (`make synth` on commit ba94f1f).
 
 | module | first logic | shared datapath | before the rework | reworked logic | present logic | budget |
 |---|---|---|---|---|---|---|
@@ -238,8 +238,8 @@ threshold placement (THR_SPLIT) to the reworked one.
 | rx_gearbox | 647 | 453 | 453 | 192 | 192 | 450 |
 | rx_logic, own cells | 187 | 187 | 202 | 170 | 170 | 150 |
 | sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 14,991 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | 13,995 | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | 93 s | |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | 13,995 (1,795 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | 76.4 s | |
 
 rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
 module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
