@@ -226,26 +226,27 @@ run.
 The counts come from `make synth` on five logics: the first rx_logic, the shared adaptation
 datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework of its
 loop, checker, registers and gearbox, the reworked logic, and the present logic, which adds the
-threshold placement (THR_SPLIT) to the reworked one (`make synth` on commit ba94f1f).
+threshold placement (THR_SPLIT) to the reworked one and takes every ripple sum from one function
+of rx_pkg (`make synth` on commit cfe5e0a).
 
 | module | first logic | shared datapath | before the rework | reworked logic | present logic | budget |
 |---|---|---|---|---|---|---|
-| rx_adapt | 13,085 | 7,043 | 7,077 | 6,827 | 6,899 | 1,900 |
+| rx_adapt | 13,085 | 7,043 | 7,077 | 6,827 | 6,831 | 1,900 |
 | rx_cdr | 5,221 | 4,573 | 4,683 | 2,759 | 2,786 | 1,400 |
-| rx_prbs | 1,942 | 1,938 | 2,026 | 1,441 | 1,500 | 1,300 |
+| rx_prbs | 1,942 | 1,938 | 2,026 | 1,441 | 1,497 | 1,300 |
 | rx_regs | 1,638 | 1,638 | 1,707 | 1,255 | 1,255 | 1,200 |
 | rx_seq | 1,666 | 1,718 | 2,220 | 2,239 | 2,189 | 1,600 |
 | rx_gearbox | 647 | 453 | 453 | 192 | 192 | 450 |
 | rx_logic, own cells | 187 | 187 | 202 | 170 | 170 | 150 |
-| sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 14,991 | 8,000 |
-| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | 13,995 (1,795 um2) | about 8,000 |
-| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | 76.4 s | |
+| sum of the modules | 24,386 | 17,550 | 18,368 | 14,883 | 14,920 | 8,000 |
+| flat design | 20,773 (2,507 um2) | 16,129 (2,062 um2) | 16,855 (2,135 um2) | 14,075 (1,802 um2) | 13,944 (1,791 um2) | about 8,000 |
+| yosys CPU time, both syntheses | 264.5 s | 246.3 s | 229.5 s | 220.4 s | 85.7 s | |
 
 rx_prbs did not change among the first three logics, so its spread shows how far an unchanged
 module's count moves from one run to the next (up to 6 %), as abc's mapping follows the rest of the
-netlist. rx_adapt and rx_seq are unchanged in the reworked logic, and rx_prbs and rx_cdr in the
-present one, where they moved by 59 and 27 cells. The threshold placement left the flat count at
-13,995 cells, 80 below the reworked logic's, within that spread. The logic before the rework missed
+netlist. rx_adapt and rx_seq are unchanged in the reworked logic, and rx_cdr in the present one
+apart from its adders' shared function, where it moved by 27 cells. The threshold placement left
+the flat count at 13,944 cells, 131 below the reworked logic's, within that spread. The logic before the rework missed
 its budget by a factor of two. rx_adapt shares one update datapath among the twelve slicers, the
 loop gains and steps are shifts and adds, and the gearbox and the adaptation's counts and stores
 have no reset. That logic's sequencer, with its measuring in turn and its choice of the lowest code
