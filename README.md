@@ -530,7 +530,9 @@ and ended SIGNOFF OPEN, with 19 of 26 rows met and every miss on `signoff/pendin
 CPU minutes (4,662 s of user and system time) and 18.8 minutes of wall time, while other runs
 (the wire-load study and a threshold scan) shared the machine, so the wall time is an upper bound. A
 second clean-clone run, on commit a4bd46b with nothing else running, gave the same figures to the
-digit in 79.2 CPU minutes (4,752 s) and 19.6 minutes of wall time.
+digit in 79.2 CPU minutes (4,752 s) and 19.6 minutes of wall time. A third, on commit 6666b8a after the
+logic's ripple sums were merged into one function, gave them again in 72.9 CPU minutes and 18.3
+minutes of wall time.
 
 | bench, CPU minutes, run on 43eb828 | tt | ss | ff | sum |
 |---|---|---|---|---|
