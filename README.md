@@ -365,8 +365,16 @@ mirror drains off the integration nodes, each mirror has four fins a unit and it
 resistor, and an rvt device in triode on the mirrors' shared source node compresses the top codes
 against the StrongARM's expansion, more at the slow corner and less at the fast one (Design
 failures, sections Cause of the DAC table bend and Threshold DAC attempt 4). The table still misses
-the 2.5 mV step and the one-step nonlinearity. The first eight codes either side of zero are a sixth
-to a quarter wider than the rest, and the top codes at the slow corner widen to 3.55 mV. The slicer
+the 2.5 mV step and the one-step nonlinearity, and with junction areas its largest step is 4.66 mV
+at ss and 2.85 mV at ff (open item review_R3). The DAC is not monotonic at its major carries, where
+magnitude 64 lies 3.7, 10.5 and 0.4 mV below 63 at tt, ss and ff, 96 lies 4.1, 8.7 and 0.8 mV below
+95, and at ss 32 lies 3.9 mV below 31. These come from `search` of `benches/slicer.py` at magnitudes
+31, 32, 63, 64, 95 and 96, one transient a corner at a 1.25 ps step on commit 3231cd2 (schematic
+with junction areas), and at ff both codes were tried at 129.7 mV, where 64 decided high and 63 low.
+A threshold written by override, or searched by bisection, must allow for these steps back, while
+the sign-sign trim settles on either side of one. Before junction areas the first eight codes either
+side of zero were a sixth to a quarter wider than the rest, and the top codes at the slow corner
+widened to 3.55 mV. The slicer
 rows are at the CTLE output common mode of each corner. With `--table` the bench finds every eighth
 code (33 codes) at a 1 ps time step in two transients side by side, 5.7 to 6.8 ngspice CPU
 minutes, and then takes 16 to 25 s for timing, power and input capacitance. Without it, the bench
