@@ -122,7 +122,7 @@ figure                                             tt       ss       ff       fr
 bit errors in the bits compared                    0        0        0        schematic
 bits compared (PRBS7)                              267      263      263      schematic
 smaller sub-eye height, mV                         102.4    129.9    97.6     schematic
-sub-eye width, UI                                  0.727    0.724    0.721    schematic
+sub-eye open span, any level, UI                   0.727    0.724    0.721    schematic
 receiver energy, pJ/bit                            0.255    0.204    0.328    schematic
 model against transistors, sub-eye height, %       1.1      0.2      1.4      schematic and model
 model against transistors, margin in time, %       2.8      6.4      3.1      schematic and model
@@ -268,7 +268,7 @@ figure                                 tt, x1 / x2      ss, x1 / x2      ff, x1 
 bit errors                             0 / 0            0 / 0            0 / 0            lane
 bits compared                          267 / 264        263 / 261        263 / 264        lane
 smaller sub-eye height, mV             102.4 / 101.1    129.9 / 127.5    97.6 / 95.6      lane
-sub-eye width, UI                      0.727 / 0.665    0.724 / 0.672    0.721 / 0.730    lane
+sub-eye open span, any level, UI       0.727 / 0.665    0.724 / 0.672    0.721 / 0.730    lane
 energy, pJ/bit                         0.255 / 0.267    0.204 / 0.213    0.328 / 0.340    lane
 height agreement, %                    1.1 / 2.6        0.2 / 2.2        1.4 / 1.1        lane
 margin agreement in time, %            2.8 / 5.9        6.4 / 10.0       3.1 / 3.0        lane

@@ -46,7 +46,7 @@ add no noise in a transient.
 | bit errors | 0 | 0 | 0 |
 | bits compared after an 8-bit preamble and one settle word | 267 | 263 | 263 |
 | smaller sub-eye height at the slicer input, locked phase | 102.4 mV | 129.9 mV | 97.6 mV |
-| sub-eye width | 0.727 UI | 0.724 UI | 0.721 UI |
+| sub-eye open span, any level | 0.727 UI | 0.724 UI | 0.721 UI |
 | receiver supply energy, clock buffers included | 0.255 pJ/bit | 0.204 pJ/bit | 0.328 pJ/bit |
 | codes found by the logic: CTLE, interpolator | 5, 43 | 5, 36 | 6, 50 |
 | hi and lo thresholds, phases 0 to 3 (sign-magnitude) | 45 46 46 45, 175 173 175 175 | 43 43 43 43, 172 172 171 171 | 41 41 41 41, 170 169 170 169 |
@@ -425,7 +425,7 @@ and the two corners side by side, gives these figures on the schematic:
 | bit errors | 0 | 0 |
 | bits compared after an 8-bit preamble and one settle word | 264 | 260 |
 | smaller sub-eye height at the slicer input, locked phase | 132.4 mV | 81.9 mV |
-| sub-eye width | 0.570 UI | 0.826 UI |
+| sub-eye open span, any level | 0.570 UI | 0.826 UI |
 | receiver supply energy, clock buffers included | 0.189 pJ/bit | 0.264 pJ/bit |
 | codes found by the logic: CTLE, interpolator | 6, 57 | 6, 2 |
 | hi, lo and err thresholds, phases 0 to 3 (sign-magnitude) | 59 58 59 58, 186 187 187 188, 1 0 1 0 | 23 22 22 23, 151 151 152 151, 1 0 129 129 |
