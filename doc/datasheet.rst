@@ -137,6 +137,14 @@ wake to error-free data, ns                        12       12       12       mo
 phase error within one code, %                     99.97    99.99    99.92    model
 =================================================  =======  =======  =======  ==========================
 
+The open span is the zero-height width of the smaller sub-eye, the span about the lock instant over
+which it is open at some level, each instant at its own level. The width at the data thresholds,
+where the slicers decide, is the early plus late sampling margin on the transistors (README, section
+Results), 27.0, 28.9 and 26.1 ps or 0.43, 0.46 and 0.42 UI at tt, ss and ff, above the
+specification's 0.35 UI. Halfway up the sub-eye it is 0.347, 0.357 and 0.285 UI, below 0.35 UI at
+tt and ff (the same margin in time with each phase's thresholds at the middle of its two sub-eyes,
+on the lane records of the clean-clone CI run on commit fc97aa5).
+
 The energy is the receiver supply's, clock buffers included, at 16 Gb/s. It excludes the bench
 reference, the transmitter, the termination current from the line and the logic, which has not been
 placed and routed yet. The sampling margin that the agreement row compares is measured in time, the

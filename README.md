@@ -65,6 +65,13 @@ add no noise in a transient.
 | ngspice CPU time: block runs, whole deck | 3.8, 9.8 min | 3.5, 8.3 min | 4.1, 13.9 min |
 | CPU time of the bench, its own process and every run | 850 s | 743 s | 1,112 s |
 
+The open span is the zero-height width of the smaller sub-eye about the lock instant, each instant
+at its own level. The width at the data thresholds, where the slicers decide, is the early plus late
+margin on the transistors, 27.0, 28.9 and 26.1 ps (0.43, 0.46 and 0.42 UI), above the
+specification's 0.35 UI. Halfway up the sub-eye it is 0.347, 0.357 and 0.285 UI, below 0.35 UI at
+tt and ff (`timing_margin` with each phase's thresholds at the middle of its two sub-eyes, on the
+lane records of the clean-clone CI run on commit fc97aa5, whose lane figures equal those above).
+
 The error slicers sit within two codes of zero. Junction areas let the whole deck run with a 5 ps
 largest time step at tt and ss and 2.5 ps at ff (Design failures, section Junction areas in a
 clean-clone CI run). The deck at the typical corner once ended a fraction of a picosecond short of
@@ -542,7 +549,10 @@ CPU minutes (4,662 s of user and system time) and 18.8 minutes of wall time, whi
 second clean-clone run, on commit a4bd46b with nothing else running, gave the same figures to the
 digit in 79.2 CPU minutes (4,752 s) and 19.6 minutes of wall time. A third, on commit 6666b8a after the
 logic's ripple sums were merged into one function, gave them again in 72.9 CPU minutes and 18.3
-minutes of wall time.
+minutes of wall time. A fourth, on commit fc97aa5, which changed documents alone, gave them again in
+92.7 CPU minutes (5,565 s) and 22.2 minutes of wall time, with nothing else running. Its benches
+took 90.5 CPU minutes (lane 52.5, model 24.5, slicer_mc 7.4, pi 4.4 and logic 1.7) on the same
+decks and time points, so the figure moves with the machine by up to a quarter.
 
 | bench, CPU minutes, run on 43eb828 | tt | ss | ff | sum |
 |---|---|---|---|---|
