@@ -141,9 +141,10 @@ The open span is the zero-height width of the smaller sub-eye, the span about th
 which it is open at some level, each instant at its own level. The width at the data thresholds,
 where the slicers decide, is the early plus late sampling margin on the transistors (README, section
 Results), 27.0, 28.9 and 26.1 ps or 0.43, 0.46 and 0.42 UI at tt, ss and ff, above the
-specification's 0.35 UI. Halfway up the sub-eye it is 0.347, 0.357 and 0.285 UI, below 0.35 UI at
-tt and ff (the same margin in time with each phase's thresholds at the middle of its two sub-eyes,
-on the lane records of the clean-clone CI run on commit fc97aa5).
+specification's 0.35 UI. Halfway up the sub-eye, with each phase's thresholds at the middle of its
+two sub-eyes, it is 0.347, 0.357 and 0.285 UI, below 0.35 UI at tt and ff. Both widths are on the
+schematic, from ``python3 -m benches.lane.agreement --folder F`` on the lane folders of the
+clean-clone CI run on commit fc97aa5.
 
 The energy is the receiver supply's, clock buffers included, at 16 Gb/s. It excludes the bench
 reference, the transmitter, the termination current from the line and the logic, which has not been

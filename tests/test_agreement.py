@@ -1,4 +1,5 @@
 import json
+import re
 
 import numpy as np
 import pytest
@@ -174,6 +175,81 @@ def test_garbled_or_missing_input_fails():
         agreement.with_thresholds([{}], [1.0, 2.0], [1.0])
 
 
+
+# sub-eye widths
+
+def test_widths_at_the_data_thresholds_and_halfway_up():
+    w = prbs.precode(prbs.prbs7(200))
+    lock = 300e-12
+    t, v = triangle_record(w, lock)
+    phases = agreement.phase_samples(t, v, w, lock, [0.0] * 4, skip=8)
+    found = agreement.widths(phases, [60.0] * 4, [-60.0] * 4)
+    # outer levels at 9/7 of the peak, so halfway up lies at 57.9 mV
+    half = 9 / 7 * 90.0 / 2
+    assert found["half_hi_mv"] == pytest.approx([half] * 4, abs=0.2)
+    assert found["half_lo_mv"] == pytest.approx([-half] * 4, abs=0.2)
+    assert found["data_ps"] == pytest.approx(2 * crossing_ps(60.0), abs=0.1)
+    assert found["half_ps"] == pytest.approx(2 * crossing_ps(half), abs=0.1)
+    assert found["half_ps"] < found["data_ps"] - 1.0
+
+    # 10 mV added lifts both sub-eyes, so their middles part from a mirror image
+    raised = agreement.phase_samples(t, v + 10.0, w, lock, [0.0] * 4, skip=8)
+    found = agreement.widths(raised, [70.0] * 4, [-50.0] * 4)
+    assert found["half_hi_mv"] == pytest.approx([half + 10.0] * 4, abs=0.2)
+    assert found["half_lo_mv"] == pytest.approx([-half + 10.0] * 4, abs=0.2)
+    assert found["half_ps"] == pytest.approx(2 * crossing_ps(half), abs=0.1)
+
+
+def test_half_height_follows_the_eye_and_a_closed_eye_reads_zero():
+    w = prbs.precode(prbs.prbs7(200))
+    lock = 300e-12
+    t, v = triangle_record(w, lock, peak_mv=45.0)
+    phases = agreement.phase_samples(t, v, w, lock, [0.0] * 4, skip=8)
+    # half the swing: the middle sits at half the level and the width stays the same
+    found = agreement.widths(phases, [60.0] * 4, [-60.0] * 4)
+    assert found["half_hi_mv"] == pytest.approx([9 / 7 * 45.0 / 2] * 4, abs=0.2)
+    assert found["half_ps"] == pytest.approx(2 * crossing_ps(9 / 7 * 90.0 / 2), abs=0.1)
+    # the outer level at 57.9 mV lies below a 60 mV threshold
+    assert found["data_ps"] == 0.0
+    # hi and lo swapped put every middle sample on the wrong side
+    swapped = agreement.widths(phases, [-20.0] * 4, [20.0] * 4)
+    assert swapped["data_ps"] == 0.0
+
+
+def test_width_takes_the_earliest_and_latest_phase_in_both_orders():
+    w = prbs.precode(prbs.prbs7(200))
+    lock = 300e-12
+    t, v = triangle_record(w, lock)
+    c = crossing_ps(60.0)
+    for offsets in ([0.0, 2e-12, -3e-12, 0.0], [0.0, -3e-12, 2e-12, 0.0]):
+        phases = agreement.phase_samples(t, v, w, lock, offsets, skip=8)
+        found = agreement.widths(phases, [60.0] * 4, [-60.0] * 4)
+        assert found["data_ps"] == pytest.approx((c - 2.0) + (c - 3.0), abs=0.1)
+    late = agreement.phase_samples(t, v, w, lock, [0.0, 2e-12, 0.0, 0.0], skip=8)
+    assert agreement.widths(late, [60.0] * 4, [-60.0] * 4)["data_ps"] == pytest.approx(2 * c - 2.0, abs=0.1)
+
+
+def test_widths_fail_on_missing_closed_or_unbounded_input():
+    w = prbs.precode(prbs.prbs7(200))
+    t, v = triangle_record(w, 300e-12)
+    phases = agreement.phase_samples(t, v, w, 300e-12, [0.0] * 4, skip=8)
+    with pytest.raises(measure.MeasurementError):
+        agreement.widths([], [], [])
+    with pytest.raises(measure.MeasurementError):
+        agreement.widths(phases, [60.0] * 3, [-60.0] * 4)
+    levels = np.array([2, 0, -2])
+    closed = {"samples_mv": np.array([10.0, 20.0, -30.0]), "levels": levels, "at": lambda shift: np.array([10.0, 20.0, -30.0])}
+    with pytest.raises(measure.MeasurementError):
+        agreement.widths([closed], [15.0], [-15.0])
+    # samples that no shift moves never cross, so the width would be only a bound
+    still = {"samples_mv": np.array([100.0, 0.0, -100.0]), "levels": levels, "at": lambda shift: np.array([100.0, 0.0, -100.0])}
+    with pytest.raises(measure.MeasurementError):
+        agreement.widths([still], [50.0], [-50.0])
+    garbled = dict(phases[0], samples_mv=np.full_like(phases[0]["samples_mv"], np.nan))
+    with pytest.raises(margins.MarginError):
+        agreement.widths([garbled], [60.0], [-60.0])
+
+
 # whole-folder agreement
 
 def triangle(t, centre, height_mv, half_width=1.4 * UI):
@@ -225,6 +301,8 @@ def test_folder_agreement_is_zero_where_the_lane_is_the_superposition(tmp_path, 
     assert found["lane_margin_mv"] == pytest.approx(height - 60.0, abs=1.0)
     assert found["lane_margin_ps"] == pytest.approx(crossing_ps(60.0), abs=0.1)
     assert found["model_margin_ps"] == pytest.approx(crossing_ps(60.0), abs=0.1)
+    assert found["widths"]["data_ps"] == pytest.approx(2 * crossing_ps(60.0), abs=0.1)
+    assert found["widths"]["half_ps"] == pytest.approx(2 * crossing_ps(height / 2), abs=0.1)
 
 
 def test_folder_agreement_sees_a_smaller_lane_eye(tmp_path, monkeypatch):
@@ -265,5 +343,12 @@ def test_script_prints_the_margins_in_time(tmp_path, monkeypatch, capsys):
     assert "margin_agreement_pct = 0.0" in printed
     expected = f"{crossing_ps(60.0):.2f} ps late (phase 0, hi slicer"
     assert f"sampling margin in time, model {expected}" in printed and f"transistors {expected}" in printed
+    width = re.search(r"sub-eye width at the data thresholds ([\d.]+) ps \(([\d.]+) UI\), "
+                      r"halfway up the sub-eyes ([\d.]+) ps \(([\d.]+) UI\)", printed)
+    data_ps, data_ui, half_ps, half_ui = (float(group) for group in width.groups())
+    assert data_ps == pytest.approx(2 * crossing_ps(60.0), abs=0.1)
+    assert half_ps == pytest.approx(2 * crossing_ps(9 / 7 * 90.0 / 2), abs=0.1)
+    assert data_ui == pytest.approx(data_ps * 1e-12 / UI, abs=0.001)
+    assert half_ui == pytest.approx(half_ps * 1e-12 / UI, abs=0.001)
     (tmp_path / "deck.json").write_text("{}")
     assert agreement.main(["--folder", str(tmp_path)]) == 1

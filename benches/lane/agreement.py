@@ -63,6 +63,36 @@ def with_thresholds(phases, hi_mv, lo_mv):
     return [dict(phase, hi_mv=hi, lo_mv=lo) for phase, hi, lo in zip(phases, hi_mv, lo_mv)]
 
 
+def widths(phases, hi_mv, lo_mv):
+    """Sub-eye width in ps at the data thresholds and halfway up each phase's two sub-eyes.
+
+    A width is the early plus late margin in time (margins.timing_margin) with every phase's
+    thresholds at the given levels, the span of one shift of every sampling instant over which no
+    decision goes wrong. Halfway up puts each phase's hi at the middle of its upper sub-eye and lo
+    at the middle of its lower one, at the locked instant. An eye closed at the data thresholds
+    reads 0 ps, as timing_margin gives no margin either way. A sub-eye closed at the locked instant has no half height, and a side that no
+    shift within span_ps closes gives only a bound, so both fail.
+    """
+    if not phases:
+        raise measure.MeasurementError("no phases")
+
+    def span(his, los):
+        timing = margins.timing_margin(with_thresholds(phases, his, los))
+        if max(timing.early_ps, timing.late_ps) >= timing.span_ps:
+            raise measure.MeasurementError(f"no wrong decision within {timing.span_ps:.2f} ps on one side, "
+                                           f"so the width is only a bound")
+        return timing.early_ps + timing.late_ps
+
+    edges = [margins.bounds(phase["samples_mv"], phase["levels"]) for phase in phases]
+    for index, edge in enumerate(edges):
+        if edge["top"] <= edge["middle_high"] or edge["middle_low"] <= edge["bottom"]:
+            raise measure.MeasurementError(f"phase {index}: a sub-eye is closed at the locked instant")
+    half_hi = [(edge["top"] + edge["middle_high"]) / 2 for edge in edges]
+    half_lo = [(edge["middle_low"] + edge["bottom"]) / 2 for edge in edges]
+    return {"data_ps": span(hi_mv, lo_mv), "half_ps": span(half_hi, half_lo), "half_hi_mv": half_hi,
+            "half_lo_mv": half_lo}
+
+
 def agreement_pct(model, transistors):
     """How far the model's figure lies from the transistors', in percent of the transistors'."""
     model, transistors = float(model), float(transistors)
@@ -116,7 +146,7 @@ def margin_notes(found):
 
 
 def from_folder(folder, blocks_path=None):
-    """Both agreements of a finished whole deck, computed again from its stored waveforms.
+    """Both agreements and the sub-eye widths of a finished whole deck, computed again from its stored waveforms.
 
     folder holds deck.json (the codes) and lane/waves.dat. The model is built from the block
     figures in blocks_path, by default the folder's blocks.json, and its eye is taken at the deck's
@@ -154,7 +184,8 @@ def from_folder(folder, blocks_path=None):
     table = blocks["dac_table_mv"]
     hi_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["hi"]]
     lo_mv = [measure.threshold_from_table(code, table) for code in codes.thresholds["lo"]]
-    return dict(compare(height, margin, timing, phases, hi_mv, lo_mv), codes=codes.describe())
+    return dict(compare(height, margin, timing, phases, hi_mv, lo_mv), codes=codes.describe(),
+                widths=widths(phases, hi_mv, lo_mv))
 
 
 def main(argv=None):
@@ -171,6 +202,10 @@ def main(argv=None):
         print(f"{name} = {found[name]:.1f}")
     for line in margin_notes(found):
         print(f"note: {line}")
+    width = found["widths"]
+    print(f"note: transistors' sub-eye width at the data thresholds {width['data_ps']:.2f} ps "
+          f"({width['data_ps'] * 1e-12 / UI:.3f} UI), halfway up the sub-eyes {width['half_ps']:.2f} ps "
+          f"({width['half_ps'] * 1e-12 / UI:.3f} UI)")
     print(f"note: model from {args.blocks or 'the folder blocks.json'}, schematic lane from the stored waveforms, "
           f"codes {json.dumps(found['codes'])}")
     return 0

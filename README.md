@@ -68,9 +68,10 @@ add no noise in a transient.
 The open span is the zero-height width of the smaller sub-eye about the lock instant, each instant
 at its own level. The width at the data thresholds, where the slicers decide, is the early plus late
 margin on the transistors, 27.0, 28.9 and 26.1 ps (0.43, 0.46 and 0.42 UI), above the
-specification's 0.35 UI. Halfway up the sub-eye it is 0.347, 0.357 and 0.285 UI, below 0.35 UI at
-tt and ff (`timing_margin` with each phase's thresholds at the middle of its two sub-eyes, on the
-lane records of the clean-clone CI run on commit fc97aa5, whose lane figures equal those above).
+specification's 0.35 UI. Halfway up the sub-eye, with each phase's thresholds at the middle of its
+two sub-eyes, it is 0.347, 0.357 and 0.285 UI, below 0.35 UI at tt and ff. Both widths are on the
+schematic, from `python3 -m benches.lane.agreement --folder F` on the lane folders of the
+clean-clone CI run on commit fc97aa5, whose lane figures equal those above.
 
 The error slicers sit within two codes of zero. Junction areas let the whole deck run with a 5 ps
 largest time step at tt and ss and 2.5 ps at ff (Design failures, section Junction areas in a
