@@ -14,8 +14,8 @@ SystemVerilog, one clock domain) turns the words into 32-bit words at 500 MHz, r
 with a baud-rate Mueller-Muller detector that locks where the first post-cursor equals the main
 cursor, adapts every threshold by sign-sign steps in its slicer's own frame, trains the CTLE code,
 checks PRBS7 and PRBS31, and enters and leaves idle. The synthesised logic does not yet meet the
-2 ns period of ``clk_500`` (worst path 10.87 ns at the slow corner, static timing before placement,
-open item logic_timing), and the flow's slack rows stay open. A real-number SystemVerilog model of
+2 ns period of ``clk_500`` (worst path 10.91 ns at the slow corner, static timing before placement,
+README section Synthesis), and the flow's slack rows stay open. A real-number SystemVerilog model of
 the analog part wraps the real logic for training and long runs.
 
 Every figure below says whether it comes from the schematic or the model and names the run that

@@ -229,9 +229,13 @@ flow sees it, and each module synthesised on its own. The flat count lies 5 to 1
 because flattening lets constants and unused outputs cross module boundaries. The budget keeps one
 run of the flow near 30 CPU minutes, since the flow's trial on the first rx_logic (20,489 cells)
 cost about 0.2 CPU seconds a cell. These are synthesis figures. Neither placement nor routing was
-run. The synthesised logic does not yet meet the 2 ns period of `clk_500`, because static timing on
-the flat netlist gives a worst path of 10.87 ns at the slow corner (open item logic_timing, Design
-failures, section Logic paths beyond the clock period).
+run. The synthesised logic does not yet meet the 2 ns period of `clk_500`. OpenSTA 3.1, run by hand
+on the flat netlist of `make synth` on commit ae1a8df (the logic of cfe5e0a) with the RVT Liberty
+files that it maps to, ideal clocks, no derate and no wires, gives a worst `clk_500` path of 10.91 ns
+at the slow corner and 5.29 ns at the fast one. Hold is met at both corners with ideal clocks (61.3
+and 22.7 ps), and the release of reset misses its recovery check at the slow corner by 2.38 ns,
+through one inverter that drives 679 flip-flops before any buffering (open item logic_timing,
+Design failures, section Logic paths beyond the clock period).
 
 The counts come from `make synth` on five logics: the first rx_logic, the shared adaptation
 datapath on the sequencer that measured phases 0 and 2 at once, the logic before the rework of its
