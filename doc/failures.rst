@@ -2349,3 +2349,20 @@ on nine codes, none of which stopped, and it is not changed here, because the DA
 every model and lane figure. A search that leaves out decisions after moves larger than a few
 millivolts, or a second stage of steps, would mend it, and the table's step and nonlinearity at tt
 (open item review_R3) wait for it.
+
+Threshold DAC steps back at its major carries
+---------------------------------------------
+
+The slicer bench's threshold search at magnitudes 31, 32, 63, 64, 95 and 96 (``search`` of
+``benches/slicer.py``, one transient a corner at a 1.25 ps step on commit 3231cd2, schematic with
+junction areas) puts magnitude 64 below 63 by 3.7, 10.5 and 0.4 mV at tt, ss and ff, 96 below 95 by
+4.1, 8.7 and 0.8 mV, and at ss 32 below 31 by 3.9 mV. At ff both codes were tried at 129.7 mV in the
+same transient, the move before it 5.5 mV, and decided on opposite sides. Bit 6 alone thus gives
+less threshold than bits 0 to 5 together. The table of every eighth code never holds both codes of
+a carry, so it did not show this. The cause is not isolated. At 63 and 64 units the triode device
+on the mirrors' shared source node carries about the same current, so its compression alone would
+keep the order, and how the bit mirrors, their source resistors and their switches split that
+current has not been probed. Nothing is mended yet. A sign-sign tracker settles on either side of a
+backward step, so the trimmed offset and the lane's rows hold, but a threshold written by override
+or searched by bisection across a carry must allow for it. Thermometer segments for the top bits
+would make the DAC monotonic by construction and have not been tried (open item review_R3).

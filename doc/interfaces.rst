@@ -105,7 +105,8 @@ slicer output               ``q`` high when v(inp) - v(inn) exceeds the threshol
 threshold code              ``thr[7]`` is the sign (0 positive), ``thr[6:0]`` the magnitude in DAC
                             steps, input referred, of up to 4.66 mV at ss (open item review_R3). The
                             DAC is not monotonic at its major carries, and magnitude 64 lies below 63
-                            at every corner (README, section Block benches). Range at least +-260 mV.
+                            at every corner (schematic, README, section Block benches). Range at
+                            least +-260 mV.
 bench reference             20 uA into ``iref`` from a current source with 1 Mohm across it
 ==========================  ==========================================================================
 

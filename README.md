@@ -386,7 +386,8 @@ magnitude 64 lies 3.7, 10.5 and 0.4 mV below 63 at tt, ss and ff, 96 lies 4.1, 8
 31, 32, 63, 64, 95 and 96, one transient a corner at a 1.25 ps step on commit 3231cd2 (schematic
 with junction areas), and at ff both codes were tried at 129.7 mV, where 64 decided high and 63 low.
 A threshold written by override, or searched by bisection, must allow for these steps back, while
-the sign-sign trim settles on either side of one. Before junction areas the first eight codes either
+the sign-sign trim settles on either side of one (Design failures, section Threshold DAC steps back
+at its major carries). Before junction areas the first eight codes either
 side of zero were a sixth to a quarter wider than the rest, and the top codes at the slow corner
 widened to 3.55 mV. The slicer
 rows are at the CTLE output common mode of each corner. With `--table` the bench finds every eighth
