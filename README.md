@@ -558,7 +558,9 @@ logic's ripple sums were merged into one function, gave them again in 72.9 CPU m
 minutes of wall time. A fourth, on commit fc97aa5, which changed documents alone, gave them again in
 92.7 CPU minutes (5,565 s) and 22.2 minutes of wall time, with nothing else running. Its benches
 took 90.5 CPU minutes (lane 52.5, model 24.5, slicer_mc 7.4, pi 4.4 and logic 1.7) on the same
-decks and time points, so the figure moves with the machine by up to a quarter.
+decks and time points, so the figure moves with the machine by up to a quarter. A fifth, on commit 17be7ee
+after the agreement script learned the sub-eye widths, passed 742 tests with the same figures in
+86.5 CPU minutes (5,191 s) and 21.3 minutes of wall time.
 
 | bench, CPU minutes, run on 43eb828 | tt | ss | ff | sum |
 |---|---|---|---|---|
